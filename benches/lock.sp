@@ -1,0 +1,80 @@
+* lock: whole transistor PLL at N = 16, released near lock
+* =============================================================================
+* lock.sp: closed loop on transistors, 40 reference cycles
+* =============================================================================
+
+* run settings
+.param band=0 tune=0 ref_delay=0 release=12n cycles=40 tref=4n
+.param settle=release
+.param tstop={release+cycles*tref}
+.param ctrl_p0={vdd/2+tune/2} ctrl_n0={vdd/2-tune/2}
+
+* bench drivers
+.subckt drive vdd vss in out
+Np1 mid in  vdd vdd pmos_lvt nfin=3 l=20n
+Nn1 mid in  vss vss nmos_lvt nfin=3 l=20n
+Np2 out mid vdd vdd pmos_lvt nfin=6 l=20n
+Nn2 out mid vss vss nmos_lvt nfin=6 l=20n
+cw1 mid vss {0.15f*wire_scale}
+cw2 out vss {0.15f*wire_scale}
+.ends drive
+
+* supplies
+vdd      vdd      0 {vdd}
+vlane    vdd_lane 0 {vdd}
+
+* reference through a real driver
+vref     ref_src  0 pulse(0 {vdd} {ref_delay} 20p 20p {tref/2-20p} {tref})
+rref     ref_src  ref_rs 50
+xref     vdd 0 ref_rs ref_in0 drive
+xrefb    vdd 0 ref_in0 ref_in drive
+
+* loop release
+ven      en_src   0 pwl(0 {vdd} {release-20p} {vdd} {release} 0)
+xen      vdd 0 en_src pfd_en drive
+
+* static codes, N = 16, pump code at mid-scale, loop closed
+vb0      b0 0 {vdd*(band-2*floor(band/2))}
+vb1      b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vb2      b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
+vb3      b3 0 {vdd*(floor(band/8)-2*floor(band/16))}
+vb4      b4 0 {vdd*floor(band/16)}
+vlow     low  0 0
+vhigh    high 0 {vdd}
+rb0 b0 band0 1k
+rb1 b1 band1 1k
+rb2 b2 band2 1k
+rb3 b3 band3 1k
+rb4 b4 band4 1k
+
+* pll under test
+xcore    vdd 0 ref_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_out
++        band0 band1 band2 band3 band4 low low low low high
++        low low low low high pfd_en low low pll_core
+
+* lane loads
+xlane0   vdd_lane 0 ph0 lane_load
+xlane1   vdd_lane 0 ph1 lane_load
+xlane2   vdd_lane 0 ph2 lane_load
+xlane3   vdd_lane 0 ph3 lane_load
+xlane4   vdd_lane 0 ph4 lane_load
+xlane5   vdd_lane 0 ph5 lane_load
+xlane6   vdd_lane 0 ph6 lane_load
+xlane7   vdd_lane 0 ph7 lane_load
+
+* start on the lock point
+.ic v(xcore.ctrl_p)={ctrl_p0} v(xcore.ctrl_n)={ctrl_n0}
+.ic v(xcore.xfilter.mid_p)={ctrl_p0} v(xcore.xfilter.mid_n)={ctrl_n0}
+.ic v(xcore.p0)={vdd/2+0.1} v(xcore.p4)={vdd/2-0.1}
+
+.tran 1p {tstop} 0 1p
+
+.control
+option method=trap
+save v(ref_in) v(div_out) v(ph0) i(vdd)
+run
+let last_time = time[length(time)-1]
+print last_time
+set wr_singlescale
+wrdata lock.dat v(ref_in) v(div_out) v(ph0) i(vdd)
+.endc

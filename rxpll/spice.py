@@ -1,0 +1,149 @@
+# =============================================================================
+# spice.py: ngspice runs at one corner, in their own folders
+# =============================================================================
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CIRCUITS = ROOT / "circuits"
+
+# -----------------------------------------------------------------------------
+# Corners
+# -----------------------------------------------------------------------------
+# The same values as the locked corners, for runs outside signoff.  Under
+# signoff the header that it writes is used instead.
+
+CORNERS = {
+    "tt": dict(process="tt", vdd=0.700, temp=25, res_scale=1.00, cap_scale=1.00),
+    "ss": dict(process="ss", vdd=0.665, temp=125, res_scale=1.15, cap_scale=1.15),
+    "ff": dict(process="ff", vdd=0.735, temp=-40, res_scale=0.85, cap_scale=0.85),
+}
+
+MODEL_CARDS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    params: dict = field(default_factory=dict)
+    header: Path | None = None
+    netlist: Path | None = None
+
+    def header_text(self):
+        if self.header is not None:
+            return self.header.read_text()
+        root = os.environ["PDK_ROOT"]
+        lines = [f".include {root}/asap7/models/ngspice/{MODEL_CARDS[self.process]}",
+                 f".temp {self.temp}", f".param vdd={self.vdd}"]
+        lines += [f".param {key}={value}" for key, value in self.params.items()]
+        return "\n".join(lines) + "\n"
+
+    def netlist_text(self):
+        if self.netlist is not None:
+            return self.netlist.read_text()
+        return "".join(path.read_text() + "\n" for path in sorted(CIRCUITS.glob("*.sp")))
+
+
+def corner(name=None, wire_scale=None):
+    """The corner that signoff names in the environment, else a locked corner by name."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        env = os.environ
+        params = {}
+        for key in ("res_scale", "cap_scale", "wire_scale"):
+            if env.get(f"SIGNOFF_{key.upper()}"):
+                params[key] = float(env[f"SIGNOFF_{key.upper()}"])
+        if wire_scale is not None:
+            params["wire_scale"] = wire_scale
+        header, netlist = Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"])
+        for path in (header, netlist):
+            if not path.is_file():
+                raise SimulationError(f"signoff file {path} is missing")
+        return Corner(env.get("SIGNOFF_CORNER", "tt"), env["SIGNOFF_PROCESS"], float(env["SIGNOFF_VDD"]),
+                      float(env["SIGNOFF_TEMP"]), params, header, netlist)
+    name = name or "tt"
+    if name not in CORNERS:
+        raise SimulationError(f"unknown corner {name}")
+    values = dict(CORNERS[name])
+    params = {"res_scale": values.pop("res_scale"), "cap_scale": values.pop("cap_scale")}
+    if wire_scale is not None:
+        params["wire_scale"] = wire_scale
+    return Corner(name, **values, params=params)
+
+
+# -----------------------------------------------------------------------------
+# One run
+# -----------------------------------------------------------------------------
+
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:[0-9.]+(?:[eE][-+]?[0-9]+)?|nan|inf))(?:\s|$)", re.M)
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|Unable to open input file|^Undefined parameter|failed!", re.M)
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {root}/asap7/models/osdi/bsimcmg.osdi\n"
+
+
+def deck(corner, body, params=None):
+    """A whole deck: title, defaults, header, cells, then the bench body without its title."""
+    lines = body.strip("\n").split("\n")
+    title, rest = lines[0], "\n".join(lines[1:])
+    rest = re.sub(r"(?im)^\.end\s*$", "", rest)
+    defaults = ".param wire_scale=1 res_scale=1 cap_scale=1\n"
+    extra = "".join(f".param {key}={value}\n" for key, value in (params or {}).items())
+    # The last .param wins, so the run's own values follow the bench's
+    # defaults.  ngspice can lose the last of several redefined parameters on
+    # a line, hence the spare line after them.
+    spare = ".param " + " ".join(f"spare{index}=0" for index in range(20)) + "\n"
+    return f"{title}\n{defaults}{corner.header_text()}{corner.netlist_text()}\n{rest}\n{extra}{spare}.end\n"
+
+
+def run(corner, body, folder, params=None, stop=None, timeout=3600):
+    """Run a bench body in its own folder and return the values that it prints.
+
+    stop is the transient's end in seconds; a run that ends early fails even if
+    ngspice exits 0.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(root=os.environ["PDK_ROOT"]))
+    (folder / "run.sp").write_text(deck(corner, body, params))
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout, env=env)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{folder}: ngspice ran past {timeout} s") from error
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    bad = [line for line in log.split("\n") if ERROR.search(line)]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{folder}: ngspice failed: {(bad or [f'exit {done.returncode}'])[0].strip()}")
+    if stop is not None:
+        last = re.findall(r"^\s*last_time\s*=\s*(\S+)", log, re.M)
+        if not last or float(last[-1]) < stop * 0.999:
+            raise SimulationError(f"{folder}: the transient stopped before {stop:g} s")
+    return {name.lower(): float(value) for name, value in VALUE.findall(log)}
+
+
+def read_table(path, columns):
+    """A wrdata file as a list of columns (time, then each vector)."""
+    import numpy as np
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2:
+        raise SimulationError(f"{path} holds no samples")
+    # wrdata writes a time column before each vector
+    width = 2 * columns
+    if data.shape[1] != width:
+        raise SimulationError(f"{path} has {data.shape[1]} columns, not {width}")
+    return [data[:, 0]] + [data[:, 2 * index + 1] for index in range(columns)]
