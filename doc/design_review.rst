@@ -1,0 +1,170 @@
+=====================================
+Receive Clock PLL: Design Review
+=====================================
+
+1. Scope
+========
+
+The plan was reviewed before any design work by reviewers who had no part in
+it and were given only the specification, the locked rows and the plan. They
+worked concrete cases by hand and with short numpy sums on the plan's own
+numbers, and simulated nothing. A second reading of the plan against the
+specification added the cases R2-1 to R2-5, again without simulation. The
+plan was fixed after both, and no limit was eased.
+
+2. Findings
+===========
+
+Each finding is listed in the following table with its severity, the fix now
+in the design (or the reason for none) and the row or run that covers it.
+"Pending" means that the covering run is not built yet and stands on the
+pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - serious
+     - Band coverage taken from guessed corner factors ends 25 MHz short of
+       4.75 GHz at ss, and the ends were read at full steering where the
+       slope is zero.
+     - Coverage sized from corner factors measured on the ring bench with
+       cap_scale and with doubled wire loads. Range is read at a tune of
+       ±0.2 V.
+     - Ring bench rows range_low and range_high at every corner. Doubled-load
+       report and crossings pending.
+   * - DR-2
+     - serious
+     - A five-step binary search stops up to one band step from mid-scale,
+       where the tune may not reach the target, and nothing is flagged.
+     - A sixth count of the neighbouring band, the nearer count wins. Band
+       step at most 0.4 of the fine range, and band_overlap at 50%.
+     - Row band_overlap. The logic bench cases around a band's mid-scale are
+       pending with the logic.
+   * - DR-3
+     - serious
+     - The out-of-range flag was decided from mid-scale counts only, and band
+       0 was never counted.
+     - At an end band the counts at both tune presets decide the flag, which
+       also sets cal_fail.
+     - Pending with the logic (row range_flag).
+   * - DR-4
+     - moderate
+     - A dead tune gives a count difference of zero and an unknown trim code,
+       and a small difference overflows the 5-bit code.
+     - The code is clamped, and a clamp or a difference of zero or less sets
+       cal_fail and trim_limit.
+     - Pending with the logic (row logic_bench, case where calibration can't
+       succeed).
+   * - DR-5
+     - serious
+     - Loop bandwidth had no definition, and the first cut sat either over
+       12 MHz (closed-loop -3 dB) or 0.3 MHz from 8 MHz at ss (crossover).
+     - Bandwidth is the unity-gain frequency of the loop gain with the
+       sampling delay. Icp = (16 + trim) × 1.4 µA, 44.8 µA at mid-scale.
+     - Pending with the blocks bench (rows bandwidth_low, bandwidth_high,
+       phase_margin).
+   * - DR-6
+     - serious
+     - The trim measures a secant, whose ratio to the local slope moves the
+       crossover from 6.6 to 10.7 MHz. Counting right after a preset switch
+       reads 15% low.
+     - Lock points within half a band step of mid-scale, four counts at each
+       preset, 256 cycles of settling after every change, taps and switches
+       of at most 10 kΩ, and the model uses the local slope.
+     - Pending with the blocks bench and the logic.
+   * - DR-7
+     - serious
+     - A lock run started from the preset mid-scale wanders 136 ps, and a
+       tune 1.5 mV off the lock point leaves 4.9 ps of wander.
+     - The lock bench bisects the ring bench for the tune that gives 4 GHz
+       within 1 mV and starts both filter nodes there, with the loop held
+       open until the ring and divider have settled.
+     - Lock bench, rows lock_typical and lock_corners.
+   * - DR-8
+     - serious
+     - From 40 ps off lock the last 16 cycles wander 5.24 ps at ff with an
+       8 MHz crossover.
+     - Start 20 ps off lock.
+     - Lock bench, row lock_corners.
+   * - DR-9
+     - moderate
+     - A static offset above 7 ps fails the model agreement row although the
+       loop dynamics agree.
+     - The model carries the PFD and pump offset measured at the same corner.
+     - Pending with the model (row model_agreement).
+   * - DR-10
+     - serious
+     - The planned CI run was over its 30-minute aim before any fault, and the
+       lock bench met the default run limit.
+     - A CPU table for every bench, a 45-minute limit on the lock bench, and
+       faults aimed at short benches.
+     - CPU time of the lock run and of CI recorded in the README.
+   * - DR-11
+     - serious
+     - Input-pair offsets of 17 mV over a slope of 6 to 9 mV/ps give 1.9 to
+       2.8 ps per phase interval, against a budget of 0.7 ps.
+     - Largest swing that the headroom allows, wide devices as unit instances
+       of at least four fins, phase averaging if still short.
+     - Pending with the mismatch bench (row phase_spacing).
+   * - DR-12
+     - moderate
+     - The divider input on ph0 alone adds 0.7 ps to two intervals.
+     - An equal dummy divider input on ph1 to ph7.
+     - pll_core carries the dummies. The mismatch bench is pending.
+   * - DR-13
+     - serious
+     - A bias-made common mode moves from 0.3 to 0.55 V over corners and
+       leaves the pump's upper source unsaturated at 0.665 V.
+     - vcm = vdd/2 from a resistive divider. At least 0.1 V across every
+       pump current source over vcm ± 0.1 V on each side at 0.665 V.
+     - Pump bench figure compliance_min_v at every corner.
+   * - DR-14
+     - moderate
+     - The model cards hold no noise parameters, so flicker noise comes from
+       BSIM-CMG's defaults.
+     - Every noise figure names the parameters used and says that it is an
+       estimate from simulated sensitivities and default device noise.
+     - Pending with the blocks bench (row jitter).
+   * - R2-1
+     - serious
+     - A band chosen cold is never shown to hold lock when the die warms to
+       125 °C, and no budget limits that drift.
+     - A ring row that holds the calibrated band over temperature and supply.
+     - Pending (fixed-band drift row).
+   * - R2-2
+     - serious
+     - Static phase error is judged on a matched PFD and pump, while one
+       sigma of source mismatch gives several ps.
+     - A fixed-seed mismatch run of the input buffers, PFD, pump and CMFB,
+       added to the lock run's offset.
+     - Pending (pump mismatch row).
+   * - R2-3
+     - serious
+     - The polarity of the divider's extension bit was open, so logic and
+       divider could disagree and the loop could lock at no N.
+     - div_mod[4:0] is N in binary, and bit 4 high selects all four cells.
+       The divider bench uses these codes.
+     - Divider bench at N = 13 to 19. A bench joining the logic's codes to
+       the divider is pending with the logic.
+   * - R2-4
+     - serious
+     - The bandwidth rows use a trim computed in Python, not the code that
+       the logic returns, so a changed preset step goes unseen.
+     - The bandwidth rows take the pump code that the logic returns for the
+       corner's measured preset step, tuning curve and pump current.
+     - Pending with the logic and the blocks bench.
+   * - R2-5
+     - moderate
+     - The range rows read the end bands at ±0.2 V, while the search judges
+       them at the ±0.1 V presets, so a reachable end frequency is flagged out
+       of range.
+     - Rows that require the end bands to reach 3.25 GHz at the low preset and
+       4.75 GHz at the high preset, with the real preset taps.
+     - Pending (preset range rows).
