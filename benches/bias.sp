@@ -1,0 +1,77 @@
+bias bench: start-up from a supply ramp
+* =============================================================================
+* bias.sp: bias start-up from a supply ramp into its loads
+* =============================================================================
+
+* -----------------------------------------------------------------------------
+* Supply
+* -----------------------------------------------------------------------------
+* The ramp, stop time and step are set by the caller (ramp, stop, max_step).
+
+vdd     supply 0   pwl(0 0 {ramp} {vdd})
+Rsupply supply vdd 5
+vss     vss    0   0
+
+* -----------------------------------------------------------------------------
+* Bias and its loads
+* -----------------------------------------------------------------------------
+
+Xbias vdd vss vcm vtap_hi vtap_lo ib_pump ib_tune ib_ring bias
+
+* consumer diodes
+* The three sizes put the outputs near the low, middle and high end of the
+* consumers' diode voltages (0.25 to 0.45 V).
+vsense_pump ib_pump   load_pump 0
+vsense_tune ib_tune   load_tune 0
+vsense_ring ib_ring   load_ring 0
+Nload_pump  load_pump load_pump vss vss nmos_lvt nfin=4  l=40n
+Nload_tune  load_tune load_tune vss vss nmos_lvt nfin=16 l=40n
+Nload_ring  load_ring load_ring vss vss nmos_lvt nfin=1  l=20n
+
+* -----------------------------------------------------------------------------
+* Run
+* -----------------------------------------------------------------------------
+
+.options method=trap
+.tran 10p {stop} 0 {max_step}
+
+.control
+save all @n.xbias.np_core1[vdssat] @n.xbias.nn_wide1[vdssat] @n.xbias.np_pump1[vdssat]
++ @n.xbias.np_tune1[vdssat] @n.xbias.np_ring1[vdssat] @n.xbias.np_push1[vdssat]
++ @n.xbias.nn_pull1[vdssat] @n.xbias.nn_kick[ids] @n.xbias.np_invert[ids] @n.xbias.np_charge[ids]
+run
+wrdata bias_startup.txt v(vdd) i(vsense_pump) i(vsense_tune) i(vsense_ring)
+
+* final values
+let end        = length(time) - 1
+let ib_pump_ua = i(vsense_pump)[end] * 1e6
+let ib_tune_ua = i(vsense_tune)[end] * 1e6
+let ib_ring_ua = i(vsense_ring)[end] * 1e6
+let vload_lo_v = v(load_tune)[end]
+let vload_hi_v = v(load_ring)[end]
+let vcm_v      = v(vcm)[end]
+let tap_hi_mv  = (v(vtap_hi)[end] - v(vcm)[end]) * 1e3
+let tap_lo_mv  = (v(vcm)[end] - v(vtap_lo)[end]) * 1e3
+let supply_ua  = -i(vdd)[end] * 1e6
+let supply_v   = v(vdd)[end]
+print ib_pump_ua ib_tune_ua ib_ring_ua vload_lo_v vload_hi_v vcm_v
+print tap_hi_mv tap_lo_mv supply_ua supply_v
+
+* saturation margins, |vds| - vdssat
+let sat_core_mv = (v(vdd)[end] - v(xbias.ngate)[end] - @n.xbias.np_core1[vdssat][end]) * 1e3
+let sat_wide_mv = (v(xbias.pgate)[end] - v(xbias.degen)[end] - @n.xbias.nn_wide1[vdssat][end]) * 1e3
+let sat_pump_mv = (v(vdd)[end] - v(ib_pump)[end] - @n.xbias.np_pump1[vdssat][end]) * 1e3
+let sat_tune_mv = (v(vdd)[end] - v(ib_tune)[end] - @n.xbias.np_tune1[vdssat][end]) * 1e3
+let sat_ring_mv = (v(vdd)[end] - v(ib_ring)[end] - @n.xbias.np_ring1[vdssat][end]) * 1e3
+let sat_push_mv = (v(vdd)[end] - v(vtap_hi)[end] - @n.xbias.np_push1[vdssat][end]) * 1e3
+let sat_pull_mv = (v(vtap_lo)[end] - @n.xbias.nn_pull1[vdssat][end]) * 1e3
+print sat_core_mv sat_wide_mv sat_pump_mv sat_tune_mv sat_ring_mv sat_push_mv sat_pull_mv
+
+* start-up leg once started
+let startup_leg_na = (abs(@n.xbias.nn_kick[ids][end]) + abs(@n.xbias.np_invert[ids][end]) + abs(@n.xbias.np_charge[ids][end])) * 1e9
+print startup_leg_na
+
+let last_time = time[length(time)-1]
+print last_time
+.endc
+.end
