@@ -1,0 +1,74 @@
+* =============================================================================
+* phase_buffer.sp: ring pair to rail-to-rail complementary phases
+* =============================================================================
+
+.subckt phase_buffer vdd vss in_p in_n out_p out_n
+
+* -----------------------------------------------------------------------------
+* Input coupling and self-bias
+* -----------------------------------------------------------------------------
+* Rf and Cc give an RC of 3 ns (53 MHz), far below the lowest ring frequency.
+* With a 0.3 V ring swing the self-bias settles to 2 mV in 2.5 to 6 ns. A near
+* rail-to-rail swing lowers the loop gain and takes up to 11 ns.
+Cc_p  in_p  a_p  {60f*cap_scale}    $ about 10x the first inverter input
+Cc_n  in_n  a_n  {60f*cap_scale}    $ matches Cc_p
+Rf_p  b_p   a_p  {50k*res_scale}    $ RC 3 ns with Cc
+Rf_n  b_n   a_n  {50k*res_scale}    $ matches Rf_p
+
+* first inverter
+* The self-bias cancels only part of this inverter threshold offset, and the
+* rest moves the output phase, so it gets the most units.
+Nn1_p  b_p    a_p    vss  vss  nmos_lvt  nfin=4   l=20n m=12   $ 12 units, the largest phase error term
+Np1_p  b_p    a_p    vdd  vdd  pmos_lvt  nfin=4   l=20n m=12   $ equal fins put the trip point near vdd/2
+Nn1_n  b_n    a_n    vss  vss  nmos_lvt  nfin=4   l=20n m=12   $ matches side p
+Np1_n  b_n    a_n    vdd  vdd  pmos_lvt  nfin=4   l=20n m=12   $ matches side p
+
+* -----------------------------------------------------------------------------
+* Inverter chain
+* -----------------------------------------------------------------------------
+Nn2_p  c_p    b_p    vss  vss  nmos_lvt  nfin=4   l=20n m=8   $ 4-fin units, next largest offset term
+Np2_p  c_p    b_p    vdd  vdd  pmos_lvt  nfin=4   l=20n m=8   $ 4-fin units, next largest offset term
+Nn2_n  c_n    b_n    vss  vss  nmos_lvt  nfin=4   l=20n m=8   $ matches side p
+Np2_n  c_n    b_n    vdd  vdd  pmos_lvt  nfin=4   l=20n m=8   $ matches side p
+
+Nn3_p  d_p    c_p    vss  vss  nmos_lvt  nfin=8   l=20n m=6   $ fanout 1.5
+Np3_p  d_p    c_p    vdd  vdd  pmos_lvt  nfin=8   l=20n m=6   $ fanout 1.5
+Nn3_n  d_n    c_n    vss  vss  nmos_lvt  nfin=8   l=20n m=6   $ matches side p
+Np3_n  d_n    c_n    vdd  vdd  pmos_lvt  nfin=8   l=20n m=6   $ matches side p
+
+* output driver
+Nn4_p  out_p  d_p    vss  vss  nmos_lvt  nfin=8   l=20n m=8   $ fanout 5 into the 35 fF lane load
+Np4_p  out_p  d_p    vdd  vdd  pmos_lvt  nfin=8   l=20n m=8   $ fanout 5 into the 35 fF lane load
+Nn4_n  out_n  d_n    vss  vss  nmos_lvt  nfin=8   l=20n m=8   $ matches side p
+Np4_n  out_n  d_n    vdd  vdd  pmos_lvt  nfin=8   l=20n m=8   $ matches side p
+
+* -----------------------------------------------------------------------------
+* Cross-coupled pairs
+* -----------------------------------------------------------------------------
+Nxcn_p  c_n    c_p    vss  vss  nmos_lvt  nfin=4   l=20n m=4   $ half of the second inverter
+Nxcp_p  c_n    c_p    vdd  vdd  pmos_lvt  nfin=4   l=20n m=4   $ half of the second inverter
+Nxcn_n  c_p    c_n    vss  vss  nmos_lvt  nfin=4   l=20n m=4   $ matches side p
+Nxcp_n  c_p    c_n    vdd  vdd  pmos_lvt  nfin=4   l=20n m=4   $ matches side p
+
+* This pair is strong because it halves the rise and fall skew of the pair at
+* ss, where the pmos is slowest.
+Nxdn_p  d_n    d_p    vss  vss  nmos_lvt  nfin=8   l=20n m=4   $ two thirds of the third inverter
+Nxdp_p  d_n    d_p    vdd  vdd  pmos_lvt  nfin=8   l=20n m=4   $ two thirds of the third inverter
+Nxdn_n  d_p    d_n    vss  vss  nmos_lvt  nfin=8   l=20n m=4   $ matches side p
+Nxdp_n  d_p    d_n    vdd  vdd  pmos_lvt  nfin=8   l=20n m=4   $ matches side p
+
+* -----------------------------------------------------------------------------
+* Wire load
+* -----------------------------------------------------------------------------
+Cw_ap   a_p     vss  {0.15f*wire_scale}
+Cw_an   a_n     vss  {0.15f*wire_scale}
+Cw_bp   b_p     vss  {0.15f*wire_scale}
+Cw_bn   b_n     vss  {0.15f*wire_scale}
+Cw_cp   c_p     vss  {0.15f*wire_scale}
+Cw_cn   c_n     vss  {0.15f*wire_scale}
+Cw_dp   d_p     vss  {0.15f*wire_scale}
+Cw_dn   d_n     vss  {0.15f*wire_scale}
+Cw_outp out_p   vss  {0.15f*wire_scale}
+Cw_outn out_n   vss  {0.15f*wire_scale}
+
+.ends phase_buffer
