@@ -1,0 +1,326 @@
+# =============================================================================
+# pump.py: PFD, charge pump and loop filter figures
+# =============================================================================
+
+import argparse
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from rxpll import spice
+
+BENCHES = spice.ROOT / "benches"
+TRIM_CODES = (0, 16, 31)
+MID_CODE = 16
+PERIOD = 4e-9
+FIRST_EDGE = 1.5e-9
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Measurements
+# -----------------------------------------------------------------------------
+
+def _series(time, *signals):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise MeasurementError("a waveform needs at least two samples")
+    if not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must be finite and strictly increasing")
+    out = []
+    for signal in signals:
+        signal = np.asarray(signal, dtype=float)
+        if signal.shape != time.shape:
+            raise MeasurementError(f"a signal has {signal.size} samples against {time.size} times")
+        if not np.all(np.isfinite(signal)):
+            raise MeasurementError("a signal holds a non-finite sample")
+        out.append(signal)
+    return time, out
+
+
+def crossings(time, signal, level, rising=True):
+    """Times at which the signal crosses level in one direction, interpolated."""
+    time, (signal,) = _series(time, signal)
+    above = signal > level
+    index = np.where(~above[:-1] & above[1:])[0] if rising else np.where(above[:-1] & ~above[1:])[0]
+    step = signal[index + 1] - signal[index]
+    return time[index] + (level - signal[index]) * (time[index + 1] - time[index]) / step
+
+
+def pulses(time, signal, level):
+    """Start and width of every high pulse that begins and ends in the record."""
+    rises = crossings(time, signal, level, rising=True)
+    falls = crossings(time, signal, level, rising=False)
+    found = []
+    for start in rises:
+        later = falls[falls > start]
+        if later.size:
+            found.append((float(start), float(later[0] - start)))
+    return found
+
+
+def window_charge(time, current, start, stop):
+    """Integral of the current from start to stop (trapezoidal, ends interpolated)."""
+    time, (current,) = _series(time, current)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, current)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2)
+
+
+def cycle_table(time, up, dn, current_p, current_n, edges, level):
+    """UP width, DN width and net differential charge for each reference edge.
+
+    Each cycle runs from a quarter period before its edge to three quarters
+    after it. The charge is the mean of the charge into ctrl_p and out of ctrl_n.
+    """
+    time, (up, dn, current_p, current_n) = _series(time, up, dn, current_p, current_n)
+    difference = (current_p - current_n) / 2
+    up_pulses, dn_pulses = pulses(time, up, level), pulses(time, dn, level)
+    rows = []
+    for edge in edges:
+        start, stop = edge - PERIOD / 4, edge + 3 * PERIOD / 4
+        widths = []
+        for found in (up_pulses, dn_pulses):
+            inside = [width for begin, width in found if start <= begin < stop]
+            if len(inside) != 1:
+                raise MeasurementError(f"{len(inside)} pulses in the cycle at {edge:g} s, not one")
+            widths.append(inside[0])
+        rows.append((widths[0], widths[1], window_charge(time, difference, start, stop)))
+    return rows
+
+
+def zero_crossing(offsets, values):
+    """Offset at which the values change sign, interpolated; the one nearest zero offset."""
+    offsets, values = np.asarray(offsets, dtype=float), np.asarray(values, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 2 or offsets.shape != values.shape:
+        raise MeasurementError("zero crossing needs two or more offsets, each with one value")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(values))):
+        raise MeasurementError("zero crossing got a non-finite value")
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasurementError("offsets must be strictly increasing")
+    roots = [float(offset) for offset, value in zip(offsets, values) if value == 0]
+    for index in range(offsets.size - 1):
+        low, high = values[index], values[index + 1]
+        if low * high < 0:
+            roots.append(float(offsets[index] - low * (offsets[index + 1] - offsets[index]) / (high - low)))
+    if not roots:
+        raise MeasurementError("the net charge does not change sign over the offsets")
+    return min(roots, key=abs)
+
+
+def dead_zone(offsets, charges, static):
+    """Largest distance from the static offset at which the charge is under half its gain.
+
+    The gain is the secant between the outermost offsets. Zero means that every
+    tested offset drew at least half the linear charge.
+    """
+    offsets, charges = np.asarray(offsets, dtype=float), np.asarray(charges, dtype=float)
+    if offsets.size < 3 or offsets.shape != charges.shape:
+        raise MeasurementError("dead zone needs three or more offsets, each with one charge")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    gain = (charges[-1] - charges[0]) / (offsets[-1] - offsets[0])
+    if not gain > 0:
+        raise MeasurementError("the net charge does not rise with the offset")
+    distance = offsets - static
+    weak = np.abs(charges) < 0.5 * gain * np.abs(distance)
+    wrong = charges * distance < 0
+    dead = np.abs(distance)[weak | wrong]
+    return float(dead.max()) if dead.size else 0.0
+
+
+def mismatch_pct(current_up, current_dn):
+    """Worst UP/DN difference as a percentage of their mean, point by point."""
+    current_up, current_dn = np.asarray(current_up, dtype=float), np.asarray(current_dn, dtype=float)
+    if current_up.size == 0 or current_up.shape != current_dn.shape:
+        raise MeasurementError("UP and DN currents must have the same points")
+    mean = (current_up + current_dn) / 2
+    if not np.all(np.isfinite(mean)) or np.any(mean <= 0):
+        raise MeasurementError("UP and DN currents must be positive")
+    return float(np.max(np.abs(current_up - current_dn) / mean) * 100)
+
+
+def switch_resistance(across, current, least_current=1e-6):
+    """Largest voltage-over-current ratio where the current is large enough to judge."""
+    across, current = np.asarray(across, dtype=float), np.asarray(current, dtype=float)
+    if across.size == 0 or across.shape != current.shape:
+        raise MeasurementError("switch voltages and currents must have the same points")
+    used = np.abs(current) >= least_current
+    if not np.any(used):
+        raise MeasurementError("no point carries enough current to measure a switch")
+    ratio = across[used] / current[used]
+    if np.any(ratio <= 0):
+        raise MeasurementError("a switch carries current against its voltage")
+    return float(ratio.max())
+
+
+# -----------------------------------------------------------------------------
+# Pump bench
+# -----------------------------------------------------------------------------
+# Columns of pump_STATE_CODE.txt, after the sweep of the differential voltage.
+
+PUMP_COLUMNS = ("ctrl_p", "ctrl_n", "vcm", "current", "ib_pump", "source_up", "sink_up", "source_dn", "sink_dn",
+                "dummy")
+PRESET_COLUMNS = ("ctrl_p", "ctrl_n", "vcm", "vtap_hi", "vtap_lo", "current")
+
+
+def _table(path, names):
+    columns = spice.read_table(path, len(names))
+    return {"sweep": columns[0], **dict(zip(names, columns[1:]))}
+
+
+def pump_figures(folder):
+    """Figures of a finished pump bench, read from its folder."""
+    folder = Path(folder)
+    figures = {}
+    least_source, cm_error, mismatch, residual, tracking = [], [], [], [], []
+    for code in TRIM_CODES:
+        up = _table(folder / f"pump_1_{code}.txt", PUMP_COLUMNS)
+        dn = _table(folder / f"pump_2_{code}.txt", PUMP_COLUMNS)
+        both = _table(folder / f"pump_3_{code}.txt", PUMP_COLUMNS)
+        centre = int(np.argmin(np.abs(up["sweep"])))
+        if abs(up["sweep"][centre]) > 1e-6:
+            raise MeasurementError("the pump sweep does not pass through zero differential")
+        current_up, current_dn = up["current"], -dn["current"]
+        icp = (current_up[centre] + current_dn[centre]) / 2
+        figures[f"icp_{code}_ua"] = icp * 1e6
+        mismatch.append(mismatch_pct(current_up, current_dn))
+        residual.append(float(np.max(np.abs(both["current"])) / icp * 100))
+        for table in (up, dn, both):
+            least_source.append(min(table[name].min() for name in ("source_up", "sink_up", "source_dn", "sink_dn")))
+            cm_error.append(float(np.max(np.abs((table["ctrl_p"] + table["ctrl_n"]) / 2 - table["vcm"]))))
+            tracking.append(float(np.abs(table["dummy"]).max()))
+        if code == MID_CODE:
+            figures["ib_pump_ua"] = up["ib_pump"][centre] * 1e6
+            figures["up_dn_mismatch_pct"] = mismatch[-1]
+            figures["up_dn_mismatch_zero_pct"] = abs(current_up[centre] - current_dn[centre]) / icp * 100
+    figures["icp_mid_ua"] = figures[f"icp_{MID_CODE}_ua"]
+    figures["icp_ratio"] = figures["icp_mid_ua"] / figures["ib_pump_ua"]
+    figures["icp_low_rel"] = figures["icp_0_ua"] / figures["icp_mid_ua"]
+    figures["icp_high_rel"] = figures["icp_31_ua"] / figures["icp_mid_ua"]
+    figures["up_dn_mismatch_worst_pct"] = max(mismatch)
+    figures["both_on_residual_pct"] = max(residual)
+    figures["compliance_min_v"] = float(min(least_source))
+    figures["cmfb_error_mv"] = max(cm_error) * 1e3
+    figures["dummy_error_mv"] = max(tracking) * 1e3
+
+    taps = {1: ("vcm", "vcm"), 2: ("vtap_lo", "vtap_hi"), 3: ("vtap_hi", "vtap_lo")}
+    worst = 0.0
+    for mode, (tap_p, tap_n) in taps.items():
+        table = _table(folder / f"preset_{mode}.txt", PRESET_COLUMNS)
+        worst = max(worst, switch_resistance(table[tap_p] - table["ctrl_p"], table["current"]),
+                    switch_resistance(table["ctrl_n"] - table[tap_n], table["current"]))
+    figures["preset_switch_kohm"] = worst / 1e3
+    _, held = spice.read_table(folder / "preset_pump.txt", 1)
+    figures["preset_pump_ua"] = float(np.abs(held).max()) * 1e6
+    return figures
+
+
+def run_pump(corner, folder):
+    folder = Path(folder)
+    spice.run(corner, (BENCHES / "pump.sp").read_text(), folder)
+    return pump_figures(folder)
+
+
+# -----------------------------------------------------------------------------
+# PFD bench
+# -----------------------------------------------------------------------------
+
+PFD_COLUMNS = ("up", "dn", "current_p", "current_n", "supply", "ctrl_p", "ctrl_n", "vcm")
+
+
+def pfd_schedule(body):
+    """Offsets of the bench's cycles, in seconds, from its .param line."""
+    found = dict(re.findall(r"\boffset(\d+)=(-?[0-9.]+)p\b", body))
+    if not found:
+        raise MeasurementError("the PFD bench names no offsets")
+    return [float(found[str(index)]) * 1e-12 for index in range(len(found))]
+
+
+def pfd_cycles(corner, folder, tune=0.0):
+    """Offsets, UP widths, DN widths, charges and supply current of a PFD bench run."""
+    body = (BENCHES / "pfd.sp").read_text()
+    body, count = re.subn(r"(?m)^\.param tune=\S+", f".param tune={tune:g}", body)
+    if count != 1:
+        raise MeasurementError("the PFD bench has no tune parameter")
+    offsets = pfd_schedule(body)
+    stop = FIRST_EDGE + len(offsets) * PERIOD
+    folder = Path(folder)
+    spice.run(corner, body, folder, stop=stop)
+    time, *columns = spice.read_table(folder / "pfd.txt", len(PFD_COLUMNS))
+    wave = dict(zip(PFD_COLUMNS, columns))
+    edges = [FIRST_EDGE + index * PERIOD for index in range(len(offsets))]
+    rows = cycle_table(time, wave["up"], wave["dn"], wave["current_p"], wave["current_n"], edges, corner.vdd / 2)
+    measured = slice(1, None)
+    supply = -window_charge(time, wave["supply"], edges[1] - PERIOD / 4, stop) / (stop - edges[1] + PERIOD / 4)
+    return np.array(offsets[measured]), np.array(rows[measured]), supply
+
+
+def static_offset(corner, folder, tune=0.0):
+    """Static phase offset of PFD and pump in seconds, positive when fb must lag ref.
+
+    It is the ref-to-fb offset at which the net charge into the differential
+    filter over one reference cycle is zero, with the filter at tune volts.
+    """
+    offsets, rows, _ = pfd_cycles(corner, folder, tune)
+    return zero_crossing(offsets, rows[:, 2])
+
+
+def pfd_figures(offsets, rows, supply, vdd):
+    up, dn, charge = rows[:, 0], rows[:, 1], rows[:, 2]
+    zero = np.where(offsets == 0)[0]
+    if zero.size != 1:
+        raise MeasurementError("the PFD bench needs exactly one cycle at zero offset")
+    static = zero_crossing(offsets, charge)
+    near = np.abs(offsets) <= 30e-12
+    width_gain = np.polyfit(offsets[near], (up - dn)[near], 1)[0]
+    charge_gain = np.polyfit(offsets[near], charge[near], 1)[0]
+    return {
+        "reset_pulse_ps": (up[zero[0]] + dn[zero[0]]) / 2 * 1e12,
+        "static_offset_ps": static * 1e12,
+        "dead_zone_ps": dead_zone(offsets, charge, static) * 1e12,
+        "width_gain": width_gain,
+        "charge_gain_ua": charge_gain * 1e6,
+        "pfd_pump_power_uw": supply * vdd * 1e6,
+    }
+
+
+# -----------------------------------------------------------------------------
+# Command
+# -----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="PFD, pump and filter benches at one corner")
+    parser.add_argument("--corner", help="locked corner when signoff names none")
+    parser.add_argument("--folder", help="run folder (a new temporary one by default)")
+    parser.add_argument("--tune", type=float, default=0.0, help="differential control voltage of the PFD bench")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder or tempfile.mkdtemp(prefix="rxpll_pump_"))
+    try:
+        corner = spice.corner(args.corner)
+        figures = run_pump(corner, folder / "pump")
+        offsets, rows, supply = pfd_cycles(corner, folder / "pfd", args.tune)
+        figures.update(pfd_figures(offsets, rows, supply, corner.vdd))
+    except (spice.SimulationError, MeasurementError) as error:
+        print(f"pump benches failed: {error}", file=sys.stderr)
+        return 1
+    print(f"# corner {corner.name}")
+    for offset, (up, dn, charge) in zip(offsets, rows):
+        print(f"# offset {offset * 1e12:7.1f} ps   up {up * 1e12:7.2f} ps   dn {dn * 1e12:7.2f} ps   "
+              f"charge {charge * 1e15:8.4f} fC")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
