@@ -1,0 +1,189 @@
+# =============================================================================
+# divider.py: divider counting bench, N = 13 to 19
+# =============================================================================
+
+import argparse
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from rxpll import spice
+
+BENCH = spice.ROOT / "benches" / "divider.sp"
+
+# -----------------------------------------------------------------------------
+# Run settings
+# -----------------------------------------------------------------------------
+# The first output period after the clock starts is not counted, because the
+# chain starts from its power-up state.  From some states a 2/3 chain needs up
+# to three output periods to fall into its cycle, and a start that slow would
+# show here as wrong counts, never hide one.
+
+CODES         = tuple(range(13, 20))
+FREQUENCIES   = (2.3e9, 6.7e9)
+START         = 1e-9
+SETTLE        = 1
+INTERVALS     = 2
+POWER_CLOCK   = 4e9
+POWER_CODE    = 16
+SEARCH_CODE   = 19
+SEARCH_FACTOR = 1.5
+SEARCH_LIMIT  = 20e9
+SEARCH_STEPS  = 2
+
+
+# -----------------------------------------------------------------------------
+# Edge counting
+# -----------------------------------------------------------------------------
+
+def _trace(time, signal, name):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or signal.shape != time.shape:
+        raise ValueError(f"{name}: time and signal must be 1-D and of equal length")
+    if time.size < 2:
+        raise ValueError(f"{name}: fewer than two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise ValueError(f"{name}: samples that are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError(f"{name}: time does not increase")
+    return time, signal
+
+
+def rising_edges(time, signal, level, name="signal"):
+    """Times at which signal rises through level, linearly interpolated."""
+    time, signal = _trace(time, signal, name)
+    index = np.nonzero((signal[:-1] < level) & (signal[1:] >= level))[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def cycle_counts(time, clock, output, level, after=0.0):
+    """Clock rising edges between consecutive output rising edges later than after."""
+    clock_edges = rising_edges(time, clock, level, "clock")
+    if clock_edges.size == 0:
+        raise ValueError("clock: no rising edge")
+    output_edges = rising_edges(time, output, level, "output")
+    output_edges = output_edges[output_edges > after]
+    return [int(np.count_nonzero((clock_edges >= start) & (clock_edges < stop)))
+            for start, stop in zip(output_edges[:-1], output_edges[1:])]
+
+
+def wrong_counts(counts, n, intervals):
+    """Counts other than n, plus every expected interval that never came."""
+    return sum(1 for count in counts if count != n) + max(0, intervals - len(counts))
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+def bench(frequency, code, stop):
+    text = BENCH.read_text()
+    line = f".param fclk={frequency:.6g} code={code} tstop={stop:.6g}"
+    text, found = re.subn(r"(?m)^\.param fclk=.*$", line, text)
+    if found != 1:
+        raise spice.SimulationError(f"{BENCH} has no single '.param fclk=' line")
+    return text
+
+
+def count_run(corner, folder, frequency, code, intervals=INTERVALS):
+    """The cycle counts of one run, the number of them that are wrong, and the divider power."""
+    period = code / frequency
+    after = START + SETTLE * period
+    stop = after + (intervals + 1) * period + 0.5e-9
+    folder = Path(folder)
+    values = spice.run(corner, bench(frequency, code, stop), folder, stop=stop)
+    if "divider_current" not in values:
+        raise spice.SimulationError(f"{folder}: divider_current was not measured")
+    time, clock, output = spice.read_table(folder / "divider.dat", 2)
+    counts = cycle_counts(time, clock, output, corner.vdd / 2, after)
+    return counts, wrong_counts(counts, code, intervals), -values["divider_current"] * corner.vdd
+
+
+def miscounts(corner, folder, frequencies=FREQUENCIES, workers=2):
+    """Wrong counts over N = 13 to 19 at each frequency."""
+    folder = Path(folder)
+    cases = [(frequency, code) for frequency in frequencies for code in CODES]
+
+    def one(case):
+        frequency, code = case
+        return count_run(corner, folder / f"f{frequency / 1e9:g}_n{code}", frequency, code)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(one, cases))
+    for (frequency, code), (counts, wrong, _) in zip(cases, results):
+        if wrong:
+            print(f"# {frequency / 1e9:g} GHz, N = {code}: counts {counts}")
+    return sum(wrong for _, wrong, _ in results)
+
+
+def max_frequency(corner, folder, start, code=SEARCH_CODE):
+    """Highest clock that counts right at one code, and whether a miscount bounded it.
+
+    The clock rises by SEARCH_FACTOR until a run miscounts or SEARCH_LIMIT is
+    passed, then the last interval is halved SEARCH_STEPS times.
+    """
+    folder = Path(folder)
+
+    def counts_right(frequency):
+        return count_run(corner, folder / f"search_{frequency / 1e9:.4g}", frequency, code)[1] == 0
+
+    good, bad = None, None
+    frequency = start
+    while frequency <= SEARCH_LIMIT:
+        if not counts_right(frequency):
+            bad = frequency
+            break
+        good = frequency
+        frequency *= SEARCH_FACTOR
+    if good is None or bad is None:
+        return good, bad is not None
+    for _ in range(SEARCH_STEPS):
+        middle = (good + bad) / 2
+        if counts_right(middle):
+            good = middle
+        else:
+            bad = middle
+    return good, True
+
+
+# -----------------------------------------------------------------------------
+# Command
+# -----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Divider counts at the slowest and fastest clock")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--wire-scale", type=float, default=None)
+    parser.add_argument("--folder", default="/tmp/rxpll_divider")
+    parser.add_argument("--frequencies", type=float, nargs=2, default=FREQUENCIES)
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--no-search", action="store_true")
+    args = parser.parse_args(argv)
+    try:
+        corner = spice.corner(args.corner, args.wire_scale)
+        folder = Path(args.folder) / corner.name
+        wrong = miscounts(corner, folder, tuple(args.frequencies), args.workers)
+        print(f"divider_miscounts = {wrong}")
+        _, _, power = count_run(corner, folder / "power", POWER_CLOCK, POWER_CODE)
+        print(f"divider_power_uw = {power * 1e6:.1f}")
+        if not args.no_search:
+            fastest, bounded = max_frequency(corner, folder, max(args.frequencies))
+            if fastest is None:
+                print(f"# miscounts already at {max(args.frequencies) / 1e9:g} GHz, N = {SEARCH_CODE}")
+            else:
+                if not bounded:
+                    print(f"# no miscount up to the search limit of {SEARCH_LIMIT / 1e9:g} GHz")
+                print(f"divider_max_ghz = {fastest / 1e9:.2f}")
+    except (spice.SimulationError, ValueError) as error:
+        print(f"divider bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,230 @@
+# =============================================================================
+# test_divider.py: edge counting of the divider bench
+# =============================================================================
+
+import numpy as np
+import pytest
+
+from rxpll import divider
+
+VDD = 0.7
+LEVEL = VDD / 2
+
+
+def square(time, period, high, delay=0.0):
+    """A square wave of the given period and high time, with 5 ps edges."""
+    phase = np.mod(time - delay, period)
+    edge = 5e-12
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - high) / edge, 0, 1)
+    return VDD * (rise - fall) * (time >= delay)
+
+
+def divided(time, clock_period, n, delay, width_cycles=1):
+    return square(time, n * clock_period, width_cycles * clock_period, delay)
+
+
+@pytest.fixture
+def time():
+    return np.arange(0, 60e-9, 1e-12)
+
+
+# -----------------------------------------------------------------------------
+# Known answers
+# -----------------------------------------------------------------------------
+
+def test_rising_edges_are_interpolated():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    signal = np.array([0.0, 0.2, 0.6, 0.7, 0.0])
+    edges = divider.rising_edges(time, signal, 0.35)
+    assert edges == pytest.approx([1.375])
+
+
+def test_falling_edges_are_not_counted():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    signal = np.array([0.7, 0.0, 0.0, 0.0])
+    assert divider.rising_edges(time, signal, 0.35).size == 0
+
+
+@pytest.mark.parametrize("n", [13, 16, 19])
+def test_counts_equal_the_modulus(time, n):
+    clock_period = 250e-12
+    clock = square(time, clock_period, clock_period / 2, 10e-12)
+    output = divided(time, clock_period, n, 80e-12)
+    counts = divider.cycle_counts(time, clock, output, LEVEL)
+    assert len(counts) >= 10
+    assert counts == [n] * len(counts)
+
+
+def test_half_rate_clock_is_caught(time):
+    # a clock at half the rate gives half the count
+    clock_period = 250e-12
+    clock = square(time, 2 * clock_period, clock_period, 10e-12)
+    output = divided(time, clock_period, 16, 80e-12)
+    counts = divider.cycle_counts(time, clock, output, LEVEL)
+    assert set(counts) == {8}
+    assert divider.wrong_counts(counts, 16, 2) == len(counts)
+
+
+def test_intervals_run_between_rising_output_edges(time):
+    # pulses of one and three cycles in turn: their falling edges are 14 and
+    # 18 cycles apart, so counting from a falling edge would fail
+    clock_period = 250e-12
+    clock = square(time, clock_period, clock_period / 2, 10e-12)
+    narrow = divided(time, clock_period, 32, 80e-12, width_cycles=1)
+    wide = divided(time, clock_period, 32, 80e-12 + 16 * clock_period, width_cycles=3)
+    output = np.maximum(narrow, wide)
+    counts = divider.cycle_counts(time, clock, output, LEVEL)
+    assert len(counts) >= 6
+    assert counts == [16] * len(counts)
+    falling = divider.cycle_counts(time, clock, VDD - output, LEVEL)
+    assert set(falling) == {14, 18}
+
+
+def test_one_swallowed_cycle_is_one_wrong_count(time):
+    clock_period = 250e-12
+    clock = square(time, clock_period, clock_period / 2, 10e-12)
+    output = divided(time, clock_period, 16, 80e-12)
+    # move the third output pulse one cycle later
+    edges = divider.rising_edges(time, output, LEVEL)
+    shifted = output.copy()
+    third = (time >= edges[2] - 3e-12) & (time < edges[3] - 3e-12)
+    shifted[third] = np.interp(time[third] - clock_period, time, output)
+    counts = divider.cycle_counts(time, clock, shifted, LEVEL)
+    assert counts[:4] == [16, 17, 15, 16]
+    assert divider.wrong_counts(counts, 16, len(counts)) == 2
+
+
+def test_settling_edges_are_skipped(time):
+    clock_period = 250e-12
+    clock = square(time, clock_period, clock_period / 2, 10e-12)
+    output = divided(time, clock_period, 16, 80e-12)
+    output[time < 2e-9] = np.where(np.mod(time[time < 2e-9], 0.5e-9) < 0.25e-9, VDD, 0)
+    counts_all = divider.cycle_counts(time, clock, output, LEVEL)
+    counts_after = divider.cycle_counts(time, clock, output, LEVEL, after=2e-9)
+    assert counts_all[0] != 16
+    assert counts_after == [16] * len(counts_after)
+
+
+def test_missing_intervals_count_as_wrong():
+    assert divider.wrong_counts([16, 16], 16, 2) == 0
+    assert divider.wrong_counts([16], 16, 2) == 1
+    assert divider.wrong_counts([], 16, 3) == 3
+    assert divider.wrong_counts([16, 15, 17], 16, 2) == 2
+
+
+def test_stuck_output_gives_all_intervals_wrong(time):
+    clock_period = 250e-12
+    clock = square(time, clock_period, clock_period / 2, 10e-12)
+    output = np.zeros_like(time)
+    counts = divider.cycle_counts(time, clock, output, LEVEL)
+    assert counts == []
+    assert divider.wrong_counts(counts, 16, 2) == 2
+
+
+# -----------------------------------------------------------------------------
+# Missing or garbled input
+# -----------------------------------------------------------------------------
+
+def test_dead_clock_fails(time):
+    output = divided(time, 250e-12, 16, 80e-12)
+    with pytest.raises(ValueError, match="clock"):
+        divider.cycle_counts(time, np.zeros_like(time), output, LEVEL)
+
+
+def test_empty_trace_fails():
+    with pytest.raises(ValueError):
+        divider.cycle_counts(np.array([]), np.array([]), np.array([]), LEVEL)
+
+
+def test_unequal_lengths_fail(time):
+    clock = square(time, 250e-12, 125e-12)
+    with pytest.raises(ValueError, match="equal length"):
+        divider.cycle_counts(time, clock, clock[:-5], LEVEL)
+
+
+def test_time_going_backwards_fails(time):
+    clock = square(time, 250e-12, 125e-12)
+    garbled = time.copy()
+    garbled[100], garbled[101] = garbled[101], garbled[100]
+    with pytest.raises(ValueError, match="does not increase"):
+        divider.cycle_counts(garbled, clock, clock, LEVEL)
+
+
+def test_not_a_number_fails(time):
+    clock = square(time, 250e-12, 125e-12)
+    output = clock.copy()
+    output[500] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        divider.cycle_counts(time, clock, output, LEVEL)
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    from rxpll import spice
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(tmp_path / "divider.dat", 2)
+
+
+def test_bench_without_parameter_line_fails(tmp_path, monkeypatch):
+    from rxpll import spice
+    bad = tmp_path / "divider.sp"
+    bad.write_text("divider bench\n.param code=16\n")
+    monkeypatch.setattr(divider, "BENCH", bad)
+    with pytest.raises(spice.SimulationError):
+        divider.bench(4e9, 16, 10e-9)
+
+
+def test_bench_gets_the_frequency_and_code():
+    text = divider.bench(6.7e9, 13, 12.5e-9)
+    assert ".param fclk=6.7e+09 code=13 tstop=1.25e-08" in text
+
+
+# -----------------------------------------------------------------------------
+# Run bookkeeping, with the simulation replaced
+# -----------------------------------------------------------------------------
+
+def fake_runs(monkeypatch, wrong_above):
+    tried = []
+
+    def count_run(corner, folder, frequency, code, intervals=divider.INTERVALS):
+        tried.append((frequency, code))
+        wrong = 1 if frequency > wrong_above.get(code, wrong_above["all"]) else 0
+        return [code + wrong] * intervals, wrong * intervals, 10e-6
+
+    monkeypatch.setattr(divider, "count_run", count_run)
+    return tried
+
+
+def test_miscounts_sum_over_codes_and_frequencies(monkeypatch, tmp_path):
+    tried = fake_runs(monkeypatch, {"all": 5e9, 17: 1e9})
+    wrong = divider.miscounts(None, tmp_path, frequencies=(2.3e9, 6.7e9), workers=2)
+    assert len(tried) == 14
+    assert {code for _, code in tried} == set(range(13, 20))
+    # every code fails at 6.7 GHz, and N = 17 at 2.3 GHz too
+    assert wrong == 8 * divider.INTERVALS
+
+
+@pytest.mark.parametrize("frequencies", [(2.3e9, 6.7e9), (6.7e9, 2.3e9)])
+def test_miscounts_do_not_depend_on_frequency_order(monkeypatch, tmp_path, frequencies):
+    fake_runs(monkeypatch, {"all": 5e9})
+    assert divider.miscounts(None, tmp_path, frequencies=frequencies) == 7 * divider.INTERVALS
+
+
+def test_max_frequency_brackets_the_failure(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, {"all": 11e9})
+    fastest, bounded = divider.max_frequency(None, tmp_path, 6.7e9)
+    assert bounded
+    assert 6.7e9 * 1.5 <= fastest <= 11e9
+    assert 11e9 - fastest <= 6.7e9 * 1.5 * 0.5 / 2 ** divider.SEARCH_STEPS
+
+
+def test_max_frequency_when_the_start_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, {"all": 5e9})
+    assert divider.max_frequency(None, tmp_path, 6.7e9) == (None, True)
+
+
+def test_max_frequency_without_a_failure(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, {"all": 1e12})
+    fastest, bounded = divider.max_frequency(None, tmp_path, 6.7e9)
+    assert not bounded
+    assert fastest == pytest.approx(6.7e9 * 1.5 ** 2)
