@@ -1,0 +1,271 @@
+# =============================================================================
+# ring.py: ring oscillator tuning curves, range and lock point
+# =============================================================================
+
+import math
+import os
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from rxpll import spice
+
+BENCH = spice.ROOT / "benches" / "ring.sp"
+BANDS = 32
+TUNES = (-0.2, 0.0, 0.2)
+TUNE_SPAN = 0.2
+
+# Run length: the ring's period settles to 0.3% within 0.6 ns of its kick, so
+# the first START seconds are dropped and PERIODS periods are timed after.
+START = 0.6e-9
+PERIODS = 3.2
+SLOWEST_HZ = (4.2e9, 2.5e9)     # band 0 and band 31, below every corner
+
+# The lock point needs a later, longer window (settled to 0.1%), because 1 mV
+# of tune is about 0.04% of frequency.
+LOCK_START = 1.0e-9
+LOCK_PERIODS = 8
+TUNE_RESOLUTION = 1e-3
+
+# The operating point under the start-up kick fails to converge at a few
+# settings; a run that fails there is repeated with the next kick.
+KICKS = (0.05, 0.02, 0.08)
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Frequency of a waveform
+# -----------------------------------------------------------------------------
+
+def frequency(time, volts, start=0.0, min_periods=2, max_spread=0.02):
+    """Mean frequency (Hz) from rising mid-swing crossings after start.
+
+    The level is the middle of the swing after start. Fewer than min_periods
+    whole periods, a swing under 0.1 V, or periods that differ by more than
+    max_spread of their mean raise MeasurementError.
+    """
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.ndim != 1 or volts.ndim != 1 or time.shape != volts.shape:
+        raise MeasurementError("time and volts must be one-dimensional and of equal length")
+    if len(time) < 2 or not (np.isfinite(time).all() and np.isfinite(volts).all()):
+        raise MeasurementError("the waveform is empty or holds NaN or infinity")
+    if (np.diff(time) <= 0).any():
+        raise MeasurementError("time does not increase")
+
+    inside = time >= start
+    t, v = time[inside], volts[inside]
+    if len(t) < 2:
+        raise MeasurementError(f"no samples after {start:g} s")
+    swing = v.max() - v.min()
+    if swing < 0.1:
+        raise MeasurementError(f"swing of {swing:.3f} V: the ring does not oscillate")
+    level = (v.max() + v.min()) / 2
+
+    found = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
+    edges = t[found] + (level - v[found]) / (v[found + 1] - v[found]) * (t[found + 1] - t[found])
+    if len(edges) < min_periods + 1:
+        raise MeasurementError(f"{len(edges)} rising edges after {start:g} s, need {min_periods + 1}")
+    periods = np.diff(edges)
+    spread = np.ptp(periods) / periods.mean()
+    if spread > max_spread:
+        raise MeasurementError(f"periods differ by {spread:.1%}: the ring has not settled")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+# -----------------------------------------------------------------------------
+# One run
+# -----------------------------------------------------------------------------
+
+def stop_time(band, start=START, periods=PERIODS, hz=None):
+    """Run length that holds the given periods, at hz if known, else at the band's slowest expected rate."""
+    if hz is None:
+        fast, slow = SLOWEST_HZ
+        period = 1 / fast + (1 / slow - 1 / fast) * band / (BANDS - 1)
+    else:
+        period = 1.1 / hz
+    return start + periods * period
+
+
+def point(corner, band, tune, folder, start=START, periods=PERIODS, hz=None):
+    """Frequency (Hz) at ph0 for one band and tune, and the ring and V-to-I current (mA)."""
+    tstop = stop_time(band, start, periods, hz)
+    folder = Path(folder)
+    for kick in KICKS:
+        try:
+            values = spice.run(corner, BENCH.read_text(), folder,
+                               params=dict(band=band, tune=tune, kick=kick, tstop=tstop), stop=tstop)
+            break
+        except spice.SimulationError as error:
+            if "op failed" not in str(error) or kick == KICKS[-1]:
+                raise
+    time, ph0, _ = spice.read_table(folder / "waves.txt", 2)
+    hz = frequency(time, ph0, start, min_periods=max(2, int(periods) - 1))
+    return hz, values.get("ring_ma", math.nan)
+
+
+def _point_job(args):
+    corner, band, tune, folder = args
+    return (band, tune), point(corner, band, tune, folder)[0]
+
+
+def curves(corner, folder, bands=range(BANDS), tunes=TUNES, workers=2):
+    """{(band, tune): Hz} over the given bands and tunes, each run in its own sub-folder."""
+    folder = Path(folder)
+    jobs = [(corner, band, tune, folder / f"band{band:02d}_tune{tune:+.3f}") for band in bands for tune in tunes]
+    if workers <= 1:
+        return dict(map(_point_job, jobs))
+    with ProcessPoolExecutor(workers) as pool:
+        return dict(pool.map(_point_job, jobs))
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+def figures(curves):
+    """Range, worst band overlap and mid-scale Kvco per band from tuning curves.
+
+    Overlap of bands b and b+1 is the part of the slower band's fine range
+    (tune -0.2 to +0.2 V) that the faster band also reaches, in percent.
+    """
+    if not curves:
+        raise MeasurementError("no tuning curves")
+    bands = sorted({band for band, _ in curves})
+    for band in bands:
+        for tune in (-TUNE_SPAN, 0.0, TUNE_SPAN):
+            value = curves.get((band, tune))
+            if value is None or not math.isfinite(value) or value <= 0:
+                raise MeasurementError(f"band {band} at tune {tune:+.1f} V has no frequency")
+    low = {band: curves[(band, -TUNE_SPAN)] for band in bands}
+    mid = {band: curves[(band, 0.0)] for band in bands}
+    high = {band: curves[(band, TUNE_SPAN)] for band in bands}
+
+    result = {"fmin_ghz": min(low.values()) / 1e9, "fmax_ghz": max(high.values()) / 1e9}
+    overlaps = []
+    for faster, slower in zip(bands[:-1], bands[1:]):
+        if slower != faster + 1:
+            continue
+        fine = high[slower] - low[slower]
+        if fine <= 0:
+            raise MeasurementError(f"band {slower} does not rise with tune")
+        overlaps.append((high[slower] - low[faster]) / fine * 100)
+    if overlaps:
+        result["overlap_pct"] = min(overlaps)
+    for band in bands:
+        result[f"kvco_band{band:02d}_ghz_per_v"] = (high[band] - low[band]) / (2 * TUNE_SPAN) / 1e9
+    return result
+
+
+# -----------------------------------------------------------------------------
+# Lock point
+# -----------------------------------------------------------------------------
+
+def pick_band(mid_hz, target_hz):
+    """The band whose mid-scale frequency is nearest the target; mid_hz maps band to Hz."""
+    if not mid_hz:
+        raise MeasurementError("no mid-scale frequencies")
+    return min(sorted(mid_hz), key=lambda band: abs(mid_hz[band] - target_hz))
+
+
+def _lock_error(args):
+    corner, band, tune, folder, target_hz = args
+    path = Path(folder) / f"lock_band{band:02d}_tune{tune:+.5f}"
+    return point(corner, band, tune, path, LOCK_START, LOCK_PERIODS, hz=target_hz)[0] - target_hz
+
+
+def lock_point(corner, folder, target_hz=4e9, workers=2):
+    """(band, tune in V) that gives target_hz.
+
+    The band search is binary on the band code with the tune at mid-scale, and
+    the neighbour on the other side of the target is counted too, as the
+    calibration logic does, so the nearer of the two is kept. The tune is then
+    narrowed inside a bracket by regula falsi (Illinois) on long runs until the
+    bracket or the last step is under 1 mV.
+    """
+    folder = Path(folder)
+    mid = {}
+
+    def short(band, tune):
+        return point(corner, band, tune, folder / f"search_band{band:02d}_tune{tune:+.3f}")[0]
+
+    def at_mid(band):
+        if band not in mid:
+            mid[band] = short(band, 0.0)
+        return mid[band]
+
+    # highest band still at or above the target; frequency falls with band
+    low, high = 0, BANDS - 1
+    while low < high:
+        band = (low + high + 1) // 2
+        if at_mid(band) >= target_hz:
+            low = band
+        else:
+            high = band - 1
+    candidates = [low] + ([low + 1] if low + 1 < BANDS else [])
+    band = pick_band({b: at_mid(b) for b in candidates}, target_hz)
+
+    def long(tune):
+        return _lock_error((corner, band, tune, folder, target_hz))
+
+    # bracket from the fine-range ends
+    below, above = -TUNE_SPAN, TUNE_SPAN
+    if workers > 1:
+        with ProcessPoolExecutor(2) as pool:
+            jobs = [(corner, band, tune, folder, target_hz) for tune in (below, above)]
+            error_below, error_above = pool.map(_lock_error, jobs)
+    else:
+        error_below, error_above = long(below), long(above)
+    if not error_below <= 0 <= error_above:
+        raise MeasurementError(f"band {band} does not reach {target_hz / 1e9:.4f} GHz within "
+                               f"±{TUNE_SPAN} V of tune")
+
+    side = 0
+    tune = below
+    while above - below > TUNE_RESOLUTION:
+        step = below - error_below * (above - below) / (error_above - error_below)
+        moved = abs(step - tune)
+        tune = step
+        error = long(tune)
+        if error < 0:
+            below, error_below = tune, error
+            if side < 0:
+                error_above /= 2
+            side = -1
+        else:
+            above, error_above = tune, error
+            if side > 0:
+                error_below /= 2
+            side = 1
+        if moved < TUNE_RESOLUTION / 2 or error == 0:
+            break
+    return band, round(float(tune), 4)
+
+
+# -----------------------------------------------------------------------------
+# Command
+# -----------------------------------------------------------------------------
+
+def main():
+    corner = spice.corner()
+    folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "ring")) / corner.name
+    try:
+        result = figures(curves(corner, folder))
+    except (spice.SimulationError, MeasurementError) as error:
+        print(f"ring bench failed: {error}", file=sys.stderr)
+        return 1
+    for name in ("fmin_ghz", "fmax_ghz", "overlap_pct"):
+        print(f"{name} = {result[name]:.4f}")
+    for name, value in result.items():
+        if name.startswith("kvco"):
+            print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,163 @@
+# =============================================================================
+# test_ring.py: ring frequency and band figures on known signals
+# =============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from rxpll import ring
+
+VDD = 0.7
+STEP = 1e-12
+
+
+# -----------------------------------------------------------------------------
+# Signals
+# -----------------------------------------------------------------------------
+
+def sine(hz, length=3e-9, phase=0.3, offset=0.35, amplitude=0.3):
+    time = np.arange(0.0, length, STEP)
+    return time, offset + amplitude * np.sin(2 * math.pi * hz * time + phase)
+
+
+def square(hz, length=3e-9, duty=0.3):
+    time = np.arange(0.0, length, STEP)
+    return time, np.where(np.mod(time * hz, 1.0) < duty, VDD, 0.0)
+
+
+# -----------------------------------------------------------------------------
+# Frequency
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("hz", [2.3e9, 4.0e9, 6.6e9])
+def test_sine_frequency(hz):
+    time, volts = sine(hz)
+    assert ring.frequency(time, volts, start=0.4e-9) == pytest.approx(hz, rel=1e-4)
+
+
+def test_square_with_uneven_duty():
+    time, volts = square(3.25e9)
+    assert ring.frequency(time, volts, start=0.4e-9) == pytest.approx(3.25e9, rel=2e-3)
+
+
+def test_level_follows_the_swing():
+    time, volts = sine(4e9, offset=0.5, amplitude=0.15)
+    assert ring.frequency(time, volts) == pytest.approx(4e9, rel=1e-4)
+
+
+def test_start_drops_the_start_up():
+    time, volts = sine(4e9)
+    early = time < 1e-9
+    volts[early] = 0.35 + 0.3 * np.sin(2 * math.pi * 2e9 * time[early])
+    assert ring.frequency(time, volts, start=1.2e-9) == pytest.approx(4e9, rel=1e-4)
+
+
+def test_unsettled_periods_fail():
+    time = np.arange(0.0, 3e-9, STEP)
+    chirp = 0.35 + 0.3 * np.sin(2 * math.pi * (3e9 * time + 0.5 * 4e17 * time ** 2))
+    with pytest.raises(ring.MeasurementError, match="not settled"):
+        ring.frequency(time, chirp)
+
+
+def test_flat_line_fails():
+    time = np.arange(0.0, 3e-9, STEP)
+    with pytest.raises(ring.MeasurementError, match="does not oscillate"):
+        ring.frequency(time, np.full_like(time, 0.35))
+
+
+def test_too_few_periods_fail():
+    time, volts = sine(1e9, length=1.5e-9)
+    with pytest.raises(ring.MeasurementError, match="rising edges"):
+        ring.frequency(time, volts)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "backwards", "empty", "two_d"])
+def test_garbled_input_fails(garble):
+    time, volts = sine(4e9)
+    if garble == "nan":
+        volts[100] = np.nan
+    elif garble == "short":
+        volts = volts[:-1]
+    elif garble == "backwards":
+        time = time[::-1]
+    elif garble == "empty":
+        time, volts = time[:0], volts[:0]
+    else:
+        volts = np.vstack([volts, volts])
+    with pytest.raises(ring.MeasurementError):
+        ring.frequency(time, volts)
+
+
+# -----------------------------------------------------------------------------
+# Band figures
+# -----------------------------------------------------------------------------
+
+def linear_curves(centres, fine=0.16):
+    """Curves of bands with the given mid-scale frequencies and a fine range of fine x centre."""
+    curves = {}
+    for band, centre in enumerate(centres):
+        for tune in ring.TUNES:
+            curves[(band, tune)] = centre * (1 + fine * tune / 0.4)
+    return curves
+
+
+def test_range_and_kvco():
+    figures = ring.figures(linear_curves([6e9, 5e9, 4e9]))
+    assert figures["fmax_ghz"] == pytest.approx(6.48)
+    assert figures["fmin_ghz"] == pytest.approx(3.68)
+    assert figures["kvco_band01_ghz_per_v"] == pytest.approx(2.0)
+
+
+def test_overlap_share_of_the_slower_band():
+    # band 1 spans 4.6 to 5.4 GHz, band 0 reaches down to 5.0 GHz: half of band 1
+    curves = {(0, -0.2): 5.0e9, (0, 0.0): 5.5e9, (0, 0.2): 6.0e9,
+              (1, -0.2): 4.6e9, (1, 0.0): 5.0e9, (1, 0.2): 5.4e9}
+    assert ring.figures(curves)["overlap_pct"] == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("order", ["worst_first", "worst_last"])
+def test_overlap_takes_the_worst_pair(order):
+    centres = [6.0e9, 5.8e9, 5.2e9] if order == "worst_last" else [6.0e9, 5.4e9, 5.2e9]
+    curves = linear_curves(centres)
+    worst = min((c2 * 1.08 - c1 * 0.92) / (c2 * 0.16) * 100 for c1, c2 in zip(centres, centres[1:]))
+    assert ring.figures(curves)["overlap_pct"] == pytest.approx(worst)
+    assert worst < 50
+
+
+def test_gap_between_bands_is_negative_overlap():
+    curves = linear_curves([6.0e9, 4.0e9])
+    assert ring.figures(curves)["overlap_pct"] < 0
+
+
+def test_missing_point_fails():
+    curves = linear_curves([6e9, 5e9])
+    del curves[(1, 0.2)]
+    with pytest.raises(ring.MeasurementError, match="band 1"):
+        ring.figures(curves)
+
+
+def test_failed_point_fails():
+    curves = linear_curves([6e9, 5e9])
+    curves[(0, 0.0)] = math.nan
+    with pytest.raises(ring.MeasurementError):
+        ring.figures(curves)
+
+
+def test_no_curves_fail():
+    with pytest.raises(ring.MeasurementError):
+        ring.figures({})
+
+
+# -----------------------------------------------------------------------------
+# Band pick
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("mid", [{9: 4.10e9, 10: 3.95e9}, {10: 3.95e9, 9: 4.10e9}])
+def test_pick_band_nearest_in_both_orders(mid):
+    assert ring.pick_band(mid, 4e9) == 10
+
+
+def test_pick_band_other_side():
+    assert ring.pick_band({9: 4.04e9, 10: 3.90e9}, 4e9) == 9
