@@ -6,7 +6,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: check test signoff loop ring lock plots crossings clean
+.PHONY: check test signoff loop ring lock clean
 
 # whole check, as CI runs it
 check: test signoff
@@ -20,16 +20,14 @@ signoff:
 	signoff run signoff/pll.toml
 
 # typical closed loop and its plots
-loop: ring lock plots
-
-ring:
-	signoff sim signoff/pll.toml ring --corner $(CORNER)
-
-lock:
-	signoff sim signoff/pll.toml lock --corner $(CORNER)
-
-plots:
+loop:
+	$(PYTHON) -m rxpll.ring --mid
+	$(PYTHON) -m rxpll.lock
 	$(PYTHON) -m rxpll.plots
+
+# one signoff bench at one corner
+ring lock:
+	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 clean:
 	rm -rf build spec

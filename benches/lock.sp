@@ -30,7 +30,7 @@ xref     vdd 0 ref_rs ref_in0 drive
 xrefb    vdd 0 ref_in0 ref_in drive
 
 * loop release
-ven      en_src   0 pwl(0 {vdd} {release-20p} {vdd} {release} 0)
+ven      en_src   0 pwl(0 0 {release-20p} 0 {release} {vdd})
 xen      vdd 0 en_src pfd_en drive
 
 * static codes, N = 16, pump code at mid-scale, loop closed
@@ -63,9 +63,16 @@ xlane6   vdd_lane 0 ph6 lane_load
 xlane7   vdd_lane 0 ph7 lane_load
 
 * start on the lock point
+* The ring gets a small kick on stage 0 only, so that the buffers' coupling
+* capacitors start near the mean of the swing.  rshunt (1 GOhm on every node)
+* lets the operating point converge with the floating plates of the unselected
+* band capacitors; it draws under 1 nA a node.
+.nodeset v(xcore.p0)={vdd/2} v(xcore.p1)={vdd/2} v(xcore.p2)={vdd/2} v(xcore.p3)={vdd/2}
++        v(xcore.p4)={vdd/2} v(xcore.p5)={vdd/2} v(xcore.p6)={vdd/2} v(xcore.p7)={vdd/2}
 .ic v(xcore.ctrl_p)={ctrl_p0} v(xcore.ctrl_n)={ctrl_n0}
-.ic v(xcore.xfilter.mid_p)={ctrl_p0} v(xcore.xfilter.mid_n)={ctrl_n0}
-.ic v(xcore.p0)={vdd/2+0.1} v(xcore.p4)={vdd/2-0.1}
+.ic v(xcore.xfilter.zero_p)={ctrl_p0} v(xcore.xfilter.zero_n)={ctrl_n0}
+.ic v(xcore.p0)={vdd/2+0.05} v(xcore.p4)={vdd/2-0.05}
+.options rshunt=1e9
 
 .tran 1p {tstop} 0 1p
 

@@ -9,7 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from rxpll import measure, ring, spice
+from concurrent.futures import ProcessPoolExecutor
+
+from rxpll import loop, measure, pump, ring, spice
 
 BENCH = spice.ROOT / "benches" / "lock.sp"
 N = 16
@@ -18,8 +20,11 @@ TREF = 1 / FREF
 CYCLES = 40
 WINDOW = 16
 STEP = 20e-12
-PRE_RUN = 14e-9
+PRE_RUN = 22e-9
 RELEASE_AHEAD = 1e-9
+FREE_RUN_WINDOW = 4e-9
+TUNE_TOLERANCE = 0.5e-3
+CORRECTIONS = 3
 
 
 def run_folder(name):
@@ -35,37 +40,60 @@ def waveforms(path):
 
 
 # -----------------------------------------------------------------------------
-# Release point
+# Free run and release point
 # -----------------------------------------------------------------------------
-# The loop is held open while the ring and divider settle.  A first run finds
-# the divider's edges; the second releases the PFD a little before one of them
-# and places the reference edge 20 ps ahead of it.
+# The loop is held open while the ring, buffers and divider settle.  The
+# buffers' self-bias moves the ring's load for about 20 ns, so the ring
+# bench's lock point is checked on the whole deck and corrected by the local
+# Kvco.  The last free run gives the divider's edges; the lock run repeats it
+# exactly up to the release, which comes a little before one of those edges,
+# with the reference edge 20 ps ahead of it.
 
-def release_point(corner, band, tune, vdd):
-    folder = run_folder("settle")
-    params = dict(band=band, tune=tune, ref_delay=0, release=1, cycles=0, tstop=PRE_RUN)
+def free_run(corner, band, tune, vdd, name):
+    folder = run_folder(name)
+    params = dict(band=band, tune=tune, ref_delay=0, release=1, cycles=0)
     body = BENCH.read_text().replace(".param tstop={release+cycles*tref}", f".param tstop={PRE_RUN}")
     spice.run(corner, body, folder, params, stop=PRE_RUN)
-    wave = waveforms(folder / "lock.dat")
+    return waveforms(folder / "lock.dat")
+
+
+def settled_frequency(wave, vdd):
+    edges = measure.crossings(wave["time"], wave["ph0"], vdd / 2, "rise")
+    edges = edges[edges > wave["time"][-1] - FREE_RUN_WINDOW]
+    if len(edges) < 8:
+        raise spice.SimulationError("ph0 gave too few edges at the end of the free run")
+    return 1.0 / np.polyfit(np.arange(len(edges)), edges, 1)[0]
+
+
+def release_point(wave, vdd):
     edges = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
-    settled = edges[edges > PRE_RUN - 3.5 * TREF]
-    if len(settled) < 2:
-        raise spice.SimulationError("the divider gave fewer than two edges in the settling run")
-    period = np.diff(edges[edges > PRE_RUN / 2]).mean()
-    if abs(period - TREF) > 0.02 * TREF:
-        raise spice.SimulationError(f"the divider period is {period * 1e9:.3f} ns, not 4 ns: wrong band or tune")
-    target = settled[0]
-    release = target - RELEASE_AHEAD
-    ref_delay = (target - STEP) % TREF
-    return release, ref_delay, target
+    late = edges[edges > PRE_RUN / 2]
+    if len(late) < 2:
+        raise spice.SimulationError("the divider gave fewer than two edges in the free run")
+    period = np.diff(late).mean()
+    if abs(period - TREF) > 0.002 * TREF:
+        raise spice.SimulationError(f"the divider period is {period * 1e9:.4f} ns, not 4 ns")
+    target = edges[edges > PRE_RUN - 1.5 * TREF][0]
+    return target - RELEASE_AHEAD, (target - STEP) % TREF
+
+
+def settle_tune(corner, band, tune, kvco, vdd):
+    for attempt in range(CORRECTIONS):
+        wave = free_run(corner, band, tune, vdd, f"free{attempt}")
+        error = settled_frequency(wave, vdd) - N * FREF
+        if abs(error / kvco) < TUNE_TOLERANCE:
+            return tune, error, wave
+        tune -= error / kvco
+    raise spice.SimulationError(f"the free-running ring is still {error / 1e6:.2f} MHz off after "
+                                f"{CORRECTIONS} tune corrections")
 
 
 # -----------------------------------------------------------------------------
 # Lock run
 # -----------------------------------------------------------------------------
 
-def lock_run(corner, band, tune, vdd):
-    release, ref_delay, _ = release_point(corner, band, tune, vdd)
+def lock_run(corner, band, tune, wave, vdd):
+    release, ref_delay = release_point(wave, vdd)
     stop = release + CYCLES * TREF
     folder = run_folder("lock")
     params = dict(band=band, tune=tune, ref_delay=ref_delay, release=release, cycles=CYCLES)
@@ -83,7 +111,7 @@ def figures(wave, release, vdd):
     if len(errors) < WINDOW + 1:
         raise spice.SimulationError(f"only {len(errors)} reference cycles were paired")
     last = errors[-WINDOW:]
-    start, stop = ref[-WINDOW], ref[-WINDOW] + WINDOW * TREF
+    start, stop = ref[-WINDOW - 1], ref[-1]
     out = measure.crossings(wave["time"], wave["ph0"], vdd / 2, "rise")
     out = out[(out >= start) & (out < stop)]
     return {
@@ -95,22 +123,61 @@ def figures(wave, release, vdd):
     }, errors
 
 
+# -----------------------------------------------------------------------------
+# Model on the same run
+# -----------------------------------------------------------------------------
+# The model takes the local Kvco of the lock point, the pump's charge gain and
+# its static offset from the PFD bench at this corner and tune, and the free
+# run's residual frequency error as a tune offset.
+
+def pump_at_lock(corner, tune):
+    offsets, rows, supply = pump.pfd_cycles(corner, run_folder("pfd"), tune)
+    return pump.pfd_figures(offsets, rows, supply, corner.vdd)
+
+
+def model_errors(corner, kvco, pump_figures, free_error, errors):
+    params = corner.params
+    fitted = loop.FIRST_CUT.scaled(params.get("res_scale", 1.0), params.get("cap_scale", 1.0),
+                                   kvco=kvco, icp=pump_figures["charge_gain_ua"] * 1e-6)
+    return loop.phase_step(fitted, float(errors[0]), len(errors), offset=pump_figures["static_offset_ps"] * 1e-12,
+                           tune_offset=free_error / kvco)
+
+
+def model_error_pct(model, errors):
+    model, errors = np.asarray(model, dtype=float), np.asarray(errors, dtype=float)
+    if model.shape != errors.shape or len(errors) == 0:
+        raise ValueError("the model and the transistor run cover different cycles")
+    return float(np.max(np.abs(model - errors))) / STEP * 100
+
+
 def main():
     corner = spice.corner()
     vdd = corner.vdd
     try:
-        band, tune = ring.lock_point(corner, run_folder("ring"), N * FREF)
-        wave, release, cpu = lock_run(corner, band, tune, vdd)
+        band, bench_tune, kvco = ring.lock_point(corner, run_folder("ring"), N * FREF)
+        tune, free_error, wave = settle_tune(corner, band, bench_tune, kvco, vdd)
+        with ProcessPoolExecutor(1) as pool:
+            fitted = pool.submit(pump_at_lock, corner, tune)
+            wave, release, cpu = lock_run(corner, band, tune, wave, vdd)
+            pump_figures = fitted.result()
         values, errors = figures(wave, release, vdd)
+        model = model_errors(corner, kvco, pump_figures, free_error, errors)
+        values["model_error_pct"] = model_error_pct(model, errors)
     except (spice.SimulationError, ValueError) as error:
         print(f"lock bench failed: {error}", file=sys.stderr)
         return 1
     print(f"band = {band}")
-    print(f"tune_v = {tune:.4f}")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
+    print(f"ring_bench_tune_v = {bench_tune:.4f}")
+    print(f"tune_v = {tune:.5f}")
+    print(f"free_run_error_ppm = {free_error / (N * FREF) * 1e6:.1f}")
     print(f"lock_cpu_s = {cpu:.0f}")
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
+    print(f"pump_static_offset_ps = {pump_figures['static_offset_ps']:.3f}")
+    print(f"pump_charge_gain_ua = {pump_figures['charge_gain_ua']:.3f}")
     np.savetxt(run_folder("lock") / "errors.txt", errors)
+    np.savetxt(run_folder("lock") / "model_errors.txt", model)
     return 0
 
 

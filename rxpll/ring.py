@@ -2,6 +2,7 @@
 # ring.py: ring oscillator tuning curves, range and lock point
 # =============================================================================
 
+import argparse
 import math
 import os
 import sys
@@ -136,14 +137,16 @@ def figures(curves):
     """
     if not curves:
         raise MeasurementError("no tuning curves")
+    for (band, tune), value in curves.items():
+        if not math.isfinite(value) or value <= 0:
+            raise MeasurementError(f"band {band} at tune {tune:+.1f} V has no frequency")
     bands = sorted({band for band, _ in curves})
     for band in bands:
-        for tune in (-TUNE_SPAN, 0.0, TUNE_SPAN):
+        for tune in (-TUNE_SPAN, TUNE_SPAN):
             value = curves.get((band, tune))
             if value is None or not math.isfinite(value) or value <= 0:
                 raise MeasurementError(f"band {band} at tune {tune:+.1f} V has no frequency")
     low = {band: curves[(band, -TUNE_SPAN)] for band in bands}
-    mid = {band: curves[(band, 0.0)] for band in bands}
     high = {band: curves[(band, TUNE_SPAN)] for band in bands}
 
     result = {"fmin_ghz": min(low.values()) / 1e9, "fmax_ghz": max(high.values()) / 1e9}
@@ -180,7 +183,7 @@ def _lock_error(args):
 
 
 def lock_point(corner, folder, target_hz=4e9, workers=2):
-    """(band, tune in V) that gives target_hz.
+    """(band, tune in V, local Kvco in Hz/V) that gives target_hz.
 
     The band search is binary on the band code with the tune at mid-scale, and
     the neighbour on the other side of the target is counted too, as the
@@ -210,8 +213,11 @@ def lock_point(corner, folder, target_hz=4e9, workers=2):
     candidates = [low] + ([low + 1] if low + 1 < BANDS else [])
     band = pick_band({b: at_mid(b) for b in candidates}, target_hz)
 
+    tried = {}
+
     def long(tune):
-        return _lock_error((corner, band, tune, folder, target_hz))
+        tried[tune] = _lock_error((corner, band, tune, folder, target_hz))
+        return tried[tune]
 
     # bracket from the fine-range ends
     below, above = -TUNE_SPAN, TUNE_SPAN
@@ -219,6 +225,7 @@ def lock_point(corner, folder, target_hz=4e9, workers=2):
         with ProcessPoolExecutor(2) as pool:
             jobs = [(corner, band, tune, folder, target_hz) for tune in (below, above)]
             error_below, error_above = pool.map(_lock_error, jobs)
+        tried.update({below: error_below, above: error_above})
     else:
         error_below, error_above = long(below), long(above)
     if not error_below <= 0 <= error_above:
@@ -244,21 +251,33 @@ def lock_point(corner, folder, target_hz=4e9, workers=2):
             side = 1
         if moved < TUNE_RESOLUTION / 2 or error == 0:
             break
-    return band, round(float(tune), 4)
+    # local slope from the two runs nearest the lock point
+    nearest = sorted(tried, key=lambda point: abs(point - tune))[:2]
+    kvco = (tried[nearest[0]] - tried[nearest[1]]) / (nearest[0] - nearest[1])
+    return band, round(float(tune), 4), float(kvco)
 
 
 # -----------------------------------------------------------------------------
 # Command
 # -----------------------------------------------------------------------------
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="ring tuning curves at one corner")
+    parser.add_argument("--mid", action="store_true", help="add mid-scale tune to the ends of the span")
+    args = parser.parse_args(argv)
     corner = spice.corner()
     folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "ring")) / corner.name
+    tunes = TUNES if args.mid else (-TUNE_SPAN, TUNE_SPAN)
     try:
-        result = figures(curves(corner, folder))
+        table = curves(corner, folder, tunes=tunes)
+        result = figures(table)
     except (spice.SimulationError, MeasurementError) as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
         return 1
+    with open(folder / "curves.csv", "w") as file:
+        file.write("band,tune_v,frequency_hz\n")
+        for (band, tune), hz in sorted(table.items()):
+            file.write(f"{band},{tune:.3f},{hz:.6e}\n")
     for name in ("fmin_ghz", "fmax_ghz", "overlap_pct"):
         print(f"{name} = {result[name]:.4f}")
     for name, value in result.items():

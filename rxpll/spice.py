@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
+PARENTS = ("ring.sp", "divider.sp", "pll_core.sp")
 
 # -----------------------------------------------------------------------------
 # Corners
@@ -50,9 +51,11 @@ class Corner:
         return "\n".join(lines) + "\n"
 
     def netlist_text(self):
-        if self.netlist is not None:
-            return self.netlist.read_text()
-        return "".join(path.read_text() + "\n" for path in sorted(CIRCUITS.glob("*.sp")))
+        if self.netlist is None:
+            return "".join(path.read_text() + "\n" for path in sorted(CIRCUITS.glob("*.sp")))
+        # signoff gives the leaf cells; the levels above them are read here
+        parents = "".join((CIRCUITS / name).read_text() + "\n" for name in PARENTS)
+        return self.netlist.read_text() + "\n" + parents
 
 
 def corner(name=None, wire_scale=None):

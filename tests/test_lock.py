@@ -1,0 +1,128 @@
+# =============================================================================
+# test_lock.py: lock-run figures on signals with known answers
+# =============================================================================
+
+import numpy as np
+import pytest
+
+from rxpll import lock
+
+VDD = 0.7
+
+
+def square(edges, stop, step=1e-12, width=None):
+    """A 0-to-vdd square wave with 2 ps ramps rising at each edge."""
+    time = np.arange(0.0, stop, step)
+    volts = np.zeros_like(time)
+    width = width if width is not None else np.min(np.diff(edges)) / 2
+    for edge in edges:
+        rise = np.clip((time - edge) / 2e-12 + 0.5, 0, 1)
+        fall = np.clip((time - edge - width) / 2e-12 + 0.5, 0, 1)
+        volts += VDD * (rise - fall)
+    return time, volts
+
+
+# -----------------------------------------------------------------------------
+# Free run
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("hz", [4.0e9, 4.004e9, 3.996e9])
+def test_settled_frequency_reads_the_last_edges(hz):
+    stop = 22e-9
+    edges = np.arange(0.3e-9, stop - 0.2e-9, 1 / hz)
+    time, volts = square(edges, stop, step=0.5e-12)
+    wave = {"time": time, "ph0": volts}
+    assert lock.settled_frequency(wave, VDD) == pytest.approx(hz, rel=2e-5)
+
+
+def test_settled_frequency_ignores_an_early_drift():
+    stop = 22e-9
+    early = np.arange(0.3e-9, 15e-9, 1 / 3.9e9)
+    late = np.arange(early[-1] + 1 / 4e9, stop - 0.2e-9, 1 / 4e9)
+    time, volts = square(np.concatenate([early, late]), stop, step=0.5e-12, width=100e-12)
+    assert lock.settled_frequency({"time": time, "ph0": volts}, VDD) == pytest.approx(4e9, rel=2e-5)
+
+
+def test_settled_frequency_needs_edges():
+    time = np.linspace(0, 22e-9, 1000)
+    with pytest.raises(Exception):
+        lock.settled_frequency({"time": time, "ph0": np.zeros_like(time)}, VDD)
+
+
+# -----------------------------------------------------------------------------
+# Release point
+# -----------------------------------------------------------------------------
+
+def test_release_point_places_the_reference_20_ps_ahead():
+    edges = np.arange(1.3e-9, lock.PRE_RUN, lock.TREF)
+    time, volts = square(edges, lock.PRE_RUN, step=2e-12, width=250e-12)
+    release, ref_delay = lock.release_point({"time": time, "fb": volts}, VDD)
+    target = edges[edges > lock.PRE_RUN - 1.5 * lock.TREF][0]
+    assert release == pytest.approx(target - lock.RELEASE_AHEAD, abs=1e-13)
+    # the first reference edge after release leads that fb edge by 20 ps
+    first = ref_delay + np.ceil((release - ref_delay) / lock.TREF) * lock.TREF
+    assert target - first == pytest.approx(20e-12, abs=1e-13)
+
+
+def test_release_point_refuses_a_wrong_divider_period():
+    edges = np.arange(1.3e-9, lock.PRE_RUN, 1.01 * lock.TREF)
+    time, volts = square(edges, lock.PRE_RUN, step=2e-12, width=250e-12)
+    with pytest.raises(Exception, match="period"):
+        lock.release_point({"time": time, "fb": volts}, VDD)
+
+
+# -----------------------------------------------------------------------------
+# Lock figures
+# -----------------------------------------------------------------------------
+
+def lock_wave(errors, release=2e-9, hz=4e9, supply=-5e-3):
+    ref = release + 0.5e-9 + np.arange(len(errors)) * lock.TREF
+    fb = ref + errors
+    stop = ref[-1] + lock.TREF
+    time, ref_volts = square(ref, stop, width=2e-9)
+    _, fb_volts = square(fb, stop, width=2e-9)
+    _, out = square(np.arange(0.1e-9, stop - 0.2e-9, 1 / hz), stop, width=100e-12)
+    return {"time": time, "ref": ref_volts, "fb": fb_volts, "ph0": out, "supply": np.full_like(time, supply)}
+
+
+def test_figures_of_a_known_error_sequence():
+    errors = np.concatenate([np.linspace(20e-12, 1e-12, 24), 3e-12 + 1e-12 * (np.arange(16) % 2)])
+    values, measured = lock.figures(lock_wave(errors), 2e-9, VDD)
+    assert measured == pytest.approx(errors, abs=0.05e-12)
+    assert values["wander_ps"] == pytest.approx(1.0, abs=0.05)
+    assert values["static_phase_ps"] == pytest.approx(3.5, abs=0.05)
+    assert values["power_mw"] == pytest.approx(3.5, rel=1e-3)
+    assert values["first_error_ps"] == pytest.approx(20.0, abs=0.05)
+    assert values["spur_dbc"] < -60
+
+
+def test_figures_keep_the_sign_of_an_early_fb():
+    errors = np.full(40, -6e-12)
+    values, measured = lock.figures(lock_wave(errors), 2e-9, VDD)
+    assert measured[-1] == pytest.approx(-6e-12, abs=0.05e-12)
+    assert values["static_phase_ps"] == pytest.approx(6.0, abs=0.05)
+
+
+def test_figures_fail_on_a_missing_fb_edge():
+    wave = lock_wave(np.full(40, 2e-12))
+    wave["fb"][(wave["time"] > 101e-9) & (wave["time"] < 105.5e-9)] = 0.0
+    with pytest.raises(ValueError):
+        lock.figures(wave, 2e-9, VDD)
+
+
+# -----------------------------------------------------------------------------
+# Model agreement
+# -----------------------------------------------------------------------------
+
+def test_model_error_is_the_largest_difference_over_the_step():
+    errors = np.array([20e-12, 10e-12, 5e-12, 2e-12])
+    assert lock.model_error_pct(errors + np.array([0, 2e-12, -4e-12, 1e-12]), errors) == pytest.approx(20.0)
+    assert lock.model_error_pct(errors - np.array([0, 2e-12, -4e-12, 1e-12]), errors) == pytest.approx(20.0)
+    assert lock.model_error_pct(errors, errors + np.array([0, 0, 0, 8e-12])) == pytest.approx(40.0)
+
+
+def test_model_error_refuses_unequal_runs():
+    with pytest.raises(ValueError):
+        lock.model_error_pct(np.zeros(39), np.zeros(40))
+    with pytest.raises(ValueError):
+        lock.model_error_pct(np.zeros(0), np.zeros(0))
