@@ -236,7 +236,7 @@ The first free run of the whole loop at the ring bench's lock point (tt, band
 the end, because the buffers' self-bias moves the ring's load for about 20 ns.
 The model gives 6.4 to 8.1 ps of wander from that error, over the 5 ps row. The
 lock bench now lets the loop free-run for 22 ns, reads the frequency over the
-last 4 ns and corrects the tune by the local Kvco until it is within 0.5 mV,
+last 4 ns and corrects the tune by the local Kvco until it is within 1 mV,
 and releases the loop only after that.
 
 6. Divider

@@ -264,8 +264,9 @@ def lock_point(corner, folder, target_hz=4e9, workers=2):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ring tuning curves at one corner")
     parser.add_argument("--mid", action="store_true", help="add mid-scale tune to the ends of the span")
+    parser.add_argument("--corner", help="locked corner when signoff names none")
     args = parser.parse_args(argv)
-    corner = spice.corner()
+    corner = spice.corner(args.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "ring")) / corner.name
     tunes = TUNES if args.mid else (-TUNE_SPAN, TUNE_SPAN)
     try:

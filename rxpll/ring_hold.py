@@ -1,0 +1,298 @@
+# =============================================================================
+# ring_hold.py: held-band drift and tune preset range
+# =============================================================================
+
+import argparse
+import math
+import os
+import re
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from rxpll import ring, spice
+from rxpll.ring import MeasurementError
+
+PRESET_BENCH = spice.ROOT / "benches" / "ring_preset.sp"
+TARGET_HZ = 4.0e9
+HOLD_TEMPS = (-40.0, 125.0)
+HOLD_SUPPLIES = (0.665, 0.735)
+PRESET_LOW = 2                  # preset[1:0] = 10
+PRESET_HIGH = 3                 # preset[1:0] = 11
+SLOWEST_BAND = ring.BANDS - 1
+FASTEST_BAND = 0
+
+# Runs are long enough for 2 GHz, because a band held far from its
+# calibration temperature runs well outside the ring bench's band estimate.
+FLOOR_HZ = 2.0e9
+
+# Temperature moves the mid-scale frequency of one band by far more than this
+# at every corner; a smaller difference leaves its sign in doubt, and then
+# both temperatures are run.
+CLEAR_DRIFT = 0.005
+
+
+# -----------------------------------------------------------------------------
+# Conditions
+# -----------------------------------------------------------------------------
+
+@dataclass
+class Condition:
+    """A corner at another temperature and supply; process and passive spread stay the corner's."""
+    corner: spice.Corner
+    temp: float
+    vdd: float
+
+    @property
+    def name(self):
+        return f"{self.corner.name}_{self.temp:+.0f}c_{self.vdd * 1000:.0f}mv"
+
+    def header_text(self):
+        # The last .temp and .param vdd win, so these follow the corner's own.
+        return self.corner.header_text() + f".temp {self.temp:g}\n.param vdd={self.vdd:g}\n"
+
+    def netlist_text(self):
+        return self.corner.netlist_text()
+
+
+def check_temperature(folder, temp):
+    """Fail unless every analysis in the run's log was done at temp (°C)."""
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise spice.SimulationError(f"{path} was not written")
+    found = [float(value) for value in re.findall(r"Doing analysis at TEMP\s*=\s*(\S+)", path.read_text())]
+    if not found:
+        raise spice.SimulationError(f"{path} names no analysis temperature")
+    wrong = [value for value in found if abs(value - temp) > 1e-6]
+    if wrong:
+        raise spice.SimulationError(f"{path}: analysis at {wrong[0]:g} C, not {temp:g} C")
+
+
+def held_point(condition, band, tune, folder):
+    """Frequency (Hz) of the ring bench at one band and tune under a condition."""
+    hz = ring.point(condition, band, tune, folder, hz=FLOOR_HZ)[0]
+    check_temperature(folder, condition.temp)
+    return hz
+
+
+# -----------------------------------------------------------------------------
+# Band search
+# -----------------------------------------------------------------------------
+
+def search_band(measure, target_hz=TARGET_HZ, bands=ring.BANDS):
+    """(band, {band: Hz}) that the calibration picks for target_hz.
+
+    measure(band) gives the mid-scale frequency. The search is binary on the
+    band code, and the neighbour on the other side of the target is counted,
+    as in rxpll.ring.lock_point.
+    """
+    mid = {}
+
+    def at_mid(band):
+        if band not in mid:
+            mid[band] = measure(band)
+            if not math.isfinite(mid[band]) or mid[band] <= 0:
+                raise MeasurementError(f"band {band} has no mid-scale frequency")
+        return mid[band]
+
+    low, high = 0, bands - 1
+    while low < high:
+        band = (low + high + 1) // 2
+        if at_mid(band) >= target_hz:
+            low = band
+        else:
+            high = band - 1
+    candidates = [low] + ([low + 1] if low + 1 < bands else [])
+    return ring.pick_band({b: at_mid(b) for b in candidates}, target_hz), mid
+
+
+# -----------------------------------------------------------------------------
+# Bounding cases
+# -----------------------------------------------------------------------------
+
+def hot_is_faster(cold_hz, hot_hz, clear=CLEAR_DRIFT):
+    """True or False when one band's frequency clearly rises or falls with temperature, else None."""
+    for value in (cold_hz, hot_hz):
+        if not math.isfinite(value) or value <= 0:
+            raise MeasurementError("a temperature probe has no frequency")
+    drift = (hot_hz - cold_hz) / cold_hz
+    if abs(drift) < clear:
+        return None
+    return drift > 0
+
+
+def bounding_cases(hot_faster, temps=HOLD_TEMPS, supplies=HOLD_SUPPLIES):
+    """(tune, temp, vdd) runs that bound a held band's fine range.
+
+    Frequency is monotonic in temperature and supply at a fixed band and
+    tune, so the highest low end and the lowest high end lie at corners of
+    the temperature and supply box. Both supplies are run, so that no sign
+    is assumed for supply; only the temperature sign is taken, and both
+    temperatures are run when it is in doubt (hot_faster None).
+    """
+    cold, hot = min(temps), max(temps)
+    if hot_faster is None:
+        fast_temps = slow_temps = (cold, hot)
+    else:
+        fast_temps = (hot,) if hot_faster else (cold,)
+        slow_temps = (cold,) if hot_faster else (hot,)
+    cases = [(-ring.TUNE_SPAN, temp, vdd) for temp in fast_temps for vdd in supplies]
+    cases += [(ring.TUNE_SPAN, temp, vdd) for temp in slow_temps for vdd in supplies]
+    return cases
+
+
+def hold_margin(target_hz, lows, highs):
+    """(margin in Hz, worst case) of target_hz inside held fine ranges.
+
+    lows and highs map a case to the frequency at tune -0.2 V and +0.2 V. The
+    margin is the least of target - low and high - target, so it is negative
+    when the target falls outside a range.
+    """
+    if not lows or not highs:
+        raise MeasurementError("no fine-range ends")
+    for label, value in list(lows.items()) + list(highs.items()):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise MeasurementError(f"{label} has no frequency")
+    for label in set(lows) & set(highs):
+        if highs[label] <= lows[label]:
+            raise MeasurementError(f"{label} does not rise with tune")
+    distances = {("low", label): target_hz - value for label, value in lows.items()}
+    distances.update({("high", label): value - target_hz for label, value in highs.items()})
+    worst = min(sorted(distances, key=str), key=lambda key: distances[key])
+    return distances[worst], worst
+
+
+# -----------------------------------------------------------------------------
+# Fixed-band drift
+# -----------------------------------------------------------------------------
+
+def _held_job(args):
+    condition, band, tune, folder = args
+    return held_point(condition, band, tune, folder)
+
+
+def _search_job(args):
+    condition, folder, target_hz = args
+
+    def measure(band):
+        return held_point(condition, band, 0.0, Path(folder) / f"band{band:02d}_tune+0.000")
+
+    return search_band(measure, target_hz)
+
+
+def hold(corner, folder, target_hz=TARGET_HZ, workers=2):
+    """Bands picked cold and hot, and the fine range of each under the bounding cases."""
+    folder = Path(folder)
+    calibrations = [Condition(corner, temp, corner.vdd) for temp in HOLD_TEMPS]
+    searches = [(condition, folder / f"search_{condition.name}", target_hz) for condition in calibrations]
+    with ProcessPoolExecutor(workers) as pool:
+        found = list(pool.map(_search_job, searches))
+
+    # temperature sign from a band that both searches ran
+    (cold_band, cold_mid), (hot_band, hot_mid) = found
+    probe = min(set(cold_mid) & set(hot_mid), key=lambda band: abs(band - cold_band))
+    hot_faster = hot_is_faster(cold_mid[probe], hot_mid[probe])
+
+    jobs, keys = [], []
+    for band in sorted({cold_band, hot_band}):
+        for tune, temp, vdd in bounding_cases(hot_faster):
+            condition = Condition(corner, temp, vdd)
+            keys.append((band, tune, condition.name))
+            jobs.append((condition, band, tune, folder / f"held_band{band:02d}_{condition.name}_tune{tune:+.3f}"))
+    with ProcessPoolExecutor(workers) as pool:
+        table = dict(zip(keys, pool.map(_held_job, jobs)))
+
+    result = {"cold_band": cold_band, "hot_band": hot_band, "probe_band": probe,
+              "probe_cold_ghz": cold_mid[probe] / 1e9, "probe_hot_ghz": hot_mid[probe] / 1e9}
+    lows = {(band, name): hz for (band, tune, name), hz in table.items() if tune < 0}
+    highs = {(band, name): hz for (band, tune, name), hz in table.items() if tune > 0}
+    margin, worst = hold_margin(target_hz, lows, highs)
+    result["hold_margin_mhz"] = margin / 1e6
+    result["worst"] = worst
+    for side, band in (("cold", cold_band), ("hot", hot_band)):
+        own_lows = {key: hz for key, hz in lows.items() if key[0] == band}
+        own_highs = {key: hz for key, hz in highs.items() if key[0] == band}
+        result[f"{side}_margin_mhz"] = hold_margin(target_hz, own_lows, own_highs)[0] / 1e6
+    return result, table
+
+
+# -----------------------------------------------------------------------------
+# Preset range
+# -----------------------------------------------------------------------------
+
+def preset_point(corner, band, preset, folder):
+    """(Hz at ph0, {printed values}) for one band at a tune preset, from the real taps."""
+    tstop = ring.stop_time(band, hz=FLOOR_HZ)
+    folder = Path(folder)
+    for kick in ring.KICKS:
+        try:
+            values = spice.run(corner, PRESET_BENCH.read_text(), folder,
+                               params=dict(band=band, preset=preset, kick=kick, tstop=tstop), stop=tstop)
+            break
+        except spice.SimulationError as error:
+            if "op failed" not in str(error) or kick == ring.KICKS[-1]:
+                raise
+    for name in ("tune_start_v", "tune_v"):
+        if name not in values:
+            raise MeasurementError(f"{folder}: {name} was not printed")
+    time, ph0, _ = spice.read_table(folder / "waves.txt", 2)
+    hz = ring.frequency(time, ph0, ring.START, min_periods=max(2, int(ring.PERIODS) - 1))
+    return hz, values
+
+
+def _preset_job(args):
+    return preset_point(*args)
+
+
+def preset_range(corner, folder, workers=2):
+    """Slowest band at the low preset and fastest band at the high preset."""
+    folder = Path(folder)
+    jobs = [(corner, SLOWEST_BAND, PRESET_LOW, folder / f"preset_band{SLOWEST_BAND:02d}_low"),
+            (corner, FASTEST_BAND, PRESET_HIGH, folder / f"preset_band{FASTEST_BAND:02d}_high")]
+    with ProcessPoolExecutor(workers) as pool:
+        (low_hz, low), (high_hz, high) = pool.map(_preset_job, jobs)
+    return {"preset_fmin_ghz": float(low_hz) / 1e9, "preset_fmax_ghz": float(high_hz) / 1e9,
+            "preset_low_tune_v": low["tune_v"], "preset_high_tune_v": high["tune_v"],
+            "preset_low_tune_start_v": low["tune_start_v"], "preset_high_tune_start_v": high["tune_start_v"]}
+
+
+# -----------------------------------------------------------------------------
+# Command
+# -----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="held-band drift and tune preset range at one corner")
+    parser.add_argument("--corner", help="locked corner outside signoff (default tt)")
+    args = parser.parse_args(argv)
+    corner = spice.corner(args.corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "ring_hold" / corner.name))
+    try:
+        presets = preset_range(corner, folder / "preset")
+        drift, table = hold(corner, folder / "hold")
+    except (spice.SimulationError, MeasurementError) as error:
+        print(f"ring hold bench failed: {error}", file=sys.stderr)
+        return 1
+
+    with open(folder / "hold.csv", "w") as file:
+        file.write("band,tune_v,condition,frequency_hz\n")
+        for (band, tune, name), hz in sorted(table.items()):
+            file.write(f"{band},{tune:.3f},{name},{hz:.6e}\n")
+    side, (band, name) = drift["worst"]
+    print(f"hold_margin_mhz = {drift['hold_margin_mhz']:.1f}")
+    print(f"hold_cold_band = {drift['cold_band']}")
+    print(f"hold_cold_margin_mhz = {drift['cold_margin_mhz']:.1f}")
+    print(f"hold_hot_band = {drift['hot_band']}")
+    print(f"hold_hot_margin_mhz = {drift['hot_margin_mhz']:.1f}")
+    print(f"hold_probe_cold_ghz = {drift['probe_cold_ghz']:.4f}")
+    print(f"hold_probe_hot_ghz = {drift['probe_hot_ghz']:.4f}")
+    print(f"hold worst: band {band}, {name}, {side} end of the fine range")
+    for name in ("preset_fmin_ghz", "preset_fmax_ghz"):
+        print(f"{name} = {presets[name]:.4f}")
+    for name in ("preset_low_tune_v", "preset_high_tune_v", "preset_low_tune_start_v", "preset_high_tune_start_v"):
+        print(f"{name} = {presets[name]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
