@@ -270,3 +270,16 @@ bench driver's middle node at ff. The divider bench keeps a maximum step of
 
 From an arbitrary power-up state up to three output periods can be miscounted.
 The bench skips one period, so a slower start shows as a wrong count.
+
+5.8 Frequency follows temperature at a fixed process
+----------------------------------------------------
+
+The fix of 5.2 makes process and temperature cancel between ss at 125 °C and
+ff at -40 °C, but at a fixed process the ring's frequency rises by about 64%
+from -40 to 125 °C (tt, band 11), against a fine range of about ±8%. A band
+picked at one end of the temperature range therefore loses 4 GHz at the other
+end by 1.2 to 2.1 GHz at every corner, and the range rows fail at the
+crossings (at ss and -40 °C band 0 reaches only 3.7 to 3.8 GHz, and at ff and
+125 °C band 31 stays at 4.8 GHz). This is open. The ring's tail current must
+fall with temperature as fast as the devices speed up (or the logic must
+re-track the band as the die warms), and the band_hold row holds it.
