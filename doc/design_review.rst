@@ -124,7 +124,7 @@ pending list.
        leaves the pump's upper source unsaturated at 0.665 V.
      - vcm = vdd/2 from a resistive divider. At least 0.1 V across every
        pump current source over vcm ± 0.1 V on each side at 0.665 V.
-     - Pump bench figure compliance_min_v at every corner.
+     - Row pump_compliance of the pump bench at every corner.
    * - DR-14
      - moderate
      - The model cards hold no noise parameters, so flicker noise comes from
@@ -137,7 +137,10 @@ pending list.
      - A band chosen cold is never shown to hold lock when the die warms to
        125 °C, and no budget limits that drift.
      - A ring row that holds the calibrated band over temperature and supply.
-     - Pending (fixed-band drift row).
+       The row fails by 1.2 to 2.1 GHz, because the ring's frequency rises
+       about 64% from -40 to 125 °C at a fixed process. The tail bias must be
+       reworked so that its temperature slope cancels the devices'.
+     - Row band_hold of the ring_hold bench, unmet and pending.
    * - R2-2
      - serious
      - Static phase error is judged on a matched PFD and pump, while one
@@ -166,5 +169,6 @@ pending list.
        them at the ±0.1 V presets, so a reachable end frequency is flagged out
        of range.
      - Rows that require the end bands to reach 3.25 GHz at the low preset and
-       4.75 GHz at the high preset, with the real preset taps.
-     - Pending (preset range rows).
+       4.75 GHz at the high preset, with the real bias taps and the pump's
+       preset switches.
+     - Rows preset_range_low and preset_range_high of the ring_hold bench.

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rxpll import spice
+from rxpll import measure, spice
 
 BENCH = spice.ROOT / "benches" / "bias.sp"
 
@@ -42,21 +42,8 @@ class MeasurementError(ValueError):
 # Start-up time
 # -----------------------------------------------------------------------------
 
-def _samples(time, *signals):
-    time = np.asarray(time, dtype=float)
-    if time.ndim != 1 or len(time) < 2:
-        raise MeasurementError("time must be one-dimensional with at least two samples")
-    if not np.isfinite(time).all() or (np.diff(time) <= 0).any():
-        raise MeasurementError("time must be finite and increasing")
-    arrays = []
-    for signal in signals:
-        signal = np.asarray(signal, dtype=float)
-        if signal.shape != time.shape:
-            raise MeasurementError(f"a signal has {signal.size} samples against {time.size} time points")
-        if not np.isfinite(signal).all():
-            raise MeasurementError("a signal holds NaN or infinity")
-        arrays.append(signal)
-    return time, arrays
+def _samples(time, *values):
+    return measure.signals(time, *values, error=MeasurementError)
 
 
 def startup_time(time, supply, current, tolerance=SETTLE_TOLERANCE):

@@ -39,6 +39,24 @@ def _edges(edges, name, minimum=1):
     return edges
 
 
+def signals(time, *values, error=ValueError):
+    """time and each signal as float arrays, checked as one sampled record; raises error."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2:
+        raise error("time must be one-dimensional with at least two samples")
+    if not np.isfinite(time).all() or (np.diff(time) <= 0).any():
+        raise error("time must be finite and increasing")
+    arrays = []
+    for signal in values:
+        signal = np.asarray(signal, dtype=float)
+        if signal.shape != time.shape:
+            raise error(f"a signal has {signal.size} samples against {time.size} time points")
+        if not np.isfinite(signal).all():
+            raise error("a signal holds NaN or infinity")
+        arrays.append(signal)
+    return time, arrays
+
+
 def _errors(errors):
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or len(errors) == 0:

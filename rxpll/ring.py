@@ -176,6 +176,33 @@ def pick_band(mid_hz, target_hz):
     return min(sorted(mid_hz), key=lambda band: abs(mid_hz[band] - target_hz))
 
 
+def search_band(measure, target_hz, bands=BANDS):
+    """(band, {band: Hz}) that the calibration picks for target_hz.
+
+    measure(band) gives the mid-scale frequency. The search is binary on the
+    band code, and the neighbour on the other side of the target is counted,
+    as the calibration logic does.
+    """
+    mid = {}
+
+    def at_mid(band):
+        if band not in mid:
+            mid[band] = measure(band)
+            if not math.isfinite(mid[band]) or mid[band] <= 0:
+                raise MeasurementError(f"band {band} has no mid-scale frequency")
+        return mid[band]
+
+    low, high = 0, bands - 1
+    while low < high:
+        band = (low + high + 1) // 2
+        if at_mid(band) >= target_hz:
+            low = band
+        else:
+            high = band - 1
+    candidates = [low] + ([low + 1] if low + 1 < bands else [])
+    return pick_band({b: at_mid(b) for b in candidates}, target_hz), mid
+
+
 def _lock_error(args):
     corner, band, tune, folder, target_hz = args
     path = Path(folder) / f"lock_band{band:02d}_tune{tune:+.5f}"
@@ -192,26 +219,11 @@ def lock_point(corner, folder, target_hz=4e9, workers=2):
     bracket or the last step is under 1 mV.
     """
     folder = Path(folder)
-    mid = {}
 
     def short(band, tune):
         return point(corner, band, tune, folder / f"search_band{band:02d}_tune{tune:+.3f}")[0]
 
-    def at_mid(band):
-        if band not in mid:
-            mid[band] = short(band, 0.0)
-        return mid[band]
-
-    # highest band still at or above the target; frequency falls with band
-    low, high = 0, BANDS - 1
-    while low < high:
-        band = (low + high + 1) // 2
-        if at_mid(band) >= target_hz:
-            low = band
-        else:
-            high = band - 1
-    candidates = [low] + ([low + 1] if low + 1 < BANDS else [])
-    band = pick_band({b: at_mid(b) for b in candidates}, target_hz)
+    band, _ = search_band(lambda band: short(band, 0.0), target_hz)
 
     tried = {}
 

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from rxpll import ring, spice
-from rxpll.ring import MeasurementError
+from rxpll.ring import MeasurementError, search_band
 
 PRESET_BENCH = spice.ROOT / "benches" / "ring_preset.sp"
 TARGET_HZ = 4.0e9
@@ -79,33 +79,6 @@ def held_point(condition, band, tune, folder):
 # -----------------------------------------------------------------------------
 # Band search
 # -----------------------------------------------------------------------------
-
-def search_band(measure, target_hz=TARGET_HZ, bands=ring.BANDS):
-    """(band, {band: Hz}) that the calibration picks for target_hz.
-
-    measure(band) gives the mid-scale frequency. The search is binary on the
-    band code, and the neighbour on the other side of the target is counted,
-    as in rxpll.ring.lock_point.
-    """
-    mid = {}
-
-    def at_mid(band):
-        if band not in mid:
-            mid[band] = measure(band)
-            if not math.isfinite(mid[band]) or mid[band] <= 0:
-                raise MeasurementError(f"band {band} has no mid-scale frequency")
-        return mid[band]
-
-    low, high = 0, bands - 1
-    while low < high:
-        band = (low + high + 1) // 2
-        if at_mid(band) >= target_hz:
-            low = band
-        else:
-            high = band - 1
-    candidates = [low] + ([low + 1] if low + 1 < bands else [])
-    return ring.pick_band({b: at_mid(b) for b in candidates}, target_hz), mid
-
 
 # -----------------------------------------------------------------------------
 # Bounding cases

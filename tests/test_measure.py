@@ -243,3 +243,18 @@ def test_power_refuses_bad_samples():
         measure.average_power_mw([0.0, 1e-9], [1e-3], 0.7, 0.0, 1e-9)
     with pytest.raises(ValueError):
         measure.average_power_mw([0.0, 1e-9], [1e-3, math.nan], 0.7, 0.0, 1e-9)
+
+
+class OwnError(ValueError):
+    pass
+
+
+def test_signals_checks_a_record_with_the_callers_error():
+    time, (first, second) = measure.signals([0.0, 1.0, 2.0], [1, 2, 3], [4, 5, 6], error=OwnError)
+    assert first.tolist() == [1.0, 2.0, 3.0] and second.tolist() == [4.0, 5.0, 6.0]
+    with pytest.raises(OwnError):
+        measure.signals([0.0, 2.0, 1.0], [1, 2, 3], error=OwnError)
+    with pytest.raises(OwnError):
+        measure.signals([0.0, 1.0, 2.0], [1, 2], error=OwnError)
+    with pytest.raises(OwnError):
+        measure.signals([0.0, 1.0, 2.0], [1, math.nan, 3], error=OwnError)

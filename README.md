@@ -13,7 +13,26 @@ This is the receive clock PLL of a four-lane serial-link macro on ASAP7 low-thre
 
 ## 1. Results
 
-RESULTS_TABLE
+The figures below come from schematic runs (transistor netlists with estimated wire loads; nothing is extracted) of this release's signoff benches, `signoff run signoff/pll.toml`, unless a row names another run. The jitter, bandwidth, phase margin, phase spacing and logic rows are not built yet and stand on the pending list, as does every row marked unmet.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| range_low (GHz) | ≤ 3.25 | 2.738 | 2.853 | 3.062 | ring bench, schematic |
+| range_high (GHz) | ≥ 4.75 | 5.302 | 5.810 | 5.522 | ring bench, schematic |
+| band_overlap (%) | ≥ 50 | 86.4 | 86.3 | 87.2 | ring bench, schematic |
+| preset_range_low (GHz), own row | ≤ 3.25 | 2.837 | 2.916 | 3.184 | ring_hold bench, schematic |
+| preset_range_high (GHz), own row | ≥ 4.75 | 5.081 | 5.643 | 5.275 | ring_hold bench, schematic |
+| band_hold (MHz), own row, unmet | ≥ 0 | -2112 | -1246 | -2086 | ring_hold bench, schematic |
+| pump_compliance (V), own row | ≥ 0.1 | 0.209 | 0.173 | 0.235 | pump bench, schematic |
+LOCK_ROWS
+
+The ring's tuning curves at tt, from the ring bench with mid-scale added (`make loop`), are plotted in `doc/plots/tuning_curves.png`, and the lock run's phase error beside the model's in `doc/plots/lock_transient.png`. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
+
+CPU time is given in the following table, single-thread minutes of this machine.
+
+| Run | CPU |
+|---|---|
+CPU_ROWS
 
 ## 2. Use
 
