@@ -2,6 +2,7 @@
 # lock.py: transistor lock run at N = 16 and its figures
 # =============================================================================
 
+import argparse
 import os
 import resource
 import sys
@@ -74,7 +75,15 @@ def release_point(wave, vdd):
     if abs(period - TREF) > 0.002 * TREF:
         raise spice.SimulationError(f"the divider period is {period * 1e9:.4f} ns, not 4 ns")
     target = edges[edges > PRE_RUN - 1.5 * TREF][0]
-    return target - RELEASE_AHEAD, (target - STEP) % TREF
+
+    # The free run's reference source starts its edges at whole periods, so
+    # the reference driver's delay is where ref_in crosses after them.
+    ref = measure.crossings(wave["time"], wave["ref"], vdd / 2, "rise")
+    ref = ref[ref > TREF / 2]
+    if len(ref) < 2:
+        raise spice.SimulationError("the reference gave fewer than two edges in the free run")
+    delay = float(np.median(ref - np.round(ref / TREF) * TREF))
+    return target - RELEASE_AHEAD, (target - STEP - delay) % TREF
 
 
 def settle_tune(corner, band, tune, kvco, vdd):
@@ -150,8 +159,10 @@ def model_error_pct(model, errors):
     return float(np.max(np.abs(model - errors))) / STEP * 100
 
 
-def main():
-    corner = spice.corner()
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="transistor lock run at one corner")
+    parser.add_argument("--corner", help="locked corner when signoff names none")
+    corner = spice.corner(parser.parse_args(argv).corner)
     vdd = corner.vdd
     try:
         band, bench_tune, kvco = ring.lock_point(corner, run_folder("ring"), N * FREF)
@@ -161,6 +172,8 @@ def main():
             wave, release, cpu = lock_run(corner, band, tune, wave, vdd)
             pump_figures = fitted.result()
         values, errors = figures(wave, release, vdd)
+        if abs(errors[0] - STEP) > 0.1 * STEP:
+            raise spice.SimulationError(f"the lock run started {errors[0] * 1e12:.2f} ps off lock, not 20 ps")
         model = model_errors(corner, kvco, pump_figures, free_error, errors)
         values["model_error_pct"] = model_error_pct(model, errors)
     except (spice.SimulationError, ValueError) as error:

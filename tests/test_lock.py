@@ -53,22 +53,28 @@ def test_settled_frequency_needs_edges():
 # Release point
 # -----------------------------------------------------------------------------
 
-def test_release_point_places_the_reference_20_ps_ahead():
+def free_wave(fb_edges, driver_delay):
+    time, fb = square(fb_edges, lock.PRE_RUN, step=1e-12, width=250e-12)
+    _, ref = square(np.arange(0.0, lock.PRE_RUN, lock.TREF) + driver_delay, lock.PRE_RUN, step=1e-12,
+                    width=lock.TREF / 2)
+    return {"time": time, "fb": fb, "ref": ref}
+
+
+@pytest.mark.parametrize("driver_delay", [25e-12, 60e-12])
+def test_release_point_places_the_reference_20_ps_ahead(driver_delay):
     edges = np.arange(1.3e-9, lock.PRE_RUN, lock.TREF)
-    time, volts = square(edges, lock.PRE_RUN, step=2e-12, width=250e-12)
-    release, ref_delay = lock.release_point({"time": time, "fb": volts}, VDD)
+    release, ref_delay = lock.release_point(free_wave(edges, driver_delay), VDD)
     target = edges[edges > lock.PRE_RUN - 1.5 * lock.TREF][0]
     assert release == pytest.approx(target - lock.RELEASE_AHEAD, abs=1e-13)
-    # the first reference edge after release leads that fb edge by 20 ps
-    first = ref_delay + np.ceil((release - ref_delay) / lock.TREF) * lock.TREF
-    assert target - first == pytest.approx(20e-12, abs=1e-13)
+    # the first reference edge at ref_in after release leads that fb edge by 20 ps
+    first = ref_delay + driver_delay + np.ceil((release - ref_delay - driver_delay) / lock.TREF) * lock.TREF
+    assert target - first == pytest.approx(20e-12, abs=0.2e-12)
 
 
 def test_release_point_refuses_a_wrong_divider_period():
     edges = np.arange(1.3e-9, lock.PRE_RUN, 1.01 * lock.TREF)
-    time, volts = square(edges, lock.PRE_RUN, step=2e-12, width=250e-12)
     with pytest.raises(Exception, match="period"):
-        lock.release_point({"time": time, "fb": volts}, VDD)
+        lock.release_point(free_wave(edges, 25e-12), VDD)
 
 
 # -----------------------------------------------------------------------------
