@@ -283,3 +283,32 @@ crossings (at ss and -40 °C band 0 reaches only 3.7 to 3.8 GHz, and at ff and
 125 °C band 31 stays at 4.8 GHz). This is open. The ring's tail current must
 fall with temperature as fast as the devices speed up (or the logic must
 re-track the band as the die warms), and the band_hold row holds it.
+
+7. Lock bench
+=============
+
+7.1 Loop enable of the wrong sense
+----------------------------------
+
+The first whole-loop run held pfd_en high from the start, so the PFD ran
+while the divider had not yet started, UP stuck high and drove the control
+pair to 0.65 and 0.03 V. The bench's enable source now starts low and rises at
+the release.
+
+7.2 Reference edge placed without the driver's delay
+----------------------------------------------------
+
+The first lock run at tt placed the reference source's edge 20 ps ahead of
+the divider's edge, but the reference reaches ref_in through the bench's two
+driver inverters 25.2 ps later, so the loop started 5.2 ps off lock in the
+other direction (wander 0.71 ps, static 0.14 ps, spur -73.5 dBc, power
+4.64 mW over the last 16 cycles). The bench now reads the driver's delay from
+the free run and places the edge after it, and it fails a run whose first
+error is not 20 ps within 2 ps.
+
+7.3 Spur window past the end of the run
+---------------------------------------
+
+The spur and power window first ran 16 reference periods from the 16th-last
+reference edge, which ends about 1 ns after the run. It now runs from the
+17th-last to the last reference edge.
