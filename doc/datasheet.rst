@@ -73,7 +73,51 @@ ff      ff       0.735    -40               0.85       0.85
 4. Results
 ==========
 
-RESULTS
+The rows of the specification, with the run behind each figure, are tabled
+in the README. The block figures below come from the block benches, run on the
+schematic at each corner as named, and explain those rows.
+
+The oscillator and pump figures are given in the following table.
+
+=======================================  ========  ========  ========  =========================
+Figure                                   tt        ss        ff        Run
+=======================================  ========  ========  ========  =========================
+Band picked for 4 GHz                    11        14        16        lock bench, ring search
+Local Kvco at the lock point (GHz/V)     1.77      1.87      1.51      lock bench, ring bisection
+Kvco, band 0 / band 31 secant (GHz/V)    1.92/1.19                     ring bench, tt
+Ring and V-to-I current (mA)             4.30                          ring bench, tt, band 11
+Icp at trim 16 (µA)                      47.0      55.9      44.2      pump bench
+Charge gain in pulses (µA)               43.1      51.3      40.7      pump bench
+Icp at trim 0 and 31, share of trim 16   0.50/1.46                     pump bench, tt
+Least voltage across a pump source (V)   0.209     0.173     0.235     pump bench
+PFD reset pulse (ps)                     62.7      83.4      49.4      pump bench
+PFD and pump static offset (ps)          -0.27     -0.33     -0.26     pump bench, tune 0
+PFD and pump power (µW)                  114       129       113       pump bench
+=======================================  ========  ========  ========  =========================
+
+The power at tt splits as in the following table. The whole loop's figure is
+the lock bench's, and the parts are the block benches' at 4 GHz.
+
+========================================  ===========  ===========================
+Block                                     Power (mW)   Run
+========================================  ===========  ===========================
+Ring and tune V-to-I                      3.0          ring bench, band 11
+Four phase buffers into their lane loads  1.95         phase buffer bench
+Bias                                      0.10         bias bench
+PFD and pump                              0.11         pump bench
+Divider                                   0.02         divider bench
+Whole loop in lock                        4.64         lock bench (CI run)
+========================================  ===========  ===========================
+
+The ring's band coverage at tune ±0.2 V is 2.74 to 5.30 GHz at tt, 2.85 to
+5.81 GHz at ss and 3.06 to 5.52 GHz at ff, against 3.25 to 4.75 GHz. A band
+step is at most about 2% of frequency against a fine range of about 16%, so
+adjacent bands overlap by 86 to 87%. With doubled wire loads the fastest band
+falls by 2.0% and the slowest at ff by 0.6% (ring bench ends, schematic).
+At a fixed process the frequency rises by about 64% from -40 to 125 °C, so a
+band picked at one end of the temperature range does not reach 4 GHz at the
+other. The band_hold row fails, and the range rows fail at the crossings
+(ss at -40 °C, ff at 125 °C).
 
 5. Caveats
 ==========

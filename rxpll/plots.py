@@ -18,7 +18,7 @@ PLOTS = spice.ROOT / "doc" / "plots"
 
 def tuning_curves(path, out):
     table = np.genfromtxt(path, delimiter=",", names=True)
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
     for band in np.unique(table["band"]):
         rows = table[table["band"] == band]
         order = np.argsort(rows["tune_v"])
@@ -36,14 +36,14 @@ def tuning_curves(path, out):
 def lock_transient(folder, out):
     errors = np.loadtxt(folder / "errors.txt") * 1e12
     model = folder / "model_errors.txt"
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
     axes.plot(np.arange(len(errors)), errors, "o-", markersize=3, label="transistors (schematic)")
     if model.is_file():
         axes.plot(np.arange(len(errors)), np.loadtxt(model) * 1e12, "--", label="model")
     axes.axvspan(len(errors) - lock.WINDOW - 0.5, len(errors) - 0.5, color="tab:green", alpha=0.1)
     axes.set_xlabel("reference cycle after release")
     axes.set_ylabel("fb minus ref (ps)")
-    axes.set_title("Lock run at N = 16, tt, released 20 ps off lock")
+    axes.set_title(f"Lock run at N = 16, tt, released {errors[0]:.1f} ps off lock")
     axes.grid(alpha=0.3)
     axes.legend()
     figure.tight_layout()

@@ -20,19 +20,32 @@ The figures below come from schematic runs (transistor netlists with estimated w
 | range_low (GHz) | ≤ 3.25 | 2.738 | 2.853 | 3.062 | ring bench, schematic |
 | range_high (GHz) | ≥ 4.75 | 5.302 | 5.810 | 5.522 | ring bench, schematic |
 | band_overlap (%) | ≥ 50 | 86.4 | 86.3 | 87.2 | ring bench, schematic |
-| preset_range_low (GHz), own row | ≤ 3.25 | 2.837 | 2.916 | 3.184 | ring_hold bench, schematic |
-| preset_range_high (GHz), own row | ≥ 4.75 | 5.081 | 5.643 | 5.275 | ring_hold bench, schematic |
-| band_hold (MHz), own row, unmet | ≥ 0 | -2112 | -1246 | -2086 | ring_hold bench, schematic |
+| preset_range_low (GHz), own row | ≤ 3.25 | 2.837 | 2.916 | 3.184 | ring_hold bench, schematic (tt by `signoff sim`, ss and ff by `python3 -m rxpll.ring_hold`) |
+| preset_range_high (GHz), own row | ≥ 4.75 | 5.081 | 5.643 | 5.275 | as above |
+| band_hold (MHz), own row, unmet | ≥ 0 | -2112 | -1246 | -2086 | as above |
 | pump_compliance (V), own row | ≥ 0.1 | 0.209 | 0.173 | 0.235 | pump bench, schematic |
-LOCK_ROWS
+| lock_typical, lock_corners: wander (ps) | ≤ 5 | 1.27 | 1.43 | 1.51 | lock bench, schematic |
+| static_phase (ps) | ≤ 20 | 0.69 | 0.10 | 1.46 | lock bench, schematic |
+| reference_spur (dBc) | ≤ -33 | -68.8 | -64.0 | -72.7 | lock bench, schematic |
+| power (mW) | ≤ 20 at tt | 4.64 | 4.39 | 5.51 | lock bench, schematic |
+| model_agreement (%) | ≤ 20 | 6.8 | 7.7 | 16.0 | lock bench, model against schematic |
 
 The ring's tuning curves at tt, from the ring bench with mid-scale added (`make loop`), are plotted in `doc/plots/tuning_curves.png`, and the lock run's phase error beside the model's in `doc/plots/lock_transient.png`. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
+
+The lock rows above come from the whole CI run of commit 74243d3 on a fresh clone, whose lock bench placed the reference edge without the reference driver's 25 ps delay, so its loop started 5.2 (tt), 8.8 (ss) and 2.5 ps (ff) off lock on the early side, not 20 ps (design notes, section 7.2). The bench now places the edge after that delay and refuses a start that is not 20 ps off lock.
 
 CPU time is given in the following table, single-thread minutes of this machine.
 
 | Run | CPU |
 |---|---|
-CPU_ROWS
+| Ring bench, 64 runs a corner (2 workers) | about 20 CPU-minutes a corner, 17 to 19 minutes of wall time |
+| Pump bench | 3.5 to 4 CPU-minutes a corner |
+| ring_hold bench, 20 runs | 10.5 to 12 CPU-minutes a corner |
+| Lock bench: lock point from the ring bench, two or three free runs of 22 ns, then the lock run | 76 to 82 minutes of wall time a corner |
+| of which the transistor lock run (175 ns at a 1 ps step, about 700 devices) | 50 to 55 CPU-minutes a corner (tt 3155 s, ss 2999 s, ff 3311 s) |
+| Whole CI run (`.ci/run`) on 8 cores | 83 minutes of wall time, 312 CPU-minutes |
+
+The transistor lock run takes more than the 30 minutes a corner that the specification allows before two runs stand in its place (a settling run with behavioural oscillator and divider fitted at that corner, and ten reference cycles on transistors started in lock). Those split runs are not built, so CI runs the whole transistor deck at every corner, which sets the CI time at about 83 minutes on this machine's 8 cores, over the 30-minute aim. On a machine of 2 cores the three lock runs and the ring benches would share the cores and CI would take about three times as long, over its 120-minute limit.
 
 ## 2. Use
 
