@@ -106,7 +106,7 @@ Four phase buffers into their lane loads  1.95         phase buffer bench
 Bias                                      0.10         bias bench
 PFD and pump                              0.11         pump bench
 Divider                                   0.02         divider bench
-Whole loop in lock                        4.64         lock bench (CI run)
+Whole loop in lock                        4.64         lock bench
 ========================================  ===========  ===========================
 
 The ring's band coverage at tune ±0.2 V is 2.74 to 5.30 GHz at tt, 2.85 to

@@ -98,7 +98,7 @@ pending list.
      - A static offset above 7 ps fails the model agreement row although the
        loop dynamics agree.
      - The model carries the PFD and pump offset measured at the same corner.
-     - Pending with the model (row model_agreement).
+     - Lock bench, row model_agreement (6.1 to 17.1% over the corners).
    * - DR-10
      - serious
      - The planned CI run was over its 30-minute aim before any fault, and the

@@ -24,15 +24,15 @@ The figures below come from schematic runs (transistor netlists with estimated w
 | preset_range_high (GHz), own row | ≥ 4.75 | 5.081 | 5.643 | 5.275 | as above |
 | band_hold (MHz), own row, unmet | ≥ 0 | -2112 | -1246 | -2086 | as above |
 | pump_compliance (V), own row | ≥ 0.1 | 0.209 | 0.173 | 0.235 | pump bench, schematic |
-| lock_typical, lock_corners: wander (ps) | ≤ 5 | 1.27 | 1.43 | 1.51 | lock bench, schematic |
-| static_phase (ps) | ≤ 20 | 0.69 | 0.10 | 1.46 | lock bench, schematic |
-| reference_spur (dBc) | ≤ -33 | -68.8 | -64.0 | -72.7 | lock bench, schematic |
+| lock_typical, lock_corners: wander (ps) | ≤ 5 | 0.30 | 0.89 | 0.41 | lock bench, schematic |
+| static_phase (ps) | ≤ 20 | 0.29 | 0.70 | 0.35 | lock bench, schematic |
+| reference_spur (dBc) | ≤ -33 | -80.2 | -68.0 | -80.3 | lock bench, schematic |
 | power (mW) | ≤ 20 at tt | 4.64 | 4.39 | 5.51 | lock bench, schematic |
-| model_agreement (%) | ≤ 20 | 6.8 | 7.7 | 16.0 | lock bench, model against schematic |
+| model_agreement (%) | ≤ 20 | 6.8 | 6.1 | 17.1 | lock bench, model against schematic |
 
 The ring's tuning curves at tt, from the ring bench with mid-scale added (`make loop`), are plotted in `doc/plots/tuning_curves.png`, and the lock run's phase error beside the model's in `doc/plots/lock_transient.png`. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
 
-The lock rows above come from the whole CI run of commit 74243d3 on a fresh clone, whose lock bench placed the reference edge without the reference driver's 25 ps delay, so its loop started 5.2 (tt), 8.8 (ss) and 2.5 ps (ff) off lock on the early side, not 20 ps (design notes, section 7.2). The bench now places the edge after that delay and refuses a start that is not 20 ps off lock.
+The lock rows above come from the lock bench run at each corner outside signoff after the fix of design notes, section 7.2 (`python3 -m rxpll.lock --corner C`, the same command that signoff runs), released 20 ps off lock. The whole CI run before that fix started the loop 5.2 (tt), 8.8 (ss) and 2.5 ps (ff) off lock and met the same rows.
 
 CPU time is given in the following table, single-thread minutes of this machine.
 
