@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rxpll import spice
+from rxpll import measure, spice
 
 BENCHES = spice.ROOT / "benches"
 TRIM_CODES = (0, 16, 31)
@@ -28,20 +28,7 @@ class MeasurementError(ValueError):
 # -----------------------------------------------------------------------------
 
 def _series(time, *signals):
-    time = np.asarray(time, dtype=float)
-    if time.ndim != 1 or time.size < 2:
-        raise MeasurementError("a waveform needs at least two samples")
-    if not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
-        raise MeasurementError("time must be finite and strictly increasing")
-    out = []
-    for signal in signals:
-        signal = np.asarray(signal, dtype=float)
-        if signal.shape != time.shape:
-            raise MeasurementError(f"a signal has {signal.size} samples against {time.size} times")
-        if not np.all(np.isfinite(signal)):
-            raise MeasurementError("a signal holds a non-finite sample")
-        out.append(signal)
-    return time, out
+    return measure.signals(time, *signals, error=MeasurementError)
 
 
 def crossings(time, signal, level, rising=True):
