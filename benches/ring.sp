@@ -2,7 +2,9 @@ ring: one band and one tune, ring into the phase buffers and their loads
 * =============================================================================
 * ring.sp: ring oscillator frequency at one band and tune
 * =============================================================================
-* band, tune (differential, V), kick and tstop come from rxpll/ring.py.
+* band, tune (differential, V), cm (common-mode offset from vdd/2, V), kick
+* and tstop come from rxpll/ring.py.
+.param cm=0
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -39,9 +41,9 @@ rband4   code4  band4  1k
 * Tune
 * -----------------------------------------------------------------------------
 * The control pair is driven through the filter resistor at a common mode of
-* vdd/2.
-vctrl_p  tune_p  0       {vdd/2+tune/2}
-vctrl_n  tune_n  0       {vdd/2-tune/2}
+* vdd/2 + cm.
+vctrl_p  tune_p  0       {vdd/2+cm+tune/2}
+vctrl_n  tune_n  0       {vdd/2+cm-tune/2}
 rctrl_p  tune_p  ctrl_p  {9k*res_scale}
 rctrl_n  tune_n  ctrl_n  {9k*res_scale}
 
