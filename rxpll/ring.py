@@ -93,14 +93,14 @@ def stop_time(band, start=START, periods=PERIODS, hz=None):
     return start + periods * period
 
 
-def point(corner, band, tune, folder, start=START, periods=PERIODS, hz=None):
-    """Frequency (Hz) at ph0 for one band and tune, and the ring and V-to-I current (mA)."""
+def point(corner, band, tune, folder, start=START, periods=PERIODS, hz=None, cm=0.0):
+    """Frequency (Hz) at ph0 for one band, tune and control common mode (cm from vdd/2), and the ring current (mA)."""
     tstop = stop_time(band, start, periods, hz)
     folder = Path(folder)
     for kick in KICKS:
         try:
             values = spice.run(corner, BENCH.read_text(), folder,
-                               params=dict(band=band, tune=tune, kick=kick, tstop=tstop), stop=tstop)
+                               params=dict(band=band, tune=tune, cm=cm, kick=kick, tstop=tstop), stop=tstop)
             break
         except spice.SimulationError as error:
             if "op failed" not in str(error) or kick == KICKS[-1]:
