@@ -172,3 +172,132 @@ pending list.
        4.75 GHz at the high preset, with the real bias taps and the pump's
        preset switches.
      - Rows preset_range_low and preset_range_high of the ring_hold bench.
+
+3. Review of the first transistor loop
+======================================
+
+The first transistor loop was reviewed after it locked at tt, ss and ff. The
+netlists were read, the ring was measured at tt outside the signoff benches
+(tuning, common mode, supply and temperature at a fixed band), the lock deck
+was timed under several simulator settings, and the unit tests were mutated.
+The findings and their fixes are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-15
+     - serious
+     - At tt and band 11 the ring ran 3.36 GHz at -40 °C and 5.42 GHz at
+       125 °C against a fine range of ±8%, because its tail followed the PTAT
+       bias and a supply-referenced resistor. A band picked cold lost 4 GHz
+       hot.
+     - Tail reference from a weighted sum of PTAT and CTAT currents, with no
+       branch referenced to the supply.
+     - Row band_hold (ring_hold bench) at every corner, range rows at the
+       crossings.
+   * - DR-16
+     - serious
+     - The V-to-I sinks sat at the edge of saturation, so the control's
+       common mode moved the sum of the tune currents (3.7:1 rejection at
+       vdd/2, 1.2:1 0.1 V below).
+     - V-to-I whose sum current does not follow the control's common mode.
+     - Row cm_rejection (tune bench) at every corner.
+   * - DR-17
+     - moderate
+     - Near rail-to-rail swing gave 2.2 GHz/V of supply pushing.
+     - Part of the fixed-band drift budget, which includes both supply ends.
+     - Row band_hold.
+   * - DR-18
+     - moderate
+     - The phase buffer bench drove 0.3 V of swing where the ring gives
+       1.18 V differential.
+     - The buffer bench is driven at the ring's measured swing, mean and
+       edge, and read after the self-bias has settled.
+     - Phase buffer bench (datasheet figures).
+   * - DR-19
+     - serious
+     - The untrimmed loop crossed at 14.0 MHz at tt and 18.8 MHz at ss, so
+       the trim needed 0.53 of mid-scale at ss, one code from its clamp.
+     - The loop is re-centred by the pump unit.
+     - Rows bandwidth_low, bandwidth_high, phase_margin and trim_margin
+       (blocks bench).
+   * - DR-20
+     - serious
+     - CI took 78 minutes on 8 cores, and on a slower machine the lock bench
+       did not finish within its limit.
+     - A 2 ps step cap, with the free run, tune correction and reference
+       delay found at the same cap. Every bench's limit is at least twice its
+       measured time.
+     - CI time of each landing, recorded in the README.
+   * - DR-21
+     - moderate
+     - Measurement tests passed with several planted slips, and spur_dbc
+       gave a value on a missing or doubled edge.
+     - Tests in both orders, at the band search's boundary and on garbled
+       edges. spur_dbc fails on a bad edge list.
+     - Unit tests.
+   * - DR-22
+     - moderate
+     - The README gave no set-up command for a fresh machine and claimed
+       operation that the rows did not bear out.
+     - Set-up and test commands that install what they need, and claims
+       limited to the rows.
+     - README.
+
+4. Review of the revised plan
+=============================
+
+The revised plan was reviewed once more against the specification, by hand
+and with short numpy sums, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-23
+     - serious
+     - A trim at -40 °C with the pump on the PTAT bias gives 1.92 times the
+       current at 125 °C, so the crossover moves from 10 to 18 MHz.
+     - Pump unit and preset taps from a temperature-flat mix. Own rows trim
+       at one temperature end and judge at the other.
+     - Rows held_bandwidth_low, held_bandwidth_high and held_phase_margin
+       (blocks bench).
+   * - DR-24
+     - serious
+     - Re-centring to 10 MHz at tt leaves ff 1.5 codes from the clamp.
+     - Re-centre after the new ring is measured, at least three codes from
+       each clamp at every corner and N.
+     - Row trim_margin (blocks bench).
+   * - DR-25
+     - moderate
+     - Re-centring by the filter resistor alone costs phase margin at ff
+       (52.1° at 8 MHz).
+     - Re-centre by the pump unit.
+     - Row phase_margin.
+   * - DR-26
+     - serious
+     - Supply pushing alone used the whole drift budget, and band 0 at ss
+       sat 2.9% from its mid-tune target at N = 19.
+     - Separate budgets for temperature (±3%) and supply (±1.5%), band
+       picked at one corner of the temperature and supply box and held at
+       the opposite corner, and end bands within 1% of the range ends at
+       mid-tune.
+     - Rows band_hold, end_band_fast and end_band_slow.
+   * - DR-27
+     - moderate
+     - The planned CPU of all benches and faults added to 369 CPU-minutes.
+     - Faults aimed at short benches, the doubled-wire report as a recorded
+       make target, and a ceiling of 350 CPU-minutes and 45 minutes on
+       8 cores.
+     - CI time of each landing.
