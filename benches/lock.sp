@@ -4,10 +4,11 @@
 * =============================================================================
 
 * run settings
-.param band=0 tune=0 ref_delay=0 release=12n cycles=40 tref=4n
+.param band=0 tune=0 ref_delay=0 release=12n cycles=40 tref=4n tmax=1p
 .param settle=release
 .param tstop={release+cycles*tref}
-.param ctrl_p0={vdd/2+tune/2} ctrl_n0={vdd/2-tune/2}
+.param ctrl_cm={vdd/2}
+.param ctrl_p0={ctrl_cm+tune/2} ctrl_n0={ctrl_cm-tune/2}
 
 * bench drivers
 .subckt drive vdd vss in out
@@ -74,14 +75,16 @@ xlane7   vdd_lane 0 ph7 lane_load
 .ic v(xcore.p0)={vdd/2+0.05} v(xcore.p4)={vdd/2-0.05}
 .options rshunt=1e9
 
-.tran 1p {tstop} 0 1p
+.tran {tmax} {tstop} 0 {tmax}
 
 .control
 option method=trap
 save v(ref_in) v(div_out) v(ph0) i(vdd)
+save v(xcore.ctrl_p) v(xcore.ctrl_n) v(xcore.xfilter.zero_p) v(xcore.xfilter.zero_n)
 run
 let last_time = time[length(time)-1]
 print last_time
 set wr_singlescale
 wrdata lock.dat v(ref_in) v(div_out) v(ph0) i(vdd)
+wrdata filter.dat v(xcore.ctrl_p) v(xcore.ctrl_n) v(xcore.xfilter.zero_p) v(xcore.xfilter.zero_n)
 .endc

@@ -26,11 +26,17 @@ RELEASE_AHEAD = 1e-9
 FREE_RUN_WINDOW = 4e-9
 TUNE_TOLERANCE = 1e-3
 CORRECTIONS = 3
+STEP_CAP = 2e-12
 
 
 def run_folder(name):
     base = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "lock"))
     return base / name
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def waveforms(path):
@@ -50,9 +56,9 @@ def waveforms(path):
 # exactly up to the release, which comes a little before one of those edges,
 # with the reference edge 20 ps ahead of it.
 
-def free_run(corner, band, tune, vdd, name):
+def free_run(corner, band, tune, vdd, name, cap=STEP_CAP):
     folder = run_folder(name)
-    params = dict(band=band, tune=tune, ref_delay=0, release=1, cycles=0)
+    params = dict(band=band, tune=tune, ref_delay=0, release=1, cycles=0, tmax=cap)
     body = BENCH.read_text().replace(".param tstop={release+cycles*tref}", f".param tstop={PRE_RUN}")
     spice.run(corner, body, folder, params, stop=PRE_RUN)
     return waveforms(folder / "lock.dat")
@@ -86,9 +92,9 @@ def release_point(wave, vdd):
     return target - RELEASE_AHEAD, (target - STEP - delay) % TREF
 
 
-def settle_tune(corner, band, tune, kvco, vdd):
+def settle_tune(corner, band, tune, kvco, vdd, cap=STEP_CAP):
     for attempt in range(CORRECTIONS):
-        wave = free_run(corner, band, tune, vdd, f"free{attempt}")
+        wave = free_run(corner, band, tune, vdd, f"free{attempt}", cap)
         error = settled_frequency(wave, vdd) - N * FREF
         if abs(error / kvco) < TUNE_TOLERANCE:
             return tune, error, wave
@@ -101,15 +107,13 @@ def settle_tune(corner, band, tune, kvco, vdd):
 # Lock run
 # -----------------------------------------------------------------------------
 
-def lock_run(corner, band, tune, wave, vdd):
+def lock_run(corner, band, tune, wave, vdd, cap=STEP_CAP):
     release, ref_delay = release_point(wave, vdd)
     stop = release + CYCLES * TREF
     folder = run_folder("lock")
-    params = dict(band=band, tune=tune, ref_delay=ref_delay, release=release, cycles=CYCLES)
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    params = dict(band=band, tune=tune, ref_delay=ref_delay, release=release, cycles=CYCLES, tmax=cap)
     spice.run(corner, BENCH.read_text(), folder, params, stop=stop, timeout=3 * 3600)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
-    return waveforms(folder / "lock.dat"), release, cpu
+    return waveforms(folder / "lock.dat"), release
 
 
 def figures(wave, release, vdd):
@@ -162,19 +166,36 @@ def model_error_pct(model, errors):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="transistor lock run at one corner")
     parser.add_argument("--corner", help="locked corner when signoff names none")
-    corner = spice.corner(parser.parse_args(argv).corner)
+    parser.add_argument("--step", type=float, default=STEP_CAP * 1e12, help="transient step cap in ps")
+    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
+    args = parser.parse_args(argv)
+    corner = spice.corner(args.corner)
     vdd = corner.vdd
+    cap = args.step * 1e-12
+    cpu = {}
     try:
-        band, bench_tune, kvco = ring.lock_point(corner, run_folder("ring"), N * FREF)
-        tune, free_error, wave = settle_tune(corner, band, bench_tune, kvco, vdd)
-        with ProcessPoolExecutor(1) as pool:
-            fitted = pool.submit(pump_at_lock, corner, tune)
-            wave, release, cpu = lock_run(corner, band, tune, wave, vdd)
-            pump_figures = fitted.result()
+        started = children_cpu()
+        band, bench_tune, kvco = ring.lock_point(corner, run_folder("ring"), N * FREF, workers=args.workers)
+        cpu["ring"], started = children_cpu() - started, children_cpu()
+        tune, free_error, wave = settle_tune(corner, band, bench_tune, kvco, vdd, cap)
+        cpu["free"], started = children_cpu() - started, children_cpu()
+        if args.workers > 1:
+            with ProcessPoolExecutor(1) as pool:
+                fitted = pool.submit(pump_at_lock, corner, tune)
+                wave, release = lock_run(corner, band, tune, wave, vdd, cap)
+                pump_figures = fitted.result()
+            cpu["lock_pfd"] = children_cpu() - started
+        else:
+            wave, release = lock_run(corner, band, tune, wave, vdd, cap)
+            cpu["lock"], started = children_cpu() - started, children_cpu()
+            pump_figures = pump_at_lock(corner, tune)
+            cpu["pfd"] = children_cpu() - started
         values, errors = figures(wave, release, vdd)
+        np.savetxt(run_folder("lock") / "errors.txt", errors)
         if abs(errors[0] - STEP) > 0.1 * STEP:
             raise spice.SimulationError(f"the lock run started {errors[0] * 1e12:.2f} ps off lock, not 20 ps")
         model = model_errors(corner, kvco, pump_figures, free_error, errors)
+        np.savetxt(run_folder("lock") / "model_errors.txt", model)
         values["model_error_pct"] = model_error_pct(model, errors)
     except (spice.SimulationError, ValueError) as error:
         print(f"lock bench failed: {error}", file=sys.stderr)
@@ -184,13 +205,13 @@ def main(argv=None):
     print(f"ring_bench_tune_v = {bench_tune:.4f}")
     print(f"tune_v = {tune:.5f}")
     print(f"free_run_error_ppm = {free_error / (N * FREF) * 1e6:.1f}")
-    print(f"lock_cpu_s = {cpu:.0f}")
+    print(f"step_cap_ps = {cap * 1e12:g}")
+    for part, seconds in cpu.items():
+        print(f"{part}_cpu_s = {seconds:.0f}")
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
     print(f"pump_static_offset_ps = {pump_figures['static_offset_ps']:.3f}")
     print(f"pump_charge_gain_ua = {pump_figures['charge_gain_ua']:.3f}")
-    np.savetxt(run_folder("lock") / "errors.txt", errors)
-    np.savetxt(run_folder("lock") / "model_errors.txt", model)
     return 0
 
 
