@@ -129,15 +129,25 @@ def static_phase_ps(errors):
 # Reference spur
 # -----------------------------------------------------------------------------
 
-def spur_dbc(out_edges, fref):
-    """Reference spur in dBc from output rising edges over a whole number of reference periods.
+def spur_dbc(out_edges, fref, harmonics=3):
+    """Largest reference spur in dBc, at fref up to harmonics times fref.
 
-    The edges' time deviation from a straight line is taken as phase
+    Output rising edges must span a whole number of reference periods.  The
+    edges' time deviation from a straight line is taken as phase
     (2 pi f_out x), and a phase tone of peak beta gives 20 log10(beta/2).
     """
     edges = _edges(out_edges, "output", minimum=8)
     if not (isinstance(fref, numbers.Real) and math.isfinite(fref) and fref > 0):
         raise ValueError(f"reference frequency must be positive, not {fref!r}")
+    if not (isinstance(harmonics, numbers.Integral) and harmonics >= 1):
+        raise ValueError(f"harmonics must be a positive integer, not {harmonics!r}")
+
+    # A missing or doubled edge would only bend the fitted line and read as a
+    # large spur, so the bench fails instead.
+    intervals = np.diff(edges)
+    typical = float(np.median(intervals))
+    if (np.abs(intervals / typical - 1) > 0.3).any():
+        raise ValueError("output edges hold a missing or doubled edge")
 
     count = len(edges)
     index = np.arange(count)
@@ -146,16 +156,19 @@ def spur_dbc(out_edges, fref):
     whole = round(periods)
     if whole < 1 or abs(periods - whole) > 0.02:
         raise ValueError(f"edges span {periods:.3f} reference periods, not a whole number")
-    if count < 4 * whole:
-        raise ValueError("fewer than four output edges a reference period")
+    if count < 4 * whole * harmonics:
+        raise ValueError("too few output edges a reference period for the harmonics asked")
 
-    # The line and the tone are fitted together, because over a few periods
+    # The line and the tones are fitted together, because over a few periods
     # a tone leaks into a line fitted on its own.
-    angle = 2 * np.pi * fref * edges
-    basis = np.column_stack([np.ones(count), index, np.cos(angle), np.sin(angle)])
-    solution, *_ = np.linalg.lstsq(basis, edges, rcond=None)
+    columns = [np.ones(count), index]
+    for harmonic in range(1, harmonics + 1):
+        angle = 2 * np.pi * harmonic * fref * edges
+        columns += [np.cos(angle), np.sin(angle)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), edges, rcond=None)
     f_out = 1.0 / solution[1]
-    beta = 2 * np.pi * f_out * math.hypot(solution[2], solution[3])
+    beta = max(2 * np.pi * f_out * math.hypot(solution[2 * k], solution[2 * k + 1])
+               for k in range(1, harmonics + 1))
     if beta == 0:
         return -math.inf
     return 20 * math.log10(beta / 2)

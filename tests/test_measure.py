@@ -29,13 +29,18 @@ def clock(rise_at, fall_at, edge=20e-12, stop=10e-9, vdd=0.7):
     return np.array(time), np.array(volts)
 
 
-def phase_modulated_edges(f_out, fref, beta, periods, phase=0.3):
-    """Rising edges of 2 pi f_out t + beta sin(2 pi fref t + phase) = 2 pi k."""
+def phase_modulated_edges(f_out, fref, beta, periods, phase=0.3, tones=None):
+    """Rising edges of 2 pi f_out t + beta sin(2 pi fref t + phase) = 2 pi k.
+
+    tones, if given, replaces the single tone by (frequency, beta, phase) rows.
+    """
+    tones = tones or [(fref, beta, phase)]
     count = int(round(periods * f_out / fref))
     index = np.arange(count)
     edges = index / f_out
     for _ in range(50):
-        edges = (index - beta / (2 * np.pi) * np.sin(2 * np.pi * fref * edges + phase)) / f_out
+        swing = sum(b * np.sin(2 * np.pi * f * edges + p) for f, b, p in tones)
+        edges = (index - swing / (2 * np.pi)) / f_out
     return edges
 
 
@@ -147,6 +152,18 @@ def test_wander_and_static_phase(errors):
     assert measure.static_phase_ps(errors) == pytest.approx(2.0)
 
 
+def test_wander_and_static_phase_of_a_steady_error():
+    errors = np.full(16, 2e-12)
+    assert measure.wander_ps(errors) == pytest.approx(0.0, abs=1e-9)
+    assert measure.static_phase_ps(errors) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("errors", [[0.0, 2e-12, 1e-12], [2e-12, 0.0, 1e-12]])
+def test_wander_is_peak_to_peak_not_amplitude(errors):
+    assert measure.wander_ps(errors) == pytest.approx(2.0)
+    assert measure.static_phase_ps(errors) == pytest.approx(1.0)
+
+
 def test_static_phase_is_a_magnitude():
     assert measure.static_phase_ps([3e-12, 5e-12]) == pytest.approx(4.0)
     assert measure.static_phase_ps([-3e-12, -5e-12]) == pytest.approx(4.0)
@@ -179,9 +196,34 @@ def test_spur_of_a_clean_clock_is_low():
     assert measure.spur_dbc(np.arange(256) / 4e9, FREF) < -150
 
 
-def test_spur_of_a_tone_at_another_frequency_is_low():
-    edges = phase_modulated_edges(4e9, 2 * FREF, 0.02, 16)
+def test_spur_of_a_tone_off_the_reference_harmonics_is_low():
+    edges = phase_modulated_edges(4e9, FREF, 0.02, 16, tones=[(1.5 * FREF, 0.02, 0.3)])
     assert measure.spur_dbc(edges, FREF) < -80
+
+
+def test_spur_of_a_lock_run_tone_within_half_a_db():
+    edges = phase_modulated_edges(4.0007e9, FREF, 0.0126, 16, phase=1.1) + 151.3e-9
+    assert measure.spur_dbc(edges, FREF) == pytest.approx(20 * math.log10(0.0126 / 2), abs=0.5)
+
+
+@pytest.mark.parametrize("first, second", [(0.02, 0.005), (0.005, 0.02)])
+def test_spur_takes_the_larger_of_unequal_harmonics(first, second):
+    tones = [(FREF, first, 0.3), (2 * FREF, second, 1.2)]
+    edges = phase_modulated_edges(4e9, FREF, 0.0, 16, tones=tones)
+    assert measure.spur_dbc(edges, FREF) == pytest.approx(20 * math.log10(0.01), abs=0.01)
+
+
+def test_spur_fails_on_a_missing_edge():
+    edges = np.delete(phase_modulated_edges(4e9, FREF, 0.002, 16), 100)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(edges, FREF)
+
+
+def test_spur_fails_on_a_doubled_edge():
+    edges = phase_modulated_edges(4e9, FREF, 0.002, 16)
+    edges = np.insert(edges, 101, (edges[100] + edges[101]) / 2)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(edges, FREF)
 
 
 @pytest.mark.parametrize("edges, fref", [
