@@ -5,33 +5,52 @@
 .subckt tune_vi vdd vss ctrl_p ctrl_n ib_tune itune_p itune_n
 
 * -----------------------------------------------------------------------------
+* Output bias
+* -----------------------------------------------------------------------------
+* Each output gets a fixed I0 from the bias and the difference of the pair's
+* currents with both signs, so itune_p + itune_n = 2 I0 whatever the pair's
+* sinks do. Near the ends of the control range they leave saturation.
+Nbias       ib_tune    ib_tune    vss  vss  nmos_lvt  nfin=4   l=40n  $ 10 uA from the bias
+Ncopy       reference  ib_tune    vss  vss  nmos_lvt  nfin=4   l=40n  $ 1:1, 10 uA into the pmos reference
+Nreference  reference  reference  vdd  vdd  pmos_lvt  nfin=4   l=40n  $ 2.5 uA a fin, the density of the output sources
+Nsource_p   itune_p    reference  vdd  vdd  pmos_lvt  nfin=14  l=40n  $ 3.5:1, I0 = 35 uA, the ring's mid-tune current
+Nsource_n   itune_n    reference  vdd  vdd  pmos_lvt  nfin=14  l=40n  $ matches Nsource_p
+
+* -----------------------------------------------------------------------------
 * Degenerated pair
 * -----------------------------------------------------------------------------
-* Each side has its own sink, so a common-mode move of ctrl_p and ctrl_n
-* leaves the split of the two currents alone.
-Nbias     ib_tune   ib_tune  vss       vss  nmos_lvt  nfin=4   l=40n  $ 10 uA from the bias
 Nsink_p   source_p  ib_tune  vss       vss  nmos_lvt  nfin=8   l=40n  $ twice the diode, 20 uA a side
 Nsink_n   source_n  ib_tune  vss       vss  nmos_lvt  nfin=8   l=40n  $ matches Nsink_p
-Ninput_p  drain_p   ctrl_p   source_p  vss  nmos_lvt  nfin=64  l=40n  $ 0.3 uA a fin: 0.23 V Vgs leaves the sink 0.1 V at vdd/2
+Ninput_p  drain_p   ctrl_p   source_p  vss  nmos_lvt  nfin=64  l=40n  $ 0.3 uA a fin keeps Vgs low for the sinks
 Ninput_n  drain_n   ctrl_n   source_n  vss  nmos_lvt  nfin=64  l=40n  $ matches Ninput_p
 Rdegen  source_p  source_n  {20k*res_scale}  $ half the current steers at 0.2 V differential, tt
 
 * -----------------------------------------------------------------------------
-* Output mirrors
+* Difference mirrors
 * -----------------------------------------------------------------------------
-Ndiode_p  drain_p  drain_p  vdd  vdd  pmos_lvt  nfin=8   l=40n  $ 2.5 uA a fin at balance
-Ndiode_n  drain_n  drain_n  vdd  vdd  pmos_lvt  nfin=8   l=40n  $ matches Ndiode_p
-Nout_p    itune_p  drain_p  vdd  vdd  pmos_lvt  nfin=16  l=40n  $ 1:2, about 35 uA into the ring at balance
-Nout_n    itune_n  drain_n  vdd  vdd  pmos_lvt  nfin=16  l=40n  $ matches Nout_p
+* itune_p = I0 + ip - in and itune_n = I0 + in - ip.
+Ndiode_p     drain_p   drain_p   vdd  vdd  pmos_lvt  nfin=8  l=40n  $ 2.5 uA a fin at balance
+Ndiode_n     drain_n   drain_n   vdd  vdd  pmos_lvt  nfin=8  l=40n  $ matches Ndiode_p
+Nout_p       itune_p   drain_p   vdd  vdd  pmos_lvt  nfin=8  l=40n  $ 1:1, adds ip to itune_p
+Nout_n       itune_n   drain_n   vdd  vdd  pmos_lvt  nfin=8  l=40n  $ matches Nout_p
+Nsplit_p     cross_p   drain_p   vdd  vdd  pmos_lvt  nfin=8  l=40n  $ 1:1, ip into the cross diode
+Nsplit_n     cross_n   drain_n   vdd  vdd  pmos_lvt  nfin=8  l=40n  $ matches Nsplit_p
+Ncross_p     cross_p   cross_p   vss  vss  nmos_lvt  nfin=8  l=40n  $ near the ring diodes' density, so its drain sits near theirs
+Ncross_n     cross_n   cross_n   vss  vss  nmos_lvt  nfin=8  l=40n  $ matches Ncross_p
+Nsubtract_p  itune_n   cross_p   vss  vss  nmos_lvt  nfin=8  l=40n  $ 1:1, takes ip from itune_n
+Nsubtract_n  itune_p   cross_n   vss  vss  nmos_lvt  nfin=8  l=40n  $ matches Nsubtract_p
 
 * -----------------------------------------------------------------------------
 * Wire loads
 * -----------------------------------------------------------------------------
-Cwire_source_p  source_p  vss  {0.15f*wire_scale}
-Cwire_source_n  source_n  vss  {0.15f*wire_scale}
-Cwire_drain_p   drain_p   vss  {0.15f*wire_scale}
-Cwire_drain_n   drain_n   vss  {0.15f*wire_scale}
-Cwire_itune_p   itune_p   vss  {0.15f*wire_scale}
-Cwire_itune_n   itune_n   vss  {0.15f*wire_scale}
+Cwire_reference  reference  vss  {0.15f*wire_scale}
+Cwire_source_p   source_p   vss  {0.15f*wire_scale}
+Cwire_source_n   source_n   vss  {0.15f*wire_scale}
+Cwire_drain_p    drain_p    vss  {0.15f*wire_scale}
+Cwire_drain_n    drain_n    vss  {0.15f*wire_scale}
+Cwire_cross_p    cross_p    vss  {0.15f*wire_scale}
+Cwire_cross_n    cross_n    vss  {0.15f*wire_scale}
+Cwire_itune_p    itune_p    vss  {0.15f*wire_scale}
+Cwire_itune_n    itune_n    vss  {0.15f*wire_scale}
 
 .ends tune_vi
