@@ -1,0 +1,262 @@
+# =============================================================================
+# bench.py: plant driver and register access for the logic testbenches
+# =============================================================================
+
+import json
+import os
+from collections import deque
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from rxpll import plant as model
+
+PERIOD_PS = 4000
+WINDOW = 1024
+SETTLE = 256
+TRIM_K = 8400
+
+CTRL, DIVIDE, BAND, TRIM, STATUS, COUNT, FREQ, KVCO = range(8)
+ENABLE, START, BAND_OVERRIDE, TRIM_OVERRIDE, OPEN_LOOP = 1, 2, 4, 8, 16
+LOCKED, LOST_LOCK, CAL_DONE, CAL_FAIL, OUT_OF_RANGE, TRIM_LIMIT, BAD_N = (1 << bit for bit in range(7))
+
+# codes that the core holds while the logic is in reset
+IDLE_CODES = {"band": 16, "trim": 16, "div_mod": 16, "pfd_en": 0, "preset": 1}
+OUTPUTS = ("band", "trim", "div_mod", "pfd_en", "preset", "reg_rdata")
+
+
+# -----------------------------------------------------------------------------
+# Plant records
+# -----------------------------------------------------------------------------
+
+def plant_record():
+    path = os.environ.get("LOGIC_PLANT")
+    if not path:
+        raise RuntimeError("LOGIC_PLANT does not name a plant record")
+    return model.load(path).data
+
+
+def scaled(record, factor=1.0, **changes):
+    """The same record with every band's frequency scaled and keys replaced."""
+    copy = json.loads(json.dumps(record))
+    copy["bands"] = {band: [[tune, hz * factor] for tune, hz in points] for band, points in copy["bands"].items()}
+    copy.update(changes)
+    return copy
+
+
+def unknown_bits(handle):
+    return sum(1 for bit in str(handle.value) if bit not in "01")
+
+
+# -----------------------------------------------------------------------------
+# Harness
+# -----------------------------------------------------------------------------
+
+class Harness:
+    """The logic with the core model on div_out, from reset on."""
+
+    def __init__(self, dut, record, tune=0.0):
+        self.dut = dut
+        self.plant = model.Plant(record)
+        self.core = model.Core(self.plant, tune)
+        self.cycle = 0
+        self.released = False
+        self.faults = []
+        self.windows = []
+
+    async def start(self, reset_cycles=8):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.reg_write.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        dut.div_out.value = 0
+        self.origin = round(get_sim_time("ps"))
+        self.tasks = [Clock(dut.ref_clk, PERIOD_PS, unit="ps").start(start_high=True),
+                      cocotb.start_soon(self._drive()), cocotb.start_soon(self._watch_windows())]
+        await Timer(reset_cycles * PERIOD_PS + PERIOD_PS // 2, "ps")
+        dut.rst_n.value = 1
+        self.released = True
+
+    def stop(self):
+        for task in self.tasks:
+            task.cancel()
+
+    # -------------------------------------------------------------------------
+    # Core model on div_out
+    # -------------------------------------------------------------------------
+    # The codes are read at each falling reference edge and take effect at the
+    # next rising edge, where the core model steps one period and queues its
+    # div_out edges.
+
+    def _codes(self):
+        codes = {}
+        for name, idle in IDLE_CODES.items():
+            value = getattr(self.dut, name).value
+            if value.is_resolvable:
+                codes[name] = int(value)
+            else:
+                if self.released:
+                    self.faults.append(f"cycle {self.cycle}: {name} unknown")
+                codes[name] = idle
+        return codes
+
+    def _plan(self, start, codes, queue):
+        try:
+            edges = self.core.step(codes["band"], codes["trim"], codes["div_mod"], codes["pfd_en"], codes["preset"])
+        except model.PlantError as error:
+            self.faults.append(f"cycle {self.cycle}: {error}")
+            edges = []
+        for seconds, level in edges:
+            time = start + round(seconds * 1e12)
+            if queue and time <= queue[-1][0]:
+                time = queue[-1][0] + 1
+            queue.append((time, level))
+
+    async def _drive(self):
+        now, wake = 0, PERIOD_PS // 2
+        queue = deque()
+        self._plan(0, dict(IDLE_CODES), queue)
+        while True:
+            if queue and queue[0][0] <= wake:
+                time, level = queue.popleft()
+                if time > now:
+                    await Timer(time - now, "ps")
+                    now = time
+                self.dut.div_out.value = level
+            else:
+                if wake > now:
+                    await Timer(wake - now, "ps")
+                now = wake
+                self.cycle += 1
+                self._plan(self.cycle * PERIOD_PS, self._codes(), queue)
+                wake += PERIOD_PS
+
+    async def _watch_windows(self):
+        done = self.dut.counter.done
+        while True:
+            await RisingEdge(done)
+            await ReadOnly()
+            self.windows.append((self.cycle, int(self.dut.counter.count.value)))
+
+    def truth(self, end_cycle):
+        """Ring and divided frequency over the window that ended at end_cycle."""
+        last = max(end_cycle - 3, WINDOW)
+        return self.core.mean_hz(last - WINDOW, last)
+
+    # -------------------------------------------------------------------------
+    # Register port
+    # -------------------------------------------------------------------------
+
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = data
+        dut.reg_write.value = 1
+        await FallingEdge(dut.ref_clk)
+        dut.reg_write.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        dut.reg_addr.value = address
+        await FallingEdge(dut.ref_clk)
+        value = dut.reg_rdata.value
+        if not value.is_resolvable:
+            self.faults.append(f"cycle {self.cycle}: register {address} reads {value}")
+            return 0
+        return int(value)
+
+    async def cycles(self, count):
+        await Timer(count * PERIOD_PS, "ps")
+
+    async def calibrate(self, n, control=ENABLE | START, polls=160):
+        """Start a calibration at N and wait for cal_done; the STATUS read at the end."""
+        await self.write(DIVIDE, n)
+        await self.write(CTRL, control)
+        status = 0
+        for _ in range(polls):
+            await self.cycles(SETTLE)
+            status = await self.read(STATUS)
+            if status & CAL_DONE:
+                break
+        return status
+
+    async def registers(self):
+        names = ("ctrl", "divide", "band", "trim", "status", "count", "freq", "kvco")
+        values = {}
+        for address, name in enumerate(names):
+            values[name] = await self.read(address)
+        if values["kvco"] >= 0x8000:
+            values["kvco"] -= 0x10000
+        return values
+
+    async def monitor_error_pct(self, windows=2):
+        """Largest error of COUNT and FREQ against the model over the last window."""
+        seen = len(self.windows)
+        for _ in range(windows * 8):
+            await self.cycles(SETTLE)
+            if len(self.windows) >= seen + windows:
+                break
+        end, _ = self.windows[-1]
+        values = await self.registers()
+        ring_hz, divided_hz = self.truth(end)
+        true_count = divided_hz * WINDOW * PERIOD_PS * 1e-12
+        count_error = abs(values["count"] - true_count) / true_count
+        freq_error = abs(values["freq"] - ring_hz / 1e6) / (ring_hz / 1e6)
+        return 100 * max(count_error, freq_error), values, ring_hz
+
+
+# -----------------------------------------------------------------------------
+# Expected codes from the model
+# -----------------------------------------------------------------------------
+
+def window_count(plant, band, tune, n):
+    return plant.frequency(band, tune) / n * WINDOW * PERIOD_PS * 1e-12
+
+
+def expected_bands(plant, n):
+    """Bands whose mid-scale count is nearest 1024, within one count of the best."""
+    distance = {band: abs(window_count(plant, band, plant.presets["mid"], n) - WINDOW) for band in plant.curves}
+    best = min(distance.values())
+    return sorted(band for band, value in distance.items() if value <= best + 1)
+
+
+def expected_trim(delta):
+    """Pump code and clamp flag for a measured count step, as the logic computes them."""
+    if delta <= 0:
+        return 31, True
+    quotient = (2 * TRIM_K + delta) // (2 * delta)
+    if quotient < 16:
+        return 0, True
+    if quotient > 47:
+        return 31, True
+    return quotient - 16, False
+
+
+def expected_delta(plant, band, n):
+    return 4 * (window_count(plant, band, plant.presets["high"], n) - window_count(plant, band, plant.presets["low"], n))
+
+
+def in_range(plant, band, n):
+    low = window_count(plant, band, plant.presets["low"], n)
+    high = window_count(plant, band, plant.presets["high"], n)
+    return low <= WINDOW <= high
+
+
+# -----------------------------------------------------------------------------
+# Case record
+# -----------------------------------------------------------------------------
+
+def record_case(name, passed, detail, **figures):
+    path = os.environ.get("LOGIC_RESULTS")
+    print(f"case {name:<22} {'pass' if passed else 'FAIL'}  {detail}")
+    if not path:
+        return
+    cases = json.loads(open(path).read()) if os.path.exists(path) else {}
+    cases[name] = dict(passed=bool(passed), detail=detail, **figures)
+    with open(path, "w") as file:
+        json.dump(cases, file, indent=1)
