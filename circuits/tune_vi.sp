@@ -29,12 +29,12 @@ Rdegen  source_p  source_n  {20k*res_scale}  $ half the current steers at 0.2 V 
 * Difference mirrors
 * -----------------------------------------------------------------------------
 * itune_p = I0 + ip - in and itune_n = I0 + in - ip.
-Ndiode_p     drain_p   drain_p   vdd  vdd  pmos_lvt  nfin=8  l=40n  $ 2.5 uA a fin at balance
-Ndiode_n     drain_n   drain_n   vdd  vdd  pmos_lvt  nfin=8  l=40n  $ matches Ndiode_p
-Nout_p       itune_p   drain_p   vdd  vdd  pmos_lvt  nfin=8  l=40n  $ 1:1, adds ip to itune_p
-Nout_n       itune_n   drain_n   vdd  vdd  pmos_lvt  nfin=8  l=40n  $ matches Nout_p
-Nsplit_p     cross_p   drain_p   vdd  vdd  pmos_lvt  nfin=8  l=40n  $ 1:1, ip into the cross diode
-Nsplit_n     cross_n   drain_n   vdd  vdd  pmos_lvt  nfin=8  l=40n  $ matches Nsplit_p
+Ndiode_p     drain_p   drain_p   vdd  vdd  pmos_lvt  nfin=16 l=40n  $ 2.5 uA a fin at balance
+Ndiode_n     drain_n   drain_n   vdd  vdd  pmos_lvt  nfin=16 l=40n  $ matches Ndiode_p
+Nout_p       itune_p   drain_p   vdd  vdd  pmos_lvt  nfin=16 l=40n  $ 1:1, adds ip to itune_p
+Nout_n       itune_n   drain_n   vdd  vdd  pmos_lvt  nfin=16 l=40n  $ matches Nout_p
+Nsplit_p     cross_p   drain_p   vdd  vdd  pmos_lvt  nfin=16 l=40n  $ 1:1, ip into the cross diode
+Nsplit_n     cross_n   drain_n   vdd  vdd  pmos_lvt  nfin=16 l=40n  $ matches Nsplit_p
 Ncross_p     cross_p   cross_p   vss  vss  nmos_lvt  nfin=8  l=40n  $ near the ring diodes' density, so its drain sits near theirs
 Ncross_n     cross_n   cross_n   vss  vss  nmos_lvt  nfin=8  l=40n  $ matches Ncross_p
 Nsubtract_p  itune_n   cross_p   vss  vss  nmos_lvt  nfin=8  l=40n  $ 1:1, takes ip from itune_n
