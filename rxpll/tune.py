@@ -164,6 +164,8 @@ def dc_figures(table):
     if not middle > 0:
         raise MeasurementError("no tune current at mid-scale")
     split = {key: tune_currents(row)[0] - tune_currents(row)[1] for key, row in table.items()}
+    if not split[(0.0, 0.1)] > 0:
+        raise MeasurementError("the V-to-I does not steer at +0.1 V of tune")
     return {
         "sink_margin_mv": 1e3 * min(row[name][0] for row in table.values() for name in output),
         "pair_sink_margin_mv": 1e3 * min(row[name][0] for row in table.values() for name in pair),

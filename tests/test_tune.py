@@ -83,7 +83,8 @@ DEVICES = [name for name, _, _ in tune.OUTPUT_DEVICES + tune.PAIR_DEVICES]
 
 
 def point_line(cm, tune_v, margin=0.1, pair_margin=0.05, ids=None):
-    ids = ids or {}
+    ids = dict(dict(nout_p=20e-6 + 50e-6 * tune_v, nsubtract_p=20e-6 + 50e-6 * tune_v,
+                    nout_n=20e-6 - 50e-6 * tune_v, nsubtract_n=20e-6 - 50e-6 * tune_v), **(ids or {}))
     fields = []
     for name in DEVICES:
         vdssat = 0.1
@@ -103,8 +104,26 @@ def test_margins_and_currents():
     figures = tune.dc_figures(table)
     assert figures["sink_margin_mv"] == pytest.approx(-30.0)
     assert figures["pair_sink_margin_mv"] == pytest.approx(-80.0)
-    # 20 uA from every device: each output is I0 + ip - in = 20 uA
+    # I0 of 20 uA a side and 100 uA/V of split a side
     assert figures["sum_ua"] == pytest.approx(40.0)
+    assert figures["sum_spread_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["steer_pct"] == pytest.approx(100.0)
+    assert figures["split_low_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_split_that_moves_with_common_mode():
+    table = tune.parse_dc(whole_log({(-0.1, 0.1): dict(ids=dict(nout_p=30e-6)),
+                                     (0.1, 0.1): dict(ids=dict(nout_n=20e-6))}))
+    figures = tune.dc_figures(table)
+    assert figures["split_low_pct"] == pytest.approx(25.0)
+    assert figures["split_high_pct"] == pytest.approx(-25.0)
+
+
+def test_pair_that_does_not_steer_fails():
+    flat = {(cm, tune_v): dict(ids=dict(nout_p=20e-6, nout_n=20e-6, nsubtract_p=20e-6, nsubtract_n=20e-6))
+            for cm in tune.DC_CM for tune_v in tune.DC_TUNE}
+    with pytest.raises(MeasurementError, match="does not steer"):
+        tune.dc_figures(tune.parse_dc(whole_log(flat)))
 
 
 def test_tune_currents_take_the_right_signs():
