@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TESTS = RTL / "tests"
 PLANT_TT = ROOT / "tests" / "cases" / "plant_tt.json"
-TOP = "rxpll_logic"
+TOP = "rxpll_logic_tb"
 N_VALUES = range(13, 20)
 
 
@@ -50,7 +50,7 @@ def run(module, folder, plant_path, results, extra_env=None, testcase=None):
     env.update(extra_env or {})
     runner = get_runner("icarus")
     try:
-        runner.build(sources=sorted(RTL.glob("*.sv")), hdl_toplevel=TOP, build_dir=folder / "build",
+        runner.build(sources=sorted(RTL.glob("*.sv")) + [TESTS / f"{TOP}.sv"], hdl_toplevel=TOP, build_dir=folder / "build",
                      timescale=("1ps", "1ps"), build_args=["-g2012"], always=True, log_file=folder / "build.log")
         runner.test(test_module=module, hdl_toplevel=TOP, build_dir=folder / "build", test_dir=TESTS,
                     results_xml=str(xml), extra_env=env, log_file=folder / f"{module}.log", seed=1,

@@ -7,9 +7,9 @@ import os
 from collections import deque
 
 import cocotb
-from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
-from cocotb.utils import get_sim_time
+
+from cocotb.handle import Immediate
 
 from rxpll import plant as model
 
@@ -73,12 +73,15 @@ class Harness:
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
         dut.div_out.value = 0
-        self.origin = round(get_sim_time("ps"))
-        self.tasks = [Clock(dut.ref_clk, PERIOD_PS, unit="ps").start(start_high=True),
-                      cocotb.start_soon(self._drive()), cocotb.start_soon(self._watch_windows())]
+        await RisingEdge(dut.ref_clk)
+        self.codes = dict(IDLE_CODES)
+        self.tasks = [cocotb.start_soon(self._drive()), cocotb.start_soon(self._watch_windows())]
+        self.tasks += [cocotb.start_soon(self._follow(name)) for name in IDLE_CODES]
         await Timer(reset_cycles * PERIOD_PS + PERIOD_PS // 2, "ps")
         dut.rst_n.value = 1
         self.released = True
+        for name in IDLE_CODES:
+            self._code(name)
 
     def stop(self):
         for task in self.tasks:
@@ -87,59 +90,63 @@ class Harness:
     # -------------------------------------------------------------------------
     # Core model on div_out
     # -------------------------------------------------------------------------
-    # The codes are read at each falling reference edge and take effect at the
-    # next rising edge, where the core model steps one period and queues its
-    # div_out edges.
+    # The codes are followed on their changes, and each reference period is
+    # stepped as soon as the previous one has no div_out edge left to drive,
+    # with the codes as they stand then.  A period without an edge gets a
+    # wake-up at its end instead.
 
-    def _codes(self):
-        codes = {}
-        for name, idle in IDLE_CODES.items():
-            value = getattr(self.dut, name).value
-            if value.is_resolvable:
-                codes[name] = int(value)
-            else:
-                if self.released:
-                    self.faults.append(f"cycle {self.cycle}: {name} unknown")
-                codes[name] = idle
-        return codes
+    def _code(self, name):
+        value = getattr(self.dut, name).value
+        if value.is_resolvable:
+            self.codes[name] = int(value)
+        else:
+            if self.released:
+                self.faults.append(f"cycle {self.cycle}: {name} unknown")
+            self.codes[name] = IDLE_CODES[name]
 
-    def _plan(self, start, codes, queue):
+    async def _follow(self, name):
+        handle = getattr(self.dut, name)
+        while True:
+            await handle.value_change
+            self._code(name)
+
+    def _plan(self, queue):
+        codes = self.codes
         try:
             edges = self.core.step(codes["band"], codes["trim"], codes["div_mod"], codes["pfd_en"], codes["preset"])
         except model.PlantError as error:
             self.faults.append(f"cycle {self.cycle}: {error}")
             edges = []
+        start = self.cycle * PERIOD_PS
         for seconds, level in edges:
             time = start + round(seconds * 1e12)
             if queue and time <= queue[-1][0]:
                 time = queue[-1][0] + 1
             queue.append((time, level))
+        if not edges:
+            queue.append((start + PERIOD_PS - 1, None))
+        self.cycle += 1
 
     async def _drive(self):
-        now, wake = 0, PERIOD_PS // 2
+        div_out = self.dut.div_out
+        now = 0
         queue = deque()
-        self._plan(0, dict(IDLE_CODES), queue)
         while True:
-            if queue and queue[0][0] <= wake:
-                time, level = queue.popleft()
-                if time > now:
-                    await Timer(time - now, "ps")
-                    now = time
-                self.dut.div_out.value = level
-            else:
-                if wake > now:
-                    await Timer(wake - now, "ps")
-                now = wake
-                self.cycle += 1
-                self._plan(self.cycle * PERIOD_PS, self._codes(), queue)
-                wake += PERIOD_PS
+            if not queue:
+                self._plan(queue)
+            time, level = queue.popleft()
+            if time > now:
+                await Timer(time - now, "ps")
+                now = time
+            if level is not None:
+                div_out.value = Immediate(level)
 
     async def _watch_windows(self):
-        done = self.dut.counter.done
+        done = self.dut.top.counter.done
         while True:
             await RisingEdge(done)
             await ReadOnly()
-            self.windows.append((self.cycle, int(self.dut.counter.count.value)))
+            self.windows.append((self.cycle, int(self.dut.top.counter.count.value)))
 
     def truth(self, end_cycle):
         """Ring and divided frequency over the window that ended at end_cycle."""
