@@ -5,18 +5,30 @@
 import argparse
 import math
 import os
+import re
 import sys
 import tempfile
 from pathlib import Path
 
 import numpy as np
 
-from rxpll import measure, spice
+from rxpll import measure, ring, spice
 
 BENCH = spice.ROOT / "benches" / "phase_buffer.sp"
-STOP = 12e-9
+BUFFERS = 4
+RING_STAGES = 4
+
+# The self-bias takes up to 11 ns to settle at the ring's full swing, so the
+# figures are read over the WINDOW_CYCLES periods after SETTLE_LIMIT, and a
+# run whose self-bias still moves inside that window fails.
+SETTLE_LIMIT = 11e-9
 WINDOW_CYCLES = 8
 SETTLE_TOLERANCE = 2e-3
+
+# The ring's swing is steady 0.5 ns after its kick.
+RING_START = 0.8e-9
+RING_STOP = 2.2e-9
+RING_NODES = re.compile(r"^wrdata\s+waves\.txt\s+v\(ph0\)\s+v\(ph4\)\s*$", re.M)
 
 
 class MeasurementError(ValueError):
@@ -173,13 +185,22 @@ def settle_time(time, volts, period, tolerance):
 # Bench
 # -----------------------------------------------------------------------------
 
+def stop_time(freq):
+    return SETTLE_LIMIT + WINDOW_CYCLES / freq
+
+
 def figures(table, freq, vdd):
     """Every figure of one run, from the columns that the bench writes."""
-    time, ring_p, ring_n, out_p, out_n, supply, bias = table
+    time, ring_p, ring_n, out_p, out_n, supply, bias_p, bias_n = table
     period = 1.0 / freq
-    window = time >= time[-1] - WINDOW_CYCLES * period
+    start = time[-1] - WINDOW_CYCLES * period
+    window = time >= start
     if window.sum() < 2 * WINDOW_CYCLES:
         raise MeasurementError("too few samples in the measuring window")
+    settle = max(settle_time(time, bias, period, SETTLE_TOLERANCE) for bias in (bias_p, bias_n))
+    if settle > start + 1e-15:
+        raise MeasurementError(f"the self-bias moves until {1e9 * settle:.2f} ns, inside the window "
+                               f"that starts at {1e9 * start:.2f} ns")
     cut = lambda signal: signal[window]
     clock = cut(time)
     level = vdd / 2
@@ -199,33 +220,128 @@ def figures(table, freq, vdd):
         "swing_v": float(min(swings)),
         "edge_ps": 1e12 * max(edges),
         "input_swing_v": float(np.ptp(differential)),
+        "input_vcm_v": average(clock, (cut(ring_p) + cut(ring_n)) / 2),
+        "input_edge_ps": 1e12 * max(edge_time(clock, cut(signal), cut(signal).min(), cut(signal).max())
+                                    for signal in (ring_p, ring_n)),
         "power_uw": 1e6 * vdd * average(clock, cut(supply)),
-        "settle_ns": 1e9 * settle_time(time, bias, period, SETTLE_TOLERANCE),
+        "power_four_mw": 1e3 * BUFFERS * vdd * average(clock, cut(supply)),
+        "settle_ns": 1e9 * settle,
     }
 
 
-def bench(corner, folder, freq=4e9, swing=0.3, vcm_ring=0.4, edge=25e-12, skew_in=0.0):
+def bench(corner, folder, freq, drive, skew_in=0.0):
+    """Figures of one buffer driven at freq by drive (ring_swing_v, ring_vcm_v, ring_edge_ps, source_ohm)."""
     netlist = corner.netlist_text()
     for cell in ("phase_buffer", "lane_load", "div_load"):
         if f".subckt {cell} " not in netlist.lower():
             raise spice.SimulationError(f"the netlist has no subcircuit {cell}")
-    params = dict(freq=freq, swing=swing, vcm_ring=vcm_ring, edge=edge, skew_in=skew_in)
-    spice.run(corner, BENCH.read_text(), folder, params=params, stop=STOP)
-    table = spice.read_table(Path(folder) / "waves.txt", 6)
+    for name in ("ring_swing_v", "ring_vcm_v", "ring_edge_ps", "source_ohm"):
+        if _finite(drive.get(name), name) <= 0:
+            raise MeasurementError(f"{name} must be positive")
+    if drive["ring_edge_ps"] * 1e-12 >= 0.5 / freq:
+        raise MeasurementError("the edge is longer than half a period")
+    stop = stop_time(freq)
+    params = dict(freq=freq, swing=drive["ring_swing_v"], vcm_ring=drive["ring_vcm_v"], edge=drive["ring_edge_ps"] * 1e-12,
+                  rsource=drive["source_ohm"], skew_in=skew_in, tstop=stop)
+    spice.run(corner, BENCH.read_text(), folder, params=params, stop=stop)
+    table = spice.read_table(Path(folder) / "waves.txt", 7)
     return figures(table, freq, corner.vdd)
 
 
+# -----------------------------------------------------------------------------
+# Drive measured from the ring
+# -----------------------------------------------------------------------------
+
+def ring_figures(time, node_p, node_n, ring_ma, start=RING_START):
+    """Frequency, swing, mean, edge and source resistance of a ring node pair after start.
+
+    edge_ps is the 0-100% ramp of a linear edge with the nodes' 20-80% time.
+    The source resistance is a node's swing over one stage's share of the
+    ring current, which is the load that the tail current switches into.
+    """
+    time, (node_p, node_n) = _samples(time, node_p, node_n)
+    ring_ma = _finite(ring_ma, "ring current")
+    if ring_ma <= 0:
+        raise MeasurementError("the ring draws no current")
+    keep = time >= start
+    if keep.sum() < 2:
+        raise MeasurementError(f"no ring samples after {start:g} s")
+    time, node_p, node_n = time[keep], node_p[keep], node_n[keep]
+    try:
+        hz = ring.frequency(time, node_p - node_n)
+    except ring.MeasurementError as error:
+        raise MeasurementError(f"ring: {error}") from error
+    edges = [edge_time(time, node, node.min(), node.max()) for node in (node_p, node_n)]
+    single = float(np.mean([np.ptp(node_p), np.ptp(node_n)]))
+    return {
+        "ring_ghz": float(hz) / 1e9,
+        "ring_swing_v": float(np.ptp(node_p - node_n)),
+        "ring_vcm_v": average(time, (node_p + node_n) / 2),
+        "ring_edge_ps": 1e12 * max(edges) / 0.6,
+        "source_ohm": single / (ring_ma / 1e3 / RING_STAGES),
+    }
+
+
+def ring_drive(corner, band, folder, tune=0.0):
+    """ring_figures of the committed ring bench at one band, read at the ring nodes p0 and p4.
+
+    The buffer delay inside the ring deck (ring_delay_ps, p0 - p4 to ph0) is
+    added as a check on the bench.
+    """
+    body = ring.BENCH.read_text()
+    if len(RING_NODES.findall(body)) != 1:
+        raise spice.SimulationError("the ring bench does not write ph0 and ph4 on one wrdata line")
+    body = RING_NODES.sub("wrdata waves.txt v(p0) v(p4) v(ph0) v(ph4)", body)
+    values = spice.run(corner, body, folder, stop=RING_STOP,
+                       params=dict(band=band, tune=tune, cm=0.0, kick=ring.KICKS[0], tstop=RING_STOP))
+    if "ring_ma" not in values:
+        raise MeasurementError("the ring bench printed no ring_ma")
+    time, node_p, node_n, out_p, _ = spice.read_table(Path(folder) / "waves.txt", 4)
+    found = ring_figures(time, node_p, node_n, values["ring_ma"])
+    keep = time >= RING_START
+    rise, fall = delays(time[keep], (node_p - node_n)[keep], out_p[keep], corner.vdd / 2)
+    found["ring_delay_ps"] = 1e12 * (rise + fall) / 2
+    found["band"] = band
+    return found
+
+
+def nearest_band(fastest_hz, slowest_hz, target_hz, bands=ring.BANDS):
+    """Band whose frequency is nearest target_hz, with the period linear in the band code."""
+    fastest_hz, slowest_hz = _finite(fastest_hz, "fastest"), _finite(slowest_hz, "slowest")
+    if not 0 < slowest_hz < fastest_hz:
+        raise MeasurementError("band 0 must be faster than the last band")
+    share = (1 / target_hz - 1 / fastest_hz) / (1 / slowest_hz - 1 / fastest_hz)
+    return int(min(bands - 1, max(0, round(share * (bands - 1)))))
+
+
+def ring_drives(corner, folder, freqs):
+    """{freq: ring_drive} at the band nearest each frequency, from runs of the end bands."""
+    folder = Path(folder)
+    ends = {band: ring_drive(corner, band, folder / f"ring_band{band:02d}") for band in (0, ring.BANDS - 1)}
+    found = {}
+    for freq in freqs:
+        band = nearest_band(ends[0]["ring_ghz"] * 1e9, ends[ring.BANDS - 1]["ring_ghz"] * 1e9, freq)
+        if band not in ends:
+            ends[band] = ring_drive(corner, band, folder / f"ring_band{band:02d}")
+        found[freq] = ends[band]
+    return found
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Phase buffer bench at one corner.")
+    parser = argparse.ArgumentParser(description="Phase buffer bench at one corner, driven as the ring drives it.")
     parser.add_argument("corner", nargs="?", help="tt, ss or ff (default: signoff's corner, else tt)")
-    parser.add_argument("--freq", type=float, default=4.0, help="ring frequency in GHz")
-    parser.add_argument("--swing", type=float, default=0.3, help="differential ring swing in V peak to peak")
-    parser.add_argument("--vcm", type=float, default=0.4, help="ring common mode in V")
-    parser.add_argument("--edge", type=float, default=25.0, help="ring edge time in ps")
+    parser.add_argument("--freq", type=float, nargs="+", default=[3.25, 4.75], help="frequencies in GHz")
+    parser.add_argument("--swing", type=float, help="differential swing in V peak to peak (default: from the ring)")
+    parser.add_argument("--vcm", type=float, help="ring common mode in V, with --swing")
+    parser.add_argument("--edge", type=float, help="0-100%% edge in ps, with --swing")
+    parser.add_argument("--source", type=float, help="source resistance in ohms, with --swing")
     parser.add_argument("--skew", type=float, default=0.0, help="ring_n delay against ring_p in ps")
     parser.add_argument("--wire-scale", type=float, default=None)
     parser.add_argument("--folder", default=None, help="run folder (default: in $SIGNOFF_DIR, else a new one)")
     args = parser.parse_args(argv)
+    given = [args.swing, args.vcm, args.edge, args.source]
+    if any(value is not None for value in given) and None in given:
+        parser.error("--swing, --vcm, --edge and --source go together")
 
     try:
         corner = spice.corner(args.corner, wire_scale=args.wire_scale)
@@ -234,13 +350,22 @@ def main(argv=None):
             folder = Path(os.environ["SIGNOFF_DIR"]) / "phase_buffer"
         if folder is None:
             folder = tempfile.mkdtemp(prefix="phase_buffer_")
-        found = bench(corner, folder, freq=args.freq * 1e9, swing=args.swing, vcm_ring=args.vcm,
-                      edge=args.edge * 1e-12, skew_in=args.skew * 1e-12)
+        folder = Path(folder)
+        freqs = [ghz * 1e9 for ghz in args.freq]
+        if args.swing is None:
+            drives = ring_drives(corner, folder, freqs)
+        else:
+            drive = dict(ring_swing_v=args.swing, ring_vcm_v=args.vcm, ring_edge_ps=args.edge, source_ohm=args.source)
+            drives = {freq: drive for freq in freqs}
+        found = {freq: bench(corner, folder / f"buffer_{freq / 1e6:.0f}mhz", freq, drives[freq],
+                             skew_in=args.skew * 1e-12) for freq in freqs}
     except (spice.SimulationError, MeasurementError, OSError) as error:
         print(f"phase buffer bench failed: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name:<16} = {value:.4g}")
+    for freq in freqs:
+        suffix = f"{freq / 1e6:.0f}mhz"
+        for name, value in list(drives[freq].items()) + list(found[freq].items()):
+            print(f"{name + '_' + suffix:<26} = {value:.4g}")
     return 0
 
 

@@ -11,6 +11,7 @@ VDD = 0.7
 FREQ = 4e9
 PERIOD = 1 / FREQ
 STEP = 0.1e-12
+DRIVE = dict(ring_swing_v=1.18, ring_vcm_v=0.4, ring_edge_ps=67.0, source_ohm=550.0)
 
 
 # -----------------------------------------------------------------------------
@@ -204,6 +205,62 @@ def test_settle_time_refuses_a_short_record():
 
 
 # -----------------------------------------------------------------------------
+# Drive from the ring
+# -----------------------------------------------------------------------------
+
+def ring_pair(low=0.09, high=0.68, edge=60e-12, hz=4.5e9, length=3e-9):
+    time = np.arange(0.0, length, 0.2e-12)
+    node_p = clock(time, 30e-12, 0.5, edge=edge, low=low, high=high, period=1 / hz)
+    node_n = clock(time, 30e-12 + 0.5 / hz, 0.5, edge=edge, low=low, high=high, period=1 / hz)
+    return time, node_p, node_n
+
+
+def test_ring_figures_of_a_known_pair():
+    time, node_p, node_n = ring_pair()
+    found = buffer.ring_figures(time, node_p, node_n, ring_ma=4.0)
+    assert found["ring_ghz"] == pytest.approx(4.5, rel=1e-3)
+    assert found["ring_swing_v"] == pytest.approx(2 * 0.59, abs=1e-3)
+    assert found["ring_vcm_v"] == pytest.approx((0.09 + 0.68) / 2, abs=1e-3)
+    # the 20-80% time of a linear edge gives its whole length back
+    assert found["ring_edge_ps"] == pytest.approx(60.0, abs=0.5)
+    # 0.59 V over a quarter of 4 mA
+    assert found["source_ohm"] == pytest.approx(590.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("slow", ["p", "n"])
+def test_ring_edge_is_the_slower_node_in_either_order(slow):
+    time, node_p, node_n = ring_pair()
+    _, slow_p, slow_n = ring_pair(edge=90e-12)
+    if slow == "p":
+        node_p = slow_p
+    else:
+        node_n = slow_n
+    assert buffer.ring_figures(time, node_p, node_n, ring_ma=4.0)["ring_edge_ps"] == pytest.approx(90.0, abs=0.5)
+
+
+def test_ring_figures_refuse_a_dead_ring_and_no_current():
+    time, node_p, node_n = ring_pair()
+    with pytest.raises(buffer.MeasurementError):
+        buffer.ring_figures(time, np.full_like(time, 0.4), np.full_like(time, 0.4), ring_ma=4.0)
+    with pytest.raises(buffer.MeasurementError):
+        buffer.ring_figures(time, node_p, node_n, ring_ma=0.0)
+    with pytest.raises(buffer.MeasurementError):
+        buffer.ring_figures(time, node_p, node_n[:-1], ring_ma=4.0)
+
+
+@pytest.mark.parametrize("target, expected", [(5.0e9, 0), (3.0e9, 31), (6.0e9, 0), (2.0e9, 31), (4.0e9, 16)])
+def test_nearest_band_from_the_end_bands(target, expected):
+    # periods 200 ps and 333 ps; 4 GHz is 250 ps, 37.6% of the way, band 11.65 of 31
+    expected = 12 if target == 4.0e9 else expected
+    assert buffer.nearest_band(5.0e9, 3.0e9, target) == expected
+
+
+def test_nearest_band_refuses_swapped_ends():
+    with pytest.raises(buffer.MeasurementError):
+        buffer.nearest_band(3.0e9, 5.0e9, 4.0e9)
+
+
+# -----------------------------------------------------------------------------
 # Garbled input
 # -----------------------------------------------------------------------------
 
@@ -222,7 +279,7 @@ def test_garbled_samples_fail(time, volts):
 # Whole figure set
 # -----------------------------------------------------------------------------
 
-def table(rise_delay=30e-12, fall_delay=34e-12, skew=2e-12, current=300e-6, n_share=None):
+def table(rise_delay=30e-12, fall_delay=34e-12, skew=2e-12, current=300e-6, n_share=None, tau=1e-9):
     time = np.arange(0.0, 12e-9, 0.5e-12)
     ring_p = clock(time, 20e-12, 0.5, low=0.325, high=0.475)
     ring_n = 0.8 - ring_p
@@ -231,8 +288,9 @@ def table(rise_delay=30e-12, fall_delay=34e-12, skew=2e-12, current=300e-6, n_sh
     # out_n is low for n_share of a period, so its own duty is 1 - n_share
     out_n = VDD - clock(time, 20e-12 + rise_delay + skew, share if n_share is None else n_share)
     supply = np.full_like(time, current)
-    bias = 0.34 + 0.04 * np.exp(-time / 1e-9)
-    return [time, ring_p, ring_n, out_p, out_n, supply, bias]
+    bias_p = 0.34 + 0.04 * np.exp(-time / tau)
+    bias_n = 0.34 - 0.02 * np.exp(-time / tau)
+    return [time, ring_p, ring_n, out_p, out_n, supply, bias_p, bias_n]
 
 
 def test_figures_from_a_known_record():
@@ -245,8 +303,26 @@ def test_figures_from_a_known_record():
     assert found["pair_skew_ps"] == pytest.approx(2.0, abs=0.05)
     assert found["swing_v"] == pytest.approx(VDD)
     assert found["input_swing_v"] == pytest.approx(0.3)
+    assert found["input_vcm_v"] == pytest.approx(0.4)
+    # a 10 ps linear edge spends 6 ps between 20% and 80%
+    assert found["input_edge_ps"] == pytest.approx(6.0, abs=0.1)
     assert found["power_uw"] == pytest.approx(VDD * 300.0)
+    assert found["power_four_mw"] == pytest.approx(4 * VDD * 0.3)
+    # bias_p's 40 mV is within 2 mV after ln(20) tau, later than bias_n's 20 mV
     assert found["settle_ns"] == pytest.approx(np.log(40 / 2), abs=0.25)
+
+
+@pytest.mark.parametrize("column", [6, 7])
+def test_figures_refuse_a_self_bias_still_moving_in_the_window(column):
+    columns = table()
+    # 100 mV decaying with 5 ns still moves 4.4 mV over the last 8 periods
+    columns[column] = 0.34 + 0.1 * np.exp(-columns[0] / 5e-9)
+    with pytest.raises(buffer.MeasurementError, match="self-bias"):
+        buffer.figures(columns, FREQ, VDD)
+
+
+def test_stop_leaves_the_window_after_the_settling_limit():
+    assert buffer.stop_time(3.25e9) - 8 / 3.25e9 == pytest.approx(11e-9)
 
 
 def test_figures_pick_the_larger_skew_in_both_orders():
@@ -277,7 +353,17 @@ def test_bench_refuses_a_netlist_without_its_loads(tmp_path):
     netlist.write_text(".subckt phase_buffer vdd vss in_p in_n out_p out_n\n.ends\n")
     corner = spice.Corner("tt", "tt", VDD, 25, netlist=netlist)
     with pytest.raises(spice.SimulationError, match="lane_load"):
-        buffer.bench(corner, tmp_path / "run")
+        buffer.bench(corner, tmp_path / "run", FREQ, DRIVE)
+
+
+@pytest.mark.parametrize("name, value", [("ring_swing_v", 0.0), ("source_ohm", -500.0), ("ring_edge_ps", None),
+                                         ("ring_edge_ps", 130.0), ("ring_vcm_v", float("nan"))])
+def test_bench_refuses_a_bad_drive(tmp_path, name, value):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in ("phase_buffer", "lane_load", "div_load")))
+    corner = spice.Corner("tt", "tt", VDD, 25, netlist=netlist)
+    with pytest.raises(buffer.MeasurementError):
+        buffer.bench(corner, tmp_path / "run", FREQ, dict(DRIVE, **{name: value}))
 
 
 def test_main_fails_loudly_on_an_unknown_corner(monkeypatch, capsys):

@@ -161,3 +161,100 @@ def test_pick_band_nearest_in_both_orders(mid):
 
 def test_pick_band_other_side():
     assert ring.pick_band({9: 4.04e9, 10: 3.90e9}, 4e9) == 9
+
+
+# -----------------------------------------------------------------------------
+# Range over every band
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("centres, slowest, fastest", [
+    ([4.0e9, 5.0e9, 4.5e9], 0, 1),
+    ([5.0e9, 4.0e9, 4.5e9], 1, 0),
+    ([4.5e9, 5.0e9, 4.0e9], 2, 1),
+    ([4.5e9, 4.0e9, 5.0e9], 1, 2),
+])
+def test_range_ends_come_from_any_band(centres, slowest, fastest):
+    figures = ring.figures(linear_curves(centres))
+    assert figures["fmin_ghz"] == pytest.approx(0.92 * centres[slowest] / 1e9)
+    assert figures["fmax_ghz"] == pytest.approx(1.08 * centres[fastest] / 1e9)
+
+
+# -----------------------------------------------------------------------------
+# Overlap of a known set of bands
+# -----------------------------------------------------------------------------
+
+def capacitor_bands(fastest=5.0e9, step=0.02, bands=32):
+    """Mid-scale frequencies of bands whose period grows by step of band 0's for every code."""
+    return [fastest / (1 + step * band) for band in range(bands)]
+
+
+def test_overlap_of_thirty_two_bands():
+    # Each band spans 0.92 to 1.08 of its centre. Band b+1 is slower by
+    # 1 / (1 + 0.02 / (1 + 0.02 b)), least at band 0, so the worst pair is
+    # (0, 1): (1.08 - 0.92 x 1.02) / 0.16 = 88.5%.
+    figures = ring.figures(linear_curves(capacitor_bands()))
+    assert figures["overlap_pct"] == pytest.approx((1.08 - 0.92 * 1.02) / 0.16 * 100, rel=1e-9)
+    assert figures["overlap_pct"] == pytest.approx(88.5, abs=0.01)
+
+
+def test_overlap_is_not_symmetric_in_the_pair():
+    # band 1 spans 4.0 to 4.4 GHz and band 0 reaches down to 4.3 GHz, a
+    # quarter of band 1's fine range; band 0's own range is 4.3 to 5.3 GHz
+    curves = {(0, -0.2): 4.3e9, (0, 0.0): 4.8e9, (0, 0.2): 5.3e9,
+              (1, -0.2): 4.0e9, (1, 0.0): 4.2e9, (1, 0.2): 4.4e9}
+    assert ring.figures(curves)["overlap_pct"] == pytest.approx(25.0)
+
+
+# -----------------------------------------------------------------------------
+# Band search
+# -----------------------------------------------------------------------------
+
+def counted(mid, limit=64):
+    """measure() over mid-scale frequencies that fails after limit calls, so a search that loops ends."""
+    calls = []
+
+    def measure(band):
+        calls.append(band)
+        if len(calls) > limit:
+            raise RuntimeError("the band search does not end")
+        return mid[band]
+    return measure
+
+
+MID = capacitor_bands(fastest=5.0e9, step=0.025)
+
+
+@pytest.mark.parametrize("band", range(ring.BANDS))
+@pytest.mark.parametrize("side", [1.002, 0.998])
+def test_search_picks_the_band_beside_the_target(band, side):
+    target = MID[band] * side
+    picked, _ = ring.search_band(counted(MID), target)
+    assert picked == band
+
+
+@pytest.mark.parametrize("band", range(ring.BANDS - 1))
+@pytest.mark.parametrize("share, expected", [(0.4, 0), (0.6, 1)])
+def test_search_picks_the_nearer_of_two_bands(band, share, expected):
+    # share of the way from this band's mid-scale frequency down to the next band's
+    target = MID[band] + share * (MID[band + 1] - MID[band])
+    picked, _ = ring.search_band(counted(MID), target)
+    assert picked == band + expected
+
+
+@pytest.mark.parametrize("target, expected", [(6.0e9, 0), (1.0e9, ring.BANDS - 1)])
+def test_search_reaches_the_end_bands(target, expected):
+    picked, _ = ring.search_band(counted(MID), target)
+    assert picked == expected
+
+
+def test_search_measures_what_it_returns():
+    picked, mid = ring.search_band(counted(MID), 4.0e9)
+    assert picked in mid
+    assert all(mid[band] == MID[band] for band in mid)
+
+
+def test_search_fails_on_a_band_without_frequency():
+    broken = list(MID)
+    broken[16] = math.nan
+    with pytest.raises(ring.MeasurementError, match="band 16"):
+        ring.search_band(counted(broken), MID[16])
