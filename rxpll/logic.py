@@ -18,6 +18,7 @@ TESTS = RTL / "tests"
 PLANT_TT = ROOT / "tests" / "cases" / "plant_tt.json"
 TOP = "rxpll_logic_tb"
 N_VALUES = range(13, 20)
+CASES = 22
 
 
 class BenchError(RuntimeError):
@@ -118,6 +119,9 @@ def main(argv=None):
         return 2
 
     outcomes = dict(reset, **cases)
+    if len(outcomes) < CASES:
+        print(f"logic bench: {len(outcomes)} of {CASES} cases ran", file=sys.stderr)
+        return 2
     failures = 0
     for name, passed in outcomes.items():
         record = records.get(name)
@@ -141,7 +145,7 @@ def main(argv=None):
     print(f"monitor_error_pct = {max(monitor):.4f}")
     print(f"range_flag_misses = {sum(record['range_flag_miss'] for record in flag_cases)}")
     print(f"reset_unknown_bits = {records['reset']['unknown_bits']}")
-    print(f"cpu_s = {cpu_seconds() - start:.1f}")
+    print(f"CPU time {cpu_seconds() - start:.1f} s")
     return 0
 
 

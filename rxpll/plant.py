@@ -368,8 +368,10 @@ class Core:
             while True:
                 boundary = (math.floor(2 * self.phase) + 1) / 2
                 time = (boundary - self.phase) / rate
-                if elapsed + time >= self.period:
+                if elapsed + time > self.period:
                     self.phase += (self.period - elapsed) * rate
+                    if self.phase >= 1.0:
+                        self.phase -= 1.0
                     break
                 elapsed += time
                 self.phase = boundary - 1.0 if boundary >= 1.0 else boundary

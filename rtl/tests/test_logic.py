@@ -75,22 +75,28 @@ for _n in N_VALUES:
 # -----------------------------------------------------------------------------
 # Targets next to a band's mid-scale
 # -----------------------------------------------------------------------------
-# The ring is scaled so that 4 GHz falls just above or just below band 11's
-# mid-scale.  Just above it the binary search ends on band 10, and only the
-# neighbour count brings it back to band 11.
+# The ring is scaled so that 4 GHz falls just above or just below the
+# mid-scale of band 11 or band 12.  Just above band 11 the binary search ends
+# on band 10 and the fifth window has already counted band 11.  Just above
+# band 12 it ends on band 11, and only the sixth window, on band 12, brings
+# it back.
 
-@cocotb.test()
-async def just_above_mid(dut):
-    record = bench.plant_record()
-    mid = bench.model.Plant(record).frequency(11, 0.0)
-    await locked_case(dut, "just_above_mid", bench.scaled(record, 4e9 / (mid * (1 + NEAR_MID))), 16, 11)
+def _near_mid(band, side):
+    name = f"just_{side}_mid_band{band}"
+
+    async def case(dut):
+        record = bench.plant_record()
+        mid = bench.model.Plant(record).frequency(band, 0.0)
+        offset = NEAR_MID if side == "above" else -NEAR_MID
+        await locked_case(dut, name, bench.scaled(record, 4e9 / (mid * (1 + offset))), 16, band)
+    case.__name__ = name
+    case.__qualname__ = name
+    return cocotb.test()(case)
 
 
-@cocotb.test()
-async def just_below_mid(dut):
-    record = bench.plant_record()
-    mid = bench.model.Plant(record).frequency(11, 0.0)
-    await locked_case(dut, "just_below_mid", bench.scaled(record, 4e9 / (mid * (1 - NEAR_MID))), 16, 11)
+for _band in (11, 12):
+    for _side in ("above", "below"):
+        globals()[f"just_{_side}_mid_band{_band}"] = _near_mid(_band, _side)
 
 
 # -----------------------------------------------------------------------------

@@ -1,0 +1,178 @@
+# =============================================================================
+# test_plant.py: core model for the logic against known answers
+# =============================================================================
+
+import json
+import math
+
+import pytest
+
+from rxpll import plant
+
+FREF = 250e6
+PERIOD = 1 / FREF
+
+
+def record(**changes):
+    """A straight tuning curve of 2 GHz/V through 4 GHz at mid-scale, in every band."""
+    data = {
+        "corner": "test",
+        "source": "straight test curve",
+        "fref_hz": FREF,
+        "bands": {str(band): [[-0.2, 3.6e9 - 0.1e9 * band], [0.0, 4.0e9 - 0.1e9 * band],
+                              [0.2, 4.4e9 - 0.1e9 * band]] for band in range(4)},
+        "preset_tune_v": {"mid": 0.0, "low": -0.1, "high": 0.1},
+        "icp_per_code_a": [(16 + code) * 1.4e-6 for code in range(32)],
+        "filter": {"r_ohm": 9e3, "c1_f": 8.5e-12, "c2_f": 0.35e-12},
+        "static_offset_s": 0.0,
+    }
+    data.update(changes)
+    return data
+
+
+def rising_edges(core, cycles, band=0, trim=8, n=16, pfd_en=1, preset=0):
+    """Time of each rising div_out edge after its reference edge (s), one list a period."""
+    return [[time for time, level in core.step(band, trim, n, pfd_en, preset) if level == 1]
+            for _ in range(cycles)]
+
+
+# -----------------------------------------------------------------------------
+# Tuning curve
+# -----------------------------------------------------------------------------
+
+def test_straight_curve_gives_frequency_and_slope():
+    model = plant.Plant(record())
+    assert model.frequency(0, 0.1) == pytest.approx(4.2e9, rel=1e-9)
+    assert model.frequency(1, -0.05) == pytest.approx(3.8e9, rel=1e-9)
+    assert model.slope(0, 0.05) == pytest.approx(2e9, rel=1e-9)
+
+
+def test_curve_is_flat_beyond_its_ends():
+    model = plant.Plant(record())
+    assert model.frequency(0, 0.4) == pytest.approx(4.4e9)
+    assert model.slope(0, -0.4) == 0.0
+
+
+def test_kvco_scale_and_dead_tune_act_about_mid_scale():
+    tripled = plant.Plant(record(kvco_scale=3.0))
+    assert tripled.frequency(0, 0.1) == pytest.approx(4.6e9, rel=1e-9)
+    assert tripled.slope(0, 0.0) == pytest.approx(6e9, rel=1e-9)
+    dead = plant.Plant(record(dead_tune=True))
+    assert dead.frequency(2, 0.2) == pytest.approx(3.8e9)
+    assert dead.slope(2, 0.1) == 0.0
+
+
+# -----------------------------------------------------------------------------
+# Bad records
+# -----------------------------------------------------------------------------
+
+def test_missing_band_fails():
+    core = plant.Core(plant.Plant(record()))
+    with pytest.raises(plant.PlantError, match="band 5"):
+        core.step(5, 8, 16, 0, 1)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "plant.json"
+    path.write_text('{"corner": "tt", "bands": {')
+    with pytest.raises(plant.PlantError):
+        plant.load(path)
+    with pytest.raises(plant.PlantError):
+        plant.load(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("changes", [
+    {"filter": {"r_ohm": 9e3, "c1_f": 8.5e-12}},
+    {"icp_per_code_a": [1e-6] * 31},
+    {"bands": {"0": [[-0.2, 4.4e9], [0.0, 4.0e9], [0.2, 3.6e9]]}},
+    {"bands": {"0": [[-0.1, 3.8e9], [0.0, 4.0e9], [0.2, 4.4e9]]}},
+    {"bands": {"32": [[-0.2, 3.6e9], [0.0, 4.0e9], [0.2, 4.4e9]]}},
+    {"preset_tune_v": {"mid": 0.0, "low": 0.1, "high": -0.1}},
+    {"static_offset_s": "0.3p"},
+])
+def test_garbled_record_fails(changes):
+    with pytest.raises(plant.PlantError):
+        plant.Plant(record(**changes))
+
+
+def test_missing_key_fails():
+    data = record()
+    del data["static_offset_s"]
+    with pytest.raises(plant.PlantError, match="static_offset_s"):
+        plant.Plant(data)
+
+
+def test_committed_tt_record_loads():
+    model = plant.load("tests/cases/plant_tt.json")
+    assert sorted(model.curves) == list(range(32))
+    assert model.frequency(0, 0.2) == pytest.approx(5.30e9, rel=0.01)
+    assert model.frequency(31, -0.2) == pytest.approx(2.74e9, rel=0.01)
+    assert json.loads(open("tests/cases/plant_tt.json").read())["source"]
+
+
+# -----------------------------------------------------------------------------
+# Divided clock and presets
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("n", [13, 16, 19])
+def test_divided_clock_counts_its_frequency(n):
+    core = plant.Core(plant.Plant(record()))
+    edges = rising_edges(core, 1024, n=n, pfd_en=0, preset=1)
+    assert sum(len(period) for period in edges) == pytest.approx(4e9 / n * 1024 * PERIOD, abs=1)
+
+
+def test_preset_pulls_the_tune_with_the_filter_time_constant():
+    core = plant.Core(plant.Plant(record()))
+    rising_edges(core, 10, pfd_en=0, preset=3)
+    # c2 takes the resistive divide at once, then C1 charges through both resistors
+    tau = (10e3 + 9e3) * 8.5e-12
+    share = 10e3 / (10e3 + 9e3)
+    assert core.tune / 0.1 == pytest.approx(1 - share * math.exp(-10 * PERIOD / tau), abs=0.02)
+    rising_edges(core, 246, pfd_en=0, preset=3)
+    assert core.tune == pytest.approx(0.1, abs=1e-3)
+    rising_edges(core, 256, pfd_en=0, preset=2)
+    assert core.tune == pytest.approx(-0.1, abs=1e-3)
+
+
+def test_hold_keeps_the_tune():
+    core = plant.Core(plant.Plant(record()), tune=0.05)
+    rising_edges(core, 256, pfd_en=0, preset=0)
+    assert core.tune == pytest.approx(0.05, abs=1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Closed loop
+# -----------------------------------------------------------------------------
+# A divided phase of 0.95 cycles at a reference edge puts the fb edge 0.2 ns
+# late, and 0.05 cycles puts it 0.2 ns early.
+
+@pytest.mark.parametrize("phase, sign", [(0.95, +1), (0.05, -1)])
+def test_closed_loop_pulls_the_phase_error_to_zero(phase, sign):
+    core = plant.Core(plant.Plant(record()))
+    core.phase = phase
+    # an early fb edge has already opened DN
+    core.pfd = min(sign, 0)
+    first = rising_edges(core, 1)
+    assert sign * core.tune > 0.0
+    late = first[0][0] if sign > 0 else first[0][0] - PERIOD
+    assert late == pytest.approx(sign * 0.2e-9, rel=0.05)
+
+    edges = rising_edges(core, 400)
+    error = min(abs(edges[-1][0]), abs(edges[-1][0] - PERIOD))
+    assert error < 1e-12
+    assert abs(core.tune) < 1e-4
+
+
+def test_static_offset_sets_the_locked_error():
+    core = plant.Core(plant.Plant(record(static_offset_s=-0.3e-12)))
+    edges = rising_edges(core, 2000)
+    assert edges[-1][0] - PERIOD == pytest.approx(-0.3e-12, abs=0.02e-12)
+
+
+def test_one_pump_pulse_leaves_twice_icp_times_its_width():
+    core = plant.Core(plant.Plant(record()))
+    core.phase = 0.95
+    rising_edges(core, 1)
+    rising_edges(core, 200, pfd_en=0)
+    charge = 2 * (16 + 8) * 1.4e-6 * 0.2e-9
+    assert core.tune == pytest.approx(charge / (8.5e-12 + 0.35e-12), rel=0.02)
