@@ -152,6 +152,70 @@ def max_frequency(corner, folder, start, code=SEARCH_CODE):
 
 
 # -----------------------------------------------------------------------------
+# Counts on the ring
+# -----------------------------------------------------------------------------
+# The divider runs on ph0 of the ring with the core's loads, and the
+# modulus register steps through N = 13 to 19 on each rising edge of div_out.
+# A code written at an edge sets the period after next, so each period's
+# count is judged against the code read in the middle of the period before.
+# The first period is not judged, because the chain starts from its
+# power-up state.
+
+RING_BENCH = spice.ROOT / "benches" / "divider_ring.sp"
+RING_SETTINGS = ((31, -0.2), (0, 0.2))
+RING_START = 3.5e-9
+RING_STEP = "2p"
+LEVEL_BITS = 5
+
+
+def pipeline_miscounts(clock_edges, output_edges, codes, expected=CODES):
+    """Wrong counts of ring periods per divider period, and each expected code never judged.
+
+    codes holds the modulus read in the middle of each divider period; the
+    count of period k is judged against codes[k - 1], from the second period.
+    """
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    if output_edges.ndim != 1 or len(codes) != max(0, len(output_edges) - 1):
+        raise ValueError("one code is needed for each divider period")
+    if np.any(np.diff(clock_edges) <= 0) or np.any(np.diff(output_edges) <= 0):
+        raise ValueError("edge times do not increase")
+    counts = [int(np.count_nonzero((clock_edges >= start) & (clock_edges < stop)))
+              for start, stop in zip(output_edges[:-1], output_edges[1:])]
+    judged = list(zip(counts[1:], codes[:-1]))
+    wrong = sum(1 for count, code in judged if count != code)
+    missing = sum(1 for code in expected if code not in {code for _, code in judged})
+    return wrong + missing, judged
+
+
+def ring_run_length(hz):
+    """End of a run that holds the start and one judged period of every code at hz, 6% to spare."""
+    return RING_START + 1.06 * (sum(CODES) + min(CODES)) / hz
+
+
+def ring_counts(corner, folder, band, tune, hz, step=RING_STEP):
+    """(miscounts, judged (count, code) pairs) of the divider on the ring at one setting."""
+    stop = ring_run_length(hz)
+    folder = Path(folder)
+    params = dict(band=band, tune0=tune, tstop=stop, step=step, counting=1)
+    for kick in (0.05, 0.02, 0.08):
+        try:
+            spice.run(corner, RING_BENCH.read_text(), folder, params=dict(params, kick=kick), stop=stop)
+            break
+        except spice.SimulationError as error:
+            if "op failed" not in str(error) or kick == 0.08:
+                raise
+    time, ph0, div_out, *bits = spice.read_table(folder / "waves.txt", 2 + LEVEL_BITS)
+    level = corner.vdd / 2
+    clock_edges = rising_edges(time, ph0, level, "ph0")
+    output_edges = rising_edges(time, div_out, level, "div_out")
+    middles = (output_edges[:-1] + output_edges[1:]) / 2
+    codes = [sum(int(np.interp(middle, time, bit) > level) << index for index, bit in enumerate(bits))
+             for middle in middles]
+    return pipeline_miscounts(clock_edges, output_edges, codes)
+
+
+# -----------------------------------------------------------------------------
 # Command
 # -----------------------------------------------------------------------------
 

@@ -228,3 +228,62 @@ def test_max_frequency_without_a_failure(monkeypatch, tmp_path):
     fastest, bounded = divider.max_frequency(None, tmp_path, 6.7e9)
     assert not bounded
     assert fastest == pytest.approx(6.7e9 * 1.5 ** 2)
+
+
+# -----------------------------------------------------------------------------
+# Counts on the ring, one period behind the code
+# -----------------------------------------------------------------------------
+
+def edge_train(counts, period=0.25e-9, start=1e-9):
+    """Ring edges and divider edges for the given ring periods per divider period."""
+    total = sum(counts)
+    clock = start + period * np.arange(total + 1)
+    output = clock[np.concatenate(([0], np.cumsum(counts)))]
+    return clock, output
+
+
+def pipeline_case():
+    codes = [14, 15, 16, 17, 18, 19, 13, 14]
+    counts = [13] + codes[:-1]
+    clock, output = edge_train(counts)
+    return clock, output, codes
+
+
+def test_pipeline_counts_known_train():
+    clock, output, codes = pipeline_case()
+    wrong, judged = divider.pipeline_miscounts(clock, output, codes)
+    assert wrong == 0
+    assert [count for count, _ in judged] == [14, 15, 16, 17, 18, 19, 13]
+
+
+def test_pipeline_missing_edge_is_a_miscount():
+    clock, output, codes = pipeline_case()
+    clock = np.delete(clock, 40)
+    assert divider.pipeline_miscounts(clock, output, codes)[0] >= 1
+
+
+def test_pipeline_extra_output_edge_is_a_miscount():
+    clock, output, codes = pipeline_case()
+    output = np.sort(np.append(output, (output[3] + output[4]) / 2))
+    codes = codes[:3] + [codes[3]] + codes[3:]
+    assert divider.pipeline_miscounts(clock, output, codes)[0] >= 2
+
+
+def test_pipeline_judges_against_the_code_before():
+    clock, output, codes = pipeline_case()
+    shifted = codes[1:] + codes[:1]
+    assert divider.pipeline_miscounts(clock, output, shifted)[0] == 7
+
+
+def test_pipeline_code_never_reached_is_a_miscount():
+    clock, output, codes = pipeline_case()
+    wrong, _ = divider.pipeline_miscounts(clock[:-60], output[:-3], codes[:-3])
+    assert wrong >= 3
+
+
+def test_pipeline_garbled_input_fails():
+    clock, output, codes = pipeline_case()
+    with pytest.raises(ValueError):
+        divider.pipeline_miscounts(clock, output, codes[:-1])
+    with pytest.raises(ValueError):
+        divider.pipeline_miscounts(clock[::-1], output, codes)

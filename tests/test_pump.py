@@ -291,3 +291,23 @@ def test_pfd_figures_known():
     assert figures["charge_gain_ua"] == pytest.approx(40)
     assert figures["pfd_pump_power_uw"] == pytest.approx(70)
     assert figures["dead_zone_ps"] == 0.0
+
+
+def test_pfd_power_is_positive_for_current_drawn_from_the_supply(monkeypatch, tmp_path):
+    body = (pump.BENCHES / "pfd.sp").read_text()
+    offsets = pump.pfd_schedule(body)
+    time, up, dn, current_p, current_n, _ = synthetic_cycles(offsets)
+    # ngspice gives a source that delivers current a negative branch current
+    supply = np.full_like(time, -100e-6)
+    columns = [up, dn, current_p, current_n, supply, np.full_like(time, 0.35), np.full_like(time, 0.35),
+               np.full_like(time, 0.35)]
+
+    def run(corner, text, folder, params=None, stop=None, timeout=3600):
+        write_table(folder / "pfd.txt", time, columns)
+        return {}
+
+    monkeypatch.setattr(spice, "run", run)
+    corner = type("Corner", (), {"vdd": 0.7})()
+    measured, rows, drawn = pump.pfd_cycles(corner, tmp_path)
+    figures = pump.pfd_figures(measured, rows, drawn, corner.vdd)
+    assert figures["pfd_pump_power_uw"] == pytest.approx(70.0, rel=1e-3)

@@ -1,0 +1,237 @@
+# =============================================================================
+# blocks.py: trimmed loop bandwidth, held bandwidth and divider counts
+# =============================================================================
+
+import argparse
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rxpll import divider, fit, loop, plant, spice
+from rxpll.ring import MeasurementError
+from rxpll.ring_hold import Condition
+
+N_VALUES = fit.N_VALUES
+CLAMP = (0, 31)
+COLD, HOT = -40.0, 125.0
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def held_temperatures(temp):
+    """The other end of the temperature range, or both ends from a temperature between them."""
+    if temp <= COLD + 1:
+        return (HOT,)
+    if temp >= HOT - 1:
+        return (COLD,)
+    return (COLD, HOT)
+
+
+# -----------------------------------------------------------------------------
+# Loop at a lock point
+# -----------------------------------------------------------------------------
+
+def lock_tune(curve, target_hz, span=0.2):
+    """Tune (V) within ±span at which the curve gives target_hz, by bisection."""
+    low, high = -span, span
+    if not curve(low) <= target_hz <= curve(high):
+        raise MeasurementError(f"{target_hz / 1e9:.4f} GHz lies outside the band's ±{span} V of tune")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if curve(middle) < target_hz:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def local_slope(curve, tune):
+    """Slope (Hz/V) of a curve at tune, from a central difference of 1 mV."""
+    slope = (curve(tune + 0.5e-3) - curve(tune - 0.5e-3)) / 1e-3
+    if not math.isfinite(slope) or slope <= 0:
+        raise MeasurementError(f"the tuning curve does not rise at {tune:+.4f} V")
+    return slope
+
+
+def loop_figures(kvco, n, icp, passives, fref=fit.FREF_HZ):
+    """Crossover (Hz), phase margin (degrees) and closed-loop -3 dB bandwidth (Hz)."""
+    model = loop.Loop(kvco=kvco, n=n, icp=icp, r=passives["r_ohm"], c1=passives["c1_f"], c2=passives["c2_f"],
+                      fref=fref)
+    return loop.crossover_hz(model), loop.phase_margin_deg(model), loop.closed_loop_3db_hz(model)
+
+
+def quadratic_curve(points):
+    """Curve through three or more (tune, Hz) points, as a least-squares parabola."""
+    tunes, hz = zip(*sorted(points))
+    if len(tunes) < 3 or not all(math.isfinite(value) and value > 0 for value in hz):
+        raise MeasurementError("a held curve needs three finite frequencies")
+    fit_coefficients = np.polyfit(tunes, hz, 2)
+    return lambda tune: float(np.polyval(fit_coefficients, tune))
+
+
+# -----------------------------------------------------------------------------
+# Worst figures
+# -----------------------------------------------------------------------------
+
+def summary(rows):
+    """Worst bandwidth, phase margin and trim margin over the rows of each N.
+
+    A row is {"bandwidth_hz", "phase_margin_deg", "trim", "failed"}. A failed
+    row counts as zero bandwidth and phase margin and a trim margin of -1, so
+    that it fails the rows rather than dropping out of them.
+    """
+    if not rows:
+        raise MeasurementError("no N was calibrated")
+    lows, highs, margins, trims = [], [], [], []
+    for n, row in rows.items():
+        if row["failed"]:
+            lows.append(0.0)
+            margins.append(0.0)
+            trims.append(-1)
+            continue
+        for name in ("bandwidth_hz", "phase_margin_deg"):
+            if not math.isfinite(row[name]):
+                raise MeasurementError(f"N = {n}: {name} is not a number")
+        lows.append(row["bandwidth_hz"])
+        highs.append(row["bandwidth_hz"])
+        margins.append(row["phase_margin_deg"])
+        trims.append(min(row["trim"] - CLAMP[0], CLAMP[1] - row["trim"]))
+    return {"bandwidth_min_mhz": min(lows) / 1e6, "bandwidth_max_mhz": max(highs, default=0.0) / 1e6,
+            "phase_margin_deg": min(margins), "trim_margin_codes": min(trims)}
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+
+def calibrated_rows(record, results):
+    """Loop figures at each N from the band and trim code that the logic left."""
+    model = plant.Plant(record)
+    rows = {}
+    for n in N_VALUES:
+        result = results[n]
+        row = {"band": result["band"], "trim": result["trim"], "failed": bool(result["cal_fail"]) or not result["locked"],
+               "bandwidth_hz": math.nan, "phase_margin_deg": math.nan, "bandwidth_3db_hz": math.nan}
+        if not row["failed"]:
+            curve = model.curve(result["band"])
+            tune = lock_tune(curve, n * fit.FREF_HZ)
+            row["tune_v"] = tune
+            row["kvco_hz_per_v"] = local_slope(curve, tune)
+            row["bandwidth_hz"], row["phase_margin_deg"], row["bandwidth_3db_hz"] = loop_figures(
+                row["kvco_hz_per_v"], n, record["icp_per_code_a"][result["trim"]], record["filter"])
+        rows[n] = row
+    return rows
+
+
+def held_rows(corner, record, rows, temp, folder):
+    """Loop figures with each N's band and trim frozen, at another temperature."""
+    condition = Condition(corner, temp, corner.vdd)
+    icp, _ = fit.pump_dc(condition, Path(folder) / "dc")
+    curves = {}
+    held = {}
+    for n, row in rows.items():
+        if row["failed"]:
+            held[n] = dict(row)
+            continue
+        band = row["band"]
+        if band not in curves:
+            points = fit.sweep(condition, band, fit.HELD_TUNES, Path(folder) / f"band{band:02d}")
+            curves[band] = quadratic_curve(points.items())
+        entry = {"band": band, "trim": row["trim"], "failed": False}
+        try:
+            tune = lock_tune(curves[band], n * fit.FREF_HZ)
+        except MeasurementError:
+            entry.update(failed=True, bandwidth_hz=math.nan, phase_margin_deg=math.nan)
+            held[n] = entry
+            continue
+        entry["tune_v"] = tune
+        entry["kvco_hz_per_v"] = local_slope(curves[band], tune)
+        entry["bandwidth_hz"], entry["phase_margin_deg"], _ = loop_figures(
+            entry["kvco_hz_per_v"], n, icp[row["trim"]], record["filter"])
+        held[n] = entry
+    return held
+
+
+def divider_counts(corner, record, folder):
+    """Wrong counts over the slowest and fastest ring settings."""
+    curves = plant.Plant(record)
+    wrong = 0
+    for band, tune in divider.RING_SETTINGS:
+        hz = curves.curve(band)(tune)
+        found, judged = divider.ring_counts(corner, Path(folder) / f"band{band:02d}", band, tune, hz)
+        print(f"# divider on band {band} at {tune:+.1f} V ({hz / 1e9:.3f} GHz): "
+              + " ".join(f"{count}/{code}" for count, code in judged))
+        wrong += found
+    return wrong
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="trimmed loop bandwidth and divider counts at one corner")
+    parser.add_argument("--corner", help="locked corner when signoff names none")
+    parser.add_argument("--no-divider", action="store_true", help="leave out the divider counts")
+    args = parser.parse_args(argv)
+    from rxpll import logic
+
+    start = cpu_seconds()
+    try:
+        corner = spice.corner(args.corner)
+        folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "blocks")) / corner.name
+        record = fit.plant_record(corner, folder / "fit")
+        record["source"] = "python3 -m rxpll.blocks " + " ".join(argv if argv is not None else sys.argv[1:])
+        results = logic.calibrate(record, N_VALUES, folder / "logic")
+        measured = {int(band) for band, points in record["bands"].items()
+                    if int(band) in record["measured_bands"] and len(points) >= 5}
+        chosen = {results[n]["band"] for n in N_VALUES if not results[n]["cal_fail"]}
+        if not chosen <= measured:
+            raise MeasurementError(f"the logic settled on bands {sorted(chosen - measured)}, which the fit "
+                                   f"did not measure")
+        rows = calibrated_rows(record, results)
+        figures = summary(rows)
+        held = {}
+        for temp in held_temperatures(corner.temp):
+            held.update({(temp, n): row for n, row in
+                         held_rows(corner, record, rows, temp, folder / f"held{temp:+.0f}").items()})
+        held_figures = summary(held)
+        wrong = None if args.no_divider else divider_counts(corner, record, folder / "divider")
+    except (spice.SimulationError, MeasurementError, plant.PlantError, ValueError, logic.BenchError) as error:
+        print(f"blocks bench failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"# corner {corner.name}, held at {', '.join(f'{t:+.0f} C' for t in held_temperatures(corner.temp))}")
+    for n, row in rows.items():
+        text = "calibration failed" if row["failed"] else (
+            f"tune {row['tune_v']:+.4f} V  kvco {row['kvco_hz_per_v'] / 1e9:.3f} GHz/V  "
+            f"bandwidth {row['bandwidth_hz'] / 1e6:.2f} MHz  pm {row['phase_margin_deg']:.1f}  "
+            f"-3 dB {row['bandwidth_3db_hz'] / 1e6:.2f} MHz")
+        print(f"# N = {n}: band {row['band']} trim {row['trim']}  {text}")
+        print(f"trim_code_n{n} = {row['trim']}")
+        print(f"trim_clamp_distance_n{n} = {min(row['trim'] - CLAMP[0], CLAMP[1] - row['trim'])}")
+    for (temp, n), row in held.items():
+        text = "lost" if row["failed"] else (f"tune {row['tune_v']:+.4f} V  bandwidth {row['bandwidth_hz'] / 1e6:.2f} MHz  "
+                                             f"pm {row['phase_margin_deg']:.1f}")
+        print(f"# held at {temp:+.0f} C, N = {n}: {text}")
+    for name in ("bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg"):
+        print(f"{name} = {figures[name]:.3f}")
+    print(f"trim_margin_codes = {figures['trim_margin_codes']}")
+    good = [row["bandwidth_3db_hz"] for row in rows.values() if not row["failed"]]
+    print(f"bandwidth_3db_min_mhz = {min(good, default=0.0) / 1e6:.3f}")
+    print(f"bandwidth_3db_max_mhz = {max(good, default=0.0) / 1e6:.3f}")
+    print(f"held_bandwidth_min_mhz = {held_figures['bandwidth_min_mhz']:.3f}")
+    print(f"held_bandwidth_max_mhz = {held_figures['bandwidth_max_mhz']:.3f}")
+    print(f"held_phase_margin_deg = {held_figures['phase_margin_deg']:.3f}")
+    if wrong is not None:
+        print(f"divider_miscounts = {wrong}")
+    print(f"cpu_s = {cpu_seconds() - start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

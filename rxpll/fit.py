@@ -1,0 +1,341 @@
+# =============================================================================
+# fit.py: loop plant measured on transistors at one corner
+# =============================================================================
+
+import argparse
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rxpll import plant, pump, ring, spice
+from rxpll.ring import MeasurementError, search_band
+from rxpll.ring_hold import check_temperature
+
+RING_BENCH = spice.ROOT / "benches" / "divider_ring.sp"
+DC_BENCH = spice.ROOT / "benches" / "pump_dc.sp"
+FILTER = spice.CIRCUITS / "filter.sp"
+
+N_VALUES = tuple(range(13, 20))
+FREF_HZ = 250e6
+CODES = 32
+STEP = "2p"
+
+# -----------------------------------------------------------------------------
+# Tune steps
+# -----------------------------------------------------------------------------
+# One run holds up to six tune levels. The first is timed after the ring's
+# start (0.6 ns, as in the ring bench) and each later one after the tune step
+# has settled; a step of 0.1 V settles to 0.1% within 0.25 ns behind the
+# filter resistor and the V-to-I input.
+
+START = 0.6e-9
+SETTLE = 0.25e-9
+PERIODS = 3
+SLOTS = 6
+PROBE_BANDS = (0, 15, 31)
+EDGE_TUNES = (-0.2, 0.0, 0.2)
+HELD_TUNES = (-0.1, 0.0, 0.1)
+
+# The band map between measured bands is trusted to this share of the
+# frequency; a search step nearer its target than that is measured.
+MAP_TOLERANCE = 0.012
+ROUNDS = 4
+
+
+def sweep_schedule(band, tunes):
+    """Start time of each tune level, the run's end, and each level's timing window."""
+    if not 1 <= len(tunes) <= SLOTS:
+        raise MeasurementError(f"a run holds 1 to {SLOTS} tune levels, not {len(tunes)}")
+    period = ring.stop_time(band, 0.0, 1.0)
+    first = START + PERIODS * period
+    dwell = SETTLE + PERIODS * period
+    starts = [0.0] + [first + index * dwell for index in range(len(tunes) - 1)]
+    stop = starts[-1] + (first if len(tunes) == 1 else dwell)
+    windows = [(START if index == 0 else begin + SETTLE, end)
+               for index, (begin, end) in enumerate(zip(starts, starts[1:] + [stop]))]
+    return starts, stop, windows
+
+
+def sweep(condition, band, tunes, folder):
+    """{tune: Hz} at ph0 for one band, all tune levels in one run."""
+    tunes = list(tunes)
+    starts, stop, windows = sweep_schedule(band, tunes)
+    params = dict(band=band, tstop=stop, step=STEP, counting=0)
+    for index in range(SLOTS):
+        params[f"tune{index}"] = tunes[min(index, len(tunes) - 1)]
+        if index:
+            params[f"at{index}"] = starts[index] if index < len(tunes) else stop + index * 1e-9
+    folder = Path(folder)
+    for kick in ring.KICKS:
+        try:
+            spice.run(condition, RING_BENCH.read_text(), folder, params=dict(params, kick=kick), stop=stop)
+            break
+        except spice.SimulationError as error:
+            if "op failed" not in str(error) or kick == ring.KICKS[-1]:
+                raise
+    if hasattr(condition, "temp"):
+        check_temperature(folder, condition.temp)
+    time, ph0, _ = spice.read_table(folder / "waves.txt", 2)
+    found = {}
+    for tune, (begin, end) in zip(tunes, windows):
+        inside = (time >= begin) & (time <= end)
+        found[tune] = ring.frequency(time[inside], ph0[inside], min_periods=PERIODS - 1)
+    return found
+
+
+# -----------------------------------------------------------------------------
+# Pump and presets at DC
+# -----------------------------------------------------------------------------
+
+def open_circuit(sweep_v, current):
+    """Differential voltage at which the preset drives no current, interpolated."""
+    try:
+        return pump.zero_crossing(np.asarray(sweep_v, dtype=float), np.asarray(current, dtype=float))
+    except pump.MeasurementError as error:
+        raise MeasurementError(f"preset: {error}") from error
+
+
+MEASURED_CODES = (0, 1, 2, 4, 8, 16, 15, 31)
+SUM_TOLERANCE = 0.01
+
+
+def code_currents(measured):
+    """Pump current of every code from code 0 and each bit alone, checked at 15 and 31."""
+    for code in MEASURED_CODES:
+        value = measured.get(code)
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise MeasurementError(f"trim code {code} gives no pump current")
+    steps = [measured[1 << bit] - measured[0] for bit in range(5)]
+    currents = [measured[0] + sum(step for bit, step in enumerate(steps) if code >> bit & 1)
+                for code in range(CODES)]
+    for code in (15, 31):
+        error = abs(currents[code] / measured[code] - 1)
+        if error > SUM_TOLERANCE:
+            raise MeasurementError(f"the trim bits do not add at code {code} ({error:.1%} off)")
+        currents[code] = measured[code]
+    return currents
+
+
+def pump_dc(condition, folder):
+    """Pump current of every trim code (A) and the differential tune of each preset (V)."""
+    folder = Path(folder)
+    spice.run(condition, DC_BENCH.read_text(), folder)
+    if hasattr(condition, "temp"):
+        check_temperature(folder, condition.temp)
+    measured = {}
+    for code in MEASURED_CODES:
+        _, up = spice.read_table(folder / f"icp_1_{code}.txt", 1)
+        _, down = spice.read_table(folder / f"icp_2_{code}.txt", 1)
+        measured[code] = float((up[0] - down[0]) / 2)
+    icp = code_currents(measured)
+    presets = {}
+    for mode, name in plant.PRESETS.items():
+        sweep_v, current = spice.read_table(folder / f"preset_{mode}.txt", 1)
+        presets[name] = open_circuit(sweep_v, current)
+    return icp, presets
+
+
+# -----------------------------------------------------------------------------
+# Filter from the netlist
+# -----------------------------------------------------------------------------
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?)(meg|[fpnumkg])?(?![\w(])", re.I)
+
+
+def header_parameter(text, name, default=1.0):
+    """Last value that a header's .param lines give to name."""
+    found = re.findall(rf"(?im)^\s*\.param\b.*?\b{name}\s*=\s*([-+0-9.eE]+)", text)
+    return float(found[-1]) if found else default
+
+
+def evaluate(expression, values):
+    """A SPICE value or {expression} of numbers with suffixes and the given names."""
+    text = expression.strip()
+    if text.startswith("{") and text.endswith("}"):
+        text = text[1:-1]
+    text = NUMBER.sub(lambda m: repr(float(m.group(1)) * SUFFIX.get((m.group(2) or "").lower(), 1.0)), text)
+    if not re.fullmatch(r"[\w.+\-*/() ]+", text):
+        raise MeasurementError(f"cannot read the value {expression!r}")
+    try:
+        value = eval(text, {"__builtins__": {}}, dict(values))
+    except (NameError, SyntaxError, ZeroDivisionError) as error:
+        raise MeasurementError(f"cannot read the value {expression!r}: {error}") from error
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise MeasurementError(f"the value {expression!r} is not a positive number")
+    return float(value)
+
+
+def filter_values(netlist, header):
+    """One side's R, C1 and C2 of the filter subcircuit, spread as the corner's header sets it."""
+    found = re.search(r"(?ims)^\s*\.subckt\s+filter\b(.*?)^\s*\.ends", netlist)
+    if not found:
+        raise MeasurementError("the netlist holds no filter subcircuit")
+    values = {name: header_parameter(header, name) for name in ("res_scale", "cap_scale", "wire_scale")}
+    parts = {}
+    for line in found.group(1).split("\n"):
+        line = line.split("$")[0].strip()
+        fields = line.split()
+        if len(fields) < 4 or line.startswith("*"):
+            continue
+        if fields[0].lower().startswith("cwire"):
+            continue
+        parts[fields[0].lower()] = (fields[1].lower(), fields[2].lower(), evaluate(" ".join(fields[3:]), values))
+
+    # series R and C1 from ctrl_p through one node, C2 from ctrl_p to ground
+    resistor = [p for name, p in parts.items() if name.startswith("r") and "ctrl_p" in p[:2]]
+    if len(resistor) != 1:
+        raise MeasurementError("the filter has no single resistor on ctrl_p")
+    a, b, r = resistor[0]
+    middle = b if a == "ctrl_p" else a
+    c1 = [p[2] for name, p in parts.items() if name.startswith("c") and middle in p[:2] and "vss" in p[:2]]
+    c2 = [p[2] for name, p in parts.items() if name.startswith("c") and "ctrl_p" in p[:2] and "vss" in p[:2]]
+    if len(c1) != 1 or len(c2) != 1:
+        raise MeasurementError("the filter has no single C1 and C2 on the positive side")
+    return {"r_ohm": r, "c1_f": c1[0], "c2_f": c2[0]}
+
+
+# -----------------------------------------------------------------------------
+# Band map and search
+# -----------------------------------------------------------------------------
+
+def band_map(mids):
+    """Mid-scale Hz of every band from the measured ones, 1/f smooth in the band code."""
+    if len(mids) < 2:
+        raise MeasurementError("the band map needs two measured bands")
+    for band, hz in mids.items():
+        if not math.isfinite(hz) or hz <= 0:
+            raise MeasurementError(f"band {band} has no mid-scale frequency")
+    bands = np.array(sorted(mids), dtype=float)
+    periods = np.array([1 / mids[int(band)] for band in bands])
+    fit = np.polyfit(bands, periods, min(2, len(bands) - 1))
+    return {band: float(mids[band]) if band in mids else float(1 / np.polyval(fit, band))
+            for band in range(ring.BANDS)}
+
+
+def search_path(mid_hz, target_hz):
+    """(band kept, bands counted, candidate pair) of the band search at one target."""
+    visited = []
+
+    def measure(band):
+        visited.append(band)
+        return mid_hz[band]
+
+    band, counted = search_band(measure, target_hz)
+    low = max(b for b in counted if counted[b] >= target_hz) if any(counted[b] >= target_hz for b in counted) else 0
+    pair = tuple(b for b in (low, low + 1) if b < ring.BANDS)
+    return band, sorted(set(visited)), pair
+
+
+def uncertain_bands(mid_hz, exact, n_values, tolerance=MAP_TOLERANCE):
+    """Bands the searches count that are not measured and lie near a decision."""
+    wanted = set()
+    for n in n_values:
+        target = n * FREF_HZ
+        band, visited, pair = search_path(mid_hz, target)
+        for b in visited:
+            if b not in exact and (b in pair or abs(mid_hz[b] - target) < tolerance * target):
+                wanted.add(b)
+    return sorted(wanted)
+
+
+def shaped_curve(mid_hz, shape):
+    """A curve of a fitted band: the shape of a measured band scaled to its mid-scale."""
+    centre = dict(shape)[0.0]
+    return [[tune, mid_hz * hz / centre] for tune, hz in shape]
+
+
+# -----------------------------------------------------------------------------
+# Plant at one corner
+# -----------------------------------------------------------------------------
+
+def plant_record(corner, folder, n_values=N_VALUES, offset=True, log=print):
+    """The plant record of rxpll.plant for this corner, measured in folder."""
+    folder = Path(folder)
+    icp, presets = pump_dc(corner, folder / "dc")
+    passives = filter_values(corner.netlist_text(), corner.header_text())
+    static = pump.static_offset(corner, folder / "pfd") if offset else 0.0
+
+    curves, mids = {}, {}
+
+    def full(band):
+        tunes = sorted(set(EDGE_TUNES) | {presets["low"], presets["high"]})
+        curves[band] = sorted(sweep(corner, band, tunes, folder / f"band{band:02d}").items())
+        mids[band] = dict(curves[band])[0.0]
+
+    for band in PROBE_BANDS:
+        curves[band] = sorted(sweep(corner, band, EDGE_TUNES, folder / f"probe{band:02d}").items())
+        mids[band] = dict(curves[band])[0.0]
+
+    settled = {}
+    for round_index in range(ROUNDS):
+        mapped = band_map(mids)
+        wanted = uncertain_bands(mapped, mids, n_values)
+        for band in wanted:
+            mids[band] = sweep(corner, band, [0.0], folder / f"mid{band:02d}")[0.0]
+        mapped = band_map(mids)
+        settled = {n: search_path(mapped, n * FREF_HZ)[0] for n in n_values}
+        missing = sorted({band for band in settled.values() if len(curves.get(band, ())) < 5})
+        for band in missing:
+            full(band)
+        mapped = band_map(mids)
+        again = {n: search_path(mapped, n * FREF_HZ)[0] for n in n_values}
+        if not wanted and not missing and again == settled:
+            break
+        log(f"# fit round {round_index + 1}: measured {wanted + missing}")
+    else:
+        raise MeasurementError(f"the band search did not settle within {ROUNDS} rounds of measurement")
+
+    visited = sorted({b for n in n_values for b in search_path(mapped, n * FREF_HZ)[1]} | set(settled.values()))
+    shapes = {band: curve for band, curve in curves.items() if len(curve) >= 5} or curves
+    bands = {}
+    for band in visited:
+        if band in curves:
+            bands[str(band)] = [[float(t), float(hz)] for t, hz in curves[band]]
+        else:
+            nearest = min(shapes, key=lambda b: abs(b - band))
+            bands[str(band)] = shaped_curve(mapped[band], shapes[nearest])
+    return {
+        "corner": corner.name,
+        "fref_hz": FREF_HZ,
+        "bands": bands,
+        "preset_tune_v": presets,
+        "icp_per_code_a": icp,
+        "filter": passives,
+        "static_offset_s": float(static),
+        "source": "",
+        "measured_bands": sorted(curves),
+        "settled_bands": {str(n): band for n, band in settled.items()},
+    }
+
+
+# -----------------------------------------------------------------------------
+# Command
+# -----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="loop plant from transistor benches at one corner")
+    parser.add_argument("--corner", help="locked corner when signoff names none")
+    parser.add_argument("--out", required=True, help="plant record to write (JSON)")
+    args = parser.parse_args(argv)
+    try:
+        corner = spice.corner(args.corner)
+        folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "fit")) / corner.name
+        record = plant_record(corner, folder)
+        record["source"] = "python3 -m rxpll.fit " + " ".join(argv if argv is not None else sys.argv[1:])
+        plant.Plant(record)
+    except (spice.SimulationError, MeasurementError, plant.PlantError, ValueError) as error:
+        print(f"fit failed: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).write_text(json.dumps(record, indent=1) + "\n")
+    print(f"plant of {corner.name}: bands {sorted(map(int, record['bands']))}, measured {record['measured_bands']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,158 @@
+# =============================================================================
+# test_fit.py: plant fit arithmetic on known inputs
+# =============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from rxpll import fit
+from rxpll.ring import MeasurementError
+
+FILTER = """
+.subckt filter vss ctrl_p ctrl_n
+Rzero_p   ctrl_p zero_p  {9k*res_scale}      $ zero
+Cint_p    zero_p vss     {8.5p*cap_scale}    $ integrating
+Cshunt_p  ctrl_p vss     {0.35p*cap_scale}   $ ripple
+Rzero_n   ctrl_n zero_n  {9k*res_scale}
+Cint_n    zero_n vss     {8.5p*cap_scale}
+Cshunt_n  ctrl_n vss     {0.35p*cap_scale}
+Cwire_zero_p zero_p vss {0.15f*wire_scale}
+.ends filter
+"""
+
+
+# -----------------------------------------------------------------------------
+# Filter from the netlist
+# -----------------------------------------------------------------------------
+
+def test_filter_values_follow_the_header_spread():
+    header = ".param vdd=0.665\n.param res_scale=1.00 cap_scale=1.00\n.param res_scale=1.15 cap_scale=0.85\n"
+    values = fit.filter_values(FILTER, header)
+    assert values["r_ohm"] == pytest.approx(9e3 * 1.15)
+    assert values["c1_f"] == pytest.approx(8.5e-12 * 0.85)
+    assert values["c2_f"] == pytest.approx(0.35e-12 * 0.85)
+
+
+def test_filter_values_without_spread_in_the_header_take_the_deck_default():
+    values = fit.filter_values(FILTER, ".temp 25\n")
+    assert values == pytest.approx({"r_ohm": 9e3, "c1_f": 8.5e-12, "c2_f": 0.35e-12})
+
+
+@pytest.mark.parametrize("netlist", [
+    "",
+    FILTER.replace("{8.5p*cap_scale}", "{8.5p*cap_scale+}"),
+    FILTER.replace("Cshunt_p  ctrl_p vss", "Cshunt_p  ctrl_p ctrl_n"),
+    FILTER.replace("{9k*res_scale}      $ zero", "{9k*no_such_scale}"),
+])
+def test_filter_values_garbled_fail(netlist):
+    with pytest.raises(MeasurementError):
+        fit.filter_values(netlist, "")
+
+
+def test_evaluate_suffixes():
+    assert fit.evaluate("{2.2meg*res_scale}", {"res_scale": 0.5}) == pytest.approx(1.1e6)
+    assert fit.evaluate("100f", {}) == pytest.approx(1e-13)
+    with pytest.raises(MeasurementError):
+        fit.evaluate("{__import__('os')}", {})
+
+
+# -----------------------------------------------------------------------------
+# Pump currents and presets
+# -----------------------------------------------------------------------------
+
+def measured_codes(unit=1.4e-6, error=0.0):
+    return {code: (16 + code) * unit * (1 + (error if code == 31 else 0.0)) for code in fit.MEASURED_CODES}
+
+
+def test_code_currents_add_the_bits():
+    currents = fit.code_currents(measured_codes())
+    assert len(currents) == 32
+    assert currents[0] == pytest.approx(16 * 1.4e-6)
+    assert currents[21] == pytest.approx(37 * 1.4e-6)
+    assert currents[31] == pytest.approx(47 * 1.4e-6)
+
+
+def test_code_currents_fail_when_bits_do_not_add():
+    with pytest.raises(MeasurementError):
+        fit.code_currents(measured_codes(error=0.05))
+
+
+@pytest.mark.parametrize("code, value", [(4, None), (8, -1e-6), (16, math.nan)])
+def test_code_currents_missing_or_bad_fail(code, value):
+    measured = measured_codes()
+    if value is None:
+        del measured[code]
+    else:
+        measured[code] = value
+    with pytest.raises(MeasurementError):
+        fit.code_currents(measured)
+
+
+def test_open_circuit_tune():
+    sweep = np.linspace(-0.3, 0.3, 31)
+    assert fit.open_circuit(sweep, (0.1 - sweep) / 8e3) == pytest.approx(0.1, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        fit.open_circuit(sweep, np.full_like(sweep, 1e-6))
+
+
+# -----------------------------------------------------------------------------
+# Tune steps
+# -----------------------------------------------------------------------------
+
+def test_sweep_windows_follow_each_level():
+    starts, stop, windows = fit.sweep_schedule(10, [-0.2, 0.0, 0.2])
+    assert len(windows) == 3 and stop == windows[-1][1]
+    for index, (begin, end) in enumerate(windows):
+        assert begin < end
+        if index:
+            assert begin == pytest.approx(starts[index] + fit.SETTLE)
+            assert windows[index - 1][1] == pytest.approx(starts[index])
+    with pytest.raises(MeasurementError):
+        fit.sweep_schedule(10, [0.0] * 7)
+
+
+# -----------------------------------------------------------------------------
+# Band map and search
+# -----------------------------------------------------------------------------
+
+def true_band(band):
+    return 1 / (1 / 5.2e9 + band * 4.55e-12)
+
+
+def test_band_map_keeps_measured_bands_and_fills_between():
+    mids = {band: true_band(band) for band in (0, 15, 31)}
+    mapped = fit.band_map(mids)
+    assert mapped[15] == mids[15]
+    assert mapped[7] == pytest.approx(true_band(7), rel=1e-6)
+    assert mapped[0] > mapped[31]
+
+
+@pytest.mark.parametrize("mids", [{3: 4e9}, {0: 5e9, 31: math.nan}, {0: 5e9, 31: -3e9}])
+def test_band_map_bad_input_fails(mids):
+    with pytest.raises(MeasurementError):
+        fit.band_map(mids)
+
+
+def test_search_path_keeps_the_nearer_neighbour():
+    mids = {band: true_band(band) for band in range(32)}
+    target = 4.0e9
+    band, visited, pair = fit.search_path(mids, target)
+    assert pair[0] + 1 == pair[1]
+    assert mids[pair[0]] >= target > mids[pair[1]]
+    assert band == min(pair, key=lambda b: abs(mids[b] - target))
+    assert set(pair) <= set(visited)
+
+
+def test_uncertain_bands_are_the_unmeasured_pairs():
+    mids = {band: true_band(band) for band in range(32)}
+    wanted = fit.uncertain_bands(mids, exact={}, n_values=[16])
+    _, _, pair = fit.search_path(mids, 16 * fit.FREF_HZ)
+    assert set(pair) <= set(wanted)
+    assert fit.uncertain_bands(mids, exact=mids, n_values=[16]) == []
+
+
+def test_shaped_curve_scales_to_the_mid_scale():
+    shape = [(-0.2, 3.6e9), (0.0, 4.0e9), (0.2, 4.4e9)]
+    assert np.array(fit.shaped_curve(2.0e9, shape)) == pytest.approx(np.array([[-0.2, 1.8e9], [0.0, 2.0e9], [0.2, 2.2e9]]))
