@@ -4,6 +4,7 @@
 
 import argparse
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -15,6 +16,7 @@ from concurrent.futures import ProcessPoolExecutor
 from rxpll import loop, measure, pump, ring, spice
 
 BENCH = spice.ROOT / "benches" / "lock.sp"
+FILTER = spice.ROOT / "circuits" / "filter.sp"
 N = 16
 FREF = 250e6
 TREF = 1 / FREF
@@ -27,6 +29,8 @@ FREE_RUN_WINDOW = 4e-9
 TUNE_TOLERANCE = 1e-3
 CORRECTIONS = 3
 STEP_CAP = 2e-12
+SLOPE_STEP = 0.05
+CM_DRIFT_LIMIT = 0.25e-3
 
 
 def run_folder(name):
@@ -47,21 +51,98 @@ def waveforms(path):
 
 
 # -----------------------------------------------------------------------------
+# Lock point from the ring bench
+# -----------------------------------------------------------------------------
+# The band comes from the ring bench's binary search.  The tune needs only a
+# few millivolts here, because the whole deck at the lock run's step cap
+# differs from the ring bench by about 1 mV and the free run corrects it, so
+# two or three long runs give the tune and the local Kvco.
+
+def _ring_error(args):
+    corner, band, tune, folder = args
+    path = Path(folder) / f"lock_band{band:02d}_tune{tune:+.5f}"
+    return ring.point(corner, band, tune, path, ring.LOCK_START, ring.LOCK_PERIODS, hz=N * FREF)[0] - N * FREF
+
+
+def secant(tried):
+    """Tune where the line through the two tried tunes nearest the last one crosses zero, and its slope."""
+    last = list(tried)[-1]
+    near = sorted(tried, key=lambda tune: abs(tune - last))[:2]
+    slope = (tried[near[0]] - tried[near[1]]) / (near[0] - near[1])
+    if not slope > 0:
+        raise spice.SimulationError(f"the ring's Kvco near {last:+.3f} V is {slope / 1e9:.3f} GHz/V")
+    return near[0] - tried[near[0]] / slope, slope
+
+
+def lock_point(corner, folder, workers=2):
+    """(band, tune in V, local Kvco in Hz/V) near N fref on the ring bench."""
+    folder = Path(folder)
+
+    def short(band):
+        return ring.point(corner, band, 0.0, folder / f"search_band{band:02d}")[0]
+
+    band, mid = ring.search_band(short, N * FREF)
+    tunes = (0.0, SLOPE_STEP if mid[band] < N * FREF else -SLOPE_STEP)
+    jobs = [(corner, band, tune, folder) for tune in tunes]
+    if workers > 1:
+        with ProcessPoolExecutor(2) as pool:
+            tried = dict(zip(tunes, pool.map(_ring_error, jobs)))
+    else:
+        tried = dict(zip(tunes, map(_ring_error, jobs)))
+    tune, kvco = secant(tried)
+    if not min(tunes) <= tune <= max(tunes):
+        if abs(tune) > ring.TUNE_SPAN:
+            raise spice.SimulationError(f"band {band} needs {tune:+.3f} V of tune, past the fine range")
+        tried[tune] = _ring_error((corner, band, tune, folder))
+        tune, kvco = secant(tried)
+    return band, round(float(tune), 4), float(kvco)
+
+
+# -----------------------------------------------------------------------------
 # Free run and release point
 # -----------------------------------------------------------------------------
 # The loop is held open while the ring, buffers and divider settle.  The
 # buffers' self-bias moves the ring's load for about 20 ns, so the ring
 # bench's lock point is checked on the whole deck and corrected by the local
-# Kvco.  The last free run gives the divider's edges; the lock run repeats it
-# exactly up to the release, which comes a little before one of those edges,
-# with the reference edge 20 ps ahead of it.
+# Kvco.  The lock run repeats the free run at the corrected tune up to the
+# release, which comes a little before one of the divider's edges, with the
+# reference edge 20 ps ahead of it.  That edge is taken from the free run,
+# stretched by the frequency step of the correction, so one free run serves.
 
-def free_run(corner, band, tune, vdd, name, cap=STEP_CAP):
-    folder = run_folder(name)
-    params = dict(band=band, tune=tune, ref_delay=0, release=1, cycles=0, tmax=cap)
+def free_run(corner, band, tune, cm, vdd, cap=STEP_CAP):
+    folder = run_folder("free")
+    params = dict(band=band, tune=tune, ctrl_cm=cm, ref_delay=0, release=1, cycles=0, tmax=cap)
     body = BENCH.read_text().replace(".param tstop={release+cycles*tref}", f".param tstop={PRE_RUN}")
     spice.run(corner, body, folder, params, stop=PRE_RUN)
-    return waveforms(folder / "lock.dat")
+    return waveforms(folder / "lock.dat"), filter_nodes(folder / "filter.dat")
+
+
+def filter_nodes(path):
+    data = np.loadtxt(path, ndmin=2)
+    if data.ndim != 2 or data.shape[1] != 5 or data.shape[0] < 100:
+        raise spice.SimulationError(f"{path} does not hold time, ctrl and the C1 nodes of both sides")
+    names = ("time", "ctrl_p", "ctrl_n", "zero_p", "zero_n")
+    return dict(zip(names, data.T))
+
+
+def cycle_means(nodes, signal, start, stop):
+    """signal averaged over each reference period from start to stop, so the pump ripple drops out."""
+    bounds = np.arange(start, stop - TREF / 2, TREF)
+    if len(bounds) < 2:
+        raise spice.SimulationError("the window holds fewer than two reference periods")
+    time = nodes["time"]
+    means = []
+    for left in bounds:
+        right = min(left + TREF, time[-1])
+        inside = (time >= left) & (time <= right)
+        if inside.sum() < 10:
+            raise spice.SimulationError("too few samples in a reference period")
+        means.append(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return np.array(means)
+
+
+def common_mode(nodes):
+    return (nodes["ctrl_p"] + nodes["ctrl_n"]) / 2
 
 
 def settled_frequency(wave, vdd):
@@ -72,8 +153,8 @@ def settled_frequency(wave, vdd):
     return 1.0 / np.polyfit(np.arange(len(edges)), edges, 1)[0]
 
 
-def release_point(wave, vdd):
-    edges = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
+def release_point(wave, vdd, stretch=1.0):
+    edges = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise") * stretch
     late = edges[edges > PRE_RUN / 2]
     if len(late) < 2:
         raise spice.SimulationError("the divider gave fewer than two edges in the free run")
@@ -92,28 +173,24 @@ def release_point(wave, vdd):
     return target - RELEASE_AHEAD, (target - STEP - delay) % TREF
 
 
-def settle_tune(corner, band, tune, kvco, vdd, cap=STEP_CAP):
-    for attempt in range(CORRECTIONS):
-        wave = free_run(corner, band, tune, vdd, f"free{attempt}", cap)
-        error = settled_frequency(wave, vdd) - N * FREF
-        if abs(error / kvco) < TUNE_TOLERANCE:
-            return tune, error, wave
-        tune -= error / kvco
-    raise spice.SimulationError(f"the free-running ring is still {error / 1e6:.2f} MHz off after "
-                                f"{CORRECTIONS} tune corrections")
+def corrected_tune(wave, tune, kvco, vdd):
+    """Tune that brings the free-running ring to N fref, and the stretch of its edge times."""
+    error = settled_frequency(wave, vdd) - N * FREF
+    if abs(error / kvco) > 10e-3:
+        raise spice.SimulationError(f"the free-running ring is {error / 1e6:.2f} MHz off, too far for one correction")
+    return tune - error / kvco, error, (N * FREF + error) / (N * FREF)
 
 
 # -----------------------------------------------------------------------------
 # Lock run
 # -----------------------------------------------------------------------------
 
-def lock_run(corner, band, tune, wave, vdd, cap=STEP_CAP):
-    release, ref_delay = release_point(wave, vdd)
+def lock_run(corner, band, tune, cm, release, ref_delay, cap=STEP_CAP):
     stop = release + CYCLES * TREF
     folder = run_folder("lock")
-    params = dict(band=band, tune=tune, ref_delay=ref_delay, release=release, cycles=CYCLES, tmax=cap)
+    params = dict(band=band, tune=tune, ctrl_cm=cm, ref_delay=ref_delay, release=release, cycles=CYCLES, tmax=cap)
     spice.run(corner, BENCH.read_text(), folder, params, stop=stop, timeout=3 * 3600)
-    return waveforms(folder / "lock.dat"), release
+    return waveforms(folder / "lock.dat"), filter_nodes(folder / "filter.dat")
 
 
 def figures(wave, release, vdd):
@@ -139,21 +216,47 @@ def figures(wave, release, vdd):
 # -----------------------------------------------------------------------------
 # Model on the same run
 # -----------------------------------------------------------------------------
-# The model takes the local Kvco of the lock point, the pump's charge gain and
-# its static offset from the PFD bench at this corner and tune, and the free
-# run's residual frequency error as a tune offset.
+# The model takes the filter from its netlist, the local Kvco of the lock
+# point, and the pump's charge gain and static offset from the PFD bench at
+# this corner and tune.  It starts where the transistor run is at release:
+# the same first error, and C1 and C2 at their differential voltages there,
+# taken from the corrected tune, which is where the ring runs at N fref.
+
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
+
+
+def filter_values(path=FILTER):
+    """(R, C1, C2) of one side from the filter netlist, before res_scale and cap_scale."""
+    found = {}
+    for name in ("Rzero_p", "Cint_p", "Cshunt_p"):
+        match = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+\{{?([0-9.]+)(meg|[fpnumk]?)\b", path.read_text())
+        if not match:
+            raise spice.SimulationError(f"{path.name} has no value for {name}")
+        found[name] = float(match.group(1)) * SI[match.group(2).lower()]
+    return found["Rzero_p"], found["Cint_p"], found["Cshunt_p"]
+
 
 def pump_at_lock(corner, tune):
     offsets, rows, supply = pump.pfd_cycles(corner, run_folder("pfd"), tune)
     return pump.pfd_figures(offsets, rows, supply, corner.vdd)
 
 
-def model_errors(corner, kvco, pump_figures, free_error, errors):
+def release_state(nodes, release, tune):
+    """Differential voltages of C1 and C2 at release, from the lock point."""
+    time = nodes["time"]
+    c1 = np.interp(release, time, nodes["zero_p"] - nodes["zero_n"]) - tune
+    c2 = np.interp(release, time, nodes["ctrl_p"] - nodes["ctrl_n"]) - tune
+    return float(c1), float(c2)
+
+
+def model_errors(corner, kvco, pump_figures, state, errors):
     params = corner.params
-    fitted = loop.FIRST_CUT.scaled(params.get("res_scale", 1.0), params.get("cap_scale", 1.0),
-                                   kvco=kvco, icp=pump_figures["charge_gain_ua"] * 1e-6)
+    r, c1, c2 = filter_values()
+    fitted = loop.Loop(kvco=kvco, n=N, icp=pump_figures["charge_gain_ua"] * 1e-6, fref=FREF,
+                       r=r * params.get("res_scale", 1.0), c1=c1 * params.get("cap_scale", 1.0),
+                       c2=c2 * params.get("cap_scale", 1.0))
     return loop.phase_step(fitted, float(errors[0]), len(errors), offset=pump_figures["static_offset_ps"] * 1e-12,
-                           tune_offset=free_error / kvco)
+                           tune_offset=state[1], c1_offset=state[0])
 
 
 def model_error_pct(model, errors):
@@ -161,6 +264,20 @@ def model_error_pct(model, errors):
     if model.shape != errors.shape or len(errors) == 0:
         raise ValueError("the model and the transistor run cover different cycles")
     return float(np.max(np.abs(model - errors))) / STEP * 100
+
+
+def settled_common_mode(corner, band, tune):
+    """Common mode of the control pair (V) that the pump's CMFB holds at the operating point."""
+    body = BENCH.read_text()
+    control = "\n".join([".control", "op", "let ctrl_cm = (v(xcore.ctrl_p) + v(xcore.ctrl_n)) / 2",
+                          "print ctrl_cm", ".endc"])
+    body, count = re.subn(r"(?s)\n\.tran [^\n]*\n(.*)\.control.*\.endc", "\n\\1" + control, body)
+    if count != 1:
+        raise spice.SimulationError("the lock bench has no .tran line and control block to replace")
+    values = spice.run(corner, body, run_folder("op"), dict(band=band, tune=tune))
+    if "ctrl_cm" not in values:
+        raise spice.SimulationError("the operating point gave no control common mode")
+    return values["ctrl_cm"]
 
 
 def main(argv=None):
@@ -173,45 +290,67 @@ def main(argv=None):
     vdd = corner.vdd
     cap = args.step * 1e-12
     cpu = {}
+    values = {}
     try:
+        # lock point
         started = children_cpu()
-        band, bench_tune, kvco = ring.lock_point(corner, run_folder("ring"), N * FREF, workers=args.workers)
+        band, bench_tune, kvco = lock_point(corner, run_folder("ring"), args.workers)
         cpu["ring"], started = children_cpu() - started, children_cpu()
-        tune, free_error, wave = settle_tune(corner, band, bench_tune, kvco, vdd, cap)
+
+        # free run and release
+        cm = settled_common_mode(corner, band, bench_tune)
+        wave, nodes = free_run(corner, band, bench_tune, cm, vdd, cap)
+        tune, free_error, stretch = corrected_tune(wave, bench_tune, kvco, vdd)
+        release, ref_delay = release_point(wave, vdd, stretch)
+        end = nodes["time"][-1]
+        values["free_cm_drift_mv"] = float(np.ptp(cycle_means(nodes, common_mode(nodes), end - 3 * TREF, end))) * 1e3
         cpu["free"], started = children_cpu() - started, children_cpu()
+
+        # lock run, with the PFD bench beside it
         if args.workers > 1:
             with ProcessPoolExecutor(1) as pool:
                 fitted = pool.submit(pump_at_lock, corner, tune)
-                wave, release = lock_run(corner, band, tune, wave, vdd, cap)
+                wave, nodes = lock_run(corner, band, tune, cm, release, ref_delay, cap)
                 pump_figures = fitted.result()
-            cpu["lock_pfd"] = children_cpu() - started
+            cpu["lock_and_pfd"] = children_cpu() - started
         else:
-            wave, release = lock_run(corner, band, tune, wave, vdd, cap)
+            wave, nodes = lock_run(corner, band, tune, cm, release, ref_delay, cap)
             cpu["lock"], started = children_cpu() - started, children_cpu()
             pump_figures = pump_at_lock(corner, tune)
             cpu["pfd"] = children_cpu() - started
-        values, errors = figures(wave, release, vdd)
+
+        # figures
+        figures_found, errors = figures(wave, release, vdd)
+        values.update(figures_found)
         np.savetxt(run_folder("lock") / "errors.txt", errors)
-        if abs(errors[0] - STEP) > 0.1 * STEP:
-            raise spice.SimulationError(f"the lock run started {errors[0] * 1e12:.2f} ps off lock, not 20 ps")
-        model = model_errors(corner, kvco, pump_figures, free_error, errors)
+        drift = cycle_means(nodes, common_mode(nodes), release, release + CYCLES * TREF)
+        values["cm_drift_mv"] = float(np.ptp(drift)) * 1e3
+        state = release_state(nodes, release, tune)
+        model = model_errors(corner, kvco, pump_figures, state, errors)
         np.savetxt(run_folder("lock") / "model_errors.txt", model)
         values["model_error_pct"] = model_error_pct(model, errors)
-    except (spice.SimulationError, ValueError) as error:
+        if abs(errors[0] - STEP) > 0.1 * STEP:
+            raise spice.SimulationError(f"the lock run started {errors[0] * 1e12:.2f} ps off lock, not 20 ps")
+        if values["cm_drift_mv"] > CM_DRIFT_LIMIT * 1e3:
+            raise spice.SimulationError(f"the control common mode moved {values['cm_drift_mv']:.3f} mV over the "
+                                        f"run, over {CM_DRIFT_LIMIT * 1e3:g} mV")
+    except (spice.SimulationError, ValueError, ring.MeasurementError) as error:
+        print("\n".join(f"{name} = {value:.4g}" for name, value in values.items()))
         print(f"lock bench failed: {error}", file=sys.stderr)
         return 1
-    print(f"band = {band}")
-    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
-    print(f"ring_bench_tune_v = {bench_tune:.4f}")
-    print(f"tune_v = {tune:.5f}")
-    print(f"free_run_error_ppm = {free_error / (N * FREF) * 1e6:.1f}")
-    print(f"step_cap_ps = {cap * 1e12:g}")
-    for part, seconds in cpu.items():
-        print(f"{part}_cpu_s = {seconds:.0f}")
-    for name, value in values.items():
-        print(f"{name} = {value:.4g}")
-    print(f"pump_static_offset_ps = {pump_figures['static_offset_ps']:.3f}")
-    print(f"pump_charge_gain_ua = {pump_figures['charge_gain_ua']:.3f}")
+
+    lines = [f"corner = {corner.name}", f"step_cap_ps = {cap * 1e12:g}", f"band = {band}",
+             f"kvco_ghz_per_v = {kvco / 1e9:.4f}", f"ring_bench_tune_v = {bench_tune:.5f}", f"tune_v = {tune:.5f}",
+             f"free_run_error_ppm = {free_error / (N * FREF) * 1e6:.1f}", f"ctrl_cm_v = {cm:.5f}",
+             f"release_ns = {release * 1e9:.4f}", f"release_c1_mv = {state[0] * 1e3:.4f}",
+             f"release_c2_mv = {state[1] * 1e3:.4f}"]
+    lines += [f"{name} = {value:.4g}" for name, value in values.items()]
+    lines += [f"pump_static_offset_ps = {pump_figures['static_offset_ps']:.3f}",
+              f"pump_charge_gain_ua = {pump_figures['charge_gain_ua']:.3f}"]
+    lines += [f"{part}_cpu_s = {seconds:.0f}" for part, seconds in cpu.items()]
+    lines.append(f"bench_cpu_s = {sum(cpu.values()):.0f}")
+    print("\n".join(lines))
+    (run_folder("lock") / "figures.txt").write_text("\n".join(lines) + "\n")
     return 0
 
 

@@ -188,14 +188,17 @@ class SampledLoop:
         raise ArithmeticError("fb edge search did not converge")
 
 
-def phase_step(loop, initial_error, cycles, offset=0.0, tune_offset=0.0):
+def phase_step(loop, initial_error, cycles, offset=0.0, tune_offset=0.0, c1_offset=None):
     """Phase error (fb edge minus reference edge, s) at each of cycles reference edges.
 
     initial_error is the first edge's error.  offset is the static error that the
     PFD and pump hold in lock, carried as a fixed pump charge of -2 Icp offset a
-    cycle.  tune_offset is the differential tune away from the lock point (V).
+    cycle.  tune_offset is the differential voltage on C2 away from the lock
+    point (V), and c1_offset the same on C1, equal to tune_offset if not given.
     """
-    for name, value in (("initial_error", initial_error), ("offset", offset), ("tune_offset", tune_offset)):
+    c1_offset = tune_offset if c1_offset is None else c1_offset
+    for name, value in (("initial_error", initial_error), ("offset", offset), ("tune_offset", tune_offset),
+                        ("c1_offset", c1_offset)):
         if not _real(value) or not math.isfinite(value):
             raise ValueError(f"{name} must be a finite number, not {value!r}")
     if not isinstance(cycles, numbers.Integral) or isinstance(cycles, bool) or cycles < 1:
@@ -204,7 +207,7 @@ def phase_step(loop, initial_error, cycles, offset=0.0, tune_offset=0.0):
         raise ValueError("the step and the offset must lie within half a reference period")
 
     model = SampledLoop(loop)
-    state = np.array([tune_offset, tune_offset, initial_error])
+    state = np.array([c1_offset, tune_offset, initial_error])
     errors = []
     for _ in range(cycles):
         # late fb edge ends UP

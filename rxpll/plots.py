@@ -2,6 +2,7 @@
 # plots.py: tuning curves and lock transient for the datasheet
 # =============================================================================
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -33,17 +34,29 @@ def tuning_curves(path, out):
     plt.close(figure)
 
 
+def run_values(folder):
+    values = {}
+    for line in (folder / "figures.txt").read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        values[name.strip()] = value.strip()
+    return values
+
+
 def lock_transient(folder, out):
-    errors = np.loadtxt(folder / "errors.txt") * 1e12
-    model = folder / "model_errors.txt"
+    errors = np.loadtxt(folder / "errors.txt", ndmin=1) * 1e12
+    model = np.loadtxt(folder / "model_errors.txt", ndmin=1) * 1e12
+    values = run_values(folder)
+    if len(errors) < lock.WINDOW + 1 or model.shape != errors.shape:
+        raise ValueError(f"{folder}: the transistor and model errors do not cover the same cycles")
+    cycles = np.arange(len(errors))
     figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
-    axes.plot(np.arange(len(errors)), errors, "o-", markersize=3, label="transistors (schematic)")
-    if model.is_file():
-        axes.plot(np.arange(len(errors)), np.loadtxt(model) * 1e12, "--", label="model")
+    axes.plot(cycles, errors, "o-", markersize=3, label="transistors (schematic)")
+    axes.plot(cycles, model, "--", label="sampled model, same start")
     axes.axvspan(len(errors) - lock.WINDOW - 0.5, len(errors) - 0.5, color="tab:green", alpha=0.1)
     axes.set_xlabel("reference cycle after release")
     axes.set_ylabel("fb minus ref (ps)")
-    axes.set_title(f"Lock run at N = 16, tt, released {errors[0]:.1f} ps off lock")
+    axes.set_title(f"Lock run at N = 16, {values['corner']}, {values['step_cap_ps']} ps step, "
+                   f"released {errors[0]:.1f} ps off lock", fontsize=10)
     axes.grid(alpha=0.3)
     axes.legend()
     figure.tight_layout()
@@ -51,16 +64,19 @@ def lock_transient(folder, out):
     plt.close(figure)
 
 
-def main():
-    PLOTS.mkdir(parents=True, exist_ok=True)
-    curves = BUILD / "ring" / "tt" / "curves.csv"
-    errors = BUILD / "lock" / "lock"
-    missing = [str(path) for path in (curves, errors / "errors.txt") if not path.is_file()]
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="datasheet plots from the ring and lock run folders")
+    parser.add_argument("--ring", type=Path, default=BUILD / "ring" / "tt" / "curves.csv")
+    parser.add_argument("--lock", type=Path, default=BUILD / "lock" / "lock")
+    args = parser.parse_args(argv)
+    needed = (args.ring, args.lock / "errors.txt", args.lock / "model_errors.txt", args.lock / "figures.txt")
+    missing = [str(path) for path in needed if not path.is_file()]
     if missing:
         print(f"plots: run the ring and lock benches first; missing {', '.join(missing)}", file=sys.stderr)
         return 1
-    tuning_curves(curves, PLOTS / "tuning_curves.png")
-    lock_transient(errors, PLOTS / "lock_transient.png")
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    tuning_curves(args.ring, PLOTS / "tuning_curves.png")
+    lock_transient(args.lock, PLOTS / "lock_transient.png")
     return 0
 
 

@@ -132,3 +132,79 @@ def test_model_error_refuses_unequal_runs():
         lock.model_error_pct(np.zeros(39), np.zeros(40))
     with pytest.raises(ValueError):
         lock.model_error_pct(np.zeros(0), np.zeros(0))
+
+
+# -----------------------------------------------------------------------------
+# Tune correction and common mode
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("error_hz", [2e6, -2e6])
+def test_corrected_tune_moves_against_the_error(error_hz):
+    stop = lock.PRE_RUN
+    edges = np.arange(0.3e-9, stop - 0.2e-9, 1 / (lock.N * lock.FREF + error_hz))
+    time, volts = square(edges, stop, step=0.5e-12)
+    tune, error, stretch = lock.corrected_tune({"time": time, "ph0": volts}, 0.01, 1.3e9, VDD)
+    assert error == pytest.approx(error_hz, rel=0.01)
+    assert tune == pytest.approx(0.01 - error_hz / 1.3e9, abs=2e-6)
+    assert stretch == pytest.approx(1 + error_hz / 4e9, abs=1e-7)
+
+
+def test_corrected_tune_refuses_a_far_ring():
+    stop = lock.PRE_RUN
+    edges = np.arange(0.3e-9, stop - 0.2e-9, 1 / 4.1e9)
+    time, volts = square(edges, stop, step=0.5e-12)
+    with pytest.raises(Exception, match="too far"):
+        lock.corrected_tune({"time": time, "ph0": volts}, 0.0, 1.3e9, VDD)
+
+
+def test_release_point_follows_the_stretch():
+    edges = np.arange(1.3e-9, lock.PRE_RUN, lock.TREF)
+    wave = free_wave(edges, 25e-12)
+    plain, _ = lock.release_point(wave, VDD)
+    stretched, _ = lock.release_point(wave, VDD, stretch=1 - 500e-6)
+    target = edges[edges > lock.PRE_RUN - 1.5 * lock.TREF][0]
+    assert plain - stretched == pytest.approx(target * 500e-6, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("tried, tune, slope", [
+    ({0.0: -13e6, 0.05: 52e6}, 0.01, 1.3e9),
+    ({0.0: 13e6, -0.05: -52e6}, -0.01, 1.3e9),
+])
+def test_secant_finds_the_zero_and_the_slope(tried, tune, slope):
+    found, kvco = lock.secant(tried)
+    assert found == pytest.approx(tune, abs=1e-9)
+    assert kvco == pytest.approx(slope)
+
+
+def test_secant_refuses_a_falling_curve():
+    with pytest.raises(Exception, match="Kvco"):
+        lock.secant({0.0: 13e6, 0.05: -52e6})
+
+
+def test_cycle_means_remove_the_pump_ripple_and_keep_a_drift():
+    time = np.arange(0, 40e-9, 1e-12)
+    ramp = 1e-3 * time / 40e-9
+    signal = 0.35 + ramp + 5e-3 * np.sin(2 * np.pi * time / lock.TREF)
+    means = lock.cycle_means({"time": time}, signal, 0.0, 40e-9)
+    assert len(means) == 10
+    assert np.ptp(means) == pytest.approx(0.9e-3, rel=0.02)
+
+
+def test_release_state_is_taken_from_the_lock_point():
+    time = np.linspace(0, 20e-9, 2001)
+    nodes = {"time": time, "ctrl_p": 0.36 + 0 * time, "ctrl_n": 0.34 - 1e-4 + 0 * time,
+             "zero_p": 0.36 + 0 * time, "zero_n": 0.34 + 2e-4 + 0 * time}
+    c1, c2 = lock.release_state(nodes, 15e-9, 0.02)
+    assert c1 == pytest.approx(-2e-4, abs=1e-9)
+    assert c2 == pytest.approx(1e-4, abs=1e-9)
+
+
+def test_filter_values_from_the_netlist(tmp_path):
+    netlist = tmp_path / "filter.sp"
+    netlist.write_text("Rzero_p   ctrl_p zero_p  {12k*res_scale}  $ zero\n"
+                       "Cint_p    zero_p vss     {6.5p*cap_scale}  $ c1\n"
+                       "Cshunt_p  ctrl_p vss     {250f*cap_scale}  $ c2\n")
+    assert lock.filter_values(netlist) == pytest.approx((12e3, 6.5e-12, 0.25e-12))
+    netlist.write_text("Rzero_p ctrl_p zero_p {12k*res_scale}\n")
+    with pytest.raises(Exception):
+        lock.filter_values(netlist)
