@@ -18,7 +18,7 @@ TESTS = RTL / "tests"
 PLANT_TT = ROOT / "tests" / "cases" / "plant_tt.json"
 TOP = "rxpll_logic_tb"
 N_VALUES = range(13, 20)
-CASES = 22
+CASES = 24
 
 
 class BenchError(RuntimeError):
@@ -83,13 +83,13 @@ def calibrate(plant_dict, n_values, folder):
     plant_path.write_text(json.dumps(plant_dict))
     results = folder / "calibrate.json"
     n_values = [int(n) for n in n_values]
-    outcomes = run("test_calibrate", folder, plant_path, results, {"LOGIC_N": ",".join(map(str, n_values))})
-    if not results.is_file():
-        raise BenchError("the calibration left no results")
-    found = json.loads(results.read_text())
+    run("test_calibrate", folder, plant_path, results, {"LOGIC_N": ",".join(map(str, n_values))})
+    found = json.loads(results.read_text()) if results.is_file() else {}
     missing = [n for n in n_values if str(n) not in found]
-    if missing or not all(outcomes.values()):
-        raise BenchError(f"the calibration did not finish at N = {missing or n_values}")
+    problems = [f"N = {n}: {'; '.join(found[str(n)]['problems'])}" for n in n_values
+                if "problems" in found.get(str(n), {})]
+    if missing or problems:
+        raise BenchError(f"the calibration did not finish: {'; '.join(problems) or f'no result at N = {missing}'}")
     return {n: found[str(n)] for n in n_values}
 
 

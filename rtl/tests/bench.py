@@ -63,6 +63,7 @@ class Harness:
         self.core = model.Core(self.plant, tune)
         self.cycle = 0
         self.released = False
+        self.broken = False
         self.faults = []
         self.windows = []
 
@@ -112,11 +113,15 @@ class Harness:
 
     def _plan(self, queue):
         codes = self.codes
-        try:
-            edges = self.core.step(codes["band"], codes["trim"], codes["div_mod"], codes["pfd_en"], codes["preset"])
-        except model.PlantError as error:
-            self.faults.append(f"cycle {self.cycle}: {error}")
-            edges = []
+        edges = []
+        if not self.broken:
+            try:
+                edges = self.core.step(codes["band"], codes["trim"], codes["div_mod"], codes["pfd_en"],
+                                       codes["preset"])
+            except model.PlantError as error:
+                # div_out stops at the first error, which fails the case
+                self.faults.append(f"cycle {self.cycle}: {error}")
+                self.broken = True
         start = self.cycle * PERIOD_PS
         for seconds, level in edges:
             time = start + round(seconds * 1e12)

@@ -30,8 +30,10 @@ async def calibrate(dut):
             "locked":            bool(status & LOCKED),
         }
         harness.stop()
-        assert status & CAL_DONE, f"no cal_done at N = {n}"
-        assert not harness.faults, "; ".join(harness.faults)
+        problems = harness.faults + ([] if status & CAL_DONE else [f"no cal_done at N = {n}"])
+        if problems:
+            results[str(n)] = {"problems": problems}
         print(f"N = {n}: {results[str(n)]}")
-    with open(os.environ["LOGIC_RESULTS"], "w") as file:
-        json.dump(results, file, indent=1)
+        with open(os.environ["LOGIC_RESULTS"], "w") as file:
+            json.dump(results, file, indent=1)
+        assert not problems, "; ".join(problems)

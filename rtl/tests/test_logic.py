@@ -268,3 +268,43 @@ async def cold_start(dut):
         problems.append(f"status {flags(status)}")
     finish("cold_start", harness, problems, f"from -0.3 V through mid-scale: {flags(status)}",
            range_flag_miss=int(bool(status & OUT_OF_RANGE)))
+
+
+# -----------------------------------------------------------------------------
+# Overrides and open loop
+# -----------------------------------------------------------------------------
+
+@cocotb.test()
+async def overrides(dut):
+    harness = Harness(dut, bench.plant_record())
+    await harness.start()
+    await harness.write(bench.BAND, 12)
+    await harness.write(bench.TRIM, 5)
+    status = await harness.calibrate(16, ENABLE | START | bench.BAND_OVERRIDE | bench.TRIM_OVERRIDE)
+    values = await harness.registers()
+    problems = []
+    if values["band"] != 12 or values["trim"] != 5 or int(dut.band.value) != 12 or int(dut.trim.value) != 5:
+        problems.append(f"band {values['band']} trim {values['trim']} in use, 12 and 5 written")
+    if (status & (LOCKED | CAL_DONE)) != (LOCKED | CAL_DONE) or status & (CAL_FAIL | TRIM_LIMIT | OUT_OF_RANGE):
+        problems.append(f"status {flags(status)}")
+    finish("overrides", harness, problems, f"band 12 and trim 5 kept, kvco {values['kvco']}, {flags(status)}",
+           range_flag_miss=int(bool(status & OUT_OF_RANGE)))
+
+
+@cocotb.test()
+async def open_loop(dut):
+    harness = Harness(dut, bench.plant_record())
+    await harness.start()
+    status = await harness.calibrate(16, ENABLE | START | bench.OPEN_LOOP)
+    await harness.cycles(2 * bench.WINDOW)
+    later = await harness.read(STATUS)
+    values = await harness.registers()
+    problems = []
+    if not status & CAL_DONE or status & (CAL_FAIL | LOCKED) or later & LOCKED:
+        problems.append(f"status {flags(status)}, then {flags(later)}")
+    if int(dut.pfd_en.value) != 0 or int(dut.preset.value) != 1:
+        problems.append(f"pfd_en {dut.pfd_en.value}, preset {dut.preset.value} with the loop open")
+    if values["band"] not in bench.expected_bands(harness.plant, 16):
+        problems.append(f"band {values['band']}")
+    finish("open_loop", harness, problems, f"band {values['band']} trim {values['trim']} held at mid-scale, "
+           f"{flags(later)}")
