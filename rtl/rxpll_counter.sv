@@ -5,6 +5,7 @@
 module rxpll_counter (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        div_rst_n,
     input  logic        div_clk,
     input  logic        start,
     output logic        busy,
@@ -85,15 +86,15 @@ module rxpll_counter (
 
     assign busy = (state != IDLE);
 
-    rxpll_sync to_div  (.clk(div_clk), .rst_n(rst_n), .d(gate),     .q(gate_div));
-    rxpll_sync to_ref  (.clk(clk),     .rst_n(rst_n), .d(gate_div), .q(gate_back));
+    rxpll_sync to_div (.clk(div_clk), .rst_n(div_rst_n), .d(gate),     .q(gate_div));
+    rxpll_sync to_ref (.clk(clk),     .rst_n(rst_n),     .d(gate_div), .q(gate_back));
 
     // -------------------------------------------------------------------------
     // Count, div_out domain
     // -------------------------------------------------------------------------
 
-    always_ff @(posedge div_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) begin
             gate_div_last <= 1'b0;
             count_div     <= '0;
         end else begin

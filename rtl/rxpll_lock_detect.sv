@@ -5,6 +5,7 @@
 module rxpll_lock_detect (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        div_rst_n,
     input  logic        div_clk,
     input  logic        enable,
     input  logic        count_valid,
@@ -32,8 +33,8 @@ module rxpll_lock_detect (
     // falling edge samples it half a period from any change.  The extra
     // rising-edge flop gives a sample taken out of lock time to resolve.
 
-    always_ff @(posedge div_clk or negedge rst_n) begin
-        if (!rst_n) toggle <= 1'b0;
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n) toggle <= 1'b0;
         else        toggle <= ~toggle;
     end
 

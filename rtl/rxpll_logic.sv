@@ -19,6 +19,8 @@ module rxpll_logic #(
     output logic [1:0]  preset
 );
 
+    logic               ref_rst_n;
+    logic               div_rst_n;
     logic               enable;
     logic               start;
     logic               band_override;
@@ -40,9 +42,23 @@ module rxpll_logic #(
     logic [3:0]         state_code;
     logic signed [15:0] kvco_delta;
 
+    // -------------------------------------------------------------------------
+    // Reset release
+    // -------------------------------------------------------------------------
+    // rst_n asserts at once in both domains and is released two edges later
+    // in each, so no flop sees the release near its own clock edge.  The
+    // div_out side stays in reset until div_out runs, which it needs only then.
+
+    rxpll_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .d(1'b1), .q(ref_rst_n));
+    rxpll_sync div_reset (.clk(div_out), .rst_n(rst_n), .d(1'b1), .q(div_rst_n));
+
+    // -------------------------------------------------------------------------
+    // Blocks
+    // -------------------------------------------------------------------------
+
     rxpll_registers registers (
         .clk               (ref_clk),
-        .rst_n             (rst_n),
+        .rst_n             (ref_rst_n),
         .reg_addr          (reg_addr),
         .reg_wdata         (reg_wdata),
         .reg_write         (reg_write),
@@ -71,7 +87,7 @@ module rxpll_logic #(
 
     rxpll_sequencer #(.TRIM_K(TRIM_K)) sequencer (
         .clk               (ref_clk),
-        .rst_n             (rst_n),
+        .rst_n             (ref_rst_n),
         .enable            (enable),
         .start             (start),
         .band_override     (band_override),
@@ -98,18 +114,20 @@ module rxpll_logic #(
     );
 
     rxpll_counter counter (
-        .clk     (ref_clk),
-        .rst_n   (rst_n),
-        .div_clk (div_out),
-        .start   (counter_start),
-        .busy    (counter_busy),
-        .done    (counter_done),
-        .count   (count)
+        .clk       (ref_clk),
+        .rst_n     (ref_rst_n),
+        .div_rst_n (div_rst_n),
+        .div_clk   (div_out),
+        .start     (counter_start),
+        .busy      (counter_busy),
+        .done      (counter_done),
+        .count     (count)
     );
 
     rxpll_lock_detect lock_detect (
         .clk         (ref_clk),
-        .rst_n       (rst_n),
+        .rst_n       (ref_rst_n),
+        .div_rst_n   (div_rst_n),
         .div_clk     (div_out),
         .enable      (lock_enable),
         .count_valid (counter_done),

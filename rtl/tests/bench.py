@@ -84,6 +84,9 @@ class Harness:
         for name in IDLE_CODES:
             self._code(name)
 
+        # the reference domain leaves reset two edges after rst_n
+        await Timer(4 * PERIOD_PS, "ps")
+
     def stop(self):
         for task in self.tasks:
             task.cancel()
