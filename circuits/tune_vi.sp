@@ -9,7 +9,9 @@
 * -----------------------------------------------------------------------------
 * Each output gets a fixed I0 from the bias and the difference of the pair's
 * currents with both signs, so itune_p + itune_n = 2 I0 whatever the pair's
-* sinks do. Near the ends of the control range they leave saturation.
+* sinks do. No input pair keeps its sinks saturated with a gate 0.13 V from a
+* rail (ss), so near the bottom of the control range they leave saturation
+* and move only the split.
 Nbias       ib_tune    ib_tune    vss  vss  nmos_lvt  nfin=4   l=40n  $ 10 uA from the bias
 Ncopy       reference  ib_tune    vss  vss  nmos_lvt  nfin=4   l=40n  $ 1:1, 10 uA into the pmos reference
 Nreference  reference  reference  vdd  vdd  pmos_lvt  nfin=4   l=40n  $ 2.5 uA a fin, the density of the output sources
@@ -29,7 +31,7 @@ Rdegen  source_p  source_n  {20k*res_scale}  $ half the current steers at 0.2 V 
 * Difference mirrors
 * -----------------------------------------------------------------------------
 * itune_p = I0 + ip - in and itune_n = I0 + in - ip.
-Ndiode_p     drain_p   drain_p   vdd  vdd  pmos_lvt  nfin=16 l=40n  $ 2.5 uA a fin at balance
+Ndiode_p     drain_p   drain_p   vdd  vdd  pmos_lvt  nfin=16 l=40n  $ 1.25 uA a fin: low Vsg keeps the input drains high
 Ndiode_n     drain_n   drain_n   vdd  vdd  pmos_lvt  nfin=16 l=40n  $ matches Ndiode_p
 Nout_p       itune_p   drain_p   vdd  vdd  pmos_lvt  nfin=16 l=40n  $ 1:1, adds ip to itune_p
 Nout_n       itune_n   drain_n   vdd  vdd  pmos_lvt  nfin=16 l=40n  $ matches Nout_p
