@@ -109,8 +109,8 @@ def lock_point(corner, folder, workers=2):
 # reference edge 20 ps ahead of it.  That edge is taken from the free run,
 # stretched by the frequency step of the correction, so one free run serves.
 
-def free_run(corner, band, tune, cm, vdd, cap=STEP_CAP):
-    folder = run_folder("free")
+def free_run(corner, band, tune, cm, vdd, cap=STEP_CAP, name="free"):
+    folder = run_folder(name)
     params = dict(band=band, tune=tune, ctrl_cm=cm, ref_delay=0, release=1, cycles=0, tmax=cap)
     body = BENCH.read_text().replace(".param tstop={release+cycles*tref}", f".param tstop={PRE_RUN}")
     spice.run(corner, body, folder, params, stop=PRE_RUN)
@@ -174,11 +174,31 @@ def release_point(wave, vdd, stretch=1.0):
 
 
 def corrected_tune(wave, tune, kvco, vdd):
-    """Tune that brings the free-running ring to N fref, and the stretch of its edge times."""
+    """Tune that brings the free-running ring to N fref, its error, and the stretch of its edge times."""
     error = settled_frequency(wave, vdd) - N * FREF
-    if abs(error / kvco) > 10e-3:
-        raise spice.SimulationError(f"the free-running ring is {error / 1e6:.2f} MHz off, too far for one correction")
+    if abs(error / kvco) > TUNE_TOLERANCE:
+        raise spice.SimulationError(f"the free-running ring is {error / 1e6:.2f} MHz off, too far for a stretched "
+                                    f"release")
     return tune - error / kvco, error, (N * FREF + error) / (N * FREF)
+
+
+def settle_tune(corner, band, tune, kvco, vdd, cap=STEP_CAP):
+    """(tune, Kvco, free run) with the free run within TUNE_TOLERANCE of N fref.
+
+    A second free run also gives the whole deck's own Kvco at this cap, which
+    replaces the ring bench's.
+    """
+    tried = {}
+    for attempt in range(CORRECTIONS):
+        wave, nodes = free_run(corner, band, tune, vdd / 2, vdd, cap, f"free{attempt}")
+        tried[tune] = error = settled_frequency(wave, vdd) - N * FREF
+        if len(tried) > 1:
+            _, kvco = secant(tried)
+        if abs(error / kvco) < TUNE_TOLERANCE:
+            return tune, kvco, wave, nodes
+        tune -= error / kvco
+    raise spice.SimulationError(f"the free-running ring is still {error / 1e6:.2f} MHz off after "
+                                f"{CORRECTIONS} free runs")
 
 
 # -----------------------------------------------------------------------------
@@ -266,20 +286,6 @@ def model_error_pct(model, errors):
     return float(np.max(np.abs(model - errors))) / STEP * 100
 
 
-def settled_common_mode(corner, band, tune):
-    """Common mode of the control pair (V) that the pump's CMFB holds at the operating point."""
-    body = BENCH.read_text()
-    control = "\n".join([".control", "op", "let ctrl_cm = (v(xcore.ctrl_p) + v(xcore.ctrl_n)) / 2",
-                          "print ctrl_cm", ".endc"])
-    body, count = re.subn(r"(?s)\n\.tran [^\n]*\n(.*)\.control.*\.endc", "\n\\1" + control, body)
-    if count != 1:
-        raise spice.SimulationError("the lock bench has no .tran line and control block to replace")
-    values = spice.run(corner, body, run_folder("op"), dict(band=band, tune=tune))
-    if "ctrl_cm" not in values:
-        raise spice.SimulationError("the operating point gave no control common mode")
-    return values["ctrl_cm"]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="transistor lock run at one corner")
     parser.add_argument("--corner", help="locked corner when signoff names none")
@@ -294,16 +300,15 @@ def main(argv=None):
     try:
         # lock point
         started = children_cpu()
-        band, bench_tune, kvco = lock_point(corner, run_folder("ring"), args.workers)
+        band, bench_tune, ring_kvco = lock_point(corner, run_folder("ring"), args.workers)
         cpu["ring"], started = children_cpu() - started, children_cpu()
 
         # free run and release
-        cm = settled_common_mode(corner, band, bench_tune)
-        wave, nodes = free_run(corner, band, bench_tune, cm, vdd, cap)
-        tune, free_error, stretch = corrected_tune(wave, bench_tune, kvco, vdd)
+        free_tune, kvco, wave, nodes = settle_tune(corner, band, bench_tune, ring_kvco, vdd, cap)
+        tune, free_error, stretch = corrected_tune(wave, free_tune, kvco, vdd)
         release, ref_delay = release_point(wave, vdd, stretch)
         end = nodes["time"][-1]
-        values["free_cm_drift_mv"] = float(np.ptp(cycle_means(nodes, common_mode(nodes), end - 3 * TREF, end))) * 1e3
+        cm = float(cycle_means(nodes, common_mode(nodes), end - TREF, end)[-1])
         cpu["free"], started = children_cpu() - started, children_cpu()
 
         # lock run, with the PFD bench beside it
@@ -340,7 +345,8 @@ def main(argv=None):
         return 1
 
     lines = [f"corner = {corner.name}", f"step_cap_ps = {cap * 1e12:g}", f"band = {band}",
-             f"kvco_ghz_per_v = {kvco / 1e9:.4f}", f"ring_bench_tune_v = {bench_tune:.5f}", f"tune_v = {tune:.5f}",
+             f"ring_kvco_ghz_per_v = {ring_kvco / 1e9:.4f}", f"kvco_ghz_per_v = {kvco / 1e9:.4f}",
+             f"ring_bench_tune_v = {bench_tune:.5f}", f"free_run_tune_v = {free_tune:.5f}", f"tune_v = {tune:.5f}",
              f"free_run_error_ppm = {free_error / (N * FREF) * 1e6:.1f}", f"ctrl_cm_v = {cm:.5f}",
              f"release_ns = {release * 1e9:.4f}", f"release_c1_mv = {state[0] * 1e3:.4f}",
              f"release_c2_mv = {state[1] * 1e3:.4f}"]

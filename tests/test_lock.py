@@ -138,7 +138,7 @@ def test_model_error_refuses_unequal_runs():
 # Tune correction and common mode
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("error_hz", [2e6, -2e6])
+@pytest.mark.parametrize("error_hz", [0.8e6, -0.8e6])
 def test_corrected_tune_moves_against_the_error(error_hz):
     stop = lock.PRE_RUN
     edges = np.arange(0.3e-9, stop - 0.2e-9, 1 / (lock.N * lock.FREF + error_hz))
@@ -151,7 +151,7 @@ def test_corrected_tune_moves_against_the_error(error_hz):
 
 def test_corrected_tune_refuses_a_far_ring():
     stop = lock.PRE_RUN
-    edges = np.arange(0.3e-9, stop - 0.2e-9, 1 / 4.1e9)
+    edges = np.arange(0.3e-9, stop - 0.2e-9, 1 / 4.002e9)
     time, volts = square(edges, stop, step=0.5e-12)
     with pytest.raises(Exception, match="too far"):
         lock.corrected_tune({"time": time, "ph0": volts}, 0.0, 1.3e9, VDD)
