@@ -125,10 +125,12 @@ def closed_loop_3db_hz(loop):
 # -----------------------------------------------------------------------------
 # Sampled lock run
 # -----------------------------------------------------------------------------
-# State z = [v_c1, v_c2, d] holds the differential filter voltages and the
+# State z = [v_c1, v_c2, d, x] holds the differential filter voltages, the
 # divided clock's delay d behind the reference grid, so that the fb edge of
-# cycle k falls where t - d(t) = k Tref.  The pump drives both sides, so the
-# differential filter sees 2 Icp through one side's impedance.
+# cycle k falls where t - d(t) = k Tref, and a tune-equivalent drift x of the
+# free-running ring that decays with its own time constant.  The pump drives
+# both sides, so the differential filter sees 2 Icp through one side's
+# impedance.
 
 def _expm(matrix):
     """Matrix exponential by scaling and squaring of a Taylor series."""
@@ -148,23 +150,25 @@ def _expm(matrix):
 class SampledLoop:
     """Exact piecewise solution of the charge-pump loop between PFD events."""
 
-    def __init__(self, loop):
+    def __init__(self, loop, drift_tau=math.inf):
         self.loop = loop
         r, c1, c2 = loop.r, loop.c1, loop.c2
-        self.a = np.array([[-1 / (r * c1), 1 / (r * c1), 0.0],
-                           [1 / (r * c2), -1 / (r * c2), 0.0],
-                           [0.0, -loop.kvco / (loop.n * loop.fref), 0.0]])
-        self.b = np.array([0.0, 2 * loop.icp / c2, 0.0])
+        gain = loop.kvco / (loop.n * loop.fref)
+        self.a = np.array([[-1 / (r * c1), 1 / (r * c1), 0.0, 0.0],
+                           [1 / (r * c2), -1 / (r * c2), 0.0, 0.0],
+                           [0.0, -gain, 0.0, -gain],
+                           [0.0, 0.0, 0.0, -1 / drift_tau]])
+        self.b = np.array([0.0, 2 * loop.icp / c2, 0.0, 0.0])
 
     def propagate(self, state, duration, pump):
         """State after duration seconds (negative runs back) with the pump at +1 (UP), -1 (DN) or 0."""
         if duration == 0:
             return state
-        augmented = np.zeros((4, 4))
-        augmented[:3, :3] = self.a
-        augmented[:3, 3] = self.b * pump
+        augmented = np.zeros((5, 5))
+        augmented[:4, :4] = self.a
+        augmented[:4, 4] = self.b * pump
         step = _expm(augmented * duration)
-        return step[:3, :3] @ state + step[:3, 3]
+        return step[:4, :4] @ state + step[:4, 4]
 
     def edge_after(self, state, pump):
         """Time from a reference edge to the fb edge (where d equals it), and the state there."""
@@ -188,17 +192,20 @@ class SampledLoop:
         raise ArithmeticError("fb edge search did not converge")
 
 
-def phase_step(loop, initial_error, cycles, offset=0.0, tune_offset=0.0, c1_offset=None):
+def phase_step(loop, initial_error, cycles, offset=0.0, tune_offset=0.0, c1_offset=None, drift=0.0,
+               drift_tau=math.inf):
     """Phase error (fb edge minus reference edge, s) at each of cycles reference edges.
 
     initial_error is the first edge's error.  offset is the static error that the
     PFD and pump hold in lock, carried as a fixed pump charge of -2 Icp offset a
     cycle.  tune_offset is the differential voltage on C2 away from the lock
     point (V), and c1_offset the same on C1, equal to tune_offset if not given.
+    drift is the free-running ring's remaining drift at the first edge, as a
+    tune (V), which decays with drift_tau (s).
     """
     c1_offset = tune_offset if c1_offset is None else c1_offset
     for name, value in (("initial_error", initial_error), ("offset", offset), ("tune_offset", tune_offset),
-                        ("c1_offset", c1_offset)):
+                        ("c1_offset", c1_offset), ("drift", drift)):
         if not _real(value) or not math.isfinite(value):
             raise ValueError(f"{name} must be a finite number, not {value!r}")
     if not isinstance(cycles, numbers.Integral) or isinstance(cycles, bool) or cycles < 1:
@@ -206,8 +213,10 @@ def phase_step(loop, initial_error, cycles, offset=0.0, tune_offset=0.0, c1_offs
     if max(abs(initial_error), abs(offset)) >= loop.tref / 2:
         raise ValueError("the step and the offset must lie within half a reference period")
 
-    model = SampledLoop(loop)
-    state = np.array([c1_offset, tune_offset, initial_error])
+    if not (_real(drift_tau) and drift_tau > 0):
+        raise ValueError(f"drift_tau must be a positive time, not {drift_tau!r}")
+    model = SampledLoop(loop, drift_tau)
+    state = np.array([c1_offset, tune_offset, initial_error, drift])
     errors = []
     for _ in range(cycles):
         # late fb edge ends UP

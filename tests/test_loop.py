@@ -135,3 +135,29 @@ def test_garbled_loop_fails(field, value):
 def test_garbled_step_fails(arguments):
     with pytest.raises(ValueError):
         loop.phase_step(FIRST_CUT, **arguments)
+
+
+def test_a_lasting_drift_acts_as_a_tune_offset():
+    drift = loop.phase_step(FIRST_CUT, 20e-12, 40, drift=0.4e-3)
+    offset = loop.phase_step(FIRST_CUT, 20e-12, 40, tune_offset=0.4e-3)
+    assert drift == pytest.approx(offset, abs=1e-16)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_slowing_ring_leaves_a_tail_of_its_sign(sign):
+    plain = loop.phase_step(FIRST_CUT, 20e-12, 40)
+    drifting = loop.phase_step(FIRST_CUT, 20e-12, 40, drift=sign * 0.4e-3, drift_tau=60e-9)
+    assert sign * (drifting - plain)[1:10].mean() < 0
+    assert abs((drifting - plain)[-1]) < abs((drifting - plain)[1:10]).max()
+
+
+def test_a_quick_drift_leaves_no_trace():
+    plain = loop.phase_step(FIRST_CUT, 20e-12, 40)
+    quick = loop.phase_step(FIRST_CUT, 20e-12, 40, drift=0.4e-3, drift_tau=1e-12)
+    assert quick == pytest.approx(plain, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("tau", [0.0, -1e-9, float("nan")])
+def test_drift_time_must_be_positive(tau):
+    with pytest.raises(ValueError):
+        loop.phase_step(FIRST_CUT, 20e-12, 4, drift=1e-4, drift_tau=tau)
