@@ -29,6 +29,21 @@ Nload_tune  load_tune load_tune vss vss nmos_lvt nfin=16 l=40n
 Nload_ring  load_ring load_ring vss vss nmos_lvt nfin=1  l=20n
 
 * -----------------------------------------------------------------------------
+* Copy for the temperature sweep
+* -----------------------------------------------------------------------------
+* The ramp is zero at DC, so the sweep runs on a copy with a steady supply and
+* the same loads.
+
+vsteady       steady      0           {vdd}
+Xsteady       steady vss  steady_vcm  steady_hi  steady_lo  steady_pump  steady_tune  steady_ring  bias
+vsteady_pump  steady_pump steady_load_pump 0
+vsteady_tune  steady_tune steady_load_tune 0
+vsteady_ring  steady_ring steady_load_ring 0
+Nsteady_pump  steady_load_pump steady_load_pump vss vss nmos_lvt nfin=4  l=40n
+Nsteady_tune  steady_load_tune steady_load_tune vss vss nmos_lvt nfin=16 l=40n
+Nsteady_ring  steady_load_ring steady_load_ring vss vss nmos_lvt nfin=1  l=20n
+
+* -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
 
@@ -36,9 +51,11 @@ Nload_ring  load_ring load_ring vss vss nmos_lvt nfin=1  l=20n
 .tran 10p {stop} 0 {max_step}
 
 .control
-save all @n.xbias.np_core1[vdssat] @n.xbias.nn_wide1[vdssat] @n.xbias.np_pump1[vdssat]
-+ @n.xbias.np_tune1[vdssat] @n.xbias.np_ring1[vdssat] @n.xbias.np_push1[vdssat]
-+ @n.xbias.nn_pull1[vdssat] @n.xbias.nn_kick[ids] @n.xbias.np_invert[ids] @n.xbias.np_charge[ids]
+save all @n.xbias.np_core[vdssat] @n.xbias.nn_wide[vdssat] @n.xbias.np_pump_ptat[vdssat]
++ @n.xbias.np_tune_ptat[vdssat] @n.xbias.np_ring_ptat[vdssat] @n.xbias.np_push_ptat[vdssat]
++ @n.xbias.nn_pull[vdssat] @n.xbias.np_cfeed[vdssat] @n.xbias.nc_follow[vdssat]
++ @n.xbias.nn_kick[ids] @n.xbias.np_invert[ids] @n.xbias.np_charge[ids]
++ @n.xbias.nn_ckick[ids] @n.xbias.np_cinvert[ids] @n.xbias.np_ccharge[ids]
 run
 wrdata bias_startup.txt v(vdd) i(vsense_pump) i(vsense_tune) i(vsense_ring)
 
@@ -58,20 +75,43 @@ print ib_pump_ua ib_tune_ua ib_ring_ua vload_lo_v vload_hi_v vcm_v
 print tap_hi_mv tap_lo_mv supply_ua supply_v
 
 * saturation margins, |vds| - vdssat
-let sat_core_mv = (v(vdd)[end] - v(xbias.ngate)[end] - @n.xbias.np_core1[vdssat][end]) * 1e3
-let sat_wide_mv = (v(xbias.pgate)[end] - v(xbias.degen)[end] - @n.xbias.nn_wide1[vdssat][end]) * 1e3
-let sat_pump_mv = (v(vdd)[end] - v(ib_pump)[end] - @n.xbias.np_pump1[vdssat][end]) * 1e3
-let sat_tune_mv = (v(vdd)[end] - v(ib_tune)[end] - @n.xbias.np_tune1[vdssat][end]) * 1e3
-let sat_ring_mv = (v(vdd)[end] - v(ib_ring)[end] - @n.xbias.np_ring1[vdssat][end]) * 1e3
-let sat_push_mv = (v(vdd)[end] - v(vtap_hi)[end] - @n.xbias.np_push1[vdssat][end]) * 1e3
-let sat_pull_mv = (v(vtap_lo)[end] - @n.xbias.nn_pull1[vdssat][end]) * 1e3
+let sat_core_mv   = (v(vdd)[end] - v(xbias.ngate)[end] - @n.xbias.np_core[vdssat][end]) * 1e3
+let sat_wide_mv   = (v(xbias.pgate)[end] - v(xbias.degen)[end] - @n.xbias.nn_wide[vdssat][end]) * 1e3
+let sat_pump_mv   = (v(vdd)[end] - v(ib_pump)[end] - @n.xbias.np_pump_ptat[vdssat][end]) * 1e3
+let sat_tune_mv   = (v(vdd)[end] - v(ib_tune)[end] - @n.xbias.np_tune_ptat[vdssat][end]) * 1e3
+let sat_ring_mv   = (v(vdd)[end] - v(ib_ring)[end] - @n.xbias.np_ring_ptat[vdssat][end]) * 1e3
+let sat_push_mv   = (v(vdd)[end] - v(vtap_hi)[end] - @n.xbias.np_push_ptat[vdssat][end]) * 1e3
+let sat_pull_mv   = (v(vtap_lo)[end] - @n.xbias.nn_pull[vdssat][end]) * 1e3
+let sat_feed_mv   = (v(vdd)[end] - v(xbias.csense)[end] - @n.xbias.np_cfeed[vdssat][end]) * 1e3
+let sat_follow_mv = (v(xbias.cpgate)[end] - v(xbias.cref)[end] - @n.xbias.nc_follow[vdssat][end]) * 1e3
 print sat_core_mv sat_wide_mv sat_pump_mv sat_tune_mv sat_ring_mv sat_push_mv sat_pull_mv
+print sat_feed_mv sat_follow_mv
 
-* start-up leg once started
-let startup_leg_na = (abs(@n.xbias.nn_kick[ids][end]) + abs(@n.xbias.np_invert[ids][end]) + abs(@n.xbias.np_charge[ids][end])) * 1e9
+* start-up legs once started
+let startup_leg_na = (abs(@n.xbias.nn_kick[ids][end]) + abs(@n.xbias.np_invert[ids][end]) + abs(@n.xbias.np_charge[ids][end])
++ + abs(@n.xbias.nn_ckick[ids][end]) + abs(@n.xbias.np_cinvert[ids][end]) + abs(@n.xbias.np_ccharge[ids][end])) * 1e9
 print startup_leg_na
 
 let last_time = time[length(time)-1]
 print last_time
+
+* -----------------------------------------------------------------------------
+* Mixes over temperature
+* -----------------------------------------------------------------------------
+* A sweep at the run's own process, supply and passives. Points 0, 13 and 33
+* are -40, 25 and 125 C.
+dc temp -40 125 5
+let ring_mix_cold_ua = i(vsteady_ring)[0] * 1e6
+let ring_mix_room_ua = i(vsteady_ring)[13] * 1e6
+let ring_mix_hot_ua  = i(vsteady_ring)[33] * 1e6
+let tune_mix_cold_ua = i(vsteady_tune)[0] * 1e6
+let tune_mix_hot_ua  = i(vsteady_tune)[33] * 1e6
+let flat_mix_cold_ua = i(vsteady_pump)[0] * 1e6
+let flat_mix_room_ua = i(vsteady_pump)[13] * 1e6
+let flat_mix_hot_ua  = i(vsteady_pump)[33] * 1e6
+let sweep_cold_c     = "temp-sweep"[0]
+let sweep_hot_c      = "temp-sweep"[33]
+print ring_mix_cold_ua ring_mix_room_ua ring_mix_hot_ua tune_mix_cold_ua tune_mix_hot_ua
+print flat_mix_cold_ua flat_mix_room_ua flat_mix_hot_ua sweep_cold_c sweep_hot_c
 .endc
 .end

@@ -8,19 +8,14 @@
 * -----------------------------------------------------------------------------
 * Bias
 * -----------------------------------------------------------------------------
-* The replica load runs at the density of the stage loads with its gate
-* Rshift x 20 uA below its drain, so bias_load holds the stage outputs near
-* vdd minus one saturated load drop at every corner.
-* Rboost adds a current that falls with temperature and with res_scale to the
-* PTAT current of ib_ring, so that the tail current stays near flat over
-* the corners.
-Nbias_main     ib_ring    ib_ring    vss  vss  nmos_lvt  nfin=8   l=40n  $ 20 uA (ib_ring and Rboost) at 2.5 uA a fin, the stage tail density
-Nreplica_sink  bias_load  ib_ring    vss  vss  nmos_lvt  nfin=8   l=40n  $ 1:1 with the diode, 20 uA through the replica
-Nreplica_load  replica    bias_load  vdd  vdd  pmos_lvt  nfin=8   l=40n  $ 2.5 uA a fin, as in the stage loads
+* The replica diode carries the tail reference current at the density of one
+* stage load device at full switch, so bias_load sits where a fully switched
+* output settles. The swing is then one load Vsg below vdd at any supply.
+Nbias_main     ib_ring    ib_ring    vss  vss  nmos_lvt  nfin=8   l=40n  $ 10 uA ring mix at 1.25 uA a fin, the stage tail density
+Nreplica_sink  bias_load  ib_ring    vss  vss  nmos_lvt  nfin=8   l=40n  $ 1:1 with the diode, 10 uA through the replica
+Nreplica_load  bias_load  bias_load  vdd  vdd  pmos_lvt  nfin=8   l=40n  $ 1.25 uA a fin, the density of each load device at full switch
 Nbias_fast     itune_p    itune_p    vss  vss  nmos_lvt  nfin=16  l=40n  $ diode for itune_p, about 35 uA at balance
 Nbias_slow     itune_n    itune_n    vss  vss  nmos_lvt  nfin=16  l=40n  $ matches Nbias_fast
-Rboost        vdd        ib_ring    {38k*res_scale}    $ 10 uA at tt from the supply less the diode's Vgs
-Rshift        replica    bias_load  {8k*res_scale}     $ 160 mV below the replica drain keeps the load saturated
 Cfilter_main  ib_ring    vss        {2000f*cap_scale}  $ holds the tail gates against kickback, so the period settles in 0.6 ns
 Cfilter_load  bias_load  vdd        {2000f*cap_scale}  $ holds the load Vsg, on which the frequency depends most
 
@@ -41,7 +36,6 @@ Cwire_ib_ring    ib_ring    vss  {0.15f*wire_scale}
 Cwire_itune_p    itune_p    vss  {0.15f*wire_scale}
 Cwire_itune_n    itune_n    vss  {0.15f*wire_scale}
 Cwire_bias_load  bias_load  vss  {0.15f*wire_scale}
-Cwire_replica    replica    vss  {0.15f*wire_scale}
 Cwire_p0         p0         vss  {0.15f*wire_scale}
 Cwire_p1         p1         vss  {0.15f*wire_scale}
 Cwire_p2         p2         vss  {0.15f*wire_scale}

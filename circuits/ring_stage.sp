@@ -10,9 +10,11 @@
 * -----------------------------------------------------------------------------
 Npair_p1  out_n  in_p       tail  vss  nmos_lvt  nfin=16   l=40n m=8  $ 8 units of 16 fins: 4.7 uA a fin at balance keeps Vgs low for tail headroom
 Npair_n1  out_p  in_n       tail  vss  nmos_lvt  nfin=16   l=40n m=8  $ matches Npair_p
-Ntail     tail   bias_main  vss   vss  nmos_lvt  nfin=480  l=40n  $ 60 times the bias diode, 1200 uA at 2.5 uA a fin for headroom
-Nload_p1  out_p  bias_load  vdd   vdd  pmos_lvt  nfin=30   l=40n m=8  $ 8 units of 30 fins: 2.5 uA a fin, the density of the replica load
+Ntail     tail   bias_main  vss   vss  nmos_lvt  nfin=480  l=40n  $ 60 times the bias diode, 600 uA at 1.25 uA a fin for headroom
+Nload_p1  out_p  bias_load  vdd   vdd  pmos_lvt  nfin=30   l=40n m=8  $ 8 units of 30 fins: 1.25 uA a fin at full switch, the replica density
 Nload_n1  out_n  bias_load  vdd   vdd  pmos_lvt  nfin=30   l=40n m=8  $ matches Nload_p
+Ndiode_p1 out_p  out_p      vdd   vdd  pmos_lvt  nfin=30   l=40n m=8  $ equal to Nload_p, so the load is symmetric about the swing
+Ndiode_n1 out_n  out_n      vdd   vdd  pmos_lvt  nfin=30   l=40n m=8  $ matches Ndiode_p
 
 * -----------------------------------------------------------------------------
 * Signed tune transconductor
@@ -21,38 +23,40 @@ Nload_n1  out_n  bias_load  vdd   vdd  pmos_lvt  nfin=30   l=40n m=8  $ matches 
 * the slow pair subtracts it. The tune currents set the net sign and size.
 Nfast_p1    out_n      ff_p       tail_fast  vss  nmos_lvt  nfin=16  l=40n m=2  $ 2 units of 16 fins: +-8% of frequency at 0.2 V of tune
 Nfast_n1    out_p      ff_n       tail_fast  vss  nmos_lvt  nfin=16  l=40n m=2  $ matches Nfast_p
-Nfast_tail  tail_fast  bias_fast  vss        vss  nmos_lvt  nfin=32  l=40n  $ 2:1 with the tune diode in ring.sp, sets the fine range
+Nfast_tail  tail_fast  bias_fast  vss        vss  nmos_lvt  nfin=20  l=40n  $ 5:4 with the tune diode in ring.sp, sets the fine range
 Nslow_p1    out_p      ff_p       tail_slow  vss  nmos_lvt  nfin=16  l=40n m=2  $ matches Nfast_p
 Nslow_n1    out_n      ff_n       tail_slow  vss  nmos_lvt  nfin=16  l=40n m=2  $ matches Nslow_p
-Nslow_tail  tail_slow  bias_slow  vss        vss  nmos_lvt  nfin=32  l=40n  $ matches Nfast_tail
+Nslow_tail  tail_slow  bias_slow  vss        vss  nmos_lvt  nfin=20  l=40n  $ matches Nfast_tail
 
 * -----------------------------------------------------------------------------
 * Band loads
 * -----------------------------------------------------------------------------
-* Cfixed sets the fastest band, so that one band step (at most 2% of the
-* frequency) stays far inside the fine range of about 16%.
-Cfixed_p  out_p  vss      {26.10f*cap_scale}  $ fastest band at 5.3 GHz, tt, tune +0.2 V
-Cfixed_n  out_n  vss      {26.10f*cap_scale}  $ matches Cfixed_p
-Cband0_p  out_p  band0_p  {1.18f*cap_scale}   $ 1.18 fF a unit: 31 units take tt down to 2.74 GHz at -0.2 V
-Cband1_p  out_p  band1_p  {2.36f*cap_scale}   $ 2 units
-Cband2_p  out_p  band2_p  {4.72f*cap_scale}   $ 4 units
-Cband3_p  out_p  band3_p  {9.44f*cap_scale}   $ 8 units
-Cband4_p  out_p  band4_p  {18.88f*cap_scale}  $ 16 units
-Cband0_n  out_n  band0_n  {1.18f*cap_scale}   $ matches Cband0_p
-Cband1_n  out_n  band1_n  {2.36f*cap_scale}   $ matches Cband1_p
-Cband2_n  out_n  band2_n  {4.72f*cap_scale}   $ matches Cband2_p
-Cband3_n  out_n  band3_n  {9.44f*cap_scale}   $ matches Cband3_p
-Cband4_n  out_n  band4_n  {18.88f*cap_scale}  $ matches Cband4_p
-Nswitch0_p  band0_p  band0  vss  vss  nmos_lvt  nfin=5   l=20n  $ 5 fins a unit: on-resistance times capacitance about 2 ps
-Nswitch1_p  band1_p  band1  vss  vss  nmos_lvt  nfin=10  l=20n  $ scaled with its capacitor
-Nswitch2_p  band2_p  band2  vss  vss  nmos_lvt  nfin=20  l=20n  $ scaled with its capacitor
-Nswitch3_p  band3_p  band3  vss  vss  nmos_lvt  nfin=40  l=20n  $ scaled with its capacitor
-Nswitch4_p  band4_p  band4  vss  vss  nmos_lvt  nfin=80  l=20n  $ scaled with its capacitor
-Nswitch0_n  band0_n  band0  vss  vss  nmos_lvt  nfin=5   l=20n  $ matches Nswitch0_p
-Nswitch1_n  band1_n  band1  vss  vss  nmos_lvt  nfin=10  l=20n  $ matches Nswitch1_p
-Nswitch2_n  band2_n  band2  vss  vss  nmos_lvt  nfin=20  l=20n  $ matches Nswitch2_p
-Nswitch3_n  band3_n  band3  vss  vss  nmos_lvt  nfin=40  l=20n  $ matches Nswitch3_p
-Nswitch4_n  band4_n  band4  vss  vss  nmos_lvt  nfin=80  l=20n  $ matches Nswitch4_p
+* The stage sees about 30 fF of its own devices, the buffer input and wire, so
+* Cfixed and 31 units span 2.45 to 5.95 GHz at tt and mid-tune. That leaves
+* band 0 at 4.75 GHz and band 31 at 3.25 GHz through the res_scale and
+* cap_scale spread, which moves the frequency by 0.81 to 1.29 times.
+Cfixed_p  out_p  vss      {20f*cap_scale}     $ fastest band at 5.95 GHz, tt, mid-tune
+Cfixed_n  out_n  vss      {20f*cap_scale}     $ matches Cfixed_p
+Cband0_p  out_p  band0_p  {2.3f*cap_scale}    $ 2.3 fF a unit: 31 units take tt down to 2.45 GHz at mid-tune
+Cband1_p  out_p  band1_p  {4.6f*cap_scale}    $ 2 units
+Cband2_p  out_p  band2_p  {9.2f*cap_scale}    $ 4 units
+Cband3_p  out_p  band3_p  {18.4f*cap_scale}   $ 8 units
+Cband4_p  out_p  band4_p  {36.8f*cap_scale}   $ 16 units
+Cband0_n  out_n  band0_n  {2.3f*cap_scale}    $ matches Cband0_p
+Cband1_n  out_n  band1_n  {4.6f*cap_scale}    $ matches Cband1_p
+Cband2_n  out_n  band2_n  {9.2f*cap_scale}    $ matches Cband2_p
+Cband3_n  out_n  band3_n  {18.4f*cap_scale}   $ matches Cband3_p
+Cband4_n  out_n  band4_n  {36.8f*cap_scale}   $ matches Cband4_p
+Nswitch0_p  band0_p  band0  vss  vss  nmos_lvt  nfin=10   l=20n  $ 10 fins a unit: on-resistance times capacitance about 2 ps
+Nswitch1_p  band1_p  band1  vss  vss  nmos_lvt  nfin=20   l=20n  $ scaled with its capacitor
+Nswitch2_p  band2_p  band2  vss  vss  nmos_lvt  nfin=40   l=20n  $ scaled with its capacitor
+Nswitch3_p  band3_p  band3  vss  vss  nmos_lvt  nfin=80   l=20n  $ scaled with its capacitor
+Nswitch4_p  band4_p  band4  vss  vss  nmos_lvt  nfin=160  l=20n  $ scaled with its capacitor
+Nswitch0_n  band0_n  band0  vss  vss  nmos_lvt  nfin=10   l=20n  $ matches Nswitch0_p
+Nswitch1_n  band1_n  band1  vss  vss  nmos_lvt  nfin=20   l=20n  $ matches Nswitch1_p
+Nswitch2_n  band2_n  band2  vss  vss  nmos_lvt  nfin=40   l=20n  $ matches Nswitch2_p
+Nswitch3_n  band3_n  band3  vss  vss  nmos_lvt  nfin=80   l=20n  $ matches Nswitch3_p
+Nswitch4_n  band4_n  band4  vss  vss  nmos_lvt  nfin=160  l=20n  $ matches Nswitch4_p
 
 * -----------------------------------------------------------------------------
 * Wire loads

@@ -29,9 +29,17 @@ AGREEMENT        = 0.01
 
 OUTPUTS    = ("ib_pump_ua", "ib_tune_ua", "ib_ring_ua")
 SATURATION = ("sat_core_mv", "sat_wide_mv", "sat_pump_mv", "sat_tune_mv", "sat_ring_mv", "sat_push_mv",
-              "sat_pull_mv")
+              "sat_pull_mv", "sat_feed_mv", "sat_follow_mv")
+MIXES      = ("ring_mix_cold_ua", "ring_mix_room_ua", "ring_mix_hot_ua", "tune_mix_cold_ua", "tune_mix_hot_ua",
+              "flat_mix_cold_ua", "flat_mix_room_ua", "flat_mix_hot_ua")
 PRINTED    = OUTPUTS + ("vload_lo_v", "vload_hi_v", "vcm_v", "tap_hi_mv", "tap_lo_mv", "supply_ua", "supply_v",
-                        "startup_leg_na") + SATURATION
+                        "startup_leg_na", "sweep_cold_c", "sweep_hot_c") + SATURATION + MIXES
+
+# The temperature sweep must run from -40 to 125 C. The tune current must
+# follow the ring mix, else the fine range drifts. The bench loads sit 0.2 V
+# apart, which alone moves the two outputs by about 3%.
+SWEEP_C        = (-40.0, 125.0)
+MIX_AGREEMENT  = 0.05
 
 
 class MeasurementError(ValueError):
@@ -82,10 +90,27 @@ def check_run(values, name):
     for key in PRINTED:
         if not math.isfinite(values[key]):
             raise MeasurementError(f"{name} ramp: {key} is not finite")
-    dead = [key for key in OUTPUTS if values[key] < STARTED_UA]
+    if (values["sweep_cold_c"], values["sweep_hot_c"]) != SWEEP_C:
+        raise MeasurementError(f"{name} ramp: the sweep ran from {values['sweep_cold_c']:g} to "
+                               f"{values['sweep_hot_c']:g} C, not {SWEEP_C[0]:g} to {SWEEP_C[1]:g} C")
+    dead = [key for key in OUTPUTS + MIXES if values[key] < STARTED_UA]
     if dead:
         raise MeasurementError(f"the bias did not start on the {name} ramp "
                                f"({', '.join(f'{key} = {values[key]:.3g}' for key in dead)})")
+
+
+def mix_figures(values):
+    """Ring-mix and flat-mix currents (uA) at -40, 25 and 125 C and their change over the range (%)."""
+    for side in ("cold", "hot"):
+        ring, tune = values[f"ring_mix_{side}_ua"], values[f"tune_mix_{side}_ua"]
+        if abs(tune - ring) > MIX_AGREEMENT * ring:
+            raise MeasurementError(f"the tune current ({tune:.4g} uA) does not follow the ring mix "
+                                   f"({ring:.4g} uA) at the {side} end")
+    found = {key: values[key] for key in MIXES if not key.startswith("tune")}
+    for mix in ("ring", "flat"):
+        cold, room, hot = (values[f"{mix}_mix_{side}_ua"] for side in ("cold", "room", "hot"))
+        found[f"{mix}_mix_drift_pct"] = (hot - cold) / room * 100
+    return found
 
 
 def figures(slow, fast, startup_slow, startup_fast):
@@ -110,6 +135,7 @@ def figures(slow, fast, startup_slow, startup_fast):
     found["supply_ua"] = slow["supply_ua"]
     found["power_uw"] = slow["supply_ua"] * slow["supply_v"]
     found["startup_leg_na"] = slow["startup_leg_na"]
+    found.update(mix_figures(slow))
     found["startup_slow_ns"] = startup_slow * 1e9
     found["startup_fast_ns"] = startup_fast * 1e9
     found["startup_ns"] = max(startup_slow, startup_fast) * 1e9

@@ -31,7 +31,11 @@ def printed(**changes):
     values = dict(ib_pump_ua=10.0, ib_tune_ua=10.2, ib_ring_ua=9.8, vload_lo_v=0.26, vload_hi_v=0.39,
                   vcm_v=0.349, tap_hi_mv=48.0, tap_lo_mv=52.0, supply_ua=150.0, supply_v=0.7,
                   startup_leg_na=0.1, sat_core_mv=330.0, sat_wide_mv=300.0, sat_pump_mv=270.0,
-                  sat_tune_mv=330.0, sat_ring_mv=200.0, sat_push_mv=210.0, sat_pull_mv=205.0)
+                  sat_tune_mv=330.0, sat_ring_mv=200.0, sat_push_mv=210.0, sat_pull_mv=205.0,
+                  sat_feed_mv=180.0, sat_follow_mv=160.0, sweep_cold_c=-40.0, sweep_hot_c=125.0,
+                  ring_mix_cold_ua=11.0, ring_mix_room_ua=10.0, ring_mix_hot_ua=8.0,
+                  tune_mix_cold_ua=11.1, tune_mix_hot_ua=7.9,
+                  flat_mix_cold_ua=9.5, flat_mix_room_ua=10.0, flat_mix_hot_ua=10.5)
     values.update(changes)
     return values
 
@@ -141,3 +145,36 @@ def test_figures_refuse_missing_or_garbled_values():
         bias.figures(values, printed(), 0.0, 30e-9)
     with pytest.raises(bias.MeasurementError, match="not finite"):
         bias.figures(printed(vcm_v=math.nan), printed(), 0.0, 30e-9)
+
+
+# -----------------------------------------------------------------------------
+# Mixes over temperature
+# -----------------------------------------------------------------------------
+
+def test_mix_drift_known_answer():
+    found = bias.figures(printed(), printed(), 0.0, 30e-9)
+    assert found["ring_mix_drift_pct"] == pytest.approx(-30.0)
+    assert found["flat_mix_drift_pct"] == pytest.approx(10.0)
+    assert found["ring_mix_cold_ua"] == 11.0
+    assert found["flat_mix_hot_ua"] == 10.5
+
+
+def test_mix_drift_sign_follows_the_ends():
+    rising = printed(ring_mix_cold_ua=8.0, ring_mix_hot_ua=11.0, tune_mix_cold_ua=8.0, tune_mix_hot_ua=11.0)
+    assert bias.figures(rising, rising, 0.0, 30e-9)["ring_mix_drift_pct"] == pytest.approx(30.0)
+
+
+def test_tune_current_off_the_ring_mix_fails():
+    for changes in (dict(tune_mix_cold_ua=22.0), dict(tune_mix_hot_ua=4.0)):
+        with pytest.raises(bias.MeasurementError, match="does not follow the ring mix"):
+            bias.figures(printed(**changes), printed(), 0.0, 30e-9)
+
+
+def test_sweep_over_the_wrong_range_fails():
+    with pytest.raises(bias.MeasurementError, match="sweep ran"):
+        bias.figures(printed(sweep_hot_c=25.0), printed(), 0.0, 30e-9)
+
+
+def test_dead_mix_fails():
+    with pytest.raises(bias.MeasurementError, match="did not start"):
+        bias.figures(printed(flat_mix_hot_ua=0.0), printed(), 0.0, 30e-9)
