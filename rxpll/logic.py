@@ -98,7 +98,7 @@ def calibrate(plant_dict, n_values, folder):
 # -----------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="logic testbenches in Icarus around the core model")
     parser.add_argument("--plant", default=str(PLANT_TT))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
     args = parser.parse_args(argv)

@@ -300,9 +300,6 @@ class Core:
     def tune(self):
         return self.x[1]
 
-    def output_hz(self, band):
-        return self.frequency_factor * self.plant.frequency(band, self.x[1])
-
     def _hz(self, curve, v):
         plant = self.plant
         if plant.dead_tune:
