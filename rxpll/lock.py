@@ -173,6 +173,29 @@ def release_point(wave, vdd, stretch=1.0):
     return target - RELEASE_AHEAD, (target - STEP - delay) % TREF
 
 
+def ring_drift(wave, vdd, start=PRE_RUN / 4):
+    """(f_end, amplitude, tau) of f_end + amplitude exp(-t / tau) fitted to ph0's periods after start.
+
+    The buffers' self-bias still slows the ring when the loop is released, so
+    the model carries what is left of this drift.
+    """
+    edges = measure.crossings(wave["time"], wave["ph0"], vdd / 2, "rise")
+    middle, hz = (edges[1:] + edges[:-1]) / 2, 1 / np.diff(edges)
+    late = middle > start
+    if late.sum() < 20:
+        raise spice.SimulationError("ph0 gave too few edges to fit the free run's drift")
+    middle, hz = middle[late], hz[late]
+    best = None
+    for tau in np.logspace(-9, -6.5, 200):
+        basis = np.column_stack([np.ones_like(middle), np.exp(-middle / tau)])
+        solution, *_ = np.linalg.lstsq(basis, hz, rcond=None)
+        residue = float(np.sum((basis @ solution - hz) ** 2))
+        if best is None or residue < best[0]:
+            best = (residue, solution, tau)
+    _, (f_end, amplitude), tau = best
+    return float(f_end), float(amplitude), float(tau)
+
+
 def corrected_tune(wave, tune, kvco, vdd):
     """Tune that brings the free-running ring to N fref, its error, and the stretch of its edge times."""
     error = settled_frequency(wave, vdd) - N * FREF
@@ -269,14 +292,28 @@ def release_state(nodes, release, tune):
     return float(c1), float(c2)
 
 
-def model_errors(corner, kvco, pump_figures, state, errors):
+def model_start(state, drift, release, kvco):
+    """C1 and C2 offsets and the decaying drift (V) at release, for the model.
+
+    The tune correction brings the ring to N fref over the free run's last
+    window, so the drift still to come after it is a lasting tune offset, and
+    the part that decays after release is carried as the model's drift.
+    """
+    f_end, amplitude, tau = drift
+    window = PRE_RUN - FREE_RUN_WINDOW / 2
+    lasting = -amplitude * np.exp(-window / tau) / kvco
+    return state[0] + lasting, state[1] + lasting, amplitude * np.exp(-release / tau) / kvco, tau
+
+
+def model_errors(corner, kvco, pump_figures, start, errors):
     params = corner.params
     r, c1, c2 = filter_values()
     fitted = loop.Loop(kvco=kvco, n=N, icp=pump_figures["charge_gain_ua"] * 1e-6, fref=FREF,
                        r=r * params.get("res_scale", 1.0), c1=c1 * params.get("cap_scale", 1.0),
                        c2=c2 * params.get("cap_scale", 1.0))
+    c1, c2, drift, tau = start
     return loop.phase_step(fitted, float(errors[0]), len(errors), offset=pump_figures["static_offset_ps"] * 1e-12,
-                           tune_offset=state[1], c1_offset=state[0])
+                           tune_offset=c2, c1_offset=c1, drift=drift, drift_tau=tau)
 
 
 def model_error_pct(model, errors):
@@ -306,6 +343,7 @@ def main(argv=None):
         # free run and release
         free_tune, kvco, wave, nodes = settle_tune(corner, band, bench_tune, ring_kvco, vdd, cap)
         tune, free_error, stretch = corrected_tune(wave, free_tune, kvco, vdd)
+        drift = ring_drift(wave, vdd)
         release, ref_delay = release_point(wave, vdd, stretch)
         end = nodes["time"][-1]
         cm = float(cycle_means(nodes, common_mode(nodes), end - TREF, end)[-1])
@@ -331,7 +369,8 @@ def main(argv=None):
         drift = cycle_means(nodes, common_mode(nodes), release, release + CYCLES * TREF)
         values["cm_drift_mv"] = float(np.ptp(drift)) * 1e3
         state = release_state(nodes, release, tune)
-        model = model_errors(corner, kvco, pump_figures, state, errors)
+        start = model_start(state, drift, release, kvco)
+        model = model_errors(corner, kvco, pump_figures, start, errors)
         np.savetxt(run_folder("lock") / "model_errors.txt", model)
         values["model_error_pct"] = model_error_pct(model, errors)
         if abs(errors[0] - STEP) > 0.1 * STEP:
@@ -349,7 +388,8 @@ def main(argv=None):
              f"ring_bench_tune_v = {bench_tune:.5f}", f"free_run_tune_v = {free_tune:.5f}", f"tune_v = {tune:.5f}",
              f"free_run_error_ppm = {free_error / (N * FREF) * 1e6:.1f}", f"ctrl_cm_v = {cm:.5f}",
              f"release_ns = {release * 1e9:.4f}", f"release_c1_mv = {state[0] * 1e3:.4f}",
-             f"release_c2_mv = {state[1] * 1e3:.4f}"]
+             f"release_c2_mv = {state[1] * 1e3:.4f}", f"drift_tau_ns = {drift[2] * 1e9:.2f}",
+             f"lasting_drift_mv = {(start[1] - state[1]) * 1e3:.4f}", f"release_drift_mv = {start[2] * 1e3:.4f}"]
     lines += [f"{name} = {value:.4g}" for name, value in values.items()]
     lines += [f"pump_static_offset_ps = {pump_figures['static_offset_ps']:.3f}",
               f"pump_charge_gain_ua = {pump_figures['charge_gain_ua']:.3f}"]

@@ -208,3 +208,31 @@ def test_filter_values_from_the_netlist(tmp_path):
     netlist.write_text("Rzero_p ctrl_p zero_p {12k*res_scale}\n")
     with pytest.raises(Exception):
         lock.filter_values(netlist)
+
+
+# -----------------------------------------------------------------------------
+# Free-run drift for the model
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("amplitude", [12e6, -12e6])
+def test_ring_drift_fits_a_known_settling(amplitude):
+    tau, f_end = 6e-9, 3.987e9
+    edges = [0.3e-9]
+    while edges[-1] < lock.PRE_RUN - 0.3e-9:
+        edges.append(edges[-1] + 1 / (f_end + amplitude * np.exp(-edges[-1] / tau)))
+    time, volts = square(np.array(edges), lock.PRE_RUN, step=0.25e-12, width=100e-12)
+    found = lock.ring_drift({"time": time, "ph0": volts}, VDD)
+    assert found[0] == pytest.approx(f_end, abs=0.1e6)
+    assert found[1] == pytest.approx(amplitude, rel=0.1)
+    assert found[2] == pytest.approx(tau, rel=0.1)
+
+
+def test_model_start_splits_the_drift_at_the_correction_window():
+    tau, amplitude, kvco = 6e-9, 12e6, 1.2e9
+    c1, c2, drift, found_tau = lock.model_start((1e-4, 2e-4), (3.987e9, amplitude, tau), 16e-9, kvco)
+    lasting = -amplitude * np.exp(-(lock.PRE_RUN - lock.FREE_RUN_WINDOW / 2) / tau) / kvco
+    assert lasting < 0
+    assert c1 == pytest.approx(1e-4 + lasting)
+    assert c2 == pytest.approx(2e-4 + lasting)
+    assert drift == pytest.approx(amplitude * np.exp(-16e-9 / tau) / kvco)
+    assert found_tau == tau
