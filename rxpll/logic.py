@@ -18,7 +18,7 @@ TESTS = RTL / "tests"
 PLANT_TT = ROOT / "tests" / "cases" / "plant_tt.json"
 TOP = "rxpll_logic_tb"
 N_VALUES = range(13, 20)
-CASES = 24
+CASES = 25
 
 
 class BenchError(RuntimeError):

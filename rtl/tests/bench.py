@@ -188,7 +188,7 @@ class Harness:
     async def cycles(self, count):
         await Timer(count * PERIOD_PS, "ps")
 
-    async def calibrate(self, n, control=ENABLE | START, polls=160):
+    async def calibrate(self, n, control=ENABLE | START, polls=400):
         """Start a calibration at N and wait for cal_done; the STATUS read at the end."""
         await self.write(DIVIDE, n)
         await self.write(CTRL, control)

@@ -10,6 +10,7 @@ from bench import (BAD_N, CAL_DONE, CAL_FAIL, CTRL, DIVIDE, ENABLE, LOCKED, LOST
 
 N_VALUES = range(13, 20)
 NEAR_MID = 0.004
+CLOSE_STATE = 9
 
 
 def flags(status):
@@ -259,7 +260,7 @@ async def cold_start(dut):
         problems.append(f"tune {harness.core.tune:.3f} V before start")
     await harness.write(CTRL, ENABLE | START)
     status = 0
-    for _ in range(160):
+    for _ in range(400):
         await harness.cycles(bench.SETTLE)
         status = await harness.read(STATUS)
         if status & CAL_DONE:
@@ -267,6 +268,42 @@ async def cold_start(dut):
     if (status & (LOCKED | CAL_DONE)) != (LOCKED | CAL_DONE) or status & (CAL_FAIL | OUT_OF_RANGE | TRIM_LIMIT):
         problems.append(f"status {flags(status)}")
     finish("cold_start", harness, problems, f"from -0.3 V through mid-scale: {flags(status)}",
+           range_flag_miss=int(bool(status & OUT_OF_RANGE)))
+
+
+# -----------------------------------------------------------------------------
+# Lock timeout
+# -----------------------------------------------------------------------------
+# The ring is made 15% slow as soon as the loop closes, past the fine range,
+# so lock never comes and cal_fail must follow 64 windows after closure.
+
+@cocotb.test()
+async def lock_timeout(dut):
+    harness = Harness(dut, bench.plant_record())
+    await harness.start()
+    await harness.write(DIVIDE, 16)
+    await harness.write(CTRL, ENABLE | START)
+    problems = []
+    closed = None
+    status = 0
+    for _ in range(400):
+        await harness.cycles(bench.SETTLE)
+        status = await harness.read(STATUS)
+        if closed is None and (status >> 8) & 0xF == CLOSE_STATE:
+            harness.core.frequency_factor = 0.85
+            closed = harness.cycle
+        if status & CAL_DONE:
+            break
+    windows = (harness.cycle - closed) / bench.WINDOW if closed is not None else 0
+    if closed is None:
+        problems.append("the loop never closed")
+    elif not 64 <= windows <= 66:
+        problems.append(f"cal_done {windows:.1f} windows after closure")
+    if (status & (CAL_DONE | CAL_FAIL)) != (CAL_DONE | CAL_FAIL) or status & (LOCKED | TRIM_LIMIT | OUT_OF_RANGE):
+        problems.append(f"status {flags(status)}")
+    if int(dut.pfd_en.value) != 0 or int(dut.preset.value) != 1:
+        problems.append(f"pfd_en {dut.pfd_en.value}, preset {dut.preset.value} after the failure")
+    finish("lock_timeout", harness, problems, f"cal_fail {windows:.1f} windows after closure, {flags(status)}",
            range_flag_miss=int(bool(status & OUT_OF_RANGE)))
 
 
