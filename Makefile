@@ -5,14 +5,26 @@
 PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
+export TMPDIR ?= /tmp
 
-.PHONY: check test signoff loop ring lock clean
+BENCHES := ring ring_hold tune pump blocks lock logic
+TOP     := rxpll_logic
+
+.PHONY: setup check test lint signoff loop clean $(BENCHES)
+
+# packages the project imports
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib pytest cocotb==2.1.0
 
 # whole check, as CI runs it
-check: test signoff
+check: test lint signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+lint:
+	verilator --lint-only -Wall --top-module $(TOP) rtl/*.sv
+	yosys -q -p "read_slang rtl/*.sv --top $(TOP); hierarchy -check -top $(TOP); synth -top $(TOP); check -assert"
 
 signoff:
 	@echo "signoff/pending:"
@@ -26,7 +38,7 @@ loop:
 	$(PYTHON) -m rxpll.plots
 
 # one signoff bench at one corner
-ring lock:
+$(BENCHES):
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 clean:
