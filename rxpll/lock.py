@@ -17,6 +17,7 @@ from rxpll import loop, measure, pump, ring, spice
 
 BENCH = spice.ROOT / "benches" / "lock.sp"
 FILTER = spice.ROOT / "circuits" / "filter.sp"
+CM_BENCH = spice.ROOT / "benches" / "lock_cm.sp"
 N = 16
 FREF = 250e6
 TREF = 1 / FREF
@@ -31,6 +32,8 @@ CORRECTIONS = 3
 STEP_CAP = 2e-12
 SLOPE_STEP = 0.05
 CM_DRIFT_LIMIT = 0.25e-3
+CM_PROBE = 10e-3
+CM_CYCLES = 6
 
 
 def run_folder(name):
@@ -96,6 +99,47 @@ def lock_point(corner, folder, workers=2):
         tried[tune] = _ring_error((corner, band, tune, folder))
         tune, kvco = secant(tried)
     return band, round(float(tune), 4), float(kvco)
+
+
+# -----------------------------------------------------------------------------
+# Control common mode in lock
+# -----------------------------------------------------------------------------
+# The pump's CMFB acts only while the loop is closed, and it is slow (about
+# 1 us on the whole filter), so a filter started at vdd/2 drifts by about a
+# millivolt over the lock run.  The pump and filter run in lock from two
+# starting levels, and the common-mode current into the filter, which is
+# linear in the level, gives the level where it stops.
+
+def _cm_current(args):
+    corner, tune, start, cap, folder = args
+    params = dict(tune=tune, ctrl_cm=start, cycles=CM_CYCLES, tmax=cap)
+    spice.run(corner, CM_BENCH.read_text(), folder, params, stop=1.5e-9 + CM_CYCLES * TREF)
+    nodes = filter_nodes(Path(folder) / "filter.dat")
+    _, c1, c2 = filter_values()
+    c1, c2 = (value * corner.params.get("cap_scale", 1.0) for value in (c1, c2))
+    level = cycle_means(nodes, common_mode(nodes), 1.5e-9, 1.5e-9 + CM_CYCLES * TREF)
+    zero = cycle_means(nodes, (nodes["zero_p"] + nodes["zero_n"]) / 2, 1.5e-9, 1.5e-9 + CM_CYCLES * TREF)
+    charge = c1 * zero + c2 * level
+    # the first two cycles hold the step across R as the CMFB current starts
+    settled = slice(2, None)
+    current = np.polyfit(np.arange(len(charge))[settled] * TREF, charge[settled], 1)[0]
+    return float(level[settled].mean()), float(current)
+
+
+def settled_common_mode(corner, tune, cap, workers=2):
+    """Control common mode (V) at which the CMFB draws no net current in lock."""
+    vdd = corner.vdd
+    jobs = [(corner, tune, start, cap, run_folder(f"cm{index}"))
+            for index, start in enumerate((vdd / 2, vdd / 2 - CM_PROBE))]
+    if workers > 1:
+        with ProcessPoolExecutor(2) as pool:
+            (level_a, current_a), (level_b, current_b) = pool.map(_cm_current, jobs)
+    else:
+        (level_a, current_a), (level_b, current_b) = map(_cm_current, jobs)
+    gain = (current_a - current_b) / (level_a - level_b)
+    if not gain < 0:
+        raise spice.SimulationError(f"the CMFB does not restore the common mode ({gain * 1e6:.2f} nA/mV)")
+    return level_a - current_a / gain
 
 
 # -----------------------------------------------------------------------------
@@ -205,7 +249,7 @@ def corrected_tune(wave, tune, kvco, vdd):
     return tune - error / kvco, error, (N * FREF + error) / (N * FREF)
 
 
-def settle_tune(corner, band, tune, kvco, vdd, cap=STEP_CAP):
+def settle_tune(corner, band, tune, kvco, cm, vdd, cap=STEP_CAP):
     """(tune, Kvco, free run) with the free run within TUNE_TOLERANCE of N fref.
 
     A second free run also gives the whole deck's own Kvco at this cap, which
@@ -213,7 +257,7 @@ def settle_tune(corner, band, tune, kvco, vdd, cap=STEP_CAP):
     """
     tried = {}
     for attempt in range(CORRECTIONS):
-        wave, nodes = free_run(corner, band, tune, vdd / 2, vdd, cap, f"free{attempt}")
+        wave, nodes = free_run(corner, band, tune, cm, vdd, cap, f"free{attempt}")
         tried[tune] = error = settled_frequency(wave, vdd) - N * FREF
         if len(tried) > 1:
             _, kvco = secant(tried)
@@ -340,13 +384,15 @@ def main(argv=None):
         band, bench_tune, ring_kvco = lock_point(corner, run_folder("ring"), args.workers)
         cpu["ring"], started = children_cpu() - started, children_cpu()
 
+        # common mode in lock
+        cm = settled_common_mode(corner, bench_tune, cap, args.workers)
+        cpu["cm"], started = children_cpu() - started, children_cpu()
+
         # free run and release
-        free_tune, kvco, wave, nodes = settle_tune(corner, band, bench_tune, ring_kvco, vdd, cap)
+        free_tune, kvco, wave, nodes = settle_tune(corner, band, bench_tune, ring_kvco, cm, vdd, cap)
         tune, free_error, stretch = corrected_tune(wave, free_tune, kvco, vdd)
         drift = ring_drift(wave, vdd)
         release, ref_delay = release_point(wave, vdd, stretch)
-        end = nodes["time"][-1]
-        cm = float(cycle_means(nodes, common_mode(nodes), end - TREF, end)[-1])
         cpu["free"], started = children_cpu() - started, children_cpu()
 
         # lock run, with the PFD bench beside it

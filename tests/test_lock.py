@@ -236,3 +236,29 @@ def test_model_start_splits_the_drift_at_the_correction_window():
     assert c2 == pytest.approx(2e-4 + lasting)
     assert drift == pytest.approx(amplitude * np.exp(-16e-9 / tau) / kvco)
     assert found_tau == tau
+
+
+# -----------------------------------------------------------------------------
+# Common mode in lock
+# -----------------------------------------------------------------------------
+
+class Corner:
+    vdd = VDD
+    params = {}
+
+
+@pytest.mark.parametrize("target", [0.343, 0.352])
+def test_settled_common_mode_is_where_the_current_stops(monkeypatch, target):
+    def current(args):
+        _, _, start, _, _ = args
+        level = start - 0.2e-3
+        return level, -9.6e-6 * (level - target)
+
+    monkeypatch.setattr(lock, "_cm_current", current)
+    assert lock.settled_common_mode(Corner(), 0.0, 2e-12, workers=1) == pytest.approx(target, abs=1e-7)
+
+
+def test_settled_common_mode_refuses_a_cmfb_that_pushes_away(monkeypatch):
+    monkeypatch.setattr(lock, "_cm_current", lambda args: (args[2], 9.6e-6 * (args[2] - 0.343)))
+    with pytest.raises(Exception, match="CMFB"):
+        lock.settled_common_mode(Corner(), 0.0, 2e-12, workers=1)
