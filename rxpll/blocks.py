@@ -131,6 +131,29 @@ def calibrated_rows(record, results):
     return rows
 
 
+def calibrate_measured(corner, record, folder, calibrate, attempts=2):
+    """The logic's results, once every band it settles on has a measured curve.
+
+    A band that the logic keeps against the fit's expectation (a count that
+    falls the other way within one count of the target) is measured and the
+    calibration is run again.
+    """
+    for attempt in range(attempts):
+        results = calibrate(record, N_VALUES, Path(folder) / f"logic{attempt}")
+        measured = {int(band) for band, points in record["bands"].items()
+                    if int(band) in record["measured_bands"] and len(points) >= 5}
+        chosen = {results[n]["band"] for n in N_VALUES if not results[n]["cal_fail"]}
+        if chosen <= measured:
+            return results
+        for band in sorted(chosen - measured):
+            print(f"# the logic kept band {band}, which is measured now")
+            points = fit.sweep(corner, band, fit.curve_tunes(record["preset_tune_v"]),
+                               Path(folder) / "fit" / f"band{band:02d}")
+            record["bands"][str(band)] = [[float(t), float(hz)] for t, hz in sorted(points.items())]
+            record["measured_bands"] = sorted(set(record["measured_bands"]) | {band})
+    raise MeasurementError(f"the logic settled on bands {sorted(chosen - measured)}, which the fit did not measure")
+
+
 def held_rows(corner, record, rows, temp, folder):
     """Loop figures with each N's band and trim frozen, at another temperature."""
     condition = Condition(corner, temp, corner.vdd)
@@ -184,15 +207,11 @@ def main(argv=None):
     try:
         corner = spice.corner(args.corner)
         folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "blocks")) / corner.name
-        record = fit.plant_record(corner, folder / "fit")
+        # The static offset moves no bandwidth figure, and its PFD run costs
+        # more than the rest of the fit's DC work, so zero stands in here.
+        record = fit.plant_record(corner, folder / "fit", offset=False)
         record["source"] = "python3 -m rxpll.blocks " + " ".join(argv if argv is not None else sys.argv[1:])
-        results = logic.calibrate(record, N_VALUES, folder / "logic")
-        measured = {int(band) for band, points in record["bands"].items()
-                    if int(band) in record["measured_bands"] and len(points) >= 5}
-        chosen = {results[n]["band"] for n in N_VALUES if not results[n]["cal_fail"]}
-        if not chosen <= measured:
-            raise MeasurementError(f"the logic settled on bands {sorted(chosen - measured)}, which the fit "
-                                   f"did not measure")
+        results = calibrate_measured(corner, record, folder, logic.calibrate)
         rows = calibrated_rows(record, results)
         figures = summary(rows)
         held = {}

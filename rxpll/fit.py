@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from rxpll import plant, pump, ring, spice
-from rxpll.ring import MeasurementError, search_band
+from rxpll.ring import MeasurementError
 from rxpll.ring_hold import check_temperature
 
 RING_BENCH = spice.ROOT / "benches" / "divider_ring.sp"
@@ -45,6 +45,10 @@ HELD_TUNES = (-0.1, 0.0, 0.1)
 # frequency; a search step nearer its target than that is measured.
 MAP_TOLERANCE = 0.012
 ROUNDS = 4
+
+# One count in 1024 is 0.1%, so a count this near the target may fall on
+# either side of it.
+COUNT_TIE = 0.0015
 
 
 def sweep_schedule(band, tunes):
@@ -218,22 +222,56 @@ def band_map(mids):
             for band in range(ring.BANDS)}
 
 
+def search_paths(mid_hz, target_hz, tie=COUNT_TIE):
+    """[(band kept, bands counted)] of the logic's band search, every branch of a near tie.
+
+    The search sets the band code one bit at a time from the top, keeping a
+    bit while the count is at or above target; the band just slower than the
+    last fast one is then counted too, and the nearer of the two is kept.  A
+    count within tie of the target can fall either way, so both are followed.
+    """
+    def outcomes(hz):
+        ratio = hz / target_hz - 1
+        return (True, False) if abs(ratio) < tie else (ratio >= 0,)
+
+    def nearer(a, b):
+        da, db = abs(mid_hz[a] - target_hz), abs(mid_hz[b] - target_hz)
+        if abs(da - db) < tie * target_hz:
+            return (a, b)
+        return (a,) if da <= db else (b,)
+
+    found = []
+
+    def step(band, result, mask, fast_found, visited):
+        visited = visited + [band]
+        for fast in outcomes(mid_hz[band]):
+            kept = band if fast else result
+            if mask != 1:
+                step(kept | (mask >> 1), kept, mask >> 1, fast_found or fast, visited)
+            elif not fast and not fast_found:
+                found.extend((final, visited + [0]) for final in nearer(0, 1) if final in (0, 1))
+            elif fast and band == ring.BANDS - 1:
+                found.append((band, visited))
+            elif not fast:
+                found.extend((final, visited) for final in nearer(result, band))
+            else:
+                found.extend((final, visited + [band + 1]) for final in nearer(band, band + 1))
+
+    step(ring.BANDS // 2, 0, ring.BANDS // 2, False, [])
+    return found
+
+
 def search_path(mid_hz, target_hz):
-    """(band kept, bands counted, candidate pair) of the band search at one target."""
-    visited = []
-
-    def measure(band):
-        visited.append(band)
-        return mid_hz[band]
-
-    band, counted = search_band(measure, target_hz)
-    low = max(b for b in counted if counted[b] >= target_hz) if any(counted[b] >= target_hz for b in counted) else 0
-    pair = tuple(b for b in (low, low + 1) if b < ring.BANDS)
+    """(band kept, bands counted on every branch, candidate pair) of the band search at one target."""
+    paths = search_paths(mid_hz, target_hz, tie=0.0)
+    band, visited = paths[0]
+    slower = max((b for b in visited if mid_hz[b] >= target_hz), default=0)
+    pair = tuple(b for b in (slower, slower + 1) if b < ring.BANDS)
     return band, sorted(set(visited)), pair
 
 
 def uncertain_bands(mid_hz, exact, n_values, tolerance=MAP_TOLERANCE):
-    """Bands the searches count that are not measured and lie near a decision."""
+    """Bands that the searches count, are not measured, and lie in a final pair or near a decision."""
     wanted = set()
     for n in n_values:
         target = n * FREF_HZ
@@ -242,6 +280,11 @@ def uncertain_bands(mid_hz, exact, n_values, tolerance=MAP_TOLERANCE):
             if b not in exact and (b in pair or abs(mid_hz[b] - target) < tolerance * target):
                 wanted.add(b)
     return sorted(wanted)
+
+
+def curve_tunes(presets):
+    """Tunes of a band that a search keeps: the fine-range ends, mid-scale and both presets."""
+    return sorted(set(EDGE_TUNES) | {presets["low"], presets["high"]})
 
 
 def shaped_curve(mid_hz, shape):
@@ -264,37 +307,39 @@ def plant_record(corner, folder, n_values=N_VALUES, offset=True, log=print):
     curves, mids = {}, {}
 
     def full(band):
-        tunes = sorted(set(EDGE_TUNES) | {presets["low"], presets["high"]})
-        curves[band] = sorted(sweep(corner, band, tunes, folder / f"band{band:02d}").items())
+        curves[band] = sorted(sweep(corner, band, curve_tunes(presets), folder / f"band{band:02d}").items())
         mids[band] = dict(curves[band])[0.0]
 
     for band in PROBE_BANDS:
         curves[band] = sorted(sweep(corner, band, EDGE_TUNES, folder / f"probe{band:02d}").items())
         mids[band] = dict(curves[band])[0.0]
 
+    # The band that each search is expected to keep gets its whole curve at
+    # once, and every other band near a decision only its mid-scale.
     settled = {}
     for round_index in range(ROUNDS):
         mapped = band_map(mids)
-        wanted = uncertain_bands(mapped, mids, n_values)
-        for band in wanted:
-            mids[band] = sweep(corner, band, [0.0], folder / f"mid{band:02d}")[0.0]
-        mapped = band_map(mids)
         settled = {n: search_path(mapped, n * FREF_HZ)[0] for n in n_values}
-        missing = sorted({band for band in settled.values() if len(curves.get(band, ())) < 5})
+        finals = {band for n in n_values for band, _ in search_paths(mapped, n * FREF_HZ)}
+        missing = sorted({band for band in finals if len(curves.get(band, ())) < 5})
         for band in missing:
             full(band)
+        wanted = uncertain_bands(band_map(mids), mids, n_values)
+        for band in wanted:
+            mids[band] = sweep(corner, band, [0.0], folder / f"mid{band:02d}")[0.0]
         mapped = band_map(mids)
         again = {n: search_path(mapped, n * FREF_HZ)[0] for n in n_values}
         if not wanted and not missing and again == settled:
             break
-        log(f"# fit round {round_index + 1}: measured {wanted + missing}")
+        log(f"# fit round {round_index + 1}: whole curves of bands {missing}, mid-scale of bands {wanted}")
     else:
         raise MeasurementError(f"the band search did not settle within {ROUNDS} rounds of measurement")
 
-    visited = sorted({b for n in n_values for b in search_path(mapped, n * FREF_HZ)[1]} | set(settled.values()))
+    visited = {b for n in n_values for _, path in search_paths(mapped, n * FREF_HZ) for b in path}
+    visited |= set(settled.values())
     shapes = {band: curve for band, curve in curves.items() if len(curve) >= 5} or curves
     bands = {}
-    for band in visited:
+    for band in sorted(set(visited) | set(curves)):
         if band in curves:
             bands[str(band)] = [[float(t), float(hz)] for t, hz in curves[band]]
         else:
