@@ -156,3 +156,25 @@ def test_uncertain_bands_are_the_unmeasured_pairs():
 def test_shaped_curve_scales_to_the_mid_scale():
     shape = [(-0.2, 3.6e9), (0.0, 4.0e9), (0.2, 4.4e9)]
     assert np.array(fit.shaped_curve(2.0e9, shape)) == pytest.approx(np.array([[-0.2, 1.8e9], [0.0, 2.0e9], [0.2, 2.2e9]]))
+
+
+def test_search_paths_follow_both_sides_of_a_near_tie():
+    mids = {band: true_band(band) for band in range(32)}
+    target = mids[5] * 1.0005
+    paths = fit.search_paths(mids, target)
+    assert len(paths) >= 2
+    visited = {band for _, path in paths for band in path}
+    assert 5 in visited and 6 in visited
+    clear = fit.search_paths(mids, mids[5] * 0.995)
+    assert [band for band, _ in clear] == [5]
+    halfway = fit.search_paths(mids, (mids[5] + mids[6]) / 2)
+    assert sorted(band for band, _ in halfway) == [5, 6]
+
+
+def test_search_path_matches_the_logic_without_ties():
+    mids = {band: true_band(band) for band in range(32)}
+    for target in (3.3e9, 3.9e9, 4.6e9):
+        band, visited, pair = fit.search_path(mids, target)
+        assert visited[0] != 0 or band in (0, 1)
+        assert 16 in visited
+        assert mids[pair[0]] >= target > mids[pair[1]]
