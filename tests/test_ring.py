@@ -3,6 +3,7 @@
 # =============================================================================
 
 import math
+import signal
 
 import numpy as np
 import pytest
@@ -221,9 +222,24 @@ def counted(mid, limit=64):
     return measure
 
 
+@pytest.fixture
+def deadline():
+    """Fails a band search that loops without measuring, which no call count can catch."""
+    def expire(signum, frame):
+        raise RuntimeError("the band search does not end")
+    previous = signal.signal(signal.SIGALRM, expire)
+    signal.alarm(2)
+    try:
+        yield
+    finally:
+        signal.alarm(0)
+        signal.signal(signal.SIGALRM, previous)
+
+
 MID = capacitor_bands(fastest=5.0e9, step=0.025)
 
 
+@pytest.mark.usefixtures("deadline")
 @pytest.mark.parametrize("band", range(ring.BANDS))
 @pytest.mark.parametrize("side", [1.002, 0.998])
 def test_search_picks_the_band_beside_the_target(band, side):
@@ -232,6 +248,7 @@ def test_search_picks_the_band_beside_the_target(band, side):
     assert picked == band
 
 
+@pytest.mark.usefixtures("deadline")
 @pytest.mark.parametrize("band", range(ring.BANDS - 1))
 @pytest.mark.parametrize("share, expected", [(0.4, 0), (0.6, 1)])
 def test_search_picks_the_nearer_of_two_bands(band, share, expected):
@@ -241,18 +258,21 @@ def test_search_picks_the_nearer_of_two_bands(band, share, expected):
     assert picked == band + expected
 
 
+@pytest.mark.usefixtures("deadline")
 @pytest.mark.parametrize("target, expected", [(6.0e9, 0), (1.0e9, ring.BANDS - 1)])
 def test_search_reaches_the_end_bands(target, expected):
     picked, _ = ring.search_band(counted(MID), target)
     assert picked == expected
 
 
+@pytest.mark.usefixtures("deadline")
 def test_search_measures_what_it_returns():
     picked, mid = ring.search_band(counted(MID), 4.0e9)
     assert picked in mid
     assert all(mid[band] == MID[band] for band in mid)
 
 
+@pytest.mark.usefixtures("deadline")
 def test_search_fails_on_a_band_without_frequency():
     broken = list(MID)
     broken[16] = math.nan
