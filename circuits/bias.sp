@@ -59,13 +59,13 @@ Nn_ckick          cpgate cstart_drive csense vss  nmos_lvt           nfin=2 l=20
 * -----------------------------------------------------------------------------
 * Ring mix
 * -----------------------------------------------------------------------------
-* Mostly CTAT, so that the ring's tail current falls by the amount that its
-* devices speed up: 11.1 uA at -40 C, 10.0 uA at 25 C, 8.2 uA at 125 C (tt).
+* Mostly CTAT, so that the ring's tail current falls by as much as its
+* devices speed up: 10.9 uA at -40 C, 9.9 uA at 25 C, 8.1 uA at 125 C (tt).
 
-Np_ring_ptat      ib_ring pgate vdd vdd           pmos_lvt           nfin=3  l=40n  $ 1.3 uA at tt, trims the curvature of the CTAT part
-Np_ring_ctat      ib_ring cpgate vdd vdd          pmos_lvt           nfin=18 l=40n  $ 8.7 uA at tt, sets the fall with temperature
-Np_tune_ptat      ib_tune pgate vdd vdd           pmos_lvt           nfin=3  l=40n  $ as the ring, so the fine range keeps its share of the tail
-Np_tune_ctat      ib_tune cpgate vdd vdd          pmos_lvt           nfin=18 l=40n  $ as the ring
+Np_ring_ptat      ib_ring pgate vdd vdd           pmos_lvt           nfin=4  l=40n  $ 1.7 uA at tt, lifts the hot end where the CTAT part falls fastest
+Np_ring_ctat      ib_ring cpgate vdd vdd          pmos_lvt           nfin=17 l=40n  $ 8.2 uA at tt, sets the fall with temperature
+Np_tune_ptat      ib_tune pgate vdd vdd           pmos_lvt           nfin=4  l=40n  $ as the ring, so the fine range keeps its share of the tail
+Np_tune_ctat      ib_tune cpgate vdd vdd          pmos_lvt           nfin=17 l=40n  $ as the ring
 
 * -----------------------------------------------------------------------------
 * Flat mix

@@ -18,11 +18,19 @@ BANDS = 32
 TUNES = (-0.2, 0.0, 0.2)
 TUNE_SPAN = 0.2
 
-# Run length: the ring's period settles to 0.3% within 0.6 ns of its kick, so
-# the first START seconds are dropped and PERIODS periods are timed after.
+# Run length: the first START seconds are dropped and PERIODS periods are
+# timed after, at a period estimated from the end bands at mid-tune.
 START = 0.6e-9
 PERIODS = 3.2
-SLOWEST_HZ = (4.2e9, 2.5e9)     # band 0 and band 31, below every corner
+SLOWEST_HZ = (4.0e9, 1.7e9)     # band 0 and band 31 at -0.2 V, below every corner
+SLOW_END = 1.2                  # a period at -0.2 V over the mid-tune estimate, with margin
+
+# Overlap is read on these bands only: the fast end, where a unit is the
+# largest share of the load, both sides of the carries of bits 3 and 4, and
+# the slow end. At tt the worst pair of all 32 bands is among them (bands 1
+# and 2).
+OVERLAP_BANDS = (0, 1, 2, 3, 4, 7, 8, 15, 16, 23, 24, 30, 31)
+END_BANDS = (0, BANDS - 1)
 
 # The lock point needs a later, longer window (settled to 0.1%), because 1 mV
 # of tune is about 0.04% of frequency.
@@ -30,9 +38,11 @@ LOCK_START = 1.0e-9
 LOCK_PERIODS = 8
 TUNE_RESOLUTION = 1e-3
 
-# The operating point under the start-up kick fails to converge at a few
-# settings; a run that fails there is repeated with the next kick.
-KICKS = (0.05, 0.02, 0.08)
+# The ring starts from a differential kick on stage 0 of about its own swing,
+# because a small kick leaves the period drifting for 1 ns. The operating
+# point under the kick fails to converge at a few settings; a run that fails
+# there is repeated with the next kick.
+KICKS = (0.15, 0.12, 0.18)
 
 
 class MeasurementError(ValueError):
@@ -111,14 +121,31 @@ def point(corner, band, tune, folder, start=START, periods=PERIODS, hz=None, cm=
 
 
 def _point_job(args):
-    corner, band, tune, folder = args
-    return (band, tune), point(corner, band, tune, folder)[0]
+    corner, band, tune, folder, hz = args
+    return (band, tune), point(corner, band, tune, folder, hz=hz)[0]
 
 
-def curves(corner, folder, bands=range(BANDS), tunes=TUNES, workers=2):
-    """{(band, tune): Hz} over the given bands and tunes, each run in its own sub-folder."""
+def expected_hz(mid_hz, band, tune):
+    """Frequency (Hz) below which a run at band and tune is not expected, from the end bands at mid-tune.
+
+    The period rises linearly with the band code, because each code adds one
+    unit of load; tune -0.2 V is taken SLOW_END slower than mid-tune.
+    """
+    fast, slow = mid_hz[0], mid_hz[BANDS - 1]
+    period = 1 / fast + (1 / slow - 1 / fast) * band / (BANDS - 1)
+    return 1 / (period * (SLOW_END if tune < 0 else 1.0))
+
+
+def curves(corner, folder, bands=range(BANDS), tunes=TUNES, workers=2, mid_hz=None):
+    """{(band, tune): Hz} over the given bands and tunes, each run in its own sub-folder.
+
+    mid_hz ({0: Hz, 31: Hz} at mid-tune) sets each run's length; without it the
+    length allows for the slowest corner.
+    """
     folder = Path(folder)
-    jobs = [(corner, band, tune, folder / f"band{band:02d}_tune{tune:+.3f}") for band in bands for tune in tunes]
+    jobs = [(corner, band, tune, folder / f"band{band:02d}_tune{tune:+.3f}",
+             None if mid_hz is None else expected_hz(mid_hz, band, tune))
+            for band in bands for tune in tunes]
     if workers <= 1:
         return dict(map(_point_job, jobs))
     with ProcessPoolExecutor(workers) as pool:
@@ -130,10 +157,13 @@ def curves(corner, folder, bands=range(BANDS), tunes=TUNES, workers=2):
 # -----------------------------------------------------------------------------
 
 def figures(curves):
-    """Range, worst band overlap and mid-scale Kvco per band from tuning curves.
+    """Range, worst band overlap, end bands at mid-tune and Kvco per band from tuning curves.
 
     Overlap of bands b and b+1 is the part of the slower band's fine range
     (tune -0.2 to +0.2 V) that the faster band also reaches, in percent.
+    step_share is the low-end step of the worst pair as a share of the slower
+    band's fine range (1 - overlap). band0_mid_ghz and band31_mid_ghz are
+    given when the curves hold those bands at tune 0.
     """
     if not curves:
         raise MeasurementError("no tuning curves")
@@ -160,6 +190,11 @@ def figures(curves):
         overlaps.append((high[slower] - low[faster]) / fine * 100)
     if overlaps:
         result["overlap_pct"] = min(overlaps)
+    if overlaps:
+        result["step_share"] = 1 - min(overlaps) / 100
+    for band, name in ((0, "band0_mid_ghz"), (BANDS - 1, "band31_mid_ghz")):
+        if (band, 0.0) in curves:
+            result[name] = curves[(band, 0.0)] / 1e9
     for band in bands:
         result[f"kvco_band{band:02d}_ghz_per_v"] = (high[band] - low[band]) / (2 * TUNE_SPAN) / 1e9
     return result
@@ -276,13 +311,19 @@ def lock_point(corner, folder, target_hz=4e9, workers=2):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ring tuning curves at one corner")
     parser.add_argument("--mid", action="store_true", help="add mid-scale tune to the ends of the span")
+    parser.add_argument("--all-bands", action="store_true", help="read the overlap on all 32 bands")
+    parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--corner", help="locked corner when signoff names none")
     args = parser.parse_args(argv)
     corner = spice.corner(args.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "ring")) / corner.name
     tunes = TUNES if args.mid else (-TUNE_SPAN, TUNE_SPAN)
+    bands = range(BANDS) if args.all_bands or args.mid else OVERLAP_BANDS
     try:
-        table = curves(corner, folder, tunes=tunes)
+        ends = curves(corner, folder, bands=END_BANDS, tunes=(0.0,), workers=args.workers)
+        mid_hz = {band: ends[(band, 0.0)] for band in END_BANDS}
+        table = curves(corner, folder, bands=bands, tunes=tunes, workers=args.workers, mid_hz=mid_hz)
+        table.update(ends)
         result = figures(table)
     except (spice.SimulationError, MeasurementError) as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
@@ -291,7 +332,7 @@ def main(argv=None):
         file.write("band,tune_v,frequency_hz\n")
         for (band, tune), hz in sorted(table.items()):
             file.write(f"{band},{tune:.3f},{hz:.6e}\n")
-    for name in ("fmin_ghz", "fmax_ghz", "overlap_pct"):
+    for name in ("fmin_ghz", "fmax_ghz", "overlap_pct", "step_share", "band0_mid_ghz", "band31_mid_ghz"):
         print(f"{name} = {result[name]:.4f}")
     for name, value in result.items():
         if name.startswith("kvco"):

@@ -23,14 +23,12 @@ PRESET_HIGH = 3                 # preset[1:0] = 11
 SLOWEST_BAND = ring.BANDS - 1
 FASTEST_BAND = 0
 
-# Runs are long enough for 2 GHz, because a band held far from its
-# calibration temperature runs well outside the ring bench's band estimate.
-FLOOR_HZ = 2.0e9
-
-# Temperature moves the mid-scale frequency of one band by far more than this
-# at every corner; a smaller difference leaves its sign in doubt, and then
-# both temperatures are run.
-CLEAR_DRIFT = 0.005
+# Run lengths. The search's first point (band 16) runs near 2.7 GHz at the
+# slowest corner; every later point and every held band lies near 4 GHz. A
+# point below its floor has too few periods and fails rather than reading
+# wrong.
+SEARCH_FLOOR_HZ = 2.4e9
+HOLD_FLOOR_HZ = 3.0e9
 
 
 # -----------------------------------------------------------------------------
@@ -69,9 +67,9 @@ def check_temperature(folder, temp):
         raise spice.SimulationError(f"{path}: analysis at {wrong[0]:g} C, not {temp:g} C")
 
 
-def held_point(condition, band, tune, folder):
+def held_point(condition, band, tune, folder, floor_hz=HOLD_FLOOR_HZ):
     """Frequency (Hz) of the ring bench at one band and tune under a condition."""
-    hz = ring.point(condition, band, tune, folder, hz=FLOOR_HZ)[0]
+    hz = ring.point(condition, band, tune, folder, hz=floor_hz)[0]
     check_temperature(folder, condition.temp)
     return hz
 
@@ -81,38 +79,19 @@ def held_point(condition, band, tune, folder):
 # -----------------------------------------------------------------------------
 
 # -----------------------------------------------------------------------------
-# Bounding cases
+# Box corners
 # -----------------------------------------------------------------------------
 
-def hot_is_faster(cold_hz, hot_hz, clear=CLEAR_DRIFT):
-    """True or False when one band's frequency clearly rises or falls with temperature, else None."""
-    for value in (cold_hz, hot_hz):
-        if not math.isfinite(value) or value <= 0:
-            raise MeasurementError("a temperature probe has no frequency")
-    drift = (hot_hz - cold_hz) / cold_hz
-    if abs(drift) < clear:
-        return None
-    return drift > 0
+def box_corners(temps=HOLD_TEMPS, supplies=HOLD_SUPPLIES):
+    """(temp, vdd) at each corner of the temperature and supply box."""
+    return [(temp, vdd) for temp in temps for vdd in supplies]
 
 
-def bounding_cases(hot_faster, temps=HOLD_TEMPS, supplies=HOLD_SUPPLIES):
-    """(tune, temp, vdd) runs that bound a held band's fine range.
-
-    Frequency is monotonic in temperature and supply at a fixed band and
-    tune, so the highest low end and the lowest high end lie at corners of
-    the temperature and supply box. Both supplies are run, so that no sign
-    is assumed for supply; only the temperature sign is taken, and both
-    temperatures are run when it is in doubt (hot_faster None).
-    """
-    cold, hot = min(temps), max(temps)
-    if hot_faster is None:
-        fast_temps = slow_temps = (cold, hot)
-    else:
-        fast_temps = (hot,) if hot_faster else (cold,)
-        slow_temps = (cold,) if hot_faster else (hot,)
-    cases = [(-ring.TUNE_SPAN, temp, vdd) for temp in fast_temps for vdd in supplies]
-    cases += [(ring.TUNE_SPAN, temp, vdd) for temp in slow_temps for vdd in supplies]
-    return cases
+def opposite(temp, vdd, temps=HOLD_TEMPS, supplies=HOLD_SUPPLIES):
+    """The box corner across the diagonal from (temp, vdd)."""
+    if temp not in temps or vdd not in supplies:
+        raise MeasurementError(f"{temp:g} C, {vdd:g} V is not a corner of the box")
+    return (temps[1] if temp == temps[0] else temps[0], supplies[1] if vdd == supplies[0] else supplies[0])
 
 
 def hold_margin(target_hz, lows, highs):
@@ -148,45 +127,45 @@ def _held_job(args):
 def _search_job(args):
     condition, folder, target_hz = args
 
+    measured = []
+
     def measure(band):
-        return held_point(condition, band, 0.0, Path(folder) / f"band{band:02d}_tune+0.000")
+        floor_hz = HOLD_FLOOR_HZ if measured else SEARCH_FLOOR_HZ
+        measured.append(band)
+        return held_point(condition, band, 0.0, Path(folder) / f"band{band:02d}_tune+0.000", floor_hz)
 
     return search_band(measure, target_hz)
 
 
 def hold(corner, folder, target_hz=TARGET_HZ, workers=2):
-    """Bands picked cold and hot, and the fine range of each under the bounding cases."""
+    """Band picked at each corner of the box and its fine range at the opposite corner.
+
+    Process and passive spread stay the corner's own. The margin is the least
+    over the four picks, so both diagonals are held in both directions.
+    """
     folder = Path(folder)
-    calibrations = [Condition(corner, temp, corner.vdd) for temp in HOLD_TEMPS]
-    searches = [(condition, folder / f"search_{condition.name}", target_hz) for condition in calibrations]
+    picks = [Condition(corner, temp, vdd) for temp, vdd in box_corners()]
+    searches = [(condition, folder / f"search_{condition.name}", target_hz) for condition in picks]
     with ProcessPoolExecutor(workers) as pool:
         found = list(pool.map(_search_job, searches))
 
-    # temperature sign from a band that both searches ran
-    (cold_band, cold_mid), (hot_band, hot_mid) = found
-    probe = min(set(cold_mid) & set(hot_mid), key=lambda band: abs(band - cold_band))
-    hot_faster = hot_is_faster(cold_mid[probe], hot_mid[probe])
-
     jobs, keys = [], []
-    for band in sorted({cold_band, hot_band}):
-        for tune, temp, vdd in bounding_cases(hot_faster):
-            condition = Condition(corner, temp, vdd)
-            keys.append((band, tune, condition.name))
-            jobs.append((condition, band, tune, folder / f"held_band{band:02d}_{condition.name}_tune{tune:+.3f}"))
+    for pick, (band, _) in zip(picks, found):
+        held = Condition(corner, *opposite(pick.temp, pick.vdd))
+        for tune in (-ring.TUNE_SPAN, ring.TUNE_SPAN):
+            keys.append((band, tune, pick.name, held.name))
+            jobs.append((held, band, tune, folder / f"held_band{band:02d}_{held.name}_tune{tune:+.3f}"))
     with ProcessPoolExecutor(workers) as pool:
         table = dict(zip(keys, pool.map(_held_job, jobs)))
 
-    result = {"cold_band": cold_band, "hot_band": hot_band, "probe_band": probe,
-              "probe_cold_ghz": cold_mid[probe] / 1e9, "probe_hot_ghz": hot_mid[probe] / 1e9}
-    lows = {(band, name): hz for (band, tune, name), hz in table.items() if tune < 0}
-    highs = {(band, name): hz for (band, tune, name), hz in table.items() if tune > 0}
+    lows = {(band, pick, held): hz for (band, tune, pick, held), hz in table.items() if tune < 0}
+    highs = {(band, pick, held): hz for (band, tune, pick, held), hz in table.items() if tune > 0}
     margin, worst = hold_margin(target_hz, lows, highs)
-    result["hold_margin_mhz"] = margin / 1e6
-    result["worst"] = worst
-    for side, band in (("cold", cold_band), ("hot", hot_band)):
-        own_lows = {key: hz for key, hz in lows.items() if key[0] == band}
-        own_highs = {key: hz for key, hz in highs.items() if key[0] == band}
-        result[f"{side}_margin_mhz"] = hold_margin(target_hz, own_lows, own_highs)[0] / 1e6
+    result = {"hold_margin_mhz": margin / 1e6, "worst": worst, "picks": {}}
+    for pick, (band, mid) in zip(picks, found):
+        own_lows = {key: hz for key, hz in lows.items() if key[1] == pick.name}
+        own_highs = {key: hz for key, hz in highs.items() if key[1] == pick.name}
+        result["picks"][pick.name] = (band, mid[band], hold_margin(target_hz, own_lows, own_highs)[0])
     return result, table
 
 
@@ -196,7 +175,7 @@ def hold(corner, folder, target_hz=TARGET_HZ, workers=2):
 
 def preset_point(corner, band, preset, folder):
     """(Hz at ph0, {printed values}) for one band at a tune preset, from the real taps."""
-    tstop = ring.stop_time(band, hz=FLOOR_HZ)
+    tstop = ring.stop_time(band)
     folder = Path(folder)
     for kick in ring.KICKS:
         try:
@@ -237,29 +216,29 @@ def preset_range(corner, folder, workers=2):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="held-band drift and tune preset range at one corner")
     parser.add_argument("--corner", help="locked corner outside signoff (default tt)")
+    parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args(argv)
     corner = spice.corner(args.corner)
     folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "ring_hold" / corner.name))
     try:
-        presets = preset_range(corner, folder / "preset")
-        drift, table = hold(corner, folder / "hold")
+        presets = preset_range(corner, folder / "preset", workers=args.workers)
+        drift, table = hold(corner, folder / "hold", workers=args.workers)
     except (spice.SimulationError, MeasurementError) as error:
         print(f"ring hold bench failed: {error}", file=sys.stderr)
         return 1
 
     with open(folder / "hold.csv", "w") as file:
-        file.write("band,tune_v,condition,frequency_hz\n")
-        for (band, tune, name), hz in sorted(table.items()):
-            file.write(f"{band},{tune:.3f},{name},{hz:.6e}\n")
-    side, (band, name) = drift["worst"]
+        file.write("band,tune_v,picked_at,held_at,frequency_hz\n")
+        for (band, tune, pick, held), hz in sorted(table.items()):
+            file.write(f"{band},{tune:.3f},{pick},{held},{hz:.6e}\n")
+    side, (band, pick, held) = drift["worst"]
     print(f"hold_margin_mhz = {drift['hold_margin_mhz']:.1f}")
-    print(f"hold_cold_band = {drift['cold_band']}")
-    print(f"hold_cold_margin_mhz = {drift['cold_margin_mhz']:.1f}")
-    print(f"hold_hot_band = {drift['hot_band']}")
-    print(f"hold_hot_margin_mhz = {drift['hot_margin_mhz']:.1f}")
-    print(f"hold_probe_cold_ghz = {drift['probe_cold_ghz']:.4f}")
-    print(f"hold_probe_hot_ghz = {drift['probe_hot_ghz']:.4f}")
-    print(f"hold worst: band {band}, {name}, {side} end of the fine range")
+    for index, (name, (own_band, mid_hz, margin)) in enumerate(drift["picks"].items()):
+        print(f"hold_pick{index}_band = {own_band}")
+        print(f"hold_pick{index}_mid_ghz = {mid_hz / 1e9:.4f}")
+        print(f"hold_pick{index}_margin_mhz = {margin / 1e6:.1f}")
+        print(f"hold pick {index}: {name}")
+    print(f"hold worst: band {band} picked at {pick}, held at {held}, {side} end of the fine range")
     for name in ("preset_fmin_ghz", "preset_fmax_ghz"):
         print(f"{name} = {presets[name]:.4f}")
     for name in ("preset_low_tune_v", "preset_high_tune_v", "preset_low_tune_start_v", "preset_high_tune_start_v"):

@@ -123,35 +123,32 @@ def test_search_fails_on_a_dead_band():
 
 
 # -----------------------------------------------------------------------------
-# Bounding cases
+# Box corners
 # -----------------------------------------------------------------------------
 
-def test_temperature_sign_in_both_orders():
-    assert ring_hold.hot_is_faster(3.0 * GHZ, 4.5 * GHZ) is True
-    assert ring_hold.hot_is_faster(4.5 * GHZ, 3.0 * GHZ) is False
-    assert ring_hold.hot_is_faster(4.0 * GHZ, 4.001 * GHZ) is None
+def test_box_has_four_corners():
+    assert sorted(ring_hold.box_corners()) == [(-40.0, 0.665), (-40.0, 0.735), (125.0, 0.665), (125.0, 0.735)]
+
+
+@pytest.mark.parametrize("corner, across", [
+    ((-40.0, 0.665), (125.0, 0.735)),
+    ((125.0, 0.735), (-40.0, 0.665)),
+    ((-40.0, 0.735), (125.0, 0.665)),
+    ((125.0, 0.665), (-40.0, 0.735)),
+])
+def test_opposite_corner_swaps_both(corner, across):
+    assert ring_hold.opposite(*corner) == across
+
+
+def test_opposite_covers_both_diagonals_both_ways():
+    pairs = {(corner, ring_hold.opposite(*corner)) for corner in ring_hold.box_corners()}
+    assert len(pairs) == 4
+    assert all((across, corner) in pairs for corner, across in pairs)
+
+
+def test_opposite_refuses_a_point_inside_the_box():
     with pytest.raises(MeasurementError):
-        ring_hold.hot_is_faster(math.nan, 4.0 * GHZ)
-
-
-def test_cases_when_hot_is_faster():
-    cases = ring_hold.bounding_cases(True)
-    assert sorted(cases) == sorted([(-0.2, 125.0, 0.665), (-0.2, 125.0, 0.735),
-                                    (0.2, -40.0, 0.665), (0.2, -40.0, 0.735)])
-
-
-def test_cases_when_hot_is_slower():
-    cases = ring_hold.bounding_cases(False)
-    assert sorted(cases) == sorted([(-0.2, -40.0, 0.665), (-0.2, -40.0, 0.735),
-                                    (0.2, 125.0, 0.665), (0.2, 125.0, 0.735)])
-
-
-def test_cases_without_a_temperature_sign_cover_the_box():
-    cases = ring_hold.bounding_cases(None)
-    assert len(cases) == 8
-    for tune in (-0.2, 0.2):
-        assert {(temp, vdd) for t, temp, vdd in cases if t == tune} == {
-            (-40.0, 0.665), (-40.0, 0.735), (125.0, 0.665), (125.0, 0.735)}
+        ring_hold.opposite(25.0, 0.7)
 
 
 # -----------------------------------------------------------------------------
