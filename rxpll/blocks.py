@@ -148,10 +148,15 @@ def calibrate_measured(corner, record, folder, calibrate, attempts=2):
         for band in sorted(chosen - measured):
             print(f"# the logic kept band {band}, which is measured now")
             points = fit.sweep(corner, band, fit.curve_tunes(record["preset_tune_v"]),
-                               Path(folder) / "fit" / f"band{band:02d}")
+                               Path(folder) / "fit" / f"band{band:02d}", plant.Plant(record).curve(band)(0.0))
             record["bands"][str(band)] = [[float(t), float(hz)] for t, hz in sorted(points.items())]
             record["measured_bands"] = sorted(set(record["measured_bands"]) | {band})
     raise MeasurementError(f"the logic settled on bands {sorted(chosen - measured)}, which the fit did not measure")
+
+
+def record_hz(record, band):
+    """Mid-scale Hz of a band in a plant record."""
+    return plant.Plant(record).curve(band)(0.0)
 
 
 def held_rows(corner, record, rows, temp, folder):
@@ -166,7 +171,8 @@ def held_rows(corner, record, rows, temp, folder):
             continue
         band = row["band"]
         if band not in curves:
-            points = fit.sweep(condition, band, fit.HELD_TUNES, Path(folder) / f"band{band:02d}")
+            points = fit.sweep(condition, band, fit.HELD_TUNES, Path(folder) / f"band{band:02d}",
+                               record_hz(record, band))
             curves[band] = quadratic_curve(points.items())
         entry = {"band": band, "trim": row["trim"], "failed": False}
         try:

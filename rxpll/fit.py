@@ -38,6 +38,7 @@ SETTLE = 0.25e-9
 PERIODS = 3
 SLOTS = 6
 PROBE_BANDS = (0, 15, 31)
+SLOW_MARGIN = 1.3
 EDGE_TUNES = (-0.2, 0.0, 0.2)
 HELD_TUNES = (-0.1, 0.0, 0.1)
 
@@ -51,11 +52,16 @@ ROUNDS = 4
 COUNT_TIE = 0.0015
 
 
-def sweep_schedule(band, tunes):
-    """Start time of each tune level, the run's end, and each level's timing window."""
+def sweep_schedule(band, tunes, hz=None):
+    """Start time of each tune level, the run's end, and each level's timing window.
+
+    The windows are long enough for the slowest level at 1.3 times the
+    period at hz, the band's expected mid-scale frequency, else at the ring
+    bench's estimate for the band.
+    """
     if not 1 <= len(tunes) <= SLOTS:
         raise MeasurementError(f"a run holds 1 to {SLOTS} tune levels, not {len(tunes)}")
-    period = ring.stop_time(band, 0.0, 1.0)
+    period = SLOW_MARGIN * (1 / hz if hz else ring.stop_time(band, 0.0, 1.0))
     first = START + PERIODS * period
     dwell = SETTLE + PERIODS * period
     starts = [0.0] + [first + index * dwell for index in range(len(tunes) - 1)]
@@ -65,10 +71,10 @@ def sweep_schedule(band, tunes):
     return starts, stop, windows
 
 
-def sweep(condition, band, tunes, folder):
-    """{tune: Hz} at ph0 for one band, all tune levels in one run."""
+def sweep(condition, band, tunes, folder, hz=None):
+    """{tune: Hz} at ph0 for one band, all tune levels in one run; hz is the expected mid-scale."""
     tunes = list(tunes)
-    starts, stop, windows = sweep_schedule(band, tunes)
+    starts, stop, windows = sweep_schedule(band, tunes, hz)
     params = dict(band=band, tstop=stop, step=STEP, counting=0)
     for index in range(SLOTS):
         params[f"tune{index}"] = tunes[min(index, len(tunes) - 1)]
@@ -307,7 +313,8 @@ def plant_record(corner, folder, n_values=N_VALUES, offset=True, log=print):
     curves, mids = {}, {}
 
     def full(band):
-        curves[band] = sorted(sweep(corner, band, curve_tunes(presets), folder / f"band{band:02d}").items())
+        hz = band_map(mids)[band]
+        curves[band] = sorted(sweep(corner, band, curve_tunes(presets), folder / f"band{band:02d}", hz).items())
         mids[band] = dict(curves[band])[0.0]
 
     for band in PROBE_BANDS:
@@ -326,7 +333,7 @@ def plant_record(corner, folder, n_values=N_VALUES, offset=True, log=print):
             full(band)
         wanted = uncertain_bands(band_map(mids), mids, n_values)
         for band in wanted:
-            mids[band] = sweep(corner, band, [0.0], folder / f"mid{band:02d}")[0.0]
+            mids[band] = sweep(corner, band, [0.0], folder / f"mid{band:02d}", band_map(mids)[band])[0.0]
         mapped = band_map(mids)
         again = {n: search_path(mapped, n * FREF_HZ)[0] for n in n_values}
         if not wanted and not missing and again == settled:
