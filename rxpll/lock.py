@@ -429,7 +429,7 @@ def main(argv=None):
         print(f"lock bench failed: {error}", file=sys.stderr)
         return 1
 
-    lines = [f"corner = {corner.name}", f"step_cap_ps = {cap * 1e12:g}", f"band = {band}",
+    lines = [f"step_cap_ps = {cap * 1e12:g}", f"band = {band}",
              f"ring_kvco_ghz_per_v = {ring_kvco / 1e9:.4f}", f"kvco_ghz_per_v = {kvco / 1e9:.4f}",
              f"ring_bench_tune_v = {bench_tune:.5f}", f"free_run_tune_v = {free_tune:.5f}", f"tune_v = {tune:.5f}",
              f"free_run_error_ppm = {free_error / (N * FREF) * 1e6:.1f}", f"ctrl_cm_v = {cm:.5f}",
@@ -442,7 +442,7 @@ def main(argv=None):
     lines += [f"{part}_cpu_s = {seconds:.0f}" for part, seconds in cpu.items()]
     lines.append(f"bench_cpu_s = {sum(cpu.values()):.0f}")
     print("\n".join(lines))
-    (run_folder("lock") / "figures.txt").write_text("\n".join(lines) + "\n")
+    (run_folder("lock") / "figures.txt").write_text(f"corner = {corner.name}\n" + "\n".join(lines) + "\n")
     return 0
 
 
