@@ -283,7 +283,7 @@ def ring_figures(time, node_p, node_n, ring_ma, start=RING_START):
 
 
 def ring_drive(corner, band, folder, tune=0.0):
-    """ring_figures of the committed ring bench at one band, read at the ring nodes p0 and p4.
+    """ring_figures of the ring bench at one band, read at the ring nodes p0 and p4.
 
     The buffer delay inside the ring deck (ring_delay_ps, p0 - p4 to ph0) is
     added as a check on the bench.
@@ -292,8 +292,16 @@ def ring_drive(corner, band, folder, tune=0.0):
     if len(RING_NODES.findall(body)) != 1:
         raise spice.SimulationError("the ring bench does not write ph0 and ph4 on one wrdata line")
     body = RING_NODES.sub("wrdata waves.txt v(p0) v(p4) v(ph0) v(ph4)", body)
-    values = spice.run(corner, body, folder, stop=RING_STOP,
-                       params=dict(band=band, tune=tune, cm=0.0, kick=ring.KICKS[0], tstop=RING_STOP))
+
+    # the operating point can fail under a kick, so retry with the next, as the ring bench does
+    for kick in ring.KICKS:
+        try:
+            values = spice.run(corner, body, folder, stop=RING_STOP,
+                               params=dict(band=band, tune=tune, cm=0.0, kick=kick, tstop=RING_STOP))
+            break
+        except spice.SimulationError as error:
+            if "op failed" not in str(error) or kick == ring.KICKS[-1]:
+                raise
     if "ring_ma" not in values:
         raise MeasurementError("the ring bench printed no ring_ma")
     time, node_p, node_n, out_p, _ = spice.read_table(Path(folder) / "waves.txt", 4)
