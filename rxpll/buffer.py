@@ -241,8 +241,8 @@ def bench(corner, folder, freq, drive, skew_in=0.0):
     if drive["ring_edge_ps"] * 1e-12 >= 0.5 / freq:
         raise MeasurementError("the edge is longer than half a period")
     stop = stop_time(freq)
-    params = dict(freq=freq, swing=drive["ring_swing_v"], vcm_ring=drive["ring_vcm_v"], edge=drive["ring_edge_ps"] * 1e-12,
-                  rsource=drive["source_ohm"], skew_in=skew_in, tstop=stop)
+    params = dict(freq=freq, swing=drive["ring_swing_v"], vcm_ring=drive["ring_vcm_v"],
+                  edge=drive["ring_edge_ps"] * 1e-12, rsource=drive["source_ohm"], skew_in=skew_in, tstop=stop)
     spice.run(corner, BENCH.read_text(), folder, params=params, stop=stop)
     table = spice.read_table(Path(folder) / "waves.txt", 7)
     return figures(table, freq, corner.vdd)
@@ -255,7 +255,8 @@ def bench(corner, folder, freq, drive, skew_in=0.0):
 def ring_figures(time, node_p, node_n, ring_ma, start=RING_START):
     """Frequency, swing, mean, edge and source resistance of a ring node pair after start.
 
-    edge_ps is the 0-100% ramp of a linear edge with the nodes' 20-80% time.
+    ring_edge_ps is the 0-100% ramp of a linear edge with the nodes' slower
+    20-80% time.
     The source resistance is a node's swing over one stage's share of the
     ring current, which is the load that the tail current switches into.
     """
