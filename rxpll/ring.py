@@ -44,6 +44,12 @@ TUNE_RESOLUTION = 1e-3
 # there is repeated with the next kick.
 KICKS = (0.15, 0.12, 0.18)
 
+# The kick starts ph0's buffer 0.15 to 0.3 V off the ring's common mode, and
+# its self-bias settles with a 0.8 ns time constant. Its delay drift reads as
+# up to 2.2% of period spread at 125 C, where the mean is within 1% of the
+# settled frequency, so points accept 3%.
+POINT_SPREAD = 0.03
+
 
 class MeasurementError(ValueError):
     pass
@@ -116,7 +122,7 @@ def point(corner, band, tune, folder, start=START, periods=PERIODS, hz=None, cm=
             if "op failed" not in str(error) or kick == KICKS[-1]:
                 raise
     time, ph0, _ = spice.read_table(folder / "waves.txt", 2)
-    hz = frequency(time, ph0, start, min_periods=max(2, int(periods) - 1))
+    hz = frequency(time, ph0, start, min_periods=max(2, int(periods) - 1), max_spread=POINT_SPREAD)
     return hz, values.get("ring_ma", math.nan)
 
 

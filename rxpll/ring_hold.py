@@ -189,7 +189,8 @@ def preset_point(corner, band, preset, folder):
         if name not in values:
             raise MeasurementError(f"{folder}: {name} was not printed")
     time, ph0, _ = spice.read_table(folder / "waves.txt", 2)
-    hz = ring.frequency(time, ph0, ring.START, min_periods=max(2, int(ring.PERIODS) - 1))
+    hz = ring.frequency(time, ph0, ring.START, min_periods=max(2, int(ring.PERIODS) - 1),
+                        max_spread=ring.POINT_SPREAD)
     return hz, values
 
 
