@@ -8,10 +8,10 @@
 * -----------------------------------------------------------------------------
 * Reference
 * -----------------------------------------------------------------------------
-* 10 uA from the bias at 0.19 uA a fin. The sinks run at this density,
+* 10 uA from the bias at 0.14 uA a fin. The sinks run at this density,
 * which keeps their saturation voltage under 0.1 V at ss.
 
-Nn_ref1         ib_pump     ib_pump   vss         vss nmos_lvt nfin=13 l=40n m=4    $ 52 fins for 10 uA, so that the 7-fin step of 1.35 uA puts mid-scale near 11 MHz at tt
+Nn_ref1         ib_pump     ib_pump   vss         vss nmos_lvt nfin=14 l=40n m=5    $ 70 fins for 10 uA, so that the 7-fin step of 1 uA puts mid-scale near 11 MHz at tt
 
 * -----------------------------------------------------------------------------
 * Mode decode
@@ -99,20 +99,20 @@ Nn_gnd_b4       g_b4        en4_b     vss         vss nmos_lvt nfin=2  l=20n   $
 * -----------------------------------------------------------------------------
 * Current sinks
 * -----------------------------------------------------------------------------
-* (16 + trim) x 1.35 uA each: 112 fixed fins plus 7 x 2^k fins for bit k.
+* (16 + trim) x 1 uA each: 112 fixed fins plus 7 x 2^k fins for bit k.
 
-Nn_up_fix_1     sink_up     g_fix     vss         vss nmos_lvt nfin=28 l=40n m=4   $ units of 28 fins, 5.4 uA each
-Nn_up_b4_1      sink_up     g_b4      vss         vss nmos_lvt nfin=28 l=40n m=4   $ units of 28 fins, 5.4 uA each
-Nn_up_b3_1      sink_up     g_b3      vss         vss nmos_lvt nfin=28 l=40n m=2   $ units of 28 fins, 5.4 uA each
-Nn_up_b2        sink_up     g_b2      vss         vss nmos_lvt nfin=28 l=40n   $ units of 28 fins, 5.4 uA each
-Nn_up_b1        sink_up     g_b1      vss         vss nmos_lvt nfin=14 l=40n   $ 14 fins, 2.7 uA
-Nn_up_b0        sink_up     g_b0      vss         vss nmos_lvt nfin=7  l=40n   $ 7 fins, the 1.35 uA step
-Nn_dn_fix_1     sink_dn     g_fix     vss         vss nmos_lvt nfin=28 l=40n m=4   $ units of 28 fins, 5.4 uA each
-Nn_dn_b4_1      sink_dn     g_b4      vss         vss nmos_lvt nfin=28 l=40n m=4   $ units of 28 fins, 5.4 uA each
-Nn_dn_b3_1      sink_dn     g_b3      vss         vss nmos_lvt nfin=28 l=40n m=2   $ units of 28 fins, 5.4 uA each
-Nn_dn_b2        sink_dn     g_b2      vss         vss nmos_lvt nfin=28 l=40n   $ units of 28 fins, 5.4 uA each
-Nn_dn_b1        sink_dn     g_b1      vss         vss nmos_lvt nfin=14 l=40n   $ 14 fins, 2.7 uA
-Nn_dn_b0        sink_dn     g_b0      vss         vss nmos_lvt nfin=7  l=40n   $ 7 fins, the 1.35 uA step
+Nn_up_fix_1     sink_up     g_fix     vss         vss nmos_lvt nfin=28 l=40n m=4   $ units of 28 fins, 4 uA each
+Nn_up_b4_1      sink_up     g_b4      vss         vss nmos_lvt nfin=28 l=40n m=4   $ units of 28 fins, 4 uA each
+Nn_up_b3_1      sink_up     g_b3      vss         vss nmos_lvt nfin=28 l=40n m=2   $ units of 28 fins, 4 uA each
+Nn_up_b2        sink_up     g_b2      vss         vss nmos_lvt nfin=28 l=40n   $ units of 28 fins, 4 uA each
+Nn_up_b1        sink_up     g_b1      vss         vss nmos_lvt nfin=14 l=40n   $ 14 fins, 2 uA
+Nn_up_b0        sink_up     g_b0      vss         vss nmos_lvt nfin=7  l=40n   $ 7 fins, the 1 uA step
+Nn_dn_fix_1     sink_dn     g_fix     vss         vss nmos_lvt nfin=28 l=40n m=4   $ units of 28 fins, 4 uA each
+Nn_dn_b4_1      sink_dn     g_b4      vss         vss nmos_lvt nfin=28 l=40n m=4   $ units of 28 fins, 4 uA each
+Nn_dn_b3_1      sink_dn     g_b3      vss         vss nmos_lvt nfin=28 l=40n m=2   $ units of 28 fins, 4 uA each
+Nn_dn_b2        sink_dn     g_b2      vss         vss nmos_lvt nfin=28 l=40n   $ units of 28 fins, 4 uA each
+Nn_dn_b1        sink_dn     g_b1      vss         vss nmos_lvt nfin=14 l=40n   $ 14 fins, 2 uA
+Nn_dn_b0        sink_dn     g_b0      vss         vss nmos_lvt nfin=7  l=40n   $ 7 fins, the 1 uA step
 
 * -----------------------------------------------------------------------------
 * Current sources
@@ -130,9 +130,9 @@ Np_dn_src1      src_dn      cmx       vdd         vdd pmos_lvt nfin=7  l=40n m=1
 * Idle current goes to a dummy node held at vcm, so every source stays
 * saturated and only its steering changes with UP and DN.
 
-Np_up_out       src_up      upb       ctrl_p      vdd pmos_lvt nfin=40 l=20n   $ under 0.1 V drop at 63 uA at ss, where pmos is weakest
+Np_up_out       src_up      upb       ctrl_p      vdd pmos_lvt nfin=40 l=20n   $ under 0.1 V drop at 47 uA at ss, where pmos is weakest
 Np_up_idle      src_up      up        dummy       vdd pmos_lvt nfin=40 l=20n   $ equal to the output switch
-Nn_up_out       sink_up     up        ctrl_n      vss nmos_lvt nfin=16 l=20n   $ under 0.1 V drop at 63 uA at ss
+Nn_up_out       sink_up     up        ctrl_n      vss nmos_lvt nfin=16 l=20n   $ under 0.1 V drop at 47 uA at ss
 Nn_up_idle      sink_up     upb       dummy       vss nmos_lvt nfin=16 l=20n   $ equal to the output switch
 Np_dn_out       src_dn      dnb       ctrl_n      vdd pmos_lvt nfin=40 l=20n   $ same as the UP switches
 Np_dn_idle      src_dn      dn        dummy       vdd pmos_lvt nfin=40 l=20n   $ same as the UP switches
@@ -153,7 +153,7 @@ Nn_dn_idle      sink_dn     dnb       dummy       vss nmos_lvt nfin=16 l=20n   $
 
 Nn_cm_a_in1     cmy         ctrl_p    cm_a_in_s   vss nmos_lvt nfin=48 l=20n m=4   $ 4 x 48 fins at 20 nm for a low Vgs, the tail keeps headroom at ss cold
 Nn_cm_a_ref1    cmx         vcm       cm_a_ref_s  vss nmos_lvt nfin=48 l=20n m=4   $ equal to the input device
-Rcm_a            cm_a_in_s cm_a_ref_s {20k*res_scale}   $ 0.13 V of linear range at 6.2 uA a half
+Rcm_a            cm_a_in_s cm_a_ref_s {20k*res_scale}   $ 0.13 V of linear range at 4.6 uA a half
 Nn_cm_a_in_fix  cm_a_in_s   g_fix     vss         vss nmos_lvt nfin=16 l=40n   $ Icp/7, one seventh of the sink weight
 Nn_cm_a_in_b4   cm_a_in_s   g_b4      vss         vss nmos_lvt nfin=16 l=40n   $ Icp/7, one seventh of the sink weight
 Nn_cm_a_in_b3   cm_a_in_s   g_b3      vss         vss nmos_lvt nfin=8  l=40n   $ Icp/7, one seventh of the sink weight
@@ -168,7 +168,7 @@ Nn_cm_a_ref_b1  cm_a_ref_s  g_b1      vss         vss nmos_lvt nfin=2  l=40n   $
 Nn_cm_a_ref_b0  cm_a_ref_s  g_b0      vss         vss nmos_lvt nfin=1  l=40n   $ Icp/7, one seventh of the sink weight
 Nn_cm_b_in1     cmy         ctrl_n    cm_b_in_s   vss nmos_lvt nfin=48 l=20n m=4   $ 4 x 48 fins at 20 nm for a low Vgs, the tail keeps headroom at ss cold
 Nn_cm_b_ref1    cmx         vcm       cm_b_ref_s  vss nmos_lvt nfin=48 l=20n m=4   $ equal to the input device
-Rcm_b            cm_b_in_s cm_b_ref_s {20k*res_scale}   $ 0.13 V of linear range at 6.2 uA a half
+Rcm_b            cm_b_in_s cm_b_ref_s {20k*res_scale}   $ 0.13 V of linear range at 4.6 uA a half
 Nn_cm_b_in_fix  cm_b_in_s   g_fix     vss         vss nmos_lvt nfin=16 l=40n   $ Icp/7, one seventh of the sink weight
 Nn_cm_b_in_b4   cm_b_in_s   g_b4      vss         vss nmos_lvt nfin=16 l=40n   $ Icp/7, one seventh of the sink weight
 Nn_cm_b_in_b3   cm_b_in_s   g_b3      vss         vss nmos_lvt nfin=8  l=40n   $ Icp/7, one seventh of the sink weight
@@ -190,11 +190,11 @@ Np_cmy1         cmy         cmy       vdd         vdd pmos_lvt nfin=6  l=40n m=4
 * A unity-gain buffer holds the dummy node at vcm. Each group idles as a
 * pair, so the buffer carries only the difference of a source and a sink.
 
-Nn_dum_in       dum_m       vcm       dum_tail    vss nmos_lvt nfin=96 l=40n   $ 0.19 uA a fin, low Vgs leaves the tail headroom
+Nn_dum_in       dum_m       vcm       dum_tail    vss nmos_lvt nfin=96 l=40n   $ 0.15 uA a fin, low Vgs leaves the tail headroom
 Nn_dum_fb       dummy       dummy     dum_tail    vss nmos_lvt nfin=96 l=40n   $ equal to the input device
-Np_dum_d        dum_m       dum_m     vdd         vdd pmos_lvt nfin=24 l=40n   $ mirror load at 19 uA
-Np_dum_o        dummy       dum_m     vdd         vdd pmos_lvt nfin=24 l=40n   $ mirror load at 19 uA
-Nn_dum_tail1    dum_tail    ib_pump   vss         vss nmos_lvt nfin=25 l=40n m=8   $ 8 x 25 fins, 38 uA, so the idle difference moves the node little
+Np_dum_d        dum_m       dum_m     vdd         vdd pmos_lvt nfin=24 l=40n   $ mirror load at 14 uA
+Np_dum_o        dummy       dum_m     vdd         vdd pmos_lvt nfin=24 l=40n   $ mirror load at 14 uA
+Nn_dum_tail1    dum_tail    ib_pump   vss         vss nmos_lvt nfin=25 l=40n m=8   $ 8 x 25 fins, 29 uA, so the idle difference moves the node little
 Cdummy           dummy vss {100f*cap_scale}   $ holds the node through the steering edges
 
 * -----------------------------------------------------------------------------
