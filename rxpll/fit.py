@@ -28,8 +28,9 @@ STEP = "2p"
 # -----------------------------------------------------------------------------
 # Tune steps
 # -----------------------------------------------------------------------------
-# One run holds up to six tune levels. The first is timed after the ring's
-# start (0.6 ns, as in the ring bench) and each later one after the tune step
+# One run holds up to six tune levels. The first is timed from one period
+# after the ring's start (0.6 ns, as in the ring bench), because the slowest
+# bands at ss are still 2% off then, and each later one after the tune step
 # has settled; a step of 0.1 V settles to 0.1% within 0.25 ns behind the
 # filter resistor and the V-to-I input.
 
@@ -62,11 +63,12 @@ def sweep_schedule(band, tunes, hz=None):
     if not 1 <= len(tunes) <= SLOTS:
         raise MeasurementError(f"a run holds 1 to {SLOTS} tune levels, not {len(tunes)}")
     period = SLOW_MARGIN * (1 / hz if hz else ring.stop_time(band, 0.0, 1.0))
-    first = START + PERIODS * period
+    opening = START + period
+    first = opening + PERIODS * period
     dwell = SETTLE + PERIODS * period
     starts = [0.0] + [first + index * dwell for index in range(len(tunes) - 1)]
     stop = starts[-1] + (first if len(tunes) == 1 else dwell)
-    windows = [(START if index == 0 else begin + SETTLE, end)
+    windows = [(opening if index == 0 else begin + SETTLE, end)
                for index, (begin, end) in enumerate(zip(starts, starts[1:] + [stop]))]
     return starts, stop, windows
 
