@@ -43,6 +43,10 @@ Nsteady_pump  steady_load_pump steady_load_pump vss vss nmos_lvt nfin=4  l=40n
 Nsteady_tune  steady_load_tune steady_load_tune vss vss nmos_lvt nfin=16 l=40n
 Nsteady_ring  steady_load_ring steady_load_ring vss vss nmos_lvt nfin=1  l=20n
 
+* The operating point of the copy fails at ff and -40 C from a zero guess.
+.nodeset v(xsteady.pgate)={vdd-0.3} v(xsteady.ngate)=0.25 v(xsteady.cpgate)={vdd-0.3}
++        v(xsteady.csense)=0.4 v(xsteady.cref)=0.2
+
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
