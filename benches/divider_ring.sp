@@ -110,21 +110,24 @@ cfb      fb_in  0  {0.15f*wire_scale}
 * Modulus register
 * The register stands for the logic's DIVIDE field, which is clocked by the
 * reference and so, in lock, changes just after a rising edge of div_out. It
-* steps through N = 13 to 19, one code for each rising edge of div_out, from
-* a one-hot ring of seven flip-flops, and drives mod0 to mod4 through CMOS
-* buffers like the logic's output cells.
+* steps through N = 13 to 19 from a one-hot ring of seven flip-flops, one
+* code for every second rising edge of div_out, and drives mod0 to mod4
+* through CMOS buffers like the logic's output cells. The divider takes bit
+* 4 within the period in which it changes and bits 0 and 1 a period later,
+* so only the second period of each code is a clean count.
 asense   [div_out]  [clock]  sense
 .model sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model flop     d_dff(clk_delay=15p set_delay=15p reset_delay=15p ic=0)
 .model flop_set d_dff(clk_delay=15p set_delay=15p reset_delay=15p ic=1)
 .model gate     d_or(rise_delay=10p fall_delay=10p)
-aone0    one6  clock  NULL  NULL  one0  one0_b  flop_set
-aone1    one0  clock  NULL  NULL  one1  one1_b  flop
-aone2    one1  clock  NULL  NULL  one2  one2_b  flop
-aone3    one2  clock  NULL  NULL  one3  one3_b  flop
-aone4    one3  clock  NULL  NULL  one4  one4_b  flop
-aone5    one4  clock  NULL  NULL  one5  one5_b  flop
-aone6    one5  clock  NULL  NULL  one6  one6_b  flop
+ahalf    half_b  clock  NULL  NULL  half  half_b  flop
+aone0    one6  half   NULL  NULL  one0  one0_b  flop_set
+aone1    one0  half   NULL  NULL  one1  one1_b  flop
+aone2    one1  half   NULL  NULL  one2  one2_b  flop
+aone3    one2  half   NULL  NULL  one3  one3_b  flop
+aone4    one3  half   NULL  NULL  one4  one4_b  flop
+aone5    one4  half   NULL  NULL  one5  one5_b  flop
+aone6    one5  half   NULL  NULL  one6  one6_b  flop
 
 * N = 13 + state: bit 0 in 13, 15, 17, 19; bit 1 in 14, 15, 18, 19;
 * bits 2 and 3 in 13 to 15; bit 4 in 16 to 19

@@ -155,24 +155,24 @@ def max_frequency(corner, folder, start, code=SEARCH_CODE):
 # Counts on the ring
 # -----------------------------------------------------------------------------
 # The divider runs on ph0 of the ring with the core's loads, and the
-# modulus register steps through N = 13 to 19 on each rising edge of div_out.
-# A code written at an edge sets the period after next, so each period's
-# count is judged against the code read in the middle of the period before.
-# The first period is not judged, because the chain starts from its
-# power-up state.
+# modulus register steps through N = 13 to 19 on every second rising edge of
+# div_out. The period in which a code arrives mixes old and new bits (bit 4
+# acts at once, bits 0 and 1 a period later), so each code is judged on its
+# second period, the first whose code is the same as the period before.
 
 RING_BENCH = spice.ROOT / "benches" / "divider_ring.sp"
 RING_SETTINGS = ((31, -0.2), (0, 0.2))
 RING_START = 3.5e-9
 RING_STEP = "2p"
 LEVEL_BITS = 5
+PERIODS_PER_CODE = 2
 
 
-def pipeline_miscounts(clock_edges, output_edges, codes, expected=CODES):
+def held_code_miscounts(clock_edges, output_edges, codes, expected=CODES):
     """Wrong counts of ring periods per divider period, and each expected code never judged.
 
-    codes holds the modulus read in the middle of each divider period; the
-    count of period k is judged against codes[k - 1], from the second period.
+    codes holds the modulus read in the middle of each divider period; a
+    period is judged when its code is the same as the period before's.
     """
     clock_edges = np.asarray(clock_edges, dtype=float)
     output_edges = np.asarray(output_edges, dtype=float)
@@ -182,15 +182,15 @@ def pipeline_miscounts(clock_edges, output_edges, codes, expected=CODES):
         raise ValueError("edge times do not increase")
     counts = [int(np.count_nonzero((clock_edges >= start) & (clock_edges < stop)))
               for start, stop in zip(output_edges[:-1], output_edges[1:])]
-    judged = list(zip(counts[1:], codes[:-1]))
+    judged = [(count, code) for count, code, before in zip(counts[1:], codes[1:], codes[:-1]) if code == before]
     wrong = sum(1 for count, code in judged if count != code)
     missing = sum(1 for code in expected if code not in {code for _, code in judged})
     return wrong + missing, judged
 
 
 def ring_run_length(hz):
-    """End of a run that holds the start and one judged period of every code at hz, 6% to spare."""
-    return RING_START + 1.06 * (sum(CODES) + min(CODES)) / hz
+    """End of a run that holds the start and two periods of every code at hz, 4% to spare."""
+    return RING_START + 1.04 * PERIODS_PER_CODE * sum(CODES) / hz
 
 
 def ring_counts(corner, folder, band, tune, hz, step=RING_STEP):
@@ -212,7 +212,7 @@ def ring_counts(corner, folder, band, tune, hz, step=RING_STEP):
     middles = (output_edges[:-1] + output_edges[1:]) / 2
     codes = [sum(int(np.interp(middle, time, bit) > level) << index for index, bit in enumerate(bits))
              for middle in middles]
-    return pipeline_miscounts(clock_edges, output_edges, codes)
+    return held_code_miscounts(clock_edges, output_edges, codes)
 
 
 # -----------------------------------------------------------------------------

@@ -231,7 +231,7 @@ def test_max_frequency_without_a_failure(monkeypatch, tmp_path):
 
 
 # -----------------------------------------------------------------------------
-# Counts on the ring, one period behind the code
+# Counts on the ring, two periods a code
 # -----------------------------------------------------------------------------
 
 def edge_train(counts, period=0.25e-9, start=1e-9):
@@ -242,48 +242,52 @@ def edge_train(counts, period=0.25e-9, start=1e-9):
     return clock, output
 
 
-def pipeline_case():
-    codes = [14, 15, 16, 17, 18, 19, 13, 14]
-    counts = [13] + codes[:-1]
+def held_case():
+    codes = [code for code in (14, 15, 16, 17, 18, 19, 13) for _ in range(2)]
+    # the first period of each code mixes bits of the old and new code
+    counts = [count if index % 2 else 21 for index, count in enumerate(codes)]
     clock, output = edge_train(counts)
     return clock, output, codes
 
 
-def test_pipeline_counts_known_train():
-    clock, output, codes = pipeline_case()
-    wrong, judged = divider.pipeline_miscounts(clock, output, codes)
+def test_held_counts_known_train():
+    clock, output, codes = held_case()
+    wrong, judged = divider.held_code_miscounts(clock, output, codes)
     assert wrong == 0
-    assert [count for count, _ in judged] == [14, 15, 16, 17, 18, 19, 13]
+    assert judged == [(code, code) for code in (14, 15, 16, 17, 18, 19, 13)]
 
 
-def test_pipeline_missing_edge_is_a_miscount():
-    clock, output, codes = pipeline_case()
-    clock = np.delete(clock, 40)
-    assert divider.pipeline_miscounts(clock, output, codes)[0] >= 1
+def test_held_missing_clock_edge_is_a_miscount():
+    clock, output, codes = held_case()
+    second = int(np.searchsorted(clock, output[4])) - 5
+    assert divider.held_code_miscounts(np.delete(clock, second), output, codes)[0] == 1
 
 
-def test_pipeline_extra_output_edge_is_a_miscount():
-    clock, output, codes = pipeline_case()
-    output = np.sort(np.append(output, (output[3] + output[4]) / 2))
+def test_held_extra_output_edge_is_a_miscount():
+    clock, output, codes = held_case()
+    split = (output[3] + output[4]) / 2
+    output = np.sort(np.append(output, split))
     codes = codes[:3] + [codes[3]] + codes[3:]
-    assert divider.pipeline_miscounts(clock, output, codes)[0] >= 2
+    assert divider.held_code_miscounts(clock, output, codes)[0] >= 1
 
 
-def test_pipeline_judges_against_the_code_before():
-    clock, output, codes = pipeline_case()
-    shifted = codes[1:] + codes[:1]
-    assert divider.pipeline_miscounts(clock, output, shifted)[0] == 7
+def test_held_wrong_count_is_found():
+    clock, output, codes = held_case()
+    counts = list(np.diff(np.searchsorted(clock, output)))
+    counts[5] += 1
+    clock, output = edge_train(counts)
+    assert divider.held_code_miscounts(clock, output, codes)[0] == 1
 
 
-def test_pipeline_code_never_reached_is_a_miscount():
-    clock, output, codes = pipeline_case()
-    wrong, _ = divider.pipeline_miscounts(clock[:-60], output[:-3], codes[:-3])
-    assert wrong >= 3
+def test_held_code_never_reached_is_a_miscount():
+    clock, output, codes = held_case()
+    wrong, _ = divider.held_code_miscounts(clock, output[:-4], codes[:-4])
+    assert wrong == 2
 
 
-def test_pipeline_garbled_input_fails():
-    clock, output, codes = pipeline_case()
+def test_held_garbled_input_fails():
+    clock, output, codes = held_case()
     with pytest.raises(ValueError):
-        divider.pipeline_miscounts(clock, output, codes[:-1])
+        divider.held_code_miscounts(clock, output, codes[:-1])
     with pytest.raises(ValueError):
-        divider.pipeline_miscounts(clock[::-1], output, codes)
+        divider.held_code_miscounts(clock[::-1], output, codes)
