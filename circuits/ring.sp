@@ -16,7 +16,7 @@ Nreplica_sink  bias_load  ib_ring    vss  vss  nmos_lvt  nfin=8   l=40n  $ 1:1 w
 Nreplica_load  bias_load  bias_load  vdd  vdd  pmos_lvt  nfin=8   l=40n  $ 1.25 uA a fin, the density of each load device at full switch
 Nbias_fast     itune_p    itune_p    vss  vss  nmos_lvt  nfin=16  l=40n  $ diode for itune_p, about 35 uA at balance
 Nbias_slow     itune_n    itune_n    vss  vss  nmos_lvt  nfin=16  l=40n  $ matches Nbias_fast
-Cfilter_main  ib_ring    vss        {2000f*cap_scale}  $ holds the tail gates against kickback, so the period settles in 0.6 ns
+Cfilter_main  ib_ring    vss        {2000f*cap_scale}  $ holds the tail gates against kickback from the 2f tail node
 Cfilter_load  bias_load  vdd        {2000f*cap_scale}  $ holds the load Vsg, on which the frequency depends most
 
 * -----------------------------------------------------------------------------

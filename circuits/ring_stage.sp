@@ -8,7 +8,7 @@
 * -----------------------------------------------------------------------------
 * Delay cell
 * -----------------------------------------------------------------------------
-Npair_p1  out_n  in_p       tail  vss  nmos_lvt  nfin=16   l=40n m=8  $ 8 units of 16 fins: 4.7 uA a fin at balance keeps Vgs low for tail headroom
+Npair_p1  out_n  in_p       tail  vss  nmos_lvt  nfin=16   l=40n m=8  $ 8 units of 16 fins: 2.3 uA a fin at balance keeps Vgs low for tail headroom
 Npair_n1  out_p  in_n       tail  vss  nmos_lvt  nfin=16   l=40n m=8  $ matches Npair_p
 Ntail     tail   bias_main  vss   vss  nmos_lvt  nfin=480  l=40n  $ 60 times the bias diode, 600 uA at 1.25 uA a fin for headroom
 Nload_p1  out_p  bias_load  vdd   vdd  pmos_lvt  nfin=30   l=40n m=8  $ 8 units of 30 fins: 1.25 uA a fin at full switch, the replica density
@@ -21,9 +21,9 @@ Ndiode_n1 out_n  out_n      vdd   vdd  pmos_lvt  nfin=30   l=40n m=8  $ matches 
 * -----------------------------------------------------------------------------
 * The fast pair adds the input of two stages back in phase with the main pair,
 * the slow pair subtracts it. The tune currents set the net sign and size.
-Nfast_p1    out_n      ff_p       tail_fast  vss  nmos_lvt  nfin=16  l=40n m=2  $ 2 units of 16 fins: +-8% of frequency at 0.2 V of tune
+Nfast_p1    out_n      ff_p       tail_fast  vss  nmos_lvt  nfin=16  l=40n m=2  $ 2 units of 16 fins: +-10% of frequency at 0.2 V of tune
 Nfast_n1    out_p      ff_n       tail_fast  vss  nmos_lvt  nfin=16  l=40n m=2  $ matches Nfast_p
-Nfast_tail  tail_fast  bias_fast  vss        vss  nmos_lvt  nfin=20  l=40n  $ 5:4 with the tune diode in ring.sp, sets the fine range
+Nfast_tail  tail_fast  bias_fast  vss        vss  nmos_lvt  nfin=20  l=40n  $ 5:4 with the tune diode in ring.sp, +-10.4% fine range at tt
 Nslow_p1    out_p      ff_p       tail_slow  vss  nmos_lvt  nfin=16  l=40n m=2  $ matches Nfast_p
 Nslow_n1    out_n      ff_n       tail_slow  vss  nmos_lvt  nfin=16  l=40n m=2  $ matches Nslow_p
 Nslow_tail  tail_slow  bias_slow  vss        vss  nmos_lvt  nfin=20  l=40n  $ matches Nfast_tail
