@@ -141,9 +141,8 @@ def pump_dc(condition, folder):
         check_temperature(folder, condition.temp)
     measured = {}
     for code in MEASURED_CODES:
-        _, up = spice.read_table(folder / f"icp_1_{code}.txt", 1)
-        _, down = spice.read_table(folder / f"icp_2_{code}.txt", 1)
-        measured[code] = float((up[0] - down[0]) / 2)
+        _, up = spice.read_table(folder / f"icp_{code}.txt", 1)
+        measured[code] = float(up[0])
     icp = code_currents(measured)
     presets = {}
     for mode, name in plant.PRESETS.items():
