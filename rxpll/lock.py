@@ -412,8 +412,8 @@ def main(argv=None):
         figures_found, errors = figures(wave, release, vdd)
         values.update(figures_found)
         np.savetxt(run_folder("lock") / "errors.txt", errors)
-        drift = cycle_means(nodes, common_mode(nodes), release, release + CYCLES * TREF)
-        values["cm_drift_mv"] = float(np.ptp(drift)) * 1e3
+        levels = cycle_means(nodes, common_mode(nodes), release, release + CYCLES * TREF)
+        values["cm_drift_mv"] = float(np.ptp(levels)) * 1e3
         state = release_state(nodes, release, tune)
         start = model_start(state, drift, release, kvco)
         model = model_errors(corner, kvco, pump_figures, start, errors)
