@@ -262,3 +262,37 @@ def test_settled_common_mode_refuses_a_cmfb_that_pushes_away(monkeypatch):
     monkeypatch.setattr(lock, "_cm_current", lambda args: (args[2], 9.6e-6 * (args[2] - 0.343)))
     with pytest.raises(Exception, match="CMFB"):
         lock.settled_common_mode(Corner(), 0.0, 2e-12, workers=1)
+
+
+# -----------------------------------------------------------------------------
+# Whole bench on stored waves
+# -----------------------------------------------------------------------------
+
+def test_main_runs_from_lock_point_to_model(monkeypatch, tmp_path, capsys):
+    errors = 20e-12 * np.exp(-np.arange(40) / 4.0)
+    release = 2e-9
+    wave = lock_wave(errors, release=release)
+    time = wave["time"]
+    nodes = {"time": time, "ctrl_p": 0.343 + 0.0025 + 0 * time, "ctrl_n": 0.343 - 0.0025 + 0 * time,
+             "zero_p": 0.343 + 0.0025 + 0 * time, "zero_n": 0.343 - 0.0025 + 0 * time}
+    free_edges = np.arange(0.3e-9, lock.PRE_RUN - 0.2e-9, 1 / 4e9)
+    free_time, free_ph0 = square(free_edges, lock.PRE_RUN, step=0.5e-12)
+
+    monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
+    monkeypatch.setattr(lock, "lock_point", lambda corner, folder, workers: (10, 0.005, 2.2e9))
+    monkeypatch.setattr(lock, "settled_common_mode", lambda corner, tune, cap, workers: 0.343)
+    monkeypatch.setattr(lock, "settle_tune", lambda *args: (0.005, 2.2e9, {"time": free_time, "ph0": free_ph0}, nodes))
+    monkeypatch.setattr(lock, "release_point", lambda free, vdd, stretch: (release, 0.0))
+    monkeypatch.setattr(lock, "pump_at_lock", lambda corner, tune: {"static_offset_ps": 0.0, "charge_gain_ua": 40.0})
+
+    def lock_run(*args):
+        (tmp_path / "lock").mkdir(exist_ok=True)
+        return wave, nodes
+
+    monkeypatch.setattr(lock, "lock_run", lock_run)
+    assert lock.main(["--corner", "tt", "--workers", "1"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["first_error_ps"]) == pytest.approx(20.0, abs=0.05)
+    assert float(printed["cm_drift_mv"]) == pytest.approx(0.0, abs=1e-6)
+    assert 0 <= float(printed["model_error_pct"]) < 100
+    assert (tmp_path / "lock" / "model_errors.txt").is_file()
