@@ -57,10 +57,30 @@ symmetric, and the effect is a 1 to 2 mV common-mode shift of the presets.
 ---------------------------
 
 The beta multiplier's current is a thermal voltage over a resistor, so the
-preset step moves from 37 mV at -40 °C to 71 mV at 125 °C while the resistor
-spread moves it by 1.5%. The trimmed bandwidth does not depend on it, but the
-count difference of the trim does, and the trim code range must allow for it.
-This is open.
+preset step moved from 37 mV at -40 °C to 71 mV at 125 °C. The preset taps
+and the pump unit now take the flat mix, PTAT and CTAT currents in the ratio
+that cancels their slopes (10 and 11 fins of the two mirrors). At tt the flat
+mix is 9.13, 9.21 and 9.20 µA at -40, 25 and 125 °C, so the preset step stays
+within 1% over temperature. A tap is still a (Vgs or ΔVgs)/R current through
+a resistor of the same kind, so it does not move with res_scale.
+
+1.8 CTAT sense device wired drain for gate
+------------------------------------------
+
+The first CTAT loop had the sense device's drain and gate swapped. The loop
+latched at the supply, the ring mix read 123 µA and the ring did not
+oscillate. With the sense device as a diode-referenced common source, the
+loop holds its Vgs across the CTAT resistor.
+
+1.9 CTAT slope too shallow
+--------------------------
+
+With the sense device at 0.34 µA a fin (32 fins, 22 kΩ) the CTAT current fell
+only 25% from -40 to 125 °C, less than the 29% that the ring needs even with
+no PTAT in the mix. At 0.07 µA a fin (160 fins, 18 kΩ) its Vgs sits lower in
+weak inversion and falls from 0.23 to 0.12 V, and the current falls 43%
+(13.4 to 8.0 µA at tt). The fall is curved, faster when hot, so a little PTAT
+(4 of 21 fins) straightens the ring mix.
 
 2. Loop model
 =============
@@ -124,6 +144,36 @@ multiplier (m), which simulates the same (delay 26.45 ps at tt before and
 after). The mismatch bench must draw such an instance's offset with a sigma of
 12 mV over the square root of m, which is what separate draws of m units give
 to first order.
+
+3.6 Buffer bench driven at a quarter of the swing
+-------------------------------------------------
+
+The buffer bench drove 0.3 V differential from a pulse through 1 kΩ, where
+the first ring gave 1.18 V, and it read the last 8 periods of 12 ns without
+checking the self-bias. The bench now takes the ring's differential swing,
+mean and 20 to 80% edge from the ring nodes p0 and p4 in a copy of the ring
+bench, drives the buffer through the ring stage's output resistance (a
+node's swing over a quarter of the ring current, 350 to 550 Ω), runs 11 ns
+plus 8 periods and fails a run whose self-biased inputs still move by more
+than 2 mV inside the window.
+
+3.7 Power rises as the swing falls
+----------------------------------
+
+At the bounded swing of the symmetric-load ring (0.57 V differential at tt)
+four buffers take 1.73 mW at 4 GHz against 1.62 mW at 4.75 GHz on the old
+1.18 V swing, because the first inverter conducts through both devices for
+longer on a slower, smaller input. This is above the 1.5 mW that the power
+budget gives the buffers, and far inside the 20 mW limit.
+
+3.8 Self-bias settling depends on the start
+-------------------------------------------
+
+The old bench started its sources at their low and high levels, so the
+coupling capacitors began a quarter of the swing off their final charge, and
+the self-bias took 8.6 ns at tt. The ring starts its nodes at vdd/2, and the
+bench now does the same. The self-bias then settles in 3.6 to 7.7 ns at
+every corner and frequency, inside the 11 ns allowed.
 
 4. PFD and pump
 ===============
@@ -193,11 +243,13 @@ replica with a level shift, and tail and loads run at 2.5 µA a fin.
 5.2 Bias current rising with temperature
 ----------------------------------------
 
-The bias current is a thermal voltage over a resistor, and taken straight into
-the tail it made ss the fastest corner (8.5 GHz in band 0), where ph0 stopped
-toggling. A 38 kΩ resistor from vdd into the ib_ring diode adds a current that
-falls with temperature and with res_scale. The corner factors against tt are
-now 1.04 to 1.12, where the first cut gave 0.77 to 1.48.
+The first bias current was a thermal voltage over a resistor, and taken
+straight into the tail it made ss the fastest corner (8.5 GHz in band 0). A
+38 kΩ resistor from vdd into the ib_ring diode was then added on the belief
+that its current falls with temperature. It does not. Its current,
+(vdd − Vgs)/R, rises with temperature as Vgs falls, and it rises with vdd by
+26 µA/V, which was most of the supply pushing. The resistor is removed, and
+the ring mix of the bias is now mostly CTAT (notes 1.8, 1.9 and 5.8).
 
 5.3 Period drift after the kick
 -------------------------------
@@ -239,6 +291,89 @@ lock bench now lets the loop free-run for 22 ns, reads the frequency over the
 last 4 ns and corrects the tune by the local Kvco until it is within 1 mV,
 and releases the loop only after that.
 
+5.8 Frequency follows temperature at a fixed process
+----------------------------------------------------
+
+At a fixed process the first ring's frequency rose about 61% from -40 to
+125 °C (tt, band 11), against a fine range of about ±8%, so a band picked at
+one end of the temperature range lost 4 GHz at the other by 1.2 to 2.1 GHz.
+With the devices at a fixed tail current the ring rose 16%, and the PTAT
+reference and the supply-referenced resistor added the rest. With the
+symmetric loads of note 5.9 the ring at a fixed current rises 27% (4.07, 4.45
+and 5.11 GHz at 10 µA, band 11, tt), because the swing is a load Vsg that
+falls with temperature. The frequency goes as the tail current to the power
+0.81 cold and 0.64 hot, so a flat frequency needs the current to fall from
+11.2 to 8.1 µA over the range. The ring mix (4 fins of PTAT to 17 of CTAT)
+does this, and band 10 at tt reads 3.942, 4.012 and 4.000 GHz at -40, 25 and
+125 °C (1.7% peak to peak, ring bench deck, schematic).
+
+5.9 Supply pushing from the rail-to-rail swing
+----------------------------------------------
+
+With the supply resistor removed and the tail current held, the old ring
+slowed by 7.2% over 0.665 to 0.735 V (4.16 to 3.87 GHz, band 11, tt), because
+the swing grew with vdd and the tail left saturation at the bottom of each
+cycle. A diode-connected PMOS equal to each load device now sits across it
+(symmetric load), and the replica is a diode at the density of one load
+device at full switch. The low level is then one load Vsg below vdd at any
+supply, the tail stays saturated, and the ring at a fixed current moves 1.5%
+over the supply range. The swing is now about 0.2 V a side, against 0.6 V
+before. What pushing remains (1.05 to 1.88 GHz/V at a fixed band) comes mostly
+from the output conductance of the bias mirrors, which raises the ring mix
+with vdd.
+
+5.10 Fine range doubled by the halved tail
+------------------------------------------
+
+The symmetric load halved the tail current (600 µA a stage) for the same
+frequency, while the tune currents stayed at about 34 µA, so the fine range
+doubled to ±17%. The transconductor tails are now 20 fins (5:4 with the tune
+diodes), which gives ±10.4% at every band at tt, a little wider than the ±8%
+before, because supply pushing at -40 °C stays at ±1.5 to ±1.7%, at or just
+over its budget.
+
+5.11 Slow start after a small kick
+----------------------------------
+
+With the smaller swing the ring took about 1 ns to grow from the 50 mV kick,
+and its period fell from 254 to 238 ps over the ring bench's window at
+125 °C, which failed the 2% settling check. The kick is now 0.15 V, about the
+ring's own swing, and the periods after 0.2 ns stay within 2%.
+
+5.12 Band capacitors re-sized
+-----------------------------
+
+At a fixed band the ring's frequency now follows res_scale (through every
+bias current) and cap_scale, by 0.81 to 1.29 of tt. Cfixed is 20 fF and the
+unit 2.3 fF (switch 10 fins a unit), which gives 5.83 GHz in band 0 and
+2.42 GHz in band 31 at tt and mid-tune.
+
+5.13 Tune sinks out of saturation
+---------------------------------
+
+At ss a control node spans 0.13 to 0.53 V on 0.665 V, and an nmos_lvt sink
+needs about 98 mV to stay saturated there (76 mV tt, 61 mV ff), so no input
+pair keeps its own sinks saturated over vdd/2 ± 0.1 V and ±0.2 V of tune.
+The old V-to-I took its output sum through the pair, and the sum moved from
+38 to 77 µA at tt over vdd/2 ± 0.1 V. Each output now gets a fixed current
+I0 (35 µA at tt, a 3.5:1 PMOS copy of ib_tune) plus its own side's pair
+current less the other side's, through a PMOS and an NMOS mirror, so
+itune_p + itune_n = 2 I0 whatever the pair's sinks do. The devices that set
+the output currents keep at least 66 mV of saturation margin at every
+corner. The pair's own sinks still leave saturation at the bottom of the box
+(down to -137 mV at ss), which moves only the split: at 0.1 V of tune the
+split is 23 to 35% larger 0.1 V below vdd/2 and 9 to 25% smaller 0.1 V
+above. The rejection row is read at mid-scale tune and does not see this.
+
+5.14 Input devices in triode at the top of the box
+--------------------------------------------------
+
+With 8-fin PMOS diodes the drains of the input pair sat at vdd less 0.31 V,
+so at ss with 0.53 V on a gate the input device was 100 mV into triode and
+the split at +0.2 V fell from 36.7 to 23.9 µA at +0.1 V of common mode. The
+diodes and their mirror outputs are now 16 fins, which raises the drains by
+about 30 mV and the split there to 29.6 µA.
+
 6. Divider
 ==========
 
@@ -271,19 +406,6 @@ bench driver's middle node at ff. The divider bench keeps a maximum step of
 From an arbitrary power-up state up to three output periods can be miscounted.
 The bench skips one period, so a slower start shows as a wrong count.
 
-5.8 Frequency follows temperature at a fixed process
-----------------------------------------------------
-
-The fix of 5.2 makes process and temperature cancel between ss at 125 °C and
-ff at -40 °C, but at a fixed process the ring's frequency rises by about 64%
-from -40 to 125 °C (tt, band 11), against a fine range of about ±8%. A band
-picked at one end of the temperature range therefore loses 4 GHz at the other
-end by 1.2 to 2.1 GHz at every corner, and the range rows fail at the
-crossings (at ss and -40 °C band 0 reaches only 3.7 to 3.8 GHz, and at ff and
-125 °C band 31 stays at 4.8 GHz). This is open. The ring's tail current must
-fall with temperature as fast as the devices speed up (or the logic must
-re-track the band as the die warms), and the band_hold row holds it.
-
 7. Lock bench
 =============
 
@@ -312,3 +434,90 @@ error is not 20 ps within 2 ps.
 The spur and power window first ran 16 reference periods from the 16th-last
 reference edge, which ends about 1 ns after the run. It now runs from the
 17th-last to the last reference edge.
+
+7.4 Ring bench and whole deck apart
+-----------------------------------
+
+At a 2 ps cap the whole deck at the ring bench's lock tune ran 13 to 20 MHz
+slow, not the 1.2 mV of tune that the step cap explains, because the phase
+buffers' self-bias keeps slowing the ring after the ring bench's short
+window. The bench takes the whole deck's Kvco from its own free runs and
+applies the last sub-millivolt correction by stretching the free run's
+divider edges by the frequency ratio, which placed the release 19.97 ps off
+lock.
+
+7.5 Common mode moved after release
+-----------------------------------
+
+The pump's CMFB only acts with the loop closed, so the free run held
+whatever level the filter started at. In lock the CMFB holds the pair at
+343.1 mV at tt, 6.9 mV under vdd/2, with a time constant of about 0.9 µs, so
+a filter started at vdd/2 drifted 1.1 mV over the run. The lock bench now
+finds the level where the CMFB draws no net current in lock and starts the
+filter nodes there, and the drift over the run fell to 0.055 mV.
+
+7.6 Model tail flat
+-------------------
+
+The transistor phase error kept falling about 0.04 ps a cycle at cycle 40
+while the model was flat. The buffers' self-bias still slows the ring after
+release (time constant 12 ns at tt), so what is left of that drift is a
+lasting offset that the loop takes out through C1 with the slow tail of its
+own zero (R C1 = 76 ns). The model started from the free run's residual
+error only, so it had no tail. It now starts C1 and C2 at their voltages at
+release plus the lasting part of the fitted drift, and carries the decaying
+part as a state of its own. At tt the model's slope at cycle 40 is -0.039 ps
+a cycle against -0.034 ps on transistors.
+
+7.7 Spur from a bad edge list
+-----------------------------
+
+spur_dbc fitted a line through an edge list with a missing or doubled edge
+and returned -24 dBc. It now fails when any interval is more than 30% off the
+median, and it takes the largest of the first three reference harmonics.
+
+7.8 Whole transistor run over its time
+--------------------------------------
+
+At a 2 ps cap the whole tt lock bench took 76 CPU-minutes on a machine under
+full load: ring lock point 7.5, common-mode level 3.4, two 22 ns free runs
+14.7, the 182 ns lock run 49.0 and the PFD offset bench 4.4. The whole
+closed-loop run is over 30 minutes a corner, so the specification's two runs
+stand in its place in CI (section 7.9), and the whole run is a make target.
+
+8. Logic
+========
+
+8.1 Reset released asynchronously
+---------------------------------
+
+rst_n first went straight to every flop, so its release was asynchronous to
+both clocks. A two-flop reset synchroniser now releases the reference domain
+and the div_out domain each on its own clock, and assertion stays
+asynchronous. Register writes are accepted from the third reference edge
+after rst_n rises.
+
+8.2 Sixth window only when needed
+---------------------------------
+
+The binary search ends on the slowest band whose count is at or above 1024.
+When the fifth window cleared its bit, that window has already counted the
+slower neighbour, so the decision is made at once. The sixth window runs only
+when the fifth kept its bit, or when nothing was kept (to count band 0). The
+logic bench's near-mid cases cover both paths (band 11 and band 12 at tt).
+
+8.3 Model edge on the period boundary
+-------------------------------------
+
+With the tune held, a divided clock at exactly fref put its rising edge on
+the next reference edge, where the model's phase reached 1.0 without wrapping
+and the edge was lost (no rising edge in 1024 cycles at exactly 4 GHz). An
+edge at the period end now belongs to that period and the phase wraps.
+
+8.4 Testbench speed
+-------------------
+
+With the cocotb clock the bench took 420 µs of CPU a reference cycle (8 s a
+calibration). The reference clock now comes from the Icarus wrapper, div_out
+is written at once, and the codes are followed on their changes, which gives
+about 2.5 s a calibration.
