@@ -146,3 +146,36 @@ def test_calibrated_rows_keep_a_failed_calibration(monkeypatch):
     rows = blocks.calibrated_rows(record(), {16: result(10, 31, cal_fail=True)})
     assert rows[16]["failed"]
     assert blocks.summary(rows)["bandwidth_min_mhz"] == 0.0
+
+
+def test_calibrate_measured_measures_a_band_the_logic_keeps(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks, "N_VALUES", (16,))
+    data = record(bands=(10, 11))
+    data["bands"]["11"] = data["bands"]["11"][::2]
+    data["measured_bands"] = [10]
+    swept = []
+
+    def sweep(condition, band, tunes, folder, hz=None):
+        swept.append(band)
+        return {tune: 3.9e9 + 1e9 * tune for tune in tunes}
+
+    calls = []
+
+    def calibrate(plant_dict, n_values, folder):
+        calls.append(folder)
+        return {16: result(11, 12)}
+
+    monkeypatch.setattr(blocks.fit, "sweep", sweep)
+    results = blocks.calibrate_measured(None, data, tmp_path, calibrate)
+    assert swept == [11] and len(calls) == 2
+    assert results[16]["band"] == 11
+    assert len(data["bands"]["11"]) == 5
+
+
+def test_calibrate_measured_gives_up_after_its_attempts(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks, "N_VALUES", (16,))
+    data = record(bands=(10,))
+    data["measured_bands"] = [10]
+    monkeypatch.setattr(blocks.fit, "sweep", lambda *args, **kwargs: {-0.2: math.nan})
+    with pytest.raises((MeasurementError, plant.PlantError)):
+        blocks.calibrate_measured(None, data, tmp_path, lambda *args: {16: result(12, 12)}, attempts=1)
