@@ -94,8 +94,10 @@ xdiv7    vdd_div   0  ph7  div_load
 
 * rshunt (1 GOhm at every node) lets the operating point converge with the
 * floating plates of the unselected band capacitors.
+* A 2 ps step cap moves the frequency by -83 to -530 ppm and Kvco by 0.3%
+* against 1 ps, and saves 38% of the CPU.
 .options method=trap rshunt=1e9
-.tran 1p {tstop} 0 1p
+.tran 2p {tstop} 0 2p
 .meas tran ring_ma avg par('-i(vring)*1000') from={tstop/2} to={tstop}
 
 .control

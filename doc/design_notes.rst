@@ -374,6 +374,17 @@ the split at +0.2 V fell from 36.7 to 23.9 µA at +0.1 V of common mode. The
 diodes and their mirror outputs are now 16 fins, which raises the drains by
 about 30 mV and the split there to 29.6 µA.
 
+5.15 Ring bench step cap
+-----------------------
+
+The ring bench ran at a 1 ps step cap. At 2 ps and tt its points read
+4.010637 against 4.011590 GHz (band 10, mid-tune, -238 ppm), 6.425 against
+6.428 GHz (band 0 at +0.2 V, -530 ppm) and 2.16015 against 2.16033 GHz
+(band 31 at -0.2 V, -83 ppm), and the slope over 20 mV of tune 2.126 against
+2.132 GHz/V, for 38% less CPU (107 against 174 s for the four points, on a
+loaded machine). Every margin of the ring rows is over a hundred times these
+shifts, so the ring bench runs at 2 ps, the step cap of the lock bench.
+
 6. Divider
 ==========
 
