@@ -24,6 +24,14 @@ CORNERS = {
     "ff": dict(process="ff", vdd=0.735, temp=-40, res_scale=0.85, cap_scale=0.85),
 }
 
+# Crossings of the corner ranges, run once a block outside signoff
+CROSSINGS = {
+    "slow_cold":          dict(process="ss", vdd=0.665, temp=-40, res_scale=1.15, cap_scale=1.15),
+    "fast_hot_low":       dict(process="ff", vdd=0.665, temp=125, res_scale=0.85, cap_scale=0.85),
+    "slow_fast_passives": dict(process="ss", vdd=0.665, temp=125, res_scale=0.85, cap_scale=0.85),
+    "fast_slow_passives": dict(process="ff", vdd=0.735, temp=-40, res_scale=1.15, cap_scale=1.15),
+}
+
 MODEL_CARDS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 
@@ -59,7 +67,7 @@ class Corner:
 
 
 def corner(name=None, wire_scale=None):
-    """The corner that signoff names in the environment, else a locked corner by name."""
+    """The corner that signoff names in the environment, else a locked corner or a crossing by name."""
     if os.environ.get("SIGNOFF_HEADER"):
         env = os.environ
         params = {}
@@ -75,9 +83,10 @@ def corner(name=None, wire_scale=None):
         return Corner(env.get("SIGNOFF_CORNER", "tt"), env["SIGNOFF_PROCESS"], float(env["SIGNOFF_VDD"]),
                       float(env["SIGNOFF_TEMP"]), params, header, netlist)
     name = name or "tt"
-    if name not in CORNERS:
+    known = {**CORNERS, **CROSSINGS}
+    if name not in known:
         raise SimulationError(f"unknown corner {name}")
-    values = dict(CORNERS[name])
+    values = dict(known[name])
     params = {"res_scale": values.pop("res_scale"), "cap_scale": values.pop("cap_scale")}
     if wire_scale is not None:
         params["wire_scale"] = wire_scale
