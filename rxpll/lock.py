@@ -16,6 +16,7 @@ from concurrent.futures import ProcessPoolExecutor
 from rxpll import loop, measure, pump, ring, spice
 
 BENCH = spice.ROOT / "benches" / "lock.sp"
+SETTLE_BENCH = spice.ROOT / "benches" / "lock_settle.sp"
 FILTER = spice.ROOT / "circuits" / "filter.sp"
 CM_BENCH = spice.ROOT / "benches" / "lock_cm.sp"
 N = 16
@@ -34,6 +35,12 @@ SLOPE_STEP = 0.05
 CM_DRIFT_LIMIT = 0.25e-3
 CM_PROBE = 10e-3
 CM_CYCLES = 6
+SETTLE_CAP = 5e-12
+SETTLE_FIRST = 1.5e-9
+SHORT_CYCLES = 10
+SHORT_PRE_RUN = 6e-9
+POWER_CYCLES = 4
+SIGN_THRESHOLD = 2e-12
 
 
 def run_folder(name):
@@ -367,12 +374,7 @@ def model_error_pct(model, errors):
     return float(np.max(np.abs(model - errors))) / STEP * 100
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="transistor lock run at one corner")
-    parser.add_argument("--corner", help="locked corner when signoff names none")
-    parser.add_argument("--step", type=float, default=STEP_CAP * 1e12, help="transient step cap in ps")
-    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
-    args = parser.parse_args(argv)
+def whole_main(args):
     corner = spice.corner(args.corner)
     vdd = corner.vdd
     cap = args.step * 1e-12
@@ -444,6 +446,271 @@ def main(argv=None):
     print("\n".join(lines))
     (run_folder("lock") / "figures.txt").write_text(f"corner = {corner.name}\n" + "\n".join(lines) + "\n")
     return 0
+
+
+# -----------------------------------------------------------------------------
+# Split runs
+# -----------------------------------------------------------------------------
+# The whole transistor run takes over 30 CPU-minutes a corner, so two runs
+# stand in for it.  The settling run keeps bias, PFD, pump and filter on
+# transistors and puts a phase integrator, fitted to the ring bench, in place
+# of the ring and divider.  The ten-cycle run is the whole deck at the ring
+# bench's lock tune, released with the reference edge on a divider edge.
+
+FIGURE_RUNS = {"wander_ps": "settling", "static_phase_ps": "settling", "spur_dbc": "settling",
+               "model_error_pct": "settling", "cm_drift_mv": "settling", "ctrl_cm_end_v": "settling",
+               "count_errors": "ten_cycle", "sign_errors": "ten_cycle", "sign_cycles": "ten_cycle",
+               "power_mw": "ten_cycle"}
+
+
+def _timed(function, *args):
+    started = children_cpu()
+    result = function(*args)
+    return result, children_cpu() - started
+
+
+def run_jobs(jobs, workers):
+    """Results and CPU seconds of named (function, args) jobs, up to workers at once."""
+    if workers > 1 and len(jobs) > 1:
+        with ProcessPoolExecutor(min(workers, len(jobs))) as pool:
+            futures = {name: pool.submit(_timed, function, *args) for name, (function, args) in jobs.items()}
+            done = {name: future.result() for name, future in futures.items()}
+    else:
+        done = {name: _timed(function, *args) for name, (function, args) in jobs.items()}
+    return {name: result for name, (result, _) in done.items()}, {name: cpu for name, (_, cpu) in done.items()}
+
+
+def zero_current_level(probe_a, probe_b):
+    """Common-mode level (V) where the CMFB current, linear in the level, is zero."""
+    (level_a, current_a), (level_b, current_b) = probe_a, probe_b
+    gain = (current_a - current_b) / (level_a - level_b)
+    if not gain < 0:
+        raise spice.SimulationError(f"the CMFB does not restore the common mode ({gain * 1e6:.2f} nA/mV)")
+    return level_a - current_a / gain
+
+
+# settling run
+
+def settle_run(corner, tune, kvco, cm, cap, name="settle"):
+    folder = run_folder(name)
+    stop = SETTLE_FIRST + (CYCLES + 0.25) * TREF
+    params = dict(tune=tune, kvco=kvco, ctrl_cm=cm, step_ps=STEP * 1e12, ndiv=N, fref=FREF, cycles=CYCLES,
+                  tmax=cap, first=SETTLE_FIRST)
+    spice.run(corner, SETTLE_BENCH.read_text(), folder, params, stop=stop)
+    data = np.loadtxt(folder / "settle.dat", ndmin=2)
+    if data.ndim != 2 or data.shape[1] != 4 or data.shape[0] < 100:
+        raise spice.SimulationError(f"{folder / 'settle.dat'} does not hold time, ref, fb and the oscillator delay")
+    wave = dict(zip(("time", "ref", "fb", "delay"), data.T))
+    return wave, filter_nodes(folder / "filter.dat")
+
+
+def oscillator_edges(time, delay_ps, start, stop, first=SETTLE_FIRST):
+    """Rising edges of the behavioural oscillator from its delay node (ps), start to stop."""
+    phase = time - first - np.asarray(delay_ps) * 1e-12
+    if not (np.diff(phase) > 0).all():
+        raise ValueError("the oscillator's phase does not advance")
+    counts = np.arange(np.ceil(phase[0] * N * FREF), np.floor(phase[-1] * N * FREF) + 1)
+    edges = np.interp(counts / (N * FREF), phase, time)
+    return edges[(edges >= start) & (edges < stop)]
+
+
+def settle_figures(wave, nodes, vdd, tune):
+    ref = measure.crossings(wave["time"], wave["ref"], vdd / 2, "rise")
+    fb = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
+    ref = ref[ref > SETTLE_FIRST - TREF / 2]
+    if len(ref) < CYCLES:
+        raise spice.SimulationError(f"the settling run holds {len(ref)} reference edges, not {CYCLES}")
+    ref = ref[:CYCLES]
+    errors = measure.phase_errors(ref, fb)
+    last = errors[-WINDOW:]
+    start, stop = ref[-WINDOW - 1], ref[-1]
+    out = oscillator_edges(wave["time"], wave["delay"], start, stop)
+    levels = cycle_means(nodes, common_mode(nodes), ref[0], ref[0] + CYCLES * TREF)
+    state = release_state(nodes, ref[0] - TREF / 4, tune)
+    return {
+        "wander_ps": measure.wander_ps(last),
+        "static_phase_ps": measure.static_phase_ps(last),
+        "spur_dbc": measure.spur_dbc(out, FREF),
+        "cm_drift_mv": float(np.ptp(levels)) * 1e3,
+        "ctrl_cm_end_v": float(levels[-1]),
+    }, errors, state
+
+
+# ten-cycle run
+
+def place_release(wave, vdd, pre_run=SHORT_PRE_RUN):
+    """(release, reference delay) that put a reference edge on the free run's last divider edge."""
+    fb = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
+    fb = fb[(fb > RELEASE_AHEAD + 0.2e-9) & (fb < pre_run - 0.2e-9)]
+    if len(fb) < 1:
+        raise spice.SimulationError("the divider gave no edge to release on in the free run")
+    target = fb[-1]
+
+    # the reference source's edges start at whole periods
+    ref = measure.crossings(wave["time"], wave["ref"], vdd / 2, "rise")
+    ref = ref[ref > TREF / 2]
+    if len(ref) < 1:
+        raise spice.SimulationError("the reference gave no edge in the free run")
+    delay = float(np.median(ref - np.round(ref / TREF) * TREF))
+    return target - RELEASE_AHEAD, (target - delay) % TREF
+
+
+def transistor_cycles(corner, band, tune, cm, cap):
+    """Waves, filter nodes, release and reference delay of the ten-cycle run, after its short free run."""
+    folder = run_folder("short_free")
+    params = dict(band=band, tune=tune, ctrl_cm=cm, ref_delay=0, release=1, cycles=0, tmax=cap)
+    body = BENCH.read_text().replace(".param tstop={release+cycles*tref}", f".param tstop={SHORT_PRE_RUN}")
+    spice.run(corner, body, folder, params, stop=SHORT_PRE_RUN)
+    release, ref_delay = place_release(waveforms(folder / "lock.dat"), corner.vdd)
+
+    folder = run_folder("ten_cycle")
+    cycles = SHORT_CYCLES + 0.5 + RELEASE_AHEAD / TREF
+    params = dict(band=band, tune=tune, ctrl_cm=cm, ref_delay=ref_delay, release=release, cycles=cycles, tmax=cap)
+    spice.run(corner, BENCH.read_text(), folder, params, stop=release + cycles * TREF, timeout=3 * 3600)
+    return waveforms(folder / "lock.dat"), filter_nodes(folder / "filter.dat"), release, ref_delay
+
+
+def count_errors(ph0_edges, fb_edges, first, cycles, n=N, period=TREF):
+    """Divider periods starting within cycles reference periods from first that do not hold n ph0 edges.
+
+    A period missing from the window counts as one error, as does each period
+    with too many or too few ph0 edges.
+    """
+    ph0, fb = (np.sort(np.asarray(edges, dtype=float)) for edges in (ph0_edges, fb_edges))
+    if ph0.ndim != 1 or fb.ndim != 1 or len(ph0) == 0 or len(fb) == 0:
+        raise ValueError("no ph0 or divider edges given")
+    if not (np.isfinite(ph0).all() and np.isfinite(fb).all()):
+        raise ValueError("edges hold NaN or infinity")
+    starts = np.flatnonzero((fb >= first - period / 2) & (fb < first + (cycles - 0.5) * period))
+    if len(starts) and starts[-1] + 1 >= len(fb):
+        raise ValueError("the run ends inside the last divider period")
+    counts = [np.count_nonzero((ph0 >= fb[index]) & (ph0 < fb[index + 1])) for index in starts]
+    return int(np.count_nonzero(np.array(counts) != n)) + abs(len(starts) - cycles)
+
+
+def sign_errors(errors, changes, threshold=SIGN_THRESHOLD):
+    """(wrong, judged): cycles whose control change opposes the phase error, of those over threshold.
+
+    A late divider edge (positive error) must raise the differential control,
+    which speeds the ring up, and an early one must lower it.
+    """
+    errors, changes = np.asarray(errors, dtype=float), np.asarray(changes, dtype=float)
+    if errors.ndim != 1 or errors.shape != changes.shape or len(errors) == 0:
+        raise ValueError("phase errors and control changes must be equal, non-empty lists")
+    if not (np.isfinite(errors).all() and np.isfinite(changes).all()):
+        raise ValueError("phase errors or control changes hold NaN or infinity")
+    judged = np.abs(errors) >= threshold
+    if not judged.any():
+        raise ValueError(f"no cycle has a phase error of {threshold * 1e12:g} ps or more to judge")
+    wrong = judged & (np.sign(changes) != np.sign(errors))
+    return int(wrong.sum()), int(judged.sum())
+
+
+def control_changes(nodes, ref, corner):
+    """Change of the differential control over each reference edge, from the charge on C1 and C2."""
+    _, c1, c2 = filter_values()
+    c1, c2 = (value * corner.params.get("cap_scale", 1.0) for value in (c1, c2))
+    time = nodes["time"]
+    before, after = ref - TREF / 2, ref + TREF / 2
+    if before[0] < time[0] or after[-1] > time[-1]:
+        raise spice.SimulationError("the filter nodes do not cover half a period either side of every edge")
+    charge = c1 * (nodes["zero_p"] - nodes["zero_n"]) + c2 * (nodes["ctrl_p"] - nodes["ctrl_n"])
+    return (np.interp(after, time, charge) - np.interp(before, time, charge)) / (c1 + c2)
+
+
+def ten_cycle_figures(wave, nodes, release, corner):
+    vdd = corner.vdd
+    ref = measure.crossings(wave["time"], wave["ref"], vdd / 2, "rise")
+    fb = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
+    ph0 = measure.crossings(wave["time"], wave["ph0"], vdd / 2, "rise")
+    ref = ref[ref > release]
+    if len(ref) < SHORT_CYCLES:
+        raise spice.SimulationError(f"the ten-cycle run holds {len(ref)} reference edges after release")
+    ref = ref[:SHORT_CYCLES]
+    errors = measure.phase_errors(ref, fb)
+    wrong, judged = sign_errors(errors, control_changes(nodes, ref, corner))
+    stop = ref[0] + SHORT_CYCLES * TREF
+    return {
+        "count_errors": count_errors(ph0, fb, ref[0], SHORT_CYCLES),
+        "sign_errors": wrong,
+        "sign_cycles": judged,
+        "power_mw": measure.average_power_mw(wave["time"], wave["supply"], vdd, stop - POWER_CYCLES * TREF, stop),
+    }, errors
+
+
+def split_main(args):
+    corner = spice.corner(args.corner)
+    vdd = corner.vdd
+    cap, settle_cap = args.step * 1e-12, args.settle_step * 1e-12
+    cpu = {}
+    values = {}
+    try:
+        # lock point and local Kvco
+        started = children_cpu()
+        band, tune, kvco = lock_point(corner, run_folder("ring"), args.workers)
+        cpu["ring"] = children_cpu() - started
+
+        # common mode in lock, PFD bench
+        jobs = {f"cm{index}": (_cm_current, ((corner, tune, start, cap, run_folder(f"cm{index}")),))
+                for index, start in enumerate((vdd / 2, vdd / 2 - CM_PROBE))}
+        jobs["pfd"] = (pump_at_lock, (corner, tune))
+        found, used = run_jobs(jobs, args.workers)
+        cm = zero_current_level(found["cm0"], found["cm1"])
+        pump_figures = found["pfd"]
+        cpu["cm"], cpu["pfd"] = used["cm0"] + used["cm1"], used["pfd"]
+
+        # settling run and ten-cycle run
+        jobs = {"settle": (settle_run, (corner, tune, kvco, cm, settle_cap)),
+                "ten_cycle": (transistor_cycles, (corner, band, tune, cm, cap))}
+        found, used = run_jobs(jobs, args.workers)
+        cpu.update(used)
+
+        # settling figures and the model on the same start
+        settle_wave, settle_nodes = found["settle"]
+        settle_values, errors, state = settle_figures(settle_wave, settle_nodes, vdd, tune)
+        values.update(settle_values)
+        model = model_errors(corner, kvco, pump_figures, (state[0], state[1], 0.0, np.inf), errors)
+        np.savetxt(run_folder("settle") / "errors.txt", np.column_stack([errors, model]))
+        values["model_error_pct"] = model_error_pct(model, errors)
+        if abs(errors[0] - STEP) > 0.1 * STEP:
+            raise spice.SimulationError(f"the settling run started {errors[0] * 1e12:.2f} ps off lock, not 20 ps")
+
+        # ten-cycle figures
+        wave, nodes, release, ref_delay = found["ten_cycle"]
+        short_values, short_errors = ten_cycle_figures(wave, nodes, release, corner)
+        values.update(short_values)
+        np.savetxt(run_folder("ten_cycle") / "errors.txt", short_errors)
+    except (spice.SimulationError, ValueError, ring.MeasurementError, pump.MeasurementError) as error:
+        print("\n".join(f"{name} = {value:.4g}" for name, value in values.items()))
+        print(f"lock bench failed: {error}", file=sys.stderr)
+        return 1
+
+    lines = [f"step_cap_ps = {cap * 1e12:g}", f"settle_step_cap_ps = {settle_cap * 1e12:g}", f"band = {band}",
+             f"kvco_ghz_per_v = {kvco / 1e9:.4f}", f"tune_v = {tune:.5f}", f"ctrl_cm_v = {cm:.5f}",
+             f"release_ns = {release * 1e9:.4f}", f"ref_delay_ns = {ref_delay * 1e9:.4f}",
+             f"first_error_ps = {errors[0] * 1e12:.3f}",
+             f"ten_cycle_first_error_ps = {short_errors[0] * 1e12:.3f}",
+             f"ten_cycle_last_error_ps = {short_errors[-1] * 1e12:.3f}"]
+    for name, value in values.items():
+        lines += [f"# {name} from the {FIGURE_RUNS[name].replace('_', '-')} run", f"{name} = {value:.4g}"]
+    lines += [f"pump_static_offset_ps = {pump_figures['static_offset_ps']:.3f}",
+              f"pump_charge_gain_ua = {pump_figures['charge_gain_ua']:.3f}"]
+    lines += [f"{part}_cpu_s = {seconds:.0f}" for part, seconds in cpu.items()]
+    lines.append(f"bench_cpu_s = {sum(cpu.values()):.0f}")
+    print("\n".join(lines))
+    (run_folder("settle") / "figures.txt").write_text(f"# corner {corner.name}\n" + "\n".join(lines) + "\n")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="lock runs at one corner")
+    parser.add_argument("--corner", help="locked corner when signoff names none")
+    parser.add_argument("--whole", action="store_true", help="the whole 40-cycle transistor run instead")
+    parser.add_argument("--step", type=float, default=STEP_CAP * 1e12, help="transistor step cap in ps")
+    parser.add_argument("--settle-step", type=float, default=SETTLE_CAP * 1e12, help="settling run step cap in ps")
+    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
+    args = parser.parse_args(argv)
+    return whole_main(args) if args.whole else split_main(args)
 
 
 if __name__ == "__main__":

@@ -290,7 +290,7 @@ def test_main_runs_from_lock_point_to_model(monkeypatch, tmp_path, capsys):
         return wave, nodes
 
     monkeypatch.setattr(lock, "lock_run", lock_run)
-    assert lock.main(["--corner", "tt", "--workers", "1"]) == 0
+    assert lock.main(["--whole", "--corner", "tt", "--workers", "1"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["first_error_ps"]) == pytest.approx(20.0, abs=0.05)
     assert float(printed["cm_drift_mv"]) == pytest.approx(0.0, abs=1e-6)
