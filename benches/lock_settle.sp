@@ -28,14 +28,14 @@ vdd      vdd      0 {vdd}
 * -----------------------------------------------------------------------------
 * Reference and divided oscillator
 * -----------------------------------------------------------------------------
-* Both are the same 70 ps tanh-shaped edge behind the same 50 Ohm and two
+* The reference is a 70 ps ramp centred on each period and the divided
+* oscillator a tanh edge of the same 10-90% time, each behind 50 Ohm and two
 * drivers, so only the oscillator's delay parts them at the PFD.  Node delay
-* holds the oscillator's lag (ps) behind the reference grid.  The reference
-* reads a grounded node in place of the delay, because a source of time alone
-* stopped the run with a time step too small on its falling edges.
+* holds the oscillator's lag (ps) behind the reference grid.  The reference is
+* a pulse source because a behavioural source of time alone stopped the run
+* with a time step too small on its falling edges.
 
-rgrid    grid     0 1k
-bref     ref_src  0 v = {vdd}*0.5*(1+tanh(sharp*sin(2*pi*fref*(time-first-v(grid)*1e-12))))
+vref     ref_src  0 pulse(0 {vdd} {first-35p} 70p 70p {0.5/fref-70p} {1/fref})
 rref     ref_src  ref_rs 50
 cw_ref   ref_rs   0 {0.15f*wire_scale}
 xref     vdd 0 ref_rs ref_in0 drive
