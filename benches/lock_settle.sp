@@ -7,7 +7,7 @@ lock_settle: settling run, transistor PFD, pump and filter, behavioural oscillat
 * The oscillator runs at N fref when ctrl_p - ctrl_n equals tune, and moves
 * kvco Hz a volt from there.  The filter starts at tune across it and ctrl_cm
 * under it.
-.param tune=0 kvco=2e9 ctrl_cm={vdd/2} step_ps=20 ndiv=16 fref=250e6 cycles=40 tmax=5p
+.param tune=0 kvco=2e9 ctrl_cm={vdd/2} step_ps=20 ndiv=16 fref=250e6 cycles=40 tmax=2p
 .param first=1.5n
 .param tstop={first+(cycles+0.25)/fref}
 .param sharp=20
@@ -31,9 +31,9 @@ vdd      vdd      0 {vdd}
 * The reference is a 70 ps ramp centred on each period and the divided
 * oscillator a tanh edge of the same 10-90% time, each behind 50 Ohm and two
 * drivers, so only the oscillator's delay parts them at the PFD.  Node delay
-* holds the oscillator's lag (ps) behind the reference grid.  The reference is
-* a pulse source because a behavioural source of time alone stopped the run
-* with a time step too small on its falling edges.
+* holds the oscillator's lag (ps) behind the reference grid.  The step cap is
+* kept at 2 ps, because at 5 ps the run stops with a time step too small at
+* the reference driver's input, as the whole deck does at 4 ps.
 
 vref     ref_src  0 pulse(0 {vdd} {first-35p} 70p 70p {0.5/fref-70p} {1/fref})
 rref     ref_src  ref_rs 50
