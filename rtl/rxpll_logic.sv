@@ -3,7 +3,7 @@
 // =============================================================================
 
 module rxpll_logic #(
-    parameter int TRIM_K = 8400
+    parameter int TRIM_K = 11000
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,

@@ -3,7 +3,7 @@
 // =============================================================================
 
 module rxpll_sequencer #(
-    parameter int TRIM_K = 8400
+    parameter int TRIM_K = 11000
 ) (
     input  logic               clk,
     input  logic               rst_n,

@@ -3,7 +3,7 @@
 // =============================================================================
 
 module rxpll_trim #(
-    parameter int K = 8400
+    parameter int K = 11000
 ) (
     input  logic               clk,
     input  logic               rst_n,

@@ -11,7 +11,7 @@ A write of enable and start to CTRL runs the sequence below. Every band or prese
 | Band search | mid-scale | 5 or 6 | band whose count is nearest 1024 |
 | Trim, tune low | low | 4 | sum_low |
 | Trim, tune high | high | 4 | sum_high, KVCO = sum_high − sum_low |
-| Divide | mid-scale | none | trim = clamp(round(K / KVCO) − 16, 0, 31), K = 8400 |
+| Divide | mid-scale | none | trim = clamp(round(K / KVCO) − 16, 0, 31), K = 11000 |
 | Loop closure | closed | up to 64 | locked, then cal_done |
 
 The binary search keeps a trial bit while the count is at least 1024, so it ends on the slowest band at or above the target. The band on the other side of the target is then counted, and the band nearer 1024 is kept. When the fifth window cleared its bit it has already counted that band, and the sixth window is skipped. K sets the crossover near 10 MHz with the tt model record, whose pump unit is 1.4 µA and whose presets are 0.2 V apart. The logic bench returns code 8 at every N around that record (model).
