@@ -14,7 +14,7 @@ A write of enable and start to CTRL runs the sequence below. Every band or prese
 | Divide | mid-scale | none | trim = clamp(round(K / KVCO) − 16, 0, 31), K = 11000 |
 | Loop closure | closed | up to 64 | locked, then cal_done |
 
-The binary search keeps a trial bit while the count is at least 1024, so it ends on the slowest band at or above the target. The band on the other side of the target is then counted, and the band nearer 1024 is kept. When the fifth window cleared its bit it has already counted that band, and the sixth window is skipped. K sets the crossover near 10 MHz with the tt model record, whose pump unit is 1.4 µA and whose presets are 0.2 V apart. The logic bench returns code 8 at every N around that record (model).
+The binary search keeps a trial bit while the count is at least 1024, so it ends on the slowest band at or above the target. The band on the other side of the target is then counted, and the band nearer 1024 is kept. When the fifth window cleared its bit it has already counted that band, and the sixth window is skipped. K sets the trimmed crossover near 10 MHz with the pump unit of 1 µA and the presets of the bias taps, as fitted on transistors by the blocks bench at tt (codes 12 and 13 there, model on fitted transistor benches). Around the record of the logic bench, whose pump unit is 1.4 µA, the codes are 15 and 16 (model).
 
 The lock detector toggles a flop on each div_out edge and samples it on the falling reference edge. Lock is declared after 256 cycles without a slip and a window count of 1024 ± 1. A slip or a count outside 1024 ± 2 clears lock and sets lost_lock. After the sequence the counter runs back to back as the frequency monitor.
 
