@@ -7,10 +7,12 @@ CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 export TMPDIR ?= /tmp
 
-BENCHES := ring ring_hold tune pump blocks lock logic
-TOP     := rxpll_logic
+BENCHES   := ring ring_hold tune pump blocks lock logic
+CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
+TOP       := rxpll_logic
+RECORDS   := build/records
 
-.PHONY: setup check test lint signoff loop clean $(BENCHES)
+.PHONY: setup check test lint signoff loop crossings lock-whole clean $(BENCHES)
 
 # packages the project imports
 setup:
@@ -36,6 +38,16 @@ loop:
 	$(PYTHON) -m rxpll.ring --mid
 	$(PYTHON) -m rxpll.lock
 	$(PYTHON) -m rxpll.plots
+
+# ring and ring_hold at the crossings of the corner ranges, recorded
+crossings:
+	mkdir -p $(RECORDS)
+	for crossing in $(CROSSINGS); do \
+	    for bench in ring ring_hold; do \
+	        SIGNOFF_DIR=build/crossings/$$crossing $(PYTHON) -m rxpll.$$bench --corner $$crossing \
+	            > $(RECORDS)/$${crossing}_$$bench.txt 2>&1 || echo "$$crossing $$bench failed" >> $(RECORDS)/failures.txt; \
+	    done; \
+	done
 
 # one signoff bench at one corner
 $(BENCHES):

@@ -32,11 +32,11 @@ Nslow_tail  tail_slow  bias_slow  vss        vss  nmos_lvt  nfin=20  l=40n  $ ma
 * Band loads
 * -----------------------------------------------------------------------------
 * The stage sees about 30 fF of its own devices, the buffer input and wire, so
-* Cfixed and 31 units span 2.45 to 5.95 GHz at tt and mid-tune. That leaves
+* Cfixed and 31 units span about 2.45 to 5.9 GHz at tt and mid-tune. That leaves
 * band 0 at 4.75 GHz and band 31 at 3.25 GHz through the res_scale and
 * cap_scale spread, which moves the frequency by 0.81 to 1.29 times.
-Cfixed_p  out_p  vss      {20f*cap_scale}     $ fastest band at 5.95 GHz, tt, mid-tune
-Cfixed_n  out_n  vss      {20f*cap_scale}     $ matches Cfixed_p
+Cfixed_p  out_p  vss      {18.5f*cap_scale}   $ band 0 at mid-tune 2% over 4.75 GHz at ff with slow passives
+Cfixed_n  out_n  vss      {18.5f*cap_scale}   $ matches Cfixed_p
 Cband0_p  out_p  band0_p  {2.3f*cap_scale}    $ 2.3 fF a unit: 31 units take tt down to 2.45 GHz at mid-tune
 Cband1_p  out_p  band1_p  {4.6f*cap_scale}    $ 2 units
 Cband2_p  out_p  band2_p  {9.2f*cap_scale}    $ 4 units

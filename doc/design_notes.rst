@@ -385,6 +385,27 @@ The ring bench ran at a 1 ps step cap. At 2 ps and tt its points read
 loaded machine). Every margin of the ring rows is over a hundred times these
 shifts, so the ring bench runs at 2 ps, the step cap of the lock bench.
 
+5.16 Ring bench start at the crossings
+-------------------------------------
+
+The ring bench started p0 and p4 by .ic at vdd/2 ± kick, 0.2 V below the
+common mode that the symmetric loads hold, so the buffers' coupling
+capacitors started off their charge. At ss with fast passives (0.665 V,
+125 °C, res_scale and cap_scale 0.85) bands 0 to 4 had not settled within
+the window (3 to 4.8% period spread at 6 to 8 GHz) and the bench gave no
+figures. The ring now starts from its own operating point, with nodesets at
+vdd - 0.15 V, and a differential charge into p0 and p4 over the first 20 ps
+sets it going. Band 0 at that crossing then reads 7.01 GHz at mid-tune.
+
+5.17 Fast band short at ff with slow passives
+---------------------------------------------
+
+At ff, 0.735 V and -40 °C with res_scale and cap_scale 1.15, band 0 at
+mid-tune read 4.677 GHz against the 4.7025 GHz that the end-band row asks
+for. Cfixed is now 18.5 fF instead of 20 fF, which moves every band up by
+about 2 to 3% and leaves band 31 at mid-tune below 3.2825 GHz at every
+corner.
+
 6. Divider
 ==========
 
