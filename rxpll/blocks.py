@@ -7,6 +7,7 @@ import math
 import os
 import resource
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -189,13 +190,18 @@ def held_rows(corner, record, rows, temp, folder):
     return held
 
 
-def divider_counts(corner, record, folder):
-    """Wrong counts over the slowest and fastest ring settings."""
-    curves = plant.Plant(record)
+def divider_setting(job):
+    """(band, tune, Hz, miscounts, judged pairs) of the divider on the ring at one setting."""
+    corner, record, band, tune, folder = job
+    hz = plant.Plant(record).curve(band)(tune)
+    found, judged = divider.ring_counts(corner, Path(folder) / f"band{band:02d}", band, tune, hz)
+    return band, tune, hz, found, judged
+
+
+def divider_counts(settings):
+    """Wrong counts over the slowest and fastest ring settings, from finished setting runs."""
     wrong = 0
-    for band, tune in divider.RING_SETTINGS:
-        hz = curves.curve(band)(tune)
-        found, judged = divider.ring_counts(corner, Path(folder) / f"band{band:02d}", band, tune, hz)
+    for band, tune, hz, found, judged in settings:
         print(f"# divider on band {band} at {tune:+.1f} V ({hz / 1e9:.3f} GHz): "
               + " ".join(f"{count}/{code}" for count, code in judged))
         wrong += found
@@ -217,15 +223,22 @@ def main(argv=None):
         # more than the rest of the fit's DC work, so zero stands in here.
         record = fit.plant_record(corner, folder / "fit", offset=False)
         record["source"] = "python3 -m rxpll.blocks " + " ".join(argv if argv is not None else sys.argv[1:])
-        results = calibrate_measured(corner, record, folder, logic.calibrate)
-        rows = calibrated_rows(record, results)
-        figures = summary(rows)
-        held = {}
-        for temp in held_temperatures(corner.temp):
-            held.update({(temp, n): row for n, row in
-                         held_rows(corner, record, rows, temp, folder / f"held{temp:+.0f}").items()})
-        held_figures = summary(held)
-        wrong = None if args.no_divider else divider_counts(corner, record, folder / "divider")
+        # The two divider settings are the longest runs, so they start as
+        # soon as the fit gives their frequencies and run beside the rest.
+        with ProcessPoolExecutor(2) as pool:
+            jobs = [] if args.no_divider else [
+                pool.submit(divider_setting, (corner, record, band, tune, folder / "divider"))
+                for band, tune in divider.RING_SETTINGS]
+            results = calibrate_measured(corner, record, folder, logic.calibrate)
+            rows = calibrated_rows(record, results)
+            figures = summary(rows)
+            held = {}
+            for temp in held_temperatures(corner.temp):
+                held.update({(temp, n): row for n, row in
+                             held_rows(corner, record, rows, temp, folder / f"held{temp:+.0f}").items()})
+            held_figures = summary(held)
+            settings = [job.result() for job in jobs]
+        wrong = None if args.no_divider else divider_counts(settings)
     except (spice.SimulationError, MeasurementError, plant.PlantError, ValueError, logic.BenchError) as error:
         print(f"blocks bench failed: {error}", file=sys.stderr)
         return 1
