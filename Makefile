@@ -36,7 +36,7 @@ signoff:
 # typical closed loop and its plots
 loop:
 	$(PYTHON) -m rxpll.ring --mid
-	$(PYTHON) -m rxpll.lock
+	$(PYTHON) -m rxpll.lock --whole
 	$(PYTHON) -m rxpll.plots
 
 # ring and ring_hold at the crossings of the corner ranges, recorded
@@ -48,6 +48,14 @@ crossings:
 	            > $(RECORDS)/$${crossing}_$$bench.txt 2>&1 || echo "$$crossing $$bench failed" >> $(RECORDS)/failures.txt; \
 	    done; \
 	done
+
+# whole 40-cycle transistor lock run at every corner, recorded (make -j3)
+lock-whole: lock-whole-tt lock-whole-ss lock-whole-ff
+
+lock-whole-%:
+	mkdir -p $(RECORDS)
+	SIGNOFF_DIR=build/lock-whole/$* $(PYTHON) -m rxpll.lock --whole --corner $* \
+	    > $(RECORDS)/lock_whole_$*.txt 2>&1 || echo "lock $* failed" >> $(RECORDS)/failures.txt
 
 # one signoff bench at one corner
 $(BENCHES):
