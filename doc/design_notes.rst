@@ -100,6 +100,23 @@ With softer thresholds the reset no longer cleared the flip-flops fully, and
 the behavioural loop ran away at 133 ns. A cubic positive-feedback term makes
 each flip-flop bistable, so a partial set or clear ends on a rail.
 
+2.3 Held bandwidth read from an unsettled window
+------------------------------------------------
+
+The first held fit gave 13.3 MHz at 125 °C, because it timed the first tune
+level of each run from 0.6 ns, where the slow bands are still about 2% off,
+which steepened the held curves near -0.1 V. With the first window one
+period later the held crossover is 9.66 to 11.52 MHz at tt.
+
+2.4 Band search ties in the fit
+-------------------------------
+
+The logic's count can fall on either side of 1024 when a band is within 0.1%
+of the target, and the search then passes through other bands. The fit
+follows both branches of every such tie and measures every band that the
+search might keep. If the logic still keeps a band without a measured
+curve, the blocks bench measures it and calibrates again.
+
 3. Phase buffer
 ===============
 
@@ -229,6 +246,25 @@ fixed that.
 
 The PFD bench's operating point failed at ss and -40 °C with "timestep too
 small" at the bias gate. The bench sets gmin to 1e-13.
+
+4.8 Pump re-centred by its unit
+-------------------------------
+
+On the first ring the untrimmed loop crossed at 14.0 MHz at tt. On the new
+ring (Kvco 1.67 to 2.45 GHz/V at the lock points at tt) a 52-fin reference
+still gave 14.4 MHz, so the reference is now 70 fins and the step 1 µA, and
+mid-scale crosses near 11.0 MHz at tt. The filter zero and the phase margin
+stay where they were (about 60° at tt). A 54-fin reference made the pump
+bench's operating point with UP and DN both on fail to converge at ss. The
+trim constant of the logic moved from 8400 to 11000 with the unit.
+
+4.9 False operating point of the DN side
+----------------------------------------
+
+At 125 °C the DN operating point of code 4 once settled in a false state
+(13.3 µA against 20.5 µA UP). The fit's check of the bit currents against
+codes 15 and 31 caught it. The DC deck now runs the UP current only, which
+equals the DN current at zero differential.
 
 5. Ring and tune V-to-I
 =======================
@@ -438,6 +474,24 @@ bench driver's middle node at ff. The divider bench keeps a maximum step of
 From an arbitrary power-up state up to three output periods can be miscounted.
 The bench skips one period, so a slower start shows as a wrong count.
 
+6.5 Modulus written just after an output edge
+---------------------------------------------
+
+With div_mod written just after a rising edge of div_out, as the logic does,
+the next divider period mixes the codes, because bit 4 acts within that
+period and bits 0 and 1 a period later. At tt on band 31 at -0.2 V the change
+from 15 to 16 gave 19 and from 19 to 13 gave 15. This is harmless in the
+PLL, because the logic waits 256 reference cycles after every change, so the
+divider bench holds each code for two divider periods and judges the
+second.
+
+6.6 Divider bench step cap
+--------------------------
+
+The divider on the ring stopped with "Timestep too small" at a 4 ps cap at
+the slowest setting and at 3 ps at the fastest, so it runs at 2 ps. The two
+settings run side by side with the calibration.
+
 7. Lock bench
 =============
 
@@ -516,6 +570,49 @@ full load: ring lock point 7.5, common-mode level 3.4, two 22 ns free runs
 14.7, the 182 ns lock run 49.0 and the PFD offset bench 4.4. The whole
 closed-loop run is over 30 minutes a corner, so the specification's two runs
 stand in its place in CI (section 7.9), and the whole run is a make target.
+
+7.9 Split runs in CI
+--------------------
+
+The lock bench now runs the specification's two split runs at every corner.
+The settling run has the bias, PFD, pump at mid-scale trim, filter and tune
+V-to-I on transistors and a phase-integrator oscillator and divider fitted
+from the ring bench (band search and two ring points). It gives wander,
+static phase, spur, model agreement and the common-mode drift. The ten-cycle
+run is the whole transistor deck at the ring bench's lock tune. A 6 ns free
+run gives the divider's first edge, the run is repeated with the reference
+edge on it, and ten reference cycles show the count of ph0 periods in each
+divider period and the sign of each correction. It also gives the power. The
+whole 40-cycle transistor run is `make lock-whole`.
+
+7.10 Settling run step cap
+--------------------------
+
+At a 5 ps cap the settling run stopped with "Timestep too small" at the
+reference driver's input on a falling edge, with every source shape, a
+capacitor on the source node and gear. The whole deck stops in the same way
+at 4 ps. The settling run therefore keeps the 2 ps cap of the transistor
+runs and costs about 10 CPU-minutes for 160 ns.
+
+7.11 Static phase in lock
+-------------------------
+
+The settling run settles with fb 0.9 (ss) to 1.6 ps (ff) early, where the
+PFD bench gives a static offset of -0.14 to -0.97 ps. The difference, about
+0.7 ps, is the same as in the whole transistor run at tt, so it sits in the
+PFD, pump and filter in lock and not in the ring or divider. It is not
+explained yet. Model agreement is 1.3 to 3.3% with it.
+
+7.12 Sign of a correction
+-------------------------
+
+The change of the differential control across a reference edge is read from
+the differential charge on C1 and C2 half a period before and after the
+edge, so the redistribution through R does not mask it. Cycles with an
+error under 2 ps are not judged, and a run with no cycle to judge fails. The
+whole deck at the ring bench's lock tune runs 10 to 20 MHz slow, so the
+error grows to 36 to 144 ps over the ten cycles and every cycle after the
+first is judged.
 
 8. Logic
 ========
