@@ -20,14 +20,15 @@ PLOTS = spice.ROOT / "doc" / "plots"
 def tuning_curves(path, out):
     table = np.genfromtxt(path, delimiter=",", names=True)
     figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
-    for band in np.unique(table["band"]):
+    bands = np.unique(table["band"])
+    for band in bands:
         rows = table[table["band"] == band]
         order = np.argsort(rows["tune_v"])
         axes.plot(rows["tune_v"][order], rows["frequency_hz"][order] / 1e9, color="tab:blue", linewidth=0.8)
     axes.axhspan(3.25, 4.75, color="tab:green", alpha=0.1)
     axes.set_xlabel("differential tune (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Ring tuning curves, 32 bands, tt (schematic)")
+    axes.set_title(f"Ring tuning curves, {len(bands)} of 32 bands, tt (schematic)")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)
