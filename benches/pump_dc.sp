@@ -79,6 +79,8 @@ foreach code 0 1 2 4 8 16 15 31
 end
 
 * presets with the pump idle: mid-scale (1), tune low (2), tune high (3)
+* The sweep spans twice the presets' ±0.09 V. From -0.3 V the operating point
+* of the tune-low preset did not converge at ss (bias gate).
 alter vup_in dc = 0
 alter vdn_in dc = 0
 foreach mode 1 2 3
@@ -86,7 +88,7 @@ foreach mode 1 2 3
   let preset1_level = supply * ($mode ge 2)
   alter vpreset0 dc = $&preset0_level
   alter vpreset1 dc = $&preset1_level
-  dc vdiff -0.3 0.3 0.02
+  dc vdiff -0.2 0.2 0.02
   wrdata preset_{$mode}.txt i(vdiff)
 end
 print supply

@@ -85,16 +85,12 @@ xdiv7    vdd_div   0  ph7  div_load
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-* The ring starts from its own operating point, and a differential charge of
-* kick x 100 fC into p0 and out of p4 over the first 20 ps sets it going. Its
-* common mode therefore starts where the loads hold it, and the buffers'
-* coupling capacitors start charged for the middle of the swing. A kick by .ic
-* at vdd/2 started the common mode 0.2 V low, and at ss with fast passives the
-* fast bands had not settled within the window.
-.nodeset v(p0)={vdd-0.15} v(p1)={vdd-0.15} v(p2)={vdd-0.15} v(p3)={vdd-0.15}
-+        v(p4)={vdd-0.15} v(p5)={vdd-0.15} v(p6)={vdd-0.15} v(p7)={vdd-0.15}
-ikick_p  0   p0  pwl(0 0 2p {kick*5m} 18p {kick*5m} 20p 0)
-ikick_n  p4  0   pwl(0 0 2p {kick*5m} 18p {kick*5m} 20p 0)
+* The ring starts from a differential kick of 2 x kick on stage 0. Its other
+* nodes start at their operating point, so the buffers' coupling capacitors
+* start charged for the average of the swing.
+.nodeset v(p0)={vdd/2} v(p1)={vdd/2} v(p2)={vdd/2} v(p3)={vdd/2}
++        v(p4)={vdd/2} v(p5)={vdd/2} v(p6)={vdd/2} v(p7)={vdd/2}
+.ic v(p0)={vdd/2+kick} v(p4)={vdd/2-kick}
 
 * rshunt (1 GOhm at every node) lets the operating point converge with the
 * floating plates of the unselected band capacitors.

@@ -421,17 +421,19 @@ The ring bench ran at a 1 ps step cap. At 2 ps and tt its points read
 loaded machine). Every margin of the ring rows is over a hundred times these
 shifts, so the ring bench runs at 2 ps, the step cap of the lock bench.
 
-5.16 Ring bench start at the crossings
--------------------------------------
+5.16 Ring bench at ss with fast passives
+---------------------------------------
 
-The ring bench started p0 and p4 by .ic at vdd/2 ± kick, 0.2 V below the
-common mode that the symmetric loads hold, so the buffers' coupling
-capacitors started off their charge. At ss with fast passives (0.665 V,
-125 °C, res_scale and cap_scale 0.85) bands 0 to 4 had not settled within
-the window (3 to 4.8% period spread at 6 to 8 GHz) and the bench gave no
-figures. The ring now starts from its own operating point, with nodesets at
-vdd - 0.15 V, and a differential charge into p0 and p4 over the first 20 ps
-sets it going. Band 0 at that crossing then reads 7.01 GHz at mid-tune.
+The ring bench starts p0 and p4 by .ic at vdd/2 ± kick, about 0.2 V below
+the common mode that the symmetric loads hold. At ss with fast passives
+(0.665 V, 125 °C, res_scale and cap_scale 0.85) bands 0 to 4 had not settled
+within the window (3 to 4.8% period spread at 6 to 8 GHz), and the bench gave
+no figures. A start from the ring's own operating point with a current kick
+settled there, but its operating point failed at ss (band 1 at -0.2 V), and
+a kick about vdd - 0.15 V left ss unsettled at bands 0 and 1. The bench keeps
+the kick about vdd/2, and the crossing is listed as open. It is a bench
+limit, because the ring runs there (band 0 at 7.3 GHz and band 23 at 3.35 GHz
+from the other two starts).
 
 5.17 Fast band short at ff with slow passives
 ---------------------------------------------
