@@ -444,6 +444,17 @@ for. Cfixed is now 18.5 fF instead of 20 fF, which moves every band up by
 about 2 to 3% and leaves band 31 at mid-tune below 3.2825 GHz at every
 corner.
 
+5.18 Tune bench band walk at ss
+-------------------------------
+
+In the CI run at ss the tune bench stopped with three ring edges where it
+needs four, because its runs were sized for 4 GHz while its walk toward the
+band nearest 4 GHz started at band 11, which runs at 3.29 GHz at ss. With
+longer runs its walk then jumped past the target (bands 11, 10, 9, 3, 2, 1),
+since its step guess assumed the old 2% band step. The runs are now sized for
+two thirds of 4 GHz, and the band is found by the same binary search with a
+sixth window as the logic's.
+
 6. Divider
 ==========
 
@@ -615,6 +626,16 @@ error under 2 ps are not judged, and a run with no cycle to judge fails. The
 whole deck at the ring bench's lock tune runs 10 to 20 MHz slow, so the
 error grows to 36 to 144 ps over the ten cycles and every cycle after the
 first is judged.
+
+7.13 Lock lost around the ff model at N = 13 and 14
+---------------------------------------------------
+
+In the CI run the blocks bench at ff found the logic locked at N = 15 to 19
+but not at N = 13 and 14 (bands 29 and 25, trim 13). The logic had declared
+lock, then set lost_lock, and the monitor read 1025 (3253 MHz). The cause is
+not found yet, and the rows that depend on it stand on the pending list. The
+same run counted 11 for one period at ff's slowest divider setting, where the
+run appears to end before the second period of the last code.
 
 8. Logic
 ========

@@ -13,9 +13,6 @@ from rxpll import ring, spice
 from rxpll.ring import MeasurementError
 
 TARGET_HZ = 4.0e9
-FIRST_BAND = 11
-BAND_STEP = 0.02                # rough frequency step of one band, for the first guess only
-SEARCH_RUNS = 6
 
 DELTA = 0.1                     # differential tune step each side of mid-scale
 CM_STEP = 0.1                   # common-mode offset each side of vdd/2
@@ -189,44 +186,13 @@ def operating_points(corner, folder):
 
 def timed(corner, band, tune, cm, folder):
     """(frequency over the whole window, over its late half) in Hz."""
-    hz, _ = ring.point(corner, band, tune, folder, START, PERIODS, hz=TARGET_HZ, cm=cm)
+    # Runs are sized for two thirds of the target, because the walk to the
+    # nearest band starts far from it (ss gave three edges at 4 GHz sizing).
+    hz, _ = ring.point(corner, band, tune, folder, START, PERIODS, hz=TARGET_HZ / 1.5, cm=cm)
     time, ph0, _ = spice.read_table(Path(folder) / "waves.txt", 2)
     stop = time[-1]
     late = ring.frequency(time, ph0, stop - (stop - START) / 2, min_periods=1)
     return hz, late
-
-
-def nearest_band(measure, target_hz=TARGET_HZ):
-    """Band whose mid-scale frequency is nearest target_hz, from a guess walked toward it.
-
-    measure(band) gives the mid-scale frequency. Higher codes are slower. The
-    walk ends with the two bands on either side of the target, as the
-    calibration's last window does.
-    """
-    mid = {}
-
-    def at(band):
-        if band not in mid:
-            mid[band] = measure(band)
-            if not math.isfinite(mid[band]) or mid[band] <= 0:
-                raise MeasurementError(f"band {band} has no mid-scale frequency")
-        return mid[band]
-
-    band = FIRST_BAND
-    for _ in range(SEARCH_RUNS):
-        hz = at(band)
-        side = 1 if hz > target_hz else -1
-        neighbour = band + side
-        if not 0 <= neighbour < ring.BANDS:
-            return band, mid
-        if neighbour in mid and (mid[neighbour] > target_hz) != (hz > target_hz):
-            return ring.pick_band({band: hz, neighbour: mid[neighbour]}, target_hz), mid
-        steps = max(1, round(abs(math.log(hz / target_hz)) / BAND_STEP))
-        if steps == 1 or band + side * steps in mid:
-            band = neighbour
-        else:
-            band = min(max(band + side * steps, 0), ring.BANDS - 1)
-    raise MeasurementError(f"no band pair around {target_hz / 1e9:.3f} GHz within {SEARCH_RUNS} runs")
 
 
 def ring_figures(corner, folder):
@@ -239,7 +205,7 @@ def ring_figures(corner, folder):
             runs[key] = timed(corner, band, tune, cm, folder / f"band{band:02d}_tune{tune:+.2f}_cm{cm:+.2f}")
         return runs[key][0]
 
-    band, _ = nearest_band(lambda band: run(band, 0.0, 0.0))
+    band, _ = ring.search_band(lambda band: run(band, 0.0, 0.0), TARGET_HZ)
     whole = {(tune, cm): run(band, tune, cm) for tune, cm in
              ((-DELTA, 0.0), (DELTA, 0.0), (0.0, -CM_STEP), (0.0, 0.0), (0.0, CM_STEP))}
     late = {(tune, cm): runs[(band, tune, cm)][1] for tune, cm in whole}
