@@ -411,7 +411,7 @@ diodes and their mirror outputs are now 16 fins, which raises the drains by
 about 30 mV and the split there to 29.6 µA.
 
 5.15 Ring bench step cap
------------------------
+------------------------
 
 The ring bench ran at a 1 ps step cap. At 2 ps and tt its points read
 4.010637 against 4.011590 GHz (band 10, mid-tune, -238 ppm), 6.425 against
@@ -422,7 +422,7 @@ loaded machine). Every margin of the ring rows is over a hundred times these
 shifts, so the ring bench runs at 2 ps, the step cap of the lock bench.
 
 5.16 Ring bench at ss with fast passives
----------------------------------------
+----------------------------------------
 
 The ring bench starts p0 and p4 by .ic at vdd/2 ± kick, about 0.2 V below
 the common mode that the symmetric loads hold. At ss with fast passives
