@@ -10,28 +10,49 @@ delivers eight phases, 45 degrees apart, from 3.25 to 4.75 GHz to the four
 lanes of a serial-link macro. It is an integer-N charge-pump loop on ASAP7
 low-threshold FinFETs (nmos_lvt, pmos_lvt), supplied at 0.7 V ±5% and
 specified from -40 to 125 °C. Every analog block is a hand-written transistor
-subcircuit.
+subcircuit, and the calibration and monitor logic is synthesisable
+SystemVerilog.
 
 The oscillator is a four-stage differential ring with one twist. Each stage is
-an NMOS pair on a 1.2 mA tail with replica-biased PMOS loads. Coarse frequency
-is set by 32 bands of binary-weighted switched capacitors on every output, and
-a higher band code gives a lower frequency. Fine tuning uses no varactor. Each
-stage carries a signed transconductor, a fast and a slow pair both fed from
-the stage two positions back (90 degrees earlier). The tune currents itune_p
-and itune_n are the tails of those two pairs, so steering current from one to
-the other moves the stage's net feed-forward transconductance from positive
-(faster) to negative (slower). A degenerated V-to-I converts the differential
-control voltage ctrl_p - ctrl_n into the two tune currents, and a common-mode
-move of the control pair leaves their split alone to first order.
+an NMOS pair on a tail of about 600 µA at tt with symmetric PMOS loads, a
+current-source load with an equal diode across it, so the low level sits one
+load Vsg below vdd at any supply and the swing is about 0.2 V a side. Coarse
+frequency is set by 32 bands of binary-weighted switched capacitors on every
+output, and a higher band code gives a lower frequency. Fine tuning uses no
+varactor. Each stage carries a signed transconductor, a fast and a slow pair
+both fed from the stage two positions back (90 degrees earlier). The tune
+currents itune_p and itune_n are the tails of those two pairs, so steering
+current from one to the other moves the stage's net feed-forward
+transconductance from positive (faster) to negative (slower). The fine range
+is about ±10% at ±0.2 V of differential tune.
+
+The tune V-to-I is a degenerated NMOS pair whose current difference is
+mirrored onto two fixed currents, so itune_p + itune_n is set by the bias and
+does not follow the control's common mode, even where the pair's own sinks
+leave saturation.
+
+The bias holds a PTAT loop (ΔVgs over a resistor) and a CTAT loop (the Vgs of
+a low-density device over a resistor). The ring mix (4 parts PTAT to 17 CTAT)
+feeds the ring tail and the V-to-I, and it falls about 29% from -40 to 125 °C,
+as much as the ring's devices speed up, so the frequency at a fixed band is
+flat over temperature. The flat mix (10 to 11) feeds the pump unit and the
+preset taps and stays within 2% over temperature. No branch is referenced to
+the supply. vcm is vdd/2 from a resistive divider.
 
 The loop is closed by a tri-state PFD with NAND reset, a differential
 current-steering pump with CMFB and a passive filter on each side. Icp is
-(16 + trim) × 1.4 µA of the bias current's mirror, so mid-scale is about
-45 µA. The filter has R = 9 kΩ in series with C1 = 8.5 pF and C2 = 0.35 pF in
-shunt on each side. The divider is four TSPC 2/3 cells with range extension,
-clocked from ph0, with equal dummy loads on ph1 to ph7. The bias is a
-resistor-referenced beta multiplier with a start-up leg. It also makes
-vcm = vdd/2 from a resistive divider and the preset taps vcm ± 50 mV.
+(16 + trim) × 1 µA of the flat mix's mirror, about 31 µA at mid-scale. The
+filter has R = 9 kΩ in series with C1 = 8.5 pF and C2 = 0.35 pF in shunt on
+each side. The divider is four TSPC 2/3 cells with range extension, clocked
+from ph0, with equal dummy loads on ph1 to ph7.
+
+The logic calibrates the loop after reset. A binary search with a sixth
+window picks the band whose count over 1024 reference cycles is nearest 1024
+at mid-scale tune. The trim then counts four windows at each tune preset and
+sets the pump code from the count difference, code = clamp(round(11000 /
+Δcount) − 16, 0, 31), which holds the crossover near 10 MHz whatever the
+resistor spread, bias current, N and Kvco. The loop is then closed and lock
+is declared. The same counter serves as the frequency monitor.
 
 2. Pins
 =======
@@ -47,13 +68,52 @@ ref_in            input      250 MHz reference
 ph0 to ph7        output     Eight phases, 45 degrees apart, to the lane wires
 div_out           output     Divided clock to the logic and the PFD
 band[4:0]         input      Band code, 0 fastest
-trim[4:0]         input      Pump current code, Icp = (16 + trim) × 1.4 µA
-div_mod[4:0]      input      N in binary, 8 to 31; bit 4 high selects four cells
+trim[4:0]         input      Pump current code, Icp = (16 + trim) × 1 µA
+div_mod[4:0]      input      N in binary, 13 to 19; bit 4 high selects four cells
 pfd_en            input      Low holds both PFD flip-flops in reset
 preset[1:0]       input      00 loop closed, 01 mid-scale, 10 tune low, 11 tune high
 ================  =========  ====================================================
 
-3. Operating conditions
+The ports of the logic's top level, rxpll_logic, are listed in the following
+table. It runs on the reference clock.
+
+================  =========  ====================================================
+Port              Direction  Description
+================  =========  ====================================================
+ref_clk           input      250 MHz reference
+rst_n             input      Asynchronous reset, released on each clock
+div_out           input      Divided clock from pll_core
+reg_addr[2:0]     input      Register address
+reg_wdata[15:0]   input      Write data
+reg_write         input      Write strobe, one reference cycle
+reg_rdata[15:0]   output     Read data, one cycle after reg_addr
+band, trim,       output     The pll_core codes above
+div_mod, pfd_en,
+preset
+================  =========  ====================================================
+
+3. Registers
+============
+
+The registers are given in the following table. A DIVIDE write outside 13 to
+19 is refused whole, keeps the old N and sets bad_n.
+
+=======  ======  ===================================================================
+Address  Name    Fields
+=======  ======  ===================================================================
+0        CTRL    0 enable, 1 start (self-clearing), 2 band override, 3 trim override,
+                 4 open loop
+1        DIVIDE  4:0 N, 13 to 19 (reset 16)
+2        BAND    4:0 override on write, band in use on read
+3        TRIM    4:0 override on write, trim in use on read
+4        STATUS  0 locked, 1 lost_lock (sticky, write 1 to clear), 2 cal_done,
+                 3 cal_fail, 4 band_out_of_range, 5 trim_limit, 6 bad_n, 11:8 state
+5        COUNT   11:0 last monitor count
+6        FREQ    15:0 output frequency in MHz, count × N × 250 / 1024
+7        KVCO    15:0 count difference measured by the trim
+=======  ======  ===================================================================
+
+4. Operating conditions
 =======================
 
 Every figure is given at one of the corners in the following table. The kit
@@ -70,61 +130,277 @@ ss      ss       0.665    125               1.15       1.15
 ff      ff       0.735    -40               0.85       0.85
 ======  =======  =======  ================  =========  =========
 
-4. Results
+The crossings in the following table are run once a block outside CI
+(`make crossings`).
+
+==================  =======  =======  ================  =========  =========
+Crossing            Process  vdd (V)  Temperature (°C)  res_scale  cap_scale
+==================  =======  =======  ================  =========  =========
+slow_cold           ss       0.665    -40               1.15       1.15
+fast_hot_low        ff       0.665    125               0.85       0.85
+slow_fast_passives  ss       0.665    125               0.85       0.85
+fast_slow_passives  ff       0.735    -40               1.15       1.15
+==================  =======  =======  ================  =========  =========
+
+5. Results
 ==========
 
-The rows of the specification, with the run behind each figure, are tabled
-in the README. The block figures below come from the block benches, run on the
-schematic at each corner as named, and explain those rows.
+The rows of the specification at every corner, with the run behind each
+figure, are tabled in the README. The tables below give the block figures
+behind them. Every figure comes from the schematic (transistor netlists with
+estimated wire loads, nothing extracted) unless it says model.
 
-The oscillator and pump figures are given in the following table.
+5.1 Oscillator and pump
+-----------------------
 
-=======================================  ========  ========  ========  =========================
-Figure                                   tt        ss        ff        Run
-=======================================  ========  ========  ========  =========================
-Band picked for 4 GHz                    11        14        16        lock bench, ring search
-Local Kvco at the lock point (GHz/V)     1.77      1.87      1.51      lock bench, ring bisection
-Kvco, band 0 / band 31 secant (GHz/V)    1.92/1.19                     ring bench, tt
-Ring and V-to-I current (mA)             4.30                          ring bench, tt, band 11
-Icp at trim 16 (µA)                      47.0      55.9      44.2      pump bench
-Charge gain in pulses (µA)               43.1      51.3      40.7      pump bench
-Icp at trim 0 and 31, share of trim 16   0.50/1.46                     pump bench, tt
-Least voltage across a pump source (V)   0.209     0.173     0.235     pump bench
-PFD reset pulse (ps)                     62.7      83.4      49.4      pump bench
-PFD and pump static offset (ps)          -0.27     -0.33     -0.26     pump bench, tune 0
-PFD and pump power (µW)                  114       129       113       pump bench
-=======================================  ========  ========  ========  =========================
+The oscillator, tune and pump figures at each corner are given in the
+following table, from the ring, ring_hold, tune and pump benches of the CI
+run of commit e3253e3 (schematic). The ring bench reads the overlap on the
+bands 0 to 4, 7, 8, 15, 16, 23, 24, 30 and 31, which hold the largest steps
+and the carries of the band code. A run over all 32 bands at tt (commit
+45348f4) gave the same worst pair, bands 1 and 2.
 
-The power at tt splits as in the following table. The whole loop's figure is
-the lock bench's, and the parts are the block benches' at 4 GHz.
+==========================================  =======  =======  =======  =========
+Figure                                      tt       ss       ff       Bench
+==========================================  =======  =======  =======  =========
+Lowest frequency, band 31 at -0.2 V (GHz)   2.189    1.743    2.829    ring
+Highest frequency, band 0 at +0.2 V (GHz)   6.598    5.693    7.851    ring
+Band 0 at mid-tune (GHz)                    5.999    5.101    7.092    ring
+Band 31 at mid-tune (GHz)                   2.444    1.966    3.142    ring
+Worst adjacent overlap (%)                  79.2     81.1     81.4     ring
+Band step over fine range                   0.208    0.189    0.186    ring
+Kvco, band 0 (GHz/V)                        3.04     2.92     3.56     ring
+Kvco, band 16 (GHz/V)                       1.81     1.64     2.23     ring
+Kvco, band 31 (GHz/V)                       1.28     1.13     1.61     ring
+band_hold margin (MHz)                      274.1    219.8    219.9    ring_hold
+Slowest band at tune-low preset (GHz)       2.323    1.846    2.999    ring_hold
+Fastest band at tune-high preset (GHz)      6.294    5.394    7.430    ring_hold
+Differential over common-mode slope         7010     1447     831      tune
+Differential slope (GHz/V)                  2.131    2.394    2.024    tune
+Least V-to-I output device margin (mV)      146      97       176      tune
+Least V-to-I pair sink margin (mV)          -100     -108     -87      tune
+Least pump source or sink voltage (V)       0.222    0.205    0.240    pump
+Icp at trim 16 (µA)                         31.5     28.4     36.6     pump
+PFD reset pulse (ps)                        62.5     83.1     49.3     pump
+PFD and pump static offset (ps)             -0.28    -0.34    -0.26    pump
+==========================================  =======  =======  =======  =========
 
-========================================  ===========  ===========================
-Block                                     Power (mW)   Run
-========================================  ===========  ===========================
-Ring and tune V-to-I                      3.0          ring bench, band 11
-Four phase buffers into their lane loads  1.95         phase buffer bench
-Bias                                      0.10         bias bench
-PFD and pump                              0.11         pump bench
-Divider                                   0.02         divider bench
-Whole loop in lock                        4.64         lock bench
-========================================  ===========  ===========================
+The tune bench stopped at ss in that CI run (design notes, section 5.18).
+Its figures above come from the fixed bench of commit f38ce30 at every
+corner (`python3 -m rxpll.tune --corner C`, outside signoff). The CI run's
+old bench gave 3488 at tt and 3297 at ff.
 
-The ring's band coverage at tune ±0.2 V is 2.74 to 5.30 GHz at tt, 2.85 to
-5.81 GHz at ss and 3.06 to 5.52 GHz at ff, against 3.25 to 4.75 GHz. A band
-step is at most about 2% of frequency against a fine range of about 16%, so
-adjacent bands overlap by 86 to 87%. With doubled wire loads the fastest band
-falls by 2.0% and the slowest at ff by 0.6% (ring bench ends, schematic).
-At a fixed process the frequency rises by about 64% from -40 to 125 °C, so a
-band picked at one end of the temperature range does not reach 4 GHz at the
-other. The band_hold row fails, and the range rows fail at the crossings
-(ss at -40 °C, ff at 125 °C).
+The ring holds its band over temperature and supply. At tt, band 10 at
+mid-tune reads 3.942, 4.012 and 4.000 GHz at -40, 25 and 125 °C, and supply
+pushing is 1.05 to 1.69 GHz/V at a fixed band (ring bench deck, commit
+45348f4). The ring and tune V-to-I draw about 2.8 mA at tt.
 
-5. Caveats
+5.2 Bias
+--------
+
+The bias mixes over temperature are given in the following table, from the
+bias bench (`python3 -m rxpll.bias CORNER`, a steady copy of the bias swept
+over temperature at the corner's process, supply and passives, commit
+45348f4). The ring mix is read into the bench's own load, which reads 3 to 6%
+above the ring's diode.
+
+======  ====================================  =======  ====================================  =======  =========
+Corner  Ring mix at -40, 25, 125 °C (µA)      Change   Flat mix at -40, 25, 125 °C (µA)      Change   Taps (mV)
+======  ====================================  =======  ====================================  =======  =========
+tt      10.23, 9.32, 7.48                     -29.4%   9.13, 9.21, 9.20                      +0.8%    45.1, 47.4
+ss      9.01, 8.30, 6.84                      -26.2%   7.98, 8.11, 8.16                      +2.2%    46.0, 48.6
+ff      11.92, 10.78, 8.52                    -31.5%   10.74, 10.80, 10.73                   -0.1%    44.4, 47.0
+======  ====================================  =======  ====================================  =======  =========
+
+
+5.3 Crossings
+-------------
+
+The ring and ring_hold benches were run once at each crossing (`make
+crossings`, commit a82bf3f, whose ring bench started the ring from its own
+operating point with a current kick; the circuits are those of this
+release). The figures are given in the following table. The crossing with
+slow devices and fast passives gave no figures, because the fast bands did
+not settle within the ring bench's window (design notes, section 5.16), and
+it stands on the pending list.
+
+==================  ==========  ==========  ===========  ==============  ==============  ===========
+Crossing            fmin (GHz)  fmax (GHz)  Overlap (%)  Band 0 at mid   Band 31 at mid  band_hold
+                                                         (GHz)           (GHz)           (MHz)
+==================  ==========  ==========  ===========  ==============  ==============  ===========
+slow_cold           1.666       5.581       78.1         5.037           1.862           220.7
+fast_hot_low        2.731       7.538       86.9         6.712           3.106           264.8
+fast_slow_passives  1.739       5.383       78.4         4.894           1.926           277.3
+slow_fast_passives  no figures  no figures  no figures   no figures      no figures      no figures
+==================  ==========  ==========  ===========  ==============  ==============  ===========
+
+5.4 Loop after trim
+-------------------
+
+The blocks bench fits the core model to the transistor benches at the
+corner (tuning curves of the bands that the search visits, the preset tunes
+through the real taps, the pump current of every code and the filter as the
+netlist gives it), runs the logic in Icarus around it for N = 13 to 19, and
+computes the loop figures at the local Kvco of each lock point with the code
+that the logic returns. The held figures freeze each N's band and code and
+refit at the other end of the temperature range (tt: -40 and 125 °C, ss:
+-40 °C, ff: 125 °C). The loop figures come from the model on fitted
+transistor benches, and the divider counts from the transistor divider on
+the ring at its slowest and fastest setting (CI run of commit e3253e3).
+
+====================================  =======  =======  =======
+Figure                                tt       ss       ff
+====================================  =======  =======  =======
+Trimmed crossover, least (MHz)        9.84     8.42     0.00
+Trimmed crossover, greatest (MHz)     10.07    10.48    10.32
+Least phase margin (deg)              60.2     59.2     0.0
+Closed-loop -3 dB, least (MHz)        16.6     14.0     16.5
+Closed-loop -3 dB, greatest (MHz)     17.1     18.5     17.1
+Least trim distance from a clamp      12       9        -1
+Held crossover, least (MHz)           9.31     9.99     0.00
+Held crossover, greatest (MHz)        11.86    11.03    11.46
+Held phase margin (deg)               58.8     58.4     0.0
+Divider miscounts                     0        0        2
+Trim code, N = 13                     12       9        13
+Trim code, N = 14                     12       9        13
+Trim code, N = 15                     12       10       14
+Trim code, N = 16                     12       10       13
+Trim code, N = 17                     12       10       13
+Trim code, N = 18                     12       11       13
+Trim code, N = 19                     12       11       13
+====================================  =======  =======  =======
+
+At ff the logic declared lock around the fitted model at N = 13 and 14 and
+then lost it, which the bench prints as a crossover and margin of 0, and the
+divider at ff's slowest setting miscounted twice at the end of its run
+(design notes, section 7.13). Both stand on the pending list. At ff, N = 15
+to 19 cross at 9.99 to 10.32 MHz with 58.9° of margin.
+
+5.5 Phase buffer
+----------------
+
+The phase buffer's figures are given in the following table, from the phase
+buffer bench (`python3 -m rxpll.buffer CORNER`, commit c4828fc, whose ring has
+the symmetric loads but the earlier Cfixed of 20 fF). The bench drives one
+buffer at the ring's measured swing, mean and edge through the ring stage's
+output resistance, loaded by two lane loads and two divider inputs, and reads
+after the self-bias has settled. Power is for four buffers.
+
+======  =====  ==================  ==========  =========  ========  ==========  ==========
+Corner  GHz    Swing, mean (V)     Delay (ps)  Skew (ps)  Duty (%)  Power (mW)  Settle (ns)
+======  =====  ==================  ==========  =========  ========  ==========  ==========
+tt      3.25   0.571, 0.526        26.35       0.27       49.91     1.51        4.9
+tt      4.75   0.571, 0.526        26.62       0.31       49.85     1.95        4.8
+ss      3.25   0.430, 0.517        36.51       0.86       49.72     1.44        5.5
+ss      4.75   0.432, 0.517        35.78       0.87       49.58     1.82        5.5
+ff      3.25   0.637, 0.547        18.64       0.07       50.02     1.87        3.7
+ff      4.75   0.636, 0.547        20.00       0.03       50.01     2.38        3.8
+======  =====  ==================  ==========  =========  ========  ==========  ==========
+
+
+5.6 Lock
+--------
+
+The lock figures at each corner are given in the following table, from the
+lock bench of the CI run of commit e3253e3. The whole 40-cycle transistor
+run takes over 30 CPU-minutes a corner, so the specification's two runs
+stand in its place. S is the settling run (bias, PFD, pump, filter and tune
+V-to-I on transistors, behavioural ring and divider fitted at the corner,
+released 20 ps off lock). T is ten reference cycles of the whole transistor
+core, started in lock.
+
+==============================  =======  =======  =======  ====
+Figure                          tt       ss       ff       Run
+==============================  =======  =======  =======  ====
+Band                            11       6        19       S
+Local Kvco (GHz/V)              2.097    2.361    1.946    S
+First error (ps)                19.64    19.55    19.67    S
+Wander, last 16 cycles (ps)     0.85     0.48     1.43     S
+Static phase (ps)               0.07     0.80     0.66     S
+Reference spur (dBc)            -73.5    -75.9    -72.0    S
+Model agreement (%)             2.2      1.6      3.8      S
+Common-mode drift (mV)          0.039    0.032    0.058    S
+Count errors                    0        0        0        T
+Sign errors                     0        0        0        T
+Cycles judged for sign          9        9        9        T
+Power (mW)                      3.87     3.20     4.96     T
+Bench CPU (s)                   1523     1498     1558
+==============================  =======  =======  =======  ====
+
+The whole 40-cycle transistor run (`make lock-whole`) was run at tt on
+commit f40f45d, whose circuits differ from this release only in Cfixed
+(20 fF against 18.5 fF). Released 19.96 ps off lock on band 10, it gave a
+wander of 1.07 ps, a static phase of 0.95 ps, a spur of -71.5 dBc, 3.87 mW
+and a model agreement of 13.2% (schematic, model against schematic), in
+75 CPU-minutes. Its phase error is plotted in doc/plots/lock_transient.png.
+The ss and ff whole runs were not made. The tuning curves in
+doc/plots/tuning_curves.png come from the ring bench of the CI run of commit
+e3253e3.
+
+5.7 Logic
+---------
+
+The logic bench runs the logic in Icarus around the core model with the
+record tests/cases/plant_tt.json (`python3 -m rxpll.logic`, commit 51ec6fe,
+model). Its cases are given in the following table. Every case passed,
+failures = 0, monitor_error_pct = 0.0272, range_flag_misses = 0 and
+reset_unknown_bits = 0, in 62 CPU-seconds. The record's tuning curves were
+typed from the first ring's tt figures, with a pump unit of 1.4 µA, so the
+trim codes here (15 and 16) differ from those that the blocks bench returns
+around the fitted transistor benches (12 and 13 at tt).
+
+=======================  ======  =====================================================================
+Case                     Result  Detail
+=======================  ======  =====================================================================
+reset                    pass    every output bit known in and after reset
+lock_n13 to lock_n19     pass    bands 24, 19, 15, 11, 7, 4, 2, trim 15 or 16, count 1024, locked
+just_above_mid_band11    pass    band 11 kept, locked
+just_below_mid_band11    pass    band 11 kept, locked
+just_above_mid_band12    pass    band 12 kept (sixth window), locked
+just_below_mid_band12    pass    band 12 kept, locked
+beyond_fast_end          pass    band 0, count 952, cal_fail and band_out_of_range
+beyond_slow_end          pass    band 31, count 1126, cal_fail and band_out_of_range
+inside_fast_end          pass    band 0, locked at 4750 MHz, no flag
+inside_slow_end          pass    band 31, locked at 3250 MHz, no flag
+dead_tune                pass    KVCO 0, trim 31, cal_fail and trim_limit
+kvco_three_times_high    pass    KVCO 1039, trim 0, cal_fail and trim_limit
+kvco_three_times_low     pass    KVCO 115, trim 31, cal_fail and trim_limit
+refused_n                pass    20, 12, 0, 0x0110 and 0xffff refused with 17 kept, then 19 taken
+frequency_step           pass    lost_lock set, kept through relock, cleared by writing 1
+cold_start               pass    from -0.3 V through mid-scale to lock
+lock_timeout             pass    cal_fail 64.3 windows after loop closure
+overrides                pass    band 12 and trim 5 kept, locked
+open_loop                pass    band 11, trim 16, held at mid-scale, cal_done
+=======================  ======  =====================================================================
+
+The planted logic fault (the sixth window counting the band on the wrong
+side of the target) fails two cases, lock_n19 and just_above_mid_band12.
+
+6. Caveats
 ==========
 
-The jitter, loop bandwidth and phase margin rows, the phase spacing over
-mismatch and the logic rows are not built yet and stand on the pending list.
-No figure here is a random-jitter or phase-noise figure. ngspice has no
-periodic noise analysis and its devices are silent in transient, so such
-figures will be estimates from simulated sensitivities and BSIM-CMG's default
-noise parameters, since the model cards carry none.
+No figure here is a random-jitter or phase-noise figure. The jitter row and
+the noise budget are not built. ngspice has no periodic noise analysis and
+its devices are silent in transient, so such figures will be estimates from
+simulated sensitivities and BSIM-CMG's default noise parameters, since the
+model cards carry none.
+
+The phase spacing over mismatch is not built. The bounded swing of the ring
+(0.57 V differential at tt, against 1.18 V before) lowers the slope at the
+buffer inputs, so a given threshold offset moves the phases about twice as
+far as it did.
+
+The sinks of the tune V-to-I's input pair leave saturation at the bottom of
+the control's range (vdd/2 - 0.1 V of common mode and 0.2 V of tune), which
+moves the split of the tune currents by 9 to 35% at 0.1 V of tune, though
+not their sum. The cm_rejection row is read at mid-scale tune, where the
+lock points lie.
+
+The logic bench's core model record was typed from the first ring's tt
+figures. The blocks bench closes the same logic around the model fitted to
+the transistor benches at every corner.
+
+The lock rows come from the specification's split runs. A step cap of 2 ps
+is used throughout. The whole lock run was not compared at 1 ps, and the
+ring bench moved by -83 to -530 ppm from 1 to 2 ps. At ss with fast passives
+the ring bench gives no figures (design notes, section 5.16).

@@ -1,6 +1,6 @@
 # Receive Clock PLL
 
-This is the receive clock PLL of a four-lane serial-link macro on ASAP7 low-threshold FinFETs. It is an integer-N charge-pump PLL that multiplies a 250 MHz reference by 13 to 19 and delivers eight phases, 45 degrees apart, from 3.25 to 4.75 GHz to all four lanes, from 0.7 V ±5% over -40 to 125 °C. The oscillator is a four-stage differential ring with 32 switched-load bands, tuned finely without varactors: each stage carries a signed transconductor fed from the stage two positions back, and two balanced tune currents steer it from positive (faster) to negative (slower). Every analog block is hand-written transistor SPICE in `circuits/`.
+This is the receive clock PLL of a four-lane serial-link macro on ASAP7 low-threshold FinFETs. It is an integer-N charge-pump PLL that multiplies a 250 MHz reference by 13 to 19 and delivers eight phases, 45 degrees apart, from 3.25 to 4.75 GHz to all four lanes, from 0.7 V ±5% over -40 to 125 °C. The oscillator is a four-stage differential ring with 32 switched-load bands, tuned finely without varactors: each stage carries a signed transconductor fed from the stage two positions back, and two balanced tune currents steer it from positive (faster) to negative (slower). Every analog block is hand-written transistor SPICE in `circuits/`, and the calibration and monitor logic is SystemVerilog in `rtl/`.
 
 ```
  ref_in ─► PFD ─► pump ─► filter ─► ctrl_p/ctrl_n ─► tune V-to-I ─► ring (4 stages, 32 bands)
@@ -8,66 +8,106 @@ This is the receive clock PLL of a four-lane serial-link macro on ASAP7 low-thre
             │     reset)   trim,     each side                         ▼
             │              preset)                             phase buffers ─► ph0..ph7 (lane loads)
             └──── div_out ◄── divider (4 × TSPC 2/3, range extension) ◄── ph0
- bias (resistor-referenced) ─► pump, tune V-to-I, ring; vcm and the preset taps
+                     │
+                     └──► logic (band search, trim, lock detector, monitor, registers) ─► band, trim, div_mod, pfd_en, preset
+ bias (PTAT and CTAT loops: ring mix, flat mix) ─► ring, V-to-I, pump, vcm and the preset taps
 ```
 
 ## 1. Results
 
-The figures below come from schematic runs (transistor netlists with estimated wire loads; nothing is extracted) of this release's signoff benches, `signoff run signoff/pll.toml`, unless a row names another run. The jitter, bandwidth, phase margin, phase spacing and logic rows are not built yet and stand on the pending list, as does every row marked unmet.
+The figures below come from the CI run of commit e3253e3 (`signoff run signoff/pll.toml` in a fresh clone, schematic runs: transistor netlists with estimated wire loads, nothing extracted), unless the run column says model. The jitter, phase spacing and flow rows are not built and stand on the pending list with their reasons. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low (GHz) | ≤ 3.25 | 2.738 | 2.853 | 3.062 | ring bench, schematic |
-| range_high (GHz) | ≥ 4.75 | 5.302 | 5.810 | 5.522 | ring bench, schematic |
-| band_overlap (%) | ≥ 50 | 86.4 | 86.3 | 87.2 | ring bench, schematic |
-| preset_range_low (GHz), own row | ≤ 3.25 | 2.837 | 2.916 | 3.184 | ring_hold bench, schematic (tt by `signoff sim`, ss and ff by `python3 -m rxpll.ring_hold`) |
-| preset_range_high (GHz), own row | ≥ 4.75 | 5.081 | 5.643 | 5.275 | as above |
-| band_hold (MHz), own row, unmet | ≥ 0 | -2112 | -1246 | -2086 | as above |
-| pump_compliance (V), own row | ≥ 0.1 | 0.209 | 0.173 | 0.235 | pump bench, schematic |
-| lock_typical, lock_corners: wander (ps) | ≤ 5 | 0.30 | 0.89 | 0.41 | lock bench, schematic |
-| static_phase (ps) | ≤ 20 | 0.29 | 0.70 | 0.35 | lock bench, schematic |
-| reference_spur (dBc) | ≤ -33 | -80.2 | -68.0 | -80.3 | lock bench, schematic |
-| power (mW) | ≤ 20 at tt | 4.64 | 4.39 | 5.51 | lock bench, schematic |
-| model_agreement (%) | ≤ 20 | 6.8 | 6.1 | 17.1 | lock bench, model against schematic |
+| range_low (GHz) | ≤ 3.25 | 2.189 | 1.743 | 2.829 | ring bench, schematic |
+| range_high (GHz) | ≥ 4.75 | 6.598 | 5.693 | 7.851 | ring bench, schematic |
+| band_overlap (%) | ≥ 50 | 79.2 | 81.1 | 81.4 | ring bench, schematic |
+| end_band_fast (GHz), own row | ≥ 4.7025 | 5.999 | 5.101 | 7.092 | ring bench, schematic |
+| end_band_slow (GHz), own row | ≤ 3.2825 | 2.444 | 1.966 | 3.142 | ring bench, schematic |
+| band_hold (MHz), own row | ≥ 40 | 274.1 | 219.8 | 219.9 | ring_hold bench, schematic |
+| preset_range_low (GHz), own row | ≤ 3.25 | 2.323 | 1.846 | 2.999 | ring_hold bench, schematic |
+| preset_range_high (GHz), own row | ≥ 4.75 | 6.294 | 5.394 | 7.430 | ring_hold bench, schematic |
+| cm_rejection, own row | ≥ 10 | 7010 | 1447 | 831 | tune bench, schematic, commit f38ce30 outside signoff (see below) |
+| pump_compliance (V), own row | ≥ 0.1 | 0.222 | 0.205 | 0.240 | pump bench, schematic |
+| bandwidth_low (MHz) | ≥ 8 | 9.84 | 8.42 | 0.00 | blocks bench, model on fitted transistor benches, logic's codes |
+| bandwidth_high (MHz) | ≤ 12 | 10.07 | 10.48 | 10.32 | as above |
+| phase_margin (deg) | ≥ 55 | 60.2 | 59.2 | 0.0 | as above |
+| trim_margin (codes), own row | ≥ 3 | 12 | 9 | -1 | as above |
+| held_bandwidth_low (MHz), own row | ≥ 8 | 9.31 | 9.99 | 0.00 | as above, code frozen, other temperature end |
+| held_bandwidth_high (MHz), own row | ≤ 12 | 11.86 | 11.03 | 11.46 | as above |
+| held_phase_margin (deg), own row | ≥ 55 | 58.8 | 58.4 | 0.0 | as above |
+| divider_counts (miscounts) | ≤ 0 | 0 | 0 | 2 | blocks bench, divider on the ring, schematic |
+| lock_typical, lock_corners: wander (ps) | ≤ 5 | 0.85 | 0.48 | 1.43 | lock bench, settling run (behavioural ring and divider, the rest schematic) |
+| static_phase (ps) | ≤ 20 | 0.07 | 0.80 | 0.66 | as above |
+| reference_spur (dBc) | ≤ -33 | -73.5 | -75.9 | -72.0 | as above |
+| model_agreement (%) | ≤ 20 | 2.2 | 1.6 | 3.8 | as above, model against the settling run |
+| lock_cm_drift (mV), own row | ≤ 0.25 | 0.039 | 0.032 | 0.058 | as above |
+| lock_count (errors), own row | ≤ 0 | 0 | 0 | 0 | lock bench, ten cycles on transistors, schematic |
+| lock_sign (errors), own row | ≤ 0 | 0 | 0 | 0 | as above |
+| power (mW) | ≤ 20 at tt | 3.87 | 3.20 | 4.96 | as above |
+| logic_bench (failures) | ≤ 0 | 0 | | | logic bench in Icarus around the model |
+| logic_reset (unknown bits) | ≤ 0 | 0 | | | as above |
+| monitor_accuracy (%) | ≤ 0.2 | 0.0272 | | | as above |
+| range_flag (misses) | ≤ 0 | 0 | | | as above |
 
-The ring's tuning curves at tt, from the ring bench with mid-scale added (`make loop`), are plotted in `doc/plots/tuning_curves.png`, and the lock run's phase error beside the model's in `doc/plots/lock_transient.png`. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
+The rows that read 0.00 or -1 at ff (bandwidth_low, phase_margin, trim_margin, held_bandwidth_low, held_phase_margin) and divider_counts at ff are unmet and stand on the pending list: around the core model fitted at ff the logic declares lock at N = 13 and 14 and then loses it, and the divider's slowest-setting run at ff ends before the second period of its last code. In that CI run the tune bench stopped at ss (its band walk, design notes, section 5.18) and gave 3488 at tt and 3297 at ff; the cm_rejection figures in the table come from the fixed bench of commit f38ce30 (`python3 -m rxpll.tune --corner C`, outside signoff), whose binary search picks other bands at tt and ff than the old walk.
 
-The lock rows above come from the lock bench run at each corner outside signoff after the fix of design notes, section 7.2 (`python3 -m rxpll.lock --corner C`, the same command that signoff runs), released 20 ps off lock. The whole CI run before that fix started the loop 5.2 (tt), 8.8 (ss) and 2.5 ps (ff) off lock and met the same rows.
-
-CPU time is given in the following table, single-thread minutes of this machine.
-
-| Run | CPU |
-|---|---|
-| Ring bench, 64 runs a corner (2 workers) | about 20 CPU-minutes a corner, 17 to 19 minutes of wall time |
-| Pump bench | 3.5 to 4 CPU-minutes a corner |
-| ring_hold bench, 20 runs | 10.5 to 12 CPU-minutes a corner |
-| Lock bench: lock point from the ring bench, two or three free runs of 22 ns, then the lock run | 76 to 82 minutes of wall time a corner |
-| of which the transistor lock run (175 ns at a 1 ps step, about 700 devices) | 50 to 55 CPU-minutes a corner (tt 3155 s, ss 2999 s, ff 3311 s) |
-| Whole CI run (`.ci/run`) on 8 cores | 83 minutes of wall time, 312 CPU-minutes |
-
-The transistor lock run takes more than the 30 minutes a corner that the specification allows before two runs stand in its place (a settling run with behavioural oscillator and divider fitted at that corner, and ten reference cycles on transistors started in lock). Those split runs are not built, so CI runs the whole transistor deck at every corner, which sets the CI time at about 83 minutes on this machine's 8 cores, over the 30-minute aim. On a machine of 2 cores the three lock runs and the ring benches would share the cores and CI would take about three times as long, over its 120-minute limit.
+The lock rows come from the specification's two split runs, because the whole 40-cycle transistor run takes over 30 CPU-minutes a corner: the settling run has behavioural ring and divider fitted at the corner and every other block on transistors, and ten reference cycles on the whole transistor core, started in lock, show the divider's count, the sign of each correction and the power. The whole run is `make lock-whole`; at tt on commit f40f45d (Cfixed 20 fF instead of 18.5 fF) it gave a wander of 1.07 ps, a static phase of 0.95 ps, -71.5 dBc, 3.87 mW and a model agreement of 13.2%.
 
 ## 2. Use
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and the ASAP7 kit under `$PDK_ROOT`. `signoff run signoff/pll.toml` judges every row of the specification at the corners tt, ss and ff. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which the test command prints.
+The project needs the sign-off command `signoff`, installed on this machine, together with ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Verilator and Yosys with read_slang. `signoff run signoff/pll.toml` judges every row of the specification at the corners tt, ss and ff. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list `signoff/pending`, which the check prints first.
 
-The following commands are given.
+On a fresh machine, the two commands below set up and run everything that CI runs.
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the ring bench and the transistor lock run at tt and writes the plots in `doc/plots/` |
-| `make check` | Runs every test: the unit tests of the measurements and the model, then `signoff run signoff/pll.toml` |
-| `make ring CORNER=ss` | Runs one signoff bench at one corner (`lock` likewise) |
+| `make setup` | Installs the Python packages that the project imports (numpy, matplotlib, pytest, cocotb) |
+| `make check` | Runs the unit tests, the lint of the logic and `signoff run signoff/pll.toml` (62 minutes on 8 cores) |
 
-CI (`.ci/run`) installs the Python packages that the project imports (numpy, matplotlib, pytest) and calls `make check`.
+The quick test is `make test`, the unit tests alone, in about a minute. Further commands are given in the following table.
 
-## 3. Layout of the project
+| Command | What it does |
+|---|---|
+| `make ring CORNER=ss` | One signoff bench at one corner through `signoff sim` (likewise ring_hold, tune, pump, blocks, lock, logic) |
+| `make lint` | Verilator's lint and a Yosys synthesis of the logic |
+| `make crossings` | The ring and ring_hold benches at the four crossings of the corner ranges, recorded in `build/records/` |
+| `make lock-whole` | The whole 40-cycle transistor lock run at tt, ss and ff, recorded in `build/records/` |
+| `make loop` | The ring bench and the whole lock run at tt, and the plots in `doc/plots/` |
+
+CI (`.ci/run`) installs what it uses and calls `make check`.
+
+## 3. Run time
+
+The whole CI run of commit e3253e3 (`.ci/run` in a fresh clone with an empty HOME, on this machine's 8 cores) took 62 minutes of wall time, over the 45-minute aim: the main benches took about 33 minutes, and the planted pump fault then reran the blocks bench at every corner for 29 minutes. Its verdict was SIGNOFF FAIL, because the tune bench stopped at ss and the ff rows and the pump fault were not yet on the pending list; the commits after it fix the tune bench and list the ff rows and the pump fault. The wall minutes of each signoff bench in that run are given in the following table. The benches ran side by side, with more ngspice processes than cores, so a bench's wall time is near its CPU time on a loaded machine.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| ring | 7 | 7 | 7 |
+| ring_hold | 8 | 7 | 5 |
+| tune | 4 | 1 (stopped) | 5 |
+| pump | 4 | 5 | 7 |
+| blocks | 31 | 32 | 31 |
+| lock | 26 | 26 | 26 |
+| logic | 1 |  |  |
+
+The blocks and lock benches measure their own CPU (ngspice's and Python's, loaded machine), given in minutes in the following table.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| blocks | 34 | 32 | 31 |
+| lock | 25 | 25 | 26 |
+
+The planted faults rerun the logic bench once and the blocks bench at every corner. The whole transistor lock run took 75 CPU-minutes at tt (`make lock-whole`), and the crossings run ring and ring_hold once at each crossing (`make crossings`, about 20 CPU-minutes a crossing).
+
+## 4. Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | One subcircuit a file, with the reason for each device size beside it |
 | `benches/` | Plain ngspice decks, run through `rxpll/spice.py` with the corner's header and netlist |
-| `rxpll/` | Bench runners, measurements and the loop model (Python) |
+| `rtl/` | The logic, one module a file, and its cocotb testbenches in `rtl/tests/` |
+| `rxpll/` | Bench commands, measurements, the loop model and the core model for the logic (Python) |
 | `signoff/` | The signoff configuration, the locked limits and the pending list |
 | `doc/` | Datasheet, design review, design notes and plots |
-| `tests/` | Unit tests of the measurements and the model |
+| `tests/` | Unit tests; `tests/cases/` holds test inputs that the project writes, `tests/faults/` the planted faults |
