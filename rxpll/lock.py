@@ -374,6 +374,16 @@ def model_error_pct(model, errors):
     return float(np.max(np.abs(model - errors))) / STEP * 100
 
 
+def report(lines, pump_figures, cpu, path, first_line):
+    """Print the figures with the pump's and the CPU by part, and keep them in path."""
+    lines = lines + [f"pump_static_offset_ps = {pump_figures['static_offset_ps']:.3f}",
+                     f"pump_charge_gain_ua = {pump_figures['charge_gain_ua']:.3f}"]
+    lines += [f"{part}_cpu_s = {seconds:.0f}" for part, seconds in cpu.items()]
+    lines.append(f"bench_cpu_s = {sum(cpu.values()):.0f}")
+    print("\n".join(lines))
+    path.write_text(first_line + "\n" + "\n".join(lines) + "\n")
+
+
 def whole_main(args):
     corner = spice.corner(args.corner)
     vdd = corner.vdd
@@ -439,12 +449,7 @@ def whole_main(args):
              f"release_c2_mv = {state[1] * 1e3:.4f}", f"drift_tau_ns = {drift[2] * 1e9:.2f}",
              f"lasting_drift_mv = {(start[1] - state[1]) * 1e3:.4f}", f"release_drift_mv = {start[2] * 1e3:.4f}"]
     lines += [f"{name} = {value:.4g}" for name, value in values.items()]
-    lines += [f"pump_static_offset_ps = {pump_figures['static_offset_ps']:.3f}",
-              f"pump_charge_gain_ua = {pump_figures['charge_gain_ua']:.3f}"]
-    lines += [f"{part}_cpu_s = {seconds:.0f}" for part, seconds in cpu.items()]
-    lines.append(f"bench_cpu_s = {sum(cpu.values()):.0f}")
-    print("\n".join(lines))
-    (run_folder("lock") / "figures.txt").write_text(f"corner = {corner.name}\n" + "\n".join(lines) + "\n")
+    report(lines, pump_figures, cpu, run_folder("lock") / "figures.txt", f"corner = {corner.name}")
     return 0
 
 
@@ -693,12 +698,7 @@ def split_main(args):
              f"ten_cycle_last_error_ps = {short_errors[-1] * 1e12:.3f}"]
     for name, value in values.items():
         lines += [f"# {name} from the {FIGURE_RUNS[name].replace('_', '-')} run", f"{name} = {value:.4g}"]
-    lines += [f"pump_static_offset_ps = {pump_figures['static_offset_ps']:.3f}",
-              f"pump_charge_gain_ua = {pump_figures['charge_gain_ua']:.3f}"]
-    lines += [f"{part}_cpu_s = {seconds:.0f}" for part, seconds in cpu.items()]
-    lines.append(f"bench_cpu_s = {sum(cpu.values()):.0f}")
-    print("\n".join(lines))
-    (run_folder("settle") / "figures.txt").write_text(f"# corner {corner.name}\n" + "\n".join(lines) + "\n")
+    report(lines, pump_figures, cpu, run_folder("settle") / "figures.txt", f"# corner {corner.name}")
     return 0
 
 
