@@ -98,7 +98,7 @@ The blocks and lock benches measure their own CPU (ngspice's and Python's, loade
 | blocks | 34 | 32 | 31 |
 | lock | 25 | 25 | 26 |
 
-The planted faults rerun the logic bench once and the blocks bench at every corner. The whole transistor lock run took 75 CPU-minutes at tt (`make lock-whole`), and the crossings run ring and ring_hold once at each crossing (`make crossings`, about 20 CPU-minutes a crossing).
+The planted faults rerun the logic bench once and the blocks bench at every corner (29 minutes of wall time for the three side by side). The CPU of the whole run was not measured as one figure; the bench times above add to about 240 minutes and the fault reruns to about 90, so the run is near the 350 CPU-minute ceiling, an estimate from wall times on a loaded machine. The whole transistor lock run took 75 CPU-minutes at tt (`make lock-whole`), and the crossings run ring and ring_hold once at each crossing (`make crossings`, about 20 CPU-minutes a crossing).
 
 ## 4. Layout of the project
 
