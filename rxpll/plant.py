@@ -340,6 +340,11 @@ class Core:
         self.x = [min(max(v, -TUNE_LIMIT_V), TUNE_LIMIT_V) for v in self.x]
         self.ring_cycles += cycles
         self.divided_cycles += cycles / n
+        # In lock with no offset the edge falls on the period's end, where
+        # rounding can carry the phase onto the boundary without an edge
+        # found; that edge is given at the end, else it would be lost.
+        if not edge and self.phase + cycles / n >= boundary:
+            edge = True
         self.phase = boundary if edge else self.phase + cycles / n
         if self.phase >= 1.0:
             self.phase -= 1.0
@@ -366,10 +371,11 @@ class Core:
                 boundary = (math.floor(2 * self.phase) + 1) / 2
                 time = (boundary - self.phase) / rate
                 if elapsed + time > self.period:
-                    self.phase += (self.period - elapsed) * rate
-                    if self.phase >= 1.0:
-                        self.phase -= 1.0
-                    break
+                    # an edge that rounding puts just past the end is given at the end
+                    if self.phase + (self.period - elapsed) * rate < boundary:
+                        self.phase += (self.period - elapsed) * rate
+                        break
+                    time = self.period - elapsed
                 elapsed += time
                 self.phase = boundary - 1.0 if boundary >= 1.0 else boundary
                 edges.append((elapsed, 1 if self.phase == 0.0 else 0))

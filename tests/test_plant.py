@@ -176,3 +176,40 @@ def test_one_pump_pulse_leaves_twice_icp_times_its_width():
     rising_edges(core, 200, pfd_en=0)
     charge = 2 * (16 + 8) * 1.4e-6 * 0.2e-9
     assert core.tune == pytest.approx(charge / (8.5e-12 + 0.35e-12), rel=0.02)
+
+
+
+# Bands 29 and 25 as the fit gave them at ff (typed to four or five figures),
+# with the ff filter: with no offset the model once lost the fb edge that
+# rounding put on a period's end, and the loop jumped out of lock at cycle 370.
+FF_BANDS = {"29": [[-0.2, 2.9358e9], [-0.091, 3.0921e9], [0.0, 3.2387e9], [0.091, 3.3896e9], [0.2, 3.579e9]],
+            "25": [[-0.2, 3.1722e9], [-0.091, 3.34e9], [0.0, 3.4968e9], [0.091, 3.6609e9], [0.2, 3.8652e9]]}
+FF_FILTER = {"r_ohm": 7650.0, "c1_f": 7.225e-12, "c2_f": 0.2975e-12}
+
+
+@pytest.mark.parametrize("n, band", [(13, 29), (14, 25)])
+def test_locked_loop_without_offset_keeps_every_edge(n, band):
+    icp = [(20 + code) * 1e-6 for code in range(32)]
+    core = plant.Core(plant.Plant(record(bands=FF_BANDS, filter=FF_FILTER, icp_per_code_a=icp)))
+    core.phase = 0.95
+    rising_edges(core, 300, band=band, trim=13, n=n)
+    settled = core.tune
+    edges, drift = 0, 0.0
+    for _ in range(3000):
+        edges += len(rising_edges(core, 1, band=band, trim=13, n=n)[0])
+        drift = max(drift, abs(core.tune - settled))
+    # an edge on a period's end is given in the period before: one either way
+    assert abs(edges - 3000) <= 1
+    assert drift < 1e-5
+
+
+@pytest.mark.parametrize("n", [13, 16, 19])
+def test_held_loop_gives_every_edge_at_a_whole_ratio(n):
+    """With the loop open and the ring at exactly N times the reference, each
+    period's edges land on its ends: none may be lost or doubled."""
+    data = record()
+    data["bands"]["0"] = [[-0.2, n * FREF * 0.9], [0.0, n * FREF], [0.2, n * FREF * 1.1]]
+    core = plant.Core(plant.Plant(data))
+    periods = [core.step(0, 8, n, 0, 0) for _ in range(2000)]
+    for level in (0, 1):
+        assert abs(sum(edge == level for period in periods for _, edge in period) - 2000) <= 1
