@@ -34,13 +34,19 @@ STEP_CAP = 2e-12
 SLOPE_STEP = 0.05
 CM_DRIFT_LIMIT = 0.25e-3
 CM_PROBE = 10e-3
-CM_CYCLES = 6
+CM_CYCLES = 3
 SETTLE_CAP = 2e-12
 SETTLE_FIRST = 1.5e-9
 SHORT_CYCLES = 10
-SHORT_PRE_RUN = 6e-9
+SHORT_PRE_RUN = 4.8e-9
+SHORT_TAIL = 0.5e-9
 POWER_CYCLES = 4
 SIGN_THRESHOLD = 2e-12
+
+# The PFD bench stops before its last cycle (+100 ps), which feeds neither the
+# static offset nor the charge gain.  At the transistor runs' cap these moved
+# by 0.001 ps and 0.14% from the bench's own 1 ps step at tt.
+PFD_CYCLES = 9
 
 
 def run_folder(name):
@@ -53,10 +59,17 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def waveforms(path):
+def samples(path, columns, what):
+    """Rows of a wrdata file, each time point once."""
     data = np.loadtxt(path, ndmin=2)
-    if data.ndim != 2 or data.shape[1] != 5 or data.shape[0] < 100:
-        raise spice.SimulationError(f"{path} does not hold time, ref, fb, ph0 and supply current")
+    if data.ndim != 2 or data.shape[1] != columns or data.shape[0] < 100:
+        raise spice.SimulationError(f"{path} does not hold {what}")
+    # a step cap can repeat a time point at a source's breakpoint
+    return data[np.concatenate(([True], np.diff(data[:, 0]) != 0))]
+
+
+def waveforms(path):
+    data = samples(path, 5, "time, ref, fb, ph0 and supply current")
     return {"time": data[:, 0], "ref": data[:, 1], "fb": data[:, 2], "ph0": data[:, 3], "supply": data[:, 4]}
 
 
@@ -127,8 +140,9 @@ def _cm_current(args):
     level = cycle_means(nodes, common_mode(nodes), 1.5e-9, 1.5e-9 + CM_CYCLES * TREF)
     zero = cycle_means(nodes, (nodes["zero_p"] + nodes["zero_n"]) / 2, 1.5e-9, 1.5e-9 + CM_CYCLES * TREF)
     charge = c1 * zero + c2 * level
-    # the first two cycles hold the step across R as the CMFB current starts
-    settled = slice(2, None)
+    # The charge on C1 and C2 together does not depend on how R splits it, so
+    # only the first cycle, where the PFD leaves reset, is dropped.
+    settled = slice(1, None)
     current = np.polyfit(np.arange(len(charge))[settled] * TREF, charge[settled], 1)[0]
     return float(level[settled].mean()), float(current)
 
@@ -169,9 +183,7 @@ def free_run(corner, band, tune, cm, vdd, cap=STEP_CAP, name="free"):
 
 
 def filter_nodes(path):
-    data = np.loadtxt(path, ndmin=2)
-    if data.ndim != 2 or data.shape[1] != 5 or data.shape[0] < 100:
-        raise spice.SimulationError(f"{path} does not hold time, ctrl and the C1 nodes of both sides")
+    data = samples(path, 5, "time, ctrl and the C1 nodes of both sides")
     names = ("time", "ctrl_p", "ctrl_n", "zero_p", "zero_n")
     return dict(zip(names, data.T))
 
@@ -331,7 +343,7 @@ def filter_values(path=FILTER):
 
 
 def pump_at_lock(corner, tune):
-    offsets, rows, supply = pump.pfd_cycles(corner, run_folder("pfd"), tune)
+    offsets, rows, supply = pump.pfd_cycles(corner, run_folder("pfd"), tune, PFD_CYCLES, STEP_CAP)
     return pump.pfd_figures(offsets, rows, supply, corner.vdd)
 
 
@@ -502,9 +514,7 @@ def settle_run(corner, tune, kvco, cm, cap, name="settle"):
     params = dict(tune=tune, kvco=kvco, ctrl_cm=cm, step_ps=STEP * 1e12, ndiv=N, fref=FREF, cycles=CYCLES,
                   tmax=cap, first=SETTLE_FIRST)
     spice.run(corner, SETTLE_BENCH.read_text(), folder, params, stop=stop)
-    data = np.loadtxt(folder / "settle.dat", ndmin=2)
-    if data.ndim != 2 or data.shape[1] != 4 or data.shape[0] < 100:
-        raise spice.SimulationError(f"{folder / 'settle.dat'} does not hold time, ref, fb and the oscillator delay")
+    data = samples(folder / "settle.dat", 4, "time, ref, fb and the oscillator delay")
     wave = dict(zip(("time", "ref", "fb", "delay"), data.T))
     return wave, filter_nodes(folder / "filter.dat")
 
@@ -562,6 +572,8 @@ def place_release(wave, vdd, pre_run=SHORT_PRE_RUN):
 
 def transistor_cycles(corner, band, tune, cm, cap):
     """Waves, filter nodes, release and reference delay of the ten-cycle run, after its short free run."""
+    # The divider's first edge comes 16 ph0 periods after the start, near
+    # 4.2 ns at every corner, so the free run stops 0.6 ns after it.
     folder = run_folder("short_free")
     params = dict(band=band, tune=tune, ctrl_cm=cm, ref_delay=0, release=1, cycles=0, tmax=cap)
     body = BENCH.read_text().replace(".param tstop={release+cycles*tref}", f".param tstop={SHORT_PRE_RUN}")
@@ -569,7 +581,9 @@ def transistor_cycles(corner, band, tune, cm, cap):
     release, ref_delay = place_release(waveforms(folder / "lock.dat"), corner.vdd)
 
     folder = run_folder("ten_cycle")
-    cycles = SHORT_CYCLES + 0.5 + RELEASE_AHEAD / TREF
+    # The run ends a little after the divider edge that closes the tenth
+    # period, which lags the reference by up to 150 ps at ss.
+    cycles = SHORT_CYCLES + (RELEASE_AHEAD + SHORT_TAIL) / TREF
     params = dict(band=band, tune=tune, ctrl_cm=cm, ref_delay=ref_delay, release=release, cycles=cycles, tmax=cap)
     spice.run(corner, BENCH.read_text(), folder, params, stop=release + cycles * TREF, timeout=3 * 3600)
     return waveforms(folder / "lock.dat"), filter_nodes(folder / "filter.dat"), release, ref_delay

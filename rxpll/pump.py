@@ -233,17 +233,31 @@ def pfd_schedule(body):
     return [float(found[str(index)]) * 1e-12 for index in range(len(found))]
 
 
-def pfd_cycles(corner, folder, tune=0.0):
-    """Offsets, UP widths, DN widths, charges and supply current of a PFD bench run."""
+def pfd_cycles(corner, folder, tune=0.0, cycles=None, step=None):
+    """Offsets, UP widths, DN widths, charges and supply current of a PFD bench run.
+
+    cycles stops the run after that many of the schedule's cycles, and step
+    sets the transient's step cap in seconds; by default the whole schedule
+    runs at the bench's own step.
+    """
     body = (BENCHES / "pfd.sp").read_text()
     body, count = re.subn(r"(?m)^\.param tune=\S+", f".param tune={tune:g}", body)
     if count != 1:
         raise MeasurementError("the PFD bench has no tune parameter")
-    offsets = pfd_schedule(body)
+    offsets = pfd_schedule(body)[:cycles]
     stop = FIRST_EDGE + len(offsets) * PERIOD
+    if cycles is not None or step is not None:
+        cap = "" if step is None else f" 0 {step:g}"
+        body, count = re.subn(r"(?m)^tran\s+(\S+)\s+\S+\s*$", rf"tran \g<1> {stop:g}{cap}", body)
+        if count != 1:
+            raise MeasurementError("the PFD bench has no tran line")
     folder = Path(folder)
     spice.run(corner, body, folder, stop=stop)
     time, *columns = spice.read_table(folder / "pfd.txt", len(PFD_COLUMNS))
+
+    # a step cap can repeat a time point at a source's breakpoint
+    kept = np.concatenate(([True], np.diff(time) != 0))
+    time, columns = time[kept], [column[kept] for column in columns]
     wave = dict(zip(PFD_COLUMNS, columns))
     edges = [FIRST_EDGE + index * PERIOD for index in range(len(offsets))]
     rows = cycle_table(time, wave["up"], wave["dn"], wave["current_p"], wave["current_n"], edges, corner.vdd / 2)

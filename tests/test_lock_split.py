@@ -2,6 +2,8 @@
 # test_lock_split.py: split-run figures on edge trains with known answers
 # =============================================================================
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -131,3 +133,119 @@ def test_oscillator_edges_fail_when_the_phase_runs_back():
     time = np.linspace(0, 10e-9, 1001)
     with pytest.raises(ValueError):
         lock.oscillator_edges(time, time * 2e12, 0, 10e-9)
+
+
+# -----------------------------------------------------------------------------
+# Run files and run lengths
+# -----------------------------------------------------------------------------
+
+def test_samples_drop_a_repeated_time_point(tmp_path):
+    time = np.linspace(0, 1e-9, 200)
+    rows = np.column_stack([time, time * 2, time * 3, time * 4])
+    rows = np.insert(rows, 50, rows[50], axis=0)
+    np.savetxt(tmp_path / "run.dat", rows)
+    data = lock.samples(tmp_path / "run.dat", 4, "four columns")
+    assert len(data) == 200
+    assert (np.diff(data[:, 0]) > 0).all()
+
+
+def test_samples_fail_on_a_garbled_file(tmp_path):
+    np.savetxt(tmp_path / "run.dat", np.zeros((200, 3)))
+    with pytest.raises(Exception, match="four columns"):
+        lock.samples(tmp_path / "run.dat", 4, "four columns")
+
+
+class Corner:
+    name = "tt"
+    vdd = 0.7
+    params = {}
+
+
+def test_cm_current_is_the_charge_rate_after_the_first_cycle(monkeypatch, tmp_path):
+    _, c1, c2 = lock.filter_values()
+    start, rate = 0.35, 2e-6 / (c1 + c2)
+
+    def run(corner, body, folder, params=None, stop=None, timeout=3600):
+        time = np.arange(0, stop, 1e-12)
+        level = start + rate * (time - 1.5e-9) + 3e-3 * np.sin(2 * np.pi * time / TREF)
+        # the first cycle holds a step that the fit must not see
+        level[time < 1.5e-9 + TREF] += 1e-3
+        np.savetxt(Path(folder) / "filter.dat", np.column_stack([time, level, level, level, level]))
+        return {}
+
+    monkeypatch.setattr(lock.spice, "run", run)
+    level, current = lock._cm_current((Corner(), 0.0, start, 2e-12, tmp_path))
+    assert current == pytest.approx(2e-6, rel=1e-3)
+    assert level == pytest.approx(start + rate * 2 * TREF, abs=1e-5)
+
+
+def square_edges(edges, stop, step=1e-12, width=40e-12):
+    time = np.arange(0, stop, step)
+    volts = np.zeros_like(time)
+    for edge in edges:
+        volts += 0.7 * (np.clip((time - edge) / 2e-12 + 0.5, 0, 1) - np.clip((time - edge - width) / 2e-12 + 0.5, 0, 1))
+    return time, volts
+
+
+def fake_lock_runs(lag, stops, first_fb=4.2e-9, driver=30e-12):
+    """A stand-in for ngspice that writes the free run and the ten-cycle run, fb lagging by up to lag."""
+
+    def run(corner, body, folder, params=None, stop=None, timeout=3600):
+        stops.append(stop)
+        ref = np.arange(params["ref_delay"], stop, TREF) + driver
+        period = TREF * (1 + lag / (10 * TREF))
+        fb = first_fb + period * np.arange(12)
+        ph0 = first_fb + period / N * np.arange(12 * N)
+        time, ref_volts = square_edges(ref, stop, width=TREF / 2)
+        _, fb_volts = square_edges(fb[fb < stop - 50e-12], stop, width=TREF / 2)
+        _, ph0_volts = square_edges(ph0[ph0 < stop - 50e-12], stop, width=TREF / N / 2)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        np.savetxt(Path(folder) / "lock.dat", np.column_stack([time, ref_volts, fb_volts, ph0_volts, -5e-3 + 0 * time]))
+        np.savetxt(Path(folder) / "filter.dat", np.column_stack([time] + [0.35 + 0 * time] * 4))
+        return {}
+
+    return run
+
+
+@pytest.mark.parametrize("lag", [60e-12, 150e-12])
+def test_ten_cycle_run_holds_the_tenth_period(monkeypatch, tmp_path, lag):
+    first_fb, stops = 4.2e-9, []
+    monkeypatch.setattr(lock.spice, "run", fake_lock_runs(lag, stops))
+    monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
+    wave, nodes, release, ref_delay = lock.transistor_cycles(Corner(), 10, 0.0, 0.35, 2e-12)
+    assert stops[0] == lock.SHORT_PRE_RUN
+    assert release == pytest.approx(first_fb - lock.RELEASE_AHEAD, abs=0.1e-12)
+    assert stops[1] == pytest.approx(first_fb + 10 * TREF + lock.SHORT_TAIL, abs=0.1e-12)
+    values, errors = lock.ten_cycle_figures(wave, nodes, release, Corner())
+    assert values["count_errors"] == 0
+    assert errors[0] == pytest.approx(0.0, abs=0.1e-12)
+    assert errors[-1] == pytest.approx(0.9 * lag, abs=0.1e-12)
+    assert values["power_mw"] == pytest.approx(3.5, rel=1e-3)
+
+
+def test_ten_cycle_run_fails_when_the_tenth_period_outlasts_it(monkeypatch, tmp_path):
+    monkeypatch.setattr(lock.spice, "run", fake_lock_runs(800e-12, []))
+    monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
+    wave, nodes, release, _ = lock.transistor_cycles(Corner(), 10, 0.0, 0.35, 2e-12)
+    with pytest.raises(ValueError, match="ends inside"):
+        lock.ten_cycle_figures(wave, nodes, release, Corner())
+
+
+def test_pfd_bench_stops_after_the_cycles_the_model_takes(monkeypatch, tmp_path):
+    seen = {}
+
+    def run(corner, body, folder, params=None, stop=None, timeout=3600):
+        seen.update(body=body, stop=stop)
+        raise lock.spice.SimulationError("stopped")
+
+    monkeypatch.setattr(lock.spice, "run", run)
+    with pytest.raises(lock.spice.SimulationError):
+        lock.pump.pfd_cycles(Corner(), tmp_path, 0.0, lock.PFD_CYCLES, lock.STEP_CAP)
+    assert seen["stop"] == pytest.approx(1.5e-9 + lock.PFD_CYCLES * TREF)
+    assert "\ntran 1p 3.75e-08 0 2e-12\n" in seen["body"]
+    offsets = lock.pump.pfd_schedule(seen["body"])[1:lock.PFD_CYCLES]
+    assert max(offsets) == pytest.approx(30e-12) and 0.0 in offsets
+
+    with pytest.raises(lock.spice.SimulationError):
+        lock.pump.pfd_cycles(Corner(), tmp_path, 0.0)
+    assert "\ntran 1p 41.5n\n" in seen["body"]
