@@ -43,6 +43,11 @@ SHORT_TAIL = 0.5e-9
 POWER_CYCLES = 4
 SIGN_THRESHOLD = 2e-12
 
+# End bands at mid-tune as the ring was sized (band 0 at 4.75 GHz, band 31 at
+# 3.25 GHz).  They only place the band search's first run and its first step.
+NOMINAL_FAST = 4.75e9
+NOMINAL_SLOW = 3.25e9
+
 # The PFD bench stops before its last cycle (+100 ps), which feeds neither the
 # static offset nor the charge gain.  At the transistor runs' cap these moved
 # by 0.001 ps and 0.14% from the bench's own 1 ps step at tt.
@@ -97,6 +102,41 @@ def secant(tried):
     return near[0] - tried[near[0]] / slope, slope
 
 
+def near_band(measure, target_hz, bands=ring.BANDS):
+    """(band, {band: Hz}) that the calibration's binary search picks, from runs placed near the answer.
+
+    The period rises almost linearly with the band code, so each run goes to
+    the untried band next to where the line through the two runs nearest the
+    target (the nominal slope, after the first) reaches it.  The search ends
+    when the fastest band slower than the target and its faster neighbour are
+    both tried, and the nearer of the two is kept, as the calibration does.
+    """
+    mid = {}
+    goal = 1 / target_hz
+    span = 1 / NOMINAL_SLOW - 1 / NOMINAL_FAST
+    crossing = (goal - 1 / NOMINAL_FAST) / span * (bands - 1)
+    for _ in range(bands):
+        untried = [band for band in range(bands) if band not in mid]
+        here = min(untried, key=lambda band: abs(band - crossing))
+        mid[here] = measure(here)
+        if not np.isfinite(mid[here]) or mid[here] <= 0:
+            raise ring.MeasurementError(f"band {here} has no mid-scale frequency")
+
+        # the binary search's low band: the slowest that is still fast enough
+        low = max((band for band in mid if mid[band] >= target_hz), default=0)
+        pair = [low] + ([low + 1] if low + 1 < bands else [])
+        if all(band in mid for band in pair):
+            return ring.pick_band({band: mid[band] for band in pair}, target_hz), mid
+
+        nearest = sorted(mid, key=lambda band: abs(1 / mid[band] - goal))[:2]
+        step = span / (bands - 1)
+        if len(nearest) == 2:
+            step = (1 / mid[nearest[0]] - 1 / mid[nearest[1]]) / (nearest[0] - nearest[1])
+            step = step if step > 0 else span / (bands - 1)
+        crossing = nearest[0] + (goal - 1 / mid[nearest[0]]) / step
+    raise ring.MeasurementError(f"no pair of bands brackets {target_hz / 1e9:.3f} GHz")
+
+
 def lock_point(corner, folder, workers=2):
     """(band, tune in V, local Kvco in Hz/V) near N fref on the ring bench."""
     folder = Path(folder)
@@ -104,7 +144,7 @@ def lock_point(corner, folder, workers=2):
     def short(band):
         return ring.point(corner, band, 0.0, folder / f"search_band{band:02d}")[0]
 
-    band, mid = ring.search_band(short, N * FREF)
+    band, mid = near_band(short, N * FREF)
     tunes = (0.0, SLOPE_STEP if mid[band] < N * FREF else -SLOPE_STEP)
     jobs = [(corner, band, tune, folder) for tune in tunes]
     if workers > 1:

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from rxpll import lock
+from rxpll import lock, ring
 
 VDD = 0.7
 
@@ -174,6 +174,45 @@ def test_secant_finds_the_zero_and_the_slope(tried, tune, slope):
     found, kvco = lock.secant(tried)
     assert found == pytest.approx(tune, abs=1e-9)
     assert kvco == pytest.approx(slope)
+
+
+def band_curve(fast_hz, slow_hz, bend=0.0):
+    """Mid-scale frequency of each band, its period rising from band 0 to 31 with a little bow."""
+    def hz(band):
+        x = band / 31
+        return 1 / (1 / fast_hz + (1 / slow_hz - 1 / fast_hz) * (x + bend * x * (1 - x)))
+    return hz
+
+
+@pytest.mark.parametrize("fast_hz, slow_hz, bend", [
+    (5.2e9, 3.4e9, 0.0), (4.4e9, 2.9e9, 0.1), (6.0e9, 3.9e9, -0.2), (5.0e9, 4.1e9, 0.0), (3.9e9, 2.5e9, 0.0)])
+def test_near_band_picks_the_calibration_band_in_fewer_runs(fast_hz, slow_hz, bend):
+    hz = band_curve(fast_hz, slow_hz, bend)
+    runs = []
+    expected, binary = ring.search_band(hz, 4e9)
+    found, mid = lock.near_band(lambda band: runs.append(band) or hz(band), 4e9)
+    assert found == expected
+    assert len(runs) == len(set(runs)) <= len(binary)
+    assert mid == {band: hz(band) for band in runs}
+
+
+def test_near_band_needs_three_runs_near_the_nominal_curve():
+    runs = []
+    lock.near_band(lambda band: runs.append(band) or band_curve(5.0e9, 3.3e9)(band), 4e9)
+    assert len(runs) <= 3
+
+
+def test_near_band_keeps_the_nearer_of_the_bracketing_pair():
+    # band 11 is 1 MHz fast of 4 GHz and band 12 3 MHz slow, then the other way round
+    for low, high, expected in ((4.001e9, 3.997e9, 11), (4.003e9, 3.999e9, 12)):
+        table = {band: 4.8e9 - 0.07e9 * band for band in range(32)}
+        table[11], table[12] = low, high
+        assert lock.near_band(table.__getitem__, 4e9)[0] == expected
+
+
+def test_near_band_fails_on_a_band_without_frequency():
+    with pytest.raises(ring.MeasurementError):
+        lock.near_band(lambda band: float("nan"), 4e9)
 
 
 def test_secant_refuses_a_falling_curve():
