@@ -40,6 +40,7 @@ SETTLE_FIRST = 1.5e-9
 SHORT_CYCLES = 10
 SHORT_PRE_RUN = 4.8e-9
 SHORT_TAIL = 0.5e-9
+SHORT_CAP = 2e-12
 POWER_CYCLES = 4
 SIGN_THRESHOLD = 2e-12
 
@@ -700,7 +701,7 @@ def ten_cycle_figures(wave, nodes, release, corner):
 def split_main(args):
     corner = spice.corner(args.corner)
     vdd = corner.vdd
-    cap, settle_cap = args.step * 1e-12, args.settle_step * 1e-12
+    cap, settle_cap, short_cap = args.step * 1e-12, args.settle_step * 1e-12, args.ten_cycle_step * 1e-12
     cpu = {}
     values = {}
     try:
@@ -720,7 +721,7 @@ def split_main(args):
 
         # settling run and ten-cycle run
         jobs = {"settle": (settle_run, (corner, tune, kvco, cm, settle_cap)),
-                "ten_cycle": (transistor_cycles, (corner, band, tune, cm, cap))}
+                "ten_cycle": (transistor_cycles, (corner, band, tune, cm, short_cap))}
         found, used = run_jobs(jobs, args.workers)
         cpu.update(used)
 
@@ -744,7 +745,8 @@ def split_main(args):
         print(f"lock bench failed: {error}", file=sys.stderr)
         return 1
 
-    lines = [f"step_cap_ps = {cap * 1e12:g}", f"settle_step_cap_ps = {settle_cap * 1e12:g}", f"band = {band}",
+    lines = [f"step_cap_ps = {cap * 1e12:g}", f"settle_step_cap_ps = {settle_cap * 1e12:g}",
+             f"ten_cycle_step_cap_ps = {short_cap * 1e12:g}", f"band = {band}",
              f"kvco_ghz_per_v = {kvco / 1e9:.4f}", f"tune_v = {tune:.5f}", f"ctrl_cm_v = {cm:.5f}",
              f"release_ns = {release * 1e9:.4f}", f"ref_delay_ns = {ref_delay * 1e9:.4f}",
              f"first_error_ps = {errors[0] * 1e12:.3f}",
@@ -762,6 +764,7 @@ def main(argv=None):
     parser.add_argument("--whole", action="store_true", help="the whole 40-cycle transistor run instead")
     parser.add_argument("--step", type=float, default=STEP_CAP * 1e12, help="transistor step cap in ps")
     parser.add_argument("--settle-step", type=float, default=SETTLE_CAP * 1e12, help="settling run step cap in ps")
+    parser.add_argument("--ten-cycle-step", type=float, default=SHORT_CAP * 1e12, help="ten-cycle run step cap in ps")
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args(argv)
     return whole_main(args) if args.whole else split_main(args)
