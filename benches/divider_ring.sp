@@ -117,8 +117,9 @@ cfb      fb_in  0  {0.15f*wire_scale}
 * so only the second period of each code is a clean count.
 asense   [div_out]  [clock]  sense
 .model sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-.model flop     d_dff(clk_delay=15p set_delay=15p reset_delay=15p ic=0)
-.model flop_set d_dff(clk_delay=15p set_delay=15p reset_delay=15p ic=1)
+* d_dff adds its rise_delay and fall_delay (1 ns unless given) to clk_delay
+.model flop     d_dff(clk_delay=15p set_delay=15p reset_delay=15p rise_delay=1p fall_delay=1p ic=0)
+.model flop_set d_dff(clk_delay=15p set_delay=15p reset_delay=15p rise_delay=1p fall_delay=1p ic=1)
 .model gate     d_or(rise_delay=10p fall_delay=10p)
 ahalf    half_b  clock  NULL  NULL  half  half_b  flop
 aone0    one6  half   NULL  NULL  one0  one0_b  flop_set
@@ -188,6 +189,9 @@ Cwire_mod4     mod4     0 {0.15f*wire_scale}
 .ic v(p0)={vdd/2+kick} v(p4)={vdd/2-kick}
 
 .options method=trap rshunt=1e9
+* The register's XSPICE flops would cut trtol to 1 for the whole deck, and
+* the counts need no more than the ring bench's default of 7.
+.options xtrtol=7
 .tran {step} {tstop} 0 {step}
 
 .control

@@ -491,19 +491,26 @@ The bench skips one period, so a slower start shows as a wrong count.
 ---------------------------------------------
 
 With div_mod written just after a rising edge of div_out, as the logic does,
-the next divider period mixes the codes, because bit 4 acts within that
+the next divider period mixes the codes, because bits 2 to 4 act within that
 period and bits 0 and 1 a period later. At tt on band 31 at -0.2 V the change
 from 15 to 16 gave 19 and from 19 to 13 gave 15. This is harmless in the
 PLL, because the logic waits 256 reference cycles after every change, so the
 divider bench holds each code for two divider periods and judges the
-second.
+second. A register that stepped every period with bits 0 and 1 one code
+ahead, to halve the run, miscounted 7 of 9 periods at ff's fastest setting
+(7.74 GHz), where the change lands at another point of the cells' cycle, so
+the two-period hold stays.
 
 6.6 Divider bench step cap
 --------------------------
 
 The divider on the ring stopped with "Timestep too small" at a 4 ps cap at
-the slowest setting and at 3 ps at the fastest, so it runs at 2 ps. The two
-settings run side by side with the calibration.
+the slowest setting (at 0.2 ns, and at 1.1 ns on band0 with gear) and at
+3 ps at the fastest, so it runs at 2 ps. A 3 ps cap at the slowest setting
+ran its first 19 ns at about the pace of the 2 ps run and was stopped there,
+because the time step is set by the truncation error more than by the cap. The XSPICE register cut trtol from 7 to 1
+for the whole deck; the deck sets xtrtol to 7, which took 12% off the
+slowest setting at ff (1024 against 1166 s) with the same counts.
 
 7. Lock bench
 =============
@@ -630,12 +637,29 @@ first is judged.
 7.13 Lock lost around the ff model at N = 13 and 14
 ---------------------------------------------------
 
-In the CI run the blocks bench at ff found the logic locked at N = 15 to 19
-but not at N = 13 and 14 (bands 29 and 25, trim 13). The logic had declared
-lock, then set lost_lock, and the monitor read 1025 (3253 MHz). The cause is
-not found yet, and the rows that depend on it stand on the pending list. The
-same run counted 11 for one period at ff's slowest divider setting, where the
-run appears to end before the second period of the last code.
+In the CI run of e3253e3 the blocks bench at ff found the logic locked at
+N = 15 to 19 but not at N = 13 and 14 (bands 29 and 25, trim 13). The logic
+had declared lock and then set lost_lock. The same loss shows in the core
+model alone, with no logic, from cycle 370 at N = 13. The blocks bench fits
+no static offset, so in lock the fb edge falls exactly on the reference
+edge. Rounding then carried the model's phase onto the end of a period with
+no edge found, the rising edge was lost, the pump stayed up for most of a
+reference period and the tune jumped by 0.36 V. An edge that rounding puts
+on a period's end is now given at the end, in the closed loop and in the
+held loop alike (note 8.3 mended only the held loop's wrap). Around the same
+ff record the logic now locks at every N.
+
+7.14 Divider register a nanosecond late
+---------------------------------------
+
+In the same run the divider on the ring at ff's slowest setting judged a
+period of 11 counts as code 19. The modulus register of the bench changed
+its code 2 ns after the div_out edge, not 0.05 ns, because the XSPICE d_dff
+adds its own rise_delay and fall_delay (1 ns unless given) to clk_delay. At
+the slowest setting the code then changed after the middle of the period
+where the bench reads it. The flops now give both delays as 1 ps, and the
+run holds one code's length more, since a period in which bit 4 changes
+counts up to seven ring periods more than its code.
 
 8. Logic
 ========

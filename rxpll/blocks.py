@@ -7,7 +7,7 @@ import math
 import os
 import resource
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +19,7 @@ from rxpll.ring_hold import Condition
 N_VALUES = fit.N_VALUES
 CLAMP = (0, 31)
 COLD, HOT = -40.0, 125.0
+WORKERS = 4
 
 
 def cpu_seconds():
@@ -160,40 +161,43 @@ def record_hz(record, band):
     return plant.Plant(record).curve(band)(0.0)
 
 
-def held_rows(corner, record, rows, temp, folder):
-    """Loop figures with each N's band and trim frozen, at another temperature."""
-    condition = Condition(corner, temp, corner.vdd)
-    icp, _ = fit.pump_dc(condition, Path(folder) / "dc")
-    curves = {}
+def held_rows(corner, record, rows, temps, folder, pool=None):
+    """Loop figures with each N's band and trim frozen, at each other temperature; {(temp, N): row}."""
+    pool = pool or fit._InPlace()
+    bands = sorted({row["band"] for row in rows.values() if not row["failed"]})
+    runs = {}
+    for temp in temps:
+        condition = Condition(corner, temp, corner.vdd)
+        place = Path(folder) / f"held{temp:+.0f}"
+        runs[temp] = (pool.submit(fit.pump_dc, condition, place / "dc"),
+                      [pool.submit(fit.sweep, condition, band, fit.HELD_TUNES, place / f"band{band:02d}",
+                                   record_hz(record, band)) for band in bands])
     held = {}
-    for n, row in rows.items():
-        if row["failed"]:
-            held[n] = dict(row)
-            continue
-        band = row["band"]
-        if band not in curves:
-            points = fit.sweep(condition, band, fit.HELD_TUNES, Path(folder) / f"band{band:02d}",
-                               record_hz(record, band))
-            curves[band] = quadratic_curve(points.items())
-        entry = {"band": band, "trim": row["trim"], "failed": False}
-        try:
-            tune = lock_tune(curves[band], n * fit.FREF_HZ)
-        except MeasurementError:
-            entry.update(failed=True, bandwidth_hz=math.nan, phase_margin_deg=math.nan)
-            held[n] = entry
-            continue
-        entry["tune_v"] = tune
-        entry["kvco_hz_per_v"] = local_slope(curves[band], tune)
-        entry["bandwidth_hz"], entry["phase_margin_deg"], _ = loop_figures(
-            entry["kvco_hz_per_v"], n, icp[row["trim"]], record["filter"])
-        held[n] = entry
+    for temp, (dc, sweeps) in runs.items():
+        curves = {band: quadratic_curve(job.result().items()) for band, job in zip(bands, sweeps)}
+        icp, _ = dc.result()
+        for n, row in rows.items():
+            if row["failed"]:
+                held[temp, n] = dict(row)
+                continue
+            band = row["band"]
+            entry = {"band": band, "trim": row["trim"], "failed": False}
+            try:
+                tune = lock_tune(curves[band], n * fit.FREF_HZ)
+            except MeasurementError:
+                entry.update(failed=True, bandwidth_hz=math.nan, phase_margin_deg=math.nan)
+                held[temp, n] = entry
+                continue
+            entry["tune_v"] = tune
+            entry["kvco_hz_per_v"] = local_slope(curves[band], tune)
+            entry["bandwidth_hz"], entry["phase_margin_deg"], _ = loop_figures(
+                entry["kvco_hz_per_v"], n, icp[row["trim"]], record["filter"])
+            held[temp, n] = entry
     return held
 
 
-def divider_setting(job):
+def divider_setting(corner, band, tune, hz, folder):
     """(band, tune, Hz, miscounts, judged pairs) of the divider on the ring at one setting."""
-    corner, record, band, tune, folder = job
-    hz = plant.Plant(record).curve(band)(tune)
     found, judged = divider.ring_counts(corner, Path(folder) / f"band{band:02d}", band, tune, hz)
     return band, tune, hz, found, judged
 
@@ -221,21 +225,23 @@ def main(argv=None):
         folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "blocks")) / corner.name
         # The static offset moves no bandwidth figure, and its PFD run costs
         # more than the rest of the fit's DC work, so zero stands in here.
-        record = fit.plant_record(corner, folder / "fit", offset=False)
-        record["source"] = "python3 -m rxpll.blocks " + " ".join(argv if argv is not None else sys.argv[1:])
-        # The two divider settings are the longest runs, so they start as
-        # soon as the fit gives their frequencies and run beside the rest.
-        with ProcessPoolExecutor(2) as pool:
-            jobs = [] if args.no_divider else [
-                pool.submit(divider_setting, (corner, record, band, tune, folder / "divider"))
-                for band, tune in divider.RING_SETTINGS]
+        # The divider settings are the longest runs, so they start as soon
+        # as the probes give the ring's frequency at the slowest and fastest
+        # setting, and the fit goes on beside them.
+        with ThreadPoolExecutor(WORKERS) as pool:
+            jobs = []
+
+            def probed(curves):
+                if not args.no_divider:
+                    jobs.extend(pool.submit(divider_setting, corner, band, tune, curves[band][tune], folder / "divider")
+                                for band, tune in divider.RING_SETTINGS)
+
+            record = fit.plant_record(corner, folder / "fit", offset=False, pool=pool, probed=probed)
+            record["source"] = "python3 -m rxpll.blocks " + " ".join(argv if argv is not None else sys.argv[1:])
             results = calibrate_measured(corner, record, folder, logic.calibrate)
             rows = calibrated_rows(record, results)
             figures = summary(rows)
-            held = {}
-            for temp in held_temperatures(corner.temp):
-                held.update({(temp, n): row for n, row in
-                             held_rows(corner, record, rows, temp, folder / f"held{temp:+.0f}").items()})
+            held = held_rows(corner, record, rows, held_temperatures(corner.temp), folder, pool)
             held_figures = summary(held)
             settings = [job.result() for job in jobs]
         wrong = None if args.no_divider else divider_counts(settings)
@@ -267,6 +273,7 @@ def main(argv=None):
     print(f"held_phase_margin_deg = {held_figures['phase_margin_deg']:.3f}")
     if wrong is not None:
         print(f"divider_miscounts = {wrong}")
+    print(f"# ring and divider runs: {spice.KEPT['run']} run, {spice.KEPT['read back']} read back from build/cache")
     print(f"cpu_s = {cpu_seconds() - start:.1f}")
     return 0
 

@@ -189,30 +189,41 @@ def held_code_miscounts(clock_edges, output_edges, codes, expected=CODES):
 
 
 def ring_run_length(hz):
-    """End of a run that holds the start and two periods of every code at hz, 4% to spare."""
-    return RING_START + 1.04 * PERIODS_PER_CODE * sum(CODES) / hz
+    """End of a run that holds the start and two periods of every code at hz.
+
+    A period in which bit 4 changes counts up to seven ring periods more
+    than its code (15 to 16 counts 23 where bits 2 to 4 act at once and bits
+    0 and 1 a period later), so one code's length is added, and 2% for the
+    ring's start and a fit that runs fast.
+    """
+    return RING_START + 1.02 * (PERIODS_PER_CODE * sum(CODES) + max(CODES)) / hz
 
 
 def ring_counts(corner, folder, band, tune, hz, step=RING_STEP):
     """(miscounts, judged (count, code) pairs) of the divider on the ring at one setting."""
     stop = ring_run_length(hz)
-    folder = Path(folder)
     params = dict(band=band, tune0=tune, tstop=stop, step=step, counting=1)
+
+    def read(folder):
+        time, ph0, div_out, *bits = spice.read_table(folder / "waves.txt", 2 + LEVEL_BITS)
+        level = corner.vdd / 2
+        clock_edges = rising_edges(time, ph0, level, "ph0")
+        output_edges = rising_edges(time, div_out, level, "div_out")
+        middles = (output_edges[:-1] + output_edges[1:]) / 2
+        reads = [sum(int(np.interp(middle, time, bit) > level) << index for index, bit in enumerate(bits))
+                 for middle in middles]
+        return [clock_edges.tolist(), output_edges.tolist(), reads]
+
     for kick in (0.05, 0.02, 0.08):
         try:
-            spice.run(corner, RING_BENCH.read_text(), folder, params=dict(params, kick=kick), stop=stop)
+            clock_edges, output_edges, reads = spice.run_kept(
+                "divider.ring_counts", corner, RING_BENCH.read_text(), Path(folder), read,
+                params=dict(params, kick=kick), stop=stop)
             break
         except spice.SimulationError as error:
             if "op failed" not in str(error) or kick == 0.08:
                 raise
-    time, ph0, div_out, *bits = spice.read_table(folder / "waves.txt", 2 + LEVEL_BITS)
-    level = corner.vdd / 2
-    clock_edges = rising_edges(time, ph0, level, "ph0")
-    output_edges = rising_edges(time, div_out, level, "div_out")
-    middles = (output_edges[:-1] + output_edges[1:]) / 2
-    codes = [sum(int(np.interp(middle, time, bit) > level) << index for index, bit in enumerate(bits))
-             for middle in middles]
-    return held_code_miscounts(clock_edges, output_edges, codes)
+    return held_code_miscounts(clock_edges, output_edges, reads)
 
 
 # -----------------------------------------------------------------------------

@@ -8,6 +8,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -82,22 +83,25 @@ def sweep(condition, band, tunes, folder, hz=None):
         params[f"tune{index}"] = tunes[min(index, len(tunes) - 1)]
         if index:
             params[f"at{index}"] = starts[index] if index < len(tunes) else stop + index * 1e-9
-    folder = Path(folder)
+    def read(folder):
+        if hasattr(condition, "temp"):
+            check_temperature(folder, condition.temp)
+        time, ph0, _ = spice.read_table(folder / "waves.txt", 2)
+        found = []
+        for tune, (begin, end) in zip(tunes, windows):
+            inside = (time >= begin) & (time <= end)
+            found.append([tune, ring.frequency(time[inside], ph0[inside], min_periods=PERIODS - 1)])
+        return found
+
     for kick in ring.KICKS:
         try:
-            spice.run(condition, RING_BENCH.read_text(), folder, params=dict(params, kick=kick), stop=stop)
+            found = spice.run_kept("fit.sweep", condition, RING_BENCH.read_text(), Path(folder), read,
+                                   params=dict(params, kick=kick), stop=stop)
             break
         except spice.SimulationError as error:
             if "op failed" not in str(error) or kick == ring.KICKS[-1]:
                 raise
-    if hasattr(condition, "temp"):
-        check_temperature(folder, condition.temp)
-    time, ph0, _ = spice.read_table(folder / "waves.txt", 2)
-    found = {}
-    for tune, (begin, end) in zip(tunes, windows):
-        inside = (time >= begin) & (time <= end)
-        found[tune] = ring.frequency(time[inside], ph0[inside], min_periods=PERIODS - 1)
-    return found
+    return {tune: hz for tune, hz in found}
 
 
 # -----------------------------------------------------------------------------
@@ -304,23 +308,61 @@ def shaped_curve(mid_hz, shape):
 # Plant at one corner
 # -----------------------------------------------------------------------------
 
-def plant_record(corner, folder, n_values=N_VALUES, offset=True, log=print):
-    """The plant record of rxpll.plant for this corner, measured in folder."""
+class _InPlace:
+    """Runs jobs one after another where no pool is given."""
+
+    def submit(self, function, *args):
+        class Done:
+            def __init__(self, value):
+                self.value = value
+
+            def result(self):
+                return self.value
+        return Done(function(*args))
+
+
+def run_all(pool, jobs):
+    """Results of (function, args) jobs, run side by side in pool."""
+    futures = [pool.submit(function, *args) for function, args in jobs]
+    return [future.result() for future in futures]
+
+
+def plant_record(corner, folder, n_values=N_VALUES, offset=True, log=print, pool=None, probed=None):
+    """The plant record of rxpll.plant for this corner, measured in folder.
+
+    Independent runs go side by side in pool (an executor), and probed, if
+    given, is called with the probe curves as soon as they are measured.
+    """
     folder = Path(folder)
-    icp, presets = pump_dc(corner, folder / "dc")
+    pool = pool or _InPlace()
+    dc = pool.submit(pump_dc, corner, folder / "dc")
+    static = pool.submit(pump.static_offset, corner, folder / "pfd") if offset else None
     passives = filter_values(corner.netlist_text(), corner.header_text())
-    static = pump.static_offset(corner, folder / "pfd") if offset else 0.0
 
     curves, mids = {}, {}
-
-    def full(band):
-        hz = band_map(mids)[band]
-        curves[band] = sorted(sweep(corner, band, curve_tunes(presets), folder / f"band{band:02d}", hz).items())
+    probes = run_all(pool, [(sweep, (corner, band, EDGE_TUNES, folder / f"probe{band:02d}"))
+                            for band in PROBE_BANDS])
+    for band, points in zip(PROBE_BANDS, probes):
+        curves[band] = sorted(points.items())
         mids[band] = dict(curves[band])[0.0]
+    if probed:
+        probed({band: dict(curves[band]) for band in PROBE_BANDS})
+    icp, presets = dc.result()
 
-    for band in PROBE_BANDS:
-        curves[band] = sorted(sweep(corner, band, EDGE_TUNES, folder / f"probe{band:02d}").items())
-        mids[band] = dict(curves[band])[0.0]
+    def full(bands):
+        mapped = band_map(mids)
+        found = run_all(pool, [(sweep, (corner, band, curve_tunes(presets), folder / f"band{band:02d}", mapped[band]))
+                               for band in bands])
+        for band, points in zip(bands, found):
+            curves[band] = sorted(points.items())
+            mids[band] = dict(curves[band])[0.0]
+
+    def mid_scale(bands):
+        mapped = band_map(mids)
+        found = run_all(pool, [(sweep, (corner, band, [0.0], folder / f"mid{band:02d}", mapped[band]))
+                               for band in bands])
+        for band, points in zip(bands, found):
+            mids[band] = points[0.0]
 
     # The band that each search is expected to keep gets its whole curve at
     # once, and every other band near a decision only its mid-scale.
@@ -330,11 +372,9 @@ def plant_record(corner, folder, n_values=N_VALUES, offset=True, log=print):
         settled = {n: search_path(mapped, n * FREF_HZ)[0] for n in n_values}
         finals = {band for n in n_values for band, _ in search_paths(mapped, n * FREF_HZ)}
         missing = sorted({band for band in finals if len(curves.get(band, ())) < 5})
-        for band in missing:
-            full(band)
+        full(missing)
         wanted = uncertain_bands(band_map(mids), mids, n_values)
-        for band in wanted:
-            mids[band] = sweep(corner, band, [0.0], folder / f"mid{band:02d}", band_map(mids)[band])[0.0]
+        mid_scale(wanted)
         mapped = band_map(mids)
         again = {n: search_path(mapped, n * FREF_HZ)[0] for n in n_values}
         if not wanted and not missing and again == settled:
@@ -342,6 +382,7 @@ def plant_record(corner, folder, n_values=N_VALUES, offset=True, log=print):
         log(f"# fit round {round_index + 1}: whole curves of bands {missing}, mid-scale of bands {wanted}")
     else:
         raise MeasurementError(f"the band search did not settle within {ROUNDS} rounds of measurement")
+    static = static.result() if static else 0.0
 
     visited = {b for n in n_values for _, path in search_paths(mapped, n * FREF_HZ) for b in path}
     visited |= set(settled.values())
@@ -371,15 +412,42 @@ def plant_record(corner, folder, n_values=N_VALUES, offset=True, log=print):
 # Command
 # -----------------------------------------------------------------------------
 
+def every_band_record(corner, folder, pool):
+    """A plant record with the whole curve of every band, for the logic bench."""
+    folder = Path(folder)
+    dc = pool.submit(pump_dc, corner, folder / "dc")
+    static = pool.submit(pump.static_offset, corner, folder / "pfd")
+    passives = filter_values(corner.netlist_text(), corner.header_text())
+    icp, presets = dc.result()
+    found = run_all(pool, [(sweep, (corner, band, curve_tunes(presets), folder / f"band{band:02d}"))
+                           for band in range(ring.BANDS)])
+    return {
+        "corner": corner.name,
+        "fref_hz": FREF_HZ,
+        "bands": {str(band): [[float(t), float(hz)] for t, hz in sorted(points.items())]
+                  for band, points in enumerate(found)},
+        "preset_tune_v": presets,
+        "icp_per_code_a": icp,
+        "filter": passives,
+        "static_offset_s": float(static.result()),
+        "source": "",
+        "measured_bands": list(range(ring.BANDS)),
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="loop plant from transistor benches at one corner")
     parser.add_argument("--corner", help="locked corner when signoff names none")
     parser.add_argument("--out", required=True, help="plant record to write (JSON)")
+    parser.add_argument("--all-bands", action="store_true", help="the whole curve of every band")
+    parser.add_argument("--workers", type=int, default=1, help="ngspice runs at once")
     args = parser.parse_args(argv)
     try:
         corner = spice.corner(args.corner)
         folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "fit")) / corner.name
-        record = plant_record(corner, folder)
+        with ThreadPoolExecutor(args.workers) as pool:
+            record = (every_band_record(corner, folder, pool) if args.all_bands
+                      else plant_record(corner, folder, pool=pool))
         record["source"] = "python3 -m rxpll.fit " + " ".join(argv if argv is not None else sys.argv[1:])
         plant.Plant(record)
     except (spice.SimulationError, MeasurementError, plant.PlantError, ValueError) as error:

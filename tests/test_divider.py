@@ -291,3 +291,9 @@ def test_held_garbled_input_fails():
         divider.held_code_miscounts(clock, output, codes[:-1])
     with pytest.raises(ValueError):
         divider.held_code_miscounts(clock[::-1], output, codes)
+
+
+def test_run_holds_start_and_two_periods_of_every_code_with_room():
+    hz = 3e9
+    periods = (divider.ring_run_length(hz) - divider.RING_START) * hz
+    assert 2 * sum(divider.CODES) + 7 < periods < 2.3 * sum(divider.CODES)
