@@ -40,7 +40,7 @@ SETTLE_FIRST = 1.5e-9
 SHORT_CYCLES = 10
 SHORT_PRE_RUN = 4.8e-9
 SHORT_TAIL = 0.5e-9
-SHORT_CAP = 2e-12
+SHORT_CAP = 3e-12
 POWER_CYCLES = 4
 SIGN_THRESHOLD = 2e-12
 
@@ -514,6 +514,12 @@ def whole_main(args):
 # transistors and puts a phase integrator, fitted to the ring bench, in place
 # of the ring and divider.  The ten-cycle run is the whole deck at the ring
 # bench's lock tune, released with the reference edge on a divider edge.
+#
+# The ten-cycle run and its free run take a 3 ps cap.  Their figures are a
+# count, a sign and the mean supply current, which at tt moved by 0, 0 and
+# 0.2% from 2 ps, and the free run at the same cap still puts the reference
+# on the divider edge.  The settling run stays at 2 ps, because at 3 ps its
+# wander fell by 0.28 ps, and it stops at 5 ps as noted in its deck.
 
 FIGURE_RUNS = {"wander_ps": "settling", "static_phase_ps": "settling", "spur_dbc": "settling",
                "model_error_pct": "settling", "cm_drift_mv": "settling", "ctrl_cm_end_v": "settling",
