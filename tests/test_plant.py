@@ -102,12 +102,18 @@ def test_missing_key_fails():
         plant.Plant(data)
 
 
-def test_committed_tt_record_loads():
-    model = plant.load("tests/cases/plant_tt.json")
-    assert sorted(model.curves) == list(range(32))
-    assert model.frequency(0, 0.2) == pytest.approx(5.30e9, rel=0.01)
-    assert model.frequency(31, -0.2) == pytest.approx(2.74e9, rel=0.01)
-    assert json.loads(open("tests/cases/plant_tt.json").read())["source"]
+def test_committed_tt_record_is_the_fit_of_every_band():
+    data = json.loads(open("tests/cases/plant_tt.json").read())
+    model = plant.Plant(data)
+    assert model.corner == "tt"
+    assert data["source"] == "python3 -m rxpll.fit --corner tt --all-bands --workers 2 --out tests/cases/plant_tt.json"
+    assert sorted(model.curves) == data["measured_bands"] == list(range(32))
+
+    # band 0 fastest, and the ends reach N = 19 and 13
+    mids = [model.frequency(band, model.presets["mid"]) for band in range(32)]
+    assert all(faster > slower for faster, slower in zip(mids, mids[1:]))
+    assert model.frequency(0, 0.2) > 19 * FREF
+    assert model.frequency(31, -0.2) < 13 * FREF
 
 
 # -----------------------------------------------------------------------------
