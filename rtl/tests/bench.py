@@ -22,6 +22,8 @@ CTRL, DIVIDE, BAND, TRIM, STATUS, COUNT, FREQ, KVCO = range(8)
 ENABLE, START, BAND_OVERRIDE, TRIM_OVERRIDE, OPEN_LOOP = 1, 2, 4, 8, 16
 LOCKED, LOST_LOCK, CAL_DONE, CAL_FAIL, OUT_OF_RANGE, TRIM_LIMIT, BAD_N = (1 << bit for bit in range(7))
 
+MID_PRESET = 1
+
 # codes that the core holds while the logic is in reset
 IDLE_CODES = {"band": 16, "trim": 16, "div_mod": 16, "pfd_en": 0, "preset": 1}
 OUTPUTS = ("band", "trim", "div_mod", "pfd_en", "preset", "reg_rdata")
@@ -66,6 +68,8 @@ class Harness:
         self.broken = False
         self.faults = []
         self.windows = []
+        self.counted = []
+        self.started = None
 
     async def start(self, reset_cycles=8):
         dut = self.dut
@@ -155,6 +159,19 @@ class Harness:
             await RisingEdge(done)
             await ReadOnly()
             self.windows.append((self.cycle, int(self.dut.top.counter.count.value)))
+            self.counted.append((self.cycle, int(self.dut.band.value), int(self.dut.preset.value)))
+
+    def search_windows(self):
+        """Bands counted at mid-scale from the last start to the trim's first window."""
+        bands = []
+        first_end = self.started + SETTLE + WINDOW
+        for cycle, band, preset in self.counted:
+            if cycle < first_end:
+                continue
+            if preset != MID_PRESET:
+                break
+            bands.append(band)
+        return bands
 
     def truth(self, end_cycle):
         """Ring and divided frequency over the window that ended at end_cycle."""
@@ -192,6 +209,7 @@ class Harness:
         """Start a calibration at N and wait for cal_done; the STATUS read at the end."""
         await self.write(DIVIDE, n)
         await self.write(CTRL, control)
+        self.started = self.cycle
         status = 0
         for _ in range(polls):
             await self.cycles(SETTLE)
@@ -254,6 +272,62 @@ def expected_trim(delta):
 
 def expected_delta(plant, band, n):
     return 4 * (window_count(plant, band, plant.presets["high"], n) - window_count(plant, band, plant.presets["low"], n))
+
+
+def search_path(plant, n):
+    """Bands that the band search counts and the band it keeps, on model counts at mid-scale."""
+    def count(band):
+        return round(window_count(plant, band, plant.presets["mid"], n))
+
+    band, mask = 16, 16
+    result, fast_found, fast_count, slow_count = 0, False, 0, 0
+    counted = []
+    while True:
+        value = count(band)
+        counted.append(band)
+        fast = value >= WINDOW
+        distance = abs(value - WINDOW)
+        kept_distance = fast_count - WINDOW if fast_found else WINDOW - slow_count
+        if mask != 1:
+            if fast:
+                result, fast_found, fast_count = band, True, value
+            else:
+                slow_count = value
+            mask >>= 1
+            band = (band if fast else result) | mask
+        elif not fast and not fast_found:
+            # band 0 itself takes the sixth window, against band 1
+            counted.append(0)
+            fast_zero = count(0) >= WINDOW
+            keep = 1 if fast_zero and abs(count(0) - WINDOW) > WINDOW - value else 0
+            return counted, keep
+        elif fast and band == 31:
+            return counted, band
+        elif not fast:
+            return counted, result if kept_distance <= distance else band
+        else:
+            neighbour = count(band + 1)
+            counted.append(band + 1)
+            return counted, band if distance <= abs(neighbour - WINDOW) else band + 1
+
+
+def end_factor(plant, band, n, tune, offset):
+    """Factor on the ring that puts a band at tune onto the target at N times (1 + offset)."""
+    return n * plant.fref * (1 + offset) / plant.frequency(band, tune)
+
+
+def tune_for(plant, band, hz):
+    """Differential tune at which a band runs at hz, None outside its fine range."""
+    low, high = -model.CURVE_SPAN_V, model.CURVE_SPAN_V
+    if not plant.frequency(band, low) <= hz <= plant.frequency(band, high):
+        return None
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if plant.frequency(band, middle) < hz:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
 
 
 def in_range(plant, band, n):

@@ -5,11 +5,15 @@
 import cocotb
 
 import bench
+from bench import model
 from bench import (BAD_N, CAL_DONE, CAL_FAIL, CTRL, DIVIDE, ENABLE, LOCKED, LOST_LOCK, OUT_OF_RANGE, START,
                    STATUS, TRIM_LIMIT, Harness)
 
 N_VALUES = range(13, 20)
+NEAR_N = 16
 NEAR_MID = 0.004
+RANGE_MARGIN = 0.08
+STEP_MARGIN = 0.03
 CLOSE_STATE = 9
 
 
@@ -25,7 +29,7 @@ def finish(name, harness, problems, detail, **figures):
     assert not problems, "; ".join(problems)
 
 
-async def locked_case(dut, name, record, n, expect_band=None, tune=0.0):
+async def locked_case(dut, name, record, n, expect_band=None, tune=0.0, search_windows=None):
     """Calibration to lock at N, band and trim against the model, then the monitor."""
     harness = Harness(dut, record, tune)
     await harness.start()
@@ -37,6 +41,13 @@ async def locked_case(dut, name, record, n, expect_band=None, tune=0.0):
     bands = [expect_band] if expect_band is not None else bench.expected_bands(plant, n)
     if values["band"] not in bands:
         problems.append(f"band {values['band']}, expected {bands}")
+    if search_windows is not None:
+        path, _ = bench.search_path(plant, n)
+        counted = harness.search_windows()
+        if len(path) != search_windows:
+            problems.append(f"the record gives a search of {len(path)} windows ({path}), not {search_windows}")
+        if counted != path:
+            problems.append(f"bands counted {counted}, search on the model {path}")
     delta = bench.expected_delta(plant, values["band"], n)
     if abs(values["kvco"] - delta) > 0.02 * delta + 4:
         problems.append(f"KVCO {values['kvco']}, model {delta:.0f}")
@@ -53,6 +64,8 @@ async def locked_case(dut, name, record, n, expect_band=None, tune=0.0):
     flag_miss = int(bool(status & OUT_OF_RANGE))
     detail = (f"band {values['band']} trim {values['trim']} kvco {values['kvco']} count {monitor['count']} "
               f"freq {monitor['freq']} MHz, {flags(status)}")
+    if search_windows is not None:
+        detail = f"{len(harness.search_windows())} search windows, " + detail
     finish(name, harness, problems, detail, monitor_error_pct=error_pct, range_flag_miss=flag_miss)
     return harness
 
@@ -76,37 +89,59 @@ for _n in N_VALUES:
 # -----------------------------------------------------------------------------
 # Targets next to a band's mid-scale
 # -----------------------------------------------------------------------------
-# The ring is scaled so that 4 GHz falls just above or just below the
-# mid-scale of band 11 or band 12.  Just above band 11 the binary search ends
-# on band 10 and the fifth window has already counted band 11.  Just above
-# band 12 it ends on band 11, and only the sixth window, on band 12, brings
-# it back.
+# The ring is scaled so that the target at N = 16 falls 0.4% above or below
+# the mid-scale of band 11 or band 12.  Just above band 11 the binary search
+# ends on band 10 and the fifth window has already counted band 11.  Just
+# above band 12 it ends on band 11, and only the sixth window, on band 12,
+# brings it back.  Below each band the two paths swap.  Each case checks the
+# bands counted against the same search run on the model's counts.
+
+SEARCH_WINDOWS = {(11, "above"): 5, (11, "below"): 6, (12, "above"): 6, (12, "below"): 5}
+
 
 def _near_mid(band, side):
     name = f"just_{side}_mid_band{band}"
 
     async def case(dut):
         record = bench.plant_record()
-        mid = bench.model.Plant(record).frequency(band, 0.0)
+        plant = model.Plant(record)
+        mid = plant.frequency(band, plant.presets["mid"])
         offset = NEAR_MID if side == "above" else -NEAR_MID
-        await locked_case(dut, name, bench.scaled(record, 4e9 / (mid * (1 + offset))), 16, band)
+        factor = NEAR_N * plant.fref / (mid * (1 + offset))
+        await locked_case(dut, name, bench.scaled(record, factor), NEAR_N, band,
+                          search_windows=SEARCH_WINDOWS[band, side])
     case.__name__ = name
     case.__qualname__ = name
     return cocotb.test()(case)
 
 
-for _band in (11, 12):
-    for _side in ("above", "below"):
-        globals()[f"just_{_side}_mid_band{_band}"] = _near_mid(_band, _side)
+for _band, _side in SEARCH_WINDOWS:
+    globals()[f"just_{_side}_mid_band{_band}"] = _near_mid(_band, _side)
 
 
 # -----------------------------------------------------------------------------
 # Range ends
 # -----------------------------------------------------------------------------
+# The end of the range is band 0 at +0.2 V for N = 19 and band 31 at -0.2 V
+# for N = 13.  The ring is scaled so that this end misses the target by
+# RANGE_MARGIN, or passes it by RANGE_MARGIN.  The margin is set so that the
+# inside target lies between the end band's mid-scale and its preset on that
+# side, where the band is kept and no flag is expected.
 
-async def range_case(dut, name, factor, n, end_band, beyond):
-    record = bench.scaled(bench.plant_record(), factor)
+FAST_END = (0, 19, model.CURVE_SPAN_V)
+SLOW_END = (31, 13, -model.CURVE_SPAN_V)
+
+
+async def range_case(dut, name, end, beyond):
+    end_band, n, tune = end
+    record = bench.plant_record()
+    # the end runs faster than the target inside the fast end and beyond the slow end
+    faster = beyond != (tune > 0)
+    factor = bench.end_factor(model.Plant(record), end_band, n, tune, RANGE_MARGIN if faster else -RANGE_MARGIN)
+    record = bench.scaled(record, factor)
     if not beyond:
+        if not bench.in_range(model.Plant(record), end_band, n):
+            finish(name, Harness(dut, record), [f"factor {factor:.4f} leaves the target outside the presets"], "")
         await locked_case(dut, name, record, n, end_band)
         return
 
@@ -128,28 +163,29 @@ async def range_case(dut, name, factor, n, end_band, beyond):
     if error_pct > 0.2:
         problems.append(f"monitor {monitor['freq']} MHz, count {monitor['count']}, model {ring_hz / 1e6:.2f} MHz")
     flag_miss = int(not status & OUT_OF_RANGE)
-    detail = f"band {values['band']} count {monitor['count']} freq {monitor['freq']} MHz, {flags(status)}"
+    detail = (f"factor {factor:.4f}, band {values['band']} count {monitor['count']} freq {monitor['freq']} MHz, "
+              f"{flags(status)}")
     finish(name, harness, problems, detail, monitor_error_pct=error_pct, range_flag_miss=flag_miss)
 
 
 @cocotb.test()
 async def beyond_fast_end(dut):
-    await range_case(dut, "beyond_fast_end", 0.90, 19, 0, True)
+    await range_case(dut, "beyond_fast_end", FAST_END, True)
 
 
 @cocotb.test()
 async def beyond_slow_end(dut):
-    await range_case(dut, "beyond_slow_end", 1.20, 13, 31, True)
+    await range_case(dut, "beyond_slow_end", SLOW_END, True)
 
 
 @cocotb.test()
 async def inside_fast_end(dut):
-    await range_case(dut, "inside_fast_end", 0.95, 19, 0, False)
+    await range_case(dut, "inside_fast_end", FAST_END, False)
 
 
 @cocotb.test()
 async def inside_slow_end(dut):
-    await range_case(dut, "inside_slow_end", 1.113, 13, 31, False)
+    await range_case(dut, "inside_slow_end", SLOW_END, False)
 
 
 # -----------------------------------------------------------------------------
@@ -227,8 +263,10 @@ async def frequency_step(dut):
     if not status & LOCKED:
         problems.append(f"no lock before the step: {flags(status)}")
 
-    # ring 12% slow, past the fine range, then back
-    harness.core.frequency_factor = 0.88
+    # ring slowed until +0.2 V falls STEP_MARGIN short of the target, then back
+    band = int(dut.band.value)
+    factor = bench.end_factor(harness.plant, band, 16, model.CURVE_SPAN_V, -STEP_MARGIN)
+    harness.core.frequency_factor = factor
     await harness.cycles(4 * bench.WINDOW)
     stepped = await harness.read(STATUS)
     harness.core.frequency_factor = 1.0
@@ -243,7 +281,8 @@ async def frequency_step(dut):
         problems.append(f"after the return: {flags(relocked)}")
     if cleared & LOST_LOCK or not cleared & LOCKED:
         problems.append(f"after writing 1: {flags(cleared)}")
-    detail = f"step {flags(stepped)}; return {flags(relocked)}; cleared {flags(cleared)}"
+    detail = (f"band {band} factor {factor:.4f}, step {flags(stepped)}; return {flags(relocked)}; "
+              f"cleared {flags(cleared)}")
     finish("frequency_step", harness, problems, detail)
 
 
@@ -274,8 +313,9 @@ async def cold_start(dut):
 # -----------------------------------------------------------------------------
 # Lock timeout
 # -----------------------------------------------------------------------------
-# The ring is made 15% slow as soon as the loop closes, past the fine range,
-# so lock never comes and cal_fail must follow 64 windows after closure.
+# As soon as the loop closes, the ring is slowed until +0.2 V falls
+# STEP_MARGIN short of the target, so lock never comes and cal_fail must
+# follow 64 windows after closure.
 
 @cocotb.test()
 async def lock_timeout(dut):
@@ -290,7 +330,8 @@ async def lock_timeout(dut):
         await harness.cycles(bench.SETTLE)
         status = await harness.read(STATUS)
         if closed is None and (status >> 8) & 0xF == CLOSE_STATE:
-            harness.core.frequency_factor = 0.85
+            factor = bench.end_factor(harness.plant, int(dut.band.value), 16, model.CURVE_SPAN_V, -STEP_MARGIN)
+            harness.core.frequency_factor = factor
             closed = harness.cycle
         if status & CAL_DONE:
             break
@@ -310,22 +351,38 @@ async def lock_timeout(dut):
 # -----------------------------------------------------------------------------
 # Overrides and open loop
 # -----------------------------------------------------------------------------
+# The band written is the second nearest to the target at N = 16, so the
+# override is seen, and it must still reach the target inside its fine range.
+
+OVERRIDE_TRIM = 5
+
 
 @cocotb.test()
 async def overrides(dut):
-    harness = Harness(dut, bench.plant_record())
+    record = bench.plant_record()
+    plant = model.Plant(record)
+    searched = bench.expected_bands(plant, 16)
+    tunes = {band: bench.tune_for(plant, band, 16 * plant.fref) for band in plant.curves if band not in searched}
+    band = min((b for b in tunes if tunes[b] is not None), key=lambda b: abs(tunes[b]), default=None)
+    if band is None:
+        finish("overrides", Harness(dut, record), ["no other band reaches the target at N = 16"], "")
+        return
+
+    harness = Harness(dut, record)
     await harness.start()
-    await harness.write(bench.BAND, 12)
-    await harness.write(bench.TRIM, 5)
+    await harness.write(bench.BAND, band)
+    await harness.write(bench.TRIM, OVERRIDE_TRIM)
     status = await harness.calibrate(16, ENABLE | START | bench.BAND_OVERRIDE | bench.TRIM_OVERRIDE)
     values = await harness.registers()
     problems = []
-    if values["band"] != 12 or values["trim"] != 5 or int(dut.band.value) != 12 or int(dut.trim.value) != 5:
-        problems.append(f"band {values['band']} trim {values['trim']} in use, 12 and 5 written")
+    if values["band"] != band or values["trim"] != OVERRIDE_TRIM or int(dut.band.value) != band \
+            or int(dut.trim.value) != OVERRIDE_TRIM:
+        problems.append(f"band {values['band']} trim {values['trim']} in use, {band} and {OVERRIDE_TRIM} written")
     if (status & (LOCKED | CAL_DONE)) != (LOCKED | CAL_DONE) or status & (CAL_FAIL | TRIM_LIMIT | OUT_OF_RANGE):
         problems.append(f"status {flags(status)}")
-    finish("overrides", harness, problems, f"band 12 and trim 5 kept, kvco {values['kvco']}, {flags(status)}",
-           range_flag_miss=int(bool(status & OUT_OF_RANGE)))
+    detail = (f"band {band} (target at {tunes[band]:+.3f} V, search keeps {searched}) and trim {OVERRIDE_TRIM} "
+              f"kept, kvco {values['kvco']}, {flags(status)}")
+    finish("overrides", harness, problems, detail, range_flag_miss=int(bool(status & OUT_OF_RANGE)))
 
 
 @cocotb.test()
