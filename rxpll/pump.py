@@ -245,7 +245,8 @@ def pfd_cycles(corner, folder, tune=0.0, cycles=None, step=None):
     if count != 1:
         raise MeasurementError("the PFD bench has no tune parameter")
     offsets = pfd_schedule(body)[:cycles]
-    stop = FIRST_EDGE + len(offsets) * PERIOD
+    # in whole femtoseconds, as the record's last time point reads back
+    stop = round(FIRST_EDGE + len(offsets) * PERIOD, 15)
     if cycles is not None or step is not None:
         cap = "" if step is None else f" 0 {step:g}"
         body, count = re.subn(r"(?m)^tran\s+(\S+)\s+\S+\s*$", rf"tran \g<1> {stop:g}{cap}", body)

@@ -249,3 +249,22 @@ def test_pfd_bench_stops_after_the_cycles_the_model_takes(monkeypatch, tmp_path)
     with pytest.raises(lock.spice.SimulationError):
         lock.pump.pfd_cycles(Corner(), tmp_path, 0.0)
     assert "\ntran 1p 41.5n\n" in seen["body"]
+
+
+def test_pfd_bench_reads_a_record_that_ends_at_its_printed_stop(monkeypatch, tmp_path):
+    from tests.test_pump import synthetic_cycles, write_table
+
+    def run(corner, body, folder, params=None, stop=None, timeout=3600):
+        offsets = lock.pump.pfd_schedule(body)[:lock.PFD_CYCLES]
+        time, up, dn, current_p, current_n, _ = synthetic_cycles(offsets)
+        # ngspice prints the last time point to ten digits
+        time[-1] = float(f"{time[-1]:.10e}")
+        level = np.full_like(time, 0.35)
+        write_table(Path(folder) / "pfd.txt", time,
+                    [up, dn, current_p, current_n, np.full_like(time, -100e-6), level, level, level])
+        return {}
+
+    monkeypatch.setattr(lock.spice, "run", run)
+    offsets, rows, supply = lock.pump.pfd_cycles(Corner(), tmp_path, 0.0, lock.PFD_CYCLES, lock.STEP_CAP)
+    assert len(offsets) == len(rows) == lock.PFD_CYCLES - 1
+    assert supply == pytest.approx(100e-6, rel=1e-3)
