@@ -107,10 +107,10 @@ def near_band(measure, target_hz, bands=ring.BANDS):
     """(band, {band: Hz}) that the calibration's binary search picks, from runs placed near the answer.
 
     The period rises almost linearly with the band code, so each run goes to
-    the untried band next to where the line through the two runs nearest the
-    target (the nominal slope, after the first) reaches it.  The search ends
-    when the fastest band slower than the target and its faster neighbour are
-    both tried, and the nearer of the two is kept, as the calibration does.
+    the untried band nearest where the line through the two runs nearest the
+    target (the nominal slope after the first run) reaches it.  The search
+    ends when the slowest band that is fast enough and its slower neighbour
+    have both run, and the nearer of the two is kept, as the calibration does.
     """
     mid = {}
     goal = 1 / target_hz
