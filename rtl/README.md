@@ -14,7 +14,7 @@ A write of enable and start to CTRL runs the sequence below. Every band or prese
 | Divide | mid-scale | none | trim = clamp(round(K / KVCO) − 16, 0, 31), K = 11000 |
 | Loop closure | closed | up to 64 | locked, then cal_done |
 
-The binary search keeps a trial bit while the count is at least 1024, so it ends on the slowest band at or above the target. The band on the other side of the target is then counted, and the band nearer 1024 is kept. When the fifth window cleared its bit it has already counted that band, and the sixth window is skipped. K sets the trimmed crossover near 10 MHz with the pump unit of 1 µA and the presets of the bias taps, as fitted on transistors by the blocks bench at tt (codes 12 and 13 there, model on fitted transistor benches). Around the record of the logic bench, whose pump unit is 1.4 µA, the codes are 15 and 16 (model).
+The binary search keeps a trial bit while the count is at least 1024, so it ends on the slowest band at or above the target. The band on the other side of the target is then counted, and the band nearer 1024 is kept. When the fifth window cleared its bit it has already counted that band, and the sixth window is skipped. K sets the trimmed crossover near 10 MHz with the pump unit of 1 µA and the presets of the bias taps, as fitted on transistors at tt. The blocks bench gives codes 12 and 13 there, and the logic bench codes 11 to 13 around its record of every band (both model on fitted transistor benches).
 
 The lock detector toggles a flop on each div_out edge and samples it on the falling reference edge. Lock is declared after 256 cycles without a slip and a window count of 1024 ± 1. A slip or a count outside 1024 ± 2 clears lock and sets lost_lock. After the sequence the counter runs back to back as the frequency monitor.
 
@@ -50,3 +50,22 @@ The state field reads as follows: 0 idle, 1 and 2 band search, 3 and 4 tune low,
 ## 4. Verification
 
 `python3 -m rxpll.logic` builds the logic in Icarus and runs the cocotb testbenches under rtl/tests around the core model of rxpll.plant with the record tests/cases/plant_tt.json. The reference clock is made in the wrapper rxpll_logic_tb. It prints one line for each case and the figures failures, monitor_error_pct, range_flag_misses and reset_unknown_bits. rxpll.logic.calibrate runs the sequence around any model record at a list of N and returns the codes and flags.
+
+The record is generated on the transistor benches at tt by `python3 -m rxpll.fit --corner tt --all-bands --workers 2 --out tests/cases/plant_tt.json`, which its source key repeats. It holds the whole tuning curve of every band, the pump current of every trim code, the presets, the filter and the static offset. It must be generated again whenever the ring, bias, pump or filter changes, because the logic bench does not rerun the benches.
+
+Every case takes its numbers from the record, as given in the following table. A frequency factor scales every band of the record.
+
+| Case | Setup | Pass condition |
+|---|---|---|
+| reset | rst_n held, then 64 cycles | no unknown output bit |
+| lock_n13 to lock_n19 | record as fitted | band within one count of the best at mid-scale, KVCO within 2% + 4 of the model, trim as the arithmetic gives it, locked, monitor within 0.2% |
+| just_above_mid_band11, just_below_mid_band11, just_above_mid_band12, just_below_mid_band12 | factor that puts 4 GHz 0.4% above or below the band's mid-scale, N = 16 | that band kept and locked, after five search windows (above 11, below 12) or six (below 11, above 12), and the bands counted equal to the search on the model's counts |
+| beyond_fast_end, beyond_slow_end | factor that leaves band 0 at +0.2 V 8% short of 4.75 GHz (N = 19), or band 31 at -0.2 V 8% over 3.25 GHz (N = 13) | end band, cal_fail and band_out_of_range, monitor within 0.2% |
+| inside_fast_end, inside_slow_end | factor that takes the same end 8% past the target, which leaves the target between mid-scale and the preset | end band kept and locked, no flag |
+| dead_tune, kvco_three_times_high, kvco_three_times_low | tune without effect, or the slope about mid-scale scaled by 3 or 1/3 | trim as the arithmetic gives it, with cal_fail and trim_limit exactly when it clamps |
+| refused_n | DIVIDE written 20, 12, 0, 0x0110 and 0xffff after 17, then 19 | 17 kept with bad_n, then 19 taken and bad_n cleared |
+| frequency_step | after lock at N = 16, factor that leaves the band at +0.2 V 3% short of 4 GHz for four windows, then 1 | lost_lock without lock, then lock again, and lost_lock cleared by a write of 1 |
+| cold_start | filter at -0.3 V | tune at the mid preset before start, then locked without a flag |
+| lock_timeout | factor of frequency_step applied when the loop closes | cal_fail 64 to 66 windows after closure, loop opened at mid-scale |
+| overrides | band and trim overridden at N = 16, with the band other than the searched ones that reaches 4 GHz nearest its mid-scale, and trim 5 | both codes kept, locked |
+| open_loop | open loop set | cal_done without lock, tune held at mid-scale in the searched band |
