@@ -268,3 +268,54 @@ def test_pfd_bench_reads_a_record_that_ends_at_its_printed_stop(monkeypatch, tmp
     offsets, rows, supply = lock.pump.pfd_cycles(Corner(), tmp_path, 0.0, lock.PFD_CYCLES, lock.STEP_CAP)
     assert len(offsets) == len(rows) == lock.PFD_CYCLES - 1
     assert supply == pytest.approx(100e-6, rel=1e-3)
+
+
+# -----------------------------------------------------------------------------
+# Whole split bench on stand-in runs
+# -----------------------------------------------------------------------------
+
+def settle_wave(errors, first=lock.SETTLE_FIRST):
+    ref = first + TREF * np.arange(len(errors) + 1)
+    fb = ref[:-1] + errors
+    stop = first + (len(errors) + 0.25) * TREF
+    time, ref_volts = square_edges(ref, stop, width=TREF / 2)
+    _, fb_volts = square_edges(fb, stop, width=TREF / 2)
+    delay = 1e12 * np.interp(time, fb, errors) + 0.01 * np.sin(2 * np.pi * time / TREF)
+    level = 0.343 + 0 * time
+    nodes = {"time": time, "ctrl_p": level, "ctrl_n": level, "zero_p": level, "zero_n": level}
+    return {"time": time, "ref": ref_volts, "fb": fb_volts, "delay": delay}, nodes
+
+
+def test_split_bench_prints_every_figure_with_its_run(monkeypatch, tmp_path, capsys):
+    errors = 20e-12 * np.exp(-np.arange(lock.CYCLES) / 4.0)
+    caps, real_cycles = [], lock.transistor_cycles
+
+    def cycles(corner, band, tune, cm, cap):
+        caps.append(cap)
+        return real_cycles(corner, band, tune, cm, cap)
+
+    monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
+    monkeypatch.setattr(lock.spice, "run", fake_lock_runs(150e-12, []))
+    monkeypatch.setattr(lock, "lock_point", lambda corner, folder, workers: (10, 0.005, 2.2e9))
+    monkeypatch.setattr(lock, "_cm_current", lambda args: (args[2], -9.6e-6 * (args[2] - 0.343)))
+    monkeypatch.setattr(lock, "pump_at_lock", lambda corner, tune: {"static_offset_ps": 0.0, "charge_gain_ua": 40.0})
+
+    def settle(*args):
+        (tmp_path / "settle").mkdir(exist_ok=True)
+        return settle_wave(errors)
+
+    monkeypatch.setattr(lock, "settle_run", settle)
+    monkeypatch.setattr(lock, "transistor_cycles", cycles)
+    assert lock.main(["--corner", "tt", "--workers", "1"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    values = dict(line.split(" = ") for line in printed if " = " in line and not line.startswith("#"))
+    assert caps == [lock.SHORT_CAP]
+    assert float(values["ten_cycle_step_cap_ps"]) == lock.SHORT_CAP * 1e12
+    assert float(values["ctrl_cm_v"]) == pytest.approx(0.343, abs=1e-5)
+    assert float(values["first_error_ps"]) == pytest.approx(20.0, abs=0.1)
+    for name, run in lock.FIGURE_RUNS.items():
+        assert f"# {name} from the {run.replace('_', '-')} run" in printed
+        assert name in values
+    assert values["count_errors"] == "0"
+    assert [name for name in values if name.endswith("_cpu_s")] == [
+        "ring_cpu_s", "cm_cpu_s", "pfd_cpu_s", "settle_cpu_s", "ten_cycle_cpu_s", "bench_cpu_s"]
