@@ -117,6 +117,22 @@ follows both branches of every such tie and measures every band that the
 search might keep. If the logic still keeps a band without a measured
 curve, the blocks bench measures it and calibrates again.
 
+2.5 Blocks bench run time
+-------------------------
+
+The blocks bench took 31 to 34 minutes a corner in the CI run of e3253e3,
+and the planted pump fault ran it again at every corner for 29 minutes more,
+which put the whole run at 62 minutes. Its ring runs went one at a time, and
+the two divider settings (about 25 CPU-minutes a corner) started only after
+the whole fit. The ring runs now go four at a time, and the divider settings
+start as soon as the probes give their frequencies, so at tt and ss the
+bench's wall time is the slowest divider setting (about 22 minutes at ss
+on a loaded machine). A run's result is also kept under a hash of its deck,
+the cells that the deck uses, the files that it includes, the simulator
+and the bench's code (build/cache). A fault in a cell that a ring deck does
+not use, such as the pump, then reads the ring, held and divider results back
+and runs only what the fault can move.
+
 3. Phase buffer
 ===============
 
