@@ -518,8 +518,9 @@ def whole_main(args):
 # The ten-cycle run and its free run take a 3 ps cap.  Their figures are a
 # count, a sign and the mean supply current, which at tt moved by 0, 0 and
 # 0.2% from 2 ps, and the free run at the same cap still puts the reference
-# on the divider edge.  The settling run stays at 2 ps, because at 3 ps its
-# wander fell by 0.28 ps, and it stops at 5 ps as noted in its deck.
+# on the divider edge.  Where ngspice stops at 3 ps, both go back to 2 ps.
+# The settling run stays at 2 ps, because at 3 ps its wander fell by 0.28 ps,
+# and it stops at 5 ps as noted in its deck.
 
 FIGURE_RUNS = {"wander_ps": "settling", "static_phase_ps": "settling", "spur_dbc": "settling",
                "model_error_pct": "settling", "cm_drift_mv": "settling", "ctrl_cm_end_v": "settling",
@@ -636,6 +637,20 @@ def transistor_cycles(corner, band, tune, cm, cap):
     return waveforms(folder / "lock.dat"), filter_nodes(folder / "filter.dat"), release, ref_delay
 
 
+def ten_cycle_runs(corner, band, tune, cm, cap):
+    """transistor_cycles at cap and the cap used, repeated at the transistor cap if ngspice stops at cap.
+
+    The whole deck at 3 ps stops with a time step too small at ff (on the band
+    code's input, 0.4 ns into the free run), so both runs go back to 2 ps there.
+    """
+    try:
+        return (*transistor_cycles(corner, band, tune, cm, cap), cap)
+    except spice.SimulationError as error:
+        if "Timestep too small" not in str(error) or cap <= STEP_CAP:
+            raise
+    return (*transistor_cycles(corner, band, tune, cm, STEP_CAP), STEP_CAP)
+
+
 def count_errors(ph0_edges, fb_edges, first, cycles, n=N, period=TREF):
     """Divider periods starting within cycles reference periods from first that do not hold n ph0 edges.
 
@@ -727,7 +742,7 @@ def split_main(args):
 
         # settling run and ten-cycle run
         jobs = {"settle": (settle_run, (corner, tune, kvco, cm, settle_cap)),
-                "ten_cycle": (transistor_cycles, (corner, band, tune, cm, short_cap))}
+                "ten_cycle": (ten_cycle_runs, (corner, band, tune, cm, short_cap))}
         found, used = run_jobs(jobs, args.workers)
         cpu.update(used)
 
@@ -742,7 +757,7 @@ def split_main(args):
             raise spice.SimulationError(f"the settling run started {errors[0] * 1e12:.2f} ps off lock, not 20 ps")
 
         # ten-cycle figures
-        wave, nodes, release, ref_delay = found["ten_cycle"]
+        wave, nodes, release, ref_delay, short_cap = found["ten_cycle"]
         short_values, short_errors = ten_cycle_figures(wave, nodes, release, corner)
         values.update(short_values)
         np.savetxt(run_folder("ten_cycle") / "errors.txt", short_errors)

@@ -319,3 +319,24 @@ def test_split_bench_prints_every_figure_with_its_run(monkeypatch, tmp_path, cap
     assert values["count_errors"] == "0"
     assert [name for name in values if name.endswith("_cpu_s")] == [
         "ring_cpu_s", "cm_cpu_s", "pfd_cpu_s", "settle_cpu_s", "ten_cycle_cpu_s", "bench_cpu_s"]
+
+
+@pytest.mark.parametrize("message, repeated", [("Timestep too small; time = 3.99e-10", True),
+                                               ("the transient stopped before 4.8e-09 s", False)])
+def test_ten_cycle_runs_go_back_to_the_transistor_cap_only_on_a_step_stop(monkeypatch, tmp_path, message,
+                                                                          repeated):
+    fake = fake_lock_runs(60e-12, [])
+
+    def run(corner, body, folder, params=None, stop=None, timeout=3600):
+        if params["tmax"] > lock.STEP_CAP:
+            raise lock.spice.SimulationError(f"{folder}: ngspice failed: doAnalyses: TRAN:  {message}")
+        return fake(corner, body, folder, params, stop, timeout)
+
+    monkeypatch.setattr(lock.spice, "run", run)
+    monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
+    if repeated:
+        *_, cap = lock.ten_cycle_runs(Corner(), 10, 0.0, 0.35, 3e-12)
+        assert cap == lock.STEP_CAP
+    else:
+        with pytest.raises(lock.spice.SimulationError, match="stopped before"):
+            lock.ten_cycle_runs(Corner(), 10, 0.0, 0.35, 3e-12)
