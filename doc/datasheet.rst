@@ -341,40 +341,42 @@ e3253e3.
 ---------
 
 The logic bench runs the logic in Icarus around the core model with the
-record tests/cases/plant_tt.json (`python3 -m rxpll.logic`, commit 51ec6fe,
-model). Its cases are given in the following table. Every case passed,
-failures = 0, monitor_error_pct = 0.0272, range_flag_misses = 0 and
-reset_unknown_bits = 0, in 62 CPU-seconds. The record's tuning curves were
-typed from the first ring's tt figures, with a pump unit of 1.4 µA, so the
-trim codes here (15 and 16) differ from those that the blocks bench returns
-around the fitted transistor benches (12 and 13 at tt).
+record tests/cases/plant_tt.json (`python3 -m rxpll.logic`, commit c95b395,
+model). The record is fitted at tt on the transistor benches, with the
+whole tuning curve of every band, the preset tunes through the real taps,
+the pump current of every code and the static offset (`python3 -m rxpll.fit
+--corner tt --all-bands --out tests/cases/plant_tt.json`). Every case
+derives its targets from the record. Its cases are given in the following
+table. Every case passed, failures = 0, monitor_error_pct = 0.0703,
+range_flag_misses = 0 and reset_unknown_bits = 0, in 68 CPU-seconds.
 
 =======================  ======  =====================================================================
 Case                     Result  Detail
 =======================  ======  =====================================================================
 reset                    pass    every output bit known in and after reset
-lock_n13 to lock_n19     pass    bands 24, 19, 15, 11, 7, 4, 2, trim 15 or 16, count 1024, locked
-just_above_mid_band11    pass    band 11 kept, locked
-just_below_mid_band11    pass    band 11 kept, locked
-just_above_mid_band12    pass    band 12 kept (sixth window), locked
-just_below_mid_band12    pass    band 12 kept, locked
-beyond_fast_end          pass    band 0, count 952, cal_fail and band_out_of_range
-beyond_slow_end          pass    band 31, count 1126, cal_fail and band_out_of_range
-inside_fast_end          pass    band 0, locked at 4750 MHz, no flag
-inside_slow_end          pass    band 31, locked at 3250 MHz, no flag
-dead_tune                pass    KVCO 0, trim 31, cal_fail and trim_limit
-kvco_three_times_high    pass    KVCO 1039, trim 0, cal_fail and trim_limit
-kvco_three_times_low     pass    KVCO 115, trim 31, cal_fail and trim_limit
+lock_n13 to lock_n19     pass    bands 18, 15, 13, 10, 9, 7, 5, trim 11 or 12, count 1024, locked
+just_above_mid_band11    pass    band 11 kept after five search windows, locked
+just_below_mid_band11    pass    band 11 kept after six search windows, locked
+just_above_mid_band12    pass    band 12 kept after six search windows, locked
+just_below_mid_band12    pass    band 12 kept after five search windows, locked
+beyond_fast_end          pass    ring scaled by 0.666, band 0, count 851, cal_fail and band_out_of_range
+beyond_slow_end          pass    ring scaled by 1.600, band 31, count 1225, cal_fail and band_out_of_range
+inside_fast_end          pass    band 0, trim 13, locked, no flag
+inside_slow_end          pass    band 31, trim 11, locked, no flag
+dead_tune                pass    KVCO -1, trim 31, cal_fail and trim_limit
+kvco_three_times_high    pass    KVCO 1226, trim 0, cal_fail and trim_limit
+kvco_three_times_low     pass    KVCO 137, trim 31, cal_fail and trim_limit
 refused_n                pass    20, 12, 0, 0x0110 and 0xffff refused with 17 kept, then 19 taken
-frequency_step           pass    lost_lock set, kept through relock, cleared by writing 1
+frequency_step           pass    band 10 scaled by 0.863, lost_lock set, kept through relock, cleared by writing 1
 cold_start               pass    from -0.3 V through mid-scale to lock
-lock_timeout             pass    cal_fail 64.3 windows after loop closure
-overrides                pass    band 12 and trim 5 kept, locked
-open_loop                pass    band 11, trim 16, held at mid-scale, cal_done
+lock_timeout             pass    cal_fail 64.2 windows after loop closure
+overrides                pass    band 9 and trim 5 kept, locked
+open_loop                pass    band held at mid-scale, cal_done
 =======================  ======  =====================================================================
 
 The planted logic fault (the sixth window counting the band on the wrong
-side of the target) fails two cases, lock_n19 and just_above_mid_band12.
+side of the target) fails three cases, lock_n13, just_below_mid_band11 and
+just_above_mid_band12.
 
 6. Caveats
 ==========
@@ -396,9 +398,9 @@ moves the split of the tune currents by 9 to 35% at 0.1 V of tune, though
 not their sum. The cm_rejection row is read at mid-scale tune, where the
 lock points lie.
 
-The logic bench's core model record was typed from the first ring's tt
-figures. The blocks bench closes the same logic around the model fitted to
-the transistor benches at every corner.
+The logic bench's core model record is fitted at tt only. The blocks bench
+closes the same logic around the model fitted to the transistor benches at
+every corner.
 
 The lock rows come from the specification's split runs. A step cap of 2 ps
 is used throughout. The whole lock run was not compared at 1 ps, and the
