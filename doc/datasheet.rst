@@ -402,7 +402,9 @@ The logic bench's core model record is fitted at tt only. The blocks bench
 closes the same logic around the model fitted to the transistor benches at
 every corner.
 
-The lock rows come from the specification's split runs. A step cap of 2 ps
-is used throughout. The whole lock run was not compared at 1 ps, and the
-ring bench moved by -83 to -530 ppm from 1 to 2 ps. At ss with fast passives
+The lock rows come from the specification's split runs, with a step cap of
+2 ps (3 ps for the ten-cycle run where ngspice allows it). With every cap at
+1 ps the split bench at tt moved the wander by 0.028 ps and the static phase
+by 0.046 ps (design notes, section 7.18). The whole 40-cycle lock run was not
+compared at 1 ps, and the ring bench moved by -83 to -530 ppm from 1 to 2 ps. At ss with fast passives
 the ring bench gives no figures (design notes, section 5.16).

@@ -677,6 +677,57 @@ where the bench reads it. The flops now give both delays as 1 ps, and the
 run holds one code's length more, since a period in which bit 4 changes
 counts up to seven ring periods more than its code.
 
+7.15 Lock bench run time
+------------------------
+
+The split lock bench took 25 CPU-minutes a corner in the CI run of e3253e3.
+The common-mode probes now run three cycles instead of six, because the fit
+uses the charge on C1 and C2 together, which does not depend on how R splits
+it (the settled level is the same to 1 µV at every corner). The PFD bench
+inside the lock bench stops before its +100 ps cycle, which the model does
+not use, and runs at 2 ps (static offset -0.345 against -0.344 ps, charge gain
+0.14% lower at tt). The band search starts at the nominal band for 4 GHz and
+follows the period line through the runs made so far, which took four ring
+runs instead of five at every corner. The ten-cycle run's free run stops at
+4.8 ns (the divider's first edge comes at 4.17 to 4.24 ns), and the run ends
+0.5 ns after its tenth period. The bench now takes 22.6 to 26.0 CPU-minutes a
+corner on a loaded machine against 32.6 to 35.4 before, with the settling
+figures unchanged to their printed digits at tt and ss.
+
+7.16 Ten-cycle run at 3 ps
+--------------------------
+
+At 3 ps the ten-cycle run at tt gave the same count and sign and 0.18% more
+power than at 2 ps, for about a third less CPU, so it runs at 3 ps. At ff the
+free run stopped at 0.40 ns with "Timestep too small" on band0, the band
+code's input behind its 1 kΩ. The ten-cycle runs go back to 2 ps when ngspice
+stops that way, and the bench prints the cap that it used. The settling run
+stays at 2 ps, because 3 ps moved the wander by 0.28 ps (0.570 against
+0.848 ps), and 5 to 10 ps stopped with "Timestep too small" at ref_rs
+whatever the method and tolerances.
+
+7.17 Repeated time points and a run read short
+----------------------------------------------
+
+With an explicit step cap ngspice writes some time points twice with equal
+values, which the edge readers refused as time that does not increase. They
+now drop exact repeats. The shortened PFD run then failed because 1.5 ns plus
+nine 4 ns periods is 3.7500000000000005e-08 in floating point while the
+record's last point reads back as 3.75e-08, so the stop is now rounded to
+whole femtoseconds.
+
+7.18 Step cap of the split lock bench
+-------------------------------------
+
+The split lock bench at tt with every cap at 1 ps (the transistor runs, the
+settling run and the ten-cycle run; commit d0bd0a1, 42 CPU-minutes) gave a
+wander of 0.875 ps and a static phase of 0.121 ps, against 0.848 and 0.075 ps
+with the bench's own caps (commit 1df7e23), so the 2 ps cap moves wander by
+0.028 ps and static phase by 0.046 ps. Spur was -73.26 against -73.45 dBc and
+power 3.862 against 3.874 mW. The PFD bench's static offset read +0.69 ps at
+1 ps against -0.35 ps at 2 ps, which moves only the model's start (model
+agreement 1.7 against 2.1%).
+
 8. Logic
 ========
 
