@@ -45,31 +45,31 @@ pending list.
        where the tune may not reach the target, and nothing is flagged.
      - A sixth count of the neighbouring band, the nearer count wins. Band
        step at most 0.4 of the fine range, and band_overlap at 50%.
-     - Row band_overlap. The logic bench cases around a band's mid-scale are
-       pending with the logic.
+     - Row band_overlap, and the logic bench's four cases just above and
+       just below the mid-scale of bands 11 and 12 (row logic_bench).
    * - DR-3
      - serious
      - The out-of-range flag was decided from mid-scale counts only, and band
        0 was never counted.
      - At an end band the counts at both tune presets decide the flag, which
        also sets cal_fail.
-     - Pending with the logic (row range_flag).
+     - Row range_flag (logic bench, cases beyond and inside each end).
    * - DR-4
      - moderate
      - A dead tune gives a count difference of zero and an unknown trim code,
        and a small difference overflows the 5-bit code.
      - The code is clamped, and a clamp or a difference of zero or less sets
        cal_fail and trim_limit.
-     - Pending with the logic (row logic_bench, case where calibration can't
-       succeed).
+     - Row logic_bench, cases dead_tune, kvco_three_times_high and
+       kvco_three_times_low.
    * - DR-5
      - serious
      - Loop bandwidth had no definition, and the first cut sat either over
        12 MHz (closed-loop -3 dB) or 0.3 MHz from 8 MHz at ss (crossover).
      - Bandwidth is the unity-gain frequency of the loop gain with the
        sampling delay. Icp = (16 + trim) × 1.4 µA, 44.8 µA at mid-scale.
-     - Pending with the blocks bench (rows bandwidth_low, bandwidth_high,
-       phase_margin).
+     - Rows bandwidth_low, bandwidth_high and phase_margin (blocks bench) at
+       every corner.
    * - DR-6
      - serious
      - The trim measures a secant, whose ratio to the local slope moves the
@@ -78,7 +78,9 @@ pending list.
      - Lock points within half a band step of mid-scale, four counts at each
        preset, 256 cycles of settling after every change, taps and switches
        of at most 10 kΩ, and the model uses the local slope.
-     - Pending with the blocks bench and the logic.
+     - The logic counts four windows at each preset after 256 cycles, and the
+       blocks bench judges the loop at the local Kvco of each lock point
+       (rows bandwidth_low, bandwidth_high and phase_margin).
    * - DR-7
      - serious
      - A lock run started from the preset mid-scale wanders 136 ps, and a
@@ -140,7 +142,7 @@ pending list.
        The row fails by 1.2 to 2.1 GHz, because the ring's frequency rises
        about 64% from -40 to 125 °C at a fixed process. The tail bias must be
        reworked so that its temperature slope cancels the devices'.
-     - Row band_hold of the ring_hold bench, unmet and pending.
+     - Row band_hold of the ring_hold bench at every corner (see DR-15).
    * - R2-2
      - serious
      - Static phase error is judged on a matched PFD and pump, while one
@@ -154,15 +156,16 @@ pending list.
        divider could disagree and the loop could lock at no N.
      - div_mod[4:0] is N in binary, and bit 4 high selects all four cells.
        The divider bench uses these codes.
-     - Divider bench at N = 13 to 19. A bench joining the logic's codes to
-       the divider is pending with the logic.
+     - Row divider_counts (blocks bench): the transistor divider on the ring
+       at its slowest and fastest setting with the logic's div_mod codes.
    * - R2-4
      - serious
      - The bandwidth rows use a trim computed in Python, not the code that
        the logic returns, so a changed preset step goes unseen.
      - The bandwidth rows take the pump code that the logic returns for the
        corner's measured preset step, tuning curve and pump current.
-     - Pending with the logic and the blocks bench.
+     - Rows bandwidth_low, bandwidth_high and phase_margin take the trim code
+       that the logic returns around the model fitted at each corner.
    * - R2-5
      - moderate
      - The range rows read the end bands at ±0.2 V, while the search judges
