@@ -155,7 +155,7 @@ estimated wire loads, nothing extracted) unless it says model.
 
 The oscillator, tune and pump figures at each corner are given in the
 following table, from the ring, ring_hold, tune and pump benches of the CI
-run of commit e3253e3 (schematic). The ring bench reads the overlap on the
+run of commit c0794c9 (schematic). The ring bench reads the overlap on the
 bands 0 to 4, 7, 8, 15, 16, 23, 24, 30 and 31, which hold the largest steps
 and the carries of the band code. A run over all 32 bands at tt (commit
 45348f4) gave the same worst pair, bands 1 and 2.
@@ -184,11 +184,6 @@ Icp at trim 16 (µA)                         31.5     28.4     36.6     pump
 PFD reset pulse (ps)                        62.5     83.1     49.3     pump
 PFD and pump static offset (ps)             -0.28    -0.34    -0.26    pump
 ==========================================  =======  =======  =======  =========
-
-The tune bench stopped at ss in that CI run (design notes, section 5.18).
-Its figures above come from the fixed bench of commit f38ce30 at every
-corner (`python3 -m rxpll.tune --corner C`, outside signoff). The CI run's
-old bench gave 3488 at tt and 3297 at ff.
 
 The ring holds its band over temperature and supply. At tt, band 10 at
 mid-tune reads 3.942, 4.012 and 4.000 GHz at -40, 25 and 125 °C, and supply
@@ -246,35 +241,37 @@ that the logic returns. The held figures freeze each N's band and code and
 refit at the other end of the temperature range (tt: -40 and 125 °C, ss:
 -40 °C, ff: 125 °C). The loop figures come from the model on fitted
 transistor benches, and the divider counts from the transistor divider on
-the ring at its slowest and fastest setting (CI run of commit e3253e3).
+the ring at its slowest and fastest setting, with each code held for two
+divider periods and judged on the second (CI run of commit c0794c9).
 
 ====================================  =======  =======  =======
 Figure                                tt       ss       ff
 ====================================  =======  =======  =======
-Trimmed crossover, least (MHz)        9.84     8.42     0.00
-Trimmed crossover, greatest (MHz)     10.07    10.48    10.32
-Least phase margin (deg)              60.2     59.2     0.0
+Trimmed crossover, least (MHz)        9.84     8.42     10.00
+Trimmed crossover, greatest (MHz)     10.04    10.49    10.32
+Least phase margin (deg)              60.3     59.1     58.9
 Closed-loop -3 dB, least (MHz)        16.6     14.0     16.5
-Closed-loop -3 dB, greatest (MHz)     17.1     18.5     17.1
-Least trim distance from a clamp      12       9        -1
-Held crossover, least (MHz)           9.31     9.99     0.00
-Held crossover, greatest (MHz)        11.86    11.03    11.46
-Held phase margin (deg)               58.8     58.4     0.0
-Divider miscounts                     0        0        2
+Closed-loop -3 dB, greatest (MHz)     17.0     18.5     17.1
+Least trim distance from a clamp      12       9        13
+Held crossover, least (MHz)           9.31     9.99     10.57
+Held crossover, greatest (MHz)        11.86    11.03    11.51
+Held phase margin (deg)               58.8     58.4     58.7
+Divider miscounts                     0        0        0
+Slowest setting (GHz)                 2.194    1.754    2.817
+Fastest setting (GHz)                 6.561    5.652    7.743
+Band, N = 13 to 19                    18 to 5  11 to 1  29 to 12
 Trim code, N = 13                     12       9        13
 Trim code, N = 14                     12       9        13
 Trim code, N = 15                     12       10       14
-Trim code, N = 16                     12       10       13
+Trim code, N = 16                     12       10       14
 Trim code, N = 17                     12       10       13
 Trim code, N = 18                     12       11       13
 Trim code, N = 19                     12       11       13
 ====================================  =======  =======  =======
 
-At ff the logic declared lock around the fitted model at N = 13 and 14 and
-then lost it, which the bench prints as a crossover and margin of 0, and the
-divider at ff's slowest setting miscounted twice at the end of its run
-(design notes, section 7.13). Both stand on the pending list. At ff, N = 15
-to 19 cross at 9.99 to 10.32 MHz with 58.9° of margin.
+The least crossover at ss (8.42 MHz) is at N = 19 on band 1, whose lock
+point sits 39 mV below mid-scale where the local Kvco is 2.11 GHz/V against
+the 2.5 GHz/V of its neighbours.
 
 5.5 Phase buffer
 ----------------
@@ -302,7 +299,7 @@ ff      4.75   0.636, 0.547        20.00       0.03       50.01     2.38        
 --------
 
 The lock figures at each corner are given in the following table, from the
-lock bench of the CI run of commit e3253e3. The whole 40-cycle transistor
+lock bench of the CI run of commit c0794c9. The whole 40-cycle transistor
 run takes over 30 CPU-minutes a corner, so the specification's two runs
 stand in its place. S is the settling run (bias, PFD, pump, filter and tune
 V-to-I on transistors, behavioural ring and divider fitted at the corner,
@@ -318,13 +315,14 @@ First error (ps)                19.64    19.55    19.67    S
 Wander, last 16 cycles (ps)     0.85     0.48     1.43     S
 Static phase (ps)               0.07     0.80     0.66     S
 Reference spur (dBc)            -73.5    -75.9    -72.0    S
-Model agreement (%)             2.2      1.6      3.8      S
+Model agreement (%)             2.1      1.6      3.8      S
 Common-mode drift (mV)          0.039    0.032    0.058    S
 Count errors                    0        0        0        T
 Sign errors                     0        0        0        T
 Cycles judged for sign          9        9        9        T
 Power (mW)                      3.87     3.20     4.96     T
-Bench CPU (s)                   1523     1498     1558
+Ten-cycle step cap (ps)         3        3        2        T
+Bench CPU (s)                   1659     1504     1944
 ==============================  =======  =======  =======  ====
 
 The whole 40-cycle transistor run (`make lock-whole`) was run at tt on
@@ -335,7 +333,10 @@ and a model agreement of 13.2% (schematic, model against schematic), in
 75 CPU-minutes. Its phase error is plotted in doc/plots/lock_transient.png.
 The ss and ff whole runs were not made. The tuning curves in
 doc/plots/tuning_curves.png come from the ring bench of the CI run of commit
-e3253e3.
+e3253e3, whose ring is the one released here. With every step cap at 1 ps
+the split bench at tt gave a wander of 0.875 ps and a static phase of
+0.121 ps (commit d0bd0a1, outside signoff), 0.028 and 0.046 ps from the
+figures above.
 
 5.7 Logic
 ---------
