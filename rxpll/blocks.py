@@ -161,9 +161,8 @@ def record_hz(record, band):
     return plant.Plant(record).curve(band)(0.0)
 
 
-def held_rows(corner, record, rows, temps, folder, pool=None):
+def held_rows(corner, record, rows, temps, folder, pool):
     """Loop figures with each N's band and trim frozen, at each other temperature; {(temp, N): row}."""
-    pool = pool or fit._InPlace()
     bands = sorted({row["band"] for row in rows.values() if not row["failed"]})
     runs = {}
     for temp in temps:
@@ -236,7 +235,7 @@ def main(argv=None):
                     jobs.extend(pool.submit(divider_setting, corner, band, tune, curves[band][tune], folder / "divider")
                                 for band, tune in divider.RING_SETTINGS)
 
-            record = fit.plant_record(corner, folder / "fit", offset=False, pool=pool, probed=probed)
+            record = fit.plant_record(corner, folder / "fit", pool, offset=False, probed=probed)
             record["source"] = "python3 -m rxpll.blocks " + " ".join(argv if argv is not None else sys.argv[1:])
             results = calibrate_measured(corner, record, folder, logic.calibrate)
             rows = calibrated_rows(record, results)

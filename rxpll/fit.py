@@ -308,33 +308,25 @@ def shaped_curve(mid_hz, shape):
 # Plant at one corner
 # -----------------------------------------------------------------------------
 
-class _InPlace:
-    """Runs jobs one after another where no pool is given."""
-
-    def submit(self, function, *args):
-        class Done:
-            def __init__(self, value):
-                self.value = value
-
-            def result(self):
-                return self.value
-        return Done(function(*args))
-
-
 def run_all(pool, jobs):
     """Results of (function, args) jobs, run side by side in pool."""
     futures = [pool.submit(function, *args) for function, args in jobs]
     return [future.result() for future in futures]
 
 
-def plant_record(corner, folder, n_values=N_VALUES, offset=True, log=print, pool=None, probed=None):
+def record_of(corner, bands, presets, icp, passives, static, **extra):
+    """A plant record of rxpll.plant from its measured parts."""
+    return {"corner": corner.name, "fref_hz": FREF_HZ, "bands": bands, "preset_tune_v": presets,
+            "icp_per_code_a": icp, "filter": passives, "static_offset_s": float(static), "source": "", **extra}
+
+
+def plant_record(corner, folder, pool, n_values=N_VALUES, offset=True, log=print, probed=None):
     """The plant record of rxpll.plant for this corner, measured in folder.
 
     Independent runs go side by side in pool (an executor), and probed, if
     given, is called with the probe curves as soon as they are measured.
     """
     folder = Path(folder)
-    pool = pool or _InPlace()
     dc = pool.submit(pump_dc, corner, folder / "dc")
     static = pool.submit(pump.static_offset, corner, folder / "pfd") if offset else None
     passives = filter_values(corner.netlist_text(), corner.header_text())
@@ -394,23 +386,9 @@ def plant_record(corner, folder, n_values=N_VALUES, offset=True, log=print, pool
         else:
             nearest = min(shapes, key=lambda b: abs(b - band))
             bands[str(band)] = shaped_curve(mapped[band], shapes[nearest])
-    return {
-        "corner": corner.name,
-        "fref_hz": FREF_HZ,
-        "bands": bands,
-        "preset_tune_v": presets,
-        "icp_per_code_a": icp,
-        "filter": passives,
-        "static_offset_s": float(static),
-        "source": "",
-        "measured_bands": sorted(curves),
-        "settled_bands": {str(n): band for n, band in settled.items()},
-    }
+    return record_of(corner, bands, presets, icp, passives, static, measured_bands=sorted(curves),
+                     settled_bands={str(n): band for n, band in settled.items()})
 
-
-# -----------------------------------------------------------------------------
-# Command
-# -----------------------------------------------------------------------------
 
 def every_band_record(corner, folder, pool):
     """A plant record with the whole curve of every band, for the logic bench."""
@@ -421,19 +399,15 @@ def every_band_record(corner, folder, pool):
     icp, presets = dc.result()
     found = run_all(pool, [(sweep, (corner, band, curve_tunes(presets), folder / f"band{band:02d}"))
                            for band in range(ring.BANDS)])
-    return {
-        "corner": corner.name,
-        "fref_hz": FREF_HZ,
-        "bands": {str(band): [[float(t), float(hz)] for t, hz in sorted(points.items())]
-                  for band, points in enumerate(found)},
-        "preset_tune_v": presets,
-        "icp_per_code_a": icp,
-        "filter": passives,
-        "static_offset_s": float(static.result()),
-        "source": "",
-        "measured_bands": list(range(ring.BANDS)),
-    }
+    bands = {str(band): [[float(t), float(hz)] for t, hz in sorted(points.items())]
+             for band, points in enumerate(found)}
+    return record_of(corner, bands, presets, icp, passives, static.result(),
+                     measured_bands=list(range(ring.BANDS)))
 
+
+# -----------------------------------------------------------------------------
+# Command
+# -----------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="loop plant from transistor benches at one corner")
@@ -447,7 +421,7 @@ def main(argv=None):
         folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "fit")) / corner.name
         with ThreadPoolExecutor(args.workers) as pool:
             record = (every_band_record(corner, folder, pool) if args.all_bands
-                      else plant_record(corner, folder, pool=pool))
+                      else plant_record(corner, folder, pool))
         record["source"] = "python3 -m rxpll.fit " + " ".join(argv if argv is not None else sys.argv[1:])
         plant.Plant(record)
     except (spice.SimulationError, MeasurementError, plant.PlantError, ValueError) as error:

@@ -179,3 +179,38 @@ def test_calibrate_measured_gives_up_after_its_attempts(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks.fit, "sweep", lambda *args, **kwargs: {-0.2: math.nan})
     with pytest.raises((MeasurementError, plant.PlantError)):
         blocks.calibrate_measured(None, data, tmp_path, lambda *args: {16: result(12, 12)}, attempts=1)
+
+
+# -----------------------------------------------------------------------------
+# Held rows on stand-in runs
+# -----------------------------------------------------------------------------
+
+class StandInCorner:
+    name = "test"
+    vdd = 0.7
+
+
+def test_held_rows_at_both_ends_with_a_failed_calibration_kept(monkeypatch, tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    from rxpll import fit
+
+    # hot runs 2% slow, cold 2% fast; 2 GHz/V about each band's mid-scale
+    def sweep(condition, band, tunes, folder, hz=None):
+        scale = 0.98 if condition.temp > 0 else 1.02
+        return {tune: scale * (3.25e9 + 0.25e9 * band) * (1 + 0.5 * tune) for tune in tunes}
+
+    monkeypatch.setattr(fit, "sweep", sweep)
+    monkeypatch.setattr(fit, "pump_dc", lambda condition, folder: ([(16 + code) * 1e-6 for code in range(32)], {}))
+    monkeypatch.setattr(blocks, "record_hz", lambda record, band: 4e9)
+    record = {"filter": {"r_ohm": 7650.0, "c1_f": 7.225e-12, "c2_f": 0.2975e-12}}
+    rows = {13: {"band": 0, "trim": 12, "failed": False},
+            14: {"band": 1, "trim": 31, "failed": True, "bandwidth_hz": math.nan, "phase_margin_deg": math.nan},
+            16: {"band": 3, "trim": 12, "failed": False}}
+    with ThreadPoolExecutor(4) as pool:
+        held = blocks.held_rows(StandInCorner(), record, rows, (-40.0, 125.0), tmp_path, pool)
+    assert set(held) == {(temp, n) for temp in (-40.0, 125.0) for n in rows}
+    assert held[-40.0, 14]["failed"] and held[125.0, 14]["failed"]
+    # a slow ring needs more tune to reach N times fref
+    assert held[125.0, 16]["tune_v"] > 0 > held[-40.0, 16]["tune_v"]
+    assert held[125.0, 16]["kvco_hz_per_v"] == pytest.approx(0.98 * 4e9 * 0.5, rel=1e-6)
+    assert 1e6 < held[-40.0, 13]["bandwidth_hz"] < 50e6

@@ -178,3 +178,47 @@ def test_search_path_matches_the_logic_without_ties():
         assert visited[0] != 0 or band in (0, 1)
         assert 16 in visited
         assert mids[pair[0]] >= target > mids[pair[1]]
+
+
+# -----------------------------------------------------------------------------
+# Whole record on stand-in runs
+# -----------------------------------------------------------------------------
+
+class StandInCorner:
+    name = "test"
+
+    def netlist_text(self):
+        return FILTER
+
+    def header_text(self):
+        return ".param res_scale=1 cap_scale=1\n"
+
+
+def stand_in_sweep(condition, band, tunes, folder, hz=None):
+    """A ring whose mid-scale period grows with band, 10% a 0.1 V of tune."""
+    mid = 1 / (1 / 6.6e9 + band * (1 / 2.4e9 - 1 / 6.6e9) / 31)
+    return {tune: mid * (1 + tune) for tune in tunes}
+
+
+def test_plant_record_from_stand_in_runs(monkeypatch, tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    from rxpll import plant
+
+    swept = []
+    monkeypatch.setattr(fit, "sweep", lambda *args: swept.append(args[1]) or stand_in_sweep(*args))
+    monkeypatch.setattr(fit, "pump_dc", lambda corner, folder: ([(16 + code) * 1e-6 for code in range(32)],
+                                                                {"low": -0.09, "mid": 0.0, "high": 0.09}))
+    probed = []
+    with ThreadPoolExecutor(4) as pool:
+        record = fit.plant_record(StandInCorner(), tmp_path, pool, offset=False, log=lambda text: None,
+                                  probed=probed.append)
+    model = plant.Plant(record)
+    assert probed and set(probed[0]) == set(fit.PROBE_BANDS)
+    assert probed[0][31][-0.2] == pytest.approx(stand_in_sweep(None, 31, [-0.2], None)[-0.2])
+    assert record["static_offset_s"] == 0.0
+    assert record["filter"] == {"r_ohm": 9e3, "c1_f": pytest.approx(8.5e-12), "c2_f": pytest.approx(0.35e-12)}
+    for n in fit.N_VALUES:
+        band = record["settled_bands"][str(n)]
+        assert band in record["measured_bands"]
+        assert model.curve(band)(-0.2) <= n * fit.FREF_HZ <= model.curve(band)(0.2)
+    assert set(fit.PROBE_BANDS) <= set(swept)
