@@ -222,3 +222,19 @@ def test_plant_record_from_stand_in_runs(monkeypatch, tmp_path):
         assert band in record["measured_bands"]
         assert model.curve(band)(-0.2) <= n * fit.FREF_HZ <= model.curve(band)(0.2)
     assert set(fit.PROBE_BANDS) <= set(swept)
+
+
+def test_every_band_record_from_stand_in_runs(monkeypatch, tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    from rxpll import plant, pump
+
+    monkeypatch.setattr(fit, "sweep", stand_in_sweep)
+    monkeypatch.setattr(fit, "pump_dc", lambda corner, folder: ([(16 + code) * 1e-6 for code in range(32)],
+                                                                {"low": -0.09, "mid": 0.0, "high": 0.09}))
+    monkeypatch.setattr(pump, "static_offset", lambda corner, folder: -0.3e-12)
+    with ThreadPoolExecutor(2) as pool:
+        record = fit.every_band_record(StandInCorner(), tmp_path, pool)
+    plant.Plant(record)
+    assert record["measured_bands"] == list(range(32))
+    assert record["static_offset_s"] == -0.3e-12
+    assert [tune for tune, _ in record["bands"]["5"]] == [-0.2, -0.09, 0.0, 0.09, 0.2]
