@@ -70,8 +70,7 @@ def samples(path, columns, what):
     data = np.loadtxt(path, ndmin=2)
     if data.ndim != 2 or data.shape[1] != columns or data.shape[0] < 100:
         raise spice.SimulationError(f"{path} does not hold {what}")
-    # a step cap can repeat a time point at a source's breakpoint
-    return data[np.concatenate(([True], np.diff(data[:, 0]) != 0))]
+    return data[spice.new_times(data[:, 0])]
 
 
 def waveforms(path):

@@ -256,8 +256,7 @@ def pfd_cycles(corner, folder, tune=0.0, cycles=None, step=None):
     spice.run(corner, body, folder, stop=stop)
     time, *columns = spice.read_table(folder / "pfd.txt", len(PFD_COLUMNS))
 
-    # a step cap can repeat a time point at a source's breakpoint
-    kept = np.concatenate(([True], np.diff(time) != 0))
+    kept = spice.new_times(time)
     time, columns = time[kept], [column[kept] for column in columns]
     wave = dict(zip(PFD_COLUMNS, columns))
     edges = [FIRST_EDGE + index * PERIOD for index in range(len(offsets))]

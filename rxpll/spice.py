@@ -165,6 +165,16 @@ def read_table(path, columns):
     return [data[:, 0]] + [data[:, 2 * index + 1] for index in range(columns)]
 
 
+def new_times(time):
+    """Mask of the samples whose time differs from the one before.
+
+    With a step cap ngspice can write a time point twice, with equal values,
+    at a source's breakpoint.
+    """
+    import numpy as np
+    return np.concatenate(([True], np.diff(time) != 0))
+
+
 # -----------------------------------------------------------------------------
 # Results kept by deck
 # -----------------------------------------------------------------------------

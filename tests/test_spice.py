@@ -120,3 +120,9 @@ def test_kept_result_is_read_back_and_a_garbled_one_is_run_again(tmp_path, monke
     kept.write_text("{not json")
     assert spice.run_kept("test", FakeCorner(), DECK, tmp_path / "c", read) == [2, 2.5]
     assert len(runs) == 2
+
+
+def test_new_times_drop_a_repeated_point_only():
+    import numpy as np
+    mask = spice.new_times(np.array([0.0, 1e-12, 1e-12, 2e-12, 3e-12, 3e-12]))
+    assert mask.tolist() == [True, True, False, True, True, False]
