@@ -335,7 +335,7 @@ The ss and ff whole runs were not made. The tuning curves in
 doc/plots/tuning_curves.png come from the ring bench of the CI run of commit
 e3253e3, whose ring is the one released here. With every step cap at 1 ps
 the split bench at tt gave a wander of 0.875 ps and a static phase of
-0.121 ps (commit d0bd0a1, outside signoff), 0.028 and 0.046 ps from the
+0.121 ps (commit d0bd0a1, outside signoff, schematic), 0.028 and 0.046 ps from the
 figures above.
 
 5.7 Logic

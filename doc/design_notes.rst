@@ -131,7 +131,12 @@ on a loaded machine). A run's result is also kept under a hash of its deck,
 the cells that the deck uses, the files that it includes, the simulator
 and the bench's code (build/cache). A fault in a cell that a ring deck does
 not use, such as the pump, then reads the ring, held and divider results back
-and runs only what the fault can move.
+and runs only what the fault can move. In the CI run of c0794c9 the
+bench took 33 to 39 minutes a corner under a load of up to 20 ngspice
+processes, and the fault rerun 5.6 minutes, because the pump fault moves the
+preset tunes and with them the fit's band-curve decks, which are run again.
+The whole run took 49.5 minutes and 358 CPU-minutes, still over the 45
+minutes and 350 CPU-minutes, and stands on the pending list.
 
 3. Phase buffer
 ===============
@@ -764,3 +769,19 @@ With the cocotb clock the bench took 420 µs of CPU a reference cycle (8 s a
 calibration). The reference clock now comes from the Icarus wrapper, div_out
 is written at once, and the codes are followed on their changes, which gives
 about 2.5 s a calibration.
+
+8.5 Logic bench cases on the fitted record
+------------------------------------------
+
+The logic bench's record is now the fit of every band at tt, whose ring
+spans 2.19 to 6.56 GHz against the typed record's 2.74 to 5.30 GHz, so the
+cases' fixed factors and band numbers no longer meant what their names say.
+Every case now takes its factor from the record. A margin of 5% for the
+inside range cases was ruled out by arithmetic on the record, because the
+inside fast-end target would sit above the high preset and set
+band_out_of_range, so the margin is 8%. The first run of the near-mid
+cases failed on the old record, because the counter runs as the monitor
+before start, and a window on band 16 that ended before the search was
+taken as a search window. Windows that end less than one settling and one
+counting period after the CTRL write are now skipped.
+

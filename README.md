@@ -52,7 +52,7 @@ The figures below come from the CI run of commit c0794c9 (`signoff run signoff/p
 
 The logic rows come from the logic bench around the core model fitted at tt on the transistor benches (tests/cases/plant_tt.json). The blocks bench closes the same logic around the model fitted at each corner, and its loop rows take the band and trim code that the logic returns there.
 
-The lock rows come from the specification's two split runs, because the whole 40-cycle transistor run takes over 30 CPU-minutes a corner: the settling run has behavioural ring and divider fitted at the corner and every other block on transistors, and ten reference cycles on the whole transistor core, started in lock, show the divider's count, the sign of each correction and the power. With every step cap at 1 ps the split bench at tt moved the wander by 0.028 ps and the static phase by 0.046 ps (commit d0bd0a1, outside signoff). The whole run is `make lock-whole`; at tt on commit f40f45d (Cfixed 20 fF instead of 18.5 fF) it gave a wander of 1.07 ps, a static phase of 0.95 ps, -71.5 dBc, 3.87 mW and a model agreement of 13.2%.
+The lock rows come from the specification's two split runs, because the whole 40-cycle transistor run takes over 30 CPU-minutes a corner: the settling run has behavioural ring and divider fitted at the corner and every other block on transistors, and ten reference cycles on the whole transistor core, started in lock, show the divider's count, the sign of each correction and the power. With every step cap at 1 ps the split bench at tt moved the wander by 0.028 ps and the static phase by 0.046 ps (commit d0bd0a1, outside signoff, schematic). The whole run is `make lock-whole`; at tt on commit f40f45d (Cfixed 20 fF instead of 18.5 fF) it gave a wander of 1.07 ps, a static phase of 0.95 ps, -71.5 dBc, 3.87 mW and a model agreement of 13.2%.
 
 ## 2. Use
 
