@@ -12,6 +12,8 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.handle import Immediate
 
 from rxpll import plant as model
+from rxpll.blocks import lock_tune
+from rxpll.ring import MeasurementError
 
 PERIOD_PS = 4000
 WINDOW = 1024
@@ -318,16 +320,10 @@ def end_factor(plant, band, n, tune, offset):
 
 def tune_for(plant, band, hz):
     """Differential tune at which a band runs at hz, None outside its fine range."""
-    low, high = -model.CURVE_SPAN_V, model.CURVE_SPAN_V
-    if not plant.frequency(band, low) <= hz <= plant.frequency(band, high):
+    try:
+        return lock_tune(lambda tune: plant.frequency(band, tune), hz, model.CURVE_SPAN_V)
+    except MeasurementError:
         return None
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if plant.frequency(band, middle) < hz:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
 
 
 def in_range(plant, band, n):
