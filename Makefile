@@ -12,7 +12,7 @@ CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 TOP       := rxpll_logic
 RECORDS   := build/records
 
-.PHONY: setup check test lint signoff loop crossings lock-whole clean $(BENCHES)
+.PHONY: setup check test lint signoff loop crossings lock-whole record clean $(BENCHES)
 
 # packages the project imports
 setup:
@@ -56,6 +56,10 @@ lock-whole-%:
 	mkdir -p $(RECORDS)
 	SIGNOFF_DIR=build/lock-whole/$* $(PYTHON) -m rxpll.lock --whole --corner $* \
 	    > $(RECORDS)/lock_whole_$*.txt 2>&1 || echo "lock $* failed" >> $(RECORDS)/failures.txt
+
+# the logic bench's plant record, every band's curve at tt on transistors
+record:
+	SIGNOFF_DIR=build/fit $(PYTHON) -m rxpll.fit --corner tt --all-bands --workers 4 --out tests/cases/plant_tt.json
 
 # one signoff bench at one corner
 $(BENCHES):

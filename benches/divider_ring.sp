@@ -2,9 +2,9 @@ divider_ring: ring, phase buffers and loads, divider on ph0 counting its own rin
 * =============================================================================
 * divider_ring.sp: ring tuning steps and divider counts on the core arrangement
 * =============================================================================
-* band, kick, tstop, step, counting, and the tune levels tune0 to tune5 with
-* the start times at1 to at5 come from rxpll/fit.py and rxpll/divider.py.
-.param counting=0 step=2p
+* band, kick, tstop, step, counting, first, and the tune levels tune0 to tune5
+* with the start times at1 to at5 come from rxpll/fit.py and rxpll/divider.py.
+.param counting=0 step=2p first=0
 .param tune0=0 tune1=0 tune2=0 tune3=0 tune4=0 tune5=0
 .param at1=1 at2=2 at3=3 at4=4 at5=5
 .csparam counting={counting}
@@ -121,12 +121,19 @@ asense   [div_out]  [clock]  sense
 .model flop     d_dff(clk_delay=15p set_delay=15p reset_delay=15p rise_delay=1p fall_delay=1p ic=0)
 .model flop_set d_dff(clk_delay=15p set_delay=15p reset_delay=15p rise_delay=1p fall_delay=1p ic=1)
 .model gate     d_or(rise_delay=10p fall_delay=10p)
+* The ring starts at N = 13 (first = 0) or at N = 17 (first = 4), so that
+* the codes can be counted in two runs side by side.
 ahalf    half_b  clock  NULL  NULL  half  half_b  flop
+.if (first == 4)
+aone0    one6  half   NULL  NULL  one0  one0_b  flop
+aone4    one3  half   NULL  NULL  one4  one4_b  flop_set
+.else
 aone0    one6  half   NULL  NULL  one0  one0_b  flop_set
+aone4    one3  half   NULL  NULL  one4  one4_b  flop
+.endif
 aone1    one0  half   NULL  NULL  one1  one1_b  flop
 aone2    one1  half   NULL  NULL  one2  one2_b  flop
 aone3    one2  half   NULL  NULL  one3  one3_b  flop
-aone4    one3  half   NULL  NULL  one4  one4_b  flop
 aone5    one4  half   NULL  NULL  one5  one5_b  flop
 aone6    one5  half   NULL  NULL  one6  one6_b  flop
 

@@ -149,7 +149,7 @@ def calibrate_measured(corner, record, folder, calibrate, attempts=2):
             return results
         for band in sorted(chosen - measured):
             print(f"# the logic kept band {band}, which is measured now")
-            points = fit.sweep(corner, band, fit.curve_tunes(record["preset_tune_v"]),
+            points = fit.sweep(corner, band, fit.CURVE_TUNES,
                                Path(folder) / "fit" / f"band{band:02d}", plant.Plant(record).curve(band)(0.0))
             record["bands"][str(band)] = [[float(t), float(hz)] for t, hz in sorted(points.items())]
             record["measured_bands"] = sorted(set(record["measured_bands"]) | {band})
@@ -195,16 +195,17 @@ def held_rows(corner, record, rows, temps, folder, pool):
     return held
 
 
-def divider_setting(corner, band, tune, hz, folder):
-    """(band, tune, Hz, miscounts, judged pairs) of the divider on the ring at one setting."""
-    found, judged = divider.ring_counts(corner, Path(folder) / f"band{band:02d}", band, tune, hz)
+def divider_part(corner, band, tune, hz, first, codes, folder):
+    """(band, tune, Hz, miscounts, judged pairs) of one run of the divider on the ring."""
+    found, judged = divider.ring_counts(corner, Path(folder) / f"band{band:02d}_from{13 + first}",
+                                        band, tune, hz, first, codes)
     return band, tune, hz, found, judged
 
 
-def divider_counts(settings):
-    """Wrong counts over the slowest and fastest ring settings, from finished setting runs."""
+def divider_counts(parts):
+    """Wrong counts over the slowest and fastest ring settings, from finished runs."""
     wrong = 0
-    for band, tune, hz, found, judged in settings:
+    for band, tune, hz, found, judged in parts:
         print(f"# divider on band {band} at {tune:+.1f} V ({hz / 1e9:.3f} GHz): "
               + " ".join(f"{count}/{code}" for count, code in judged))
         wrong += found
@@ -232,8 +233,9 @@ def main(argv=None):
 
             def probed(curves):
                 if not args.no_divider:
-                    jobs.extend(pool.submit(divider_setting, corner, band, tune, curves[band][tune], folder / "divider")
-                                for band, tune in divider.RING_SETTINGS)
+                    jobs.extend(pool.submit(divider_part, corner, band, tune, curves[band][tune], first, codes,
+                                            folder / "divider")
+                                for band, tune, first, codes in divider.RING_RUNS)
 
             record = fit.plant_record(corner, folder / "fit", pool, offset=False, probed=probed)
             record["source"] = "python3 -m rxpll.blocks " + " ".join(argv if argv is not None else sys.argv[1:])

@@ -159,9 +159,17 @@ def max_frequency(corner, folder, start, code=SEARCH_CODE):
 # div_out. The period in which a code arrives mixes old and new bits (bit 4
 # acts at once, bits 0 and 1 a period later), so each code is judged on its
 # second period, the first whose code is the same as the period before.
+# At the slowest setting, the longest run of the blocks bench, the codes
+# are counted in two runs side by side, from the register's state 0 (N = 13)
+# and state 4 (N = 17), each judging the codes that follow its start.
 
 RING_BENCH = spice.ROOT / "benches" / "divider_ring.sp"
-RING_SETTINGS = ((31, -0.2), (0, 0.2))
+RING_RUNS = (
+    # band  tune  first  codes judged
+    (31,    -0.2, 0,     (14, 15, 16, 17)),
+    (31,    -0.2, 4,     (18, 19, 13)),
+    (0,     +0.2, 0,     CODES),
+)
 RING_START = 3.5e-9
 RING_STEP = "2p"
 LEVEL_BITS = 5
@@ -188,21 +196,25 @@ def held_code_miscounts(clock_edges, output_edges, codes, expected=CODES):
     return wrong + missing, judged
 
 
-def ring_run_length(hz):
-    """End of a run that holds the start and two periods of every code at hz.
+def ring_run_length(hz, codes=CODES):
+    """End of a run that holds the start and two periods of each of codes at hz.
 
     A period in which bit 4 changes counts up to seven ring periods more
     than its code (15 to 16 counts 23 where bits 2 to 4 act at once and bits
     0 and 1 a period later), so one code's length is added, and 2% for the
     ring's start and a fit that runs fast.
     """
-    return RING_START + 1.02 * (PERIODS_PER_CODE * sum(CODES) + max(CODES)) / hz
+    return RING_START + 1.02 * (PERIODS_PER_CODE * sum(codes) + max(CODES)) / hz
 
 
-def ring_counts(corner, folder, band, tune, hz, step=RING_STEP):
-    """(miscounts, judged (count, code) pairs) of the divider on the ring at one setting."""
-    stop = ring_run_length(hz)
-    params = dict(band=band, tune0=tune, tstop=stop, step=step, counting=1)
+def ring_counts(corner, folder, band, tune, hz, first=0, codes=CODES, step=RING_STEP):
+    """(miscounts, judged (count, code) pairs) of the divider on the ring at one setting.
+
+    The register starts in state first (N = 13 + first), and codes are the
+    ones that the run must judge.
+    """
+    stop = ring_run_length(hz, codes)
+    params = dict(band=band, tune0=tune, tstop=stop, step=step, counting=1, first=first)
 
     def read(folder):
         time, ph0, div_out, *bits = spice.read_table(folder / "waves.txt", 2 + LEVEL_BITS)
@@ -223,7 +235,7 @@ def ring_counts(corner, folder, band, tune, hz, step=RING_STEP):
         except spice.SimulationError as error:
             if "op failed" not in str(error) or kick == 0.08:
                 raise
-    return held_code_miscounts(clock_edges, output_edges, reads)
+    return held_code_miscounts(clock_edges, output_edges, reads, codes)
 
 
 # -----------------------------------------------------------------------------

@@ -44,6 +44,12 @@ SLOW_MARGIN = 1.3
 EDGE_TUNES = (-0.2, 0.0, 0.2)
 HELD_TUNES = (-0.1, 0.0, 0.1)
 
+# A band that a search keeps is measured at fixed tunes, not at the presets,
+# so that its runs do not depend on the pump and its taps and are read back
+# from build/cache after a change there.  The presets (about ±0.09 V) are
+# read off the curve within 10 mV of a measured point.
+CURVE_TUNES = (-0.2, -0.1, 0.0, 0.1, 0.2)
+
 # The band map between measured bands is trusted to this share of the
 # frequency; a search step nearer its target than that is measured.
 MAP_TOLERANCE = 0.012
@@ -293,11 +299,6 @@ def uncertain_bands(mid_hz, exact, n_values, tolerance=MAP_TOLERANCE):
     return sorted(wanted)
 
 
-def curve_tunes(presets):
-    """Tunes of a band that a search keeps: the fine-range ends, mid-scale and both presets."""
-    return sorted(set(EDGE_TUNES) | {presets["low"], presets["high"]})
-
-
 def shaped_curve(mid_hz, shape):
     """A curve of a fitted band: the shape of a measured band scaled to its mid-scale."""
     centre = dict(shape)[0.0]
@@ -339,11 +340,10 @@ def plant_record(corner, folder, pool, n_values=N_VALUES, offset=True, log=print
         mids[band] = dict(curves[band])[0.0]
     if probed:
         probed({band: dict(curves[band]) for band in PROBE_BANDS})
-    icp, presets = dc.result()
 
     def full(bands):
         mapped = band_map(mids)
-        found = run_all(pool, [(sweep, (corner, band, curve_tunes(presets), folder / f"band{band:02d}", mapped[band]))
+        found = run_all(pool, [(sweep, (corner, band, CURVE_TUNES, folder / f"band{band:02d}", mapped[band]))
                                for band in bands])
         for band, points in zip(bands, found):
             curves[band] = sorted(points.items())
@@ -374,6 +374,7 @@ def plant_record(corner, folder, pool, n_values=N_VALUES, offset=True, log=print
         log(f"# fit round {round_index + 1}: whole curves of bands {missing}, mid-scale of bands {wanted}")
     else:
         raise MeasurementError(f"the band search did not settle within {ROUNDS} rounds of measurement")
+    icp, presets = dc.result()
     static = static.result() if static else 0.0
 
     visited = {b for n in n_values for _, path in search_paths(mapped, n * FREF_HZ) for b in path}
@@ -396,9 +397,9 @@ def every_band_record(corner, folder, pool):
     dc = pool.submit(pump_dc, corner, folder / "dc")
     static = pool.submit(pump.static_offset, corner, folder / "pfd")
     passives = filter_values(corner.netlist_text(), corner.header_text())
-    icp, presets = dc.result()
-    found = run_all(pool, [(sweep, (corner, band, curve_tunes(presets), folder / f"band{band:02d}"))
+    found = run_all(pool, [(sweep, (corner, band, CURVE_TUNES, folder / f"band{band:02d}"))
                            for band in range(ring.BANDS)])
+    icp, presets = dc.result()
     bands = {str(band): [[float(t), float(hz)] for t, hz in sorted(points.items())]
              for band, points in enumerate(found)}
     return record_of(corner, bands, presets, icp, passives, static.result(),

@@ -734,7 +734,8 @@ def split_main(args):
         jobs = {f"cm{index}": (_cm_current, ((corner, tune, start, cap, run_folder(f"cm{index}")),))
                 for index, start in enumerate((vdd / 2, vdd / 2 - CM_PROBE))}
         jobs["pfd"] = (pump_at_lock, (corner, tune))
-        found, used = run_jobs(jobs, args.workers)
+        # the PFD run is the longest of the three, so it does not wait for a worker
+        found, used = run_jobs(jobs, len(jobs) if args.workers > 1 else 1)
         cm = zero_current_level(found["cm0"], found["cm1"])
         pump_figures = found["pfd"]
         cpu["cm"], cpu["pfd"] = used["cm0"] + used["cm1"], used["pfd"]

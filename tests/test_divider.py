@@ -297,3 +297,33 @@ def test_run_holds_start_and_two_periods_of_every_code_with_room():
     hz = 3e9
     periods = (divider.ring_run_length(hz) - divider.RING_START) * hz
     assert 2 * sum(divider.CODES) + 7 < periods < 2.3 * sum(divider.CODES)
+
+
+def test_runs_judge_every_code_once_at_each_setting():
+    settings = {(band, tune) for band, tune, _, _ in divider.RING_RUNS}
+    assert settings == {(31, -0.2), (0, 0.2)}
+    for setting in settings:
+        judged = [code for band, tune, _, codes in divider.RING_RUNS if (band, tune) == setting for code in codes]
+        assert sorted(judged) == list(divider.CODES)
+    for _, _, first, codes in divider.RING_RUNS:
+        # the register steps from its start state, so the first judged code follows it
+        if codes != divider.CODES:
+            assert codes[0] == divider.CODES[(first + 1) % len(divider.CODES)]
+
+
+def test_part_from_state_four_known_train():
+    codes = [17] + [code for code in (18, 19, 13) for _ in range(2)]
+    counts = [17] + [count if index % 2 else 21 for index, count in enumerate(codes[1:])]
+    clock, output = edge_train(counts)
+    wrong, judged = divider.held_code_miscounts(clock, output, codes, (18, 19, 13))
+    assert wrong == 0
+    assert judged == [(18, 18), (19, 19), (13, 13)]
+    assert divider.held_code_miscounts(clock, output[:-2], codes[:-2], (18, 19, 13))[0] == 1
+
+
+def test_part_run_is_shorter_and_holds_its_codes():
+    hz = 3e9
+    whole = divider.ring_run_length(hz) - divider.RING_START
+    for _, _, _, codes in divider.RING_RUNS[:2]:
+        periods = (divider.ring_run_length(hz, codes) - divider.RING_START) * hz
+        assert 2 * sum(codes) + 7 < periods < 0.65 * whole * hz

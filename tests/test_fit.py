@@ -237,4 +237,6 @@ def test_every_band_record_from_stand_in_runs(monkeypatch, tmp_path):
     plant.Plant(record)
     assert record["measured_bands"] == list(range(32))
     assert record["static_offset_s"] == -0.3e-12
-    assert [tune for tune, _ in record["bands"]["5"]] == [-0.2, -0.09, 0.0, 0.09, 0.2]
+    # fixed tunes, whatever the presets
+    assert [tune for tune, _ in record["bands"]["5"]] == [-0.2, -0.1, 0.0, 0.1, 0.2]
+    assert record["preset_tune_v"] == {"low": -0.09, "mid": 0.0, "high": 0.09}
