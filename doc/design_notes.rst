@@ -476,6 +476,19 @@ since its step guess assumed the old 2% band step. The runs are now sized for
 two thirds of 4 GHz, and the band is found by the same binary search with a
 sixth window as the logic's.
 
+5.19 Ring decks run twice
+-------------------------
+
+The ring, preset and divider decks measured their current and tune levels
+with a .meas line in the netlist. In batch mode ngspice then runs the
+transient a second time after the control block, with the same result, so
+every ring point of the ring, ring_hold, tune and lock benches cost twice
+its CPU (two "Initial Transient Solution" blocks in each run.log of the CI
+run of c0794c9, 31 against 14 s for band 31 at -0.2 V and tt). The decks now
+measure inside the control block after their one run. The ring current of
+that point reads 2.790782 against 2.790786 mA, because the window's start
+is passed with fewer digits.
+
 6. Divider
 ==========
 

@@ -4,6 +4,7 @@
 
 import argparse
 import re
+import resource
 import sys
 import tempfile
 from pathlib import Path
@@ -320,6 +321,8 @@ def main(argv=None):
               f"charge {charge * 1e15:8.4f} fC")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
     return 0
 
 
