@@ -18,8 +18,9 @@ RECORDS   := build/records
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib pytest cocotb==2.1.0
 
-# whole check, as CI runs it
-check: test lint signoff
+# whole check, as CI runs it; the unit tests and the lint run beside signoff
+check:
+	$(MAKE) --no-print-directory -j3 test lint signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
