@@ -489,6 +489,35 @@ measure inside the control block after their one run. The ring current of
 that point reads 2.790782 against 2.790786 mA, because the window's start
 is passed with fewer digits.
 
+5.20 Pair sinks at the bottom of the control box
+------------------------------------------------
+
+The V-to-I's pair sinks leave saturation at the bottom of vdd/2 ± 0.1 V
+and ±0.2 V of tune (tune bench, -100, -108 and -87 mV at tt, ss and ff).
+In weak inversion an nmos sink needs about 97, 76 and 61 mV at ss, tt and
+ff whatever its size or type, and a gate at 0.13 V (ss) leaves under 35 mV
+of Vgs above it, which passes about 11 nA a fin of nmos_slvt. Three designs
+were run on the tune bench, in a copy of the circuits:
+
+1. The input pair as nmos_slvt, 64 fins, nothing else. The low side still
+   carried 2.3 µA (37 nA a fin at tt), and the sinks read -82 mV at ss.
+2. The pair at 2.5 µA a side from its own weak-inversion bias, 384 fins of
+   nmos_slvt, pmos_lvt mirrors of gain 8 and 160 kOhm. The sinks kept +53,
+   +18 and +6 mV, but the input devices sat up to 103 mV in triode at the
+   top of the box, and the steering fell to 42% at ss.
+3. As 2 with 512 fins (16-fin units), pmos_slvt mirrors and 144 kOhm. The
+   sinks kept +67, +28 and +14 mV, cm_rejection rose to 6506, 29110 and
+   964, and the V-to-I gain moved by +5.7, -2.6 and -3.5% at ss, tt and ff,
+   because the pair now follows 1/(R ib_tune). Its operating point failed
+   (NaN on every node) on the ring bench's first deck at tt, which the
+   present V-to-I never does, and a .nodeset on the pair's nodes only moved
+   the failure to another deck.
+
+The third design is not used. Besides the operating point, its 144 kOhm
+raises the input noise density of the degeneration about 2.7 times
+(49 against 18 nV/√Hz), which at 2 GHz/V becomes a large share of the
+jitter budget, so the choice waits for the noise bench.
+
 6. Divider
 ==========
 
