@@ -515,8 +515,9 @@ were run on the tune bench, in a copy of the circuits:
 
 The third design is not used. Besides the operating point, its 144 kOhm
 raises the input noise density of the degeneration about 2.7 times
-(49 against 18 nV/√Hz), which at 2 GHz/V becomes a large share of the
-jitter budget, so the choice waits for the noise bench.
+(√(4kTR), 49 against 18 nV/√Hz, computed and not simulated), which at
+2 GHz/V could take a large share of the jitter budget, so the choice
+waits for the noise bench.
 
 6. Divider
 ==========
