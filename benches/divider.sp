@@ -50,15 +50,15 @@ cfb      fb_in 0 {0.15f*wire_scale}
 * step at 1 ps or less: at 4 ps the driver's mid node stalls at ff.
 .options method=trap
 .tran {min(1p,tclk/100)} {tstop} 0 {min(1p,tclk/100)} uic
+.meas tran divider_current avg i(vdiv) from=1n to={tstop}
 
-* In batch mode a netlist .meas runs the transient a second time after the
-* control block, so the current is measured here.
-.csparam tstop={tstop}
+* In batch mode ngspice runs the netlist's analysis again after the control
+* block when the deck holds a .meas line, so the block ends with quit.
 .control
 run
-meas tran divider_current avg i(vdiv) from=1n to=$&tstop
 wrdata divider.dat v(clk) v(div_out)
 let last_time = time[length(time)-1]
 print last_time
+quit
 .endc
 .end

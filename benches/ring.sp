@@ -98,18 +98,15 @@ xdiv7    vdd_div   0  ph7  div_load
 * against 1 ps, and saves 38% of the CPU.
 .options method=trap rshunt=1e9
 .tran 2p {tstop} 0 2p
+.meas tran ring_ma avg par('-i(vring)*1000') from={tstop/2} to={tstop}
 
-* In batch mode a netlist .meas runs the transient a second time after the
-* control block, so the current is measured here.
-.csparam tstop={tstop}
+* In batch mode ngspice runs the netlist's analysis again after the control
+* block when the deck holds a .meas line, so the block ends with quit.
 .control
 run
-let half = tstop/2
-meas tran ring_avg avg i(vring) from=$&half to=$&tstop
-let ring_ma = -ring_avg*1000
-print ring_ma
 wrdata waves.txt v(ph0) v(ph4)
 let last_time = time[length(time)-1]
 print last_time
+quit
 .endc
 .end

@@ -113,20 +113,17 @@ xdiv7    vdd_div   0  ph7  div_load
 
 .options method=trap rshunt=1e9
 .tran 1p {tstop} 0 1p
+.meas tran tune_start_v find par('v(ctrl_p)-v(ctrl_n)') at=1p
+.meas tran tune_v       avg  par('v(ctrl_p)-v(ctrl_n)') from={tstop/2} to={tstop}
+.meas tran ctrl_cm_v    avg  par('(v(ctrl_p)+v(ctrl_n))/2') from={tstop/2} to={tstop}
 
-* In batch mode a netlist .meas runs the transient a second time after the
-* control block, so the levels are measured here.
-.csparam tstop={tstop}
+* In batch mode ngspice runs the netlist's analysis again after the control
+* block when the deck holds a .meas line, so the block ends with quit.
 .control
 run
-let half = tstop/2
-let tune_diff = v(ctrl_p)-v(ctrl_n)
-let tune_cm = (v(ctrl_p)+v(ctrl_n))/2
-meas tran tune_start_v find tune_diff at=1p
-meas tran tune_v       avg  tune_diff from=$&half to=$&tstop
-meas tran ctrl_cm_v    avg  tune_cm   from=$&half to=$&tstop
 wrdata waves.txt v(ph0) v(ph4)
 let last_time = time[length(time)-1]
 print last_time
+quit
 .endc
 .end

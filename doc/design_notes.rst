@@ -479,15 +479,17 @@ sixth window as the logic's.
 5.19 Ring decks run twice
 -------------------------
 
-The ring, preset and divider decks measured their current and tune levels
+The ring, preset and divider decks measure their current and tune levels
 with a .meas line in the netlist. In batch mode ngspice then runs the
 transient a second time after the control block, with the same result, so
 every ring point of the ring, ring_hold, tune and lock benches cost twice
 its CPU (two "Initial Transient Solution" blocks in each run.log of the CI
-run of c0794c9, 31 against 14 s for band 31 at -0.2 V and tt). The decks now
-measure inside the control block after their one run. The ring current of
-that point reads 2.790782 against 2.790786 mA, because the window's start
-is passed with fewer digits.
+run of c0794c9, 31 against 14 s for band 31 at -0.2 V and tt). The control
+blocks now end with quit. Moving the measurement into the control block
+instead was tried first and dropped, because without the netlist .meas the
+operating point at kick 0.15 failed on a ring_hold deck (band 11, -40 °C,
+0.665 V, tt) that passes with it, and the bench then read the point at
+another kick, 0.3% away.
 
 5.20 Pair sinks at the bottom of the control box
 ------------------------------------------------
