@@ -565,7 +565,10 @@ divider bench holds each code for two divider periods and judges the
 second. A register that stepped every period with bits 0 and 1 one code
 ahead, to halve the run, miscounted 7 of 9 periods at ff's fastest setting
 (7.74 GHz), where the change lands at another point of the cells' cycle, so
-the two-period hold stays.
+the two-period hold stays. The same register, run again with the flops'
+1 ps delays of section 7.14, miscounted 5 to 7 of 9 periods at the fastest
+setting of tt, ss and ff (for example 20 counts for 16 after 15 at tt),
+because bit 2 is then also taken a period later.
 
 6.6 Divider bench step cap
 --------------------------
@@ -576,7 +579,12 @@ the slowest setting (at 0.2 ns, and at 1.1 ns on band0 with gear) and at
 ran its first 19 ns at about the pace of the 2 ps run and was stopped there,
 because the time step is set by the truncation error more than by the cap. The XSPICE register cut trtol from 7 to 1
 for the whole deck; the deck sets xtrtol to 7, which took 12% off the
-slowest setting at ff (1024 against 1166 s) with the same counts.
+slowest setting at ff (1024 against 1166 s) with the same counts. With trtol at 7 the cap does
+bind at the slowest setting (a 15 ns run at tt took 162 s at 2 ps and
+133 s at 3 ps), but at ff the runs at 3 ps stop with a time step too small
+at both settings, with or without more capacitance on the band code's nodes
+or more iterations a step. The band switches' on-resistance times their
+capacitor is about 2 ps, so the divider runs keep the 2 ps cap.
 
 7. Lock bench
 =============
