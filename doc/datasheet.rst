@@ -155,7 +155,7 @@ estimated wire loads, nothing extracted) unless it says model.
 
 The oscillator, tune and pump figures at each corner are given in the
 following table, from the ring, ring_hold, tune and pump benches of the CI
-run of commit c0794c9 (schematic). The ring bench reads the overlap on the
+run of commit b1dccca (schematic). The ring bench reads the overlap on the
 bands 0 to 4, 7, 8, 15, 16, 23, 24, 30 and 31, which hold the largest steps
 and the carries of the band code. A run over all 32 bands at tt (commit
 45348f4) gave the same worst pair, bands 1 and 2.
@@ -242,36 +242,38 @@ refit at the other end of the temperature range (tt: -40 and 125 °C, ss:
 -40 °C, ff: 125 °C). The loop figures come from the model on fitted
 transistor benches, and the divider counts from the transistor divider on
 the ring at its slowest and fastest setting, with each code held for two
-divider periods and judged on the second (CI run of commit c0794c9).
+divider periods and judged on the second (CI run of commit b1dccca). At the
+slowest setting the codes are counted in two runs side by side, 14 to 17
+from the register's state 0 and 18, 19 and 13 from its state 4.
 
 ====================================  =======  =======  =======
 Figure                                tt       ss       ff
 ====================================  =======  =======  =======
-Trimmed crossover, least (MHz)        9.84     8.42     10.00
-Trimmed crossover, greatest (MHz)     10.04    10.49    10.32
-Least phase margin (deg)              60.3     59.1     58.9
-Closed-loop -3 dB, least (MHz)        16.6     14.0     16.5
-Closed-loop -3 dB, greatest (MHz)     17.0     18.5     17.1
+Trimmed crossover, least (MHz)        9.90     8.60     10.01
+Trimmed crossover, greatest (MHz)     10.07    10.53    10.08
+Least phase margin (deg)              60.2     59.1     58.9
+Closed-loop -3 dB, least (MHz)        16.7     14.4     16.5
+Closed-loop -3 dB, greatest (MHz)     17.1     18.6     16.6
 Least trim distance from a clamp      12       9        13
-Held crossover, least (MHz)           9.31     9.99     10.57
-Held crossover, greatest (MHz)        11.86    11.03    11.51
-Held phase margin (deg)               58.8     58.4     58.7
+Held crossover, least (MHz)           9.31     9.99     10.56
+Held crossover, greatest (MHz)        11.86    11.03    11.16
+Held phase margin (deg)               58.8     58.4     58.8
 Divider miscounts                     0        0        0
 Slowest setting (GHz)                 2.194    1.754    2.817
 Fastest setting (GHz)                 6.561    5.652    7.743
 Band, N = 13 to 19                    18 to 5  11 to 1  29 to 12
 Trim code, N = 13                     12       9        13
 Trim code, N = 14                     12       9        13
-Trim code, N = 15                     12       10       14
-Trim code, N = 16                     12       10       14
+Trim code, N = 15                     12       10       13
+Trim code, N = 16                     12       10       13
 Trim code, N = 17                     12       10       13
 Trim code, N = 18                     12       11       13
 Trim code, N = 19                     12       11       13
 ====================================  =======  =======  =======
 
-The least crossover at ss (8.42 MHz) is at N = 19 on band 1, whose lock
-point sits 39 mV below mid-scale where the local Kvco is 2.11 GHz/V against
-the 2.5 GHz/V of its neighbours.
+The least crossover at ss (8.60 MHz) is at N = 19 on band 1, whose lock
+point sits 39 mV below mid-scale where the local Kvco is 2.16 GHz/V against
+the 2.4 to 2.6 GHz/V of its neighbours.
 
 5.5 Phase buffer
 ----------------
@@ -299,7 +301,7 @@ ff      4.75   0.636, 0.547        20.00       0.03       50.01     2.38        
 --------
 
 The lock figures at each corner are given in the following table, from the
-lock bench of the CI run of commit c0794c9. The whole 40-cycle transistor
+lock bench of the CI run of commit b1dccca. The whole 40-cycle transistor
 run takes over 30 CPU-minutes a corner, so the specification's two runs
 stand in its place. S is the settling run (bias, PFD, pump, filter and tune
 V-to-I on transistors, behavioural ring and divider fitted at the corner,
@@ -322,7 +324,7 @@ Sign errors                     0        0        0        T
 Cycles judged for sign          9        9        9        T
 Power (mW)                      3.87     3.20     4.96     T
 Ten-cycle step cap (ps)         3        3        2        T
-Bench CPU (s)                   1659     1504     1944
+Bench CPU (s)                   1675     1549     1953
 ==============================  =======  =======  =======  ====
 
 The whole 40-cycle transistor run (`make lock-whole`) was run at tt on
@@ -342,30 +344,30 @@ figures above.
 ---------
 
 The logic bench runs the logic in Icarus around the core model with the
-record tests/cases/plant_tt.json (`python3 -m rxpll.logic`, commit c95b395,
-model). The record is fitted at tt on the transistor benches, with the
+record tests/cases/plant_tt.json (`python3 -m rxpll.logic` in the CI run of
+commit b1dccca, model). The record is fitted at tt on the transistor benches, with the
 whole tuning curve of every band, the preset tunes through the real taps,
-the pump current of every code and the static offset (`python3 -m rxpll.fit
---corner tt --all-bands --out tests/cases/plant_tt.json`). Every case
+the pump current of every code and the static offset (`make record`, which
+runs `python3 -m rxpll.fit --corner tt --all-bands`). Every case
 derives its targets from the record. Its cases are given in the following
-table. Every case passed, failures = 0, monitor_error_pct = 0.0703,
-range_flag_misses = 0 and reset_unknown_bits = 0, in 68 CPU-seconds.
+table. Every case passed, failures = 0, monitor_error_pct = 0.0543,
+range_flag_misses = 0 and reset_unknown_bits = 0, in 67 CPU-seconds.
 
 =======================  ======  =====================================================================
 Case                     Result  Detail
 =======================  ======  =====================================================================
 reset                    pass    every output bit known in and after reset
-lock_n13 to lock_n19     pass    bands 18, 15, 13, 10, 9, 7, 5, trim 11 or 12, count 1024, locked
+lock_n13 to lock_n19     pass    bands 18, 15, 13, 10, 9, 7, 5, trim 11, count 1024, locked
 just_above_mid_band11    pass    band 11 kept after five search windows, locked
 just_below_mid_band11    pass    band 11 kept after six search windows, locked
 just_above_mid_band12    pass    band 12 kept after six search windows, locked
 just_below_mid_band12    pass    band 12 kept after five search windows, locked
 beyond_fast_end          pass    ring scaled by 0.666, band 0, count 851, cal_fail and band_out_of_range
-beyond_slow_end          pass    ring scaled by 1.600, band 31, count 1225, cal_fail and band_out_of_range
-inside_fast_end          pass    band 0, trim 13, locked, no flag
-inside_slow_end          pass    band 31, trim 11, locked, no flag
+beyond_slow_end          pass    ring scaled by 1.600, band 31, count 1226, cal_fail and band_out_of_range
+inside_fast_end          pass    band 0, trim 12, locked, no flag
+inside_slow_end          pass    band 31, trim 10, locked, no flag
 dead_tune                pass    KVCO -1, trim 31, cal_fail and trim_limit
-kvco_three_times_high    pass    KVCO 1226, trim 0, cal_fail and trim_limit
+kvco_three_times_high    pass    KVCO 1234, trim 0, cal_fail and trim_limit
 kvco_three_times_low     pass    KVCO 137, trim 31, cal_fail and trim_limit
 refused_n                pass    20, 12, 0, 0x0110 and 0xffff refused with 17 kept, then 19 taken
 frequency_step           pass    band 10 scaled by 0.863, lost_lock set, kept through relock, cleared by writing 1

@@ -136,7 +136,18 @@ bench took 33 to 39 minutes a corner under a load of up to 20 ngspice
 processes, and the fault rerun 5.6 minutes, because the pump fault moves the
 preset tunes and with them the fit's band-curve decks, which are run again.
 The whole run took 49.5 minutes and 358 CPU-minutes, still over the 45
-minutes and 350 CPU-minutes, and stands on the pending list.
+minutes and 350 CPU-minutes.
+
+The band curves are now measured at fixed tunes (-0.2 to +0.2 V in 0.1 V
+steps), and the presets are read off them, so a change in the pump leaves
+every ring deck of the fit as it was. The slowest divider setting, about
+20 CPU-minutes in one run at tt, is counted in two runs side by side. With
+the ring decks that no longer ran twice (section 5.19), the CI run of
+b1dccca took 43.6 minutes and 303 CPU-minutes. The pump fault read all 84
+ring and divider runs back, and both faults took 74 seconds. The blocks
+bench took 30.5 to 35.5 minutes a corner and the lock bench 33.2 to 36.6,
+both under a load of up to about 30 ngspice processes on 8 cores, and the lock
+bench at ff, started at 5.7 minutes, ended the run.
 
 3. Phase buffer
 ===============

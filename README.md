@@ -15,7 +15,7 @@ This is the receive clock PLL of a four-lane serial-link macro on ASAP7 low-thre
 
 ## 1. Results
 
-The figures below come from the CI run of commit c0794c9 (`signoff run signoff/pll.toml` in a fresh clone, schematic runs: transistor netlists with estimated wire loads, nothing extracted), unless the run column says model. Its verdict was SIGNOFF OPEN: every row that is built is met at every corner, and the jitter, phase spacing and flow rows are not built and stand on the pending list with their reasons. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
+The figures below come from the CI run of commit b1dccca (`signoff run signoff/pll.toml` in a fresh clone, schematic runs: transistor netlists with estimated wire loads, nothing extracted), unless the run column says model. Its verdict was SIGNOFF OPEN: every row that is built is met at every corner, and the jitter, phase spacing and flow rows are not built and stand on the pending list with their reasons. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -29,13 +29,13 @@ The figures below come from the CI run of commit c0794c9 (`signoff run signoff/p
 | preset_range_high (GHz), own row | ≥ 4.75 | 6.294 | 5.394 | 7.430 | ring_hold bench, schematic |
 | cm_rejection, own row | ≥ 10 | 7010 | 1447 | 831 | tune bench, schematic |
 | pump_compliance (V), own row | ≥ 0.1 | 0.222 | 0.205 | 0.240 | pump bench, schematic |
-| bandwidth_low (MHz) | ≥ 8 | 9.84 | 8.42 | 10.00 | blocks bench, model on fitted transistor benches, logic's codes |
-| bandwidth_high (MHz) | ≤ 12 | 10.04 | 10.49 | 10.32 | as above |
-| phase_margin (deg) | ≥ 55 | 60.3 | 59.1 | 58.9 | as above |
+| bandwidth_low (MHz) | ≥ 8 | 9.90 | 8.60 | 10.01 | blocks bench, model on fitted transistor benches, logic's codes |
+| bandwidth_high (MHz) | ≤ 12 | 10.07 | 10.53 | 10.08 | as above |
+| phase_margin (deg) | ≥ 55 | 60.2 | 59.1 | 58.9 | as above |
 | trim_margin (codes), own row | ≥ 3 | 12 | 9 | 13 | as above |
-| held_bandwidth_low (MHz), own row | ≥ 8 | 9.31 | 9.99 | 10.57 | as above, code frozen, other temperature end |
-| held_bandwidth_high (MHz), own row | ≤ 12 | 11.86 | 11.03 | 11.51 | as above |
-| held_phase_margin (deg), own row | ≥ 55 | 58.8 | 58.4 | 58.7 | as above |
+| held_bandwidth_low (MHz), own row | ≥ 8 | 9.31 | 9.99 | 10.56 | as above, code frozen, other temperature end |
+| held_bandwidth_high (MHz), own row | ≤ 12 | 11.86 | 11.03 | 11.16 | as above |
+| held_phase_margin (deg), own row | ≥ 55 | 58.8 | 58.4 | 58.8 | as above |
 | divider_counts (miscounts) | ≤ 0 | 0 | 0 | 0 | blocks bench, divider on the ring, schematic |
 | lock_typical, lock_corners: wander (ps) | ≤ 5 | 0.85 | 0.48 | 1.43 | lock bench, settling run (behavioural ring and divider, the rest schematic) |
 | static_phase (ps) | ≤ 20 | 0.07 | 0.80 | 0.66 | as above |
@@ -47,10 +47,10 @@ The figures below come from the CI run of commit c0794c9 (`signoff run signoff/p
 | power (mW) | ≤ 20 at tt | 3.87 | 3.20 | 4.96 | as above |
 | logic_bench (failures) | ≤ 0 | 0 | | | logic bench in Icarus around the model |
 | logic_reset (unknown bits) | ≤ 0 | 0 | | | as above |
-| monitor_accuracy (%) | ≤ 0.2 | 0.0703 | | | as above |
+| monitor_accuracy (%) | ≤ 0.2 | 0.0543 | | | as above |
 | range_flag (misses) | ≤ 0 | 0 | | | as above |
 
-The logic rows come from the logic bench around the core model fitted at tt on the transistor benches (tests/cases/plant_tt.json). The blocks bench closes the same logic around the model fitted at each corner, and its loop rows take the band and trim code that the logic returns there.
+The logic rows come from the logic bench around the core model fitted at tt on the transistor benches (tests/cases/plant_tt.json, made by `make record`). The blocks bench closes the same logic around the model fitted at each corner, and its loop rows take the band and trim code that the logic returns there.
 
 The lock rows come from the specification's two split runs, because the whole 40-cycle transistor run takes over 30 CPU-minutes a corner: the settling run has behavioural ring and divider fitted at the corner and every other block on transistors, and ten reference cycles on the whole transistor core, started in lock, show the divider's count, the sign of each correction and the power. With every step cap at 1 ps the split bench at tt moved the wander by 0.028 ps and the static phase by 0.046 ps (commit d0bd0a1, outside signoff, schematic). The whole run is `make lock-whole`; at tt on commit f40f45d (Cfixed 20 fF instead of 18.5 fF) it gave a wander of 1.07 ps, a static phase of 0.95 ps, -71.5 dBc, 3.87 mW and a model agreement of 13.2%.
 
@@ -63,7 +63,7 @@ On a fresh machine, the two commands below set up and run everything that CI run
 | Command | What it does |
 |---|---|
 | `make setup` | Installs the Python packages that the project imports (numpy, matplotlib, pytest, cocotb) |
-| `make check` | Runs the unit tests, the lint of the logic and `signoff run signoff/pll.toml` (50 minutes on 8 cores) |
+| `make check` | Runs the unit tests and the lint of the logic beside `signoff run signoff/pll.toml` (44 minutes on 8 cores) |
 
 The quick test is `make test`, the unit tests alone, in about a minute. Further commands are given in the following table.
 
@@ -74,26 +74,27 @@ The quick test is `make test`, the unit tests alone, in about a minute. Further 
 | `make crossings` | The ring and ring_hold benches at the four crossings of the corner ranges, recorded in `build/records/` |
 | `make lock-whole` | The whole 40-cycle transistor lock run at tt, ss and ff, recorded in `build/records/` |
 | `make loop` | The ring bench and the whole lock run at tt, and the plots in `doc/plots/` |
+| `make record` | Refits the logic bench's core model record, every band's tuning curve at tt on transistors (about 40 CPU-minutes) |
 
 CI (`.ci/run`) installs what it uses and calls `make check`.
 
 ## 3. Run time
 
-The whole CI run of commit c0794c9 (`.ci/run` in a fresh clone with an empty HOME and nothing beside it, on this machine's 8 cores) took 49.5 minutes of wall time and 358 CPU-minutes (user and system time of every process, from `/usr/bin/time`), over the 45-minute and 350 CPU-minute ceilings. The benches took 43 minutes, the planted faults 6 minutes, and the set-up, unit tests and lint about a minute. The run before it (e3253e3) took 62 minutes. The wall minutes of each signoff bench, and the CPU minutes that a bench prints of itself, are given in the following table. The benches ran side by side with up to 20 ngspice processes on 8 cores, so a bench's wall time is longer than its CPU time, and the CPU time itself is about a fifth higher than on an idle machine.
+The whole CI run of commit b1dccca (`.ci/run` in a fresh clone with an empty HOME and nothing beside it, on this machine's 8 cores) took 43.6 minutes of wall time and 303 CPU-minutes (user and system time of every process, from `/usr/bin/time`), within the 45-minute and 350 CPU-minute ceilings by 1.4 minutes. The benches took 42.3 minutes and the planted faults 1.2 minutes, and the unit tests and the lint ran beside the benches. The two runs before it took 62 minutes (e3253e3) and 49.5 minutes and 358 CPU-minutes (c0794c9). The wall minutes of each signoff bench, and the CPU minutes that each bench prints of itself, are given in the following table. The benches ran side by side with up to about 30 ngspice processes on 8 cores, so a bench's wall time is longer than its CPU time.
 
 | Bench | Wall tt | Wall ss | Wall ff | CPU tt | CPU ss | CPU ff |
 |---|---|---|---|---|---|---|
-| ring | 14 | 15 | 15 | | | |
-| ring_hold | 9 | 9 | 8 | | | |
-| tune | 6 | 6 | 7 | 4.7 | 4.7 | 5.8 |
-| pump | 8 | 7 | 5 | | | |
-| blocks | 35 | 39 | 33 | 44.1 | 44.6 | 39.6 |
-| lock | 31 | 29 | 29 | 27.7 | 25.1 | 32.4 |
-| logic | 3 | | | 1.1 | | |
+| ring | 5.6 | 5.8 | 6.0 | 6.2 | 6.5 | 6.6 |
+| ring_hold | 5.6 | 5.0 | 5.2 | 7.1 | 7.7 | 8.1 |
+| tune | 6.9 | 4.8 | 5.1 | 2.8 | 2.4 | 3.2 |
+| pump | 11.8 | 12.1 | 12.5 | 4.9 | 4.9 | 5.0 |
+| blocks | 32.2 | 35.5 | 30.5 | 49.6 | 50.4 | 44.1 |
+| lock | 35.7 | 33.2 | 36.6 | 27.9 | 25.8 | 32.6 |
+| logic | 2.6 | | | 1.1 | | |
 
-The blocks bench runs its ring decks four at a time, and its two divider settings (the slowest and fastest ring setting, about 25 CPU-minutes a corner) start as soon as its probes give their frequencies, so its wall time is the slowest divider run. It keeps each ring, held and divider result in `build/cache` under a hash of the deck, the cells that the deck uses, its included files, the simulator and the bench's code, and reads it back when all of these are the same. In CI this serves the planted pump fault, which reruns the blocks bench at every corner: the probes and the divider settings are read back, while the fit's band curves, which depend on the preset tunes through the pump, are run again (5 minutes of wall time and 37 CPU-minutes for the three corners). The logic fault reruns the logic bench (2 minutes).
+Three changes made up the difference to the run of c0794c9. The ring, preset and divider decks held a .meas line, which made ngspice's batch mode run every ring point twice; their control blocks now end with quit, and a ring point at tt takes 14 instead of 31 CPU-seconds. The blocks bench measures its band curves at fixed tunes, so the planted pump fault reads every ring and divider run of the three corners back from `build/cache` (84 runs) and reruns only the pump's DC bench and the logic, in 74 seconds for both faults against 5.6 minutes. The slowest divider setting is counted in two runs side by side, from the register's state 0 and state 4, which made the longest divider run at tt about a third shorter (736 against 1177 CPU-seconds) for about a sixth more CPU in the two runs together (runs at tt on this machine outside signoff).
 
-The largest parts left are the divider settings (about 75 CPU-minutes over the corners), the lock bench's settling and ten-cycle runs (about 60) and the fit and held runs of the blocks bench (about 50). The whole transistor lock run took 75 CPU-minutes at tt (`make lock-whole`), and the crossings run ring and ring_hold once at each crossing (`make crossings`, about 20 CPU-minutes a crossing).
+Each bench's signoff limit (`minutes` in signoff/pll.toml) is at least twice its wall time in this run. The run's tail is the lock bench at ff, which signoff starts only when the first ring bench ends (at 5.7 minutes) and whose ten-cycle run needs the 2 ps cap at ff. The previous landing's CI took 8% longer than the same commit on this machine (3217 against 2971 s), which would put this run near 47 minutes there. The whole transistor lock run took 49 CPU-minutes for its 182 ns lock run alone at tt (`make lock-whole`), and the crossings run ring and ring_hold once at each crossing (`make crossings`).
 
 ## 4. Layout of the project
 
