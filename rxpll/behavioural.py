@@ -4,7 +4,6 @@
 
 import argparse
 import re
-import resource
 import sys
 import tempfile
 from pathlib import Path
@@ -29,11 +28,6 @@ def with_values(body, values):
     return body
 
 
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run(corner, folder, base=loop_model.FIRST_CUT, step=20e-12, cycles=40):
     """Run the bench and the model on the same loop; return the figures."""
     scales = {key: corner.params.get(key, 1.0) for key in ("res_scale", "cap_scale")}
@@ -44,9 +38,9 @@ def run(corner, folder, base=loop_model.FIRST_CUT, step=20e-12, cycles=40):
     stop = FIRST_EDGE + (cycles - 0.25) / base.fref
 
     # ngspice run
-    cpu_before = child_cpu_seconds()
+    cpu_before = spice.children_cpu_seconds()
     printed = spice.run(corner, body, folder, stop=stop)
-    cpu = child_cpu_seconds() - cpu_before
+    cpu = spice.children_cpu_seconds() - cpu_before
     time, ref, fb, out, _ = spice.read_table(Path(folder) / "loop_behavioural.dat", 4)
 
     # per-cycle phase error against the model

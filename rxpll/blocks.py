@@ -5,7 +5,6 @@
 import argparse
 import math
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -20,12 +19,6 @@ N_VALUES = fit.N_VALUES
 CLAMP = (0, 31)
 COLD, HOT = -40.0, 125.0
 WORKERS = 4
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def held_temperatures(temp):
@@ -219,7 +212,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     from rxpll import logic
 
-    start = cpu_seconds()
+    start = spice.cpu_seconds()
     try:
         corner = spice.corner(args.corner)
         folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "blocks")) / corner.name
@@ -275,7 +268,7 @@ def main(argv=None):
     if wrong is not None:
         print(f"divider_miscounts = {wrong}")
     print(f"# ring and divider runs: {spice.KEPT['run']} run, {spice.KEPT['read back']} read back from build/cache")
-    print(f"cpu_s = {cpu_seconds() - start:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds() - start:.1f}")
     return 0
 
 

@@ -5,7 +5,6 @@
 import argparse
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -58,11 +57,6 @@ PFD_CYCLES = 9
 def run_folder(name):
     base = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "lock"))
     return base / name
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def samples(path, columns, what):
@@ -444,20 +438,20 @@ def whole_main(args):
     values = {}
     try:
         # lock point
-        started = children_cpu()
+        started = spice.children_cpu_seconds()
         band, bench_tune, ring_kvco = lock_point(corner, run_folder("ring"), args.workers)
-        cpu["ring"], started = children_cpu() - started, children_cpu()
+        cpu["ring"], started = spice.children_cpu_seconds() - started, spice.children_cpu_seconds()
 
         # common mode in lock
         cm = settled_common_mode(corner, bench_tune, cap, args.workers)
-        cpu["cm"], started = children_cpu() - started, children_cpu()
+        cpu["cm"], started = spice.children_cpu_seconds() - started, spice.children_cpu_seconds()
 
         # free run and release
         free_tune, kvco, wave, nodes = settle_tune(corner, band, bench_tune, ring_kvco, cm, vdd, cap)
         tune, free_error, stretch = corrected_tune(wave, free_tune, kvco, vdd)
         drift = ring_drift(wave, vdd)
         release, ref_delay = release_point(wave, vdd, stretch)
-        cpu["free"], started = children_cpu() - started, children_cpu()
+        cpu["free"], started = spice.children_cpu_seconds() - started, spice.children_cpu_seconds()
 
         # lock run, with the PFD bench beside it
         if args.workers > 1:
@@ -465,12 +459,12 @@ def whole_main(args):
                 fitted = pool.submit(pump_at_lock, corner, tune)
                 wave, nodes = lock_run(corner, band, tune, cm, release, ref_delay, cap)
                 pump_figures = fitted.result()
-            cpu["lock_and_pfd"] = children_cpu() - started
+            cpu["lock_and_pfd"] = spice.children_cpu_seconds() - started
         else:
             wave, nodes = lock_run(corner, band, tune, cm, release, ref_delay, cap)
-            cpu["lock"], started = children_cpu() - started, children_cpu()
+            cpu["lock"], started = spice.children_cpu_seconds() - started, spice.children_cpu_seconds()
             pump_figures = pump_at_lock(corner, tune)
-            cpu["pfd"] = children_cpu() - started
+            cpu["pfd"] = spice.children_cpu_seconds() - started
 
         # figures
         figures_found, errors = figures(wave, release, vdd)
@@ -528,9 +522,9 @@ FIGURE_RUNS = {"wander_ps": "settling", "static_phase_ps": "settling", "spur_dbc
 
 
 def _timed(function, *args):
-    started = children_cpu()
+    started = spice.children_cpu_seconds()
     result = function(*args)
-    return result, children_cpu() - started
+    return result, spice.children_cpu_seconds() - started
 
 
 def run_jobs(jobs, workers):
@@ -726,9 +720,9 @@ def split_main(args):
     values = {}
     try:
         # lock point and local Kvco
-        started = children_cpu()
+        started = spice.children_cpu_seconds()
         band, tune, kvco = lock_point(corner, run_folder("ring"), args.workers)
-        cpu["ring"] = children_cpu() - started
+        cpu["ring"] = spice.children_cpu_seconds() - started
 
         # common mode in lock, PFD bench
         jobs = {f"cm{index}": (_cm_current, ((corner, tune, start, cap, run_folder(f"cm{index}")),))

@@ -5,12 +5,11 @@
 import argparse
 import json
 import os
-import resource
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from rxpll import plant
+from rxpll import plant, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -23,12 +22,6 @@ CASES = 25
 
 class BenchError(RuntimeError):
     pass
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # -----------------------------------------------------------------------------
@@ -103,7 +96,7 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
     args = parser.parse_args(argv)
     folder = Path(args.folder)
-    start = cpu_seconds()
+    start = spice.cpu_seconds()
 
     try:
         plant.load(args.plant)
@@ -145,7 +138,7 @@ def main(argv=None):
     print(f"monitor_error_pct = {max(monitor):.4f}")
     print(f"range_flag_misses = {sum(record['range_flag_miss'] for record in flag_cases)}")
     print(f"reset_unknown_bits = {records['reset']['unknown_bits']}")
-    print(f"CPU time {cpu_seconds() - start:.1f} s")
+    print(f"CPU time {spice.cpu_seconds() - start:.1f} s")
     return 0
 
 

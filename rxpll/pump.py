@@ -4,7 +4,6 @@
 
 import argparse
 import re
-import resource
 import sys
 import tempfile
 from pathlib import Path
@@ -321,8 +320,7 @@ def main(argv=None):
               f"charge {charge * 1e15:8.4f} fC")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+    print(f"cpu_minutes = {spice.children_cpu_seconds() / 60:.2f}")
     return 0
 
 

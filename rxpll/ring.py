@@ -5,7 +5,6 @@
 import argparse
 import math
 import os
-import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -344,8 +343,7 @@ def main(argv=None):
     for name, value in result.items():
         if name.startswith("kvco"):
             print(f"{name} = {value:.4f}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+    print(f"cpu_minutes = {spice.children_cpu_seconds() / 60:.2f}")
     return 0
 
 

@@ -5,7 +5,6 @@
 import argparse
 import math
 import os
-import resource
 import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -245,8 +244,7 @@ def main(argv=None):
         print(f"{name} = {presets[name]:.4f}")
     for name in ("preset_low_tune_v", "preset_high_tune_v", "preset_low_tune_start_v", "preset_high_tune_start_v"):
         print(f"{name} = {presets[name]:.4f}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+    print(f"cpu_minutes = {spice.children_cpu_seconds() / 60:.2f}")
     return 0
 
 

@@ -6,6 +6,7 @@ import hashlib
 import json
 import os
 import re
+import resource
 import subprocess
 import threading
 from dataclasses import dataclass, field
@@ -95,6 +96,22 @@ def corner(name=None, wire_scale=None):
     if wire_scale is not None:
         params["wire_scale"] = wire_scale
     return Corner(name, **values, params=params)
+
+
+# -----------------------------------------------------------------------------
+# CPU time
+# -----------------------------------------------------------------------------
+
+def children_cpu_seconds():
+    """User and system CPU seconds of the finished child processes (ngspice, pool workers)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def cpu_seconds():
+    """CPU seconds of this process and its finished children."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime + children_cpu_seconds()
 
 
 # -----------------------------------------------------------------------------

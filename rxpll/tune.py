@@ -5,7 +5,6 @@
 import argparse
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -244,8 +243,7 @@ def main(argv=None):
                  "split_low_pct", "split_high_pct", "cm_rejection_late", "settle_ppm", "mid_ghz"):
         print(f"{name} = {result[name]:.4f}")
     print(f"band = {result['band']}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
+    print(f"cpu_minutes = {spice.children_cpu_seconds() / 60:.2f}")
     return 0
 
 

@@ -126,3 +126,13 @@ def test_new_times_drop_a_repeated_point_only():
     import numpy as np
     mask = spice.new_times(np.array([0.0, 1e-12, 1e-12, 2e-12, 3e-12, 3e-12]))
     assert mask.tolist() == [True, True, False, True, True, False]
+
+
+def test_cpu_seconds_count_finished_children():
+    import subprocess
+    import sys
+    before_children, before_all = spice.children_cpu_seconds(), spice.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
+    spent = spice.children_cpu_seconds() - before_children
+    assert spent > 0.05
+    assert spice.cpu_seconds() - before_all >= spent
