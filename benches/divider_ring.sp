@@ -121,7 +121,7 @@ asense   [div_out]  [clock]  sense
 .model flop     d_dff(clk_delay=15p set_delay=15p reset_delay=15p rise_delay=1p fall_delay=1p ic=0)
 .model flop_set d_dff(clk_delay=15p set_delay=15p reset_delay=15p rise_delay=1p fall_delay=1p ic=1)
 .model gate     d_or(rise_delay=10p fall_delay=10p)
-* The ring starts at N = 13 (first = 0) or at N = 17 (first = 4), so that
+* The register starts at N = 13 (first = 0) or at N = 17 (first = 4), so that
 * the codes can be counted in two runs side by side.
 ahalf    half_b  clock  NULL  NULL  half  half_b  flop
 .if (first == 4)
