@@ -5,7 +5,7 @@
 .subckt filter vss ctrl_p ctrl_n
 
 * positive side
-Rzero_p   ctrl_p zero_p  {9k*res_scale}      $ zero at 2.1 MHz with C1, sets 10 MHz crossover at 44.8 uA
+Rzero_p   ctrl_p zero_p  {9k*res_scale}      $ zero at 2.1 MHz with C1, a fifth of the trimmed 10 MHz crossover
 Cint_p    zero_p vss     {8.5p*cap_scale}    $ integrating capacitor
 Cshunt_p  ctrl_p vss     {0.35p*cap_scale}   $ C1/C2 = 25, ripple pole near 50 MHz
 

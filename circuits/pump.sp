@@ -2,49 +2,60 @@
 * pump.sp: differential current-steering charge pump with CMFB
 * =============================================================================
 
+* -----------------------------------------------------------------------------
+* Decode gates
+* -----------------------------------------------------------------------------
+* The nand and nor bring their stack node out so that its wire load stays in
+* the pump's wire-load list. Moving the load into the gate reorders the
+* solver's matrix and moves the bench figures in their sixth digit.
+
+* minimum devices: static, and it drives only decode and switch gates
+.subckt pump_inverter vdd vss a out
+Nn_a  out a vss vss nmos_lvt nfin=1 l=20n
+Np_a  out a vdd vdd pmos_lvt nfin=1 l=20n
+.ends pump_inverter
+
+* minimum devices, stack not widened: it switches only with preset or trim
+.subckt pump_nand vdd vss a b out stack
+Nn_a  out   a stack vss nmos_lvt nfin=1 l=20n
+Nn_b  stack b vss   vss nmos_lvt nfin=1 l=20n
+Np_a  out   a vdd   vdd pmos_lvt nfin=1 l=20n
+Np_b  out   b vdd   vdd pmos_lvt nfin=1 l=20n
+.ends pump_nand
+
+* minimum devices, series pmos not widened: it settles once after a preset change
+.subckt pump_nor vdd vss a b out stack
+Np_a  stack a vdd   vdd pmos_lvt nfin=1 l=20n
+Np_b  out   b stack vdd pmos_lvt nfin=1 l=20n
+Nn_a  out   a vss   vss nmos_lvt nfin=1 l=20n
+Nn_b  out   b vss   vss nmos_lvt nfin=1 l=20n
+.ends pump_nor
+
 .subckt pump vdd vss up upb dn dnb ib_pump vcm vtap_hi vtap_lo
 + trim0 trim1 trim2 trim3 trim4 preset0 preset1 ctrl_p ctrl_n
 
 * -----------------------------------------------------------------------------
 * Reference
 * -----------------------------------------------------------------------------
-* 10 uA from the bias at 0.14 uA a fin. The sinks run at this density,
+* 9.6 uA of the flat mix at 0.14 uA a fin. The sinks run at this density,
 * which keeps their saturation voltage under 0.1 V at ss.
 
-Nn_ref1         ib_pump     ib_pump   vss         vss nmos_lvt nfin=14 l=40n m=5    $ 70 fins for 10 uA, so that the 7-fin step of 1 uA puts mid-scale near 11 MHz at tt
+Nn_ref1         ib_pump     ib_pump   vss         vss nmos_lvt nfin=14 l=40n m=5    $ 70 fins for 9.6 uA, so that the 7-fin step of 1 uA puts mid-scale near 11 MHz at tt
 
 * -----------------------------------------------------------------------------
 * Mode decode
 * -----------------------------------------------------------------------------
 
-Nn_p0_inv       preset0_b   preset0   vss         vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Np_p0_inv       preset0_b   preset0   vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
-Nn_p1_inv       preset1_b   preset1   vss         vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Np_p1_inv       preset1_b   preset1   vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
-Np_closeda      closed_s    preset0   vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
-Np_closedb      closed      preset1   closed_s    vdd pmos_lvt nfin=1  l=20n   $ static, minimum
-Nn_closeda      closed      preset0   vss         vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Nn_closedb      closed      preset1   vss         vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Nn_closed_inv   closed_b    closed    vss         vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Np_closed_inv   closed_b    closed    vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
-Nn_mid_nanda    mid_b       preset0   mid_nand_s  vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Nn_mid_nandb    mid_nand_s  preset1_b vss         vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Np_mid_nanda    mid_b       preset0   vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
-Np_mid_nandb    mid_b       preset1_b vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
-Nn_mid_inv      mid         mid_b     vss         vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Np_mid_inv      mid         mid_b     vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
-Nn_low_nanda    low_b       preset1   low_nand_s  vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Nn_low_nandb    low_nand_s  preset0_b vss         vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Np_low_nanda    low_b       preset1   vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
-Np_low_nandb    low_b       preset0_b vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
-Nn_low_inv      low         low_b     vss         vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Np_low_inv      low         low_b     vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
-Nn_high_nanda   high_b      preset1   high_nand_s vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Nn_high_nandb   high_nand_s preset0   vss         vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Np_high_nanda   high_b      preset1   vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
-Np_high_nandb   high_b      preset0   vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
-Nn_high_inv     high        high_b    vss         vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Np_high_inv     high        high_b    vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
+xpreset0_inv    vdd vss preset0                 preset0_b   pump_inverter
+xpreset1_inv    vdd vss preset1                 preset1_b   pump_inverter
+xclosed_nor     vdd vss preset0     preset1     closed      closed_s    pump_nor
+xclosed_inv     vdd vss closed                  closed_b    pump_inverter
+xmid_nand       vdd vss preset0     preset1_b   mid_b       mid_nand_s  pump_nand
+xmid_inv        vdd vss mid_b                   mid         pump_inverter
+xlow_nand       vdd vss preset1     preset0_b   low_b       low_nand_s  pump_nand
+xlow_inv        vdd vss low_b                   low         pump_inverter
+xhigh_nand      vdd vss preset1     preset0     high_b      high_nand_s pump_nand
+xhigh_inv       vdd vss high_b                  high        pump_inverter
 
 * -----------------------------------------------------------------------------
 * Trim gate lines
@@ -55,44 +66,24 @@ Np_high_inv     high        high_b    vdd         vdd pmos_lvt nfin=1  l=20n   $
 
 Nn_pass_fix     g_fix       closed    ib_pump     vss nmos_lvt nfin=2  l=20n   $ static pass, carries no current
 Nn_gnd_fix      g_fix       closed_b  vss         vss nmos_lvt nfin=2  l=20n   $ holds the line off
-Nn_en0_nanda    en0_b       trim0     en0_nand_s  vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Nn_en0_nandb    en0_nand_s  closed    vss         vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Np_en0_nanda    en0_b       trim0     vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
-Np_en0_nandb    en0_b       closed    vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
-Nn_en0_inv      en0         en0_b     vss         vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Np_en0_inv      en0         en0_b     vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
+xen0_nand       vdd vss trim0       closed      en0_b       en0_nand_s  pump_nand
+xen0_inv        vdd vss en0_b                   en0         pump_inverter
 Nn_pass_b0      g_b0        en0       ib_pump     vss nmos_lvt nfin=2  l=20n   $ static pass, carries no current
 Nn_gnd_b0       g_b0        en0_b     vss         vss nmos_lvt nfin=2  l=20n   $ holds the line off
-Nn_en1_nanda    en1_b       trim1     en1_nand_s  vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Nn_en1_nandb    en1_nand_s  closed    vss         vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Np_en1_nanda    en1_b       trim1     vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
-Np_en1_nandb    en1_b       closed    vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
-Nn_en1_inv      en1         en1_b     vss         vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Np_en1_inv      en1         en1_b     vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
+xen1_nand       vdd vss trim1       closed      en1_b       en1_nand_s  pump_nand
+xen1_inv        vdd vss en1_b                   en1         pump_inverter
 Nn_pass_b1      g_b1        en1       ib_pump     vss nmos_lvt nfin=2  l=20n   $ static pass, carries no current
 Nn_gnd_b1       g_b1        en1_b     vss         vss nmos_lvt nfin=2  l=20n   $ holds the line off
-Nn_en2_nanda    en2_b       trim2     en2_nand_s  vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Nn_en2_nandb    en2_nand_s  closed    vss         vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Np_en2_nanda    en2_b       trim2     vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
-Np_en2_nandb    en2_b       closed    vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
-Nn_en2_inv      en2         en2_b     vss         vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Np_en2_inv      en2         en2_b     vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
+xen2_nand       vdd vss trim2       closed      en2_b       en2_nand_s  pump_nand
+xen2_inv        vdd vss en2_b                   en2         pump_inverter
 Nn_pass_b2      g_b2        en2       ib_pump     vss nmos_lvt nfin=2  l=20n   $ static pass, carries no current
 Nn_gnd_b2       g_b2        en2_b     vss         vss nmos_lvt nfin=2  l=20n   $ holds the line off
-Nn_en3_nanda    en3_b       trim3     en3_nand_s  vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Nn_en3_nandb    en3_nand_s  closed    vss         vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Np_en3_nanda    en3_b       trim3     vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
-Np_en3_nandb    en3_b       closed    vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
-Nn_en3_inv      en3         en3_b     vss         vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Np_en3_inv      en3         en3_b     vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
+xen3_nand       vdd vss trim3       closed      en3_b       en3_nand_s  pump_nand
+xen3_inv        vdd vss en3_b                   en3         pump_inverter
 Nn_pass_b3      g_b3        en3       ib_pump     vss nmos_lvt nfin=2  l=20n   $ static pass, carries no current
 Nn_gnd_b3       g_b3        en3_b     vss         vss nmos_lvt nfin=2  l=20n   $ holds the line off
-Nn_en4_nanda    en4_b       trim4     en4_nand_s  vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Nn_en4_nandb    en4_nand_s  closed    vss         vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Np_en4_nanda    en4_b       trim4     vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
-Np_en4_nandb    en4_b       closed    vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
-Nn_en4_inv      en4         en4_b     vss         vss nmos_lvt nfin=1  l=20n   $ static, minimum
-Np_en4_inv      en4         en4_b     vdd         vdd pmos_lvt nfin=1  l=20n   $ static, minimum
+xen4_nand       vdd vss trim4       closed      en4_b       en4_nand_s  pump_nand
+xen4_inv        vdd vss en4_b                   en4         pump_inverter
 Nn_pass_b4      g_b4        en4       ib_pump     vss nmos_lvt nfin=2  l=20n   $ static pass, carries no current
 Nn_gnd_b4       g_b4        en4_b     vss         vss nmos_lvt nfin=2  l=20n   $ holds the line off
 
@@ -153,7 +144,7 @@ Nn_dn_idle      sink_dn     dnb       dummy       vss nmos_lvt nfin=16 l=20n   $
 
 Nn_cm_a_in1     cmy         ctrl_p    cm_a_in_s   vss nmos_lvt nfin=48 l=20n m=4   $ 4 x 48 fins at 20 nm for a low Vgs, the tail keeps headroom at ss cold
 Nn_cm_a_ref1    cmx         vcm       cm_a_ref_s  vss nmos_lvt nfin=48 l=20n m=4   $ equal to the input device
-Rcm_a            cm_a_in_s cm_a_ref_s {20k*res_scale}   $ 0.13 V of linear range at 4.6 uA a half
+Rcm_a            cm_a_in_s cm_a_ref_s {20k*res_scale}   $ 0.13 V of linear range at 4.5 uA a half, mid-scale
 Nn_cm_a_in_fix  cm_a_in_s   g_fix     vss         vss nmos_lvt nfin=16 l=40n   $ Icp/7, one seventh of the sink weight
 Nn_cm_a_in_b4   cm_a_in_s   g_b4      vss         vss nmos_lvt nfin=16 l=40n   $ Icp/7, one seventh of the sink weight
 Nn_cm_a_in_b3   cm_a_in_s   g_b3      vss         vss nmos_lvt nfin=8  l=40n   $ Icp/7, one seventh of the sink weight
@@ -168,7 +159,7 @@ Nn_cm_a_ref_b1  cm_a_ref_s  g_b1      vss         vss nmos_lvt nfin=2  l=40n   $
 Nn_cm_a_ref_b0  cm_a_ref_s  g_b0      vss         vss nmos_lvt nfin=1  l=40n   $ Icp/7, one seventh of the sink weight
 Nn_cm_b_in1     cmy         ctrl_n    cm_b_in_s   vss nmos_lvt nfin=48 l=20n m=4   $ 4 x 48 fins at 20 nm for a low Vgs, the tail keeps headroom at ss cold
 Nn_cm_b_ref1    cmx         vcm       cm_b_ref_s  vss nmos_lvt nfin=48 l=20n m=4   $ equal to the input device
-Rcm_b            cm_b_in_s cm_b_ref_s {20k*res_scale}   $ 0.13 V of linear range at 4.6 uA a half
+Rcm_b            cm_b_in_s cm_b_ref_s {20k*res_scale}   $ 0.13 V of linear range at 4.5 uA a half, mid-scale
 Nn_cm_b_in_fix  cm_b_in_s   g_fix     vss         vss nmos_lvt nfin=16 l=40n   $ Icp/7, one seventh of the sink weight
 Nn_cm_b_in_b4   cm_b_in_s   g_b4      vss         vss nmos_lvt nfin=16 l=40n   $ Icp/7, one seventh of the sink weight
 Nn_cm_b_in_b3   cm_b_in_s   g_b3      vss         vss nmos_lvt nfin=8  l=40n   $ Icp/7, one seventh of the sink weight
@@ -190,11 +181,11 @@ Np_cmy1         cmy         cmy       vdd         vdd pmos_lvt nfin=6  l=40n m=4
 * A unity-gain buffer holds the dummy node at vcm. Each group idles as a
 * pair, so the buffer carries only the difference of a source and a sink.
 
-Nn_dum_in       dum_m       vcm       dum_tail    vss nmos_lvt nfin=96 l=40n   $ 0.15 uA a fin, low Vgs leaves the tail headroom
+Nn_dum_in       dum_m       vcm       dum_tail    vss nmos_lvt nfin=96 l=40n   $ 0.14 uA a fin, low Vgs leaves the tail headroom
 Nn_dum_fb       dummy       dummy     dum_tail    vss nmos_lvt nfin=96 l=40n   $ equal to the input device
 Np_dum_d        dum_m       dum_m     vdd         vdd pmos_lvt nfin=24 l=40n   $ mirror load at 14 uA
 Np_dum_o        dummy       dum_m     vdd         vdd pmos_lvt nfin=24 l=40n   $ mirror load at 14 uA
-Nn_dum_tail1    dum_tail    ib_pump   vss         vss nmos_lvt nfin=25 l=40n m=8   $ 8 x 25 fins, 29 uA, so the idle difference moves the node little
+Nn_dum_tail1    dum_tail    ib_pump   vss         vss nmos_lvt nfin=25 l=40n m=8   $ 8 x 25 fins, 27 uA, so the idle difference moves the node little
 Cdummy           dummy vss {100f*cap_scale}   $ holds the node through the steering edges
 
 * -----------------------------------------------------------------------------
