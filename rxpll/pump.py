@@ -253,7 +253,16 @@ def pfd_cycles(corner, folder, tune=0.0, cycles=None, step=None):
         if count != 1:
             raise MeasurementError("the PFD bench has no tran line")
     folder = Path(folder)
-    spice.run(corner, body, folder, stop=stop)
+    try:
+        spice.run(corner, body, folder, stop=stop)
+    except spice.SimulationError as error:
+        # At ss and -40 C the operating point can end in NaN for some filter
+        # starts, whatever the guess: nodesets from a settled run failed too.
+        # Hold every node at the state a supply ramp settles to, and run again.
+        if not OPERATING_POINT.search(str(error)):
+            raise
+        levels = settled_levels(corner, body, folder / "start")
+        spice.run(corner, held_at(body, levels), folder, stop=stop)
     time, *columns = spice.read_table(folder / "pfd.txt", len(PFD_COLUMNS))
 
     kept = spice.new_times(time)
@@ -264,6 +273,103 @@ def pfd_cycles(corner, folder, tune=0.0, cycles=None, step=None):
     measured = slice(1, None)
     supply = -window_charge(time, wave["supply"], edges[1] - PERIOD / 4, stop) / (stop - edges[1] + PERIOD / 4)
     return np.array(offsets[measured]), np.array(rows[measured]), supply
+
+
+# -----------------------------------------------------------------------------
+# Settled start
+# -----------------------------------------------------------------------------
+# The start deck is the PFD bench with every source ramped from zero to its
+# level at time zero, so the PFD stays in reset while the bias starts up.
+
+OPERATING_POINT = re.compile(r"Transient op failed|operating point could not")
+START_RAMP = "10n"
+START_CONTROL = """.control
+tran 10p 100n 99n 10p uic
+set filetype=ascii
+write start.raw
+.endc"""
+
+
+def _statements(body):
+    lines = []
+    for line in body.split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def _sources(body):
+    """Name, nodes and waveform of every independent voltage source."""
+    found = []
+    for line in _statements(body):
+        words = line.split(None, 3)
+        if line[:1] in "vV" and len(words) == 4:
+            found.append((words[0], words[1:3], words[3].strip()))
+    return found
+
+
+def start_level(waveform):
+    """A source's level at time zero, from a DC value, a pulse or a PWL that starts at zero time."""
+    match = (re.fullmatch(r"(\{[^}]*\}|[-+0-9.e]+)", waveform)
+             or re.match(r"pulse\(\s*(\{[^}]*\}|[-+0-9.e]+)\s", waveform, re.I)
+             or re.match(r"pwl\(\s*0\s+(\{[^}]*\}|[-+0-9.e]+)\s", waveform, re.I))
+    if not match:
+        raise MeasurementError(f"the start cannot hold the source {waveform[:40]}")
+    return match.group(1)
+
+
+def start_body(body):
+    """The bench with its sources ramped to their time-zero levels and a settling run in place of its own."""
+    if body.count(".control") != 1:
+        raise MeasurementError("the PFD bench needs one control block")
+    lines = []
+    for line in _statements(body):
+        words = line.split(None, 3)
+        if line[:1] in "vV" and len(words) == 4 and start_level(words[3].strip()) != "0":
+            line = f"{words[0]} {words[1]} {words[2]} pwl(0 0 {START_RAMP} {start_level(words[3].strip())})"
+        lines.append(line)
+    return re.sub(r"(?s)\.control.*?\.endc", START_CONTROL, "\n".join(lines))
+
+
+def final_levels(path):
+    """Node voltages at the last point of an ASCII raw file, by node name."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"{path} was not written")
+    head, _, values = path.read_text().partition("Values:")
+    names = re.findall(r"(?m)^\t\d+\t(\S+)\t", head)
+    count = re.search(r"No\. Variables:\s*(\d+)", head)
+    points = re.search(r"No\. Points:\s*(\d+)", head)
+    if not (names and count and points and int(count.group(1)) == len(names)):
+        raise MeasurementError(f"{path.name} has no readable variable list")
+    numbers = values.split()
+    if len(numbers) != int(points.group(1)) * (len(names) + 1):
+        raise MeasurementError(f"{path.name} holds {len(numbers)} values, not {int(points.group(1))} points")
+    try:
+        last = [float(value) for value in numbers[-len(names):]]
+    except ValueError as error:
+        raise MeasurementError(f"{path.name} holds a value that is not a number") from error
+    return {name[2:-1]: value for name, value in zip(names, last)
+            if name.startswith("v(") and "#" not in name and np.isfinite(value)}
+
+
+def settled_levels(corner, body, folder):
+    """Node voltages of the bench settled from a supply ramp."""
+    spice.run(corner, start_body(body), folder)
+    return final_levels(Path(folder) / "start.raw")
+
+
+def held_at(body, levels):
+    """The bench with an initial condition on every node that neither a source nor its own .ic sets."""
+    own = set(re.findall(r"v\(([^)]+)\)", " ".join(line for line in _statements(body) if line.startswith(".ic"))))
+    driven = {node for _, nodes, _ in _sources(body) for node in nodes}
+    held = [f".ic v({node})={value:.9g}" for node, value in sorted(levels.items())
+            if node not in own | driven | {"0"}]
+    if not held:
+        raise MeasurementError("the settled start holds no node")
+    return body.replace(".control", "\n".join(held) + "\n\n.control", 1)
 
 
 def static_offset(corner, folder, tune=0.0):

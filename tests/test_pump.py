@@ -2,6 +2,8 @@
 # test_pump.py: PFD and pump measurements on known signals
 # =============================================================================
 
+import re
+
 import numpy as np
 import pytest
 
@@ -207,7 +209,7 @@ def write_table(path, sweep, columns):
     np.savetxt(path, data)
 
 
-def pump_folder(folder, least=(0.2, 0.2)):
+def pump_folder(folder, least=(0.2, 0.2), common=None):
     sweep = np.linspace(-0.2, 0.2, 21)
     vcm = np.full_like(sweep, 0.35)
     for code in pump.TRIM_CODES:
@@ -216,7 +218,8 @@ def pump_folder(folder, least=(0.2, 0.2)):
             current = np.full_like(sweep, sign * icp) if state != 3 else np.full_like(sweep, 0.01 * icp)
             if state == 2:
                 current = current * (1 + 0.1 * sweep)
-            ctrl_p, ctrl_n = 0.35 + sweep / 2 - 0.002, 0.35 - sweep / 2 - 0.002
+            shift = (common or {}).get((state, code), -0.002)
+            ctrl_p, ctrl_n = 0.35 + sweep / 2 + shift, 0.35 - sweep / 2 + shift
             sources = [np.full_like(sweep, 0.3) for _ in range(4)]
             if code == 31 and state == 1:
                 sources[1] = np.full_like(sweep, least[0])
@@ -255,6 +258,12 @@ def test_pump_figures_known(tmp_path):
 def test_pump_figures_least_source_either_order(tmp_path):
     pump_folder(tmp_path, least=(0.15, 0.12))
     assert pump.pump_figures(tmp_path)["compliance_min_v"] == pytest.approx(0.12)
+
+
+def test_cmfb_error_worst_of_either_sign_and_order(tmp_path):
+    for first, second in ((-0.03, 0.02), (0.02, -0.03)):
+        pump_folder(tmp_path, common={(1, 0): first, (3, 31): second})
+        assert pump.pump_figures(tmp_path)["cmfb_error_mv"] == pytest.approx(30.0, rel=1e-6)
 
 
 def test_pump_figures_missing_file_fails(tmp_path):
@@ -311,3 +320,111 @@ def test_pfd_power_is_positive_for_current_drawn_from_the_supply(monkeypatch, tm
     measured, rows, drawn = pump.pfd_cycles(corner, tmp_path)
     figures = pump.pfd_figures(measured, rows, drawn, corner.vdd)
     assert figures["pfd_pump_power_uw"] == pytest.approx(70.0, rel=1e-3)
+
+
+# -----------------------------------------------------------------------------
+# Settled start
+# -----------------------------------------------------------------------------
+
+def write_raw(path, names, points):
+    lines = ["Title: start", "Plotname: Transient Analysis", f"No. Variables: {len(names)}",
+             f"No. Points: {len(points)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for index, values in enumerate(points):
+        lines.append(f" {index}\t{values[0]:.9e}")
+        lines += [f"\t{value:.9e}" for value in values[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("waveform, level", [
+    ("{vdd}", "{vdd}"),
+    ("0", "0"),
+    ("pulse({vdd} 0 1.5n 30p 30p 1.97n 4n)", "{vdd}"),
+    ("pulse(0.2 0.7 1n 30p 30p 1n 2n)", "0.2"),
+    ("pwl( 0 {vdd} {1.5e-9+offset0} {vdd} {1.53e-9+offset0} 0)", "{vdd}"),
+])
+def test_start_level_known(waveform, level):
+    assert pump.start_level(waveform) == level
+
+
+@pytest.mark.parametrize("waveform", ["sin(0.35 0.1 1g)", "pwl(1n 0.7 2n 0)", "pulse(", ""])
+def test_start_level_unknown_fails(waveform):
+    with pytest.raises(MeasurementError):
+        pump.start_level(waveform)
+
+
+def test_start_body_ramps_every_source_but_the_meters():
+    body = (pump.BENCHES / "pfd.sp").read_text()
+    start = pump.start_body(body)
+    sources = {name: waveform for name, _, waveform in pump._sources(start)}
+    for name in ("vdd", "vdd_core", "vref_src", "vfb_src", "ven_src"):
+        assert sources[name] == "pwl(0 0 10n {vdd})"
+    assert sources["vmeter_p"] == sources["vmeter_n"] == "0"
+    assert "tran 10p 100n 99n 10p uic" in start
+    assert "\ntran 1p" not in start
+    assert ".ic v(ctrl_p)={vdd/2+tune/2}" in start
+
+
+def test_final_levels_last_point_by_node(tmp_path):
+    names = ["time", "v(ctrl_p)", "v(xbias.pgate)", "i(vdd)", "v(n.xbias.nn_wide#di)"]
+    write_raw(tmp_path / "start.raw", names, [[0.0, 0.1, 0.2, -1e-6, 0.0], [1e-9, 0.35, 0.38, -2e-6, 0.1]])
+    assert pump.final_levels(tmp_path / "start.raw") == {"ctrl_p": 0.35, "xbias.pgate": 0.38}
+
+
+def test_final_levels_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        pump.final_levels(tmp_path / "start.raw")
+    write_raw(tmp_path / "start.raw", ["time", "v(a)"], [[0.0, 0.1], [1e-9, 0.2]])
+    (tmp_path / "start.raw").write_text((tmp_path / "start.raw").read_text().rsplit("\n", 2)[0] + "\n")
+    with pytest.raises(MeasurementError):
+        pump.final_levels(tmp_path / "start.raw")
+
+
+def test_held_at_skips_driven_and_own_nodes():
+    body = "deck\nvdd vdd 0 {vdd}\nvmeter pump_p ctrl_p 0\n.ic v(ctrl_p)=0.35\n+ v(zero_p)=0.35\n.control\ntran 1p 1n\n.endc\n"
+    levels = {"vdd": 0.7, "pump_p": 0.35, "ctrl_p": 0.36, "zero_p": 0.36, "xbias.pgate": 0.382, "ref": 0.0}
+    held = pump.held_at(body, levels)
+    added = held.replace(body.split(".control")[0], "").split(".control")[0]
+    assert re.findall(r"(?m)^\.ic v\((\S+)\)=(\S+)$", added) == [("ref", "0"), ("xbias.pgate", "0.382")]
+    with pytest.raises(MeasurementError):
+        pump.held_at(body, {"vdd": 0.7})
+
+
+def fake_pfd_runs(monkeypatch, first_error):
+    bodies = []
+
+    def run(corner, body, folder, params=None, stop=None, timeout=3600):
+        bodies.append(body)
+        folder.mkdir(parents=True, exist_ok=True)
+        if len(bodies) == 1:
+            raise spice.SimulationError(f"{folder}: ngspice failed: {first_error}")
+        if "write start.raw" in body:
+            write_raw(folder / "start.raw", ["time", "v(xbias.pgate)"], [[0.0, 0.0], [1e-7, 0.38]])
+            return {}
+        offsets = pump.pfd_schedule(body)
+        time, up, dn, current_p, current_n, _ = synthetic_cycles(offsets)
+        level = np.full_like(time, 0.35)
+        write_table(folder / "pfd.txt", time, [up, dn, current_p, current_n, np.full_like(time, -1e-4), level,
+                                               level, level])
+        return {}
+
+    monkeypatch.setattr(spice, "run", run)
+    return bodies
+
+
+def test_pfd_bench_starts_settled_after_an_operating_point_failure(monkeypatch, tmp_path):
+    bodies = fake_pfd_runs(monkeypatch, "Error: Transient op failed, timestep too small")
+    corner = type("Corner", (), {"vdd": 0.7})()
+    offsets, rows, _ = pump.pfd_cycles(corner, tmp_path)
+    assert len(bodies) == 3 and "uic" in bodies[1]
+    assert ".ic v(xbias.pgate)=0.38" in bodies[2] and ".ic v(xbias.pgate)" not in bodies[0]
+    assert len(rows) == len(offsets) == 9
+
+
+def test_pfd_bench_other_failure_is_not_retried(monkeypatch, tmp_path):
+    bodies = fake_pfd_runs(monkeypatch, "Error: no such vector v(up)")
+    corner = type("Corner", (), {"vdd": 0.7})()
+    with pytest.raises(spice.SimulationError):
+        pump.pfd_cycles(corner, tmp_path)
+    assert len(bodies) == 1
