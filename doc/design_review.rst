@@ -67,7 +67,8 @@ pending list.
      - Loop bandwidth had no definition, and the first cut sat either over
        12 MHz (closed-loop -3 dB) or 0.3 MHz from 8 MHz at ss (crossover).
      - Bandwidth is the unity-gain frequency of the loop gain with the
-       sampling delay. Icp = (16 + trim) × 1.4 µA, 44.8 µA at mid-scale.
+       sampling delay. Icp = (16 + trim) × 1.4 µA, 44.8 µA at mid-scale,
+       later re-centred to a 1 µA unit (DR-19).
      - Rows bandwidth_low, bandwidth_high and phase_margin (blocks bench) at
        every corner.
    * - DR-6
