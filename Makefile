@@ -40,15 +40,41 @@ loop:
 	$(PYTHON) -m rxpll.lock --whole
 	$(PYTHON) -m rxpll.plots
 
-# ring and ring_hold at the crossings of the corner ranges, recorded
-crossings:
-	mkdir -p $(RECORDS)
-	for crossing in $(CROSSINGS); do \
-	    for bench in ring ring_hold; do \
-	        SIGNOFF_DIR=build/crossings/$$crossing $(PYTHON) -m rxpll.$$bench --corner $$crossing \
-	            > $(RECORDS)/$${crossing}_$$bench.txt 2>&1 || echo "$$crossing $$bench failed" >> $(RECORDS)/failures.txt; \
-	    done; \
-	done
+# every block's shortest bench once at each crossing of the corner ranges, recorded
+# (make -j4 crossings runs four at a time)
+CROSSING_BENCHES := ring ring_hold tune pump buffer divider bias lock
+CROSSING_DIR     ?= $(CURDIR)/build/crossings
+CROSSING_RUNS    := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),crossing-$(bench)-$(crossing)))
+
+# GNU time records the CPU of every run, because not every bench prints its own.
+CROSSING_TIME    := /usr/bin/time -f "cpu_user_s = %U\ncpu_system_s = %S\nwall_s = %e"
+
+crossing_bench   = $(firstword $(subst -, ,$*))
+crossing_name    = $(lastword $(subst -, ,$*))
+crossing_folder  = $(CROSSING_DIR)/$(crossing_name)/$(crossing_bench)
+
+# options of each bench; ring and ring_hold run one ngspice process at a time
+CROSSING_OPTIONS_ring      = --workers 1
+CROSSING_OPTIONS_ring_hold = --workers 1
+CROSSING_OPTIONS_pump      = --folder $(crossing_folder)
+CROSSING_OPTIONS_buffer    = --folder $(crossing_folder)
+CROSSING_OPTIONS_divider   = --folder $(crossing_folder)
+CROSSING_OPTIONS_bias      = --folder $(crossing_folder)
+
+.PHONY: $(CROSSING_RUNS)
+
+crossings: $(CROSSING_RUNS)
+
+# A run drops its own line from failures.txt before it starts, under a lock,
+# because runs side by side share the file.
+$(CROSSING_RUNS): crossing-%:
+	mkdir -p $(RECORDS) $(crossing_folder)
+	flock $(RECORDS)/.failures.lock sh -c 'touch $(RECORDS)/failures.txt && \
+	    sed -i "/^$(crossing_name) $(crossing_bench) failed$$/d" $(RECORDS)/failures.txt'
+	SIGNOFF_DIR=$(crossing_folder) $(CROSSING_TIME) \
+	    $(PYTHON) -m rxpll.$(crossing_bench) --corner $(crossing_name) $(CROSSING_OPTIONS_$(crossing_bench)) \
+	    > $(RECORDS)/$(crossing_name)_$(crossing_bench).txt 2>&1 || \
+	    flock $(RECORDS)/.failures.lock sh -c 'echo "$(crossing_name) $(crossing_bench) failed" >> $(RECORDS)/failures.txt'
 
 # whole 40-cycle transistor lock run at every corner, recorded (make -j3)
 lock-whole: lock-whole-tt lock-whole-ss lock-whole-ff

@@ -166,10 +166,14 @@ def bench(corner, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Bias start-up bench at one corner.")
-    parser.add_argument("corner", nargs="?", help="tt, ss or ff (default: signoff's corner, else tt)")
+    parser.add_argument("corner", nargs="?", help="locked corner or crossing (default: signoff's corner, else tt)")
+    parser.add_argument("--corner", dest="corner_option", metavar="CORNER", help="the same, as an option")
     parser.add_argument("--wire-scale", type=float, default=None)
     parser.add_argument("--folder", default=None, help="run folder (default: a new temporary one)")
     args = parser.parse_args(argv)
+    if args.corner and args.corner_option and args.corner != args.corner_option:
+        parser.error(f"two corners given: {args.corner} and {args.corner_option}")
+    args.corner = args.corner or args.corner_option
 
     try:
         corner = spice.corner(args.corner, wire_scale=args.wire_scale)

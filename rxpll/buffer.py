@@ -338,7 +338,8 @@ def ring_drives(corner, folder, freqs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Phase buffer bench at one corner, driven as the ring drives it.")
-    parser.add_argument("corner", nargs="?", help="tt, ss or ff (default: signoff's corner, else tt)")
+    parser.add_argument("corner", nargs="?", help="locked corner or crossing (default: signoff's corner, else tt)")
+    parser.add_argument("--corner", dest="corner_option", metavar="CORNER", help="the same, as an option")
     parser.add_argument("--freq", type=float, nargs="+", default=[3.25, 4.75], help="frequencies in GHz")
     parser.add_argument("--swing", type=float, help="differential swing in V peak to peak (default: from the ring)")
     parser.add_argument("--vcm", type=float, help="ring common mode in V, with --swing")
@@ -348,6 +349,9 @@ def main(argv=None):
     parser.add_argument("--wire-scale", type=float, default=None)
     parser.add_argument("--folder", default=None, help="run folder (default: in $SIGNOFF_DIR, else a new one)")
     args = parser.parse_args(argv)
+    if args.corner and args.corner_option and args.corner != args.corner_option:
+        parser.error(f"two corners given: {args.corner} and {args.corner_option}")
+    args.corner = args.corner or args.corner_option
     given = [args.swing, args.vcm, args.edge, args.source]
     if any(value is not None for value in given) and None in given:
         parser.error("--swing, --vcm, --edge and --source go together")

@@ -50,8 +50,20 @@ KICKS = (0.15, 0.12, 0.18)
 # settled frequency, so points accept 3%.
 POINT_SPREAD = 0.03
 
+# When a point of the bench has not settled in its window, every point is run
+# again and timed over a later, longer window, so that one table never mixes
+# two windows. At ss with fast passives band 0 drifts by 3 to 5% within the
+# first nanosecond after the kick, and the points that pass the spread there
+# still read up to 3% high, while from 2.5 ns on the drift is under 0.3%.
+SETTLED_START = 2.5e-9
+SETTLED_PERIODS = 8
+
 
 class MeasurementError(ValueError):
+    pass
+
+
+class UnsettledError(MeasurementError):
     pass
 
 
@@ -91,7 +103,7 @@ def frequency(time, volts, start=0.0, min_periods=2, max_spread=0.02):
     periods = np.diff(edges)
     spread = np.ptp(periods) / periods.mean()
     if spread > max_spread:
-        raise MeasurementError(f"periods differ by {spread:.1%}: the ring has not settled")
+        raise UnsettledError(f"periods differ by {spread:.1%}: the ring has not settled")
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
@@ -127,8 +139,8 @@ def point(corner, band, tune, folder, start=START, periods=PERIODS, hz=None, cm=
 
 
 def _point_job(args):
-    corner, band, tune, folder, hz = args
-    return (band, tune), point(corner, band, tune, folder, hz=hz)[0]
+    corner, band, tune, folder, hz, start, periods = args
+    return (band, tune), point(corner, band, tune, folder, start, periods, hz=hz)[0]
 
 
 def expected_hz(mid_hz, band, tune):
@@ -142,7 +154,8 @@ def expected_hz(mid_hz, band, tune):
     return 1 / (period * (SLOW_END if tune < 0 else 1.0))
 
 
-def curves(corner, folder, bands=range(BANDS), tunes=TUNES, workers=2, mid_hz=None):
+def curves(corner, folder, bands=range(BANDS), tunes=TUNES, workers=2, mid_hz=None, start=START,
+           periods=PERIODS):
     """{(band, tune): Hz} over the given bands and tunes, each run in its own sub-folder.
 
     mid_hz ({0: Hz, 31: Hz} at mid-tune) sets each run's length; without it the
@@ -150,12 +163,32 @@ def curves(corner, folder, bands=range(BANDS), tunes=TUNES, workers=2, mid_hz=No
     """
     folder = Path(folder)
     jobs = [(corner, band, tune, folder / f"band{band:02d}_tune{tune:+.3f}",
-             None if mid_hz is None else expected_hz(mid_hz, band, tune))
+             None if mid_hz is None else expected_hz(mid_hz, band, tune), start, periods)
             for band in bands for tune in tunes]
     if workers <= 1:
         return dict(map(_point_job, jobs))
     with ProcessPoolExecutor(workers) as pool:
         return dict(pool.map(_point_job, jobs))
+
+
+def bench_curves(corner, folder, bands, tunes, workers=2):
+    """(curves of the end bands at mid-tune and of the given bands and tunes, window start in s).
+
+    The end bands set the run lengths of the others. A point that has not
+    settled sends every point to the later window.
+    """
+    def timed(start, periods):
+        ends = curves(corner, folder, bands=END_BANDS, tunes=(0.0,), workers=workers, start=start, periods=periods)
+        mid_hz = {band: ends[(band, 0.0)] for band in END_BANDS}
+        table = curves(corner, folder, bands=bands, tunes=tunes, workers=workers, mid_hz=mid_hz, start=start,
+                       periods=periods)
+        table.update(ends)
+        return table
+
+    try:
+        return timed(START, PERIODS), START
+    except UnsettledError:
+        return timed(SETTLED_START, SETTLED_PERIODS), SETTLED_START
 
 
 # -----------------------------------------------------------------------------
@@ -326,10 +359,7 @@ def main(argv=None):
     tunes = TUNES if args.mid else (-TUNE_SPAN, TUNE_SPAN)
     bands = range(BANDS) if args.all_bands or args.mid else OVERLAP_BANDS
     try:
-        ends = curves(corner, folder, bands=END_BANDS, tunes=(0.0,), workers=args.workers)
-        mid_hz = {band: ends[(band, 0.0)] for band in END_BANDS}
-        table = curves(corner, folder, bands=bands, tunes=tunes, workers=args.workers, mid_hz=mid_hz)
-        table.update(ends)
+        table, start = bench_curves(corner, folder, bands, tunes, args.workers)
         result = figures(table)
     except (spice.SimulationError, MeasurementError) as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
@@ -338,6 +368,9 @@ def main(argv=None):
         file.write("band,tune_v,frequency_hz\n")
         for (band, tune), hz in sorted(table.items()):
             file.write(f"{band},{tune:.3f},{hz:.6e}\n")
+    if start != START:
+        print(f"# every point timed from {start * 1e9:g} ns, because a point had not settled "
+              f"from {START * 1e9:g} ns")
     for name in ("fmin_ghz", "fmax_ghz", "overlap_pct", "step_share", "band0_mid_ghz", "band31_mid_ghz"):
         print(f"{name} = {result[name]:.4f}")
     for name, value in result.items():

@@ -178,3 +178,39 @@ def test_sweep_over_the_wrong_range_fails():
 def test_dead_mix_fails():
     with pytest.raises(bias.MeasurementError, match="did not start"):
         bias.figures(printed(flat_mix_hot_ua=0.0), printed(), 0.0, 30e-9)
+
+
+# -----------------------------------------------------------------------------
+# Command
+# -----------------------------------------------------------------------------
+
+def corner_of_run(monkeypatch, tmp_path, argv):
+    """The corner that main hands to the bench, with the bench replaced by a stand-in."""
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    seen = []
+
+    def stand_in(corner, folder):
+        seen.append(corner)
+        return {"ib_ua": 10.0}
+    monkeypatch.setattr(bias, "bench", stand_in)
+    assert bias.main(argv + ["--folder", str(tmp_path / "run")]) == 0
+    return seen[0]
+
+
+@pytest.mark.parametrize("argv", [["--corner", "slow_fast_passives"], ["slow_fast_passives"]])
+def test_main_takes_a_crossing(monkeypatch, tmp_path, argv):
+    corner = corner_of_run(monkeypatch, tmp_path, argv)
+    assert (corner.name, corner.process, corner.vdd, corner.temp) == ("slow_fast_passives", "ss", 0.665, 125)
+    assert corner.params["res_scale"] == 0.85
+
+
+def test_main_refuses_two_corners(monkeypatch, tmp_path):
+    with pytest.raises(SystemExit):
+        corner_of_run(monkeypatch, tmp_path, ["slow_cold", "--corner", "fast_hot_low"])
+
+
+def test_main_fails_loudly_on_an_unknown_corner(monkeypatch, tmp_path, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert bias.main(["--corner", "xx", "--folder", str(tmp_path)]) == 1
+    assert "bias bench failed" in capsys.readouterr().err

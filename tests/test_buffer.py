@@ -370,3 +370,25 @@ def test_main_fails_loudly_on_an_unknown_corner(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert buffer.main(["xx", "--folder", "/nonexistent/run"]) == 1
     assert "phase buffer bench failed" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("argv", [["--corner", "fast_slow_passives"], ["fast_slow_passives"]])
+def test_main_takes_a_crossing(monkeypatch, tmp_path, argv, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    seen = []
+
+    def drives(corner, folder, freqs):
+        seen.append(corner)
+        return {freq: DRIVE for freq in freqs}
+    monkeypatch.setattr(buffer, "ring_drives", drives)
+    monkeypatch.setattr(buffer, "bench", lambda corner, folder, freq, drive, skew_in: {"duty_pct": 50.0})
+    assert buffer.main(argv + ["--folder", str(tmp_path)]) == 0
+    corner = seen[0]
+    assert (corner.name, corner.process, corner.vdd, corner.temp) == ("fast_slow_passives", "ff", 0.735, -40)
+    assert corner.params["cap_scale"] == 1.15
+    assert "duty_pct_3250mhz" in capsys.readouterr().out
+
+
+def test_main_refuses_two_corners(tmp_path):
+    with pytest.raises(SystemExit):
+        buffer.main(["slow_cold", "--corner", "fast_hot_low", "--folder", str(tmp_path)])

@@ -58,7 +58,7 @@ def test_start_drops_the_start_up():
 def test_unsettled_periods_fail():
     time = np.arange(0.0, 3e-9, STEP)
     chirp = 0.35 + 0.3 * np.sin(2 * math.pi * (3e9 * time + 0.5 * 4e17 * time ** 2))
-    with pytest.raises(ring.MeasurementError, match="not settled"):
+    with pytest.raises(ring.UnsettledError, match="not settled"):
         ring.frequency(time, chirp)
 
 
@@ -89,6 +89,74 @@ def test_garbled_input_fails(garble):
         volts = np.vstack([volts, volts])
     with pytest.raises(ring.MeasurementError):
         ring.frequency(time, volts)
+
+
+# -----------------------------------------------------------------------------
+# Later window for an unsettled bench
+# -----------------------------------------------------------------------------
+
+def scripted_points(monkeypatch, unsettled):
+    """point replaced by a stand-in that fails to settle at the (band, tune) in unsettled from START; the calls are returned."""
+    calls = []
+
+    def stand_in(corner, band, tune, folder, start=ring.START, periods=ring.PERIODS, hz=None, cm=0.0):
+        calls.append(dict(band=band, tune=tune, start=start, periods=periods, hz=hz))
+        if (band, tune) in unsettled and start < ring.SETTLED_START:
+            raise ring.UnsettledError(f"band {band} drifts")
+        if (band, tune) in unsettled.get("always", ()):
+            raise ring.UnsettledError(f"band {band} drifts late")
+        return 6e9 / (1 + 0.03 * band) * (1 + 0.4 * tune) * (1.02 if start < ring.SETTLED_START else 1.0), 1.0
+    monkeypatch.setattr(ring, "point", stand_in)
+    return calls
+
+
+def test_settled_bench_keeps_the_short_window(monkeypatch, tmp_path):
+    calls = scripted_points(monkeypatch, {})
+    table, start = ring.bench_curves(None, tmp_path, (0, 1), (-0.2, 0.2), workers=1)
+    assert start == ring.START
+    assert {call["start"] for call in calls} == {ring.START}
+    assert table[(0, 0.2)] == pytest.approx(6e9 * 1.08 * 1.02)
+    assert set(table) == {(0, -0.2), (0, 0.2), (1, -0.2), (1, 0.2), (0, 0.0), (31, 0.0)}
+
+
+@pytest.mark.parametrize("unsettled", [(0, 0.0), (1, 0.2)])
+def test_unsettled_point_sends_every_point_to_the_later_window(monkeypatch, tmp_path, unsettled):
+    calls = scripted_points(monkeypatch, {unsettled: True})
+    table, start = ring.bench_curves(None, tmp_path, (0, 1), (-0.2, 0.2), workers=1)
+    assert start == ring.SETTLED_START
+    late = [call for call in calls if call["start"] == ring.SETTLED_START]
+    assert {(call["band"], call["tune"]) for call in late} == set(table)
+    assert all(call["periods"] == ring.SETTLED_PERIODS for call in late)
+    # every figure from the later window, none from the short one
+    assert table[(1, -0.2)] == pytest.approx(6e9 / 1.03 * 0.92)
+    assert table[(0, 0.2)] == pytest.approx(6e9 * 1.08)
+
+
+def test_run_lengths_follow_the_end_bands_of_the_same_window(monkeypatch, tmp_path):
+    calls = scripted_points(monkeypatch, {(1, -0.2): True})
+    ring.bench_curves(None, tmp_path, (0, 1), (-0.2, 0.2), workers=1)
+    late = [call for call in calls if call["start"] == ring.SETTLED_START and call["hz"] is not None]
+    mid_hz = {0: 6e9, 31: 6e9 / (1 + 0.03 * 31)}
+    assert late and all(call["hz"] == pytest.approx(ring.expected_hz(mid_hz, call["band"], call["tune"]))
+                        for call in late)
+
+
+def test_bench_unsettled_in_the_later_window_fails(monkeypatch, tmp_path):
+    scripted_points(monkeypatch, {(0, 0.2): True, "always": [(0, 0.2)]})
+    with pytest.raises(ring.UnsettledError, match="late"):
+        ring.bench_curves(None, tmp_path, (0, 1), (-0.2, 0.2), workers=1)
+
+
+def test_other_failure_is_not_run_again(monkeypatch, tmp_path):
+    calls = []
+
+    def dead(corner, band, tune, folder, start=ring.START, periods=ring.PERIODS, hz=None, cm=0.0):
+        calls.append(start)
+        raise ring.MeasurementError("swing of 0.020 V: the ring does not oscillate")
+    monkeypatch.setattr(ring, "point", dead)
+    with pytest.raises(ring.MeasurementError, match="does not oscillate"):
+        ring.bench_curves(None, tmp_path, (0, 1), (-0.2, 0.2), workers=1)
+    assert calls == [ring.START]
 
 
 # -----------------------------------------------------------------------------
