@@ -31,8 +31,11 @@ Nload_ring  load_ring load_ring vss vss nmos_lvt nfin=1  l=20n
 * -----------------------------------------------------------------------------
 * Copy for the temperature sweep
 * -----------------------------------------------------------------------------
-* The ramp is zero at DC, so the sweep runs on a copy with a steady supply and
-* the same loads.
+* The ramp is zero at DC, so the sweep runs on a copy with a steady supply.
+* Its loads are the input diodes of the pump, the V-to-I and the ring, so the
+* tune and ring mixes are compared at their consumers' own voltages. The
+* ramp's loads, 0.2 V apart, alone part them by 5% at ss, 125 C, with fast
+* passives.
 
 vsteady       steady      0           {vdd}
 Xsteady       steady vss  steady_vcm  steady_hi  steady_lo  steady_pump  steady_tune  steady_ring  bias
@@ -40,8 +43,8 @@ vsteady_pump  steady_pump steady_load_pump 0
 vsteady_tune  steady_tune steady_load_tune 0
 vsteady_ring  steady_ring steady_load_ring 0
 Nsteady_pump  steady_load_pump steady_load_pump vss vss nmos_lvt nfin=4  l=40n
-Nsteady_tune  steady_load_tune steady_load_tune vss vss nmos_lvt nfin=16 l=40n
-Nsteady_ring  steady_load_ring steady_load_ring vss vss nmos_lvt nfin=1  l=20n
+Nsteady_tune  steady_load_tune steady_load_tune vss vss nmos_lvt nfin=4  l=40n
+Nsteady_ring  steady_load_ring steady_load_ring vss vss nmos_lvt nfin=8  l=40n
 
 * The operating point of the copy fails at ff and -40 C from a zero guess.
 .nodeset v(xsteady.pgate)={vdd-0.3} v(xsteady.ngate)=0.25 v(xsteady.cpgate)={vdd-0.3}

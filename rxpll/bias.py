@@ -36,8 +36,7 @@ PRINTED    = OUTPUTS + ("vload_lo_v", "vload_hi_v", "vcm_v", "tap_hi_mv", "tap_l
                         "startup_leg_na", "sweep_cold_c", "sweep_hot_c") + SATURATION + MIXES
 
 # The temperature sweep must run from -40 to 125 C. The tune current must
-# follow the ring mix, else the fine range drifts. The bench loads sit 0.2 V
-# apart, which alone moves the two outputs by about 3%.
+# follow the ring mix, else the fine range drifts.
 SWEEP_C        = (-40.0, 125.0)
 MIX_AGREEMENT  = 0.05
 

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from rxpll import ring, spice
-from rxpll.ring import MeasurementError
+from rxpll.ring import MeasurementError, UnsettledError
 
 TARGET_HZ = 4.0e9
 
@@ -19,7 +19,9 @@ TUNE_SPAN = 0.2
 
 # Every ring run has the same length, so the settling left after START is
 # nearly the same in each and drops out of the slopes. The late half of each
-# window is timed too, to show what is left.
+# window is timed too, to show what is left. When a run has not settled in
+# its window, every run is repeated over the ring bench's later window, so
+# that the slopes still come from runs of one length.
 START = 0.6e-9
 PERIODS = 4
 
@@ -183,25 +185,38 @@ def operating_points(corner, folder):
 # Ring runs
 # -----------------------------------------------------------------------------
 
-def timed(corner, band, tune, cm, folder):
+def timed(corner, band, tune, cm, folder, start=START, periods=PERIODS):
     """(frequency over the whole window, over its late half) in Hz."""
     # Runs are sized for two thirds of the target, because the walk to the
     # nearest band starts far from it (ss gave three edges at 4 GHz sizing).
-    hz, _ = ring.point(corner, band, tune, folder, START, PERIODS, hz=TARGET_HZ / 1.5, cm=cm)
+    hz, _ = ring.point(corner, band, tune, folder, start, periods, hz=TARGET_HZ / 1.5, cm=cm)
     time, ph0, _ = spice.read_table(Path(folder) / "waves.txt", 2)
     stop = time[-1]
-    late = ring.frequency(time, ph0, stop - (stop - START) / 2, min_periods=1)
+    late = ring.frequency(time, ph0, stop - (stop - start) / 2, min_periods=1)
     return hz, late
 
 
 def ring_figures(corner, folder):
+    """Slopes, rejection and settling at the band nearest the target, and the window start (start_ns)."""
+    try:
+        found = window_figures(corner, folder, START, PERIODS)
+        start = START
+    except UnsettledError:
+        found = window_figures(corner, folder, ring.SETTLED_START, ring.SETTLED_PERIODS)
+        start = ring.SETTLED_START
+    found["start_ns"] = start * 1e9
+    return found
+
+
+def window_figures(corner, folder, start, periods):
     folder = Path(folder)
     runs = {}
 
     def run(band, tune, cm):
         key = (band, tune, cm)
         if key not in runs:
-            runs[key] = timed(corner, band, tune, cm, folder / f"band{band:02d}_tune{tune:+.2f}_cm{cm:+.2f}")
+            runs[key] = timed(corner, band, tune, cm, folder / f"band{band:02d}_tune{tune:+.2f}_cm{cm:+.2f}",
+                              start, periods)
         return runs[key][0]
 
     band, _ = ring.search_band(lambda band: run(band, 0.0, 0.0), TARGET_HZ)
@@ -243,6 +258,9 @@ def main(argv=None):
                  "split_low_pct", "split_high_pct", "cm_rejection_late", "settle_ppm", "mid_ghz"):
         print(f"{name} = {result[name]:.4f}")
     print(f"band = {result['band']}")
+    if result["start_ns"] != START * 1e9:
+        print(f"# every run timed from {result['start_ns']:g} ns, because a run had not settled "
+              f"from {START * 1e9:g} ns")
     print(f"cpu_minutes = {spice.children_cpu_seconds() / 60:.2f}")
     return 0
 

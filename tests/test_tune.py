@@ -147,3 +147,56 @@ def test_garbled_point_fails(garble):
     lines[3] = lines[3].rsplit(" ", 1)[0] if garble == "short" else lines[3].replace("0.1", "x", 1)
     with pytest.raises(MeasurementError, match="unparsed"):
         tune.parse_dc("\n".join(lines))
+
+
+# -----------------------------------------------------------------------------
+# Later window for an unsettled run
+# -----------------------------------------------------------------------------
+
+def band_frequency(band):
+    return 6e9 / (1 + 0.03 * band)
+
+
+def scripted_timed(monkeypatch, unsettled):
+    """timed replaced by a ring whose runs at (band, tune, cm) in unsettled fail before ring.SETTLED_START."""
+    calls = []
+
+    def stand_in(corner, band, run_tune, cm, folder, start=tune.START, periods=tune.PERIODS):
+        calls.append((band, run_tune, cm, start, periods))
+        if (band, run_tune, cm) in unsettled and start < tune.ring.SETTLED_START:
+            raise tune.UnsettledError(f"band {band} drifts")
+        early = 1.01 if start < tune.ring.SETTLED_START else 1.0
+        hz = band_frequency(band) * (1 + 0.4 * run_tune + 0.01 * cm) * early
+        return hz, hz / early
+    monkeypatch.setattr(tune, "timed", stand_in)
+    return calls
+
+
+def test_settled_runs_keep_the_short_window(monkeypatch, tmp_path):
+    calls = scripted_timed(monkeypatch, set())
+    found = tune.ring_figures(None, tmp_path)
+    assert found["start_ns"] == pytest.approx(tune.START * 1e9)
+    assert {call[3] for call in calls} == {tune.START}
+    assert found["kdiff_ghz_per_v"] == pytest.approx(0.4 * band_frequency(found["band"]) * 1.01 / 1e9)
+
+
+def test_one_unsettled_run_repeats_every_run_later(monkeypatch, tmp_path):
+    calls = scripted_timed(monkeypatch, set())
+    band = tune.ring_figures(None, tmp_path)["band"]
+    calls = scripted_timed(monkeypatch, {(band, 0.0, tune.CM_STEP)})
+    found = tune.ring_figures(None, tmp_path)
+    assert found["start_ns"] == pytest.approx(tune.ring.SETTLED_START * 1e9)
+    late = [call for call in calls if call[3] == tune.ring.SETTLED_START]
+    assert {call[:3] for call in late} == {call[:3] for call in calls}
+    assert all(call[4] == tune.ring.SETTLED_PERIODS for call in late)
+    # slopes from the later window alone
+    assert found["kdiff_ghz_per_v"] == pytest.approx(0.4 * band_frequency(band) / 1e9)
+    assert found["settle_ppm"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_unsettled_in_the_later_window_fails(monkeypatch, tmp_path):
+    def never(corner, band, run_tune, cm, folder, start=tune.START, periods=tune.PERIODS):
+        raise tune.UnsettledError(f"band {band} drifts from {start:g} s")
+    monkeypatch.setattr(tune, "timed", never)
+    with pytest.raises(tune.UnsettledError, match="2.5e-09"):
+        tune.ring_figures(None, tmp_path)
