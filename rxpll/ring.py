@@ -52,9 +52,10 @@ POINT_SPREAD = 0.03
 
 # When a point of the bench has not settled in its window, every point is run
 # again and timed over a later, longer window, so that one table never mixes
-# two windows. At ss with fast passives band 0 drifts by 3 to 5% within the
-# first nanosecond after the kick, and the points that pass the spread there
-# still read up to 3% high, while from 2.5 ns on the drift is under 0.3%.
+# two windows. At ss with fast passives the fast bands drift by 3 to 5% within
+# the first nanosecond after the kick, and the points that pass the spread
+# there still read 1.6 to 3.6% above the later window, in which band 0 drifts
+# by under 0.3%.
 SETTLED_START = 2.5e-9
 SETTLED_PERIODS = 8
 
