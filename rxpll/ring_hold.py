@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from rxpll import ring, spice
-from rxpll.ring import MeasurementError, search_band
+from rxpll.ring import MeasurementError, UnsettledError, search_band
 
 PRESET_BENCH = spice.ROOT / "benches" / "ring_preset.sp"
 TARGET_HZ = 4.0e9
@@ -29,6 +29,12 @@ FASTEST_BAND = 0
 # wrong.
 SEARCH_FLOOR_HZ = 2.4e9
 HOLD_FLOOR_HZ = 3.0e9
+
+# The preset pair and the hold runs are each timed as the ring bench times
+# its points. When one run has not settled, every run of its part is repeated
+# over the ring bench's later window (at ss with fast passives band 0 at the
+# high preset drifts by 3.9% in the short one).
+WINDOWS = ((ring.START, ring.PERIODS), (ring.SETTLED_START, ring.SETTLED_PERIODS))
 
 
 # -----------------------------------------------------------------------------
@@ -67,16 +73,13 @@ def check_temperature(folder, temp):
         raise spice.SimulationError(f"{path}: analysis at {wrong[0]:g} C, not {temp:g} C")
 
 
-def held_point(condition, band, tune, folder, floor_hz=HOLD_FLOOR_HZ):
-    """Frequency (Hz) of the ring bench at one band and tune under a condition."""
-    hz = ring.point(condition, band, tune, folder, hz=floor_hz)[0]
+def held_point(condition, band, tune, folder, floor_hz=HOLD_FLOOR_HZ, window=WINDOWS[0]):
+    """Frequency (Hz) of the ring bench at one band and tune under a condition, timed over window (start, periods)."""
+    start, periods = window
+    hz = ring.point(condition, band, tune, folder, start, periods, hz=floor_hz)[0]
     check_temperature(folder, condition.temp)
     return hz
 
-
-# -----------------------------------------------------------------------------
-# Band search
-# -----------------------------------------------------------------------------
 
 # -----------------------------------------------------------------------------
 # Box corners
@@ -120,19 +123,19 @@ def hold_margin(target_hz, lows, highs):
 # -----------------------------------------------------------------------------
 
 def _held_job(args):
-    condition, band, tune, folder = args
-    return held_point(condition, band, tune, folder)
+    condition, band, tune, folder, window = args
+    return held_point(condition, band, tune, folder, window=window)
 
 
 def _search_job(args):
-    condition, folder, target_hz = args
+    condition, folder, target_hz, window = args
 
     measured = []
 
     def measure(band):
         floor_hz = HOLD_FLOOR_HZ if measured else SEARCH_FLOOR_HZ
         measured.append(band)
-        return held_point(condition, band, 0.0, Path(folder) / f"band{band:02d}_tune+0.000", floor_hz)
+        return held_point(condition, band, 0.0, Path(folder) / f"band{band:02d}_tune+0.000", floor_hz, window)
 
     return search_band(measure, target_hz)
 
@@ -142,10 +145,18 @@ def hold(corner, folder, target_hz=TARGET_HZ, workers=2):
 
     Process and passive spread stay the corner's own. The margin is the least
     over the four picks, so both diagonals are held in both directions.
+    start_ns gives the window in which every run was timed.
     """
+    try:
+        return hold_in_window(corner, folder, target_hz, workers, WINDOWS[0])
+    except UnsettledError:
+        return hold_in_window(corner, folder, target_hz, workers, WINDOWS[1])
+
+
+def hold_in_window(corner, folder, target_hz, workers, window):
     folder = Path(folder)
     picks = [Condition(corner, temp, vdd) for temp, vdd in box_corners()]
-    searches = [(condition, folder / f"search_{condition.name}", target_hz) for condition in picks]
+    searches = [(condition, folder / f"search_{condition.name}", target_hz, window) for condition in picks]
     with ProcessPoolExecutor(workers) as pool:
         found = list(pool.map(_search_job, searches))
 
@@ -154,14 +165,14 @@ def hold(corner, folder, target_hz=TARGET_HZ, workers=2):
         held = Condition(corner, *opposite(pick.temp, pick.vdd))
         for tune in (-ring.TUNE_SPAN, ring.TUNE_SPAN):
             keys.append((band, tune, pick.name, held.name))
-            jobs.append((held, band, tune, folder / f"held_band{band:02d}_{held.name}_tune{tune:+.3f}"))
+            jobs.append((held, band, tune, folder / f"held_band{band:02d}_{held.name}_tune{tune:+.3f}", window))
     with ProcessPoolExecutor(workers) as pool:
         table = dict(zip(keys, pool.map(_held_job, jobs)))
 
     lows = {(band, pick, held): hz for (band, tune, pick, held), hz in table.items() if tune < 0}
     highs = {(band, pick, held): hz for (band, tune, pick, held), hz in table.items() if tune > 0}
     margin, worst = hold_margin(target_hz, lows, highs)
-    result = {"hold_margin_mhz": margin / 1e6, "worst": worst, "picks": {}}
+    result = {"hold_margin_mhz": margin / 1e6, "worst": worst, "picks": {}, "start_ns": window[0] * 1e9}
     for pick, (band, mid) in zip(picks, found):
         own_lows = {key: hz for key, hz in lows.items() if key[1] == pick.name}
         own_highs = {key: hz for key, hz in highs.items() if key[1] == pick.name}
@@ -173,9 +184,10 @@ def hold(corner, folder, target_hz=TARGET_HZ, workers=2):
 # Preset range
 # -----------------------------------------------------------------------------
 
-def preset_point(corner, band, preset, folder):
-    """(Hz at ph0, {printed values}) for one band at a tune preset, from the real taps."""
-    tstop = ring.stop_time(band)
+def preset_point(corner, band, preset, folder, window=WINDOWS[0]):
+    """(Hz at ph0, {printed values}) for one band at a tune preset, from the real taps, timed over window."""
+    start, periods = window
+    tstop = ring.stop_time(band, start, periods)
     folder = Path(folder)
     for kick in ring.KICKS:
         try:
@@ -189,8 +201,7 @@ def preset_point(corner, band, preset, folder):
         if name not in values:
             raise MeasurementError(f"{folder}: {name} was not printed")
     time, ph0, _ = spice.read_table(folder / "waves.txt", 2)
-    hz = ring.frequency(time, ph0, ring.START, min_periods=max(2, int(ring.PERIODS) - 1),
-                        max_spread=ring.POINT_SPREAD)
+    hz = ring.frequency(time, ph0, start, min_periods=max(2, int(periods) - 1), max_spread=ring.POINT_SPREAD)
     return hz, values
 
 
@@ -199,15 +210,23 @@ def _preset_job(args):
 
 
 def preset_range(corner, folder, workers=2):
-    """Slowest band at the low preset and fastest band at the high preset."""
+    """Slowest band at the low preset and fastest band at the high preset, and the window start (preset_start_ns)."""
+    try:
+        return preset_in_window(corner, folder, workers, WINDOWS[0])
+    except UnsettledError:
+        return preset_in_window(corner, folder, workers, WINDOWS[1])
+
+
+def preset_in_window(corner, folder, workers, window):
     folder = Path(folder)
-    jobs = [(corner, SLOWEST_BAND, PRESET_LOW, folder / f"preset_band{SLOWEST_BAND:02d}_low"),
-            (corner, FASTEST_BAND, PRESET_HIGH, folder / f"preset_band{FASTEST_BAND:02d}_high")]
+    jobs = [(corner, SLOWEST_BAND, PRESET_LOW, folder / f"preset_band{SLOWEST_BAND:02d}_low", window),
+            (corner, FASTEST_BAND, PRESET_HIGH, folder / f"preset_band{FASTEST_BAND:02d}_high", window)]
     with ProcessPoolExecutor(workers) as pool:
         (low_hz, low), (high_hz, high) = pool.map(_preset_job, jobs)
     return {"preset_fmin_ghz": float(low_hz) / 1e9, "preset_fmax_ghz": float(high_hz) / 1e9,
             "preset_low_tune_v": low["tune_v"], "preset_high_tune_v": high["tune_v"],
-            "preset_low_tune_start_v": low["tune_start_v"], "preset_high_tune_start_v": high["tune_start_v"]}
+            "preset_low_tune_start_v": low["tune_start_v"], "preset_high_tune_start_v": high["tune_start_v"],
+            "preset_start_ns": window[0] * 1e9}
 
 
 # -----------------------------------------------------------------------------
@@ -244,6 +263,10 @@ def main(argv=None):
         print(f"{name} = {presets[name]:.4f}")
     for name in ("preset_low_tune_v", "preset_high_tune_v", "preset_low_tune_start_v", "preset_high_tune_start_v"):
         print(f"{name} = {presets[name]:.4f}")
+    for part, start_ns in (("hold", drift["start_ns"]), ("preset", presets["preset_start_ns"])):
+        if start_ns != WINDOWS[0][0] * 1e9:
+            print(f"# every {part} run timed from {start_ns:g} ns, because a run had not settled "
+                  f"from {WINDOWS[0][0] * 1e9:g} ns")
     print(f"cpu_minutes = {spice.children_cpu_seconds() / 60:.2f}")
     return 0
 

@@ -181,6 +181,101 @@ def test_log_without_a_temperature_fails(tmp_path):
 
 
 # -----------------------------------------------------------------------------
+# Later window for an unsettled run
+# -----------------------------------------------------------------------------
+
+class Serial:
+    """Stands in for the process pool, so that stand-ins patched into the module are called."""
+
+    def __init__(self, workers):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *args):
+        return False
+
+    def map(self, function, jobs):
+        return [function(job) for job in jobs]
+
+
+SHORT, LATER = ring_hold.WINDOWS
+
+
+def ring_at(band, tune, early):
+    """A ring of 32 bands near 4 GHz at mid-band, 2% fast in the short window."""
+    return 6 * GHZ / (1 + 0.03 * band) * (1 + 0.4 * tune) * (1.02 if early else 1.0)
+
+
+def scripted_presets(monkeypatch, unsettled_band):
+    calls = []
+
+    def stand_in(corner, band, preset, folder, window=SHORT):
+        calls.append((band, window))
+        if band == unsettled_band and window == SHORT:
+            raise ring_hold.UnsettledError(f"band {band} drifts")
+        hz = ring_at(band, 0.2 if preset == ring_hold.PRESET_HIGH else -0.2, window == SHORT)
+        return hz, {"tune_v": 0.09, "tune_start_v": 0.09}
+    monkeypatch.setattr(ring_hold, "ProcessPoolExecutor", Serial)
+    monkeypatch.setattr(ring_hold, "preset_point", stand_in)
+    return calls
+
+
+def test_settled_presets_keep_the_short_window(monkeypatch, tmp_path):
+    calls = scripted_presets(monkeypatch, None)
+    found = ring_hold.preset_range(None, tmp_path)
+    assert [window for _, window in calls] == [SHORT, SHORT]
+    assert found["preset_start_ns"] == pytest.approx(SHORT[0] * 1e9)
+    assert found["preset_fmax_ghz"] == pytest.approx(ring_at(0, 0.2, True) / GHZ)
+
+
+@pytest.mark.parametrize("unsettled", [ring_hold.FASTEST_BAND, ring_hold.SLOWEST_BAND])
+def test_one_unsettled_preset_repeats_both_later(monkeypatch, tmp_path, unsettled):
+    calls = scripted_presets(monkeypatch, unsettled)
+    found = ring_hold.preset_range(None, tmp_path)
+    assert sorted(band for band, window in calls if window == LATER) == [0, 31]
+    assert found["preset_start_ns"] == pytest.approx(LATER[0] * 1e9)
+    assert found["preset_fmin_ghz"] == pytest.approx(ring_at(31, -0.2, False) / GHZ)
+    assert found["preset_fmax_ghz"] == pytest.approx(ring_at(0, 0.2, False) / GHZ)
+
+
+def scripted_holds(monkeypatch, unsettled):
+    """held_point replaced by ring_at, failing to settle in the short window where unsettled(condition, band, tune)."""
+    calls = []
+
+    def stand_in(condition, band, tune, folder, floor_hz=ring_hold.HOLD_FLOOR_HZ, window=SHORT):
+        calls.append((condition.name, band, tune, window))
+        if window == SHORT and unsettled(condition, band, tune):
+            raise ring_hold.UnsettledError(f"band {band} drifts")
+        return ring_at(band, tune, window == SHORT)
+    monkeypatch.setattr(ring_hold, "ProcessPoolExecutor", Serial)
+    monkeypatch.setattr(ring_hold, "held_point", stand_in)
+    return calls
+
+
+def test_settled_hold_keeps_the_short_window(monkeypatch, tmp_path):
+    corner = spice.Corner("tt", "tt", 0.7, 25)
+    calls = scripted_holds(monkeypatch, lambda condition, band, tune: False)
+    result, _ = ring_hold.hold(corner, tmp_path)
+    assert {window for *_, window in calls} == {SHORT}
+    assert result["start_ns"] == pytest.approx(SHORT[0] * 1e9)
+
+
+def test_one_unsettled_held_run_repeats_the_hold_later(monkeypatch, tmp_path):
+    corner = spice.Corner("tt", "tt", 0.7, 25)
+    calls = scripted_holds(monkeypatch, lambda condition, band, tune: condition.temp > 0 and tune > 0)
+    result, table = ring_hold.hold(corner, tmp_path)
+    assert result["start_ns"] == pytest.approx(LATER[0] * 1e9)
+    first = next(index for index, call in enumerate(calls) if call[3] == LATER)
+    assert all(call[3] == LATER for call in calls[first:])
+    assert len(calls[first:]) >= len(table) + 4
+    # every held end from the later window
+    for (band, tune, _, _), hz in table.items():
+        assert hz == pytest.approx(ring_at(band, tune, False))
+
+
+# -----------------------------------------------------------------------------
 # Command
 # -----------------------------------------------------------------------------
 
