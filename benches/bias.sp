@@ -47,12 +47,12 @@ Nsteady_tune  steady_load_tune steady_load_tune vss vss nmos_lvt nfin=4  l=40n
 Nsteady_ring  steady_load_ring steady_load_ring vss vss nmos_lvt nfin=8  l=40n
 
 * The operating point of the copy fails at ff and -40 C from a zero guess.
-* Into the consumers' diodes it fails there at 0.665 V too, unless the
-* start-up legs are also set in their started state.
+* Into the consumers' diodes it fails there at 0.665 V too, unless the CTAT
+* start-up is also set in its started state. The PTAT start-up set so as
+* well makes it fail at 0.735 V.
 .nodeset v(xsteady.pgate)={vdd-0.3} v(xsteady.ngate)=0.25 v(xsteady.cpgate)={vdd-0.3}
 +        v(xsteady.csense)=0.4 v(xsteady.cref)=0.2
-+        v(xsteady.start_sense)={vdd} v(xsteady.cstart_sense)={vdd}
-+        v(xsteady.start_drive)=0 v(xsteady.cstart_drive)=0
++        v(xsteady.cstart_sense)={vdd} v(xsteady.cstart_drive)=0
 
 * -----------------------------------------------------------------------------
 * Run
