@@ -36,8 +36,7 @@ PRINTED    = OUTPUTS + ("vload_lo_v", "vload_hi_v", "vcm_v", "tap_hi_mv", "tap_l
                         "startup_leg_na", "sweep_cold_c", "sweep_hot_c") + SATURATION + MIXES
 
 # The temperature sweep must run from -40 to 125 C. The tune current must
-# follow the ring mix, else the fine range drifts. The bench loads sit 0.2 V
-# apart, which alone moves the two outputs by about 3%.
+# follow the ring mix, else the fine range drifts.
 SWEEP_C        = (-40.0, 125.0)
 MIX_AGREEMENT  = 0.05
 
@@ -166,10 +165,14 @@ def bench(corner, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Bias start-up bench at one corner.")
-    parser.add_argument("corner", nargs="?", help="tt, ss or ff (default: signoff's corner, else tt)")
+    parser.add_argument("corner", nargs="?", help="locked corner or crossing (default: signoff's corner, else tt)")
+    parser.add_argument("--corner", dest="corner_option", metavar="CORNER", help="the same, as an option")
     parser.add_argument("--wire-scale", type=float, default=None)
     parser.add_argument("--folder", default=None, help="run folder (default: a new temporary one)")
     args = parser.parse_args(argv)
+    if args.corner and args.corner_option and args.corner != args.corner_option:
+        parser.error(f"two corners given: {args.corner} and {args.corner_option}")
+    args.corner = args.corner or args.corner_option
 
     try:
         corner = spice.corner(args.corner, wire_scale=args.wire_scale)
