@@ -41,6 +41,12 @@ Rctat             cref vss                        {18k*res_scale}               
 * then draws only leakage. A supply dip to zero drains start_sense back
 * through the charging device to about 0.2 V within 10 ns, low enough that
 * the kick returns on the next ramp.
+*
+* At ff, 125 C and 0.665 V the leakage of the CTAT charging device alone
+* lifted cstart_sense past the inverter's trip point during the supply ramp,
+* so the CTAT loop stayed in its zero state. A PTAT copy now bleeds that node,
+* and the CTAT kick holds until the CTAT current passes about a fifth of the
+* PTAT current. The two legs then draw about 1 uA from vdd between them.
 
 * ptat
 Np_charge         start_sense pgate vdd vdd       pmos_lvt           nfin=1 l=40n  $ 1/24 copy, 0.4 uA: the kick holds until the loop conducts
@@ -50,7 +56,8 @@ Nn_invert         start_drive start_sense vss vss nmos_lvt           nfin=1 l=40
 Nn_kick           pgate start_drive ngate vss     nmos_lvt           nfin=2 l=20n  $ pulls pgate down and ngate up out of the zero state
 
 * ctat
-Np_ccharge        cstart_sense cpgate vdd vdd     pmos_lvt           nfin=1 l=40n  $ 1/24 copy, as in the PTAT start-up
+Np_ccharge        cstart_sense cpgate vdd vdd     pmos_lvt           nfin=8 l=40n  $ 1/3 copy, outruns the bleed once the CTAT loop conducts
+Nn_cbleed         cstart_sense ngate vss vss      nmos_lvt           nfin=1 l=40n  $ 1/16 PTAT copy, outruns the charging device's leakage hot
 Ccstart           cstart_sense vss                {10f*cap_scale}                  $ as Cstart
 Np_cinvert        cstart_drive cstart_sense vdd vdd pmos_lvt         nfin=1 l=40n  $ minimum, drives only the kick gate
 Nn_cinvert        cstart_drive cstart_sense vss vss nmos_lvt         nfin=1 l=40n  $ minimum, holds the kick off once started
