@@ -82,6 +82,32 @@ weak inversion and falls from 0.23 to 0.12 V, and the current falls 43%
 (13.4 to 8.0 µA at tt). The fall is curved, faster when hot, so a little PTAT
 (4 of 21 fins) straightens the ring mix.
 
+1.10 CTAT loop held in its zero state, fast and hot at low supply
+------------------------------------------------------------------
+
+At ff, 125 °C and 0.665 V (a crossing) the bias did not start on the 1 µs
+supply ramp. The PTAT loop started, but the CTAT loop stayed off (ring mix
+2.79 µA, pump mix 6.80 µA, the PTAT part alone). The leakage of the 1-fin
+CTAT charging device charged cstart_sense to about 0.7 vdd while the supply
+rose, so the kick was off before the CTAT loop could conduct. A 1-fin PTAT
+copy now bleeds cstart_sense, and the charging device is 8 fins, so the kick
+holds until the CTAT current passes about a fifth of the PTAT current. The
+bias then starts at every corner and crossing (1.6 ns at that crossing). At
+tt, ss and ff every bias current, mix and tap is the same to the bias
+bench's printed digits, and the supply rises by 0.6 to 0.8 µA (bias bench
+on dc7d27e against d554ae2, schematic).
+
+1.11 Mix check against the wrong loads
+--------------------------------------
+
+At ss with fast passives the bias bench read the tune current 5.1% above the
+ring mix, over its 5% check, because its two test loads sat 0.2 V apart. The
+steady copy now loads the mixes with the consumers' own input diodes (4 fins
+for the V-to-I, 8 for the ring), where the two agree within 0.9 to 1.1%. With
+these loads the ring mix at tt reads 10.51, 9.572 and 7.683 µA at -40, 25 and
+125 °C (-29.5%). The steady copy's operating point then failed at ff, -40 °C
+and 0.665 V, so the bench sets the copy's CTAT start-up to its started state.
+
 2. Loop model
 =============
 
@@ -298,6 +324,31 @@ At 125 °C the DN operating point of code 4 once settled in a false state
 codes 15 and 31 caught it. The DC deck now runs the UP current only, which
 equals the DN current at zero differential.
 
+4.10 PFD operating point at slow and cold, by tune
+--------------------------------------------------
+
+At ss, 0.665 V and -40 °C with slow passives, the lock bench's PFD deck
+still ended its operating point in NaN ("timestep too small" at the bias
+gate) at some starting tunes, with gmin at 1e-13. Which tunes failed changed
+with element names, nodesets, rshunt, KLU and gmin, while a transient from a
+supply ramp always started. When the operating point fails, the bench now
+runs the same deck from a 100 ns supply ramp with the PFD held in reset and
+runs it again with every node held at that settled state for the operating
+point. At tt, ss and ff the operating point converges, so the deck and its
+figures are as before. At that crossing and -0.2 V of tune the static
+offset read -18.08 ps (pump bench code on a3f9b64, schematic).
+
+4.11 Decode gates and element order
+-----------------------------------
+
+The pump's decode is now inverter, NAND and NOR subcircuits in place of 58
+single devices. With the stack nodes' wire loads inside the gates the tt
+figures moved in their sixth digit (cmfb_error_mv 6.66865 against 6.66869),
+because ngspice's matrix ordering follows element order. The gates bring
+their stack node out, so the expanded netlist holds the same 140 devices and
+53 capacitors in the same order, and the pump bench at tt gives every figure
+to its last digit (c26f275 against 54c77a9, schematic).
+
 5. Ring and tune V-to-I
 =======================
 
@@ -466,6 +517,16 @@ a kick about vdd - 0.15 V left ss unsettled at bands 0 and 1. The bench keeps
 the kick about vdd/2, and the crossing is listed as open. It is a bench
 limit, because the ring runs there (band 0 at 7.3 GHz and band 23 at 3.35 GHz
 from the other two starts).
+
+The bench now times every point again from 2.5 ns over 8 periods when any
+point of its table has not settled, so one table never mixes two windows.
+Repeating only the unsettled points was tried first and dropped, because
+the short window reads 1.6 to 3.6% high at every band there and the mixed
+table gave an irregular Kvco. The tune and ring_hold benches repeat their
+runs in the same way. At ss with fast passives band 0 at mid-tune reads
+7.195 GHz and band 31 3.178 GHz (crossings record on fc6bf6a, schematic),
+and at tt, ss and ff every point settles in its first window, so the figures
+there are as before.
 
 5.17 Fast band short at ff with slow passives
 ---------------------------------------------
