@@ -188,19 +188,19 @@ def held_rows(corner, record, rows, temps, folder, pool):
     return held
 
 
-def divider_part(corner, band, tune, hz, first, codes, folder):
-    """(band, tune, Hz, miscounts, judged pairs) of one run of the divider on the ring."""
-    found, judged = divider.ring_counts(corner, Path(folder) / f"band{band:02d}_from{13 + first}",
-                                        band, tune, hz, first, codes)
-    return band, tune, hz, found, judged
+def divider_part(corner, band, tune, drive, folder):
+    """(band, tune, drive, miscounts, judged pairs) of the divider through a phase buffer at one ring setting."""
+    found, judged = divider.buffer_counts(corner, Path(folder) / f"band{band:02d}_tune{tune:+.1f}", drive)
+    return band, tune, drive, found, judged
 
 
 def divider_counts(parts):
     """Wrong counts over the slowest and fastest ring settings, from finished runs."""
     wrong = 0
-    for band, tune, hz, found, judged in parts:
-        print(f"# divider on band {band} at {tune:+.1f} V ({hz / 1e9:.3f} GHz): "
-              + " ".join(f"{count}/{code}" for count, code in judged))
+    for band, tune, drive, found, judged in parts:
+        print(f"# divider on band {band} at {tune:+.1f} V ({drive['ring_ghz']:.3f} GHz, "
+              f"{drive['ring_swing_v']:.3f} V at {drive['ring_vcm_v']:.3f} V, edge {drive['ring_edge_ps']:.0f} ps, "
+              f"{drive['source_ohm']:.0f} Ohm): " + " ".join(f"{count}/{code}" for count, code in judged))
         wrong += found
     return wrong
 
@@ -218,17 +218,17 @@ def main(argv=None):
         folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "blocks")) / corner.name
         # The static offset moves no bandwidth figure, and its PFD run costs
         # more than the rest of the fit's DC work, so zero stands in here.
-        # The divider settings are the longest runs, so they start as soon
-        # as the probes give the ring's frequency at the slowest and fastest
-        # setting, and the fit goes on beside them.
+        # The divider counts start as soon as the probes give the ring's
+        # drive at the slowest and fastest setting, and the fit goes on
+        # beside them.
         with ThreadPoolExecutor(WORKERS) as pool:
             jobs = []
 
-            def probed(curves):
+            def probed(probes):
                 if not args.no_divider:
-                    jobs.extend(pool.submit(divider_part, corner, band, tune, curves[band][tune], first, codes,
+                    jobs.extend(pool.submit(divider_part, corner, band, tune, probes[band].drive(tune),
                                             folder / "divider")
-                                for band, tune, first, codes in divider.RING_RUNS)
+                                for band, tune in divider.SETTINGS)
 
             record = fit.plant_record(corner, folder / "fit", pool, offset=False, probed=probed)
             record["source"] = "python3 -m rxpll.blocks " + " ".join(argv if argv is not None else sys.argv[1:])
@@ -267,7 +267,6 @@ def main(argv=None):
     print(f"held_phase_margin_deg = {held_figures['phase_margin_deg']:.3f}")
     if wrong is not None:
         print(f"divider_miscounts = {wrong}")
-    print(f"# ring and divider runs: {spice.KEPT['run']} run, {spice.KEPT['read back']} read back from build/cache")
     print(f"cpu_s = {spice.cpu_seconds() - start:.1f}")
     return 0
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rxpll import spice
+from rxpll import buffer, spice
 
 BENCH = spice.ROOT / "benches" / "divider.sp"
 
@@ -152,32 +152,32 @@ def max_frequency(corner, folder, start, code=SEARCH_CODE):
 
 
 # -----------------------------------------------------------------------------
-# Counts on the ring
+# Counts through a phase buffer
 # -----------------------------------------------------------------------------
-# The divider runs on ph0 of the ring with the core's loads, and the
-# modulus register steps through N = 13 to 19 on every second rising edge of
-# div_out. The period in which a code arrives mixes old and new bits (bit 4
-# acts at once, bits 0 and 1 a period later), so each code is judged on its
-# second period, the first whose code is the same as the period before.
-# At the slowest setting, the longest run of the blocks bench, the codes
-# are counted in two runs side by side, from the register's state 0 (N = 13)
-# and state 4 (N = 17), each judging the codes that follow its start.
+# The divider runs on ph0 of one phase buffer with the core's loads, driven
+# through the ring stage's output resistance by a source with the ring's
+# frequency, swing, mean and edge at the slowest or fastest setting. The
+# modulus register holds N = 13 until HOLD and then steps through N = 14 to
+# 19 and back to 13 on every second rising edge of div_out. The period in
+# which a code arrives mixes old and new bits (bit 4 acts at once, bits 0 and
+# 1 a period later), so each code is judged on its second period, the first
+# whose code is the same as the period before. Only periods that start after
+# HOLD are judged, and a run whose buffer self-bias still moves at HOLD fails.
 
-RING_BENCH = spice.ROOT / "benches" / "divider_ring.sp"
-RING_RUNS = (
-    # band  tune  first  codes judged
-    (31,    -0.2, 0,     (14, 15, 16, 17)),
-    (31,    -0.2, 4,     (18, 19, 13)),
-    (0,     +0.2, 0,     CODES),
-)
-RING_START = 3.5e-9
-RING_STEP = "2p"
-LEVEL_BITS = 5
+BUFFER_BENCH     = spice.ROOT / "benches" / "divider_buffer.sp"
+HOLD             = buffer.SETTLE_LIMIT
+BUFFER_STEP      = "2p"
+LEVEL_BITS       = 5
 PERIODS_PER_CODE = 2
+SETTINGS = (
+    # band  tune
+    (31,    -0.2),      # slowest
+    (0,     +0.2),      # fastest
+)
 
 
 def held_code_miscounts(clock_edges, output_edges, codes, expected=CODES):
-    """Wrong counts of ring periods per divider period, and each expected code never judged.
+    """Wrong counts of clock periods per divider period, and each expected code never judged.
 
     codes holds the modulus read in the middle of each divider period; a
     period is judged when its code is the same as the period before's.
@@ -196,46 +196,61 @@ def held_code_miscounts(clock_edges, output_edges, codes, expected=CODES):
     return wrong + missing, judged
 
 
-def ring_run_length(hz, codes=CODES):
-    """End of a run that holds the start and two periods of each of codes at hz.
+def buffer_run_length(hz, hold=HOLD):
+    """End of a run at hz that holds the register's first step after hold and two periods of each code.
 
-    A period in which bit 4 changes counts up to seven ring periods more
-    than its code (15 to 16 counts 23 where bits 2 to 4 act at once and bits
-    0 and 1 a period later), so one code's length is added, and 2% for the
-    ring's start and a fit that runs fast.
+    The first step comes up to two periods of N = 13 after hold. A period in
+    which bit 4 changes counts up to seven clock periods more than its code
+    (15 to 16 counts 23 where bits 2 to 4 act at once and bits 0 and 1 a
+    period later), so one code's length is added, and 2% to spare.
     """
-    return RING_START + 1.02 * (PERIODS_PER_CODE * sum(codes) + max(CODES)) / hz
+    return hold + 1.02 * (PERIODS_PER_CODE * (CODES[0] + sum(CODES)) + max(CODES)) / hz
 
 
-def ring_counts(corner, folder, band, tune, hz, first=0, codes=CODES, step=RING_STEP):
-    """(miscounts, judged (count, code) pairs) of the divider on the ring at one setting.
+def buffer_judgement(table, level, hz, hold=HOLD):
+    """(miscounts, judged (count, code) pairs) from the columns that the bench writes.
 
-    The register starts in state first (N = 13 + first), and codes are the
-    ones that the run must judge.
+    The columns are time, ph0, div_out, mod0 to mod4 and the buffer's two
+    self-bias nodes.
     """
-    stop = ring_run_length(hz, codes)
-    params = dict(band=band, tune0=tune, tstop=stop, step=step, counting=1, first=first)
+    time, ph0, div_out, *rest = table
+    bits, bias = rest[:LEVEL_BITS], rest[LEVEL_BITS:]
+    if len(bits) != LEVEL_BITS or len(bias) != 2:
+        raise ValueError(f"the table needs {3 + LEVEL_BITS + 2} columns")
+    settle = max(buffer.settle_time(time, node, 1 / hz, buffer.SETTLE_TOLERANCE) for node in bias)
+    if settle > hold:
+        raise ValueError(f"the buffer's self-bias moves until {settle * 1e9:.2f} ns, after the hold of "
+                         f"{hold * 1e9:.2f} ns")
+    clock_edges = rising_edges(time, ph0, level, "ph0")
+    output_edges = rising_edges(time, div_out, level, "div_out")
+    output_edges = output_edges[output_edges > hold]
+    middles = (output_edges[:-1] + output_edges[1:]) / 2
+    codes = [sum(int(np.interp(middle, time, bit) > level) << index for index, bit in enumerate(bits))
+             for middle in middles]
+    return held_code_miscounts(clock_edges, output_edges, codes)
 
-    def read(folder):
-        time, ph0, div_out, *bits = spice.read_table(folder / "waves.txt", 2 + LEVEL_BITS)
-        level = corner.vdd / 2
-        clock_edges = rising_edges(time, ph0, level, "ph0")
-        output_edges = rising_edges(time, div_out, level, "div_out")
-        middles = (output_edges[:-1] + output_edges[1:]) / 2
-        reads = [sum(int(np.interp(middle, time, bit) > level) << index for index, bit in enumerate(bits))
-                 for middle in middles]
-        return [clock_edges.tolist(), output_edges.tolist(), reads]
 
-    for kick in (0.05, 0.02, 0.08):
-        try:
-            clock_edges, output_edges, reads = spice.run_kept(
-                "divider.ring_counts", corner, RING_BENCH.read_text(), Path(folder), read,
-                params=dict(params, kick=kick), stop=stop)
-            break
-        except spice.SimulationError as error:
-            if "op failed" not in str(error) or kick == 0.08:
-                raise
-    return held_code_miscounts(clock_edges, output_edges, reads, codes)
+def buffer_counts(corner, folder, drive, hold=HOLD, step=BUFFER_STEP):
+    """(miscounts, judged (count, code) pairs) of the divider behind one phase buffer.
+
+    drive is the ring's drive at one setting, as rxpll.buffer.ring_figures
+    gives it.
+    """
+    for name in ("ring_ghz", "ring_swing_v", "ring_vcm_v", "ring_edge_ps", "source_ohm"):
+        value = drive.get(name)
+        if not isinstance(value, (int, float)) or not np.isfinite(value) or value <= 0:
+            raise ValueError(f"the drive's {name} is not a positive number")
+    hz = drive["ring_ghz"] * 1e9
+    if drive["ring_edge_ps"] * 1e-12 >= 0.5 / hz:
+        raise ValueError("the drive's edge is longer than half a period")
+    stop = buffer_run_length(hz, hold)
+    params = dict(freq=hz, swing=drive["ring_swing_v"], vcm_ring=drive["ring_vcm_v"],
+                  edge=drive["ring_edge_ps"] * 1e-12, rsource=drive["source_ohm"], hold=hold, step=step, tstop=stop)
+    folder = Path(folder)
+    spice.run(corner, BUFFER_BENCH.read_text(), folder, params=params, stop=stop)
+    time, *columns = spice.read_table(folder / "waves.txt", 2 + LEVEL_BITS + 2)
+    kept = spice.new_times(time)
+    return buffer_judgement([time[kept]] + [column[kept] for column in columns], corner.vdd / 2, hz, hold)
 
 
 # -----------------------------------------------------------------------------

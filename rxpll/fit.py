@@ -9,15 +9,16 @@ import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from rxpll import plant, pump, ring, spice
+from rxpll import buffer, plant, pump, ring, spice
 from rxpll.ring import MeasurementError
 from rxpll.ring_hold import check_temperature
 
-RING_BENCH = spice.ROOT / "benches" / "divider_ring.sp"
+RING_BENCH = spice.ROOT / "benches" / "ring_steps.sp"
 DC_BENCH = spice.ROOT / "benches" / "pump_dc.sp"
 FILTER = spice.CIRCUITS / "filter.sp"
 
@@ -45,9 +46,8 @@ EDGE_TUNES = (-0.2, 0.0, 0.2)
 HELD_TUNES = (-0.1, 0.0, 0.1)
 
 # A band that a search keeps is measured at fixed tunes, not at the presets,
-# so that its runs do not depend on the pump and its taps and are read back
-# from build/cache after a change there.  The presets (about ±0.09 V) are
-# read off the curve within 10 mV of a measured point.
+# so that its runs need not wait for the pump's DC run. The presets (about
+# ±0.09 V) are read off the curve within 10 mV of a measured point.
 CURVE_TUNES = (-0.2, -0.1, 0.0, 0.1, 0.2)
 
 # The band map between measured bands is trusted to this share of the
@@ -80,34 +80,61 @@ def sweep_schedule(band, tunes, hz=None):
     return starts, stop, windows
 
 
-def sweep(condition, band, tunes, folder, hz=None):
-    """{tune: Hz} at ph0 for one band, all tune levels in one run; hz is the expected mid-scale."""
+@dataclass
+class Steps:
+    """One run of tune levels: each level's window and the columns time, ph0, p0, p4 and ring current."""
+    tunes: list
+    windows: list
+    table: list
+
+    def hz(self):
+        """{tune: Hz} at ph0, each level timed over its own window."""
+        time, ph0 = self.table[0], self.table[1]
+        found = {}
+        for tune, (begin, end) in zip(self.tunes, self.windows):
+            inside = (time >= begin) & (time <= end)
+            found[tune] = ring.frequency(time[inside], ph0[inside], min_periods=PERIODS - 1)
+        return found
+
+    def drive(self, tune):
+        """The ring's drive of a phase buffer at one level (rxpll.buffer.ring_figures of p0 and p4)."""
+        if tune not in self.tunes:
+            raise MeasurementError(f"the run holds no tune level of {tune:+.3f} V")
+        begin, end = self.windows[self.tunes.index(tune)]
+        time, _, node_p, node_n, current = self.table
+        inside = (time >= begin) & (time <= end)
+        ring_ma = 1e3 * buffer.average(time[inside], current[inside])
+        return buffer.ring_figures(time[inside], node_p[inside], node_n[inside], ring_ma, start=begin)
+
+
+def steps(condition, band, tunes, folder, hz=None):
+    """Steps of one band, all tune levels in one run; hz is the expected mid-scale."""
     tunes = list(tunes)
     starts, stop, windows = sweep_schedule(band, tunes, hz)
-    params = dict(band=band, tstop=stop, step=STEP, counting=0)
+    params = dict(band=band, tstop=stop, step=STEP)
     for index in range(SLOTS):
         params[f"tune{index}"] = tunes[min(index, len(tunes) - 1)]
         if index:
             params[f"at{index}"] = starts[index] if index < len(tunes) else stop + index * 1e-9
-    def read(folder):
-        if hasattr(condition, "temp"):
-            check_temperature(folder, condition.temp)
-        time, ph0, _ = spice.read_table(folder / "waves.txt", 2)
-        found = []
-        for tune, (begin, end) in zip(tunes, windows):
-            inside = (time >= begin) & (time <= end)
-            found.append([tune, ring.frequency(time[inside], ph0[inside], min_periods=PERIODS - 1)])
-        return found
 
+    folder = Path(folder)
     for kick in ring.KICKS:
         try:
-            found = spice.run_kept("fit.sweep", condition, RING_BENCH.read_text(), Path(folder), read,
-                                   params=dict(params, kick=kick), stop=stop)
+            spice.run(condition, RING_BENCH.read_text(), folder, params=dict(params, kick=kick), stop=stop)
             break
         except spice.SimulationError as error:
             if "op failed" not in str(error) or kick == ring.KICKS[-1]:
                 raise
-    return {tune: hz for tune, hz in found}
+    if hasattr(condition, "temp"):
+        check_temperature(folder, condition.temp)
+    time, *columns = spice.read_table(folder / "waves.txt", 4)
+    kept = spice.new_times(time)
+    return Steps(tunes, windows, [time[kept]] + [column[kept] for column in columns])
+
+
+def sweep(condition, band, tunes, folder, hz=None):
+    """{tune: Hz} at ph0 for one band, all tune levels in one run; hz is the expected mid-scale."""
+    return steps(condition, band, tunes, folder, hz).hz()
 
 
 # -----------------------------------------------------------------------------
@@ -325,7 +352,7 @@ def plant_record(corner, folder, pool, n_values=N_VALUES, offset=True, log=print
     """The plant record of rxpll.plant for this corner, measured in folder.
 
     Independent runs go side by side in pool (an executor), and probed, if
-    given, is called with the probe curves as soon as they are measured.
+    given, is called with the probe runs ({band: Steps}) as soon as they end.
     """
     folder = Path(folder)
     dc = pool.submit(pump_dc, corner, folder / "dc")
@@ -333,13 +360,13 @@ def plant_record(corner, folder, pool, n_values=N_VALUES, offset=True, log=print
     passives = filter_values(corner.netlist_text(), corner.header_text())
 
     curves, mids = {}, {}
-    probes = run_all(pool, [(sweep, (corner, band, EDGE_TUNES, folder / f"probe{band:02d}"))
-                            for band in PROBE_BANDS])
-    for band, points in zip(PROBE_BANDS, probes):
-        curves[band] = sorted(points.items())
+    probes = dict(zip(PROBE_BANDS, run_all(pool, [(steps, (corner, band, EDGE_TUNES, folder / f"probe{band:02d}"))
+                                                  for band in PROBE_BANDS])))
+    for band, run in probes.items():
+        curves[band] = sorted(run.hz().items())
         mids[band] = dict(curves[band])[0.0]
     if probed:
-        probed({band: dict(curves[band]) for band in PROBE_BANDS})
+        probed(probes)
 
     def full(bands):
         mapped = band_map(mids)

@@ -2,19 +2,15 @@
 # spice.py: ngspice runs at one corner, in their own folders
 # =============================================================================
 
-import hashlib
-import json
 import os
 import re
 import resource
 import subprocess
-import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
-CACHE = ROOT / "build" / "cache"
 PARENTS = ("ring.sp", "divider.sp", "pll_core.sp")
 
 # -----------------------------------------------------------------------------
@@ -190,109 +186,3 @@ def new_times(time):
     """
     import numpy as np
     return np.concatenate(([True], np.diff(time) != 0))
-
-
-# -----------------------------------------------------------------------------
-# Results kept by deck
-# -----------------------------------------------------------------------------
-# A deck gives the same result as long as its own lines, the cells that it
-# uses, the files that it includes, the simulator and the code that reads
-# its output stay the same.  Results that a bench reads from such runs are
-# kept in build/cache under a hash of all of these, so a repeated run (the
-# same bench again, or with a change in a cell that the deck does not use)
-# reads them back.
-
-SUBCKT = re.compile(r"(?ims)^\s*\.subckt\s+(\S+)\b.*?^\s*\.ends\b[^\n]*\n?")
-INCLUDE = re.compile(r"(?im)^\s*(?:\.include|\.inc|\.lib|osdi)\s+(\S+)")
-
-
-def _statements(text):
-    """Lines with their '+' continuations joined."""
-    lines = []
-    for line in text.split("\n"):
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return "\n".join(lines)
-
-
-def _instances(text):
-    names = set()
-    for line in text.split("\n"):
-        fields = line.split("$")[0].split()
-        if fields and fields[0][0] in "xX":
-            plain = [field for field in fields[1:] if "=" not in field]
-            if plain:
-                names.add(plain[-1].lower())
-    return names
-
-
-def cells_in_use(text):
-    """A deck's text with only the subcircuits that its instances reach."""
-    text = _statements(text)
-    cells = {match.group(1).lower(): match.group(0) for match in SUBCKT.finditer(text)}
-    top = SUBCKT.sub("", text)
-    wanted, queue = set(), sorted(_instances(top))
-    while queue:
-        name = queue.pop()
-        if name in cells and name not in wanted:
-            wanted.add(name)
-            queue.extend(sorted(_instances(cells[name])))
-    return top + "".join(cells[name] for name in sorted(wanted))
-
-
-_SIMULATOR = []
-KEPT = {"run": 0, "read back": 0}
-_KEPT_LOCK = threading.Lock()
-
-
-def simulator_version():
-    if not _SIMULATOR:
-        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
-        _SIMULATOR.append(done.stdout + done.stderr)
-    return _SIMULATOR[0]
-
-
-def deck_key(tag, text, init):
-    """Hash of a deck's cells in use, its included files, its simulator and the code that reads it."""
-    digest = hashlib.sha256()
-    for part in (tag, cells_in_use(text), init, simulator_version()):
-        digest.update(part.encode())
-    for path in sorted(Path(__file__).parent.glob("*.py")):
-        digest.update(hashlib.sha256(path.read_bytes()).hexdigest().encode())
-    for name in sorted(set(INCLUDE.findall(text + "\n" + init))):
-        path = Path(name)
-        if not path.is_file():
-            raise SimulationError(f"the deck includes {name}, which is missing")
-        digest.update(hashlib.sha256(path.read_bytes()).hexdigest().encode())
-    return digest.hexdigest()
-
-
-def run_kept(tag, corner, body, folder, read, params=None, stop=None):
-    """read(folder) after a run of the deck, or the result kept from an earlier run of the same deck.
-
-    The result must be plain JSON (lists, numbers, strings).  A kept result
-    that cannot be read is run again.
-    """
-    text = deck(corner, body, params)
-    key = deck_key(tag, text, SPICEINIT.format(root=os.environ["PDK_ROOT"]))
-    path = CACHE / f"{key}.json"
-    if path.is_file():
-        try:
-            result = json.loads(path.read_text())["result"]
-            with _KEPT_LOCK:
-                KEPT["read back"] += 1
-            return result
-        except (json.JSONDecodeError, KeyError, TypeError):
-            pass
-    run(corner, body, folder, params=params, stop=stop)
-    with _KEPT_LOCK:
-        KEPT["run"] += 1
-    result = read(Path(folder))
-    CACHE.mkdir(parents=True, exist_ok=True)
-    partial = path.with_suffix(f".{os.getpid()}.{id(result)}.part")
-    partial.write_text(json.dumps({"tag": tag, "folder": str(folder), "result": result}))
-    partial.replace(path)
-    return result
-

@@ -214,3 +214,30 @@ def test_held_rows_at_both_ends_with_a_failed_calibration_kept(monkeypatch, tmp_
     assert held[125.0, 16]["tune_v"] > 0 > held[-40.0, 16]["tune_v"]
     assert held[125.0, 16]["kvco_hz_per_v"] == pytest.approx(0.98 * 4e9 * 0.5, rel=1e-6)
     assert 1e6 < held[-40.0, 13]["bandwidth_hz"] < 50e6
+
+
+# -----------------------------------------------------------------------------
+# Divider counts
+# -----------------------------------------------------------------------------
+
+DRIVE = {"ring_ghz": 2.18, "ring_swing_v": 0.578, "ring_vcm_v": 0.527, "ring_edge_ps": 169.0, "source_ohm": 415.0}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_divider_counts_add_both_settings_in_either_order(order, capsys):
+    parts = [(31, -0.2, DRIVE, 0, [(14, 14), (13, 13)]), (0, 0.2, DRIVE, 2, [(15, 14), (12, 13)])]
+    assert blocks.divider_counts(parts[::order]) == 2
+    printed = capsys.readouterr().out
+    assert "band 31 at -0.2 V (2.180 GHz" in printed and "15/14 12/13" in printed
+
+
+def test_divider_part_passes_the_drive_of_its_setting(monkeypatch, tmp_path):
+    calls = []
+
+    def buffer_counts(corner, folder, drive):
+        calls.append((folder, drive))
+        return 1, [(15, 14)]
+
+    monkeypatch.setattr(blocks.divider, "buffer_counts", buffer_counts)
+    assert blocks.divider_part(None, 31, -0.2, DRIVE, tmp_path) == (31, -0.2, DRIVE, 1, [(15, 14)])
+    assert calls == [(tmp_path / "band31_tune-0.2", DRIVE)]

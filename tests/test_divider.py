@@ -231,7 +231,7 @@ def test_max_frequency_without_a_failure(monkeypatch, tmp_path):
 
 
 # -----------------------------------------------------------------------------
-# Counts on the ring, two periods a code
+# Counts with each code held for two periods
 # -----------------------------------------------------------------------------
 
 def edge_train(counts, period=0.25e-9, start=1e-9):
@@ -293,25 +293,7 @@ def test_held_garbled_input_fails():
         divider.held_code_miscounts(clock[::-1], output, codes)
 
 
-def test_run_holds_start_and_two_periods_of_every_code_with_room():
-    hz = 3e9
-    periods = (divider.ring_run_length(hz) - divider.RING_START) * hz
-    assert 2 * sum(divider.CODES) + 7 < periods < 2.3 * sum(divider.CODES)
-
-
-def test_runs_judge_every_code_once_at_each_setting():
-    settings = {(band, tune) for band, tune, _, _ in divider.RING_RUNS}
-    assert settings == {(31, -0.2), (0, 0.2)}
-    for setting in settings:
-        judged = [code for band, tune, _, codes in divider.RING_RUNS if (band, tune) == setting for code in codes]
-        assert sorted(judged) == list(divider.CODES)
-    for _, _, first, codes in divider.RING_RUNS:
-        # the register steps from its start state, so the first judged code follows it
-        if codes != divider.CODES:
-            assert codes[0] == divider.CODES[(first + 1) % len(divider.CODES)]
-
-
-def test_part_from_state_four_known_train():
+def test_held_counts_from_a_later_start_known_train():
     codes = [17] + [code for code in (18, 19, 13) for _ in range(2)]
     counts = [17] + [count if index % 2 else 21 for index, count in enumerate(codes[1:])]
     clock, output = edge_train(counts)
@@ -321,9 +303,147 @@ def test_part_from_state_four_known_train():
     assert divider.held_code_miscounts(clock, output[:-2], codes[:-2], (18, 19, 13))[0] == 1
 
 
-def test_part_run_is_shorter_and_holds_its_codes():
+# -----------------------------------------------------------------------------
+# Counts through a phase buffer
+# -----------------------------------------------------------------------------
+
+HOLD = 3e-9
+CLOCK_PERIOD = 0.25e-9
+STEP = 2e-12
+
+
+def register_table(before=13, swallow=None, bias_tau=(0.2e-9, 0.2e-9), stuck=None):
+    """Columns of the divider bench: N = 13 until HOLD, then 14 to 19 and 13, each code for two periods.
+
+    before is the count of the periods that start before HOLD, swallow the
+    index of a period that loses one clock edge, bias_tau the time constant
+    of each self-bias node, and stuck a code that the register never leaves.
+    """
+    periods = []
+    start = 0.0
+    while start <= HOLD:
+        periods.append([before, 13])
+        start += before * CLOCK_PERIOD
+    periods.append([13, 13])
+    for code in (14, 15, 16, 17, 18, 19, 13):
+        periods += [[21, code], [code, code]]
+    if stuck is not None:
+        periods = [[count, stuck] if index >= len(periods) - 14 else [count, code]
+                   for index, (count, code) in enumerate(periods)]
+    counts = [count for count, _ in periods]
+    total = sum(counts) + 2
+    time = np.arange(0.0, total * CLOCK_PERIOD + 0.5e-9, STEP)
+    clock = square(time, CLOCK_PERIOD, CLOCK_PERIOD / 2, 10e-12)
+    if swallow is not None:
+        # hold one clock pulse of that period low
+        edges = np.concatenate(([0], np.cumsum(counts)))
+        first = 10e-12 + (edges[swallow] + 3) * CLOCK_PERIOD
+        clock[(time >= first - 5e-12) & (time < first + CLOCK_PERIOD / 2 + 5e-12)] = 0.0
+    output_edges = 80e-12 + CLOCK_PERIOD * np.concatenate(([0], np.cumsum(counts)))
+    div_out = np.zeros_like(time)
+    for edge in output_edges:
+        div_out = np.maximum(div_out, square(time, 1.0, CLOCK_PERIOD, edge) * (time < edge + CLOCK_PERIOD + 10e-12))
+    bits = [np.zeros_like(time) for _ in range(divider.LEVEL_BITS)]
+    for index, (_, code) in enumerate(periods):
+        inside = time >= output_edges[index] + 30e-12
+        for bit in range(divider.LEVEL_BITS):
+            bits[bit][inside] = VDD * (code >> bit & 1)
+    bias = [LEVEL + 0.05 * np.exp(-time / tau) for tau in bias_tau]
+    return [time, clock, div_out, *bits, *bias]
+
+
+def test_buffer_judgement_known_register():
+    wrong, judged = divider.buffer_judgement(register_table(), LEVEL, 1 / CLOCK_PERIOD, HOLD)
+    assert wrong == 0
+    assert judged == [(code, code) for code in (14, 15, 16, 17, 18, 19, 13)]
+
+
+def test_buffer_judgement_skips_periods_before_the_hold():
+    wrong, judged = divider.buffer_judgement(register_table(before=11), LEVEL, 1 / CLOCK_PERIOD, HOLD)
+    assert wrong == 0 and len(judged) == 7
+
+
+def test_buffer_judgement_finds_a_swallowed_clock_edge():
+    table = register_table()
+    last = len(divider.rising_edges(table[0], table[2], LEVEL)) - 2
+    wrong, judged = divider.buffer_judgement(register_table(swallow=last), LEVEL, 1 / CLOCK_PERIOD, HOLD)
+    assert wrong == 1
+    assert judged[-1] == (12, 13)
+
+
+def test_buffer_judgement_counts_a_stuck_register_as_missing_codes():
+    wrong, judged = divider.buffer_judgement(register_table(stuck=16), LEVEL, 1 / CLOCK_PERIOD, HOLD)
+    assert {code for _, code in judged} == {16}
+    assert wrong >= 6
+
+
+@pytest.mark.parametrize("bias_tau", [(2e-9, 0.2e-9), (0.2e-9, 2e-9)])
+def test_buffer_judgement_fails_when_either_self_bias_moves_after_the_hold(bias_tau):
+    with pytest.raises(ValueError, match="self-bias"):
+        divider.buffer_judgement(register_table(bias_tau=bias_tau), LEVEL, 1 / CLOCK_PERIOD, HOLD)
+
+
+def test_buffer_judgement_garbled_table_fails():
+    table = register_table()
+    with pytest.raises(ValueError, match="columns"):
+        divider.buffer_judgement(table[:-1], LEVEL, 1 / CLOCK_PERIOD, HOLD)
+    table[2][1000] = np.nan
+    with pytest.raises(ValueError):
+        divider.buffer_judgement(table, LEVEL, 1 / CLOCK_PERIOD, HOLD)
+
+
+def test_buffer_run_holds_the_first_step_and_two_periods_of_every_code():
     hz = 3e9
-    whole = divider.ring_run_length(hz) - divider.RING_START
-    for _, _, _, codes in divider.RING_RUNS[:2]:
-        periods = (divider.ring_run_length(hz, codes) - divider.RING_START) * hz
-        assert 2 * sum(codes) + 7 < periods < 0.65 * whole * hz
+    periods = (divider.buffer_run_length(hz, HOLD) - HOLD) * hz
+    assert 2 * 13 + 2 * sum(divider.CODES) + 7 < periods < 2.3 * (13 + sum(divider.CODES))
+
+
+def test_settings_are_the_ring_extremes_that_the_probes_run():
+    from rxpll import fit, ring
+    assert set(divider.SETTINGS) == {(ring.BANDS - 1, -ring.TUNE_SPAN), (0, ring.TUNE_SPAN)}
+    for band, tune in divider.SETTINGS:
+        assert band in fit.PROBE_BANDS and tune in fit.EDGE_TUNES
+
+
+DRIVE = {"ring_ghz": 4.0, "ring_swing_v": 0.57, "ring_vcm_v": 0.53, "ring_edge_ps": 60.0, "source_ohm": 410.0}
+
+
+def test_buffer_counts_pass_the_drive_and_read_the_bench(monkeypatch, tmp_path):
+    from rxpll import spice
+
+    class Corner:
+        vdd = VDD
+
+    table = register_table()
+    runs = []
+
+    def run(corner, body, folder, params=None, stop=None):
+        runs.append(params)
+        # wrdata writes a time column before each vector
+        columns = [column for signal in table[1:] for column in (table[0], signal)]
+        np.savetxt(folder / "waves.txt", np.column_stack(columns))
+        return {}
+
+    monkeypatch.setattr(spice, "run", run)
+    (tmp_path / "run").mkdir()
+    wrong, judged = divider.buffer_counts(Corner(), tmp_path / "run", DRIVE, hold=HOLD)
+    assert wrong == 0 and len(judged) == 7
+    params = runs[0]
+    assert params["freq"] == pytest.approx(4e9)
+    assert params["edge"] == pytest.approx(60e-12)
+    assert (params["swing"], params["vcm_ring"], params["rsource"], params["hold"]) == (0.57, 0.53, 410.0, HOLD)
+    assert params["tstop"] == pytest.approx(divider.buffer_run_length(4e9, HOLD))
+
+
+@pytest.mark.parametrize("name, value", [("ring_ghz", None), ("ring_swing_v", -0.5), ("source_ohm", np.nan),
+                                         ("ring_edge_ps", 200.0)])
+def test_buffer_counts_bad_drive_fails_before_a_run(monkeypatch, tmp_path, name, value):
+    from rxpll import spice
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: pytest.fail("a run was started"))
+    drive = dict(DRIVE)
+    if value is None:
+        del drive[name]
+    else:
+        drive[name] = value
+    with pytest.raises(ValueError):
+        divider.buffer_counts(None, tmp_path, drive)

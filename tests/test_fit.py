@@ -114,6 +114,65 @@ def test_sweep_windows_follow_each_level():
 
 
 # -----------------------------------------------------------------------------
+# Frequency and drive of each tune level
+# -----------------------------------------------------------------------------
+
+LEVELS = (
+    # tune  Hz      node amplitude (V)
+    (-0.2,  2.0e9,  0.12),
+    (0.2,   5.0e9,  0.16),
+)
+VCM = 0.52
+RING_A = 0.4e-3
+
+
+def level_run():
+    """A run of two levels, each a sine pair about VCM, and ph0 a sine at the level's frequency."""
+    windows = [(0.0, 4e-9), (4e-9, 8e-9)]
+    time = np.arange(0.0, 8e-9, 0.5e-12)
+    phase = np.zeros_like(time)
+    amplitude = np.zeros_like(time)
+    for (_, hz, swing), (begin, end) in zip(LEVELS, windows):
+        inside = (time >= begin) & (time < end)
+        phase[inside] = 2 * np.pi * hz * (time[inside] - begin)
+        amplitude[inside] = swing
+    node_p = VCM + amplitude * np.sin(phase)
+    node_n = VCM - amplitude * np.sin(phase)
+    ph0 = 0.35 + 0.35 * np.sin(phase)
+    current = np.full_like(time, RING_A)
+    return fit.Steps([tune for tune, _, _ in LEVELS], windows, [time, ph0, node_p, node_n, current])
+
+
+def test_steps_give_each_level_its_own_frequency():
+    found = level_run().hz()
+    for tune, hz, _ in LEVELS:
+        assert found[tune] == pytest.approx(hz, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_steps_drive_reads_each_level_in_its_own_window(order):
+    run = level_run()
+    for tune, hz, swing in LEVELS[::order]:
+        drive = run.drive(tune)
+        assert drive["ring_ghz"] == pytest.approx(hz / 1e9, rel=1e-3)
+        assert drive["ring_swing_v"] == pytest.approx(4 * swing, rel=1e-3)
+        assert drive["ring_vcm_v"] == pytest.approx(VCM, abs=2e-3)
+        # a sine's 20-80% time over 0.6, as a linear edge from 0 to 100%
+        expected = 2 * math.asin(0.6) / (2 * math.pi * hz) / 0.6
+        assert drive["ring_edge_ps"] == pytest.approx(expected * 1e12, rel=0.02)
+        assert drive["source_ohm"] == pytest.approx(2 * swing / (RING_A / 4), rel=1e-3)
+
+
+def test_steps_drive_of_a_missing_level_or_garbled_run_fails():
+    run = level_run()
+    with pytest.raises(MeasurementError):
+        run.drive(0.0)
+    run.table[2][3000] = math.nan
+    with pytest.raises(ValueError):
+        run.drive(-0.2)
+
+
+# -----------------------------------------------------------------------------
 # Band map and search
 # -----------------------------------------------------------------------------
 
@@ -200,12 +259,23 @@ def stand_in_sweep(condition, band, tunes, folder, hz=None):
     return {tune: mid * (1 + tune) for tune in tunes}
 
 
+class StandInSteps:
+    def __init__(self, condition, band, tunes, folder, hz=None):
+        self.band, self.points = band, stand_in_sweep(condition, band, tunes, folder, hz)
+
+    def hz(self):
+        return dict(self.points)
+
+    def drive(self, tune):
+        return {"ring_ghz": self.points[tune] / 1e9}
+
+
 def test_plant_record_from_stand_in_runs(monkeypatch, tmp_path):
     from concurrent.futures import ThreadPoolExecutor
     from rxpll import plant
 
     swept = []
-    monkeypatch.setattr(fit, "sweep", lambda *args: swept.append(args[1]) or stand_in_sweep(*args))
+    monkeypatch.setattr(fit, "steps", lambda *args: swept.append(args[1]) or StandInSteps(*args))
     monkeypatch.setattr(fit, "pump_dc", lambda corner, folder: ([(16 + code) * 1e-6 for code in range(32)],
                                                                 {"low": -0.09, "mid": 0.0, "high": 0.09}))
     probed = []
@@ -214,7 +284,8 @@ def test_plant_record_from_stand_in_runs(monkeypatch, tmp_path):
                                   probed=probed.append)
     model = plant.Plant(record)
     assert probed and set(probed[0]) == set(fit.PROBE_BANDS)
-    assert probed[0][31][-0.2] == pytest.approx(stand_in_sweep(None, 31, [-0.2], None)[-0.2])
+    slowest = stand_in_sweep(None, 31, [-0.2], None)[-0.2]
+    assert probed[0][31].drive(-0.2)["ring_ghz"] == pytest.approx(slowest / 1e9)
     assert record["static_offset_s"] == 0.0
     assert record["filter"] == {"r_ohm": 9e3, "c1_f": pytest.approx(8.5e-12), "c2_f": pytest.approx(0.35e-12)}
     for n in fit.N_VALUES:

@@ -45,82 +45,8 @@ def test_unknown_name_fails(name):
 
 
 # -----------------------------------------------------------------------------
-# Results kept by deck
+# Time points and CPU time
 # -----------------------------------------------------------------------------
-
-NETLIST = """.subckt leaf a b
-r1 a b 1k
-.ends leaf
-.subckt middle a b
-xl a b leaf
-.ends middle
-.subckt spare a b
-r1 a b 2k
-.ends spare
-"""
-
-DECK = """test deck
-x1 n1 0
-+ middle
-v1 n1 0 1
-.end
-"""
-
-
-class FakeCorner:
-    def __init__(self, netlist=NETLIST):
-        self.netlist = netlist
-
-    def header_text(self):
-        return ".param vdd=0.7\n"
-
-    def netlist_text(self):
-        return self.netlist
-
-
-def key_of(corner, tag="test", body=DECK, params=None):
-    return spice.deck_key(tag, spice.deck(corner, body, params), "")
-
-
-def test_cells_in_use_follow_instances_through_levels():
-    text = spice.cells_in_use(spice.deck(FakeCorner(), DECK))
-    assert ".subckt middle" in text and ".subckt leaf" in text
-    assert ".subckt spare" not in text
-
-
-def test_key_follows_used_cells_and_parameters_only():
-    base = key_of(FakeCorner())
-    assert key_of(FakeCorner(NETLIST.replace("2k", "3k"))) == base
-    assert key_of(FakeCorner(NETLIST.replace("1k", "3k"))) != base
-    assert key_of(FakeCorner(), params={"band": 3}) != base
-    assert key_of(FakeCorner(), tag="other") != base
-
-
-def test_missing_include_fails():
-    with pytest.raises(spice.SimulationError):
-        spice.deck_key("test", ".include /nonexistent/nokit.pm\n" + DECK, "")
-
-
-def test_kept_result_is_read_back_and_a_garbled_one_is_run_again(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "CACHE", tmp_path / "cache")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    monkeypatch.setattr(spice, "SPICEINIT", "set num_threads=1\n")
-    runs = []
-    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: runs.append(args))
-
-    def read(folder):
-        return [len(runs), 2.5]
-
-    first = spice.run_kept("test", FakeCorner(), DECK, tmp_path / "a", read)
-    again = spice.run_kept("test", FakeCorner(), DECK, tmp_path / "b", read)
-    assert first == again == [1, 2.5]
-    assert len(runs) == 1
-
-    kept = next((tmp_path / "cache").glob("*.json"))
-    kept.write_text("{not json")
-    assert spice.run_kept("test", FakeCorner(), DECK, tmp_path / "c", read) == [2, 2.5]
-    assert len(runs) == 2
-
 
 def test_new_times_drop_a_repeated_point_only():
     import numpy as np
