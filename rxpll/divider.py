@@ -163,6 +163,9 @@ def max_frequency(corner, folder, start, code=SEARCH_CODE):
 # 1 a period later), so each code is judged on its second period, the first
 # whose code is the same as the period before. Only periods that start after
 # HOLD are judged, and a run whose buffer self-bias still moves at HOLD fails.
+# A 3 ps step cap took 35% off the slowest setting at tt and moved div_out by
+# 0.35 ps at most, but stopped with a time step too small at 0.55 ns at ff's
+# slowest setting, so the runs keep 2 ps.
 
 BUFFER_BENCH     = spice.ROOT / "benches" / "divider_buffer.sp"
 HOLD             = buffer.SETTLE_LIMIT
