@@ -18,7 +18,7 @@ from rxpll.ring_hold import Condition
 N_VALUES = fit.N_VALUES
 CLAMP = (0, 31)
 COLD, HOT = -40.0, 125.0
-WORKERS = 4
+WORKERS = 2
 
 
 def held_temperatures(temp):
