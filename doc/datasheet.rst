@@ -194,17 +194,17 @@ pushing is 1.05 to 1.69 GHz/V at a fixed band (ring bench deck, commit
 --------
 
 The bias mixes over temperature are given in the following table, from the
-bias bench (`python3 -m rxpll.bias CORNER`, a steady copy of the bias swept
-over temperature at the corner's process, supply and passives, commit
-45348f4). The ring mix is read into the bench's own load, which reads 3 to 6%
-above the ring's diode.
+bias bench (`python3 -m rxpll.bias --corner CORNER`, a steady copy of the
+bias swept over temperature at the corner's process, supply and passives,
+read into the consumers' own input diodes, commit dc7d27e, schematic). The
+bias starts from a 1 µs supply ramp in 3.0, 3.6 and 2.1 ns at tt, ss and ff.
 
 ======  ====================================  =======  ====================================  =======  =========
 Corner  Ring mix at -40, 25, 125 °C (µA)      Change   Flat mix at -40, 25, 125 °C (µA)      Change   Taps (mV)
 ======  ====================================  =======  ====================================  =======  =========
-tt      10.23, 9.32, 7.48                     -29.4%   9.13, 9.21, 9.20                      +0.8%    45.1, 47.4
-ss      9.01, 8.30, 6.84                      -26.2%   7.98, 8.11, 8.16                      +2.2%    46.0, 48.6
-ff      11.92, 10.78, 8.52                    -31.5%   10.74, 10.80, 10.73                   -0.1%    44.4, 47.0
+tt      10.51, 9.572, 7.683                   -29.5%   9.127, 9.213, 9.199                   +0.8%    45.1, 47.4
+ss      9.273, 8.550, 7.044                   -26.1%   7.982, 8.106, 8.162                   +2.2%    46.0, 48.6
+ff      12.25, 11.08, 8.742                   -31.7%   10.74, 10.80, 10.73                   -0.1%    44.4, 47.0
 ======  ====================================  =======  ====================================  =======  =========
 
 
