@@ -175,6 +175,16 @@ bench took 30.5 to 35.5 minutes a corner and the lock bench 33.2 to 36.6,
 both under a load of up to about 30 ngspice processes on 8 cores, and the lock
 bench at ff, started at 5.7 minutes, ended the run.
 
+A result kept between runs hid the pump fault's real cost and let a bench
+report what it had not simulated, so the store under build/cache is gone,
+and every run of the bench, a planted fault's too, simulates all that it
+reports. No deck is asked for twice within one run (35 decks at tt), so
+nothing is reused in memory either. Most of the bench's cost was the divider
+counted on a running ring, which is now counted behind one phase buffer
+(section 6.7). With two ngspice runs at a time the bench took 939, 735 and
+818 CPU-seconds and 8.4, 6.5 and 7.3 minutes at tt, ss and ff, against 47 to
+54 CPU-minutes a corner before (26f8da8, outside signoff, schematic).
+
 3. Phase buffer
 ===============
 
@@ -657,6 +667,30 @@ bind at the slowest setting (a 15 ns run at tt took 162 s at 2 ps and
 at both settings, with or without more capacitance on the band code's nodes
 or more iterations a step. The band switches' on-resistance times their
 capacitor is about 2 ps, so the divider runs keep the 2 ps cap.
+
+Behind the phase buffer (section 6.7) a 3 ps cap took 35% off the slowest
+setting at tt with the same counts, but stopped with a time step too small
+0.55 ns into ff's slowest setting, so those runs keep 2 ps too.
+
+6.7 Divider counted on a running ring
+-------------------------------------
+
+The divider was counted on ph0 of a running ring at the slowest setting
+(band 31, -0.2 V) and the fastest (band 0, +0.2 V), over half of the blocks
+bench's CPU. It is now counted behind one phase buffer with its lane loads,
+the divider on ph0 and a div_load dummy on ph4. The buffer is driven through
+the ring stage's output resistance by a source with the ring's frequency,
+swing, mean and edge at that setting, read from the fit's own probe runs at
+the same corner. The source starts at the ring's mean, so the operating
+point charges the coupling capacitors as the ring's own does. The register
+holds N = 13 for 11 ns and then steps through N = 14 to 19 and 13, two
+divider periods a code, and each code is judged on its second period. A run
+whose self-bias still moves after the hold fails. The self-bias settled to
+2 mV within 2.3 ns at tt, ss and ff. At tt both benches judged the same
+pairs with no miscount, and the clock at the divider input agreed (8.6 ps
+edges, 49.9% duty, div_out 26.6 ps after ph0 at the slowest setting). The
+ring-driven counts took 850 CPU-seconds and the buffer-driven counts 430
+(tt, 54c77a9 against 3e53daf, outside signoff, schematic).
 
 7. Lock bench
 =============
