@@ -305,3 +305,85 @@ and with short numpy sums, without simulation.
        make target, and a ceiling of 350 CPU-minutes and 45 minutes on
        8 cores.
      - CI time of each landing.
+
+5. Review of the calibration landing
+====================================
+
+The calibration logic, the re-biased ring, the tune V-to-I and the benches
+were reviewed once more after they landed. CI was rerun on a clean clone, the
+loop was recomputed with an independent model, the ring was started from a
+supply ramp outside the project's benches, the ten-cycle transistor run was
+read cycle by cycle, and the pump, lock and logic benches were run at two
+crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-28
+     - serious
+     - The blocks bench kept its ring and divider results between runs, so
+       the planted pump fault read 84 runs back instead of rerunning its
+       bench, and the CI time hid the fault's real cost.
+     - No result is kept between runs. The pump fault is aimed at an own row
+       of the short pump bench, and the circuit fault that moves a model row
+       is a ring or buffer fault aimed at the jitter row.
+     - CI time of each landing, the pump fault (row pump_cmfb_error). The ring or
+       buffer fault is pending with the noise bench.
+   * - DR-29
+     - serious
+     - Over half of the blocks bench was the divider counted on a running
+       ring, and CI had no room left for the mismatch and noise benches.
+     - The divider is counted through one phase buffer with its lane and
+       divider loads, driven at the ring's measured swing, mean and edge at
+       its slowest and fastest setting.
+     - Row divider_counts (blocks bench), CI time of each landing.
+   * - DR-30
+     - moderate
+     - At ss with fast passives the ring bench gave no figures, because its
+       fast bands had not settled within its window.
+     - The ring bench times every point again from 2.5 ns when any point of
+       its table has not settled, and the tune and ring_hold benches repeat
+       their runs in the same way.
+     - Crossings record (make crossings) in the datasheet.
+   * - DR-31
+     - moderate
+     - The whole 40-cycle transistor run was recorded only at tt, on
+       circuits that differ from the release.
+     - make lock-whole at tt, ss and ff on the released circuits, recorded
+       in the datasheet with the plot from the tt run.
+     - Datasheet, lock figures of the whole run.
+   * - DR-32
+     - minor
+     - The filter's comment gave the first loop's pump current, and the
+       pump's decode was 58 minimum devices with one stock comment each.
+     - Comments give the present design, and the decode is built from small
+       gate subcircuits.
+     - Reading.
+   * - DR-33
+     - serious
+     - make crossings ran only the ring and ring_hold benches, and at slow
+       and cold the lock bench stopped in its PFD deck's operating point.
+     - make crossings runs every block's shortest bench and the lock bench
+       at all four crossings and records every figure and failure. The PFD
+       deck reruns from a settled supply-ramp start where its operating
+       point fails. The bias, which did not start at ff, 125 °C and 0.665 V,
+       has a bled CTAT start-up.
+     - Crossings record in the datasheet.
+   * - DR-34
+     - serious
+     - The ten-cycle transistor run was not started in lock. Its lock point
+       came from ring runs read while the buffers' self-bias was still
+       settling, and the phase error grew from 0.1 to 93 ps over the ten
+       cycles at tt.
+     - The lock tune and Kvco come from ring runs read from 8 ns on, and the
+       core's own free run at the run's cap takes out what is left. The ten
+       cycles are released after that free run, with the reference edge
+       3 ps ahead of a divider edge so that the first correction can be
+       judged.
+     - Row lock_ten_cycle_wander (lock bench) at every corner.
