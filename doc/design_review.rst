@@ -387,3 +387,13 @@ crossings.
        3 ps ahead of a divider edge so that the first correction can be
        judged.
      - Row lock_ten_cycle_wander (lock bench) at every corner.
+   * - DR-35
+     - serious
+     - A mismatch run outside the project's benches (tt, band 11, 18 seeds
+       that converged) gave a worst adjacent-interval error of 11.1 ps
+       against the 2.5 ps row. The errors repeat with period four, so stage
+       delay dominates, and each stage tail is one 480-fin instance near weak
+       inversion.
+     - Not built yet. Tails and tune tails as unit instances with their own
+       draws, at a current density that lowers gm/I where headroom allows.
+     - Row phase_spacing (mismatch bench), pending.
