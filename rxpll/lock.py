@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import Future, ProcessPoolExecutor
 
 from rxpll import loop, measure, pump, ring, spice
 
@@ -37,11 +37,17 @@ CM_CYCLES = 3
 SETTLE_CAP = 2e-12
 SETTLE_FIRST = 1.5e-9
 SHORT_CYCLES = 10
-SHORT_PRE_RUN = 4.8e-9
+SHORT_FREE_RUN = 34e-9
 SHORT_TAIL = 0.5e-9
 SHORT_CAP = 3e-12
+DRIFT_START = 12e-9
+CORRECTION_LIMIT = 3e-3
 POWER_CYCLES = 4
 SIGN_THRESHOLD = 2e-12
+
+# Ring bench window of the lock point
+SETTLED_START = 8e-9
+SETTLED_PERIODS = 16
 
 # End bands at mid-tune as the ring was sized (band 0 at 4.75 GHz, band 31 at
 # 3.25 GHz).  They only place the band search's first run and its first step.
@@ -75,15 +81,17 @@ def waveforms(path):
 # -----------------------------------------------------------------------------
 # Lock point from the ring bench
 # -----------------------------------------------------------------------------
-# The band comes from the ring bench's binary search.  The tune needs only a
-# few millivolts here, because the whole deck at the lock run's step cap
-# differs from the ring bench by about 1 mV and the free run corrects it, so
-# two or three long runs give the tune and the local Kvco.
+# The band comes from the ring bench's binary search on its short runs.  The
+# tune and the local Kvco come from two or three runs read from 8 ns on,
+# because the ring's frequency falls by about 1% over its first 4 ns while
+# the phase buffers' self-bias settles (band 11 at tt: 3.974 GHz over the
+# ring bench's lock window, 3.941 GHz from 12 ns on).  The core's own free
+# run then takes out what is left.
 
 def _ring_error(args):
     corner, band, tune, folder = args
     path = Path(folder) / f"lock_band{band:02d}_tune{tune:+.5f}"
-    return ring.point(corner, band, tune, path, ring.LOCK_START, ring.LOCK_PERIODS, hz=N * FREF)[0] - N * FREF
+    return ring.point(corner, band, tune, path, SETTLED_START, SETTLED_PERIODS, hz=N * FREF)[0] - N * FREF
 
 
 def secant(tried):
@@ -505,37 +513,27 @@ def whole_main(args):
 # The whole transistor run takes over 30 CPU-minutes a corner, so two runs
 # stand in for it.  The settling run keeps bias, PFD, pump and filter on
 # transistors and puts a phase integrator, fitted to the ring bench, in place
-# of the ring and divider.  The ten-cycle run is the whole deck at the ring
-# bench's lock tune, released with the reference edge on a divider edge.
+# of the ring and divider.  The ten-cycle run is the whole deck, started in
+# lock: a free run of the core at the ring bench's lock tune corrects the
+# tune, and the run at the corrected tune repeats that free run and is
+# released with the reference edge on a divider edge.
 #
-# The ten-cycle run and its free run take a 3 ps cap.  Their figures are a
-# count, a sign and the mean supply current, which at tt moved by 0, 0 and
-# 0.2% from 2 ps, and the free run at the same cap still puts the reference
-# on the divider edge.  Where ngspice stops at 3 ps, both go back to 2 ps.
+# The ten-cycle run and its free run take the same cap, 3 ps, because a
+# frequency found at one cap is 177 to 530 ppm off at another.  Where
+# ngspice stops at 3 ps, both go back to 2 ps.
 # The settling run stays at 2 ps, because at 3 ps its wander fell by 0.28 ps,
 # and it stops at 5 ps as noted in its deck.
 
 FIGURE_RUNS = {"wander_ps": "settling", "static_phase_ps": "settling", "spur_dbc": "settling",
                "model_error_pct": "settling", "cm_drift_mv": "settling", "ctrl_cm_end_v": "settling",
                "count_errors": "ten_cycle", "sign_errors": "ten_cycle", "sign_cycles": "ten_cycle",
-               "power_mw": "ten_cycle"}
+               "power_mw": "ten_cycle", "ten_cycle_wander_ps": "ten_cycle"}
 
 
 def _timed(function, *args):
     started = spice.children_cpu_seconds()
     result = function(*args)
     return result, spice.children_cpu_seconds() - started
-
-
-def run_jobs(jobs, workers):
-    """Results and CPU seconds of named (function, args) jobs, up to workers at once."""
-    if workers > 1 and len(jobs) > 1:
-        with ProcessPoolExecutor(min(workers, len(jobs))) as pool:
-            futures = {name: pool.submit(_timed, function, *args) for name, (function, args) in jobs.items()}
-            done = {name: future.result() for name, future in futures.items()}
-    else:
-        done = {name: _timed(function, *args) for name, (function, args) in jobs.items()}
-    return {name: result for name, (result, _) in done.items()}, {name: cpu for name, (_, cpu) in done.items()}
 
 
 def zero_current_level(probe_a, probe_b):
@@ -593,11 +591,29 @@ def settle_figures(wave, nodes, vdd, tune):
 
 
 # ten-cycle run
+# The core keeps slowing long after the buffers' self-bias has settled, with
+# a time constant of 12 ns at tt and a slower tail at ss, while the ring's
+# filtered tail bias (ib_ring, on 2 pF) follows the oscillation.  After a
+# 23 ns free run the core still had 460 ppm to fall at tt.  The tune is
+# therefore set for the mean frequency over the ten cycles, from the free
+# run's last 4 ns and the drift fitted from 12 ns on.
 
-def place_release(wave, vdd, pre_run=SHORT_PRE_RUN):
-    """(release, reference delay) that put a reference edge on the free run's last divider edge."""
-    fb = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
-    fb = fb[(fb > RELEASE_AHEAD + 0.2e-9) & (fb < pre_run - 0.2e-9)]
+def core_free_run(corner, band, tune, cm, cap):
+    folder = run_folder("core_free")
+    params = dict(band=band, tune=tune, ctrl_cm=cm, ref_delay=0, release=1, cycles=0, tmax=cap)
+    body = BENCH.read_text().replace(".param tstop={release+cycles*tref}", f".param tstop={SHORT_FREE_RUN}")
+    spice.run(corner, body, folder, params, stop=SHORT_FREE_RUN)
+    return waveforms(folder / "lock.dat")
+
+
+def place_release(wave, vdd, stretch=1.0):
+    """(release, reference delay) that put a reference edge on the free run's last divider edge.
+
+    The divider's edge times are stretched by the frequency ratio of a tune
+    correction, as the run at the corrected tune will have them.
+    """
+    fb = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise") * stretch
+    fb = fb[(fb > RELEASE_AHEAD + 0.2e-9) & (fb < wave["time"][-1] - 0.2e-9)]
     if len(fb) < 1:
         raise spice.SimulationError("the divider gave no edge to release on in the free run")
     target = fb[-1]
@@ -611,37 +627,110 @@ def place_release(wave, vdd, pre_run=SHORT_PRE_RUN):
     return target - RELEASE_AHEAD, (target - delay) % TREF
 
 
-def transistor_cycles(corner, band, tune, cm, cap):
-    """Waves, filter nodes, release and reference delay of the ten-cycle run, after its short free run."""
-    # The divider's first edge comes 16 ph0 periods after the start, near
-    # 4.2 ns at every corner, so the free run stops 0.6 ns after it.
-    folder = run_folder("short_free")
-    params = dict(band=band, tune=tune, ctrl_cm=cm, ref_delay=0, release=1, cycles=0, tmax=cap)
-    body = BENCH.read_text().replace(".param tstop={release+cycles*tref}", f".param tstop={SHORT_PRE_RUN}")
-    spice.run(corner, body, folder, params, stop=SHORT_PRE_RUN)
-    release, ref_delay = place_release(waveforms(folder / "lock.dat"), corner.vdd)
+def divider_drift(wave, vdd, start):
+    """(amplitude in Hz, tau) of amplitude exp(-t / tau) fitted to ph0's frequency over every N periods after start.
 
-    folder = run_folder("ten_cycle")
-    # The run ends a little after the divider edge that closes the tenth
-    # period, which lags the reference by up to 150 ps at ss.
-    cycles = SHORT_CYCLES + (RELEASE_AHEAD + SHORT_TAIL) / TREF
-    params = dict(band=band, tune=tune, ctrl_cm=cm, ref_delay=ref_delay, release=release, cycles=cycles, tmax=cap)
-    spice.run(corner, BENCH.read_text(), folder, params, stop=release + cycles * TREF, timeout=3 * 3600)
-    return waveforms(folder / "lock.dat"), filter_nodes(folder / "filter.dat"), release, ref_delay
+    The divider loads ph0 differently in each of its N states, so single
+    periods carry a pattern that throws the fit's time constant between 10
+    and 17 ns at tt.  Spans of N periods take it out.
+    """
+    edges = measure.crossings(wave["time"], wave["ph0"], vdd / 2, "rise")
+    middle, hz = (edges[N:] + edges[:-N]) / 2, N / (edges[N:] - edges[:-N])
+    late = edges[:-N] > start
+    if late.sum() < 2 * N:
+        raise spice.SimulationError("ph0 gave too few edges to fit the free run's drift")
+    middle, hz = middle[late], hz[late]
+    best = None
+    for tau in np.logspace(-9, -6.5, 400):
+        basis = np.column_stack([np.ones_like(middle), np.exp(-middle / tau)])
+        solution, *_ = np.linalg.lstsq(basis, hz, rcond=None)
+        residue = float(np.sum((basis @ solution - hz) ** 2))
+        if best is None or residue < best[0]:
+            best = (residue, solution[1], tau)
+    return float(best[1]), float(best[2])
 
 
-def ten_cycle_runs(corner, band, tune, cm, cap):
-    """transistor_cycles at cap and the cap used, repeated at the transistor cap if ngspice stops at cap.
+def window_error(wave, vdd, release, cycles=SHORT_CYCLES):
+    """(error in Hz, drift left at release in Hz, drift tau) of ph0 over cycles reference periods after release.
+
+    The error is the frequency over the free run's last FREE_RUN_WINDOW, moved
+    by the fitted drift from the middle of that window to the mean over the
+    cycles.
+    """
+    measured = settled_frequency(wave, vdd)
+    amplitude, tau = divider_drift(wave, vdd, DRIFT_START)
+    middle = wave["time"][-1] - FREE_RUN_WINDOW / 2
+    span = cycles * TREF
+    ahead = amplitude * tau / span * (np.exp(-release / tau) - np.exp(-(release + span) / tau))
+    error = measured - amplitude * np.exp(-middle / tau) + ahead - N * FREF
+    return float(error), float(amplitude * np.exp(-release / tau)), float(tau)
+
+
+def ten_cycle_start(corner, band, ring_tune, kvco, cm, cap):
+    """Free run of the core and what it gives the ten-cycle run.
+
+    The result holds the corrected tune, the error that it takes out, the
+    drift left at release, the release and reference delay, and the cap.
+    """
+    wave = core_free_run(corner, band, ring_tune, cm, cap)
+    release, _ = place_release(wave, corner.vdd)
+    error, drift, tau = window_error(wave, corner.vdd, release)
+    if abs(error / kvco) > CORRECTION_LIMIT:
+        raise spice.SimulationError(f"the free-running core is {error / 1e6:.2f} MHz off at the ring bench's tune, "
+                                    f"too far for one correction")
+    release, ref_delay = place_release(wave, corner.vdd, 1 + error / (N * FREF))
+    return dict(tune=ring_tune - error / kvco, error=error, drift=drift, tau=tau, release=release,
+                ref_delay=ref_delay, cap=cap)
+
+
+def step_stop(error, cap):
+    return "Timestep too small" in str(error) and cap > STEP_CAP
+
+
+def ten_cycle_free(corner, band, ring_tune, kvco, cm, cap):
+    """ten_cycle_start at cap, or at the transistor cap if ngspice stops at cap.
 
     The whole deck at 3 ps stops with a time step too small at ff (on the band
     code's input, 0.4 ns into the free run), so both runs go back to 2 ps there.
     """
     try:
-        return (*transistor_cycles(corner, band, tune, cm, cap), cap)
+        return ten_cycle_start(corner, band, ring_tune, kvco, cm, cap)
     except spice.SimulationError as error:
-        if "Timestep too small" not in str(error) or cap <= STEP_CAP:
+        if not step_stop(error, cap):
             raise
-    return (*transistor_cycles(corner, band, tune, cm, STEP_CAP), STEP_CAP)
+    return ten_cycle_start(corner, band, ring_tune, kvco, cm, STEP_CAP)
+
+
+def transistor_cycles(corner, band, cm, start):
+    """Waves and filter nodes of the ten-cycle run from its free run's start."""
+    folder = run_folder("ten_cycle")
+    # The run ends a little after the divider edge that closes the tenth
+    # period, which lags the reference by up to 150 ps at ss.
+    release = start["release"]
+    cycles = SHORT_CYCLES + (RELEASE_AHEAD + SHORT_TAIL) / TREF
+    params = dict(band=band, tune=start["tune"], ctrl_cm=cm, ref_delay=start["ref_delay"], release=release,
+                  cycles=cycles, tmax=start["cap"])
+    spice.run(corner, BENCH.read_text(), folder, params, stop=release + cycles * TREF, timeout=3 * 3600)
+    return waveforms(folder / "lock.dat"), filter_nodes(folder / "filter.dat")
+
+
+def ten_cycle_runs(corner, band, ring_tune, kvco, cm, start):
+    """(waves, filter nodes, start) of the ten-cycle run, with its free run again at 2 ps if ngspice stops at 3 ps."""
+    try:
+        return (*transistor_cycles(corner, band, cm, start), start)
+    except spice.SimulationError as error:
+        if not step_stop(error, start["cap"]):
+            raise
+    start = ten_cycle_start(corner, band, ring_tune, kvco, cm, STEP_CAP)
+    return (*transistor_cycles(corner, band, cm, start), start)
+
+
+def peak_to_peak_ps(errors, cycles=SHORT_CYCLES):
+    """Peak-to-peak (ps) of exactly cycles phase errors."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.shape != (cycles,):
+        raise ValueError(f"{errors.size} phase errors given, not {cycles}")
+    return measure.wander_ps(errors)
 
 
 def count_errors(ph0_edges, fb_edges, first, cycles, n=N, period=TREF):
@@ -709,7 +798,26 @@ def ten_cycle_figures(wave, nodes, release, corner):
         "sign_errors": wrong,
         "sign_cycles": judged,
         "power_mw": measure.average_power_mw(wave["time"], wave["supply"], vdd, stop - POWER_CYCLES * TREF, stop),
+        "ten_cycle_wander_ps": peak_to_peak_ps(errors),
     }, errors
+
+
+class InTurn:
+    """An executor that runs each job as it is submitted."""
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+    def submit(self, function, *args):
+        future = Future()
+        try:
+            future.set_result(function(*args))
+        except Exception as error:
+            future.set_exception(error)
+        return future
 
 
 def split_main(args):
@@ -721,27 +829,38 @@ def split_main(args):
     try:
         # lock point and local Kvco
         started = spice.children_cpu_seconds()
-        band, tune, kvco = lock_point(corner, run_folder("ring"), args.workers)
+        band, ring_tune, kvco = lock_point(corner, run_folder("ring"), args.workers)
         cpu["ring"] = spice.children_cpu_seconds() - started
 
-        # common mode in lock, PFD bench
-        jobs = {f"cm{index}": (_cm_current, ((corner, tune, start, cap, run_folder(f"cm{index}")),))
-                for index, start in enumerate((vdd / 2, vdd / 2 - CM_PROBE))}
-        jobs["pfd"] = (pump_at_lock, (corner, tune))
-        # the PFD run is the longest of the three, so it does not wait for a worker
-        found, used = run_jobs(jobs, len(jobs) if args.workers > 1 else 1)
-        cm = zero_current_level(found["cm0"], found["cm1"])
-        pump_figures = found["pfd"]
-        cpu["cm"], cpu["pfd"] = used["cm0"] + used["cm1"], used["pfd"]
+        # Each job starts as soon as the runs that it needs are done, so the
+        # core's free run goes beside the PFD bench, the longest of the three
+        # jobs that start first.
+        with ProcessPoolExecutor(3) if args.workers > 1 else InTurn() as pool:
+            def submit(name, function, *job):
+                return name, pool.submit(_timed, function, *job)
 
-        # settling run and ten-cycle run
-        jobs = {"settle": (settle_run, (corner, tune, kvco, cm, settle_cap)),
-                "ten_cycle": (ten_cycle_runs, (corner, band, tune, cm, short_cap))}
-        found, used = run_jobs(jobs, args.workers)
-        cpu.update(used)
+            def result(named):
+                name, future = named
+                found, cpu[name] = future.result()
+                return found
+
+            # common mode in lock, PFD bench
+            probes = [submit(f"cm{index}", _cm_current, (corner, ring_tune, level, cap, run_folder(f"cm{index}")))
+                      for index, level in enumerate((vdd / 2, vdd / 2 - CM_PROBE))]
+            pfd = submit("pfd", pump_at_lock, corner, ring_tune)
+            cm = zero_current_level(*map(result, probes))
+            cpu["cm"] = cpu.pop("cm0") + cpu.pop("cm1")
+
+            # core free run, then the settling run and the ten-cycle run
+            start = result(submit("free", ten_cycle_free, corner, band, ring_tune, kvco, cm, short_cap))
+            tune = start["tune"]
+            settle = submit("settle", settle_run, corner, tune, kvco, cm, settle_cap)
+            short = submit("ten_cycle", ten_cycle_runs, corner, band, ring_tune, kvco, cm, start)
+            pump_figures = result(pfd)
+            settle_wave, settle_nodes = result(settle)
+            wave, nodes, start = result(short)
 
         # settling figures and the model on the same start
-        settle_wave, settle_nodes = found["settle"]
         settle_values, errors, state = settle_figures(settle_wave, settle_nodes, vdd, tune)
         values.update(settle_values)
         model = model_errors(corner, kvco, pump_figures, (state[0], state[1], 0.0, np.inf), errors)
@@ -751,8 +870,7 @@ def split_main(args):
             raise spice.SimulationError(f"the settling run started {errors[0] * 1e12:.2f} ps off lock, not 20 ps")
 
         # ten-cycle figures
-        wave, nodes, release, ref_delay, short_cap = found["ten_cycle"]
-        short_values, short_errors = ten_cycle_figures(wave, nodes, release, corner)
+        short_values, short_errors = ten_cycle_figures(wave, nodes, start["release"], corner)
         values.update(short_values)
         np.savetxt(run_folder("ten_cycle") / "errors.txt", short_errors)
     except (spice.SimulationError, ValueError, ring.MeasurementError, pump.MeasurementError) as error:
@@ -761,9 +879,13 @@ def split_main(args):
         return 1
 
     lines = [f"step_cap_ps = {cap * 1e12:g}", f"settle_step_cap_ps = {settle_cap * 1e12:g}",
-             f"ten_cycle_step_cap_ps = {short_cap * 1e12:g}", f"band = {band}",
-             f"kvco_ghz_per_v = {kvco / 1e9:.4f}", f"tune_v = {tune:.5f}", f"ctrl_cm_v = {cm:.5f}",
-             f"release_ns = {release * 1e9:.4f}", f"ref_delay_ns = {ref_delay * 1e9:.4f}",
+             f"ten_cycle_step_cap_ps = {start['cap'] * 1e12:g}", f"band = {band}",
+             f"kvco_ghz_per_v = {kvco / 1e9:.4f}", f"ring_bench_tune_v = {ring_tune:.5f}",
+             f"tune_v = {tune:.5f}", f"ten_cycle_tune_v = {start['tune']:.5f}",
+             f"free_run_error_ppm = {start['error'] / (N * FREF) * 1e6:.1f}",
+             f"release_drift_ppm = {start['drift'] / (N * FREF) * 1e6:.1f}",
+             f"drift_tau_ns = {start['tau'] * 1e9:.2f}", f"ctrl_cm_v = {cm:.5f}",
+             f"release_ns = {start['release'] * 1e9:.4f}", f"ref_delay_ns = {start['ref_delay'] * 1e9:.4f}",
              f"first_error_ps = {errors[0] * 1e12:.3f}",
              f"ten_cycle_first_error_ps = {short_errors[0] * 1e12:.3f}",
              f"ten_cycle_last_error_ps = {short_errors[-1] * 1e12:.3f}"]

@@ -187,18 +187,26 @@ def square_edges(edges, stop, step=1e-12, width=40e-12):
     return time, volts
 
 
-def fake_lock_runs(lag, stops, first_fb=4.2e-9, driver=30e-12):
-    """A stand-in for ngspice that writes the free run and the ten-cycle run, fb lagging by up to lag."""
+def fake_lock_runs(lag, stops, first_fb=4.2e-9, driver=30e-12, free_hz=N / TREF):
+    """A stand-in for ngspice that writes the free run and the ten-cycle run.
+
+    The free run's ph0 runs at free_hz, and in the ten-cycle run fb lags the
+    reference by up to lag.
+    """
 
     def run(corner, body, folder, params=None, stop=None, timeout=3600):
         stops.append(stop)
         ref = np.arange(params["ref_delay"], stop, TREF) + driver
-        period = TREF * (1 + lag / (10 * TREF))
-        fb = first_fb + period * np.arange(12)
-        ph0 = first_fb + period / N * np.arange(12 * N)
+        if params["release"] < stop:
+            period = TREF * (1 + lag / (10 * TREF))
+            fb = params["release"] + lock.RELEASE_AHEAD + period * np.arange(-5, 12)
+        else:
+            period = N / free_hz
+            fb = first_fb + period * np.arange(stop // period + 1)
+        ph0 = fb[0] + period / N * np.arange(len(fb) * N)
         time, ref_volts = square_edges(ref, stop, width=TREF / 2)
-        _, fb_volts = square_edges(fb[fb < stop - 50e-12], stop, width=TREF / 2)
-        _, ph0_volts = square_edges(ph0[ph0 < stop - 50e-12], stop, width=TREF / N / 2)
+        _, fb_volts = square_edges(fb[(fb > 0) & (fb < stop - 50e-12)], stop, width=TREF / 2)
+        _, ph0_volts = square_edges(ph0[(ph0 > 0) & (ph0 < stop - 50e-12)], stop, width=TREF / N / 2)
         Path(folder).mkdir(parents=True, exist_ok=True)
         np.savetxt(Path(folder) / "lock.dat", np.column_stack([time, ref_volts, fb_volts, ph0_volts, -5e-3 + 0 * time]))
         np.savetxt(Path(folder) / "filter.dat", np.column_stack([time] + [0.35 + 0 * time] * 4))
@@ -207,28 +215,131 @@ def fake_lock_runs(lag, stops, first_fb=4.2e-9, driver=30e-12):
     return run
 
 
-@pytest.mark.parametrize("lag", [60e-12, 150e-12])
-def test_ten_cycle_run_holds_the_tenth_period(monkeypatch, tmp_path, lag):
+def test_free_run_places_the_release_on_its_last_divider_edge(monkeypatch, tmp_path):
     first_fb, stops = 4.2e-9, []
+    monkeypatch.setattr(lock.spice, "run", fake_lock_runs(0.0, stops, first_fb, free_hz=N / TREF))
+    monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
+    start = lock.ten_cycle_start(Corner(), 10, 0.01, 2e9, 0.35, 3e-12)
+    assert stops == [lock.SHORT_FREE_RUN]
+    last = first_fb + TREF * np.floor((lock.SHORT_FREE_RUN - 0.2e-9 - first_fb) / TREF)
+    assert start["release"] == pytest.approx(last - lock.RELEASE_AHEAD, abs=0.1e-12)
+    assert (start["release"] + lock.RELEASE_AHEAD - start["ref_delay"]) % TREF == pytest.approx(30e-12, abs=0.1e-12)
+    assert start["tune"] == pytest.approx(0.01, abs=2e-6)
+    assert start["cap"] == 3e-12
+
+
+@pytest.mark.parametrize("offset_ppm", [400, -400])
+def test_free_run_moves_the_tune_against_the_error_and_stretches_the_release(monkeypatch, tmp_path, offset_ppm):
+    hz = N / TREF * (1 + offset_ppm * 1e-6)
+    monkeypatch.setattr(lock.spice, "run", fake_lock_runs(0.0, [], free_hz=hz))
+    monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
+    start = lock.ten_cycle_start(Corner(), 10, 0.01, 2e9, 0.35, 3e-12)
+    assert start["error"] == pytest.approx(offset_ppm * 1e-6 * N / TREF, rel=0.02)
+    assert start["tune"] == pytest.approx(0.01 - offset_ppm * 1e-6 * N / TREF / 2e9, abs=2e-5)
+    edge = 4.2e-9 + N / hz * np.floor((lock.SHORT_FREE_RUN - 0.2e-9 - 4.2e-9) * hz / N)
+    assert start["release"] + lock.RELEASE_AHEAD == pytest.approx(edge * (1 + offset_ppm * 1e-6), abs=0.2e-12)
+
+
+def test_free_run_refuses_a_core_too_far_for_one_correction(monkeypatch, tmp_path):
+    monkeypatch.setattr(lock.spice, "run", fake_lock_runs(0.0, [], free_hz=N / TREF * 1.01))
+    monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
+    with pytest.raises(lock.spice.SimulationError, match="too far"):
+        lock.ten_cycle_start(Corner(), 10, 0.01, 2e9, 0.35, 3e-12)
+
+
+def free_start(tmp_path, monkeypatch, lag, stops):
     monkeypatch.setattr(lock.spice, "run", fake_lock_runs(lag, stops))
     monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
-    wave, nodes, release, ref_delay = lock.transistor_cycles(Corner(), 10, 0.0, 0.35, 2e-12)
-    assert stops[0] == lock.SHORT_PRE_RUN
-    assert release == pytest.approx(first_fb - lock.RELEASE_AHEAD, abs=0.1e-12)
-    assert stops[1] == pytest.approx(first_fb + 10 * TREF + lock.SHORT_TAIL, abs=0.1e-12)
+    return lock.ten_cycle_start(Corner(), 10, 0.0, 2e9, 0.35, 2e-12)
+
+
+@pytest.mark.parametrize("lag", [60e-12, 150e-12])
+def test_ten_cycle_run_holds_the_tenth_period(monkeypatch, tmp_path, lag):
+    stops = []
+    start = free_start(tmp_path, monkeypatch, lag, stops)
+    wave, nodes = lock.transistor_cycles(Corner(), 10, 0.35, start)
+    release = start["release"]
+    assert stops[1] == pytest.approx(release + lock.RELEASE_AHEAD + 10 * TREF + lock.SHORT_TAIL, abs=0.1e-12)
     values, errors = lock.ten_cycle_figures(wave, nodes, release, Corner())
     assert values["count_errors"] == 0
     assert errors[0] == pytest.approx(0.0, abs=0.1e-12)
     assert errors[-1] == pytest.approx(0.9 * lag, abs=0.1e-12)
+    assert values["ten_cycle_wander_ps"] == pytest.approx(0.9 * lag * 1e12, abs=0.1)
     assert values["power_mw"] == pytest.approx(3.5, rel=1e-3)
 
 
 def test_ten_cycle_run_fails_when_the_tenth_period_outlasts_it(monkeypatch, tmp_path):
-    monkeypatch.setattr(lock.spice, "run", fake_lock_runs(800e-12, []))
-    monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
-    wave, nodes, release, _ = lock.transistor_cycles(Corner(), 10, 0.0, 0.35, 2e-12)
+    start = free_start(tmp_path, monkeypatch, 800e-12, [])
+    wave, nodes = lock.transistor_cycles(Corner(), 10, 0.35, start)
     with pytest.raises(ValueError, match="ends inside"):
-        lock.ten_cycle_figures(wave, nodes, release, Corner())
+        lock.ten_cycle_figures(wave, nodes, start["release"], Corner())
+
+
+# -----------------------------------------------------------------------------
+# Drift over the ten cycles and their phase excursion
+# -----------------------------------------------------------------------------
+
+def drifting_wave(f_end, amplitude, tau, stop=lock.SHORT_FREE_RUN):
+    """ph0 of a ring at f_end + amplitude exp(-t / tau)."""
+    time = np.arange(0, stop, 0.5e-12)
+    phase = f_end * time + amplitude * tau * (1 - np.exp(-time / tau))
+    edges = np.interp(np.arange(1, np.floor(phase[-1])), phase, time)
+    _, volts = square_edges(edges, stop, step=0.5e-12, width=50e-12)
+    return {"time": time, "ph0": volts}
+
+
+@pytest.mark.parametrize("amplitude", [12e6, -12e6])
+def test_window_error_is_the_mean_over_the_ten_cycles(amplitude):
+    f_end, tau, release = 3.999e9, 12e-9, 24e-9
+    wave = drifting_wave(f_end, amplitude, tau)
+    error, drift, fitted_tau = lock.window_error(wave, 0.7, release)
+    span = 10 * TREF
+    mean = f_end + amplitude * tau / span * (np.exp(-release / tau) - np.exp(-(release + span) / tau))
+    assert error == pytest.approx(mean - N / TREF, abs=30e3)
+    assert drift == pytest.approx(amplitude * np.exp(-release / tau), rel=0.1)
+    assert fitted_tau == pytest.approx(tau, rel=0.1)
+
+
+def test_drift_fit_ignores_the_divider_pattern_on_single_periods():
+    f_end, amplitude, tau = 4.0e9, 12e6, 12e-9
+    stop = lock.SHORT_FREE_RUN
+    count = np.arange(1, int(stop * (f_end + amplitude)))
+    time = np.linspace(0, stop, 400001)
+    phase = f_end * time + amplitude * tau * (1 - np.exp(-time / tau))
+    edges = np.interp(count, phase, time)
+    # each of the divider's states stretches its period by up to 1%
+    edges = edges + 2.5e-12 * np.sin(2 * np.pi * count / N)
+    edges = edges[edges < stop - 0.1e-9]
+    wave_time, volts = square_edges(edges, stop, step=0.5e-12, width=50e-12)
+    fitted_amplitude, fitted_tau = lock.divider_drift({"time": wave_time, "ph0": volts}, 0.7, lock.DRIFT_START)
+    assert fitted_tau == pytest.approx(tau, rel=0.05)
+    assert fitted_amplitude == pytest.approx(amplitude, rel=0.1)
+
+
+def test_drift_fit_needs_edges_after_its_start():
+    wave = drifting_wave(4.0e9, 0.0, 12e-9, stop=14e-9)
+    with pytest.raises(lock.spice.SimulationError, match="too few edges"):
+        lock.divider_drift(wave, 0.7, 13e-9)
+
+
+def test_window_error_without_drift_is_the_last_frequency():
+    wave = drifting_wave(4.0012e9, 0.0, 12e-9)
+    error, drift, _ = lock.window_error(wave, 0.7, 24e-9)
+    assert error == pytest.approx(1.2e6, abs=30e3)
+    assert abs(drift) < 30e3
+
+
+def test_peak_to_peak_of_a_known_error_train():
+    errors = np.array([0.1, 1.5, 2.4, 2.9, 3.0, 2.6, 1.9, 1.1, 0.2, -0.7]) * 1e-12
+    assert lock.peak_to_peak_ps(errors) == pytest.approx(3.7, abs=1e-9)
+    assert lock.peak_to_peak_ps(-errors[::-1]) == pytest.approx(3.7, abs=1e-9)
+    assert lock.peak_to_peak_ps(errors * 2) == pytest.approx(7.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("errors", [[1e-12] * 9, [], [1e-12] * 9 + [np.nan], [[1e-12] * 10]])
+def test_peak_to_peak_fails_on_a_short_or_garbled_train(errors):
+    with pytest.raises(ValueError):
+        lock.peak_to_peak_ps(errors)
 
 
 def test_pfd_bench_stops_after_the_cycles_the_model_takes(monkeypatch, tmp_path):
@@ -290,9 +401,9 @@ def test_split_bench_prints_every_figure_with_its_run(monkeypatch, tmp_path, cap
     errors = 20e-12 * np.exp(-np.arange(lock.CYCLES) / 4.0)
     caps, real_cycles = [], lock.transistor_cycles
 
-    def cycles(corner, band, tune, cm, cap):
-        caps.append(cap)
-        return real_cycles(corner, band, tune, cm, cap)
+    def cycles(corner, band, cm, start):
+        caps.append(start["cap"])
+        return real_cycles(corner, band, cm, start)
 
     monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
     monkeypatch.setattr(lock.spice, "run", fake_lock_runs(150e-12, []))
@@ -317,17 +428,20 @@ def test_split_bench_prints_every_figure_with_its_run(monkeypatch, tmp_path, cap
         assert f"# {name} from the {run.replace('_', '-')} run" in printed
         assert name in values
     assert values["count_errors"] == "0"
+    assert float(values["ten_cycle_wander_ps"]) == pytest.approx(135.0, abs=0.1)
+    assert float(values["ten_cycle_tune_v"]) == pytest.approx(0.005, abs=1e-5)
     assert [name for name in values if name.endswith("_cpu_s")] == [
-        "ring_cpu_s", "cm_cpu_s", "pfd_cpu_s", "settle_cpu_s", "ten_cycle_cpu_s", "bench_cpu_s"]
+        "ring_cpu_s", "cm_cpu_s", "free_cpu_s", "pfd_cpu_s", "settle_cpu_s", "ten_cycle_cpu_s", "bench_cpu_s"]
 
 
 @pytest.mark.parametrize("message, repeated", [("Timestep too small; time = 3.99e-10", True),
-                                               ("the transient stopped before 4.8e-09 s", False)])
+                                               ("the transient stopped before 2.6e-08 s", False)])
 def test_ten_cycle_runs_go_back_to_the_transistor_cap_only_on_a_step_stop(monkeypatch, tmp_path, message,
                                                                           repeated):
-    fake = fake_lock_runs(60e-12, [])
+    fake, caps = fake_lock_runs(60e-12, []), []
 
     def run(corner, body, folder, params=None, stop=None, timeout=3600):
+        caps.append(params["tmax"])
         if params["tmax"] > lock.STEP_CAP:
             raise lock.spice.SimulationError(f"{folder}: ngspice failed: doAnalyses: TRAN:  {message}")
         return fake(corner, body, folder, params, stop, timeout)
@@ -335,8 +449,26 @@ def test_ten_cycle_runs_go_back_to_the_transistor_cap_only_on_a_step_stop(monkey
     monkeypatch.setattr(lock.spice, "run", run)
     monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
     if repeated:
-        *_, cap = lock.ten_cycle_runs(Corner(), 10, 0.0, 0.35, 3e-12)
-        assert cap == lock.STEP_CAP
+        start = lock.ten_cycle_free(Corner(), 10, 0.0, 2e9, 0.35, 3e-12)
+        assert start["cap"] == lock.STEP_CAP
+        assert caps == [3e-12, lock.STEP_CAP]
     else:
         with pytest.raises(lock.spice.SimulationError, match="stopped before"):
-            lock.ten_cycle_runs(Corner(), 10, 0.0, 0.35, 3e-12)
+            lock.ten_cycle_free(Corner(), 10, 0.0, 2e9, 0.35, 3e-12)
+
+
+def test_ten_cycle_run_stopped_at_its_cap_repeats_its_free_run_at_the_transistor_cap(monkeypatch, tmp_path):
+    fake, caps = fake_lock_runs(60e-12, []), []
+
+    def run(corner, body, folder, params=None, stop=None, timeout=3600):
+        caps.append((params["tmax"], params["release"] < stop))
+        if params["tmax"] > lock.STEP_CAP and params["release"] < stop:
+            raise lock.spice.SimulationError(f"{folder}: ngspice failed: Timestep too small; time = 3.6e-08")
+        return fake(corner, body, folder, params, stop, timeout)
+
+    monkeypatch.setattr(lock.spice, "run", run)
+    monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
+    start = lock.ten_cycle_free(Corner(), 10, 0.0, 2e9, 0.35, 3e-12)
+    *_, start = lock.ten_cycle_runs(Corner(), 10, 0.0, 2e9, 0.35, start)
+    assert start["cap"] == lock.STEP_CAP
+    assert caps == [(3e-12, False), (3e-12, True), (lock.STEP_CAP, False), (lock.STEP_CAP, True)]
