@@ -39,7 +39,8 @@ SETTLE_FIRST = 1.5e-9
 SHORT_CYCLES = 10
 SHORT_FREE_RUN = 34e-9
 SHORT_TAIL = 0.5e-9
-SHORT_CAP = 3e-12
+SHORT_CAP = 2e-12
+SHORT_STEP = 3e-12
 DRIFT_START = 12e-9
 CORRECTION_LIMIT = 3e-3
 POWER_CYCLES = 4
@@ -518,9 +519,11 @@ def whole_main(args):
 # tune, and the run at the corrected tune repeats that free run and is
 # released with the reference edge on a divider edge.
 #
-# The ten-cycle run and its free run take the same cap, 3 ps, because a
-# frequency found at one cap is 177 to 530 ppm off at another.  Where
-# ngspice stops at 3 ps, both go back to 2 ps.
+# The ten-cycle run and its free run take the same cap, because a frequency
+# found at one cap is 177 to 530 ppm off at another.  It is the transistor
+# runs' 2 ps.  At 3 ps the whole deck at tt stopped with a time step too
+# small in three of nine runs of 26 to 73 ns, and at ff at once.  Where a
+# larger cap is asked and ngspice stops, both runs go back to 2 ps.
 # The settling run stays at 2 ps, because at 3 ps its wander fell by 0.28 ps,
 # and it stops at 5 ps as noted in its deck.
 
@@ -597,6 +600,12 @@ def settle_figures(wave, nodes, vdd, tune):
 # 23 ns free run the core still had 460 ppm to fall at tt.  The tune is
 # therefore set for the mean frequency over the ten cycles, from the free
 # run's last 4 ns and the drift fitted from 12 ns on.
+#
+# The reference edge comes 3 ps ahead of the divider edge, not on it.  In
+# lock the pump's own offset holds the divider edge 1 to 2 ps late, so a run
+# released on the edge never reached the 2 ps that the sign needs to be
+# judged (tt: 1.55 ps at most), while 3 ps ahead gives a first correction
+# that is clearly positive at every corner.
 
 def core_free_run(corner, band, tune, cm, cap):
     folder = run_folder("core_free")
@@ -607,7 +616,7 @@ def core_free_run(corner, band, tune, cm, cap):
 
 
 def place_release(wave, vdd, stretch=1.0):
-    """(release, reference delay) that put a reference edge on the free run's last divider edge.
+    """(release, reference delay) that put a reference edge SHORT_STEP ahead of the free run's last divider edge.
 
     The divider's edge times are stretched by the frequency ratio of a tune
     correction, as the run at the corrected tune will have them.
@@ -624,7 +633,7 @@ def place_release(wave, vdd, stretch=1.0):
     if len(ref) < 1:
         raise spice.SimulationError("the reference gave no edge in the free run")
     delay = float(np.median(ref - np.round(ref / TREF) * TREF))
-    return target - RELEASE_AHEAD, (target - delay) % TREF
+    return target - RELEASE_AHEAD, (target - SHORT_STEP - delay) % TREF
 
 
 def divider_drift(wave, vdd, start):

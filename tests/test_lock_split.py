@@ -223,7 +223,7 @@ def test_free_run_places_the_release_on_its_last_divider_edge(monkeypatch, tmp_p
     assert stops == [lock.SHORT_FREE_RUN]
     last = first_fb + TREF * np.floor((lock.SHORT_FREE_RUN - 0.2e-9 - first_fb) / TREF)
     assert start["release"] == pytest.approx(last - lock.RELEASE_AHEAD, abs=0.1e-12)
-    assert (start["release"] + lock.RELEASE_AHEAD - start["ref_delay"]) % TREF == pytest.approx(30e-12, abs=0.1e-12)
+    assert (start["release"] + lock.RELEASE_AHEAD - start["ref_delay"]) % TREF == pytest.approx(33e-12, abs=0.1e-12)
     assert start["tune"] == pytest.approx(0.01, abs=2e-6)
     assert start["cap"] == 3e-12
 
@@ -262,8 +262,8 @@ def test_ten_cycle_run_holds_the_tenth_period(monkeypatch, tmp_path, lag):
     assert stops[1] == pytest.approx(release + lock.RELEASE_AHEAD + 10 * TREF + lock.SHORT_TAIL, abs=0.1e-12)
     values, errors = lock.ten_cycle_figures(wave, nodes, release, Corner())
     assert values["count_errors"] == 0
-    assert errors[0] == pytest.approx(0.0, abs=0.1e-12)
-    assert errors[-1] == pytest.approx(0.9 * lag, abs=0.1e-12)
+    assert errors[0] == pytest.approx(lock.SHORT_STEP, abs=0.1e-12)
+    assert errors[-1] == pytest.approx(lock.SHORT_STEP + 0.9 * lag, abs=0.1e-12)
     assert values["ten_cycle_wander_ps"] == pytest.approx(0.9 * lag * 1e12, abs=0.1)
     assert values["power_mw"] == pytest.approx(3.5, rel=1e-3)
 
