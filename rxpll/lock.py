@@ -602,10 +602,11 @@ def settle_figures(wave, nodes, vdd, tune):
 # run's last 4 ns and the drift fitted from 12 ns on.
 #
 # The reference edge comes 3 ps ahead of the divider edge, not on it.  In
-# lock the pump's own offset holds the divider edge 1 to 2 ps late, so a run
-# released on the edge never reached the 2 ps that the sign needs to be
-# judged (tt: 1.55 ps at most), while 3 ps ahead gives a first correction
-# that is clearly positive at every corner.
+# lock the pump's own offset holds the divider edge about 1 ps late at tt
+# and 2 ps late at ss, so a run released on the edge never reached the 2 ps
+# that a sign needs to be judged (tt: 1.55 ps at most).  Released 3 ps ahead,
+# the run at tt settled to 1.0 ps with corrections of +16 and +10 uV in its
+# first two cycles.
 
 def core_free_run(corner, band, tune, cm, cap):
     folder = run_folder("core_free")
