@@ -606,7 +606,9 @@ def settle_figures(wave, nodes, vdd, tune):
 # and 2 ps late at ss, so a run released on the edge never reached the 2 ps
 # that a sign needs to be judged (tt: 1.55 ps at most).  Released 3 ps ahead,
 # the run at tt settled to 1.0 ps with corrections of +16 and +10 uV in its
-# first two cycles.
+# first two cycles.  At ss the pump's offset is above the 2 ps threshold, so
+# a cycle that settles near it (2.11 ps) meets a correction of about zero
+# (-0.12 uV) and counts as a wrong sign.
 
 def core_free_run(corner, band, tune, cm, cap):
     folder = run_folder("core_free")
