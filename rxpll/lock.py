@@ -844,9 +844,10 @@ def split_main(args):
         band, ring_tune, kvco = lock_point(corner, run_folder("ring"), args.workers)
         cpu["ring"] = spice.children_cpu_seconds() - started
 
-        # Each job starts as soon as the runs that it needs are done, so the
-        # core's free run goes beside the PFD bench, the longest of the three
-        # jobs that start first.
+        # Each job starts as soon as the runs that it needs are done.  The PFD
+        # bench runs at the corrected tune, which the model takes, because at
+        # ff its deck's operating point failed at the ring bench's tune
+        # (+8.7 mV) and converged at the corrected one (+7.7 mV).
         with ProcessPoolExecutor(3) if args.workers > 1 else InTurn() as pool:
             def submit(name, function, *job):
                 return name, pool.submit(_timed, function, *job)
@@ -856,16 +857,16 @@ def split_main(args):
                 found, cpu[name] = future.result()
                 return found
 
-            # common mode in lock, PFD bench
+            # common mode in lock
             probes = [submit(f"cm{index}", _cm_current, (corner, ring_tune, level, cap, run_folder(f"cm{index}")))
                       for index, level in enumerate((vdd / 2, vdd / 2 - CM_PROBE))]
-            pfd = submit("pfd", pump_at_lock, corner, ring_tune)
             cm = zero_current_level(*map(result, probes))
             cpu["cm"] = cpu.pop("cm0") + cpu.pop("cm1")
 
-            # core free run, then the settling run and the ten-cycle run
+            # core free run, then the PFD bench, the settling run and the ten-cycle run
             start = result(submit("free", ten_cycle_free, corner, band, ring_tune, kvco, cm, short_cap))
             tune = start["tune"]
+            pfd = submit("pfd", pump_at_lock, corner, tune)
             settle = submit("settle", settle_run, corner, tune, kvco, cm, settle_cap)
             short = submit("ten_cycle", ten_cycle_runs, corner, band, ring_tune, kvco, cm, start)
             pump_figures = result(pfd)
