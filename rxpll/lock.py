@@ -601,14 +601,15 @@ def settle_figures(wave, nodes, vdd, tune):
 # therefore set for the mean frequency over the ten cycles, from the free
 # run's last 4 ns and the drift fitted from 12 ns on.
 #
-# The reference edge comes 3 ps ahead of the divider edge, not on it.  In
-# lock the pump's own offset holds the divider edge about 1 ps late at tt
-# and 2 ps late at ss, so a run released on the edge never reached the 2 ps
-# that a sign needs to be judged (tt: 1.55 ps at most).  Released 3 ps ahead,
-# the run at tt settled to 1.0 ps with corrections of +16 and +10 uV in its
-# first two cycles.  At ss the pump's offset is above the 2 ps threshold, so
-# a cycle that settles near it (2.11 ps) meets a correction of about zero
-# (-0.12 uV) and counts as a wrong sign.
+# In lock the pump's own offset holds the divider edge late (about 1 ps at
+# tt and 2 ps at ss), so a run released on the edge never reached the 2 ps
+# that a sign needs to be judged (tt: 1.55 ps at most), and at ss a run
+# released 3 ps ahead of the edge settled beside the offset, where a cycle at
+# 2.11 ps met a correction of about zero (-0.12 uV) and counted as a wrong
+# sign.  A correction must oppose the error's distance from the offset at
+# which the PFD and pump give no net charge, so the sign is judged on that
+# distance, with the offset from the PFD bench at the lock tune, and the
+# reference edge comes SHORT_STEP plus that offset ahead of the divider edge.
 
 def core_free_run(corner, band, tune, cm, cap):
     folder = run_folder("core_free")
@@ -726,14 +727,20 @@ def transistor_cycles(corner, band, cm, start):
     return waveforms(folder / "lock.dat"), filter_nodes(folder / "filter.dat")
 
 
-def ten_cycle_runs(corner, band, ring_tune, kvco, cm, start):
+def aimed(start, offset):
+    """start with the reference edge moved offset earlier, so the run starts SHORT_STEP from the static offset."""
+    return dict(start, ref_delay=(start["ref_delay"] - offset) % TREF, offset=offset)
+
+
+def ten_cycle_runs(corner, band, ring_tune, kvco, cm, start, offset=0.0):
     """(waves, filter nodes, start) of the ten-cycle run, with its free run again at 2 ps if ngspice stops at 3 ps."""
+    start = aimed(start, offset)
     try:
         return (*transistor_cycles(corner, band, cm, start), start)
     except spice.SimulationError as error:
         if not step_stop(error, start["cap"]):
             raise
-    start = ten_cycle_start(corner, band, ring_tune, kvco, cm, STEP_CAP)
+    start = aimed(ten_cycle_start(corner, band, ring_tune, kvco, cm, STEP_CAP), offset)
     return (*transistor_cycles(corner, band, cm, start), start)
 
 
@@ -763,21 +770,26 @@ def count_errors(ph0_edges, fb_edges, first, cycles, n=N, period=TREF):
     return int(np.count_nonzero(np.array(counts) != n)) + abs(len(starts) - cycles)
 
 
-def sign_errors(errors, changes, threshold=SIGN_THRESHOLD):
-    """(wrong, judged): cycles whose control change opposes the phase error, of those over threshold.
+def sign_errors(errors, changes, offset=0.0, threshold=SIGN_THRESHOLD):
+    """(wrong, judged): cycles whose control change opposes the phase error's distance from offset.
 
-    A late divider edge (positive error) must raise the differential control,
-    which speeds the ring up, and an early one must lower it.
+    offset is the error at which the PFD and pump give no net charge.  A
+    divider edge later than that (positive distance) must raise the
+    differential control, which speeds the ring up, and an earlier one must
+    lower it.  Only distances of threshold or more are judged.
     """
     errors, changes = np.asarray(errors, dtype=float), np.asarray(changes, dtype=float)
     if errors.ndim != 1 or errors.shape != changes.shape or len(errors) == 0:
         raise ValueError("phase errors and control changes must be equal, non-empty lists")
     if not (np.isfinite(errors).all() and np.isfinite(changes).all()):
         raise ValueError("phase errors or control changes hold NaN or infinity")
-    judged = np.abs(errors) >= threshold
+    if not np.isfinite(offset):
+        raise ValueError("the static offset is not a number")
+    distance = errors - offset
+    judged = np.abs(distance) >= threshold
     if not judged.any():
-        raise ValueError(f"no cycle has a phase error of {threshold * 1e12:g} ps or more to judge")
-    wrong = judged & (np.sign(changes) != np.sign(errors))
+        raise ValueError(f"no cycle lies {threshold * 1e12:g} ps or more from the static offset to judge")
+    wrong = judged & (np.sign(changes) != np.sign(distance))
     return int(wrong.sum()), int(judged.sum())
 
 
@@ -793,7 +805,7 @@ def control_changes(nodes, ref, corner):
     return (np.interp(after, time, charge) - np.interp(before, time, charge)) / (c1 + c2)
 
 
-def ten_cycle_figures(wave, nodes, release, corner):
+def ten_cycle_figures(wave, nodes, release, corner, offset=0.0):
     vdd = corner.vdd
     ref = measure.crossings(wave["time"], wave["ref"], vdd / 2, "rise")
     fb = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
@@ -803,7 +815,7 @@ def ten_cycle_figures(wave, nodes, release, corner):
         raise spice.SimulationError(f"the ten-cycle run holds {len(ref)} reference edges after release")
     ref = ref[:SHORT_CYCLES]
     errors = measure.phase_errors(ref, fb)
-    wrong, judged = sign_errors(errors, control_changes(nodes, ref, corner))
+    wrong, judged = sign_errors(errors, control_changes(nodes, ref, corner), offset)
     stop = ref[0] + SHORT_CYCLES * TREF
     return {
         "count_errors": count_errors(ph0, fb, ref[0], SHORT_CYCLES),
@@ -863,13 +875,15 @@ def split_main(args):
             cm = zero_current_level(*map(result, probes))
             cpu["cm"] = cpu.pop("cm0") + cpu.pop("cm1")
 
-            # core free run, then the PFD bench, the settling run and the ten-cycle run
+            # core free run, then the PFD bench and the settling run, then
+            # the ten-cycle run, which starts from the PFD's static offset
             start = result(submit("free", ten_cycle_free, corner, band, ring_tune, kvco, cm, short_cap))
             tune = start["tune"]
             pfd = submit("pfd", pump_at_lock, corner, tune)
             settle = submit("settle", settle_run, corner, tune, kvco, cm, settle_cap)
-            short = submit("ten_cycle", ten_cycle_runs, corner, band, ring_tune, kvco, cm, start)
             pump_figures = result(pfd)
+            offset = pump_figures["static_offset_ps"] * 1e-12
+            short = submit("ten_cycle", ten_cycle_runs, corner, band, ring_tune, kvco, cm, start, offset)
             settle_wave, settle_nodes = result(settle)
             wave, nodes, start = result(short)
 
@@ -883,7 +897,7 @@ def split_main(args):
             raise spice.SimulationError(f"the settling run started {errors[0] * 1e12:.2f} ps off lock, not 20 ps")
 
         # ten-cycle figures
-        short_values, short_errors = ten_cycle_figures(wave, nodes, start["release"], corner)
+        short_values, short_errors = ten_cycle_figures(wave, nodes, start["release"], corner, start["offset"])
         values.update(short_values)
         np.savetxt(run_folder("ten_cycle") / "errors.txt", short_errors)
     except (spice.SimulationError, ValueError, ring.MeasurementError, pump.MeasurementError) as error:
@@ -900,6 +914,7 @@ def split_main(args):
              f"drift_tau_ns = {start['tau'] * 1e9:.2f}", f"ctrl_cm_v = {cm:.5f}",
              f"release_ns = {start['release'] * 1e9:.4f}", f"ref_delay_ns = {start['ref_delay'] * 1e9:.4f}",
              f"first_error_ps = {errors[0] * 1e12:.3f}",
+             f"ten_cycle_offset_ps = {start['offset'] * 1e12:.3f}",
              f"ten_cycle_first_error_ps = {short_errors[0] * 1e12:.3f}",
              f"ten_cycle_last_error_ps = {short_errors[-1] * 1e12:.3f}"]
     for name, value in values.items():

@@ -98,6 +98,25 @@ def test_sign_errors_fails_with_nothing_to_judge():
         lock.sign_errors([1e-12, -0.5e-12], [1e-3, -1e-3])
 
 
+@pytest.mark.parametrize("offset", [3e-12, -3e-12])
+def test_sign_errors_judge_the_distance_from_the_static_offset(offset):
+    changes = 0.2 * ERRORS / 1e-12 * 1e-3
+    assert lock.sign_errors(ERRORS + offset, changes, offset) == (0, 5)
+    assert lock.sign_errors(ERRORS + offset, -changes, offset) == (5, 5)
+
+
+def test_sign_errors_leave_a_cycle_at_the_offset_unjudged():
+    errors = np.array([5.1e-12, 2.11e-12, 2.3e-12])
+    changes = np.array([16e-6, -0.12e-6, 1e-6])
+    assert lock.sign_errors(errors, changes, 2.1e-12) == (0, 1)
+    assert lock.sign_errors(errors, changes, 0.0) == (1, 3)
+
+
+def test_sign_errors_fail_on_a_garbled_offset():
+    with pytest.raises(ValueError):
+        lock.sign_errors(ERRORS, 0.2 * ERRORS / 1e-12 * 1e-3, np.nan)
+
+
 @pytest.mark.parametrize("changes", [[], [1e-3], [np.nan] * 6])
 def test_sign_errors_fails_on_a_missing_or_garbled_change(changes):
     with pytest.raises(ValueError):
@@ -266,6 +285,14 @@ def test_ten_cycle_run_holds_the_tenth_period(monkeypatch, tmp_path, lag):
     assert errors[-1] == pytest.approx(lock.SHORT_STEP + 0.9 * lag, abs=0.1e-12)
     assert values["ten_cycle_wander_ps"] == pytest.approx(0.9 * lag * 1e12, abs=0.1)
     assert values["power_mw"] == pytest.approx(3.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("offset", [2e-12, -1e-12])
+def test_ten_cycle_run_starts_its_step_from_the_static_offset(monkeypatch, tmp_path, offset):
+    start = lock.aimed(free_start(tmp_path, monkeypatch, 60e-12, []), offset)
+    wave, nodes = lock.transistor_cycles(Corner(), 10, 0.35, start)
+    _, errors = lock.ten_cycle_figures(wave, nodes, start["release"], Corner(), offset)
+    assert errors[0] == pytest.approx(lock.SHORT_STEP + offset, abs=0.1e-12)
 
 
 def test_ten_cycle_run_fails_when_the_tenth_period_outlasts_it(monkeypatch, tmp_path):
