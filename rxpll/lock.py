@@ -42,7 +42,9 @@ SHORT_TAIL = 0.5e-9
 SHORT_CAP = 2e-12
 SHORT_STEP = 3e-12
 DRIFT_START = 12e-9
-CORRECTION_LIMIT = 3e-3
+# At ss and -40 C the core ran 8 MHz (3.4 mV of tune) off the ring bench's
+# settled lock point.  A Kvco 3% off leaves 0.15 mV of a 5 mV correction.
+CORRECTION_LIMIT = 5e-3
 POWER_CYCLES = 4
 SIGN_THRESHOLD = 2e-12
 
