@@ -40,7 +40,7 @@ SHORT_CYCLES = 10
 SHORT_FREE_RUN = 34e-9
 SHORT_TAIL = 0.5e-9
 SHORT_CAP = 2e-12
-SHORT_STEP = 3e-12
+SHORT_STEP = 2.5e-12
 DRIFT_START = 12e-9
 # At ss and -40 C the core ran 8 MHz (3.4 mV of tune) off the ring bench's
 # settled lock point.  A Kvco 3% off leaves 0.15 mV of a 5 mV correction.
@@ -612,6 +612,10 @@ def settle_figures(wave, nodes, vdd, tune):
 # which the PFD and pump give no net charge, so the sign is judged on that
 # distance, with the offset from the PFD bench at the lock tune, and the
 # reference edge comes SHORT_STEP plus that offset ahead of the divider edge.
+# SHORT_STEP is the least step that the 2 ps threshold judges with room for
+# the placement (the first error lands within 0.15 ps of its aim).  At
+# 3 ps the run at ff, 125 C and 0.665 V swung 4.2 ps peak to peak, because
+# the ten cycles settle about 1 ps below the PFD bench's offset.
 
 def core_free_run(corner, band, tune, cm, cap):
     folder = run_folder("core_free")

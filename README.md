@@ -71,8 +71,8 @@ The quick test is `make test`, the unit tests alone, in about a minute. Further 
 |---|---|
 | `make ring CORNER=ss` | One signoff bench at one corner through `signoff sim` (likewise ring_hold, tune, pump, blocks, lock, logic) |
 | `make lint` | Verilator's lint and a Yosys synthesis of the logic |
-| `make crossings` | The ring and ring_hold benches at the four crossings of the corner ranges, recorded in `build/records/` |
-| `make lock-whole` | The whole 40-cycle transistor lock run at tt, ss and ff, recorded in `build/records/` |
+| `make -j4 crossings` | Every block's shortest bench (ring, ring_hold, tune, pump with its PFD, phase buffer, divider, bias) and the lock bench once at each of the four crossings of the corner ranges, figures and failures recorded in `build/records/` (about 5.5 CPU-hours) |
+| `make -j3 lock-whole` | The whole 40-cycle transistor lock run at tt, ss and ff, recorded in `build/records/` (about 40 CPU-minutes a corner) |
 | `make loop` | The ring bench and the whole lock run at tt, and the plots in `doc/plots/` |
 | `make record` | Refits the logic bench's core model record, every band's tuning curve at tt on transistors (about 40 CPU-minutes) |
 
