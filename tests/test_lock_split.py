@@ -242,7 +242,7 @@ def test_free_run_places_the_release_on_its_last_divider_edge(monkeypatch, tmp_p
     assert stops == [lock.SHORT_FREE_RUN]
     last = first_fb + TREF * np.floor((lock.SHORT_FREE_RUN - 0.2e-9 - first_fb) / TREF)
     assert start["release"] == pytest.approx(last - lock.RELEASE_AHEAD, abs=0.1e-12)
-    assert (start["release"] + lock.RELEASE_AHEAD - start["ref_delay"]) % TREF == pytest.approx(33e-12, abs=0.1e-12)
+    assert (start["release"] + lock.RELEASE_AHEAD - start["ref_delay"]) % TREF == pytest.approx(lock.SHORT_STEP + 30e-12, abs=0.1e-12)
     assert start["tune"] == pytest.approx(0.01, abs=2e-6)
     assert start["cap"] == 3e-12
 
