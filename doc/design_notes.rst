@@ -892,6 +892,55 @@ power 3.862 against 3.874 mW. The PFD bench's static offset read +0.69 ps at
 1 ps against -0.35 ps at 2 ps, which moves only the model's start (model
 agreement 1.7 against 2.1%).
 
+7.19 Ten-cycle run not in lock
+------------------------------
+
+The ten-cycle run showed frequency acquisition, not lock. At tt the core's
+ph0 ran at 3.976 GHz from release to 10 ns, and the phase error grew from
+0.1 to 93 ps over the ten cycles. The ring bench's lock window (1 ns and 8
+periods) read band 11 at 3.974 GHz against 3.941 GHz from 12 ns on, and the
+whole core keeps slowing with a time constant of 12 ns at tt (a slower tail
+at ss) while the ring's filtered tail bias follows the oscillation. The
+4.8 ns free run before release left all of this inside the ten cycles. The
+lock tune and Kvco now come from ring runs read from 8 ns on, the whole core
+runs free for 34 ns at 2 ps, and the tune is set for the mean frequency over
+the ten cycles from the free run's last 4 ns and its drift fitted from 12 ns
+on over spans of 16 ph0 periods (single periods carry a pattern from the
+divider's load). The ten-cycle run repeats that free run at the corrected
+tune. A 26 ns free run with a fit on single periods from 6 ns gave 2.72 ps
+peak to peak at tt and 4.87 ps at ss, because its time constant of 7.4 ns
+missed the slow tail by about 140 ppm. At 3 ps the whole deck stopped with a
+time step too small in three of nine runs of 26 to 73 ns at tt, and at once
+at ff, so the ten-cycle run and its free run keep 2 ps. The peak-to-peak
+error of the ten cycles is now an own row at 5 ps.
+
+7.20 Sign judged beside the static offset
+-----------------------------------------
+
+Released on the divider edge, the ten cycles at tt stayed within 1.55 ps of
+lock, so no cycle reached the 2 ps that a sign needs, and the bench failed
+with nothing to judge. Released 3 ps ahead of the edge, the run at ss
+settled beside the pump's offset in lock (about 2.1 ps), where a cycle at
+2.11 ps met a correction of -0.12 µV, about none, and counted as a wrong
+sign (1 of 10). At ff with slow passives the static offset is -1.85 ps, and a
+run released 3 ps ahead of the edge swung to -2.3 ps, 5.37 ps peak to peak,
+with 4 of 5 signs counted wrong. A correction must oppose the error's
+distance from the offset at which the PFD and pump give no net charge, so
+the sign is now judged on that distance, with the offset from the PFD bench
+at the lock tune, and the ten cycles are released 2.5 ps from it. At 3 ps
+from it the run at ff, 125 °C and 0.665 V swung 4.2 ps peak to peak, because
+the ten cycles settle about 1 ps below the PFD bench's offset, and 2.5 ps is
+the least step that the 2 ps threshold judges with room for the placement
+(the first error lands within 0.15 ps of its aim).
+
+7.21 Lock point at slow and cold
+--------------------------------
+
+At ss, 0.665 V and -40 °C with slow passives the free-running core ran
+8.05 MHz (3.4 mV of tune) off the ring bench's settled lock point, and the
+bench refused a correction over 3 mV. A Kvco 3% off leaves 0.15 mV of a 5 mV
+correction, so one correction of up to 5 mV is now taken.
+
 8. Logic
 ========
 
