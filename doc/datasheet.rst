@@ -240,11 +240,13 @@ computes the loop figures at the local Kvco of each lock point with the code
 that the logic returns. The held figures freeze each N's band and code and
 refit at the other end of the temperature range (tt: -40 and 125 °C, ss:
 -40 °C, ff: 125 °C). The loop figures come from the model on fitted
-transistor benches, and the divider counts from the transistor divider on
-the ring at its slowest and fastest setting, with each code held for two
-divider periods and judged on the second (CI run of commit b1dccca). At the
-slowest setting the codes are counted in two runs side by side, 14 to 17
-from the register's state 0 and 18, 19 and 13 from its state 4.
+transistor benches. The divider counts come from the transistor divider
+behind one phase buffer with its lane and divider loads, driven through the
+ring stage's output resistance by a source with the ring's frequency, swing,
+mean and edge at its slowest and fastest setting, read from the fit's own
+ring runs at the corner. Each code is held for two divider periods and
+judged on the second. At tt this counted the same pairs as the divider on
+the running ring, for half the CPU (design notes, section 6.7).
 
 ====================================  =======  =======  =======
 Figure                                tt       ss       ff
