@@ -45,6 +45,12 @@ DRIFT_START = 12e-9
 # At ss and -40 C the core ran 8 MHz (3.4 mV of tune) off the ring bench's
 # settled lock point.  A Kvco 3% off leaves 0.15 mV of a 5 mV correction.
 CORRECTION_LIMIT = 5e-3
+
+# Stretching the free run's divider edges by the corrected frequency placed
+# the release 0.3 ps off its aim after a 1.2 mV correction at tt, but 4.2 ps
+# off after 3.4 mV at ss and -40 C.  Past REPLACE_LIMIT the core runs free
+# again at the corrected tune, and the release is placed on that run.
+REPLACE_LIMIT = 2e-3
 POWER_CYCLES = 4
 SIGN_THRESHOLD = 2e-12
 
@@ -617,8 +623,8 @@ def settle_figures(wave, nodes, vdd, tune):
 # 3 ps the run at ff, 125 C and 0.665 V swung 4.2 ps peak to peak, because
 # the ten cycles settle about 1 ps below the PFD bench's offset.
 
-def core_free_run(corner, band, tune, cm, cap):
-    folder = run_folder("core_free")
+def core_free_run(corner, band, tune, cm, cap, name="core_free"):
+    folder = run_folder(name)
     params = dict(band=band, tune=tune, ctrl_cm=cm, ref_delay=0, release=1, cycles=0, tmax=cap)
     body = BENCH.read_text().replace(".param tstop={release+cycles*tref}", f".param tstop={SHORT_FREE_RUN}")
     spice.run(corner, body, folder, params, stop=SHORT_FREE_RUN)
@@ -697,9 +703,13 @@ def ten_cycle_start(corner, band, ring_tune, kvco, cm, cap):
     if abs(error / kvco) > CORRECTION_LIMIT:
         raise spice.SimulationError(f"the free-running core is {error / 1e6:.2f} MHz off at the ring bench's tune, "
                                     f"too far for one correction")
-    release, ref_delay = place_release(wave, corner.vdd, 1 + error / (N * FREF))
-    return dict(tune=ring_tune - error / kvco, error=error, drift=drift, tau=tau, release=release,
-                ref_delay=ref_delay, cap=cap)
+    tune = ring_tune - error / kvco
+    if abs(error / kvco) > REPLACE_LIMIT:
+        wave = core_free_run(corner, band, tune, cm, cap, "core_free_again")
+        release, ref_delay = place_release(wave, corner.vdd)
+    else:
+        release, ref_delay = place_release(wave, corner.vdd, 1 + error / (N * FREF))
+    return dict(tune=tune, error=error, drift=drift, tau=tau, release=release, ref_delay=ref_delay, cap=cap)
 
 
 def step_stop(error, cap):

@@ -259,6 +259,25 @@ def test_free_run_moves_the_tune_against_the_error_and_stretches_the_release(mon
     assert start["release"] + lock.RELEASE_AHEAD == pytest.approx(edge * (1 + offset_ppm * 1e-6), abs=0.2e-12)
 
 
+@pytest.mark.parametrize("offset_ppm", [1500, -1500])
+def test_free_run_runs_again_after_a_large_correction(monkeypatch, tmp_path, offset_ppm):
+    hz, stops, tunes = N / TREF * (1 + offset_ppm * 1e-6), [], []
+    fake = fake_lock_runs(0.0, stops, free_hz=hz)
+
+    def run(corner, body, folder, params=None, stop=None, timeout=3600):
+        tunes.append(params["tune"])
+        return fake(corner, body, folder, params, stop, timeout)
+
+    monkeypatch.setattr(lock.spice, "run", run)
+    monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
+    start = lock.ten_cycle_start(Corner(), 10, 0.01, 2e9, 0.35, 2e-12)
+    assert stops == [lock.SHORT_FREE_RUN] * 2
+    assert tunes == [0.01, pytest.approx(start["tune"])]
+    assert start["tune"] == pytest.approx(0.01 - offset_ppm * 1e-6 * N / TREF / 2e9, abs=2e-5)
+    edge = 4.2e-9 + N / hz * np.floor((lock.SHORT_FREE_RUN - 0.2e-9 - 4.2e-9) * hz / N)
+    assert start["release"] + lock.RELEASE_AHEAD == pytest.approx(edge, abs=0.2e-12)
+
+
 def test_free_run_refuses_a_core_too_far_for_one_correction(monkeypatch, tmp_path):
     monkeypatch.setattr(lock.spice, "run", fake_lock_runs(0.0, [], free_hz=N / TREF * 1.01))
     monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
