@@ -408,8 +408,18 @@ closes the same logic around the model fitted to the transistor benches at
 every corner.
 
 The lock rows come from the specification's split runs, with a step cap of
-2 ps (3 ps for the ten-cycle run where ngspice allows it). With every cap at
-1 ps the split bench at tt moved the wander by 0.028 ps and the static phase
-by 0.046 ps (design notes, section 7.18). The whole 40-cycle lock run was not
-compared at 1 ps, and the ring bench moved by -83 to -530 ppm from 1 to 2 ps. At ss with fast passives
-the ring bench gives no figures (design notes, section 5.16).
+2 ps. With every cap at 1 ps the split bench at tt moved the wander by
+0.028 ps and the static phase by 0.046 ps (design notes, section 7.18, on the
+split bench before its ten-cycle run was started in lock). The whole
+40-cycle lock run was not compared at 1 ps, and the ring bench moved by -83
+to -530 ppm from 1 to 2 ps.
+
+The ring bench reads its points over a short window after a kick, while the
+phase buffers' self-bias and the ring's filtered tail bias still settle, and
+reads 0.5 to 1.2% faster than from 12 ns on (tt at mid-tune: band 0 +1.23%,
+band 11 +0.99%, band 31 +0.48%, ring bench deck at 2 ps on commit 85e4355,
+outside signoff, schematic).
+The error raises the high range and end-band figures and lowers the low
+ones, so end_band_fast at ss keeps about 7.2% of margin instead of 8.5%, and
+range_high about 18.5% instead of 19.9%. The hold and overlap figures read
+pick and hold, or both ends, in the same window.
