@@ -298,10 +298,14 @@ def ring_drift(wave, vdd, start=PRE_RUN / 4):
     late = middle > start
     if late.sum() < 20:
         raise spice.SimulationError("ph0 gave too few edges to fit the free run's drift")
-    middle, hz = middle[late], hz[late]
+    return exponential_fit(middle[late], hz[late], 200)
+
+
+def exponential_fit(time, hz, steps):
+    """(f_end, amplitude, tau) of f_end + amplitude exp(-t / tau), tau searched from 1 ns to 316 ns in steps."""
     best = None
-    for tau in np.logspace(-9, -6.5, 200):
-        basis = np.column_stack([np.ones_like(middle), np.exp(-middle / tau)])
+    for tau in np.logspace(-9, -6.5, steps):
+        basis = np.column_stack([np.ones_like(time), np.exp(-time / tau)])
         solution, *_ = np.linalg.lstsq(basis, hz, rcond=None)
         residue = float(np.sum((basis @ solution - hz) ** 2))
         if best is None or residue < best[0]:
@@ -664,15 +668,8 @@ def divider_drift(wave, vdd, start):
     late = edges[:-N] > start
     if late.sum() < 2 * N:
         raise spice.SimulationError("ph0 gave too few edges to fit the free run's drift")
-    middle, hz = middle[late], hz[late]
-    best = None
-    for tau in np.logspace(-9, -6.5, 400):
-        basis = np.column_stack([np.ones_like(middle), np.exp(-middle / tau)])
-        solution, *_ = np.linalg.lstsq(basis, hz, rcond=None)
-        residue = float(np.sum((basis @ solution - hz) ** 2))
-        if best is None or residue < best[0]:
-            best = (residue, solution[1], tau)
-    return float(best[1]), float(best[2])
+    _, amplitude, tau = exponential_fit(middle[late], hz[late], 400)
+    return amplitude, tau
 
 
 def window_error(wave, vdd, release, cycles=SHORT_CYCLES):
