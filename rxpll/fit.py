@@ -173,7 +173,18 @@ def code_currents(measured):
 def pump_dc(condition, folder):
     """Pump current of every trim code (A) and the differential tune of each preset (V)."""
     folder = Path(folder)
-    spice.run(condition, DC_BENCH.read_text(), folder)
+    body = DC_BENCH.read_text()
+    try:
+        spice.run(condition, body, folder)
+    except spice.SimulationError as error:
+        # At ss and -40 C one code's operating point can fail at the bias
+        # gate, and which one follows the analyses before it.  The deck is
+        # run again with every node guessed at the state that a supply ramp
+        # settles to.
+        if not pump.OPERATING_POINT.search(str(error)):
+            raise
+        levels = pump.settled_levels(condition, body, folder / "start")
+        spice.run(condition, pump.held_at(body, levels, ".nodeset"), folder)
     if hasattr(condition, "temp"):
         check_temperature(folder, condition.temp)
     measured = {}

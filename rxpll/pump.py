@@ -361,11 +361,11 @@ def settled_levels(corner, body, folder):
     return final_levels(Path(folder) / "start.raw")
 
 
-def held_at(body, levels):
-    """The bench with an initial condition on every node that neither a source nor its own .ic sets."""
-    own = set(re.findall(r"v\(([^)]+)\)", " ".join(line for line in _statements(body) if line.startswith(".ic"))))
+def held_at(body, levels, card=".ic"):
+    """The bench with card (.ic, or .nodeset for a DC bench) on every node that neither a source nor its own card sets."""
+    own = set(re.findall(r"v\(([^)]+)\)", " ".join(line for line in _statements(body) if line.startswith(card))))
     driven = {node for _, nodes, _ in _sources(body) for node in nodes}
-    held = [f".ic v({node})={value:.9g}" for node, value in sorted(levels.items())
+    held = [f"{card} v({node})={value:.9g}" for node, value in sorted(levels.items())
             if node not in own | driven | {"0"}]
     if not held:
         raise MeasurementError("the settled start holds no node")

@@ -3,6 +3,7 @@
 # =============================================================================
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -311,3 +312,41 @@ def test_every_band_record_from_stand_in_runs(monkeypatch, tmp_path):
     # fixed tunes, whatever the presets
     assert [tune for tune, _ in record["bands"]["5"]] == [-0.2, -0.1, 0.0, 0.1, 0.2]
     assert record["preset_tune_v"] == {"low": -0.09, "mid": 0.0, "high": 0.09}
+
+
+# -----------------------------------------------------------------------------
+# Pump DC bench whose operating point fails
+# -----------------------------------------------------------------------------
+
+def dc_files(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    for code in fit.MEASURED_CODES:
+        np.savetxt(folder / f"icp_{code}.txt", [[0.0, (16 + code) * 1e-6], [0.001, (16 + code) * 1e-6]])
+    for mode in (1, 2, 3):
+        sweep = np.linspace(-0.2, 0.2, 21)
+        np.savetxt(folder / f"preset_{mode}.txt", np.column_stack([sweep, (sweep - 0.05 * (mode - 1)) * 1e-4]))
+
+
+@pytest.mark.parametrize("message, retried", [("Error: Transient op failed, timestep too small", True),
+                                               ("Error: no such vector i(vdiff)", False)])
+def test_pump_dc_runs_again_from_a_settled_guess_only_when_the_operating_point_fails(monkeypatch, tmp_path, message,
+                                                                                    retried):
+    bodies = []
+
+    def run(corner, body, folder, params=None, stop=None, timeout=3600):
+        bodies.append(body)
+        if len(bodies) == 1:
+            raise fit.spice.SimulationError(f"{folder}: ngspice failed: {message}")
+        dc_files(Path(folder))
+        return {}
+
+    monkeypatch.setattr(fit.spice, "run", run)
+    monkeypatch.setattr(fit.pump, "settled_levels", lambda corner, body, folder: {"xbias.pgate": 0.38, "ctrl_p": 0.35})
+    if not retried:
+        with pytest.raises(fit.spice.SimulationError, match="no such vector"):
+            fit.pump_dc(object(), tmp_path)
+        assert len(bodies) == 1
+        return
+    icp, _ = fit.pump_dc(object(), tmp_path)
+    assert len(bodies) == 2 and ".nodeset v(xbias.pgate)=0.38" in bodies[1] and ".nodeset" not in bodies[0]
+    assert icp[16] == pytest.approx(32e-6, rel=1e-6)

@@ -391,6 +391,14 @@ def test_held_at_skips_driven_and_own_nodes():
         pump.held_at(body, {"vdd": 0.7})
 
 
+def test_held_at_gives_nodesets_for_a_dc_bench():
+    body = "deck\nvdd vdd 0 {vdd}\n.nodeset v(ctrl_p)=0.35\n.control\ndc vdiff 0 0.001 0.001\n.endc\n"
+    held = pump.held_at(body, {"vdd": 0.7, "ctrl_p": 0.36, "xbias.pgate": 0.382}, ".nodeset")
+    added = held.replace(body.split(".control")[0], "").split(".control")[0]
+    assert re.findall(r"(?m)^\.nodeset v\((\S+)\)=(\S+)$", added) == [("xbias.pgate", "0.382")]
+    assert ".ic" not in held
+
+
 def fake_pfd_runs(monkeypatch, first_error):
     bodies = []
 
