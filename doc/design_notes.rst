@@ -359,6 +359,20 @@ their stack node out, so the expanded netlist holds the same 140 devices and
 53 capacitors in the same order, and the pump bench at tt gives every figure
 to its last digit (c26f275 against 54c77a9, schematic).
 
+4.12 Pump DC bench at ss and -40 °C
+-----------------------------------
+
+In the CI run of 05d3fa5 the blocks bench at ss stopped in its held run at
+-40 °C, because the pump DC bench's operating point for trim code 8 failed at
+the bias gate. Run alone, the same deck failed at a different point (the
+first preset sweep), and with the bias's CTAT start-up as it was before
+section 1.10 the whole deck passed while its parts did not, so which analysis
+fails follows the analyses before it. The old gmin, rshunt and step options
+did not help. Where an operating point fails, the bench now runs the deck
+again with a .nodeset on every node at the state that a supply ramp settles
+to, as the PFD bench does with .ic (section 4.10), and that run passed (ss
+at -40 °C on a6d1a03, schematic).
+
 5. Ring and tune V-to-I
 =======================
 
