@@ -155,7 +155,7 @@ estimated wire loads, nothing extracted) unless it says model.
 
 The oscillator, tune and pump figures at each corner are given in the
 following table, from the ring, ring_hold, tune and pump benches of the CI
-run of commit b1dccca (schematic). The ring bench reads the overlap on the
+run of commit a6d1a03 (schematic). The ring bench reads the overlap on the
 bands 0 to 4, 7, 8, 15, 16, 23, 24, 30 and 31, which hold the largest steps
 and the carries of the band code. A run over all 32 bands at tt (commit
 45348f4) gave the same worst pair, bands 1 and 2.
@@ -175,11 +175,12 @@ Kvco, band 31 (GHz/V)                       1.28     1.13     1.61     ring
 band_hold margin (MHz)                      274.1    219.8    219.9    ring_hold
 Slowest band at tune-low preset (GHz)       2.323    1.846    2.999    ring_hold
 Fastest band at tune-high preset (GHz)      6.294    5.394    7.430    ring_hold
-Differential over common-mode slope         7010     1447     831      tune
+Differential over common-mode slope         7037     1449     832      tune
 Differential slope (GHz/V)                  2.131    2.394    2.024    tune
 Least V-to-I output device margin (mV)      146      97       176      tune
 Least V-to-I pair sink margin (mV)          -100     -108     -87      tune
 Least pump source or sink voltage (V)       0.222    0.205    0.240    pump
+CMFB error, control common mode (mV)        6.67     8.75     10.50    pump
 Icp at trim 16 (µA)                         31.5     28.4     36.6     pump
 PFD reset pulse (ps)                        62.5     83.1     49.3     pump
 PFD and pump static offset (ps)             -0.28    -0.34    -0.26    pump
@@ -261,8 +262,9 @@ Held crossover, least (MHz)           9.31     9.99     10.56
 Held crossover, greatest (MHz)        11.86    11.03    11.16
 Held phase margin (deg)               58.8     58.4     58.8
 Divider miscounts                     0        0        0
-Slowest setting (GHz)                 2.194    1.754    2.817
-Fastest setting (GHz)                 6.561    5.652    7.743
+Slowest setting (GHz)                 2.181    1.740    2.810
+Fastest setting (GHz)                 6.557    5.640    7.744
+Drive swing at slowest (V, diff.)     0.578    0.433    0.647
 Band, N = 13 to 19                    18 to 5  11 to 1  29 to 12
 Trim code, N = 13                     12       9        13
 Trim code, N = 14                     12       9        13
@@ -303,57 +305,80 @@ ff      4.75   0.636, 0.547        20.00       0.03       50.01     2.38        
 --------
 
 The lock figures at each corner are given in the following table, from the
-lock bench of the CI run of commit b1dccca. The whole 40-cycle transistor
+lock bench of the CI run of commit a6d1a03. The whole 40-cycle transistor
 run takes over 30 CPU-minutes a corner, so the specification's two runs
 stand in its place. S is the settling run (bias, PFD, pump, filter and tune
 V-to-I on transistors, behavioural ring and divider fitted at the corner,
 released 20 ps off lock). T is ten reference cycles of the whole transistor
-core, started in lock.
+core, started in lock. Its lock tune and Kvco come from ring runs read from
+8 ns on and from the core's own 34 ns free run at the run's 2 ps cap, and it
+is released with the divider edge 2.5 ps later than the PFD and pump static
+offset, which the PFD bench gives at the lock tune. Each correction's sign
+is judged against the error's distance from that offset.
 
-==============================  =======  =======  =======  ====
-Figure                          tt       ss       ff       Run
-==============================  =======  =======  =======  ====
-Band                            11       6        19       S
-Local Kvco (GHz/V)              2.097    2.361    1.946    S
-First error (ps)                19.64    19.55    19.67    S
-Wander, last 16 cycles (ps)     0.85     0.48     1.43     S
-Static phase (ps)               0.07     0.80     0.66     S
-Reference spur (dBc)            -73.5    -75.9    -72.0    S
-Model agreement (%)             2.1      1.6      3.8      S
-Common-mode drift (mV)          0.039    0.032    0.058    S
-Count errors                    0        0        0        T
-Sign errors                     0        0        0        T
-Cycles judged for sign          9        9        9        T
-Power (mW)                      3.87     3.20     4.96     T
-Ten-cycle step cap (ps)         3        3        2        T
-Bench CPU (s)                   1675     1549     1953
-==============================  =======  =======  =======  ====
+==================================  ===========  ===========  ===========  ====
+Figure                              tt           ss           ff           Run
+==================================  ===========  ===========  ===========  ====
+Band                                11           6            19           S
+Local Kvco (GHz/V)                  2.135        2.397        1.985        S
+First error (ps)                    19.64        19.55        19.67        S
+Wander, last 16 cycles (ps)         0.82         0.46         1.03         S
+Static phase (ps)                   1.15         2.74         0.22         S
+Reference spur (dBc)                -73.5        -76.7        -73.0        S
+Model agreement (%)                 2.7          2.2          3.0          S
+Common-mode drift (mV)              0.037        0.031        0.053        S
+PFD and pump offset at lock (ps)    1.82         3.30         0.34         T
+First and last error (ps)           4.62, 1.10   5.67, 3.26   3.23, -0.76  T
+Peak-to-peak error (ps)             3.58         3.10         3.99         T
+Count errors                        0            0            0            T
+Sign errors                         0            0            0            T
+Cycles judged for sign              1            1            1            T
+Power (mW)                          3.87         3.20         4.96         T
+Bench CPU (s)                       1684         1636         1858
+==================================  ===========  ===========  ===========  ====
 
-The whole 40-cycle transistor run (`make lock-whole`) was run at tt on
-commit f40f45d, whose circuits differ from this release only in Cfixed
-(20 fF against 18.5 fF). Released 19.96 ps off lock on band 10, it gave a
-wander of 1.07 ps, a static phase of 0.95 ps, a spur of -71.5 dBc, 3.87 mW
-and a model agreement of 13.2% (schematic, model against schematic), in
-75 CPU-minutes. Its phase error is plotted in doc/plots/lock_transient.png.
-The ss and ff whole runs were not made. The tuning curves in
-doc/plots/tuning_curves.png come from the ring bench of the CI run of commit
-e3253e3, whose ring is the one released here. With every step cap at 1 ps
-the split bench at tt gave a wander of 0.875 ps and a static phase of
-0.121 ps (commit d0bd0a1, outside signoff, schematic), 0.028 and 0.046 ps from the
-figures above.
+The whole 40-cycle transistor run (`make lock-whole`) was run at tt, ss and
+ff on commit 54c77a9 (schematic, 2 ps step cap, three corners side by side on
+a loaded machine). Its circuits are those of this release with two
+exceptions. The pump's decode has since been redrawn as gate subcircuits
+with the same devices, sizes and wire loads, and the bias's CTAT start-up has
+gained a bleeder that leaves every bias current the same to the bias bench's
+printed digits (design notes, sections 4.11 and 1.10). The whole run was not
+repeated on the release. Each run finds the
+lock tune from the core's own free runs at the run's cap and is released
+20 ps off lock. Its figures are given in the following table. The phase error
+at tt is plotted in doc/plots/lock_transient.png with the model's curve from
+the same start.
+
+==============================  =======  =======  =======
+Figure                          tt       ss       ff
+==============================  =======  =======  =======
+Band                            11       6        19
+Whole-deck Kvco (GHz/V)         2.162    2.394    2.035
+Ring bench tune (mV)            12.4     22.7     1.8
+Lock tune (mV)                  25.9     44.9     7.2
+First error (ps)                19.96    19.91    19.85
+Wander, last 16 cycles (ps)     1.35     1.18     0.28
+Static phase (ps)               2.22     4.23     0.52
+Reference spur (dBc)            -69.8    -67.2    -73.1
+Model agreement (%)             3.3      13.3     4.5
+Common-mode drift (mV)          0.059    0.066    0.066
+Power (mW)                      3.87     3.20     4.96
+Bench CPU (minutes)             36.5     35.6     41.2
+==============================  =======  =======  =======
 
 5.7 Logic
 ---------
 
 The logic bench runs the logic in Icarus around the core model with the
 record tests/cases/plant_tt.json (`python3 -m rxpll.logic` in the CI run of
-commit b1dccca, model). The record is fitted at tt on the transistor benches, with the
+commit a6d1a03, model). The record is fitted at tt on the transistor benches, with the
 whole tuning curve of every band, the preset tunes through the real taps,
 the pump current of every code and the static offset (`make record`, which
 runs `python3 -m rxpll.fit --corner tt --all-bands`). Every case
 derives its targets from the record. Its cases are given in the following
 table. Every case passed, failures = 0, monitor_error_pct = 0.0543,
-range_flag_misses = 0 and reset_unknown_bits = 0, in 67 CPU-seconds.
+range_flag_misses = 0 and reset_unknown_bits = 0.
 
 =======================  ======  =====================================================================
 Case                     Result  Detail
