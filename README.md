@@ -15,7 +15,7 @@ This is the receive clock PLL of a four-lane serial-link macro on ASAP7 low-thre
 
 ## 1. Results
 
-The figures below come from the CI run of commit b1dccca (`signoff run signoff/pll.toml` in a fresh clone, schematic runs: transistor netlists with estimated wire loads, nothing extracted), unless the run column says model. Its verdict was SIGNOFF OPEN: every row that is built is met at every corner, and the jitter, phase spacing and flow rows are not built and stand on the pending list with their reasons. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
+The figures below come from the CI run of commit a6d1a03 (`signoff run signoff/pll.toml` in a fresh clone, schematic runs: transistor netlists with estimated wire loads, nothing extracted), unless the run column says model. Its verdict was SIGNOFF OPEN: every row that is built is met at every corner, and the jitter, phase spacing and flow rows are not built and stand on the pending list with their reasons. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -27,32 +27,34 @@ The figures below come from the CI run of commit b1dccca (`signoff run signoff/p
 | band_hold (MHz), own row | ≥ 40 | 274.1 | 219.8 | 219.9 | ring_hold bench, schematic |
 | preset_range_low (GHz), own row | ≤ 3.25 | 2.323 | 1.846 | 2.999 | ring_hold bench, schematic |
 | preset_range_high (GHz), own row | ≥ 4.75 | 6.294 | 5.394 | 7.430 | ring_hold bench, schematic |
-| cm_rejection, own row | ≥ 10 | 7010 | 1447 | 831 | tune bench, schematic |
+| cm_rejection, own row | ≥ 10 | 7037 | 1449 | 832 | tune bench, schematic |
 | pump_compliance (V), own row | ≥ 0.1 | 0.222 | 0.205 | 0.240 | pump bench, schematic |
+| pump_cmfb_error (mV), own row | ≤ 25 | 6.67 | 8.75 | 10.50 | pump bench, schematic |
 | bandwidth_low (MHz) | ≥ 8 | 9.90 | 8.60 | 10.01 | blocks bench, model on fitted transistor benches, logic's codes |
-| bandwidth_high (MHz) | ≤ 12 | 10.07 | 10.53 | 10.08 | as above |
+| bandwidth_high (MHz) | ≤ 12 | 10.07 | 10.53 | 10.07 | as above |
 | phase_margin (deg) | ≥ 55 | 60.2 | 59.1 | 58.9 | as above |
 | trim_margin (codes), own row | ≥ 3 | 12 | 9 | 13 | as above |
 | held_bandwidth_low (MHz), own row | ≥ 8 | 9.31 | 9.99 | 10.56 | as above, code frozen, other temperature end |
 | held_bandwidth_high (MHz), own row | ≤ 12 | 11.86 | 11.03 | 11.16 | as above |
 | held_phase_margin (deg), own row | ≥ 55 | 58.8 | 58.4 | 58.8 | as above |
-| divider_counts (miscounts) | ≤ 0 | 0 | 0 | 0 | blocks bench, divider on the ring, schematic |
-| lock_typical, lock_corners: wander (ps) | ≤ 5 | 0.85 | 0.48 | 1.43 | lock bench, settling run (behavioural ring and divider, the rest schematic) |
-| static_phase (ps) | ≤ 20 | 0.07 | 0.80 | 0.66 | as above |
-| reference_spur (dBc) | ≤ -33 | -73.5 | -75.9 | -72.0 | as above |
-| model_agreement (%) | ≤ 20 | 2.1 | 1.6 | 3.8 | as above, model against the settling run |
-| lock_cm_drift (mV), own row | ≤ 0.25 | 0.039 | 0.032 | 0.058 | as above |
+| divider_counts (miscounts) | ≤ 0 | 0 | 0 | 0 | blocks bench, divider behind a phase buffer at the ring's drive, schematic |
+| lock_typical, lock_corners: wander (ps) | ≤ 5 | 0.82 | 0.46 | 1.03 | lock bench, settling run (behavioural ring and divider, the rest schematic) |
+| static_phase (ps) | ≤ 20 | 1.15 | 2.74 | 0.22 | as above |
+| reference_spur (dBc) | ≤ -33 | -73.5 | -76.7 | -73.0 | as above |
+| model_agreement (%) | ≤ 20 | 2.7 | 2.2 | 3.0 | as above, model against the settling run |
+| lock_cm_drift (mV), own row | ≤ 0.25 | 0.037 | 0.031 | 0.053 | as above |
 | lock_count (errors), own row | ≤ 0 | 0 | 0 | 0 | lock bench, ten cycles on transistors, schematic |
 | lock_sign (errors), own row | ≤ 0 | 0 | 0 | 0 | as above |
+| lock_ten_cycle_wander (ps), own row | ≤ 5 | 3.58 | 3.10 | 3.99 | as above |
 | power (mW) | ≤ 20 at tt | 3.87 | 3.20 | 4.96 | as above |
-| logic_bench (failures) | ≤ 0 | 0 | | | logic bench in Icarus around the model |
-| logic_reset (unknown bits) | ≤ 0 | 0 | | | as above |
-| monitor_accuracy (%) | ≤ 0.2 | 0.0543 | | | as above |
-| range_flag (misses) | ≤ 0 | 0 | | | as above |
+| logic_bench (failures) | ≤ 0 | 0 |  |  | logic bench in Icarus around the model |
+| logic_reset (unknown bits) | ≤ 0 | 0 |  |  | as above |
+| monitor_accuracy (%) | ≤ 0.2 | 0.0543 |  |  | as above |
+| range_flag (misses) | ≤ 0 | 0 |  |  | as above |
 
 The logic rows come from the logic bench around the core model fitted at tt on the transistor benches (tests/cases/plant_tt.json, made by `make record`). The blocks bench closes the same logic around the model fitted at each corner, and its loop rows take the band and trim code that the logic returns there.
 
-The lock rows come from the specification's two split runs, because the whole 40-cycle transistor run takes over 30 CPU-minutes a corner: the settling run has behavioural ring and divider fitted at the corner and every other block on transistors, and ten reference cycles on the whole transistor core, started in lock, show the divider's count, the sign of each correction and the power. With every step cap at 1 ps the split bench at tt moved the wander by 0.028 ps and the static phase by 0.046 ps (commit d0bd0a1, outside signoff, schematic). The whole run is `make lock-whole`; at tt on commit f40f45d (Cfixed 20 fF instead of 18.5 fF) it gave a wander of 1.07 ps, a static phase of 0.95 ps, -71.5 dBc, 3.87 mW and a model agreement of 13.2%.
+The lock rows come from the specification's two split runs, because the whole 40-cycle transistor run takes over 30 CPU-minutes a corner. The settling run has behavioural ring and divider fitted at the corner and every other block on transistors. Ten reference cycles on the whole transistor core, started in lock from the core's own settled free run, show the divider's count, the sign of each correction against the PFD and pump's static offset, the phase excursion and the power. The whole run is `make lock-whole`. At tt, ss and ff on commit 54c77a9 it gave a wander of 1.35, 1.18 and 0.28 ps, a static phase of 2.22, 4.23 and 0.52 ps, -69.8, -67.2 and -73.1 dBc, a model agreement of 3.3, 13.3 and 4.5%, and 3.87 mW at tt (schematic, datasheet section 5.6).
 
 ## 2. Use
 
@@ -63,7 +65,7 @@ On a fresh machine, the two commands below set up and run everything that CI run
 | Command | What it does |
 |---|---|
 | `make setup` | Installs the Python packages that the project imports (numpy, matplotlib, pytest, cocotb) |
-| `make check` | Runs the unit tests and the lint of the logic beside `signoff run signoff/pll.toml` (44 minutes on 8 cores) |
+| `make check` | Runs the unit tests and the lint of the logic beside `signoff run signoff/pll.toml` (34 minutes on 8 cores) |
 
 The quick test is `make test`, the unit tests alone, in about a minute. Further commands are given in the following table.
 
@@ -80,21 +82,21 @@ CI (`.ci/run`) installs what it uses and calls `make check`.
 
 ## 3. Run time
 
-The whole CI run of commit b1dccca (`.ci/run` in a fresh clone with an empty HOME and nothing beside it, on this machine's 8 cores) took 43.6 minutes of wall time and 303 CPU-minutes (user and system time of every process, from `/usr/bin/time`), within the 45-minute and 350 CPU-minute ceilings by 1.4 minutes. The benches took 42.3 minutes and the planted faults 1.2 minutes, and the unit tests and the lint ran beside the benches. The two runs before it took 62 minutes (e3253e3) and 49.5 minutes and 358 CPU-minutes (c0794c9). The wall minutes of each signoff bench, and the CPU minutes that each bench prints of itself, are given in the following table. The benches ran side by side with up to about 30 ngspice processes on 8 cores, so a bench's wall time is longer than its CPU time.
+The whole CI run of commit a6d1a03 (`.ci/run` in a fresh clone with an empty HOME and nothing beside it, on this machine's 8 cores) took 34.0 minutes of wall time and 180 CPU-minutes (user and system time of every process, from `/usr/bin/time`), within the 40 minutes and 260 CPU-minutes that the run is held to. The spec check took 31.6 minutes and the two planted faults 2.3 minutes, and the unit tests and the lint ran beside the benches. One lock bench at a crossing (`python3 -m rxpll.lock --corner slow_cold`, one ngspice at a time) ran beside it for most of the run. The run before, of commit b1dccca, took 43.6 minutes and 303 CPU-minutes. The wall minutes of each signoff bench, from the times of its run folder, and the CPU minutes that each bench prints of itself are given in the following table.
 
 | Bench | Wall tt | Wall ss | Wall ff | CPU tt | CPU ss | CPU ff |
 |---|---|---|---|---|---|---|
-| ring | 5.6 | 5.8 | 6.0 | 6.2 | 6.5 | 6.6 |
-| ring_hold | 5.6 | 5.0 | 5.2 | 7.1 | 7.7 | 8.1 |
-| tune | 6.9 | 4.8 | 5.1 | 2.8 | 2.4 | 3.2 |
-| pump | 11.8 | 12.1 | 12.5 | 4.9 | 4.9 | 5.0 |
-| blocks | 32.2 | 35.5 | 30.5 | 49.6 | 50.4 | 44.1 |
-| lock | 35.7 | 33.2 | 36.6 | 27.9 | 25.8 | 32.6 |
-| logic | 2.6 | | | 1.1 | | |
+| ring | 2.1 | 2.1 | 2.2 | 2.9 | 3.0 | 2.9 |
+| ring_hold | 4.4 | 4.6 | 4.8 | 4.6 | 5.3 | 5.9 |
+| tune | 2.5 | 1.6 | 2.2 | 1.7 | 1.3 | 1.3 |
+| pump | 4.1 | 4.5 | 4.3 | 2.4 | 2.7 | 3.0 |
+| blocks | 15.3 | 15.0 | 12.5 | 17.3 | 16.8 | 13.7 |
+| lock | 27.8 | 27.2 | 29.6 | 28.1 | 27.3 | 31.0 |
+| logic | 0.7 | | | 0.4 | | |
 
-Three changes made up the difference to the run of c0794c9. The ring, preset and divider decks held a .meas line, which made ngspice's batch mode run every ring point twice; their control blocks now end with quit, and a ring point at tt takes 14 instead of 31 CPU-seconds. The blocks bench measures its band curves at fixed tunes, so the planted pump fault reads every ring and divider run of the three corners back from `build/cache` (84 runs) and reruns only the pump's DC bench and the logic, in 74 seconds for both faults against 5.6 minutes. The slowest divider setting is counted in two runs side by side, from the register's state 0 and state 4, which made the longest divider run at tt about a third shorter (736 against 1177 CPU-seconds) for about a sixth more CPU in the two runs together (runs at tt on this machine outside signoff).
+The planted pump fault reruns the pump bench at tt, ss and ff, and the logic fault the logic bench, and every run simulates all that it reports, since no bench keeps a result between runs. The blocks bench now counts the divider behind one phase buffer driven at the ring's measured swing, mean and edge, in place of the running ring, which took its CPU from 44 to 50 CPU-minutes a corner to 14 to 17. The lock bench's ten-cycle run now starts from a 34 ns free run of the whole core, so the lock bench at ff, which signoff starts at 2.1 minutes, is the run's tail.
 
-Each bench's signoff limit (`minutes` in signoff/pll.toml) is at least twice its wall time in this run. The run's tail is the lock bench at ff, which signoff starts only when the first ring bench ends (at 5.7 minutes) and whose ten-cycle run needs the 2 ps cap at ff. The previous landing's CI took 8% longer than the same commit on this machine (3217 against 2971 s), which would put this run near 47 minutes there. The whole transistor lock run took 49 CPU-minutes for its 182 ns lock run alone at tt (`make lock-whole`), and the crossings run ring and ring_hold once at each crossing (`make crossings`).
+Each bench's signoff limit (`minutes` in signoff/pll.toml) is at least twice its wall time in this run. The whole transistor lock run (`make -j3 lock-whole`) took 36 to 41 CPU-minutes a corner on commit 54c77a9, and the crossings (`make -j4 crossings`) about 5.5 CPU-hours, both outside CI.
 
 ## 4. Layout of the project
 
