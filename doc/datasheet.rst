@@ -212,23 +212,65 @@ ff      12.25, 11.08, 8.742                   -31.7%   10.74, 10.80, 10.73      
 5.3 Crossings
 -------------
 
-The ring and ring_hold benches were run once at each crossing (`make
-crossings`, commit a82bf3f, whose ring bench started the ring from its own
-operating point with a current kick; the circuits are those of this
-release). The figures are given in the following table. The crossing with
-slow devices and fast passives gave no figures, because the fast bands did
-not settle within the ring bench's window (design notes, section 5.16), and
-it stands on the pending list.
+Every block's shortest bench and the lock bench were run once at each
+crossing of the corner ranges (`make -j4 crossings`, schematic). The ring,
+ring_hold, tune, pump, phase buffer, divider and bias benches ran on commit
+dc7d27e. The lock bench ran on commit c676a1e, whose ten cycles start 3 ps
+from the PFD and pump offset, except at slow and cold, where its settling
+figures come from that run and its ten cycles from commit a6d1a03 (2.5 ps
+from the offset, with the second free run of design notes, section 7.21). The circuits are those of
+this release. Their figures are given in the following table. At ss with
+fast passives the fast bands settle later than the ring bench's first window
+allows, so the ring, ring_hold and tune benches timed every run of that
+crossing from 2.5 ns (design notes, section 5.16). The divider bench there
+is the bare divider behind a bench driver, which counts N = 13 to 19 at 2.3
+and 6.7 GHz and searches for its highest clock at N = 19 in steps of 1.5
+times up to 20 GHz. Where it reads > 15.1, the divider counted right at
+every step below 20 GHz.
 
-==================  ==========  ==========  ===========  ==============  ==============  ===========
-Crossing            fmin (GHz)  fmax (GHz)  Overlap (%)  Band 0 at mid   Band 31 at mid  band_hold
-                                                         (GHz)           (GHz)           (MHz)
-==================  ==========  ==========  ===========  ==============  ==============  ===========
-slow_cold           1.666       5.581       78.1         5.037           1.862           220.7
-fast_hot_low        2.731       7.538       86.9         6.712           3.106           264.8
-fast_slow_passives  1.739       5.383       78.4         4.894           1.926           277.3
-slow_fast_passives  no figures  no figures  no figures   no figures      no figures      no figures
-==================  ==========  ==========  ===========  ==============  ==============  ===========
+==========================================  ==========  ============  ==================  ==================
+Figure                                      slow_cold   fast_hot_low  slow_fast_passives  fast_slow_passives
+==========================================  ==========  ============  ==================  ==================
+Lowest frequency, band 31 at -0.2 V (GHz)   1.658       2.747         2.818               1.703
+Highest frequency, band 0 at +0.2 V (GHz)   5.582       7.590         8.018               5.328
+Band 0 at mid-tune (GHz)                    5.048       6.829         7.195               4.839
+Band 31 at mid-tune (GHz)                   1.850       3.132         3.178               1.889
+Worst adjacent overlap (%)                  78.4        85.0          84.6                78.0
+band_hold margin (MHz)                      219.8       219.9         83.2                355.6
+Slowest band at tune-low preset (GHz)       1.742       2.960         2.988               1.806
+Fastest band at tune-high preset (GHz)      5.345       7.217         7.630               5.053
+Differential over common-mode slope         3082        1510          3065                5560
+Least V-to-I pair sink margin (mV)          -106        -88           -123                -78
+Least pump source or sink voltage (V)       0.193       0.212         0.192               0.246
+CMFB error (mV)                             21.5        12.1          6.3                 8.5
+Icp at trim 16 (µA)                         26.6        36.9          40.0                26.7
+PFD reset pulse (ps)                        69.9        63.9          83.2                49.3
+PFD and pump static offset (ps)             -0.27       -0.32         -0.34               -0.27
+Buffer duty at 3.25 and 4.75 GHz (%)        49.9, 49.8  49.9, 49.9    49.7, 49.6          50.0, 50.0
+Buffer pair delay spread (ps)               0.37, 0.40  0.24, 0.25    0.87, 0.88          0.08, 0.03
+Divider miscounts                           0           0             0                   0
+Divider's highest clock at N = 19 (GHz)     13.8        > 15.1        12.6                > 15.1
+Bias start-up from a 1 µs ramp (ns)         6.6         1.6           2.2                 3.7
+Ring mix over -40 to 125 °C (%)             -26.1       -31.7         -21.8               -36.5
+Flat mix over -40 to 125 °C (%)             +2.2        +0.1          +4.8                -2.8
+Least bias device saturation margin (mV)    8.0         161.2         91.6                151.5
+Lock, wander over the last 16 cycles (ps)   0.61        0.65          0.69                1.23
+Lock, static phase (ps)                     0.57        1.98          0.12                2.85
+Lock, reference spur (dBc)                  -75.9       -74.9         -74.3               -73.2
+Lock, model agreement (%)                   2.3         3.2           1.3                 3.5
+Lock, ten cycles: count and sign errors     0, 0        0, 0          0, 0                0, 0
+Lock, ten cycles: peak-to-peak error (ps)   2.75        4.20          4.47                3.48
+Lock, power (mW)                            2.99        4.31          3.79                4.19
+==========================================  ==========  ============  ==================  ==================
+
+Every row of the ring, hold, preset, end-band, common-mode, pump and
+divider benches, and every lock row, is met at every crossing. The V-to-I pair sinks
+leave saturation there as at the locked corners (the tune-split item on the
+pending list). Three figures have less room than at the locked corners and
+are judged by no row: the bias's least saturation margin is 8 mV at slow
+and cold, the CMFB error there is 21.5 mV against the 25 mV of the own row at
+the locked corners, and the PFD reset pulse at fast with slow passives is
+49.3 ps, just under the plan's 50 to 85 ps.
 
 5.4 Loop after trim
 -------------------

@@ -953,7 +953,14 @@ the least step that the 2 ps threshold judges with room for the placement
 At ss, 0.665 V and -40 °C with slow passives the free-running core ran
 8.05 MHz (3.4 mV of tune) off the ring bench's settled lock point, and the
 bench refused a correction over 3 mV. A Kvco 3% off leaves 0.15 mV of a 5 mV
-correction, so one correction of up to 5 mV is now taken.
+correction, so one correction of up to 5 mV is now taken. The ten cycles
+there then began 4.2 ps off their aim and swung 7.73 ps peak to peak, because
+stretching the free run's divider edges by the corrected frequency does not
+hold for a correction that large (0.3 ps off after 1.2 mV at tt). After a
+correction over 2 mV the core now runs free again at the corrected tune and
+the release is placed on that run. At slow and cold the ten cycles then
+began 0.1 ps off their aim and swung 2.75 ps (a6d1a03, outside signoff,
+schematic).
 
 8. Logic
 ========

@@ -73,7 +73,7 @@ The quick test is `make test`, the unit tests alone, in about a minute. Further 
 |---|---|
 | `make ring CORNER=ss` | One signoff bench at one corner through `signoff sim` (likewise ring_hold, tune, pump, blocks, lock, logic) |
 | `make lint` | Verilator's lint and a Yosys synthesis of the logic |
-| `make -j4 crossings` | Every block's shortest bench (ring, ring_hold, tune, pump with its PFD, phase buffer, divider, bias) and the lock bench once at each of the four crossings of the corner ranges, figures and failures recorded in `build/records/` (about 5.5 CPU-hours) |
+| `make -j4 crossings` | Every block's shortest bench (ring, ring_hold, tune, pump with its PFD, phase buffer, divider, bias) and the lock bench once at each of the four crossings of the corner ranges, figures and failures recorded in `build/records/` (about 3.7 CPU-hours) |
 | `make -j3 lock-whole` | The whole 40-cycle transistor lock run at tt, ss and ff, recorded in `build/records/` (about 40 CPU-minutes a corner) |
 | `make loop` | The ring bench and the whole lock run at tt, and the plots in `doc/plots/` |
 | `make record` | Refits the logic bench's core model record, every band's tuning curve at tt on transistors (about 40 CPU-minutes) |
@@ -96,7 +96,7 @@ The whole CI run of commit a6d1a03 (`.ci/run` in a fresh clone with an empty HOM
 
 The planted pump fault reruns the pump bench at tt, ss and ff, and the logic fault the logic bench, and every run simulates all that it reports, since no bench keeps a result between runs. The blocks bench now counts the divider behind one phase buffer driven at the ring's measured swing, mean and edge, in place of the running ring, which took its CPU from 44 to 50 CPU-minutes a corner to 14 to 17. The lock bench's ten-cycle run now starts from a 34 ns free run of the whole core, so the lock bench at ff, which signoff starts at 2.1 minutes, is the run's tail.
 
-Each bench's signoff limit (`minutes` in signoff/pll.toml) is at least twice its wall time in this run. The whole transistor lock run (`make -j3 lock-whole`) took 36 to 41 CPU-minutes a corner on commit 54c77a9, and the crossings (`make -j4 crossings`) about 5.5 CPU-hours, both outside CI.
+Each bench's signoff limit (`minutes` in signoff/pll.toml) is at least twice its wall time in this run. The whole transistor lock run (`make -j3 lock-whole`) took 36 to 41 CPU-minutes a corner on commit 54c77a9, and the crossings (`make -j4 crossings`) about 3.7 CPU-hours, both outside CI.
 
 ## 4. Layout of the project
 
