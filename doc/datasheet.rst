@@ -218,8 +218,9 @@ ring_hold, tune, pump, phase buffer, divider and bias benches ran on commit
 dc7d27e. The lock bench ran on commit c676a1e, whose ten cycles start 3 ps
 from the PFD and pump offset, except at slow and cold, where its settling
 figures come from that run and its ten cycles from commit a6d1a03 (2.5 ps
-from the offset, with the second free run of design notes, section 7.21). The circuits are those of
-this release. Their figures are given in the following table. At ss with
+from the offset, with the second free run of design notes, section 7.21).
+The circuits are those of this release. Their figures are given in the
+following table. At ss with
 fast passives the fast bands settle later than the ring bench's first window
 allows, so the ring, ring_hold and tune benches timed every run of that
 crossing from 2.5 ns (design notes, section 5.16). The divider bench there
@@ -264,8 +265,8 @@ Lock, power (mW)                            2.99        4.31          3.79      
 ==========================================  ==========  ============  ==================  ==================
 
 Every row of the ring, hold, preset, end-band, common-mode, pump and
-divider benches, and every lock row, is met at every crossing. The V-to-I pair sinks
-leave saturation there as at the locked corners (the tune-split item on the
+divider benches, and every lock row, is met at every crossing. The V-to-I
+pair sinks leave saturation there as at the locked corners (the tune-split item on the
 pending list). Three figures have less room than at the locked corners and
 are judged by no row: the bias's least saturation margin is 8 mV at slow
 and cold, the CMFB error there is 21.5 mV against the 25 mV of the own row at
