@@ -11,24 +11,24 @@
 
 * minimum devices: static, and it drives only decode and switch gates
 .subckt pump_inverter vdd vss a out
-Nn_a  out a vss vss nmos_lvt nfin=1 l=20n
-Np_a  out a vdd vdd pmos_lvt nfin=1 l=20n
+Nn_a  out a vss vss nmos_lvt nfin=1 l=20n   $ minimum, drives one gate and a pass device
+Np_a  out a vdd vdd pmos_lvt nfin=1 l=20n   $ minimum, static after a preset or trim change
 .ends pump_inverter
 
 * minimum devices, stack not widened: it switches only with preset or trim
 .subckt pump_nand vdd vss a b out stack
-Nn_a  out   a stack vss nmos_lvt nfin=1 l=20n
-Nn_b  stack b vss   vss nmos_lvt nfin=1 l=20n
-Np_a  out   a vdd   vdd pmos_lvt nfin=1 l=20n
-Np_b  out   b vdd   vdd pmos_lvt nfin=1 l=20n
+Nn_a  out   a stack vss nmos_lvt nfin=1 l=20n   $ minimum, the slow stack only delays a mode change
+Nn_b  stack b vss   vss nmos_lvt nfin=1 l=20n   $ as Nn_a
+Np_a  out   a vdd   vdd pmos_lvt nfin=1 l=20n   $ minimum, loads only the next inverter
+Np_b  out   b vdd   vdd pmos_lvt nfin=1 l=20n   $ as Np_a
 .ends pump_nand
 
 * minimum devices, series pmos not widened: it settles once after a preset change
 .subckt pump_nor vdd vss a b out stack
-Np_a  stack a vdd   vdd pmos_lvt nfin=1 l=20n
-Np_b  out   b stack vdd pmos_lvt nfin=1 l=20n
-Nn_a  out   a vss   vss nmos_lvt nfin=1 l=20n
-Nn_b  out   b vss   vss nmos_lvt nfin=1 l=20n
+Np_a  stack a vdd   vdd pmos_lvt nfin=1 l=20n   $ minimum, the series pair settles once after a preset change
+Np_b  out   b stack vdd pmos_lvt nfin=1 l=20n   $ as Np_a
+Nn_a  out   a vss   vss nmos_lvt nfin=1 l=20n   $ minimum, loads only the next inverter
+Nn_b  out   b vss   vss nmos_lvt nfin=1 l=20n   $ as Nn_a
 .ends pump_nor
 
 .subckt pump vdd vss up upb dn dnb ib_pump vcm vtap_hi vtap_lo
