@@ -68,6 +68,14 @@ class UnsettledError(MeasurementError):
     pass
 
 
+def in_settled_window(measure, start=START, periods=PERIODS):
+    """(measure(start, periods), start) in the short window, or in the later one if a run there has not settled."""
+    try:
+        return measure(start, periods), start
+    except UnsettledError:
+        return measure(SETTLED_START, SETTLED_PERIODS), SETTLED_START
+
+
 # -----------------------------------------------------------------------------
 # Frequency of a waveform
 # -----------------------------------------------------------------------------
@@ -186,10 +194,7 @@ def bench_curves(corner, folder, bands, tunes, workers=2):
         table.update(ends)
         return table
 
-    try:
-        return timed(START, PERIODS), START
-    except UnsettledError:
-        return timed(SETTLED_START, SETTLED_PERIODS), SETTLED_START
+    return in_settled_window(timed)
 
 
 # -----------------------------------------------------------------------------

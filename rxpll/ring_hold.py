@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from rxpll import ring, spice
-from rxpll.ring import MeasurementError, UnsettledError, search_band
+from rxpll.ring import MeasurementError, search_band
 
 PRESET_BENCH = spice.ROOT / "benches" / "ring_preset.sp"
 TARGET_HZ = 4.0e9
@@ -147,10 +147,8 @@ def hold(corner, folder, target_hz=TARGET_HZ, workers=2):
     over the four picks, so both diagonals are held in both directions.
     start_ns gives the window in which every run was timed.
     """
-    try:
-        return hold_in_window(corner, folder, target_hz, workers, WINDOWS[0])
-    except UnsettledError:
-        return hold_in_window(corner, folder, target_hz, workers, WINDOWS[1])
+    return ring.in_settled_window(
+        lambda start, periods: hold_in_window(corner, folder, target_hz, workers, (start, periods)))[0]
 
 
 def hold_in_window(corner, folder, target_hz, workers, window):
@@ -211,10 +209,7 @@ def _preset_job(args):
 
 def preset_range(corner, folder, workers=2):
     """Slowest band at the low preset and fastest band at the high preset, and the window start (preset_start_ns)."""
-    try:
-        return preset_in_window(corner, folder, workers, WINDOWS[0])
-    except UnsettledError:
-        return preset_in_window(corner, folder, workers, WINDOWS[1])
+    return ring.in_settled_window(lambda start, periods: preset_in_window(corner, folder, workers, (start, periods)))[0]
 
 
 def preset_in_window(corner, folder, workers, window):

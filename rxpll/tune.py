@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from rxpll import ring, spice
-from rxpll.ring import MeasurementError, UnsettledError
+from rxpll.ring import MeasurementError
 
 TARGET_HZ = 4.0e9
 
@@ -198,12 +198,8 @@ def timed(corner, band, tune, cm, folder, start=START, periods=PERIODS):
 
 def ring_figures(corner, folder):
     """Slopes, rejection and settling at the band nearest the target, and the window start (start_ns)."""
-    try:
-        found = window_figures(corner, folder, START, PERIODS)
-        start = START
-    except UnsettledError:
-        found = window_figures(corner, folder, ring.SETTLED_START, ring.SETTLED_PERIODS)
-        start = ring.SETTLED_START
+    found, start = ring.in_settled_window(lambda start, periods: window_figures(corner, folder, start, periods),
+                                          START, PERIODS)
     found["start_ns"] = start * 1e9
     return found
 

@@ -214,7 +214,7 @@ def scripted_presets(monkeypatch, unsettled_band):
     def stand_in(corner, band, preset, folder, window=SHORT):
         calls.append((band, window))
         if band == unsettled_band and window == SHORT:
-            raise ring_hold.UnsettledError(f"band {band} drifts")
+            raise ring_hold.ring.UnsettledError(f"band {band} drifts")
         hz = ring_at(band, 0.2 if preset == ring_hold.PRESET_HIGH else -0.2, window == SHORT)
         return hz, {"tune_v": 0.09, "tune_start_v": 0.09}
     monkeypatch.setattr(ring_hold, "ProcessPoolExecutor", Serial)
@@ -247,7 +247,7 @@ def scripted_holds(monkeypatch, unsettled):
     def stand_in(condition, band, tune, folder, floor_hz=ring_hold.HOLD_FLOOR_HZ, window=SHORT):
         calls.append((condition.name, band, tune, window))
         if window == SHORT and unsettled(condition, band, tune):
-            raise ring_hold.UnsettledError(f"band {band} drifts")
+            raise ring_hold.ring.UnsettledError(f"band {band} drifts")
         return ring_at(band, tune, window == SHORT)
     monkeypatch.setattr(ring_hold, "ProcessPoolExecutor", Serial)
     monkeypatch.setattr(ring_hold, "held_point", stand_in)

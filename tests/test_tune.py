@@ -164,7 +164,7 @@ def scripted_timed(monkeypatch, unsettled):
     def stand_in(corner, band, run_tune, cm, folder, start=tune.START, periods=tune.PERIODS):
         calls.append((band, run_tune, cm, start, periods))
         if (band, run_tune, cm) in unsettled and start < tune.ring.SETTLED_START:
-            raise tune.UnsettledError(f"band {band} drifts")
+            raise tune.ring.UnsettledError(f"band {band} drifts")
         early = 1.01 if start < tune.ring.SETTLED_START else 1.0
         hz = band_frequency(band) * (1 + 0.4 * run_tune + 0.01 * cm) * early
         return hz, hz / early
@@ -196,7 +196,7 @@ def test_one_unsettled_run_repeats_every_run_later(monkeypatch, tmp_path):
 
 def test_unsettled_in_the_later_window_fails(monkeypatch, tmp_path):
     def never(corner, band, run_tune, cm, folder, start=tune.START, periods=tune.PERIODS):
-        raise tune.UnsettledError(f"band {band} drifts from {start:g} s")
+        raise tune.ring.UnsettledError(f"band {band} drifts from {start:g} s")
     monkeypatch.setattr(tune, "timed", never)
-    with pytest.raises(tune.UnsettledError, match="2.5e-09"):
+    with pytest.raises(tune.ring.UnsettledError, match="2.5e-09"):
         tune.ring_figures(None, tmp_path)
