@@ -134,16 +134,18 @@ def deck(corner, body, params=None):
     return f"{title}\n{defaults}{corner.header_text()}{corner.netlist_text()}\n{rest}\n{extra}{spare}.end\n"
 
 
-def run(corner, body, folder, params=None, stop=None, timeout=3600):
+def run(corner, body, folder, params=None, stop=None, timeout=3600, transform=None):
     """Run a bench body in its own folder and return the values that it prints.
 
     stop is the transient's end in seconds; a run that ends early fails even if
-    ngspice exits 0.
+    ngspice exits 0. transform, if given, rewrites the whole deck before the
+    run (the mismatch draws).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.format(root=os.environ["PDK_ROOT"]))
-    (folder / "run.sp").write_text(deck(corner, body, params))
+    text = deck(corner, body, params)
+    (folder / "run.sp").write_text(text if transform is None else transform(text))
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,

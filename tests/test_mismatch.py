@@ -1,0 +1,97 @@
+# =============================================================================
+# test_mismatch.py: fixed-seed threshold draws
+# =============================================================================
+
+import math
+import re
+
+import numpy as np
+import pytest
+
+from rxpll import mismatch
+
+DECK = """title line
+.subckt cell a b vdd vss
+Nn1 b a vss vss nmos_lvt nfin=4 l=20n m=16  $ sixteen units
+Np1 b a vdd vdd pmos_lvt nfin=4
++ l=20n
+.ends cell
+.subckt pair a b c vdd vss
+xone a b vdd vss cell
+xtwo b c vdd vss cell
+.ends pair
+Ndrive a in 0 0 nmos_lvt nfin=2 l=20n
+xtop a b c vdd 0 pair
+.end
+"""
+
+
+def delvt(text, name):
+    found = re.findall(rf"(?im)^{name}\b.*delvtrand=(\S+)", text)
+    return [float(value) for value in found]
+
+
+def test_each_instance_draws_its_own():
+    text, draws = mismatch.drawn(DECK, 3)
+    assert sorted(draws) == ["xtop.xone.nn1", "xtop.xone.np1", "xtop.xtwo.nn1", "xtop.xtwo.np1"]
+    assert len(set(draws.values())) == 4
+    assert len(delvt(text, "Nn1")) == 2
+    assert delvt(text, "Ndrive") == []
+    assert "xtop a b c vdd 0 pair__xtop" in text
+    assert re.search(r"(?m)^xone a b vdd vss cell__xtop_xone$", text)
+
+
+def test_comment_and_continuation_kept():
+    text, _ = mismatch.drawn(DECK, 3)
+    line = next(line for line in text.split("\n") if line.startswith("Nn1") and "delvtrand" in line)
+    assert re.search(r"m=16 delvtrand=\S+ \$ sixteen units$", line)
+    assert any(line.startswith("Np1") and "l=20n" in line and "delvtrand" in line for line in text.split("\n"))
+
+
+def test_same_seed_same_draws_and_other_seed_differs():
+    _, first = mismatch.drawn(DECK, 7)
+    _, again = mismatch.drawn(DECK, 7)
+    _, other = mismatch.drawn(DECK, 8)
+    assert first == again
+    assert first != other
+
+
+def test_sigma_scales_with_units():
+    # sixteen units draw a quarter of the single device's sigma
+    single, multiple = [], []
+    for seed in range(400):
+        _, draws = mismatch.drawn(DECK, seed)
+        single += [draws["xtop.xone.np1"], draws["xtop.xtwo.np1"]]
+        multiple += [draws["xtop.xone.nn1"], draws["xtop.xtwo.nn1"]]
+    assert np.std(single) == pytest.approx(12e-3, rel=0.1)
+    assert np.std(multiple) == pytest.approx(3e-3, rel=0.1)
+
+
+def test_top_devices_draw_when_asked():
+    _, draws = mismatch.drawn(DECK, 1, top=True)
+    assert "ndrive" in draws
+
+
+def test_units():
+    assert mismatch.units("N1 a b c d nmos_lvt nfin=4 m=8") == 8
+    assert mismatch.units("N1 a b c d nmos_lvt nfin=4 $ m=8 in a comment") == 1
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.units("N1 a b c d nmos_lvt nfin=4 m=2.5")
+
+
+@pytest.mark.parametrize("text", [
+    "t\n.subckt a x\nN1 x x 0 0 nmos_lvt\n",                  # no .ends
+    "t\n.ends\n",                                               # .ends alone
+    "t\nR1 a 0 1k\n.end\n",                                     # nothing to draw
+    "t\n.subckt a x\nN1 x x 0 0 nmos_lvt delvtrand=1m\n.ends\nx1 y a\n",   # drawn twice
+])
+def test_garbled_decks_fail(text):
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.drawn(text, 1)
+
+
+def test_bad_seed_fails():
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.drawn(DECK, -1)
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.drawn(DECK, 1.5)
