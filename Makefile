@@ -12,7 +12,7 @@ CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 TOP       := rxpll_logic
 RECORDS   := build/records
 
-.PHONY: setup check test lint signoff loop crossings lock-whole record clean $(BENCHES)
+.PHONY: setup check test lint signoff loop crossings wire-scale margins lock-whole record clean $(BENCHES)
 
 # packages the project imports
 setup:
@@ -75,6 +75,58 @@ $(CROSSING_RUNS): crossing-%:
 	    $(PYTHON) -m rxpll.$(crossing_bench) --corner $(crossing_name) $(CROSSING_OPTIONS_$(crossing_bench)) \
 	    > $(RECORDS)/$(crossing_name)_$(crossing_bench).txt 2>&1 || \
 	    flock $(RECORDS)/.failures.lock sh -c 'echo "$(crossing_name) $(crossing_bench) failed" >> $(RECORDS)/failures.txt'
+
+# every signoff bench at wire_scale = 2 and each corner, recorded
+# (make -j4 wire-scale runs four at a time; a bench with no_corners runs at tt alone)
+WIRE_SCALE         := 2
+WIRE_SCALE_DIR     ?= $(CURDIR)/build/wire_scale_$(WIRE_SCALE)
+WIRE_SCALE_RECORDS := $(RECORDS)/wire_scale_$(WIRE_SCALE)
+WIRE_SCALE_CORNERS := tt ss ff
+
+# bench names from signoff/pll.toml, each as NAME or NAME:tt for a bench with no_corners
+SIGNOFF_BENCHES := $(shell $(PYTHON) -c 'import tomllib; \
+    benches = tomllib.load(open("signoff/pll.toml", "rb"))["bench"]; \
+    print(" ".join(bench["name"] + ":tt" * ("no_corners" in bench) for bench in benches))')
+
+WIRE_SCALE_RUNS := $(foreach bench,$(SIGNOFF_BENCHES),$(if $(findstring :,$(bench)),\
+    wire-scale-$(firstword $(subst :, ,$(bench)))-tt,\
+    $(foreach corner,$(WIRE_SCALE_CORNERS),wire-scale-$(bench)-$(corner))))
+
+wire_bench   = $(firstword $(subst -, ,$*))
+wire_corner  = $(lastword $(subst -, ,$*))
+wire_folder  = $(WIRE_SCALE_DIR)/$(wire_bench)_$(wire_corner)
+wire_record  = $(WIRE_SCALE_RECORDS)/$(wire_bench)_$(wire_corner).txt
+wire_command = signoff sim signoff/pll.toml $(wire_bench) --corner $(wire_corner) \
+    --at wire_scale=$(WIRE_SCALE) --out $(wire_folder) -j 1
+
+.PHONY: $(WIRE_SCALE_RUNS)
+
+wire-scale: $(WIRE_SCALE_RUNS)
+
+# Each run has its own --out, because signoff sim of one bench at two corners
+# would otherwise share build/signoff/pll.sim.BENCH and refuse the second.
+# The record starts with the commit, with a mark where the worktree differs.
+$(WIRE_SCALE_RUNS): wire-scale-%:
+	mkdir -p $(WIRE_SCALE_RECORDS) $(wire_folder)
+	flock $(WIRE_SCALE_RECORDS)/.failures.lock sh -c 'touch $(WIRE_SCALE_RECORDS)/failures.txt && \
+	    sed -i "/^$(wire_bench) $(wire_corner) /d" $(WIRE_SCALE_RECORDS)/failures.txt'
+	{ echo "# record: $(wire_bench) at $(wire_corner), wire_scale = $(WIRE_SCALE)"; \
+	  echo "# commit: $$(git rev-parse HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with local changes')"; \
+	  echo "# date: $$(date -u +%Y-%m-%dT%H:%M:%SZ)"; \
+	  echo "# command: $(wire_command)"; } > $(wire_record)
+	$(CROSSING_TIME) -a -o $(wire_record) $(wire_command) >> $(wire_record) 2>&1; status=$$?; \
+	if [ $$status -ne 0 ]; then \
+	    line="$(wire_bench) $(wire_corner) failed: signoff sim exit $$status, see $(wire_record)"; \
+	    flock $(WIRE_SCALE_RECORDS)/.failures.lock sh -c "echo '$$line' >> $(WIRE_SCALE_RECORDS)/failures.txt"; \
+	fi
+
+# margins table from a whole signoff run at wire_scale = 1 and the records above
+# (MARGINS_OPTIONS takes --not-run ROW[:CORNER]=REASON and --values-commit HASH)
+MARGINS_VALUES  ?= build/signoff/pll/spec/values.csv
+MARGINS_OPTIONS ?=
+
+margins:
+	$(PYTHON) -m rxpll.margins --values $(MARGINS_VALUES) --records $(WIRE_SCALE_RECORDS) $(MARGINS_OPTIONS)
 
 # whole 40-cycle transistor lock run at every corner, recorded (make -j3)
 lock-whole: lock-whole-tt lock-whole-ss lock-whole-ff
