@@ -101,7 +101,10 @@ wire_command = signoff sim signoff/pll.toml $(wire_bench) --corner $(wire_corner
 
 .PHONY: $(WIRE_SCALE_RUNS)
 
+# Every run goes on past a failure, and the target fails at the end if any did.
 wire-scale: $(WIRE_SCALE_RUNS)
+	@if [ -s $(WIRE_SCALE_RECORDS)/failures.txt ]; then \
+	    echo "wire_scale = $(WIRE_SCALE) runs that failed:"; cat $(WIRE_SCALE_RECORDS)/failures.txt; exit 1; fi
 
 # Each run has its own --out, because signoff sim of one bench at two corners
 # would otherwise share build/signoff/pll.sim.BENCH and refuse the second.
