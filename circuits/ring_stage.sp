@@ -8,25 +8,25 @@
 * -----------------------------------------------------------------------------
 * Delay cell
 * -----------------------------------------------------------------------------
-Npair_p1  out_n  in_p       tail  vss  nmos_lvt  nfin=16   l=40n m=8  $ 8 units of 16 fins: 2.3 uA a fin at balance keeps Vgs low for tail headroom
-Npair_n1  out_p  in_n       tail  vss  nmos_lvt  nfin=16   l=40n m=8  $ matches Npair_p
-Ntail     tail   bias_main  vss   vss  nmos_lvt  nfin=480  l=40n  $ 60 times the bias diode, 600 uA at 1.25 uA a fin for headroom
-Nload_p1  out_p  bias_load  vdd   vdd  pmos_lvt  nfin=30   l=40n m=8  $ 8 units of 30 fins: 1.25 uA a fin at full switch, the replica density
-Nload_n1  out_n  bias_load  vdd   vdd  pmos_lvt  nfin=30   l=40n m=8  $ matches Nload_p
-Ndiode_p1 out_p  out_p      vdd   vdd  pmos_lvt  nfin=30   l=40n m=8  $ equal to Nload_p, so the load is symmetric about the swing
-Ndiode_n1 out_n  out_n      vdd   vdd  pmos_lvt  nfin=30   l=40n m=8  $ matches Ndiode_p
+Npair_p1  out_n  in_p       tail  vss  nmos_lvt  nfin=4  l=40n m=32   $ 128 fins: 2.3 uA a fin at balance keeps Vgs low for tail headroom
+Npair_n1  out_p  in_n       tail  vss  nmos_lvt  nfin=4  l=40n m=32   $ matches Npair_p
+Ntail     tail   bias_main  vss   vss  nmos_lvt  nfin=4  l=40n m=120  $ 480 fins, 60 times the bias diode: 600 uA at 1.25 uA a fin for headroom
+Nload_p1  out_p  bias_load  vdd   vdd  pmos_lvt  nfin=4  l=40n m=60   $ 240 fins: 1.25 uA a fin at full switch, the replica density
+Nload_n1  out_n  bias_load  vdd   vdd  pmos_lvt  nfin=4  l=40n m=60   $ matches Nload_p
+Ndiode_p1 out_p  out_p      vdd   vdd  pmos_lvt  nfin=4  l=40n m=60   $ equal to Nload_p, so the load is symmetric about the swing
+Ndiode_n1 out_n  out_n      vdd   vdd  pmos_lvt  nfin=4  l=40n m=60   $ matches Ndiode_p
 
 * -----------------------------------------------------------------------------
 * Signed tune transconductor
 * -----------------------------------------------------------------------------
 * The fast pair adds the input of two stages back in phase with the main pair,
 * the slow pair subtracts it. The tune currents set the net sign and size.
-Nfast_p1    out_n      ff_p       tail_fast  vss  nmos_lvt  nfin=16  l=40n m=2  $ 2 units of 16 fins: +-10% of frequency at 0.2 V of tune
-Nfast_n1    out_p      ff_n       tail_fast  vss  nmos_lvt  nfin=16  l=40n m=2  $ matches Nfast_p
-Nfast_tail  tail_fast  bias_fast  vss        vss  nmos_lvt  nfin=20  l=40n  $ 5:4 with the tune diode in ring.sp, +-10.4% fine range at tt
-Nslow_p1    out_p      ff_p       tail_slow  vss  nmos_lvt  nfin=16  l=40n m=2  $ matches Nfast_p
-Nslow_n1    out_n      ff_n       tail_slow  vss  nmos_lvt  nfin=16  l=40n m=2  $ matches Nslow_p
-Nslow_tail  tail_slow  bias_slow  vss        vss  nmos_lvt  nfin=20  l=40n  $ matches Nfast_tail
+Nfast_p1    out_n      ff_p       tail_fast  vss  nmos_lvt  nfin=4  l=40n m=8  $ 32 fins: +-10% of frequency at 0.2 V of tune
+Nfast_n1    out_p      ff_n       tail_fast  vss  nmos_lvt  nfin=4  l=40n m=8  $ matches Nfast_p
+Nfast_tail  tail_fast  bias_fast  vss        vss  nmos_lvt  nfin=4  l=40n m=5  $ 20 fins, 5:4 with the tune diode in ring.sp: +-10.4% fine range at tt
+Nslow_p1    out_p      ff_p       tail_slow  vss  nmos_lvt  nfin=4  l=40n m=8  $ matches Nfast_p
+Nslow_n1    out_n      ff_n       tail_slow  vss  nmos_lvt  nfin=4  l=40n m=8  $ matches Nslow_p
+Nslow_tail  tail_slow  bias_slow  vss        vss  nmos_lvt  nfin=4  l=40n m=5  $ matches Nfast_tail
 
 * -----------------------------------------------------------------------------
 * Band loads
@@ -47,16 +47,16 @@ Cband1_n  out_n  band1_n  {4.6f*cap_scale}    $ matches Cband1_p
 Cband2_n  out_n  band2_n  {9.2f*cap_scale}    $ matches Cband2_p
 Cband3_n  out_n  band3_n  {18.4f*cap_scale}   $ matches Cband3_p
 Cband4_n  out_n  band4_n  {36.8f*cap_scale}   $ matches Cband4_p
-Nswitch0_p  band0_p  band0  vss  vss  nmos_lvt  nfin=10   l=20n  $ 10 fins a unit: on-resistance times capacitance about 2 ps
-Nswitch1_p  band1_p  band1  vss  vss  nmos_lvt  nfin=20   l=20n  $ scaled with its capacitor
-Nswitch2_p  band2_p  band2  vss  vss  nmos_lvt  nfin=40   l=20n  $ scaled with its capacitor
-Nswitch3_p  band3_p  band3  vss  vss  nmos_lvt  nfin=80   l=20n  $ scaled with its capacitor
-Nswitch4_p  band4_p  band4  vss  vss  nmos_lvt  nfin=160  l=20n  $ scaled with its capacitor
-Nswitch0_n  band0_n  band0  vss  vss  nmos_lvt  nfin=10   l=20n  $ matches Nswitch0_p
-Nswitch1_n  band1_n  band1  vss  vss  nmos_lvt  nfin=20   l=20n  $ matches Nswitch1_p
-Nswitch2_n  band2_n  band2  vss  vss  nmos_lvt  nfin=40   l=20n  $ matches Nswitch2_p
-Nswitch3_n  band3_n  band3  vss  vss  nmos_lvt  nfin=80   l=20n  $ matches Nswitch3_p
-Nswitch4_n  band4_n  band4  vss  vss  nmos_lvt  nfin=160  l=20n  $ matches Nswitch4_p
+Nswitch0_p  band0_p  band0  vss  vss  nmos_lvt  nfin=10  l=20n m=1   $ 10 fins a unit: on-resistance times capacitance about 2 ps
+Nswitch1_p  band1_p  band1  vss  vss  nmos_lvt  nfin=10  l=20n m=2   $ one unit for each of its two capacitor units
+Nswitch2_p  band2_p  band2  vss  vss  nmos_lvt  nfin=10  l=20n m=4   $ four units, as Cband2 holds four
+Nswitch3_p  band3_p  band3  vss  vss  nmos_lvt  nfin=10  l=20n m=8   $ eight units, as Cband3 holds eight
+Nswitch4_p  band4_p  band4  vss  vss  nmos_lvt  nfin=10  l=20n m=16  $ sixteen units, as Cband4 holds sixteen
+Nswitch0_n  band0_n  band0  vss  vss  nmos_lvt  nfin=10  l=20n m=1   $ matches Nswitch0_p
+Nswitch1_n  band1_n  band1  vss  vss  nmos_lvt  nfin=10  l=20n m=2   $ matches Nswitch1_p
+Nswitch2_n  band2_n  band2  vss  vss  nmos_lvt  nfin=10  l=20n m=4   $ matches Nswitch2_p
+Nswitch3_n  band3_n  band3  vss  vss  nmos_lvt  nfin=10  l=20n m=8   $ matches Nswitch3_p
+Nswitch4_n  band4_n  band4  vss  vss  nmos_lvt  nfin=10  l=20n m=16  $ matches Nswitch4_p
 
 * -----------------------------------------------------------------------------
 * Wire loads
