@@ -60,19 +60,20 @@ ROUNDS = 4
 COUNT_TIE = 0.0015
 
 
-def sweep_schedule(band, tunes, hz=None):
+def sweep_schedule(band, tunes, hz=None, start=START, periods=PERIODS):
     """Start time of each tune level, the run's end, and each level's timing window.
 
     The windows are long enough for the slowest level at 1.3 times the
     period at hz, the band's expected mid-scale frequency, else at the ring
-    bench's estimate for the band.
+    bench's estimate for the band. The first opens one period after start,
+    and each holds periods of the slowest level.
     """
     if not 1 <= len(tunes) <= SLOTS:
         raise MeasurementError(f"a run holds 1 to {SLOTS} tune levels, not {len(tunes)}")
     period = SLOW_MARGIN * (1 / hz if hz else ring.stop_time(band, 0.0, 1.0))
-    opening = START + period
-    first = opening + PERIODS * period
-    dwell = SETTLE + PERIODS * period
+    opening = start + period
+    first = opening + periods * period
+    dwell = SETTLE + periods * period
     starts = [0.0] + [first + index * dwell for index in range(len(tunes) - 1)]
     stop = starts[-1] + (first if len(tunes) == 1 else dwell)
     windows = [(opening if index == 0 else begin + SETTLE, end)
@@ -107,10 +108,10 @@ class Steps:
         return buffer.ring_figures(time[inside], node_p[inside], node_n[inside], ring_ma, start=begin)
 
 
-def steps(condition, band, tunes, folder, hz=None):
+def steps(condition, band, tunes, folder, hz=None, start=START, periods=PERIODS):
     """Steps of one band, all tune levels in one run; hz is the expected mid-scale."""
     tunes = list(tunes)
-    starts, stop, windows = sweep_schedule(band, tunes, hz)
+    starts, stop, windows = sweep_schedule(band, tunes, hz, start, periods)
     params = dict(band=band, tstop=stop, step=STEP)
     for index in range(SLOTS):
         params[f"tune{index}"] = tunes[min(index, len(tunes) - 1)]
@@ -132,9 +133,23 @@ def steps(condition, band, tunes, folder, hz=None):
     return Steps(tunes, windows, [time[kept]] + [column[kept] for column in columns])
 
 
+def settled_steps(condition, band, tunes, folder, hz=None):
+    """Steps of one band, run again over the ring bench's later, longer windows if a level has not settled.
+
+    At ff with doubled wire loads a probe's first level still drifted by
+    2.3% of period in its short window.
+    """
+    def measure(start, periods):
+        run = steps(condition, band, tunes, folder, hz, start, periods)
+        run.hz()
+        return run
+
+    return ring.in_settled_window(measure, START, PERIODS)[0]
+
+
 def sweep(condition, band, tunes, folder, hz=None):
     """{tune: Hz} at ph0 for one band, all tune levels in one run; hz is the expected mid-scale."""
-    return steps(condition, band, tunes, folder, hz).hz()
+    return settled_steps(condition, band, tunes, folder, hz).hz()
 
 
 # -----------------------------------------------------------------------------
@@ -371,7 +386,7 @@ def plant_record(corner, folder, pool, n_values=N_VALUES, offset=True, log=print
     passives = filter_values(corner.netlist_text(), corner.header_text())
 
     curves, mids = {}, {}
-    probes = dict(zip(PROBE_BANDS, run_all(pool, [(steps, (corner, band, EDGE_TUNES, folder / f"probe{band:02d}"))
+    probes = dict(zip(PROBE_BANDS, run_all(pool, [(settled_steps, (corner, band, EDGE_TUNES, folder / f"probe{band:02d}"))
                                                   for band in PROBE_BANDS])))
     for band, run in probes.items():
         curves[band] = sorted(run.hz().items())

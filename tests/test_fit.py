@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rxpll import fit
+from rxpll import fit, ring
 from rxpll.ring import MeasurementError
 
 FILTER = """
@@ -112,6 +112,48 @@ def test_sweep_windows_follow_each_level():
             assert windows[index - 1][1] == pytest.approx(starts[index])
     with pytest.raises(MeasurementError):
         fit.sweep_schedule(10, [0.0] * 7)
+
+
+def test_later_windows_are_longer_and_later():
+    _, short_stop, short = fit.sweep_schedule(10, [0.0, 0.1], hz=4e9)
+    _, long_stop, later = fit.sweep_schedule(10, [0.0, 0.1], hz=4e9, start=ring.SETTLED_START,
+                                             periods=ring.SETTLED_PERIODS)
+    period = fit.SLOW_MARGIN / 4e9
+    assert short[0][0] == pytest.approx(fit.START + period)
+    assert later[0][0] == pytest.approx(ring.SETTLED_START + period)
+    assert later[1][1] - later[1][0] == pytest.approx(ring.SETTLED_PERIODS * period)
+    assert long_stop > short_stop
+
+
+def test_unsettled_steps_run_again_in_the_later_windows(monkeypatch):
+    calls = []
+
+    class Run:
+        def __init__(self, start):
+            self.start = start
+
+        def hz(self):
+            if self.start == fit.START:
+                raise ring.UnsettledError("periods differ by 2.3%")
+            return {0.0: 4e9}
+
+    def stand_in(condition, band, tunes, folder, hz=None, start=fit.START, periods=fit.PERIODS):
+        calls.append((start, periods))
+        return Run(start)
+
+    monkeypatch.setattr(fit, "steps", stand_in)
+    assert fit.sweep(None, 10, [0.0], None) == {0.0: 4e9}
+    assert calls == [(fit.START, fit.PERIODS), (ring.SETTLED_START, ring.SETTLED_PERIODS)]
+
+
+def test_steps_that_never_settle_fail(monkeypatch):
+    class Run:
+        def hz(self):
+            raise ring.UnsettledError("periods differ by 5%")
+
+    monkeypatch.setattr(fit, "steps", lambda *args, **kwargs: Run())
+    with pytest.raises(ring.UnsettledError):
+        fit.sweep(None, 10, [0.0], None)
 
 
 # -----------------------------------------------------------------------------
@@ -261,7 +303,7 @@ def stand_in_sweep(condition, band, tunes, folder, hz=None):
 
 
 class StandInSteps:
-    def __init__(self, condition, band, tunes, folder, hz=None):
+    def __init__(self, condition, band, tunes, folder, hz=None, start=fit.START, periods=fit.PERIODS):
         self.band, self.points = band, stand_in_sweep(condition, band, tunes, folder, hz)
 
     def hz(self):
