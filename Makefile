@@ -12,7 +12,7 @@ CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 TOP       := rxpll_logic
 RECORDS   := build/records
 
-.PHONY: setup check test lint signoff loop crossings lock-whole record clean $(BENCHES)
+.PHONY: setup check test lint signoff loop crossings lock-whole record noise-plot noise-check clean $(BENCHES)
 
 # packages the project imports
 setup:
@@ -87,6 +87,20 @@ lock-whole-%:
 # the logic bench's plant record, every band's curve at tt on transistors
 record:
 	SIGNOFF_DIR=build/fit $(PYTHON) -m rxpll.fit --corner tt --all-bands --workers 4 --out tests/cases/plant_tt.json
+
+# phase noise by source from a blocks bench at tt (divider counts left out)
+NOISE_DIR ?= build/noise
+
+noise-plot:
+	SIGNOFF_DIR=$(NOISE_DIR) $(PYTHON) -m rxpll.blocks --corner tt --no-divider
+	$(PYTHON) -m rxpll.plots --noise $(NOISE_DIR)/tt/noise/budget.csv
+
+# ring with seeded device noise against the ISF estimate, recorded
+noise-check:
+	mkdir -p $(RECORDS)
+	SIGNOFF_DIR=build/noise-check $(PYTHON) -m rxpll.noise --corner tt > $(RECORDS)/noise_check.txt 2>&1 || \
+	    echo "noise-check tt failed" >> $(RECORDS)/failures.txt
+	cat $(RECORDS)/noise_check.txt
 
 # one signoff bench at one corner
 $(BENCHES):

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rxpll import divider, fit, loop, plant, spice
+from rxpll import divider, fit, loop, noise, plant, spice
 from rxpll.ring import MeasurementError
 from rxpll.ring_hold import Condition
 
@@ -205,10 +205,31 @@ def divider_counts(parts):
     return wrong
 
 
+# -----------------------------------------------------------------------------
+# Noise budget
+# -----------------------------------------------------------------------------
+# The jitter rows stand at tt alone, so the noise part runs there only. It
+# starts as soon as the N = 16 lock point is known and runs in the pool
+# beside the held-temperature sweeps and the divider counts.
+
+def noise_runs(corner, args):
+    return corner.name == "tt" and not args.no_noise
+
+
+def noise_part(corner, rows, record, folder, pool):
+    """A future of the noise budget at the N = 16 lock point."""
+    row = rows.get(noise.N_LOCK)
+    if row is None or row["failed"]:
+        raise MeasurementError(f"N = {noise.N_LOCK} did not calibrate, so the noise budget has no lock point")
+    return pool.submit(noise.jitter_budget, corner, row["band"], row["tune_v"], row["kvco_hz_per_v"], row["trim"],
+                       record["icp_per_code_a"][row["trim"]], record["filter"], folder / "noise")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="trimmed loop bandwidth and divider counts at one corner")
     parser.add_argument("--corner", help="locked corner when signoff names none")
     parser.add_argument("--no-divider", action="store_true", help="leave out the divider counts")
+    parser.add_argument("--no-noise", action="store_true", help="leave out the noise budget at tt")
     args = parser.parse_args(argv)
     from rxpll import logic
 
@@ -235,9 +256,16 @@ def main(argv=None):
             results = calibrate_measured(corner, record, folder, logic.calibrate)
             rows = calibrated_rows(record, results)
             figures = summary(rows)
+            budget = noise_part(corner, rows, record, folder, pool) if noise_runs(corner, args) else None
             held = held_rows(corner, record, rows, held_temperatures(corner.temp), folder, pool)
             held_figures = summary(held)
             settings = [job.result() for job in jobs]
+            noise_error = None
+            if budget is not None:
+                try:
+                    budget = budget.result()
+                except (spice.SimulationError, MeasurementError, ValueError) as error:
+                    noise_error, budget = error, None
         wrong = None if args.no_divider else divider_counts(settings)
     except (spice.SimulationError, MeasurementError, plant.PlantError, ValueError, logic.BenchError) as error:
         print(f"blocks bench failed: {error}", file=sys.stderr)
@@ -267,7 +295,12 @@ def main(argv=None):
     print(f"held_phase_margin_deg = {held_figures['phase_margin_deg']:.3f}")
     if wrong is not None:
         print(f"divider_miscounts = {wrong}")
+    if budget is not None:
+        noise.report(budget, noise.N_LOCK * fit.FREF_HZ)
     print(f"cpu_s = {spice.cpu_seconds() - start:.1f}")
+    if noise_error is not None:
+        print(f"blocks bench failed: noise budget: {noise_error}", file=sys.stderr)
+        return 1
     return 0
 
 

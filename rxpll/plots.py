@@ -1,5 +1,5 @@
 # =============================================================================
-# plots.py: tuning curves and lock transient for the datasheet
+# plots.py: tuning curves, lock transient and phase noise plots
 # =============================================================================
 
 import argparse
@@ -65,11 +65,45 @@ def lock_transient(folder, out):
     plt.close(figure)
 
 
+def phase_noise(path, out):
+    """Output phase noise by source from a blocks bench's budget.csv (rxpll.noise.write_table)."""
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# commit"):
+        raise ValueError(f"{path}: no run line")
+    run = lines[0][2:].split(";")[0]
+    table = np.genfromtxt(path, delimiter=",", names=True, comments="#")
+    names = [name for name in table.dtype.names if name != "offset_hz"]
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
+    for name in names:
+        style = dict(color="black", linewidth=1.6) if name == "total" else dict(linewidth=0.9)
+        axes.semilogx(table["offset_hz"], table[name], label=name, **style)
+    axes.set_ylim(max(table["total"].min() - 60, -200), table["total"].max() + 10)
+    axes.set_xlabel("offset from 4 GHz (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_title(f"Closed-loop phase noise by source, {run}", fontsize=8)
+    axes.text(0.01, 0.01, "Estimate from simulated sensitivities and BSIM-CMG default noise parameters\n"
+              "(schematic + model; the ASAP7 cards carry none). Made by rxpll/plots.py (make noise-plot).",
+              transform=axes.transAxes, fontsize=6, va="bottom")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=6, ncol=2, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="datasheet plots from the ring and lock run folders")
+    parser = argparse.ArgumentParser(description="datasheet plots from the ring, lock and blocks run folders")
     parser.add_argument("--ring", type=Path, default=BUILD / "ring" / "tt" / "curves.csv")
     parser.add_argument("--lock", type=Path, default=BUILD / "lock" / "lock")
+    parser.add_argument("--noise", type=Path, help="budget.csv of a blocks bench at tt: plot the phase noise alone")
     args = parser.parse_args(argv)
+    if args.noise:
+        if not args.noise.is_file():
+            print(f"plots: run the blocks bench at tt first; missing {args.noise}", file=sys.stderr)
+            return 1
+        PLOTS.mkdir(parents=True, exist_ok=True)
+        phase_noise(args.noise, PLOTS / "phase_noise.png")
+        return 0
     needed = (args.ring, args.lock / "errors.txt", args.lock / "model_errors.txt", args.lock / "figures.txt")
     missing = [str(path) for path in needed if not path.is_file()]
     if missing:

@@ -1,0 +1,344 @@
+# =============================================================================
+# test_noise.py: impulse sensitivity, noise spectra and jitter budget
+# =============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from rxpll import loop, noise
+from rxpll.ring import MeasurementError
+
+PERIOD = 250e-12
+CHARGE = 0.4e-15
+
+
+def isf_shape(phase):
+    return 3e3 * np.sin(2 * np.pi * phase) + 0.5e3
+
+
+def kicked_series(kicks, steps, period=PERIOD, start=0.0, stop=None, drift=0.0, series=8):
+    """Edge series of a ring whose edges move by steps[k] after kicks[k]."""
+    stop = stop or kicks[-1] + 4 * period
+    edges = []
+    for index in range(series):
+        times = start + index * period / series + np.arange(0, int((stop - start) / period)) * period
+        times = times + drift * (times - start) ** 2
+        shift = np.array([sum(step for kick, step in zip(kicks, steps) if kick < time) for time in times])
+        edges.append(times + shift)
+    return edges
+
+
+# -----------------------------------------------------------------------------
+# Kicks and edges
+# -----------------------------------------------------------------------------
+
+def test_kick_source_carries_the_kick_charge():
+    singles, doubles = noise.kick_times(PERIOD, count=4, doubles=2)
+    text = noise.kick_source(singles, doubles, current=100e-6)
+    values = [float(value) for value in text[text.index("(") + 1:text.index(")")].split()]
+    time, current = np.array(values[0::2]), np.array(values[1::2])
+    charges = []
+    for kick in singles + doubles:
+        near = np.abs(time - kick) < 5e-12
+        t, i = time[near], current[near]
+        charges.append(float(np.sum((i[1:] + i[:-1]) / 2 * np.diff(t))))
+    assert charges[:4] == pytest.approx([noise.kick_charge(100e-6)] * 4, rel=1e-6)
+    assert charges[4:] == pytest.approx([2 * noise.kick_charge(100e-6)] * 2, rel=1e-6)
+    assert text.split()[1:3] == ["p4", "p0"]
+
+
+def test_kick_times_step_through_the_cycle():
+    singles, doubles = noise.kick_times(PERIOD, count=8, doubles=2, start=1e-9, spacing=4)
+    phases = ((np.array(singles) - 1e-9) / PERIOD) % 1
+    assert phases == pytest.approx([0, 4 / 8, 2 / 8, 6 / 8, 1 / 8, 5 / 8, 3 / 8, 7 / 8], abs=1e-9)
+    assert (np.diff(singles) > 3 * PERIOD).all()
+    assert doubles[0] > singles[-1]
+    with pytest.raises(MeasurementError):
+        noise.kick_times(0.0)
+    with pytest.raises(MeasurementError):
+        noise.kick_times(PERIOD, count=12)
+
+
+def test_kicks_cover_the_cycle_off_period():
+    singles, _ = noise.kick_times(PERIOD, count=32, start=1e-9)
+    phases = ((np.array(singles) - 1e-9) / (PERIOD * 1.003)) % 1
+    assert noise.largest_gap(phases) < noise.COVERAGE
+    assert noise.largest_gap([0.1, 0.2, 0.9]) == pytest.approx(0.7)
+    assert noise.largest_gap([0.9, 0.1, 0.2]) == pytest.approx(0.7)
+
+
+def test_zero_crossings_of_a_sine():
+    time = np.linspace(0, 1e-9, 20001)
+    rising, falling = noise.zero_crossings(time, np.sin(2 * np.pi * 4e9 * time - 0.3))
+    assert rising[0] == pytest.approx(0.3 / (2 * np.pi * 4e9), abs=1e-15)
+    assert falling[0] == pytest.approx((0.3 + np.pi) / (2 * np.pi * 4e9), abs=1e-15)
+    with pytest.raises(MeasurementError):
+        noise.zero_crossings(time, np.full_like(time, np.nan))
+
+
+# -----------------------------------------------------------------------------
+# Steps from edge times
+# -----------------------------------------------------------------------------
+
+def test_steps_read_from_edges_with_drift():
+    kicks = 2e-9 + np.arange(6) * 4.1 * PERIOD
+    steps = np.array([0.8e-12, -1.5e-12, 0.1e-12, 2.0e-12, -0.3e-12, 0.6e-12])
+    series = kicked_series(kicks, steps, start=0.5e-9, drift=2e-4 / 1e-9)
+    found = noise.kicked_shifts(series, kicks, PERIOD * 1.002)
+    assert found == pytest.approx(steps, abs=2e-15)
+
+
+def test_steps_keep_their_sign():
+    kicks = 2e-9 + np.arange(3) * 4.1 * PERIOD
+    steps = np.array([1e-12, -1e-12, 1e-12])
+    found = noise.kicked_shifts(kicked_series(kicks, steps, start=0.5e-9), kicks, PERIOD)
+    assert np.sign(found).tolist() == [1, -1, 1]
+
+
+def test_steps_from_garbled_edges_fail():
+    kicks = 2e-9 + np.arange(3) * 4.1 * PERIOD
+    series = kicked_series(kicks, [1e-12] * 3, start=0.5e-9)
+    series[2] = series[2].copy()
+    series[2][5] = np.nan
+    with pytest.raises(MeasurementError):
+        noise.kicked_shifts(series, kicks, PERIOD)
+    with pytest.raises(MeasurementError):
+        noise.kicked_shifts([np.array([1e-9])] * 8, kicks, PERIOD)
+    with pytest.raises(MeasurementError):
+        noise.kicked_shifts(kicked_series(kicks, [1e-12] * 3, start=0.5e-9), kicks[::-1], PERIOD)
+
+
+def steps_of(kicks, scales):
+    """Steps of an ISF read at each kick's phase within the cycle that the earlier steps have moved."""
+    steps = []
+    for kick, scale in zip(kicks, scales):
+        phase = ((kick - 2e-9 - sum(steps)) / PERIOD) % 1
+        steps.append(float(isf_shape(phase)) * CHARGE * scale)
+    return np.array(steps)
+
+
+def test_sensitivity_of_a_known_isf():
+    singles, doubles = noise.kick_times(PERIOD, count=16, doubles=4, start=2e-9)
+    singles, doubles = np.array(singles), np.array(doubles)
+    kicks = np.concatenate((singles, doubles))
+    steps = steps_of(kicks, [1] * 16 + [2] * 4)
+    series = kicked_series(kicks, steps, start=0.5e-9)
+    found = noise.sensitivity(series, series[0], singles, doubles, PERIOD, CHARGE)
+    assert found.period == pytest.approx(PERIOD, rel=1e-9)
+    assert found.s_per_c == pytest.approx(isf_shape(found.phase), abs=5.0)
+    assert found.rms() == pytest.approx(math.sqrt(3e3 ** 2 / 2 + 0.5e3 ** 2), rel=0.02)
+    assert found.mean() == pytest.approx(0.5e3, abs=20.0)
+    assert found.linearity < 0.03
+
+
+def test_sensitivity_flags_a_nonlinear_doubled_kick():
+    singles, doubles = noise.kick_times(PERIOD, count=16, doubles=4, start=2e-9)
+    singles, doubles = np.array(singles), np.array(doubles)
+    kicks = np.concatenate((singles, doubles))
+    steps = steps_of(kicks, [1] * 16 + [1.5] * 4)
+    series = kicked_series(kicks, steps, start=0.5e-9)
+    found = noise.sensitivity(series, series[0], singles, doubles, PERIOD, CHARGE)
+    assert found.linearity > noise.LINEARITY
+
+
+# -----------------------------------------------------------------------------
+# Budget arithmetic
+# -----------------------------------------------------------------------------
+
+def test_integral_of_known_spectra():
+    frequency = np.logspace(4, 9, 5001)
+    assert noise.integrated(frequency, np.full_like(frequency, 4e-30)) == pytest.approx(
+        math.sqrt(4e-30 * (100e6 - 100e3)), rel=1e-6)
+    assert noise.integrated(frequency, 1e-20 / frequency ** 2) == pytest.approx(
+        math.sqrt(1e-20 * (1 / 100e3 - 1 / 100e6)), rel=1e-3)
+
+
+def test_integral_fails_on_bad_spectra():
+    frequency = np.logspace(4, 9, 51)
+    with pytest.raises(MeasurementError):
+        noise.integrated(frequency, -np.ones_like(frequency))
+    with pytest.raises(MeasurementError):
+        noise.integrated(np.logspace(6, 9, 51), np.ones(51))
+    with pytest.raises(MeasurementError):
+        noise.integrated(frequency, np.ones(50))
+
+
+def test_white_noise_goes_through_the_mean_square_and_flicker_through_the_mean():
+    isf = np.array([1.0, -1.0, 1.0, -1.0])
+    white, flicker = noise.cyclostationary_rate(isf, [4.0, 0.0, 4.0, 0.0], np.full((4, 3), 9.0))
+    assert white == pytest.approx(2.0)
+    assert flicker == pytest.approx([0.0, 0.0, 0.0])
+    white, flicker = noise.cyclostationary_rate([2.0, 2.0], [1.0, 3.0], [[1.0], [9.0]])
+    assert white == pytest.approx(8.0)
+    assert flicker == pytest.approx([16.0])
+    with pytest.raises(MeasurementError):
+        noise.cyclostationary_rate([1.0, 2.0], [1.0], [[1.0], [1.0]])
+    with pytest.raises(MeasurementError):
+        noise.cyclostationary_rate([1.0], [-1.0], [[1.0]])
+
+
+def test_rate_to_timing():
+    assert noise.rate_to_timing(4 * np.pi ** 2, 1.0) == pytest.approx(1.0)
+    assert noise.rate_to_timing(1.0, 2e6) == pytest.approx(1 / (4 * np.pi ** 2 * 4e12))
+
+
+def test_bias_coefficients_sign_and_size():
+    found = noise.bias_coefficients([1.0, 2.0], [{"main": 3.0}, {"main": -1.0}], 4e9)
+    assert found["main"] == pytest.approx(-4e9 * 4 * 0.5)
+    with pytest.raises(MeasurementError):
+        noise.bias_coefficients([1.0, 2.0], [{"main": 3.0}, {"main": math.nan}], 4e9)
+
+
+def spectrum_of(frequency, white, flicker_at_1hz=0.0):
+    flicker = flicker_at_1hz / frequency
+    return noise.Spectrum(frequency, white + flicker, {"n.a": (np.full_like(frequency, white) + flicker, flicker)})
+
+
+def test_edge_timing_of_a_white_node():
+    frequency = np.logspace(3, 12, 901)
+    found = spectrum_of(frequency, 1e-14)
+    sigma, psd = noise.edge_timing(found, 1e11, 250e6, np.array([1e6]))
+    assert sigma == pytest.approx(math.sqrt(1e-14 * (1e12 - 1e3)) / 1e11, rel=1e-6)
+    assert psd[0] == pytest.approx(2 * sigma ** 2 / 250e6, rel=1e-6)
+    sigma_fast, _ = noise.edge_timing(found, 2e11, 250e6, np.array([1e6]))
+    assert sigma_fast == pytest.approx(sigma / 2)
+    with pytest.raises(MeasurementError):
+        noise.edge_timing(found, 0.0, 250e6, np.array([1e6]))
+
+
+def test_edge_timing_keeps_flicker_apart():
+    frequency = np.logspace(3, 12, 901)
+    found = spectrum_of(frequency, 1e-14, flicker_at_1hz=1e-9)
+    assert found.white() == pytest.approx(np.full_like(frequency, 1e-14))
+    _, psd = noise.edge_timing(found, 1e11, 250e6, np.array([1e4]))
+    sigma, _ = noise.edge_timing(spectrum_of(frequency, 1e-14), 1e11, 250e6, np.array([1e4]))
+    assert psd[0] == pytest.approx(2 * sigma ** 2 / 250e6 + 1e-13 / 1e22, rel=1e-3)
+
+
+MODEL = loop.Loop(kvco=1.6e9, n=16, icp=30e-6, r=9e3, c1=8.5e-12, c2=0.35e-12, fref=250e6)
+
+
+def test_transfers_at_the_ends_of_the_band():
+    suppressed, tracked = noise.transfers(MODEL, np.array([1e3, 1e9]))
+    assert suppressed[0] < 1e-4 and tracked[0] == pytest.approx(1.0, rel=1e-3)
+    assert suppressed[1] == pytest.approx(1.0, rel=0.05) and tracked[1] < 1e-2
+
+
+def test_filter_timing_of_one_resistor_pair():
+    frequency = np.array([1e9])
+    # far above the zero and the ripple pole the divider is C1 C2 / ... ~ 1/(s R C2)
+    expected = (2 * 4 * noise.BOLTZMANN * 300 * 9e3 / (2 * np.pi * 1e9 * 9e3 * 0.35e-12) ** 2
+                * (1.6e9 / 4e9) ** 2 / (2 * np.pi * 1e9) ** 2)
+    assert noise.filter_timing(MODEL, 300 - 273.15, 4e9, frequency)[0] == pytest.approx(expected, rel=0.01)
+
+
+def test_pump_timing_weights_on_and_off():
+    frequency = np.logspace(3, 10, 71)
+    on = spectrum_of(frequency, 4e-23)
+    off = spectrum_of(frequency, 1e-30)
+    found = noise.pump_timing(on, off, 0.02, MODEL, np.array([1e6]))
+    expected = (0.02 * 4e-23 + 0.98 * 1e-30) * (4e-9 / (2 * 30e-6)) ** 2
+    assert found[0] == pytest.approx(expected, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        noise.pump_timing(on, off, 1.5, MODEL, np.array([1e6]))
+
+
+def test_phase_noise_in_dbc():
+    psd = 2 * 1e-10 / (2 * np.pi * 4e9) ** 2
+    assert noise.phase_noise_dbc(psd, 4e9) == pytest.approx(-100.0)
+
+
+def test_largest_source_in_both_orders():
+    assert noise.largest({"ring": 2e-12, "pump": 1e-12}) == "ring"
+    assert noise.largest({"pump": 1e-12, "ring": 2e-12}) == "ring"
+    with pytest.raises(MeasurementError):
+        noise.largest({"ring": math.nan, "pump": 1e-12})
+    with pytest.raises(MeasurementError):
+        noise.largest({})
+
+
+# -----------------------------------------------------------------------------
+# Spectra from ngspice
+# -----------------------------------------------------------------------------
+
+RAW = """Title: test
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+	0	frequency	frequency grid=3
+	1	onoise_n.a	voltage-density
+	2	onoise_n.a_1overf	voltage-density
+	3	onoise_r.b	voltage-density
+	4	onoise_spectrum	voltage-density
+Values:
+ 0	1.0e3
+	3.0e-9
+	2.0e-9
+	4.0e-9
+	5.0e-9
+ 1	1.0e6
+	1.0e-9
+	0.0
+	0.0
+	1.0e-9
+"""
+
+
+def test_spectrum_splits_flicker_and_groups_devices(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW)
+    found = noise.spectrum(path)
+    assert found.total == pytest.approx([25e-18, 1e-18])
+    assert found.flicker() == pytest.approx([4e-18, 0.0])
+    assert found.white() == pytest.approx([21e-18, 1e-18])
+    assert found.group(r"^r\.") == pytest.approx([16e-18, 0.0])
+
+
+def test_spectrum_from_garbled_files_fails(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW.replace("\t5.0e-9\n", "\t7.0e-9\n"))
+    with pytest.raises(Exception, match="add up"):
+        noise.spectrum(path)
+    path.write_text(RAW.split("Values:")[0])
+    with pytest.raises(Exception):
+        noise.spectrum(path)
+    with pytest.raises(Exception):
+        noise.spectrum(tmp_path / "missing.raw")
+
+
+# -----------------------------------------------------------------------------
+# Cross-check
+# -----------------------------------------------------------------------------
+
+def test_diffusion_of_a_random_walk():
+    generator = np.random.default_rng(3)
+    diffusion = 1e-15
+    count = 4000
+    walk = np.cumsum(generator.normal(0, math.sqrt(diffusion * PERIOD), count))
+    edges = np.arange(count) * PERIOD + walk + generator.normal(0, 20e-15, count)
+    found, variances = noise.diffusion(edges, PERIOD)
+    assert found == pytest.approx(diffusion, rel=0.15)
+    assert variances[0] > diffusion * PERIOD
+
+
+def test_diffusion_from_garbled_edges_fails():
+    with pytest.raises(MeasurementError):
+        noise.diffusion(np.arange(10) * PERIOD, PERIOD)
+    with pytest.raises(MeasurementError):
+        noise.diffusion(np.arange(100) * PERIOD / 2, PERIOD)
+
+
+def test_noise_stimulus_level_and_seed():
+    first = noise.noise_stimulus(2e-18, 1e-9, seed=5, stages=1)
+    assert first == noise.noise_stimulus(2e-18, 1e-9, seed=5, stages=1)
+    assert first != noise.noise_stimulus(2e-18, 1e-9, seed=6, stages=1)
+    values = np.array(first[first.index("(") + 1:first.index(")")].split(), dtype=float)[1::2]
+    long = noise.noise_stimulus(2e-18, 2e-7, seed=5, stages=1)
+    values = np.array(long[long.index("(") + 1:long.index(")")].split(), dtype=float)[1::2]
+    assert np.std(values) == pytest.approx(math.sqrt(2e-18 / (2 * noise.NOISE_STEP)), rel=0.03)
+    with pytest.raises(MeasurementError):
+        noise.noise_stimulus(math.nan, 1e-9, seed=1)
