@@ -437,7 +437,7 @@ def edge_noise(condition, folder):
 # reference-referred, and reaches the output through its own transfer.
 
 FREQUENCIES = np.logspace(5, 8, 301)
-OFFSETS = (100e3, 1e6, 10e6, 100e6)
+OFFSETS = {"100k": 100e3, "1m": 1e6, "10m": 10e6, "100m": 100e6}
 WHITE_AT = 1e9
 
 
@@ -531,8 +531,9 @@ def transfers(model, frequency):
 
 
 def phase_noise_dbc(psd, f0):
-    """L(f) in dBc/Hz of a one-sided timing PSD at carrier f0."""
-    return 10 * np.log10((2 * np.pi * f0) ** 2 * np.asarray(psd) / 2)
+    """L(f) in dBc/Hz of a one-sided timing PSD at carrier f0 (-300 for a silent source)."""
+    power = (2 * np.pi * f0) ** 2 * np.asarray(psd, dtype=float) / 2
+    return 10 * np.log10(np.maximum(power, 1e-30))
 
 
 def largest(jitters):
@@ -552,7 +553,7 @@ def largest(jitters):
 SOURCES = ("ring", "tune", "bias", "pump", "filter", "pfd_ref", "pfd_fb", "divider", "reference")
 VCO_SOURCES = ("ring", "tune", "bias")
 TUNE_DEVICES = r"^[nr]\.xtune\.|^n\.xring\.nbias_(fast|slow)$"
-BIAS_DEVICES = r"^n\.xbias\.|^r\.xbias\.|^npump$|^n\.xring\.n(bias_main|replica_\w+)$"
+BIAS_DEVICES = r"^[nr]\.xbias\.|^npump$|^[nr]\.xring\.(?!xstage|nbias_fast$|nbias_slow$)"
 STAGE_DEVICES = r"^n\.xring\.xstage"
 
 
@@ -607,8 +608,8 @@ def jitter_budget(condition, band, tune, kvco, trim, icp, passives, folder, n=N_
     on, off = pump_noise(condition, trim, tune, folder / "pump")
     referred = {"pump": pump_timing(on, off, reset / model.tref, model, frequency)}
     sigma = {}
-    for name, path, pattern in (("pfd_ref", "ref", r"^n\.xpfd\."), ("reference", "ref", r"^r\.rref$"),
-                                ("pfd_fb", "fb", r"^n\.xpfd\.|^r\.rfb$"), ("divider", "clk", r"^n\.xclock\.|^r\.rclk$")):
+    for name, path, pattern in (("pfd_ref", "ref", r"^n\.xpfd\."), ("reference", "ref", r"^rref$"),
+                                ("pfd_fb", "fb", r"^n\.xpfd\.|^rfb$"), ("divider", "clk", r"^n\.xclock\.|^rclk$")):
         found, slew = edges[path]
         part = Spectrum(found.frequency, found.group(pattern),
                         {name: found.devices[name] for name in found.devices if re.search(pattern, name)})
@@ -672,9 +673,9 @@ def report(budget, f0, print=print):
     for name in SOURCES:
         print(f"jitter_{name}_ps = {budget.jitter[name] * 1e12:.4f}")
     total = sum(budget.psd.values())
-    for offset in OFFSETS:
+    for name, offset in OFFSETS.items():
         value = np.exp(np.interp(np.log(offset), np.log(budget.frequency), np.log(total)))
-        print(f"phase_noise_{int(offset / 1e3)}khz_dbc_hz = {phase_noise_dbc(value, f0):.2f}")
+        print(f"phase_noise_{name}_dbc_hz = {phase_noise_dbc(value, f0):.2f}")
     for name, value in budget.figures.items():
         print(f"{name} = {value:.4g}")
 

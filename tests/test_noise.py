@@ -342,3 +342,58 @@ def test_noise_stimulus_level_and_seed():
     assert np.std(values) == pytest.approx(math.sqrt(2e-18 / (2 * noise.NOISE_STEP)), rel=0.03)
     with pytest.raises(MeasurementError):
         noise.noise_stimulus(math.nan, 1e-9, seed=1)
+
+
+# -----------------------------------------------------------------------------
+# Blocks bench hook
+# -----------------------------------------------------------------------------
+
+def test_noise_part_runs_at_tt_alone():
+    from types import SimpleNamespace
+    from rxpll import blocks, spice
+    args = SimpleNamespace(no_noise=False)
+    assert blocks.noise_runs(spice.corner("tt"), args)
+    assert not blocks.noise_runs(spice.corner("ss"), args)
+    assert not blocks.noise_runs(spice.corner("ff"), args)
+    assert not blocks.noise_runs(spice.corner("tt"), SimpleNamespace(no_noise=True))
+
+
+def test_noise_part_needs_the_lock_point():
+    from rxpll import blocks, spice
+    rows = {16: {"failed": True}}
+    with pytest.raises(MeasurementError):
+        blocks.noise_part(spice.corner("tt"), rows, {}, None, None)
+    with pytest.raises(MeasurementError):
+        blocks.noise_part(spice.corner("tt"), {}, {}, None, None)
+
+
+# -----------------------------------------------------------------------------
+# Ring run readings
+# -----------------------------------------------------------------------------
+
+def test_slew_of_a_sine():
+    time = np.linspace(0, 2e-9, 200001)
+    slope = noise.mid_slew(time, 0.35 + 0.3 * np.sin(2 * np.pi * 4e9 * time), 0.1e-9)
+    assert slope == pytest.approx(2 * np.pi * 4e9 * 0.3, rel=1e-4)
+    with pytest.raises(MeasurementError):
+        noise.mid_slew(time, np.full_like(time, 0.35), 0.1e-9)
+
+
+def test_kick_phases_after_the_last_rise():
+    rising = np.arange(10) * PERIOD
+    phases = noise.kick_phases(rising, [2.25 * PERIOD, 5.9 * PERIOD], PERIOD)
+    assert phases == pytest.approx([0.25, 0.9])
+    with pytest.raises(MeasurementError):
+        noise.kick_phases(rising + 1e-9, [0.5e-9], PERIOD)
+
+
+def test_cycle_points_follow_the_phase():
+    time = np.linspace(0, 2e-9, 2001)
+    columns = [np.full_like(time, float(index)) for index in range(13)]
+    columns[0] = np.sin(2 * np.pi * time / PERIOD)
+    rising = np.arange(9) * PERIOD
+    points = noise.cycle_points(time, columns, rising, 1.9e-9, count=4)
+    assert [point["out_p"] for point in points] == pytest.approx([0, 1, 0, -1], abs=1e-3)
+    assert points[0]["in_p"] == 7.0 and points[0]["bias_slow"] == 11.0
+    with pytest.raises(MeasurementError):
+        noise.cycle_points(time, columns, rising, 0.1e-9)
