@@ -646,11 +646,16 @@ def commit():
     return head + ("+changes" if dirty else "")
 
 
+# read when the module loads, so that a tree edited during a run does not
+# rename the code that ran
+RUN_COMMIT = commit()
+
+
 def write_table(budget, path, f0, corner):
     """Output phase noise (dBc/Hz) of every source and the total against offset, as CSV."""
     total = sum(budget.psd.values())
     with open(path, "w") as file:
-        file.write(f"# commit {commit()}, corner {corner}, N = {N_LOCK}, jitter {budget.total * 1e12:.3f} ps; "
+        file.write(f"# commit {RUN_COMMIT}, corner {corner}, N = {N_LOCK}, jitter {budget.total * 1e12:.3f} ps; "
                    f"{CAVEAT}; {MODEL_NOISE}\n")
         file.write("offset_hz," + ",".join(SOURCES) + ",total\n")
         for index, offset in enumerate(budget.frequency):
@@ -789,7 +794,7 @@ def main(argv=None):
     except (spice.SimulationError, MeasurementError) as error:
         print(f"noise cross-check failed: {error}", file=sys.stderr)
         return 1
-    print(f"# corner {corner.name}, commit {commit()}, ring with its buffers and loads (schematic)")
+    print(f"# corner {corner.name}, commit {RUN_COMMIT}, ring with its buffers and loads (schematic)")
     print(f"# seeded white current across every stage's output pair, {found['injected_scale']:g} times the "
           f"stages' mean white .noise level, against the ISF's phase diffusion")
     for name, value in found.items():

@@ -71,7 +71,7 @@ def phase_noise(path, out):
     if not lines or not lines[0].startswith("# commit"):
         raise ValueError(f"{path}: no run line")
     run = lines[0][2:].split(";")[0]
-    table = np.genfromtxt(path, delimiter=",", names=True, comments="#")
+    table = np.genfromtxt(path, delimiter=",", names=True, skip_header=1)
     names = [name for name in table.dtype.names if name != "offset_hz"]
     figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
     for name in names:
@@ -80,7 +80,7 @@ def phase_noise(path, out):
     axes.set_ylim(max(table["total"].min() - 60, -200), table["total"].max() + 10)
     axes.set_xlabel("offset from 4 GHz (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.set_title(f"Closed-loop phase noise by source, {run}", fontsize=8)
+    axes.set_title(f"Closed-loop phase noise by source\n{run}", fontsize=8)
     axes.text(0.01, 0.01, "Estimate from simulated sensitivities and BSIM-CMG default noise parameters\n"
               "(schematic + model; the ASAP7 cards carry none). Made by rxpll/plots.py (make noise-plot).",
               transform=axes.transAxes, fontsize=6, va="bottom")
