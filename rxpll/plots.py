@@ -75,7 +75,7 @@ def phase_noise(path, out):
     names = [name for name in table.dtype.names if name != "offset_hz"]
     figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
     for name in names:
-        style = dict(color="black", linewidth=1.6) if name == "total" else dict(linewidth=0.9)
+        style = dict(color="black", linewidth=1.4, linestyle="--") if name == "total" else dict(linewidth=0.9)
         axes.semilogx(table["offset_hz"], table[name], label=name, **style)
     axes.set_ylim(max(table["total"].min() - 60, -200), table["total"].max() + 10)
     axes.set_xlabel("offset from 4 GHz (Hz)")
