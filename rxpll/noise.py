@@ -695,7 +695,7 @@ def report(budget, f0, print=print):
 
 NOISE_STEP = 5e-12
 CHECK_SETTLE = 4e-9
-CHECK_LENGTH = 30e-9
+CHECK_LENGTH = 60e-9
 CHECK_LAGS = 8
 CHECK_TARGET = 150e-15
 
@@ -718,16 +718,19 @@ def noise_stimulus(psd, stop, seed, step=NOISE_STEP, stages=STAGES):
 def diffusion(edges, period, lags=CHECK_LAGS):
     """Phase diffusion D (s²/s) from the growth of the variance of k-period spans with k, and the variances.
 
-    The variance of t[n+k] - t[n] is fitted as a + D k T over k = 1..lags, so
-    that a fixed per-edge error (the node noise at the crossing itself) drops
-    out with a.
+    A quadratic in the edge count is taken out first, because the buffers'
+    self-bias still drifts the frequency slowly. The variance of the spans is
+    then fitted as a + D k T over k = 1..lags, so that a fixed per-edge error
+    (the node noise at the crossing itself) drops out with a.
     """
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or len(edges) < 4 * lags or not np.isfinite(edges).all() or (np.diff(edges) <= 0).any():
         raise MeasurementError(f"need at least {4 * lags} increasing edge times")
     if (np.abs(np.diff(edges) / period - 1) > 0.2).any():
         raise MeasurementError("the edges are not one a period")
-    variances = np.array([np.var(edges[k:] - edges[:-k]) for k in range(1, lags + 1)])
+    count = np.arange(len(edges), dtype=float)
+    residual = edges - np.polyval(np.polyfit(count, edges, 2), count)
+    variances = np.array([np.var(residual[k:] - residual[:-k]) for k in range(1, lags + 1)])
     spans = np.arange(1, lags + 1) * period
     slope, _ = np.polyfit(spans, variances, 1)
     return float(slope), variances

@@ -323,6 +323,8 @@ def test_diffusion_of_a_random_walk():
     found, variances = noise.diffusion(edges, PERIOD)
     assert found == pytest.approx(diffusion, rel=0.15)
     assert variances[0] > diffusion * PERIOD
+    drifting = edges + 1e-4 * PERIOD * (np.arange(count) / count) ** 2 * count
+    assert noise.diffusion(drifting, PERIOD)[0] == pytest.approx(found, rel=0.02)
 
 
 def test_diffusion_from_garbled_edges_fails():
