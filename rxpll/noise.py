@@ -140,7 +140,7 @@ class Sensitivity:
         return float(np.mean(self.at(np.arange(256) / 256)))
 
 
-def kicked_shifts(series, kicks, period, settle=SETTLE_PERIODS * 1.0, first=FIRST_WINDOW, guard=5e-12, degree=3):
+def kicked_shifts(series, kicks, period, settle=SETTLE_PERIODS, first=FIRST_WINDOW, guard=5e-12, degree=3):
     """Timing step (s, later positive) of the edges at each kick, and the fitted period.
 
     series are edge-time arrays of equal period (each edge of each phase), and
@@ -566,7 +566,7 @@ class Budget:
     figures: dict           # further figures for the report
 
 
-def jitter_budget(condition, band, tune, kvco, trim, icp, passives, folder, n=N_LOCK, fref=250e6, log=print):
+def jitter_budget(condition, band, tune, kvco, trim, icp, passives, folder, n=N_LOCK, fref=250e6):
     """Noise budget at one lock point: the ring, its bias and tune, the pump, filter and edge paths."""
     folder = Path(folder)
     start = spice.children_cpu_seconds()
