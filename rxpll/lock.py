@@ -6,13 +6,14 @@ import argparse
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
-from concurrent.futures import Future, ProcessPoolExecutor
+from concurrent.futures import Future, ProcessPoolExecutor, ThreadPoolExecutor
 
-from rxpll import loop, measure, pump, ring, spice
+from rxpll import loop, measure, mismatch, pump, ring, spice
 
 BENCH = spice.ROOT / "benches" / "lock.sp"
 SETTLE_BENCH = spice.ROOT / "benches" / "lock_settle.sp"
@@ -542,7 +543,10 @@ def whole_main(args):
 FIGURE_RUNS = {"wander_ps": "settling", "static_phase_ps": "settling", "spur_dbc": "settling",
                "model_error_pct": "settling", "cm_drift_mv": "settling", "ctrl_cm_end_v": "settling",
                "count_errors": "ten_cycle", "sign_errors": "ten_cycle", "sign_cycles": "ten_cycle",
-               "power_mw": "ten_cycle", "ten_cycle_wander_ps": "ten_cycle"}
+               "power_mw": "ten_cycle", "ten_cycle_wander_ps": "ten_cycle",
+               "static_mismatch_failed_seeds": "PFD mismatch", "static_mismatch_shift_ps": "PFD mismatch",
+               "static_mismatch_seed": "PFD mismatch", "static_mismatch_sigma_ps": "PFD mismatch",
+               "static_phase_mismatch_ps": "settling and PFD mismatch"}
 
 
 def _timed(function, *args):
@@ -848,6 +852,9 @@ class InTurn:
     def __exit__(self, *exc):
         return False
 
+    def shutdown(self, wait=True, cancel_futures=False):
+        pass
+
     def submit(self, function, *args):
         future = Future()
         try:
@@ -855,6 +862,143 @@ class InTurn:
         except Exception as error:
             future.set_exception(error)
         return future
+
+
+# -----------------------------------------------------------------------------
+# Static phase with PFD and pump mismatch
+# -----------------------------------------------------------------------------
+# The PFD bench runs at the lock tune once without draws and once for each
+# seed, with a threshold draw on every transistor of the input buffers, PFD,
+# pump, CMFB, bias and filter.  The seeds' worst shift of the static offset
+# from the nominal one adds to the settling run's static phase.
+#
+# The seeds run beside the lock chain in their own pool at a lower priority,
+# so that the chain keeps its cores, on a short schedule: the reset cycle and
+# three offsets MISMATCH_SPAN apart, at MISMATCH_CAP.  The nominal runs on the
+# same schedule, so that the schedule's own error drops out of the shift.
+
+MISMATCH_SEEDS = tuple(range(1, mismatch.SEEDS + 1))
+MISMATCH_SPAN = 5e-12
+MISMATCH_CAP = 2e-12
+MISMATCH_TRIES = 3
+MISMATCH_REACH = 50e-12
+MISMATCH_WORKERS = 2
+MISMATCH_NICE = 10
+
+
+def mismatch_schedule(centre):
+    """Offsets (s) of the short schedule: the reset cycle, then centre and MISMATCH_SPAN either side."""
+    return (0.0, centre - MISMATCH_SPAN, centre, centre + MISMATCH_SPAN)
+
+
+def next_centre(offsets, charges):
+    """Offset (s, to 0.1 ps) where the line through the two end points nearest the zero charge crosses it.
+
+    Used when the charge has one sign over the whole schedule.
+    """
+    offsets, charges = np.asarray(offsets, dtype=float), np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 2 or offsets.shape != charges.shape:
+        raise pump.MeasurementError("the next centre needs two or more offsets, each with one charge")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise pump.MeasurementError("the next centre got a non-finite value")
+    if not (np.all(charges > 0) or np.all(charges < 0)):
+        raise pump.MeasurementError("the charge changes sign over the schedule")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    ends = slice(None, 2) if charges[0] > 0 else slice(-2, None)
+    (low, high), (low_charge, high_charge) = offsets[ends], charges[ends]
+    gain = (high_charge - low_charge) / (high - low)
+    if not gain > 0:
+        raise pump.MeasurementError("the net charge does not rise with the offset")
+    return round((low - low_charge / gain) * 1e13) / 1e13
+
+
+def seed_offset(corner, tune, seed, folder, centre=0.0):
+    """Static offset (s) of the PFD bench on the short schedule, with the seed's draws (none for seed None).
+
+    Where the charge keeps one sign over the schedule, it is run again around
+    the offset that its end points point to.
+    """
+    transform = None if seed is None else (lambda text: mismatch.drawn(text, seed)[0])
+    for attempt in range(MISMATCH_TRIES):
+        offsets, rows, _ = pump.pfd_cycles(corner, Path(folder) / f"try{attempt}", tune, step=MISMATCH_CAP,
+                                           offsets=mismatch_schedule(centre), transform=transform)
+        charges = rows[:, 2]
+        if np.any(charges > 0) and np.any(charges < 0) or np.any(charges == 0):
+            return pump.zero_crossing(offsets, charges)
+        centre = next_centre(offsets, charges)
+        if abs(centre) > MISMATCH_REACH:
+            break
+    raise pump.MeasurementError(f"no zero charge found within {attempt + 1} schedules, the last aimed at "
+                                f"{centre * 1e12:+.1f} ps")
+
+
+def _seed_job(corner, tune, seed, folder, centre):
+    """(offset or None, error or None, CPU seconds, end time) of one seed's run."""
+    started = spice.children_cpu_seconds()
+    try:
+        offset, error = seed_offset(corner, tune, seed, folder, centre), None
+    except (spice.SimulationError, pump.MeasurementError, mismatch.NetlistError, ValueError, OSError) as failure:
+        offset, error = None, str(failure)
+    return offset, error, spice.children_cpu_seconds() - started, time.monotonic()
+
+
+def mismatch_pools(workers):
+    """(pool of the seeds' runs, one thread that hands them out)."""
+    if workers > 1:
+        return (ProcessPoolExecutor(MISMATCH_WORKERS, initializer=os.nice, initargs=(MISMATCH_NICE,)),
+                ThreadPoolExecutor(1))
+    return InTurn(), InTurn()
+
+
+def run_seeds(pool, corner, tune, seeds=MISMATCH_SEEDS):
+    """Runs of the nominal (key None) and of each seed, as _seed_job gives them.
+
+    The nominal runs first, around zero offset, and the seeds' schedules are
+    centred on its offset, so that fewer seeds need a second schedule.
+    """
+    folder = run_folder("pfd_mismatch")
+    nominal = pool.submit(_seed_job, corner, tune, None, folder / "nominal", 0.0).result()
+    centre = 0.0 if nominal[0] is None else round(nominal[0] * 1e13) / 1e13
+    futures = {seed: pool.submit(_seed_job, corner, tune, seed, folder / f"seed{seed:02d}", centre)
+               for seed in seeds}
+    return {None: nominal, **{seed: future.result() for seed, future in futures.items()}}
+
+
+def failed_seeds(offsets, seeds=MISMATCH_SEEDS):
+    """Seeds whose offset is missing or not a number."""
+    return [seed for seed in seeds if offsets.get(seed) is None or not np.isfinite(offsets[seed])]
+
+
+def worst_shift(nominal, offsets):
+    """(largest |offset - nominal| in s, its seed) over the seeds' offsets (s)."""
+    if nominal is None or not np.isfinite(nominal):
+        raise ValueError("the nominal PFD run gave no static offset")
+    if not offsets:
+        raise ValueError("no seed's static offset was given")
+    bad = failed_seeds(offsets, list(offsets))
+    if bad:
+        raise ValueError(f"seeds {bad} gave no static offset")
+    seed = max(offsets, key=lambda key: abs(offsets[key] - nominal))
+    return abs(float(offsets[seed]) - nominal), seed
+
+
+def static_mismatch(static_phase_ps, nominal, offsets, seeds=MISMATCH_SEEDS):
+    """Mismatch figures: the worst shift, its seed, the seeds' spread and the static phase with the shift."""
+    bad = failed_seeds(offsets, seeds)
+    if bad:
+        raise ValueError(f"{len(bad)} of {len(seeds)} PFD mismatch seeds gave no static offset: {bad}")
+    if not np.isfinite(static_phase_ps):
+        raise ValueError("the static phase is not a number")
+    shift, seed = worst_shift(nominal, {seed: offsets[seed] for seed in seeds})
+    spread = np.std([offsets[seed] for seed in seeds], ddof=1) if len(seeds) > 1 else 0.0
+    return {
+        "static_mismatch_shift_ps": shift * 1e12,
+        "static_mismatch_seed": seed,
+        "static_mismatch_sigma_ps": float(spread) * 1e12,
+        "static_mismatch_failed_seeds": 0,
+        "static_phase_mismatch_ps": abs(static_phase_ps) + shift * 1e12,
+    }
 
 
 def split_main(args):
@@ -892,13 +1036,23 @@ def split_main(args):
             # the ten-cycle run, which starts from the PFD's static offset
             start = result(submit("free", ten_cycle_free, corner, band, ring_tune, kvco, cm, short_cap))
             tune = start["tune"]
-            pfd = submit("pfd", pump_at_lock, corner, tune)
-            settle = submit("settle", settle_run, corner, tune, kvco, cm, settle_cap)
-            pump_figures = result(pfd)
-            offset = pump_figures["static_offset_ps"] * 1e-12
-            short = submit("ten_cycle", ten_cycle_runs, corner, band, ring_tune, kvco, cm, start, offset)
-            settle_wave, settle_nodes = result(settle)
-            wave, nodes, start = result(short)
+
+            # mismatch seeds beside the chain, in their own pool
+            seed_pool, seed_thread = mismatch_pools(args.workers)
+            try:
+                seeds = seed_thread.submit(run_seeds, seed_pool, corner, tune)
+                pfd = submit("pfd", pump_at_lock, corner, tune)
+                settle = submit("settle", settle_run, corner, tune, kvco, cm, settle_cap)
+                pump_figures = result(pfd)
+                offset = pump_figures["static_offset_ps"] * 1e-12
+                short = submit("ten_cycle", ten_cycle_runs, corner, band, ring_tune, kvco, cm, start, offset)
+                settle_wave, settle_nodes = result(settle)
+                wave, nodes, start = result(short)
+                chain_end = time.monotonic()
+                seed_runs = seeds.result()
+            finally:
+                seed_pool.shutdown(wait=True, cancel_futures=True)
+                seed_thread.shutdown(wait=True)
 
         # settling figures and the model on the same start
         settle_values, errors, state = settle_figures(settle_wave, settle_nodes, vdd, tune)
@@ -913,6 +1067,22 @@ def split_main(args):
         short_values, short_errors = ten_cycle_figures(wave, nodes, start["release"], corner, start["offset"])
         values.update(short_values)
         np.savetxt(run_folder("ten_cycle") / "errors.txt", short_errors)
+
+        # static phase with the mismatch seeds
+        cpu["pfd_mismatch"] = sum(run[2] for run in seed_runs.values())
+        offsets = {seed: run[0] for seed, run in seed_runs.items()}
+        failed = failed_seeds(offsets)
+        values["static_mismatch_failed_seeds"] = len(failed)
+        for seed in failed:
+            print(f"# PFD mismatch seed {seed} failed: {seed_runs[seed][1]}", file=sys.stderr)
+        if offsets[None] is None:
+            raise spice.SimulationError(f"the nominal PFD run on the short schedule failed: {seed_runs[None][1]}")
+        if failed:
+            raise spice.SimulationError(f"{len(failed)} of {len(MISMATCH_SEEDS)} PFD mismatch seeds failed")
+        values.update(static_mismatch(values["static_phase_ps"], offsets[None], offsets))
+        mismatch_lines = [f"mismatch_nominal_offset_ps = {offsets[None] * 1e12:.3f}",
+                          f"mismatch_lead_s = {chain_end - max(run[3] for run in seed_runs.values()):.0f}"]
+        mismatch_lines += [f"# seed {seed:2d} offset {offsets[seed] * 1e12:8.3f} ps" for seed in MISMATCH_SEEDS]
     except (spice.SimulationError, ValueError, ring.MeasurementError, pump.MeasurementError) as error:
         print("\n".join(f"{name} = {value:.4g}" for name, value in values.items()))
         print(f"lock bench failed: {error}", file=sys.stderr)
@@ -929,7 +1099,7 @@ def split_main(args):
              f"first_error_ps = {errors[0] * 1e12:.3f}",
              f"ten_cycle_offset_ps = {start['offset'] * 1e12:.3f}",
              f"ten_cycle_first_error_ps = {short_errors[0] * 1e12:.3f}",
-             f"ten_cycle_last_error_ps = {short_errors[-1] * 1e12:.3f}"]
+             f"ten_cycle_last_error_ps = {short_errors[-1] * 1e12:.3f}", *mismatch_lines]
     for name, value in values.items():
         lines += [f"# {name} from the {FIGURE_RUNS[name].replace('_', '-')} run", f"{name} = {value:.4g}"]
     report(lines, pump_figures, cpu, run_folder("settle") / "figures.txt", f"# corner {corner.name}")

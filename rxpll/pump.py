@@ -233,17 +233,35 @@ def pfd_schedule(body):
     return [float(found[str(index)]) * 1e-12 for index in range(len(found))]
 
 
-def pfd_cycles(corner, folder, tune=0.0, cycles=None, step=None):
+def scheduled(body, offsets):
+    """The bench with its first cycles at offsets (s); the cycles after them keep the bench's own."""
+    own = pfd_schedule(body)
+    if not 2 <= len(offsets) <= len(own):
+        raise MeasurementError(f"{len(offsets)} offsets given for a bench of {len(own)} cycles")
+    values = [float(value) for value in offsets] + own[len(offsets):]
+    line = ".param " + " ".join(f"offset{index}={value * 1e12:g}p" for index, value in enumerate(values))
+    body, count = re.subn(r"(?m)^\.param offset0=.*$", line, body)
+    if count != 1:
+        raise MeasurementError("the PFD bench has no line of offsets")
+    return body
+
+
+def pfd_cycles(corner, folder, tune=0.0, cycles=None, step=None, offsets=None, transform=None):
     """Offsets, UP widths, DN widths, charges and supply current of a PFD bench run.
 
     cycles stops the run after that many of the schedule's cycles, and step
     sets the transient's step cap in seconds; by default the whole schedule
-    runs at the bench's own step.
+    runs at the bench's own step.  offsets, if given, replace the schedule's
+    first cycles (the first of them brings the PFD out of reset), and the run
+    stops after them.  transform rewrites each deck (the mismatch draws).
     """
     body = (BENCHES / "pfd.sp").read_text()
     body, count = re.subn(r"(?m)^\.param tune=\S+", f".param tune={tune:g}", body)
     if count != 1:
         raise MeasurementError("the PFD bench has no tune parameter")
+    if offsets is not None:
+        body = scheduled(body, offsets)
+        cycles = len(offsets)
     offsets = pfd_schedule(body)[:cycles]
     # in whole femtoseconds, as the record's last time point reads back
     stop = round(FIRST_EDGE + len(offsets) * PERIOD, 15)
@@ -253,16 +271,17 @@ def pfd_cycles(corner, folder, tune=0.0, cycles=None, step=None):
         if count != 1:
             raise MeasurementError("the PFD bench has no tran line")
     folder = Path(folder)
+    drawn = {} if transform is None else {"transform": transform}
     try:
-        spice.run(corner, body, folder, stop=stop)
+        spice.run(corner, body, folder, stop=stop, **drawn)
     except spice.SimulationError as error:
         # At ss and -40 C the operating point can end in NaN for some filter
         # starts, whatever the guess: nodesets from a settled run failed too.
         # Hold every node at the state a supply ramp settles to, and run again.
         if not OPERATING_POINT.search(str(error)):
             raise
-        levels = settled_levels(corner, body, folder / "start")
-        spice.run(corner, held_at(body, levels), folder, stop=stop)
+        levels = settled_levels(corner, body, folder / "start", **drawn)
+        spice.run(corner, held_at(body, levels), folder, stop=stop, **drawn)
     time, *columns = spice.read_table(folder / "pfd.txt", len(PFD_COLUMNS))
 
     kept = spice.new_times(time)
@@ -355,9 +374,10 @@ def final_levels(path):
             if name.startswith("v(") and "#" not in name and np.isfinite(value)}
 
 
-def settled_levels(corner, body, folder):
+def settled_levels(corner, body, folder, transform=None):
     """Node voltages of the bench settled from a supply ramp."""
-    spice.run(corner, start_body(body), folder)
+    drawn = {} if transform is None else {"transform": transform}
+    spice.run(corner, start_body(body), folder, **drawn)
     return final_levels(Path(folder) / "start.raw")
 
 

@@ -456,6 +456,7 @@ def test_split_bench_prints_every_figure_with_its_run(monkeypatch, tmp_path, cap
     monkeypatch.setattr(lock, "lock_point", lambda corner, folder, workers: (10, 0.005, 2.2e9))
     monkeypatch.setattr(lock, "_cm_current", lambda args: (args[2], -9.6e-6 * (args[2] - 0.343)))
     monkeypatch.setattr(lock, "pump_at_lock", lambda corner, tune: {"static_offset_ps": 0.0, "charge_gain_ua": 40.0})
+    monkeypatch.setattr(lock, "seed_offset", lambda corner, tune, seed, folder, centre: 0.0 if seed is None else 1e-12)
 
     def settle(*args):
         (tmp_path / "settle").mkdir(exist_ok=True)
@@ -477,7 +478,8 @@ def test_split_bench_prints_every_figure_with_its_run(monkeypatch, tmp_path, cap
     assert float(values["ten_cycle_wander_ps"]) == pytest.approx(135.0, abs=0.1)
     assert float(values["ten_cycle_tune_v"]) == pytest.approx(0.005, abs=1e-5)
     assert [name for name in values if name.endswith("_cpu_s")] == [
-        "ring_cpu_s", "cm_cpu_s", "free_cpu_s", "pfd_cpu_s", "settle_cpu_s", "ten_cycle_cpu_s", "bench_cpu_s"]
+        "ring_cpu_s", "cm_cpu_s", "free_cpu_s", "pfd_cpu_s", "settle_cpu_s", "ten_cycle_cpu_s", "pfd_mismatch_cpu_s",
+        "bench_cpu_s"]
 
 
 @pytest.mark.parametrize("message, repeated", [("Timestep too small; time = 3.99e-10", True),
