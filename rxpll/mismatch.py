@@ -90,14 +90,17 @@ def instance_target(line, known):
 # Draws
 # -----------------------------------------------------------------------------
 
-def drawn(text, seed, sigma=SIGMA, top=False):
+def drawn(text, seed, sigma=SIGMA, top=False, zero=None):
     """The deck with every transistor instance inside a subcircuit given its own delvtrand.
 
     Each instance of a subcircuit gets its own renamed copy, so that no two
     instances share a draw. An instance of m units draws sigma/sqrt(m). The
     draws follow the deck's order depth first, so a seed gives the same
     draws to the same netlist. With top set, transistors outside every
-    subcircuit draw too. Returns the deck and the draws by instance path.
+    subcircuit draw too. zero, if given, is called with each instance path,
+    and where it returns true the draw is made and then set to zero, so that
+    every other instance keeps the draw that the seed gives it. Returns the
+    deck and the draws by instance path.
     """
     if not isinstance(seed, int) or seed < 0:
         raise NetlistError(f"seed must be a whole number, not {seed!r}")
@@ -110,6 +113,8 @@ def drawn(text, seed, sigma=SIGMA, top=False):
         if re.search(r"(?i)\bdelvtrand\s*=", code):
             raise NetlistError(f"{path} already has a delvtrand")
         value = float(random.normal(0.0, sigma / math.sqrt(units(line))))
+        if zero is not None and zero(path):
+            value = 0.0
         draws[path] = value
         return f"{code} delvtrand={value:.6e}" + (f" {comment}" if comment else "")
 

@@ -95,3 +95,13 @@ def test_bad_seed_fails():
         mismatch.drawn(DECK, -1)
     with pytest.raises(mismatch.NetlistError):
         mismatch.drawn(DECK, 1.5)
+
+
+def test_zeroed_draws_keep_the_others():
+    _, every = mismatch.drawn(DECK, 5)
+    text, some = mismatch.drawn(DECK, 5, zero=lambda path: path.endswith("np1"))
+    assert some["xtop.xone.np1"] == 0.0 and some["xtop.xtwo.np1"] == 0.0
+    assert some["xtop.xone.nn1"] == every["xtop.xone.nn1"]
+    assert some["xtop.xtwo.nn1"] == every["xtop.xtwo.nn1"]
+    assert every["xtop.xone.np1"] != 0.0
+    assert len(delvt(text, "Np1")) == 2 and set(delvt(text, "Np1")) == {0.0}
