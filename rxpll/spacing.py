@@ -22,7 +22,14 @@ PHASES = 8
 BANDS = 32
 TARGETS = ((3.25e9, 13), (4.75e9, 19))
 SEEDS = tuple(range(1, mismatch.SEEDS + 1))
+
+# Step caps
+# The tuning runs need frequency alone. At a 2 ps cap the interval errors of
+# a 2 ns seed run differ by up to 0.18 ps from those at 1 ps (ff, seed 12,
+# 3.25 GHz), because the error of the integration varies with the phase of
+# the time grid against each edge; at 1.5 ps they agree within 0.03 ps.
 STEP = 2e-12
+FINE_STEP = 1.5e-12
 
 # Run lengths
 # The kicked run starts from the operating point and settles the phase
@@ -30,19 +37,20 @@ STEP = 2e-12
 # 1.25 ns. Every later run starts from the settled state of an earlier one
 # and is read after the ring's own transient has died out.
 KICK = 0.15
-KICKED_RUN = 7e-9
-TAU_FROM = 3.5e-9
+KICKED_RUN = 6e-9
+TAU_FROM = 3e-9
 RESTORED_SKIP = 0.3e-9
-TUNE_RUN = 1.6e-9
-END_RUN = 3e-9
-NOMINAL_RUN = 2.5e-9
+TUNE_PERIODS = 4.5
+END_RUN = 3.5e-9
+NOMINAL_RUN = 2.2e-9
 SEED_RUN = 2.0e-9
 MIN_CYCLES = 4
 
 # A seed starts from the nominal state, so its own self-bias is still moving
 # through the read window. Each interval is fitted as its settled error plus
-# one exponential of the time constant measured on the kicked run, which reads
-# within 0.03 ps of a 10 ns run at tt.
+# one exponential of the time constant measured on the kicked run. A 2 ns run
+# read so lies within 0.04 ps of a 3.5 ns run at 1 ps (tt seed 5 and ff seed
+# 12 at 3.25 GHz); at 4.75 GHz a 1.5 ns run read 0.1 ps off.
 TAU_RANGE = (0.4e-9, 4e-9)
 FIT_RESIDUAL = 0.1e-12
 
@@ -69,6 +77,10 @@ GROUPS = {
     "load_ph": lambda path: path.startswith(("xlane", "xdummy", "xdiv")),
 }
 
+# The seeds run with a div_load on ph0 in place of the real divider, which
+# raises a run's CPU by about 60% (tt, 5 ns from the kick: 30 s against 19 s).
+# div_load copies the divider's clock input stage and the gate area behind it,
+# and the nominal runs at each setting give both, so the difference is printed.
 KICK_LINE = ".ic v(p0)={vdd/2+kick} v(p4)={vdd/2-kick}"
 WRITE_LINE = "wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)"
 DIVIDER_LINES = (
@@ -336,7 +348,11 @@ class Run:
 
 def run(corner, folder, band, tune, n, stop, load="dummy", state=None, seed=None, zeroed=(),
         keep_state=False, step=STEP):
-    """One transient of the bench: rising edges of ph0 to ph7, ph0 frequency over its last half, end state."""
+    """One transient of the bench: rising edges of ph0 to ph7, ph0 frequency and end state.
+
+    The frequency is read over the last half of a run from the kick, and
+    after the ring's own transient in a run from a state.
+    """
     text = bench_text(load, state, band, keep_state)
     transform = None if seed is None else draws(seed, zeroed)
     spice.run(corner, text, folder, params=dict(band=band, tune=tune, n=n, kick=KICK, tstop=stop, step=step),
@@ -345,7 +361,7 @@ def run(corner, folder, band, tune, n, stop, load="dummy", state=None, seed=None
     fresh = spice.new_times(columns[0])
     time = columns[0][fresh]
     trains = [rising_edges(time, volts[fresh], corner.vdd / 2) for volts in columns[1:]]
-    late = trains[0][trains[0] >= stop / 2]
+    late = trains[0][trains[0] >= (stop / 2 if state is None else RESTORED_SKIP)]
     if len(late) < 3:
         raise SpacingError(f"{folder}: ph0 has {len(late)} edges in the last half of the run")
     hz = (len(late) - 1) / (late[-1] - late[0])
@@ -366,6 +382,11 @@ class Setting:
     hz: float
     tau: float
     state: State
+
+
+def tune_run(target):
+    """Length (s) of a restored tuning run: the ring's own transient, then the periods timed."""
+    return RESTORED_SKIP + TUNE_PERIODS / target
 
 
 def end_band(args):
@@ -402,7 +423,8 @@ def tune_setting(corner, folder, ends, target, n, log=print):
         if move == 0 or not 0 <= band + move < BANDS:
             break
         band += move
-        result = run(corner, folder / f"mid_band{band:02d}", band, 0.0, n, TUNE_RUN, state=state, keep_state=True)
+        result = run(corner, folder / f"mid_band{band:02d}", band, 0.0, n, tune_run(target), state=state,
+                     keep_state=True)
         state, hz = result.state, result.hz
         log(f"# {target / 1e9:.2f} GHz: band {band} at mid-tune {hz / 1e9:.4f} GHz")
 
@@ -417,7 +439,7 @@ def tune_setting(corner, folder, ends, target, n, log=print):
             (tune_a, hz_a), (tune_b, hz_b) = tried[-2:]
             tune = tune_b + (target - hz_b) * (tune_b - tune_a) / (hz_b - hz_a)
         tune = round(min(TUNE_SPAN, max(-TUNE_SPAN, tune)), 4)
-        result = run(corner, folder / f"tune{step}_band{band:02d}", band, tune, n, TUNE_RUN, state=state,
+        result = run(corner, folder / f"tune{step}_band{band:02d}", band, tune, n, tune_run(target), state=state,
                      keep_state=True)
         state, hz = result.state, result.hz
         tried.append((tune, hz))
@@ -441,7 +463,7 @@ def settled(result, tau):
 def nominal(corner, folder, setting, load):
     """(settled errors, residual, end state) of the seed-free deck at a setting."""
     result = run(corner, Path(folder) / f"nominal_{load}", setting.band, setting.tune, setting.n, NOMINAL_RUN,
-                 load=load, state=setting.state, keep_state=True)
+                 load=load, state=setting.state, keep_state=True, step=FINE_STEP)
     errors, residual = settled(result, setting.tau)
     return errors, residual, result
 
@@ -499,7 +521,7 @@ def main(argv=None):
     parser.add_argument("--target", type=float, action="append", help="GHz, 3.25 or 4.75 (default both)")
     parser.add_argument("--zero", action="append", default=[], choices=sorted(GROUPS),
                         help="a device group whose draws are set to zero")
-    parser.add_argument("--step", type=float, default=STEP, help="step cap of the seed runs (s)")
+    parser.add_argument("--step", type=float, default=FINE_STEP, help="step cap of the seed runs (s)")
     parser.add_argument("--folder")
     args = parser.parse_args(argv)
     started = clock.time()
