@@ -363,7 +363,7 @@ def run(corner, folder, band, tune, n, stop, load="dummy", state=None, seed=None
     trains = [rising_edges(time, volts[fresh], corner.vdd / 2) for volts in columns[1:]]
     late = trains[0][trains[0] >= (stop / 2 if state is None else RESTORED_SKIP)]
     if len(late) < 3:
-        raise SpacingError(f"{folder}: ph0 has {len(late)} edges in the last half of the run")
+        raise SpacingError(f"{folder}: ph0 has {len(late)} edges in its timing window")
     hz = (len(late) - 1) / (late[-1] - late[0])
     end = State(band, read_state(Path(folder) / "state.raw")) if keep_state else None
     return Run(trains, hz, end)
