@@ -19,6 +19,7 @@ N_VALUES = fit.N_VALUES
 CLAMP = (0, 31)
 COLD, HOT = -40.0, 125.0
 WORKERS = 2
+NOISE_WORKERS = 3
 
 
 def held_temperatures(temp):
@@ -242,7 +243,9 @@ def main(argv=None):
         # The divider counts start as soon as the probes give the ring's
         # drive at the slowest and fastest setting, and the fit goes on
         # beside them.
-        with ThreadPoolExecutor(WORKERS) as pool:
+        # At tt the noise runs take a third worker, because a planted
+        # fault on the jitter row reruns this bench there alone.
+        with ThreadPoolExecutor(NOISE_WORKERS if noise_runs(corner, args) else WORKERS) as pool:
             jobs = []
 
             def probed(probes):
