@@ -90,20 +90,22 @@ Nn_gnd_b4       g_b4        en4_b     vss         vss nmos_lvt nfin=2  l=20n   $
 * -----------------------------------------------------------------------------
 * Current sinks
 * -----------------------------------------------------------------------------
-* (16 + trim) x 1 uA each: 112 fixed fins plus 7 x 2^k fins for bit k.
+* (16 + trim) x 1 uA each: 112 fixed fins plus 7 x 2^k fins for bit k. Each
+* weight is built of 4-fin units with their own threshold draws, so the UP and
+* DN sums average out. Bits 1 and 0 use 7-fin units to keep their weights exact.
 
-Nn_up_fix_1     sink_up     g_fix     vss         vss nmos_lvt nfin=28 l=40n m=4   $ units of 28 fins, 4 uA each
-Nn_up_b4_1      sink_up     g_b4      vss         vss nmos_lvt nfin=28 l=40n m=4   $ units of 28 fins, 4 uA each
-Nn_up_b3_1      sink_up     g_b3      vss         vss nmos_lvt nfin=28 l=40n m=2   $ units of 28 fins, 4 uA each
-Nn_up_b2        sink_up     g_b2      vss         vss nmos_lvt nfin=28 l=40n   $ units of 28 fins, 4 uA each
-Nn_up_b1        sink_up     g_b1      vss         vss nmos_lvt nfin=14 l=40n   $ 14 fins, 2 uA
-Nn_up_b0        sink_up     g_b0      vss         vss nmos_lvt nfin=7  l=40n   $ 7 fins, the 1 uA step
-Nn_dn_fix_1     sink_dn     g_fix     vss         vss nmos_lvt nfin=28 l=40n m=4   $ units of 28 fins, 4 uA each
-Nn_dn_b4_1      sink_dn     g_b4      vss         vss nmos_lvt nfin=28 l=40n m=4   $ units of 28 fins, 4 uA each
-Nn_dn_b3_1      sink_dn     g_b3      vss         vss nmos_lvt nfin=28 l=40n m=2   $ units of 28 fins, 4 uA each
-Nn_dn_b2        sink_dn     g_b2      vss         vss nmos_lvt nfin=28 l=40n   $ units of 28 fins, 4 uA each
-Nn_dn_b1        sink_dn     g_b1      vss         vss nmos_lvt nfin=14 l=40n   $ 14 fins, 2 uA
-Nn_dn_b0        sink_dn     g_b0      vss         vss nmos_lvt nfin=7  l=40n   $ 7 fins, the 1 uA step
+Nn_up_fix_1     sink_up     g_fix     vss         vss nmos_lvt nfin=4  l=40n m=28   $ 112 fins in 4-fin units, the least unit that averages the draws
+Nn_up_b4_1      sink_up     g_b4      vss         vss nmos_lvt nfin=4  l=40n m=28   $ 112 fins, on at mid-scale, so as many units as the fixed part
+Nn_up_b3_1      sink_up     g_b3      vss         vss nmos_lvt nfin=4  l=40n m=14   $ 56 fins, half of bit 4
+Nn_up_b2        sink_up     g_b2      vss         vss nmos_lvt nfin=4  l=40n m=7    $ 28 fins, half of bit 3
+Nn_up_b1        sink_up     g_b1      vss         vss nmos_lvt nfin=7  l=40n m=2    $ 14 fins, 7-fin units since 4 does not divide it
+Nn_up_b0        sink_up     g_b0      vss         vss nmos_lvt nfin=7  l=40n        $ 7 fins, the 1 uA step
+Nn_dn_fix_1     sink_dn     g_fix     vss         vss nmos_lvt nfin=4  l=40n m=28   $ as the UP sinks, unit for unit
+Nn_dn_b4_1      sink_dn     g_b4      vss         vss nmos_lvt nfin=4  l=40n m=28   $ as the UP sinks, unit for unit
+Nn_dn_b3_1      sink_dn     g_b3      vss         vss nmos_lvt nfin=4  l=40n m=14   $ as the UP sinks, unit for unit
+Nn_dn_b2        sink_dn     g_b2      vss         vss nmos_lvt nfin=4  l=40n m=7    $ as the UP sinks, unit for unit
+Nn_dn_b1        sink_dn     g_b1      vss         vss nmos_lvt nfin=7  l=40n m=2    $ as the UP sinks, unit for unit
+Nn_dn_b0        sink_dn     g_b0      vss         vss nmos_lvt nfin=7  l=40n        $ as the UP sinks, unit for unit
 
 * -----------------------------------------------------------------------------
 * Current sources
@@ -112,8 +114,8 @@ Nn_dn_b0        sink_dn     g_b0      vss         vss nmos_lvt nfin=7  l=40n   $
 * kept small because the charge on their drains is shared with the filter
 * in proportion to the tune voltage, which moves the static phase offset.
 
-Np_up_src1      src_up      cmx       vdd         vdd pmos_lvt nfin=7  l=40n m=12   $ 12 x 7 fins, small drain so little charge is shared when steered
-Np_dn_src1      src_dn      cmx       vdd         vdd pmos_lvt nfin=7  l=40n m=12   $ 12 x 7 fins, small drain so little charge is shared when steered
+Np_up_src1      src_up      cmx       vdd         vdd pmos_lvt nfin=4  l=40n m=21   $ 84 fins, small drain so little charge is shared, in 4-fin units for matching
+Np_dn_src1      src_dn      cmx       vdd         vdd pmos_lvt nfin=4  l=40n m=21   $ equal to the UP source, unit for unit
 
 * -----------------------------------------------------------------------------
 * Steering switches
@@ -121,14 +123,14 @@ Np_dn_src1      src_dn      cmx       vdd         vdd pmos_lvt nfin=7  l=40n m=1
 * Idle current goes to a dummy node held at vcm, so every source stays
 * saturated and only its steering changes with UP and DN.
 
-Np_up_out       src_up      upb       ctrl_p      vdd pmos_lvt nfin=40 l=20n   $ under 0.1 V drop at 47 uA at ss, where pmos is weakest
-Np_up_idle      src_up      up        dummy       vdd pmos_lvt nfin=40 l=20n   $ equal to the output switch
-Nn_up_out       sink_up     up        ctrl_n      vss nmos_lvt nfin=16 l=20n   $ under 0.1 V drop at 47 uA at ss
-Nn_up_idle      sink_up     upb       dummy       vss nmos_lvt nfin=16 l=20n   $ equal to the output switch
-Np_dn_out       src_dn      dnb       ctrl_n      vdd pmos_lvt nfin=40 l=20n   $ same as the UP switches
-Np_dn_idle      src_dn      dn        dummy       vdd pmos_lvt nfin=40 l=20n   $ same as the UP switches
-Nn_dn_out       sink_dn     dn        ctrl_p      vss nmos_lvt nfin=16 l=20n   $ same as the UP switches
-Nn_dn_idle      sink_dn     dnb       dummy       vss nmos_lvt nfin=16 l=20n   $ same as the UP switches
+Np_up_out       src_up      upb       ctrl_p      vdd pmos_lvt nfin=4  l=20n m=10   $ 40 fins, under 0.1 V drop at 47 uA at ss, where pmos is weakest
+Np_up_idle      src_up      up        dummy       vdd pmos_lvt nfin=4  l=20n m=10   $ equal to the output switch
+Nn_up_out       sink_up     up        ctrl_n      vss nmos_lvt nfin=4  l=20n m=4    $ 16 fins, under 0.1 V drop at 47 uA at ss
+Nn_up_idle      sink_up     upb       dummy       vss nmos_lvt nfin=4  l=20n m=4    $ equal to the output switch
+Np_dn_out       src_dn      dnb       ctrl_n      vdd pmos_lvt nfin=4  l=20n m=10   $ same as the UP switches
+Np_dn_idle      src_dn      dn        dummy       vdd pmos_lvt nfin=4  l=20n m=10   $ same as the UP switches
+Nn_dn_out       sink_dn     dn        ctrl_p      vss nmos_lvt nfin=4  l=20n m=4    $ same as the UP switches
+Nn_dn_idle      sink_dn     dnb       dummy       vss nmos_lvt nfin=4  l=20n m=4    $ same as the UP switches
 
 * -----------------------------------------------------------------------------
 * Common-mode feedback
