@@ -873,12 +873,26 @@ class InTurn:
 # from the nominal one adds to the settling run's static phase.
 #
 # The seeds run beside the lock chain in their own pool at a lower priority,
-# so that the chain keeps its cores, on a short schedule: the reset cycle and
-# three offsets MISMATCH_SPAN apart, at MISMATCH_CAP.  The nominal runs on the
-# same schedule, so that the schedule's own error drops out of the shift.
+# so that the chain keeps its cores.  The charge's slope changes by about a
+# tenth near zero offset, so a straight line over a wide schedule misses the
+# zero by up to 0.5 ps.  Each seed therefore runs twice at most: a coarse
+# schedule at MISMATCH_SPAN either side of the nominal offset screens the
+# seeds, and a fine one at MISMATCH_FINE either side of its coarse zero
+# measures the nominal and every seed whose coarse shift comes within
+# MISMATCH_MARGIN of the largest.  Should a fine run move a shift by more than
+# half the margin, the screen is not trusted and every seed runs fine.
+#
+# The pump's charge settles within 0.2 ns of the reference edge, so the
+# cycles run MISMATCH_PERIOD apart from MISMATCH_FIRST, with no reset cycle,
+# at MISMATCH_CAP.  The nominal runs on the same schedules, so that their own
+# error drops out of the shift.
 
 MISMATCH_SEEDS = tuple(range(1, mismatch.SEEDS + 1))
-MISMATCH_SPAN = 5e-12
+MISMATCH_SPAN = 20e-12
+MISMATCH_FINE = 3e-12
+MISMATCH_MARGIN = 2e-12
+MISMATCH_PERIOD = 0.75e-9
+MISMATCH_FIRST = 0.5e-9
 MISMATCH_CAP = 2e-12
 MISMATCH_TRIES = 3
 MISMATCH_REACH = 50e-12
@@ -886,9 +900,9 @@ MISMATCH_WORKERS = 2
 MISMATCH_NICE = 10
 
 
-def mismatch_schedule(centre):
-    """Offsets (s) of the short schedule: the reset cycle, then centre and MISMATCH_SPAN either side."""
-    return (0.0, centre - MISMATCH_SPAN, centre, centre + MISMATCH_SPAN)
+def mismatch_schedule(centre, span=MISMATCH_SPAN):
+    """Offsets (s) of a short schedule: span either side of centre."""
+    return (centre - span, centre + span)
 
 
 def next_centre(offsets, charges):
@@ -913,8 +927,8 @@ def next_centre(offsets, charges):
     return round((low - low_charge / gain) * 1e13) / 1e13
 
 
-def seed_offset(corner, tune, seed, folder, centre=0.0):
-    """Static offset (s) of the PFD bench on the short schedule, with the seed's draws (none for seed None).
+def seed_offset(corner, tune, seed, folder, centre=0.0, span=MISMATCH_SPAN):
+    """Static offset (s) of the PFD bench on a short schedule, with the seed's draws (none for seed None).
 
     Where the charge keeps one sign over the schedule, it is run again around
     the offset that its end points point to.
@@ -922,7 +936,8 @@ def seed_offset(corner, tune, seed, folder, centre=0.0):
     transform = None if seed is None else (lambda text: mismatch.drawn(text, seed)[0])
     for attempt in range(MISMATCH_TRIES):
         offsets, rows, _ = pump.pfd_cycles(corner, Path(folder) / f"try{attempt}", tune, step=MISMATCH_CAP,
-                                           offsets=mismatch_schedule(centre), transform=transform)
+                                           offsets=mismatch_schedule(centre, span), transform=transform,
+                                           period=MISMATCH_PERIOD, reset=False, first=MISMATCH_FIRST)
         charges = rows[:, 2]
         if np.any(charges > 0) and np.any(charges < 0) or np.any(charges == 0):
             return pump.zero_crossing(offsets, charges)
@@ -933,11 +948,11 @@ def seed_offset(corner, tune, seed, folder, centre=0.0):
                                 f"{centre * 1e12:+.1f} ps")
 
 
-def _seed_job(corner, tune, seed, folder, centre):
+def _seed_job(corner, tune, seed, folder, centre, span=MISMATCH_SPAN):
     """(offset or None, error or None, CPU seconds, end time) of one seed's run."""
     started = spice.children_cpu_seconds()
     try:
-        offset, error = seed_offset(corner, tune, seed, folder, centre), None
+        offset, error = seed_offset(corner, tune, seed, folder, centre, span), None
     except (spice.SimulationError, pump.MeasurementError, mismatch.NetlistError, ValueError, OSError) as failure:
         offset, error = None, str(failure)
     return offset, error, spice.children_cpu_seconds() - started, time.monotonic()
@@ -951,18 +966,71 @@ def mismatch_pools(workers):
     return InTurn(), InTurn()
 
 
-def run_seeds(pool, corner, tune, seeds=MISMATCH_SEEDS):
-    """Runs of the nominal (key None) and of each seed, as _seed_job gives them.
+def to_refine(nominal, coarse, margin=MISMATCH_MARGIN):
+    """Seeds whose coarse |offset - nominal| (s) comes within margin of the largest, largest first."""
+    if nominal is None or not np.isfinite(nominal):
+        return []
+    shifts = {seed: abs(offset - nominal) for seed, offset in coarse.items()
+              if offset is not None and np.isfinite(offset)}
+    if not shifts:
+        return []
+    worst = max(shifts.values())
+    return sorted((seed for seed, shift in shifts.items() if shift >= worst - margin), key=lambda seed: -shifts[seed])
 
-    The nominal runs first, around zero offset, and the seeds' schedules are
-    centred on its offset, so that fewer seeds need a second schedule.
+
+def screen_error(nominal, coarse, fine):
+    """Largest change (s) of a seed's shift from its coarse run to its fine one, over the seeds run fine.
+
+    nominal, coarse and fine hold (coarse, fine) of the nominal, and the
+    offsets by seed of each schedule.
     """
+    moved = [abs((fine[seed] - nominal[1]) - (coarse[seed] - nominal[0])) for seed in fine
+             if fine[seed] is not None and coarse.get(seed) is not None]
+    return max(moved, default=0.0)
+
+
+def _centre(offset):
+    return round(offset * 1e13) / 1e13
+
+
+def _merged(first, second):
+    """A seed's coarse and fine runs as one: the fine result, with the CPU of both."""
+    return second[0], second[1], first[2] + second[2], second[3]
+
+
+def run_seeds(pool, corner, tune, seeds=MISMATCH_SEEDS):
+    """Runs of the nominal (key None) and of each seed, as _seed_job gives them, fine where run fine."""
     folder = run_folder("pfd_mismatch")
     nominal = pool.submit(_seed_job, corner, tune, None, folder / "nominal", 0.0).result()
-    centre = 0.0 if nominal[0] is None else round(nominal[0] * 1e13) / 1e13
-    futures = {seed: pool.submit(_seed_job, corner, tune, seed, folder / f"seed{seed:02d}", centre)
+    if nominal[0] is None:
+        futures = {seed: pool.submit(_seed_job, corner, tune, seed, folder / f"seed{seed:02d}", 0.0)
+                   for seed in seeds}
+        return {None: nominal, **{seed: future.result() for seed, future in futures.items()}}
+
+    # coarse screen, with the nominal's fine run beside it
+    nominal_fine = pool.submit(_seed_job, corner, tune, None, folder / "nominal_fine", _centre(nominal[0]),
+                               MISMATCH_FINE)
+    futures = {seed: pool.submit(_seed_job, corner, tune, seed, folder / f"seed{seed:02d}", _centre(nominal[0]))
                for seed in seeds}
-    return {None: nominal, **{seed: future.result() for seed, future in futures.items()}}
+    runs = {seed: future.result() for seed, future in futures.items()}
+    coarse = {seed: run[0] for seed, run in runs.items()}
+    runs[None] = _merged(nominal, nominal_fine.result())
+    if runs[None][0] is None:
+        return runs
+
+    # fine runs of the seeds near the worst, then of every seed if the screen moved
+    fine = {}
+    pending = to_refine(nominal[0], coarse)
+    while pending:
+        futures = {seed: pool.submit(_seed_job, corner, tune, seed, folder / f"seed{seed:02d}_fine",
+                                     _centre(coarse[seed]), MISMATCH_FINE) for seed in pending}
+        for seed, future in futures.items():
+            runs[seed] = _merged(runs[seed], future.result())
+            fine[seed] = runs[seed][0]
+        pending = []
+        if screen_error((nominal[0], runs[None][0]), coarse, fine) > MISMATCH_MARGIN / 2:
+            pending = [seed for seed in seeds if seed not in fine and coarse[seed] is not None]
+    return runs
 
 
 def failed_seeds(offsets, seeds=MISMATCH_SEEDS):

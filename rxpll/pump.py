@@ -17,6 +17,8 @@ TRIM_CODES = (0, 16, 31)
 MID_CODE = 16
 PERIOD = 4e-9
 FIRST_EDGE = 1.5e-9
+EDGE = 30e-12
+ENABLE_LEAD = 0.3e-9
 
 
 class MeasurementError(ValueError):
@@ -63,18 +65,20 @@ def window_charge(time, current, start, stop):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2)
 
 
-def cycle_table(time, up, dn, current_p, current_n, edges, level):
+def cycle_table(time, up, dn, current_p, current_n, edges, level, period=PERIOD):
     """UP width, DN width and net differential charge for each reference edge.
 
     Each cycle runs from a quarter period before its edge to three quarters
     after it. The charge is the mean of the charge into ctrl_p and out of ctrl_n.
     """
+    if not period > 0:
+        raise MeasurementError(f"the cycle period {period!r} is not positive")
     time, (up, dn, current_p, current_n) = _series(time, up, dn, current_p, current_n)
     difference = (current_p - current_n) / 2
     up_pulses, dn_pulses = pulses(time, up, level), pulses(time, dn, level)
     rows = []
     for edge in edges:
-        start, stop = edge - PERIOD / 4, edge + 3 * PERIOD / 4
+        start, stop = edge - period / 4, edge + 3 * period / 4
         widths = []
         for found in (up_pulses, dn_pulses):
             inside = [width for begin, width in found if start <= begin < stop]
@@ -246,14 +250,49 @@ def scheduled(body, offsets):
     return body
 
 
-def pfd_cycles(corner, folder, tune=0.0, cycles=None, step=None, offsets=None, transform=None):
+def paced(body, period, count, first=FIRST_EDGE):
+    """The bench with count reference and feedback cycles period (s) apart from first (s), each source low
+    for half a period, and the PFD enabled ENABLE_LEAD before the first edge."""
+    if not 2 * EDGE < period <= PERIOD:
+        raise MeasurementError(f"a cycle period of {period:g} s does not fit the bench's edges")
+    if not ENABLE_LEAD < first <= FIRST_EDGE:
+        raise MeasurementError(f"a first edge at {first:g} s leaves no time to enable the PFD")
+    half = period / 2
+    points = " ".join(f"{{{start:.6g}+offset{index}}} {{vdd}} {{{start:.6g}+offset{index}+{EDGE:.6g}}} 0 "
+                      f"{{{start:.6g}+offset{index}+{half:.6g}}} 0 "
+                      f"{{{start:.6g}+offset{index}+{half + EDGE:.6g}}} {{vdd}}"
+                      for index, start in enumerate(first + index * period for index in range(count)))
+    lines, found = [], set()
+    for line in _statements(body):
+        name = line.split(None, 1)[0].lower() if line.strip() else ""
+        if name == "vref_src":
+            line = f"vref_src ref_src 0 pulse({{vdd}} 0 {first:.6g} {EDGE:g} {EDGE:g} {half - EDGE:.6g} {period:.6g})"
+        elif name == "vfb_src":
+            line = f"vfb_src fb_src 0 pwl(0 {{vdd}} {points})"
+        elif name == "ven_src":
+            line, changed = re.subn(r"pulse\(\s*\{vdd\}\s+0\s+\S+", f"pulse({{vdd}} 0 {first - ENABLE_LEAD:.6g}", line)
+            if changed != 1:
+                raise MeasurementError("the PFD bench's enable is not a pulse from vdd")
+        if name in ("vref_src", "vfb_src", "ven_src"):
+            found.add(name)
+        lines.append(line)
+    if found != {"vref_src", "vfb_src", "ven_src"}:
+        raise MeasurementError("the PFD bench lacks a reference, feedback or enable source to pace")
+    return "\n".join(lines)
+
+
+def pfd_cycles(corner, folder, tune=0.0, cycles=None, step=None, offsets=None, transform=None, period=PERIOD,
+               reset=True, first=FIRST_EDGE):
     """Offsets, UP widths, DN widths, charges and supply current of a PFD bench run.
 
     cycles stops the run after that many of the schedule's cycles, and step
     sets the transient's step cap in seconds; by default the whole schedule
     runs at the bench's own step.  offsets, if given, replace the schedule's
-    first cycles (the first of them brings the PFD out of reset), and the run
-    stops after them.  transform rewrites each deck (the mismatch draws).
+    first cycles, and the run stops after them.  The first cycle brings the
+    PFD out of reset and is left out of the figures unless reset is False.
+    period, if shorter than the bench's, brings the cycles closer together,
+    and first moves the first edge earlier.
+    transform rewrites each deck (the mismatch draws).
     """
     body = (BENCHES / "pfd.sp").read_text()
     body, count = re.subn(r"(?m)^\.param tune=\S+", f".param tune={tune:g}", body)
@@ -263,8 +302,10 @@ def pfd_cycles(corner, folder, tune=0.0, cycles=None, step=None, offsets=None, t
         body = scheduled(body, offsets)
         cycles = len(offsets)
     offsets = pfd_schedule(body)[:cycles]
+    if period != PERIOD or first != FIRST_EDGE:
+        body = paced(body, period, len(pfd_schedule(body)), first)
     # in whole femtoseconds, as the record's last time point reads back
-    stop = round(FIRST_EDGE + len(offsets) * PERIOD, 15)
+    stop = round(first + len(offsets) * period, 15)
     if cycles is not None or step is not None:
         cap = "" if step is None else f" 0 {step:g}"
         body, count = re.subn(r"(?m)^tran\s+(\S+)\s+\S+\s*$", rf"tran \g<1> {stop:g}{cap}", body)
@@ -287,10 +328,12 @@ def pfd_cycles(corner, folder, tune=0.0, cycles=None, step=None, offsets=None, t
     kept = spice.new_times(time)
     time, columns = time[kept], [column[kept] for column in columns]
     wave = dict(zip(PFD_COLUMNS, columns))
-    edges = [FIRST_EDGE + index * PERIOD for index in range(len(offsets))]
-    rows = cycle_table(time, wave["up"], wave["dn"], wave["current_p"], wave["current_n"], edges, corner.vdd / 2)
-    measured = slice(1, None)
-    supply = -window_charge(time, wave["supply"], edges[1] - PERIOD / 4, stop) / (stop - edges[1] + PERIOD / 4)
+    edges = [first + index * period for index in range(len(offsets))]
+    rows = cycle_table(time, wave["up"], wave["dn"], wave["current_p"], wave["current_n"], edges, corner.vdd / 2,
+                       period)
+    measured = slice(1 if reset else 0, None)
+    begin = edges[measured][0] - period / 4
+    supply = -window_charge(time, wave["supply"], begin, stop) / (stop - begin)
     return np.array(offsets[measured]), np.array(rows[measured]), supply
 
 

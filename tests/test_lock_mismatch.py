@@ -75,8 +75,9 @@ def test_a_static_phase_that_is_not_a_number_fails():
 # Short schedule
 # -----------------------------------------------------------------------------
 
-def test_short_schedule_starts_with_the_reset_cycle():
-    assert lock.mismatch_schedule(3 * PS) == pytest.approx((0.0, -2 * PS, 3 * PS, 8 * PS))
+def test_short_schedules_straddle_the_centre():
+    assert lock.mismatch_schedule(3 * PS) == pytest.approx((-17 * PS, 23 * PS))
+    assert lock.mismatch_schedule(-3 * PS, lock.MISMATCH_FINE) == pytest.approx((-6 * PS, 0.0))
 
 
 def linear(offsets, root, gain=30e-6):
@@ -108,22 +109,31 @@ def fake_cycles(roots):
     """A pfd_cycles stand-in whose charge is linear in the offset with a root for each call in turn."""
     calls = []
 
-    def cycles(corner, folder, tune, step=None, offsets=None, transform=None):
-        calls.append((offsets, transform))
+    def cycles(corner, folder, tune, step=None, offsets=None, transform=None, period=None, reset=True, first=None):
+        calls.append((offsets, transform, (period, reset, first)))
         root = roots[min(len(calls), len(roots)) - 1]
-        measured = np.array(offsets[1:])
+        measured = np.array(offsets[1:] if reset else offsets)
         rows = np.column_stack([np.zeros_like(measured), np.zeros_like(measured), linear(measured, root)])
         return measured, rows, 1e-4
 
     return calls, cycles
 
 
-def test_seed_offset_runs_again_around_a_root_outside_the_schedule(monkeypatch, tmp_path):
-    calls, cycles = fake_cycles([7.2 * PS])
+def test_seed_offset_runs_the_short_paced_schedule(monkeypatch, tmp_path):
+    calls, cycles = fake_cycles([9.3 * PS])
     monkeypatch.setattr(lock.pump, "pfd_cycles", cycles)
-    assert lock.seed_offset(None, 0.01, 4, tmp_path) == pytest.approx(7.2 * PS)
-    assert len(calls) == 2 and calls[1][0] == pytest.approx(lock.mismatch_schedule(7.2 * PS))
-    assert all(transform is not None for _, transform in calls)
+    assert lock.seed_offset(None, 0.01, 3, tmp_path, 8 * PS, lock.MISMATCH_FINE) == pytest.approx(9.3 * PS)
+    assert len(calls) == 1 and calls[0][0] == pytest.approx((5 * PS, 11 * PS))
+    assert calls[0][2] == (lock.MISMATCH_PERIOD, False, lock.MISMATCH_FIRST)
+    assert lock.MISMATCH_PERIOD < lock.pump.PERIOD
+
+
+def test_seed_offset_runs_again_around_a_root_outside_the_schedule(monkeypatch, tmp_path):
+    calls, cycles = fake_cycles([27.2 * PS])
+    monkeypatch.setattr(lock.pump, "pfd_cycles", cycles)
+    assert lock.seed_offset(None, 0.01, 4, tmp_path) == pytest.approx(27.2 * PS)
+    assert len(calls) == 2 and calls[1][0] == pytest.approx(lock.mismatch_schedule(27.2 * PS))
+    assert all(transform is not None for _, transform, _ in calls)
 
 
 def test_seed_offset_nominal_has_no_draws(monkeypatch, tmp_path):
@@ -135,8 +145,8 @@ def test_seed_offset_nominal_has_no_draws(monkeypatch, tmp_path):
 
 def test_seed_offset_fails_when_no_schedule_brackets_the_root(monkeypatch, tmp_path):
     # a charge that keeps its sign wherever the schedule goes
-    def cycles(corner, folder, tune, step=None, offsets=None, transform=None):
-        measured = np.array(offsets[1:])
+    def cycles(corner, folder, tune, step=None, offsets=None, transform=None, period=None, reset=True, first=None):
+        measured = np.array(offsets)
         rows = np.column_stack([np.zeros_like(measured), np.zeros_like(measured), 1e-16 + 1e-6 * measured ** 2])
         return measured, rows, 1e-4
 
@@ -158,19 +168,83 @@ def test_draws_reach_the_deck(tmp_path, monkeypatch):
     assert "delvtrand=" in seen[0]
 
 
-def test_seeds_are_centred_on_the_nominal_offset(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    centres = {}
+def staged_offsets(coarse, fine, calls):
+    """A seed_offset stand-in: coarse offsets on the wide schedule, fine ones on the narrow one (key None: nominal)."""
+    def offset(corner, tune, seed, folder, centre, span=lock.MISMATCH_SPAN):
+        calls.append((seed, centre, span))
+        return (fine if span == lock.MISMATCH_FINE else coarse)[seed]
 
-    def offset(corner, tune, seed, folder, centre):
-        centres[seed] = centre
-        return 2.345 * PS if seed is None else 2 * PS + seed * PS
+    return offset
+
+
+COARSE = {None: 2.345 * PS, 1: 3 * PS, 2: 9 * PS, 3: -5 * PS, 4: 2.5 * PS}
+
+
+def test_seeds_near_the_worst_run_fine(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    calls = []
+    fine = {None: 2.4 * PS, 2: 9.2 * PS, 3: -5.1 * PS}
+    monkeypatch.setattr(lock, "seed_offset", staged_offsets(COARSE, fine, calls))
+    runs = lock.run_seeds(lock.InTurn(), None, 0.01, seeds=(1, 2, 3, 4))
+    assert [runs[seed][0] for seed in (None, 1, 2, 3, 4)] == pytest.approx([2.4 * PS, 3 * PS, 9.2 * PS, -5.1 * PS,
+                                                                             2.5 * PS])
+    coarse_centres = {seed: centre for seed, centre, span in calls if span == lock.MISMATCH_SPAN}
+    fine_centres = {seed: centre for seed, centre, span in calls if span == lock.MISMATCH_FINE}
+    assert coarse_centres == {None: 0.0, **{seed: pytest.approx(2.3 * PS) for seed in (1, 2, 3, 4)}}
+    assert fine_centres == {None: pytest.approx(2.3 * PS), 2: pytest.approx(9 * PS), 3: pytest.approx(-5 * PS)}
+    assert all(runs[seed][1] is None for seed in runs)
+
+
+def test_every_seed_runs_fine_when_the_screen_moves(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    calls = []
+    # seed 3's shift falls from 7.3 to 5.9 ps, more than half the margin
+    fine = {None: 2.4 * PS, 1: 3.1 * PS, 2: 9.2 * PS, 3: -3.5 * PS, 4: 2.4 * PS}
+    monkeypatch.setattr(lock, "seed_offset", staged_offsets(COARSE, fine, calls))
+    runs = lock.run_seeds(lock.InTurn(), None, 0.01, seeds=(1, 2, 3, 4))
+    assert {seed for seed, _, span in calls if span == lock.MISMATCH_FINE} == {None, 1, 2, 3, 4}
+    assert [runs[seed][0] for seed in (1, 2, 3, 4)] == pytest.approx([3.1 * PS, 9.2 * PS, -3.5 * PS, 2.4 * PS])
+
+
+def test_a_failed_nominal_leaves_the_seeds_coarse(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    calls = []
+
+    def offset(corner, tune, seed, folder, centre, span=lock.MISMATCH_SPAN):
+        calls.append((seed, centre, span))
+        if seed is None:
+            raise pump.MeasurementError("no zero charge")
+        return COARSE[seed]
 
     monkeypatch.setattr(lock, "seed_offset", offset)
     runs = lock.run_seeds(lock.InTurn(), None, 0.01, seeds=(1, 2))
-    assert centres == {None: 0.0, 1: pytest.approx(2.3 * PS), 2: pytest.approx(2.3 * PS)}
-    assert [runs[seed][0] for seed in (None, 1, 2)] == pytest.approx([2.345 * PS, 3 * PS, 4 * PS])
-    assert all(runs[seed][1] is None for seed in runs)
+    assert runs[None][0] is None and "no zero charge" in runs[None][1]
+    assert [span for _, _, span in calls] == [lock.MISMATCH_SPAN] * 3
+
+
+def test_to_refine_takes_the_seeds_within_the_margin_either_order():
+    coarse = {1: 3 * PS, 2: 9 * PS, 3: -5 * PS, 4: 2.5 * PS}
+    assert lock.to_refine(2.345 * PS, coarse) == [3, 2]
+    assert lock.to_refine(2.345 * PS, dict(reversed(list(coarse.items())))) == [3, 2]
+    # a shift below the nominal counts by its magnitude
+    assert lock.to_refine(2 * PS, {1: -9 * PS, 2: 9 * PS}) == [1]
+    assert lock.to_refine(2.345 * PS, coarse, margin=10 * PS) == [3, 2, 1, 4]
+
+
+def test_to_refine_skips_failed_seeds_and_a_failed_nominal():
+    assert lock.to_refine(2 * PS, {1: None, 2: float("nan"), 3: 4 * PS}) == [3]
+    assert lock.to_refine(None, {1: 3 * PS}) == []
+    assert lock.to_refine(float("nan"), {1: 3 * PS}) == []
+    assert lock.to_refine(2 * PS, {1: None}) == []
+
+
+def test_screen_error_is_the_largest_change_of_a_shift():
+    coarse = {1: 5 * PS, 2: -3 * PS, 3: 1 * PS}
+    # shifts 3 and -5 ps coarse, 3.5 and -4.2 ps fine
+    fine = {1: 5.6 * PS, 2: -4.1 * PS}
+    assert lock.screen_error((2 * PS, 2.1 * PS), coarse, fine) == pytest.approx(1.1 * PS)
+    assert lock.screen_error((2 * PS, 2.1 * PS), coarse, {2: -4.1 * PS, 1: 5.6 * PS}) == pytest.approx(1.1 * PS)
+    assert lock.screen_error((2 * PS, 2.1 * PS), coarse, {1: None}) == 0.0
 
 
 def test_scheduled_replaces_the_first_cycles_and_keeps_the_rest():
@@ -215,7 +289,7 @@ def split_bench(monkeypatch, tmp_path, seed_result):
     return lock.split_main(args)
 
 
-def seed_offsets(corner, tune, seed, folder, centre=0.0):
+def seed_offsets(corner, tune, seed, folder, centre=0.0, span=lock.MISMATCH_SPAN):
     return 1.8 * PS if seed is None else 1.8 * PS + (seed - 10) * 0.25 * PS
 
 
@@ -230,7 +304,7 @@ def test_split_bench_prints_the_own_figure(monkeypatch, tmp_path, capsys):
 
 
 def test_split_bench_fails_on_a_failed_seed(monkeypatch, tmp_path, capsys):
-    def one_fails(corner, tune, seed, folder, centre):
+    def one_fails(corner, tune, seed, folder, centre, span=lock.MISMATCH_SPAN):
         if seed == 7:
             raise spice.SimulationError("seed 7: Transient op failed")
         return seed_offsets(corner, tune, seed, folder)
@@ -243,7 +317,7 @@ def test_split_bench_fails_on_a_failed_seed(monkeypatch, tmp_path, capsys):
 
 
 def test_split_bench_fails_when_the_nominal_fails(monkeypatch, tmp_path, capsys):
-    def nominal_fails(corner, tune, seed, folder, centre):
+    def nominal_fails(corner, tune, seed, folder, centre, span=lock.MISMATCH_SPAN):
         if seed is None:
             raise pump.MeasurementError("the net charge does not change sign over the offsets")
         return seed_offsets(corner, tune, seed, folder)

@@ -456,7 +456,7 @@ def test_split_bench_prints_every_figure_with_its_run(monkeypatch, tmp_path, cap
     monkeypatch.setattr(lock, "lock_point", lambda corner, folder, workers: (10, 0.005, 2.2e9))
     monkeypatch.setattr(lock, "_cm_current", lambda args: (args[2], -9.6e-6 * (args[2] - 0.343)))
     monkeypatch.setattr(lock, "pump_at_lock", lambda corner, tune: {"static_offset_ps": 0.0, "charge_gain_ua": 40.0})
-    monkeypatch.setattr(lock, "seed_offset", lambda corner, tune, seed, folder, centre: 0.0 if seed is None else 1e-12)
+    monkeypatch.setattr(lock, "seed_offset", lambda corner, tune, seed, folder, centre, span=None: 0.0 if seed is None else 1e-12)
 
     def settle(*args):
         (tmp_path / "settle").mkdir(exist_ok=True)

@@ -78,10 +78,10 @@ def test_garbled_waveform_fails(time, signal):
 # Cycles
 # -----------------------------------------------------------------------------
 
-def synthetic_cycles(offsets, reset=60 * PS, current=40e-6):
+def synthetic_cycles(offsets, reset=60 * PS, current=40e-6, period=pump.PERIOD, first=pump.FIRST_EDGE):
     """UP and DN pulses and pump currents of an ideal tri-state PFD and pump."""
-    time = np.linspace(0, pump.FIRST_EDGE + len(offsets) * pump.PERIOD, 400001)
-    edges = [pump.FIRST_EDGE + index * pump.PERIOD for index in range(len(offsets))]
+    time = np.linspace(0, first + len(offsets) * period, 400001)
+    edges = [first + index * period for index in range(len(offsets))]
     up_starts, up_widths, dn_starts, dn_widths = [], [], [], []
     for edge, offset in zip(edges, offsets):
         fb = edge + offset
@@ -105,6 +105,18 @@ def test_cycle_table_widths_and_charge():
     assert [row[1] for row in rows] == pytest.approx([60 * PS, 90 * PS, 60 * PS], abs=0.05 * PS)
     # fb late gives positive charge, 40 uA x offset
     assert [row[2] for row in rows] == pytest.approx([0.0, -1.2 * FC, 0.8 * FC], abs=0.005 * FC)
+
+
+def test_cycle_table_at_a_short_period():
+    offsets = [0.0, -12 * PS, 25 * PS]
+    time, up, dn, current_p, current_n, edges = synthetic_cycles(offsets, period=0.75e-9, first=0.5e-9)
+    rows = pump.cycle_table(time, up, dn, current_p, current_n, edges, 0.35, period=0.75e-9)
+    assert [row[2] for row in rows] == pytest.approx([0.0, -0.48 * FC, 1.0 * FC], abs=0.005 * FC)
+    # at the bench's own period the windows take in the next cycle's pulses
+    with pytest.raises(MeasurementError):
+        pump.cycle_table(time, up, dn, current_p, current_n, edges, 0.35)
+    with pytest.raises(MeasurementError):
+        pump.cycle_table(time, up, dn, current_p, current_n, edges, 0.35, period=0.0)
 
 
 def test_cycle_without_a_pulse_fails():
@@ -320,6 +332,54 @@ def test_pfd_power_is_positive_for_current_drawn_from_the_supply(monkeypatch, tm
     measured, rows, drawn = pump.pfd_cycles(corner, tmp_path)
     figures = pump.pfd_figures(measured, rows, drawn, corner.vdd)
     assert figures["pfd_pump_power_uw"] == pytest.approx(70.0, rel=1e-3)
+
+
+def test_paced_bench_moves_every_edge():
+    body = pump.scheduled((pump.BENCHES / "pfd.sp").read_text(), [0.0, -20 * PS, 2 * PS])
+    paced = pump.paced(body, 0.75e-9, 3, first=0.5e-9)
+    sources = {line.split()[0]: line for line in paced.split("\n") if line[:1] == "v"}
+    assert re.search(r"pulse\(\{vdd\} 0 5e-10 3e-11 3e-11 3.45e-10 7.5e-10\)", sources["vref_src"])
+    assert "pulse({vdd} 0 2e-10 30p" in sources["ven_src"]
+    starts = [float(value) for value in re.findall(r"\{([0-9.e+-]+)\+offset\d\}", sources["vfb_src"])]
+    assert starts == pytest.approx([0.5e-9, 1.25e-9, 2.0e-9])
+    assert re.findall(r"\{[0-9.e+-]+\+offset(\d)\+3.75e-10\} 0", sources["vfb_src"]) == ["0", "1", "2"]
+    assert pump.pfd_schedule(paced) == pump.pfd_schedule(body)
+
+
+@pytest.mark.parametrize("period, first", [(50 * PS, 1.5e-9), (5e-9, 1.5e-9), (1e-9, 0.2e-9), (1e-9, 2e-9)])
+def test_paced_bench_out_of_range_fails(period, first):
+    with pytest.raises(MeasurementError):
+        pump.paced((pump.BENCHES / "pfd.sp").read_text(), period, 3, first)
+
+
+def test_paced_bench_without_its_sources_fails():
+    body = "\n".join(line for line in (pump.BENCHES / "pfd.sp").read_text().split("\n")
+                     if not line.startswith("ven_src"))
+    with pytest.raises(MeasurementError):
+        pump.paced(body, 1e-9, 3)
+
+
+@pytest.mark.parametrize("reset", [True, False])
+def test_pfd_cycles_at_a_short_period(monkeypatch, tmp_path, reset):
+    bodies = []
+
+    def run(corner, text, folder, params=None, stop=None, timeout=3600):
+        bodies.append(text)
+        offsets = pump.pfd_schedule(text)[:3]
+        time, up, dn, current_p, current_n, _ = synthetic_cycles(offsets, period=0.75e-9, first=0.5e-9)
+        level = np.full_like(time, 0.35)
+        write_table(folder / "pfd.txt", time, [up, dn, current_p, current_n, np.full_like(time, -1e-4), level,
+                                               level, level])
+        return {}
+
+    monkeypatch.setattr(spice, "run", run)
+    corner = type("Corner", (), {"vdd": 0.7})()
+    offsets, rows, _ = pump.pfd_cycles(corner, tmp_path, offsets=[-5 * PS, 10 * PS, 30 * PS], step=2 * PS,
+                                       period=0.75e-9, reset=reset, first=0.5e-9)
+    kept = [10 * PS, 30 * PS] if reset else [-5 * PS, 10 * PS, 30 * PS]
+    assert offsets == pytest.approx(kept)
+    assert rows[:, 2] == pytest.approx(40e-6 * np.array(kept), abs=0.005 * FC)
+    assert re.search(r"(?m)^tran 1p 2.75e-09 0 2e-12$", bodies[0])
 
 
 # -----------------------------------------------------------------------------
