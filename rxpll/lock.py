@@ -874,8 +874,8 @@ class InTurn:
 #
 # The seeds run beside the lock chain in their own pool at a lower priority,
 # so that the chain keeps its cores.  The charge's slope changes by about a
-# tenth near zero offset, so a straight line over a wide schedule misses the
-# zero by up to 0.5 ps.  Each seed therefore runs twice at most: a coarse
+# tenth near zero offset, so a straight line over a wide schedule misses a
+# seed's shift by up to 1 ps.  The seeds therefore run in two stages: a coarse
 # schedule at MISMATCH_SPAN either side of the nominal offset screens the
 # seeds, and a fine one at MISMATCH_FINE either side of its coarse zero
 # measures the nominal and every seed whose coarse shift comes within
@@ -890,7 +890,7 @@ class InTurn:
 MISMATCH_SEEDS = tuple(range(1, mismatch.SEEDS + 1))
 MISMATCH_SPAN = 20e-12
 MISMATCH_FINE = 3e-12
-MISMATCH_MARGIN = 2e-12
+MISMATCH_MARGIN = 3e-12
 MISMATCH_PERIOD = 0.75e-9
 MISMATCH_FIRST = 0.5e-9
 MISMATCH_CAP = 2e-12

@@ -198,12 +198,12 @@ def test_seeds_near_the_worst_run_fine(monkeypatch, tmp_path):
 def test_every_seed_runs_fine_when_the_screen_moves(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     calls = []
-    # seed 3's shift falls from 7.3 to 5.9 ps, more than half the margin
-    fine = {None: 2.4 * PS, 1: 3.1 * PS, 2: 9.2 * PS, 3: -3.5 * PS, 4: 2.4 * PS}
+    # seed 3's shift falls from 7.3 to 5.4 ps, more than half the margin
+    fine = {None: 2.4 * PS, 1: 3.1 * PS, 2: 9.2 * PS, 3: -3.0 * PS, 4: 2.4 * PS}
     monkeypatch.setattr(lock, "seed_offset", staged_offsets(COARSE, fine, calls))
     runs = lock.run_seeds(lock.InTurn(), None, 0.01, seeds=(1, 2, 3, 4))
     assert {seed for seed, _, span in calls if span == lock.MISMATCH_FINE} == {None, 1, 2, 3, 4}
-    assert [runs[seed][0] for seed in (1, 2, 3, 4)] == pytest.approx([3.1 * PS, 9.2 * PS, -3.5 * PS, 2.4 * PS])
+    assert [runs[seed][0] for seed in (1, 2, 3, 4)] == pytest.approx([3.1 * PS, 9.2 * PS, -3.0 * PS, 2.4 * PS])
 
 
 def test_a_failed_nominal_leaves_the_seeds_coarse(monkeypatch, tmp_path):
