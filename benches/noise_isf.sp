@@ -97,7 +97,7 @@ xdiv7    vdd_div   0  ph7  div_load
 
 .control
 run
-wrdata waves.txt v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(ib_ring) v(xring.bias_load) v(itune_p) v(itune_n) v(ph0)
+wrdata waves.txt v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(xring.tail_gate) v(xring.load_gate) v(itune_p) v(itune_n) v(ph0)
 let last_time = time[length(time)-1]
 print last_time
 quit

@@ -44,8 +44,8 @@ xring    vdd_ring  0  itune_p itune_n  ib_ring  band0  band1  band2  band3  band
 
 * A behavioural source here crashes the noise analysis, so the sum is a chain
 * of controlled sources.
-efn_main  fn_main  0        ib_ring          0  {c_main}
-efn_load  fn_load  fn_main  xring.bias_load  0  {c_load}
+efn_main  fn_main  0        xring.tail_gate  0  {c_main}
+efn_load  fn_load  fn_main  xring.load_gate  0  {c_load}
 efn_fast  fn_fast  fn_load  itune_p          0  {c_fast}
 efn       fn       fn_fast  itune_n          0  {c_slow}
 
