@@ -185,6 +185,16 @@ counted on a running ring, which is now counted behind one phase buffer
 818 CPU-seconds and 8.4, 6.5 and 7.3 minutes at tt, ss and ff, against 47 to
 54 CPU-minutes a corner before (26f8da8, outside signoff, schematic).
 
+2.6 Tune steps unsettled with doubled wire loads
+------------------------------------------------
+
+With wire_scale = 2 the blocks bench at ff stopped in its first fit round,
+because a probe's first tune level still drifted by 2.3% of period in its
+short window (make wire-scale on 3854a6b). The fit's runs had no second
+window, unlike the ring, ring_hold and tune benches. A run whose level has
+not settled is now run again with the ring bench's later, longer windows
+(2.5 ns, eight periods). The bench then met every row there.
+
 3. Phase buffer
 ===============
 
@@ -372,6 +382,42 @@ did not help. Where an operating point fails, the bench now runs the deck
 again with a .nodeset on every node at the state that a supply ramp settles
 to, as the PFD bench does with .ic (section 4.10), and that run passed (ss
 at -40 °C on a6d1a03, schematic).
+
+4.13 Static phase with pump mismatch
+------------------------------------
+
+The first run of the static phase with PFD and pump mismatch gave 20.23,
+22.36 and 19.13 ps at tt, ss and ff, over the 20 ps row (lock bench at tt
+on fc03ee4; seeds alone at the CI lock tunes at ss and ff; schematic). The
+offset's sigma was 8 to 9 ps. With one group's draws kept at a time, the
+worst seed at tt took +18.1 ps from the pump alone (sinks +9.1, sources
++6.7, switches +0.9 ps) and under 0.6 ps from the PFD and the bias: an
+UP and DN imbalance of about 30% over the 62.5 ps reset pulse. The sinks
+were 28-fin units and the sources 7-fin units, each with a full draw. The
+sinks, sources and steering switches are now 4-fin units with m, keeping
+every device's total fins, length and binary weight, and the pump bench at
+tt gives the same figures to every printed digit but the static offset
+(-0.28133 against -0.28124 ps). The row now reads 11.91, 13.75 and 11.44 ps
+(seeds alone at the CI lock tunes, d618b61). The sources still carry the
+largest share, and the sigma of 4.5 ps stays over the plan's 8 ps at three
+sigma.
+
+4.14 Cost of the mismatch seeds
+-------------------------------
+
+The seeds first ran the PFD bench's reset cycle and three offsets at a 2 ps
+cap, about 35 CPU-seconds a run, and half the seeds needed a second
+schedule because their offsets spread ±20 ps. A corner took 1500 to 1750
+CPU-seconds, and at tt the seeds ended 451 s after the ten-cycle run. One
+wide schedule with a linear zero missed zeros by up to 0.9 ps, because the
+charge slope changes by about 10% near zero offset. The seeds now run
+cycles 0.75 ns apart with no reset cycle, first at the nominal offset
+±20 ps for every seed, then at ±3 ps around its own zero for the nominal
+and every seed within 3 ps of the largest shift; a fine run that moves a
+shift by over 1.5 ps sends every seed to its fine run. A run costs 5 to 7
+CPU-seconds, and against 4 ns schedules at 1 ps the shift agrees within
+0.1 ps. Four seeds at ff fail their operating point and use the settled
+start, which takes ff to 390 CPU-seconds against 173 to 200 at tt and ss.
 
 5. Ring and tune V-to-I
 =======================
@@ -616,6 +662,69 @@ raises the input noise density of the degeneration about 2.7 times
 (√(4kTR), 49 against 18 nV/√Hz, computed and not simulated), which at
 2 GHz/V could take a large share of the jitter budget, so the choice
 waits for the noise bench.
+
+5.21 Phase spacing with one tail instance
+-----------------------------------------
+
+The first mismatch bench run, on the ring before its unit split, gave a
+worst adjacent interval error of 11.6 ps at 3.25 GHz and a frequency spread
+of 25% over the seeds (tt, 2 ps step), and seven seeds moved too far from
+the nominal state to read. Each stage tail was one 480-fin instance near
+weak inversion, so one 12 mV draw moved its current by about a quarter.
+Every wide device of the stage is now a set of units with m, with its total
+fins and length kept, and the worst fell to 2.14 ps with a spread of 4.6%.
+The ring bench at tt moved by 0.01% or less.
+
+5.22 Mismatch bench window
+--------------------------
+
+A seed read from its own kicked start needed 8.5 ns before the intervals
+next to ph0 and ph4 settled to 0.05 ps, because the buffers' self-bias
+charges differently on the two sides during start-up. A compensating
+initial condition on one buffer and a start corrected by the seed's
+operating point both left 20 ps or more. Each seed now starts from the
+settled nominal state, runs 2 ns, and each interval is read as its settled
+value plus one exponential, whose time constant the nominal run gives (0.95
+to 1.31 ns). A fit with an rms residual over 0.1 ps fails the seed. Against
+a 3.5 ns run at 1 ps the read differs by 0.04 ps. A 2 ps step left up to
+0.18 ps of per-cycle ripple, so the seeds run at 1.5 ps.
+
+5.23 Shared blocks in the mismatch bench
+----------------------------------------
+
+A draw in the bias moved the ring's frequency by 29% (tt, seed 1), because
+its reference current is set by a few tens of millivolts. The bias, the tune
+V-to-I and the ring's replica and tune diodes feed all four stages alike, so
+the mismatch bench draws nothing for them, and the calibration takes such a
+frequency shift out. A per-seed band and tune search would be needed to
+include them, and stands on the pending list.
+
+5.24 Jitter from the tail bias
+------------------------------
+
+The first noise budget gave 11.62 ps of integrated jitter at tt, against
+the 4 ps row, of which 11.31 ps came from the bias (blocks bench at tt on
+7ab35bd, estimate). The noise of the bias mirrors and of the ring's own
+diode reached the stage tails through the 2 pF on the diode node, whose
+pole (1/gm of the 10 µA diode) sits near 20 MHz, above the 10 MHz loop
+crossover, and the tail gate moves the ring by about 54 GHz/V because the
+tails run near weak inversion. The tail and load gates now hang on the
+diode and replica nodes through 200 kOhm with 10 pF, an 80 kHz pole, and
+the diode nodes keep no capacitor. The budget fell to 2.87 ps (bias 0.90,
+tune 1.92, ring 1.81 ps), and the ring, ring_hold, tune and blocks benches at
+tt met every row, the ring's frequencies 0.03 to 0.05% lower. The load
+devices' gate leakage drops 0.11 mV across the load filter's resistor at tt
+and 0.22 mV hot (about 0.04 to 0.07% of frequency). The kit has no capacitor
+model, and a MOS capacitor in place of the ideal 10 pF would leak about
+3 nA at the tail gate and 64 nA at the load gate (estimated, not
+simulated), so a build needs a metal capacitor at least for the load
+filter, or a smaller resistor with a larger capacitor.
+
+The planted fault for the jitter row first wrote the new capacitor as
+10 fF. The ring then started 1.2% slow with about 110 fF left on the gate,
+the kicks left 0.15 of the cycle uncovered, and the noise part stopped, which
+is no catch. The fault now writes the tail filter's resistor as 200 Ohm in
+place of 200 kOhm, which puts the roll-off near 3 MHz and gives 5.49 ps.
 
 6. Divider
 ==========
@@ -1014,3 +1123,37 @@ before start, and a window on band 16 that ended before the search was
 taken as a search window. Windows that end less than one settling and one
 counting period after the CTRL write are now skipped.
 
+9. Noise budget
+===============
+
+9.1 Impulse sensitivity over half the cycle
+-------------------------------------------
+
+The kicks were first placed at phases stepped from the expected period.
+When the ring ran 1.3% off that period they covered only half the cycle,
+and the tune slope rebuilt from the impulse sensitivity and the bias nodes
+came to 1.18 against 2.15 GHz/V. The kicks now take their phases in
+bit-reversed order, a gap of over a tenth of a cycle fails the run, and the
+rebuilt tune slope is printed beside the fitted one (2.05 against
+2.12 GHz/V at tt).
+
+9.2 Simulator limits in the noise decks
+---------------------------------------
+
+A measure with deriv and when failed inside a control block, so the slopes
+are made into vectors first. A behavioural source in a noise deck, and a
+transfer function after a noise analysis, both stopped ngspice, so a chain
+of controlled sources and a 1 kHz AC point stand in. The divider's dynamic
+cells have no DC operating point in a sweep, so its clock input is read on
+div_load, and the PFD latches turn metastable at the input trip point, so
+pfd_en is held low for its DC and noise runs. The phase buffers' own noise,
+the PFD flip-flops and the divider's dynamic cells are therefore not in the
+budget, and the datasheet says so.
+
+9.3 Cross-check drift
+---------------------
+
+The first seeded-noise run, 30 ns long, gave 0.72 of the impulse
+sensitivity's phase diffusion, because the noiseless run's own drift from
+the buffers' self-bias was 24% of the signal. The drift is now fitted and
+taken out of the edge times, and the run is 60 ns, which gives 1.06.

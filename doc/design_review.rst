@@ -113,14 +113,24 @@ pending list.
      - serious
      - Input-pair offsets of 17 mV over a slope of 6 to 9 mV/ps give 1.9 to
        2.8 ps per phase interval, against a budget of 0.7 ps.
-     - Largest swing that the headroom allows, wide devices as unit instances
-       of at least four fins, phase averaging if still short.
-     - Pending with the mismatch bench (row phase_spacing).
+     - Wide devices as unit instances of at least four fins, each unit
+       drawing its own share. The ring stage's tails, tune tails, pairs,
+       loads and band switches are now units with m, with their total fins
+       and lengths unchanged. A larger swing and phase averaging were not
+       needed for the row and were not tried.
+     - Row phase_spacing (mismatch bench) at every corner: worst 2.136,
+       2.151 and 2.414 ps at tt, ss and ff over seeds 1 to 30 (commit
+       a0635dd, schematic). One interval's sigma at 3.25 GHz and ss is
+       0.752 ps, over the 0.6 ps budget; the phase buffers carry the largest
+       share (0.53 ps rss).
    * - DR-12
      - moderate
      - The divider input on ph0 alone adds 0.7 ps to two intervals.
      - An equal dummy divider input on ph1 to ph7.
-     - pll_core carries the dummies. The mismatch bench is pending.
+     - pll_core carries the dummies. The mismatch bench runs the real divider
+       on ph0 in its nominal runs, and the spacing moves by at most
+       0.001 ps against a dummy there (every corner and both frequencies,
+       commit a0635dd, schematic); nominal spacing error at most 0.065 ps.
    * - DR-13
      - serious
      - A bias-made common mode moves from 0.3 to 0.55 V over corners and
@@ -134,7 +144,8 @@ pending list.
        BSIM-CMG's defaults.
      - Every noise figure names the parameters used and says that it is an
        estimate from simulated sensitivities and default device noise.
-     - Pending with the blocks bench (row jitter).
+     - Row jitter of the blocks bench at tt; the printed figures, the budget
+       file and the phase noise plot carry the parameters and the caveat.
    * - R2-1
      - serious
      - A band chosen cold is never shown to hold lock when the die warms to
@@ -149,8 +160,10 @@ pending list.
      - Static phase error is judged on a matched PFD and pump, while one
        sigma of source mismatch gives several ps.
      - A fixed-seed mismatch run of the input buffers, PFD, pump and CMFB,
-       added to the lock run's offset.
-     - Pending (pump mismatch row).
+       added to the lock run's offset. The pump's sinks, sources and
+       steering switches are 4-fin units, which took the worst shift from
+       19.1 to 10.8 ps at tt.
+     - Own row static_phase_mismatch of the lock bench at every corner.
    * - R2-3
      - serious
      - The polarity of the divider's extension bit was open, so logic and
@@ -394,6 +407,9 @@ crossings.
        against the 2.5 ps row. The errors repeat with period four, so stage
        delay dominates, and each stage tail is one 480-fin instance near weak
        inversion.
-     - Not built yet. Tails and tune tails as unit instances with their own
-       draws, at a current density that lowers gm/I where headroom allows.
-     - Row phase_spacing (mismatch bench), pending.
+     - Every wide device of the stage as unit instances with m (commit
+       c84c3ad), which left every ring bench figure within 0.01%. The
+       current density was not changed.
+     - Row phase_spacing (mismatch bench): worst 2.14 to 2.41 ps and a
+       frequency spread of 3.9 to 5.4% over the seeds, against 11.6 ps and
+       25% with the single tail instance (same bench, tt).
