@@ -610,10 +610,11 @@ def settle_figures(wave, nodes, vdd, tune):
 
 
 # ten-cycle run
-# The core keeps slowing long after the buffers' self-bias has settled, with
+# The core kept slowing long after the buffers' self-bias had settled, with
 # a time constant of 12 ns at tt and a slower tail at ss, while the ring's
-# filtered tail bias (ib_ring, on 2 pF) follows the oscillation.  After a
-# 23 ns free run the core still had 460 ppm to fall at tt.  The tune is
+# tail bias (then 2 pF on the diode, now 10 pF behind 200 kOhm) followed the
+# oscillation.  After a 23 ns free run the core still had 460 ppm to fall at
+# tt.  The tune is
 # therefore set for the mean frequency over the ten cycles, from the free
 # run's last 4 ns and the drift fitted from 12 ns on.
 #
