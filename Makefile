@@ -12,10 +12,6 @@ CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 TOP       := rxpll_logic
 RECORDS   := build/records
 
-# Every bench and corner starts at once, so that the lock bench's serial
-# chain, the longest, starts at once too; the other benches run niced.
-SIGNOFF_JOBS ?= 24
-
 .PHONY: setup check test lint signoff loop crossings wire-scale margins lock-whole record noise-plot noise-check clean $(BENCHES)
 
 # packages the project imports
@@ -36,7 +32,7 @@ lint:
 signoff:
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
-	signoff run -j $(SIGNOFF_JOBS) signoff/pll.toml
+	signoff run signoff/pll.toml
 
 # typical closed loop and its plots
 loop:

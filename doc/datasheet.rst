@@ -459,6 +459,127 @@ The planted logic fault (the sixth window counting the band on the wrong
 side of the target) fails three cases, lock_n13, just_below_mid_band11 and
 just_above_mid_band12.
 
+5.8 Phase spacing over mismatch
+-------------------------------
+
+The mismatch bench runs the ring with its four phase buffers, the lane load
+on every phase and the divider-input dummies at 3.25 and 4.75 GHz, each
+frequency reached by a band and tune search on nominal runs at the corner.
+Seeds 1 to 30 draw a threshold offset for every transistor of the stages,
+buffers and loads, start from the settled nominal state, and run 2 ns at a
+1.5 ps step. Each adjacent interval of ph0 to ph7 (rising crossings at
+vdd/2) is read as its settled value plus one exponential with the
+self-bias's time constant, and its error is taken against T/8. The figures
+are given in the following table, from the mismatch bench of the CI run of
+commit CI_RUN (schematic). The real divider on ph0 in place of a dummy moves
+the nominal spacing by at most 0.002 ps.
+
+==================================  =======  =======  =======
+Figure                              tt       ss       ff
+==================================  =======  =======  =======
+Band at 3.25 GHz, at 4.75 GHz       18, 5    11, 1    29, 12
+Nominal spacing error (ps)          0.053    0.044    0.040
+Worst error at 3.25 GHz (ps)        2.066    2.155    2.452
+Worst error at 4.75 GHz (ps)        1.526    1.652    1.727
+Median of the seeds, 3.25 GHz (ps)  1.314    1.371    1.467
+One interval's sigma, 3.25 GHz (ps) 0.781    0.754    0.881
+Frequency spread, 3.25 GHz (%)      4.65     4.03     5.53
+Seed of the worst error             5        5        12
+Failed seeds                        0        0        0
+==================================  =======  =======  =======
+
+With one group's draws set to zero on the worst seed at ff, the worst error
+falls to 1.13 ps without the stage tails' draws and to 1.60 ps without the
+tune transconductor's. Over all 30 seeds at ss and 3.25 GHz the phase
+buffers carry the largest share of the sigma (0.53 ps rss), then the tune
+transconductor (0.35 ps) and the tails (0.31 ps) (bench runs outside
+signoff on commit a0635dd). Before the stage's devices were split into
+units, the same bench gave 11.6 ps at tt.
+
+5.9 Static phase with mismatch
+------------------------------
+
+The lock bench runs the PFD bench at the lock tune over seeds 1 to 30, with
+a threshold offset drawn for every transistor of the PFD and its input
+buffers, the pump with its CMFB, and the bias. Each seed's static offset is
+the ref-to-fb offset at which the net charge into the filter is zero, read
+on cycles 0.75 ns apart at a 2 ps step, first at the nominal offset ±20 ps
+and then at ±3 ps around its own zero for the seeds near the largest shift.
+The row adds the largest shift from the nominal offset to the settling
+run's static phase. The figures are given in the following table, from the
+lock bench of the CI run of commit CI_RUN (schematic).
+
+==================================  =======  =======  =======
+Figure                              tt       ss       ff
+==================================  =======  =======  =======
+Static phase, settling run (ps)     1.25     2.56     0.21
+Largest shift over the seeds (ps)   10.78    11.71    11.22
+Seed of the largest shift           25       25       25
+Sigma of the shift (ps)             4.62     4.71     4.49
+static_phase_mismatch (ps)          12.03    14.27    11.43
+Failed seeds                        0        0        0
+==================================  =======  =======  =======
+
+On seed 25 at tt the pump's sources give -6.2 ps of the shift, its sinks
+-2.4 ps and the PFD -1.6 ps (one group's draws at a time, outside signoff on
+commit d618b61). Before the pump's sinks and sources were split into 4-fin
+units the row read 20.23 ps at tt.
+
+5.10 Noise budget
+-----------------
+
+Integrated jitter is an estimate from simulated sensitivities and device
+noise, with BSIM-CMG's default noise parameters. The blocks bench at tt
+finds the N = 16 lock point (4 GHz) and trim code as the logic sets them,
+reads the ring's impulse sensitivity from 32 differential charge kicks of
+0.4 fC (and four of twice the charge, which agree within 4.5% of the peak)
+in one transient of the ring with its buffers and loads, and takes each
+block's device noise from .noise at its bias points: the ring stage at 16
+points of its cycle, the V-to-I, the bias with the ring's own filters, the
+pump with UP and DN off and during the reset pulse, the filter resistors,
+the PFD and divider inputs and the reference source at their switching
+points. The loop's transfers come from the model with the fitted Kvco, Icp
+at the trim code and the filter. The budget by source, integrated from
+100 kHz to 100 MHz, is given in the following table, from the blocks bench
+of the CI run of commit CI_RUN (schematic and model, estimate).
+
+==========================  ===========
+Source                      Jitter (ps)
+==========================  ===========
+Tune V-to-I                 1.922
+Ring stages                 1.810
+Bias                        0.900
+Filter resistors            0.609
+Pump                        0.226
+PFD, feedback input         0.045
+PFD, reference input        0.045
+Divider                     0.036
+Reference                   0.006
+Total (rss)                 2.865
+==========================  ===========
+
+The total meets the 4 ps row and the 3 ps stretch row. The phase noise is
+-102.3, -100.5, -99.6 and -119.6 dBc/Hz at 100 kHz, 1, 10 and 100 MHz from
+4 GHz, and doc/plots/phase_noise.png plots it by source. The impulse
+sensitivity's rms is 1.56 ps/fC and its cycle mean 0.011 ps/fC, and the
+tune slope rebuilt from it and the bias nodes is 2.07 GHz/V against the
+fitted 2.12 GHz/V. The ring alone with a seeded white noise current across
+every stage at the stages' own .noise level gave a phase diffusion 1.06
+times the impulse sensitivity's estimate and a period jitter of 299 fs
+against 295 fs over 236 periods (`make noise-check` on commit c2296b4,
+before the tail bias filter, tt, schematic).
+
+The planted circuit fault for this row writes the tail filter's resistor as
+200 Ω in place of 200 kΩ, which puts the filter's roll-off near 3 MHz. The
+blocks bench at tt then gives 5.49 ps, of which the bias 4.77 ps, with every
+loop row still met (a copy of commit d69b494 with the patch applied), and
+the CI run catches it.
+
+5.11 Doubled wire loads
+-----------------------
+
+MARGINS_TEXT
+
 6. Caveats
 ==========
 

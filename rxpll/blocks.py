@@ -19,7 +19,7 @@ N_VALUES = fit.N_VALUES
 CLAMP = (0, 31)
 COLD, HOT = -40.0, 125.0
 WORKERS = 2
-NOISE_WORKERS = 6
+NOISE_WORKERS = 3
 
 
 def held_temperatures(temp):
@@ -243,8 +243,8 @@ def main(argv=None):
         # The divider counts start as soon as the probes give the ring's
         # drive at the slowest and fastest setting, and the fit goes on
         # beside them.
-        # At tt the noise runs come on top, and a planted fault on the
-        # jitter row reruns this bench there alone, so it takes more workers.
+        # At tt the noise runs take a third worker, because a planted
+        # fault on the jitter row reruns this bench there alone.
         with ThreadPoolExecutor(NOISE_WORKERS if noise_runs(corner, args) else WORKERS) as pool:
             jobs = []
 
