@@ -163,7 +163,7 @@ estimated wire loads, nothing extracted) unless it says model.
 
 The oscillator, tune and pump figures at each corner are given in the
 following table, from the ring, ring_hold, tune and pump benches of the CI
-run of commit a6d1a03 (schematic). The ring bench reads the overlap on the
+run of commit 3033640 (schematic). The ring bench reads the overlap on the
 bands 0 to 4, 7, 8, 15, 16, 23, 24, 30 and 31, which hold the largest steps
 and the carries of the band code. A run over all 32 bands at tt (commit
 45348f4) gave the same worst pair, bands 1 and 2.
@@ -171,20 +171,20 @@ and the carries of the band code. A run over all 32 bands at tt (commit
 ==========================================  =======  =======  =======  =========
 Figure                                      tt       ss       ff       Bench
 ==========================================  =======  =======  =======  =========
-Lowest frequency, band 31 at -0.2 V (GHz)   2.189    1.743    2.829    ring
-Highest frequency, band 0 at +0.2 V (GHz)   6.598    5.693    7.851    ring
-Band 0 at mid-tune (GHz)                    5.999    5.101    7.092    ring
-Band 31 at mid-tune (GHz)                   2.444    1.966    3.142    ring
+Lowest frequency, band 31 at -0.2 V (GHz)   2.188    1.741    2.829    ring
+Highest frequency, band 0 at +0.2 V (GHz)   6.596    5.688    7.853    ring
+Band 0 at mid-tune (GHz)                    5.998    5.096    7.094    ring
+Band 31 at mid-tune (GHz)                   2.443    1.964    3.142    ring
 Worst adjacent overlap (%)                  79.2     81.1     81.4     ring
 Band step over fine range                   0.208    0.189    0.186    ring
 Kvco, band 0 (GHz/V)                        3.04     2.92     3.56     ring
-Kvco, band 16 (GHz/V)                       1.81     1.64     2.23     ring
+Kvco, band 16 (GHz/V)                       1.81     1.65     2.23     ring
 Kvco, band 31 (GHz/V)                       1.28     1.13     1.61     ring
-band_hold margin (MHz)                      274.1    219.8    219.9    ring_hold
-Slowest band at tune-low preset (GHz)       2.323    1.846    2.999    ring_hold
-Fastest band at tune-high preset (GHz)      6.294    5.394    7.430    ring_hold
-Differential over common-mode slope         7037     1449     832      tune
-Differential slope (GHz/V)                  2.131    2.394    2.024    tune
+band_hold margin (MHz)                      275.1    219.0    222.1    ring_hold
+Slowest band at tune-low preset (GHz)       2.322    1.844    2.999    ring_hold
+Fastest band at tune-high preset (GHz)      6.292    5.389    7.431    ring_hold
+Differential over common-mode slope         4035     1334     39086    tune
+Differential slope (GHz/V)                  2.131    2.396    2.022    tune
 Least V-to-I output device margin (mV)      146      97       176      tune
 Least V-to-I pair sink margin (mV)          -100     -108     -87      tune
 Least pump source or sink voltage (V)       0.222    0.205    0.240    pump
@@ -356,7 +356,8 @@ ff      4.75   0.636, 0.547        20.00       0.03       50.01     2.38        
 --------
 
 The lock figures at each corner are given in the following table, from the
-lock bench of the CI run of commit a6d1a03. The whole 40-cycle transistor
+lock bench of the CI run of commit 3033640. Its CPU includes the 30
+pump-mismatch seeds of section 5.9, and at ff a run under the heaviest load. The whole 40-cycle transistor
 run takes over 30 CPU-minutes a corner, so the specification's two runs
 stand in its place. S is the settling run (bias, PFD, pump, filter and tune
 V-to-I on transistors, behavioural ring and divider fitted at the corner,
@@ -370,31 +371,32 @@ is judged against the error's distance from that offset.
 ==================================  ===========  ===========  ===========  ====
 Figure                              tt           ss           ff           Run
 ==================================  ===========  ===========  ===========  ====
-Band                                11           6            19           S
-Local Kvco (GHz/V)                  2.135        2.397        1.985        S
+Band                                11           5            19           S
+Local Kvco (GHz/V)                  2.134        2.478        1.990        S
 First error (ps)                    19.64        19.55        19.67        S
-Wander, last 16 cycles (ps)         0.82         0.46         1.03         S
-Static phase (ps)                   1.15         2.74         0.22         S
-Reference spur (dBc)                -73.5        -76.7        -73.0        S
-Model agreement (%)                 2.7          2.2          3.0          S
+Wander, last 16 cycles (ps)         0.81         0.58         1.02         S
+Static phase (ps)                   1.25         2.56         0.21         S
+Reference spur (dBc)                -73.6        -74.6        -73.1        S
+Model agreement (%)                 2.7          0.9          3.0          S
 Common-mode drift (mV)              0.037        0.031        0.053        S
-PFD and pump offset at lock (ps)    1.82         3.30         0.34         T
-First and last error (ps)           4.62, 1.10   5.67, 3.26   3.23, -0.76  T
-Peak-to-peak error (ps)             3.58         3.10         3.99         T
+PFD and pump offset at lock (ps)    1.92         -1.78        0.34         T
+First and last error (ps)           4.84, 0.96   0.68, -2.84  2.83, -0.12  T
+Peak-to-peak error (ps)             3.88         3.52         2.96         T
 Count errors                        0            0            0            T
 Sign errors                         0            0            0            T
-Cycles judged for sign              1            1            1            T
+Cycles judged for sign              2            2            2            T
 Power (mW)                          3.87         3.20         4.96         T
-Bench CPU (s)                       1684         1636         1858
+Bench CPU (s)                       2006         1927         2943
 ==================================  ===========  ===========  ===========  ====
 
 The whole 40-cycle transistor run (`make lock-whole`) was run at tt, ss and
 ff on commit 54c77a9 (schematic, 2 ps step cap, three corners side by side on
-a loaded machine). Its circuits are those of this release with two
-exceptions. The pump's decode has since been redrawn as gate subcircuits
-with the same devices, sizes and wire loads, and the bias's CTAT start-up has
-gained a bleeder that leaves every bias current the same to the bias bench's
-printed digits (design notes, sections 4.11 and 1.10). The whole run was not
+a loaded machine). Since then the pump's decode has been redrawn as gate
+subcircuits with the same devices, the bias's CTAT start-up has gained a
+bleeder, the ring stage's and the pump's wide devices have been split into
+units of the same total fins (ring bench within 0.01%, pump bench the same
+to its printed digits), and the ring's tail and load gates have gained the
+200 kΩ and 10 pF bias filter, which moved the ring by 0.03 to 0.05%. The whole run was not
 repeated on the release. Each run finds the
 lock tune from the core's own free runs at the run's cap and is released
 20 ps off lock. Its figures are given in the following table. The phase error
@@ -471,7 +473,7 @@ buffers and loads, start from the settled nominal state, and run 2 ns at a
 vdd/2) is read as its settled value plus one exponential with the
 self-bias's time constant, and its error is taken against T/8. The figures
 are given in the following table, from the mismatch bench of the CI run of
-commit CI_RUN (schematic). The real divider on ph0 in place of a dummy moves
+commit 3033640 (schematic). The real divider on ph0 in place of a dummy moves
 the nominal spacing by at most 0.002 ps.
 
 ==================================  =======  =======  =======
@@ -507,7 +509,7 @@ on cycles 0.75 ns apart at a 2 ps step, first at the nominal offset ±20 ps
 and then at ±3 ps around its own zero for the seeds near the largest shift.
 The row adds the largest shift from the nominal offset to the settling
 run's static phase. The figures are given in the following table, from the
-lock bench of the CI run of commit CI_RUN (schematic).
+lock bench of the CI run of commit 3033640 (schematic).
 
 ==================================  =======  =======  =======
 Figure                              tt       ss       ff
@@ -541,7 +543,7 @@ the PFD and divider inputs and the reference source at their switching
 points. The loop's transfers come from the model with the fitted Kvco, Icp
 at the trim code and the filter. The budget by source, integrated from
 100 kHz to 100 MHz, is given in the following table, from the blocks bench
-of the CI run of commit CI_RUN (schematic and model, estimate).
+of the CI run of commit 3033640 (schematic and model, estimate).
 
 ==========================  ===========
 Source                      Jitter (ps)

@@ -15,38 +15,42 @@ This is the receive clock PLL of a four-lane serial-link macro on ASAP7 low-thre
 
 ## 1. Results
 
-The figures below come from the CI run of commit a6d1a03 (`signoff run signoff/pll.toml` in a fresh clone, schematic runs: transistor netlists with estimated wire loads, nothing extracted), unless the run column says model. Its verdict was SIGNOFF OPEN: every row that is built is met at every corner, and the jitter, phase spacing and flow rows are not built and stand on the pending list with their reasons. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
+The figures below come from the CI run of commit 3033640 (`signoff run signoff/pll.toml` in a fresh clone, schematic runs: transistor netlists with estimated wire loads, nothing extracted), unless the run column says model. Its verdict was SIGNOFF OPEN: every row that is built is met at every corner, and the three rows of the logic's layout flow are not built and stand on the pending list with their reasons. The jitter figures are estimates from simulated sensitivities and device noise with BSIM-CMG's default noise parameters. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low (GHz) | ≤ 3.25 | 2.189 | 1.743 | 2.829 | ring bench, schematic |
-| range_high (GHz) | ≥ 4.75 | 6.598 | 5.693 | 7.851 | ring bench, schematic |
+| range_low (GHz) | ≤ 3.25 | 2.188 | 1.741 | 2.829 | ring bench, schematic |
+| range_high (GHz) | ≥ 4.75 | 6.596 | 5.688 | 7.853 | ring bench, schematic |
 | band_overlap (%) | ≥ 50 | 79.2 | 81.1 | 81.4 | ring bench, schematic |
-| end_band_fast (GHz), own row | ≥ 4.7025 | 5.999 | 5.101 | 7.092 | ring bench, schematic |
-| end_band_slow (GHz), own row | ≤ 3.2825 | 2.444 | 1.966 | 3.142 | ring bench, schematic |
-| band_hold (MHz), own row | ≥ 40 | 274.1 | 219.8 | 219.9 | ring_hold bench, schematic |
-| preset_range_low (GHz), own row | ≤ 3.25 | 2.323 | 1.846 | 2.999 | ring_hold bench, schematic |
-| preset_range_high (GHz), own row | ≥ 4.75 | 6.294 | 5.394 | 7.430 | ring_hold bench, schematic |
-| cm_rejection, own row | ≥ 10 | 7037 | 1449 | 832 | tune bench, schematic |
+| end_band_fast (GHz), own row | ≥ 4.7025 | 5.998 | 5.096 | 7.094 | ring bench, schematic |
+| end_band_slow (GHz), own row | ≤ 3.2825 | 2.443 | 1.964 | 3.142 | ring bench, schematic |
+| band_hold (MHz), own row | ≥ 40 | 275.1 | 219.0 | 222.1 | ring_hold bench, schematic |
+| preset_range_low (GHz), own row | ≤ 3.25 | 2.322 | 1.844 | 2.999 | ring_hold bench, schematic |
+| preset_range_high (GHz), own row | ≥ 4.75 | 6.292 | 5.389 | 7.431 | ring_hold bench, schematic |
+| cm_rejection, own row | ≥ 10 | 4035 | 1334 | 39086 | tune bench, schematic |
 | pump_compliance (V), own row | ≥ 0.1 | 0.222 | 0.205 | 0.240 | pump bench, schematic |
 | pump_cmfb_error (mV), own row | ≤ 25 | 6.67 | 8.75 | 10.50 | pump bench, schematic |
-| bandwidth_low (MHz) | ≥ 8 | 9.90 | 8.60 | 10.01 | blocks bench, model on fitted transistor benches, logic's codes |
-| bandwidth_high (MHz) | ≤ 12 | 10.07 | 10.53 | 10.07 | as above |
-| phase_margin (deg) | ≥ 55 | 60.2 | 59.1 | 58.9 | as above |
+| phase_spacing (ps) | ≤ 2.5 | 2.066 | 2.155 | 2.452 | mismatch bench, seeds 1 to 30, schematic |
+| jitter (ps) | ≤ 4 at tt | 2.865 |  |  | blocks bench, estimate from simulated sensitivities and BSIM-CMG default noise, schematic and model |
+| jitter_stretch (ps), stretch | ≤ 3 at tt | 2.865 |  |  | as above, gates nothing |
+| bandwidth_low (MHz) | ≥ 8 | 9.90 | 8.64 | 9.99 | blocks bench, model on fitted transistor benches, logic's codes |
+| bandwidth_high (MHz) | ≤ 12 | 10.05 | 10.57 | 10.32 | as above |
+| phase_margin (deg) | ≥ 55 | 60.3 | 59.0 | 58.9 | as above |
 | trim_margin (codes), own row | ≥ 3 | 12 | 9 | 13 | as above |
-| held_bandwidth_low (MHz), own row | ≥ 8 | 9.31 | 9.99 | 10.56 | as above, code frozen, other temperature end |
-| held_bandwidth_high (MHz), own row | ≤ 12 | 11.86 | 11.03 | 11.16 | as above |
-| held_phase_margin (deg), own row | ≥ 55 | 58.8 | 58.4 | 58.8 | as above |
+| held_bandwidth_low (MHz), own row | ≥ 8 | 9.28 | 9.98 | 10.70 | as above, code frozen, other temperature end |
+| held_bandwidth_high (MHz), own row | ≤ 12 | 11.86 | 11.00 | 11.58 | as above |
+| held_phase_margin (deg), own row | ≥ 55 | 58.8 | 58.5 | 58.7 | as above |
 | divider_counts (miscounts) | ≤ 0 | 0 | 0 | 0 | blocks bench, divider behind a phase buffer at the ring's drive, schematic |
-| lock_typical, lock_corners: wander (ps) | ≤ 5 | 0.82 | 0.46 | 1.03 | lock bench, settling run (behavioural ring and divider, the rest schematic) |
-| static_phase (ps) | ≤ 20 | 1.15 | 2.74 | 0.22 | as above |
-| reference_spur (dBc) | ≤ -33 | -73.5 | -76.7 | -73.0 | as above |
-| model_agreement (%) | ≤ 20 | 2.7 | 2.2 | 3.0 | as above, model against the settling run |
+| lock_typical, lock_corners: wander (ps) | ≤ 5 | 0.81 | 0.58 | 1.01 | lock bench, settling run (behavioural ring and divider, the rest schematic) |
+| static_phase (ps) | ≤ 20 | 1.25 | 2.56 | 0.21 | as above |
+| reference_spur (dBc) | ≤ -33 | -73.6 | -74.6 | -73.1 | as above |
+| model_agreement (%) | ≤ 20 | 2.7 | 0.9 | 3.0 | as above, model against the settling run |
 | lock_cm_drift (mV), own row | ≤ 0.25 | 0.037 | 0.031 | 0.053 | as above |
+| static_phase_mismatch (ps), own row | ≤ 20 | 12.03 | 14.27 | 11.43 | lock bench, settling run's static phase plus the largest PFD and pump offset shift over seeds 1 to 30, schematic |
 | lock_count (errors), own row | ≤ 0 | 0 | 0 | 0 | lock bench, ten cycles on transistors, schematic |
 | lock_sign (errors), own row | ≤ 0 | 0 | 0 | 0 | as above |
-| lock_ten_cycle_wander (ps), own row | ≤ 5 | 3.58 | 3.10 | 3.99 | as above |
-| power (mW) | ≤ 20 at tt | 3.87 | 3.20 | 4.96 | as above |
+| lock_ten_cycle_wander (ps), own row | ≤ 5 | 3.88 | 3.52 | 2.96 | as above |
+| power (mW) | ≤ 20 at tt | 3.87 |  |  | as above |
 | logic_bench (failures) | ≤ 0 | 0 |  |  | logic bench in Icarus around the model |
 | logic_reset (unknown bits) | ≤ 0 | 0 |  |  | as above |
 | monitor_accuracy (%) | ≤ 0.2 | 0.0543 |  |  | as above |
@@ -65,7 +69,7 @@ On a fresh machine, the two commands below set up and run everything that CI run
 | Command | What it does |
 |---|---|
 | `make setup` | Installs the Python packages that the project imports (numpy, matplotlib, pytest, cocotb) |
-| `make check` | Runs the unit tests and the lint of the logic beside `signoff run signoff/pll.toml` (34 minutes on 8 cores) |
+| `make check` | Runs the unit tests and the lint of the logic beside `signoff run signoff/pll.toml` (49 minutes on 8 cores) |
 
 The quick test is `make test`, the unit tests alone, in about a minute. Further commands are given in the following table.
 
@@ -86,21 +90,22 @@ CI (`.ci/run`) installs what it uses and calls `make check`.
 
 ## 3. Run time
 
-The whole CI run of commit a6d1a03 (`.ci/run` in a fresh clone with an empty HOME and nothing beside it, on this machine's 8 cores) took 34.0 minutes of wall time and 180 CPU-minutes (user and system time of every process, from `/usr/bin/time`), within the 40 minutes and 260 CPU-minutes that the run is held to. The spec check took 31.6 minutes and the two planted faults 2.3 minutes, and the unit tests and the lint ran beside the benches. One lock bench at a crossing (`python3 -m rxpll.lock --corner slow_cold`, one ngspice at a time) ran beside it for most of the run. The run before, of commit b1dccca, took 43.6 minutes and 303 CPU-minutes. The wall minutes of each signoff bench, from the times of its run folder, and the CPU minutes that each bench prints of itself are given in the following table.
+The whole CI run of commit 3033640 (`.ci/run` in a fresh clone with an empty HOME and nothing beside it, on this machine's 8 cores) passed with SIGNOFF OPEN and took 48.9 minutes of wall time and 297 CPU-minutes (user and system time of every process, from `/usr/bin/time`). That is over the 40 minutes that the run is held to, and the item stands on the pending list (ci-time). The spec check took 40.7 minutes and the three planted faults 8.2 minutes, the blocks bench at tt alone for the jitter fault being the longest. The make wire-scale runs ran beside it at the lowest priority (nice 19) and the last of the noise cross-check too. The wall minutes of each signoff bench, from the times of its run folder, and the CPU minutes that each bench prints of itself are given in the following table.
 
 | Bench | Wall tt | Wall ss | Wall ff | CPU tt | CPU ss | CPU ff |
 |---|---|---|---|---|---|---|
-| ring | 2.1 | 2.1 | 2.2 | 2.9 | 3.0 | 2.9 |
-| ring_hold | 4.4 | 4.6 | 4.8 | 4.6 | 5.3 | 5.9 |
-| tune | 2.5 | 1.6 | 2.2 | 1.7 | 1.3 | 1.3 |
-| pump | 4.1 | 4.5 | 4.3 | 2.4 | 2.7 | 3.0 |
-| blocks | 15.3 | 15.0 | 12.5 | 17.3 | 16.8 | 13.7 |
-| lock | 27.8 | 27.2 | 29.6 | 28.1 | 27.3 | 31.0 |
-| logic | 0.7 | | | 0.4 | | |
+| ring | 4.8 | 4.8 | 4.9 | 3.9 | 3.9 | 4.0 |
+| ring_hold | 4.4 | 3.2 | 2.9 | 5.1 | 4.4 | 4.5 |
+| tune | 4.0 | 3.3 | 3.8 | 2.4 | 2.1 | 2.3 |
+| pump | 8.6 | 6.4 | 6.3 | 3.7 | 3.8 | 3.8 |
+| blocks | 26.6 | 29.2 | 28.7 | 23.8 | 19.2 | 17.8 |
+| lock | 27.3 | 27.0 | about 35 | 33.4 | 32.1 | 49.1 |
+| mismatch | 14.8 | 15.2 | 13.4 | 13.0 | 12.9 | 17.3 |
+| logic | 0.5 | | | 0.4 | | |
 
-The planted pump fault reruns the pump bench at tt, ss and ff, and the logic fault the logic bench, and every run simulates all that it reports, since no bench keeps a result between runs. The blocks bench now counts the divider behind one phase buffer driven at the ring's measured swing, mean and edge, in place of the running ring, which took its CPU from 44 to 50 CPU-minutes a corner to 14 to 17. The lock bench's ten-cycle run now starts from a 34 ns free run of the whole core, so the lock bench at ff, which signoff starts at 2.1 minutes, is the run's tail.
+Since the CI run of a6d1a03 (34.0 minutes, 180 CPU-minutes) the run has gained the mismatch bench at three corners, the noise budget in the blocks bench at tt, the 30 pump-mismatch seeds in the lock bench at every corner and the planted jitter fault, which reruns the blocks bench at tt. signoff starts eight bench runs at a time, so the lock bench at ff started only at 4.8 minutes, and under the load its CPU rose from 31 to 49 minutes. A run of commit 6047f2f that started every bench at once, with every bench but the lock bench niced, ended the lock benches by 34 minutes but starved the mismatch bench past its 30-minute limit, so that schedule was withdrawn and the run was stopped.
 
-Each bench's signoff limit (`minutes` in signoff/pll.toml) is at least twice its wall time in this run. The whole transistor lock run (`make -j3 lock-whole`) took 36 to 41 CPU-minutes a corner on commit 54c77a9, and the crossings (`make -j4 crossings`) about 3.7 CPU-hours, both outside CI.
+Each bench's signoff limit (`minutes` in signoff/pll.toml) is at least twice its wall time in the CI run of a6d1a03; the mismatch bench's 30 minutes is twice its wall time in the run of 3033640. The whole transistor lock run (`make -j3 lock-whole`) took 36 to 41 CPU-minutes a corner on commit 54c77a9, and the crossings (`make -j4 crossings`) about 3.7 CPU-hours, both outside CI.
 
 ## 4. Layout of the project
 
