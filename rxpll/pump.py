@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rxpll import measure, spice
+from rxpll import measure, mismatch, spice
 
 BENCHES = spice.ROOT / "benches"
 TRIM_CODES = (0, 16, 31)
@@ -263,7 +263,7 @@ def paced(body, period, count, first=FIRST_EDGE):
                       f"{{{start:.6g}+offset{index}+{half + EDGE:.6g}}} {{vdd}}"
                       for index, start in enumerate(first + index * period for index in range(count)))
     lines, found = [], set()
-    for line in _statements(body):
+    for line in mismatch.statements(body):
         name = line.split(None, 1)[0].lower() if line.strip() else ""
         if name == "vref_src":
             line = f"vref_src ref_src 0 pulse({{vdd}} 0 {first:.6g} {EDGE:g} {EDGE:g} {half - EDGE:.6g} {period:.6g})"
@@ -352,20 +352,10 @@ write start.raw
 .endc"""
 
 
-def _statements(body):
-    lines = []
-    for line in body.split("\n"):
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def _sources(body):
     """Name, nodes and waveform of every independent voltage source."""
     found = []
-    for line in _statements(body):
+    for line in mismatch.statements(body):
         words = line.split(None, 3)
         if line[:1] in "vV" and len(words) == 4:
             found.append((words[0], words[1:3], words[3].strip()))
@@ -387,7 +377,7 @@ def start_body(body):
     if body.count(".control") != 1:
         raise MeasurementError("the PFD bench needs one control block")
     lines = []
-    for line in _statements(body):
+    for line in mismatch.statements(body):
         words = line.split(None, 3)
         if line[:1] in "vV" and len(words) == 4 and start_level(words[3].strip()) != "0":
             line = f"{words[0]} {words[1]} {words[2]} pwl(0 0 {START_RAMP} {start_level(words[3].strip())})"
@@ -426,7 +416,7 @@ def settled_levels(corner, body, folder, transform=None):
 
 def held_at(body, levels, card=".ic"):
     """The bench with card (.ic, or .nodeset for a DC bench) on every node that neither a source nor its own card sets."""
-    own = set(re.findall(r"v\(([^)]+)\)", " ".join(line for line in _statements(body) if line.startswith(card))))
+    own = set(re.findall(r"v\(([^)]+)\)", " ".join(line for line in mismatch.statements(body) if line.startswith(card))))
     driven = {node for _, nodes, _ in _sources(body) for node in nodes}
     held = [f"{card} v({node})={value:.9g}" for node, value in sorted(levels.items())
             if node not in own | driven | {"0"}]
