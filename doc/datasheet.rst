@@ -303,31 +303,32 @@ the running ring, for half the CPU (design notes, section 6.7).
 ====================================  =======  =======  =======
 Figure                                tt       ss       ff
 ====================================  =======  =======  =======
-Trimmed crossover, least (MHz)        9.90     8.60     10.01
-Trimmed crossover, greatest (MHz)     10.07    10.53    10.08
-Least phase margin (deg)              60.2     59.1     58.9
-Closed-loop -3 dB, least (MHz)        16.7     14.4     16.5
-Closed-loop -3 dB, greatest (MHz)     17.1     18.6     16.6
+Trimmed crossover, least (MHz)        9.90     8.64     9.99
+Trimmed crossover, greatest (MHz)     10.05    10.57    10.32
+Least phase margin (deg)              60.3     59.0     58.9
+Closed-loop -3 dB, least (MHz)        16.7     14.5     16.5
+Closed-loop -3 dB, greatest (MHz)     17.0     18.7     17.1
 Least trim distance from a clamp      12       9        13
-Held crossover, least (MHz)           9.31     9.99     10.56
-Held crossover, greatest (MHz)        11.86    11.03    11.16
-Held phase margin (deg)               58.8     58.4     58.8
+Held crossover, least (MHz)           9.28     9.98     10.70
+Held crossover, greatest (MHz)        11.86    11.00    11.58
+Held phase margin (deg)               58.8     58.5     58.7
 Divider miscounts                     0        0        0
-Slowest setting (GHz)                 2.181    1.740    2.810
-Fastest setting (GHz)                 6.557    5.640    7.744
+Slowest setting (GHz)                 2.180    1.738    2.809
+Fastest setting (GHz)                 6.554    5.635    7.742
 Drive swing at slowest (V, diff.)     0.578    0.433    0.647
 Band, N = 13 to 19                    18 to 5  11 to 1  29 to 12
 Trim code, N = 13                     12       9        13
 Trim code, N = 14                     12       9        13
-Trim code, N = 15                     12       10       13
+Trim code, N = 15                     12       10       14
 Trim code, N = 16                     12       10       13
 Trim code, N = 17                     12       10       13
 Trim code, N = 18                     12       11       13
 Trim code, N = 19                     12       11       13
 ====================================  =======  =======  =======
 
-The least crossover at ss (8.60 MHz) is at N = 19 on band 1, whose lock
-point sits 39 mV below mid-scale where the local Kvco is 2.16 GHz/V against
+These figures come from the blocks bench of the CI run of commit 3033640.
+The least crossover at ss (8.64 MHz) is at N = 19 on band 1, whose lock
+point sits 36 mV below mid-scale where the local Kvco is 2.17 GHz/V against
 the 2.4 to 2.6 GHz/V of its neighbours.
 
 5.5 Phase buffer
@@ -425,7 +426,7 @@ Bench CPU (minutes)             36.5     35.6     41.2
 
 The logic bench runs the logic in Icarus around the core model with the
 record tests/cases/plant_tt.json (`python3 -m rxpll.logic` in the CI run of
-commit a6d1a03, model). The record is fitted at tt on the transistor benches, with the
+commit 3033640, model). The record is fitted at tt on the transistor benches, with the
 whole tuning curve of every band, the preset tunes through the real taps,
 the pump current of every code and the static offset (`make record`, which
 runs `python3 -m rxpll.fit --corner tt --all-bands`). Every case
@@ -566,10 +567,10 @@ The total meets the 4 ps row and the 3 ps stretch row. The phase noise is
 sensitivity's rms is 1.56 ps/fC and its cycle mean 0.011 ps/fC, and the
 tune slope rebuilt from it and the bias nodes is 2.07 GHz/V against the
 fitted 2.12 GHz/V. The ring alone with a seeded white noise current across
-every stage at the stages' own .noise level gave a phase diffusion 1.06
-times the impulse sensitivity's estimate and a period jitter of 299 fs
-against 295 fs over 236 periods (`make noise-check` on commit c2296b4,
-before the tail bias filter, tt, schematic).
+every stage at the stages' own .noise level gave a phase diffusion 1.18
+times the impulse sensitivity's estimate and a period jitter of 313 fs
+against 296 fs (`make noise-check` on commit 3033640, tt, schematic, within
+the ±30% that the check accepts).
 
 The planted circuit fault for this row writes the tail filter's resistor as
 200 Ω in place of 200 kΩ, which puts the filter's roll-off near 3 MHz. The
