@@ -1071,6 +1071,19 @@ the release is placed on that run. At slow and cold the ten cycles then
 began 0.1 ps off their aim and swung 2.75 ps (a6d1a03, outside signoff,
 schematic).
 
+7.22 Run time with the mismatch, noise and pump-mismatch runs
+--------------------------------------------------------------
+
+The CI run of 3033640 took 48.9 minutes and 297 CPU-minutes on 8 cores,
+over its 40 minutes. signoff starts eight bench runs at a time, so the lock
+bench at ff started at 4.8 minutes, and under the load its CPU rose from 31
+to 49 minutes; the planted jitter fault then reran the blocks bench at tt
+alone for 8.2 minutes. A run that started every bench at once, with all but
+the lock bench niced, ended the lock benches by 34 minutes but left the
+niced mismatch bench past its 30-minute limit, so that schedule was
+withdrawn. The new runs add about 80 CPU-minutes, so the total CPU sets the
+time, and the item stands on the pending list.
+
 8. Logic
 ========
 
