@@ -581,7 +581,19 @@ the CI run catches it.
 5.11 Doubled wire loads
 -----------------------
 
-MARGINS_TEXT
+Nothing analog is drawn on ASAP7, so every signoff bench also runs with the
+wire loads doubled (wire_scale = 2, `make wire-scale`), in place of an
+extraction. For every row at every corner, doc/margins.rst gives the figure
+at wire_scale = 1 (the CI run of commit 3033640) and at 2 (make wire-scale,
+each record naming its commit) and the margin to the limit as a share of the
+limit; it is made by `python3 -m rxpll.margins` and says so. One row fails
+at wire_scale = 2: held_bandwidth_high at ff reads 13.07 MHz against 12 (at
+N = 17, held at +125 °C, against 11.58 MHz at wire_scale = 1). It is not
+mended and stands on the pending list.
+
+The lock bench at wire_scale = 2 finished at ss, with every lock row met
+there. At tt and ff its runs had not finished when the release was made,
+and the table says so for those rows.
 
 6. Caveats
 ==========
