@@ -195,6 +195,17 @@ window, unlike the ring, ring_hold and tune benches. A run whose level has
 not settled is now run again with the ring bench's later, longer windows
 (2.5 ns, eight periods). The bench then met every row there.
 
+2.7 Held crossover at ff with doubled wire loads
+------------------------------------------------
+
+With wire_scale = 2 the blocks bench at ff read a held crossover of
+13.07 MHz at N = 17, held at +125 °C, over the 12 MHz row, against 10.9 to
+12.7 MHz for the other N and 11.58 MHz at wire_scale = 1 (make wire-scale on
+3033640). The cause is not found yet. The held curve is a parabola through
+three tunes, so one unsettled point at that band would raise its local
+slope, and that is to be checked first. It is not mended and stands on the
+pending list.
+
 3. Phase buffer
 ===============
 
