@@ -20,6 +20,8 @@ CLAMP = (0, 31)
 COLD, HOT = -40.0, 125.0
 WORKERS = 2
 NOISE_WORKERS = 3
+DIVIDER_WORKERS = 2
+KICKED_TUNE_TOLERANCE = 0.1e-3
 
 
 def held_temperatures(temp):
@@ -209,21 +211,58 @@ def divider_counts(parts):
 # -----------------------------------------------------------------------------
 # Noise budget
 # -----------------------------------------------------------------------------
-# The jitter rows stand at tt alone, so the noise part runs there only. It
-# starts as soon as the N = 16 lock point is known and runs in the pool
-# beside the held-temperature sweeps and the divider counts.
+# The jitter rows stand at tt alone, so the noise part runs there only. Its
+# kicked ring run is the bench's longest single run, so it starts as soon as
+# a round of the fit has measured the band that N = 16 is expected to keep,
+# at the lock tune on that band's curve. The rest of the budget follows the
+# calibration, and the kicked run is made again if the logic kept another
+# band or the tune moved.
 
 def noise_runs(corner, args):
     return corner.name == "tt" and not args.no_noise
 
 
-def noise_part(corner, rows, record, folder, pool):
+class EarlyKicks:
+    """The kicked ring run at N = 16's expected lock point, started from the fit's rounds."""
+
+    def __init__(self, corner, folder, pool, n=noise.N_LOCK):
+        self.corner, self.folder, self.pool, self.n = corner, Path(folder), pool, n
+        self.band = self.tune = self.future = None
+
+    def measured(self, settled, curves):
+        band = settled.get(self.n)
+        if self.future is not None or band is None or len(curves.get(band, ())) < 5:
+            return
+        curve = plant.Curve([list(point) for point in curves[band]], f"band {band}")
+        self.band, self.tune = band, lock_tune(curve, self.n * fit.FREF_HZ)
+        self.future = self.pool.submit(noise.ring_run, self.corner, band, self.tune, self.n * fit.FREF_HZ,
+                                       self.folder / "isf")
+
+    def result_at(self, band, tune):
+        """The early run if it was made at this band and tune, else None."""
+        if self.future is None:
+            return None
+        found = self.future.result()
+        if band != self.band or abs(tune - self.tune) > KICKED_TUNE_TOLERANCE:
+            print(f"# the kicked ring run on band {self.band} at {self.tune:+.4f} V is made again on band {band} "
+                  f"at {tune:+.4f} V")
+            return None
+        return found
+
+
+def noise_part(corner, rows, record, folder, pool, early=None):
     """A future of the noise budget at the N = 16 lock point."""
     row = rows.get(noise.N_LOCK)
     if row is None or row["failed"]:
         raise MeasurementError(f"N = {noise.N_LOCK} did not calibrate, so the noise budget has no lock point")
-    return pool.submit(noise.jitter_budget, corner, row["band"], row["tune_v"], row["kvco_hz_per_v"], row["trim"],
-                       record["icp_per_code_a"][row["trim"]], record["filter"], folder / "noise")
+
+    def budget():
+        kicked = early.result_at(row["band"], row["tune_v"]) if early else None
+        place = folder / "noise"
+        return noise.jitter_budget(corner, row["band"], row["tune_v"], row["kvco_hz_per_v"], row["trim"],
+                                   record["icp_per_code_a"][row["trim"]], record["filter"], place,
+                                   kicked=kicked)
+    return pool.submit(budget)
 
 
 def main(argv=None):
@@ -244,22 +283,27 @@ def main(argv=None):
         # drive at the slowest and fastest setting, and the fit goes on
         # beside them.
         # At tt the noise runs take a third worker, because a planted
-        # fault on the jitter row reruns this bench there alone.
-        with ThreadPoolExecutor(NOISE_WORKERS if noise_runs(corner, args) else WORKERS) as pool:
+        # fault on the jitter row reruns this bench there alone. The
+        # divider counts have workers of their own, so that their two long
+        # runs do not hold up the fit's rounds.
+        with ThreadPoolExecutor(NOISE_WORKERS if noise_runs(corner, args) else WORKERS) as pool, \
+                ThreadPoolExecutor(DIVIDER_WORKERS) as divider_pool:
             jobs = []
+            early = EarlyKicks(corner, folder / "noise", pool) if noise_runs(corner, args) else None
 
             def probed(probes):
                 if not args.no_divider:
-                    jobs.extend(pool.submit(divider_part, corner, band, tune, probes[band].drive(tune),
-                                            folder / "divider")
+                    jobs.extend(divider_pool.submit(divider_part, corner, band, tune, probes[band].drive(tune),
+                                                    folder / "divider")
                                 for band, tune in divider.SETTINGS)
 
-            record = fit.plant_record(corner, folder / "fit", pool, offset=False, probed=probed)
+            record = fit.plant_record(corner, folder / "fit", pool, offset=False, probed=probed,
+                                      measured=early.measured if early else None)
             record["source"] = "python3 -m rxpll.blocks " + " ".join(argv if argv is not None else sys.argv[1:])
             results = calibrate_measured(corner, record, folder, logic.calibrate)
             rows = calibrated_rows(record, results)
             figures = summary(rows)
-            budget = noise_part(corner, rows, record, folder, pool) if noise_runs(corner, args) else None
+            budget = noise_part(corner, rows, record, folder, pool, early) if noise_runs(corner, args) else None
             held = held_rows(corner, record, rows, held_temperatures(corner.temp), folder, pool)
             held_figures = summary(held)
             settings = [job.result() for job in jobs]

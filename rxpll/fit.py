@@ -374,11 +374,13 @@ def record_of(corner, bands, presets, icp, passives, static, **extra):
             "icp_per_code_a": icp, "filter": passives, "static_offset_s": float(static), "source": "", **extra}
 
 
-def plant_record(corner, folder, pool, n_values=N_VALUES, offset=True, log=print, probed=None):
+def plant_record(corner, folder, pool, n_values=N_VALUES, offset=True, log=print, probed=None, measured=None):
     """The plant record of rxpll.plant for this corner, measured in folder.
 
-    Independent runs go side by side in pool (an executor), and probed, if
-    given, is called with the probe runs ({band: Steps}) as soon as they end.
+    Independent runs go side by side in pool (an executor). probed, if given,
+    is called with the probe runs ({band: Steps}) as soon as they end, and
+    measured with the expected band of each N ({N: band}) and the curves
+    measured so far ({band: [(tune, Hz)]}) after each round of measurement.
     """
     folder = Path(folder)
     dc = pool.submit(pump_dc, corner, folder / "dc")
@@ -418,6 +420,8 @@ def plant_record(corner, folder, pool, n_values=N_VALUES, offset=True, log=print
         finals = {band for n in n_values for band, _ in search_paths(mapped, n * FREF_HZ)}
         missing = sorted({band for band in finals if len(curves.get(band, ())) < 5})
         full(missing)
+        if measured:
+            measured(settled, dict(curves))
         wanted = uncertain_bands(band_map(mids), mids, n_values)
         mid_scale(wanted)
         mapped = band_map(mids)

@@ -566,8 +566,11 @@ class Budget:
     figures: dict           # further figures for the report
 
 
-def jitter_budget(condition, band, tune, kvco, trim, icp, passives, folder, n=N_LOCK, fref=250e6):
-    """Noise budget at one lock point: the ring, its bias and tune, the pump, filter and edge paths."""
+def jitter_budget(condition, band, tune, kvco, trim, icp, passives, folder, n=N_LOCK, fref=250e6, kicked=None):
+    """Noise budget at one lock point: the ring, its bias and tune, the pump, filter and edge paths.
+
+    kicked, if given, is the ring_run of this band and tune, made beforehand.
+    """
     folder = Path(folder)
     start = spice.children_cpu_seconds()
     f0 = n * fref
@@ -578,7 +581,7 @@ def jitter_budget(condition, band, tune, kvco, trim, icp, passives, folder, n=N_
     free = {}
 
     # ring stages through the ISF
-    ring = ring_run(condition, band, tune, f0, folder / "isf")
+    ring = kicked or ring_run(condition, band, tune, f0, folder / "isf")
     isf = ring.sensitivity
     if not isf.linearity <= LINEARITY:
         raise MeasurementError(f"kicks of {isf.charge * 1e15:.2f} fC are not linear "
@@ -627,7 +630,8 @@ def jitter_budget(condition, band, tune, kvco, trim, icp, passives, folder, n=N_
                "reset_pulse_ps": reset * 1e12, "pump_duty_pct": reset / model.tref * 100,
                "ph0_slew_v_per_ps": ring.ph0_slew * 1e-12,
                **{f"edge_{name}_fs": value * 1e15 for name, value in sigma.items()},
-               "noise_cpu_s": spice.children_cpu_seconds() - start}
+               "isf_cpu_s": ring.cpu_s,
+               "noise_cpu_s": spice.children_cpu_seconds() - start + (ring.cpu_s if kicked else 0.0)}
     budget = Budget(frequency, psd, jitter, total, figures)
     write_table(budget, folder / "budget.csv", f0, condition.name)
     return budget

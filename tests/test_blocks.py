@@ -241,3 +241,53 @@ def test_divider_part_passes_the_drive_of_its_setting(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks.divider, "buffer_counts", buffer_counts)
     assert blocks.divider_part(None, 31, -0.2, DRIVE, tmp_path) == (31, -0.2, DRIVE, 1, [(15, 14)])
     assert calls == [(tmp_path / "band31_tune-0.2", DRIVE)]
+
+
+# -----------------------------------------------------------------------------
+# Early kicked run
+# -----------------------------------------------------------------------------
+
+class DonePool:
+    """An executor stand-in that runs each job at once."""
+
+    def __init__(self):
+        self.calls = []
+
+    def submit(self, function, *args):
+        from concurrent.futures import Future
+        self.calls.append(args)
+        future = Future()
+        future.set_result(("kicked", args[1], args[2]))
+        return future
+
+
+def band_points(centre, slope=2e9):
+    return [(tune, centre + slope * tune) for tune in (-0.2, -0.1, 0.0, 0.1, 0.2)]
+
+
+def test_early_kicks_start_once_the_band_has_its_curve(tmp_path):
+    pool = DonePool()
+    early = blocks.EarlyKicks("tt", tmp_path, pool)
+    early.measured({16: 11}, {11: band_points(3.9e9)[:3]})
+    assert pool.calls == []
+    early.measured({16: 11}, {11: band_points(3.9e9)})
+    early.measured({16: 11}, {11: band_points(3.9e9)})
+    assert len(pool.calls) == 1
+    _, band, tune, hz, _ = pool.calls[0]
+    assert (band, hz) == (11, 4e9)
+    assert tune == pytest.approx(0.05, abs=1e-6)
+
+
+def test_early_kicks_kept_only_at_the_same_band_and_tune(tmp_path, capsys):
+    early = blocks.EarlyKicks("tt", tmp_path, DonePool())
+    early.measured({16: 11}, {11: band_points(3.9e9)})
+    assert early.result_at(11, early.tune) == ("kicked", 11, early.tune)
+    assert early.result_at(11, early.tune + 1e-3) is None
+    assert early.result_at(12, early.tune) is None
+    assert "made again" in capsys.readouterr().out
+
+
+def test_early_kicks_never_started_give_none(tmp_path):
+    early = blocks.EarlyKicks("tt", tmp_path, DonePool())
+    early.measured({16: 11}, {})
+    assert early.result_at(11, 0.0) is None
