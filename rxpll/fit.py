@@ -45,6 +45,12 @@ SLOW_MARGIN = 1.3
 EDGE_TUNES = (-0.2, 0.0, 0.2)
 HELD_TUNES = (-0.1, 0.0, 0.1)
 
+# A held band's first level is timed from the ring bench's later start,
+# because in the short window ph0 still drifts from the kick within the
+# spread gate. At ff and 125 C band 19 read 1.8% fast at -0.1 V there, which
+# put its held Kvco 13% low, and 0.07% fast from 2.5 ns.
+HELD_START = ring.SETTLED_START
+
 # A band that a search keeps is measured at fixed tunes, not at the presets,
 # so that its runs need not wait for the pump's DC run. The presets (about
 # ±0.09 V) are read off the curve within 10 mV of a measured point.
@@ -133,23 +139,23 @@ def steps(condition, band, tunes, folder, hz=None, start=START, periods=PERIODS)
     return Steps(tunes, windows, [time[kept]] + [column[kept] for column in columns])
 
 
-def settled_steps(condition, band, tunes, folder, hz=None):
+def settled_steps(condition, band, tunes, folder, hz=None, start=START):
     """Steps of one band, run again over the ring bench's later, longer windows if a level has not settled.
 
     At ff with doubled wire loads a probe's first level still drifted by
     2.3% of period in its short window.
     """
-    def measure(start, periods):
-        run = steps(condition, band, tunes, folder, hz, start, periods)
+    def measure(begin, periods):
+        run = steps(condition, band, tunes, folder, hz, begin, periods)
         run.hz()
         return run
 
-    return ring.in_settled_window(measure, START, PERIODS)[0]
+    return ring.in_settled_window(measure, start, PERIODS)[0]
 
 
-def sweep(condition, band, tunes, folder, hz=None):
+def sweep(condition, band, tunes, folder, hz=None, start=START):
     """{tune: Hz} at ph0 for one band, all tune levels in one run; hz is the expected mid-scale."""
-    return settled_steps(condition, band, tunes, folder, hz).hz()
+    return settled_steps(condition, band, tunes, folder, hz, start).hz()
 
 
 # -----------------------------------------------------------------------------

@@ -195,7 +195,8 @@ def test_held_rows_at_both_ends_with_a_failed_calibration_kept(monkeypatch, tmp_
     from rxpll import fit
 
     # hot runs 2% slow, cold 2% fast; 2 GHz/V about each band's mid-scale
-    def sweep(condition, band, tunes, folder, hz=None):
+    def sweep(condition, band, tunes, folder, hz=None, start=None):
+        assert start == fit.HELD_START
         scale = 0.98 if condition.temp > 0 else 1.02
         return {tune: scale * (3.25e9 + 0.25e9 * band) * (1 + 0.5 * tune) for tune in tunes}
 
@@ -214,6 +215,52 @@ def test_held_rows_at_both_ends_with_a_failed_calibration_kept(monkeypatch, tmp_
     assert held[125.0, 16]["tune_v"] > 0 > held[-40.0, 16]["tune_v"]
     assert held[125.0, 16]["kvco_hz_per_v"] == pytest.approx(0.98 * 4e9 * 0.5, rel=1e-6)
     assert 1e6 < held[-40.0, 13]["bandwidth_hz"] < 50e6
+
+
+HELD_RECORD = {"filter": {"r_ohm": 7650.0, "c1_f": 7.225e-12, "c2_f": 0.2975e-12}}
+
+
+def parabola(tune):
+    """Near band 16 at ff and 125 C (2.63 GHz/V at 0 V), bent by 1 GHz/V per 0.1 V to test the slope off centre."""
+    return 4.237e9 + 2.63e9 * tune - 5e9 * tune ** 2
+
+
+def kick_sweep(offset=0.0, drift=0.018):
+    """Held sweeps of band 16 from a parabola, the first level reading fast if it is timed from the short start."""
+    def sweep(condition, band, tunes, folder, hz=None, start=None):
+        found = {tune: parabola(tune) + offset for tune in tunes}
+        if start is None or start < blocks.fit.HELD_START:
+            found[tunes[0]] *= 1 + drift
+        return found
+    return sweep
+
+
+def held_of(monkeypatch, tmp_path, sweep, n=17):
+    from concurrent.futures import ThreadPoolExecutor
+    from rxpll import fit
+
+    monkeypatch.setattr(fit, "sweep", sweep)
+    monkeypatch.setattr(fit, "pump_dc", lambda condition, folder: ([(16 + code) * 1e-6 for code in range(32)], {}))
+    monkeypatch.setattr(blocks, "record_hz", lambda record, band: 4.2e9)
+    rows = {n: {"band": 16, "trim": 14, "failed": False}}
+    with ThreadPoolExecutor(2) as pool:
+        return blocks.held_rows(StandInCorner(), HELD_RECORD, rows, (125.0,), tmp_path, pool)[125.0, n]
+
+
+# A first level read 1.8% fast would put Kvco 13% low at 0 V.
+@pytest.mark.parametrize("target_tune", [0.004, 0.04, -0.06])
+def test_held_kvco_is_the_curve_slope_at_the_held_lock_tune(monkeypatch, tmp_path, target_tune):
+    entry = held_of(monkeypatch, tmp_path, kick_sweep(offset=17 * 250e6 - parabola(target_tune)))
+    assert entry["tune_v"] == pytest.approx(target_tune, abs=1e-6)
+    assert entry["kvco_hz_per_v"] == pytest.approx(2.63e9 - 1e10 * target_tune, rel=1e-4)
+    assert 5e6 < entry["bandwidth_hz"] < 20e6
+
+
+@pytest.mark.parametrize("found", [{-0.1: 3.97e9, 0.1: 4.50e9}, {-0.1: 3.97e9, 0.0: math.nan, 0.1: 4.50e9},
+                                   {-0.1: 3.97e9, 0.0: -4.24e9, 0.1: 4.50e9}])
+def test_held_band_with_a_missing_or_garbled_level_fails(monkeypatch, tmp_path, found):
+    with pytest.raises(MeasurementError):
+        held_of(monkeypatch, tmp_path, lambda *args, **kwargs: dict(found))
 
 
 # -----------------------------------------------------------------------------

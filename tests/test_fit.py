@@ -146,6 +146,40 @@ def test_unsettled_steps_run_again_in_the_later_windows(monkeypatch):
     assert calls == [(fit.START, fit.PERIODS), (ring.SETTLED_START, ring.SETTLED_PERIODS)]
 
 
+@pytest.mark.parametrize("settled", [True, False])
+def test_held_sweep_starts_late_and_falls_back_to_the_long_windows(monkeypatch, settled):
+    calls = []
+
+    class Run:
+        def __init__(self, periods):
+            self.periods = periods
+
+        def hz(self):
+            if not settled and self.periods == fit.PERIODS:
+                raise ring.UnsettledError("periods differ by 2.1%")
+            return {0.0: 4e9}
+
+    def stand_in(condition, band, tunes, folder, hz=None, start=fit.START, periods=fit.PERIODS):
+        calls.append((start, periods))
+        return Run(periods)
+
+    monkeypatch.setattr(fit, "steps", stand_in)
+    assert fit.sweep(None, 10, [0.0], None, start=fit.HELD_START) == {0.0: 4e9}
+    expected = [(fit.HELD_START, fit.PERIODS)] + ([] if settled else [(ring.SETTLED_START, ring.SETTLED_PERIODS)])
+    assert calls == expected
+
+
+def test_held_schedule_delays_only_the_first_window():
+    _, short_stop, short = fit.sweep_schedule(16, fit.HELD_TUNES, hz=4.2e9)
+    _, held_stop, held = fit.sweep_schedule(16, fit.HELD_TUNES, hz=4.2e9, start=fit.HELD_START)
+    period = fit.SLOW_MARGIN / 4.2e9
+    assert fit.HELD_START > fit.START + 3 * period
+    assert held[0][0] == pytest.approx(fit.HELD_START + period)
+    assert held_stop - short_stop == pytest.approx(fit.HELD_START - fit.START)
+    for (begin, end), (held_begin, held_end) in zip(short, held):
+        assert held_end - held_begin == pytest.approx(end - begin)
+
+
 def test_steps_that_never_settle_fail(monkeypatch):
     class Run:
         def hz(self):
