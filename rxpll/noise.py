@@ -31,16 +31,24 @@ CAVEAT = "estimate from simulated sensitivities and BSIM-CMG default noise param
 # -----------------------------------------------------------------------------
 # Kick train
 # -----------------------------------------------------------------------------
-# 32 kicks step through the cycle, about 4 periods apart, and 4 kicks of
-# twice the charge follow for the linearity check. The ring settles within
-# 3.5 ns of its start, and 1.5 periods after a kick its swing has recovered.
-# The kicks take their phases in bit-reversed order, so that a ring 0.3% off
-# its expected period still spreads them over the whole cycle; each kick's
-# phase is read from the edges, not from the schedule.
+# 16 kicks step through the cycle about 3 periods apart, and 4 kicks of
+# twice the charge check linearity. The ring settles within 3.5 ns of its
+# start, and its swing recovers 1.5 periods after a kick, so 3 periods leave
+# settled edges between any two kicks. This is the longest transient of the
+# noise budget, which is why the train is short.
+# The phases are taken from both ends of the cycle in turn (0, 1/16, 15/16,
+# 2/16 and so on), so that neighbouring phases are at most three kicks apart
+# and a ring 0.3% off its expected period leaves no gap wider than COVERAGE.
+# Each doubled kick follows the single kick of its phase, because the ISF
+# read between kicks 1/16 apart is too coarse on its steep flanks to judge
+# linearity. The doubled phases end each quarter of the cycle (3/16, 7/16
+# and so on), so that no two of them come between the same pair of
+# neighbouring phases. Each kick's phase is read from the edges, not from
+# the schedule.
 
-KICKS = 32
+KICKS = 16
 DOUBLES = 4
-SPACING = 4
+SPACING = 3
 KICK_START = 4.0e-9
 FIRST_WINDOW = 1.0e-9
 SETTLE_PERIODS = 1.5
@@ -56,23 +64,23 @@ def kick_charge(current=KICK_CURRENT):
     return current * (KICK_FLAT + KICK_RAMP)
 
 
-def bit_reversed(count):
-    """0..count-1 in bit-reversed order (count a power of two)."""
-    bits = count.bit_length() - 1
-    if count < 1 or 1 << bits != count:
-        raise MeasurementError(f"the kick count must be a power of two, not {count}")
-    return [int(format(index, f"0{bits}b")[::-1], 2) if bits else 0 for index in range(count)]
+def folded(count):
+    """0..count-1 taken from both ends in turn: 0, 1, count-1, 2, count-2 and so on."""
+    if count < 1:
+        raise MeasurementError(f"the kick train needs at least one kick, not {count}")
+    return [0] + [(index + 1) // 2 if index % 2 else count - index // 2 for index in range(1, count)]
 
 
 def kick_times(period, count=KICKS, doubles=DOUBLES, start=KICK_START, spacing=SPACING):
     """Centre times of the single kicks, one at each 1/count of a period, and of the doubled ones."""
     if not (period > 0 and math.isfinite(period)):
         raise MeasurementError(f"the kick train needs a positive period, not {period!r}")
-    singles = [start + (index * spacing + slot / count) * period
-               for index, slot in enumerate(bit_reversed(count))]
-    base = start + count * spacing * period
-    doubles = [base + (index * spacing + index / doubles) * period for index in range(doubles)]
-    return singles, doubles
+    if not 0 <= doubles <= count:
+        raise MeasurementError(f"{doubles} doubled kicks need as many single kicks, not {count}")
+    twins = {count * (index + 1) // doubles - 1 for index in range(doubles)}
+    train = [(slot, scale) for slot in folded(count) for scale in ((1, 2) if slot in twins else (1,))]
+    times = [(start + (place * spacing + slot / count) * period, scale) for place, (slot, scale) in enumerate(train)]
+    return [time for time, scale in times if scale == 1], [time for time, scale in times if scale == 2]
 
 
 def largest_gap(phases):
@@ -86,7 +94,7 @@ def largest_gap(phases):
 def kick_source(singles, doubles, current=KICK_CURRENT, name="ikick", plus="p4", minus="p0"):
     """A current PWL from plus to minus with a trapezoid at each kick (charge into minus)."""
     points = [(0.0, 0.0)]
-    for time, scale in [(t, 1.0) for t in singles] + [(t, 2.0) for t in doubles]:
+    for time, scale in sorted([(t, 1.0) for t in singles] + [(t, 2.0) for t in doubles]):
         half = KICK_FLAT / 2
         points += [(time - half - KICK_RAMP, 0.0), (time - half, scale * current),
                    (time + half, scale * current), (time + half + KICK_RAMP, 0.0)]
@@ -205,8 +213,11 @@ def kick_phases(rising, kicks, period):
 def sensitivity(series, rising, singles, doubles, period, charge):
     """Sensitivity from the edge series of a kicked run; doubles check linearity."""
     kicks = np.concatenate((singles, doubles))
-    shifts = kicked_shifts(series, kicks, period)
-    quiet = rising[(rising > singles[0] - FIRST_WINDOW) & (rising < singles[0])]
+    order = np.argsort(kicks)
+    shifts = np.empty(len(kicks))
+    shifts[order] = kicked_shifts(series, kicks[order], period)
+    first = kicks[order[0]]
+    quiet = rising[(rising > first - FIRST_WINDOW) & (rising < first)]
     if len(quiet) < 3:
         raise MeasurementError("too few edges before the first kick to time the period")
     measured = float(np.mean(np.diff(quiet)))
@@ -277,7 +288,7 @@ def ring_run(condition, band, tune, hz, folder, step="2p"):
     folder.mkdir(parents=True, exist_ok=True)
     period = 1 / hz
     singles, doubles = kick_times(period)
-    stop = doubles[-1] + SPACING * period
+    stop = max(singles + doubles) + SPACING * period
     (folder / "kicks.inc").write_text(kick_source(singles, doubles))
     start = spice.children_cpu_seconds()
     for kick in ring.KICKS:

@@ -46,24 +46,38 @@ def test_kick_source_carries_the_kick_charge():
         charges.append(float(np.sum((i[1:] + i[:-1]) / 2 * np.diff(t))))
     assert charges[:4] == pytest.approx([noise.kick_charge(100e-6)] * 4, rel=1e-6)
     assert charges[4:] == pytest.approx([2 * noise.kick_charge(100e-6)] * 2, rel=1e-6)
+    assert (np.diff(time) >= 0).all()
     assert text.split()[1:3] == ["p4", "p0"]
 
 
 def test_kick_times_step_through_the_cycle():
     singles, doubles = noise.kick_times(PERIOD, count=8, doubles=2, start=1e-9, spacing=4)
     phases = ((np.array(singles) - 1e-9) / PERIOD) % 1
-    assert phases == pytest.approx([0, 4 / 8, 2 / 8, 6 / 8, 1 / 8, 5 / 8, 3 / 8, 7 / 8], abs=1e-9)
+    assert phases == pytest.approx([0, 1 / 8, 7 / 8, 2 / 8, 6 / 8, 3 / 8, 5 / 8, 4 / 8], abs=1e-9)
     assert (np.diff(singles) > 3 * PERIOD).all()
-    assert doubles[0] > singles[-1]
+    assert ((np.array(doubles) - 1e-9) / PERIOD) % 1 == pytest.approx([7 / 8, 3 / 8], abs=1e-9)
+    twins = [max(t for t in singles if t < double) for double in doubles]
+    assert np.array(doubles) - twins == pytest.approx([4 * PERIOD] * 2, rel=1e-9)
+    assert noise.folded(5) == [0, 1, 4, 2, 3]
     with pytest.raises(MeasurementError):
         noise.kick_times(0.0)
     with pytest.raises(MeasurementError):
-        noise.kick_times(PERIOD, count=12)
+        noise.kick_times(PERIOD, count=0)
+    with pytest.raises(MeasurementError):
+        noise.kick_times(PERIOD, count=2, doubles=3)
 
 
-def test_kicks_cover_the_cycle_off_period():
-    singles, _ = noise.kick_times(PERIOD, count=32, start=1e-9)
-    phases = ((np.array(singles) - 1e-9) / (PERIOD * 1.003)) % 1
+def test_kick_train_leaves_settled_edges_between_kicks():
+    singles, doubles = noise.kick_times(PERIOD)
+    kicks = np.sort(np.concatenate((singles, doubles)))
+    assert 20 <= len(kicks) <= 50
+    assert (np.diff(kicks) > (noise.SETTLE_PERIODS + 0.5) * PERIOD).all()
+
+
+@pytest.mark.parametrize("error", [1.003, 0.997])
+def test_kicks_cover_the_cycle_off_period(error):
+    singles, _ = noise.kick_times(PERIOD, start=1e-9)
+    phases = ((np.array(singles) - 1e-9) / (PERIOD * error)) % 1
     assert noise.largest_gap(phases) < noise.COVERAGE
     assert noise.largest_gap([0.1, 0.2, 0.9]) == pytest.approx(0.7)
     assert noise.largest_gap([0.9, 0.1, 0.2]) == pytest.approx(0.7)
@@ -112,11 +126,12 @@ def test_steps_from_garbled_edges_fail():
 
 def steps_of(kicks, scales):
     """Steps of an ISF read at each kick's phase within the cycle that the earlier steps have moved."""
-    steps = []
-    for kick, scale in zip(kicks, scales):
-        phase = ((kick - 2e-9 - sum(steps)) / PERIOD) % 1
-        steps.append(float(isf_shape(phase)) * CHARGE * scale)
-    return np.array(steps)
+    order = np.argsort(kicks)
+    steps = np.zeros(len(kicks))
+    for index in order:
+        phase = ((kicks[index] - 2e-9 - steps.sum()) / PERIOD) % 1
+        steps[index] = float(isf_shape(phase)) * CHARGE * scales[index]
+    return steps
 
 
 def test_sensitivity_of_a_known_isf():
@@ -124,7 +139,7 @@ def test_sensitivity_of_a_known_isf():
     singles, doubles = np.array(singles), np.array(doubles)
     kicks = np.concatenate((singles, doubles))
     steps = steps_of(kicks, [1] * 16 + [2] * 4)
-    series = kicked_series(kicks, steps, start=0.5e-9)
+    series = kicked_series(kicks, steps, start=0.5e-9, stop=kicks.max() + 4 * PERIOD)
     found = noise.sensitivity(series, series[0], singles, doubles, PERIOD, CHARGE)
     assert found.period == pytest.approx(PERIOD, rel=1e-9)
     assert found.s_per_c == pytest.approx(isf_shape(found.phase), abs=5.0)
@@ -138,7 +153,7 @@ def test_sensitivity_flags_a_nonlinear_doubled_kick():
     singles, doubles = np.array(singles), np.array(doubles)
     kicks = np.concatenate((singles, doubles))
     steps = steps_of(kicks, [1] * 16 + [1.5] * 4)
-    series = kicked_series(kicks, steps, start=0.5e-9)
+    series = kicked_series(kicks, steps, start=0.5e-9, stop=kicks.max() + 4 * PERIOD)
     found = noise.sensitivity(series, series[0], singles, doubles, PERIOD, CHARGE)
     assert found.linearity > noise.LINEARITY
 
