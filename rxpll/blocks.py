@@ -166,7 +166,7 @@ def held_rows(corner, record, rows, temps, folder, pool):
         place = Path(folder) / f"held{temp:+.0f}"
         runs[temp] = (pool.submit(fit.pump_dc, condition, place / "dc"),
                       [pool.submit(fit.sweep, condition, band, fit.HELD_TUNES, place / f"band{band:02d}",
-                                   record_hz(record, band), fit.HELD_START) for band in bands])
+                                   record_hz(record, band)) for band in bands])
     held = {}
     for temp, (dc, sweeps) in runs.items():
         curves = {band: quadratic_curve(job.result().items()) for band, job in zip(bands, sweeps)}

@@ -31,12 +31,16 @@ STEP = "2p"
 # Tune steps
 # -----------------------------------------------------------------------------
 # One run holds up to six tune levels. The first is timed from one period
-# after the ring's start (0.6 ns, as in the ring bench), because the slowest
-# bands at ss are still 2% off then, and each later one after the tune step
-# has settled; a step of 0.1 V settles to 0.1% within 0.25 ns behind the
-# filter resistor and the V-to-I input.
+# after the ring bench's later start (2.5 ns), and each later one after the
+# tune step has settled; a step of 0.1 V settles to 0.1% within 0.25 ns
+# behind the filter resistor and the V-to-I input. From the ring's kick ph0
+# drifts for a few nanoseconds while the phase buffer's self-bias settles,
+# and more at 125 C. Timed from 0.6 ns, within the spread gate, the first
+# two levels of band 1 at ss read 0.74% and 1.06% fast, which put its Kvco
+# near -0.04 V 13% low, and band 19 at ff and 125 C read 1.8% fast. From
+# 2.5 ns the first level reads within 0.07% of a settled run.
 
-START = 0.6e-9
+START = ring.SETTLED_START
 SETTLE = 0.25e-9
 PERIODS = 3
 SLOTS = 6
@@ -44,12 +48,6 @@ PROBE_BANDS = (0, 15, 31)
 SLOW_MARGIN = 1.3
 EDGE_TUNES = (-0.2, 0.0, 0.2)
 HELD_TUNES = (-0.1, 0.0, 0.1)
-
-# A held band's first level is timed from the ring bench's later start,
-# because in the short window ph0 still drifts from the kick within the
-# spread gate. At ff and 125 C band 19 read 1.8% fast at -0.1 V there, which
-# put its held Kvco 13% low, and 0.07% fast from 2.5 ns.
-HELD_START = ring.SETTLED_START
 
 # A band that a search keeps is measured at fixed tunes, not at the presets,
 # so that its runs need not wait for the pump's DC run. The presets (about

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from rxpll import blocks, loop, plant
+from rxpll import blocks, loop, plant, ring
 from rxpll.ring import MeasurementError
 
 FILTER = {"r_ohm": 9e3, "c1_f": 8.5e-12, "c2_f": 0.35e-12}
@@ -195,8 +195,7 @@ def test_held_rows_at_both_ends_with_a_failed_calibration_kept(monkeypatch, tmp_
     from rxpll import fit
 
     # hot runs 2% slow, cold 2% fast; 2 GHz/V about each band's mid-scale
-    def sweep(condition, band, tunes, folder, hz=None, start=None):
-        assert start == fit.HELD_START
+    def sweep(condition, band, tunes, folder, hz=None):
         scale = 0.98 if condition.temp > 0 else 1.02
         return {tune: scale * (3.25e9 + 0.25e9 * band) * (1 + 0.5 * tune) for tune in tunes}
 
@@ -226,10 +225,10 @@ def parabola(tune):
 
 
 def kick_sweep(offset=0.0, drift=0.018):
-    """Held sweeps of band 16 from a parabola, the first level reading fast if it is timed from the short start."""
-    def sweep(condition, band, tunes, folder, hz=None, start=None):
+    """Held sweeps of band 16 from a parabola, the first level reading fast if it is timed before the ring bench's later start."""
+    def sweep(condition, band, tunes, folder, hz=None, start=blocks.fit.START):
         found = {tune: parabola(tune) + offset for tune in tunes}
-        if start is None or start < blocks.fit.HELD_START:
+        if start < ring.SETTLED_START:
             found[tunes[0]] *= 1 + drift
         return found
     return sweep
