@@ -4,7 +4,7 @@ divider_buffer: divider on ph0 of one phase buffer, driven as the ring drives it
 * =============================================================================
 * freq, swing, vcm_ring, edge, rsource, hold, step and tstop come from
 * rxpll/divider.py.
-.param step=2p
+.param step=3p
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -83,6 +83,11 @@ aone4    one3  half   NULL  NULL  one4  one4_b  flop
 aone5    one4  half   NULL  NULL  one5  one5_b  flop
 aone6    one5  half   NULL  NULL  one6  one6_b  flop
 
+* The run stops at the second step to N = 14, which closes the judged period
+* of N = 13, because nothing after it is judged.
+astepped run        one1  NULL  NULL  stepped  stepped_b  flop
+afinish  stepped    one1  NULL  NULL  finish   finish_b   flop
+
 * N = 13 + state: bit 0 in 13, 15, 17, 19; bit 1 in 14, 15, 18, 19;
 * bits 2 and 3 in 13 to 15; bit 4 in 16 to 19
 abit0    [one0 one2 one4 one6]  code0  gate
@@ -93,6 +98,7 @@ abit4    [one3 one4 one5 one6]  code4  gate
 
 .model level dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
 alevel   [code0 code1 code2 code3 code4]  [level0 level1 level2 level3 level4]  level
+aend     [finish]  [finish_level]  level
 rmod0    level0  drive0  1k
 rmod1    level1  drive1  1k
 rmod2    level2  drive2  1k
@@ -139,9 +145,16 @@ Cwire_mod4     mod4     0 {0.15f*wire_scale}
 .tran {step} {tstop} 0 {step}
 
 .control
+* Only the written nodes are kept, because all of them take a few hundred MB
+* at the slowest setting.
+save v(ph0) v(div_out) v(mod0) v(mod1) v(mod2) v(mod3) v(mod4) v(xbuffer.a_p) v(xbuffer.a_n) v(finish_level)
+* ngspice logs this stop as too many iterations without convergence.
+stop when v(finish_level) > 0.3
 run
 wrdata waves.txt v(ph0) v(div_out) v(mod0) v(mod1) v(mod2) v(mod3) v(mod4) v(xbuffer.a_p) v(xbuffer.a_n)
 let last_time = time[length(time)-1]
 print last_time
+let finished = vecmax(v(finish_level)) gt 0.3
+print finished
 .endc
 .end

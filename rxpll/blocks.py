@@ -190,18 +190,19 @@ def held_rows(corner, record, rows, temps, folder, pool):
 
 
 def divider_part(corner, band, tune, drive, folder):
-    """(band, tune, drive, miscounts, judged pairs) of the divider through a phase buffer at one ring setting."""
-    found, judged = divider.buffer_counts(corner, Path(folder) / f"band{band:02d}_tune{tune:+.1f}", drive)
-    return band, tune, drive, found, judged
+    """(band, tune, drive, miscounts, judged pairs, step cap) of the divider through a phase buffer at one ring setting."""
+    found, judged, step = divider.buffer_counts(corner, Path(folder) / f"band{band:02d}_tune{tune:+.1f}", drive)
+    return band, tune, drive, found, judged, step
 
 
 def divider_counts(parts):
     """Wrong counts over the slowest and fastest ring settings, from finished runs."""
     wrong = 0
-    for band, tune, drive, found, judged in parts:
+    for band, tune, drive, found, judged, step in parts:
         print(f"# divider on band {band} at {tune:+.1f} V ({drive['ring_ghz']:.3f} GHz, "
               f"{drive['ring_swing_v']:.3f} V at {drive['ring_vcm_v']:.3f} V, edge {drive['ring_edge_ps']:.0f} ps, "
-              f"{drive['source_ohm']:.0f} Ohm): " + " ".join(f"{count}/{code}" for count, code in judged))
+              f"{drive['source_ohm']:.0f} Ohm, {step * 1e12:g} ps step): "
+              + " ".join(f"{count}/{code}" for count, code in judged))
         wrong += found
     return wrong
 

@@ -163,13 +163,17 @@ def max_frequency(corner, folder, start, code=SEARCH_CODE):
 # 1 a period later), so each code is judged on its second period, the first
 # whose code is the same as the period before. Only periods that start after
 # HOLD are judged, and a run whose buffer self-bias still moves at HOLD fails.
-# A 3 ps step cap took 35% off the slowest setting at tt and moved div_out by
-# 0.35 ps at most, but stopped with a time step too small at 0.55 ns at ff's
-# slowest setting, so the runs keep 2 ps.
+# The runs take a 3 ps step cap. Against 2 ps it judged the same pairs at
+# every corner and setting, moved div_out by 1.1 ps at most and took 26% to
+# 32% of the time points off. At ff's slowest setting ngspice stops with a
+# time step too small 0.4 ns into the run, so a run that stops so goes again
+# at 2 ps. A 4 ps cap stopped at three of the six settings and failed the
+# self-bias check at tt's fastest.
 
 BUFFER_BENCH     = spice.ROOT / "benches" / "divider_buffer.sp"
 HOLD             = buffer.SETTLE_LIMIT
-BUFFER_STEP      = "2p"
+BUFFER_STEP      = 3e-12
+FALLBACK_STEP    = 2e-12
 LEVEL_BITS       = 5
 PERIODS_PER_CODE = 2
 SETTINGS = (
@@ -233,11 +237,34 @@ def buffer_judgement(table, level, hz, hold=HOLD):
     return held_code_miscounts(clock_edges, output_edges, codes)
 
 
+def step_stop(error, step):
+    """Whether a run at step ended on ngspice's time step floor and can go again at FALLBACK_STEP."""
+    return "Timestep too small" in str(error) and step > FALLBACK_STEP
+
+
+def buffer_run(corner, folder, params, hz, hold):
+    """buffer_judgement of one run of the bench with params.
+
+    The bench stops itself once the judged period of N = 13 has closed, so a
+    run may end before tstop only with the register's finish flag set.
+    """
+    stop = params["tstop"]
+    values = spice.run(corner, BUFFER_BENCH.read_text(), folder, params=params)
+    if "last_time" not in values or "finished" not in values:
+        raise spice.SimulationError(f"{folder}: the bench printed no last_time or finished")
+    if values["last_time"] < stop * 0.999 and values["finished"] != 1:
+        raise spice.SimulationError(f"{folder}: the transient stopped before {stop:g} s")
+    time, *columns = spice.read_table(folder / "waves.txt", 2 + LEVEL_BITS + 2)
+    kept = spice.new_times(time)
+    return buffer_judgement([time[kept]] + [column[kept] for column in columns], corner.vdd / 2, hz, hold)
+
+
 def buffer_counts(corner, folder, drive, hold=HOLD, step=BUFFER_STEP):
-    """(miscounts, judged (count, code) pairs) of the divider behind one phase buffer.
+    """(miscounts, judged (count, code) pairs, step cap) of the divider behind one phase buffer.
 
     drive is the ring's drive at one setting, as rxpll.buffer.ring_figures
-    gives it.
+    gives it. A run that stops on the time step floor goes again at
+    FALLBACK_STEP, and the cap returned is the one of the run judged.
     """
     for name in ("ring_ghz", "ring_swing_v", "ring_vcm_v", "ring_edge_ps", "source_ohm"):
         value = drive.get(name)
@@ -246,14 +273,16 @@ def buffer_counts(corner, folder, drive, hold=HOLD, step=BUFFER_STEP):
     hz = drive["ring_ghz"] * 1e9
     if drive["ring_edge_ps"] * 1e-12 >= 0.5 / hz:
         raise ValueError("the drive's edge is longer than half a period")
-    stop = buffer_run_length(hz, hold)
     params = dict(freq=hz, swing=drive["ring_swing_v"], vcm_ring=drive["ring_vcm_v"],
-                  edge=drive["ring_edge_ps"] * 1e-12, rsource=drive["source_ohm"], hold=hold, step=step, tstop=stop)
+                  edge=drive["ring_edge_ps"] * 1e-12, rsource=drive["source_ohm"], hold=hold,
+                  tstop=buffer_run_length(hz, hold))
     folder = Path(folder)
-    spice.run(corner, BUFFER_BENCH.read_text(), folder, params=params, stop=stop)
-    time, *columns = spice.read_table(folder / "waves.txt", 2 + LEVEL_BITS + 2)
-    kept = spice.new_times(time)
-    return buffer_judgement([time[kept]] + [column[kept] for column in columns], corner.vdd / 2, hz, hold)
+    try:
+        return (*buffer_run(corner, folder, dict(params, step=step), hz, hold), step)
+    except spice.SimulationError as error:
+        if not step_stop(error, step):
+            raise
+    return (*buffer_run(corner, folder, dict(params, step=FALLBACK_STEP), hz, hold), FALLBACK_STEP)
 
 
 # -----------------------------------------------------------------------------

@@ -225,10 +225,11 @@ DRIVE = {"ring_ghz": 2.18, "ring_swing_v": 0.578, "ring_vcm_v": 0.527, "ring_edg
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_divider_counts_add_both_settings_in_either_order(order, capsys):
-    parts = [(31, -0.2, DRIVE, 0, [(14, 14), (13, 13)]), (0, 0.2, DRIVE, 2, [(15, 14), (12, 13)])]
+    parts = [(31, -0.2, DRIVE, 0, [(14, 14), (13, 13)], 2e-12), (0, 0.2, DRIVE, 2, [(15, 14), (12, 13)], 3e-12)]
     assert blocks.divider_counts(parts[::order]) == 2
     printed = capsys.readouterr().out
     assert "band 31 at -0.2 V (2.180 GHz" in printed and "15/14 12/13" in printed
+    assert "415 Ohm, 2 ps step): 14/14" in printed and "415 Ohm, 3 ps step): 15/14" in printed
 
 
 def test_divider_part_passes_the_drive_of_its_setting(monkeypatch, tmp_path):
@@ -236,8 +237,8 @@ def test_divider_part_passes_the_drive_of_its_setting(monkeypatch, tmp_path):
 
     def buffer_counts(corner, folder, drive):
         calls.append((folder, drive))
-        return 1, [(15, 14)]
+        return 1, [(15, 14)], 2e-12
 
     monkeypatch.setattr(blocks.divider, "buffer_counts", buffer_counts)
-    assert blocks.divider_part(None, 31, -0.2, DRIVE, tmp_path) == (31, -0.2, DRIVE, 1, [(15, 14)])
+    assert blocks.divider_part(None, 31, -0.2, DRIVE, tmp_path) == (31, -0.2, DRIVE, 1, [(15, 14)], 2e-12)
     assert calls == [(tmp_path / "band31_tune-0.2", DRIVE)]

@@ -408,31 +408,106 @@ def test_settings_are_the_ring_extremes_that_the_probes_run():
 DRIVE = {"ring_ghz": 4.0, "ring_swing_v": 0.57, "ring_vcm_v": 0.53, "ring_edge_ps": 60.0, "source_ohm": 410.0}
 
 
-def test_buffer_counts_pass_the_drive_and_read_the_bench(monkeypatch, tmp_path):
-    from rxpll import spice
+class Corner:
+    vdd = VDD
 
-    class Corner:
-        vdd = VDD
+
+def bench_runs(monkeypatch, outcome):
+    """spice.run replaced by outcome(params), which raises or returns the printed values; the params of each run."""
+    from rxpll import spice
 
     table = register_table()
     runs = []
 
-    def run(corner, body, folder, params=None, stop=None):
+    def run(corner, body, folder, params=None):
         runs.append(params)
+        values = outcome(params)
         # wrdata writes a time column before each vector
         columns = [column for signal in table[1:] for column in (table[0], signal)]
         np.savetxt(folder / "waves.txt", np.column_stack(columns))
-        return {}
+        return values
 
     monkeypatch.setattr(spice, "run", run)
-    (tmp_path / "run").mkdir()
-    wrong, judged = divider.buffer_counts(Corner(), tmp_path / "run", DRIVE, hold=HOLD)
+    return runs
+
+
+def full_run(params):
+    return {"last_time": params["tstop"], "finished": 0.0}
+
+
+def stops_at(step, message):
+    def outcome(params):
+        from rxpll import spice
+        if params["step"] == step:
+            raise spice.SimulationError(f"run: ngspice failed: {message}")
+        return full_run(params)
+    return outcome
+
+
+def test_buffer_counts_pass_the_drive_and_read_the_bench(monkeypatch, tmp_path):
+    runs = bench_runs(monkeypatch, full_run)
+    wrong, judged, step = divider.buffer_counts(Corner(), tmp_path, DRIVE, hold=HOLD)
     assert wrong == 0 and len(judged) == 7
+    assert step == divider.BUFFER_STEP == 3e-12
     params = runs[0]
     assert params["freq"] == pytest.approx(4e9)
     assert params["edge"] == pytest.approx(60e-12)
     assert (params["swing"], params["vcm_ring"], params["rsource"], params["hold"]) == (0.57, 0.53, 410.0, HOLD)
     assert params["tstop"] == pytest.approx(divider.buffer_run_length(4e9, HOLD))
+    assert params["step"] == 3e-12
+
+
+def test_buffer_counts_go_again_at_2_ps_when_the_time_step_gets_too_small(monkeypatch, tmp_path):
+    message = "doAnalyses: TRAN:  Timestep too small; time = 3.84999e-10, timestep = 3.75e-24: cause unrecorded."
+    runs = bench_runs(monkeypatch, stops_at(3e-12, message))
+    wrong, judged, step = divider.buffer_counts(Corner(), tmp_path, DRIVE, hold=HOLD)
+    assert [params["step"] for params in runs] == [3e-12, 2e-12]
+    assert step == divider.FALLBACK_STEP == 2e-12
+    assert wrong == 0 and len(judged) == 7
+
+
+def test_buffer_counts_other_errors_are_not_retried(monkeypatch, tmp_path):
+    from rxpll import spice
+    runs = bench_runs(monkeypatch, stops_at(3e-12, "Error: singular matrix"))
+    with pytest.raises(spice.SimulationError, match="singular"):
+        divider.buffer_counts(Corner(), tmp_path, DRIVE, hold=HOLD)
+    assert len(runs) == 1
+
+
+def test_buffer_counts_a_moving_self_bias_is_not_retried(monkeypatch, tmp_path):
+    runs = bench_runs(monkeypatch, full_run)
+    with pytest.raises(ValueError, match="self-bias"):
+        divider.buffer_counts(Corner(), tmp_path, DRIVE, hold=0.1e-9)
+    assert len(runs) == 1
+
+
+def test_buffer_counts_a_stop_at_2_ps_is_not_retried(monkeypatch, tmp_path):
+    from rxpll import spice
+    runs = bench_runs(monkeypatch, stops_at(2e-12, "Timestep too small"))
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
+        divider.buffer_counts(Corner(), tmp_path, DRIVE, hold=HOLD, step=2e-12)
+    assert len(runs) == 1
+
+
+@pytest.mark.parametrize("step, retried", [(3e-12, True), (4e-12, True), (2e-12, False), (1e-12, False)])
+def test_step_stop_only_above_the_fallback_cap(step, retried):
+    from rxpll import spice
+    error = spice.SimulationError("run: ngspice failed: doAnalyses: TRAN:  Timestep too small; time = 5e-10")
+    assert divider.step_stop(error, step) is retried
+    assert divider.step_stop(spice.SimulationError("run: ngspice failed: exit 1"), step) is False
+
+
+def test_buffer_counts_a_run_that_ends_early_must_have_finished(monkeypatch, tmp_path):
+    from rxpll import spice
+    bench_runs(monkeypatch, lambda params: {"last_time": params["tstop"] / 2, "finished": 1.0})
+    wrong, judged, _ = divider.buffer_counts(Corner(), tmp_path, DRIVE, hold=HOLD)
+    assert wrong == 0 and len(judged) == 7
+    bench_runs(monkeypatch, lambda params: {"last_time": params["tstop"] / 2, "finished": 0.0})
+    with pytest.raises(spice.SimulationError, match="stopped before"):
+        divider.buffer_counts(Corner(), tmp_path, DRIVE, hold=HOLD)
+    bench_runs(monkeypatch, lambda params: {"last_time": params["tstop"]})
+    with pytest.raises(spice.SimulationError, match="finished"):
+        divider.buffer_counts(Corner(), tmp_path, DRIVE, hold=HOLD)
 
 
 @pytest.mark.parametrize("name, value", [("ring_ghz", None), ("ring_swing_v", -0.5), ("source_ohm", np.nan),
