@@ -139,9 +139,12 @@ Cwire_mod4     mod4     0 {0.15f*wire_scale}
 * Run
 * -----------------------------------------------------------------------------
 .options method=trap
-* The register's XSPICE flops would cut trtol to 1 for the whole deck, and
-* the counts need no more than the ring bench's default of 7.
-.options xtrtol=7
+* The register's XSPICE flops set trtol to 1 for the whole deck. At 7, as
+* in the ring bench, ngspice accepted one-sample spikes of up to 0.17 V on
+* the buffer's coupled inputs at the corners of the source's waveform, which
+* the self-bias check read as up to 1.68 mV of movement after the hold
+* against its 2 mV, and the 3 ps run stopped at ff's slowest setting.
+.options xtrtol=1
 .tran {step} {tstop} 0 {step}
 
 .control

@@ -165,10 +165,10 @@ def max_frequency(corner, folder, start, code=SEARCH_CODE):
 # HOLD are judged, and a run whose buffer self-bias still moves at HOLD fails.
 # The runs take a 3 ps step cap. Against 2 ps it judged the same pairs at
 # every corner and setting, moved div_out by 1.1 ps at most and took 26% to
-# 32% of the time points off. At ff's slowest setting ngspice stops with a
-# time step too small 0.4 ns into the run, so a run that stops so goes again
-# at 2 ps. A 4 ps cap stopped at three of the six settings and failed the
-# self-bias check at tt's fastest.
+# 32% of the time points off. A run that stops with a time step too small
+# goes again at 2 ps; before the deck's xtrtol went to 1 that happened 0.4 ns
+# into ff's slowest setting. A 4 ps cap stopped at three of the six settings
+# and failed the self-bias check at tt's fastest.
 
 BUFFER_BENCH     = spice.ROOT / "benches" / "divider_buffer.sp"
 HOLD             = buffer.SETTLE_LIMIT
