@@ -12,8 +12,8 @@
 * sinks do. No input pair keeps its sinks saturated with a gate 0.13 V from a
 * rail (ss), so near the bottom of the control range they leave saturation
 * and move only the split.
-Nbias       ib_tune    ib_tune    vss  vss  nmos_lvt  nfin=4   l=40n  $ 10 uA from the bias
-Ncopy       reference  ib_tune    vss  vss  nmos_lvt  nfin=4   l=40n  $ 1:1, 10 uA into the pmos reference
+Nbias       ib_tune    ib_tune    vss  vss  nmos_lvt  nfin=16  l=40n  $ 10 uA from the bias at 0.6 uA a fin, the sinks' density
+Ncopy       reference  ib_tune    vss  vss  nmos_lvt  nfin=16  l=40n  $ 1:1, 10 uA into the pmos reference
 Nreference  reference  reference  vdd  vdd  pmos_lvt  nfin=4   l=40n  $ 2.5 uA a fin, the density of the output sources
 Nsource_p   itune_p    reference  vdd  vdd  pmos_lvt  nfin=14  l=40n  $ 3.5:1, I0 = 35 uA, the ring's mid-tune current
 Nsource_n   itune_n    reference  vdd  vdd  pmos_lvt  nfin=14  l=40n  $ matches Nsource_p
@@ -21,11 +21,19 @@ Nsource_n   itune_n    reference  vdd  vdd  pmos_lvt  nfin=14  l=40n  $ matches 
 * -----------------------------------------------------------------------------
 * Degenerated pair
 * -----------------------------------------------------------------------------
-Nsink_p   source_p  ib_tune  vss       vss  nmos_lvt  nfin=8   l=40n  $ twice the diode, 20 uA a side
-Nsink_n   source_n  ib_tune  vss       vss  nmos_lvt  nfin=8   l=40n  $ matches Nsink_p
-Ninput_p  drain_p   ctrl_p   source_p  vss  nmos_lvt  nfin=64  l=40n  $ 0.3 uA a fin keeps Vgs low for the sinks
-Ninput_n  drain_n   ctrl_n   source_n  vss  nmos_lvt  nfin=64  l=40n  $ matches Ninput_p
-Rdegen  source_p  source_n  {20k*res_scale}  $ half the current steers at 0.2 V differential, tt
+* Most of the degeneration is two nmos in triode with their gates on vdd,
+* whose resistance rises with temperature. The pair's gain over I0 then falls
+* by 13 to 20% from -40 to 125 C at every process, against the ring's own
+* rise of about 23%, so the crossover holds when the trim is frozen. The sinks
+* must stay saturated at mid-scale, because at ss -40 C their triode
+* conductance shunted the degeneration and made that slope depend on process.
+Nsink_p   source_p     ib_tune  vss          vss  nmos_lvt   nfin=32  l=40n  $ twice the diode, 20 uA a side at low density
+Nsink_n   source_n     ib_tune  vss          vss  nmos_lvt   nfin=32  l=40n  $ matches Nsink_p
+Ninput_p  drain_p      ctrl_p   source_p     vss  nmos_slvt  nfin=64  l=40n  $ 0.3 uA a fin and slvt keep Vgs low for the sinks
+Ninput_n  drain_n      ctrl_n   source_n     vss  nmos_slvt  nfin=64  l=40n  $ matches Ninput_p
+Rdegen    source_p     degen_a  {4k*res_scale}                               $ 12.6 kOhm in all at tt 25 C with the two devices
+Ndegen_a  degen_a      vdd      degen_b      vss  nmos_lvt   nfin=2   l=40n  $ triode, 4.3 kOhm at tt 25 C, 3.6 to 5.7 kOhm over -40..125 C
+Ndegen_b  degen_b      vdd      source_n     vss  nmos_lvt   nfin=2   l=40n  $ matches Ndegen_a, in series so each takes half the swing
 
 * -----------------------------------------------------------------------------
 * Difference mirrors
@@ -48,6 +56,8 @@ Nsubtract_n  itune_p   cross_n   vss  vss  nmos_lvt  nfin=8  l=40n  $ matches Ns
 Cwire_reference  reference  vss  {0.15f*wire_scale}
 Cwire_source_p   source_p   vss  {0.15f*wire_scale}
 Cwire_source_n   source_n   vss  {0.15f*wire_scale}
+Cwire_degen_a    degen_a    vss  {0.15f*wire_scale}
+Cwire_degen_b    degen_b    vss  {0.15f*wire_scale}
 Cwire_drain_p    drain_p    vss  {0.15f*wire_scale}
 Cwire_drain_n    drain_n    vss  {0.15f*wire_scale}
 Cwire_cross_p    cross_p    vss  {0.15f*wire_scale}
