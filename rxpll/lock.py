@@ -42,16 +42,11 @@ SHORT_FREE_RUN = 34e-9
 SHORT_TAIL = 0.5e-9
 SHORT_CAP = 2e-12
 SHORT_STEP = 2.5e-12
+RESTART_SETTLE = 0.3e-9
 DRIFT_START = 12e-9
 # At ss and -40 C the core ran 8 MHz (3.4 mV of tune) off the ring bench's
 # settled lock point.  A Kvco 3% off leaves 0.15 mV of a 5 mV correction.
 CORRECTION_LIMIT = 5e-3
-
-# Stretching the free run's divider edges by the corrected frequency placed
-# the release 0.3 ps off its aim after a 1.2 mV correction at tt, but 4.2 ps
-# off after 3.4 mV at ss and -40 C.  Past REPLACE_LIMIT the core runs free
-# again at the corrected tune, and the release is placed on that run.
-REPLACE_LIMIT = 2e-3
 POWER_CYCLES = 4
 SIGN_THRESHOLD = 2e-12
 
@@ -529,8 +524,9 @@ def whole_main(args):
 # transistors and puts a phase integrator, fitted to the ring bench, in place
 # of the ring and divider.  The ten-cycle run is the whole deck, started in
 # lock: a free run of the core at the ring bench's lock tune corrects the
-# tune, and the run at the corrected tune repeats that free run and is
-# released with the reference edge on a divider edge.
+# tune, and the ten-cycle run starts from the free run's own state a little
+# before one of its divider edges, at the corrected tune, and is released
+# with the reference edge on that divider edge.
 #
 # The ten-cycle run and its free run take the same cap, because a frequency
 # found at one cap is 177 to 530 ppm off at another.  It is the transistor
@@ -614,9 +610,26 @@ def settle_figures(wave, nodes, vdd, tune):
 # a time constant of 12 ns at tt and a slower tail at ss, while the ring's
 # tail bias (then 2 pF on the diode, now 10 pF behind 200 kOhm) followed the
 # oscillation.  After a 23 ns free run the core still had 460 ppm to fall at
-# tt.  The tune is
-# therefore set for the mean frequency over the ten cycles, from the free
-# run's last 4 ns and the drift fitted from 12 ns on.
+# tt.  The tune is therefore set for the mean frequency over the ten cycles,
+# from the free run's last 4 ns and the drift fitted from 12 ns on.
+#
+# The ten-cycle run starts from the free run's own state, taken half a
+# reference period plus RESTART_SETTLE before the divider edge that it is
+# released on, so it repeats none of the free run's settling.  The half
+# period is the filter record that control_changes reads before the first
+# reference edge.  Every node of the core and the lane loads starts at its
+# voltage there, by .ic without uic, so BSIM-CMG's internal nodes come from
+# the operating point.  The PFD, held in reset, and the reference and enable
+# drivers start from the operating point too, because the reference source
+# runs on its own phase.  The control pair and C1 move by the tune
+# correction, and the sources' time base starts at the state's time.
+# Restarted at tt without a correction, the core's ph0 edges stayed within
+# 0.09 ps of the free run's over the next 4 ns.  With the correction, the
+# release edge came -0.05 to 0.13 ps from the free run's edge stretched from
+# the restart at ss, tt and ff (692 to 1489 ppm), and 0.26 ps late at ss,
+# 0.665 V and -40 C with slow passives (1712 ppm), which is 7% of the
+# stretch.  The correction takes the ring bench's Kvco, so this error grows
+# with the correction, to about 0.5 ps at CORRECTION_LIMIT.
 #
 # In lock the pump's own offset holds the divider edge late (about 1 ps at
 # tt and 2 ps at ss), so a run released on the edge never reached the 2 ps
@@ -628,25 +641,106 @@ def settle_figures(wave, nodes, vdd, tune):
 # distance, with the offset from the PFD bench at the lock tune, and the
 # reference edge comes SHORT_STEP plus that offset ahead of the divider edge.
 # SHORT_STEP is the least step that the 2 ps threshold judges with room for
-# the placement (the first error lands within 0.15 ps of its aim).  At
+# the placement (the first error lands within 0.3 ps of its aim).  At
 # 3 ps the run at ff, 125 C and 0.665 V swung 4.2 ps peak to peak, because
 # the ten cycles settle about 1 ps below the PFD bench's offset.
+
+STOP_LINE = ".param tstop={release+cycles*tref}\n"
+RUN_LINE = "\nrun\n"
+TRAN_LINE = "\n.tran {tmax} {tstop} 0 {tmax}\n"
+START_CARDS = re.compile(r"(?m)^\.(?:ic|nodeset)\b.*\n(?:\+.*\n)*")
+STATE_FILE = "state.raw"
+
+# The control pair and C1 of each side move by half the tune step
+CONTROL_NODES = {"v(xcore.ctrl_p)": 0.5, "v(xcore.ctrl_n)": -0.5,
+                 "v(xcore.xfilter.zero_p)": 0.5, "v(xcore.xfilter.zero_n)": -0.5}
+
+
+def free_run_text():
+    """The lock deck as the core's free run, which keeps every node's record in STATE_FILE."""
+    text = BENCH.read_text()
+    for line in (STOP_LINE, RUN_LINE):
+        if text.count(line) != 1:
+            raise spice.SimulationError(f"the lock deck no longer holds: {line.strip()}")
+    text = text.replace(STOP_LINE, f".param tstop={SHORT_FREE_RUN}\n")
+    return text.replace(RUN_LINE, f"\nsave all\nrun\nwrite {STATE_FILE}\n")
+
 
 def core_free_run(corner, band, tune, cm, cap, name="core_free"):
     folder = run_folder(name)
     params = dict(band=band, tune=tune, ctrl_cm=cm, ref_delay=0, release=1, cycles=0, tmax=cap)
-    body = BENCH.read_text().replace(".param tstop={release+cycles*tref}", f".param tstop={SHORT_FREE_RUN}")
-    spice.run(corner, body, folder, params, stop=SHORT_FREE_RUN)
+    spice.run(corner, free_run_text(), folder, params, stop=SHORT_FREE_RUN)
     return waveforms(folder / "lock.dat")
 
 
-def place_release(wave, vdd, stretch=1.0):
+def carried(name):
+    """Whether a node's voltage in the free run's state starts the ten-cycle run.
+
+    The PFD, held in reset, and the reference and enable drivers start from
+    the operating point with the ten-cycle run's own sources, and so do the
+    sources' own nodes and BSIM-CMG's internal nodes.
+    """
+    match = re.fullmatch(r"v\((.+)\)", name)
+    if not match or "#" in name:
+        return False
+    node = match.group(1)
+    if node.startswith("xcore.xpfd."):
+        return False
+    return node.startswith(("xcore.", "xlane")) or re.fullmatch(r"ph[0-7]|div_out", node) is not None
+
+
+def restart_lines(volts, step):
+    """.ic lines that start a run at the free run's node voltages, with the tune moved by step (V)."""
+    needed = [*CONTROL_NODES, "v(xcore.p0)", "v(ph0)", "v(div_out)"]
+    missing = [name for name in needed if name not in volts]
+    if missing:
+        raise spice.SimulationError(f"the free run's state has no {', '.join(missing)}")
+    if not np.isfinite(step):
+        raise spice.SimulationError("the tune step is not a number")
+    lines = []
+    for name, value in sorted(volts.items()):
+        if not carried(name):
+            continue
+        if not np.isfinite(value):
+            raise spice.SimulationError(f"the free run's state holds {value} at {name}")
+        lines.append(f".ic {name}={value + CONTROL_NODES.get(name, 0.0) * step:.9e}")
+    return lines
+
+
+def restart_text(volts, step):
+    """The lock deck started from the free run's state in place of its lock-point start."""
+    text = BENCH.read_text()
+    if text.count(TRAN_LINE) != 1:
+        raise spice.SimulationError(f"the lock deck no longer holds: {TRAN_LINE.strip()}")
+    text, count = START_CARDS.subn("", text)
+    if count == 0:
+        raise spice.SimulationError("the lock deck no longer sets its start with .ic or .nodeset")
+    return text.replace(TRAN_LINE, "\n" + "\n".join(restart_lines(volts, step)) + TRAN_LINE)
+
+
+def restart_sources(ref_delay, release, at):
+    """(reference delay, release) in the time of a run that starts at the free run's time at (s)."""
+    if not (np.isfinite(at) and at >= 0):
+        raise spice.SimulationError(f"the restart time {at!r} is not a time of the free run")
+    if not release - at >= RESTART_SETTLE:
+        raise spice.SimulationError(f"the release at {release * 1e9:.4f} ns comes less than "
+                                    f"{RESTART_SETTLE * 1e9:g} ns after the restart at {at * 1e9:.4f} ns")
+    return (ref_delay - at) % TREF, release - at
+
+
+def restart_goal(release):
+    """Free run time (s) to restart at, so the filter record covers half a period before the first reference edge."""
+    return release + RELEASE_AHEAD - TREF / 2 - RESTART_SETTLE
+
+
+def place_release(wave, vdd, stretch=1.0, origin=0.0):
     """(release, reference delay) that put a reference edge SHORT_STEP ahead of the free run's last divider edge.
 
-    The divider's edge times are stretched by the frequency ratio of a tune
-    correction, as the run at the corrected tune will have them.
+    The divider's edge times after origin are stretched by the frequency
+    ratio of a tune correction made at origin, as the run at the corrected
+    tune will have them.
     """
-    fb = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise") * stretch
+    fb = origin + (measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise") - origin) * stretch
     fb = fb[(fb > RELEASE_AHEAD + 0.2e-9) & (fb < wave["time"][-1] - 0.2e-9)]
     if len(fb) < 1:
         raise spice.SimulationError("the divider gave no edge to release on in the free run")
@@ -697,21 +791,30 @@ def ten_cycle_start(corner, band, ring_tune, kvco, cm, cap):
     """Free run of the core and what it gives the ten-cycle run.
 
     The result holds the corrected tune, the error that it takes out, the
-    drift left at release, the release and reference delay, and the cap.
+    drift left at release, the release and reference delay, the cap, and the
+    free run's time, node voltages and later ph0 edges (stretched) where the
+    ten-cycle run starts.
     """
-    wave = core_free_run(corner, band, ring_tune, cm, cap)
-    release, _ = place_release(wave, corner.vdd)
-    error, drift, tau = window_error(wave, corner.vdd, release)
-    if abs(error / kvco) > CORRECTION_LIMIT:
-        raise spice.SimulationError(f"the free-running core is {error / 1e6:.2f} MHz off at the ring bench's tune, "
-                                    f"too far for one correction")
+    raw = run_folder("core_free") / STATE_FILE
+    try:
+        wave = core_free_run(corner, band, ring_tune, cm, cap, "core_free")
+        release, _ = place_release(wave, corner.vdd)
+        error, drift, tau = window_error(wave, corner.vdd, release)
+        if abs(error / kvco) > CORRECTION_LIMIT:
+            raise spice.SimulationError(f"the free-running core is {error / 1e6:.2f} MHz off at the ring bench's "
+                                        f"tune, too far for one correction")
+        at, state = spice.read_point(raw, restart_goal(release))
+    finally:
+        raw.unlink(missing_ok=True)
+
+    # edges from the restart on, as the corrected tune will have them
+    stretch = 1 + error / (N * FREF)
+    release, ref_delay = place_release(wave, corner.vdd, stretch, at)
+    ph0 = measure.crossings(wave["time"], wave["ph0"], corner.vdd / 2, "rise")
+    ph0 = at + (ph0[ph0 > at + TREF / N / 4] - at) * stretch
     tune = ring_tune - error / kvco
-    if abs(error / kvco) > REPLACE_LIMIT:
-        wave = core_free_run(corner, band, tune, cm, cap, "core_free_again")
-        release, ref_delay = place_release(wave, corner.vdd)
-    else:
-        release, ref_delay = place_release(wave, corner.vdd, 1 + error / (N * FREF))
-    return dict(tune=tune, error=error, drift=drift, tau=tau, release=release, ref_delay=ref_delay, cap=cap)
+    return dict(tune=tune, error=error, drift=drift, tau=tau, release=release, ref_delay=ref_delay, cap=cap,
+                at=at, state=state, step=tune - ring_tune, ph0=ph0)
 
 
 def step_stop(error, cap):
@@ -733,16 +836,42 @@ def ten_cycle_free(corner, band, ring_tune, kvco, cm, cap):
 
 
 def transistor_cycles(corner, band, cm, start):
-    """Waves and filter nodes of the ten-cycle run from its free run's start."""
+    """Waves and filter nodes of the ten-cycle run from its free run's state, in the free run's time."""
     folder = run_folder("ten_cycle")
+    at = start["at"]
+    ref_delay, release = restart_sources(start["ref_delay"], start["release"], at)
+
     # The run ends a little after the divider edge that closes the tenth
     # period, which lags the reference by up to 150 ps at ss.
-    release = start["release"]
     cycles = SHORT_CYCLES + (RELEASE_AHEAD + SHORT_TAIL) / TREF
-    params = dict(band=band, tune=start["tune"], ctrl_cm=cm, ref_delay=start["ref_delay"], release=release,
+    params = dict(band=band, tune=start["tune"], ctrl_cm=cm, ref_delay=ref_delay, release=release,
                   cycles=cycles, tmax=start["cap"])
-    spice.run(corner, BENCH.read_text(), folder, params, stop=release + cycles * TREF, timeout=3 * 3600)
-    return waveforms(folder / "lock.dat"), filter_nodes(folder / "filter.dat")
+    spice.run(corner, restart_text(start["state"], start["step"]), folder, params, stop=release + cycles * TREF,
+              timeout=3 * 3600)
+    wave, nodes = waveforms(folder / "lock.dat"), filter_nodes(folder / "filter.dat")
+    wave["time"] = wave["time"] + at
+    nodes["time"] = nodes["time"] + at
+    return wave, nodes
+
+
+def restart_errors(wave, start, vdd):
+    """(largest ph0 edge error, divider edge error) in s of the ten-cycle run up to its release edge.
+
+    Each is the run's edge less the free run's, stretched from the restart
+    by the tune correction.  The ph0 edges are taken up to the release.
+    """
+    ph0 = measure.crossings(wave["time"], wave["ph0"], vdd / 2, "rise")
+    fb = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
+    predicted = np.asarray(start["ph0"], dtype=float)
+    predicted = predicted[predicted < start["release"]]
+    if len(predicted) < 2 or len(ph0) < 2 or len(fb) < 1:
+        raise spice.SimulationError("the ten-cycle run or its free run gave no edges before the release")
+    nearest = ph0[np.abs(ph0[:, None] - predicted[None, :]).argmin(axis=0)]
+    target = start["release"] + RELEASE_AHEAD
+    edge = fb[np.abs(fb - target).argmin()]
+    if abs(edge - target) > TREF / 4 or np.max(np.abs(nearest - predicted)) > TREF / N / 4:
+        raise spice.SimulationError("the ten-cycle run's edges do not follow its free run")
+    return float(np.max(np.abs(nearest - predicted))), float(edge - target)
 
 
 def aimed(start, offset):
@@ -1135,6 +1264,7 @@ def split_main(args):
         # ten-cycle figures
         short_values, short_errors = ten_cycle_figures(wave, nodes, start["release"], corner, start["offset"])
         values.update(short_values)
+        ph0_error, edge_error = restart_errors(wave, start, vdd)
         np.savetxt(run_folder("ten_cycle") / "errors.txt", short_errors)
 
         # static phase with the mismatch seeds
@@ -1165,6 +1295,8 @@ def split_main(args):
              f"release_drift_ppm = {start['drift'] / (N * FREF) * 1e6:.1f}",
              f"drift_tau_ns = {start['tau'] * 1e9:.2f}", f"ctrl_cm_v = {cm:.5f}",
              f"release_ns = {start['release'] * 1e9:.4f}", f"ref_delay_ns = {start['ref_delay'] * 1e9:.4f}",
+             f"restart_ns = {start['at'] * 1e9:.4f}", f"restart_ph0_error_ps = {ph0_error * 1e12:.3f}",
+             f"restart_edge_error_ps = {edge_error * 1e12:.3f}",
              f"first_error_ps = {errors[0] * 1e12:.3f}",
              f"ten_cycle_offset_ps = {start['offset'] * 1e12:.3f}",
              f"ten_cycle_first_error_ps = {short_errors[0] * 1e12:.3f}",

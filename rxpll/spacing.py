@@ -253,30 +253,6 @@ class State:
     volts: dict = field(default_factory=dict)
 
 
-def read_state(path):
-    """Node voltages (V) at the last time point of an ngspice binary raw file, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise spice.SimulationError(f"{path} was not written")
-    data = path.read_bytes()
-    mark = data.find(b"Binary:\n")
-    if mark < 0:
-        raise spice.SimulationError(f"{path} is not a binary raw file")
-    header = data[:mark].decode(errors="replace").split("\n")
-    try:
-        count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
-        first = header.index("Variables:") + 1
-        variables = [header[first + index].split() for index in range(count)]
-    except (StopIteration, ValueError, IndexError) as error:
-        raise spice.SimulationError(f"{path} has no readable header") from error
-    values = np.frombuffer(data[mark + len(b"Binary:\n"):], dtype=np.float64)
-    if points < 1 or len(values) != count * points:
-        raise spice.SimulationError(f"{path} holds {len(values)} values, not {count} x {points}")
-    last = values[-count:]
-    return {words[1]: float(value) for words, value in zip(variables, last) if words[2] == "voltage"}
-
-
 def restorable(name, same_band):
     """Whether a node's end voltage is carried into a later run.
 
@@ -365,7 +341,7 @@ def run(corner, folder, band, tune, n, stop, load="dummy", state=None, seed=None
     if len(late) < 3:
         raise SpacingError(f"{folder}: ph0 has {len(late)} edges in its timing window")
     hz = (len(late) - 1) / (late[-1] - late[0])
-    end = State(band, read_state(Path(folder) / "state.raw")) if keep_state else None
+    end = State(band, spice.read_state(Path(folder) / "state.raw")) if keep_state else None
     return Run(trains, hz, end)
 
 

@@ -188,3 +188,62 @@ def new_times(time):
     """
     import numpy as np
     return np.concatenate(([True], np.diff(time) != 0))
+
+
+# -----------------------------------------------------------------------------
+# Binary raw files
+# -----------------------------------------------------------------------------
+
+def raw_layout(path):
+    """(variables as index, name and kind, points, byte offset of the values) of an ngspice binary raw file."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    mark = b"Binary:\n"
+    head = b""
+    with open(path, "rb") as file:
+        while mark not in head:
+            chunk = file.read(1 << 20)
+            if not chunk:
+                raise SimulationError(f"{path} is not a binary raw file")
+            head += chunk
+    start = head.find(mark)
+    header = head[:start].decode(errors="replace").split("\n")
+    try:
+        count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
+        first = header.index("Variables:") + 1
+        variables = [header[first + index].split() for index in range(count)]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise SimulationError(f"{path} has no readable header") from error
+    offset = start + len(mark)
+    values = (path.stat().st_size - offset) / 8
+    if points < 1 or values != count * points:
+        raise SimulationError(f"{path} holds {values:g} values, not {count} x {points}")
+    return variables, points, offset
+
+
+def _voltages(variables, row):
+    return {words[1]: float(value) for words, value in zip(variables, row) if words[2] == "voltage"}
+
+
+def read_state(path):
+    """Node voltages (V) at the last time point of an ngspice binary raw file, by name."""
+    import numpy as np
+    variables, points, offset = raw_layout(path)
+    table = np.memmap(path, dtype=np.float64, mode="r", offset=offset, shape=(points, len(variables)))
+    return _voltages(variables, np.array(table[-1]))
+
+
+def read_point(path, before):
+    """(time, node voltages by name) at the last time point not after before (s) of a transient raw file."""
+    import numpy as np
+    variables, points, offset = raw_layout(path)
+    if variables[0][1:3] != ["time", "time"]:
+        raise SimulationError(f"{path} is not a transient record")
+    table = np.memmap(path, dtype=np.float64, mode="r", offset=offset, shape=(points, len(variables)))
+    time = np.array(table[:, 0])
+    index = np.searchsorted(time, before, side="right") - 1
+    if index < 0 or not np.isfinite(time).all():
+        raise SimulationError(f"{path} holds no time point before {before:g} s")
+    return float(time[index]), _voltages(variables, np.array(table[index]))

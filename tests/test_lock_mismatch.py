@@ -267,7 +267,7 @@ def split_bench(monkeypatch, tmp_path, seed_result):
         (tmp_path / name).mkdir()
     corner = spice.Corner("tt", "tt", 0.7, 25, {"res_scale": 1.0, "cap_scale": 1.0})
     start = dict(tune=0.02, error=1e5, drift=1e4, tau=12e-9, release=31e-9, ref_delay=0.12e-9, cap=2e-12,
-                 offset=1.8 * PS)
+                 offset=1.8 * PS, at=29.7e-9)
     errors = np.full(lock.CYCLES, 0.2 * PS)
     errors[0] = lock.STEP
     stand_ins = {
@@ -281,6 +281,7 @@ def split_bench(monkeypatch, tmp_path, seed_result):
         "settle_figures": lambda *args: ({"static_phase_ps": -1.2, "wander_ps": 0.8}, errors, (0.0, 0.0)),
         "model_errors": lambda *args: errors,
         "ten_cycle_figures": lambda *args: ({"count_errors": 0, "sign_errors": 0}, np.zeros(lock.SHORT_CYCLES)),
+        "restart_errors": lambda *args: (0.05 * PS, 0.01 * PS),
         "seed_offset": seed_result,
     }
     for name, function in stand_ins.items():

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from rxpll import lock
+from tests.test_spice import raw_file
 
 TREF = lock.TREF
 N = lock.N
@@ -206,15 +207,28 @@ def square_edges(edges, stop, step=1e-12, width=40e-12):
     return time, volts
 
 
+STATE_NODES = ["v(xcore.ctrl_p)", "v(xcore.ctrl_n)", "v(xcore.xfilter.zero_p)", "v(xcore.xfilter.zero_n)",
+               "v(xcore.p0)", "v(ph0)", "v(div_out)", "v(xcore.xpfd.clk_r)", "v(ref_in)"]
+
+
+def state_rows(stop, step=10e-12):
+    """Time points of a free run's state record, each node at a level that moves with time."""
+    time = np.arange(0, stop + step / 2, step)
+    return [[moment] + [0.3 + index * 0.01 + moment * 1e6 for index in range(len(STATE_NODES))] for moment in time]
+
+
 def fake_lock_runs(lag, stops, first_fb=4.2e-9, driver=30e-12, free_hz=N / TREF):
     """A stand-in for ngspice that writes the free run and the ten-cycle run.
 
-    The free run's ph0 runs at free_hz, and in the ten-cycle run fb lags the
-    reference by up to lag.
+    The free run's ph0 runs at free_hz and it keeps its state record, and in
+    the ten-cycle run fb lags the reference by up to lag.
     """
 
     def run(corner, body, folder, params=None, stop=None, timeout=3600):
         stops.append(stop)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        if f"write {lock.STATE_FILE}" in body:
+            raw_file(Path(folder) / lock.STATE_FILE, ["time"] + STATE_NODES, state_rows(stop))
         ref = np.arange(params["ref_delay"], stop, TREF) + driver
         if params["release"] < stop:
             period = TREF * (1 + lag / (10 * TREF))
@@ -222,7 +236,7 @@ def fake_lock_runs(lag, stops, first_fb=4.2e-9, driver=30e-12, free_hz=N / TREF)
         else:
             period = N / free_hz
             fb = first_fb + period * np.arange(stop // period + 1)
-        ph0 = fb[0] + period / N * np.arange(len(fb) * N)
+        ph0 = fb[0] - 30e-12 + period / N * np.arange(len(fb) * N)
         time, ref_volts = square_edges(ref, stop, width=TREF / 2)
         _, fb_volts = square_edges(fb[(fb > 0) & (fb < stop - 50e-12)], stop, width=TREF / 2)
         _, ph0_volts = square_edges(ph0[(ph0 > 0) & (ph0 < stop - 50e-12)], stop, width=TREF / N / 2)
@@ -234,33 +248,38 @@ def fake_lock_runs(lag, stops, first_fb=4.2e-9, driver=30e-12, free_hz=N / TREF)
     return run
 
 
+LAST_FB = 4.2e-9 + TREF * np.floor((lock.SHORT_FREE_RUN - 0.2e-9 - 4.2e-9) / TREF)
+
+
 def test_free_run_places_the_release_on_its_last_divider_edge(monkeypatch, tmp_path):
     first_fb, stops = 4.2e-9, []
     monkeypatch.setattr(lock.spice, "run", fake_lock_runs(0.0, stops, first_fb, free_hz=N / TREF))
     monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
     start = lock.ten_cycle_start(Corner(), 10, 0.01, 2e9, 0.35, 3e-12)
     assert stops == [lock.SHORT_FREE_RUN]
-    last = first_fb + TREF * np.floor((lock.SHORT_FREE_RUN - 0.2e-9 - first_fb) / TREF)
-    assert start["release"] == pytest.approx(last - lock.RELEASE_AHEAD, abs=0.1e-12)
+    assert start["release"] == pytest.approx(LAST_FB - lock.RELEASE_AHEAD, abs=0.1e-12)
     assert (start["release"] + lock.RELEASE_AHEAD - start["ref_delay"]) % TREF == pytest.approx(lock.SHORT_STEP + 30e-12, abs=0.1e-12)
     assert start["tune"] == pytest.approx(0.01, abs=2e-6)
+    assert start["step"] == pytest.approx(0.0, abs=2e-6)
     assert start["cap"] == 3e-12
 
 
-@pytest.mark.parametrize("offset_ppm", [400, -400])
-def test_free_run_moves_the_tune_against_the_error_and_stretches_the_release(monkeypatch, tmp_path, offset_ppm):
-    hz = N / TREF * (1 + offset_ppm * 1e-6)
-    monkeypatch.setattr(lock.spice, "run", fake_lock_runs(0.0, [], free_hz=hz))
+def test_free_run_keeps_its_state_half_a_period_before_the_release_edge(monkeypatch, tmp_path):
+    monkeypatch.setattr(lock.spice, "run", fake_lock_runs(0.0, [], free_hz=N / TREF))
     monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
-    start = lock.ten_cycle_start(Corner(), 10, 0.01, 2e9, 0.35, 3e-12)
-    assert start["error"] == pytest.approx(offset_ppm * 1e-6 * N / TREF, rel=0.02)
-    assert start["tune"] == pytest.approx(0.01 - offset_ppm * 1e-6 * N / TREF / 2e9, abs=2e-5)
-    edge = 4.2e-9 + N / hz * np.floor((lock.SHORT_FREE_RUN - 0.2e-9 - 4.2e-9) * hz / N)
-    assert start["release"] + lock.RELEASE_AHEAD == pytest.approx(edge * (1 + offset_ppm * 1e-6), abs=0.2e-12)
+    start = lock.ten_cycle_start(Corner(), 10, 0.01, 2e9, 0.35, 2e-12)
+    goal = LAST_FB - TREF / 2 - lock.RESTART_SETTLE
+    assert goal - 10e-12 < start["at"] <= goal + 1e-18
+    assert start["state"]["v(xcore.ctrl_p)"] == pytest.approx(0.3 + start["at"] * 1e6, abs=1e-12)
+    assert start["state"]["v(div_out)"] == pytest.approx(0.36 + start["at"] * 1e6, abs=1e-12)
+    first = 4.2e-9 - 30e-12 + TREF / N * np.ceil((start["at"] + TREF / N / 4 - 4.2e-9 + 30e-12) / (TREF / N))
+    assert start["ph0"][0] == pytest.approx(first, abs=0.1e-12)
+    assert not (tmp_path / "core_free" / lock.STATE_FILE).exists()
 
 
-@pytest.mark.parametrize("offset_ppm", [1500, -1500])
-def test_free_run_runs_again_after_a_large_correction(monkeypatch, tmp_path, offset_ppm):
+@pytest.mark.parametrize("offset_ppm", [400, -400, 1500, -1500])
+def test_one_free_run_moves_the_tune_against_the_error_and_stretches_from_the_restart(monkeypatch, tmp_path,
+                                                                                      offset_ppm):
     hz, stops, tunes = N / TREF * (1 + offset_ppm * 1e-6), [], []
     fake = fake_lock_runs(0.0, stops, free_hz=hz)
 
@@ -271,11 +290,15 @@ def test_free_run_runs_again_after_a_large_correction(monkeypatch, tmp_path, off
     monkeypatch.setattr(lock.spice, "run", run)
     monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
     start = lock.ten_cycle_start(Corner(), 10, 0.01, 2e9, 0.35, 2e-12)
-    assert stops == [lock.SHORT_FREE_RUN] * 2
-    assert tunes == [0.01, pytest.approx(start["tune"])]
+    assert stops == [lock.SHORT_FREE_RUN]
+    assert tunes == [0.01]
+    assert start["error"] == pytest.approx(offset_ppm * 1e-6 * N / TREF, rel=0.02)
     assert start["tune"] == pytest.approx(0.01 - offset_ppm * 1e-6 * N / TREF / 2e9, abs=2e-5)
+    assert start["step"] == pytest.approx(start["tune"] - 0.01, abs=1e-12)
     edge = 4.2e-9 + N / hz * np.floor((lock.SHORT_FREE_RUN - 0.2e-9 - 4.2e-9) * hz / N)
-    assert start["release"] + lock.RELEASE_AHEAD == pytest.approx(edge, abs=0.2e-12)
+    at = start["at"]
+    assert edge - at == pytest.approx(TREF / 2 + lock.RESTART_SETTLE, abs=20e-12)
+    assert start["release"] + lock.RELEASE_AHEAD - edge == pytest.approx((edge - at) * offset_ppm * 1e-6, abs=0.2e-12)
 
 
 def test_free_run_refuses_a_core_too_far_for_one_correction(monkeypatch, tmp_path):
@@ -283,6 +306,27 @@ def test_free_run_refuses_a_core_too_far_for_one_correction(monkeypatch, tmp_pat
     monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
     with pytest.raises(lock.spice.SimulationError, match="too far"):
         lock.ten_cycle_start(Corner(), 10, 0.01, 2e9, 0.35, 3e-12)
+    assert not (tmp_path / "core_free" / lock.STATE_FILE).exists()
+
+
+def test_free_run_fails_without_its_state_record(monkeypatch, tmp_path):
+    fake = fake_lock_runs(0.0, [])
+
+    def run(corner, body, folder, params=None, stop=None, timeout=3600):
+        return fake(corner, body.replace(f"write {lock.STATE_FILE}", ""), folder, params, stop, timeout)
+
+    monkeypatch.setattr(lock.spice, "run", run)
+    monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
+    with pytest.raises(lock.spice.SimulationError, match="not written"):
+        lock.ten_cycle_start(Corner(), 10, 0.01, 2e9, 0.35, 2e-12)
+
+
+def test_free_run_fails_without_a_divider_edge_to_release_on(monkeypatch, tmp_path):
+    monkeypatch.setattr(lock.spice, "run", fake_lock_runs(0.0, [], first_fb=lock.SHORT_FREE_RUN - 0.1e-9))
+    monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
+    with pytest.raises(lock.spice.SimulationError, match="no edge to release on"):
+        lock.ten_cycle_start(Corner(), 10, 0.01, 2e9, 0.35, 2e-12)
+    assert not (tmp_path / "core_free" / lock.STATE_FILE).exists()
 
 
 def free_start(tmp_path, monkeypatch, lag, stops):
@@ -297,7 +341,9 @@ def test_ten_cycle_run_holds_the_tenth_period(monkeypatch, tmp_path, lag):
     start = free_start(tmp_path, monkeypatch, lag, stops)
     wave, nodes = lock.transistor_cycles(Corner(), 10, 0.35, start)
     release = start["release"]
-    assert stops[1] == pytest.approx(release + lock.RELEASE_AHEAD + 10 * TREF + lock.SHORT_TAIL, abs=0.1e-12)
+    assert stops[1] == pytest.approx(release - start["at"] + lock.RELEASE_AHEAD + 10 * TREF + lock.SHORT_TAIL,
+                                     abs=0.1e-12)
+    assert wave["time"][0] == nodes["time"][0] == start["at"]
     values, errors = lock.ten_cycle_figures(wave, nodes, release, Corner())
     assert values["count_errors"] == 0
     assert errors[0] == pytest.approx(lock.SHORT_STEP, abs=0.1e-12)
@@ -314,11 +360,140 @@ def test_ten_cycle_run_starts_its_step_from_the_static_offset(monkeypatch, tmp_p
     assert errors[0] == pytest.approx(lock.SHORT_STEP + offset, abs=0.1e-12)
 
 
+def test_ten_cycle_run_fails_on_a_state_without_the_control_pair(monkeypatch, tmp_path):
+    start = free_start(tmp_path, monkeypatch, 60e-12, [])
+    start["state"] = {name: value for name, value in start["state"].items() if "ctrl" not in name}
+    with pytest.raises(lock.spice.SimulationError, match="ctrl_p"):
+        lock.transistor_cycles(Corner(), 10, 0.35, start)
+
+
 def test_ten_cycle_run_fails_when_the_tenth_period_outlasts_it(monkeypatch, tmp_path):
     start = free_start(tmp_path, monkeypatch, 800e-12, [])
     wave, nodes = lock.transistor_cycles(Corner(), 10, 0.35, start)
     with pytest.raises(ValueError, match="ends inside"):
         lock.ten_cycle_figures(wave, nodes, start["release"], Corner())
+
+
+# -----------------------------------------------------------------------------
+# Restart from the free run's state
+# -----------------------------------------------------------------------------
+
+STATE = {"v(xcore.ctrl_p)": 0.361, "v(xcore.ctrl_n)": 0.331, "v(xcore.xfilter.zero_p)": 0.362,
+         "v(xcore.xfilter.zero_n)": 0.332, "v(xcore.p0)": 0.512, "v(ph0)": 0.113, "v(div_out)": 0.7,
+         "v(xcore.xdiv.xc0.n1)": 0.25, "v(xlane3.rx)": 0.4, "v(xcore.xpfd.clk_r)": 0.7, "v(xcore.xpfd.rstb)": 0.0,
+         "v(ref_in)": 0.0, "v(xref.mid)": 0.7, "v(pfd_en)": 0.0, "v(vdd)": 0.7, "v(band3)": 0.7,
+         "v(xcore.xring.xstage0.npair_p#dprime)": 0.3, "i(vdd)": -5e-3}
+
+
+def ic_values(lines):
+    return {line.split()[1].split("=")[0]: float(line.split("=")[-1]) for line in lines}
+
+
+@pytest.mark.parametrize("step", [3e-3, -3e-3])
+def test_restart_moves_the_control_pair_and_c1_by_half_the_tune_step_each(step):
+    values = ic_values(lock.restart_lines(STATE, step))
+    assert values["v(xcore.ctrl_p)"] - values["v(xcore.ctrl_n)"] == pytest.approx(0.030 + step, abs=1e-9)
+    assert values["v(xcore.ctrl_p)"] == pytest.approx(0.361 + step / 2, abs=1e-9)
+    assert values["v(xcore.ctrl_n)"] == pytest.approx(0.331 - step / 2, abs=1e-9)
+    assert values["v(xcore.xfilter.zero_p)"] == pytest.approx(0.362 + step / 2, abs=1e-9)
+    assert values["v(xcore.xfilter.zero_n)"] == pytest.approx(0.332 - step / 2, abs=1e-9)
+    assert values["v(xcore.p0)"] == 0.512 and values["v(div_out)"] == 0.7
+
+
+def test_restart_carries_the_core_and_lane_loads_but_not_the_pfd_drivers_sources_or_internal_nodes():
+    values = ic_values(lock.restart_lines(STATE, 0.0))
+    assert {"v(xcore.xdiv.xc0.n1)", "v(xlane3.rx)", "v(ph0)", "v(div_out)", "v(xcore.p0)"} <= set(values)
+    for name in ("v(xcore.xpfd.clk_r)", "v(xcore.xpfd.rstb)", "v(ref_in)", "v(xref.mid)", "v(pfd_en)", "v(vdd)",
+                 "v(band3)", "v(xcore.xring.xstage0.npair_p#dprime)", "i(vdd)"):
+        assert name not in values
+    assert len(values) == 9
+
+
+@pytest.mark.parametrize("name", ["v(xcore.ctrl_n)", "v(xcore.xfilter.zero_p)", "v(div_out)", "v(ph0)"])
+def test_restart_fails_on_a_state_without_a_node_it_needs(name):
+    with pytest.raises(lock.spice.SimulationError, match="has no"):
+        lock.restart_lines({key: value for key, value in STATE.items() if key != name}, 0.0)
+
+
+def test_restart_fails_on_a_garbled_state_or_step():
+    with pytest.raises(lock.spice.SimulationError):
+        lock.restart_lines(dict(STATE, **{"v(xcore.p0)": np.nan}), 0.0)
+    with pytest.raises(lock.spice.SimulationError):
+        lock.restart_lines(STATE, np.nan)
+
+
+def test_restart_deck_replaces_the_lock_point_start_with_the_state():
+    text = lock.restart_text(STATE, 2e-3)
+    assert ".nodeset" not in text and "{ctrl_p0}" not in text and "{vdd/2+0.05}" not in text
+    assert "\n+        v(xcore.p4)" not in text
+    assert ".ic v(xcore.ctrl_p)=3.620000000e-01\n" in text
+    assert text.index(".ic v(xcore.ctrl_p)") < text.index(".tran {tmax} {tstop} 0 {tmax}")
+    assert ".options rshunt=1e9" in text and "save all" not in text
+
+
+def test_free_run_deck_keeps_every_node_and_stops_at_its_length():
+    text = lock.free_run_text()
+    assert f".param tstop={lock.SHORT_FREE_RUN}\n" in text
+    assert "\nsave all\nrun\nwrite state.raw\n" in text
+    assert ".ic v(xcore.ctrl_p)={ctrl_p0}" in text
+
+
+def test_restart_sources_keep_the_reference_edges_and_move_the_release():
+    ref_delay, release = lock.restart_sources(0.15e-9, 31.2e-9, 29.9e-9)
+    assert ref_delay == pytest.approx(2.25e-9, abs=1e-18)
+    assert release == pytest.approx(1.3e-9, abs=1e-18)
+    assert (29.9e-9 + ref_delay - 0.15e-9) / TREF == pytest.approx(8.0, abs=1e-9)
+    ref_delay, _ = lock.restart_sources(3.9e-9, 31.2e-9, 29.9e-9)
+    assert ref_delay == pytest.approx(2.0e-9, abs=1e-18)
+
+
+@pytest.mark.parametrize("at", [31.0e-9, 32e-9, -1e-9, np.nan])
+def test_restart_sources_refuse_a_restart_too_near_or_past_the_release(at):
+    with pytest.raises(lock.spice.SimulationError):
+        lock.restart_sources(0.15e-9, 31.2e-9, at)
+
+
+def test_restart_comes_half_a_period_and_the_settling_before_the_release_edge():
+    assert lock.restart_goal(31.2e-9) == pytest.approx(32.2e-9 - 2e-9 - lock.RESTART_SETTLE, abs=1e-18)
+
+
+@pytest.mark.parametrize("stretch", [1.0015, 0.9985])
+def test_release_is_stretched_from_the_restart(stretch):
+    edges = 4.2e-9 + TREF * np.arange(8)
+    time, fb = square_edges(edges, lock.SHORT_FREE_RUN, width=TREF / 2)
+    _, ref = square_edges(np.arange(0, lock.SHORT_FREE_RUN, TREF) + 30e-12, lock.SHORT_FREE_RUN, width=TREF / 2)
+    wave = {"time": time, "fb": fb, "ref": ref}
+    release, ref_delay = lock.place_release(wave, 0.7, stretch, 29.9e-9)
+    assert release + lock.RELEASE_AHEAD == pytest.approx(32.2e-9 + 2.3e-9 * (stretch - 1), abs=0.05e-12)
+    assert (release + lock.RELEASE_AHEAD - ref_delay) % TREF == pytest.approx(lock.SHORT_STEP + 30e-12, abs=0.1e-12)
+
+
+def restarted_wave(start, ph0_shift, fb_shift):
+    """The ten-cycle run's ph0 and fb from the restart on, each edge moved from the stretched free run's."""
+    ph0 = np.asarray(start["ph0"]) + ph0_shift
+    fb = start["release"] + lock.RELEASE_AHEAD + fb_shift + TREF * np.arange(3)
+    stop = fb[-1] + 1e-9
+    time, ph0_volts = square_edges(ph0[ph0 < stop - 0.1e-9], stop, step=0.5e-12, width=TREF / N / 2)
+    _, fb_volts = square_edges(fb, stop, step=0.5e-12, width=TREF / 2)
+    inside = time >= start["at"]
+    return {"time": time[inside], "ph0": ph0_volts[inside], "fb": fb_volts[inside]}
+
+
+RESTART = {"at": 29.9e-9, "release": 31.2e-9, "ph0": 29.98e-9 + TREF / N * np.arange(60)}
+
+
+@pytest.mark.parametrize("ph0_shift, fb_shift", [(0.4e-12, 0.7e-12), (-0.4e-12, -0.7e-12), (0.2e-12, 1.4e-12)])
+def test_restart_errors_read_the_edges_against_the_stretched_free_run(ph0_shift, fb_shift):
+    ph0_error, fb_error = lock.restart_errors(restarted_wave(RESTART, ph0_shift, fb_shift), RESTART, 0.7)
+    assert ph0_error == pytest.approx(abs(ph0_shift), abs=0.02e-12)
+    assert fb_error == pytest.approx(fb_shift, abs=0.02e-12)
+
+
+def test_restart_errors_fail_on_a_run_that_lost_its_phase_or_its_edges():
+    with pytest.raises(lock.spice.SimulationError, match="do not follow"):
+        lock.restart_errors(restarted_wave(RESTART, TREF / N / 2, 0.0), RESTART, 0.7)
+    with pytest.raises(lock.spice.SimulationError, match="no edges"):
+        lock.restart_errors(restarted_wave(RESTART, 0.0, 0.0), dict(RESTART, ph0=RESTART["ph0"][:1]), 0.7)
 
 
 # -----------------------------------------------------------------------------
@@ -477,6 +652,8 @@ def test_split_bench_prints_every_figure_with_its_run(monkeypatch, tmp_path, cap
     assert values["count_errors"] == "0"
     assert float(values["ten_cycle_wander_ps"]) == pytest.approx(135.0, abs=0.1)
     assert float(values["ten_cycle_tune_v"]) == pytest.approx(0.005, abs=1e-5)
+    assert float(values["restart_ns"]) == pytest.approx(float(values["release_ns"]) + 1 - 2.3, abs=0.011)
+    assert abs(float(values["restart_edge_error_ps"])) < 0.1
     assert [name for name in values if name.endswith("_cpu_s")] == [
         "ring_cpu_s", "cm_cpu_s", "free_cpu_s", "pfd_cpu_s", "settle_cpu_s", "ten_cycle_cpu_s", "pfd_mismatch_cpu_s",
         "bench_cpu_s"]

@@ -293,25 +293,3 @@ def test_bench_text_loads_and_start():
     assert "write state.raw" in divider
     with pytest.raises(ValueError):
         spacing.bench_text("none")
-
-
-def raw_file(path, names, rows):
-    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
-    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
-    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.array(rows, dtype=np.float64).tobytes())
-
-
-def test_read_state_takes_the_last_point(tmp_path):
-    raw_file(tmp_path / "state.raw", ["time", "v(p0)", "v(p4)"], [[0, 0.1, 0.2], [1e-12, 0.3, 0.4]])
-    assert spacing.read_state(tmp_path / "state.raw") == {"v(p0)": 0.3, "v(p4)": 0.4}
-
-
-def test_read_state_refuses_a_short_file(tmp_path):
-    raw_file(tmp_path / "state.raw", ["time", "v(p0)", "v(p4)"], [[0, 0.1, 0.2], [1e-12, 0.3, 0.4]])
-    data = (tmp_path / "state.raw").read_bytes()
-    (tmp_path / "short.raw").write_bytes(data[:-8])
-    with pytest.raises(Exception, match="values"):
-        spacing.read_state(tmp_path / "short.raw")
-    with pytest.raises(Exception, match="not written"):
-        spacing.read_state(tmp_path / "missing.raw")

@@ -62,3 +62,57 @@ def test_cpu_seconds_count_finished_children():
     spent = spice.children_cpu_seconds() - before_children
     assert spent > 0.05
     assert spice.cpu_seconds() - before_all >= spent
+
+
+# -----------------------------------------------------------------------------
+# Binary raw files
+# -----------------------------------------------------------------------------
+
+def raw_file(path, names, rows):
+    """An ngspice binary raw file of a transient with one row of values a time point."""
+    import numpy as np
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.array(rows, dtype=np.float64).tobytes())
+
+
+def test_read_state_takes_the_last_point(tmp_path):
+    raw_file(tmp_path / "state.raw", ["time", "v(p0)", "v(p4)"], [[0, 0.1, 0.2], [1e-12, 0.3, 0.4]])
+    assert spice.read_state(tmp_path / "state.raw") == {"v(p0)": 0.3, "v(p4)": 0.4}
+
+
+def test_read_state_refuses_a_short_file(tmp_path):
+    raw_file(tmp_path / "state.raw", ["time", "v(p0)", "v(p4)"], [[0, 0.1, 0.2], [1e-12, 0.3, 0.4]])
+    data = (tmp_path / "state.raw").read_bytes()
+    (tmp_path / "short.raw").write_bytes(data[:-8])
+    with pytest.raises(spice.SimulationError, match="values"):
+        spice.read_state(tmp_path / "short.raw")
+    (tmp_path / "ragged.raw").write_bytes(data[:-3])
+    with pytest.raises(spice.SimulationError, match="values"):
+        spice.read_state(tmp_path / "ragged.raw")
+    with pytest.raises(spice.SimulationError, match="not written"):
+        spice.read_state(tmp_path / "missing.raw")
+
+
+ROWS = [[0.0, 0.10, 0.7], [1e-12, 0.20, 0.6], [3e-12, 0.40, 0.4], [4e-12, 0.50, 0.3]]
+
+
+@pytest.mark.parametrize("before, time, volts", [(3e-12, 3e-12, 0.40), (3.9e-12, 3e-12, 0.40), (2.9e-12, 1e-12, 0.20),
+                                                 (9e-12, 4e-12, 0.50), (0.0, 0.0, 0.10)])
+def test_read_point_takes_the_last_point_not_after_its_time(tmp_path, before, time, volts):
+    raw_file(tmp_path / "free.raw", ["time", "v(p0)", "v(p4)"], ROWS)
+    found, state = spice.read_point(tmp_path / "free.raw", before)
+    assert found == time
+    assert state == {"v(p0)": volts, "v(p4)": pytest.approx(0.8 - volts)}
+
+
+def test_read_point_refuses_a_time_before_the_record_or_a_garbled_file(tmp_path):
+    raw_file(tmp_path / "free.raw", ["time", "v(p0)", "v(p4)"], ROWS)
+    with pytest.raises(spice.SimulationError, match="no time point"):
+        spice.read_point(tmp_path / "free.raw", -1e-12)
+    (tmp_path / "text.raw").write_text("Title: test\nValues:\n 0 0.0\n")
+    with pytest.raises(spice.SimulationError, match="not a binary"):
+        spice.read_point(tmp_path / "text.raw", 1e-12)
+    with pytest.raises(spice.SimulationError, match="not written"):
+        spice.read_point(tmp_path / "missing.raw", 1e-12)
