@@ -1027,7 +1027,9 @@ MISMATCH_CAP = 2e-12
 MISMATCH_TRIES = 3
 MISMATCH_REACH = 50e-12
 MISMATCH_WORKERS = 2
-MISMATCH_NICE = 10
+# The seeds run at the other benches' priority, below the chain, because
+# with the ten-cycle run restarted they end after the chain.
+MISMATCH_NICE = 5
 
 
 def mismatch_schedule(centre, span=MISMATCH_SPAN):
