@@ -34,7 +34,12 @@ frequency by about 54 GHz/V.
 The tune V-to-I is a degenerated NMOS pair whose current difference is
 mirrored onto two fixed currents, so itune_p + itune_n is set by the bias and
 does not follow the control's common mode, even where the pair's own sinks
-leave saturation.
+leave saturation. Most of the degeneration is two NMOS in triode, whose
+resistance rises with temperature, so that the pair's gain falls 13 to 20%
+from -40 to 125 °C at every process. That offsets most of the ring's own
+rise in tuning sensitivity, about 23% over the range, and holds the
+crossover within its row when the trim is frozen at one end of the range
+(design notes, section 5.25).
 
 The bias holds a PTAT loop (ΔVgs over a resistor) and a CTAT loop (the Vgs of
 a low-density device over a resistor). The ring mix (4 parts PTAT to 17 CTAT)
@@ -163,7 +168,7 @@ estimated wire loads, nothing extracted) unless it says model.
 
 The oscillator, tune and pump figures at each corner are given in the
 following table, from the ring, ring_hold, tune and pump benches of the CI
-run of commit 3033640 (schematic). The ring bench reads the overlap on the
+run of commit bfb88fd (schematic). The ring bench reads the overlap on the
 bands 0 to 4, 7, 8, 15, 16, 23, 24, 30 and 31, which hold the largest steps
 and the carries of the band code. A run over all 32 bands at tt (commit
 45348f4) gave the same worst pair, bands 1 and 2.
@@ -171,22 +176,22 @@ and the carries of the band code. A run over all 32 bands at tt (commit
 ==========================================  =======  =======  =======  =========
 Figure                                      tt       ss       ff       Bench
 ==========================================  =======  =======  =======  =========
-Lowest frequency, band 31 at -0.2 V (GHz)   2.188    1.741    2.829    ring
-Highest frequency, band 0 at +0.2 V (GHz)   6.596    5.688    7.853    ring
-Band 0 at mid-tune (GHz)                    5.998    5.096    7.094    ring
-Band 31 at mid-tune (GHz)                   2.443    1.964    3.142    ring
-Worst adjacent overlap (%)                  79.2     81.1     81.4     ring
-Band step over fine range                   0.208    0.189    0.186    ring
-Kvco, band 0 (GHz/V)                        3.04     2.92     3.56     ring
-Kvco, band 16 (GHz/V)                       1.81     1.65     2.23     ring
-Kvco, band 31 (GHz/V)                       1.28     1.13     1.61     ring
-band_hold margin (MHz)                      275.1    219.0    222.1    ring_hold
-Slowest band at tune-low preset (GHz)       2.322    1.844    2.999    ring_hold
-Fastest band at tune-high preset (GHz)      6.292    5.389    7.431    ring_hold
-Differential over common-mode slope         4035     1334     39086    tune
-Differential slope (GHz/V)                  2.131    2.396    2.022    tune
-Least V-to-I output device margin (mV)      146      97       176      tune
-Least V-to-I pair sink margin (mV)          -100     -108     -87      tune
+Lowest frequency, band 31 at -0.2 V (GHz)   2.153    1.742    2.748    ring
+Highest frequency, band 0 at +0.2 V (GHz)   6.745    5.722    8.085    ring
+Band 0 at mid-tune (GHz)                    5.997    5.096    7.092    ring
+Band 31 at mid-tune (GHz)                   2.444    1.966    3.142    ring
+Worst adjacent overlap (%)                  82.7     81.7     86.9     ring
+Band step over fine range                   0.172    0.183    0.131    ring
+Kvco, band 0 (GHz/V)                        3.62     3.00     4.66     ring
+Kvco, band 16 (GHz/V)                       2.11     1.69     2.86     ring
+Kvco, band 31 (GHz/V)                       1.50     1.16     2.08     ring
+band_hold margin (MHz)                      354.9    272.2    313.3    ring_hold
+Slowest band at tune-low preset (GHz)       2.300    1.843    2.948    ring_hold
+Fastest band at tune-high preset (GHz)      6.367    5.404    7.557    ring_hold
+Differential over common-mode slope         10023    2680     143794   tune
+Differential slope (GHz/V)                  2.564    2.479    2.773    tune
+Least V-to-I output device margin (mV)      127      86       153      tune
+Least V-to-I pair sink margin (mV)          -51      -55      -40      tune
 Least pump source or sink voltage (V)       0.222    0.205    0.240    pump
 CMFB error, control common mode (mV)        6.67     8.75     10.50    pump
 Icp at trim 16 (µA)                         31.5     28.4     36.6     pump
@@ -303,33 +308,35 @@ the running ring, for half the CPU (design notes, section 6.7).
 ====================================  =======  =======  =======
 Figure                                tt       ss       ff
 ====================================  =======  =======  =======
-Trimmed crossover, least (MHz)        9.90     8.64     9.99
-Trimmed crossover, greatest (MHz)     10.05    10.57    10.32
-Least phase margin (deg)              60.3     59.0     58.9
-Closed-loop -3 dB, least (MHz)        16.7     14.5     16.5
-Closed-loop -3 dB, greatest (MHz)     17.0     18.7     17.1
-Least trim distance from a clamp      12       9        13
-Held crossover, least (MHz)           9.28     9.98     10.70
-Held crossover, greatest (MHz)        11.86    11.00    11.58
-Held phase margin (deg)               58.8     58.5     58.7
+Trimmed crossover, least (MHz)        9.74     9.71     10.14
+Trimmed crossover, greatest (MHz)     10.26    10.07    10.19
+Least phase margin (deg)              60.1     59.7     58.9
+Closed-loop -3 dB, least (MHz)        16.3     16.8     16.8
+Closed-loop -3 dB, greatest (MHz)     17.5     17.6     16.9
+Least trim distance from a clamp      6        6        5
+Held crossover, least (MHz)           9.74     9.10     11.37
+Held crossover, greatest (MHz)        11.10    9.52     11.42
+Held phase margin (deg)               59.5     60.3     58.7
 Divider miscounts                     0        0        0
-Slowest setting (GHz)                 2.180    1.738    2.809
-Fastest setting (GHz)                 6.554    5.635    7.742
-Drive swing at slowest (V, diff.)     0.578    0.433    0.647
+Slowest setting (GHz)                 2.141    1.733    2.725
+Fastest setting (GHz)                 6.680    5.666    7.972
+Drive swing at slowest (V, diff.)     0.578    0.430    0.650
 Band, N = 13 to 19                    18 to 5  11 to 1  29 to 12
-Trim code, N = 13                     12       9        13
-Trim code, N = 14                     12       9        13
-Trim code, N = 15                     12       10       14
-Trim code, N = 16                     12       10       13
-Trim code, N = 17                     12       10       13
-Trim code, N = 18                     12       11       13
-Trim code, N = 19                     12       11       13
+Trim code, N = 13                     6        7        5
+Trim code, N = 14                     6        7        5
+Trim code, N = 15                     7        7        5
+Trim code, N = 16                     6        6        5
+Trim code, N = 17                     7        7        5
+Trim code, N = 18                     6        6        5
+Trim code, N = 19                     6        7        5
 ====================================  =======  =======  =======
 
-These figures come from the blocks bench of the CI run of commit 3033640.
-The least crossover at ss (8.64 MHz) is at N = 19 on band 1, whose lock
-point sits 36 mV below mid-scale where the local Kvco is 2.17 GHz/V against
-the 2.4 to 2.6 GHz/V of its neighbours.
+These figures come from the blocks bench of the CI run of commit bfb88fd.
+Every tuning curve of the fit is timed from 2.5 ns, after ph0 has settled
+from the kick (design notes, section 2.8), and the held crossover at ff is
+held within its row by the V-to-I's falling gain with temperature (section
+5.25 there). The trim codes sit 5 to 7 codes from the lower clamp, because
+the V-to-I's larger gain asks for less pump current.
 
 5.5 Phase buffer
 ----------------
@@ -357,37 +364,39 @@ ff      4.75   0.636, 0.547        20.00       0.03       50.01     2.38        
 --------
 
 The lock figures at each corner are given in the following table, from the
-lock bench of the CI run of commit 3033640. Its CPU includes the 30
-pump-mismatch seeds of section 5.9, and at ff a run under the heaviest load. The whole 40-cycle transistor
+lock bench of the CI run of commit bfb88fd. Its CPU includes the 30
+pump-mismatch seeds of section 5.9. The whole 40-cycle transistor
 run takes over 30 CPU-minutes a corner, so the specification's two runs
 stand in its place. S is the settling run (bias, PFD, pump, filter and tune
 V-to-I on transistors, behavioural ring and divider fitted at the corner,
 released 20 ps off lock). T is ten reference cycles of the whole transistor
 core, started in lock. Its lock tune and Kvco come from ring runs read from
-8 ns on and from the core's own 34 ns free run at the run's 2 ps cap, and it
-is released with the divider edge 2.5 ps later than the PFD and pump static
-offset, which the PFD bench gives at the lock tune. Each correction's sign
+8 ns on and from the core's own 34 ns free run at the run's 2 ps cap. It
+starts from the free run's node voltages 2.3 ns before the divider edge that
+it is released on, with the tune corrected, and it is released with that
+edge 2.5 ps later than the PFD and pump static offset, which the PFD bench
+gives at the lock tune (design notes, section 7.23). Each correction's sign
 is judged against the error's distance from that offset.
 
 ==================================  ===========  ===========  ===========  ====
 Figure                              tt           ss           ff           Run
 ==================================  ===========  ===========  ===========  ====
 Band                                11           5            19           S
-Local Kvco (GHz/V)                  2.134        2.478        1.990        S
+Local Kvco (GHz/V)                  2.620        2.557        2.823        S
 First error (ps)                    19.64        19.55        19.67        S
-Wander, last 16 cycles (ps)         0.81         0.58         1.02         S
-Static phase (ps)                   1.25         2.56         0.21         S
-Reference spur (dBc)                -73.6        -74.6        -73.1        S
-Model agreement (%)                 2.7          0.9          3.0          S
-Common-mode drift (mV)              0.037        0.031        0.053        S
-PFD and pump offset at lock (ps)    1.92         -1.78        0.34         T
-First and last error (ps)           4.84, 0.96   0.68, -2.84  2.83, -0.12  T
-Peak-to-peak error (ps)             3.88         3.52         2.96         T
+Wander, last 16 cycles (ps)         0.62         0.56         0.33         S
+Static phase (ps)                   1.07         2.50         0.12         S
+Reference spur (dBc)                -74.2        -74.7        -74.4        S
+Model agreement (%)                 2.9          0.9          3.1          S
+Common-mode drift (mV)              0.034        0.032        0.053        S
+PFD and pump offset at lock (ps)    1.53         -1.76        0.18         T
+First and last error (ps)           4.03, 0.40   0.72, -2.57  2.81, -0.62  T
+Peak-to-peak error (ps)             3.63         3.29         3.44         T
 Count errors                        0            0            0            T
 Sign errors                         0            0            0            T
-Cycles judged for sign              2            2            2            T
-Power (mW)                          3.87         3.20         4.96         T
-Bench CPU (s)                       2006         1927         2943
+Cycles judged for sign              1            2            1            T
+Power (mW)                          3.89         3.21         4.99         T
+Bench CPU (s)                       1082         1044         1241
 ==================================  ===========  ===========  ===========  ====
 
 The whole 40-cycle transistor run (`make lock-whole`) was run at tt, ss and
@@ -426,7 +435,7 @@ Bench CPU (minutes)             36.5     35.6     41.2
 
 The logic bench runs the logic in Icarus around the core model with the
 record tests/cases/plant_tt.json (`python3 -m rxpll.logic` in the CI run of
-commit 3033640, model). The record is fitted at tt on the transistor benches, with the
+commit bfb88fd, model). The record is fitted at tt on the transistor benches, with the
 whole tuning curve of every band, the preset tunes through the real taps,
 the pump current of every code and the static offset (`make record`, which
 runs `python3 -m rxpll.fit --corner tt --all-bands`). Every case
@@ -474,20 +483,20 @@ buffers and loads, start from the settled nominal state, and run 2 ns at a
 vdd/2) is read as its settled value plus one exponential with the
 self-bias's time constant, and its error is taken against T/8. The figures
 are given in the following table, from the mismatch bench of the CI run of
-commit 3033640 (schematic). The real divider on ph0 in place of a dummy moves
+commit bfb88fd (schematic). The row fails at every corner. The real divider on ph0 in place of a dummy moves
 the nominal spacing by at most 0.002 ps.
 
 ==================================  =======  =======  =======
 Figure                              tt       ss       ff
 ==================================  =======  =======  =======
 Band at 3.25 GHz, at 4.75 GHz       18, 5    11, 1    29, 12
-Nominal spacing error (ps)          0.053    0.044    0.040
-Worst error at 3.25 GHz (ps)        2.066    2.155    2.452
-Worst error at 4.75 GHz (ps)        1.526    1.652    1.727
-Median of the seeds, 3.25 GHz (ps)  1.314    1.371    1.467
-One interval's sigma, 3.25 GHz (ps) 0.781    0.754    0.881
-Frequency spread, 3.25 GHz (%)      4.65     4.03     5.53
-Seed of the worst error             5        5        12
+Nominal spacing error (ps)          0.076    0.044    0.032
+Worst error at 3.25 GHz (ps)        2.828    2.956    2.992
+Worst error at 4.75 GHz (ps)        1.987    2.126    2.205
+Median of the seeds, 3.25 GHz (ps)  1.203    1.267    1.420
+Interval sigma, 3.25 GHz (ps)       0.830    0.774    0.955
+Frequency spread, 3.25 GHz (%)      4.42     3.71     5.26
+Seed of the worst error             23       23       23
 Failed seeds                        0        0        0
 ==================================  =======  =======  =======
 
@@ -498,6 +507,13 @@ buffers carry the largest share of the sigma (0.53 ps rss), then the tune
 transconductor (0.35 ps) and the tails (0.31 ps) (bench runs outside
 signoff on commit a0635dd). Before the stage's devices were split into
 units, the same bench gave 11.6 ps at tt.
+
+The draws follow the deck's order, so the two devices added to the tune
+V-to-I (design notes, section 5.25) gave every seed new draws. Before that
+the same bench read 2.066, 2.155 and 2.452 ps at tt, ss and ff (CI run of
+3033640) with about the same interval sigma (0.78, 0.75 and 0.88 ps). The
+worst of the 240 intervals over the seeds sits near three sigma, so the row
+has had little margin all along, and it stands on the pending list.
 
 5.9 Static phase with mismatch
 ------------------------------
@@ -510,16 +526,16 @@ on cycles 0.75 ns apart at a 2 ps step, first at the nominal offset ±20 ps
 and then at ±3 ps around its own zero for the seeds near the largest shift.
 The row adds the largest shift from the nominal offset to the settling
 run's static phase. The figures are given in the following table, from the
-lock bench of the CI run of commit 3033640 (schematic).
+lock bench of the CI run of commit bfb88fd (schematic).
 
 ==================================  =======  =======  =======
 Figure                              tt       ss       ff
 ==================================  =======  =======  =======
-Static phase, settling run (ps)     1.25     2.56     0.21
-Largest shift over the seeds (ps)   10.78    11.71    11.22
+Static phase, settling run (ps)     1.07     2.50     0.12
+Largest shift over the seeds (ps)   10.82    11.70    11.19
 Seed of the largest shift           25       25       25
-Sigma of the shift (ps)             4.62     4.71     4.49
-static_phase_mismatch (ps)          12.03    14.27    11.43
+Sigma of the shift (ps)             4.61     4.71     4.48
+static_phase_mismatch (ps)          11.88    14.20    11.30
 Failed seeds                        0        0        0
 ==================================  =======  =======  =======
 
@@ -534,65 +550,73 @@ units the row read 20.23 ps at tt.
 Integrated jitter is an estimate from simulated sensitivities and device
 noise, with BSIM-CMG's default noise parameters. The blocks bench at tt
 finds the N = 16 lock point (4 GHz) and trim code as the logic sets them,
-reads the ring's impulse sensitivity from 32 differential charge kicks of
-0.4 fC (and four of twice the charge, which agree within 4.5% of the peak)
-in one transient of the ring with its buffers and loads, and takes each
-block's device noise from .noise at its bias points: the ring stage at 16
-points of its cycle, the V-to-I, the bias with the ring's own filters, the
-pump with UP and DN off and during the reset pulse, the filter resistors,
-the PFD and divider inputs and the reference source at their switching
-points. The loop's transfers come from the model with the fitted Kvco, Icp
-at the trim code and the filter. The budget by source, integrated from
-100 kHz to 100 MHz, is given in the following table, from the blocks bench
-of the CI run of commit 3033640 (schematic and model, estimate).
+reads the ring's impulse sensitivity from 16 differential charge kicks of
+0.4 fC, 3 periods apart (and four of twice the charge, each beside the kick
+of its phase, which agree within 4.4% of the peak) in one transient of the
+ring with its buffers and loads, and takes each block's device noise from
+.noise at its bias points: the ring stage at 16 points of its cycle, the
+V-to-I, the bias with the ring's own filters, the pump with UP and DN off
+and during the reset pulse, the filter resistors, the PFD and divider
+inputs and the reference source at their switching points. The loop's
+transfers come from the model with the fitted Kvco, Icp at the trim code
+and the filter. The budget by source, integrated from 100 kHz to 100 MHz, is
+given in the following table, from the blocks bench of the CI run of commit
+bfb88fd (schematic and model, estimate).
 
 ==========================  ===========
 Source                      Jitter (ps)
 ==========================  ===========
-Tune V-to-I                 1.922
-Ring stages                 1.810
-Bias                        0.900
-Filter resistors            0.609
-Pump                        0.226
+Tune V-to-I                 2.094
+Ring stages                 1.855
+Bias                        0.944
+Filter resistors            0.766
+Pump                        0.255
 PFD, feedback input         0.045
-PFD, reference input        0.045
-Divider                     0.036
+PFD, reference input        0.044
+Divider                     0.035
 Reference                   0.006
-Total (rss)                 2.865
+Total (rss)                 3.062
 ==========================  ===========
 
-The total meets the 4 ps row and the 3 ps stretch row. The phase noise is
--102.3, -100.5, -99.6 and -119.6 dBc/Hz at 100 kHz, 1, 10 and 100 MHz from
-4 GHz, and doc/plots/phase_noise.png plots it by source. The impulse
-sensitivity's rms is 1.56 ps/fC and its cycle mean 0.011 ps/fC, and the
-tune slope rebuilt from it and the bias nodes is 2.07 GHz/V against the
-fitted 2.12 GHz/V. The ring alone with a seeded white noise current across
-every stage at the stages' own .noise level gave a phase diffusion 1.18
-times the impulse sensitivity's estimate and a period jitter of 313 fs
-against 296 fs (`make noise-check` on commit 3033640, tt, schematic, within
-the ±30% that the check accepts).
+The total meets the 4 ps row but not the 3 ps stretch row, which it met at
+2.865 ps before the V-to-I of design notes, section 5.25: that V-to-I has
+more gain (a local Kvco of 2.63 GHz/V at the lock point against 2.11), so
+its own noise and the filter resistors' reach the ring more strongly. The
+shorter kick train of section 9.4 there moved the estimate by +2.3% at the
+old lock point. The phase noise is -101.8, -100.0, -99.0 and -119.2 dBc/Hz at
+100 kHz, 1, 10 and 100 MHz from 4 GHz, and doc/plots/phase_noise.png plots it
+by source (from the CI run of 3033640, not redrawn). The impulse
+sensitivity's rms is 1.57 ps/fC and its cycle mean 0.065 ps/fC, and the
+tune slope rebuilt from it and the bias nodes is 2.73 GHz/V against the
+fitted 2.63 GHz/V. The ring alone with a seeded white noise current across
+every stage at the stages' own .noise level gave a phase diffusion 1.195
+times the impulse sensitivity's estimate with the shorter train (1.18 on
+3033640; `make noise-check` equivalent outside signoff on 47e68b1, tt,
+schematic, within the ±30% that the check accepts). It was not rerun with
+the new V-to-I.
 
 The planted circuit fault for this row writes the tail filter's resistor as
 200 Ω in place of 200 kΩ, which puts the filter's roll-off near 3 MHz. The
-blocks bench at tt then gives 5.49 ps, of which the bias 4.77 ps, with every
+blocks bench at tt then gave 5.49 ps, of which the bias 4.77 ps, with every
 loop row still met (a copy of commit d69b494 with the patch applied), and
-the CI run catches it.
+the CI run of bfb88fd catches it.
 
 5.11 Doubled wire loads
 -----------------------
 
 Nothing analog is drawn on ASAP7, so every signoff bench also runs with the
 wire loads doubled (wire_scale = 2, `make wire-scale`), in place of an
-extraction. For every row at every corner, doc/margins.rst gives the figure
-at wire_scale = 1 (the CI run of commit 3033640) and at 2 (make wire-scale,
-each record naming its commit) and the margin to the limit as a share of the
-limit; it is made by `python3 -m rxpll.margins` and says so. One row fails
-at wire_scale = 2: held_bandwidth_high at ff reads 13.07 MHz against 12 (at
-N = 17, held at +125 °C, against 11.58 MHz at wire_scale = 1). It is not
-mended and stands on the pending list.
-
-Every lock row is met at wire_scale = 2 at every corner
-(static_phase_mismatch 15.65, 14.98 and 14.06 ps at tt, ss and ff).
+extraction. doc/margins.rst gives, for every row at every corner, the figure
+at wire_scale = 1 and 2 and the margin to the limit as a share of the limit;
+it is made by `python3 -m rxpll.margins` and says so. Its figures are those
+of commit 3033640 (the CI run at wire_scale = 1 and make wire-scale records
+at 2), before the V-to-I of design notes, section 5.25 and the changes of
+sections 2.7, 2.8, 6.8, 7.23 and 9.4 there, and make wire-scale was not run
+again on bfb88fd. On 3033640 one row failed at wire_scale = 2, the held
+crossover at ff (13.07 MHz), which section 2.7 traces to the held sweep's
+unsettled first level. With the mended V-to-I the blocks bench at ff reads
+11.33 to 11.80 MHz there (commit 5fd67a7, before the fit of section 2.8,
+without the divider and noise runs). The report stands on the pending list.
 
 6. Caveats
 ==========
@@ -612,14 +636,15 @@ The mismatch bench draws no offset in the bias, the tune V-to-I or the
 ring's replica and tune diodes, which feed all four stages alike. A draw
 there moves the frequency by up to 29%, and each seed would need its own
 band and tune search, which is not built, so the item stands on the pending
-list. One interval's sigma at 3.25 GHz and ss is 0.75 ps against the plan's
-0.6 ps, and the pump and PFD mismatch gives 4.5 to 4.6 ps of static phase at
-one sigma against the plan's 8 ps at three sigma. Both rows are met.
+list. One interval's sigma at 3.25 GHz and ss is 0.77 ps against the plan's
+0.6 ps, and phase_spacing fails (section 5.8). The pump and PFD mismatch
+gives 4.5 to 4.7 ps of static phase at one sigma against the plan's 8 ps at
+three sigma, and its row is met.
 
 The sinks of the tune V-to-I's input pair leave saturation at the bottom of
 the control's range (vdd/2 - 0.1 V of common mode and 0.2 V of tune), which
-moves the split of the tune currents by 9 to 35% at 0.1 V of tune, though
-not their sum. The cm_rejection row is read at mid-scale tune, where the
+moves the split of the tune currents by 12 to 27% at 0.1 V of tune, though
+not their sum (tune bench on 5fd67a7). The cm_rejection row is read at mid-scale tune, where the
 lock points lie.
 
 The logic bench's core model record is fitted at tt only. The blocks bench

@@ -195,16 +195,38 @@ window, unlike the ring, ring_hold and tune benches. A run whose level has
 not settled is now run again with the ring bench's later, longer windows
 (2.5 ns, eight periods). The bench then met every row there.
 
-2.7 Held crossover at ff with doubled wire loads
-------------------------------------------------
+2.7 Held crossover read from an unsettled first level
+-----------------------------------------------------
 
 With wire_scale = 2 the blocks bench at ff read a held crossover of
 13.07 MHz at N = 17, held at +125 °C, over the 12 MHz row, against 10.9 to
 12.7 MHz for the other N and 11.58 MHz at wire_scale = 1 (make wire-scale on
-3033640). The cause is not found yet. The held curve is a parabola through
-three tunes, so one unsettled point at that band would raise its local
-slope, and that is to be checked first. It is not mended and stands on the
-pending list.
+3033640). Each held band is swept at -0.1, 0 and +0.1 V in one run started
+by a kick, and its first level was timed from 0.6 ns. At 125 °C ph0 still
+drifts there, mostly while the phase buffer's self-bias settles, by less
+than the 2% spread gate, so that level read up to 1.8% fast and the
+parabola's Kvco up to 13% low (band 19, 2.14 against 2.47 GHz/V settled).
+Only the bands that drifted past the gate were swept again in the long
+windows, so N = 17 read its true Kvco and the other N read low. A nine-point
+settled sweep of band 16 at 125 °C gave 2.63 GHz/V at the held tune, where
+the parabola from settled levels gives 2.61 GHz/V. The first level is now
+timed from 2.5 ns, where it reads within 0.07% of a settled run. The held
+crossover at ff then read 12.64 to 13.11 MHz at wire_scale = 1 and 12.61 to
+13.08 MHz at wire_scale = 2 (blocks bench on fc52988, schematic), so the row
+failed on the circuit itself (section 5.25).
+
+2.8 Fit curves timed before ph0 settled
+---------------------------------------
+
+The fit's own curves had the same fault. At ss and 125 °C the first two
+levels of band 1 read 0.74% and 1.06% fast from 0.6 ns against the same run
+timed from 2.5 ns, which put the Kvco near -0.04 V, where N = 19 locks,
+13% low. At tt and ff only the first level at -0.2 V read 0.5 to 1.0% fast.
+Every sweep of the fit now starts its first window at 2.5 ns, which adds
+1.9 ns to each run. The calibrated crossover at ss then read 9.67 to
+10.09 MHz against 8.64 to 10.57 MHz before, and the trim codes moved by
+2 to 4 (blocks bench without divider or noise on 0d0c460, before the V-to-I
+of section 5.25, outside signoff, schematic).
 
 3. Phase buffer
 ===============
@@ -737,6 +759,48 @@ the kicks left 0.15 of the cycle uncovered, and the noise part stopped, which
 is no catch. The fault now writes the tail filter's resistor as 200 Ohm in
 place of 200 kOhm, which puts the roll-off near 3 MHz and gives 5.49 ps.
 
+5.25 Held crossover over temperature at ff
+------------------------------------------
+
+With each N's band and trim frozen at -40 °C, the ff crossover held at
++125 °C read 12.64 to 13.11 MHz against 12 MHz (section 2.7). From -40 to
+125 °C the ring's own frequency sensitivity to the tune current rises about
+23% at every process, and the pump current at a fixed code 5 to 7%. The
+V-to-I's gain over its mid-tune current fell 25% over the same span at ss,
+11% at tt and not at all at ff. At ss and -40 °C the pair's sinks ran 43 mV
+out of saturation, and their conductance (about 11 kΩ) shunted each half of
+the 20 kΩ degeneration, so the fall came from triode sinks and depended on
+process. At ff nothing offset the ring's rise, and Kvco times Icp rose 1.30
+times where the row allows about 1.16.
+
+The attempts are given in the following table, each with the ratio of the
+V-to-I's relative gain at 125 °C to that at -40 °C at tt, ss and ff.
+
+=====================================================  ==========================  ===============================================
+Attempt                                                Ratio tt / ss / ff          Result
+=====================================================  ==========================  ===============================================
+20 kΩ, 8-fin sinks, lvt inputs (before)                0.886 / 0.746 / 1.002       ff held 12.64 to 13.11 MHz
+6 to 12 kΩ and one or two triode nmos, old sinks       0.69-0.80 / 0.58-0.68 /     every process moves alike, ss held estimated
+                                                       0.78-0.90                   over 12 MHz
+Sinks at 0.6 µA a fin                                  0.958 / 0.796 / 1.053       ss sink margin at -40 °C still -16 mV
+Sinks at 0.6 µA a fin and slvt inputs                  1.078 / 1.013 / 1.117       sinks saturated at mid-scale, slope flat
+Above with 3 kΩ and three triode nmos of 2 fins        0.809 / 0.765 / 0.840       ss calibrated 7.75 MHz at N = 19
+Above with 2 kΩ and four triode nmos of 3 fins         0.795 / 0.756 / 0.823       ss calibrated 8.16 MHz at N = 19
+Above with 4 kΩ and two triode nmos of 2 fins          0.839 / 0.796 / 0.869       every listed row met at tt, ss and ff
+=====================================================  ==========================  ===============================================
+
+The adopted V-to-I runs its sinks at 0.6 µA a fin from slvt inputs and
+degenerates the pair with 4 kΩ in series with two lvt nmos in triode, gates
+on vdd (12.6 kΩ in all at tt and 25 °C). The triode part's resistance rises
+with temperature, so the pair's relative gain falls 13 to 20% over the range
+at every process. The held crossover at ff read 11.37 to 11.42 MHz and the
+calibrated crossover 8.63 to 10.67 MHz over the corners. The ff trim margin
+fell to 5 codes (13 before), and the pair's least sink margin on the tune
+bench rose to -51, -55 and -40 mV at tt, ss and ff from -100, -108 and
+-87 mV (blocks bench with the fit of section 2.7 only, and the tune, ring
+and ring_hold benches, on 5fd67a7, schematic). The CI figures, with the fit
+of section 2.8 as well, are in the datasheet.
+
 6. Divider
 ==========
 
@@ -825,6 +889,23 @@ pairs with no miscount, and the clock at the divider input agreed (8.6 ps
 edges, 49.9% duty, div_out 26.6 ps after ph0 at the slowest setting). The
 ring-driven counts took 850 CPU-seconds and the buffer-driven counts 430
 (tt, 54c77a9 against 3e53daf, outside signoff, schematic).
+
+6.8 Divider counts at a 3 ps cap
+--------------------------------
+
+The two divider count runs of the blocks bench took over half of its CPU at
+a 2 ps cap. At 3 ps they judged the same pairs at tt, ss and ff and moved
+div_out by 1.1 ps at most, and a 4 ps cap stopped at three of the six
+settings. At the deck's xtrtol of 7 ngspice accepted one-sample spikes of up
+to 0.17 V on the buffer's coupled inputs at the corners of the source's
+waveform, which the self-bias check read as 1.68 mV of movement after the
+hold (against its 2 mV) at tt's fastest setting, and the 3 ps run stopped
+0.39 ns into ff's slowest. With xtrtol at 1 neither happened. The run also
+ends once the register's second step to N = 14 closes the judged period of
+N = 13. Together this took about 26% of the Newton iterations off the six
+runs. A run that still stops on the time step goes again at 2 ps (runs
+outside signoff with the CI drives of 3033640, and on 259c949 at tt's
+fastest and ff's slowest setting, schematic).
 
 7. Lock bench
 =============
@@ -1095,6 +1176,41 @@ niced mismatch bench past its 30-minute limit, so that schedule was
 withdrawn. The new runs add about 80 CPU-minutes, so the total CPU sets the
 time, and the item stands on the pending list.
 
+7.23 Ten-cycle run restarted from the free run
+----------------------------------------------
+
+The ten-cycle run simulated the whole core from t = 0, so about 31 ns of it
+repeated the free run, and after a correction over 2 mV (ff, 3 mV) a second
+34 ns free run placed the release (section 7.21). The free run now keeps
+every node's record, and the ten-cycle run starts from its node voltages
+half a reference period plus 0.3 ns before the divider edge that it is
+released on, with the control pair and C1 moved by the tune correction and
+the sources' time base moved to the restart. The PFD, held in reset, and the
+reference and enable drivers start from the operating point. Restarted at tt
+without a correction, ph0 stayed within 0.09 ps of the free run over 4 ns.
+With the correction the release edge came 0.03, -0.05 and 0.13 ps from the
+free run's edge stretched from the restart at tt, ss and ff, and 0.26 ps at
+slow and cold (1712 ppm), so no second free run is needed. The run covers
+42.8 ns in place of 72.7 ns, and at ss its ten errors agree with the old run
+within 0.01 ps. The first error now lands on its aim (+0.03 ps at tt against
++0.42 ps), so one cycle fewer reaches the 2 ps at which a sign is judged at
+tt and ff. The lock bench took 16.1, 16.3 and 19.9 minutes at tt, ss and ff
+on a shared machine, against 23.6, 23.2 and 29.4 minutes (signoff sim on
+b7783be, schematic). The free run's record takes about 740 MB while it runs
+and 242 MB on disk until it is read.
+
+7.24 Run time with the lock restart
+-----------------------------------
+
+With the ten-cycle run restarted from the free run (section 7.23), the
+shorter kick train (section 9.4), the divider counts at 3 ps on workers of
+their own (section 6.8) and the ring bench at the lock bench's priority, so
+that the lock bench at ff starts after 1.8 minutes, the whole CI run of
+bfb88fd took 23.5 minutes and 170 CPU-minutes on 8 cores, of which the spec
+check 19.1 minutes and the faults 4.4 minutes. The same machine without
+other load had taken 38.1 minutes and 237 CPU-minutes for 3033640, so the
+48.9 minutes of its CI run were partly the make wire-scale runs beside it.
+
 8. Logic
 ========
 
@@ -1181,3 +1297,21 @@ The first seeded-noise run, 30 ns long, gave 0.72 of the impulse
 sensitivity's phase diffusion, because the noiseless run's own drift from
 the buffers' self-bias was 24% of the signal. The drift is now fitted and
 taken out of the edge times, and the run is 60 ns, which gives 1.06.
+
+9.4 Shorter kick train
+----------------------
+
+The kicked ring run took almost all of the noise budget's time: 32 single
+and 4 doubled kicks, 4 periods apart, ran to 40.2 ns at a 2 ps step. The
+train now holds 16 single kicks 3 periods apart and ends at 19.1 ns, for
+about half the CPU. In bit-reversed order 16 kicks left a gap of 0.099 of a
+cycle with the ring only 0.05% off its expected period, so the phases are
+now taken from both ends of the cycle in turn. With the doubled kicks at the
+end of the train the linearity check compared them with a sensitivity read
+between kicks a sixteenth of a cycle apart, and read 9.0% against its 10% on
+a steep flank, so each doubled kick now follows the single kick of its
+phase. At the tt lock point of 3033640 the budget moved from 2.865 to
+2.930 ps (ring +2.0%, tune +2.8%, bias +2.2%), within the scatter of a
+16-phase sensitivity (halves of the old run's kicks gave -2.0% and +0.3%),
+and the seeded cross-check read 1.195 against 1.178 (47e68b1, estimate from
+simulated sensitivities and BSIM-CMG default noise parameters).

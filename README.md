@@ -15,42 +15,42 @@ This is the receive clock PLL of a four-lane serial-link macro on ASAP7 low-thre
 
 ## 1. Results
 
-The figures below come from the CI run of commit 3033640 (`signoff run signoff/pll.toml` in a fresh clone, schematic runs: transistor netlists with estimated wire loads, nothing extracted), unless the run column says model. Its verdict was SIGNOFF OPEN: every row that is built is met at every corner, and the three rows of the logic's layout flow are not built and stand on the pending list with their reasons. The jitter figures are estimates from simulated sensitivities and device noise with BSIM-CMG's default noise parameters. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
+The figures below come from the CI run of commit bfb88fd (`signoff run signoff/pll.toml` in a fresh clone, schematic runs: transistor netlists with estimated wire loads, nothing extracted), unless the run column says model. Every row that is built is met at every corner except phase_spacing, which fails at tt, ss and ff (2.83 to 2.99 ps against 2.5) and stands on the pending list with its attempts, and the stretch row of jitter (3.06 ps against 3), which gates nothing. The three rows of the logic's layout flow are not built and stand on the pending list with their reasons. The jitter figures are estimates from simulated sensitivities and device noise with BSIM-CMG's default noise parameters. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low (GHz) | ≤ 3.25 | 2.188 | 1.741 | 2.829 | ring bench, schematic |
-| range_high (GHz) | ≥ 4.75 | 6.596 | 5.688 | 7.853 | ring bench, schematic |
-| band_overlap (%) | ≥ 50 | 79.2 | 81.1 | 81.4 | ring bench, schematic |
-| end_band_fast (GHz), own row | ≥ 4.7025 | 5.998 | 5.096 | 7.094 | ring bench, schematic |
-| end_band_slow (GHz), own row | ≤ 3.2825 | 2.443 | 1.964 | 3.142 | ring bench, schematic |
-| band_hold (MHz), own row | ≥ 40 | 275.1 | 219.0 | 222.1 | ring_hold bench, schematic |
-| preset_range_low (GHz), own row | ≤ 3.25 | 2.322 | 1.844 | 2.999 | ring_hold bench, schematic |
-| preset_range_high (GHz), own row | ≥ 4.75 | 6.292 | 5.389 | 7.431 | ring_hold bench, schematic |
-| cm_rejection, own row | ≥ 10 | 4035 | 1334 | 39086 | tune bench, schematic |
+| range_low (GHz) | ≤ 3.25 | 2.153 | 1.742 | 2.748 | ring bench, schematic |
+| range_high (GHz) | ≥ 4.75 | 6.745 | 5.722 | 8.085 | ring bench, schematic |
+| band_overlap (%) | ≥ 50 | 82.7 | 81.7 | 86.9 | ring bench, schematic |
+| end_band_fast (GHz), own row | ≥ 4.7025 | 5.997 | 5.096 | 7.092 | ring bench, schematic |
+| end_band_slow (GHz), own row | ≤ 3.2825 | 2.444 | 1.966 | 3.142 | ring bench, schematic |
+| band_hold (MHz), own row | ≥ 40 | 354.9 | 272.2 | 313.3 | ring_hold bench, schematic |
+| preset_range_low (GHz), own row | ≤ 3.25 | 2.300 | 1.843 | 2.948 | ring_hold bench, schematic |
+| preset_range_high (GHz), own row | ≥ 4.75 | 6.367 | 5.404 | 7.557 | ring_hold bench, schematic |
+| cm_rejection, own row | ≥ 10 | 10023 | 2680 | 143794 | tune bench, schematic |
 | pump_compliance (V), own row | ≥ 0.1 | 0.222 | 0.205 | 0.240 | pump bench, schematic |
 | pump_cmfb_error (mV), own row | ≤ 25 | 6.67 | 8.75 | 10.50 | pump bench, schematic |
-| phase_spacing (ps) | ≤ 2.5 | 2.066 | 2.155 | 2.452 | mismatch bench, seeds 1 to 30, schematic |
-| jitter (ps) | ≤ 4 at tt | 2.865 |  |  | blocks bench, estimate from simulated sensitivities and BSIM-CMG default noise, schematic and model |
-| jitter_stretch (ps), stretch | ≤ 3 at tt | 2.865 |  |  | as above, gates nothing |
-| bandwidth_low (MHz) | ≥ 8 | 9.90 | 8.64 | 9.99 | blocks bench, model on fitted transistor benches, logic's codes |
-| bandwidth_high (MHz) | ≤ 12 | 10.05 | 10.57 | 10.32 | as above |
-| phase_margin (deg) | ≥ 55 | 60.3 | 59.0 | 58.9 | as above |
-| trim_margin (codes), own row | ≥ 3 | 12 | 9 | 13 | as above |
-| held_bandwidth_low (MHz), own row | ≥ 8 | 9.28 | 9.98 | 10.70 | as above, code frozen, other temperature end |
-| held_bandwidth_high (MHz), own row | ≤ 12 | 11.86 | 11.00 | 11.58 | as above |
-| held_phase_margin (deg), own row | ≥ 55 | 58.8 | 58.5 | 58.7 | as above |
+| phase_spacing (ps) | ≤ 2.5 | 2.828 | 2.956 | 2.992 | mismatch bench, seeds 1 to 30, schematic |
+| jitter (ps) | ≤ 4 at tt | 3.062 |  |  | blocks bench, estimate from simulated sensitivities and BSIM-CMG default noise, schematic and model |
+| jitter_stretch (ps), stretch | ≤ 3 at tt | 3.062 |  |  | as above, gates nothing |
+| bandwidth_low (MHz) | ≥ 8 | 9.74 | 9.71 | 10.14 | blocks bench, model on fitted transistor benches, logic's codes |
+| bandwidth_high (MHz) | ≤ 12 | 10.26 | 10.07 | 10.19 | as above |
+| phase_margin (deg) | ≥ 55 | 60.1 | 59.7 | 58.9 | as above |
+| trim_margin (codes), own row | ≥ 3 | 6 | 6 | 5 | as above |
+| held_bandwidth_low (MHz), own row | ≥ 8 | 9.74 | 9.10 | 11.37 | as above, code frozen, other temperature end |
+| held_bandwidth_high (MHz), own row | ≤ 12 | 11.10 | 9.52 | 11.42 | as above |
+| held_phase_margin (deg), own row | ≥ 55 | 59.5 | 60.3 | 58.7 | as above |
 | divider_counts (miscounts) | ≤ 0 | 0 | 0 | 0 | blocks bench, divider behind a phase buffer at the ring's drive, schematic |
-| lock_typical, lock_corners: wander (ps) | ≤ 5 | 0.81 | 0.58 | 1.01 | lock bench, settling run (behavioural ring and divider, the rest schematic) |
-| static_phase (ps) | ≤ 20 | 1.25 | 2.56 | 0.21 | as above |
-| reference_spur (dBc) | ≤ -33 | -73.6 | -74.6 | -73.1 | as above |
-| model_agreement (%) | ≤ 20 | 2.7 | 0.9 | 3.0 | as above, model against the settling run |
-| lock_cm_drift (mV), own row | ≤ 0.25 | 0.037 | 0.031 | 0.053 | as above |
-| static_phase_mismatch (ps), own row | ≤ 20 | 12.03 | 14.27 | 11.43 | lock bench, settling run's static phase plus the largest PFD and pump offset shift over seeds 1 to 30, schematic |
+| lock_typical, lock_corners: wander (ps) | ≤ 5 | 0.62 | 0.56 | 0.33 | lock bench, settling run (behavioural ring and divider, the rest schematic) |
+| static_phase (ps) | ≤ 20 | 1.07 | 2.50 | 0.12 | as above |
+| reference_spur (dBc) | ≤ -33 | -74.2 | -74.7 | -74.4 | as above |
+| model_agreement (%) | ≤ 20 | 2.9 | 0.9 | 3.1 | as above, model against the settling run |
+| lock_cm_drift (mV), own row | ≤ 0.25 | 0.034 | 0.032 | 0.053 | as above |
+| static_phase_mismatch (ps), own row | ≤ 20 | 11.88 | 14.20 | 11.30 | lock bench, settling run's static phase plus the largest PFD and pump offset shift over seeds 1 to 30, schematic |
 | lock_count (errors), own row | ≤ 0 | 0 | 0 | 0 | lock bench, ten cycles on transistors, schematic |
 | lock_sign (errors), own row | ≤ 0 | 0 | 0 | 0 | as above |
-| lock_ten_cycle_wander (ps), own row | ≤ 5 | 3.88 | 3.52 | 2.96 | as above |
-| power (mW) | ≤ 20 at tt | 3.87 |  |  | as above |
+| lock_ten_cycle_wander (ps), own row | ≤ 5 | 3.63 | 3.29 | 3.44 | as above |
+| power (mW) | ≤ 20 at tt | 3.89 |  |  | as above |
 | logic_bench (failures) | ≤ 0 | 0 |  |  | logic bench in Icarus around the model |
 | logic_reset (unknown bits) | ≤ 0 | 0 |  |  | as above |
 | monitor_accuracy (%) | ≤ 0.2 | 0.0543 |  |  | as above |
@@ -90,22 +90,22 @@ CI (`.ci/run`) installs what it uses and calls `make check`.
 
 ## 3. Run time
 
-The whole CI run of commit 3033640 (`.ci/run` in a fresh clone with an empty HOME and nothing beside it, on this machine's 8 cores) passed with SIGNOFF OPEN and took 48.9 minutes of wall time and 297 CPU-minutes (user and system time of every process, from `/usr/bin/time`). That is over the 40 minutes that the run is held to, and the item stands on the pending list (ci-time). The spec check took 40.7 minutes and the three planted faults 8.2 minutes, the blocks bench at tt alone for the jitter fault being the longest. The make wire-scale runs ran beside it at the lowest priority (nice 19) and the last of the noise cross-check too. The wall minutes of each signoff bench, from the times of its run folder, and the CPU minutes that each bench prints of itself are given in the following table.
+The whole CI run of commit bfb88fd (`.ci/run` in a fresh clone with an empty HOME and nothing beside it, on this machine's 8 cores) took 23.5 minutes of wall time and 170 CPU-minutes (user and system time of every process, from `/usr/bin/time`), within the 40 minutes and 300 CPU-minutes that it is held to. The spec check took 19.1 minutes and the three planted faults 4.4 minutes. The wall minutes of each signoff bench, from the times of its run folder, and the CPU minutes that each bench prints of itself are given in the following table.
 
 | Bench | Wall tt | Wall ss | Wall ff | CPU tt | CPU ss | CPU ff |
 |---|---|---|---|---|---|---|
-| ring | 4.8 | 4.8 | 4.9 | 3.9 | 3.9 | 4.0 |
-| ring_hold | 4.4 | 3.2 | 2.9 | 5.1 | 4.4 | 4.5 |
-| tune | 4.0 | 3.3 | 3.8 | 2.4 | 2.1 | 2.3 |
-| pump | 8.6 | 6.4 | 6.3 | 3.7 | 3.8 | 3.8 |
-| blocks | 26.6 | 29.2 | 28.7 | 23.8 | 19.2 | 17.8 |
-| lock | 27.3 | 27.0 | about 35 | 33.4 | 32.1 | 49.1 |
-| mismatch | 14.8 | 15.2 | 13.4 | 13.0 | 12.9 | 17.3 |
-| logic | 0.5 | | | 0.4 | | |
+| ring | 1.8 | 1.8 | 2.0 | 3.4 | 3.4 | 3.5 |
+| ring_hold | 1.9 | 1.7 | 1.7 | 2.8 | 2.8 | 2.9 |
+| tune | 1.4 | 1.3 | 1.5 | 1.0 | 1.0 | 1.2 |
+| pump | 2.9 | 2.9 | 2.7 | 1.8 | 1.8 | 1.8 |
+| blocks | 16.1 | 16.0 | 16.4 | 15.4 | 11.6 | 12.3 |
+| lock | 15.0 | 14.1 | 14.7 | 18.0 | 17.4 | 20.7 |
+| mismatch | 12.7 | 12.4 | 4.9 | 9.0 | 8.8 | 8.9 |
+| logic | 0.4 | | | | | |
 
-Since the CI run of a6d1a03 (34.0 minutes, 180 CPU-minutes) the run has gained the mismatch bench at three corners, the noise budget in the blocks bench at tt, the 30 pump-mismatch seeds in the lock bench at every corner and the planted jitter fault, which reruns the blocks bench at tt. signoff starts eight bench runs at a time, so the lock bench at ff started only at 4.8 minutes, and under the load its CPU rose from 31 to 49 minutes. A run of commit 6047f2f that started every bench at once, with every bench but the lock bench niced, ended the lock benches by 34 minutes but starved the mismatch bench past its 30-minute limit, so that schedule was withdrawn and the run was stopped.
+The CI run of 3033640 had taken 48.9 minutes and 297 CPU-minutes. The time came down through four changes: the ten-cycle lock run starts from the free run's own state and needs no second free run (section 7.23), the kicked ring run of the noise budget is half as long and starts as soon as the fit has measured the N = 16 band (section 9.4), the divider counts run at a 3 ps cap with workers of their own (section 6.8), and the ring bench, which the lock bench at ff waits behind for a core, runs at the lock bench's priority with six workers. On the same machine a run of 3033640 without other load took 38.1 minutes and 237 CPU-minutes, of which the spec check 32.7 minutes.
 
-Each bench's signoff limit (`minutes` in signoff/pll.toml) is at least twice its wall time in the CI run of a6d1a03; the mismatch bench's 30 minutes is twice its wall time in the run of 3033640. The whole transistor lock run (`make -j3 lock-whole`) took 36 to 41 CPU-minutes a corner on commit 54c77a9, and the crossings (`make -j4 crossings`) about 3.7 CPU-hours, both outside CI.
+Each bench's signoff limit (`minutes` in signoff/pll.toml) is at least twice its wall time in the CI run of bfb88fd. The whole transistor lock run (`make -j3 lock-whole`) took 36 to 41 CPU-minutes a corner on commit 54c77a9, and the crossings (`make -j4 crossings`) about 3.7 CPU-hours, both outside CI.
 
 ## 4. Layout of the project
 
