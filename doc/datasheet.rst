@@ -435,35 +435,36 @@ Bench CPU (minutes)             36.5     35.6     41.2
 
 The logic bench runs the logic in Icarus around the core model with the
 record tests/cases/plant_tt.json (`python3 -m rxpll.logic` in the CI run of
-commit bfb88fd, model). The record is fitted at tt on the transistor benches, with the
+this release, model). The record is fitted at tt on the transistor benches, with the
 whole tuning curve of every band, the preset tunes through the real taps,
 the pump current of every code and the static offset (`make record`, which
-runs `python3 -m rxpll.fit --corner tt --all-bands`). Every case
+runs `python3 -m rxpll.fit --corner tt --all-bands`, refitted on f3f9413 with
+the V-to-I of design notes, section 5.25). Every case
 derives its targets from the record. Its cases are given in the following
-table. Every case passed, failures = 0, monitor_error_pct = 0.0543,
+table. Every case passed, failures = 0, monitor_error_pct = 0.0294,
 range_flag_misses = 0 and reset_unknown_bits = 0.
 
 =======================  ======  =====================================================================
 Case                     Result  Detail
 =======================  ======  =====================================================================
 reset                    pass    every output bit known in and after reset
-lock_n13 to lock_n19     pass    bands 18, 15, 13, 10, 9, 7, 5, trim 11, count 1024, locked
+lock_n13 to lock_n19     pass    bands 18, 15, 13, 10, 9, 7, 5, trim 6, count 1024, locked
 just_above_mid_band11    pass    band 11 kept after five search windows, locked
 just_below_mid_band11    pass    band 11 kept after six search windows, locked
 just_above_mid_band12    pass    band 12 kept after six search windows, locked
 just_below_mid_band12    pass    band 12 kept after five search windows, locked
-beyond_fast_end          pass    ring scaled by 0.666, band 0, count 851, cal_fail and band_out_of_range
-beyond_slow_end          pass    ring scaled by 1.600, band 31, count 1226, cal_fail and band_out_of_range
-inside_fast_end          pass    band 0, trim 12, locked, no flag
-inside_slow_end          pass    band 31, trim 10, locked, no flag
-dead_tune                pass    KVCO -1, trim 31, cal_fail and trim_limit
-kvco_three_times_high    pass    KVCO 1234, trim 0, cal_fail and trim_limit
-kvco_three_times_low     pass    KVCO 137, trim 31, cal_fail and trim_limit
+beyond_fast_end          pass    ring scaled by 0.654, band 0, count 835, cal_fail and band_out_of_range
+beyond_slow_end          pass    ring scaled by 1.637, band 31, count 1253, cal_fail and band_out_of_range
+inside_fast_end          pass    band 0, trim 8, locked, no flag
+inside_slow_end          pass    band 31, trim 5, locked, no flag
+dead_tune                pass    KVCO 0, trim 31, cal_fail and trim_limit
+kvco_three_times_high    pass    KVCO 1503, trim 0, cal_fail and trim_limit
+kvco_three_times_low     pass    KVCO 168, trim 31, cal_fail and trim_limit
 refused_n                pass    20, 12, 0, 0x0110 and 0xffff refused with 17 kept, then 19 taken
-frequency_step           pass    band 10 scaled by 0.863, lost_lock set, kept through relock, cleared by writing 1
+frequency_step           pass    band 10 scaled by 0.847, lost_lock set, kept through relock, cleared by writing 1
 cold_start               pass    from -0.3 V through mid-scale to lock
 lock_timeout             pass    cal_fail 64.2 windows after loop closure
-overrides                pass    band 9 and trim 5 kept, locked
+overrides                pass    band 11 and trim 5 kept, locked
 open_loop                pass    band held at mid-scale, cal_done
 =======================  ======  =====================================================================
 
