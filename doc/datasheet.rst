@@ -232,7 +232,14 @@ dc7d27e. The lock bench ran on commit c676a1e, whose ten cycles start 3 ps
 from the PFD and pump offset, except at slow and cold, where its settling
 figures come from that run and its ten cycles from commit a6d1a03 (2.5 ps
 from the offset, with the second free run of design notes, section 7.21).
-The circuits are those of this release. Their figures are given in the
+The circuits were those of this release before the tune V-to-I of design
+notes, section 5.25, and the figures below are of those circuits. With that
+V-to-I the tune bench ran at all four crossings (cm_rejection 236 to
+289118, least pair sink margin -28 to -73 mV) and the ring and ring_hold
+benches at slow and cold (range 1.637 to 5.664 GHz, overlap 81.0%, end
+bands 5.046 and 1.850 GHz, band_hold 272.2 MHz), every row met (commit
+f3f9413, schematic); the other benches were not run again there, and the
+item stands on the pending list. The earlier figures are given in the
 following table. At ss with
 fast passives the fast bands settle later than the ring bench's first window
 allows, so the ring, ring_hold and tune benches timed every run of that
