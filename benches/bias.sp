@@ -43,7 +43,7 @@ vsteady_pump  steady_pump steady_load_pump 0
 vsteady_tune  steady_tune steady_load_tune 0
 vsteady_ring  steady_ring steady_load_ring 0
 Nsteady_pump  steady_load_pump steady_load_pump vss vss nmos_lvt nfin=4  l=40n
-Nsteady_tune  steady_load_tune steady_load_tune vss vss nmos_lvt nfin=4  l=40n
+Nsteady_tune  steady_load_tune steady_load_tune vss vss nmos_lvt nfin=16 l=40n
 Nsteady_ring  steady_load_ring steady_load_ring vss vss nmos_lvt nfin=8  l=40n
 
 * The operating point of the copy fails at ff and -40 C from a zero guess.
