@@ -521,7 +521,10 @@ V-to-I (design notes, section 5.25) gave every seed new draws. Before that
 the same bench read 2.066, 2.155 and 2.452 ps at tt, ss and ff (CI run of
 3033640) with about the same interval sigma (0.78, 0.75 and 0.88 ps). The
 worst of the 240 intervals over the seeds sits near three sigma, so the row
-has had little margin all along, and it stands on the pending list.
+has had little margin all along, and it stands on the pending list. A
+candidate with larger stage and tune tails and buffer input met the row on
+the mismatch bench but stopped two other benches (design notes, section
+5.26).
 
 5.9 Static phase with mismatch
 ------------------------------

@@ -801,6 +801,58 @@ bench rose to -51, -55 and -40 mV at tt, ss and ff from -100, -108 and
 and ring_hold benches, on 5fd67a7, schematic). The CI figures, with the fit
 of section 2.8 as well, are in the datasheet.
 
+5.26 Phase spacing after the V-to-I's new devices
+--------------------------------------------------
+
+The mismatch bench draws the threshold offsets in the deck's order, so the
+two devices that the V-to-I gained (section 5.25) gave every seed new
+draws, and phase_spacing read 2.828, 2.956 and 2.992 ps at tt, ss and ff
+against 2.5 (CI run of bfb88fd, schematic), where it had read 2.066 to
+2.452 ps with about the same sigma. The worst of the 240 intervals sits near
+three sigma, so the row had little margin. With one group's draws set to
+zero at a time at tt and 3.25 GHz, the stage tails carried the largest share
+of the variance (0.34 ps²), then the tune transconductor (0.20 ps²) and the
+phase buffers (0.18 ps², 0.11 ps² of it in the first inverter). The ring's
+part appears equally in intervals k and k + 4, and the buffers' part is a
+skew of the p side against the n side.
+
+The attempts at tt, 3.25 GHz, each with the worst error and one interval's
+sigma, are given in the following table (bench runs of the mismatch bench in
+a copy of bfb88fd, seeds 1 to 30, schematic).
+
+=============================================================  ============  ==========
+Change                                                         Worst (ps)    Sigma (ps)
+=============================================================  ============  ==========
+None (bfb88fd)                                                 2.828         0.830
+Buffer first inverter in 24 units, Cc 120 fF, RC 6 ns          2.836         0.831
+As above with Rf 25 kΩ (RC 3 ns)                               2.631         0.772
+Buffer second inverter in 16 units, its cross pair in 8        2.885         0.860
+Buffer second to fourth inverters and cross pairs doubled      2.867         0.856
+Stage tails in 240 units, bias diode and replica 16 fins       2.795         0.768
+Stage tails, diode and replica at 80 nm                        2.851         0.788
+Tune tails in 10 units, tune diodes 32 fins                    2.768         0.814
+Tune tails and tune diodes at 80 nm                            2.713         0.799
+Stage and tune tails in twice the units at 80 nm               2.575         0.699
+As above with the buffer first inverter of 24 units, 25 kΩ     2.334         0.635
+=============================================================  ============  ==========
+
+The last change loads the ring with about 5 fF more per node, which took band
+0 at mid-tune from 6.00 to 5.43 GHz at tt, so a candidate with Cfixed at
+13 fF in place of 18.5 fF was tried, with the stage and tune tails in twice
+the units at twice the length and their bias diodes and the replica sink
+scaled alike, so that every current and density stays the same. Its
+mismatch bench read 2.356, 2.399 and 2.344 ps at tt, ss and ff, with one
+interval's sigma at 3.25 GHz 0.633, 0.629 and 0.714 ps, and its ring bench
+met its range, overlap and end bands at every corner (signoff sim on
+7f5aea1, schematic). In a whole CI run (74111ee) its blocks bench met every
+loop row at ss and ff (held crossover 11.25 MHz at most, trim margin 4 codes
+at ff) and its lock bench met every row at tt and ss (power 4.43 mW at tt),
+but the noise budget at tt stopped because an edge series of the kicked ring
+run held more than one edge in a period, and the lock bench's free run at ff
+stopped with a time step too small at 26 ns. The candidate is therefore not
+adopted, and the row stands on the pending list. Phase averaging and a
+larger ring swing were not tried.
+
 6. Divider
 ==========
 

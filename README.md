@@ -15,7 +15,7 @@ This is the receive clock PLL of a four-lane serial-link macro on ASAP7 low-thre
 
 ## 1. Results
 
-The figures below come from the CI run of commit bfb88fd (`signoff run signoff/pll.toml` in a fresh clone, schematic runs: transistor netlists with estimated wire loads, nothing extracted), unless the run column says model. Every row that is built is met at every corner except phase_spacing, which fails at tt, ss and ff (2.83 to 2.99 ps against 2.5) and stands on the pending list with its attempts, and the stretch row of jitter (3.06 ps against 3), which gates nothing. The three rows of the logic's layout flow are not built and stand on the pending list with their reasons. The jitter figures are estimates from simulated sensitivities and device noise with BSIM-CMG's default noise parameters. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
+The figures below come from the CI run of commit cd3b8d5 (`signoff run signoff/pll.toml` in a fresh clone, schematic runs: transistor netlists with estimated wire loads, nothing extracted), unless the run column says model. Its verdict was SIGNOFF OPEN. Every row that is built is met at every corner except phase_spacing, which fails at tt, ss and ff (2.83 to 2.99 ps against 2.5) and stands on the pending list with its attempts, and the stretch row of jitter (3.06 ps against 3), which gates nothing. The three rows of the logic's layout flow are not built and stand on the pending list with their reasons. The jitter figures are estimates from simulated sensitivities and device noise with BSIM-CMG's default noise parameters. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -53,7 +53,7 @@ The figures below come from the CI run of commit bfb88fd (`signoff run signoff/p
 | power (mW) | ≤ 20 at tt | 3.89 |  |  | as above |
 | logic_bench (failures) | ≤ 0 | 0 |  |  | logic bench in Icarus around the model |
 | logic_reset (unknown bits) | ≤ 0 | 0 |  |  | as above |
-| monitor_accuracy (%) | ≤ 0.2 | 0.0543 |  |  | as above |
+| monitor_accuracy (%) | ≤ 0.2 | 0.0294 |  |  | as above |
 | range_flag (misses) | ≤ 0 | 0 |  |  | as above |
 
 The logic rows come from the logic bench around the core model fitted at tt on the transistor benches (tests/cases/plant_tt.json, made by `make record`). The blocks bench closes the same logic around the model fitted at each corner, and its loop rows take the band and trim code that the logic returns there.
@@ -90,7 +90,7 @@ CI (`.ci/run`) installs what it uses and calls `make check`.
 
 ## 3. Run time
 
-The whole CI run of commit bfb88fd (`.ci/run` in a fresh clone with an empty HOME and nothing beside it, on this machine's 8 cores) took 23.5 minutes of wall time and 170 CPU-minutes (user and system time of every process, from `/usr/bin/time`), within the 40 minutes and 300 CPU-minutes that it is held to. The spec check took 19.1 minutes and the three planted faults 4.4 minutes. The wall minutes of each signoff bench, from the times of its run folder, and the CPU minutes that each bench prints of itself are given in the following table.
+The whole CI run of commit cd3b8d5 (`.ci/run` in a fresh clone with an empty HOME and nothing beside it, on this machine's 8 cores) passed with SIGNOFF OPEN and took 23.1 minutes of wall time and 170 CPU-minutes (user and system time of every process, from `/usr/bin/time`), within the 40 minutes and 300 CPU-minutes that it is held to. The spec check took 19.1 minutes and the three planted faults 3.9 minutes. The table below is from the CI run of bfb88fd, with the same circuits and benches (23.5 minutes, 170 CPU-minutes, SIGNOFF FAIL on phase_spacing, which was not yet on the pending list). The wall minutes of each signoff bench, from the times of its run folder, and the CPU minutes that each bench prints of itself are given in the following table.
 
 | Bench | Wall tt | Wall ss | Wall ff | CPU tt | CPU ss | CPU ff |
 |---|---|---|---|---|---|---|
