@@ -108,6 +108,15 @@ these loads the ring mix at tt reads 10.51, 9.572 and 7.683 µA at -40, 25 and
 125 °C (-29.5%). The steady copy's operating point then failed at ff, -40 °C
 and 0.665 V, so the bench sets the copy's CTAT start-up to its started state.
 
+1.12 Bias bench load after the V-to-I change
+--------------------------------------------
+
+The bias bench's steady copy loaded the tune mix with a 4-fin diode, the
+V-to-I's input diode before its sinks went to 0.6 µA a fin (section 5.25).
+That diode is now 16 fins, and so is the bench's load. The bench then ran at
+tt, ss and ff with the same ring and flat mixes to its printed digits and
+no failed check (commit cd3b8d5, outside signoff, schematic).
+
 2. Loop model
 =============
 
