@@ -4,6 +4,7 @@
 
 import math
 import re
+import zlib
 
 import numpy as np
 
@@ -90,29 +91,43 @@ def instance_target(line, known):
 # Draws
 # -----------------------------------------------------------------------------
 
+def offset(seed, path, sigma=SIGMA, count=1):
+    """Threshold offset (V) of one instance, from its own stream keyed by the seed and its path.
+
+    The stream depends on nothing else in the deck, so a device added or
+    removed in one block never redraws another.
+    """
+    if not isinstance(seed, int) or isinstance(seed, bool) or seed < 0:
+        raise NetlistError(f"seed must be a whole number, not {seed!r}")
+    if not path or path != path.lower() or any(character.isspace() for character in path):
+        raise NetlistError(f"instance path {path!r} is not a lower-case dotted name")
+    stream = np.random.default_rng([seed, zlib.crc32(path.encode())])
+    return float(stream.normal(0.0, sigma / math.sqrt(count)))
+
+
 def drawn(text, seed, sigma=SIGMA, top=False, zero=None):
     """The deck with every transistor instance inside a subcircuit given its own delvtrand.
 
     Each instance of a subcircuit gets its own renamed copy, so that no two
-    instances share a draw. An instance of m units draws sigma/sqrt(m). The
-    draws follow the deck's order depth first, so a seed gives the same
-    draws to the same netlist. With top set, transistors outside every
-    subcircuit draw too. zero, if given, is called with each instance path,
-    and where it returns true the draw is made and then set to zero, so that
-    every other instance keeps the draw that the seed gives it. Returns the
+    instances share a draw. An instance of m units draws sigma/sqrt(m). Each
+    draw comes from offset() with the instance's path, so it does not depend
+    on the deck's order or on any other instance. With top set, transistors
+    outside every subcircuit draw too. zero, if given, is called with each
+    instance path, and where it returns true the draw is zero. Returns the
     deck and the draws by instance path.
     """
-    if not isinstance(seed, int) or seed < 0:
+    if not isinstance(seed, int) or isinstance(seed, bool) or seed < 0:
         raise NetlistError(f"seed must be a whole number, not {seed!r}")
     known, outside = subcircuits(statements(text))
-    random = np.random.default_rng(seed)
     copies, draws = [], {}
 
     def with_draw(line, path):
         code, comment = _split_comment(line)
         if re.search(r"(?i)\bdelvtrand\s*=", code):
             raise NetlistError(f"{path} already has a delvtrand")
-        value = float(random.normal(0.0, sigma / math.sqrt(units(line))))
+        if path in draws:
+            raise NetlistError(f"instance path {path} occurs twice")
+        value = offset(seed, path, sigma, units(line))
         if zero is not None and zero(path):
             value = 0.0
         draws[path] = value

@@ -105,3 +105,49 @@ def test_zeroed_draws_keep_the_others():
     assert some["xtop.xtwo.nn1"] == every["xtop.xtwo.nn1"]
     assert every["xtop.xone.np1"] != 0.0
     assert len(delvt(text, "Np1")) == 2 and set(delvt(text, "Np1")) == {0.0}
+
+
+# -----------------------------------------------------------------------------
+# Draws keyed by instance
+# -----------------------------------------------------------------------------
+
+def test_draw_is_the_instance_stream():
+    _, draws = mismatch.drawn(DECK, 11)
+    assert draws["xtop.xone.nn1"] == mismatch.offset(11, "xtop.xone.nn1", count=16)
+    assert draws["xtop.xtwo.np1"] == mismatch.offset(11, "xtop.xtwo.np1")
+    assert draws["xtop.xone.nn1"] != mismatch.offset(12, "xtop.xone.nn1", count=16)
+
+
+def test_deck_order_moves_no_draw():
+    swapped = DECK.replace("xone a b vdd vss cell\nxtwo b c vdd vss cell",
+                           "xtwo b c vdd vss cell\nxone a b vdd vss cell")
+    assert swapped != DECK
+    assert mismatch.drawn(swapped, 4)[1] == mismatch.drawn(DECK, 4)[1]
+
+
+def test_bad_instance_path_fails():
+    for path in ("", "Xring.ntail", "xring.n tail"):
+        with pytest.raises(mismatch.NetlistError):
+            mismatch.offset(1, path)
+
+
+def test_device_added_to_tune_vi_moves_no_ring_or_buffer_draw():
+    from rxpll import spacing, spice
+
+    netlist = "".join(path.read_text() + "\n" for path in sorted(spice.CIRCUITS.glob("*.sp")))
+    deck = spacing.bench_text(load="divider")
+    header = ".subckt tune_vi "
+    assert netlist.count(header) == 1
+    start = netlist.index(header)
+    end = netlist.index("\n", netlist.index("\n", start) + 1)
+    while netlist[end + 1] == "+":
+        end = netlist.index("\n", end + 1)
+    added = netlist[:end] + "\nNextra  vss  vss  vss  vss  nmos_lvt  nfin=2  l=20n" + netlist[end:]
+
+    for seed in (1, 23):
+        _, before = mismatch.drawn(netlist + deck, seed)
+        _, after = mismatch.drawn(added + deck, seed)
+        assert set(after) - set(before) == {"xtune.nextra"}
+        kept = [path for path in before if path.startswith(("xring.", "xbuf"))]
+        assert len(kept) > 100
+        assert all(after[path] == before[path] for path in before)
