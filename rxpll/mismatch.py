@@ -48,6 +48,23 @@ def units(line):
     return int(value)
 
 
+def _length(text):
+    found = re.fullmatch(r"(?i)([0-9.]+(?:e[-+]?[0-9]+)?)(n|u)?", text)
+    if not found:
+        raise NetlistError(f"length {text} is not a number with n or u")
+    return float(found.group(1)) * {None: 1.0, "n": 1e-9, "u": 1e-6}[found.group(2) and found.group(2).lower()]
+
+
+def gate_area(line):
+    """Fins times length (m) of an instance line, over all of its m units."""
+    code, _ = _split_comment(line)
+    fins = re.search(r"(?i)(?:^|\s)nfin\s*=\s*([0-9]+)(?:\s|$)", code)
+    length = re.search(r"(?i)(?:^|\s)l\s*=\s*(\S+)", code)
+    if not fins or not length:
+        raise NetlistError(f"instance {code.split()[0]} has no nfin or no l")
+    return int(fins.group(1)) * _length(length.group(1)) * units(line)
+
+
 def subcircuits(lines):
     """Subcircuit definitions by lower-case name, as (header, body lines), and the lines outside them."""
     found, outside, current = {}, [], None
@@ -105,7 +122,7 @@ def offset(seed, path, sigma=SIGMA, count=1):
     return float(stream.normal(0.0, sigma / math.sqrt(count)))
 
 
-def drawn(text, seed, sigma=SIGMA, top=False, zero=None):
+def drawn(text, seed, sigma=SIGMA, top=False, zero=None, area=None):
     """The deck with every transistor instance inside a subcircuit given its own delvtrand.
 
     Each instance of a subcircuit gets its own renamed copy, so that no two
@@ -113,8 +130,12 @@ def drawn(text, seed, sigma=SIGMA, top=False, zero=None):
     draw comes from offset() with the instance's path, so it does not depend
     on the deck's order or on any other instance. With top set, transistors
     outside every subcircuit draw too. zero, if given, is called with each
-    instance path, and where it returns true the draw is zero. Returns the
-    deck and the draws by instance path.
+    instance path, and where it returns true the draw is zero. With area (a
+    reference device's fins times length, in m), sigma belongs to that
+    device and an instance draws sigma times the square root of area over its
+    own fins times length, the area scaling of threshold mismatch, in place
+    of the project's convention of sigma/sqrt(m). Returns the deck and the
+    draws by instance path.
     """
     if not isinstance(seed, int) or isinstance(seed, bool) or seed < 0:
         raise NetlistError(f"seed must be a whole number, not {seed!r}")
@@ -127,7 +148,8 @@ def drawn(text, seed, sigma=SIGMA, top=False, zero=None):
             raise NetlistError(f"{path} already has a delvtrand")
         if path in draws:
             raise NetlistError(f"instance path {path} occurs twice")
-        value = offset(seed, path, sigma, units(line))
+        count = units(line) if area is None else gate_area(line) / area
+        value = offset(seed, path, sigma, count)
         if zero is not None and zero(path):
             value = 0.0
         draws[path] = value

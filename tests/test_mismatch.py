@@ -151,3 +151,16 @@ def test_device_added_to_tune_vi_moves_no_ring_or_buffer_draw():
         kept = [path for path in before if path.startswith(("xring.", "xbuf"))]
         assert len(kept) > 100
         assert all(after[path] == before[path] for path in before)
+
+
+def test_area_scaling_against_a_reference_device():
+    # Nn1 holds 16 units of 4 fins at 20 nm, Np1 one unit: against a 4-fin,
+    # 40 nm reference Nn1 draws sigma * sqrt(160 / 1280) and Np1 sqrt(2) times sigma
+    _, units = mismatch.drawn(DECK, 9)
+    _, area = mismatch.drawn(DECK, 9, area=4 * 40e-9)
+    assert area["xtop.xone.nn1"] == pytest.approx(units["xtop.xone.nn1"] * 4 / math.sqrt(8))
+    assert area["xtop.xone.np1"] == pytest.approx(units["xtop.xone.np1"] * math.sqrt(2))
+    assert mismatch.gate_area("N1 a b c d nmos_lvt nfin=4 l=0.16u m=3") == pytest.approx(12 * 160e-9)
+    for line in ("N1 a b c d nmos_lvt l=20n", "N1 a b c d nmos_lvt nfin=4", "N1 a b c d nmos_lvt nfin=4 l=20q"):
+        with pytest.raises(mismatch.NetlistError):
+            mismatch.gate_area(line)
