@@ -12,7 +12,7 @@ CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 TOP       := rxpll_logic
 RECORDS   := build/records
 
-.PHONY: setup check test lint signoff loop crossings wire-scale margins lock-whole record noise-plot noise-check clean $(BENCHES)
+.PHONY: setup check test lint signoff loop crossings wire-scale margins-values margins lock-whole record noise-plot noise-check clean $(BENCHES)
 
 # packages the project imports
 setup:
@@ -123,9 +123,33 @@ $(WIRE_SCALE_RUNS): wire-scale-%:
 	    flock $(WIRE_SCALE_RECORDS)/.failures.lock sh -c "echo '$$line' >> $(WIRE_SCALE_RECORDS)/failures.txt"; \
 	fi
 
-# margins table from a whole signoff run at wire_scale = 1 and the records above
-# (MARGINS_OPTIONS takes --not-run ROW[:CORNER]=REASON and --values-commit HASH)
-MARGINS_VALUES  ?= build/signoff/pll/spec/values.csv
+# whole signoff run at wire_scale = 1 for the margins table, its values.csv
+# copied beside a record of the commit at the start and at the end of the run
+VALUES_RECORDS := $(RECORDS)/wire_scale_1
+VALUES_RECORD  := $(VALUES_RECORDS)/values.txt
+VALUES_RUN     := build/signoff/pll
+VALUES_COMMAND := signoff run signoff/pll.toml
+commit_state    = $$(git rev-parse HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with local changes')
+
+# The values are copied out because every signoff run empties its folder first,
+# and both copies are removed beforehand so that a run which writes none leaves
+# none. The commit is read again at the end, because a commit or an edit during
+# the run would leave figures of neither state, and the margins table refuses it.
+margins-values:
+	mkdir -p $(VALUES_RECORDS)
+	rm -f $(VALUES_RECORDS)/values.csv $(VALUES_RUN)/spec/values.csv
+	{ echo "# record: signoff run at every corner, wire_scale = 1"; \
+	  echo "# commit: $(commit_state)"; \
+	  echo "# date: $$(date -u +%Y-%m-%dT%H:%M:%SZ)"; \
+	  echo "# command: $(VALUES_COMMAND)"; } > $(VALUES_RECORD)
+	$(CROSSING_TIME) -a -o $(VALUES_RECORD) $(VALUES_COMMAND) >> $(VALUES_RECORD) 2>&1; status=$$?; \
+	echo "# commit at the end: $(commit_state)" >> $(VALUES_RECORD); \
+	cp $(VALUES_RUN)/spec/values.csv $(VALUES_RECORDS)/values.csv || status=1; \
+	grep '^SIGNOFF ' $(VALUES_RECORD); exit $$status
+
+# margins table from the values above and the wire_scale = 2 records, all of one
+# commit with no local changes (MARGINS_OPTIONS takes --not-run ROW[:CORNER]=REASON)
+MARGINS_VALUES  ?= $(VALUES_RECORDS)/values.csv
 MARGINS_OPTIONS ?=
 
 margins:
