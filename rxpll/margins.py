@@ -4,7 +4,6 @@
 
 import argparse
 import csv
-import datetime
 import math
 import re
 import shlex
@@ -93,17 +92,22 @@ def load_rows(config):
 
 
 # -----------------------------------------------------------------------------
-# Figures at wire_scale 1: signoff's values.csv
+# Runs and their commits
 # -----------------------------------------------------------------------------
+
+RECORD_COMMIT = re.compile(r"^# commit: ([0-9a-f]{40})( with local changes)?$")
+RECORD_DATE = re.compile(r"^# date: (\d{4}-\d\d-\d\dT\d\d:\d\d:\d\dZ)$")
+CPU_LINE = re.compile(r"^cpu_(user|system)_s = (\S+)$")
+
 
 @dataclass
 class Source:
-    """Where a set of figures came from, for the page's first lines."""
+    """One run behind a set of figures: its commit, date and CPU."""
     path: Path
     commit: str = ""
+    local_changes: bool = False
     date: str = ""
     cpu_s: float | None = None
-    dated: str = "dated"
 
 
 def number(text, where):
@@ -116,8 +120,107 @@ def number(text, where):
     return value
 
 
+def read_run_line(source, line, where, cpu):
+    """A commit, date or CPU line of a record into its source; other lines are left alone."""
+    if line.startswith("# commit:"):
+        found = RECORD_COMMIT.match(line)
+        if not found:
+            raise MarginsError(f"{where}: garbled commit line '{line}'")
+        if source.commit:
+            raise MarginsError(f"{where}: a second commit line")
+        source.commit, source.local_changes = found[1], bool(found[2])
+    elif line.startswith("# date:"):
+        found = RECORD_DATE.match(line)
+        if not found:
+            raise MarginsError(f"{where}: garbled date line '{line}'")
+        source.date = found[1]
+    elif line.startswith("cpu_"):
+        found = CPU_LINE.match(line)
+        if not found:
+            raise MarginsError(f"{where}: garbled CPU line '{line}'")
+        cpu[found[1]] = number(found[2], where)
+
+
+def close_source(source, path, cpu):
+    if not source.commit:
+        raise MarginsError(f"{path}: no commit line, so the commit of its figures is unknown")
+    if not source.date:
+        raise MarginsError(f"{path}: no date line")
+    if len(cpu) == 2:
+        source.cpu_s = cpu["user"] + cpu["system"]
+
+
+def commit_text(commit, local_changes):
+    return commit[:7] + " with local changes" * local_changes
+
+
+def common_commit(values_sources, record_sources):
+    """The one commit that every run was made on.
+
+    The values set the commit, because the whole signoff run is the reference,
+    and a run with local changes is of no commit at all.
+    """
+    runs = values_sources + record_sources
+    if changed := [source for source in runs if source.local_changes]:
+        raise MarginsError("these runs were made with local changes, so no commit holds their figures: "
+                           + ", ".join(str(source.path) for source in changed) + "; commit and rerun them")
+    commit = values_sources[0].commit
+    if others := [source for source in runs if source.commit != commit]:
+        raise MarginsError(f"the values {values_sources[0].path} are of commit {commit[:7]}, and these runs of another: "
+                           + ", ".join(f"{source.path} ({source.commit[:7]})" for source in others)
+                           + "; rerun them on one commit")
+    return commit
+
+
+# -----------------------------------------------------------------------------
+# Figures at wire_scale 1: values.csv of make margins-values
+# -----------------------------------------------------------------------------
+
+VALUES_TITLE = re.compile(r"^# record: signoff run at every corner, wire_scale = ([0-9.]+)$")
+END_COMMIT = re.compile(r"^# commit at the end: ([0-9a-f]{40})( with local changes)?$")
+
+
+def read_values_record(path, values_path):
+    """Commit, date and CPU of the whole signoff run that wrote a values file.
+
+    The commit is read again at the end of the run, and a run whose commit or
+    worktree changed while it ran is refused.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MarginsError(f"{path} is missing, so the commit of {values_path} is unknown; "
+                           "make margins-values writes both")
+    lines = path.read_text().split("\n")
+    title = VALUES_TITLE.match(lines[0])
+    if not title:
+        raise MarginsError(f"{path}: the first line is not '# record: signoff run at every corner, wire_scale = 1'")
+    if number(title[1], f"{path} line 1") != 1:
+        raise MarginsError(f"{path}: a record at wire_scale {title[1]}, not 1")
+
+    source, cpu, end = Source(Path(values_path)), {}, None
+    for index, line in enumerate(lines[1:], start=2):
+        where = f"{path} line {index}"
+        if line.startswith("# commit at the end:"):
+            found = END_COMMIT.match(line)
+            if not found:
+                raise MarginsError(f"{where}: garbled commit line '{line}'")
+            end = (found[1], bool(found[2]))
+        else:
+            read_run_line(source, line, where, cpu)
+    close_source(source, path, cpu)
+    if end is None:
+        raise MarginsError(f"{path}: no line '# commit at the end', so the run did not finish")
+    if end != (source.commit, source.local_changes):
+        raise MarginsError(f"{path}: the run started on {commit_text(source.commit, source.local_changes)} "
+                           f"and ended on {commit_text(*end)}, so its figures are of neither")
+    return source
+
+
 def read_values(path):
-    """Figures and units by (row, corner) and the netlists named, from a values.csv at wire_scale 1."""
+    """Figures and units by (row, corner), the netlists named and the run, from a values.csv at wire_scale 1.
+
+    The run's record is the file of the same name ending in .txt beside it.
+    """
     path = Path(path)
     if not path.is_file():
         raise MarginsError(f"values file {path} is missing")
@@ -139,8 +242,7 @@ def read_values(path):
             raise MarginsError(f"{where}: row {row} at {point} is given twice")
         figures[(row, point)] = (number(value, where), unit)
         netlists.add(netlist)
-    modified = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
-    return figures, netlists, Source(path, date=modified.strftime("%Y-%m-%dT%H:%M:%SZ"), dated="written")
+    return figures, netlists, read_values_record(path.with_suffix(".txt"), path)
 
 
 # -----------------------------------------------------------------------------
@@ -148,11 +250,8 @@ def read_values(path):
 # -----------------------------------------------------------------------------
 
 RECORD_TITLE = re.compile(r"^# record: (\w+) at (\w+), wire_scale = ([0-9.]+)$")
-RECORD_COMMIT = re.compile(r"^# commit: ([0-9a-f]{40})( with local changes)?$")
-RECORD_DATE = re.compile(r"^# date: (\d{4}-\d\d-\d\dT\d\d:\d\d:\d\dZ)$")
 ROW_LINE = re.compile(r"^row ([\w.+-]+), ([\w ]+): (.*)$")
 ROW_FIGURE = re.compile(r"^(\S+)(?: (.+?))? \((at (?:least|most) [^)]*)\) at (\w+)((?: \w+=\S+)*)$")
-CPU_LINE = re.compile(r"^cpu_(user|system)_s = (\S+)$")
 MEASURED = {"met", "missed", "measured", "met on the schematic", "missed on the schematic", "measured on the schematic"}
 
 
@@ -183,27 +282,11 @@ def read_record(path, scale=2):
     cpu = {}
     for index, line in enumerate(lines[1:], start=2):
         where = f"{path} line {index}"
-        if line.startswith("# commit:"):
-            found = RECORD_COMMIT.match(line)
-            if not found:
-                raise MarginsError(f"{where}: garbled commit line '{line}'")
-            record.source.commit = found[1][:7] + " with local changes" * bool(found[2])
-        elif line.startswith("# date:"):
-            found = RECORD_DATE.match(line)
-            if not found:
-                raise MarginsError(f"{where}: garbled date line '{line}'")
-            record.source.date = found[1]
-        elif line.startswith("row "):
+        if line.startswith("row "):
             read_row_line(record, line, where, scale)
-        elif line.startswith("cpu_"):
-            found = CPU_LINE.match(line)
-            if not found:
-                raise MarginsError(f"{where}: garbled CPU line '{line}'")
-            cpu[found[1]] = number(found[2], where)
-    if not record.source.commit or not record.source.date:
-        raise MarginsError(f"{path}: no commit or no date line")
-    if len(cpu) == 2:
-        record.source.cpu_s = cpu["user"] + cpu["system"]
+        else:
+            read_run_line(record.source, line, where, cpu)
+    close_source(record.source, path, cpu)
     return record
 
 
@@ -354,14 +437,11 @@ def simple_table(header, lines):
 
 
 def sources_text(label, sources):
-    """One sentence on a set of inputs: commits, dates and CPU where they are known."""
-    commits = sorted({source.commit for source in sources if source.commit})
-    dates = sorted(source.date for source in sources if source.date)
+    """One sentence on a set of runs: dates and CPU where they are known."""
+    dates = sorted(source.date for source in sources)
     cpu = [source.cpu_s for source in sources if source.cpu_s is not None]
     words = f"{label}: {len(sources)} file{'s' * (len(sources) > 1)}"
-    words += f", commit {', '.join(commits)}" if commits else ", commit not recorded in the file"
-    if dates:
-        words += f", {sources[0].dated} {dates[0]}" + (f" to {dates[-1]}" if dates[-1] != dates[0] else "")
+    words += f", dated {dates[0]}" + (f" to {dates[-1]}" if dates[-1] != dates[0] else "")
     if cpu:
         words += f", {sum(cpu) / 60:.1f} CPU-minutes in all"
     return words + "."
@@ -371,7 +451,7 @@ def wrapped(text, indent=""):
     return textwrap.fill(text, 100, initial_indent=indent, subsequent_indent=" " * len(indent)).split("\n") + [""]
 
 
-def page(found, command, values_sources, record_sources, netlists, restriction):
+def page(found, command, commit, values_sources, record_sources, netlists, restriction):
     lines = [f".. This file is generated by {command}",
              ".. from the runs named below. Edit the generator or rerun it, not this file.", "",
              "=" * 48, "Receive Clock PLL: Margins at Doubled Wire Loads", "=" * 48, "",
@@ -379,7 +459,7 @@ def page(found, command, values_sources, record_sources, netlists, restriction):
     lines += wrapped("Nothing analog is drawn on ASAP7, so every signoff bench also runs with the wire capacitors "
                      "doubled (wire_scale = 2) in place of an extraction. Every figure is from the "
                      f"{' and '.join(sorted(netlists))} netlists.")
-    lines += wrapped("The figures come from these runs:")
+    lines += wrapped(f"The figures were all made on commit {commit} with no local changes, in these runs:")
     values_label = "wire_scale = 1, signoff values " + ", ".join(str(source.path) for source in values_sources)
     lines += wrapped(sources_text(values_label, values_sources), "- ")[:-1]
     lines += wrapped(sources_text(f"wire_scale = 2, records in {record_sources[0].path.parent}", record_sources), "- ")
@@ -422,9 +502,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="python3 -m rxpll.margins", description="margins at wire_scale 1 and 2")
     parser.add_argument("--values", action="append", required=True,
-                        help="values.csv of a signoff run at wire_scale 1 (build/signoff/pll/spec/values.csv)")
-    parser.add_argument("--values-commit", metavar="HASH",
-                        help="commit of the wire_scale 1 run, which values.csv does not carry")
+                        help="values.csv of make margins-values, with its record values.txt beside it")
     parser.add_argument("--records", default="build/records/wire_scale_2", help="folder of the make wire-scale records")
     parser.add_argument("--config", default="signoff/pll.toml")
     parser.add_argument("--out", default="doc/margins.rst")
@@ -457,13 +535,10 @@ def main(argv=None):
                 raise MarginsError(f"{path}: row {twice[0][0]} at {twice[0][1]} is in another values file too")
             scale_1.update(figures)
             netlists |= named
-            if args.values_commit:
-                if not re.fullmatch(r"[0-9a-f]{7,40}", args.values_commit):
-                    raise MarginsError(f"--values-commit {args.values_commit} is not a commit hash")
-                source.commit = f"{args.values_commit[:7]} (given on the command line)"
             values_sources.append(source)
         scale_2, faults, record_sources, named, failures = read_records(args.records)
         netlists |= named
+        commit = common_commit(values_sources, record_sources)
         not_run = parse_not_run(args.not_run, rows, corners)
         found = entries(rows, corners, scale_1, scale_2, not_run, faults, failures)
     except MarginsError as error:
@@ -471,7 +546,7 @@ def main(argv=None):
         return 1
 
     command = "python3 -m rxpll.margins " + " ".join(shlex.quote(word) for word in argv)
-    Path(args.out).write_text(page(found, command, values_sources, record_sources, netlists,
+    Path(args.out).write_text(page(found, command, commit, values_sources, record_sources, netlists,
                                    restriction))
     failing = sum(1 for entry in found for scale in SCALES if scale in entry.figures and entry.row.fails(entry.figures[scale]))
     print(f"{args.out}: {len(found)} rows at their corners, {failing} figures outside their limits")

@@ -218,6 +218,157 @@ def test_garbled_values_fail(case, old, new):
 
 
 # -----------------------------------------------------------------------------
+# Commits
+# -----------------------------------------------------------------------------
+
+ZERO = "0" * 40
+OTHER = "3f2a9c1" + "0" * 33
+RECORDS = ["lock_tt.txt", "pump_ss.txt", "pump_tt.txt"]
+
+
+def set_commit(path, commit, label="# commit:"):
+    """Puts a commit on the line of that label, which must be there."""
+    lines = path.read_text().split("\n")
+    found = [index for index, line in enumerate(lines) if line.startswith(label + " ")]
+    assert len(found) == 1, f"{path.name}: {label}"
+    lines[found[0]] = f"{label} {commit}"
+    path.write_text("\n".join(lines))
+
+
+def set_values_commit(case, commit, end=None):
+    set_commit(case / "values.txt", commit)
+    set_commit(case / "values.txt", commit if end is None else end, "# commit at the end:")
+
+
+def test_runs_of_one_commit_name_it(case):
+    set_values_commit(case, OTHER)
+    for name in RECORDS:
+        set_commit(case / "records" / name, OTHER)
+    status, out = generate(case)
+    assert status == 0
+    text = " ".join(out.read_text().split())
+    assert f"made on commit {OTHER} with no local changes" in text
+    assert ZERO not in text and "given on the command line" not in text
+    assert "values.csv: 1 file, dated 2000-01-01T11:40:00Z, 151.0 CPU-minutes" in text
+
+
+def test_values_of_another_commit_fail(case, capsys):
+    set_values_commit(case, OTHER)
+    status, out = generate(case)
+    message = capsys.readouterr().err
+    assert status == 1 and not out.exists()
+    assert "values.csv are of commit 3f2a9c1" in message
+    assert all(f"{name} (0000000)" in message for name in RECORDS)
+
+
+@pytest.mark.parametrize("odd", RECORDS)
+def test_one_record_of_another_commit_fails(case, capsys, odd):
+    set_commit(case / "records" / odd, OTHER)
+    status, out = generate(case)
+    message = capsys.readouterr().err
+    assert status == 1 and not out.exists()
+    assert "values.csv are of commit 0000000" in message and f"{odd} (3f2a9c1)" in message
+    assert not [name for name in RECORDS if name != odd and name in message]
+
+
+@pytest.mark.parametrize("odd", RECORDS)
+def test_record_with_local_changes_fails(case, capsys, odd):
+    set_commit(case / "records" / odd, ZERO + " with local changes")
+    status, out = generate(case)
+    message = capsys.readouterr().err
+    assert status == 1 and not out.exists()
+    assert "with local changes" in message and odd in message and "values.csv" not in message
+
+
+def test_values_with_local_changes_fail(case, capsys):
+    set_values_commit(case, ZERO + " with local changes")
+    status, out = generate(case)
+    message = capsys.readouterr().err
+    assert status == 1 and not out.exists()
+    assert "with local changes" in message and "values.csv" in message
+    assert not [name for name in RECORDS if name in message]
+
+
+@pytest.mark.parametrize("start, end", [(ZERO, OTHER), (OTHER, ZERO), (ZERO, ZERO + " with local changes")])
+def test_values_whose_commit_moved_during_the_run_fail(case, capsys, start, end):
+    set_values_commit(case, start, end)
+    status, _ = generate(case)
+    message = capsys.readouterr().err
+    assert status == 1 and "values.txt: the run started on" in message and "so its figures are of neither" in message
+
+
+@pytest.mark.parametrize("where, label", [("records/pump_tt.txt", "# commit:"), ("values.txt", "# commit:")])
+def test_missing_commit_line_fails(case, capsys, where, label):
+    path = case / where
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith(label)))
+    status, _ = generate(case)
+    message = capsys.readouterr().err
+    assert status == 1 and f"{path.name}: no commit line" in message
+
+
+def test_values_record_without_its_end_fails(case, capsys):
+    path = case / "values.txt"
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith("# commit at")))
+    status, _ = generate(case)
+    assert status == 1 and "values.txt: no line '# commit at the end'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("old, new", [
+    ("# commit: " + ZERO, "# commit: " + ZERO[:7]),
+    ("# commit at the end: " + ZERO, "# commit at the end: " + ZERO + " changed"),
+    ("# date: 2000-01-01T11:40:00Z", "# date: 2000-01-01"),
+    ("cpu_user_s = 9000.00", "cpu_user_s = 90 00"),
+    ("wire_scale = 1\n", "wire_scale = 2\n"),
+])
+def test_garbled_values_record_fails(case, capsys, old, new):
+    path = case / "values.txt"
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+    status, _ = generate(case)
+    assert status == 1 and "values.txt" in capsys.readouterr().err
+
+
+def test_values_without_a_record_fail(case, capsys):
+    (case / "values.txt").unlink()
+    status, _ = generate(case)
+    message = capsys.readouterr().err
+    assert status == 1 and "values.txt is missing, so the commit of" in message
+
+
+def test_commit_cannot_be_given_on_the_command_line(case):
+    with pytest.raises(SystemExit):
+        generate(case, "--values-commit", ZERO[:7])
+
+
+def test_margins_values_target_records_the_commit(case, tmp_path):
+    """The target's record read back, with a copy of the case values in place of the signoff run."""
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    records = tmp_path / "records"
+    command = f"cp {case / 'values.csv'} {run / 'spec' / 'values.csv'}"
+    done = subprocess.run(["make", "--no-print-directory", "margins-values", f"VALUES_COMMAND={command}",
+                           f"VALUES_RUN={run}", f"VALUES_RECORDS={records}"],
+                          cwd=margins.ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=margins.ROOT, capture_output=True, text=True, check=True).stdout
+
+    figures, _, source = margins.read_values(records / "values.csv")
+    assert figures[("pump_cmfb_error", "ss")] == (20, "mV")
+    assert source.commit == git("rev-parse", "HEAD").strip()
+    assert source.local_changes == bool(git("status", "--porcelain", "--untracked-files=no").strip())
+    assert source.cpu_s is not None
+
+
+def test_margins_target_reads_the_recorded_values():
+    done = subprocess.run(["make", "-n", "--no-print-directory", "margins"], cwd=margins.ROOT,
+                          capture_output=True, text=True, check=True)
+    assert "--values build/records/wire_scale_1/values.csv --records build/records/wire_scale_2" in done.stdout
+    assert "--values-commit" not in done.stdout
+
+
+# -----------------------------------------------------------------------------
 # make wire-scale
 # -----------------------------------------------------------------------------
 
