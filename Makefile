@@ -12,7 +12,7 @@ CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 TOP       := rxpll_logic
 RECORDS   := build/records
 
-.PHONY: setup check test lint signoff loop crossings wire-scale margins-values margins lock-whole record noise-plot noise-check clean $(BENCHES)
+.PHONY: setup check test lint signoff loop crossings wire-scale margins lock-whole record noise-plot noise-check clean $(BENCHES)
 
 # packages the project imports
 setup:
@@ -29,10 +29,32 @@ lint:
 	verilator --lint-only -Wall --top-module $(TOP) rtl/*.sv
 	yosys -q -p "read_slang rtl/*.sv --top $(TOP); hierarchy -check -top $(TOP); synth -top $(TOP); check -assert"
 
+# The run's values are copied beside a record of its commit at the start and
+# at the end, for the margins table. Every signoff run empties its folder
+# first, so both copies are removed beforehand and a run that writes none
+# leaves none. A commit or an edit during the run would leave figures of
+# neither state, and the margins table refuses it.
+VALUES_RECORDS := $(RECORDS)/wire_scale_1
+VALUES_RECORD  := $(VALUES_RECORDS)/values.txt
+VALUES_RUN     := build/signoff/pll
+VALUES_COMMAND := signoff run signoff/pll.toml
+commit_state    = $$(git rev-parse HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with local changes')
+
 signoff:
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
-	signoff run signoff/pll.toml
+	@mkdir -p $(VALUES_RECORDS)
+	@rm -f $(VALUES_RECORDS)/values.csv $(VALUES_RUN)/spec/values.csv $(VALUES_RECORDS)/.status
+	@{ echo "# record: signoff run at every corner, wire_scale = 1"; \
+	  echo "# commit: $(commit_state)"; \
+	  echo "# date: $$(date -u +%Y-%m-%dT%H:%M:%SZ)"; \
+	  echo "# command: $(VALUES_COMMAND)"; } > $(VALUES_RECORD)
+	{ $(CROSSING_TIME) -o $(VALUES_RECORDS)/time.txt $(VALUES_COMMAND); echo $$? > $(VALUES_RECORDS)/.status; } 2>&1 | \
+	    tee -a $(VALUES_RECORD); status=$$(cat $(VALUES_RECORDS)/.status); \
+	cat $(VALUES_RECORDS)/time.txt >> $(VALUES_RECORD); \
+	echo "# commit at the end: $(commit_state)" >> $(VALUES_RECORD); \
+	if [ -f $(VALUES_RUN)/spec/values.csv ]; then cp $(VALUES_RUN)/spec/values.csv $(VALUES_RECORDS)/values.csv; fi; \
+	exit $$status
 
 # typical closed loop and its plots
 loop:
@@ -123,31 +145,7 @@ $(WIRE_SCALE_RUNS): wire-scale-%:
 	    flock $(WIRE_SCALE_RECORDS)/.failures.lock sh -c "echo '$$line' >> $(WIRE_SCALE_RECORDS)/failures.txt"; \
 	fi
 
-# whole signoff run at wire_scale = 1 for the margins table, its values.csv
-# copied beside a record of the commit at the start and at the end of the run
-VALUES_RECORDS := $(RECORDS)/wire_scale_1
-VALUES_RECORD  := $(VALUES_RECORDS)/values.txt
-VALUES_RUN     := build/signoff/pll
-VALUES_COMMAND := signoff run signoff/pll.toml
-commit_state    = $$(git rev-parse HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with local changes')
-
-# The values are copied out because every signoff run empties its folder first,
-# and both copies are removed beforehand so that a run which writes none leaves
-# none. The commit is read again at the end, because a commit or an edit during
-# the run would leave figures of neither state, and the margins table refuses it.
-margins-values:
-	mkdir -p $(VALUES_RECORDS)
-	rm -f $(VALUES_RECORDS)/values.csv $(VALUES_RUN)/spec/values.csv
-	{ echo "# record: signoff run at every corner, wire_scale = 1"; \
-	  echo "# commit: $(commit_state)"; \
-	  echo "# date: $$(date -u +%Y-%m-%dT%H:%M:%SZ)"; \
-	  echo "# command: $(VALUES_COMMAND)"; } > $(VALUES_RECORD)
-	$(CROSSING_TIME) -a -o $(VALUES_RECORD) $(VALUES_COMMAND) >> $(VALUES_RECORD) 2>&1; status=$$?; \
-	echo "# commit at the end: $(commit_state)" >> $(VALUES_RECORD); \
-	cp $(VALUES_RUN)/spec/values.csv $(VALUES_RECORDS)/values.csv || status=1; \
-	grep '^SIGNOFF ' $(VALUES_RECORD); exit $$status
-
-# margins table from the values above and the wire_scale = 2 records, all of one
+# margins table from the values of make signoff and the wire_scale = 2 records, all of one
 # commit with no local changes (MARGINS_OPTIONS takes --not-run ROW[:CORNER]=REASON)
 MARGINS_VALUES  ?= $(VALUES_RECORDS)/values.csv
 MARGINS_OPTIONS ?=

@@ -173,7 +173,7 @@ def common_commit(values_sources, record_sources):
 
 
 # -----------------------------------------------------------------------------
-# Figures at wire_scale 1: values.csv of make margins-values
+# Figures at wire_scale 1: values.csv of make signoff
 # -----------------------------------------------------------------------------
 
 VALUES_TITLE = re.compile(r"^# record: signoff run at every corner, wire_scale = ([0-9.]+)$")
@@ -189,7 +189,7 @@ def read_values_record(path, values_path):
     path = Path(path)
     if not path.is_file():
         raise MarginsError(f"{path} is missing, so the commit of {values_path} is unknown; "
-                           "make margins-values writes both")
+                           "make signoff writes both")
     lines = path.read_text().split("\n")
     title = VALUES_TITLE.match(lines[0])
     if not title:
@@ -502,7 +502,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="python3 -m rxpll.margins", description="margins at wire_scale 1 and 2")
     parser.add_argument("--values", action="append", required=True,
-                        help="values.csv of make margins-values, with its record values.txt beside it")
+                        help="values.csv of make signoff, with its record values.txt beside it")
     parser.add_argument("--records", default="build/records/wire_scale_2", help="folder of the make wire-scale records")
     parser.add_argument("--config", default="signoff/pll.toml")
     parser.add_argument("--out", default="doc/margins.rst")

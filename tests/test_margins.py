@@ -340,13 +340,13 @@ def test_commit_cannot_be_given_on_the_command_line(case):
         generate(case, "--values-commit", ZERO[:7])
 
 
-def test_margins_values_target_records_the_commit(case, tmp_path):
+def test_signoff_target_records_the_commit(case, tmp_path):
     """The target's record read back, with a copy of the case values in place of the signoff run."""
     run = tmp_path / "run"
     (run / "spec").mkdir(parents=True)
     records = tmp_path / "records"
     command = f"cp {case / 'values.csv'} {run / 'spec' / 'values.csv'}"
-    done = subprocess.run(["make", "--no-print-directory", "margins-values", f"VALUES_COMMAND={command}",
+    done = subprocess.run(["make", "--no-print-directory", "signoff", f"VALUES_COMMAND={command}",
                            f"VALUES_RUN={run}", f"VALUES_RECORDS={records}"],
                           cwd=margins.ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr

@@ -81,8 +81,7 @@ The quick test is `make test`, the unit tests alone, in about a minute. Further 
 | `make -j3 lock-whole` | The whole 40-cycle transistor lock run at tt, ss and ff, recorded in `build/records/` (about 40 CPU-minutes a corner) |
 | `make loop` | The ring bench and the whole lock run at tt, and the plots in `doc/plots/` |
 | `make -j3 wire-scale` | Every signoff bench at every corner with the wire loads doubled (wire_scale = 2), each run's figures, commit and CPU recorded in `build/records/wire_scale_2/`, failures too (about 4 CPU-hours) |
-| `make margins-values` | A whole `signoff run signoff/pll.toml` for the margins table, its `values.csv` and its commit at the start and the end of the run recorded in `build/records/wire_scale_1/` (about 20 minutes on 8 cores) |
-| `make margins` | The margins table `doc/margins.rst` from the values of `make margins-values` and the wire_scale = 2 records, refused unless every run is of one commit with no local changes |
+| `make margins` | The margins table `doc/margins.rst` from the values that `make signoff` (and so CI) records in `build/records/wire_scale_1/` with its commit, and the wire_scale = 2 records, refused unless every run is of one commit with no local changes |
 | `make noise-check` | The ring alone with seeded white noise currents at the stages' own .noise level against the impulse-sensitivity estimate, recorded in `build/records/noise_check.txt` (about 9 CPU-minutes) |
 | `make noise-plot` | The blocks bench at tt without the divider, and the phase noise plot by source from its budget |
 | `make record` | Refits the logic bench's core model record, every band's tuning curve at tt on transistors (about 40 CPU-minutes) |
