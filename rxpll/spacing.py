@@ -20,8 +20,23 @@ from rxpll import mismatch, spice
 BENCH = spice.ROOT / "benches" / "spacing.sp"
 PHASES = 8
 BANDS = 32
-TARGETS = ((3.25e9, 13), (4.75e9, 19))
 SEEDS = tuple(range(1, mismatch.SEEDS + 1))
+
+
+@dataclass(frozen=True)
+class Point:
+    name: str
+    target: float
+    n: int
+    extreme: bool = False
+
+
+# Points: both ends of the range at mid-tune, and the low end at the tune extreme
+POINTS = (
+    Point("3g25",         3.25e9, 13),
+    Point("4g75",         4.75e9, 19),
+    Point("3g25_extreme", 3.25e9, 13, extreme=True),
+)
 
 # Step caps
 # The tuning runs need frequency alone. At a 2 ps cap the interval errors of
@@ -33,32 +48,43 @@ FINE_STEP = 1.5e-12
 
 # Run lengths
 # The kicked run starts from the operating point and settles the phase
-# buffers' self-bias, whose slowest mode decays with a time constant of about
-# 1.25 ns. Every later run starts from the settled state of an earlier one
-# and is read after the ring's own transient has died out.
+# buffers' self-bias. Every later run starts from the settled state of an
+# earlier one and is read after the ring's own transient has died out.
 KICK = 0.15
 KICKED_RUN = 6e-9
-TAU_FROM = 3e-9
 RESTORED_SKIP = 0.3e-9
 TUNE_PERIODS = 4.5
 END_RUN = 3.5e-9
 NOMINAL_RUN = 2.2e-9
-SEED_RUN = 2.0e-9
 MIN_CYCLES = 4
 
-# A seed starts from the nominal state, so its own self-bias is still moving
-# through the read window. Each interval is fitted as its settled error plus
-# one exponential of the time constant measured on the kicked run. A 2 ns run
-# read so lies within 0.04 ps of a 3.5 ns run at 1 ps (tt seed 5 and ff seed
-# 12 at 3.25 GHz); at 4.75 GHz a 1.5 ns run read 0.1 ps off.
-TAU_RANGE = (0.4e-9, 4e-9)
-FIT_RESIDUAL = 0.1e-12
+# Settled read
+# A seed starts from the nominal state, and its own offsets then move the
+# buffers' self-bias. Each interval is the mean of its errors over the last
+# READ_CYCLES ph0 cycles of the run, and a seed fails when the least-squares
+# line through any interval's errors in those cycles changes by more than
+# DRIFT_LIMIT from the first cycle to the last. SEED_SETTLE is the time
+# before that window, sized from seed runs with the self-bias RC near 1 ns.
+READ_CYCLES = 4
+DRIFT_LIMIT = 0.1e-12
+SEED_SETTLE = 1.4e-9
 
 # Tuning
 FREQUENCY_TOLERANCE = 0.005
 TUNE_SPAN = 0.2
 KVCO_SHARE = 0.5            # Kvco as a share of frequency per volt, a first guess
 TUNE_STEPS = 5
+
+# Tune extreme
+# A band held over temperature reaches this tune, where one set of tune
+# tails carries about twice its mid-tune current. The tune is held exactly
+# there and the band nearest the target is taken, so the point can sit up to
+# half a band step off. That step is 1.9 to 3.1% of 3.25 GHz over the
+# corners, and the interval errors scale about with the period, so 2% off
+# moves a 2.5 ps error by about 0.05 ps.
+TUNE_EXTREME = 0.15
+EXTREME_TOLERANCE = 0.02
+EXTREME_MOVES = 3
 
 # The shared bias, the tune V-to-I and the ring's own replica and tune
 # diodes feed all four stages alike. Their offsets move the frequency (seed 1
@@ -83,6 +109,7 @@ GROUPS = {
 # and the nominal runs at each setting give both, so the difference is printed.
 KICK_LINE = ".ic v(p0)={vdd/2+kick} v(p4)={vdd/2-kick}"
 WRITE_LINE = "wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)"
+SAVE_LINE = ".save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)"
 DIVIDER_LINES = (
     "xdiv     vdd_div   0  ph0  mod0  mod1  mod2  mod3  mod4  div_out  divider",
     "Npl      fb_in  div_out  vdd_div  vdd_div  pmos_lvt  nfin=2  l=20n   $ the PFD's fb input inverter",
@@ -166,79 +193,151 @@ def worst_interval(errors):
 
 
 # -----------------------------------------------------------------------------
-# Self-bias settling
+# Settled read
 # -----------------------------------------------------------------------------
 
-def _exponential_fit(times, errors, tau):
-    basis = np.column_stack([np.ones_like(times), np.exp(-(times - times[0]) / tau)])
-    solution, *_ = np.linalg.lstsq(basis, errors, rcond=None)
-    residual = errors - basis @ solution
-    return solution[0], residual
+def last_cycles(trains, count=READ_CYCLES):
+    """(start time of each, interval errors) of the last count whole ph0 cycles, both in s."""
+    if len(trains) != PHASES:
+        raise SpacingError(f"{len(trains)} phase records, not {PHASES}")
+    first = np.asarray(trains[0], dtype=float)
+    if first.ndim != 1 or len(first) < count + 1:
+        raise SpacingError(f"ph0 has {len(first)} edges, {count + 1} are needed for {count} cycles")
+    return cycle_errors(trains, first[-count - 1], count)
 
 
-def settled_errors(times, errors, tau):
-    """(settled error of each interval, rms fit residual), both in s.
-
-    Each interval's cycle errors are fitted as a settled value plus one
-    exponential of time constant tau.
-    """
+def settled_intervals(times, errors):
+    """(mean error of each interval, change of its straight-line fit from first cycle to last), both in s."""
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 2 or errors.shape[1] != PHASES or len(times) != len(errors):
+    if errors.ndim != 2 or errors.shape[1] != PHASES or times.shape != (len(errors),):
         raise SpacingError("cycle errors must be one row of eight for each cycle time")
     if len(times) < 3:
-        raise SpacingError(f"{len(times)} cycles cannot be fitted, need 3")
-    if not (math.isfinite(tau) and tau > 0):
-        raise SpacingError(f"time constant {tau!r} is not positive")
-    settled, residual = _exponential_fit(times, errors, tau)
-    return settled, float(np.sqrt(np.mean(residual ** 2)))
+        raise SpacingError(f"{len(times)} cycles cannot show a drift, need 3")
+    if not (np.isfinite(times).all() and np.isfinite(errors).all()) or (np.diff(times) <= 0).any():
+        raise SpacingError("cycle times or errors are not finite and increasing")
+    centred = times - times.mean()
+    slope = centred @ (errors - errors.mean(axis=0)) / (centred @ centred)
+    return errors.mean(axis=0), slope * (times[-1] - times[0])
 
 
-def time_constant(times, errors, low=TAU_RANGE[0], high=TAU_RANGE[1]):
-    """Time constant (s) of one exponential shared by the eight intervals, least squares over a grid."""
-    times = np.asarray(times, dtype=float)
-    errors = np.asarray(errors, dtype=float)
-    if len(times) < 4:
-        raise SpacingError(f"{len(times)} cycles cannot give a time constant, need 4")
-    grid = np.geomspace(low, high, 400)
-    cost = [np.sum(_exponential_fit(times, errors, tau)[1] ** 2) for tau in grid]
-    best = int(np.argmin(cost))
-    if best in (0, len(grid) - 1):
-        raise SpacingError(f"the settling time constant lies outside {low:g} to {high:g} s")
-    return float(grid[best])
+def settled(trains, count=READ_CYCLES, limit=DRIFT_LIMIT):
+    """(interval errors, drift of each), both in s, from the last cycles of a run that has settled."""
+    errors, drift = settled_intervals(*last_cycles(trains, count))
+    index = int(np.argmax(np.abs(drift)))
+    if abs(drift[index]) > limit:
+        raise SpacingError(f"interval ph{index} to ph{(index + 1) % PHASES} moves by "
+                           f"{drift[index] * 1e12:+.3f} ps over the last {count} cycles, "
+                           f"more than {limit * 1e12:g} ps")
+    return errors, drift
+
+
+# -----------------------------------------------------------------------------
+# Tune extreme
+# -----------------------------------------------------------------------------
+
+EXTREME_BENCH = """spacing_extreme: tune V-to-I into the ring's tune diodes at both tune extremes
+vdd      vdd      0  {vdd}
+vctrl_p  ctrl_p   0  {vdd/2}
+vctrl_n  ctrl_n   0  {vdd/2}
+xbias    vdd  0  vcm  vtap_hi  vtap_lo  ib_pump  ib_tune  ib_ring  bias
+npump    ib_pump  ib_pump  0  0  nmos_lvt  nfin=4  l=40n
+xtune    vdd  0  ctrl_p  ctrl_n  ib_tune  itune_p  itune_n  tune_vi
+xring    vdd  0  itune_p  itune_n  ib_ring  0  0  0  0  0  p0  p1  p2  p3  p4  p5  p6  p7  ring
+.nodeset v(p0)={vdd/2} v(p1)={vdd/2} v(p2)={vdd/2} v(p3)={vdd/2}
++        v(p4)={vdd/2} v(p5)={vdd/2} v(p6)={vdd/2} v(p7)={vdd/2}
+.options rshunt=1e9
+.control
+save all @n.xring.nbias_fast[ids] @n.xring.nbias_slow[ids]
+POINTS
+.endc
+"""
+
+
+def extreme_deck(vdd, extreme=TUNE_EXTREME):
+    points = []
+    for tune in (extreme, -extreme):
+        points += [f"alter vctrl_p = {vdd / 2 + tune / 2:.6f}",
+                   f"alter vctrl_n = {vdd / 2 - tune / 2:.6f}",
+                   "op",
+                   f"echo extreme {tune:+.4f} $&@n.xring.nbias_fast[ids] $&@n.xring.nbias_slow[ids]"]
+    return EXTREME_BENCH.replace("POINTS", "\n".join(points))
+
+
+def parse_extremes(log, extreme=TUNE_EXTREME):
+    """{tune: (itune_p, itune_n)} in V and A from the echo lines, at +extreme and -extreme."""
+    found = {}
+    for line in log.splitlines():
+        if not line.startswith("extreme "):
+            continue
+        words = line.split()[1:]
+        try:
+            tune, *currents = (float(word) for word in words)
+        except ValueError as error:
+            raise SpacingError(f"unparsed operating point: {line.strip()}") from error
+        if len(currents) != 2 or not all(math.isfinite(value) for value in currents):
+            raise SpacingError(f"unparsed operating point: {line.strip()}")
+        found[round(tune, 4)] = tuple(abs(value) for value in currents)
+    missing = [tune for tune in (extreme, -extreme) if round(tune, 4) not in found]
+    if missing:
+        raise SpacingError(f"no operating point at tune {missing[0]:+.3f} V")
+    return {tune: found[round(tune, 4)] for tune in (extreme, -extreme)}
+
+
+def larger_tail(currents, extreme=TUNE_EXTREME):
+    """(tune, itune_p at +extreme, itune_n at -extreme): the extreme where one tune current is the larger.
+
+    At +extreme itune_p feeds the fast tails, and at -extreme itune_n the slow
+    ones; a V-to-I that steers the wrong way at either extreme is refused.
+    """
+    fast_p, fast_n = currents[extreme]
+    slow_p, slow_n = currents[-extreme]
+    if not fast_p > fast_n:
+        raise SpacingError(f"itune_p is not the larger current at {extreme:+.3f} V of tune")
+    if not slow_n > slow_p:
+        raise SpacingError(f"itune_n is not the larger current at {-extreme:+.3f} V of tune")
+    return (extreme if fast_p >= slow_n else -extreme), fast_p, slow_n
+
+
+def tune_extreme(corner, folder):
+    """(tune, itune_p at +extreme, itune_n at -extreme) from operating points of the V-to-I on its ring."""
+    folder = Path(folder)
+    spice.run(corner, extreme_deck(corner.vdd), folder)
+    return larger_tail(parse_extremes((folder / "run.log").read_text()))
 
 
 # -----------------------------------------------------------------------------
 # Seeds
 # -----------------------------------------------------------------------------
 
-def summary(results, seeds, targets):
-    """Figures over every seed and target from {(target, seed): record}.
+def summary(results, seeds, points):
+    """Figures over every seed and point from {(point name, seed): record}.
 
-    A record is a dict with errors (eight, s) and hz, or an error string for a
-    run that failed. A seed that failed or is missing at any target is listed
-    in failed; worst and median come from the rest.
+    A record is a dict with errors (eight, s), drift (eight, s) and hz, or an
+    error string for a run that failed. A seed that failed or is missing at
+    any point is listed in failed; worst, median and sigma come from the rest.
     """
-    failed = sorted({seed for target in targets for seed in seeds
-                     if not isinstance(results.get((target, seed)), dict)})
-    figures = {"failed_seeds": failed, "targets": {}, "worst": None}
-    for target in targets:
-        rows = [(seed, results[(target, seed)]) for seed in seeds
-                if isinstance(results.get((target, seed)), dict)]
+    failed = sorted({seed for point in points for seed in seeds
+                     if not isinstance(results.get((point, seed)), dict)})
+    figures = {"failed_seeds": failed, "points": {}, "worst": None}
+    for point in points:
+        rows = [(seed, results[(point, seed)]) for seed in seeds
+                if isinstance(results.get((point, seed)), dict)]
         if not rows:
             continue
         picks = [(seed, *worst_interval(record["errors"])) for seed, record in rows]
         seed, index, error = max(picks, key=lambda pick: abs(pick[2]))
         hz = [record["hz"] for _, record in rows]
         every = np.array([record["errors"] for _, record in rows])
-        figures["targets"][target] = {
+        figures["points"][point] = {
             "worst": abs(error), "seed": seed, "interval": index,
             "median": statistics.median(abs(pick[2]) for pick in picks),
             "sigma": float(np.std(every, ddof=1)) if len(rows) > 1 else math.nan,
+            "drift": max(float(np.max(np.abs(record["drift"]))) for _, record in rows),
             "hz_low": min(hz), "hz_high": max(hz),
         }
         if figures["worst"] is None or abs(error) > figures["worst"][0]:
-            figures["worst"] = (abs(error), target, seed, index)
+            figures["worst"] = (abs(error), point, seed, index)
     return figures
 
 
@@ -296,8 +395,12 @@ def bench_text(load="dummy", state=None, band=None, keep_state=False):
         if load == "divider":
             lines = [line for line in lines if not line.startswith(".ic v(xdummy0.")]
         text = text.replace(KICK_LINE, "\n".join(lines))
+    # A run whose end state is not kept stores the phases alone, which saves
+    # about 8% of its CPU and leaves the waveform unchanged.
     if keep_state:
         text = text.replace(WRITE_LINE, WRITE_LINE + "\nwrite state.raw")
+    else:
+        text += "\n" + SAVE_LINE + "\n"
     return text
 
 
@@ -356,13 +459,17 @@ class Setting:
     band: int
     tune: float
     hz: float
-    tau: float
     state: State
 
 
 def tune_run(target):
     """Length (s) of a restored tuning run: the ring's own transient, then the periods timed."""
     return RESTORED_SKIP + TUNE_PERIODS / target
+
+
+def seed_run(target):
+    """Length (s) of a seed run: the self-bias settling, then the cycles read and one spare."""
+    return SEED_SETTLE + (READ_CYCLES + 1) / target
 
 
 def end_band(args):
@@ -383,16 +490,14 @@ def nearest_band(ends, target):
 def tune_setting(corner, folder, ends, target, n, log=print):
     """Band whose mid-tune frequency is nearest the target, and the tune that reaches it.
 
-    A kicked run at the estimated band settles the buffers' self-bias and
-    gives the settling time constant. Later runs start from the last state.
+    A kicked run at the estimated band settles the buffers' self-bias. Later
+    runs start from the last state.
     """
     folder = Path(folder)
     band = nearest_band(ends, target)
     kicked = run(corner, folder / f"kicked_band{band:02d}", band, 0.0, n, KICKED_RUN, keep_state=True)
-    times, errors = cycle_errors(kicked.trains, TAU_FROM)
-    tau = time_constant(times, errors)
     state, hz = kicked.state, kicked.hz
-    log(f"# {target / 1e9:.2f} GHz: band {band} at mid-tune {hz / 1e9:.4f} GHz, settling {tau * 1e9:.2f} ns")
+    log(f"# {target / 1e9:.2f} GHz: band {band} at mid-tune {hz / 1e9:.4f} GHz")
 
     for _ in range(2):
         move = round((1 / target - 1 / hz) / band_step(ends))
@@ -408,7 +513,7 @@ def tune_setting(corner, folder, ends, target, n, log=print):
     tune = 0.0
     for step in range(TUNE_STEPS):
         if abs(hz / target - 1) <= FREQUENCY_TOLERANCE:
-            return Setting(target, n, band, tune, hz, tau, state)
+            return Setting(target, n, band, tune, hz, state)
         if len(tried) < 2:
             tune = tune + (target - hz) / (KVCO_SHARE * hz)
         else:
@@ -423,38 +528,77 @@ def tune_setting(corner, folder, ends, target, n, log=print):
     if abs(hz / target - 1) > FREQUENCY_TOLERANCE:
         raise SpacingError(f"band {band} does not reach {target / 1e9:.2f} GHz within "
                            f"{FREQUENCY_TOLERANCE:.1%} after {TUNE_STEPS} tune steps")
-    return Setting(target, n, band, tune, hz, tau, state)
+    return Setting(target, n, band, tune, hz, state)
+
+
+def nearest_of(tried, target):
+    """The band of {band: frequency} whose frequency is nearest the target, lower band on a tie."""
+    if not tried:
+        raise SpacingError("no band was run")
+    for band, hz in tried.items():
+        if not (math.isfinite(hz) and hz > 0):
+            raise SpacingError(f"band {band} has no frequency")
+    return min(sorted(tried), key=lambda band: abs(tried[band] / target - 1))
+
+
+def extreme_setting(corner, folder, ends, start, tune, log=print):
+    """Band whose frequency at the tune extreme is nearest the target, with the tune held there.
+
+    The walk starts from the mid-tune setting and its state, and the band on
+    the other side of the target is run as well, so that the nearest is known.
+    """
+    folder = Path(folder)
+    target = start.target
+    runs = {}
+
+    def measure(band, state):
+        result = run(corner, folder / f"extreme_band{band:02d}", band, tune, start.n, tune_run(target),
+                     state=state, keep_state=True)
+        runs[band] = result
+        log(f"# {target / 1e9:.2f} GHz: band {band} at tune {tune:+.3f} V {result.hz / 1e9:.4f} GHz")
+        return result
+
+    band = start.band
+    result = measure(band, start.state)
+    for _ in range(EXTREME_MOVES):
+        move = round((1 / target - 1 / result.hz) / band_step(ends))
+        moved = min(BANDS - 1, max(0, band + move))
+        if moved == band:
+            break
+        band = moved
+        result = measure(band, result.state)
+    other = band + (1 if result.hz > target else -1)
+    if 0 <= other < BANDS and other not in runs:
+        measure(other, result.state)
+
+    band = nearest_of({key: value.hz for key, value in runs.items()}, target)
+    best = runs[band]
+    if abs(best.hz / target - 1) > EXTREME_TOLERANCE:
+        raise SpacingError(f"no band runs within {EXTREME_TOLERANCE:.0%} of {target / 1e9:.2f} GHz at "
+                           f"{tune:+.3f} V of tune (band {band}, {best.hz / 1e9:.4f} GHz)")
+    return Setting(target, start.n, band, tune, best.hz, best.state)
 
 
 # -----------------------------------------------------------------------------
 # Runs at one setting
 # -----------------------------------------------------------------------------
 
-def settled(result, tau):
-    """Settled errors (s) of a restored run and the fit's rms residual (s)."""
-    times, errors = cycle_errors(result.trains, RESTORED_SKIP)
-    return settled_errors(times, errors, tau)
-
-
 def nominal(corner, folder, setting, load):
-    """(settled errors, residual, end state) of the seed-free deck at a setting."""
+    """(settled errors, drift, run) of the seed-free deck at a setting; an unsettled run fails."""
     result = run(corner, Path(folder) / f"nominal_{load}", setting.band, setting.tune, setting.n, NOMINAL_RUN,
                  load=load, state=setting.state, keep_state=True, step=FINE_STEP)
-    errors, residual = settled(result, setting.tau)
-    return errors, residual, result
+    errors, drift = settled(result.trains)
+    return errors, drift, result
 
 
 def seed_job(args):
     """One seed at one setting: a record dict, or the error text of a run that failed."""
     corner, folder, setting, seed, zeroed, step = args
     try:
-        result = run(corner, folder, setting.band, setting.tune, setting.n, SEED_RUN, state=setting.state,
-                     seed=seed, zeroed=zeroed, step=step)
-        errors, residual = settled(result, setting.tau)
-        if residual > FIT_RESIDUAL:
-            raise SpacingError(f"{folder}: interval errors do not settle as one exponential "
-                               f"(rms residual {residual * 1e12:.3f} ps)")
-        return {"errors": errors, "hz": result.hz, "residual": residual}
+        result = run(corner, folder, setting.band, setting.tune, setting.n, seed_run(setting.target),
+                     state=setting.state, seed=seed, zeroed=zeroed, step=step)
+        errors, drift = settled(result.trains)
+        return {"errors": errors, "drift": drift, "hz": result.hz}
     except (spice.SimulationError, SpacingError, mismatch.NetlistError) as error:
         return f"{type(error).__name__}: {error}"
 
@@ -463,16 +607,40 @@ def tag(target):
     return f"{target / 1e9:.2f}".replace(".", "g")
 
 
-def prepare(args):
-    """Setting, nominal errors with the dummy and with the real divider on ph0, and the log of one target."""
-    corner, folder, ends, target, n = args
-    lines = []
-    setting = tune_setting(corner, folder, ends, target, n, log=lines.append)
-    dummy, dummy_residual, dummy_run = nominal(corner, folder, setting, "dummy")
-    divider, divider_residual, _ = nominal(corner, folder, setting, "divider")
+def nominals(corner, folder, setting):
+    """Nominal errors with the dummy and with the real divider on ph0; the setting moves to the dummy run's end."""
+    dummy, dummy_drift, dummy_run = nominal(corner, folder, setting, "dummy")
+    divider, divider_drift, _ = nominal(corner, folder, setting, "divider")
     setting.state, setting.hz = dummy_run.state, dummy_run.hz
-    return setting, {"dummy": dummy, "divider": divider,
-                     "residual": max(dummy_residual, divider_residual)}, lines
+    drift = max(np.max(np.abs(dummy_drift)), np.max(np.abs(divider_drift)))
+    return {"dummy": dummy, "divider": divider, "drift": float(drift)}
+
+
+def prepare(args):
+    """(point, setting, nominal errors) of every point at one target, and the log.
+
+    The mid-tune setting is found first, because the tune extreme's band walk
+    starts from it.
+    """
+    corner, folder, ends, points = args
+    folder = Path(folder)
+    target, n = points[0].target, points[0].n
+    lines = []
+    mid = tune_setting(corner, folder / tag(target), ends, target, n, log=lines.append)
+    prepared = []
+    for point in points:
+        if point.extreme:
+            tune, fast, slow = tune_extreme(corner, folder / point.name / "extreme_op")
+            lines.append(f"# {point.name}: tune {tune:+.3f} V taken, itune_p {fast * 1e6:.3f} uA at "
+                         f"{TUNE_EXTREME:+.3f} V against itune_n {slow * 1e6:.3f} uA at {-TUNE_EXTREME:+.3f} V")
+            setting = extreme_setting(corner, folder / point.name, ends, mid, tune, log=lines.append)
+            values = nominals(corner, folder / point.name, setting)
+            values.update(itune_p=fast, itune_n=slow)
+        else:
+            setting = Setting(mid.target, mid.n, mid.band, mid.tune, mid.hz, mid.state)
+            values = nominals(corner, folder / point.name, setting)
+        prepared.append((point, setting, values))
+    return prepared, lines
 
 
 # -----------------------------------------------------------------------------
@@ -494,7 +662,8 @@ def main(argv=None):
     parser.add_argument("--corner", help="locked corner when signoff names none")
     parser.add_argument("--workers", type=int, default=3)
     parser.add_argument("--seeds", type=seed_list, default=SEEDS, help="for example 1-30 or 4,17")
-    parser.add_argument("--target", type=float, action="append", help="GHz, 3.25 or 4.75 (default both)")
+    parser.add_argument("--point", action="append", choices=[point.name for point in POINTS],
+                        help="default every point")
     parser.add_argument("--zero", action="append", default=[], choices=sorted(GROUPS),
                         help="a device group whose draws are set to zero")
     parser.add_argument("--step", type=float, default=FINE_STEP, help="step cap of the seed runs (s)")
@@ -503,26 +672,26 @@ def main(argv=None):
     started = clock.time()
     corner = spice.corner(args.corner)
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "spacing")) / corner.name
-    targets = TARGETS
-    if args.target:
-        targets = tuple(pair for pair in TARGETS if round(pair[0] / 1e9, 2) in args.target)
-        if len(targets) != len(args.target):
-            parser.error(f"targets are {', '.join(f'{t / 1e9:.2f}' for t, _ in TARGETS)} GHz")
+    points = tuple(point for point in POINTS if not args.point or point.name in args.point)
+    groups = {}
+    for point in points:
+        groups.setdefault((point.target, point.n), []).append(point)
 
     results = {}
     pool = ProcessPoolExecutor(args.workers) if args.workers > 1 else None
     each = pool.map if pool else map
     try:
         ends = dict(zip((0, BANDS - 1), each(end_band, [(corner, folder, band) for band in (0, BANDS - 1)])))
-        prepared = list(each(prepare, [(corner, folder / tag(target), ends, target, n) for target, n in targets]))
-        settings = {setting.target: setting for setting, _, _ in prepared}
-        nominals = {setting.target: values for setting, values, _ in prepared}
-        for _, _, lines in prepared:
+        prepared = list(each(prepare, [(corner, folder, ends, tuple(group)) for group in groups.values()]))
+        settings, nominal_values = {}, {}
+        for rows, lines in prepared:
             print("\n".join(lines))
-        jobs = [(corner, folder / tag(target) / f"seed{seed:02d}", settings[target], seed, tuple(args.zero),
-                 args.step) for target, _ in targets for seed in args.seeds]
-        for job, record in zip(jobs, each(seed_job, jobs)):
-            results[(job[2].target, job[3])] = record
+            for point, setting, values in rows:
+                settings[point.name], nominal_values[point.name] = setting, values
+        jobs = [(corner, folder / point.name / f"seed{seed:02d}", settings[point.name], seed, tuple(args.zero),
+                 args.step) for point in points for seed in args.seeds]
+        for point, job, record in zip([point for point in points for _ in args.seeds], jobs, each(seed_job, jobs)):
+            results[(point.name, job[3])] = record
     except (spice.SimulationError, SpacingError, mismatch.NetlistError) as error:
         print(f"mismatch bench failed: {error}", file=sys.stderr)
         return 1
@@ -531,35 +700,42 @@ def main(argv=None):
             pool.shutdown()
     folder.mkdir(parents=True, exist_ok=True)
 
+    order = {point.name: index for index, point in enumerate(points)}
     with open(folder / "seeds.csv", "w") as file:
-        file.write("target_hz,seed,hz," + ",".join(f"error{k}_ps" for k in range(PHASES)) + ",residual_ps,failure\n")
-        for (target, seed), record in sorted(results.items()):
+        file.write("point,target_hz,seed,hz," + ",".join(f"error{k}_ps" for k in range(PHASES))
+                   + ",drift_ps,failure\n")
+        for (name, seed), record in sorted(results.items(), key=lambda item: (order[item[0][0]], item[0][1])):
+            head = f"{name},{settings[name].target:.4e},{seed},"
             if isinstance(record, dict):
-                file.write(f"{target:.4e},{seed},{record['hz']:.6e},"
+                file.write(head + f"{record['hz']:.6e},"
                            + ",".join(f"{value * 1e12:.4f}" for value in record["errors"])
-                           + f",{record['residual'] * 1e12:.4f},\n")
+                           + f",{np.max(np.abs(record['drift'])) * 1e12:.4f},\n")
             else:
-                file.write(f"{target:.4e},{seed},," + "," * PHASES + "," + record.replace(",", ";") + "\n")
+                file.write(head + "," + "," * PHASES + "," + record.replace(",", ";") + "\n")
 
-    figures = summary(results, args.seeds, [target for target, _ in targets])
-    for (target, seed), record in sorted(results.items()):
+    figures = summary(results, args.seeds, [point.name for point in points])
+    for (name, seed), record in sorted(results.items(), key=lambda item: (order[item[0][0]], item[0][1])):
         if not isinstance(record, dict):
-            print(f"# seed {seed} at {target / 1e9:.2f} GHz failed: {record}")
-    for target, _ in targets:
-        setting, values = settings[target], nominals[target]
-        name = tag(target)
-        print(f"# {target / 1e9:.2f} GHz: band {setting.band}, tune {setting.tune:+.4f} V, nominal "
-              f"{setting.hz / 1e9:.4f} GHz, settling {setting.tau * 1e9:.2f} ns")
-        print(f"# {target / 1e9:.2f} GHz nominal errors (ps), divider on ph0: "
+            print(f"# seed {seed} at {name} failed: {record}")
+    for point in points:
+        setting, values, name = settings[point.name], nominal_values[point.name], point.name
+        print(f"# {name}: {point.target / 1e9:.2f} GHz, band {setting.band}, tune {setting.tune:+.4f} V, "
+              f"nominal {setting.hz / 1e9:.4f} GHz")
+        print(f"# {name} nominal errors (ps), divider on ph0: "
               + " ".join(f"{value * 1e12:+.3f}" for value in values["divider"]))
-        print(f"# {target / 1e9:.2f} GHz nominal errors (ps), dummy on ph0:   "
+        print(f"# {name} nominal errors (ps), dummy on ph0:   "
               + " ".join(f"{value * 1e12:+.3f}" for value in values["dummy"]))
         print(f"band_{name} = {setting.band}")
         print(f"tune_{name}_v = {setting.tune:.4f}")
+        print(f"fnominal_{name}_ghz = {setting.hz / 1e9:.4f}")
+        if point.extreme:
+            print(f"itune_p_{name}_ua = {values['itune_p'] * 1e6:.3f}")
+            print(f"itune_n_{name}_ua = {values['itune_n'] * 1e6:.3f}")
         print(f"nominal_{name}_ps = {abs(worst_interval(values['divider'])[1]) * 1e12:.3f}")
         print(f"nominal_dummy_{name}_ps = {abs(worst_interval(values['dummy'])[1]) * 1e12:.3f}")
         print(f"divider_load_{name}_ps = {np.max(np.abs(values['divider'] - values['dummy'])) * 1e12:.3f}")
-        row = figures["targets"].get(target)
+        print(f"nominal_drift_{name}_ps = {values['drift'] * 1e12:.3f}")
+        row = figures["points"].get(name)
         if row is None:
             continue
         print(f"worst_{name}_ps = {row['worst'] * 1e12:.3f}")
@@ -567,15 +743,17 @@ def main(argv=None):
         print(f"worst_interval_{name} = {row['interval']}")
         print(f"median_{name}_ps = {row['median'] * 1e12:.3f}")
         print(f"sigma_{name}_ps = {row['sigma'] * 1e12:.3f}")
+        print(f"drift_{name}_ps = {row['drift'] * 1e12:.3f}")
         print(f"fmin_{name}_ghz = {row['hz_low'] / 1e9:.4f}")
         print(f"fmax_{name}_ghz = {row['hz_high'] / 1e9:.4f}")
         print(f"spread_{name}_pct = {(row['hz_high'] - row['hz_low']) / setting.hz * 100:.2f}")
     print(f"seeds = {len(args.seeds)}")
     print(f"failed_seeds = {len(figures['failed_seeds'])}")
     if figures["worst"] is not None:
-        worst, target, seed, index = figures["worst"]
-        print(f"# worst: seed {seed} at {target / 1e9:.2f} GHz, interval ph{index} to ph{(index + 1) % PHASES}")
-        print(f"nominal_error_ps = {max(abs(worst_interval(values['divider'])[1]) for values in nominals.values()) * 1e12:.3f}")
+        worst, name, seed, index = figures["worst"]
+        print(f"# worst: seed {seed} at {name}, interval ph{index} to ph{(index + 1) % PHASES}")
+        print(f"nominal_error_ps = "
+              f"{max(abs(worst_interval(values['divider'])[1]) for values in nominal_values.values()) * 1e12:.3f}")
         if not figures["failed_seeds"]:
             print(f"spacing_error_ps = {worst * 1e12:.3f}")
     print(f"cpu_minutes = {spice.cpu_seconds() / 60:.2f}")
