@@ -63,8 +63,12 @@ MIN_CYCLES = 4
 # buffers' self-bias. Each interval is the mean of its errors over the last
 # READ_CYCLES ph0 cycles of the run, and a seed fails when the least-squares
 # line through any interval's errors in those cycles changes by more than
-# DRIFT_LIMIT from the first cycle to the last. SEED_SETTLE is the time
-# before that window, sized from seed runs with the self-bias RC near 1 ns.
+# DRIFT_LIMIT from the first cycle to the last. SEED_SETTLE comes before that
+# window. With the self-bias RC near 1 ns, 1.4 ns reads every seed at tt
+# within 0.04 ps of a read 0.6 ns later. Much of the drift left is a ripple
+# of up to 0.04 ps from the 1.5 ps step grid beating with the period, so the
+# window holds four cycles; with three, one seed at tt read 0.107 ps. A
+# self-bias RC of 3 ns needs about 4.5 ns before the window.
 READ_CYCLES = 4
 DRIFT_LIMIT = 0.1e-12
 SEED_SETTLE = 1.4e-9
@@ -77,11 +81,11 @@ TUNE_STEPS = 5
 
 # Tune extreme
 # A band held over temperature reaches this tune, where one set of tune
-# tails carries about twice its mid-tune current. The tune is held exactly
-# there and the band nearest the target is taken, so the point can sit up to
-# half a band step off. That step is 1.9 to 3.1% of 3.25 GHz over the
-# corners, and the interval errors scale about with the period, so 2% off
-# moves a 2.5 ps error by about 0.05 ps.
+# tails carries about 1.5 times its mid-tune current and three times the
+# other set's. The tune is held exactly there and the band nearest the target
+# is taken, so the point can sit up to half a band step off. Near 3.25 GHz a
+# band step is 2 to 3% of frequency, and the interval errors scale about with
+# the period, so 2% off moves a 2.5 ps error by about 0.05 ps.
 TUNE_EXTREME = 0.15
 EXTREME_TOLERANCE = 0.02
 EXTREME_MOVES = 3
