@@ -253,6 +253,18 @@ def test_settled_read_fails_a_drift_over_the_limit(sign):
         spacing.settled(ramp_trains(OFFSETS, moves), 4)
 
 
+@pytest.mark.parametrize("first, second, named", [
+    (0.36, 0.45, "ph5 to ph6 moves by -0.150"),
+    (0.45, 0.36, "ph1 to ph2 moves by +0.150"),
+])
+def test_settled_read_names_the_larger_drift_in_both_orders(first, second, named):
+    moves = np.zeros(8)
+    moves[2], moves[3] = first * PS, first * PS / 2
+    moves[6], moves[7] = -second * PS, -second * PS / 2
+    with pytest.raises(spacing.SpacingError, match=re.escape(named)):
+        spacing.settled(ramp_trains(OFFSETS, moves), 4)
+
+
 def test_settled_read_fails_a_garbled_run():
     bad = ramp_trains(OFFSETS, np.zeros(8))
     bad[6][-2] = math.nan
