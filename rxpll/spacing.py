@@ -67,8 +67,10 @@ MIN_CYCLES = 4
 # window. With the self-bias RC near 1 ns, 1.4 ns reads every seed at tt
 # within 0.04 ps of a read 0.6 ns later. Much of the drift left is a ripple
 # of up to 0.04 ps from the 1.5 ps step grid beating with the period, so the
-# window holds four cycles; with three, one seed at tt read 0.107 ps. A
-# self-bias RC of 3 ns needs about 4.5 ns before the window.
+# window holds four cycles; with three, one seed at tt read 0.107 ps. The
+# self-bias RC follows res_scale times cap_scale, and at ss 1.4 ns left two
+# seeds within 0.003 ps of the limit, so the settling is stretched by that
+# product where it exceeds 1. A self-bias RC of 3 ns needs about 4.5 ns.
 READ_CYCLES = 4
 DRIFT_LIMIT = 0.1e-12
 SEED_SETTLE = 1.4e-9
@@ -471,9 +473,10 @@ def tune_run(target):
     return RESTORED_SKIP + TUNE_PERIODS / target
 
 
-def seed_run(target):
+def seed_run(target, corner):
     """Length (s) of a seed run: the self-bias settling, then the cycles read and one spare."""
-    return SEED_SETTLE + (READ_CYCLES + 1) / target
+    scale = corner.params.get("res_scale", 1.0) * corner.params.get("cap_scale", 1.0)
+    return SEED_SETTLE * max(1.0, scale) + (READ_CYCLES + 1) / target
 
 
 def end_band(args):
@@ -599,7 +602,7 @@ def seed_job(args):
     """One seed at one setting: a record dict, or the error text of a run that failed."""
     corner, folder, setting, seed, zeroed, step = args
     try:
-        result = run(corner, folder, setting.band, setting.tune, setting.n, seed_run(setting.target),
+        result = run(corner, folder, setting.band, setting.tune, setting.n, seed_run(setting.target, corner),
                      state=setting.state, seed=seed, zeroed=zeroed, step=step)
         errors, drift = settled(result.trains)
         return {"errors": errors, "drift": drift, "hz": result.hz}

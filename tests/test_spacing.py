@@ -8,7 +8,7 @@ import re
 import numpy as np
 import pytest
 
-from rxpll import spacing
+from rxpll import spacing, spice
 
 PERIOD = 250e-12
 PS = 1e-12
@@ -282,11 +282,17 @@ def test_seed_job_keeps_a_drifting_seed_as_failed(monkeypatch, tmp_path):
     moves[3] = 0.6 * PS
     monkeypatch.setattr(spacing, "run", lambda *args, **kwargs: FakeRun(ramp_trains(OFFSETS, moves)))
     setting = spacing.Setting(4.75e9, 19, 5, 0.0, 4.75e9, spacing.State(5))
-    record = spacing.seed_job((None, tmp_path, setting, 3, (), 1.5e-12))
+    record = spacing.seed_job((spice.corner("tt"), tmp_path, setting, 3, (), 1.5e-12))
     assert isinstance(record, str) and record.startswith("SpacingError") and "moves by" in record
 
 
-def test_seed_job_reads_a_settled_seed(monkeypatch, tmp_path):
+@pytest.mark.parametrize("scales, settle", [
+    ({"res_scale": 1.0, "cap_scale": 1.0}, 1.4e-9),
+    ({"res_scale": 1.15, "cap_scale": 1.15}, 1.4e-9 * 1.3225),
+    ({"res_scale": 0.85, "cap_scale": 0.85}, 1.4e-9),
+    ({}, 1.4e-9),
+])
+def test_seed_job_reads_a_settled_seed(monkeypatch, tmp_path, scales, settle):
     lengths = []
 
     def fake_run(corner, folder, band, tune, n, stop, **kwargs):
@@ -294,11 +300,13 @@ def test_seed_job_reads_a_settled_seed(monkeypatch, tmp_path):
         return FakeRun(trains(OFFSETS, cycles=10))
 
     monkeypatch.setattr(spacing, "run", fake_run)
+    corner = spice.Corner("x", "tt", 0.7, 25, dict(scales))
     setting = spacing.Setting(3.25e9, 13, 5, 0.15, 3.25e9, spacing.State(5))
-    record = spacing.seed_job((None, tmp_path, setting, 3, (), 1.5e-12))
+    record = spacing.seed_job((corner, tmp_path, setting, 3, (), 1.5e-12))
     assert record["errors"] == pytest.approx(expected(OFFSETS), abs=1e-18)
     assert np.abs(record["drift"]).max() < 1e-20
-    assert lengths == [pytest.approx(spacing.SEED_SETTLE + 5 / 3.25e9)]
+    assert spacing.SEED_SETTLE == pytest.approx(1.4e-9)
+    assert lengths == [pytest.approx(settle + 5 / 3.25e9)]
 
 
 # -----------------------------------------------------------------------------
