@@ -11,23 +11,23 @@
 * The replica diode carries the tail reference current at the density of one
 * stage load device at full switch, so bias_load sits where a fully switched
 * output settles. The swing is then one load Vsg below vdd at any supply.
-Nbias_main     ib_ring    ib_ring    vss  vss  nmos_lvt  nfin=8   l=40n  $ 10 uA ring mix at 1.25 uA a fin, the stage tail density
-Nreplica_sink  bias_load  tail_gate  vss  vss  nmos_lvt  nfin=8   l=40n  $ 1:1 with the diode, on the tails' own filtered gate
+Nbias_main     ib_ring    ib_ring    vss  vss  nmos_lvt  nfin=4   l=80n  m=16  $ 10 uA ring mix in 1/60 of a stage tail's units, at its length and density
+Nreplica_sink  bias_load  tail_gate  vss  vss  nmos_lvt  nfin=4   l=80n  m=16  $ 1:1 with the diode, on the tails' own filtered gate
 Nreplica_load  bias_load  bias_load  vdd  vdd  pmos_lvt  nfin=8   l=40n  $ 1.25 uA a fin, the density of each load device at full switch
-Nbias_fast     itune_p    itune_p    vss  vss  nmos_lvt  nfin=16  l=40n  $ diode for itune_p, about 35 uA at balance
-Nbias_slow     itune_n    itune_n    vss  vss  nmos_lvt  nfin=16  l=40n  $ matches Nbias_fast
+Nbias_fast     itune_p    itune_p    vss  vss  nmos_lvt  nfin=4   l=80n  m=32  $ diode for itune_p, about 35 uA at balance, in the tune tails' units
+Nbias_slow     itune_n    itune_n    vss  vss  nmos_lvt  nfin=4   l=80n  m=32  $ matches Nbias_fast
 
 * Bias filters
-* The tail gate moves the ring by about 54 GHz/V, so the noise of the bias
+* The tail gate moves the ring by about 75 GHz/V, so the noise of the bias
 * mirrors and of the two diodes is filtered at 80 kHz, far below the 10 MHz
 * loop crossover, which takes out what the filter lets through. The 10 pF
 * also holds the gates against kickback from the 2f tail nodes, so the diode
 * nodes keep no capacitor. Each resistor's own 4kTR is rolled off by the same
-* pole. Gate leakage drops 5 uV across Rfilter_main and 0.11 mV across
+* pole. Gate leakage drops 20 uV across Rfilter_main and 0.11 mV across
 * Rfilter_load at tt (0.04% of frequency); a MOS capacitor in place of the
 * ideal one would leak far more (about 3 nA as nmos_lvt at the tail gate).
 * As a MOS capacitor 10 pF is about 160,000 fins at l = 40 nm, some 300 um2.
-Rfilter_main  ib_ring    tail_gate  {200k*res_scale}  $ 2 us with Cfilter_main; 23 pA of tail gate leakage
+Rfilter_main  ib_ring    tail_gate  {200k*res_scale}  $ 2 us with Cfilter_main; 0.1 nA of tail gate leakage at tt
 Cfilter_main  tail_gate  vss        {10p*cap_scale}   $ with 200k, 80 kHz at tt and 60 kHz at ss, 1/125 of the crossover
 Rfilter_load  bias_load  load_gate  {200k*res_scale}  $ matches Rfilter_main, so both gates follow a bias step together
 Cfilter_load  load_gate  vdd        {10p*cap_scale}   $ to vdd, so that the load Vsg holds against supply steps
