@@ -14,8 +14,8 @@
 Nbias_main     ib_ring    ib_ring    vss  vss  nmos_lvt  nfin=4   l=80n  m=16  $ 10 uA ring mix in 1/60 of a stage tail's units, at its length and density
 Nreplica_sink  bias_load  tail_gate  vss  vss  nmos_lvt  nfin=4   l=80n  m=16  $ 1:1 with the diode, on the tails' own filtered gate
 Nreplica_load  bias_load  bias_load  vdd  vdd  pmos_lvt  nfin=8   l=40n  $ 1.25 uA a fin, the density of each load device at full switch
-Nbias_fast     itune_p    itune_p    vss  vss  nmos_lvt  nfin=4   l=80n  m=32  $ diode for itune_p, about 35 uA at balance, in the tune tails' units
-Nbias_slow     itune_n    itune_n    vss  vss  nmos_lvt  nfin=4   l=80n  m=32  $ matches Nbias_fast
+Nbias_fast     itune_p    itune_p    vss  vss  nmos_lvt  nfin=4   l=160n m=16  $ diode for itune_p, about 35 uA at balance; at 160 nm its Vgs, the V-to-I output's headroom, stays near the old one
+Nbias_slow     itune_n    itune_n    vss  vss  nmos_lvt  nfin=4   l=160n m=16  $ matches Nbias_fast
 
 * Bias filters
 * The tail gate moves the ring by about 75 GHz/V, so the noise of the bias

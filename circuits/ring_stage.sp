@@ -23,10 +23,10 @@ Ndiode_n1 out_n  out_n      vdd   vdd  pmos_lvt  nfin=4  l=40n m=60   $ matches 
 * the slow pair subtracts it. The tune currents set the net sign and size.
 Nfast_p1    out_n      ff_p       tail_fast  vss  nmos_lvt  nfin=4  l=40n m=16  $ 16 units cut the pair offset to 0.78 (gm/I 31/V against 27/V), raising Kvco about 7%
 Nfast_n1    out_p      ff_n       tail_fast  vss  nmos_lvt  nfin=4  l=40n m=16  $ matches Nfast_p
-Nfast_tail  tail_fast  bias_fast  vss        vss  nmos_lvt  nfin=4  l=80n m=40  $ 5:4 with the tune diode in ring.sp; 40 units at 80 nm (gm/I 29/V) leave 0.52 to 0.58 of the old current error
+Nfast_tail  tail_fast  bias_fast  vss        vss  nmos_lvt  nfin=4  l=160n m=20  $ 5:4 with the tune diode in ring.sp; 20 units at 160 nm (gm/I 21/V) leave 0.55 to 0.58 of the old current error
 Nslow_p1    out_p      ff_p       tail_slow  vss  nmos_lvt  nfin=4  l=40n m=16  $ matches Nfast_p
 Nslow_n1    out_n      ff_n       tail_slow  vss  nmos_lvt  nfin=4  l=40n m=16  $ matches Nslow_p
-Nslow_tail  tail_slow  bias_slow  vss        vss  nmos_lvt  nfin=4  l=80n m=40  $ matches Nfast_tail
+Nslow_tail  tail_slow  bias_slow  vss        vss  nmos_lvt  nfin=4  l=160n m=20  $ matches Nfast_tail
 
 * -----------------------------------------------------------------------------
 * Band loads
