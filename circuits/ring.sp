@@ -18,8 +18,9 @@ Nbias_fast     itune_p    itune_p    vss  vss  nmos_lvt  nfin=4   l=160n m=16  $
 Nbias_slow     itune_n    itune_n    vss  vss  nmos_lvt  nfin=4   l=160n m=16  $ matches Nbias_fast
 
 * Bias filters
-* The tail gate moves the ring by about 75 GHz/V, so the noise of the bias
-* mirrors and of the two diodes is filtered at 80 kHz, far below the 10 MHz
+* The tail gate moves the ring by about 75 GHz/V (54 GHz/V measured with the
+* 40 nm tails, scaled by the tails' gm/I), so the noise of the bias mirrors
+* and of the two diodes is filtered at 80 kHz, far below the 10 MHz
 * loop crossover, which takes out what the filter lets through. The 10 pF
 * also holds the gates against kickback from the 2f tail nodes, so the diode
 * nodes keep no capacitor. Each resistor's own 4kTR is rolled off by the same

@@ -32,11 +32,11 @@ Nslow_tail  tail_slow  bias_slow  vss        vss  nmos_lvt  nfin=4  l=160n m=20 
 * Band loads
 * -----------------------------------------------------------------------------
 * The stage sees about 36 fF of its own devices, the buffer input and wire, so
-* Cfixed and 31 units span about 2.47 to 5.70 GHz at tt and mid-tune. That
+* Cfixed and 31 units span about 2.47 to 5.72 GHz at tt and mid-tune. That
 * leaves band 0 above 4.75 GHz and band 31 below 3.25 GHz through the process,
 * res_scale and cap_scale spread, which moves the frequency by 0.81 to 1.29
 * times.
-Cfixed_p  out_p  vss      {18.5f*cap_scale}   $ band 0 at 4.90 GHz at ss and band 31 at 3.12 GHz at ff, both ends 4% inside
+Cfixed_p  out_p  vss      {18.5f*cap_scale}   $ band 0 at 4.90 GHz at ss and band 31 at 3.13 GHz at ff, both ends 4% inside
 Cfixed_n  out_n  vss      {18.5f*cap_scale}   $ matches Cfixed_p
 Cband0_p  out_p  band0_p  {2.3f*cap_scale}    $ 2.3 fF a unit: 31 units take tt down to 2.47 GHz at mid-tune
 Cband1_p  out_p  band1_p  {4.6f*cap_scale}    $ 2 units
