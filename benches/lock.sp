@@ -35,13 +35,15 @@ ven      en_src   0 pwl(0 0 {release-20p} 0 {release} {vdd})
 xen      vdd 0 en_src pfd_en drive
 
 * static codes, N = 16, pump code at mid-scale, loop closed
+* The fixed codes are tied to the rails, not to sources of their own.  Such
+* a source carries only gate current, which ngspice must converge to abstol
+* (1 pA), and at a reference edge that cut the step it could not, so the free
+* run stopped with a time step too small at ff.
 vb0      b0 0 {vdd*(band-2*floor(band/2))}
 vb1      b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vb2      b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 vb3      b3 0 {vdd*(floor(band/8)-2*floor(band/16))}
 vb4      b4 0 {vdd*floor(band/16)}
-vlow     low  0 0
-vhigh    high 0 {vdd}
 rb0 b0 band0 1k
 rb1 b1 band1 1k
 rb2 b2 band2 1k
@@ -50,8 +52,8 @@ rb4 b4 band4 1k
 
 * pll under test
 xcore    vdd 0 ref_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_out
-+        band0 band1 band2 band3 band4 low low low low high
-+        low low low low high pfd_en low low pll_core
++        band0 band1 band2 band3 band4 0 0 0 0 vdd
++        0 0 0 0 vdd pfd_en 0 0 pll_core
 
 * lane loads
 xlane0   vdd_lane 0 ph0 lane_load

@@ -374,6 +374,20 @@ def test_ten_cycle_run_fails_when_the_tenth_period_outlasts_it(monkeypatch, tmp_
         lock.ten_cycle_figures(wave, nodes, start["release"], Corner())
 
 
+def core_pins_on_sources(text):
+    """Pins of the core instance in a lock deck that sit on a bench source's own node."""
+    lines = text.replace("\n+", " ").splitlines()
+    sources = {line.split()[1] for line in lines if line[:1].lower() == "v"} - {"vdd", "vdd_lane", "0"}
+    core = next(line.split() for line in lines if line.lower().startswith("xcore "))
+    return sorted(set(core[1:-1]) & sources)
+
+
+def test_lock_deck_drives_no_core_pin_from_a_source_of_its_own():
+    assert core_pins_on_sources(lock.BENCH.read_text()) == []
+    tied = ("vlow low 0 0\nxcore vdd 0 ref_in ph0 b0 low\n+ low pfd_en pll_core\n")
+    assert core_pins_on_sources(tied) == ["low"]
+
+
 # -----------------------------------------------------------------------------
 # Restart from the free run's state
 # -----------------------------------------------------------------------------
