@@ -57,6 +57,7 @@ KICK_RAMP = 1e-12
 KICK_FLAT = 1e-12
 LINEARITY = 0.1
 COVERAGE = 0.1
+KICK_LEAD = KICK_RAMP + KICK_FLAT / 2
 
 
 def kick_charge(current=KICK_CURRENT):
@@ -170,18 +171,22 @@ def kicked_shifts(series, kicks, period, settle=SETTLE_PERIODS, first=FIRST_WIND
         if edges.ndim != 1 or not np.isfinite(edges).all():
             raise MeasurementError("edge times must be finite")
         edges = edges[(edges > kicks[0] - first) & (edges < stop)]
+
+        # A kick that lands just after a falling edge of the kicked pair can
+        # drive the pair back across zero and out again, three real crossings
+        # in a few picoseconds.  The edges near each kick are therefore left
+        # out before the periods are counted, not after.
+        preceding = np.searchsorted(kicks, edges)
+        settling = (preceding > 0) & (edges < kicks[np.maximum(preceding - 1, 0)] + settle * period)
+        guarded = (preceding < len(kicks)) & (edges > kicks[np.minimum(preceding, len(kicks) - 1)] - guard)
+        edges, preceding = edges[~settling & ~guarded], preceding[~settling & ~guarded]
         if len(edges) < 2:
             raise MeasurementError(f"edge series {index} has too few edges in the kick train")
         steps = np.round(np.diff(edges) / period)
         if (steps < 1).any():
-            raise MeasurementError(f"edge series {index} holds more than one edge a period")
+            raise MeasurementError(f"edge series {index} holds more than one edge a period between the kicks")
         count = np.concatenate(([0.0], np.cumsum(steps)))
-        for number, edge in zip(count, edges):
-            before = np.searchsorted(kicks, edge)
-            if before > 0 and edge < kicks[before - 1] + settle * period:
-                continue
-            if before < len(kicks) and edge > kicks[before] - guard:
-                continue
+        for number, edge, before in zip(count, edges, preceding):
             row = np.zeros(columns)
             row[index] = 1.0
             scaled = (edge - centre) / span
@@ -198,12 +203,16 @@ def kicked_shifts(series, kicks, period, settle=SETTLE_PERIODS, first=FIRST_WIND
     return solution[len(series) + degree:]
 
 
-def kick_phases(rising, kicks, period):
-    """Phase (cycles) of each kick after the last p0-p4 rising edge before it."""
+def kick_phases(rising, kicks, period, lead=KICK_LEAD):
+    """Phase (cycles) of each kick after the last p0-p4 rising edge before the kick's current starts.
+
+    A rise within lead of the kick's centre is the kick's own doing, either an
+    edge that it hastened or a re-crossing of a falling edge that it reversed.
+    """
     rising = np.asarray(rising, dtype=float)
     phases = []
     for kick in kicks:
-        before = rising[rising < kick]
+        before = rising[rising < kick - lead]
         if len(before) == 0:
             raise MeasurementError(f"no p0-p4 rising edge before the kick at {kick * 1e9:.3f} ns")
         phases.append(((kick - before[-1]) / period) % 1.0)
@@ -217,7 +226,7 @@ def sensitivity(series, rising, singles, doubles, period, charge):
     shifts = np.empty(len(kicks))
     shifts[order] = kicked_shifts(series, kicks[order], period)
     first = kicks[order[0]]
-    quiet = rising[(rising > first - FIRST_WINDOW) & (rising < first)]
+    quiet = rising[(rising > first - FIRST_WINDOW) & (rising < first - KICK_LEAD)]
     if len(quiet) < 3:
         raise MeasurementError("too few edges before the first kick to time the period")
     measured = float(np.mean(np.diff(quiet)))

@@ -158,6 +158,76 @@ def test_sensitivity_flags_a_nonlinear_doubled_kick():
     assert found.linearity > noise.LINEARITY
 
 
+# kicked ring with one doubled kick just after a falling edge of the kicked pair
+SWING = 0.28
+KICK_RATE = 6e9
+SETTLE_TIME = 100e-12
+RECROSS_AFTER = 2e-12
+
+
+def kick_bump(time, kick, scale):
+    """Differential step of the kicked pair (V) from one trapezoid kick, decaying after it."""
+    ramp, flat = noise.KICK_RAMP, noise.KICK_FLAT
+    begin = kick - flat / 2 - ramp
+    charge = np.interp(time - begin, [0, ramp, ramp + flat, 2 * ramp + flat], [0, ramp / 2, ramp / 2 + flat, ramp + flat])
+    after = np.clip(time - begin - 2 * ramp - flat, 0, None)
+    return scale * KICK_RATE * charge * np.exp(-after / 60e-12)
+
+
+def recrossing_ring(singles, doubles, target):
+    """(time, four differential pairs, steps) of a ring whose pair 0 re-crosses zero at the target kick."""
+    kicks = np.concatenate((singles, doubles))
+    scales = np.array([1.0] * len(singles) + [2.0] * len(doubles))
+    order = np.argsort(kicks)
+    start = 0.0
+    for _ in range(20):
+        steps = np.zeros(len(kicks))
+        for index in order:
+            phase = ((kicks[index] - start - steps.sum()) / PERIOD) % 1
+            steps[index] = float(isf_shape(phase)) * CHARGE * scales[index]
+        earlier = steps[kicks < target].sum()
+        start = (target - RECROSS_AFTER - PERIOD / 2 - earlier) % PERIOD
+    time = np.arange(0.5e-9, kicks.max() + 4 * PERIOD, 0.1e-12)
+    shift = sum(step * np.clip((time - kick) / SETTLE_TIME, 0, 1) for kick, step in zip(kicks, steps))
+    angle = 2 * np.pi * (time - start - shift) / PERIOD
+    pairs = [SWING * np.sin(angle - k * np.pi / 4) for k in range(4)]
+    pairs[0] = pairs[0] + sum(kick_bump(time, kick, scale) for kick, scale in zip(kicks, scales))
+    return time, pairs, steps
+
+
+def test_sensitivity_through_a_kick_that_recrosses_its_edge():
+    singles, doubles = noise.kick_times(PERIOD, count=16, doubles=4, start=2e-9)
+    singles, doubles = np.array(singles), np.array(doubles)
+    target = doubles[1]
+    time, pairs, steps = recrossing_ring(singles, doubles, target)
+    series = [edges for pair in pairs for edges in noise.zero_crossings(time, pair)]
+
+    # the kicked pair falls, rises and falls again within the kick
+    falling = series[1]
+    near = falling[np.abs(falling - target) < 10e-12]
+    assert len(near) == 2
+    rising = series[0]
+    assert len(rising[np.abs(rising - target) < 10e-12]) == 1
+
+    found = noise.sensitivity(series, series[0], singles, doubles, PERIOD, CHARGE)
+    assert found.period == pytest.approx(PERIOD, rel=1e-6)
+    assert found.s_per_c == pytest.approx(steps[:16] / CHARGE, abs=20.0)
+    assert found.s_per_c == pytest.approx(isf_shape(found.phase), abs=40.0)
+    assert found.linearity < 0.03
+    kicks = np.concatenate((singles, doubles))
+    phases = noise.kick_phases(series[0], kicks, PERIOD)
+    assert phases[16 + 1] == pytest.approx(0.5 + RECROSS_AFTER / PERIOD, abs=2e-3)
+
+
+def test_kicked_shifts_still_refuse_a_double_edge_between_kicks():
+    kicks = 2e-9 + np.arange(3) * 4.1 * PERIOD
+    series = kicked_series(kicks, [1e-12] * 3, start=0.5e-9)
+    quiet = kicks[1] - 1.5 * PERIOD
+    series[3] = np.sort(np.append(series[3], series[3][np.argmin(np.abs(series[3] - quiet))] + 3e-12))
+    with pytest.raises(MeasurementError, match="more than one edge a period"):
+        noise.kicked_shifts(series, kicks, PERIOD)
+
+
 # -----------------------------------------------------------------------------
 # Budget arithmetic
 # -----------------------------------------------------------------------------
@@ -399,6 +469,9 @@ def test_slew_of_a_sine():
 def test_kick_phases_after_the_last_rise():
     rising = np.arange(10) * PERIOD
     phases = noise.kick_phases(rising, [2.25 * PERIOD, 5.9 * PERIOD], PERIOD)
+    assert phases == pytest.approx([0.25, 0.9])
+    recrossed = np.sort(np.append(rising, 5.9 * PERIOD - 0.5e-12))
+    phases = noise.kick_phases(recrossed, [2.25 * PERIOD, 5.9 * PERIOD], PERIOD)
     assert phases == pytest.approx([0.25, 0.9])
     with pytest.raises(MeasurementError):
         noise.kick_phases(rising + 1e-9, [0.5e-9], PERIOD)
