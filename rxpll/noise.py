@@ -32,10 +32,16 @@ CAVEAT = "estimate from simulated sensitivities and BSIM-CMG default noise param
 # Kick train
 # -----------------------------------------------------------------------------
 # 16 kicks step through the cycle about 3 periods apart, and 4 kicks of
-# twice the charge check linearity. The ring settles within 3.5 ns of its
-# start, and its swing recovers 1.5 periods after a kick, so 3 periods leave
-# settled edges between any two kicks. This is the longest transient of the
-# noise budget, which is why the train is short.
+# twice the charge check linearity. The ring's swing recovers 1.5 periods
+# after a kick, so 3 periods leave settled edges between any two kicks. This
+# is the longest transient of the noise budget, which is why the train is
+# short.
+# The train starts at 10 ns, because the rise-fall asymmetry of each pair
+# settles from the ring's start with the buffers' self-bias (time constant
+# about 1.2 ns at tt), and the edge model has no term for it. At 4 ns it was
+# still 0.5 ps, and the edges scattered 82 fs about the model, against 3 fs
+# from 10 ns. A scatter over RESIDUAL of the largest single-kick shift fails
+# the run.
 # The phases are taken from both ends of the cycle in turn (0, 1/16, 15/16,
 # 2/16 and so on), so that neighbouring phases are at most three kicks apart
 # and a ring 0.3% off its expected period leaves no gap wider than COVERAGE.
@@ -49,7 +55,7 @@ CAVEAT = "estimate from simulated sensitivities and BSIM-CMG default noise param
 KICKS = 16
 DOUBLES = 4
 SPACING = 3
-KICK_START = 4.0e-9
+KICK_START = 10.0e-9
 FIRST_WINDOW = 1.0e-9
 SETTLE_PERIODS = 1.5
 KICK_CURRENT = 200e-6
@@ -58,6 +64,7 @@ KICK_FLAT = 1e-12
 LINEARITY = 0.1
 COVERAGE = 0.1
 KICK_LEAD = KICK_RAMP + KICK_FLAT / 2
+RESIDUAL = 0.02
 
 
 def kick_charge(current=KICK_CURRENT):
@@ -133,6 +140,7 @@ class Sensitivity:
     period: float
     charge: float
     linearity: float
+    scatter: float = math.nan
 
     def at(self, phase):
         """Periodic linear interpolation at phase (cycles)."""
@@ -149,8 +157,13 @@ class Sensitivity:
         return float(np.mean(self.at(np.arange(256) / 256)))
 
 
-def kicked_shifts(series, kicks, period, settle=SETTLE_PERIODS, first=FIRST_WINDOW, guard=5e-12, degree=3):
-    """Timing step (s, later positive) of the edges at each kick, and the fitted period.
+def kicked_shifts(series, kicks, period, **options):
+    """Timing step (s, later positive) of the edges at each kick."""
+    return edge_fit(series, kicks, period, **options)[0]
+
+
+def edge_fit(series, kicks, period, settle=SETTLE_PERIODS, first=FIRST_WINDOW, guard=5e-12, degree=3):
+    """(timing step in s of the edges at each kick, rms scatter in s of the edges about the model).
 
     series are edge-time arrays of equal period (each edge of each phase), and
     kicks the kick centre times in order. Every edge is modelled as its series'
@@ -200,7 +213,8 @@ def kicked_shifts(series, kicks, period, settle=SETTLE_PERIODS, first=FIRST_WIND
     solution, _, rank, _ = np.linalg.lstsq(rows, times, rcond=None)
     if rank < columns:
         raise MeasurementError("the kicks leave a window without edges")
-    return solution[len(series) + degree:]
+    scatter = math.sqrt(float(np.sum((times - rows @ solution) ** 2)) / (len(rows) - columns))
+    return solution[len(series) + degree:], scatter
 
 
 def kick_phases(rising, kicks, period, lead=KICK_LEAD):
@@ -224,7 +238,7 @@ def sensitivity(series, rising, singles, doubles, period, charge):
     kicks = np.concatenate((singles, doubles))
     order = np.argsort(kicks)
     shifts = np.empty(len(kicks))
-    shifts[order] = kicked_shifts(series, kicks[order], period)
+    shifts[order], scatter = edge_fit(series, kicks[order], period)
     first = kicks[order[0]]
     quiet = rising[(rising > first - FIRST_WINDOW) & (rising < first - KICK_LEAD)]
     if len(quiet) < 3:
@@ -236,11 +250,15 @@ def sensitivity(series, rising, singles, doubles, period, charge):
     if gap > COVERAGE:
         raise MeasurementError(f"the kicks leave {gap:.2f} of the cycle without a kick; "
                                f"the ring runs at {1 / measured / 1e9:.4f} GHz, not at {1 / period / 1e9:.4f}")
-    single = Sensitivity(phases[:count], shifts[:count] / charge, measured, charge, math.nan)
+    single = Sensitivity(phases[:count], shifts[:count] / charge, measured, charge, math.nan, scatter)
     doubled = shifts[count:] / (2 * charge)
     peak = float(np.max(np.abs(single.s_per_c)))
     if not peak > 0:
         raise MeasurementError("the kicks moved no edge")
+    if not scatter <= RESIDUAL * peak * charge:
+        raise MeasurementError(f"the edges scatter {scatter * 1e15:.0f} fs about the kick model, over "
+                               f"{RESIDUAL:.0%} of the largest single-kick shift ({peak * charge * 1e12:.2f} ps); "
+                               f"the ring may not have settled before the first kick")
     error = np.max(np.abs(doubled - single.at(phases[count:]))) / peak if len(doubled) else math.nan
     single.linearity = float(error)
     return single
@@ -644,6 +662,7 @@ def jitter_budget(condition, band, tune, kvco, trim, icp, passives, folder, n=N_
     total = math.sqrt(sum(value ** 2 for value in jitter.values()))
     figures = {"isf_rms_ps_per_fc": isf.rms() * 1e-3, "isf_mean_ps_per_fc": isf.mean() * 1e-3,
                "isf_kick_fc": isf.charge * 1e15, "isf_linearity_pct": isf.linearity * 100,
+               "isf_scatter_fs": isf.scatter * 1e15,
                "isf_peak_shift_ps": float(np.max(np.abs(isf.s_per_c))) * isf.charge * 1e12,
                "isf_period_ps": isf.period * 1e12, "ring_white_a2_per_hz": float(np.mean(white)),
                "kvco_nodes_ghz_per_v": kvco_nodes / 1e9, "kvco_fit_ghz_per_v": kvco / 1e9,

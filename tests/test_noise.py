@@ -158,6 +158,40 @@ def test_sensitivity_flags_a_nonlinear_doubled_kick():
     assert found.linearity > noise.LINEARITY
 
 
+def test_edge_fit_scatter_of_a_known_jitter():
+    kicks = 2e-9 + np.arange(6) * 4.1 * PERIOD
+    steps = np.array([0.8e-12, -1.5e-12, 0.1e-12, 2.0e-12, -0.3e-12, 0.6e-12])
+    generator = np.random.default_rng(7)
+    series = [edges + generator.normal(0.0, 10e-15, len(edges))
+              for edges in kicked_series(kicks, steps, start=0.5e-9, stop=kicks[-1] + 12 * PERIOD)]
+    found, scatter = noise.edge_fit(series, kicks, PERIOD)
+    assert scatter == pytest.approx(10e-15, rel=0.2)
+    assert found == pytest.approx(steps, abs=15e-15)
+
+
+def settling_series(kicks, steps, size, tau=1.5e-9):
+    """Edge series whose rise-fall asymmetry decays from the ring's start, size (s) at the first kick."""
+    series = kicked_series(kicks, steps, start=0.5e-9, stop=kicks.max() + 4 * PERIOD)
+    for index in range(1, len(series), 2):
+        sign = 1 if index % 4 == 1 else -1
+        series[index] = series[index] + sign * size * np.exp(-(series[index] - kicks.min()) / tau)
+    return series
+
+
+@pytest.mark.parametrize("size, settled", [(1.3e-12, False), (0.5e-15, True)])
+def test_sensitivity_refuses_a_ring_still_settling(size, settled):
+    singles, doubles = noise.kick_times(PERIOD, count=16, doubles=4, start=2e-9)
+    singles, doubles = np.array(singles), np.array(doubles)
+    kicks = np.concatenate((singles, doubles))
+    series = settling_series(kicks, steps_of(kicks, [1] * 16 + [2] * 4), size)
+    if settled:
+        found = noise.sensitivity(series, series[0], singles, doubles, PERIOD, CHARGE)
+        assert found.scatter < 0.1 * noise.RESIDUAL * 3.5e3 * CHARGE
+    else:
+        with pytest.raises(MeasurementError, match="not have settled"):
+            noise.sensitivity(series, series[0], singles, doubles, PERIOD, CHARGE)
+
+
 # kicked ring with one doubled kick just after a falling edge of the kicked pair
 SWING = 0.28
 KICK_RATE = 6e9
