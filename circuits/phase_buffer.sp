@@ -7,55 +7,59 @@
 * -----------------------------------------------------------------------------
 * Input coupling and self-bias
 * -----------------------------------------------------------------------------
-* Rf and Cc give an RC of 3 ns (53 MHz), far below the lowest ring frequency.
-* With a 0.3 V ring swing the self-bias settles to 2 mV in 2.5 to 6 ns. A near
-* rail-to-rail swing lowers the loop gain and takes up to 11 ns.
-Cc_p  in_p  a_p  {60f*cap_scale}    $ about 10x the first inverter input
-Cc_n  in_n  a_n  {60f*cap_scale}    $ matches Cc_p
-Rf_p  b_p   a_p  {50k*res_scale}    $ RC 3 ns with Cc
-Rf_n  b_n   a_n  {50k*res_scale}    $ matches Rf_p
+* Rf and Cc give an RC of 1 ns (160 MHz), far below the lowest ring frequency.
+* The ring's band capacitors are sized against this Cc and the first
+* inverter, so neither may change without the ring.
+Cc_p  in_p  a_p  {120f*cap_scale}   $ the gate keeps about 90% of the ring swing
+Cc_n  in_n  a_n  {120f*cap_scale}   $ matches Cc_p
+Rf_p  b_p   a_p  {8.2k*res_scale}   $ RC 1 ns with Cc, so mismatch runs settle fast
+Rf_n  b_n   a_n  {8.2k*res_scale}   $ matches Rf_p
 
 * first inverter
-* The self-bias cancels only part of this inverter threshold offset, and the
+* The self-bias cancels only part of this inverter's threshold offset, and the
 * rest moves the output phase, so it gets the most units.
-Nn1_p  b_p    a_p    vss  vss  nmos_lvt  nfin=4   l=20n m=12   $ 12 units, the largest phase error term
-Np1_p  b_p    a_p    vdd  vdd  pmos_lvt  nfin=4   l=20n m=12   $ equal fins put the trip point near vdd/2
-Nn1_n  b_n    a_n    vss  vss  nmos_lvt  nfin=4   l=20n m=12   $ matches side p
-Np1_n  b_n    a_n    vdd  vdd  pmos_lvt  nfin=4   l=20n m=12   $ matches side p
+Nn1_p  b_p    a_p    vss  vss  nmos_lvt  nfin=4   l=20n m=24   $ 24 units, the largest phase error term
+Np1_p  b_p    a_p    vdd  vdd  pmos_lvt  nfin=4   l=20n m=24   $ equal fins put the trip point near vdd/2
+Nn1_n  b_n    a_n    vss  vss  nmos_lvt  nfin=4   l=20n m=24   $ matches side p
+Np1_n  b_n    a_n    vdd  vdd  pmos_lvt  nfin=4   l=20n m=24   $ matches side p
 
 * -----------------------------------------------------------------------------
 * Inverter chain
 * -----------------------------------------------------------------------------
-Nn2_p  c_p    b_p    vss  vss  nmos_lvt  nfin=4   l=20n m=8   $ 4-fin units, next largest offset term
-Np2_p  c_p    b_p    vdd  vdd  pmos_lvt  nfin=4   l=20n m=8   $ 4-fin units, next largest offset term
-Nn2_n  c_n    b_n    vss  vss  nmos_lvt  nfin=4   l=20n m=8   $ matches side p
-Np2_n  c_n    b_n    vdd  vdd  pmos_lvt  nfin=4   l=20n m=8   $ matches side p
+* A larger second stage loads b, which slows the first inverter's edge and
+* raises its phase error more than the second stage's own offset falls.
+Nn2_p  c_p    b_p    vss  vss  nmos_lvt  nfin=4   l=20n m=16   $ next largest offset term, kept light on b
+Np2_p  c_p    b_p    vdd  vdd  pmos_lvt  nfin=4   l=20n m=16   $ next largest offset term, kept light on b
+Nn2_n  c_n    b_n    vss  vss  nmos_lvt  nfin=4   l=20n m=16   $ matches side p
+Np2_n  c_n    b_n    vdd  vdd  pmos_lvt  nfin=4   l=20n m=16   $ matches side p
 
-Nn3_p  d_p    c_p    vss  vss  nmos_lvt  nfin=8   l=20n m=6   $ fanout 1.5
-Np3_p  d_p    c_p    vdd  vdd  pmos_lvt  nfin=8   l=20n m=6   $ fanout 1.5
-Nn3_n  d_n    c_n    vss  vss  nmos_lvt  nfin=8   l=20n m=6   $ matches side p
-Np3_n  d_n    c_n    vdd  vdd  pmos_lvt  nfin=8   l=20n m=6   $ matches side p
+Nn3_p  d_p    c_p    vss  vss  nmos_lvt  nfin=8   l=20n m=12   $ fanout 1.5 from the second inverter
+Np3_p  d_p    c_p    vdd  vdd  pmos_lvt  nfin=8   l=20n m=12   $ fanout 1.5 from the second inverter
+Nn3_n  d_n    c_n    vss  vss  nmos_lvt  nfin=8   l=20n m=12   $ matches side p
+Np3_n  d_n    c_n    vdd  vdd  pmos_lvt  nfin=8   l=20n m=12   $ matches side p
 
 * output driver
-Nn4_p  out_p  d_p    vss  vss  nmos_lvt  nfin=8   l=20n m=8   $ fanout 5 into the 35 fF lane load
-Np4_p  out_p  d_p    vdd  vdd  pmos_lvt  nfin=8   l=20n m=8   $ fanout 5 into the 35 fF lane load
-Nn4_n  out_n  d_n    vss  vss  nmos_lvt  nfin=8   l=20n m=8   $ matches side p
-Np4_n  out_n  d_n    vdd  vdd  pmos_lvt  nfin=8   l=20n m=8   $ matches side p
+Nn4_p  out_p  d_p    vss  vss  nmos_lvt  nfin=8   l=20n m=16   $ matches the pmos for an even duty cycle
+Np4_p  out_p  d_p    vdd  vdd  pmos_lvt  nfin=8   l=20n m=16   $ drives the rising phase edge into the lane load
+Nn4_n  out_n  d_n    vss  vss  nmos_lvt  nfin=8   l=20n m=16   $ matches side p
+Np4_n  out_n  d_n    vdd  vdd  pmos_lvt  nfin=8   l=20n m=16   $ matches side p
 
 * -----------------------------------------------------------------------------
 * Cross-coupled pairs
 * -----------------------------------------------------------------------------
-Nxcn_p  c_n    c_p    vss  vss  nmos_lvt  nfin=4   l=20n m=4   $ half of the second inverter
-Nxcp_p  c_n    c_p    vdd  vdd  pmos_lvt  nfin=4   l=20n m=4   $ half of the second inverter
-Nxcn_n  c_p    c_n    vss  vss  nmos_lvt  nfin=4   l=20n m=4   $ matches side p
-Nxcp_n  c_p    c_n    vdd  vdd  pmos_lvt  nfin=4   l=20n m=4   $ matches side p
+* The pairs pull each side's rising edge toward the other side's falling edge,
+* which averages the two sides' duty errors.
+Nxcn_p  c_n    c_p    vss  vss  nmos_lvt  nfin=4   l=20n m=8   $ half of the second inverter
+Nxcp_p  c_n    c_p    vdd  vdd  pmos_lvt  nfin=4   l=20n m=8   $ half of the second inverter
+Nxcn_n  c_p    c_n    vss  vss  nmos_lvt  nfin=4   l=20n m=8   $ matches side p
+Nxcp_n  c_p    c_n    vdd  vdd  pmos_lvt  nfin=4   l=20n m=8   $ matches side p
 
 * This pair is strong because it halves the rise and fall skew of the pair at
 * ss, where the pmos is slowest.
-Nxdn_p  d_n    d_p    vss  vss  nmos_lvt  nfin=8   l=20n m=4   $ two thirds of the third inverter
-Nxdp_p  d_n    d_p    vdd  vdd  pmos_lvt  nfin=8   l=20n m=4   $ two thirds of the third inverter
-Nxdn_n  d_p    d_n    vss  vss  nmos_lvt  nfin=8   l=20n m=4   $ matches side p
-Nxdp_n  d_p    d_n    vdd  vdd  pmos_lvt  nfin=8   l=20n m=4   $ matches side p
+Nxdn_p  d_n    d_p    vss  vss  nmos_lvt  nfin=8   l=20n m=8   $ two thirds of the third inverter
+Nxdp_p  d_n    d_p    vdd  vdd  pmos_lvt  nfin=8   l=20n m=8   $ two thirds of the third inverter
+Nxdn_n  d_p    d_n    vss  vss  nmos_lvt  nfin=8   l=20n m=8   $ matches side p
+Nxdp_n  d_p    d_n    vdd  vdd  pmos_lvt  nfin=8   l=20n m=8   $ matches side p
 
 * -----------------------------------------------------------------------------
 * Wire load
