@@ -414,14 +414,18 @@ def shared(path):
     return path.startswith(SHARED) or (path.startswith("xring.") and path.count(".") == 1)
 
 
-def draws(seed, zeroed=()):
-    """The deck transform for one seed, with the shared bias and any zeroed groups at zero."""
+def draws(seed, zeroed=(), area=None):
+    """The deck transform for one seed, with the shared bias and any zeroed groups at zero.
+
+    area, if given, is a reference device's fins times length (m), against
+    which every instance draws by area scaling in place of 12 mV/sqrt(m).
+    """
     tests = [shared] + [GROUPS[name] for name in zeroed]
 
     def zero(path):
         return any(test(path) for test in tests)
 
-    return lambda text: mismatch.drawn(text, seed, zero=zero)[0]
+    return lambda text: mismatch.drawn(text, seed, zero=zero, area=area)[0]
 
 
 @dataclass
@@ -432,14 +436,14 @@ class Run:
 
 
 def run(corner, folder, band, tune, n, stop, load="dummy", state=None, seed=None, zeroed=(),
-        keep_state=False, step=STEP):
+        keep_state=False, step=STEP, area=None):
     """One transient of the bench: rising edges of ph0 to ph7, ph0 frequency and end state.
 
     The frequency is read over the last half of a run from the kick, and
     after the ring's own transient in a run from a state.
     """
     text = bench_text(load, state, band, keep_state)
-    transform = None if seed is None else draws(seed, zeroed)
+    transform = None if seed is None else draws(seed, zeroed, area)
     spice.run(corner, text, folder, params=dict(band=band, tune=tune, n=n, kick=KICK, tstop=stop, step=step),
               stop=stop, transform=transform)
     columns = spice.read_table(Path(folder) / "phases.txt", PHASES)
@@ -600,10 +604,10 @@ def nominal(corner, folder, setting, load):
 
 def seed_job(args):
     """One seed at one setting: a record dict, or the error text of a run that failed."""
-    corner, folder, setting, seed, zeroed, step = args
+    corner, folder, setting, seed, zeroed, step, area = args
     try:
         result = run(corner, folder, setting.band, setting.tune, setting.n, seed_run(setting.target, corner),
-                     state=setting.state, seed=seed, zeroed=zeroed, step=step)
+                     state=setting.state, seed=seed, zeroed=zeroed, step=step, area=area)
         errors, drift = settled(result.trains)
         return {"errors": errors, "drift": drift, "hz": result.hz}
     except (spice.SimulationError, SpacingError, mismatch.NetlistError) as error:
@@ -654,6 +658,15 @@ def prepare(args):
 # Command
 # -----------------------------------------------------------------------------
 
+def reference_area(text):
+    """Fins times length (m) of a reference device written as FINSxLENGTH, for example 4x20n."""
+    fins, _, length = text.partition("x")
+    try:
+        return mismatch.gate_area(f"N1 a b c d nmos_lvt nfin={fins} l={length}")
+    except mismatch.NetlistError as error:
+        raise argparse.ArgumentTypeError(f"bad reference device {text!r}: {error}") from error
+
+
 def seed_list(text):
     seeds = []
     for part in text.split(","):
@@ -674,6 +687,8 @@ def main(argv=None):
     parser.add_argument("--zero", action="append", default=[], choices=sorted(GROUPS),
                         help="a device group whose draws are set to zero")
     parser.add_argument("--step", type=float, default=FINE_STEP, help="step cap of the seed runs (s)")
+    parser.add_argument("--area", type=reference_area,
+                        help="draw by area scaling against a reference device, for example 4x20n (fins x length)")
     parser.add_argument("--folder")
     args = parser.parse_args(argv)
     started = clock.time()
@@ -696,7 +711,7 @@ def main(argv=None):
             for point, setting, values in rows:
                 settings[point.name], nominal_values[point.name] = setting, values
         jobs = [(corner, folder / point.name / f"seed{seed:02d}", settings[point.name], seed, tuple(args.zero),
-                 args.step) for point in points for seed in args.seeds]
+                 args.step, args.area) for point in points for seed in args.seeds]
         for point, job, record in zip([point for point in points for _ in args.seeds], jobs, each(seed_job, jobs)):
             results[(point.name, job[3])] = record
     except (spice.SimulationError, SpacingError, mismatch.NetlistError) as error:

@@ -2,6 +2,7 @@
 # test_spacing.py: phase spacing measurements on known edge trains
 # =============================================================================
 
+import argparse
 import math
 import re
 
@@ -282,7 +283,7 @@ def test_seed_job_keeps_a_drifting_seed_as_failed(monkeypatch, tmp_path):
     moves[3] = 0.6 * PS
     monkeypatch.setattr(spacing, "run", lambda *args, **kwargs: FakeRun(ramp_trains(OFFSETS, moves)))
     setting = spacing.Setting(4.75e9, 19, 5, 0.0, 4.75e9, spacing.State(5))
-    record = spacing.seed_job((spice.corner("tt"), tmp_path, setting, 3, (), 1.5e-12))
+    record = spacing.seed_job((spice.corner("tt"), tmp_path, setting, 3, (), 1.5e-12, None))
     assert isinstance(record, str) and record.startswith("SpacingError") and "moves by" in record
 
 
@@ -302,7 +303,7 @@ def test_seed_job_reads_a_settled_seed(monkeypatch, tmp_path, scales, settle):
     monkeypatch.setattr(spacing, "run", fake_run)
     corner = spice.Corner("x", "tt", 0.7, 25, dict(scales))
     setting = spacing.Setting(3.25e9, 13, 5, 0.15, 3.25e9, spacing.State(5))
-    record = spacing.seed_job((corner, tmp_path, setting, 3, (), 1.5e-12))
+    record = spacing.seed_job((corner, tmp_path, setting, 3, (), 1.5e-12, None))
     assert record["errors"] == pytest.approx(expected(OFFSETS), abs=1e-18)
     assert np.abs(record["drift"]).max() < 1e-20
     assert spacing.SEED_SETTLE == pytest.approx(1.4e-9)
@@ -557,3 +558,11 @@ def test_bench_text_loads_and_start():
     assert spacing.SAVE_LINE in dummy and "write state.raw" not in dummy
     with pytest.raises(ValueError):
         spacing.bench_text("none")
+
+
+def test_reference_area_option():
+    assert spacing.reference_area("4x20n") == pytest.approx(80e-9)
+    assert spacing.reference_area("4x40n") == pytest.approx(160e-9)
+    for text in ("4", "x20n", "4x20q", "fourx20n"):
+        with pytest.raises(argparse.ArgumentTypeError):
+            spacing.reference_area(text)
