@@ -312,6 +312,38 @@ the self-bias took 8.6 ns at tt. The ring starts its nodes at vdd/2, and the
 bench now does the same. The self-bias then settles in 3.6 to 7.7 ns at
 every corner and frequency, inside the 11 ns allowed.
 
+3.9 Buffer share of the phase spacing
+-------------------------------------
+
+With the first inverter in 12 units the buffers carried 0.18 ps² of the
+interval variance at tt and 3.25 GHz, 0.11 ps² of it in the first inverter,
+and the 3 ns self-bias left every 2 ns seed run of the mismatch bench still
+settling. The first inverter is now 24 units with Cc at 120 fF, the later
+inverters and cross-coupled pairs are doubled, and Rf is 8.2 kΩ, an RC of
+1 ns. With every other group's draws set to zero, one interval's sigma fell
+from 0.424 to 0.299 ps at tt, from 0.539 to 0.396 ps at ss and from 0.394 to
+0.268 ps at ff (mismatch bench at 3.25 GHz, 1f41160 against 1986b42,
+schematic, the bench's fit window moved as section 5.30 describes). The
+first inverter alone still carries 0.077 ps². A second inverter of 24 units
+or stronger cross-coupled pairs loaded nodes b and c and raised the first
+inverter's error more than their own fell (0.307 and 0.315 ps at tt). The
+four buffers take 3.39 mW at 4 GHz and tt against 1.73 mW before.
+
+3.10 Rf loads the ring
+----------------------
+
+At 8.2 kΩ, Rf returns the first inverter's inverted output to the ring node
+through Cc, which lowered the ring's differential swing from 0.570 to
+0.513 V at tt and from 0.428 to 0.322 V at ss. The larger gate and Cc alone
+left the swing unchanged. The ring's own share of the spacing variance fell
+with the lower Rf as well (whole bench at tt, sigma 0.657, 0.693 and
+0.719 ps at 8.2, 12 and 16 kΩ), so 8.2 kΩ is kept, and the ring's bands are
+sized with Rf in place: at mid-tune Rf moved band 0 from 5.93 to 5.62 GHz at
+tt and from 7.00 to 6.42 GHz at ff. The self-bias now settles in 0.84 to
+2.15 ns at every corner and crossing, so the buffer bench reads after 5 ns
+in place of 11 ns, and the divider bench holds its first modulus step as
+long.
+
 4. PFD and pump
 ===============
 
@@ -862,6 +894,89 @@ stopped with a time step too small at 26 ns. The candidate is therefore not
 adopted, and the row stands on the pending list. Phase averaging and a
 larger ring swing were not tried.
 
+5.27 Mismatch draws in the deck's order
+---------------------------------------
+
+The mismatch draws came from one stream per seed, taken in the deck's order,
+so the two devices that the V-to-I gained in section 5.25, whose own draws
+are zeroed, shifted every later draw and gave every ring and buffer device a
+new offset. phase_spacing went from 2.07 to 2.45 ps to 2.83 to 2.99 ps on
+the same ring. Each instance now draws from its own stream, keyed by the
+seed and a CRC of its instance path, so an edit in one block redraws no
+other. A unit test adds a device to the V-to-I in the spacing deck and finds
+every other draw unchanged.
+
+5.28 Stage and tune tails sized by gm/I
+---------------------------------------
+
+Each stage's tail current sets its delay, and the tails carried 0.34 ps² of
+the interval variance at tt and 3.25 GHz, the tune transconductor 0.20 ps².
+A tail's current error is gm/I times its threshold offset, and more units at
+the same length raise gm/I as the density falls. The simulated tail gm/I at
+tt, ss and ff (band 11) was 22.9, 19.3 and 26.9 /V with 120 units at 40 nm.
+Of the sizes tried, 480 units at 80 nm left 0.63 of the old current error at
+tt, 480 units at 160 nm 0.55, and 960 units at 80 nm 0.50, 0.47 and 0.52
+(gm/I 32.6, 25.6 and 39.8 /V) with the lowest Vdsat. The tails are now 960
+units of 4 fins at 80 nm, and the bias diode and replica sink 16 such units,
+so that every mirror keeps its ratio, current and density. The tail reads
+168 mV of Vds against 93 mV of Vdsat at tt, and 88 against 80 mV at slow and
+cold (97 against 92 mV before). The tune pairs are now 16 units (gm/I 31
+against 27 /V), and the tune tails 20 units at 160 nm with their diodes 16
+units, which leaves 0.55 to 0.58 of their old current error. One interval's
+sigma at 3.25 GHz read 0.518, 0.569 and 0.549 ps at tt, ss and ff, and the
+worst of the seeds 2.002, 2.039 and 1.967 ps (mismatch bench at 2bd17b7
+with the buffer of section 3.9, schematic, with the bench's read of section
+5.30 before it was changed). With the other groups' draws set to zero the
+tails then left 0.12 to 0.18 ps and the tune transconductor 0.14 ps, and
+the buffers 0.44 ps at ss and the stage loads 0.34 ps at ff carried the
+rest. The larger tails make the ring about 4% faster, which offsets the
+buffer's heavier input, so Cfixed stays at 18.5 fF (band 0 at mid-tune
+5.715, 4.902 and 6.626 GHz, band 31 2.471, 1.987 and 3.128 GHz at tt, ss and
+ff). Stage loads in 120 units helped ff (0.519 ps) and hurt ss (0.644 ps),
+because the smaller swing raises the buffers' share, and were not kept.
+
+5.29 Tune diodes at a quarter density
+-------------------------------------
+
+With the tune tails and their diodes in 40 and 32 units at 80 nm, the diodes
+ran at a quarter of their old density. Their Vgs fell by 73 mV at ss, and
+the V-to-I's output devices kept only 31 mV of saturation margin against
+86 mV before (tune bench at ss). Twenty tail units and sixteen diode units
+of 4 fins at 160 nm keep the old density and about the same current error,
+and the margin reads 79 mV.
+
+5.30 Mismatch bench read from settled cycles
+--------------------------------------------
+
+The bench read each seed after 2 ns as a settled value plus one
+exponential, whose time constant came from the kicked nominal run. That
+read reached up to 0.62 ps beyond the seed's last cycle. With the buffer's
+self-bias at 1 ns the kicked run had settled before 3 ns, where its fit
+began, and the bench stopped with the time constant outside its range.
+Each seed now runs 1.4 ns plus five ph0 cycles from the settled nominal
+state, and each interval is the mean of its last four cycles. A seed fails
+where the least-squares line through any interval over those cycles moves
+by more than 0.1 ps. At tt every seed read so lies within 0.037 ps of a read
+0.6 ns later. At ss two seeds came within 0.003 ps of the limit, because the
+self-bias RC there is 1.32 times that at tt, so the settling time is
+multiplied by res_scale × cap_scale where that exceeds 1. The 1.5 ps step
+beats with the ring period and leaves a ripple of up to ±0.04 ps, so the
+window holds four cycles (over three, one seed read a drift of 0.107 ps).
+A trtol of 1 cut the ripple to 0.021 ps peak to peak for 24% more CPU and
+was not adopted. The seed runs store only the eight phases, which saves
+about 8% of their CPU.
+
+5.31 Tune-extreme point
+-----------------------
+
+A band held over temperature reaches ±0.15 V of tune, where one set of tune
+tails carries about twice its mid-tune current. An operating point of the
+V-to-I on the ring's tune diodes gives 53.86 µA on itune_p at +0.15 V against
+53.14 µA on itune_n at -0.15 V at tt (71.67 against 70.83 µA at ff), so the
+bench takes +0.15 V and the band whose frequency there is nearest 3.25 GHz,
+within 2%. A band step is 2 to 3% near 3.25 GHz, and 2% of frequency moves a
+2.5 ps error by about 0.05 ps.
+
 6. Divider
 ==========
 
@@ -1272,6 +1387,24 @@ check 19.1 minutes and the faults 4.4 minutes. The same machine without
 other load had taken 38.1 minutes and 237 CPU-minutes for 3033640, so the
 48.9 minutes of its CI run were partly the make wire-scale runs beside it.
 
+7.25 Free run stopped on the fixed-code source
+----------------------------------------------
+
+With the phase-spacing candidate of section 5.26 the lock bench's free run
+at ff stopped with a time step too small at 26.000 ns, on the branch current
+of the source that held the trim, modulus and preset pins low. That instant
+is a corner of the reference source, where ngspice cuts the step. The source
+carried only gate current, which must converge to 1 pA, and after the cut
+it did not, so each retry cut the step again until it fell below its
+minimum. The same deck ran on with the reference 1 ps later, with abstol at
+1 nA, or with that node on 1 mΩ to ground. The fixed codes are now tied to
+ground and vdd, as in the settling and common-mode decks, and no step cap
+changed. The candidate's lock bench at ff then met every row (wander
+0.34 ps, static phase 1.62 ps, -76.0 dBc, ten-cycle wander 3.19 ps). On the
+circuits of 1986b42 the lock figures at tt and ff stayed the same to their
+printed digits, except a static phase at ff of 0.1162 against 0.1163 ps
+(lock bench on 5407261 against 1986b42, schematic).
+
 8. Logic
 ========
 
@@ -1376,3 +1509,44 @@ phase. At the tt lock point of 3033640 the budget moved from 2.865 to
 16-phase sensitivity (halves of the old run's kicks gave -2.0% and +0.3%),
 and the seeded cross-check read 1.195 against 1.178 (47e68b1, estimate from
 simulated sensitivities and BSIM-CMG default noise parameters).
+
+
+9.5 Kicked edge re-crossed, and a train begun before the ring settled
+----------------------------------------------------------------------
+
+With the candidate of section 5.26 the noise budget at tt stopped because an
+edge series of the kicked ring run held more than one edge in a period. A
+doubled kick landed 2.7 ps after a falling edge of p0 and p4. It moves the
+pair at about 12 mV/ps against the pair's own 6.5 mV/ps, so the pair crossed
+zero three times within 4 ps. Any kick that lands just after a falling edge
+can do this on any ring, because the kick and the slew both scale with the
+node capacitance. The edges near each kick, which the fit already left out,
+are now left out before the periods are counted, and a kick's phase is read
+from the last rise before its current starts. The doubled-kick check then
+read 10.4% against 10%. Each pair's rise and fall asymmetry settles with the
+buffers' self-bias, and at 4 ns, where the train began, 0.5 ps of it was
+left on the ring of 1986b42 and 1.3 ps on the candidate, so the edges
+scattered 82 and 177 fs about the kick model, against 3.5 and 6.4 fs with
+the train from 10 ns. The train now starts at 10 ns, and a scatter over 2%
+of the largest single-kick shift fails the run. On the circuits of 1986b42
+the sensitivity's mean fell from 0.065 to 0.003 ps/fC and the budget from
+3.062 to 3.047 ps, and the candidate read 3.092 ps (blocks bench at tt on
+5407261, estimate from simulated sensitivities and BSIM-CMG default noise
+parameters, schematic and model).
+
+10. Reports
+===========
+
+10.1 Margins table of mixed commits
+-----------------------------------
+
+doc/margins.rst combined a signoff run at wire_scale = 1 with wire_scale = 2
+records of four commits, the newest of them older than the V-to-I change of
+section 5.25, and showed phase_spacing and jitter_stretch as met where the
+release missed them. values.csv carries no commit, its commit was typed on
+the command line, and the generator listed the commits that it read without
+comparing them. make signoff now records the commit and the worktree's state
+at the start and end of its run beside a copy of values.csv, and the
+generator takes that commit as the reference and refuses any record of
+another commit, any run with local changes and any run whose commit moved
+while it ran, so the table names exactly one commit.

@@ -413,3 +413,73 @@ crossings.
      - Row phase_spacing (mismatch bench): worst 2.14 to 2.41 ps and a
        frequency spread of 3.9 to 5.4% over the seeds, against 11.6 ps and
        25% with the single tail instance (same bench, tt).
+
+6. Review of the margins landings
+=================================
+
+The noise budget, the mismatch benches, the doubled-wire report and the lock
+bench were reviewed after three more landings. CI was rerun on a clean
+clone, the noise budget was rebuilt from the code's own formulas, the loop
+was recomputed with an independent model, the mismatch bench was run on
+seeds outside the project's list, and the ring was started from a supply
+ramp outside the project's benches. The findings that the phase-spacing
+work closes are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-36
+     - serious
+     - The mismatch draws came from one stream in the deck's order, so two
+       devices added to the tune V-to-I, whose own draws are zeroed, redrew
+       every ring and buffer device, and phase_spacing went from 2.07 to
+       2.45 ps to 2.83 to 2.99 ps on the same ring.
+     - Each instance draws from its own stream keyed by the seed and a CRC
+       of its instance path (design notes, section 5.27).
+     - Unit test of the draws (a device added to the V-to-I leaves every
+       other draw unchanged). Row phase_spacing (mismatch bench).
+   * - DR-37
+     - serious
+     - One interval's sigma was 0.71 to 0.96 ps, so the worst of 240
+       intervals fell anywhere from 2.0 to 3.0 ps around the 2.5 ps limit.
+       More units at the same length buy little, because gm/I rises as the
+       density falls.
+     - Stage tails of 960 units at 80 nm and tune tails of 20 units at
+       160 nm, sized from simulated gm/I, tune pairs in 16 units, and the
+       phase buffer doubled with a 1 ns self-bias (design notes, sections
+       3.9, 3.10, 5.28 and 5.29).
+     - Row phase_spacing (mismatch bench) and its printed sigma at every
+       point, datasheet section 5.8.
+   * - DR-38
+     - moderate
+     - Each seed's settled value was extrapolated up to 0.62 ps beyond its
+       last cycle with a time constant from another run, and only mid-tune
+       was measured, though a band held over temperature reaches ±0.15 V.
+     - Each interval is the mean of the seed's last four cycles, and a seed
+       whose intervals drift by more than 0.1 ps over them fails. A point at
+       3.25 GHz at the tune extreme whose tune tails carry the larger
+       current (design notes, sections 5.30 and 5.31).
+     - Row phase_spacing (mismatch bench), unit tests of the read.
+   * - DR-42
+     - moderate
+     - doc/margins.rst mixed figures of four commits, and its generator
+       compared no commits.
+     - make signoff records its commit at the start and end beside its
+       values, and the generator refuses records and values of different
+       commits or with local changes (design notes, section 10.1).
+     - Unit tests of the generator, doc/margins.rst.
+   * - DR-45
+     - minor
+     - The bench's mismatch follows the specification's 12 mV per device,
+       with an instance of m units drawing 12 mV/√m whatever its fins and
+       length, so a length change is invisible to the bench and the figure
+       depends on how a device is split.
+     - The convention and the sigma that area scaling would give in the
+       datasheet's caveats. No change to the rule.
+     - Datasheet section 6, from the mismatch bench's --area runs.
