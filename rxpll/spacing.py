@@ -305,11 +305,33 @@ def larger_tail(currents, extreme=TUNE_EXTREME):
     return (extreme if fast_p >= slow_n else -extreme), fast_p, slow_n
 
 
+def diode_units(netlist):
+    """Units m of the ring's two tune diodes, which must be equal.
+
+    BSIM-CMG gives ids for one unit of an instance with m, so the diode
+    currents are scaled by m.
+    """
+    found = {}
+    for line in mismatch.statements(netlist):
+        words = line.split()
+        if words and words[0].lower() in ("nbias_fast", "nbias_slow"):
+            if words[0].lower() in found:
+                raise SpacingError(f"{words[0]} is defined twice")
+            found[words[0].lower()] = mismatch.units(line)
+    if len(found) != 2:
+        raise SpacingError("the ring's tune diodes Nbias_fast and Nbias_slow are not both in the netlist")
+    if found["nbias_fast"] != found["nbias_slow"]:
+        raise SpacingError(f"the tune diodes have {found['nbias_fast']} and {found['nbias_slow']} units")
+    return found["nbias_fast"]
+
+
 def tune_extreme(corner, folder):
     """(tune, itune_p at +extreme, itune_n at -extreme) from operating points of the V-to-I on its ring."""
     folder = Path(folder)
     spice.run(corner, extreme_deck(corner.vdd), folder)
-    return larger_tail(parse_extremes((folder / "run.log").read_text()))
+    count = diode_units(corner.netlist_text())
+    currents = parse_extremes((folder / "run.log").read_text())
+    return larger_tail({tune: (fast * count, slow * count) for tune, (fast, slow) in currents.items()})
 
 
 # -----------------------------------------------------------------------------

@@ -566,3 +566,16 @@ def test_reference_area_option():
     for text in ("4", "x20n", "4x20q", "fourx20n"):
         with pytest.raises(argparse.ArgumentTypeError):
             spacing.reference_area(text)
+
+
+def test_diode_units_scale_the_per_unit_current():
+    netlist = ("Nbias_fast  itune_p  itune_p  vss  vss  nmos_lvt  nfin=4  l=160n  m=16  $ diode\n"
+               "Nbias_slow  itune_n  itune_n  vss  vss  nmos_lvt  nfin=4\n+ l=160n  m=16\n")
+    assert spacing.diode_units(netlist) == 16
+    for bad in (netlist.replace("m=16  $", "m=8  $"), netlist.split("\n")[0], netlist + netlist):
+        with pytest.raises(spacing.SpacingError):
+            spacing.diode_units(bad)
+
+
+def test_diode_units_of_the_ring():
+    assert spacing.diode_units(spacing.spice.CIRCUITS.joinpath("ring.sp").read_text()) > 1
