@@ -7,17 +7,16 @@
 * -----------------------------------------------------------------------------
 * Input coupling and self-bias
 * -----------------------------------------------------------------------------
-* Rf and Cc give an RC of 1 ns (160 MHz), far below the lowest ring frequency.
-* The self-bias settles to 2 mV within 1.0 to 2.2 ns at every corner and
-* crossing.
+* Rf and Cc give an RC of 3 ns (53 MHz), far below the lowest ring frequency.
 * Rf also feeds the first inverter's inverted output back into the ring node
-* through Cc, which takes 10% off the ring's swing at tt and 25% at ss. The
-* ring's bands are sized with Cc, Rf and the first inverter in place, so none
-* of them may change without the ring.
-Cc_p  in_p  a_p  {120f*cap_scale}   $ the gate keeps 85 to 91% of the ring swing
+* through Cc, a load near Rf over the inverter's gain. At 8.2 kOhm that took
+* 10% off the ring's swing at tt and 25% at ss and raised the tuning gain
+* by 14 to 25%. The ring's bands are sized with Cc, Rf and the first
+* inverter in place, so none of them may change without the ring.
+Cc_p  in_p  a_p  {120f*cap_scale}   $ the gate keeps about 90% of the ring swing
 Cc_n  in_n  a_n  {120f*cap_scale}   $ matches Cc_p
-Rf_p  b_p   a_p  {8.2k*res_scale}   $ RC 1 ns with Cc, time constant near 0.4 ns in closed loop
-Rf_n  b_n   a_n  {8.2k*res_scale}   $ matches Rf_p
+Rf_p  b_p   a_p  {25k*res_scale}    $ RC 3 ns with Cc; lower loads the ring, higher settles slower
+Rf_n  b_n   a_n  {25k*res_scale}    $ matches Rf_p
 
 * first inverter
 * The self-bias cancels only part of this inverter's threshold offset, and the

@@ -18,11 +18,10 @@ BENCH = spice.ROOT / "benches" / "phase_buffer.sp"
 BUFFERS = 4
 RING_STAGES = 4
 
-# The self-bias settles within 2.2 ns at every corner and crossing, so the
-# figures are read over the WINDOW_CYCLES periods after SETTLE_LIMIT, more
-# than twice that, and a run whose self-bias still moves inside that window
-# fails. The divider bench holds its first modulus step for as long.
-SETTLE_LIMIT = 5e-9
+# The self-bias takes up to 11 ns to settle at the ring's full swing, so the
+# figures are read over the WINDOW_CYCLES periods after SETTLE_LIMIT, and a
+# run whose self-bias still moves inside that window fails.
+SETTLE_LIMIT = 11e-9
 WINDOW_CYCLES = 8
 SETTLE_TOLERANCE = 2e-3
 

@@ -322,7 +322,7 @@ def test_figures_refuse_a_self_bias_still_moving_in_the_window(column):
 
 
 def test_stop_leaves_the_window_after_the_settling_limit():
-    assert buffer.stop_time(3.25e9) - 8 / 3.25e9 == pytest.approx(5e-9)
+    assert buffer.stop_time(3.25e9) - 8 / 3.25e9 == pytest.approx(11e-9)
 
 
 def test_figures_pick_the_larger_skew_in_both_orders():
