@@ -11,14 +11,14 @@
 * The replica diode carries the tail reference current at the density of one
 * stage load device at full switch, so bias_load sits where a fully switched
 * output settles. The swing is then one load Vsg below vdd at any supply.
-Nbias_main     ib_ring    ib_ring    vss  vss  nmos_lvt  nfin=4   l=80n  m=16  $ 10 uA ring mix in 1/60 of a stage tail's units, at its length and density
-Nreplica_sink  bias_load  tail_gate  vss  vss  nmos_lvt  nfin=4   l=80n  m=16  $ 1:1 with the diode, on the tails' own filtered gate
+Nbias_main     ib_ring    ib_ring    vss  vss  nmos_lvt  nfin=16  l=80n  $ 10 uA ring mix at the stage tails' length and density, 1/60 of a tail
+Nreplica_sink  bias_load  tail_gate  vss  vss  nmos_lvt  nfin=16  l=80n  $ 1:1 with the diode, on the tails' own filtered gate
 Nreplica_load  bias_load  bias_load  vdd  vdd  pmos_lvt  nfin=8   l=40n  $ 1.25 uA a fin, the density of each load device at full switch
-Nbias_fast     itune_p    itune_p    vss  vss  nmos_lvt  nfin=4   l=160n m=16  $ diode for itune_p, about 35 uA at balance; at 160 nm its Vgs, the V-to-I output's headroom, stays near the old one
-Nbias_slow     itune_n    itune_n    vss  vss  nmos_lvt  nfin=4   l=160n m=16  $ matches Nbias_fast
+Nbias_fast     itune_p    itune_p    vss  vss  nmos_lvt  nfin=32  l=80n  $ diode for itune_p, about 35 uA at balance, at the tune tails' length
+Nbias_slow     itune_n    itune_n    vss  vss  nmos_lvt  nfin=32  l=80n  $ matches Nbias_fast
 
 * Bias filters
-* The tail gate moves the ring by about 75 GHz/V (54 GHz/V measured with the
+* The tail gate moves the ring by about 57 GHz/V (54 GHz/V measured with the
 * 40 nm tails, scaled by the tails' gm/I), so the noise of the bias mirrors
 * and of the two diodes is filtered at 80 kHz, far below the 10 MHz
 * loop crossover, which takes out what the filter lets through. The 10 pF

@@ -10,7 +10,7 @@
 * -----------------------------------------------------------------------------
 Npair_p1  out_n  in_p       tail  vss  nmos_lvt  nfin=4  l=40n m=32   $ 128 fins: 2.3 uA a fin at balance keeps Vgs low for tail headroom
 Npair_n1  out_p  in_n       tail  vss  nmos_lvt  nfin=4  l=40n m=32   $ matches Npair_p
-Ntail     tail   bias_main  vss   vss  nmos_lvt  nfin=4  l=80n m=960  $ 60 times the bias diode; 960 units at gm/I 32.6/V (tt) give half the current error of 120 at 40 nm
+Ntail     tail   bias_main  vss   vss  nmos_lvt  nfin=4  l=80n m=240  $ 60 times the bias diode; 240 units at 80 nm keep the density, and 960 coupled the start into the tail gate
 Nload_p1  out_p  bias_load  vdd   vdd  pmos_lvt  nfin=4  l=40n m=60   $ 240 fins: 1.25 uA a fin at full switch, the replica density
 Nload_n1  out_n  bias_load  vdd   vdd  pmos_lvt  nfin=4  l=40n m=60   $ matches Nload_p
 Ndiode_p1 out_p  out_p      vdd   vdd  pmos_lvt  nfin=4  l=40n m=60   $ equal to Nload_p, so the load is symmetric about the swing
@@ -21,12 +21,12 @@ Ndiode_n1 out_n  out_n      vdd   vdd  pmos_lvt  nfin=4  l=40n m=60   $ matches 
 * -----------------------------------------------------------------------------
 * The fast pair adds the input of two stages back in phase with the main pair,
 * the slow pair subtracts it. The tune currents set the net sign and size.
-Nfast_p1    out_n      ff_p       tail_fast  vss  nmos_lvt  nfin=4  l=40n m=16  $ 16 units cut the pair offset to 0.78 (gm/I 31/V against 27/V), raising Kvco about 7%
-Nfast_n1    out_p      ff_n       tail_fast  vss  nmos_lvt  nfin=4  l=40n m=16  $ matches Nfast_p
-Nfast_tail  tail_fast  bias_fast  vss        vss  nmos_lvt  nfin=4  l=160n m=20  $ 5:4 with the tune diode in ring.sp; 20 units at 160 nm (gm/I 21/V) leave 0.55 to 0.58 of the old current error
-Nslow_p1    out_p      ff_p       tail_slow  vss  nmos_lvt  nfin=4  l=40n m=16  $ matches Nfast_p
-Nslow_n1    out_n      ff_n       tail_slow  vss  nmos_lvt  nfin=4  l=40n m=16  $ matches Nslow_p
-Nslow_tail  tail_slow  bias_slow  vss        vss  nmos_lvt  nfin=4  l=160n m=20  $ matches Nfast_tail
+Nfast_p1    out_n      ff_p       tail_fast  vss  nmos_lvt  nfin=4  l=40n m=8   $ 32 fins: +-10% of frequency at 0.2 V of tune
+Nfast_n1    out_p      ff_n       tail_fast  vss  nmos_lvt  nfin=4  l=40n m=8   $ matches Nfast_p
+Nfast_tail  tail_fast  bias_fast  vss        vss  nmos_lvt  nfin=4  l=80n m=10  $ 5:4 with the tune diode in ring.sp at its density; twice the units and length cut the current error
+Nslow_p1    out_p      ff_p       tail_slow  vss  nmos_lvt  nfin=4  l=40n m=8   $ matches Nfast_p
+Nslow_n1    out_n      ff_n       tail_slow  vss  nmos_lvt  nfin=4  l=40n m=8   $ matches Nslow_p
+Nslow_tail  tail_slow  bias_slow  vss        vss  nmos_lvt  nfin=4  l=80n m=10  $ matches Nfast_tail
 
 * -----------------------------------------------------------------------------
 * Band loads
@@ -36,8 +36,8 @@ Nslow_tail  tail_slow  bias_slow  vss        vss  nmos_lvt  nfin=4  l=160n m=20 
 * leaves band 0 above 4.75 GHz and band 31 below 3.25 GHz through the process,
 * res_scale and cap_scale spread, which moves the frequency by 0.81 to 1.29
 * times.
-Cfixed_p  out_p  vss      {18.5f*cap_scale}   $ band 0 at 4.90 GHz at ss and band 31 at 3.13 GHz at ff, both ends 4% inside
-Cfixed_n  out_n  vss      {18.5f*cap_scale}   $ matches Cfixed_p
+Cfixed_p  out_p  vss      {13f*cap_scale}     $ the larger buffer input and tails add about 5 fF; band 0 keeps its margin at ss
+Cfixed_n  out_n  vss      {13f*cap_scale}     $ matches Cfixed_p
 Cband0_p  out_p  band0_p  {2.3f*cap_scale}    $ 2.3 fF a unit: 31 units take tt down to 2.47 GHz at mid-tune
 Cband1_p  out_p  band1_p  {4.6f*cap_scale}    $ 2 units
 Cband2_p  out_p  band2_p  {9.2f*cap_scale}    $ 4 units

@@ -55,7 +55,7 @@ KICKED_RUN = 6e-9
 RESTORED_SKIP = 0.3e-9
 TUNE_PERIODS = 4.5
 END_RUN = 3.5e-9
-NOMINAL_RUN = 2.2e-9
+NOMINAL_RUN = 6e-9
 MIN_CYCLES = 4
 
 # Settled read
@@ -64,16 +64,16 @@ MIN_CYCLES = 4
 # READ_CYCLES ph0 cycles of the run, and a seed fails when the least-squares
 # line through any interval's errors in those cycles changes by more than
 # DRIFT_LIMIT from the first cycle to the last. SEED_SETTLE comes before that
-# window. With the self-bias RC near 1 ns, 1.4 ns reads every seed at tt
-# within 0.04 ps of a read 0.6 ns later. Much of the drift left is a ripple
-# of up to 0.04 ps from the 1.5 ps step grid beating with the period, so the
-# window holds four cycles; with three, one seed at tt read 0.107 ps. The
-# self-bias RC follows res_scale times cap_scale, and at ss 1.4 ns left two
-# seeds within 0.003 ps of the limit, so the settling is stretched by that
-# product where it exceeds 1. A self-bias RC of 3 ns needs about 4.5 ns.
+# window. Much of the drift left is a ripple of up to 0.04 ps from the 1.5 ps
+# step grid beating with the period, so the window holds four cycles; with
+# three, one seed at tt read 0.107 ps. With the self-bias RC near 1 ns, 1.4 ns
+# of settling read every seed at tt within 0.04 ps of a read 0.6 ns later; the
+# buffer's RC is now 3 ns, which needs about 4.5 ns, so SEED_SETTLE is 5 ns.
+# The self-bias RC follows res_scale times cap_scale, so the settling is
+# stretched by that product where it exceeds 1.
 READ_CYCLES = 4
 DRIFT_LIMIT = 0.1e-12
-SEED_SETTLE = 1.4e-9
+SEED_SETTLE = 5e-9
 
 # Tuning
 FREQUENCY_TOLERANCE = 0.005

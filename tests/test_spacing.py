@@ -288,10 +288,10 @@ def test_seed_job_keeps_a_drifting_seed_as_failed(monkeypatch, tmp_path):
 
 
 @pytest.mark.parametrize("scales, settle", [
-    ({"res_scale": 1.0, "cap_scale": 1.0}, 1.4e-9),
-    ({"res_scale": 1.15, "cap_scale": 1.15}, 1.4e-9 * 1.3225),
-    ({"res_scale": 0.85, "cap_scale": 0.85}, 1.4e-9),
-    ({}, 1.4e-9),
+    ({"res_scale": 1.0, "cap_scale": 1.0}, 5e-9),
+    ({"res_scale": 1.15, "cap_scale": 1.15}, 5e-9 * 1.3225),
+    ({"res_scale": 0.85, "cap_scale": 0.85}, 5e-9),
+    ({}, 5e-9),
 ])
 def test_seed_job_reads_a_settled_seed(monkeypatch, tmp_path, scales, settle):
     lengths = []
@@ -306,7 +306,7 @@ def test_seed_job_reads_a_settled_seed(monkeypatch, tmp_path, scales, settle):
     record = spacing.seed_job((corner, tmp_path, setting, 3, (), 1.5e-12, None))
     assert record["errors"] == pytest.approx(expected(OFFSETS), abs=1e-18)
     assert np.abs(record["drift"]).max() < 1e-20
-    assert spacing.SEED_SETTLE == pytest.approx(1.4e-9)
+    assert spacing.SEED_SETTLE == pytest.approx(5e-9)
     assert lengths == [pytest.approx(settle + 5 / 3.25e9)]
 
 
@@ -578,4 +578,4 @@ def test_diode_units_scale_the_per_unit_current():
 
 
 def test_diode_units_of_the_ring():
-    assert spacing.diode_units(spacing.spice.CIRCUITS.joinpath("ring.sp").read_text()) > 1
+    assert spacing.diode_units(spacing.spice.CIRCUITS.joinpath("ring.sp").read_text()) >= 1
