@@ -319,10 +319,11 @@ With the first inverter in 12 units the buffers carried 0.18 ps² of the
 interval variance at tt and 3.25 GHz, 0.11 ps² of it in the first inverter,
 and the 3 ns self-bias left every 2 ns seed run of the mismatch bench still
 settling. The first inverter is now 24 units with Cc at 120 fF, the later
-inverters and cross-coupled pairs are doubled, and Rf is 8.2 kΩ, an RC of
-1 ns. With every other group's draws set to zero, one interval's sigma fell
-from 0.424 to 0.299 ps at tt, from 0.539 to 0.396 ps at ss and from 0.394 to
-0.268 ps at ff (mismatch bench at 3.25 GHz, 1f41160 against 1986b42,
+inverters and cross-coupled pairs are doubled, and Rf is 25 kΩ, an RC of
+3 ns (section 3.10). With every other group's draws set to zero and Rf at
+8.2 kΩ, one interval's sigma fell from 0.424 to 0.299 ps at tt, from 0.539 to
+0.396 ps at ss and from 0.394 to 0.268 ps at ff, and with Rf at 25 kΩ it read
+0.298 ps at tt (mismatch bench at 3.25 GHz, 1f41160 against 1986b42,
 schematic, the bench's fit window moved as section 5.30 describes). The
 first inverter alone still carries 0.077 ps². A second inverter of 24 units
 or stronger cross-coupled pairs loaded nodes b and c and raised the first
@@ -332,17 +333,18 @@ four buffers take 3.39 mW at 4 GHz and tt against 1.73 mW before.
 3.10 Rf loads the ring
 ----------------------
 
-At 8.2 kΩ, Rf returns the first inverter's inverted output to the ring node
-through Cc, which lowered the ring's differential swing from 0.570 to
-0.513 V at tt and from 0.428 to 0.322 V at ss. The larger gate and Cc alone
-left the swing unchanged. The ring's own share of the spacing variance fell
-with the lower Rf as well (whole bench at tt, sigma 0.657, 0.693 and
-0.719 ps at 8.2, 12 and 16 kΩ), so 8.2 kΩ is kept, and the ring's bands are
-sized with Rf in place: at mid-tune Rf moved band 0 from 5.93 to 5.62 GHz at
-tt and from 7.00 to 6.42 GHz at ff. The self-bias now settles in 0.84 to
-2.15 ns at every corner and crossing, so the buffer bench reads after 5 ns
-in place of 11 ns, and the divider bench holds its first modulus step as
-long.
+Rf returns the first inverter's inverted output to the ring node through
+Cc, a load near Rf over the inverter's gain. With Rf at 8.2 kΩ (an RC of
+1 ns, chosen so that the mismatch seeds settle fast) the ring's differential
+swing fell from 0.570 to 0.513 V at tt and from 0.428 to 0.322 V at ss, and
+the ring's tuning gain rose 14 to 25% (tune bench differential slope 3.02,
+3.12 and 3.29 GHz/V at tt, ss and ff against 2.56, 2.48 and 2.77 GHz/V). In
+the CI run of 56b78a3 the trim codes fell to 2 from the lower clamp at ss
+and ff, under the 3 codes of trim_margin, and the held crossover at ff read
+12.71 MHz against 12 MHz. With Rf at 25 kΩ the slope read 2.62, 2.59 and
+2.86 GHz/V (tune bench on that commit with Rf changed, schematic). Rf is
+now 25 kΩ, so the self-bias settles as slowly as with the first buffer (RC
+3 ns), and the mismatch bench settles each seed for 5 ns (section 5.30).
 
 4. PFD and pump
 ===============
@@ -914,26 +916,30 @@ the interval variance at tt and 3.25 GHz, the tune transconductor 0.20 ps².
 A tail's current error is gm/I times its threshold offset, and more units at
 the same length raise gm/I as the density falls. The simulated tail gm/I at
 tt, ss and ff (band 11) was 22.9, 19.3 and 26.9 /V with 120 units at 40 nm.
-Of the sizes tried, 480 units at 80 nm left 0.63 of the old current error at
-tt, 480 units at 160 nm 0.55, and 960 units at 80 nm 0.50, 0.47 and 0.52
-(gm/I 32.6, 25.6 and 39.8 /V) with the lowest Vdsat. The tails are now 960
-units of 4 fins at 80 nm, and the bias diode and replica sink 16 such units,
-so that every mirror keeps its ratio, current and density. The tail reads
-168 mV of Vds against 93 mV of Vdsat at tt, and 88 against 80 mV at slow and
-cold (97 against 92 mV before). The tune pairs are now 16 units (gm/I 31
-against 27 /V), and the tune tails 20 units at 160 nm with their diodes 16
-units, which leaves 0.55 to 0.58 of their old current error. One interval's
-sigma at 3.25 GHz read 0.518, 0.569 and 0.549 ps at tt, ss and ff, and the
-worst of the seeds 2.002, 2.039 and 1.967 ps (mismatch bench at 2bd17b7
-with the buffer of section 3.9, schematic, with the bench's read of section
-5.30 before it was changed). With the other groups' draws set to zero the
-tails then left 0.12 to 0.18 ps and the tune transconductor 0.14 ps, and
-the buffers 0.44 ps at ss and the stage loads 0.34 ps at ff carried the
-rest. The larger tails make the ring about 4% faster, which offsets the
-buffer's heavier input, so Cfixed stays at 18.5 fF (band 0 at mid-tune
-5.715, 4.902 and 6.626 GHz, band 31 2.471, 1.987 and 3.128 GHz at tt, ss and
-ff). Stage loads in 120 units helped ff (0.519 ps) and hurt ss (0.644 ps),
-because the smaller swing raises the buffers' share, and were not kept.
+Of the sizes tried, 240 units at 80 nm left 0.75 of the old current error
+(gm/I 24.3, 20.2 and 28.8 /V), 480 units at 80 nm 0.63, 480 units at
+160 nm 0.55, and 960 units at 80 nm 0.50, 0.47 and 0.52 (gm/I 32.6, 25.6
+and 39.8 /V).
+
+The first design took 960 tail units at 80 nm, tune tails of 20 units at
+160 nm, tune pairs of 16 units and Cfixed at 18.5 fF. With the buffer of
+section 3.9 at 8.2 kΩ, one interval's sigma at 3.25 GHz read 0.457 ps at
+tt and 0.496 ps at ss, and the worst of the seeds 1.58 and 1.79 ps (CI run
+of 56b78a3, schematic). But the ring's frequency then depended on how it
+was started. At tt, band 11 and mid-tune, the ring bench's deck read
+4.0188 GHz after a kick of 0.15 V and 4.0471 GHz after one of 0.05 V, both
+flat from 2 ns to 12 ns (ring bench deck on 56b78a3, schematic). The tail
+gate hangs on 200 kΩ and 10 pF, and the start couples charge into it
+through the capacitance of 3840 tail fins at 80 nm, which then leaks away
+over microseconds. The lock bench's core free run, kicked by 0.05 V, ran
+25.6 to 46.6 MHz off the ring bench's lock point at tt and ff, beyond its
+5 mV correction, and the lock bench stopped at every corner (also with Rf
+at 25 kΩ). The tails are therefore 240 units of 4 fins at 80 nm and the
+tune tails 10 units at 80 nm, each with its diode scaled alike, as in the
+candidate of section 5.26, which ran the lock bench at every corner. The
+larger buffer input and tails add about 5 fF a node, so Cfixed is 13 fF.
+The settling of the ring's bias filter after power-up is not simulated
+here. The spacing figures of this design are in the datasheet, section 5.8.
 
 5.29 Tune diodes at a quarter density
 -------------------------------------
