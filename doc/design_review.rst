@@ -450,10 +450,11 @@ work closes are listed in the following table.
        intervals fell anywhere from 2.0 to 3.0 ps around the 2.5 ps limit.
        More units at the same length buy little, because gm/I rises as the
        density falls.
-     - Stage tails of 960 units at 80 nm and tune tails of 20 units at
-       160 nm, sized from simulated gm/I, tune pairs in 16 units, and the
-       phase buffer doubled with a 1 ns self-bias (design notes, sections
-       3.9, 3.10, 5.28 and 5.29).
+     - Stage tails of 240 units and tune tails of 10 units at 80 nm, sized
+       from simulated gm/I, and the phase buffer doubled with its first
+       inverter in 24 units. Larger tails (960 units) made the ring's
+       frequency depend on its start, and a faster self-bias loaded the
+       ring (design notes, sections 3.9, 3.10 and 5.28).
      - Row phase_spacing (mismatch bench) and its printed sigma at every
        point, datasheet section 5.8.
    * - DR-38
