@@ -956,21 +956,26 @@ and the margin reads 79 mV.
 
 The bench read each seed after 2 ns as a settled value plus one
 exponential, whose time constant came from the kicked nominal run. That
-read reached up to 0.62 ps beyond the seed's last cycle. With the buffer's
-self-bias at 1 ns the kicked run had settled before 3 ns, where its fit
-began, and the bench stopped with the time constant outside its range.
-Each seed now runs 1.4 ns plus five ph0 cycles from the settled nominal
-state, and each interval is the mean of its last four cycles. A seed fails
-where the least-squares line through any interval over those cycles moves
-by more than 0.1 ps. At tt every seed read so lies within 0.037 ps of a read
-0.6 ns later. At ss two seeds came within 0.003 ps of the limit, because the
-self-bias RC there is 1.32 times that at tt, so the settling time is
-multiplied by res_scale × cap_scale where that exceeds 1. The 1.5 ps step
-beats with the ring period and leaves a ripple of up to ±0.04 ps, so the
-window holds four cycles (over three, one seed read a drift of 0.107 ps).
-A trtol of 1 cut the ripple to 0.021 ps peak to peak for 24% more CPU and
-was not adopted. The seed runs store only the eight phases, which saves
-about 8% of their CPU.
+read reached up to 0.62 ps beyond the seed's last cycle. Each seed now runs
+from the settled nominal state, and each interval is the mean of its last
+four ph0 cycles. A seed fails where the least-squares line through any
+interval over those cycles moves by more than 0.1 ps. The 1.5 ps step beats
+with the ring period and leaves a ripple of up to ±0.04 ps, so the window
+holds four cycles (over three, one seed read a drift of 0.107 ps). A trtol
+of 1 cut the ripple to 0.021 ps peak to peak for 24% more CPU and was not
+adopted. The seed runs store only the eight phases, which saves about 8% of
+their CPU.
+
+With the buffer's self-bias at 1 ns (section 3.10), 1.4 ns of settling read
+every seed at tt within 0.04 ps of a read 0.6 ns later, but in the CI run of
+56b78a3 three seeds at tt drifted by 0.102 to 0.109 ps. With Rf at 25 kΩ the
+nominal runs themselves drifted by 0.15 ps after 2.2 ns. Each seed now
+settles 5 ns, stretched by res_scale times cap_scale where that exceeds 1,
+and each nominal run lasts 6 ns. At tt no seed then failed, and the bench
+took 35.7 CPU-minutes, against about 9 for the extrapolated read and the
+15 minutes that the bench was meant to stay within (mismatch bench on
+d32f0ea, schematic, three workers beside other runs). A faster self-bias
+loads the ring, so the time is spent here.
 
 5.31 Tune-extreme point
 -----------------------
