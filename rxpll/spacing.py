@@ -129,6 +129,10 @@ class SpacingError(ValueError):
     pass
 
 
+class OutOfReach(SpacingError):
+    """No band reaches the target at the tune held, because the end band is still too fast or too slow."""
+
+
 # -----------------------------------------------------------------------------
 # Phase crossings
 # -----------------------------------------------------------------------------
@@ -607,7 +611,8 @@ def extreme_setting(corner, folder, ends, start, tune, log=print):
     band = nearest_of({key: value.hz for key, value in runs.items()}, target)
     best = runs[band]
     if abs(best.hz / target - 1) > EXTREME_TOLERANCE:
-        raise SpacingError(f"no band runs within {EXTREME_TOLERANCE:.0%} of {target / 1e9:.2f} GHz at "
+        end = (band == BANDS - 1 and best.hz > target) or (band == 0 and best.hz < target)
+        raise (OutOfReach if end else SpacingError)(f"no band runs within {EXTREME_TOLERANCE:.0%} of {target / 1e9:.2f} GHz at "
                            f"{tune:+.3f} V of tune (band {band}, {best.hz / 1e9:.4f} GHz)")
     return Setting(target, start.n, band, tune, best.hz, best.state)
 
@@ -666,7 +671,16 @@ def prepare(args):
             tune, fast, slow = tune_extreme(corner, folder / point.name / "extreme_op")
             lines.append(f"# {point.name}: tune {tune:+.3f} V taken, itune_p {fast * 1e6:.3f} uA at "
                          f"{TUNE_EXTREME:+.3f} V against itune_n {slow * 1e6:.3f} uA at {-TUNE_EXTREME:+.3f} V")
-            setting = extreme_setting(corner, folder / point.name, ends, mid, tune, log=lines.append)
+            # At ff the slowest band at +0.15 V still runs above 3.25 GHz, so a
+            # band held there sits at the other extreme, where the other set
+            # of tune tails carries the larger current.
+            try:
+                setting = extreme_setting(corner, folder / point.name, ends, mid, tune, log=lines.append)
+            except OutOfReach as error:
+                lines.append(f"# {point.name}: {error}; the other extreme is taken")
+                tune = -tune
+                setting = extreme_setting(corner, folder / point.name / "other", ends, mid, tune,
+                                          log=lines.append)
             values = nominals(corner, folder / point.name, setting)
             values.update(itune_p=fast, itune_n=slow)
         else:

@@ -579,3 +579,46 @@ def test_diode_units_scale_the_per_unit_current():
 
 def test_diode_units_of_the_ring():
     assert spacing.diode_units(spacing.spice.CIRCUITS.joinpath("ring.sp").read_text()) >= 1
+
+
+def test_extreme_walk_out_of_reach_at_the_slow_end(monkeypatch, tmp_path):
+    # every band runs above 3.25 GHz: band 31 at 3.45 GHz
+    ends = {0: 1 / 150e-12, 31: 1 / (150e-12 + 31 * 4.5e-12)}
+    walk(monkeypatch, 150e-12, 4.5e-12)
+    start = spacing.Setting(3.25e9, 13, 30, 0.0, 3.3e9, spacing.State(30))
+    with pytest.raises(spacing.OutOfReach, match="band 31"):
+        spacing.extreme_setting(None, tmp_path, ends, start, 0.15, log=lambda line: None)
+
+
+def test_extreme_walk_between_bands_is_not_out_of_reach(monkeypatch, tmp_path):
+    ends = {0: 1 / 60e-12, 31: 1 / (60e-12 + 31 * 20e-12)}
+    walk(monkeypatch, 1 / 3.25e9 - 12.5 * 20e-12, 20e-12)
+    start = spacing.Setting(3.25e9, 13, 12, 0.0, 3.25e9, spacing.State(12))
+    with pytest.raises(spacing.SpacingError) as caught:
+        spacing.extreme_setting(None, tmp_path, ends, start, 0.15, log=lambda line: None)
+    assert not isinstance(caught.value, spacing.OutOfReach)
+
+
+@pytest.mark.parametrize("preferred", [0.15, -0.15])
+def test_prepare_takes_the_other_extreme_when_out_of_reach(monkeypatch, tmp_path, preferred):
+    # The preferred extreme leaves every band above 3.25 GHz (+0.15 V) or below it
+    # (-0.15 V); the other extreme reaches band 20 within 1%.
+    def fake_run(corner, folder, band, tune, n, stop, **kwargs):
+        step = 4.5e-12
+        base = 1 / 3.25e9 - 20 * step
+        shift = 0.0 if tune != preferred else (-80e-12 if preferred > 0 else 200e-12)
+        result = FakeRun([], 1 / (base + shift + band * step))
+        result.state = spacing.State(band)
+        return result
+
+    mid = spacing.Setting(3.25e9, 13, 20, 0.0, 3.25e9, spacing.State(20))
+    monkeypatch.setattr(spacing, "run", fake_run)
+    monkeypatch.setattr(spacing, "tune_setting", lambda *args, **kwargs: mid)
+    monkeypatch.setattr(spacing, "tune_extreme", lambda corner, folder: (preferred, 61e-6, 60e-6))
+    monkeypatch.setattr(spacing, "nominals", lambda corner, folder, setting: {"drift": 0.0})
+    ends = {0: 1 / (1 / 3.25e9 - 20 * 4.5e-12), 31: 1 / (1 / 3.25e9 + 11 * 4.5e-12)}
+    points = [point for point in spacing.POINTS if point.target == 3.25e9]
+    prepared, lines = spacing.prepare((None, tmp_path, ends, points))
+    extreme = [setting for point, setting, _ in prepared if point.extreme][0]
+    assert extreme.tune == -preferred and extreme.band == 20
+    assert any("the other extreme is taken" in line for line in lines)
