@@ -490,48 +490,48 @@ just_above_mid_band12.
 -------------------------------
 
 The mismatch bench runs the ring with its four phase buffers, the lane load
-on every phase and the divider-input dummies at 3.25 and 4.75 GHz, each
-frequency reached by a band and tune search on nominal runs at the corner.
-Seeds 1 to 30 draw a threshold offset for every transistor of the stages,
-buffers and loads, start from the settled nominal state, and run 2 ns at a
-1.5 ps step. Each adjacent interval of ph0 to ph7 (rising crossings at
-vdd/2) is read as its settled value plus one exponential with the
-self-bias's time constant, and its error is taken against T/8. The figures
-are given in the following table, from the mismatch bench of the CI run of
-commit bfb88fd (schematic). The row fails at every corner. The real divider on ph0 in place of a dummy moves
-the nominal spacing by at most 0.002 ps.
+on every phase and the divider-input dummies at three points: 3.25 GHz and
+4.75 GHz at the tune that a band and tune search on nominal runs finds, and
+3.25 GHz with the tune held at the ±0.15 V extreme whose tune tails carry
+the larger current (at ff no band reaches 3.25 GHz at +0.15 V, so the bench
+takes -0.15 V). Seeds 1 to 30 draw a threshold offset for every transistor
+of the stages, buffers and loads, each from its own stream keyed by the
+seed and the instance path. Each seed starts from the settled nominal
+state, settles 5 ns (longer where res_scale times cap_scale exceeds 1) at a
+1.5 ps step, and each adjacent interval of ph0 to ph7 (rising crossings at
+vdd/2) is the mean of its error against T/8 over the last four ph0 cycles.
+A seed whose intervals drift by more than 0.1 ps over those cycles fails.
+The figures are given in the following table, from the mismatch bench of
+the CI run of commit 4b64d82 (schematic). The row is met at every corner.
 
-==================================  =======  =======  =======
-Figure                              tt       ss       ff
-==================================  =======  =======  =======
-Band at 3.25 GHz, at 4.75 GHz       18, 5    11, 1    29, 12
-Nominal spacing error (ps)          0.076    0.044    0.032
-Worst error at 3.25 GHz (ps)        2.828    2.956    2.992
-Worst error at 4.75 GHz (ps)        1.987    2.126    2.205
-Median of the seeds, 3.25 GHz (ps)  1.203    1.267    1.420
-Interval sigma, 3.25 GHz (ps)       0.830    0.774    0.955
-Frequency spread, 3.25 GHz (%)      4.42     3.71     5.26
-Seed of the worst error             23       23       23
-Failed seeds                        0        0        0
-==================================  =======  =======  =======
+========================================  ========  ========  ========
+Figure                                    tt        ss        ff      
+========================================  ========  ========  ========
+Band at 3.25 GHz, mid-tune                18        12        29      
+Band at 3.25 GHz, tune extreme            22        15        23      
+Tune at the extreme (V)                   +0.15     +0.15     -0.15   
+Band at 4.75 GHz                          6         2         12      
+Nominal spacing error (ps)                0.027     0.044     0.012   
+Worst error, 3.25 GHz (ps)                1.931     2.065     1.881   
+Worst error, 3.25 GHz extreme (ps)        1.918     2.054     1.950   
+Worst error, 4.75 GHz (ps)                1.480     1.617     1.431   
+Interval sigma, 3.25 GHz (ps)             0.607     0.562     0.688   
+Interval sigma, 3.25 GHz extreme (ps)     0.582     0.552     0.734   
+Interval sigma, 4.75 GHz (ps)             0.431     0.412     0.489   
+Median of the seeds, 3.25 GHz (ps)        1.010     0.937     1.146   
+Frequency spread, 3.25 GHz (%)            3.77      3.20      4.57    
+Largest drift in the read (ps)            0.085     0.047     0.039   
+Failed seeds                              0         0         0       
+Bench CPU (minutes)                       38.92     45.60     39.28   
+========================================  ========  ========  ========
 
-With one group's draws set to zero on the worst seed at ff, the worst error
-falls to 1.13 ps without the stage tails' draws and to 1.60 ps without the
-tune transconductor's. Over all 30 seeds at ss and 3.25 GHz the phase
-buffers carry the largest share of the sigma (0.53 ps rss), then the tune
-transconductor (0.35 ps) and the tails (0.31 ps) (bench runs outside
-signoff on commit a0635dd). Before the stage's devices were split into
-units, the same bench gave 11.6 ps at tt.
-
-The draws follow the deck's order, so the two devices added to the tune
-V-to-I (design notes, section 5.25) gave every seed new draws. Before that
-the same bench read 2.066, 2.155 and 2.452 ps at tt, ss and ff (CI run of
-3033640) with about the same interval sigma (0.78, 0.75 and 0.88 ps). The
-worst of the 240 intervals over the seeds sits near three sigma, so the row
-has had little margin all along, and it stands on the pending list. A
-candidate with larger stage and tune tails and buffer input met the row on
-the mismatch bench but stopped two other benches (design notes, section
-5.26).
+One interval's sigma is above the plan's budget of 0.55 ps at every corner
+(0.552 to 0.734 ps), though the worst interval over the seeds and points
+sits 0.44 to 0.57 ps inside the 2.5 ps row. The attempts are in design
+notes, sections 3.9, 3.10 and 5.28, and the item stands on the pending
+list. A design with 960 tail units reached 0.457 ps at tt and 0.496 ps at
+ss, but its frequency depended on how the ring was started, and the lock
+bench stopped. Phase averaging between adjacent buffer inputs was not tried.
 
 5.9 Static phase with mismatch
 ------------------------------
@@ -654,8 +654,18 @@ The mismatch bench draws no offset in the bias, the tune V-to-I or the
 ring's replica and tune diodes, which feed all four stages alike. A draw
 there moves the frequency by up to 29%, and each seed would need its own
 band and tune search, which is not built, so the item stands on the pending
-list. One interval's sigma at 3.25 GHz and ss is 0.77 ps against the plan's
-0.6 ps, and phase_spacing fails (section 5.8). The pump and PFD mismatch
+list. One interval's sigma at 3.25 GHz is 0.56 to 0.69 ps against the plan's
+0.55 ps, and phase_spacing is met (section 5.8).
+
+The mismatch bench follows the specification's 12 mV per device, and an
+instance of m units draws 12 mV/√m whatever its fins and length, so a change
+of length is invisible to the bench and the figure depends on how a device
+is split. Under area scaling of the threshold offset the same bench reads
+otherwise. Against a 4-fin, 20 nm device of 12 mV, one interval's sigma at
+tt and 3.25 GHz was 0.339 ps (worst 1.263 ps), and against a 4-fin, 40 nm
+device 0.480 ps (worst 1.798 ps), on the design with 960 tail units at
+80 nm (mismatch bench with --area on 537e894, schematic). The adopted design
+was not run so, and its smaller tails would read higher. The pump and PFD mismatch
 gives 4.5 to 4.7 ps of static phase at one sigma against the plan's 8 ps at
 three sigma, and its row is met.
 
