@@ -15,45 +15,45 @@ This is the receive clock PLL of a four-lane serial-link macro on ASAP7 low-thre
 
 ## 1. Results
 
-The figures below come from the CI run of commit cd3b8d5 (`signoff run signoff/pll.toml` in a fresh clone, schematic runs: transistor netlists with estimated wire loads, nothing extracted), unless the run column says model. Its verdict was SIGNOFF OPEN. Every row that is built is met at every corner except phase_spacing, which fails at tt, ss and ff (2.83 to 2.99 ps against 2.5) and stands on the pending list with its attempts, and the stretch row of jitter (3.06 ps against 3), which gates nothing. The three rows of the logic's layout flow are not built and stand on the pending list with their reasons. The jitter figures are estimates from simulated sensitivities and device noise with BSIM-CMG's default noise parameters. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
+The figures below come from the CI run of commit 4b64d82 (`.ci/run` in a fresh clone, `signoff run signoff/pll.toml`, schematic runs: transistor netlists with estimated wire loads, nothing extracted), unless the run column says model. Its verdict was SIGNOFF OPEN. Every row that is built is met at every corner, and the stretch row of jitter (3.078 ps against 3) gates nothing. phase_spacing is met with 1.93 to 2.07 ps over three points, though one interval's sigma (0.55 to 0.73 ps) stays above the plan's 0.55 ps budget, which stands on the pending list. The three rows of the logic's layout flow are not built and stand on the pending list with their reasons, as do the margins table at doubled wire loads, which was not regenerated on this release, and the logic bench's record, fitted on an earlier ring. The jitter figures are estimates from simulated sensitivities and device noise with BSIM-CMG's default noise parameters. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low (GHz) | ≤ 3.25 | 2.153 | 1.742 | 2.748 | ring bench, schematic |
-| range_high (GHz) | ≥ 4.75 | 6.745 | 5.722 | 8.085 | ring bench, schematic |
-| band_overlap (%) | ≥ 50 | 82.7 | 81.7 | 86.9 | ring bench, schematic |
-| end_band_fast (GHz), own row | ≥ 4.7025 | 5.997 | 5.096 | 7.092 | ring bench, schematic |
-| end_band_slow (GHz), own row | ≤ 3.2825 | 2.444 | 1.966 | 3.142 | ring bench, schematic |
-| band_hold (MHz), own row | ≥ 40 | 354.9 | 272.2 | 313.3 | ring_hold bench, schematic |
-| preset_range_low (GHz), own row | ≤ 3.25 | 2.300 | 1.843 | 2.948 | ring_hold bench, schematic |
-| preset_range_high (GHz), own row | ≥ 4.75 | 6.367 | 5.404 | 7.557 | ring_hold bench, schematic |
-| cm_rejection, own row | ≥ 10 | 10023 | 2680 | 143794 | tune bench, schematic |
+| range_low (GHz) | ≤ 3.25 | 2.178 | 1.774 | 2.734 | ring bench, schematic |
+| range_high (GHz) | ≥ 4.75 | 6.897 | 5.992 | 8.010 | ring bench, schematic |
+| band_overlap (%) | ≥ 50 | 83.6 | 81.8 | 87.5 | ring bench, schematic |
+| end_band_fast (GHz), own row | ≥ 4.7025 | 6.114 | 5.306 | 6.993 | ring bench, schematic |
+| end_band_slow (GHz), own row | ≤ 3.2825 | 2.479 | 2.012 | 3.135 | ring bench, schematic |
+| band_hold (MHz), own row | ≥ 40 | 466.5 | 352.3 | 442.0 | ring_hold bench, schematic |
+| preset_range_low (GHz), own row | ≤ 3.25 | 2.329 | 1.886 | 2.937 | ring_hold bench, schematic |
+| preset_range_high (GHz), own row | ≥ 4.75 | 6.504 | 5.636 | 7.471 | ring_hold bench, schematic |
+| cm_rejection, own row | ≥ 10 | 23759 | 2405 | 3191 | tune bench, schematic |
 | pump_compliance (V), own row | ≥ 0.1 | 0.222 | 0.205 | 0.240 | pump bench, schematic |
 | pump_cmfb_error (mV), own row | ≤ 25 | 6.67 | 8.75 | 10.50 | pump bench, schematic |
-| phase_spacing (ps) | ≤ 2.5 | 2.828 | 2.956 | 2.992 | mismatch bench, seeds 1 to 30, schematic |
-| jitter (ps) | ≤ 4 at tt | 3.062 |  |  | blocks bench, estimate from simulated sensitivities and BSIM-CMG default noise, schematic and model |
-| jitter_stretch (ps), stretch | ≤ 3 at tt | 3.062 |  |  | as above, gates nothing |
-| bandwidth_low (MHz) | ≥ 8 | 9.74 | 9.71 | 10.14 | blocks bench, model on fitted transistor benches, logic's codes |
-| bandwidth_high (MHz) | ≤ 12 | 10.26 | 10.07 | 10.19 | as above |
-| phase_margin (deg) | ≥ 55 | 60.1 | 59.7 | 58.9 | as above |
-| trim_margin (codes), own row | ≥ 3 | 6 | 6 | 5 | as above |
-| held_bandwidth_low (MHz), own row | ≥ 8 | 9.74 | 9.10 | 11.37 | as above, code frozen, other temperature end |
-| held_bandwidth_high (MHz), own row | ≤ 12 | 11.10 | 9.52 | 11.42 | as above |
-| held_phase_margin (deg), own row | ≥ 55 | 59.5 | 60.3 | 58.7 | as above |
+| phase_spacing (ps) | ≤ 2.5 | 1.931 | 2.065 | 1.950 | mismatch bench, seeds 1 to 30 at three points, schematic |
+| jitter (ps) | ≤ 4 at tt | 3.078 |  |  | blocks bench, estimate from simulated sensitivities and BSIM-CMG default noise, schematic and model |
+| jitter_stretch (ps), stretch | ≤ 3 at tt | 3.078 |  |  | as above, gates nothing |
+| bandwidth_low (MHz) | ≥ 8 | 9.69 | 9.64 | 10.05 | blocks bench, model on fitted transistor benches, logic's codes |
+| bandwidth_high (MHz) | ≤ 12 | 10.25 | 10.17 | 10.14 | as above |
+| phase_margin (deg) | ≥ 55 | 60.1 | 59.5 | 58.9 | as above |
+| trim_margin (codes), own row | ≥ 3 | 5 | 5 | 4 | as above |
+| held_bandwidth_low (MHz), own row | ≥ 8 | 9.63 | 9.03 | 11.21 | as above, code frozen, other temperature end |
+| held_bandwidth_high (MHz), own row | ≤ 12 | 11.11 | 9.59 | 11.35 | as above |
+| held_phase_margin (deg), own row | ≥ 55 | 59.5 | 60.2 | 58.7 | as above |
 | divider_counts (miscounts) | ≤ 0 | 0 | 0 | 0 | blocks bench, divider behind a phase buffer at the ring's drive, schematic |
-| lock_typical, lock_corners: wander (ps) | ≤ 5 | 0.62 | 0.56 | 0.33 | lock bench, settling run (behavioural ring and divider, the rest schematic) |
-| static_phase (ps) | ≤ 20 | 1.07 | 2.50 | 0.12 | as above |
-| reference_spur (dBc) | ≤ -33 | -74.2 | -74.7 | -74.4 | as above |
-| model_agreement (%) | ≤ 20 | 2.9 | 0.9 | 3.1 | as above, model against the settling run |
-| lock_cm_drift (mV), own row | ≤ 0.25 | 0.034 | 0.032 | 0.053 | as above |
-| static_phase_mismatch (ps), own row | ≤ 20 | 11.88 | 14.20 | 11.30 | lock bench, settling run's static phase plus the largest PFD and pump offset shift over seeds 1 to 30, schematic |
+| lock_typical, lock_corners: wander (ps) | ≤ 5 | 0.52 | 0.47 | 0.61 | lock bench, settling run (behavioural ring and divider, the rest schematic) |
+| static_phase (ps) | ≤ 20 | 0.26 | 0.30 | 0.31 | as above |
+| reference_spur (dBc) | ≤ -33 | -74.2 | -75.9 | -73.8 | as above |
+| model_agreement (%) | ≤ 20 | 2.0 | 1.1 | 3.4 | as above, model against the settling run |
+| lock_cm_drift (mV), own row | ≤ 0.25 | 0.032 | 0.030 | 0.046 | as above |
+| static_phase_mismatch (ps), own row | ≤ 20 | 9.32 | 9.53 | 10.17 | lock bench, settling run's static phase plus the largest PFD and pump offset shift over seeds 1 to 30, schematic |
 | lock_count (errors), own row | ≤ 0 | 0 | 0 | 0 | lock bench, ten cycles on transistors, schematic |
 | lock_sign (errors), own row | ≤ 0 | 0 | 0 | 0 | as above |
-| lock_ten_cycle_wander (ps), own row | ≤ 5 | 3.63 | 3.29 | 3.44 | as above |
-| power (mW) | ≤ 20 at tt | 3.89 |  |  | as above |
+| lock_ten_cycle_wander (ps), own row | ≤ 5 | 3.31 | 3.53 | 2.97 | as above |
+| power (mW) | ≤ 20 at tt | 5.05 |  |  | as above |
 | logic_bench (failures) | ≤ 0 | 0 |  |  | logic bench in Icarus around the model |
 | logic_reset (unknown bits) | ≤ 0 | 0 |  |  | as above |
-| monitor_accuracy (%) | ≤ 0.2 | 0.0294 |  |  | as above |
+| monitor_accuracy (%) | ≤ 0.2 | 0.0743 |  |  | as above |
 | range_flag (misses) | ≤ 0 | 0 |  |  | as above |
 
 The logic rows come from the logic bench around the core model fitted at tt on the transistor benches (tests/cases/plant_tt.json, made by `make record`). The blocks bench closes the same logic around the model fitted at each corner, and its loop rows take the band and trim code that the logic returns there.
@@ -69,7 +69,7 @@ On a fresh machine, the two commands below set up and run everything that CI run
 | Command | What it does |
 |---|---|
 | `make setup` | Installs the Python packages that the project imports (numpy, matplotlib, pytest, cocotb) |
-| `make check` | Runs the unit tests and the lint of the logic beside `signoff run signoff/pll.toml` (49 minutes on 8 cores) |
+| `make check` | Runs the unit tests and the lint of the logic beside `signoff run signoff/pll.toml` (40 minutes on 8 cores) |
 
 The quick test is `make test`, the unit tests alone, in about a minute. Further commands are given in the following table.
 
@@ -90,7 +90,7 @@ CI (`.ci/run`) installs what it uses and calls `make check`.
 
 ## 3. Run time
 
-The whole CI run of commit cd3b8d5 (`.ci/run` in a fresh clone with an empty HOME and nothing beside it, on this machine's 8 cores) passed with SIGNOFF OPEN and took 23.1 minutes of wall time and 170 CPU-minutes (user and system time of every process, from `/usr/bin/time`), within the 40 minutes and 300 CPU-minutes that it is held to. The spec check took 19.1 minutes and the three planted faults 3.9 minutes. The table below is from the CI run of bfb88fd, with the same circuits and benches (23.5 minutes, 170 CPU-minutes, SIGNOFF FAIL on phase_spacing, which was not yet on the pending list). The wall minutes of each signoff bench, from the times of its run folder, and the CPU minutes that each bench prints of itself are given in the following table.
+The whole CI run of commit 4b64d82 (`.ci/run` in a fresh clone with an empty HOME and nothing beside it, on this machine's 8 cores) passed with SIGNOFF OPEN and took 40.1 minutes of wall time and 289 CPU-minutes (user and system time of every process, from `/usr/bin/time`). For its first 20 minutes three low-priority side runs of the mismatch bench shared the machine with it. The spec check took 35.9 minutes and the three planted faults 4.2 minutes. This is at the 40 minutes and under the 300 CPU-minutes that CI is held to, and above the 30 minutes aimed at. The mismatch bench is the cause: each seed now settles 5 ns before its read (design notes, section 5.30), and the bench took 38.9, 45.6 and 39.3 CPU-minutes at tt, ss and ff, against about 9 before. The per-bench table of the CI run of bfb88fd, below, holds for the other benches to within their CPU, except ring_hold, which took about 10 CPU-minutes at tt and ss in the CI run of 56b78a3.
 
 | Bench | Wall tt | Wall ss | Wall ff | CPU tt | CPU ss | CPU ff |
 |---|---|---|---|---|---|---|
@@ -103,9 +103,7 @@ The whole CI run of commit cd3b8d5 (`.ci/run` in a fresh clone with an empty HOM
 | mismatch | 12.7 | 12.4 | 4.9 | 9.0 | 8.8 | 8.9 |
 | logic | 0.4 | | | | | |
 
-The CI run of 3033640 had taken 48.9 minutes and 297 CPU-minutes. The time came down through four changes: the ten-cycle lock run starts from the free run's own state and needs no second free run (section 7.23), the kicked ring run of the noise budget is half as long and starts as soon as the fit has measured the N = 16 band (section 9.4), the divider counts run at a 3 ps cap with workers of their own (section 6.8), and the ring bench, which the lock bench at ff waits behind for a core, runs at the lock bench's priority with six workers. On the same machine a run of 3033640 without other load took 38.1 minutes and 237 CPU-minutes, of which the spec check 32.7 minutes.
-
-Each bench's signoff limit (`minutes` in signoff/pll.toml) is at least twice its wall time in the CI run of bfb88fd. The whole transistor lock run (`make -j3 lock-whole`) took 36 to 41 CPU-minutes a corner on commit 54c77a9, and the crossings (`make -j4 crossings`) about 3.7 CPU-hours, both outside CI.
+Each bench's signoff limit (`minutes` in signoff/pll.toml) is at least twice its wall time in the CI run of bfb88fd, and the mismatch bench's is 60 minutes. The whole transistor lock run (`make -j3 lock-whole`) took 36 to 41 CPU-minutes a corner on commit 54c77a9, and the crossings (`make -j4 crossings`) about 3.7 CPU-hours, both outside CI.
 
 ## 4. Layout of the project
 
