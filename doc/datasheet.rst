@@ -27,14 +27,14 @@ transconductance from positive (faster) to negative (slower). The fine range
 is about ±10% at ±0.2 V of differential tune. Every wide device of the
 stage is a set of 4-fin or 10-fin units, so that each unit draws its own
 share of the threshold spread. The tails, which set each stage's delay, are
-960 units at 80 nm and the tune tails 20 units at 160 nm, sized from their
-simulated gm/I so that one interval's spacing error stays near 0.5 ps under
-mismatch (design notes, section 5.28). The tail and load gates take their
+240 units at 80 nm and the tune tails 10 units at 80 nm, which lowers their
+current error under mismatch at the same density (design notes, section
+5.28). The tail and load gates take their
 bias through 200 kΩ and 10 pF (80 kHz), far below the 10 MHz loop
 crossover, so that the noise of the bias mirrors does not reach the tails.
 
 Each ring pair drives a phase buffer: an AC-coupled, self-biased first
-inverter of 24 units (Cc 120 fF, Rf 8.2 kΩ, an RC of 1 ns), two more
+inverter of 24 units (Cc 120 fF, Rf 25 kΩ, an RC of 3 ns), two more
 inverters and an output driver into the lane load, with cross-coupled
 inverters that hold each pair of outputs complementary.
 
