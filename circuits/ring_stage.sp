@@ -32,13 +32,13 @@ Nslow_tail  tail_slow  bias_slow  vss        vss  nmos_lvt  nfin=4  l=80n m=10  
 * Band loads
 * -----------------------------------------------------------------------------
 * The stage sees about 36 fF of its own devices, the buffer input and wire, so
-* Cfixed and 31 units span about 2.47 to 5.72 GHz at tt and mid-tune. That
+* Cfixed and 31 units span about 2.48 to 6.11 GHz at tt and mid-tune. That
 * leaves band 0 above 4.75 GHz and band 31 below 3.25 GHz through the process,
 * res_scale and cap_scale spread, which moves the frequency by 0.81 to 1.29
 * times.
 Cfixed_p  out_p  vss      {13f*cap_scale}     $ the larger buffer input and tails add about 5 fF; band 0 keeps its margin at ss
 Cfixed_n  out_n  vss      {13f*cap_scale}     $ matches Cfixed_p
-Cband0_p  out_p  band0_p  {2.3f*cap_scale}    $ 2.3 fF a unit: 31 units take tt down to 2.47 GHz at mid-tune
+Cband0_p  out_p  band0_p  {2.3f*cap_scale}    $ 2.3 fF a unit: 31 units take tt down to 2.48 GHz at mid-tune
 Cband1_p  out_p  band1_p  {4.6f*cap_scale}    $ 2 units
 Cband2_p  out_p  band2_p  {9.2f*cap_scale}    $ 4 units
 Cband3_p  out_p  band3_p  {18.4f*cap_scale}   $ 8 units

@@ -988,6 +988,15 @@ bench takes +0.15 V and the band whose frequency there is nearest 3.25 GHz,
 within 2%. A band step is 2 to 3% near 3.25 GHz, and 2% of frequency moves a
 2.5 ps error by about 0.05 ps.
 
+The first operating points printed 2.4 µA for the tune currents at ss,
+because BSIM-CMG gives ids for one unit of an instance with m, and the tune
+diodes had 16 units. The currents are now scaled by the diodes' m (54.13 µA
+at +0.15 V and tt, equal to a 0 V meter in series). In the CI run of 90bb2a6
+the point stopped at ff, because band 31 at +0.15 V runs at 3.45 GHz, above
+3.25 GHz. A band held there sits at the other extreme, so where the end band
+cannot reach the target the bench takes the other extreme and says so (ff:
+band 23 at -0.15 V in the CI run of 4b64d82).
+
 6. Divider
 ==========
 
