@@ -346,6 +346,23 @@ and ff, under the 3 codes of trim_margin, and the held crossover at ff read
 now 25 kΩ, so the self-bias settles as slowly as with the first buffer (RC
 3 ns), and the mismatch bench settles each seed for 5 ns (section 5.30).
 
+3.11 Filtered self-bias
+-----------------------
+
+The self-bias sets how long every mismatch seed must settle, so a T-network
+was tried in place of Rf: a resistor from the first inverter's output to a
+capacitor at ground, and a second resistor from there to the gate. The
+capacitor takes the ring-rate swing off the feedback, so the gate resistor
+alone loads the ring node and the loop settles faster. With 6 kΩ, 40 fF and
+10 kΩ the seeds at tt and 3.25 GHz settled within the 0.1 ps drift rule
+after 2.5 ns against 5 ns, but one interval's sigma rose from 0.604 to
+0.643 ps and the worst seed from 1.934 to 1.993 ps. With 10 kΩ, 25 fF and
+8 kΩ the seeds needed 3.5 ns and the sigma read 0.633 ps. Both lowered the
+tuning gain at band 18 from 2.203 to 2.095 and 2.119 GHz/V and raised the
+mid-tune frequency by 0.6% (scratch runs on ed8e713 with the buffer
+changed, seeds 1 to 30 run for 8 ns, tt, schematic). The phase spacing is
+the tighter budget, so Rf stays at 25 kΩ.
+
 4. PFD and pump
 ===============
 
@@ -996,6 +1013,23 @@ the point stopped at ff, because band 31 at +0.15 V runs at 3.45 GHz, above
 3.25 GHz. A band held there sits at the other extreme, so where the end band
 cannot reach the target the bench takes the other extreme and says so (ff:
 band 23 at -0.15 V in the CI run of 4b64d82).
+
+5.32 Mismatch bench run time
+----------------------------
+
+The mismatch bench took 38.9, 45.6 and 39.3 CPU-minutes at tt, ss and ff in
+the CI run of 4b64d82, against the 15 that it was meant to stay within. A seed run is 6.5 ns at
+3.25 GHz, and the 5 ns of settling is needed: with seeds 1 to 30 at tt and
+3.25 GHz run for 8 ns, a read after 2.5 ns left 16 seeds drifting by more
+than 0.1 ps, after 4 ns one seed (0.103 ps), and after 5 ns none, with every
+read within 0.067 ps of the read at 8 ns (scratch run on ed8e713,
+schematic). The step does not pay either. One seed run at tt took 20.0
+CPU-seconds at the 1.5 ps cap with 4367 steps, 22.2 s with KLU, 19.5 s with
+a 3 ps cap (2233 steps, since each step then needs more iterations) and
+16.7 s with gear at 3 ps, and at 5 and 6 ps both methods stopped on a time
+step too small at a band code node. The faster self-bias of section 3.11
+halves the settling but costs phase spacing, so the bench stays at its
+present cost, which the CI time still holds within its limit.
 
 6. Divider
 ==========

@@ -84,7 +84,7 @@ The quick test is `make test`, the unit tests alone, in about a minute. Further 
 | `make margins` | The margins table `doc/margins.rst` from the values that `make signoff` (and so CI) records in `build/records/wire_scale_1/` with its commit, and the wire_scale = 2 records, refused unless every run is of one commit with no local changes |
 | `make noise-check` | The ring alone with seeded white noise currents at the stages' own .noise level against the impulse-sensitivity estimate, recorded in `build/records/noise_check.txt` (about 9 CPU-minutes) |
 | `make noise-plot` | The blocks bench at tt without the divider, and the phase noise plot by source from its budget |
-| `make record` | Refits the logic bench's core model record, every band's tuning curve at tt on transistors (about 40 CPU-minutes) |
+| `make record` | Refits the logic bench's core model record, every band's tuning curve at tt on transistors (about 21 CPU-minutes with four workers) |
 
 CI (`.ci/run`) installs what it uses and calls `make check`.
 
