@@ -662,10 +662,10 @@ instance of m units draws 12 mV/√m whatever its fins and length, so a change
 of length is invisible to the bench and the figure depends on how a device
 is split. Under area scaling of the threshold offset the same bench reads
 otherwise. Against a 4-fin, 20 nm device of 12 mV, one interval's sigma at
-tt and 3.25 GHz was 0.339 ps (worst 1.263 ps), and against a 4-fin, 40 nm
-device 0.480 ps (worst 1.798 ps), on the design with 960 tail units at
-80 nm (mismatch bench with --area on 537e894, schematic). The adopted design
-was not run so, and its smaller tails would read higher. The pump and PFD mismatch
+tt and 3.25 GHz mid-tune is 0.386 ps (worst 1.532 ps), and against a 4-fin,
+40 nm device 0.548 ps (worst 2.161 ps), against 0.607 ps (worst 1.931 ps)
+under the bench's own rule in section 5.8 (mismatch bench with --area 4x20n
+and 4x40n, seeds 1 to 30, on ed8e713, schematic). The pump and PFD mismatch
 gives 4.5 to 4.7 ps of static phase at one sigma against the plan's 8 ps at
 three sigma, and its row is met.
 
