@@ -1031,6 +1031,21 @@ step too small at a band code node. The faster self-bias of section 3.11
 halves the settling but costs phase spacing, so the bench stays at its
 present cost, which the CI time still holds within its limit.
 
+5.33 Tail headroom
+------------------
+
+The stage tail's 80 nm length raises its saturation voltage, so its drain
+was checked at the slow and cold crossing (ss, 0.665 V, -40 °C), where the
+gate sits highest. At the ring's balance point the tail's drain stood at
+94 mV against BSIM-CMG's vdssat of 101 mV, and at 171, 209 and 161 mV at tt,
+ss and ff against 112, 137 and 92 mV (operating points of the bias, V-to-I
+and ring, tune at mid-scale). A running ring lifts the drain, and 4 ns
+kicked runs at bands 0, 16 and 31 read its drain from 117 to 240 mV at the
+slow and cold crossing (mean 191 mV) and from 216 to 270 mV at ss. The
+drain thus stays above the balance point's vdssat while the ring runs, by
+16 mV at its lowest, and only the ring at rest sits at the edge (scratch
+runs on f5843fe, spacing deck with its loads, schematic).
+
 6. Divider
 ==========
 

@@ -454,7 +454,8 @@ work closes are listed in the following table.
        from simulated gm/I, and the phase buffer doubled with its first
        inverter in 24 units. Larger tails (960 units) made the ring's
        frequency depend on its start, and a faster self-bias loaded the
-       ring (design notes, sections 3.9, 3.10 and 5.28).
+       ring (design notes, sections 3.9, 3.10 and 5.28). The tail's drain
+       at the slow and cold crossing is in design notes, section 5.33.
      - Row phase_spacing (mismatch bench) and its printed sigma at every
        point, datasheet section 5.8.
    * - DR-38
