@@ -63,16 +63,17 @@ MIN_CYCLES = 4
 # buffers' self-bias. Each interval is the mean of its errors over the last
 # READ_CYCLES ph0 cycles of the run, and a seed fails when the least-squares
 # line through any interval's errors in those cycles changes by more than
-# DRIFT_LIMIT from the first cycle to the last. SEED_SETTLE comes before that
+# DRIFT_LIMIT from the first cycle to the last. The settling comes before that
 # window. Much of the drift left is a ripple of up to 0.04 ps from the 1.5 ps
 # step grid beating with the period, so the window holds four cycles; with
-# three, one seed at tt read 0.107 ps. With the self-bias RC near 1 ns, 1.4 ns
-# of settling read every seed at tt within 0.04 ps of a read 0.6 ns later; the
-# buffer's RC is now 3 ns, which needs about 4.5 ns, so SEED_SETTLE is 5 ns.
+# three, one seed at tt read 0.107 ps. Over seeds 1 to 30 at tt and 3.25 GHz
+# one seed still drifted after 3.5 ns and none after 5 ns, so each seed is
+# read first after FIRST_SETTLE and, if it drifts, run again for SEED_SETTLE.
 # The self-bias RC follows res_scale times cap_scale, so the settling is
 # stretched by that product where it exceeds 1.
 READ_CYCLES = 4
 DRIFT_LIMIT = 0.1e-12
+FIRST_SETTLE = 3.5e-9
 SEED_SETTLE = 5e-9
 
 # Tuning
@@ -127,6 +128,10 @@ DUMMY_LINE = "xdummy0  vdd_div   0  ph0  div_load"
 
 class SpacingError(ValueError):
     pass
+
+
+class Unsettled(SpacingError):
+    """An interval still drifts over the last cycles of a run."""
 
 
 class OutOfReach(SpacingError):
@@ -236,7 +241,7 @@ def settled(trains, count=READ_CYCLES, limit=DRIFT_LIMIT):
     errors, drift = settled_intervals(*last_cycles(trains, count))
     index = int(np.argmax(np.abs(drift)))
     if abs(drift[index]) > limit:
-        raise SpacingError(f"interval ph{index} to ph{(index + 1) % PHASES} moves by "
+        raise Unsettled(f"interval ph{index} to ph{(index + 1) % PHASES} moves by "
                            f"{drift[index] * 1e12:+.3f} ps over the last {count} cycles, "
                            f"more than {limit * 1e12:g} ps")
     return errors, drift
@@ -345,7 +350,7 @@ def tune_extreme(corner, folder):
 def summary(results, seeds, points):
     """Figures over every seed and point from {(point name, seed): record}.
 
-    A record is a dict with errors (eight, s), drift (eight, s) and hz, or an
+    A record is a dict with errors (eight, s), drift (eight, s), hz and settle (s), or an
     error string for a run that failed. A seed that failed or is missing at
     any point is listed in failed; worst, median and sigma come from the rest.
     """
@@ -367,6 +372,7 @@ def summary(results, seeds, points):
             "sigma": float(np.std(every, ddof=1)) if len(rows) > 1 else math.nan,
             "drift": max(float(np.max(np.abs(record["drift"]))) for _, record in rows),
             "hz_low": min(hz), "hz_high": max(hz),
+            "rerun": sum(record["settle"] > FIRST_SETTLE for _, record in rows),
         }
         if figures["worst"] is None or abs(error) > figures["worst"][0]:
             figures["worst"] = (abs(error), point, seed, index)
@@ -503,10 +509,10 @@ def tune_run(target):
     return RESTORED_SKIP + TUNE_PERIODS / target
 
 
-def seed_run(target, corner):
+def seed_run(target, corner, settle=SEED_SETTLE):
     """Length (s) of a seed run: the self-bias settling, then the cycles read and one spare."""
     scale = corner.params.get("res_scale", 1.0) * corner.params.get("cap_scale", 1.0)
-    return SEED_SETTLE * max(1.0, scale) + (READ_CYCLES + 1) / target
+    return settle * max(1.0, scale) + (READ_CYCLES + 1) / target
 
 
 def end_band(args):
@@ -630,13 +636,24 @@ def nominal(corner, folder, setting, load):
 
 
 def seed_job(args):
-    """One seed at one setting: a record dict, or the error text of a run that failed."""
+    """One seed at one setting: a record dict, or the error text of a run that failed.
+
+    A seed that still drifts after FIRST_SETTLE runs again from the same
+    start for SEED_SETTLE, and fails if it drifts then too.
+    """
     corner, folder, setting, seed, zeroed, step, area = args
     try:
-        result = run(corner, folder, setting.band, setting.tune, setting.n, seed_run(setting.target, corner),
-                     state=setting.state, seed=seed, zeroed=zeroed, step=step, area=area)
-        errors, drift = settled(result.trains)
-        return {"errors": errors, "drift": drift, "hz": result.hz}
+        for settle in (FIRST_SETTLE, SEED_SETTLE):
+            result = run(corner, folder, setting.band, setting.tune, setting.n,
+                         seed_run(setting.target, corner, settle),
+                         state=setting.state, seed=seed, zeroed=zeroed, step=step, area=area)
+            try:
+                errors, drift = settled(result.trains)
+            except Unsettled:
+                if settle == SEED_SETTLE:
+                    raise
+                continue
+            return {"errors": errors, "drift": drift, "hz": result.hz, "settle": settle}
     except (spice.SimulationError, SpacingError, mismatch.NetlistError) as error:
         return f"{type(error).__name__}: {error}"
 
@@ -761,15 +778,15 @@ def main(argv=None):
     order = {point.name: index for index, point in enumerate(points)}
     with open(folder / "seeds.csv", "w") as file:
         file.write("point,target_hz,seed,hz," + ",".join(f"error{k}_ps" for k in range(PHASES))
-                   + ",drift_ps,failure\n")
+                   + ",drift_ps,settle_ns,failure\n")
         for (name, seed), record in sorted(results.items(), key=lambda item: (order[item[0][0]], item[0][1])):
             head = f"{name},{settings[name].target:.4e},{seed},"
             if isinstance(record, dict):
                 file.write(head + f"{record['hz']:.6e},"
                            + ",".join(f"{value * 1e12:.4f}" for value in record["errors"])
-                           + f",{np.max(np.abs(record['drift'])) * 1e12:.4f},\n")
+                           + f",{np.max(np.abs(record['drift'])) * 1e12:.4f},{record['settle'] * 1e9:g},\n")
             else:
-                file.write(head + "," + "," * PHASES + "," + record.replace(",", ";") + "\n")
+                file.write(head + "," + "," * PHASES + ",," + record.replace(",", ";") + "\n")
 
     figures = summary(results, args.seeds, [point.name for point in points])
     for (name, seed), record in sorted(results.items(), key=lambda item: (order[item[0][0]], item[0][1])):
@@ -802,6 +819,7 @@ def main(argv=None):
         print(f"median_{name}_ps = {row['median'] * 1e12:.3f}")
         print(f"sigma_{name}_ps = {row['sigma'] * 1e12:.3f}")
         print(f"drift_{name}_ps = {row['drift'] * 1e12:.3f}")
+        print(f"rerun_{name} = {row['rerun']}")
         print(f"fmin_{name}_ghz = {row['hz_low'] / 1e9:.4f}")
         print(f"fmax_{name}_ghz = {row['hz_high'] / 1e9:.4f}")
         print(f"spread_{name}_pct = {(row['hz_high'] - row['hz_low']) / setting.hz * 100:.2f}")

@@ -281,17 +281,55 @@ class FakeRun:
 def test_seed_job_keeps_a_drifting_seed_as_failed(monkeypatch, tmp_path):
     moves = np.zeros(8)
     moves[3] = 0.6 * PS
-    monkeypatch.setattr(spacing, "run", lambda *args, **kwargs: FakeRun(ramp_trains(OFFSETS, moves)))
+    lengths = []
+
+    def fake_run(corner, folder, band, tune, n, stop, **kwargs):
+        lengths.append(stop)
+        return FakeRun(ramp_trains(OFFSETS, moves))
+
+    monkeypatch.setattr(spacing, "run", fake_run)
     setting = spacing.Setting(4.75e9, 19, 5, 0.0, 4.75e9, spacing.State(5))
     record = spacing.seed_job((spice.corner("tt"), tmp_path, setting, 3, (), 1.5e-12, None))
-    assert isinstance(record, str) and record.startswith("SpacingError") and "moves by" in record
+    assert isinstance(record, str) and record.startswith("Unsettled") and "moves by" in record
+    assert lengths == [pytest.approx(3.5e-9 + 5 / 4.75e9), pytest.approx(5e-9 + 5 / 4.75e9)]
+
+
+def test_seed_job_runs_a_drifting_seed_again_for_longer(monkeypatch, tmp_path):
+    moves = np.zeros(8)
+    moves[3] = 0.6 * PS
+    lengths = []
+
+    def fake_run(corner, folder, band, tune, n, stop, **kwargs):
+        lengths.append(stop)
+        return FakeRun(ramp_trains(OFFSETS, moves) if len(lengths) == 1 else trains(OFFSETS, cycles=10))
+
+    monkeypatch.setattr(spacing, "run", fake_run)
+    setting = spacing.Setting(4.75e9, 19, 5, 0.0, 4.75e9, spacing.State(5))
+    record = spacing.seed_job((spice.corner("tt"), tmp_path, setting, 3, (), 1.5e-12, None))
+    assert record["errors"] == pytest.approx(expected(OFFSETS), abs=1e-18)
+    assert record["settle"] == spacing.SEED_SETTLE
+    assert len(lengths) == 2 and lengths[1] > lengths[0]
+
+
+def test_seed_job_does_not_rerun_a_failed_simulation(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_run(*args, **kwargs):
+        calls.append(args)
+        raise spice.SimulationError("timestep too small")
+
+    monkeypatch.setattr(spacing, "run", fake_run)
+    setting = spacing.Setting(4.75e9, 19, 5, 0.0, 4.75e9, spacing.State(5))
+    record = spacing.seed_job((spice.corner("tt"), tmp_path, setting, 3, (), 1.5e-12, None))
+    assert record == "SimulationError: timestep too small"
+    assert len(calls) == 1
 
 
 @pytest.mark.parametrize("scales, settle", [
-    ({"res_scale": 1.0, "cap_scale": 1.0}, 5e-9),
-    ({"res_scale": 1.15, "cap_scale": 1.15}, 5e-9 * 1.3225),
-    ({"res_scale": 0.85, "cap_scale": 0.85}, 5e-9),
-    ({}, 5e-9),
+    ({"res_scale": 1.0, "cap_scale": 1.0}, 3.5e-9),
+    ({"res_scale": 1.15, "cap_scale": 1.15}, 3.5e-9 * 1.3225),
+    ({"res_scale": 0.85, "cap_scale": 0.85}, 3.5e-9),
+    ({}, 3.5e-9),
 ])
 def test_seed_job_reads_a_settled_seed(monkeypatch, tmp_path, scales, settle):
     lengths = []
@@ -306,8 +344,9 @@ def test_seed_job_reads_a_settled_seed(monkeypatch, tmp_path, scales, settle):
     record = spacing.seed_job((corner, tmp_path, setting, 3, (), 1.5e-12, None))
     assert record["errors"] == pytest.approx(expected(OFFSETS), abs=1e-18)
     assert np.abs(record["drift"]).max() < 1e-20
-    assert spacing.SEED_SETTLE == pytest.approx(5e-9)
+    assert (spacing.FIRST_SETTLE, spacing.SEED_SETTLE) == (pytest.approx(3.5e-9), pytest.approx(5e-9))
     assert lengths == [pytest.approx(settle + 5 / 3.25e9)]
+    assert record["settle"] == spacing.FIRST_SETTLE
 
 
 # -----------------------------------------------------------------------------
@@ -415,11 +454,11 @@ def test_extreme_walk_fails_far_from_the_target(monkeypatch, tmp_path):
 # Seeds
 # -----------------------------------------------------------------------------
 
-def record(worst, hz=4.75e9, index=3, drift=0.0):
+def record(worst, hz=4.75e9, index=3, drift=0.0, settle=spacing.FIRST_SETTLE):
     errors = np.zeros(8)
     errors[index] = worst * PS
     errors[(index + 1) % 8] = -worst * PS / 2
-    return {"errors": errors, "drift": np.full(8, drift * PS), "hz": hz}
+    return {"errors": errors, "drift": np.full(8, drift * PS), "hz": hz, "settle": settle}
 
 
 def test_summary_picks_worst_seed_and_point():
@@ -442,13 +481,15 @@ def test_summary_covers_the_extreme_point_in_both_orders(extreme, worst):
 
 def test_summary_sigma_and_drift():
     pattern = np.array([1, -1, 1, -1, 1, -1, 1, -1]) * 0.6 * PS
-    results = {("3g25", 1): {"errors": pattern, "drift": np.full(8, 0.02 * PS), "hz": 3.25e9},
-               ("3g25", 2): {"errors": -pattern, "drift": np.full(8, -0.07 * PS), "hz": 3.26e9},
-               ("3g25", 3): {"errors": pattern, "drift": np.full(8, 0.05 * PS), "hz": 3.24e9}}
+    first, full = spacing.FIRST_SETTLE, spacing.SEED_SETTLE
+    results = {("3g25", 1): {"errors": pattern, "drift": np.full(8, 0.02 * PS), "hz": 3.25e9, "settle": first},
+               ("3g25", 2): {"errors": -pattern, "drift": np.full(8, -0.07 * PS), "hz": 3.26e9, "settle": full},
+               ("3g25", 3): {"errors": pattern, "drift": np.full(8, 0.05 * PS), "hz": 3.24e9, "settle": first}}
     row = spacing.summary(results, (1, 2, 3), ("3g25",))["points"]["3g25"]
     assert row["sigma"] == pytest.approx(0.6 * PS * math.sqrt(24 / 23))
     assert row["drift"] == pytest.approx(0.07 * PS)
     assert (row["hz_low"], row["hz_high"]) == (3.24e9, 3.26e9)
+    assert row["rerun"] == 1
 
 
 def test_failed_seed_stays_in():
@@ -494,7 +535,10 @@ def test_bench_fails_on_a_failed_seed(monkeypatch, tmp_path, capsys):
     assert "failed_seeds = 1" in out
     assert "spacing_error_ps" not in out
     assert "seed 2 at 3g25_extreme failed" in out
-    assert "3g25_extreme,3.2500e+09,2,,,,,,,,,,,SimulationError: no convergence" in (tmp_path / "tt" / "seeds.csv").read_text()
+    table = (tmp_path / "tt" / "seeds.csv").read_text()
+    assert "3g25_extreme,3.2500e+09,2,,,,,,,,,,,,SimulationError: no convergence" in table
+    assert table.splitlines()[0].endswith(",drift_ps,settle_ns,failure")
+    assert ",3.5,\n" in table
 
 
 def test_bench_passes_every_seed_over_three_points(monkeypatch, tmp_path, capsys):
@@ -509,6 +553,7 @@ def test_bench_passes_every_seed_over_three_points(monkeypatch, tmp_path, capsys
     assert "spacing_error_ps = 1.800" in out
     for name in ("3g25", "4g75", "3g25_extreme"):
         assert f"sigma_{name}_ps = " in out
+        assert f"rerun_{name} = 0" in out
     assert "tune_3g25_extreme_v = 0.1500" in out
     assert "itune_p_3g25_extreme_ua = 61.000" in out and "itune_n_3g25_extreme_ua = 60.000" in out
 
