@@ -175,7 +175,7 @@ estimated wire loads, nothing extracted) unless it says model.
 
 The oscillator, tune and pump figures at each corner are given in the
 following table, from the ring, ring_hold, tune and pump benches of the CI
-run of commit bfb88fd (schematic). The ring bench reads the overlap on the
+run of commit 9257a00 (schematic). The ring bench reads the overlap on the
 bands 0 to 4, 7, 8, 15, 16, 23, 24, 30 and 31, which hold the largest steps
 and the carries of the band code. A run over all 32 bands at tt (commit
 45348f4) gave the same worst pair, bands 1 and 2.
@@ -183,21 +183,21 @@ and the carries of the band code. A run over all 32 bands at tt (commit
 ==========================================  =======  =======  =======  =========
 Figure                                      tt       ss       ff       Bench
 ==========================================  =======  =======  =======  =========
-Lowest frequency, band 31 at -0.2 V (GHz)   2.153    1.742    2.748    ring
-Highest frequency, band 0 at +0.2 V (GHz)   6.745    5.722    8.085    ring
-Band 0 at mid-tune (GHz)                    5.997    5.096    7.092    ring
-Band 31 at mid-tune (GHz)                   2.444    1.966    3.142    ring
-Worst adjacent overlap (%)                  82.7     81.7     86.9     ring
-Band step over fine range                   0.172    0.183    0.131    ring
-Kvco, band 0 (GHz/V)                        3.62     3.00     4.66     ring
-Kvco, band 16 (GHz/V)                       2.11     1.69     2.86     ring
-Kvco, band 31 (GHz/V)                       1.50     1.16     2.08     ring
-band_hold margin (MHz)                      354.9    272.2    313.3    ring_hold
-Slowest band at tune-low preset (GHz)       2.300    1.843    2.948    ring_hold
-Fastest band at tune-high preset (GHz)      6.367    5.404    7.557    ring_hold
-Differential over common-mode slope         10023    2680     143794   tune
-Differential slope (GHz/V)                  2.564    2.479    2.773    tune
-Least V-to-I output device margin (mV)      127      86       153      tune
+Lowest frequency, band 31 at -0.2 V (GHz)   2.178    1.774    2.734    ring
+Highest frequency, band 0 at +0.2 V (GHz)   6.897    5.992    8.010    ring
+Band 0 at mid-tune (GHz)                    6.114    5.306    6.993    ring
+Band 31 at mid-tune (GHz)                   2.479    2.012    3.135    ring
+Worst adjacent overlap (%)                  83.6     81.8     87.5     ring
+Band step over fine range                   0.164    0.182    0.125    ring
+Kvco, band 0 (GHz/V)                        3.80     3.25     4.71     ring
+Kvco, band 16 (GHz/V)                       2.20     1.79     2.91     ring
+Kvco, band 31 (GHz/V)                       1.56     1.24     2.13     ring
+band_hold margin (MHz)                      466.5    352.3    442.0    ring_hold
+Slowest band at tune-low preset (GHz)       2.329    1.886    2.937    ring_hold
+Fastest band at tune-high preset (GHz)      6.504    5.636    7.471    ring_hold
+Differential over common-mode slope         23759    2405     3191     tune
+Differential slope (GHz/V)                  2.683    2.654    2.888    tune
+Least V-to-I output device margin (mV)      124      81       150      tune
 Least V-to-I pair sink margin (mV)          -51      -55      -40      tune
 Least pump source or sink voltage (V)       0.222    0.205    0.240    pump
 CMFB error, control common mode (mV)        6.67     8.75     10.50    pump
@@ -322,34 +322,34 @@ the running ring, for half the CPU (design notes, section 6.7).
 ====================================  =======  =======  =======
 Figure                                tt       ss       ff
 ====================================  =======  =======  =======
-Trimmed crossover, least (MHz)        9.74     9.71     10.14
-Trimmed crossover, greatest (MHz)     10.26    10.07    10.19
-Least phase margin (deg)              60.1     59.7     58.9
-Closed-loop -3 dB, least (MHz)        16.3     16.8     16.8
-Closed-loop -3 dB, greatest (MHz)     17.5     17.6     16.9
-Least trim distance from a clamp      6        6        5
-Held crossover, least (MHz)           9.74     9.10     11.37
-Held crossover, greatest (MHz)        11.10    9.52     11.42
-Held phase margin (deg)               59.5     60.3     58.7
+Trimmed crossover, least (MHz)        9.69     9.64     10.05
+Trimmed crossover, greatest (MHz)     10.25    10.17    10.14
+Least phase margin (deg)              60.1     59.5     58.9
+Closed-loop -3 dB, least (MHz)        16.3     16.6     16.6
+Closed-loop -3 dB, greatest (MHz)     17.4     17.8     16.8
+Least trim distance from a clamp      5        5        4
+Held crossover, least (MHz)           9.63     9.03     11.21
+Held crossover, greatest (MHz)        11.11    9.59     11.35
+Held phase margin (deg)               59.5     60.2     58.7
 Divider miscounts                     0        0        0
-Slowest setting (GHz)                 2.141    1.733    2.725
-Fastest setting (GHz)                 6.680    5.666    7.972
-Drive swing at slowest (V, diff.)     0.578    0.430    0.650
-Band, N = 13 to 19                    18 to 5  11 to 1  29 to 12
-Trim code, N = 13                     6        7        5
-Trim code, N = 14                     6        7        5
-Trim code, N = 15                     7        7        5
-Trim code, N = 16                     6        6        5
-Trim code, N = 17                     7        7        5
-Trim code, N = 18                     6        6        5
-Trim code, N = 19                     6        7        5
+Slowest setting (GHz)                 2.153    1.758    2.702
+Fastest setting (GHz)                 6.785    5.850    7.880
+Drive swing at slowest (V, diff.)     0.566    0.412    0.639
+Band, N = 13 to 19                    18 to 6  12 to 2  28 to 12
+Trim code, N = 13                     5        6        4
+Trim code, N = 14                     5        5        4
+Trim code, N = 15                     6        6        4
+Trim code, N = 16                     5        6        4
+Trim code, N = 17                     5        5        4
+Trim code, N = 18                     5        5        4
+Trim code, N = 19                     6        6        4
 ====================================  =======  =======  =======
 
-These figures come from the blocks bench of the CI run of commit bfb88fd.
+These figures come from the blocks bench of the CI run of commit 9257a00.
 Every tuning curve of the fit is timed from 2.5 ns, after ph0 has settled
 from the kick (design notes, section 2.8), and the held crossover at ff is
 held within its row by the V-to-I's falling gain with temperature (section
-5.25 there). The trim codes sit 5 to 7 codes from the lower clamp, because
+5.25 there). The trim codes sit 4 to 6 codes from the lower clamp, because
 the V-to-I's larger gain asks for less pump current.
 
 5.5 Phase buffer
@@ -378,7 +378,7 @@ ff      4.75   0.636, 0.547        20.00       0.03       50.01     2.38        
 --------
 
 The lock figures at each corner are given in the following table, from the
-lock bench of the CI run of commit bfb88fd. Its CPU includes the 30
+lock bench of the CI run of commit 9257a00. Its CPU includes the 30
 pump-mismatch seeds of section 5.9. The whole 40-cycle transistor
 run takes over 30 CPU-minutes a corner, so the specification's two runs
 stand in its place. S is the settling run (bias, PFD, pump, filter and tune
@@ -395,22 +395,22 @@ is judged against the error's distance from that offset.
 ==================================  ===========  ===========  ===========  ====
 Figure                              tt           ss           ff           Run
 ==================================  ===========  ===========  ===========  ====
-Band                                11           5            19           S
-Local Kvco (GHz/V)                  2.620        2.557        2.823        S
+Band                                11           6            19           S
+Local Kvco (GHz/V)                  2.731        2.688        2.921        S
 First error (ps)                    19.64        19.55        19.67        S
-Wander, last 16 cycles (ps)         0.62         0.56         0.33         S
-Static phase (ps)                   1.07         2.50         0.12         S
-Reference spur (dBc)                -74.2        -74.7        -74.4        S
-Model agreement (%)                 2.9          0.9          3.1          S
-Common-mode drift (mV)              0.034        0.032        0.053        S
-PFD and pump offset at lock (ps)    1.53         -1.76        0.18         T
-First and last error (ps)           4.03, 0.40   0.72, -2.57  2.81, -0.62  T
-Peak-to-peak error (ps)             3.63         3.29         3.44         T
+Wander, last 16 cycles (ps)         0.52         0.47         0.61         S
+Static phase (ps)                   0.26         0.30         0.31         S
+Reference spur (dBc)                -74.2        -75.9        -73.8        S
+Model agreement (%)                 2.0          1.1          3.4          S
+Common-mode drift (mV)              0.032        0.030        0.046        S
+PFD and pump offset at lock (ps)    0.22         0.30         0.68         T
+First and last error (ps)           2.51, -0.79  2.70, -0.83  2.94, -0.02  T
+Peak-to-peak error (ps)             3.31         3.53         2.97         T
 Count errors                        0            0            0            T
 Sign errors                         0            0            0            T
-Cycles judged for sign              1            2            1            T
-Power (mW)                          3.89         3.21         4.99         T
-Bench CPU (s)                       1082         1044         1241
+Cycles judged for sign              1            1            1            T
+Power (mW)                          5.05         4.40         6.44         T
+Bench CPU (s)                       1345         1298         1458
 ==================================  ===========  ===========  ===========  ====
 
 The whole 40-cycle transistor run (`make lock-whole`) was run at tt, ss and
@@ -452,34 +452,34 @@ record tests/cases/plant_tt.json (`python3 -m rxpll.logic` in the CI run of
 this release, model). The record is fitted at tt on the transistor benches, with the
 whole tuning curve of every band, the preset tunes through the real taps,
 the pump current of every code and the static offset (`make record`, which
-runs `python3 -m rxpll.fit --corner tt --all-bands`, refitted on f3f9413 with
-the V-to-I of design notes, section 5.25). Every case
+runs `python3 -m rxpll.fit --corner tt --all-bands`, refitted on the adopted
+ring and buffer of commit ed8e713 and committed in 2bba78b). Every case
 derives its targets from the record. Its cases are given in the following
-table. Every case passed, failures = 0, monitor_error_pct = 0.0294,
+table. Every case passed, failures = 0, monitor_error_pct = 0.0548,
 range_flag_misses = 0 and reset_unknown_bits = 0.
 
 =======================  ======  =====================================================================
 Case                     Result  Detail
 =======================  ======  =====================================================================
 reset                    pass    every output bit known in and after reset
-lock_n13 to lock_n19     pass    bands 18, 15, 13, 10, 9, 7, 5, trim 6, count 1024, locked
+lock_n13 to lock_n19     pass    bands 18, 15, 13, 11, 9, 7, 6, trim 5 (6 at N = 19), count 1024, locked
 just_above_mid_band11    pass    band 11 kept after five search windows, locked
 just_below_mid_band11    pass    band 11 kept after six search windows, locked
 just_above_mid_band12    pass    band 12 kept after six search windows, locked
 just_below_mid_band12    pass    band 12 kept after five search windows, locked
-beyond_fast_end          pass    ring scaled by 0.654, band 0, count 835, cal_fail and band_out_of_range
-beyond_slow_end          pass    ring scaled by 1.637, band 31, count 1253, cal_fail and band_out_of_range
-inside_fast_end          pass    band 0, trim 8, locked, no flag
+beyond_fast_end          pass    ring scaled by 0.644, band 0, count 830, cal_fail and band_out_of_range
+beyond_slow_end          pass    ring scaled by 1.629, band 31, count 1260, cal_fail and band_out_of_range
+inside_fast_end          pass    band 0, trim 6, locked, no flag
 inside_slow_end          pass    band 31, trim 5, locked, no flag
-dead_tune                pass    KVCO 0, trim 31, cal_fail and trim_limit
-kvco_three_times_high    pass    KVCO 1503, trim 0, cal_fail and trim_limit
-kvco_three_times_low     pass    KVCO 168, trim 31, cal_fail and trim_limit
+dead_tune                pass    KVCO -1, trim 31, cal_fail and trim_limit
+kvco_three_times_high    pass    KVCO 1538, trim 0, cal_fail and trim_limit
+kvco_three_times_low     pass    KVCO 170, trim 31, cal_fail and trim_limit
 refused_n                pass    20, 12, 0, 0x0110 and 0xffff refused with 17 kept, then 19 taken
-frequency_step           pass    band 10 scaled by 0.847, lost_lock set, kept through relock, cleared by writing 1
+frequency_step           pass    band 11 scaled by 0.860, lost_lock set, kept through relock, cleared by writing 1
 cold_start               pass    from -0.3 V through mid-scale to lock
 lock_timeout             pass    cal_fail 64.2 windows after loop closure
-overrides                pass    band 11 and trim 5 kept, locked
-open_loop                pass    band held at mid-scale, cal_done
+overrides                pass    band 10 and trim 5 kept, locked
+open_loop                pass    band 11 held at mid-scale, cal_done
 =======================  ======  =====================================================================
 
 The planted logic fault (the sixth window counting the band on the wrong
@@ -497,12 +497,14 @@ the larger current (at ff no band reaches 3.25 GHz at +0.15 V, so the bench
 takes -0.15 V). Seeds 1 to 30 draw a threshold offset for every transistor
 of the stages, buffers and loads, each from its own stream keyed by the
 seed and the instance path. Each seed starts from the settled nominal
-state, settles 5 ns (longer where res_scale times cap_scale exceeds 1) at a
-1.5 ps step, and each adjacent interval of ph0 to ph7 (rising crossings at
-vdd/2) is the mean of its error against T/8 over the last four ph0 cycles.
-A seed whose intervals drift by more than 0.1 ps over those cycles fails.
+state and settles 3.5 ns (longer where res_scale times cap_scale exceeds 1)
+at a 1.5 ps step, and each adjacent interval of ph0 to ph7 (rising crossings
+at vdd/2) is the mean of its error against T/8 over the next four ph0
+cycles. A seed whose intervals drift by more than 0.1 ps over those cycles
+runs again from the same start with 5 ns of settling, and fails if it
+drifts then too.
 The figures are given in the following table, from the mismatch bench of
-the CI run of commit 4b64d82 (schematic). The row is met at every corner.
+the CI run of commit 9257a00 (schematic). The row is met at every corner.
 
 ========================================  ========  ========  ========
 Figure                                    tt        ss        ff      
@@ -512,22 +514,25 @@ Band at 3.25 GHz, tune extreme            22        15        23
 Tune at the extreme (V)                   +0.15     +0.15     -0.15   
 Band at 4.75 GHz                          6         2         12      
 Nominal spacing error (ps)                0.027     0.044     0.012   
-Worst error, 3.25 GHz (ps)                1.931     2.065     1.881   
-Worst error, 3.25 GHz extreme (ps)        1.918     2.054     1.950   
-Worst error, 4.75 GHz (ps)                1.480     1.617     1.431   
-Interval sigma, 3.25 GHz (ps)             0.607     0.562     0.688   
-Interval sigma, 3.25 GHz extreme (ps)     0.582     0.552     0.734   
-Interval sigma, 4.75 GHz (ps)             0.431     0.412     0.489   
-Median of the seeds, 3.25 GHz (ps)        1.010     0.937     1.146   
-Frequency spread, 3.25 GHz (%)            3.77      3.20      4.57    
-Largest drift in the read (ps)            0.085     0.047     0.039   
+Worst error, 3.25 GHz (ps)                1.964     2.094     1.898   
+Worst error, 3.25 GHz extreme (ps)        1.914     2.078     1.961   
+Worst error, 4.75 GHz (ps)                1.524     1.639     1.446   
+Interval sigma, 3.25 GHz (ps)             0.613     0.569     0.690   
+Interval sigma, 3.25 GHz extreme (ps)     0.585     0.558     0.736   
+Interval sigma, 4.75 GHz (ps)             0.433     0.416     0.490   
+Median of the seeds, 3.25 GHz (ps)        0.984     0.953     1.148   
+Frequency spread, 3.25 GHz (%)            3.77      3.20      4.56    
+Largest drift in the read (ps)            0.097     0.091     0.070   
+Seeds run again, of 90                    2         0         0       
 Failed seeds                              0         0         0       
-Bench CPU (minutes)                       38.92     45.60     39.28   
+Bench CPU (minutes)                       34.46     37.98     30.80   
 ========================================  ========  ========  ========
 
 One interval's sigma is above the plan's budget of 0.55 ps at every corner
-(0.552 to 0.734 ps), though the worst interval over the seeds and points
-sits 0.44 to 0.57 ps inside the 2.5 ps row. The attempts are in design
+(0.558 to 0.736 ps), though the worst interval over the seeds and points
+sits 0.41 to 0.54 ps inside the 2.5 ps row. The seeds read after 5 ns of
+settling in the CI run of 4b64d82 gave worst errors 0.011 to 0.033 ps
+lower (design notes, section 5.32). The attempts are in design
 notes, sections 3.9, 3.10 and 5.28, and the item stands on the pending
 list. A design with 960 tail units reached 0.457 ps at tt and 0.496 ps at
 ss, but its frequency depended on how the ring was started, and the lock
@@ -544,22 +549,24 @@ on cycles 0.75 ns apart at a 2 ps step, first at the nominal offset ±20 ps
 and then at ±3 ps around its own zero for the seeds near the largest shift.
 The row adds the largest shift from the nominal offset to the settling
 run's static phase. The figures are given in the following table, from the
-lock bench of the CI run of commit bfb88fd (schematic).
+lock bench of the CI run of commit 9257a00 (schematic).
 
 ==================================  =======  =======  =======
 Figure                              tt       ss       ff
 ==================================  =======  =======  =======
-Static phase, settling run (ps)     1.07     2.50     0.12
-Largest shift over the seeds (ps)   10.82    11.70    11.19
-Seed of the largest shift           25       25       25
-Sigma of the shift (ps)             4.61     4.71     4.48
-static_phase_mismatch (ps)          11.88    14.20    11.30
+Static phase, settling run (ps)     0.26     0.30     0.31
+Largest shift over the seeds (ps)   9.06     9.23     9.87
+Seed of the largest shift           23       19       23
+Sigma of the shift (ps)             3.42     3.49     3.52
+static_phase_mismatch (ps)          9.32     9.53     10.17
 Failed seeds                        0        0        0
 ==================================  =======  =======  =======
 
-On seed 25 at tt the pump's sources give -6.2 ps of the shift, its sinks
--2.4 ps and the PFD -1.6 ps (one group's draws at a time, outside signoff on
-commit d618b61). Before the pump's sinks and sources were split into 4-fin
+With the keyed draws of design notes, section 5.27, the seeds draw other
+offsets than before. On commit d618b61, with the draws then in the deck's
+order, seed 25 held the largest shift at tt, and its pump sources gave
+-6.2 ps of it, its sinks -2.4 ps and the PFD -1.6 ps (one group's draws at a
+time, outside signoff). Before the pump's sinks and sources were split into 4-fin
 units the row read 20.23 ps at tt.
 
 5.10 Noise budget
@@ -579,34 +586,34 @@ inputs and the reference source at their switching points. The loop's
 transfers come from the model with the fitted Kvco, Icp at the trim code
 and the filter. The budget by source, integrated from 100 kHz to 100 MHz, is
 given in the following table, from the blocks bench of the CI run of commit
-bfb88fd (schematic and model, estimate).
+9257a00 (schematic and model, estimate).
 
 ==========================  ===========
 Source                      Jitter (ps)
 ==========================  ===========
-Tune V-to-I                 2.094
-Ring stages                 1.855
-Bias                        0.944
-Filter resistors            0.766
-Pump                        0.255
-PFD, feedback input         0.045
+Tune V-to-I                 2.118
+Ring stages                 1.846
+Bias                        0.932
+Filter resistors            0.797
+Pump                        0.260
+PFD, feedback input         0.044
 PFD, reference input        0.044
 Divider                     0.035
 Reference                   0.006
-Total (rss)                 3.062
+Total (rss)                 3.078
 ==========================  ===========
 
 The total meets the 4 ps row but not the 3 ps stretch row, which it met at
 2.865 ps before the V-to-I of design notes, section 5.25: that V-to-I has
-more gain (a local Kvco of 2.63 GHz/V at the lock point against 2.11), so
+more gain (a local Kvco of 2.73 GHz/V at the lock point against 2.11), so
 its own noise and the filter resistors' reach the ring more strongly. The
 shorter kick train of section 9.4 there moved the estimate by +2.3% at the
-old lock point. The phase noise is -101.8, -100.0, -99.0 and -119.2 dBc/Hz at
-100 kHz, 1, 10 and 100 MHz from 4 GHz, and doc/plots/phase_noise.png plots it
-by source (from the CI run of 3033640, not redrawn). The impulse
-sensitivity's rms is 1.57 ps/fC and its cycle mean 0.065 ps/fC, and the
-tune slope rebuilt from it and the bias nodes is 2.73 GHz/V against the
-fitted 2.63 GHz/V. The ring alone with a seeded white noise current across
+old lock point. The phase noise is -101.8, -100.0, -98.9 and -119.2 dBc/Hz at
+100 kHz, 1, 10 and 100 MHz from 4 GHz (same run), and
+doc/plots/phase_noise.png plots it by source (from the CI run of 3033640,
+not redrawn). The impulse sensitivity's rms is 1.54 ps/fC and its cycle
+mean 0.003 ps/fC, and the tune slope rebuilt from it and the bias nodes is
+2.71 GHz/V against the fitted 2.73 GHz/V. The ring alone with a seeded white noise current across
 every stage at the stages' own .noise level gave a phase diffusion 1.195
 times the impulse sensitivity's estimate with the shorter train (1.18 on
 3033640; `make noise-check` equivalent outside signoff on 47e68b1, tt,
@@ -617,7 +624,7 @@ The planted circuit fault for this row writes the tail filter's resistor as
 200 Ω in place of 200 kΩ, which puts the filter's roll-off near 3 MHz. The
 blocks bench at tt then gave 5.49 ps, of which the bias 4.77 ps, with every
 loop row still met (a copy of commit d69b494 with the patch applied), and
-the CI run of bfb88fd catches it.
+the CI run of 9257a00 catches it.
 
 5.11 Doubled wire loads
 -----------------------
@@ -626,15 +633,14 @@ Nothing analog is drawn on ASAP7, so every signoff bench also runs with the
 wire loads doubled (wire_scale = 2, `make wire-scale`), in place of an
 extraction. doc/margins.rst gives, for every row at every corner, the figure
 at wire_scale = 1 and 2 and the margin to the limit as a share of the limit;
-it is made by `python3 -m rxpll.margins` and says so. Its figures are those
-of commit 3033640 (the CI run at wire_scale = 1 and make wire-scale records
-at 2), before the V-to-I of design notes, section 5.25 and the changes of
-sections 2.7, 2.8, 6.8, 7.23 and 9.4 there, and make wire-scale was not run
-again on bfb88fd. On 3033640 one row failed at wire_scale = 2, the held
-crossover at ff (13.07 MHz), which section 2.7 traces to the held sweep's
-unsettled first level. With the mended V-to-I the blocks bench at ff reads
-11.33 to 11.80 MHz there (commit 5fd67a7, before the fit of section 2.8,
-without the divider and noise runs). The report stands on the pending list.
+it is made by `make margins` (`python3 -m rxpll.margins`) from the values of
+the CI run of commit 9257a00 and the make wire-scale records of the same
+commit, and says so. No binding row fails at wire_scale = 2. The held
+crossover at ff reads 11.35 MHz at wire_scale = 1 and 11.71 MHz at 2 against
+its 12 MHz row (2.4% margin), and phase_spacing reads 2.03, 2.18 and 1.99 ps
+at tt, ss and ff. The jitter stretch row misses at both scales (3.08 and
+3.13 ps). The blocks runs at ss and ff are listed as failed in the records
+only because the jitter rows are judged at tt alone.
 
 6. Caveats
 ==========
@@ -654,7 +660,7 @@ The mismatch bench draws no offset in the bias, the tune V-to-I or the
 ring's replica and tune diodes, which feed all four stages alike. A draw
 there moves the frequency by up to 29%, and each seed would need its own
 band and tune search, which is not built, so the item stands on the pending
-list. One interval's sigma at 3.25 GHz is 0.56 to 0.69 ps against the plan's
+list. One interval's sigma at 3.25 GHz is 0.57 to 0.74 ps against the plan's
 0.55 ps, and phase_spacing is met (section 5.8).
 
 The mismatch bench follows the specification's 12 mV per device, and an
@@ -664,8 +670,9 @@ is split. Under area scaling of the threshold offset the same bench reads
 otherwise. Against a 4-fin, 20 nm device of 12 mV, one interval's sigma at
 tt and 3.25 GHz mid-tune is 0.386 ps (worst 1.532 ps), and against a 4-fin,
 40 nm device 0.548 ps (worst 2.161 ps), against 0.607 ps (worst 1.931 ps)
-under the bench's own rule in section 5.8 (mismatch bench with --area 4x20n
-and 4x40n, seeds 1 to 30, on ed8e713, schematic). The pump and PFD mismatch
+under the bench's own rule with the 5 ns read (mismatch bench with --area
+4x20n and 4x40n, seeds 1 to 30, on ed8e713, schematic, against the CI run
+of 4b64d82). The pump and PFD mismatch
 gives 4.5 to 4.7 ps of static phase at one sigma against the plan's 8 ps at
 three sigma, and its row is met.
 

@@ -1018,18 +1018,30 @@ band 23 at -0.15 V in the CI run of 4b64d82).
 ----------------------------
 
 The mismatch bench took 38.9, 45.6 and 39.3 CPU-minutes at tt, ss and ff in
-the CI run of 4b64d82, against the 15 that it was meant to stay within. A seed run is 6.5 ns at
-3.25 GHz, and the 5 ns of settling is needed: with seeds 1 to 30 at tt and
-3.25 GHz run for 8 ns, a read after 2.5 ns left 16 seeds drifting by more
-than 0.1 ps, after 4 ns one seed (0.103 ps), and after 5 ns none, with every
-read within 0.067 ps of the read at 8 ns (scratch run on ed8e713,
-schematic). The step does not pay either. One seed run at tt took 20.0
-CPU-seconds at the 1.5 ps cap with 4367 steps, 22.2 s with KLU, 19.5 s with
-a 3 ps cap (2233 steps, since each step then needs more iterations) and
-16.7 s with gear at 3 ps, and at 5 and 6 ps both methods stopped on a time
-step too small at a band code node. The faster self-bias of section 3.11
-halves the settling but costs phase spacing, so the bench stays at its
-present cost, which the CI time still holds within its limit.
+the CI run of 4b64d82, against the 15 that it was meant to stay within, and
+the CI run of f5843fe took 40.7 minutes and 290 CPU-minutes, over the
+40-minute limit. A seed run was 6.5 ns at 3.25 GHz, and 5 ns of settling
+reads every seed: with seeds 1 to 30 at tt and 3.25 GHz run for 8 ns, a read
+after 2.5 ns left 16 seeds drifting by more than 0.1 ps, after 3.5 ns one
+seed (0.129 ps), and after 5 ns none, with every read within 0.067 ps of the
+read at 8 ns, and within 0.093 ps after 3.5 ns (scratch run on ed8e713,
+schematic). Each seed is now read after 3.5 ns, and a seed that drifts over
+the 0.1 ps rule runs again from the same start for 5 ns. At tt one seed ran
+twice at 3.25 GHz and one at the tune extreme, at ss none, and the bench took
+31.0 and 34.7 CPU-minutes with four workers. The shorter read moved the
+worst seeds by +0.033, +0.044 and -0.004 ps at tt (3.25 GHz, 4.75 GHz and
+the tune extreme) and by +0.029 ps at ss and 3.25 GHz (mismatch bench on
+9257a00 against the CI run of f5843fe, schematic).
+
+The step does not pay. One seed run at tt took 20.0 CPU-seconds at the
+1.5 ps cap with 4367 steps, 22.2 s with KLU, 15.4 s at a 2 ps cap, 19.5 s at
+3 ps (2233 steps, since each step then needs more iterations) and 16.7 s
+with gear at 3 ps, and at 5 and 6 ps both methods stopped on a time step too
+small at a band code node. At 2 ps the seed's intervals moved by up to
+0.018 ps and its drift read 0.099 ps, next to the rule, and a cubic crossing
+in place of the linear one changed no interval by more than 0.013 ps, so
+the error is the integration's. The faster self-bias of section 3.11 halves
+the settling but costs phase spacing.
 
 5.33 Tail headroom
 ------------------

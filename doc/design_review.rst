@@ -464,9 +464,10 @@ work closes are listed in the following table.
        last cycle with a time constant from another run, and only mid-tune
        was measured, though a band held over temperature reaches ±0.15 V.
      - Each interval is the mean of the seed's last four cycles, and a seed
-       whose intervals drift by more than 0.1 ps over them fails. A point at
-       3.25 GHz at the tune extreme whose tune tails carry the larger
-       current (design notes, sections 5.30 and 5.31).
+       whose intervals drift by more than 0.1 ps over them runs again with
+       5 ns of settling and fails if it drifts then. A point at 3.25 GHz at
+       the tune extreme whose tune tails carry the larger current (design
+       notes, sections 5.30 to 5.32).
      - Row phase_spacing (mismatch bench), unit tests of the read.
    * - DR-42
      - moderate
@@ -475,7 +476,8 @@ work closes are listed in the following table.
      - make signoff records its commit at the start and end beside its
        values, and the generator refuses records and values of different
        commits or with local changes (design notes, section 10.1).
-     - Unit tests of the generator, doc/margins.rst.
+     - Unit tests of the generator, doc/margins.rst from the CI run and
+       make wire-scale of one commit.
    * - DR-45
      - minor
      - The bench's mismatch follows the specification's 12 mV per device,

@@ -30,7 +30,7 @@ The figures below come from the CI run of commit 4b64d82 (`.ci/run` in a fresh c
 | cm_rejection, own row | ≥ 10 | 23759 | 2405 | 3191 | tune bench, schematic |
 | pump_compliance (V), own row | ≥ 0.1 | 0.222 | 0.205 | 0.240 | pump bench, schematic |
 | pump_cmfb_error (mV), own row | ≤ 25 | 6.67 | 8.75 | 10.50 | pump bench, schematic |
-| phase_spacing (ps) | ≤ 2.5 | 1.931 | 2.065 | 1.950 | mismatch bench, seeds 1 to 30 at three points, schematic |
+| phase_spacing (ps) | ≤ 2.5 | 1.964 | 2.094 | 1.961 | mismatch bench, seeds 1 to 30 at three points, schematic |
 | jitter (ps) | ≤ 4 at tt | 3.078 |  |  | blocks bench, estimate from simulated sensitivities and BSIM-CMG default noise, schematic and model |
 | jitter_stretch (ps), stretch | ≤ 3 at tt | 3.078 |  |  | as above, gates nothing |
 | bandwidth_low (MHz) | ≥ 8 | 9.69 | 9.64 | 10.05 | blocks bench, model on fitted transistor benches, logic's codes |
@@ -53,7 +53,7 @@ The figures below come from the CI run of commit 4b64d82 (`.ci/run` in a fresh c
 | power (mW) | ≤ 20 at tt | 5.05 |  |  | as above |
 | logic_bench (failures) | ≤ 0 | 0 |  |  | logic bench in Icarus around the model |
 | logic_reset (unknown bits) | ≤ 0 | 0 |  |  | as above |
-| monitor_accuracy (%) | ≤ 0.2 | 0.0743 |  |  | as above |
+| monitor_accuracy (%) | ≤ 0.2 | 0.0548 |  |  | as above |
 | range_flag (misses) | ≤ 0 | 0 |  |  | as above |
 
 The logic rows come from the logic bench around the core model fitted at tt on the transistor benches (tests/cases/plant_tt.json, made by `make record`). The blocks bench closes the same logic around the model fitted at each corner, and its loop rows take the band and trim code that the logic returns there.
@@ -69,7 +69,7 @@ On a fresh machine, the two commands below set up and run everything that CI run
 | Command | What it does |
 |---|---|
 | `make setup` | Installs the Python packages that the project imports (numpy, matplotlib, pytest, cocotb) |
-| `make check` | Runs the unit tests and the lint of the logic beside `signoff run signoff/pll.toml` (40 minutes on 8 cores) |
+| `make check` | Runs the unit tests and the lint of the logic beside `signoff run signoff/pll.toml` (39 minutes on 8 cores) |
 
 The quick test is `make test`, the unit tests alone, in about a minute. Further commands are given in the following table.
 
@@ -80,7 +80,7 @@ The quick test is `make test`, the unit tests alone, in about a minute. Further 
 | `make -j4 crossings` | Every block's shortest bench (ring, ring_hold, tune, pump with its PFD, phase buffer, divider, bias) and the lock bench once at each of the four crossings of the corner ranges, figures and failures recorded in `build/records/` (about 3.7 CPU-hours) |
 | `make -j3 lock-whole` | The whole 40-cycle transistor lock run at tt, ss and ff, recorded in `build/records/` (about 40 CPU-minutes a corner) |
 | `make loop` | The ring bench and the whole lock run at tt, and the plots in `doc/plots/` |
-| `make -j3 wire-scale` | Every signoff bench at every corner with the wire loads doubled (wire_scale = 2), each run's figures, commit and CPU recorded in `build/records/wire_scale_2/`, failures too (about 4 CPU-hours) |
+| `make -j3 wire-scale` | Every signoff bench at every corner with the wire loads doubled (wire_scale = 2), each run's figures, commit and CPU recorded in `build/records/wire_scale_2/`, failures too (235 CPU-minutes and 30 minutes on 8 cores with -j6 on 9257a00) |
 | `make margins` | The margins table `doc/margins.rst` from the values that `make signoff` (and so CI) records in `build/records/wire_scale_1/` with its commit, and the wire_scale = 2 records, refused unless every run is of one commit with no local changes |
 | `make noise-check` | The ring alone with seeded white noise currents at the stages' own .noise level against the impulse-sensitivity estimate, recorded in `build/records/noise_check.txt` (about 9 CPU-minutes) |
 | `make noise-plot` | The blocks bench at tt without the divider, and the phase noise plot by source from its budget |
@@ -90,20 +90,20 @@ CI (`.ci/run`) installs what it uses and calls `make check`.
 
 ## 3. Run time
 
-The whole CI run of commit 4b64d82 (`.ci/run` in a fresh clone with an empty HOME and nothing beside it, on this machine's 8 cores) passed with SIGNOFF OPEN and took 40.1 minutes of wall time and 289 CPU-minutes (user and system time of every process, from `/usr/bin/time`). For its first 20 minutes three low-priority side runs of the mismatch bench shared the machine with it. The spec check took 35.9 minutes and the three planted faults 4.2 minutes. This is at the 40 minutes and under the 300 CPU-minutes that CI is held to, and above the 30 minutes aimed at. The mismatch bench is the cause: each seed now settles 5 ns before its read (design notes, section 5.30), and the bench took 38.9, 45.6 and 39.3 CPU-minutes at tt, ss and ff, against about 9 before. The per-bench table of the CI run of bfb88fd, below, holds for the other benches to within their CPU, except ring_hold, which took about 10 CPU-minutes at tt and ss in the CI run of 56b78a3.
+The whole CI run of commit 9257a00 (`.ci/run` in a fresh clone with an empty HOME and nothing beside it, on this machine's 8 cores) passed with SIGNOFF OPEN and took 38.7 minutes of wall time and 282 CPU-minutes (user and system time of every process, from `/usr/bin/time`), with the three planted faults caught in 269 s. This is within the 40 minutes and 300 CPU-minutes that CI is held to, and above the 30 minutes aimed at. The CI run of f5843fe, before the mismatch bench's shorter first read (design notes, section 5.32), took 40.7 minutes and 290 CPU-minutes. The mismatch bench is still the largest, with 34.5, 38.0 and 30.8 CPU-minutes at tt, ss and ff. The per-bench minutes of the CI run of 9257a00 (wall from each run's start to its end, beside the other runs) are given in the following table.
 
 | Bench | Wall tt | Wall ss | Wall ff | CPU tt | CPU ss | CPU ff |
 |---|---|---|---|---|---|---|
-| ring | 1.8 | 1.8 | 2.0 | 3.4 | 3.4 | 3.5 |
-| ring_hold | 1.9 | 1.7 | 1.7 | 2.8 | 2.8 | 2.9 |
-| tune | 1.4 | 1.3 | 1.5 | 1.0 | 1.0 | 1.2 |
-| pump | 2.9 | 2.9 | 2.7 | 1.8 | 1.8 | 1.8 |
-| blocks | 16.1 | 16.0 | 16.4 | 15.4 | 11.6 | 12.3 |
-| lock | 15.0 | 14.1 | 14.7 | 18.0 | 17.4 | 20.7 |
-| mismatch | 12.7 | 12.4 | 4.9 | 9.0 | 8.8 | 8.9 |
-| logic | 0.4 | | | | | |
+| ring | 1.8 | 1.9 | 2.0 | 3.3 | 3.5 | 3.7 |
+| ring_hold | 4.2 | 3.9 | 4.1 | 3.6 | 3.5 | 3.8 |
+| tune | 2.5 | 2.0 | 3.4 | 1.3 | 1.1 | 1.6 |
+| pump | 4.5 | 4.6 | 4.3 | 2.2 | 2.3 | 2.2 |
+| blocks | 20.3 | 19.4 | 22.3 | 19.5 | 14.7 | 17.2 |
+| lock | 18.7 | 18.2 | 19.2 | 23.3 | 22.5 | 26.1 |
+| mismatch | 28.2 | 29.3 | 16.0 | 34.5 | 38.0 | 30.8 |
+| logic | 0.5 | | | | | |
 
-Each bench's signoff limit (`minutes` in signoff/pll.toml) is at least twice its wall time in the CI run of bfb88fd, and the mismatch bench's is 60 minutes. The whole transistor lock run (`make -j3 lock-whole`) took 36 to 41 CPU-minutes a corner on commit 54c77a9, and the crossings (`make -j4 crossings`) about 3.7 CPU-hours, both outside CI.
+Each bench's signoff limit (`minutes` in signoff/pll.toml) is at least twice its wall time in the CI run of 9257a00. The whole transistor lock run (`make -j3 lock-whole`) took 36 to 41 CPU-minutes a corner on commit 54c77a9, and the crossings (`make -j4 crossings`) about 3.7 CPU-hours, both outside CI.
 
 ## 4. Layout of the project
 
