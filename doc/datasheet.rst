@@ -530,9 +530,9 @@ Bench CPU (minutes)                       34.46     37.98     30.80
 
 One interval's sigma is above the plan's budget of 0.55 ps at every corner
 (0.558 to 0.736 ps), though the worst interval over the seeds and points
-sits 0.41 to 0.54 ps inside the 2.5 ps row. The seeds read after 5 ns of
-settling in the CI run of 4b64d82 gave worst errors 0.011 to 0.033 ps
-lower (design notes, section 5.32). The attempts are in design
+sits 0.41 to 0.54 ps inside the 2.5 ps row. With every seed read after
+5 ns of settling, the CI run of 4b64d82 gave worst errors that differ from
+these by -0.044 to +0.004 ps (design notes, section 5.32). The attempts are in design
 notes, sections 3.9, 3.10 and 5.28, and the item stands on the pending
 list. A design with 960 tail units reached 0.457 ps at tt and 0.496 ps at
 ss, but its frequency depended on how the ring was started, and the lock

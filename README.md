@@ -15,7 +15,7 @@ This is the receive clock PLL of a four-lane serial-link macro on ASAP7 low-thre
 
 ## 1. Results
 
-The figures below come from the CI run of commit 4b64d82 (`.ci/run` in a fresh clone, `signoff run signoff/pll.toml`, schematic runs: transistor netlists with estimated wire loads, nothing extracted), unless the run column says model. Its verdict was SIGNOFF OPEN. Every row that is built is met at every corner, and the stretch row of jitter (3.078 ps against 3) gates nothing. phase_spacing is met with 1.93 to 2.07 ps over three points, though one interval's sigma (0.55 to 0.73 ps) stays above the plan's 0.55 ps budget, which stands on the pending list. The three rows of the logic's layout flow are not built and stand on the pending list with their reasons, as do the margins table at doubled wire loads, which was not regenerated on this release, and the logic bench's record, fitted on an earlier ring. The jitter figures are estimates from simulated sensitivities and device noise with BSIM-CMG's default noise parameters. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
+The figures below come from the CI run of commit 9257a00 (`.ci/run` in a fresh clone, `signoff run signoff/pll.toml`, schematic runs: transistor netlists with estimated wire loads, nothing extracted), unless the run column says model. Its verdict was SIGNOFF OPEN. Every row that is built is met at every corner, and the stretch row of jitter (3.078 ps against 3) gates nothing. phase_spacing is met with 1.90 to 2.09 ps over three points, though one interval's sigma (0.56 to 0.74 ps) stays above the plan's 0.55 ps budget, which stands on the pending list. The three rows of the logic's layout flow are not built and stand on the pending list with their reasons. The margins table at doubled wire loads (`doc/margins.rst`) comes from the same CI run and the `make wire-scale` records of the same commit. The jitter figures are estimates from simulated sensitivities and device noise with BSIM-CMG's default noise parameters. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
