@@ -278,34 +278,32 @@ class FakeRun:
         self.trains, self.hz = trains, hz
 
 
-def test_seed_job_keeps_a_drifting_seed_as_failed(monkeypatch, tmp_path):
-    moves = np.zeros(8)
-    moves[3] = 0.6 * PS
+DRIFTING = np.array([0, 0, 0, 0.6 * PS, 0, 0, 0, 0])
+SETTING = spacing.Setting(4.75e9, 19, 5, 0.0, 4.75e9, spacing.State(5))
+
+
+def seed_job_runs(monkeypatch, tmp_path, train_for_call):
+    """(record, stop times) of one seed job whose n-th run gives train_for_call(n)."""
     lengths = []
 
     def fake_run(corner, folder, band, tune, n, stop, **kwargs):
         lengths.append(stop)
-        return FakeRun(ramp_trains(OFFSETS, moves))
+        return FakeRun(train_for_call(len(lengths)))
 
     monkeypatch.setattr(spacing, "run", fake_run)
-    setting = spacing.Setting(4.75e9, 19, 5, 0.0, 4.75e9, spacing.State(5))
-    record = spacing.seed_job((spice.corner("tt"), tmp_path, setting, 3, (), 1.5e-12, None))
+    record = spacing.seed_job((spice.corner("tt"), tmp_path, SETTING, 3, (), 1.5e-12, None))
+    return record, lengths
+
+
+def test_seed_job_keeps_a_drifting_seed_as_failed(monkeypatch, tmp_path):
+    record, lengths = seed_job_runs(monkeypatch, tmp_path, lambda call: ramp_trains(OFFSETS, DRIFTING))
     assert isinstance(record, str) and record.startswith("Unsettled") and "moves by" in record
     assert lengths == [pytest.approx(3.5e-9 + 5 / 4.75e9), pytest.approx(5e-9 + 5 / 4.75e9)]
 
 
 def test_seed_job_runs_a_drifting_seed_again_for_longer(monkeypatch, tmp_path):
-    moves = np.zeros(8)
-    moves[3] = 0.6 * PS
-    lengths = []
-
-    def fake_run(corner, folder, band, tune, n, stop, **kwargs):
-        lengths.append(stop)
-        return FakeRun(ramp_trains(OFFSETS, moves) if len(lengths) == 1 else trains(OFFSETS, cycles=10))
-
-    monkeypatch.setattr(spacing, "run", fake_run)
-    setting = spacing.Setting(4.75e9, 19, 5, 0.0, 4.75e9, spacing.State(5))
-    record = spacing.seed_job((spice.corner("tt"), tmp_path, setting, 3, (), 1.5e-12, None))
+    record, lengths = seed_job_runs(monkeypatch, tmp_path, lambda call: (
+        ramp_trains(OFFSETS, DRIFTING) if call == 1 else trains(OFFSETS, cycles=10)))
     assert record["errors"] == pytest.approx(expected(OFFSETS), abs=1e-18)
     assert record["settle"] == spacing.SEED_SETTLE
     assert len(lengths) == 2 and lengths[1] > lengths[0]
@@ -319,8 +317,7 @@ def test_seed_job_does_not_rerun_a_failed_simulation(monkeypatch, tmp_path):
         raise spice.SimulationError("timestep too small")
 
     monkeypatch.setattr(spacing, "run", fake_run)
-    setting = spacing.Setting(4.75e9, 19, 5, 0.0, 4.75e9, spacing.State(5))
-    record = spacing.seed_job((spice.corner("tt"), tmp_path, setting, 3, (), 1.5e-12, None))
+    record = spacing.seed_job((spice.corner("tt"), tmp_path, SETTING, 3, (), 1.5e-12, None))
     assert record == "SimulationError: timestep too small"
     assert len(calls) == 1
 
