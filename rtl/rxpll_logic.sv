@@ -3,7 +3,8 @@
 // =============================================================================
 
 module rxpll_logic #(
-    parameter int TRIM_K = 11000
+    parameter int TRIM_K         = 11000,
+    parameter int STARTUP_CYCLES = 512
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -16,7 +17,8 @@ module rxpll_logic #(
     output logic [4:0]  trim,
     output logic [4:0]  div_mod,
     output logic        pfd_en,
-    output logic [1:0]  preset
+    output logic [1:0]  preset,
+    output logic        bias_start
 );
 
     logic               ref_rst_n;
@@ -56,6 +58,12 @@ module rxpll_logic #(
     // Blocks
     // -------------------------------------------------------------------------
 
+    rxpll_startup #(.CYCLES(STARTUP_CYCLES)) startup (
+        .clk        (ref_clk),
+        .rst_n      (ref_rst_n),
+        .bias_start (bias_start)
+    );
+
     rxpll_registers registers (
         .clk               (ref_clk),
         .rst_n             (ref_rst_n),
@@ -79,6 +87,7 @@ module rxpll_logic #(
         .cal_fail          (cal_fail),
         .band_out_of_range (band_out_of_range),
         .trim_limit        (trim_limit),
+        .bias_start        (bias_start),
         .state_code        (state_code),
         .count_valid       (counter_done),
         .count             (count),
@@ -90,6 +99,7 @@ module rxpll_logic #(
         .rst_n             (ref_rst_n),
         .enable            (enable),
         .start             (start),
+        .bias_start        (bias_start),
         .band_override     (band_override),
         .trim_override     (trim_override),
         .open_loop         (open_loop),

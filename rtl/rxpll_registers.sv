@@ -25,6 +25,7 @@ module rxpll_registers (
     input  logic               cal_fail,
     input  logic               band_out_of_range,
     input  logic               trim_limit,
+    input  logic               bias_start,
     input  logic [3:0]         state_code,
     input  logic               count_valid,
     input  logic [11:0]        count,
@@ -134,7 +135,7 @@ module rxpll_registers (
                 DIVIDE:  reg_rdata <= {11'd0, n};
                 BAND:    reg_rdata <= {11'd0, band};
                 TRIM:    reg_rdata <= {11'd0, trim};
-                STATUS:  reg_rdata <= {4'd0, state_code, 1'b0, bad_n, trim_limit, band_out_of_range,
+                STATUS:  reg_rdata <= {4'd0, state_code, bias_start, bad_n, trim_limit, band_out_of_range,
                                        cal_fail, cal_done, lost_lock, locked};
                 COUNT:   reg_rdata <= {4'd0, last_count};
                 FREQ:    reg_rdata <= freq_mhz;

@@ -9,6 +9,7 @@ module rxpll_sequencer #(
     input  logic               rst_n,
     input  logic               enable,
     input  logic               start,
+    input  logic               bias_start,
     input  logic               band_override,
     input  logic               trim_override,
     input  logic               open_loop,
@@ -79,6 +80,8 @@ module rxpll_sequencer #(
     logic        in_range;
     logic        monitor;
     logic        calibrating;
+    logic        start_held;
+    logic        begin_sequence;
 
     // -------------------------------------------------------------------------
     // Band search and trim divide
@@ -105,6 +108,24 @@ module rxpll_sequencer #(
     );
 
     // -------------------------------------------------------------------------
+    // Start held over the bias start-up
+    // -------------------------------------------------------------------------
+    // A start written while bias_start is high is kept and served when it
+    // falls, so that a calibration enabled at power-up counts a ring whose
+    // bias has settled.  Clearing enable drops it.
+
+    assign begin_sequence = enable && !bias_start && (start || start_held);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            start_held <= 1'b0;
+        else if (!enable || !bias_start)
+            start_held <= 1'b0;
+        else if (start)
+            start_held <= 1'b1;
+    end
+
+    // -------------------------------------------------------------------------
     // Outputs by state
     // -------------------------------------------------------------------------
 
@@ -120,7 +141,7 @@ module rxpll_sequencer #(
     assign band         = (state == BAND_SETTLE || state == BAND_COUNT) ? search_band : band_use;
     assign trim         = trim_use;
     assign state_code   = state;
-    assign search_begin = start && enable && !band_override;
+    assign search_begin = begin_sequence && !band_override;
     assign trim_start   = (state == DIVIDE);
     assign kvco_delta   = 16'($signed({2'b00, sum_high}) - $signed({2'b00, sum_low}));
     assign in_range     = (sum_low <= TRIM_TARGET) && (sum_high >= TRIM_TARGET);
@@ -155,7 +176,7 @@ module rxpll_sequencer #(
             trim_limit        <= 1'b0;
         end else if (!enable) begin
             state <= IDLE;
-        end else if (start) begin
+        end else if (begin_sequence) begin
             settle            <= '0;
             pending           <= 1'b0;
             sum_low           <= '0;

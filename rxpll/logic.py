@@ -17,7 +17,7 @@ TESTS = RTL / "tests"
 PLANT_TT = ROOT / "tests" / "cases" / "plant_tt.json"
 TOP = "rxpll_logic_tb"
 N_VALUES = range(13, 20)
-CASES = 25
+CASES = 27
 
 
 class BenchError(RuntimeError):

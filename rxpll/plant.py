@@ -22,9 +22,20 @@ and these optional keys:
     kvco_scale        factor on the tuning slope about mid-scale (default 1)
     dead_tune         true when the frequency does not follow the tune
     preset_r_ohm      preset tap and switch resistance (default 10 kOhm)
+    bias_settling     {"run_level", "shorted_tau_s", "slew_per_s",
+                      "filter_tau_s", "sensitivity"}, the ring's bias from
+                      power-up (below); without it the bias is settled from
+                      the start
 
 A band that the logic asks for and the record lacks is an error.  Between
 points the curve is a monotone cubic, and beyond the end points it is flat.
+
+The bias state g is the share of the settled bias on the ring's filtered
+gates, 0 at power-up.  While bias_start shorts the filter resistors it rises
+at slew_per_s until the rate (1 - g) / shorted_tau_s is the smaller, then
+settles with shorted_tau_s.  Once bias_start is low it settles with
+filter_tau_s.  The ring is at rest while g is below run_level, and from there
+runs at f(band, tune) * (1 - sensitivity * (1 - g)).
 """
 
 import bisect
@@ -119,6 +130,56 @@ class Curve:
 
 
 # -----------------------------------------------------------------------------
+# Bias settling
+# -----------------------------------------------------------------------------
+
+class BiasSettling:
+    """Share g of the settled bias from power-up, slew-limited while shorted."""
+
+    KEYS = ("run_level", "shorted_tau_s", "slew_per_s", "filter_tau_s", "sensitivity")
+
+    def __init__(self, data):
+        if not isinstance(data, dict) or set(data) != set(self.KEYS):
+            raise PlantError(f"bias_settling must give exactly {', '.join(self.KEYS)}")
+        self.run_level = _number(data["run_level"], "bias_settling run_level")
+        self.shorted_tau = _number(data["shorted_tau_s"], "bias_settling shorted_tau_s", positive=True)
+        self.slew = _number(data["slew_per_s"], "bias_settling slew_per_s", positive=True)
+        self.filter_tau = _number(data["filter_tau_s"], "bias_settling filter_tau_s", positive=True)
+        self.sensitivity = _number(data["sensitivity"], "bias_settling sensitivity")
+        if not 0 < self.run_level < 1:
+            raise PlantError(f"bias_settling run_level must lie between 0 and 1, not {self.run_level}")
+        if not 0 <= self.sensitivity * (1 - self.run_level) < 1:
+            raise PlantError(f"bias_settling sensitivity {self.sensitivity} stops the running ring or is negative")
+
+        # below the knee the slew is the slower of the two
+        self.knee = 1 - self.slew * self.shorted_tau
+
+    def after(self, g, time, shorted):
+        """g after time (s) from g, with the filter resistors shorted or not."""
+        if not shorted:
+            return 1 - (1 - g) * math.exp(-time / self.filter_tau)
+        if g < self.knee:
+            ramp = (self.knee - g) / self.slew
+            if time <= ramp:
+                return g + self.slew * time
+            g, time = self.knee, time - ramp
+        return 1 - (1 - g) * math.exp(-time / self.shorted_tau)
+
+    def time_to(self, error, shorted):
+        """Time (s) from power-up until 1 - g falls to error."""
+        if not shorted:
+            return self.filter_tau * math.log(1 / error)
+        knee = max(self.knee, 0.0)
+        if 1 - error <= knee:
+            return (1 - error) / self.slew
+        return knee / self.slew + self.shorted_tau * math.log((1 - knee) / error)
+
+    def level(self, g):
+        """The ring's frequency as a share of settled at g, 0 at rest."""
+        return 0.0 if g < self.run_level else 1 - self.sensitivity * (1 - g)
+
+
+# -----------------------------------------------------------------------------
 # Record
 # -----------------------------------------------------------------------------
 
@@ -177,6 +238,7 @@ class Plant:
         if not isinstance(self.dead_tune, bool):
             raise PlantError("dead_tune must be true or false")
         self.preset_r = _number(data.get("preset_r_ohm", PRESET_R_OHM), "preset_r_ohm", positive=True)
+        self.bias_settling = BiasSettling(data["bias_settling"]) if "bias_settling" in data else None
 
     def curve(self, band):
         if band not in self.curves:
@@ -277,7 +339,8 @@ class Core:
     step() takes the logic's codes as they stand at a reference edge and
     returns the div_out edges of the period that follows, as (seconds after
     the edge, level).  frequency_factor scales every band (a step of the
-    ring's frequency as a supply or temperature change would give).
+    ring's frequency as a supply or temperature change would give).  The
+    bias starts at power-up when the record gives its settling, else settled.
     """
 
     def __init__(self, plant, tune=0.0):
@@ -295,6 +358,9 @@ class Core:
         self.divided_cycles = 0.0
         self.ring_history = [0.0]
         self.divided_history = [0.0]
+        self.bias_state = 0.0 if plant.bias_settling else 1.0
+        self.level = 1.0
+        self.level_history = []
 
     @property
     def tune(self):
@@ -302,9 +368,10 @@ class Core:
 
     def _hz(self, curve, v):
         plant = self.plant
+        scale = self.frequency_factor * self.level
         if plant.dead_tune:
-            return self.frequency_factor * curve.mid
-        return self.frequency_factor * (curve.mid + plant.kvco_scale * (curve(v) - curve.mid))
+            return scale * curve.mid
+        return scale * (curve.mid + plant.kvco_scale * (curve(v) - curve.mid))
 
     def _cycles(self, curve, z, current, time):
         """Ring cycles over time with the pump at current (Simpson)."""
@@ -350,15 +417,39 @@ class Core:
             self.phase -= 1.0
         return time, edge
 
-    def step(self, band, trim, n, pfd_en, preset):
+    def _settle_bias(self, shorted):
+        """g over the period, and the ring's share of settled frequency at its middle."""
+        settling = self.plant.bias_settling
+        if settling is None:
+            self.level = 1.0
+        else:
+            start = self.bias_state
+            middle = settling.after(start, 0.5 * self.period, shorted)
+            self.bias_state = settling.after(start, self.period, shorted)
+            # the ring runs from the first period that starts above the run level
+            self.level = settling.level(middle) if start >= settling.run_level else 0.0
+        self.level_history.append(self.level)
+
+    def step(self, band, trim, n, pfd_en, preset, bias_start=0):
         if n not in N_RANGE:
             raise PlantError(f"div_mod {n} is not a divide of the divider")
         if not 0 <= trim < CODES:
             raise PlantError(f"trim {trim} is not a pump code")
         curve = self.plant.curve(band)
         edges = []
+        self._settle_bias(bool(bias_start))
 
-        if preset or not pfd_en:
+        if self.level == 0.0:
+            # ring at rest: no fb edge ends the UP that each reference edge starts
+            if preset:
+                self.pfd = 0
+                self.x = self.preset_step.after(self.x, self.plant.presets[PRESETS[preset]])
+            else:
+                self.pfd = 1 if pfd_en else 0
+                current = self.pfd * self.plant.icp[trim]
+                self.x = self.modes.to_nodes(self.modes.after(self.modes.to_modes(self.x), current, self.period))
+                self.x = [min(max(v, -TUNE_LIMIT_V), TUNE_LIMIT_V) for v in self.x]
+        elif preset or not pfd_en:
             self.pfd = 0
             start = self.x[1]
             if preset:

@@ -222,3 +222,107 @@ def test_held_loop_gives_every_edge_at_a_whole_ratio(n):
     periods = [core.step(0, 8, n, 0, 0) for _ in range(2000)]
     for level in (0, 1):
         assert abs(sum(edge == level for period in periods for _, edge in period) - 2000) <= 1
+
+
+# -----------------------------------------------------------------------------
+# Bias settling from power-up
+# -----------------------------------------------------------------------------
+# With a slew of 4 per us and 50 ns shorted, the slew ends at g = 0.8 after
+# 200 ns, and 0.5% is reached 50 ns * ln(40) later.  The filter alone takes
+# 8 us * ln(200) to the same error.
+
+SETTLING = {"run_level": 0.3, "shorted_tau_s": 50e-9, "slew_per_s": 4e6, "filter_tau_s": 8e-6, "sensitivity": 0.6}
+
+
+def settling_core(**changes):
+    return plant.Core(plant.Plant(record(bias_settling=dict(SETTLING, **changes))))
+
+
+def steps(core, cycles, bias_start, n=16):
+    return [core.step(0, 8, n, 0, 1, bias_start) for _ in range(cycles)]
+
+
+def test_time_to_error_with_each_time_constant():
+    settling = plant.Plant(record(bias_settling=SETTLING)).bias_settling
+    assert settling.time_to(0.005, shorted=True) == pytest.approx(200e-9 + 50e-9 * math.log(40), rel=1e-9)
+    assert settling.time_to(0.5, shorted=True) == pytest.approx(125e-9, rel=1e-9)
+    assert settling.time_to(0.005, shorted=False) == pytest.approx(8e-6 * math.log(200), rel=1e-9)
+
+
+def test_shorted_bias_slews_then_settles():
+    core = settling_core()
+    steps(core, 25, 1)
+    assert core.bias_state == pytest.approx(0.4, rel=1e-9)
+    steps(core, 25, 1)
+    assert core.bias_state == pytest.approx(0.8, rel=1e-9)
+    steps(core, 50, 1)
+    assert core.bias_state == pytest.approx(1 - 0.2 * math.exp(-4), rel=1e-9)
+
+
+def test_filter_settles_with_its_own_time_constant():
+    core = settling_core()
+    steps(core, 2000, 0)
+    assert core.bias_state == pytest.approx(1 - math.exp(-1), rel=1e-9)
+
+    # shorted for 100 ns, then the filter takes over from g = 0.4
+    core = settling_core()
+    steps(core, 25, 1)
+    steps(core, 500, 0)
+    assert 1 - core.bias_state == pytest.approx(0.6 * math.exp(-2e-6 / 8e-6), rel=1e-9)
+
+
+def test_ring_is_at_rest_below_the_run_level():
+    core = settling_core()
+    periods = steps(core, 40, 1)
+    # g = 0.3 at 75 ns, so the period from 76 ns is the first to run
+    assert all(not edges for edges in periods[:19])
+    assert all(edges for edges in periods[19:])
+    assert core.ring_history[19] == 0.0
+
+
+def test_frequency_follows_the_bias_state():
+    core = settling_core()
+    steps(core, 2010, 0)
+    # at 8 us the filter leaves g = 1 - 1/e, and the ring 0.6 (1 - g) slow
+    ring_hz, _ = core.mean_hz(1990, 2010)
+    assert ring_hz == pytest.approx(4e9 * (1 - 0.6 * math.exp(-1)), rel=2e-3)
+
+    core = settling_core()
+    steps(core, 500, 1)
+    ring_hz, divided_hz = core.mean_hz(480, 500)
+    assert ring_hz == pytest.approx(4e9, rel=1e-6)
+    assert divided_hz == pytest.approx(4e9 / 16, rel=1e-6)
+
+
+def test_record_without_settling_is_settled_from_power_up():
+    core = plant.Core(plant.Plant(record()))
+    periods = steps(core, 20, 1)
+    assert core.bias_state == 1.0
+    assert all(edges for edges in periods)
+    ring_hz, _ = core.mean_hz(0, 20)
+    assert ring_hz == pytest.approx(4e9, rel=1e-6)
+
+
+def test_closed_loop_at_rest_pumps_up():
+    core = settling_core()
+    before = core.tune
+    for _ in range(4):
+        assert core.step(0, 8, 16, 1, 0, 1) == []
+    assert core.tune > before
+
+
+@pytest.mark.parametrize("settling", [
+    {key: value for key, value in SETTLING.items() if key != "filter_tau_s"},
+    dict(SETTLING, source="hand"),
+    dict(SETTLING, shorted_tau_s="50n"),
+    dict(SETTLING, slew_per_s=-4e6),
+    dict(SETTLING, filter_tau_s=0.0),
+    dict(SETTLING, run_level=1.5),
+    dict(SETTLING, sensitivity=-0.6),
+    dict(SETTLING, sensitivity=2.0),
+    dict(SETTLING, run_level=True),
+    [0.3, 50e-9, 4e6, 8e-6, 0.6],
+])
+def test_garbled_bias_settling_fails(settling):
+    with pytest.raises(plant.PlantError, match="bias_settling"):
+        plant.Plant(record(bias_settling=settling))

@@ -10,6 +10,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from cocotb.handle import Immediate
+from cocotb.utils import get_sim_time
 
 from rxpll import plant as model
 from rxpll.blocks import lock_tune
@@ -19,16 +20,17 @@ PERIOD_PS = 4000
 WINDOW = 1024
 SETTLE = 256
 TRIM_K = 11000
+STARTUP_CYCLES = 512
 
 CTRL, DIVIDE, BAND, TRIM, STATUS, COUNT, FREQ, KVCO = range(8)
 ENABLE, START, BAND_OVERRIDE, TRIM_OVERRIDE, OPEN_LOOP = 1, 2, 4, 8, 16
-LOCKED, LOST_LOCK, CAL_DONE, CAL_FAIL, OUT_OF_RANGE, TRIM_LIMIT, BAD_N = (1 << bit for bit in range(7))
+LOCKED, LOST_LOCK, CAL_DONE, CAL_FAIL, OUT_OF_RANGE, TRIM_LIMIT, BAD_N, BIAS_START = (1 << bit for bit in range(8))
 
 MID_PRESET = 1
 
 # codes that the core holds while the logic is in reset
-IDLE_CODES = {"band": 16, "trim": 16, "div_mod": 16, "pfd_en": 0, "preset": 1}
-OUTPUTS = ("band", "trim", "div_mod", "pfd_en", "preset", "reg_rdata")
+IDLE_CODES = {"band": 16, "trim": 16, "div_mod": 16, "pfd_en": 0, "preset": 1, "bias_start": 1}
+OUTPUTS = ("band", "trim", "div_mod", "pfd_en", "preset", "bias_start", "reg_rdata")
 
 
 # -----------------------------------------------------------------------------
@@ -48,6 +50,10 @@ def scaled(record, factor=1.0, **changes):
     copy["bands"] = {band: [[tune, hz * factor] for tune, hz in points] for band, points in copy["bands"].items()}
     copy.update(changes)
     return copy
+
+
+def now_ps():
+    return round(get_sim_time("ps"))
 
 
 def unknown_bits(handle):
@@ -72,6 +78,10 @@ class Harness:
         self.windows = []
         self.counted = []
         self.started = None
+        self.origin_ps = 0
+        self.release_ps = None
+        self.bias_fall_ps = None
+        self.first_count = None
 
     async def start(self, reset_cycles=8):
         dut = self.dut
@@ -81,11 +91,14 @@ class Harness:
         dut.reg_wdata.value = 0
         dut.div_out.value = 0
         await RisingEdge(dut.ref_clk)
+        self.origin_ps = now_ps()
         self.codes = dict(IDLE_CODES)
-        self.tasks = [cocotb.start_soon(self._drive()), cocotb.start_soon(self._watch_windows())]
+        self.tasks = [cocotb.start_soon(self._drive()), cocotb.start_soon(self._watch_windows()),
+                      cocotb.start_soon(self._watch_bias_start()), cocotb.start_soon(self._watch_first_count())]
         self.tasks += [cocotb.start_soon(self._follow(name)) for name in IDLE_CODES]
         await Timer(reset_cycles * PERIOD_PS + PERIOD_PS // 2, "ps")
         dut.rst_n.value = 1
+        self.release_ps = now_ps()
         self.released = True
         for name in IDLE_CODES:
             self._code(name)
@@ -126,7 +139,7 @@ class Harness:
         if not self.broken:
             try:
                 edges = self.core.step(codes["band"], codes["trim"], codes["div_mod"], codes["pfd_en"],
-                                       codes["preset"])
+                                       codes["preset"], codes["bias_start"])
             except model.PlantError as error:
                 # div_out stops at the first error, which fails the case
                 self.faults.append(f"cycle {self.cycle}: {error}")
@@ -163,10 +176,34 @@ class Harness:
             self.windows.append((self.cycle, int(self.dut.top.counter.count.value)))
             self.counted.append((self.cycle, int(self.dut.band.value), int(self.dut.preset.value)))
 
+    def _period(self, time_ps):
+        """The core's reference period that holds a simulation time."""
+        return (time_ps - self.origin_ps) // PERIOD_PS
+
+    async def _watch_bias_start(self):
+        await FallingEdge(self.dut.bias_start)
+        self.bias_fall_ps = now_ps()
+
+    async def _watch_first_count(self):
+        """Period in which the first calibration count opens, its band and its count."""
+        pending = self.dut.top.sequencer.pending
+        await RisingEdge(pending)
+        opened = self._period(now_ps())
+        band = int(self.dut.band.value)
+        await FallingEdge(pending)
+        await ReadOnly()
+        self.first_count = (opened, band, int(self.dut.top.counter.count.value))
+
+    def sequence_start(self):
+        """Period of the last start, or of the end of the bias start-up that held it."""
+        if self.bias_fall_ps is None:
+            return self.started
+        return max(self.started, self._period(self.bias_fall_ps) + 1)
+
     def search_windows(self):
         """Bands counted at mid-scale from the last start to the trim's first window."""
         bands = []
-        first_end = self.started + SETTLE + WINDOW
+        first_end = self.sequence_start() + SETTLE + WINDOW
         for cycle, band, preset in self.counted:
             if cycle < first_end:
                 continue
@@ -212,6 +249,10 @@ class Harness:
         await self.write(DIVIDE, n)
         await self.write(CTRL, control)
         self.started = self.cycle
+        return await self.wait_done(polls)
+
+    async def wait_done(self, polls=400):
+        """STATUS once cal_done is set, read every SETTLE cycles."""
         status = 0
         for _ in range(polls):
             await self.cycles(SETTLE)

@@ -16,6 +16,7 @@ module rxpll_logic_tb (
     output logic [4:0]  div_mod,
     output logic        pfd_en,
     output logic [1:0]  preset,
+    output logic        bias_start,
     output logic        ref_clk
 );
 
@@ -26,18 +27,19 @@ module rxpll_logic_tb (
     end
 
     rxpll_logic top (
-        .ref_clk   (ref_clk),
-        .rst_n     (rst_n),
-        .div_out   (div_out),
-        .reg_addr  (reg_addr),
-        .reg_wdata (reg_wdata),
-        .reg_write (reg_write),
-        .reg_rdata (reg_rdata),
-        .band      (band),
-        .trim      (trim),
-        .div_mod   (div_mod),
-        .pfd_en    (pfd_en),
-        .preset    (preset)
+        .ref_clk    (ref_clk),
+        .rst_n      (rst_n),
+        .div_out    (div_out),
+        .reg_addr   (reg_addr),
+        .reg_wdata  (reg_wdata),
+        .reg_write  (reg_write),
+        .reg_rdata  (reg_rdata),
+        .band       (band),
+        .trim       (trim),
+        .div_mod    (div_mod),
+        .pfd_en     (pfd_en),
+        .preset     (preset),
+        .bias_start (bias_start)
     );
 
 endmodule

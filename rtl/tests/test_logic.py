@@ -6,14 +6,15 @@ import cocotb
 
 import bench
 from bench import model
-from bench import (BAD_N, CAL_DONE, CAL_FAIL, CTRL, DIVIDE, ENABLE, LOCKED, LOST_LOCK, OUT_OF_RANGE, START,
-                   STATUS, TRIM_LIMIT, Harness)
+from bench import (BAD_N, BIAS_START, CAL_DONE, CAL_FAIL, CTRL, DIVIDE, ENABLE, LOCKED, LOST_LOCK, OUT_OF_RANGE,
+                   PERIOD_PS, START, STATUS, TRIM_LIMIT, Harness)
 
 N_VALUES = range(13, 20)
 NEAR_N = 16
 NEAR_MID = 0.004
 RANGE_MARGIN = 0.08
 STEP_MARGIN = 0.03
+IDLE_STATE = 0
 CLOSE_STATE = 9
 
 
@@ -308,6 +309,117 @@ async def cold_start(dut):
         problems.append(f"status {flags(status)}")
     finish("cold_start", harness, problems, f"from -0.3 V through mid-scale: {flags(status)}",
            range_flag_miss=int(bool(status & OUT_OF_RANGE)))
+
+
+# -----------------------------------------------------------------------------
+# Calibration at power-up
+# -----------------------------------------------------------------------------
+# The core starts with its bias at power-up, and enable and start are written
+# in the first cycles after reset.  The logic must hold the start until
+# bias_start falls, so that the first count opens on a ring within 0.5% of its
+# settled frequency.  The same case with the filter settling alone, as if
+# bias_start shorted nothing, must see the ring far off at that count, which
+# shows that the case catches an unsettled bias.
+#
+# Until the record carries the start-up bench's figures, this bench assumes
+# its own bias settling: 8 us for the 800 kOhm and 10 pF tail filter, and with
+# the resistors shorted a slew and then 50 ns (C/gm), the slew set so that the
+# bias is within 0.5% at 0.9 us.  The ring is taken to run from 0.3 of the
+# settled bias, and its frequency to fall 0.6 times the bias short of settled.
+
+ASSUMED_SETTLING = {"run_level": 0.3, "shorted_tau_s": 50e-9, "slew_per_s": 1.2e6, "filter_tau_s": 8e-6,
+                    "sensitivity": 0.6}
+POWER_UP_N = 16
+SETTLED_ERROR = 0.005
+COUNT_STEP = 4
+
+
+async def power_up_case(dut, name, shorted):
+    record = bench.plant_record()
+    origin = "record" if "bias_settling" in record else "bench assumption"
+    settling = dict(record.get("bias_settling", ASSUMED_SETTLING))
+    if not shorted:
+        settling["shorted_tau_s"] = settling["filter_tau_s"]
+    harness = Harness(dut, dict(record, bias_settling=settling))
+    plant = harness.plant
+    problems = []
+    await harness.start()
+    await harness.write(DIVIDE, POWER_UP_N)
+    await harness.write(CTRL, ENABLE | START)
+    harness.started = harness.cycle
+    early = await harness.read(STATUS)
+    if not early & BIAS_START or (early >> 8) & 0xF != IDLE_STATE:
+        problems.append(f"STATUS {early:#06x} after the start, bias_start and idle expected")
+
+    if shorted:
+        status = await harness.wait_done()
+    else:
+        status = 0
+        for _ in range(16):
+            await harness.cycles(bench.SETTLE)
+            if harness.first_count:
+                break
+
+    if harness.bias_fall_ps is None:
+        problems.append("bias_start never fell")
+        finish(name, harness, problems, "")
+        return
+
+    # rst_n rises half a cycle before an edge, and the reference domain leaves reset one edge later
+    fall = harness.bias_fall_ps - harness.release_ps
+    if fall != (bench.STARTUP_CYCLES + 2) * PERIOD_PS - PERIOD_PS // 2:
+        problems.append(f"bias_start fell {fall / PERIOD_PS:.1f} cycles after rst_n rose")
+    if harness.first_count is None:
+        problems.append("no calibration count")
+        finish(name, harness, problems, "")
+        return
+    opened, band, count = harness.first_count
+    fell = harness._period(harness.bias_fall_ps)
+    if opened < fell + bench.SETTLE:
+        problems.append(f"first count opened {opened - fell} cycles after bias_start fell")
+
+    level = harness.core.level_history[opened]
+    settled_count = bench.window_count(plant, band, plant.presets["mid"], POWER_UP_N)
+    error = 1 - level
+    detail = (f"settling from the {origin}{'' if shorted else ', filter alone'}: first count at "
+              f"{opened * PERIOD_PS * 1e-6:.3f} us, {opened - fell} cycles after bias_start fell, ring "
+              f"{100 * error:.3f}% below settled, count {count} of {settled_count:.0f} settled (model)")
+
+    if not shorted:
+        if error <= SETTLED_ERROR:
+            problems.append(f"the ring within {100 * SETTLED_ERROR}% of settled at the first count without the short")
+        finish(name, harness, problems, detail)
+        return
+
+    if error > SETTLED_ERROR:
+        problems.append(f"ring {100 * error:.3f}% below settled at the first count")
+    values = await harness.registers()
+    bands = bench.expected_bands(plant, POWER_UP_N)
+    if values["band"] not in bands:
+        problems.append(f"band {values['band']}, the settled model gives {bands}")
+    delta = bench.expected_delta(plant, values["band"], POWER_UP_N)
+    if abs(values["kvco"] - delta) > 0.02 * delta + COUNT_STEP:
+        problems.append(f"KVCO {values['kvco']}, model {delta:.0f}")
+
+    # a code that the model's step reaches within the counts' resolution
+    codes = {bench.expected_trim(step)[0] for step in range(round(delta) - COUNT_STEP, round(delta) + COUNT_STEP + 1)}
+    if values["trim"] not in codes:
+        problems.append(f"trim {values['trim']}, the settled model gives {sorted(codes)}")
+    wanted = LOCKED | CAL_DONE
+    if status & ~(wanted | 0xF00) or (status & wanted) != wanted:
+        problems.append(f"status {flags(status)}")
+    detail += f"; band {values['band']} trim {values['trim']} kvco {values['kvco']}, {flags(status)}"
+    finish(name, harness, problems, detail)
+
+
+@cocotb.test()
+async def power_up_calibration(dut):
+    await power_up_case(dut, "power_up_calibration", True)
+
+
+@cocotb.test()
+async def power_up_without_short(dut):
+    await power_up_case(dut, "power_up_without_short", False)
 
 
 # -----------------------------------------------------------------------------
