@@ -279,6 +279,31 @@ def filter_values(netlist, header):
 
 
 # -----------------------------------------------------------------------------
+# Bias settling from the start-up bench
+# -----------------------------------------------------------------------------
+# rxpll.startup is imported only here, so that the per-corner fit of the
+# blocks bench does not need it.
+
+def startup_settling(corner, folder):
+    """The start-up bench's settling figures, in the keys of the record's bias_settling."""
+    try:
+        from rxpll import startup
+    except ImportError as error:
+        raise MeasurementError(f"the start-up bench is not in the tree: {error}") from error
+    return startup.settling(corner, folder)
+
+
+def bias_settling(corner, folder):
+    """The record's bias_settling at this corner, checked against the model."""
+    figures = startup_settling(corner, folder)
+    try:
+        plant.BiasSettling(figures)
+    except plant.PlantError as error:
+        raise MeasurementError(f"start-up bench: {error}") from error
+    return {key: float(figures[key]) for key in plant.BiasSettling.KEYS}
+
+
+# -----------------------------------------------------------------------------
 # Band map and search
 # -----------------------------------------------------------------------------
 
@@ -453,10 +478,11 @@ def plant_record(corner, folder, pool, n_values=N_VALUES, offset=True, log=print
 
 
 def every_band_record(corner, folder, pool):
-    """A plant record with the whole curve of every band, for the logic bench."""
+    """A plant record with the whole curve of every band and the bias settling, for the logic bench."""
     folder = Path(folder)
     dc = pool.submit(pump_dc, corner, folder / "dc")
     static = pool.submit(pump.static_offset, corner, folder / "pfd")
+    settling = pool.submit(bias_settling, corner, folder / "startup")
     passives = filter_values(corner.netlist_text(), corner.header_text())
     found = run_all(pool, [(sweep, (corner, band, CURVE_TUNES, folder / f"band{band:02d}"))
                            for band in range(ring.BANDS)])
@@ -464,7 +490,7 @@ def every_band_record(corner, folder, pool):
     bands = {str(band): [[float(t), float(hz)] for t, hz in sorted(points.items())]
              for band, points in enumerate(found)}
     return record_of(corner, bands, presets, icp, passives, static.result(),
-                     measured_bands=list(range(ring.BANDS)))
+                     measured_bands=list(range(ring.BANDS)), bias_settling=settling.result())
 
 
 # -----------------------------------------------------------------------------

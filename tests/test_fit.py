@@ -374,10 +374,15 @@ def test_plant_record_from_stand_in_runs(monkeypatch, tmp_path):
     assert set(fit.PROBE_BANDS) <= set(swept)
 
 
+STAND_IN_SETTLING = {"run_level": 0.3, "shorted_tau_s": 50e-9, "slew_per_s": 1.2e6, "filter_tau_s": 8e-6,
+                     "sensitivity": 0.6}
+
+
 def test_every_band_record_from_stand_in_runs(monkeypatch, tmp_path):
     from concurrent.futures import ThreadPoolExecutor
     from rxpll import plant, pump
 
+    monkeypatch.setattr(fit, "startup_settling", lambda corner, folder: dict(STAND_IN_SETTLING))
     monkeypatch.setattr(fit, "sweep", stand_in_sweep)
     monkeypatch.setattr(fit, "pump_dc", lambda corner, folder: ([(16 + code) * 1e-6 for code in range(32)],
                                                                 {"low": -0.09, "mid": 0.0, "high": 0.09}))
@@ -390,6 +395,27 @@ def test_every_band_record_from_stand_in_runs(monkeypatch, tmp_path):
     # fixed tunes, whatever the presets
     assert [tune for tune, _ in record["bands"]["5"]] == [-0.2, -0.1, 0.0, 0.1, 0.2]
     assert record["preset_tune_v"] == {"low": -0.09, "mid": 0.0, "high": 0.09}
+    assert record["bias_settling"] == STAND_IN_SETTLING
+
+
+@pytest.mark.parametrize("figures", [
+    {key: value for key, value in STAND_IN_SETTLING.items() if key != "sensitivity"},
+    dict(STAND_IN_SETTLING, run_level=float("nan")),
+    dict(STAND_IN_SETTLING, shorted_tau_s=-50e-9),
+    None,
+])
+def test_garbled_start_up_figures_fail(monkeypatch, tmp_path, figures):
+    monkeypatch.setattr(fit, "startup_settling", lambda corner, folder: figures)
+    with pytest.raises(MeasurementError, match="start-up bench"):
+        fit.bias_settling(StandInCorner(), tmp_path)
+
+
+def test_fit_without_the_start_up_bench_fails(monkeypatch, tmp_path):
+    import sys
+
+    monkeypatch.setitem(sys.modules, "rxpll.startup", None)
+    with pytest.raises(MeasurementError, match="start-up bench"):
+        fit.bias_settling(StandInCorner(), tmp_path)
 
 
 # -----------------------------------------------------------------------------

@@ -82,6 +82,7 @@ class Harness:
         self.release_ps = None
         self.bias_fall_ps = None
         self.first_count = None
+        self.left_idle_ps = None
 
     async def start(self, reset_cycles=8):
         dut = self.dut
@@ -94,7 +95,8 @@ class Harness:
         self.origin_ps = now_ps()
         self.codes = dict(IDLE_CODES)
         self.tasks = [cocotb.start_soon(self._drive()), cocotb.start_soon(self._watch_windows()),
-                      cocotb.start_soon(self._watch_bias_start()), cocotb.start_soon(self._watch_first_count())]
+                      cocotb.start_soon(self._watch_bias_start()), cocotb.start_soon(self._watch_first_count()),
+                      cocotb.start_soon(self._watch_sequence())]
         self.tasks += [cocotb.start_soon(self._follow(name)) for name in IDLE_CODES]
         await Timer(reset_cycles * PERIOD_PS + PERIOD_PS // 2, "ps")
         dut.rst_n.value = 1
@@ -183,6 +185,12 @@ class Harness:
     async def _watch_bias_start(self):
         await FallingEdge(self.dut.bias_start)
         self.bias_fall_ps = now_ps()
+
+    async def _watch_sequence(self):
+        state = self.dut.top.sequencer.state
+        while not state.value.is_resolvable or int(state.value) == 0:
+            await state.value_change
+        self.left_idle_ps = now_ps()
 
     async def _watch_first_count(self):
         """Period in which the first calibration count opens, its band and its count."""

@@ -369,6 +369,8 @@ async def power_up_case(dut, name, shorted):
     fall = harness.bias_fall_ps - harness.release_ps
     if fall != (bench.STARTUP_CYCLES + 2) * PERIOD_PS - PERIOD_PS // 2:
         problems.append(f"bias_start fell {fall / PERIOD_PS:.1f} cycles after rst_n rose")
+    if harness.left_idle_ps is None or harness.left_idle_ps <= harness.bias_fall_ps:
+        problems.append("the sequence left idle before bias_start fell")
     if harness.first_count is None:
         problems.append("no calibration count")
         finish(name, harness, problems, "")
@@ -379,10 +381,12 @@ async def power_up_case(dut, name, shorted):
         problems.append(f"first count opened {opened - fell} cycles after bias_start fell")
 
     level = harness.core.level_history[opened]
+    at_fall = harness.core.level_history[fell]
     settled_count = bench.window_count(plant, band, plant.presets["mid"], POWER_UP_N)
     error = 1 - level
-    detail = (f"settling from the {origin}{'' if shorted else ', filter alone'}: first count at "
-              f"{opened * PERIOD_PS * 1e-6:.3f} us, {opened - fell} cycles after bias_start fell, ring "
+    detail = (f"settling from the {origin}{'' if shorted else ', filter alone'}: ring "
+              f"{'at rest' if at_fall == 0 else f'{100 * (1 - at_fall):.3f}% below settled'} as bias_start fell "
+              f"at {fell * PERIOD_PS * 1e-6:.3f} us, first count {opened - fell} cycles later with the ring "
               f"{100 * error:.3f}% below settled, count {count} of {settled_count:.0f} settled (model)")
 
     if not shorted:
