@@ -336,11 +336,13 @@ class _PresetStep:
 class Core:
     """The analog core stepped one reference period at a time.
 
-    step() takes the logic's codes as they stand at a reference edge and
-    returns the div_out edges of the period that follows, as (seconds after
-    the edge, level).  frequency_factor scales every band (a step of the
-    ring's frequency as a supply or temperature change would give).  The
-    bias starts at power-up when the record gives its settling, else settled.
+    step() takes the logic's codes and bias_start as they stand at a
+    reference edge and returns the div_out edges of the period that
+    follows, as (seconds after the edge, level).  frequency_factor scales
+    every band (a step of the ring's frequency as a supply or temperature
+    change would give).  The bias starts from power-up when the record gives
+    its settling, else settled, and level_history holds the ring's share of
+    its settled frequency in each period.
     """
 
     def __init__(self, plant, tune=0.0):
@@ -418,7 +420,12 @@ class Core:
         return time, edge
 
     def _settle_bias(self, shorted):
-        """g over the period, and the ring's share of settled frequency at its middle."""
+        """g over the period, and the ring's share of settled frequency at its middle.
+
+        The share is held over each period at its value mid-period, and the
+        ring starts in the first period that begins at or above the run
+        level, so its start is placed to within one reference period.
+        """
         settling = self.plant.bias_settling
         if settling is None:
             self.level = 1.0
@@ -426,7 +433,6 @@ class Core:
             start = self.bias_state
             middle = settling.after(start, 0.5 * self.period, shorted)
             self.bias_state = settling.after(start, self.period, shorted)
-            # the ring runs from the first period that starts above the run level
             self.level = settling.level(middle) if start >= settling.run_level else 0.0
         self.level_history.append(self.level)
 
