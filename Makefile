@@ -7,7 +7,7 @@ CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 export TMPDIR ?= /tmp
 
-BENCHES   := ring ring_hold tune pump blocks lock mismatch logic
+BENCHES   := ring ring_hold tune pump blocks lock mismatch logic startup
 CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 TOP       := rxpll_logic
 RECORDS   := build/records

@@ -32,9 +32,9 @@ Nbias_slow     itune_n    itune_n    vss  vss  nmos_lvt  nfin=32  l=80n  $ match
 * capacitor device, so both capacitors here are ideal. Gate leakage of the
 * tails and the replica devices still flows through the resistors, see the
 * drops beside them.
-Rfilter_main  ib_ring    tail_gate  {800k*res_scale}  $ 8 us with Cfilter_main; leakage drops 50 uV at tt, at most 87 uV (ss, 125 C)
+Rfilter_main  ib_ring    tail_gate  {800k*res_scale}  $ 8 us with Cfilter_main; leakage drops 14 to 87 uV over -40..125 C at tt, ss, ff, the most at ss hot
 Cfilter_main  tail_gate  vss        {10p*cap_scale}   $ metal; with 800k a pole 500 times below the 10 MHz crossover
-Rfilter_load  bias_load  load_gate  {200k*res_scale}  $ the smaller noise share; leakage drops -114 uV at tt, -271 uV at ss 125 C, four times that at 800k
+Rfilter_load  bias_load  load_gate  {200k*res_scale}  $ the smaller noise share; leakage lifts the gate 50 uV (ff cold) to 271 uV (ss hot), four times that at 800k
 Cfilter_load  load_gate  vdd        {10p*cap_scale}   $ to vdd, so that the load Vsg holds against supply steps
 
 * Start-up

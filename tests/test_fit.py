@@ -413,7 +413,11 @@ def test_garbled_start_up_figures_fail(monkeypatch, tmp_path, figures):
 def test_fit_without_the_start_up_bench_fails(monkeypatch, tmp_path):
     import sys
 
+    import rxpll
+
+    # the package keeps the module as an attribute once any test has imported it
     monkeypatch.setitem(sys.modules, "rxpll.startup", None)
+    monkeypatch.delattr(rxpll, "startup", raising=False)
     with pytest.raises(MeasurementError, match="start-up bench"):
         fit.bias_settling(StandInCorner(), tmp_path)
 
