@@ -90,6 +90,7 @@ trim[4:0]         input      Pump current code, Icp = (16 + trim) × 1 µA
 div_mod[4:0]      input      N in binary, 13 to 19; bit 4 high selects four cells
 pfd_en            input      Low holds both PFD flip-flops in reset
 preset[1:0]       input      00 loop closed, 01 mid-scale, 10 tune low, 11 tune high
+bias_start        input      High shorts both ring bias filter resistors (start-up)
 ================  =========  ====================================================
 
 The ports of the logic's top level, rxpll_logic, are listed in the following
@@ -105,6 +106,7 @@ reg_addr[2:0]     input      Register address
 reg_wdata[15:0]   input      Write data
 reg_write         input      Write strobe, one reference cycle
 reg_rdata[15:0]   output     Read data, one cycle after reg_addr
+bias_start        output     High from reset until 512 reference cycles after release
 band, trim,       output     The pll_core codes above
 div_mod, pfd_en,
 preset
@@ -125,7 +127,8 @@ Address  Name    Fields
 2        BAND    4:0 override on write, band in use on read
 3        TRIM    4:0 override on write, trim in use on read
 4        STATUS  0 locked, 1 lost_lock (sticky, write 1 to clear), 2 cal_done,
-                 3 cal_fail, 4 band_out_of_range, 5 trim_limit, 6 bad_n, 11:8 state
+                 3 cal_fail, 4 band_out_of_range, 5 trim_limit, 6 bad_n, 7 bias_start,
+                 11:8 state
 5        COUNT   11:0 last monitor count
 6        FREQ    15:0 output frequency in MHz, count × N × 250 / 1024
 7        KVCO    15:0 count difference measured by the trim
