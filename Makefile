@@ -172,11 +172,15 @@ noise-plot:
 	SIGNOFF_DIR=$(NOISE_DIR) $(PYTHON) -m rxpll.blocks --corner tt --no-divider
 	$(PYTHON) -m rxpll.plots --noise $(NOISE_DIR)/tt/noise/budget.csv
 
-# ring with seeded device noise against the ISF estimate, recorded
+# seeded noise at the noise budget's own lock point against the budget, recorded
+# (two workers; the fit and calibration of the blocks bench come first)
+NOISE_CHECK_DIR ?= $(CURDIR)/build/noise-check
+
 noise-check:
 	mkdir -p $(RECORDS)
-	SIGNOFF_DIR=build/noise-check $(PYTHON) -m rxpll.noise --corner tt > $(RECORDS)/noise_check.txt 2>&1 || \
-	    echo "noise-check tt failed" >> $(RECORDS)/failures.txt
+	touch $(RECORDS)/failures.txt && sed -i "/^noise-check tt failed$$/d" $(RECORDS)/failures.txt
+	SIGNOFF_DIR=$(NOISE_CHECK_DIR) $(CROSSING_TIME) $(PYTHON) -m rxpll.noise --corner tt --workers 2 \
+	    > $(RECORDS)/noise_check.txt 2>&1 || echo "noise-check tt failed" >> $(RECORDS)/failures.txt
 	cat $(RECORDS)/noise_check.txt
 
 # one signoff bench at one corner

@@ -415,22 +415,93 @@ def spectrum(path):
 
 
 # -----------------------------------------------------------------------------
+# Stage device probes
+# -----------------------------------------------------------------------------
+# .noise gives each device's part without its sign. A zero current source
+# from drain to source of every stage device gives the sign of its transfer
+# to the stage's output current, which the flicker sum needs.
+
+STAGE_CELL = "ring_stage"
+STAGE_INSTANCE = "xstage"
+
+
+def logical_lines(text):
+    """Lines of a netlist with continuations joined and comments dropped."""
+    lines = []
+    for line in text.split("\n"):
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def stage_probes(deck_text, cell=STAGE_CELL, instance=STAGE_INSTANCE):
+    """{device: (drain, source)} of every MOSFET of the cell, as nodes of the deck's instance of it."""
+    lines = logical_lines(deck_text)
+    ports, devices, inside = None, [], False
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports, inside = [word for word in words[2:] if "=" not in word], True
+        elif inside and words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("n") and len(words) >= 5:
+            devices.append((words[0], words[1], words[3]))
+    if ports is None or not devices:
+        raise MeasurementError(f"the deck holds no {cell} with devices")
+    nets = [line.lower().split() for line in lines if line.lower().split()[0] == instance]
+    if len(nets) != 1 or nets[0][-1] != cell or len(nets[0]) != len(ports) + 2:
+        raise MeasurementError(f"the deck holds no single {instance} of {cell} with {len(ports)} nodes")
+    mapping = dict(zip(ports, nets[0][1:-1]))
+
+    def node(name):
+        return mapping.get(name, f"{instance}.{name}")
+    return {device: (node(drain), node(source)) for device, drain, source in devices}
+
+
+def probed_stage(deck_text):
+    """The stage deck with a probe across every stage device and its transfer printed after the others."""
+    probes = stage_probes(deck_text)
+    sources = "".join(f"iprobe_{device} {drain} {source} dc 0\n" for device, (drain, source) in probes.items())
+    commands = "".join(f"tf v(diff) iprobe_{device}\nlet s_{device} = transfer_function\nprint s_{device}\n"
+                       for device in probes)
+    head, control, tail = deck_text.partition("\n.control\n")
+    body, quit, end = tail.rpartition("\nquit\n")
+    if not control or not quit:
+        raise MeasurementError("the stage deck has no control block ending in quit")
+    return head + "\n" + sources + control + body + "\n" + commands + quit + end
+
+
+# -----------------------------------------------------------------------------
 # Block noise runs
 # -----------------------------------------------------------------------------
 
+@dataclass
+class StagePoint:
+    spectrum: Spectrum      # the stage's differential output current (A²/Hz)
+    bias: dict              # bias node: A/V
+    devices: dict           # stage device as in the spectrum: A/A from drain to source
+
+
 def stage_noise(condition, band, points, folder):
-    """[(Spectrum of the stage's differential output current, {bias node: A/V})] at each cycle point."""
+    """StagePoint of the held stage at each cycle point."""
     found = []
     for index, point in enumerate(points):
         place = Path(folder) / f"point{index:02d}"
         params = {f"v{node}": value for node, value in point.items()}
-        values = spice.run(condition, STAGE_BENCH.read_text(), place, params=dict(params, band=band))
+        values = spice.run(condition, STAGE_BENCH.read_text(), place, params=dict(params, band=band),
+                           transform=probed_stage)
         transfers = {}
         for node in ("main", "load", "fast", "slow"):
             if f"t_{node}" not in values:
                 raise spice.SimulationError(f"{place}: no transfer from bias_{node}")
             transfers[node] = values[f"t_{node}"]
-        found.append((spectrum(place / "stage_noise.raw"), transfers))
+        devices = {f"n.{STAGE_INSTANCE}.{name[2:]}": value for name, value in values.items() if name.startswith("s_n")}
+        found.append(StagePoint(spectrum(place / "stage_noise.raw"), transfers, devices))
     return found
 
 
@@ -491,24 +562,77 @@ def integrated(frequency, psd, band=BAND):
     return math.sqrt(float(np.sum((p[1:] + p[:-1]) / 2 * np.diff(f))))
 
 
-def cyclostationary_rate(isf, white, flicker):
-    """(white, flicker) PSD of d(timing)/dt from one stage's noise current at each cycle point.
+def cyclostationary_rate(isf, white):
+    """PSD of d(timing)/dt from one stage's white noise current, the mean of isf² times its level at each cycle point.
 
-    isf (s/C), white (A²/Hz) and flicker (A²/Hz, points x frequencies) are
-    sampled at the same evenly spaced phases. The white part goes through
-    the mean of isf² times the white level, the flicker part through the
-    square of the cycle mean of isf times the flicker amplitude.
+    isf (s/C) and white (A²/Hz) are sampled at the same evenly spaced phases.
     """
     isf = np.asarray(isf, dtype=float)
     white = np.asarray(white, dtype=float)
-    flicker = np.asarray(flicker, dtype=float)
-    if isf.ndim != 1 or white.shape != isf.shape or flicker.ndim != 2 or flicker.shape[0] != isf.size:
-        raise MeasurementError("the ISF, white and flicker samples must cover the same cycle points")
-    if not (np.isfinite(isf).all() and np.isfinite(white).all() and np.isfinite(flicker).all()):
+    if isf.ndim != 1 or white.shape != isf.shape:
+        raise MeasurementError("the ISF and white samples must cover the same cycle points")
+    if not (np.isfinite(isf).all() and np.isfinite(white).all()):
         raise MeasurementError("noise samples hold NaN or infinity")
-    if (white < 0).any() or (flicker < 0).any():
+    if (white < 0).any():
         raise MeasurementError("a noise PSD cannot be negative")
-    return float(np.mean(isf ** 2 * white)), np.mean(isf[:, None] * np.sqrt(flicker), axis=0) ** 2
+    return float(np.mean(isf ** 2 * white))
+
+
+def flicker_rate(isf, amplitudes):
+    """PSD of d(timing)/dt from the flicker of one stage's devices.
+
+    amplitudes holds, for each device, its flicker current at the stage's
+    output (A/√Hz, points x frequencies) with the sign of its transfer. A
+    device's flicker is one slow process through the whole cycle, so its
+    signed amplitude is averaged with the ISF before it is squared, and the
+    devices add in power.
+    """
+    isf = np.asarray(isf, dtype=float)
+    if isf.ndim != 1 or not np.isfinite(isf).all():
+        raise MeasurementError("the ISF must be finite samples over the cycle")
+    if not amplitudes:
+        raise MeasurementError("no flicker source")
+    total = 0.0
+    for name, amplitude in amplitudes.items():
+        amplitude = np.asarray(amplitude, dtype=float)
+        if amplitude.ndim != 2 or amplitude.shape[0] != isf.size or not np.isfinite(amplitude).all():
+            raise MeasurementError(f"the flicker of {name} does not cover the cycle points")
+        total = total + np.mean(isf[:, None] * amplitude, axis=0) ** 2
+    return total
+
+
+SIGN_FLOOR = 1e-6
+ZERO_SHARE = 1e-6
+
+
+def signed_flicker(points, frequency):
+    """{device: points x frequencies} flicker amplitude (A/√Hz) of each stage device, signed by its transfer.
+
+    A device without a transfer or a noise part at some point fails the run,
+    and so does one whose flicker reaches the output through a transfer that
+    reads zero.
+    """
+    names = sorted({name for point in points for name, (_, flicker) in point.spectrum.devices.items()
+                    if np.max(flicker) > 0})
+    if not names:
+        raise MeasurementError("the stage shows no flicker")
+    loudest = max(float(np.max(point.spectrum.flicker())) for point in points)
+    found = {}
+    for name in names:
+        rows = []
+        for index, point in enumerate(points):
+            transfer = point.devices.get(name, math.nan)
+            if not math.isfinite(transfer) or name not in point.spectrum.devices:
+                raise MeasurementError(f"no transfer or noise part of {name} at cycle point {index}")
+            part = point.spectrum.devices[name][1]
+            if abs(transfer) < SIGN_FLOOR:
+                if np.max(part) > ZERO_SHARE * loudest:
+                    raise MeasurementError(f"{name} adds flicker at cycle point {index} through a zero transfer")
+                rows.append(np.zeros(len(frequency)))
+            else:
+                rows.append(math.copysign(1.0, transfer) * np.sqrt(point.spectrum.at(frequency, part)))
+        found[name] = np.array(rows)
+    return found
 
 
 def rate_to_timing(rate, frequency):
@@ -604,6 +728,70 @@ class Budget:
     figures: dict           # further figures for the report
 
 
+GAIN_AGREEMENT = 0.02
+
+
+def one_gain(rebuilt, fitted, tolerance=GAIN_AGREEMENT):
+    """Factor (fitted over rebuilt) that puts the bias and tune coefficients on the fitted Kvco.
+
+    Both gains are Hz/V. A gap over tolerance between the gain rebuilt from
+    the ISF and the bias nodes and the fitted one stops the budget, because
+    one of the two is then wrong and the budget would mix them.
+    """
+    for name, value in (("rebuilt", rebuilt), ("fitted", fitted)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasurementError(f"the {name} oscillator gain must be a positive number, not {value!r}")
+    ratio = rebuilt / fitted
+    if abs(ratio - 1) > tolerance:
+        raise MeasurementError(f"the oscillator gain rebuilt from the ISF and the bias nodes is {rebuilt / 1e9:.4f} "
+                               f"GHz/V against the fitted {fitted / 1e9:.4f} GHz/V, a ratio of {ratio:.4f}, "
+                               f"more than {tolerance:.0%} apart")
+    return fitted / rebuilt
+
+
+@dataclass
+class VcoPart:
+    ring: RingRun
+    stage: list             # StagePoint at each cycle point
+    isf: np.ndarray         # s/C at the cycle points
+    coefficients: dict      # bias node: Hz/V on the fitted Kvco
+    scale: float            # fitted over rebuilt gain
+    kvco_nodes: float       # Hz/V rebuilt from the ISF and the bias nodes
+    free: dict              # ring, tune, bias: free-running timing PSD (s²/Hz)
+    ring_flicker: np.ndarray
+
+
+def vco_part(condition, band, tune, kvco, f0, folder, frequency=None, kicked=None):
+    """Free-running timing PSD of the ring stages, their bias and the tune path on one oscillator gain."""
+    folder = Path(folder)
+    frequency = FREQUENCIES if frequency is None else frequency
+
+    # ring stages through the ISF
+    ring = kicked or ring_run(condition, band, tune, f0, folder / "isf")
+    isf = ring.sensitivity
+    if not isf.linearity <= LINEARITY:
+        raise MeasurementError(f"kicks of {isf.charge * 1e15:.2f} fC are not linear "
+                               f"({isf.linearity:.1%} of the peak between single and double kicks)")
+    stage = stage_noise(condition, band, ring.points, folder / "stage")
+    h = isf.at(np.arange(POINTS) / POINTS)
+    white = np.array([point.spectrum.at(WHITE_AT, point.spectrum.white()) for point in stage])
+    flicker = STAGES * rate_to_timing(flicker_rate(h, signed_flicker(stage, frequency)), frequency)
+    free = {"ring": STAGES * rate_to_timing(cyclostationary_rate(h, white), frequency) + flicker}
+
+    # bias and tune nodes through the cycle mean, on the fitted gain
+    rebuilt = bias_coefficients(h, [point.bias for point in stage], f0)
+    vco, kvco_nodes = vco_noise(condition, band, tune, rebuilt, folder / "vco")
+    scale = one_gain(kvco_nodes, kvco)
+    for name, pattern in (("tune", TUNE_DEVICES), ("bias", BIAS_DEVICES)):
+        free[name] = scale ** 2 * rate_to_timing(vco.at(frequency, vco.group(pattern)) / f0 ** 2, frequency)
+    left = [name for name in vco.devices
+            if not any(re.search(pattern, name) for pattern in (TUNE_DEVICES, BIAS_DEVICES, STAGE_DEVICES))]
+    if left:
+        raise MeasurementError(f"devices of no noise source: {', '.join(sorted(left))}")
+    coefficients = {node: scale * value for node, value in rebuilt.items()}
+    return VcoPart(ring, stage, h, coefficients, scale, kvco_nodes, free, flicker)
+
+
 def jitter_budget(condition, band, tune, kvco, trim, icp, passives, folder, n=N_LOCK, fref=250e6, kicked=None):
     """Noise budget at one lock point: the ring, its bias and tune, the pump, filter and edge paths.
 
@@ -616,31 +804,8 @@ def jitter_budget(condition, band, tune, kvco, trim, icp, passives, folder, n=N_
                       fref=fref)
     frequency = FREQUENCIES
     suppressed, tracked = transfers(model, frequency)
-    free = {}
-
-    # ring stages through the ISF
-    ring = kicked or ring_run(condition, band, tune, f0, folder / "isf")
-    isf = ring.sensitivity
-    if not isf.linearity <= LINEARITY:
-        raise MeasurementError(f"kicks of {isf.charge * 1e15:.2f} fC are not linear "
-                               f"({isf.linearity:.1%} of the peak between single and double kicks)")
-    phases = np.arange(POINTS) / POINTS
-    stage = stage_noise(condition, band, ring.points, folder / "stage")
-    h = isf.at(phases)
-    white = np.array([found.at(WHITE_AT, found.white()) for found, _ in stage])
-    flicker = np.array([found.at(frequency, found.flicker()) for found, _ in stage])
-    white_rate, flicker_rate = cyclostationary_rate(h, white, flicker)
-    free["ring"] = STAGES * rate_to_timing(white_rate + flicker_rate, frequency)
-
-    # bias and tune nodes through the cycle mean
-    coefficients = bias_coefficients(h, [found for _, found in stage], f0)
-    vco, kvco_nodes = vco_noise(condition, band, tune, coefficients, folder / "vco")
-    for name, pattern in (("tune", TUNE_DEVICES), ("bias", BIAS_DEVICES)):
-        free[name] = rate_to_timing(vco.at(frequency, vco.group(pattern)) / f0 ** 2, frequency)
-    left = [name for name in vco.devices
-            if not any(re.search(pattern, name) for pattern in (TUNE_DEVICES, BIAS_DEVICES, STAGE_DEVICES))]
-    if left:
-        raise MeasurementError(f"devices of no noise source: {', '.join(sorted(left))}")
+    vco = vco_part(condition, band, tune, kvco, f0, folder, frequency, kicked)
+    ring, isf, free = vco.ring, vco.ring.sensitivity, dict(vco.free)
 
     free["filter"] = filter_timing(model, condition.temp, f0, frequency)
 
@@ -664,8 +829,12 @@ def jitter_budget(condition, band, tune, kvco, trim, icp, passives, folder, n=N_
                "isf_kick_fc": isf.charge * 1e15, "isf_linearity_pct": isf.linearity * 100,
                "isf_scatter_fs": isf.scatter * 1e15,
                "isf_peak_shift_ps": float(np.max(np.abs(isf.s_per_c))) * isf.charge * 1e12,
-               "isf_period_ps": isf.period * 1e12, "ring_white_a2_per_hz": float(np.mean(white)),
-               "kvco_nodes_ghz_per_v": kvco_nodes / 1e9, "kvco_fit_ghz_per_v": kvco / 1e9,
+               "isf_period_ps": isf.period * 1e12,
+               "ring_white_a2_per_hz": float(np.mean([point.spectrum.at(WHITE_AT, point.spectrum.white())
+                                                      for point in vco.stage])),
+               "jitter_ring_flicker_ps": integrated(frequency, vco.ring_flicker * suppressed) * 1e12,
+               "kvco_nodes_ghz_per_v": vco.kvco_nodes / 1e9, "kvco_fit_ghz_per_v": kvco / 1e9,
+               "kvco_ratio": vco.kvco_nodes / kvco,
                "reset_pulse_ps": reset * 1e12, "pump_duty_pct": reset / model.tref * 100,
                "ph0_slew_v_per_ps": ring.ph0_slew * 1e-12,
                **{f"edge_{name}_fs": value * 1e15 for name, value in sigma.items()},
@@ -714,8 +883,11 @@ def report(budget, f0, print=print):
     print(f"# kicks of {budget.figures['isf_kick_fc']:.2f} fC (peak shift {budget.figures['isf_peak_shift_ps']:.2f} ps "
           f"of {budget.figures['isf_period_ps']:.1f} ps); doubled kicks agree within "
           f"{budget.figures['isf_linearity_pct']:.1f}% of the peak ISF")
-    print(f"# tune slope through the ISF and the bias nodes {budget.figures['kvco_nodes_ghz_per_v']:.3f} GHz/V "
-          f"against the fitted {budget.figures['kvco_fit_ghz_per_v']:.3f} GHz/V")
+    print(f"# oscillator gain rebuilt from the ISF and the bias nodes {budget.figures['kvco_nodes_ghz_per_v']:.4f} GHz/V, "
+          f"fitted {budget.figures['kvco_fit_ghz_per_v']:.4f} GHz/V, ratio {budget.figures['kvco_ratio']:.4f} "
+          f"(stops beyond {GAIN_AGREEMENT:.0%}); the tune, bias and filter parts use the fitted gain")
+    print("# ring flicker: each stage device's flicker with the sign of its transfer, averaged with the ISF "
+          "over the cycle before squaring")
     print(f"# largest source: {largest(budget.jitter)}")
     print(f"jitter_ps = {budget.total * 1e12:.4f}")
     for name in SOURCES:
@@ -731,123 +903,314 @@ def report(budget, f0, print=print):
 # -----------------------------------------------------------------------------
 # Cross-check with seeded noise
 # -----------------------------------------------------------------------------
-# ngspice devices are silent in a transient, so white current noise of a
-# known PSD is put across each stage's output pair as a seeded PWL, scaled
-# up from the stages' .noise level until its jitter stands well clear of the
-# integration's own. Its phase diffusion is compared with the ISF's.
+# ngspice devices are silent in a transient, so seeded currents of a known
+# PSD are injected at the budget's lock point and the timing that they add
+# is compared with the budget's own formulas. Across each stage's output
+# pair goes a white current whose level follows that stage's differential
+# output, which tests the point weighting and its phase against the ISF.
+# Into each V-to-I output goes a low-passed white current, which reaches the
+# ring through the bias node coefficients on the fitted Kvco. Every seeded
+# run is compared edge by edge with the same deck and its sources at zero,
+# so that the ring's own drift and settling cancel.
 
-NOISE_STEP = 5e-12
-CHECK_SETTLE = 4e-9
-CHECK_LENGTH = 60e-9
+NOISE_STEP = 2e-12
+TUNE_STEP = 20e-12
+TUNE_CORNER = 400e6
+CHECK_SETTLE = 3e-9
+CHECK_LENGTH = 22e-9
 CHECK_LAGS = 8
 CHECK_TARGET = 150e-15
+CHECK_SEEDS = tuple(range(1, 9))
+CHECK_AGREEMENT = 0.3
+CHECK_SPREAD = 0.1
+TUNE_NODES = ("itune_p", "itune_n")
 
 
-def noise_stimulus(psd, stop, seed, step=NOISE_STEP, stages=STAGES):
-    """Seeded white current PWL sources (one-sided psd in A²/Hz) across each stage's output pair."""
-    if not (psd >= 0 and math.isfinite(psd)):
-        raise MeasurementError("the injected PSD must be a finite, non-negative number")
-    generator = np.random.default_rng(seed)
-    times = np.arange(0.0, stop + step, step)
-    sigma = math.sqrt(psd / (2 * step))
-    lines = []
-    for stage in range(stages):
-        values = generator.normal(0.0, sigma, len(times)) if psd > 0 else np.zeros(len(times))
-        body = " ".join(f"{t:.6e} {i:.6e}" for t, i in zip(times, values))
-        lines.append(f"inoise{stage} p{stage + stages} p{stage} pwl({body})\n")
-    return "".join(lines)
+def seeded_samples(generator, count, pole=0.0):
+    """count unit-variance Gaussian samples, low-passed by a one-pole recursion of coefficient pole (0 is white)."""
+    if not 0 <= pole < 1:
+        raise MeasurementError(f"the noise pole must lie in [0, 1), not {pole!r}")
+    white = generator.normal(0.0, 1.0, count)
+    if pole == 0:
+        return white
+    samples = np.empty(count)
+    samples[0] = white[0]
+    gain = math.sqrt(1 - pole ** 2)
+    for index in range(1, count):
+        samples[index] = pole * samples[index - 1] + gain * white[index]
+    return samples
 
 
-def diffusion(edges, period, lags=CHECK_LAGS):
-    """Phase diffusion D (s²/s) from the growth of the variance of k-period spans with k, and the variances.
+def stimulus_psd(frequency, sigma, step, pole=0.0):
+    """One-sided PSD (unit²/Hz) of a PWL through samples of rms sigma every step, low-passed as seeded_samples."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float) * step
+    shape = (1 - pole ** 2) / np.abs(1 - pole * np.exp(-1j * omega)) ** 2
+    return 2 * sigma ** 2 * step * shape * np.sinc(np.asarray(frequency) * step) ** 4
 
-    A quadratic in the edge count is taken out first, because the buffers'
-    self-bias still drifts the frequency slowly. The variance of the spans is
-    then fitted as a + D k T over k = 1..lags, so that a fixed per-edge error
-    (the node noise at the crossing itself) drops out with a.
+
+def pwl(times, values):
+    return " ".join(f"{t:.6e} {v:.6e}" for t, v in zip(times, values))
+
+
+def check_stimulus(stage_psd, width, tune_psd, stop, seed, stages=STAGES):
+    """Seeded sources of the cross-check: (kicks.inc text, the same with every source at zero).
+
+    stage_psd (A²/Hz) is the white level across each stage's output pair at
+    its crossing, falling as 1/(1 + (v/width)²) with its differential output
+    v; tune_psd (A²/Hz) is the low-frequency level of the current into each
+    V-to-I output, with a pole at TUNE_CORNER.
     """
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or len(edges) < 4 * lags or not np.isfinite(edges).all() or (np.diff(edges) <= 0).any():
-        raise MeasurementError(f"need at least {4 * lags} increasing edge times")
-    if (np.abs(np.diff(edges) / period - 1) > 0.2).any():
-        raise MeasurementError("the edges are not one a period")
-    count = np.arange(len(edges), dtype=float)
-    residual = edges - np.polyval(np.polyfit(count, edges, 2), count)
-    variances = np.array([np.var(residual[k:] - residual[:-k]) for k in range(1, lags + 1)])
-    spans = np.arange(1, lags + 1) * period
-    slope, _ = np.polyfit(spans, variances, 1)
-    return float(slope), variances
+    for name, value in (("stage", stage_psd), ("tune", tune_psd)):
+        if not (math.isfinite(value) and value >= 0):
+            raise MeasurementError(f"the {name} PSD must be a finite, non-negative number")
+    if not (math.isfinite(width) and width > 0):
+        raise MeasurementError("the level's width must be a positive voltage")
+    generator = np.random.default_rng(seed)
+    fine = np.arange(0.0, stop + NOISE_STEP, NOISE_STEP)
+    coarse = np.arange(0.0, stop + TUNE_STEP, TUNE_STEP)
+    pole = math.exp(-2 * math.pi * TUNE_CORNER * TUNE_STEP)
+    tune_sigma = math.sqrt(tune_psd * (1 - pole) / (2 * TUNE_STEP * (1 + pole)))
+    noisy, quiet = [], []
+    for stage in range(stages):
+        values = math.sqrt(stage_psd / (2 * NOISE_STEP)) * seeded_samples(generator, len(fine))
+        for lines, level in ((noisy, values), (quiet, 0 * values)):
+            lines.append(f"vseed{stage} seed{stage} 0 pwl({pwl(fine, level)})\n"
+                         f"binject{stage} p{stage + stages} p{stage} "
+                         f"i=v(seed{stage})/(1+((v(p{stage})-v(p{stage + stages}))/{width:.6e})^2)\n")
+    for node in TUNE_NODES:
+        values = tune_sigma * seeded_samples(generator, len(coarse), pole)
+        for lines, level in ((noisy, values), (quiet, 0 * values)):
+            lines.append(f"iseed_{node} {node} 0 pwl({pwl(coarse, level)})\n")
+    return "".join(noisy), "".join(quiet)
 
 
-def cross_check(condition, band, tune, hz, folder, seed=1, workers=2):
-    """Figures of the seeded-noise run against the ISF estimate at one band and tune."""
+def injected_levels(points, width):
+    """Relative white level across stage 0 at each cycle point, as check_stimulus shapes it."""
+    volts = np.array([point["out_p"] - point["out_n"] for point in points])
+    return 1 / (1 + (volts / width) ** 2) ** 2
+
+
+def span_variance(frequency, rate, lags, period):
+    """Variance (s²) of the timing change over each number of periods, from a PSD of d(timing)/dt (1/Hz)."""
+    frequency, (rate,) = signals(frequency, rate, error=MeasurementError)
+    lags = np.asarray(lags, dtype=float)
+    spans = 4 * np.sin(np.pi * frequency[None, :] * lags[:, None] * period) ** 2
+    integrand = rate[None, :] / (2 * np.pi * frequency[None, :]) ** 2 * spans
+    return np.sum((integrand[:, 1:] + integrand[:, :-1]) / 2 * np.diff(frequency), axis=1)
+
+
+def edge_residuals(noisy, clean, period, start, stop):
+    """Timing (s) of each noisy edge between start and stop less the clean run's matching edge."""
+    noisy, clean = np.asarray(noisy, dtype=float), np.asarray(clean, dtype=float)
+    for name, edges in (("seeded", noisy), ("clean", clean)):
+        if edges.ndim != 1 or not np.isfinite(edges).all() or (np.diff(edges) <= 0).any():
+            raise MeasurementError(f"the {name} edges must be increasing finite times")
+    kept = noisy[(noisy >= start) & (noisy <= stop)]
+    if len(kept) < 2 * CHECK_LAGS or len(clean) == 0:
+        raise MeasurementError(f"{len(kept)} seeded edges between {start:g} and {stop:g} s, too few")
+    match = np.clip(np.searchsorted(clean, kept), 1, len(clean) - 1)
+    nearer = np.where(np.abs(clean[match - 1] - kept) < np.abs(clean[match] - kept), match - 1, match)
+    residual = kept - clean[nearer]
+    if (np.abs(residual) > period / 4).any() or len(np.unique(nearer)) != len(nearer) or (np.diff(nearer) != 1).any():
+        raise MeasurementError("the seeded edges do not pair one to one with the clean run's")
+    return residual
+
+
+def structure(residual, lags=CHECK_LAGS):
+    """Mean square change of the residual timing over 1..lags edges (s²)."""
+    residual = np.asarray(residual, dtype=float)
+    if residual.ndim != 1 or len(residual) < 2 * lags or not np.isfinite(residual).all():
+        raise MeasurementError(f"need at least {2 * lags} finite residuals")
+    return np.array([np.mean((residual[k:] - residual[:-k]) ** 2) for k in range(1, lags + 1)])
+
+
+def fitted_ratio(measured, predicted):
+    """Scale r of measured = a + r predicted over the lags, a taking the per-edge error."""
+    measured, predicted = np.asarray(measured, dtype=float), np.asarray(predicted, dtype=float)
+    if measured.shape != predicted.shape or measured.size < 3 or not np.isfinite(measured).all():
+        raise MeasurementError("the measured and predicted variances must be finite and of one length")
+    if not (np.ptp(predicted) > 0):
+        raise MeasurementError("the predicted variance does not grow with the span")
+    unit = float(np.max(np.abs(predicted)))
+    rows = np.column_stack((np.ones_like(predicted), predicted / unit))
+    (_, ratio), *_ = np.linalg.lstsq(rows, measured / unit, rcond=None)
+    return float(ratio)
+
+
+def probed_vco(text, frequency=(1e5, 10 ** 10.5)):
+    """The VCO deck with a probe current into each V-to-I output and AC runs from tune and from each probe."""
+    nodes = "".join(f"iprobe_{node} {node} 0 dc 0 ac 0\n" for node in TUNE_NODES)
+    lines = [".control", "op", "ac lin 1 1e3 1e3", "let kvco_nodes = real(v(fn))", "print kvco_nodes",
+             "alter vtune acmag = 0"]
+    for index, node in enumerate(TUNE_NODES):
+        if index:
+            lines.append(f"alter iprobe_{TUNE_NODES[index - 1]} acmag = 0")
+        lines += [f"alter iprobe_{node} acmag = 1", f"ac dec 40 {frequency[0]:g} {frequency[-1]:g}",
+                  f"let h_{node} = mag(v(fn))", f"wrdata probe_{node}.txt h_{node}"]
+    control = "\n".join(lines + ["quit", ".endc"]) + "\n"
+    head, mark, rest = text.partition("\n.control\n")
+    _, end, tail = rest.partition("\n.endc\n")
+    if not mark or not end:
+        raise MeasurementError("the VCO deck has no control block")
+    return head + "\n" + nodes + control + tail
+
+
+def tune_transfers(condition, band, tune, coefficients, folder, frequency):
+    """({V-to-I output: |Hz/A| of the ring's frequency at frequency}, Hz/V of tune) through the coefficients."""
+    params = dict(band=band, tune=tune, **{f"c_{node}": value for node, value in coefficients.items()})
+    values = spice.run(condition, VCO_BENCH.read_text(), Path(folder), params=params,
+                       transform=lambda text: probed_vco(text, (frequency[0], frequency[-1])))
+    if "kvco_nodes" not in values:
+        raise spice.SimulationError(f"{folder}: no tune transfer")
+    found = {}
+    for node in TUNE_NODES:
+        hz, magnitude = spice.read_table(Path(folder) / f"probe_{node}.txt", 1)
+        if not (np.isfinite(magnitude).all() and (np.diff(hz) > 0).all()):
+            raise spice.SimulationError(f"{folder}: the transfer from {node} is garbled")
+        found[node] = np.exp(np.interp(np.log(frequency), np.log(hz), np.log(np.maximum(magnitude, 1e-300))))
+    return found, values["kvco_nodes"]
+
+
+CHECK_FREQUENCIES = np.logspace(5, 10.5, 441)
+
+
+def check_prediction(isf, points, transfers, f0, width, period, lags=CHECK_LAGS, frequency=CHECK_FREQUENCIES):
+    """Span variances (s²) over 1..lags periods per A²/Hz: (stage sources, tune sources) by the budget's formulas.
+
+    isf (s/C) is sampled at the cycle points, and transfers holds |Hz/A| of
+    each V-to-I output at frequency.
+    """
+    numbers = np.arange(1, lags + 1)
+    ring_rate = STAGES * cyclostationary_rate(isf, injected_levels(points, width))
+    pole = math.exp(-2 * math.pi * TUNE_CORNER * TUNE_STEP)
+    shape = stimulus_psd(frequency, 1.0, TUNE_STEP, pole) / stimulus_psd(0.0, 1.0, TUNE_STEP, pole)
+    tune_rate = shape * sum(np.asarray(h, dtype=float) ** 2 for h in transfers.values()) / f0 ** 2
+    return ring_rate * numbers * period / 2, span_variance(frequency, tune_rate, numbers, period)
+
+
+def seeded_edges(condition, band, tune, text, stop, folder):
+    """Rising p0-p4 crossings (s) of the kicked ring deck with the given sources."""
+    from rxpll import ring
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "kicks.inc").write_text(text)
+    spice.run(condition, ISF_BENCH.read_text(), folder,
+              params=dict(band=band, tune=tune, kick=ring.KICKS[0], tstop=stop, step="2p"), stop=stop)
+    time, *columns = spice.read_table(folder / "waves.txt", 13)
+    kept = spice.new_times(time)
+    return zero_crossings(time[kept], columns[0][kept] - columns[4][kept])[0]
+
+
+def cross_check(condition, band, tune, kvco, folder, seeds=CHECK_SEEDS, workers=2, n=N_LOCK, fref=250e6):
+    """Figures of the seeded runs at one lock point against the budget's prediction."""
     from concurrent.futures import ThreadPoolExecutor
     folder = Path(folder)
-    start = spice.cpu_seconds()
-    ring = ring_run(condition, band, tune, hz, folder / "isf")
-    isf = ring.sensitivity
-    stage = stage_noise(condition, band, ring.points, folder / "stage")
-    level = float(np.mean([found.at(WHITE_AT, found.white()) for found, _ in stage]))
-    rms = isf.rms()
-    unit = STAGES * rms ** 2 * level / 2
-    scale = 10 ** math.ceil(math.log10(CHECK_TARGET ** 2 / (unit * isf.period)))
-    predicted = unit * scale
+    f0 = n * fref
+    vco = vco_part(condition, band, tune, kvco, f0, folder)
+    period = vco.ring.sensitivity.period
+    width = max(abs(point["out_p"] - point["out_n"]) for point in vco.ring.points) / 2
+    transfers, kvco_check = tune_transfers(condition, band, tune, vco.coefficients, folder / "tune", CHECK_FREQUENCIES)
+    ring_unit, tune_unit = check_prediction(vco.isf, vco.ring.points, transfers, f0, width, period)
+
+    # stage level for the target period jitter, tune level to match it over the longest span
+    stage_psd = CHECK_TARGET ** 2 / ring_unit[0]
+    tune_psd = stage_psd * ring_unit[-1] / tune_unit[-1]
+    predicted = stage_psd * ring_unit + tune_psd * tune_unit
     stop = CHECK_SETTLE + CHECK_LENGTH
-
-    def run(name, psd):
-        place = folder / name
-        place.mkdir(parents=True, exist_ok=True)
-        (place / "kicks.inc").write_text(noise_stimulus(psd, stop, seed))
-        spice.run(condition, ISF_BENCH.read_text(), place,
-                  params=dict(band=band, tune=tune, kick=0.15, tstop=stop, step="2p"), stop=stop)
-        time, *columns = spice.read_table(place / "waves.txt", 13)
-        kept = spice.new_times(time)
-        rising, _ = zero_crossings(time[kept], columns[0][kept] - columns[4][kept])
-        return rising[rising > CHECK_SETTLE]
-
+    stimuli = {seed: check_stimulus(stage_psd, width, tune_psd, stop, seed) for seed in seeds}
+    jobs = [("clean", stimuli[seeds[0]][1])] + [(f"seed{seed}", stimuli[seed][0]) for seed in seeds]
     with ThreadPoolExecutor(workers) as pool:
-        noisy, clean = pool.map(lambda job: run(*job), [("seeded", level * scale), ("clean", 0.0)])
-    measured, variances = diffusion(noisy, isf.period)
-    floor, floor_variances = diffusion(clean, isf.period)
-    return {"band": band, "tune_v": tune, "seed": seed, "isf_rms_ps_per_fc": rms * 1e-3,
-            "stage_white_a2_per_hz": level, "injected_scale": scale,
-            "injected_a2_per_hz": level * scale, "diffusion_isf_s": predicted,
-            "diffusion_measured_s": measured - floor, "diffusion_clean_s": floor,
-            "ratio": (measured - floor) / predicted,
-            "period_jitter_isf_fs": math.sqrt(predicted * isf.period) * 1e15,
-            "period_jitter_measured_fs": math.sqrt(max(variances[0] - floor_variances[0], 0.0)) * 1e15,
-            "periods": len(noisy) - 1, "cpu_s": spice.cpu_seconds() - start}
+        edges = dict(zip([name for name, _ in jobs],
+                         pool.map(lambda job: seeded_edges(condition, band, tune, job[1], stop, folder / job[0]),
+                                  jobs)))
+    measured = {seed: structure(edge_residuals(edges[f"seed{seed}"], edges["clean"], period, CHECK_SETTLE,
+                                               stop - period)) for seed in seeds}
+    ratios = {seed: fitted_ratio(values, predicted) for seed, values in measured.items()}
+    values = np.array(list(ratios.values()))
+    stage_level = float(np.mean([point.spectrum.at(WHITE_AT, point.spectrum.white()) for point in vco.stage]))
+    return {"band": band, "tune_v": tune, "kvco_fit_ghz_per_v": kvco / 1e9,
+            "kvco_nodes_ghz_per_v": vco.kvco_nodes / 1e9, "kvco_ratio": vco.kvco_nodes / kvco,
+            "kvco_check_ghz_per_v": kvco_check / 1e9, "period_ps": period * 1e12,
+            "isf_rms_ps_per_fc": vco.ring.sensitivity.rms() * 1e-3, "level_width_v": width,
+            "stage_a2_per_hz": stage_psd, "stage_over_own_white": stage_psd / stage_level,
+            "tune_a2_per_hz": tune_psd, "tune_corner_hz": TUNE_CORNER,
+            "predicted_period_jitter_fs": math.sqrt(predicted[0]) * 1e15,
+            "predicted_span_jitter_fs": math.sqrt(predicted[-1]) * 1e15,
+            "tune_share_of_span": tune_psd * tune_unit[-1] / predicted[-1],
+            "edges": min(len(edge_residuals(edges[f"seed{seed}"], edges["clean"], period, CHECK_SETTLE, stop - period))
+                         for seed in seeds),
+            "ratios": ratios, "ratio_mean": float(np.mean(values)), "ratio_std": float(np.std(values, ddof=1)),
+            "ratio_sem": float(np.std(values, ddof=1) / math.sqrt(len(values))),
+            "ratio_pooled": fitted_ratio(np.mean(list(measured.values()), axis=0), predicted)}
 
 
-CHECK_AGREEMENT = 0.3
+def lock_point(condition, folder, pool, n=N_LOCK):
+    """(band, tune, fitted Kvco) of the N = 16 lock point as the blocks bench finds it."""
+    from rxpll import blocks, fit, logic
+    record = fit.plant_record(condition, Path(folder) / "fit", pool, offset=False)
+    results = blocks.calibrate_measured(condition, record, folder, logic.calibrate)
+    row = blocks.calibrated_rows(record, results).get(n)
+    if row is None or row["failed"]:
+        raise MeasurementError(f"N = {n} did not calibrate, so there is no lock point")
+    return row["band"], row["tune_v"], row["kvco_hz_per_v"]
+
+
+def check_report(found, given, print=print):
+    """The cross-check's record."""
+    print(f"# jitter figures: {CAVEAT}")
+    where = "given on the command line" if given else "from the blocks bench's fit and the logic's calibration"
+    print(f"# lock point of the noise budget, N = {N_LOCK}: band {found['band']}, tune {found['tune_v']:+.4f} V, "
+          f"fitted Kvco {found['kvco_fit_ghz_per_v']:.4f} GHz/V ({where})")
+    print(f"# oscillator gain rebuilt from the ISF and the bias nodes {found['kvco_nodes_ghz_per_v']:.4f} GHz/V, "
+          f"ratio {found['kvco_ratio']:.4f} to the fitted one")
+    print(f"# seeded white current across every stage's output pair, level falling as 1/(1 + (v/"
+          f"{found['level_width_v'] * 1e3:.0f} mV)^2) with the pair's differential output, and a white current "
+          f"with a {TUNE_CORNER / 1e6:.0f} MHz pole into each V-to-I output")
+    print(f"# {len(found['ratios'])} seeds, each against the same deck with its sources at zero, edge by edge over "
+          f"{CHECK_LENGTH * 1e9:.0f} ns from {CHECK_SETTLE * 1e9:.0f} ns; span variances over 1 to {CHECK_LAGS} "
+          f"periods against the budget's point-weighted stage formula and its tune path on the fitted Kvco")
+    for name, value in found.items():
+        if name != "ratios":
+            print(f"{name} = {value:.6g}")
+    for seed, ratio in found["ratios"].items():
+        print(f"ratio_seed{seed} = {ratio:.4f}")
+    agrees = abs(found["ratio_mean"] - 1) <= CHECK_AGREEMENT and found["ratio_sem"] <= CHECK_SPREAD
+    print(f"# {'agrees' if agrees else 'DISAGREES'}: measured over predicted {found['ratio_mean']:.3f} "
+          f"± {found['ratio_sem']:.3f} (mean of {len(found['ratios'])} seeds and its standard error, spread "
+          f"{found['ratio_std']:.3f} a seed; accepted within ±{CHECK_AGREEMENT:.0%} with a standard error "
+          f"under {CHECK_SPREAD})")
+    return agrees
 
 
 def main(argv=None):
     import argparse
     import os
     import sys
-    parser = argparse.ArgumentParser(description="ring with seeded noise against the ISF estimate")
+    from concurrent.futures import ThreadPoolExecutor
+    from rxpll import logic, plant
+    parser = argparse.ArgumentParser(description="seeded noise at the budget's lock point against the budget")
     parser.add_argument("--corner", help="locked corner when signoff names none")
-    parser.add_argument("--band", type=int, default=10)
-    parser.add_argument("--tune", type=float, default=-0.05)
-    parser.add_argument("--hz", type=float, default=3.95e9, help="expected frequency at band and tune")
-    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--lock", nargs=3, type=float, metavar=("BAND", "TUNE", "KVCO"),
+                        help="lock point in place of the fit and calibration")
+    parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args(argv)
+    start = spice.cpu_seconds()
     try:
         corner = spice.corner(args.corner)
+        print(f"# noise cross-check at {corner.name}, commit {RUN_COMMIT}, ring with its buffers, loads, bias and "
+              f"V-to-I (schematic)", flush=True)
         folder = Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "noise-check")) / corner.name
-        found = cross_check(corner, args.band, args.tune, args.hz, folder, args.seed)
-    except (spice.SimulationError, MeasurementError) as error:
+        if args.lock:
+            band, tune, kvco = int(args.lock[0]), args.lock[1], args.lock[2]
+        else:
+            with ThreadPoolExecutor(args.workers) as pool:
+                band, tune, kvco = lock_point(corner, folder, pool)
+        found = cross_check(corner, band, tune, kvco, folder, workers=args.workers)
+    except (spice.SimulationError, MeasurementError, ValueError, plant.PlantError, logic.BenchError) as error:
         print(f"noise cross-check failed: {error}", file=sys.stderr)
         return 1
-    print(f"# corner {corner.name}, commit {RUN_COMMIT}, ring with its buffers and loads (schematic)")
-    print(f"# seeded white current across every stage's output pair, {found['injected_scale']:g} times the "
-          f"stages' mean white .noise level, against the ISF's phase diffusion")
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    agrees = abs(found["ratio"] - 1) <= CHECK_AGREEMENT
-    print(f"# {'agrees' if agrees else 'DISAGREES'}: measured over ISF diffusion {found['ratio']:.3f} "
-          f"(accepted within ±{CHECK_AGREEMENT:.0%})")
+    agrees = check_report(found, bool(args.lock))
+    print(f"cpu_s = {spice.cpu_seconds() - start:.1f}")
     return 0 if agrees else 1
 
 

@@ -284,18 +284,85 @@ def test_integral_fails_on_bad_spectra():
         noise.integrated(frequency, np.ones(50))
 
 
-def test_white_noise_goes_through_the_mean_square_and_flicker_through_the_mean():
+def test_white_noise_goes_through_the_mean_square():
     isf = np.array([1.0, -1.0, 1.0, -1.0])
-    white, flicker = noise.cyclostationary_rate(isf, [4.0, 0.0, 4.0, 0.0], np.full((4, 3), 9.0))
-    assert white == pytest.approx(2.0)
-    assert flicker == pytest.approx([0.0, 0.0, 0.0])
-    white, flicker = noise.cyclostationary_rate([2.0, 2.0], [1.0, 3.0], [[1.0], [9.0]])
-    assert white == pytest.approx(8.0)
-    assert flicker == pytest.approx([16.0])
+    assert noise.cyclostationary_rate(isf, [4.0, 0.0, 4.0, 0.0]) == pytest.approx(2.0)
+    assert noise.cyclostationary_rate([2.0, 2.0], [1.0, 3.0]) == pytest.approx(8.0)
     with pytest.raises(MeasurementError):
-        noise.cyclostationary_rate([1.0, 2.0], [1.0], [[1.0], [1.0]])
+        noise.cyclostationary_rate([1.0, 2.0], [1.0])
     with pytest.raises(MeasurementError):
-        noise.cyclostationary_rate([1.0], [-1.0], [[1.0]])
+        noise.cyclostationary_rate([1.0], [-1.0])
+    with pytest.raises(MeasurementError):
+        noise.cyclostationary_rate([1.0, math.nan], [1.0, 1.0])
+
+
+def test_flicker_is_averaged_with_its_sign_before_squaring():
+    # a transfer that changes sign over the cycle against an ISF that does too adds up
+    isf = np.array([1.0, -1.0])
+    assert noise.flicker_rate(isf, {"a": [[3.0], [-3.0]]}) == pytest.approx([9.0])
+    # the same device against an even ISF cancels, and a swapped sign is caught
+    assert noise.flicker_rate([1.0, 1.0], {"a": [[3.0], [-3.0]]}) == pytest.approx([0.0])
+    assert noise.flicker_rate(isf, {"a": [[3.0], [3.0]]}) == pytest.approx([0.0])
+    # devices add in power, not in amplitude
+    assert noise.flicker_rate([1.0, 1.0], {"a": [[2.0], [2.0]], "b": [[1.0], [1.0]]}) == pytest.approx([5.0])
+    assert noise.flicker_rate([2.0, 2.0], {"a": [[1.0, 2.0], [3.0, 2.0]]}) == pytest.approx([16.0, 16.0])
+    with pytest.raises(MeasurementError):
+        noise.flicker_rate(isf, {})
+    with pytest.raises(MeasurementError):
+        noise.flicker_rate(isf, {"a": [[1.0]]})
+    with pytest.raises(MeasurementError):
+        noise.flicker_rate(isf, {"a": [[1.0], [math.nan]]})
+
+
+def stage_point(flicker, transfer, name="n.xstage.npair_p1", white=1e-22):
+    frequency = np.logspace(3, 10, 8)
+    part = np.full_like(frequency, flicker)
+    spectrum = noise.Spectrum(frequency, part + white, {name: (part + white, part)})
+    return noise.StagePoint(spectrum, {}, {name: transfer} if transfer is not None else {})
+
+
+def test_signed_flicker_follows_the_transfer():
+    frequency = np.array([1e5, 1e6])
+    points = [stage_point(4e-24, 0.5), stage_point(9e-24, -0.25)]
+    found = noise.signed_flicker(points, frequency)["n.xstage.npair_p1"]
+    assert found[:, 0] == pytest.approx([2e-12, -3e-12])
+    # opposite signs of one device cancel through an even ISF
+    even = [stage_point(4e-24, 0.5), stage_point(4e-24, -0.5)]
+    rate = noise.flicker_rate([1.0, 1.0], noise.signed_flicker(even, frequency))
+    assert rate == pytest.approx([0.0, 0.0], abs=1e-40)
+    same = [stage_point(4e-24, 0.5), stage_point(4e-24, 0.5)]
+    assert noise.flicker_rate([1.0, 1.0], noise.signed_flicker(same, frequency)) == pytest.approx([4e-24, 4e-24])
+
+
+def test_signed_flicker_refuses_a_missing_or_zero_transfer():
+    frequency = np.array([1e5, 1e6])
+    with pytest.raises(MeasurementError, match="no transfer"):
+        noise.signed_flicker([stage_point(4e-24, 0.5), stage_point(4e-24, None)], frequency)
+    with pytest.raises(MeasurementError, match="no transfer"):
+        noise.signed_flicker([stage_point(4e-24, 0.5), stage_point(4e-24, math.nan)], frequency)
+    with pytest.raises(MeasurementError, match="zero transfer"):
+        noise.signed_flicker([stage_point(4e-24, 0.5), stage_point(4e-24, 0.0)], frequency)
+    with pytest.raises(MeasurementError, match="no flicker"):
+        noise.signed_flicker([stage_point(0.0, 0.5)], frequency)
+    silent = noise.signed_flicker([stage_point(4e-24, 0.5), stage_point(1e-40, 0.0)], frequency)
+    assert silent["n.xstage.npair_p1"][1] == pytest.approx([0.0, 0.0])
+
+
+def test_one_gain_scales_to_the_fitted_kvco():
+    assert noise.one_gain(2.72e9, 2.70e9) == pytest.approx(2.70 / 2.72)
+    assert noise.one_gain(2.70e9, 2.72e9) == pytest.approx(2.72 / 2.70)
+    with pytest.raises(MeasurementError, match="2.7730 GHz/V against the fitted 2.7000"):
+        noise.one_gain(2.773e9, 2.70e9)
+    with pytest.raises(MeasurementError, match="ratio of 0.9669"):
+        noise.one_gain(2.63e9, 2.72e9)
+    assert noise.one_gain(2.71e9, 2.66e9) == pytest.approx(2.66 / 2.71)
+    with pytest.raises(MeasurementError):
+        noise.one_gain(2.66e9 * 1.021, 2.66e9)
+    # a swapped sign of the coefficients gives a negative rebuilt gain
+    with pytest.raises(MeasurementError):
+        noise.one_gain(-2.72e9, 2.72e9)
+    with pytest.raises(MeasurementError):
+        noise.one_gain(2.72e9, math.nan)
 
 
 def test_rate_to_timing():
@@ -433,36 +500,174 @@ def test_spectrum_from_garbled_files_fails(tmp_path):
 # Cross-check
 # -----------------------------------------------------------------------------
 
-def test_diffusion_of_a_random_walk():
-    generator = np.random.default_rng(3)
-    diffusion = 1e-15
-    count = 4000
+def pwl_values(line):
+    numbers = np.array(line[line.index("pwl(") + 4:line.rindex(")")].split(), dtype=float)
+    return numbers[0::2], numbers[1::2]
+
+
+def test_check_stimulus_levels_seed_and_quiet_twin():
+    noisy, quiet = noise.check_stimulus(2e-18, 0.1, 3e-20, 200e-9, seed=5)
+    assert noisy == noise.check_stimulus(2e-18, 0.1, 3e-20, 200e-9, seed=5)[0]
+    assert noisy != noise.check_stimulus(2e-18, 0.1, 3e-20, 200e-9, seed=6)[0]
+    lines, silent = noisy.strip().split("\n"), quiet.strip().split("\n")
+    assert len(lines) == len(silent) == 2 * noise.STAGES + len(noise.TUNE_NODES)
+    stage_times, stage = pwl_values(lines[0])
+    assert np.std(stage) == pytest.approx(math.sqrt(2e-18 / (2 * noise.NOISE_STEP)), rel=0.02)
+    assert lines[1].startswith("binject0 p4 p0 ") and "/1.000000e-01)^2" in lines[1]
+    tune_times, tune = pwl_values(lines[-1])
+    assert lines[-1].startswith("iseed_itune_n itune_n 0 ")
+    pole = math.exp(-2 * math.pi * noise.TUNE_CORNER * noise.TUNE_STEP)
+    sigma = math.sqrt(3e-20 * (1 - pole) / (2 * noise.TUNE_STEP * (1 + pole)))
+    assert np.std(tune) == pytest.approx(sigma, rel=0.1)
+    # the quiet twin has the same breakpoints and no current
+    for loud, still in zip(lines, silent):
+        if "pwl(" in loud:
+            assert pwl_values(still)[0] == pytest.approx(pwl_values(loud)[0])
+            assert not pwl_values(still)[1].any()
+    for bad in (dict(stage_psd=math.nan), dict(tune_psd=-1.0), dict(width=0.0)):
+        values = {**dict(stage_psd=1e-18, width=0.1, tune_psd=1e-20), **bad}
+        with pytest.raises(MeasurementError):
+            noise.check_stimulus(values["stage_psd"], values["width"], values["tune_psd"], 1e-9, seed=1)
+
+
+def test_stimulus_psd_of_white_and_low_passed_samples():
+    step = 20e-12
+    assert noise.stimulus_psd(0.0, 2.0, step) == pytest.approx(2 * 4.0 * step)
+    pole = 0.9
+    assert noise.stimulus_psd(0.0, 1.0, step, pole) == pytest.approx(2 * step * (1 + pole) / (1 - pole))
+    # the samples' variance is the PSD's integral up to half the sample rate, less the PWL's own shape
+    frequency = np.linspace(0, 0.5 / step, 200001)
+    shape = noise.stimulus_psd(frequency, 1.0, step, pole) / np.sinc(frequency * step) ** 4
+    assert np.trapezoid(shape, frequency) == pytest.approx(1.0, rel=1e-3)
+    # and a periodogram of seeded samples agrees at low frequency
+    samples = noise.seeded_samples(np.random.default_rng(2), 2 ** 18, pole)
+    spectrum = np.abs(np.fft.rfft(samples)) ** 2 * 2 * step / len(samples)
+    low = np.mean(spectrum[1:200])
+    assert low == pytest.approx(noise.stimulus_psd(0.0, 1.0, step, pole), rel=0.2)
+    with pytest.raises(MeasurementError):
+        noise.seeded_samples(np.random.default_rng(1), 10, 1.0)
+
+
+def test_span_variance_of_white_rate():
+    frequency = np.logspace(3, 13, 4001)
+    found = noise.span_variance(frequency, np.full_like(frequency, 4e-24), [1, 4], PERIOD)
+    assert found == pytest.approx([4e-24 * PERIOD / 2, 4e-24 * 4 * PERIOD / 2], rel=0.01)
+    with pytest.raises(MeasurementError):
+        noise.span_variance(frequency, np.full(10, 1.0), [1], PERIOD)
+
+
+def test_injected_levels_at_the_crossing_and_the_width():
+    points = [{"out_p": 0.4, "out_n": 0.4}, {"out_p": 0.5, "out_n": 0.3}, {"out_p": 0.3, "out_n": 0.5}]
+    assert noise.injected_levels(points, 0.2) == pytest.approx([1.0, 0.25, 0.25])
+
+
+def walk_edges(count, diffusion, jitter, seed, drift=0.0):
+    generator = np.random.default_rng(seed)
+    clean = np.arange(count) * PERIOD + drift * (np.arange(count) * PERIOD) ** 2 + 1e-9
     walk = np.cumsum(generator.normal(0, math.sqrt(diffusion * PERIOD), count))
-    edges = np.arange(count) * PERIOD + walk + generator.normal(0, 20e-15, count)
-    found, variances = noise.diffusion(edges, PERIOD)
-    assert found == pytest.approx(diffusion, rel=0.15)
-    assert variances[0] > diffusion * PERIOD
-    drifting = edges + 1e-4 * PERIOD * (np.arange(count) / count) ** 2 * count
-    assert noise.diffusion(drifting, PERIOD)[0] == pytest.approx(found, rel=0.02)
+    return clean, clean + walk + generator.normal(0, jitter, count), walk
 
 
-def test_diffusion_from_garbled_edges_fails():
+def test_residuals_and_ratio_of_a_random_walk():
+    diffusion = 1e-16
+    clean, noisy, walk = walk_edges(6000, diffusion, 20e-15, seed=4, drift=2e6)
+    residual = noise.edge_residuals(noisy, clean, PERIOD, 0.0, 1.0)
+    assert len(residual) == 6000
+    assert np.std(residual - walk) == pytest.approx(20e-15, rel=0.1)
+    measured = noise.structure(residual)
+    predicted = diffusion * np.arange(1, noise.CHECK_LAGS + 1) * PERIOD
+    assert noise.fitted_ratio(measured, predicted) == pytest.approx(1.0, abs=0.1)
+    assert noise.fitted_ratio(measured, 2 * predicted) == pytest.approx(0.5, abs=0.05)
+    assert noise.fitted_ratio(2 * measured, predicted) == pytest.approx(2.0, abs=0.2)
     with pytest.raises(MeasurementError):
-        noise.diffusion(np.arange(10) * PERIOD, PERIOD)
+        noise.fitted_ratio(measured[:-1], predicted)
     with pytest.raises(MeasurementError):
-        noise.diffusion(np.arange(100) * PERIOD / 2, PERIOD)
+        noise.fitted_ratio(measured, np.ones_like(predicted))
 
 
-def test_noise_stimulus_level_and_seed():
-    first = noise.noise_stimulus(2e-18, 1e-9, seed=5, stages=1)
-    assert first == noise.noise_stimulus(2e-18, 1e-9, seed=5, stages=1)
-    assert first != noise.noise_stimulus(2e-18, 1e-9, seed=6, stages=1)
-    values = np.array(first[first.index("(") + 1:first.index(")")].split(), dtype=float)[1::2]
-    long = noise.noise_stimulus(2e-18, 2e-7, seed=5, stages=1)
-    values = np.array(long[long.index("(") + 1:long.index(")")].split(), dtype=float)[1::2]
-    assert np.std(values) == pytest.approx(math.sqrt(2e-18 / (2 * noise.NOISE_STEP)), rel=0.03)
+def test_residuals_refuse_unpaired_edges():
+    clean, noisy, _ = walk_edges(200, 1e-16, 0.0, seed=1)
+    with pytest.raises(MeasurementError, match="pair"):
+        noise.edge_residuals(np.delete(noisy, 50), clean, PERIOD, 0.0, 1.0)
+    with pytest.raises(MeasurementError, match="pair"):
+        noise.edge_residuals(noisy + PERIOD / 2, clean, PERIOD, 0.0, 1.0)
     with pytest.raises(MeasurementError):
-        noise.noise_stimulus(math.nan, 1e-9, seed=1)
+        noise.edge_residuals(noisy[::-1], clean, PERIOD, 0.0, 1.0)
+    with pytest.raises(MeasurementError, match="too few"):
+        noise.edge_residuals(noisy, clean, PERIOD, 0.0, 3e-9)
+    with pytest.raises(MeasurementError):
+        noise.structure(np.ones(5))
+
+
+def test_check_prediction_of_a_flat_isf_and_tune_path():
+    points = [{"out_p": 0.35, "out_n": 0.35}] * 4
+    frequency = noise.CHECK_FREQUENCIES
+    ring, tune = noise.check_prediction(np.full(4, 2e3), points, {"itune_p": np.zeros_like(frequency)}, 4e9,
+                                        0.1, PERIOD)
+    numbers = np.arange(1, noise.CHECK_LAGS + 1)
+    assert ring == pytest.approx(noise.STAGES * 4e6 * numbers * PERIOD / 2)
+    assert tune == pytest.approx(np.zeros(noise.CHECK_LAGS), abs=1e-60)
+    # a flat 1e14 Hz/A on both outputs, over spans long against the pole
+    flat = np.full_like(frequency, 1e14)
+    _, tune = noise.check_prediction(np.full(4, 2e3), points, {"itune_p": flat, "itune_n": flat}, 4e9, 0.1,
+                                     PERIOD, lags=64)
+    slope = 2 * 1e28 / 16e18 * PERIOD / 2
+    assert np.diff(tune[-8:]) == pytest.approx(np.full(7, slope), rel=0.03)
+
+
+def test_check_report_judges_mean_and_spread():
+    found = {"band": 11, "tune_v": 0.01, "kvco_fit_ghz_per_v": 2.73, "kvco_nodes_ghz_per_v": 2.71,
+             "kvco_ratio": 0.993, "level_width_v": 0.15, "ratios": {1: 1.1, 2: 0.9},
+             "ratio_mean": 1.0, "ratio_std": 0.1, "ratio_sem": 0.07}
+    lines = []
+    assert noise.check_report(found, False, print=lines.append)
+    assert "ratio_seed2 = 0.9000" in lines and any("agrees" in line for line in lines)
+    assert not noise.check_report(dict(found, ratio_mean=1.31), False, print=lines.append)
+    assert not noise.check_report(dict(found, ratio_mean=0.69), False, print=lines.append)
+    assert not noise.check_report(dict(found, ratio_sem=0.11), False, print=lines.append)
+
+
+STAGE_DECK = """title
+.subckt ring_stage vdd vss in_p in_n out_p out_n bias
+Npair_p  out_n  in_p  tail  vss  nmos_lvt  nfin=4  l=40n m=32   $ a pair
+Ntail    tail   bias
++        vss    vss   nmos_lvt  nfin=4  l=80n
+Cfixed   out_p  vss  13f
+.ends ring_stage
+xstage  vdd  0  in_p  in_n  out_p
++       out_n  bias  ring_stage
+.control
+op
+print x
+quit
+.endc
+.end
+"""
+
+
+def test_stage_probes_follow_ports_and_inner_nodes():
+    assert noise.stage_probes(STAGE_DECK) == {"npair_p": ("out_n", "xstage.tail"), "ntail": ("xstage.tail", "0")}
+    text = noise.probed_stage(STAGE_DECK)
+    assert "iprobe_npair_p out_n xstage.tail dc 0\n" in text
+    assert text.index("iprobe_ntail") < text.index(".control")
+    assert text.index("tf v(diff) iprobe_ntail") < text.index("quit")
+    assert "print s_npair_p" in text
+    with pytest.raises(MeasurementError):
+        noise.stage_probes(STAGE_DECK.replace("+       out_n  bias  ring_stage", "+       bias  ring_stage"))
+    with pytest.raises(MeasurementError):
+        noise.stage_probes(STAGE_DECK.replace(".subckt ring_stage", ".subckt other"))
+    with pytest.raises(MeasurementError):
+        noise.probed_stage(STAGE_DECK.replace("quit\n", ""))
+
+
+def test_vco_probes_replace_the_control_block():
+    deck = "title\nvtune a b 0 ac 1\n.control\nnoise v(fn) vtune dec 8 1e3 1e10 1\nquit\n.endc\n.end\n"
+    text = noise.probed_vco(deck)
+    assert "noise v(fn)" not in text and "iprobe_itune_p itune_p 0 dc 0 ac 0" in text
+    assert text.index("alter vtune acmag = 0") < text.index("alter iprobe_itune_p acmag = 1")
+    assert text.index("alter iprobe_itune_p acmag = 0") < text.index("alter iprobe_itune_n acmag = 1")
+    with pytest.raises(MeasurementError):
+        noise.probed_vco(deck.replace(".endc\n", ""))
 
 
 # -----------------------------------------------------------------------------
