@@ -50,10 +50,14 @@ rb2 b2 band2 1k
 rb3 b3 band3 1k
 rb4 b4 band4 1k
 
+* start-up switches off, through a resistor as the band bits
+vstart   start_src 0 0
+rstart   start_src bias_start 1k
+
 * pll under test
 xcore    vdd 0 ref_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_out
 +        band0 band1 band2 band3 band4 0 0 0 0 vdd
-+        0 0 0 0 vdd pfd_en 0 0 pll_core
++        0 0 0 0 vdd pfd_en 0 0 bias_start pll_core
 
 * lane loads
 xlane0   vdd_lane 0 ph0 lane_load

@@ -25,6 +25,9 @@ vband2   band2  0  {vdd*bit2}
 vband3   band3  0  {vdd*bit3}
 vband4   band4  0  {vdd*bit4}
 
+* start-up switches off
+vstart   bias_start  0  0
+
 * -----------------------------------------------------------------------------
 * Tune
 * -----------------------------------------------------------------------------
@@ -40,7 +43,7 @@ xbias    vdd       0  vcm     vtap_hi  vtap_lo  ib_pump  ib_tune  ib_ring  bias
 npump    ib_pump   ib_pump    0        0        nmos_lvt  nfin=4  l=40n
 xtune    vdd_ring  0  ctrl_p  ctrl_n   ib_tune  itune_p  itune_n  tune_vi
 xring    vdd_ring  0  itune_p itune_n  ib_ring  band0  band1  band2  band3  band4
-+        p0  p1  p2  p3  p4  p5  p6  p7  ring
++        p0  p1  p2  p3  p4  p5  p6  p7  bias_start  ring
 
 * A behavioural source here crashes the noise analysis, so the sum is a chain
 * of controlled sources.

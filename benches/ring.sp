@@ -37,6 +37,10 @@ rband2   code2  band2  1k
 rband3   code3  band3  1k
 rband4   code4  band4  1k
 
+* start-up switches off
+vstart   start_code  0           0
+rstart   start_code  bias_start  1k
+
 * -----------------------------------------------------------------------------
 * Tune
 * -----------------------------------------------------------------------------
@@ -54,7 +58,7 @@ xbias    vdd       0  vcm     vtap_hi  vtap_lo  ib_pump  ib_tune  ib_ring  bias
 npump    ib_pump   ib_pump    0        0        nmos_lvt  nfin=4  l=40n
 xtune    vdd_ring  0  ctrl_p  ctrl_n   ib_tune  itune_p  itune_n  tune_vi
 xring    vdd_ring  0  itune_p itune_n  ib_ring  band0  band1  band2  band3  band4
-+        p0  p1  p2  p3  p4  p5  p6  p7  ring
++        p0  p1  p2  p3  p4  p5  p6  p7  bias_start  ring
 
 * -----------------------------------------------------------------------------
 * Phase buffers and loads

@@ -33,6 +33,10 @@ rband2   code2  band2  1k
 rband3   code3  band3  1k
 rband4   code4  band4  1k
 
+* start-up switches off
+vstart   start_code  0           0
+rstart   start_code  bias_start  1k
+
 * -----------------------------------------------------------------------------
 * Pump controls
 * -----------------------------------------------------------------------------
@@ -72,7 +76,7 @@ xpump    vdd       0  up  upb  dn  dnb  ib_pump  vcm  vtap_hi  vtap_lo
 xfilter  0  ctrl_p  ctrl_n  filter
 xtune    vdd_ring  0  ctrl_p  ctrl_n   ib_tune  itune_p  itune_n  tune_vi
 xring    vdd_ring  0  itune_p itune_n  ib_ring  band0  band1  band2  band3  band4
-+        p0  p1  p2  p3  p4  p5  p6  p7  ring
++        p0  p1  p2  p3  p4  p5  p6  p7  bias_start  ring
 
 * -----------------------------------------------------------------------------
 * Phase buffers and loads

@@ -4,7 +4,7 @@
 
 .subckt pll_core vdd vss ref_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_out
 + band0 band1 band2 band3 band4 trim0 trim1 trim2 trim3 trim4
-+ mod0 mod1 mod2 mod3 mod4 pfd_en preset0 preset1
++ mod0 mod1 mod2 mod3 mod4 pfd_en preset0 preset1 bias_start
 
 * bias and presets
 xbias     vdd vss vcm vtap_hi vtap_lo ib_pump ib_tune ib_ring bias
@@ -18,7 +18,7 @@ xfilter   vss ctrl_p ctrl_n filter
 * oscillator
 xtune     vdd vss ctrl_p ctrl_n ib_tune itune_p itune_n tune_vi
 xring     vdd vss itune_p itune_n ib_ring band0 band1 band2 band3 band4
-+         p0 p1 p2 p3 p4 p5 p6 p7 ring
++         p0 p1 p2 p3 p4 p5 p6 p7 bias_start ring
 
 * phase buffers
 xbuf0     vdd vss p0 p4 ph0 ph4 phase_buffer
