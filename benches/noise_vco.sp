@@ -25,8 +25,9 @@ vband2   band2  0  {vdd*bit2}
 vband3   band3  0  {vdd*bit3}
 vband4   band4  0  {vdd*bit4}
 
-* start-up switches off
-vstart   bias_start  0  0
+* start-up switches off, through the driver's resistance as elsewhere
+vstart   start_code  0           0
+rstart   start_code  bias_start  1k
 
 * -----------------------------------------------------------------------------
 * Tune

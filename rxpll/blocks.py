@@ -271,6 +271,7 @@ def main(argv=None):
     parser.add_argument("--corner", help="locked corner when signoff names none")
     parser.add_argument("--no-divider", action="store_true", help="leave out the divider counts")
     parser.add_argument("--no-noise", action="store_true", help="leave out the noise budget at tt")
+    parser.add_argument("--workers", type=int, help="one pool of this many runs for every job, divider included")
     args = parser.parse_args(argv)
     from rxpll import logic
 
@@ -287,8 +288,13 @@ def main(argv=None):
         # fault on the jitter row reruns this bench there alone. The
         # divider counts have workers of their own, so that their two long
         # runs do not hold up the fit's rounds.
-        with ThreadPoolExecutor(NOISE_WORKERS if noise_runs(corner, args) else WORKERS) as pool, \
+        if args.workers is not None and args.workers < 1:
+            raise ValueError(f"--workers must be 1 or more, not {args.workers}")
+        with ThreadPoolExecutor(args.workers or (NOISE_WORKERS if noise_runs(corner, args) else WORKERS)) as pool, \
                 ThreadPoolExecutor(DIVIDER_WORKERS) as divider_pool:
+            # No job waits on one submitted after it, so a shared pool cannot stall.
+            if args.workers:
+                divider_pool = pool
             jobs = []
             early = EarlyKicks(corner, folder / "noise", pool) if noise_runs(corner, args) else None
 

@@ -715,8 +715,14 @@ def largest(jitters):
 SOURCES = ("ring", "tune", "bias", "pump", "filter", "pfd_ref", "pfd_fb", "divider", "reference")
 VCO_SOURCES = ("ring", "tune", "bias")
 TUNE_DEVICES = r"^[nr]\.xtune\.|^n\.xring\.nbias_(fast|slow)$"
-BIAS_DEVICES = r"^[nr]\.xbias\.|^npump$|^[nr]\.xring\.(?!xstage|nbias_fast$|nbias_slow$)"
+BIAS_DEVICES = r"^[nr]\.xbias\.|^npump$|^rstart$|^[nr]\.xring\.(?!xstage|nbias_fast$|nbias_slow$)"
 STAGE_DEVICES = r"^n\.xring\.xstage"
+
+
+def unassigned(names):
+    """Devices of a VCO noise run that belong to no noise source, sorted."""
+    return sorted(name for name in names
+                  if not any(re.search(pattern, name) for pattern in (TUNE_DEVICES, BIAS_DEVICES, STAGE_DEVICES)))
 
 
 @dataclass
@@ -784,8 +790,7 @@ def vco_part(condition, band, tune, kvco, f0, folder, frequency=None, kicked=Non
     scale = one_gain(kvco_nodes, kvco)
     for name, pattern in (("tune", TUNE_DEVICES), ("bias", BIAS_DEVICES)):
         free[name] = scale ** 2 * rate_to_timing(vco.at(frequency, vco.group(pattern)) / f0 ** 2, frequency)
-    left = [name for name in vco.devices
-            if not any(re.search(pattern, name) for pattern in (TUNE_DEVICES, BIAS_DEVICES, STAGE_DEVICES))]
+    left = unassigned(vco.devices)
     if left:
         raise MeasurementError(f"devices of no noise source: {', '.join(sorted(left))}")
     coefficients = {node: scale * value for node, value in rebuilt.items()}

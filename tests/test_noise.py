@@ -3,6 +3,7 @@
 # =============================================================================
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -494,6 +495,20 @@ def test_spectrum_from_garbled_files_fails(tmp_path):
         noise.spectrum(path)
     with pytest.raises(Exception):
         noise.spectrum(tmp_path / "missing.raw")
+
+
+def test_vco_devices_fall_in_one_source_each():
+    names = ["n.xring.xstage0.nload_p", "n.xtune.npair_p", "n.xring.nbias_fast", "r.xring.rfilter_main",
+             "n.xring.nstart_main", "npump", "rstart", "r.xbias.rtap"]
+    groups = {name: [source for source, pattern in (("tune", noise.TUNE_DEVICES), ("bias", noise.BIAS_DEVICES),
+                                                     ("ring", noise.STAGE_DEVICES)) if re.search(pattern, name)]
+              for name in names}
+    assert groups == {"n.xring.xstage0.nload_p": ["ring"], "n.xtune.npair_p": ["tune"],
+                      "n.xring.nbias_fast": ["tune"], "r.xring.rfilter_main": ["bias"],
+                      "n.xring.nstart_main": ["bias"], "npump": ["bias"], "rstart": ["bias"],
+                      "r.xbias.rtap": ["bias"]}
+    assert noise.unassigned(names) == []
+    assert noise.unassigned(names + ["rband0", "n.xbuf0.ninv"]) == ["n.xbuf0.ninv", "rband0"]
 
 
 # -----------------------------------------------------------------------------
