@@ -41,7 +41,8 @@ SHORT_CYCLES = 10
 SHORT_FREE_RUN = 34e-9
 SHORT_TAIL = 0.5e-9
 SHORT_CAP = 2e-12
-SHORT_STEP = 2.5e-12
+SHORT_STEP = 10e-12
+AIM_TOLERANCE = 0.5e-12
 RESTART_SETTLE = 0.3e-9
 DRIFT_START = 12e-9
 # At ss and -40 C the core ran 8 MHz (3.4 mV of tune) off the ring bench's
@@ -49,6 +50,8 @@ DRIFT_START = 12e-9
 CORRECTION_LIMIT = 5e-3
 POWER_CYCLES = 4
 SIGN_THRESHOLD = 2e-12
+SIGN_LEAST = 4
+DIRECTIONS = {"late": 1, "early": -1}
 
 # Ring bench window of the lock point
 SETTLED_START = 8e-9
@@ -608,7 +611,7 @@ def settle_figures(wave, nodes, vdd, tune):
 # ten-cycle run
 # The core kept slowing long after the buffers' self-bias had settled, with
 # a time constant of 12 ns at tt and a slower tail at ss, while the ring's
-# tail bias (then 2 pF on the diode, now 10 pF behind 200 kOhm) followed the
+# tail bias (then 2 pF on the diode, now 10 pF behind 800 kOhm) followed the
 # oscillation.  After a 23 ns free run the core still had 460 ppm to fall at
 # tt.  The tune is therefore set for the mean frequency over the ten cycles,
 # from the free run's last 4 ns and the drift fitted from 12 ns on.
@@ -640,10 +643,22 @@ def settle_figures(wave, nodes, vdd, tune):
 # which the PFD and pump give no net charge, so the sign is judged on that
 # distance, with the offset from the PFD bench at the lock tune, and the
 # reference edge comes SHORT_STEP plus that offset ahead of the divider edge.
-# SHORT_STEP is the least step that the 2 ps threshold judges with room for
-# the placement (the first error lands within 0.3 ps of its aim).  At
-# 3 ps the run at ff, 125 C and 0.665 V swung 4.2 ps peak to peak, because
-# the ten cycles settle about 1 ps below the PFD bench's offset.
+#
+# Two runs start from the same free run's state, one with the divider edge
+# SHORT_STEP later than that offset and one SHORT_STEP earlier, so that
+# corrections of both signs are judged.  A single step of 2.5 ps left one or
+# two cycles past the 2 ps threshold, all of one sign.  At 10 ps the loop's
+# response stays 2 ps or more from the offset for SIGN_LEAST cycles or more
+# on the model, with the crossover between 8 and 12 MHz and the ten cycles
+# settling up to 1 ps from the PFD bench's offset (as at ff, 125 C and
+# 0.665 V).  Each run's first error must land within AIM_TOLERANCE of its
+# aim, so a misplaced reference edge fails the bench.
+#
+# A single run's peak-to-peak error is then mostly the step, so the wander
+# is read on the mean of the two error trains.  The loop's linear responses
+# to the two opposite steps cancel in it, and the drift, the ripple and any
+# difference between the pump's up and down responses remain.  Each run's
+# own peak-to-peak error is printed beside it.
 
 STOP_LINE = ".param tstop={release+cycles*tref}\n"
 RUN_LINE = "\nrun\n"
@@ -835,9 +850,9 @@ def ten_cycle_free(corner, band, ring_tune, kvco, cm, cap):
     return ten_cycle_start(corner, band, ring_tune, kvco, cm, STEP_CAP)
 
 
-def transistor_cycles(corner, band, cm, start):
+def transistor_cycles(corner, band, cm, start, name="ten_cycle"):
     """Waves and filter nodes of the ten-cycle run from its free run's state, in the free run's time."""
-    folder = run_folder("ten_cycle")
+    folder = run_folder(name)
     at = start["at"]
     ref_delay, release = restart_sources(start["ref_delay"], start["release"], at)
 
@@ -874,21 +889,42 @@ def restart_errors(wave, start, vdd):
     return float(np.max(np.abs(nearest - predicted))), float(edge - target)
 
 
-def aimed(start, offset):
-    """start with the reference edge moved offset earlier, so the run starts SHORT_STEP from the static offset."""
-    return dict(start, ref_delay=(start["ref_delay"] - offset) % TREF, offset=offset)
+def aimed(start, offset, sign=1):
+    """start with the reference edge moved so that the first divider edge comes SHORT_STEP late (sign +1) or early
+    (sign -1) of the static offset, which is the run's aim."""
+    if sign not in (1, -1):
+        raise ValueError(f"a ten-cycle run is released late (+1) or early (-1), not {sign!r}")
+    shift = offset + (sign - 1) * SHORT_STEP
+    return dict(start, ref_delay=(start["ref_delay"] - shift) % TREF, offset=offset, aim=offset + sign * SHORT_STEP)
 
 
-def ten_cycle_runs(corner, band, ring_tune, kvco, cm, start, offset=0.0):
-    """(waves, filter nodes, start) of the ten-cycle run, with its free run again at 2 ps if ngspice stops at 3 ps."""
-    start = aimed(start, offset)
-    try:
-        return (*transistor_cycles(corner, band, cm, start), start)
-    except spice.SimulationError as error:
-        if not step_stop(error, start["cap"]):
-            raise
-    start = aimed(ten_cycle_start(corner, band, ring_tune, kvco, cm, STEP_CAP), offset)
-    return (*transistor_cycles(corner, band, cm, start), start)
+def ten_cycle_run(corner, band, cm, start, offset, sign, name):
+    """(waves, filter nodes, start) of one ten-cycle run, released late (sign +1) or early (sign -1)."""
+    start = aimed(start, offset, sign)
+    return (*transistor_cycles(corner, band, cm, start, name), start)
+
+
+def ten_cycle_pair(submit, result, corner, band, ring_tune, kvco, cm, start, offset):
+    """{direction: (waves, filter nodes, start)} of both ten-cycle runs from one free run.
+
+    Where ngspice stops either run at a cap above the transistor cap, the free
+    run is repeated at the transistor cap and both runs again from it, so the
+    pair always starts from one state.  submit and result hand out the jobs.
+    """
+    while True:
+        shorts = {direction: submit(f"ten_cycle_{direction}", ten_cycle_run, corner, band, cm, start, offset, sign,
+                                    f"ten_cycle_{direction}") for direction, sign in DIRECTIONS.items()}
+        runs, stopped = {}, False
+        for direction, short in shorts.items():
+            try:
+                runs[direction] = result(short)
+            except spice.SimulationError as error:
+                if not step_stop(error, start["cap"]):
+                    raise
+                stopped = True
+        if not stopped:
+            return runs
+        start = result(submit("free_again", ten_cycle_start, corner, band, ring_tune, kvco, cm, STEP_CAP))
 
 
 def peak_to_peak_ps(errors, cycles=SHORT_CYCLES):
@@ -938,6 +974,43 @@ def sign_errors(errors, changes, offset=0.0, threshold=SIGN_THRESHOLD):
         raise ValueError(f"no cycle lies {threshold * 1e12:g} ps or more from the static offset to judge")
     wrong = judged & (np.sign(changes) != np.sign(distance))
     return int(wrong.sum()), int(judged.sum())
+
+
+def first_miss(errors, aim, tolerance=AIM_TOLERANCE):
+    """First phase error less its aim (s), which must lie within tolerance."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) == 0:
+        raise ValueError("no phase error given")
+    if not (np.isfinite(errors[0]) and np.isfinite(aim)):
+        raise ValueError("the first phase error or its aim is not a number")
+    miss = float(errors[0] - aim)
+    if abs(miss) > tolerance:
+        raise ValueError(f"the first error is {errors[0] * 1e12:+.3f} ps, {miss * 1e12:+.3f} ps from its aim of "
+                         f"{aim * 1e12:+.3f} ps, over {tolerance * 1e12:g} ps")
+    return miss
+
+
+def paired_figures(late, early):
+    """Figures of the runs released late and early of the static offset, each given as (figures, errors).
+
+    The count and wrong signs add up, the power is the higher, and
+    sign_cycles is the fewer cycles judged in one run.  The wander is taken
+    on the mean of the two error trains, in which the loop's responses to
+    the two opposite steps cancel.
+    """
+    (late_values, late_errors), (early_values, early_errors) = late, early
+    late_errors, early_errors = (np.asarray(errors, dtype=float) for errors in (late_errors, early_errors))
+    if late_errors.shape != early_errors.shape or not (np.isfinite(late_errors).all() and
+                                                        np.isfinite(early_errors).all()):
+        raise ValueError("the late and early runs' phase errors differ in length or are not numbers")
+    mean = (late_errors + early_errors) / 2
+    return {
+        "count_errors": late_values["count_errors"] + early_values["count_errors"],
+        "sign_errors": late_values["sign_errors"] + early_values["sign_errors"],
+        "sign_cycles": min(late_values["sign_cycles"], early_values["sign_cycles"]),
+        "power_mw": max(late_values["power_mw"], early_values["power_mw"]),
+        "ten_cycle_wander_ps": peak_to_peak_ps(mean),
+    }
 
 
 def control_changes(nodes, ref, corner):
@@ -1233,7 +1306,7 @@ def split_main(args):
             cpu["cm"] = cpu.pop("cm0") + cpu.pop("cm1")
 
             # core free run, then the PFD bench and the settling run, then
-            # the ten-cycle run, which starts from the PFD's static offset
+            # the two ten-cycle runs, which start from the PFD's static offset
             start = result(submit("free", ten_cycle_free, corner, band, ring_tune, kvco, cm, short_cap))
             tune = start["tune"]
 
@@ -1245,9 +1318,8 @@ def split_main(args):
                 settle = submit("settle", settle_run, corner, tune, kvco, cm, settle_cap)
                 pump_figures = result(pfd)
                 offset = pump_figures["static_offset_ps"] * 1e-12
-                short = submit("ten_cycle", ten_cycle_runs, corner, band, ring_tune, kvco, cm, start, offset)
+                runs = ten_cycle_pair(submit, result, corner, band, ring_tune, kvco, cm, start, offset)
                 settle_wave, settle_nodes = result(settle)
-                wave, nodes, start = result(short)
                 chain_end = time.monotonic()
                 seed_runs = seeds.result()
             finally:
@@ -1263,11 +1335,33 @@ def split_main(args):
         if abs(errors[0] - STEP) > 0.1 * STEP:
             raise spice.SimulationError(f"the settling run started {errors[0] * 1e12:.2f} ps off lock, not 20 ps")
 
-        # ten-cycle figures
-        short_values, short_errors = ten_cycle_figures(wave, nodes, start["release"], corner, start["offset"])
-        values.update(short_values)
-        ph0_error, edge_error = restart_errors(wave, start, vdd)
-        np.savetxt(run_folder("ten_cycle") / "errors.txt", short_errors)
+        # ten-cycle figures of both runs
+        short_figures, short_lines = {}, []
+        for direction, (wave, nodes, begun) in runs.items():
+            short_figures[direction] = ten_cycle_figures(wave, nodes, begun["release"], corner, begun["offset"])
+            figures_found, short_errors = short_figures[direction]
+            ph0_error, edge_error = restart_errors(wave, begun, vdd)
+            run_folder(f"ten_cycle_{direction}").mkdir(parents=True, exist_ok=True)
+            np.savetxt(run_folder(f"ten_cycle_{direction}") / "errors.txt", short_errors)
+            short_lines += [f"ten_cycle_{direction}_restart_ph0_error_ps = {ph0_error * 1e12:.3f}",
+                            f"ten_cycle_{direction}_restart_edge_error_ps = {edge_error * 1e12:.3f}",
+                            f"ten_cycle_{direction}_aim_ps = {begun['aim'] * 1e12:.3f}",
+                            f"ten_cycle_{direction}_first_error_ps = {short_errors[0] * 1e12:.3f}",
+                            f"ten_cycle_{direction}_last_error_ps = {short_errors[-1] * 1e12:.3f}",
+                            f"ten_cycle_{direction}_sign_cycles = {figures_found['sign_cycles']}",
+                            f"ten_cycle_{direction}_sign_errors = {figures_found['sign_errors']}",
+                            f"ten_cycle_{direction}_count_errors = {figures_found['count_errors']}",
+                            f"ten_cycle_{direction}_peak_to_peak_ps = {figures_found['ten_cycle_wander_ps']:.3f}"]
+        values.update(paired_figures(short_figures["late"], short_figures["early"]))
+        for direction, (_, _, begun) in runs.items():
+            try:
+                first_miss(short_figures[direction][1], begun["aim"])
+            except ValueError as error:
+                raise spice.SimulationError(f"the {direction} ten-cycle run missed its start: {error}") from None
+        if values["sign_cycles"] < SIGN_LEAST:
+            raise spice.SimulationError(f"a ten-cycle run judged {values['sign_cycles']} cycles for sign, fewer "
+                                        f"than {SIGN_LEAST}")
+        start = runs["late"][2]
 
         # static phase with the mismatch seeds
         cpu["pfd_mismatch"] = sum(run[2] for run in seed_runs.values())
@@ -1297,12 +1391,8 @@ def split_main(args):
              f"release_drift_ppm = {start['drift'] / (N * FREF) * 1e6:.1f}",
              f"drift_tau_ns = {start['tau'] * 1e9:.2f}", f"ctrl_cm_v = {cm:.5f}",
              f"release_ns = {start['release'] * 1e9:.4f}", f"ref_delay_ns = {start['ref_delay'] * 1e9:.4f}",
-             f"restart_ns = {start['at'] * 1e9:.4f}", f"restart_ph0_error_ps = {ph0_error * 1e12:.3f}",
-             f"restart_edge_error_ps = {edge_error * 1e12:.3f}",
-             f"first_error_ps = {errors[0] * 1e12:.3f}",
-             f"ten_cycle_offset_ps = {start['offset'] * 1e12:.3f}",
-             f"ten_cycle_first_error_ps = {short_errors[0] * 1e12:.3f}",
-             f"ten_cycle_last_error_ps = {short_errors[-1] * 1e12:.3f}", *mismatch_lines]
+             f"restart_ns = {start['at'] * 1e9:.4f}", f"first_error_ps = {errors[0] * 1e12:.3f}",
+             f"ten_cycle_offset_ps = {start['offset'] * 1e12:.3f}", *short_lines, *mismatch_lines]
     for name, value in values.items():
         lines += [f"# {name} from the {FIGURE_RUNS[name].replace('_', '-')} run", f"{name} = {value:.4g}"]
     report(lines, pump_figures, cpu, run_folder("settle") / "figures.txt", f"# corner {corner.name}")

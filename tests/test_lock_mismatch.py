@@ -263,7 +263,7 @@ def test_scheduled_replaces_the_first_cycles_and_keeps_the_rest():
 
 def split_bench(monkeypatch, tmp_path, seed_result):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    for name in ("settle", "ten_cycle"):
+    for name in ("settle", "ten_cycle_late", "ten_cycle_early"):
         (tmp_path / name).mkdir()
     corner = spice.Corner("tt", "tt", 0.7, 25, {"res_scale": 1.0, "cap_scale": 1.0})
     start = dict(tune=0.02, error=1e5, drift=1e4, tau=12e-9, release=31e-9, ref_delay=0.12e-9, cap=2e-12,
@@ -277,10 +277,12 @@ def split_bench(monkeypatch, tmp_path, seed_result):
         "ten_cycle_free": lambda *args: dict(start),
         "pump_at_lock": lambda *args: {"static_offset_ps": 1.8, "charge_gain_ua": 29.0},
         "settle_run": lambda *args: ({}, {}),
-        "ten_cycle_runs": lambda *args: ({}, {}, dict(start)),
+        "ten_cycle_run": lambda *args: ({"sign": args[5]}, {}, dict(start, aim=1.8 * PS + args[5] * lock.SHORT_STEP)),
         "settle_figures": lambda *args: ({"static_phase_ps": -1.2, "wander_ps": 0.8}, errors, (0.0, 0.0)),
         "model_errors": lambda *args: errors,
-        "ten_cycle_figures": lambda *args: ({"count_errors": 0, "sign_errors": 0}, np.zeros(lock.SHORT_CYCLES)),
+        "ten_cycle_figures": lambda wave, *args: (
+            {"count_errors": 0, "sign_errors": 0, "sign_cycles": 5, "power_mw": 3.6, "ten_cycle_wander_ps": 10.0},
+            1.8 * PS + wave["sign"] * lock.SHORT_STEP * np.exp(-np.arange(lock.SHORT_CYCLES) / 3)),
         "restart_errors": lambda *args: (0.05 * PS, 0.01 * PS),
         "seed_offset": seed_result,
     }

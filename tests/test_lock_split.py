@@ -113,6 +113,19 @@ def test_sign_errors_leave_a_cycle_at_the_offset_unjudged():
     assert lock.sign_errors(errors, changes, 0.0) == (1, 3)
 
 
+def test_sign_errors_judge_a_late_and_an_early_release_alike():
+    response = 10e-12 * np.exp(-np.arange(10) / 4)
+    offset = 1.5e-12
+    for sign in (1, -1):
+        errors = offset + sign * response
+        changes = 0.2e-3 * (errors - offset) / 1e-12
+        judged = int(np.count_nonzero(response >= lock.SIGN_THRESHOLD))
+        assert lock.sign_errors(errors, changes, offset) == (0, judged)
+        assert lock.sign_errors(errors, -changes, offset) == (judged, judged)
+        # judged on the distance from the offset, never on the error itself
+        assert lock.sign_errors(errors, changes, offset)[1] != lock.sign_errors(errors, changes, -offset)[1]
+
+
 def test_sign_errors_fail_on_a_garbled_offset():
     with pytest.raises(ValueError):
         lock.sign_errors(ERRORS, 0.2 * ERRORS / 1e-12 * 1e-3, np.nan)
@@ -122,6 +135,89 @@ def test_sign_errors_fail_on_a_garbled_offset():
 def test_sign_errors_fails_on_a_missing_or_garbled_change(changes):
     with pytest.raises(ValueError):
         lock.sign_errors(ERRORS, changes)
+
+
+# -----------------------------------------------------------------------------
+# First error and the two ten-cycle runs
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("aim", [10e-12, -10e-12, 11.8e-12])
+def test_first_miss_is_the_first_error_less_its_aim(aim):
+    errors = np.array([aim + 0.3e-12, 6e-12, 3e-12])
+    assert lock.first_miss(errors, aim) == pytest.approx(0.3e-12, abs=1e-18)
+    assert lock.first_miss([aim - 0.49e-12], aim) == pytest.approx(-0.49e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("first", [20e-12, -10e-12, 10.6e-12, 9.4e-12])
+def test_first_miss_refuses_a_doubled_swapped_or_displaced_start(first):
+    with pytest.raises(ValueError, match="from its aim"):
+        lock.first_miss([first, 5e-12], 10e-12)
+
+
+@pytest.mark.parametrize("errors, aim", [([], 10e-12), ([np.nan, 1e-12], 10e-12), ([10e-12], np.nan),
+                                         ([[10e-12, 1e-12]], 10e-12)])
+def test_first_miss_fails_on_a_missing_or_garbled_input(errors, aim):
+    with pytest.raises(ValueError):
+        lock.first_miss(errors, aim)
+
+
+def test_aimed_places_the_step_late_or_early_of_the_offset():
+    start = {"ref_delay": 1.0e-9}
+    late, early = lock.aimed(start, 1.5e-12, 1), lock.aimed(start, 1.5e-12, -1)
+    assert late["aim"] == pytest.approx(1.5e-12 + lock.SHORT_STEP, abs=1e-18)
+    assert early["aim"] == pytest.approx(1.5e-12 - lock.SHORT_STEP, abs=1e-18)
+    # a later reference edge is a smaller error
+    assert early["ref_delay"] - late["ref_delay"] == pytest.approx(2 * lock.SHORT_STEP, abs=1e-18)
+    assert late["ref_delay"] == pytest.approx(1.0e-9 - 1.5e-12, abs=1e-18)
+    with pytest.raises(ValueError):
+        lock.aimed(start, 0.0, 0)
+
+
+def run_figures(count=0, wrong=0, judged=5, power=3.5):
+    return {"count_errors": count, "sign_errors": wrong, "sign_cycles": judged, "power_mw": power,
+            "ten_cycle_wander_ps": 0.0}
+
+
+def test_paired_figures_add_the_counts_and_signs_and_keep_the_fewer_judged_either_order():
+    response = 10e-12 * np.exp(-np.arange(10) / 3)
+    late = (run_figures(count=1, wrong=0, judged=6, power=3.61), 1e-12 + response)
+    early = (run_figures(count=0, wrong=2, judged=4, power=3.58), 1e-12 - response)
+    for first, second in ((late, early), (early, late)):
+        values = lock.paired_figures(first, second)
+        assert values["count_errors"] == 1
+        assert values["sign_errors"] == 2
+        assert values["sign_cycles"] == 4
+        assert values["power_mw"] == pytest.approx(3.61)
+
+
+def test_paired_wander_cancels_the_two_steps_and_keeps_a_drift():
+    response = 10e-12 * np.exp(-np.arange(10) / 3) * np.cos(np.arange(10) / 4)
+    drift = 0.4e-12 * np.arange(10)
+    values = lock.paired_figures((run_figures(), 1e-12 + drift + response),
+                                 (run_figures(), 1e-12 + drift - response))
+    assert values["ten_cycle_wander_ps"] == pytest.approx(3.6, abs=1e-6)
+
+
+@pytest.mark.parametrize("early", [np.zeros(9), np.full(10, np.nan)])
+def test_paired_figures_fail_on_unequal_or_garbled_runs(early):
+    with pytest.raises(ValueError):
+        lock.paired_figures((run_figures(), np.zeros(10)), (run_figures(), early))
+
+
+@pytest.mark.parametrize("crossover_mhz", [8.0, 12.0])
+@pytest.mark.parametrize("settled_ps", [1.0, -1.0])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_the_step_keeps_four_cycles_beyond_the_sign_threshold_on_the_model(crossover_mhz, settled_ps, sign):
+    # The loop may settle up to 1 ps either side of the PFD bench's offset, so
+    # the model's step starts from there and the distance is read from the
+    # offset.
+    from rxpll import loop
+
+    nominal = loop.FIRST_CUT
+    model = nominal.scaled(kvco=nominal.kvco * crossover_mhz / (loop.crossover_hz(nominal) / 1e6))
+    settled = settled_ps * 1e-12
+    distance = settled + loop.phase_step(model, sign * lock.SHORT_STEP - settled, lock.SHORT_CYCLES)
+    assert np.abs(distance[:lock.SIGN_LEAST]).min() >= lock.SIGN_THRESHOLD
 
 
 # -----------------------------------------------------------------------------
@@ -353,11 +449,13 @@ def test_ten_cycle_run_holds_the_tenth_period(monkeypatch, tmp_path, lag):
 
 
 @pytest.mark.parametrize("offset", [2e-12, -1e-12])
-def test_ten_cycle_run_starts_its_step_from_the_static_offset(monkeypatch, tmp_path, offset):
-    start = lock.aimed(free_start(tmp_path, monkeypatch, 60e-12, []), offset)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ten_cycle_run_starts_its_step_from_the_static_offset(monkeypatch, tmp_path, offset, sign):
+    start = lock.aimed(free_start(tmp_path, monkeypatch, 60e-12, []), offset, sign)
     wave, nodes = lock.transistor_cycles(Corner(), 10, 0.35, start)
     _, errors = lock.ten_cycle_figures(wave, nodes, start["release"], Corner(), offset)
-    assert errors[0] == pytest.approx(lock.SHORT_STEP + offset, abs=0.1e-12)
+    assert errors[0] == pytest.approx(sign * lock.SHORT_STEP + offset, abs=0.1e-12)
+    assert lock.first_miss(errors, start["aim"]) == pytest.approx(0.0, abs=0.1e-12)
 
 
 def test_ten_cycle_run_fails_on_a_state_without_the_control_pair(monkeypatch, tmp_path):
@@ -632,13 +730,14 @@ def settle_wave(errors, first=lock.SETTLE_FIRST):
     return {"time": time, "ref": ref_volts, "fb": fb_volts, "delay": delay}, nodes
 
 
-def test_split_bench_prints_every_figure_with_its_run(monkeypatch, tmp_path, capsys):
+def stand_in_bench(monkeypatch, tmp_path, caps):
+    """The split bench on stand-in runs, with the caps of its ten-cycle runs kept in caps."""
     errors = 20e-12 * np.exp(-np.arange(lock.CYCLES) / 4.0)
-    caps, real_cycles = [], lock.transistor_cycles
+    real_cycles = lock.transistor_cycles
 
-    def cycles(corner, band, cm, start):
+    def cycles(corner, band, cm, start, name):
         caps.append(start["cap"])
-        return real_cycles(corner, band, cm, start)
+        return real_cycles(corner, band, cm, start, name)
 
     monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
     monkeypatch.setattr(lock.spice, "run", fake_lock_runs(150e-12, []))
@@ -653,10 +752,15 @@ def test_split_bench_prints_every_figure_with_its_run(monkeypatch, tmp_path, cap
 
     monkeypatch.setattr(lock, "settle_run", settle)
     monkeypatch.setattr(lock, "transistor_cycles", cycles)
+
+
+def test_split_bench_prints_every_figure_with_its_run(monkeypatch, tmp_path, capsys):
+    caps = []
+    stand_in_bench(monkeypatch, tmp_path, caps)
     assert lock.main(["--corner", "tt", "--workers", "1"]) == 0
     printed = capsys.readouterr().out.splitlines()
     values = dict(line.split(" = ") for line in printed if " = " in line and not line.startswith("#"))
-    assert caps == [lock.SHORT_CAP]
+    assert caps == [lock.SHORT_CAP, lock.SHORT_CAP]
     assert float(values["ten_cycle_step_cap_ps"]) == lock.SHORT_CAP * 1e12
     assert float(values["ctrl_cm_v"]) == pytest.approx(0.343, abs=1e-5)
     assert float(values["first_error_ps"]) == pytest.approx(20.0, abs=0.1)
@@ -667,10 +771,47 @@ def test_split_bench_prints_every_figure_with_its_run(monkeypatch, tmp_path, cap
     assert float(values["ten_cycle_wander_ps"]) == pytest.approx(135.0, abs=0.1)
     assert float(values["ten_cycle_tune_v"]) == pytest.approx(0.005, abs=1e-5)
     assert float(values["restart_ns"]) == pytest.approx(float(values["release_ns"]) + 1 - 2.3, abs=0.011)
-    assert abs(float(values["restart_edge_error_ps"])) < 0.1
+    for direction, sign in lock.DIRECTIONS.items():
+        assert abs(float(values[f"ten_cycle_{direction}_restart_edge_error_ps"])) < 0.1
+        assert float(values[f"ten_cycle_{direction}_aim_ps"]) == pytest.approx(sign * lock.SHORT_STEP * 1e12)
+        assert float(values[f"ten_cycle_{direction}_first_error_ps"]) == pytest.approx(sign * lock.SHORT_STEP * 1e12,
+                                                                                       abs=0.1)
+    assert values["sign_cycles"] == "10"
     assert [name for name in values if name.endswith("_cpu_s")] == [
-        "ring_cpu_s", "cm_cpu_s", "free_cpu_s", "pfd_cpu_s", "settle_cpu_s", "ten_cycle_cpu_s", "pfd_mismatch_cpu_s",
-        "bench_cpu_s"]
+        "ring_cpu_s", "cm_cpu_s", "free_cpu_s", "pfd_cpu_s", "ten_cycle_late_cpu_s", "ten_cycle_early_cpu_s",
+        "settle_cpu_s", "pfd_mismatch_cpu_s", "bench_cpu_s"]
+
+
+@pytest.mark.parametrize("direction", ["late", "early"])
+def test_split_bench_fails_when_a_run_judges_fewer_than_four_cycles(monkeypatch, tmp_path, capsys, direction):
+    stand_in_bench(monkeypatch, tmp_path, [])
+    real_figures = lock.ten_cycle_figures
+
+    def figures(wave, nodes, release, corner, offset):
+        values, errors = real_figures(wave, nodes, release, corner, offset)
+        if (errors[0] > offset) == (direction == "late"):
+            values["sign_cycles"] = lock.SIGN_LEAST - 1
+        return values, errors
+
+    monkeypatch.setattr(lock, "ten_cycle_figures", figures)
+    assert lock.main(["--corner", "tt", "--workers", "1"]) == 1
+    captured = capsys.readouterr()
+    assert f"sign_cycles = {lock.SIGN_LEAST - 1}\n" in captured.out
+    assert f"judged {lock.SIGN_LEAST - 1} cycles for sign, fewer than {lock.SIGN_LEAST}" in captured.err
+
+
+@pytest.mark.parametrize("direction, miss", [("late", 0.6e-12), ("early", -0.6e-12)])
+def test_split_bench_fails_when_a_run_starts_off_its_aim(monkeypatch, tmp_path, capsys, direction, miss):
+    stand_in_bench(monkeypatch, tmp_path, [])
+    real_aimed = lock.aimed
+
+    def aimed(start, offset, sign=1):
+        start = real_aimed(start, offset, sign)
+        return dict(start, aim=start["aim"] + miss) if lock.DIRECTIONS[direction] == sign else start
+
+    monkeypatch.setattr(lock, "aimed", aimed)
+    assert lock.main(["--corner", "tt", "--workers", "1"]) == 1
+    assert f"the {direction} ten-cycle run missed its start" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("message, repeated", [("Timestep too small; time = 3.99e-10", True),
@@ -696,18 +837,49 @@ def test_ten_cycle_runs_go_back_to_the_transistor_cap_only_on_a_step_stop(monkey
             lock.ten_cycle_free(Corner(), 10, 0.0, 2e9, 0.35, 3e-12)
 
 
-def test_ten_cycle_run_stopped_at_its_cap_repeats_its_free_run_at_the_transistor_cap(monkeypatch, tmp_path):
+def in_turn():
+    """submit and result of the split bench, run in turn, with the names of the jobs kept."""
+    names = []
+
+    def submit(name, function, *job):
+        names.append(name)
+        return lock.InTurn().submit(function, *job)
+
+    return submit, lambda future: future.result(), names
+
+
+def test_ten_cycle_pair_stopped_at_its_cap_repeats_the_free_run_and_both_runs(monkeypatch, tmp_path):
     fake, caps = fake_lock_runs(60e-12, []), []
 
     def run(corner, body, folder, params=None, stop=None, timeout=3600):
-        caps.append((params["tmax"], params["release"] < stop))
-        if params["tmax"] > lock.STEP_CAP and params["release"] < stop:
+        caps.append((params["tmax"], params["release"] < stop, Path(folder).name))
+        if params["tmax"] > lock.STEP_CAP and params["release"] < stop and Path(folder).name == "ten_cycle_early":
             raise lock.spice.SimulationError(f"{folder}: ngspice failed: Timestep too small; time = 3.6e-08")
         return fake(corner, body, folder, params, stop, timeout)
 
     monkeypatch.setattr(lock.spice, "run", run)
     monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
     start = lock.ten_cycle_free(Corner(), 10, 0.0, 2e9, 0.35, 3e-12)
-    *_, start = lock.ten_cycle_runs(Corner(), 10, 0.0, 2e9, 0.35, start)
-    assert start["cap"] == lock.STEP_CAP
-    assert caps == [(3e-12, False), (3e-12, True), (lock.STEP_CAP, False), (lock.STEP_CAP, True)]
+    submit, result, names = in_turn()
+    runs = lock.ten_cycle_pair(submit, result, Corner(), 10, 0.0, 2e9, 0.35, start, 1e-12)
+    assert [begun["cap"] for _, _, begun in runs.values()] == [lock.STEP_CAP, lock.STEP_CAP]
+    assert caps == [(3e-12, False, "core_free"), (3e-12, True, "ten_cycle_late"), (3e-12, True, "ten_cycle_early"),
+                    (lock.STEP_CAP, False, "core_free"), (lock.STEP_CAP, True, "ten_cycle_late"),
+                    (lock.STEP_CAP, True, "ten_cycle_early")]
+    assert names == ["ten_cycle_late", "ten_cycle_early", "free_again", "ten_cycle_late", "ten_cycle_early"]
+
+
+def test_ten_cycle_pair_raises_any_other_failure(monkeypatch, tmp_path):
+    fake = fake_lock_runs(60e-12, [])
+
+    def run(corner, body, folder, params=None, stop=None, timeout=3600):
+        if params["release"] < stop and Path(folder).name == "ten_cycle_late":
+            raise lock.spice.SimulationError(f"{folder}: the transient stopped before 4.1e-08 s")
+        return fake(corner, body, folder, params, stop, timeout)
+
+    monkeypatch.setattr(lock.spice, "run", run)
+    monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
+    start = lock.ten_cycle_free(Corner(), 10, 0.0, 2e9, 0.35, 3e-12)
+    submit, result, _ = in_turn()
+    with pytest.raises(lock.spice.SimulationError, match="stopped before"):
+        lock.ten_cycle_pair(submit, result, Corner(), 10, 0.0, 2e9, 0.35, start, 1e-12)
