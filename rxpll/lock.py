@@ -41,7 +41,7 @@ SHORT_CYCLES = 10
 SHORT_FREE_RUN = 34e-9
 SHORT_TAIL = 0.5e-9
 SHORT_CAP = 2e-12
-SHORT_STEP = 10e-12
+SHORT_STEP = 20e-12
 AIM_TOLERANCE = 0.5e-12
 RESTART_SETTLE = 0.3e-9
 DRIFT_START = 12e-9
@@ -647,12 +647,14 @@ def settle_figures(wave, nodes, vdd, tune):
 # Two runs start from the same free run's state, one with the divider edge
 # SHORT_STEP later than that offset and one SHORT_STEP earlier, so that
 # corrections of both signs are judged.  A single step of 2.5 ps left one or
-# two cycles past the 2 ps threshold, all of one sign.  At 10 ps the loop's
-# response stays 2 ps or more from the offset for SIGN_LEAST cycles or more
-# on the model, with the crossover between 8 and 12 MHz and the ten cycles
-# settling up to 1 ps from the PFD bench's offset (as at ff, 125 C and
-# 0.665 V).  Each run's first error must land within AIM_TOLERANCE of its
-# aim, so a misplaced reference edge fails the bench.
+# two cycles past the 2 ps threshold, all of one sign.  At 10 ps the late run
+# at tt judged three, because the lock bench's loop there follows the model
+# at a crossover of about 14 MHz, and its fourth error lay 2.0 ps from the
+# offset.  At 20 ps the loop's response stays 2 ps or more from the offset
+# for SIGN_LEAST cycles or more on the model, with the crossover up to
+# 18 MHz and the ten cycles settling up to 1 ps from the PFD bench's offset
+# (as at ff, 125 C and 0.665 V).  Each run's first error must land within
+# AIM_TOLERANCE of its aim, so a misplaced reference edge fails the bench.
 #
 # A single run's peak-to-peak error is then mostly the step, so the wander
 # is read on the mean of the two error trains.  The loop's linear responses
@@ -1379,7 +1381,8 @@ def split_main(args):
                           f"mismatch_lead_s = {chain_end - max(run[3] for run in seed_runs.values()):.0f}"]
         mismatch_lines += [f"# seed {seed:2d} offset {offsets[seed] * 1e12:8.3f} ps" for seed in MISMATCH_SEEDS]
     except (spice.SimulationError, ValueError, ring.MeasurementError, pump.MeasurementError) as error:
-        print("\n".join(f"{name} = {value:.4g}" for name, value in values.items()))
+        print("\n".join([*(f"{name} = {value:.4g}" for name, value in values.items()),
+                         *(f"{part}_cpu_s = {seconds:.0f}" for part, seconds in cpu.items())]))
         print(f"lock bench failed: {error}", file=sys.stderr)
         return 1
 

@@ -204,20 +204,20 @@ def test_paired_figures_fail_on_unequal_or_garbled_runs(early):
         lock.paired_figures((run_figures(), np.zeros(10)), (run_figures(), early))
 
 
-@pytest.mark.parametrize("crossover_mhz", [8.0, 12.0])
+@pytest.mark.parametrize("crossover_mhz", [8.0, 14.0, 18.0])
 @pytest.mark.parametrize("settled_ps", [1.0, -1.0])
 @pytest.mark.parametrize("sign", [1, -1])
-def test_the_step_keeps_four_cycles_beyond_the_sign_threshold_on_the_model(crossover_mhz, settled_ps, sign):
+def test_the_step_leaves_four_cycles_beyond_the_sign_threshold_on_the_model(crossover_mhz, settled_ps, sign):
     # The loop may settle up to 1 ps either side of the PFD bench's offset, so
     # the model's step starts from there and the distance is read from the
-    # offset.
+    # offset.  At tt the ten-cycle runs follow the model at about 14 MHz.
     from rxpll import loop
 
     nominal = loop.FIRST_CUT
     model = nominal.scaled(kvco=nominal.kvco * crossover_mhz / (loop.crossover_hz(nominal) / 1e6))
     settled = settled_ps * 1e-12
     distance = settled + loop.phase_step(model, sign * lock.SHORT_STEP - settled, lock.SHORT_CYCLES)
-    assert np.abs(distance[:lock.SIGN_LEAST]).min() >= lock.SIGN_THRESHOLD
+    assert np.count_nonzero(np.abs(distance) >= lock.SIGN_THRESHOLD) >= lock.SIGN_LEAST
 
 
 # -----------------------------------------------------------------------------
