@@ -522,20 +522,20 @@ def whole_main(args):
 # -----------------------------------------------------------------------------
 # Split runs
 # -----------------------------------------------------------------------------
-# The whole transistor run takes over 30 CPU-minutes a corner, so two runs
-# stand in for it.  The settling run keeps bias, PFD, pump and filter on
+# The whole transistor run takes over 30 CPU-minutes a corner, so split
+# runs stand in for it.  The settling run keeps bias, PFD, pump and filter on
 # transistors and puts a phase integrator, fitted to the ring bench, in place
-# of the ring and divider.  The ten-cycle run is the whole deck, started in
-# lock: a free run of the core at the ring bench's lock tune corrects the
-# tune, and the ten-cycle run starts from the free run's own state a little
-# before one of its divider edges, at the corrected tune, and is released
-# with the reference edge on that divider edge.
+# of the ring and divider.  The two ten-cycle runs are the whole deck,
+# started in lock: a free run of the core at the ring bench's lock tune
+# corrects the tune, and each ten-cycle run starts from the free run's own
+# state a little before one of its divider edges, at the corrected tune, and
+# is released with the reference edge SHORT_STEP from that divider edge.
 #
 # The ten-cycle run and its free run take the same cap, because a frequency
 # found at one cap is 177 to 530 ppm off at another.  It is the transistor
 # runs' 2 ps.  At 3 ps the whole deck at tt stopped with a time step too
 # small in three of nine runs of 26 to 73 ns, and at ff at once.  Where a
-# larger cap is asked and ngspice stops, both runs go back to 2 ps.
+# larger cap is asked and ngspice stops, every run goes back to 2 ps.
 # The settling run stays at 2 ps, because at 3 ps its wander fell by 0.28 ps,
 # and it stops at 5 ps as noted in its deck.
 
