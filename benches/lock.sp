@@ -71,15 +71,15 @@ xlane7   vdd_lane 0 ph7 lane_load
 
 * start on the lock point
 * The ring gets a small kick on stage 0 only, so that the buffers' coupling
-* capacitors start near the mean of the swing.  rshunt (1 GOhm on every node)
-* lets the operating point converge with the floating plates of the unselected
-* band capacitors; it draws under 1 nA a node.
+* capacitors start near the mean of the swing.  rshunt (10 GOhm on every
+* node, as in the ring bench) lets the operating point converge with the
+* floating plates of the unselected band capacitors.
 .nodeset v(xcore.p0)={vdd/2} v(xcore.p1)={vdd/2} v(xcore.p2)={vdd/2} v(xcore.p3)={vdd/2}
 +        v(xcore.p4)={vdd/2} v(xcore.p5)={vdd/2} v(xcore.p6)={vdd/2} v(xcore.p7)={vdd/2}
 .ic v(xcore.ctrl_p)={ctrl_p0} v(xcore.ctrl_n)={ctrl_n0}
 .ic v(xcore.xfilter.zero_p)={ctrl_p0} v(xcore.xfilter.zero_n)={ctrl_n0}
 .ic v(xcore.p0)={vdd/2+0.05} v(xcore.p4)={vdd/2-0.05}
-.options rshunt=1e9
+.options rshunt=1e10
 
 .tran {tmax} {tstop} 0 {tmax}
 

@@ -47,7 +47,7 @@ Nn_slow  itune_n itune_n 0 0 nmos_lvt nfin=16 l=40n     $ the ring's diode on it
 * filter start
 .ic v(ctrl_p)={ctrl_cm+tune/2} v(ctrl_n)={ctrl_cm-tune/2}
 .ic v(xfilter.zero_p)={ctrl_cm+tune/2} v(xfilter.zero_n)={ctrl_cm-tune/2}
-.options rshunt=1e9
+.options rshunt=1e10
 
 .tran {tmax} {tstop} 0 {tmax}
 

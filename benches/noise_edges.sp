@@ -37,7 +37,7 @@ xclock   vdd 0 clk div_load
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-.options method=trap rshunt=1e9
+.options method=trap rshunt=1e10
 .csparam mid={vdd/2}
 .csparam supply={vdd}
 

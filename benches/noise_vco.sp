@@ -57,7 +57,7 @@ efn       fn       fn_fast  itune_n          0  {c_slow}
 * -----------------------------------------------------------------------------
 .nodeset v(p0)={vdd/2} v(p1)={vdd/2} v(p2)={vdd/2} v(p3)={vdd/2}
 +        v(p4)={vdd/2} v(p5)={vdd/2} v(p6)={vdd/2} v(p7)={vdd/2}
-.options rshunt=1e9
+.options rshunt=1e10
 
 .control
 op

@@ -96,11 +96,14 @@ xdiv7    vdd_div   0  ph7  div_load
 +        v(p4)={vdd/2} v(p5)={vdd/2} v(p6)={vdd/2} v(p7)={vdd/2}
 .ic v(p0)={vdd/2+kick} v(p4)={vdd/2-kick}
 
-* rshunt (1 GOhm at every node) lets the operating point converge with the
-* floating plates of the unselected band capacitors.
+* rshunt (10 GOhm at every node) lets the operating point converge with the
+* floating plates of the unselected band capacitors. At 1 GOhm the shunts on
+* the tail gate and the start-up switch drew 0.56 nA through the 800 kOhm
+* tail filter and slowed the ring by 0.75%, and at 100 GOhm the held-band
+* operating point at ss and -40 C failed.
 * A 2 ps step cap moves the frequency by -83 to -530 ppm and Kvco by 0.3%
 * against 1 ps, and saves 38% of the CPU.
-.options method=trap rshunt=1e9
+.options method=trap rshunt=1e10
 .tran 2p {tstop} 0 2p
 .meas tran ring_ma avg par('-i(vring)*1000') from={tstop/2} to={tstop}
 

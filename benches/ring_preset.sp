@@ -115,7 +115,7 @@ xdiv7    vdd_div   0  ph7  div_load
 +        v(p4)={vdd/2} v(p5)={vdd/2} v(p6)={vdd/2} v(p7)={vdd/2}
 .ic v(p0)={vdd/2+kick} v(p4)={vdd/2-kick}
 
-.options method=trap rshunt=1e9
+.options method=trap rshunt=1e10
 .tran 1p {tstop} 0 1p
 .meas tran tune_start_v find par('v(ctrl_p)-v(ctrl_n)') at=1p
 .meas tran tune_v       avg  par('v(ctrl_p)-v(ctrl_n)') from={tstop/2} to={tstop}

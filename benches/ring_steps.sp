@@ -107,7 +107,7 @@ xdiv7    vdd_div   0  ph7  div_load
 +        v(p4)={vdd/2} v(p5)={vdd/2} v(p6)={vdd/2} v(p7)={vdd/2}
 .ic v(p0)={vdd/2+kick} v(p4)={vdd/2-kick}
 
-.options method=trap rshunt=1e9
+.options method=trap rshunt=1e10
 .tran {step} {tstop} 0 {step}
 
 * p0, p4 and the ring's current give the drive of the divider bench's source.

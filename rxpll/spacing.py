@@ -261,7 +261,7 @@ xtune    vdd  0  ctrl_p  ctrl_n  ib_tune  itune_p  itune_n  tune_vi
 xring    vdd  0  itune_p  itune_n  ib_ring  0  0  0  0  0  p0  p1  p2  p3  p4  p5  p6  p7  0  ring
 .nodeset v(p0)={vdd/2} v(p1)={vdd/2} v(p2)={vdd/2} v(p3)={vdd/2}
 +        v(p4)={vdd/2} v(p5)={vdd/2} v(p6)={vdd/2} v(p7)={vdd/2}
-.options rshunt=1e9
+.options rshunt=1e10
 .control
 save all @n.xring.nbias_fast[ids] @n.xring.nbias_slow[ids]
 POINTS
