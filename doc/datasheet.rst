@@ -29,9 +29,17 @@ stage is a set of 4-fin or 10-fin units, so that each unit draws its own
 share of the threshold spread. The tails, which set each stage's delay, are
 240 units at 80 nm and the tune tails 10 units at 80 nm, which lowers their
 current error under mismatch at the same density (design notes, section
-5.28). The tail and load gates take their
-bias through 200 kΩ and 10 pF (80 kHz), far below the 10 MHz loop
-crossover, so that the noise of the bias mirrors does not reach the tails.
+5.28). The tail gate takes its bias through 800 kΩ and the load gate
+through 200 kΩ, each into 10 pF (poles at 20 and 80 kHz), far below the
+10 MHz loop crossover, so that the noise of the bias mirrors does not reach
+the stages. A filter resistor's own noise is not removed, because above the
+pole it reaches the gate as 4kT/(R ω² C²), so the tail resistor, to which
+the ring is the more sensitive, is the larger (design notes, section 5.34).
+Both capacitors must be metal finger capacitors (section 6). At power-up
+two switches short the filter resistors while the logic holds bias_start
+high, from reset until 512 reference cycles after its release, so the
+bias diodes charge the capacitors directly and the filters have settled
+before the first band count (section 5.12).
 
 Each ring pair drives a phase buffer: an AC-coupled, self-biased first
 inverter of 24 units (Cc 120 fF, Rf 25 kΩ, an RC of 3 ns), two more
@@ -380,41 +388,65 @@ ff      4.75   0.636, 0.547        20.00       0.03       50.01     2.38        
 5.6 Lock
 --------
 
-The lock figures at each corner are given in the following table, from the
-lock bench of the CI run of commit 9257a00. Its CPU includes the 30
-pump-mismatch seeds of section 5.9. The whole 40-cycle transistor
-run takes over 30 CPU-minutes a corner, so the specification's two runs
-stand in its place. S is the settling run (bias, PFD, pump, filter and tune
-V-to-I on transistors, behavioural ring and divider fitted at the corner,
-released 20 ps off lock). T is ten reference cycles of the whole transistor
-core, started in lock. Its lock tune and Kvco come from ring runs read from
-8 ns on and from the core's own 34 ns free run at the run's 2 ps cap. It
-starts from the free run's node voltages 2.3 ns before the divider edge that
-it is released on, with the tune corrected, and it is released with that
-edge 2.5 ps later than the PFD and pump static offset, which the PFD bench
-gives at the lock tune (design notes, section 7.23). Each correction's sign
-is judged against the error's distance from that offset.
+The whole 40-cycle transistor run takes over 30 CPU-minutes a corner, so
+the specification's two runs stand in its place. S is the settling run
+(bias, PFD, pump, filter and tune V-to-I on transistors, behavioural ring
+and divider fitted at the corner, released 20 ps off lock). T is two runs of
+ten reference cycles of the whole transistor core (ring, phase buffers and
+lane loads, divider, PFD, pump, filter and bias), started in lock. Their
+lock tune and Kvco come from ring runs read from 8 ns on and from the
+core's own 34 ns free run at the run's 2 ps cap. Both start from the free
+run's node voltages 2.3 ns before the divider edge that they are released
+on, with the tune corrected for the ring's remaining drift (design notes,
+section 7.23). One is released with that edge 20 ps later than the PFD and
+pump static offset, which the PFD bench gives at the lock tune, and the
+other 20 ps earlier. The first phase error of each must lie within 0.5 ps
+of its aim, or the bench fails.
 
-==================================  ===========  ===========  ===========  ====
-Figure                              tt           ss           ff           Run
-==================================  ===========  ===========  ===========  ====
-Band                                11           6            19           S
-Local Kvco (GHz/V)                  2.731        2.688        2.921        S
-First error (ps)                    19.64        19.55        19.67        S
-Wander, last 16 cycles (ps)         0.52         0.47         0.61         S
-Static phase (ps)                   0.26         0.30         0.31         S
-Reference spur (dBc)                -74.2        -75.9        -73.8        S
-Model agreement (%)                 2.0          1.1          3.4          S
-Common-mode drift (mV)              0.032        0.030        0.046        S
-PFD and pump offset at lock (ps)    0.22         0.30         0.68         T
-First and last error (ps)           2.51, -0.79  2.70, -0.83  2.94, -0.02  T
-Peak-to-peak error (ps)             3.31         3.53         2.97         T
-Count errors                        0            0            0            T
-Sign errors                         0            0            0            T
-Cycles judged for sign              1            1            1            T
-Power (mW)                          5.05         4.40         6.44         T
-Bench CPU (s)                       1345         1298         1458
-==================================  ===========  ===========  ===========  ====
+Over both runs every divider period must hold exactly 16 ph0 periods. A
+cycle whose error lies 2 ps or more from the static offset is judged for
+sign, and its change of differential control over the reference edge must
+have the sign of that distance. The run that judges fewer cycles must
+judge at least four (row lock_sign_cycles), and the undershoot after each
+step is judged too, so corrections of both signs are checked at every
+corner. The wander figure is the peak-to-peak of the mean of the two error
+trains, in which the loop's responses to the two opposite steps cancel and
+the ring's drift, the error of the tune correction and any difference
+between the up and down responses remain. Each run's own peak-to-peak,
+mostly the 20 ps step, is given beside it and not judged. The power is the
+higher of the two runs over their last four cycles. Until commit 9257a00 a
+single run was released 2.5 ps from the offset, which judged one cycle for
+sign at every corner (design notes, section 7.26).
+
+The lock figures at each corner are given in the following table, from the
+lock bench on commit b9370a1 at tt and ss and on e660c8c at ff (comments
+changed only), schematic, outside signoff, with the bench shunt of 1 GΩ
+(design notes, section 5.35). Its CPU includes the 30 pump-mismatch seeds of
+section 5.9.
+
+==================================  =============  =============  =============  ====
+Figure                              tt             ss             ff             Run
+==================================  =============  =============  =============  ====
+Band                                11             6              19             S
+Wander, last 16 cycles (ps)         0.60           0.42           0.62           S
+Static phase (ps)                   0.60           0.45           1.41           S
+Reference spur (dBc)                -74.4          -76.0          -75.5          S
+Model agreement (%)                 2.2            1.6            3.9            S
+Common-mode drift (mV)              0.034          0.030          0.045          S
+Local Kvco (GHz/V)                  2.751          2.698          2.928          T
+PFD and pump offset at lock (ps)    1.07           1.00           1.52           T
+First error, late and early (ps)    21.04, -18.95  20.89, -19.09  21.45, -18.28  T
+Miss of the aim, late, early (ps)   -0.04, -0.02   -0.11, -0.09   -0.07, +0.20   T
+Last error, late and early (ps)     -2.06, 2.52    -1.88, 2.47    -1.73, 3.77    T
+Own peak-to-peak, late, early (ps)  23.09, 21.47   22.78, 21.67   23.18, 22.05   T
+Wander of the mean (ps)             0.81           1.01           0.58           T
+Count errors                        0              0              0              T
+Sign errors                         0              0              0              T
+Cycles judged, late and early       7, 5           8, 5           8, 7           T
+Power (mW)                          5.04           4.39           6.42           T
+One ten-cycle run (CPU-minutes)     5.2            5.8            6.5            T
+Bench CPU (minutes)                 25.5           26.9           30.5
+==================================  =============  =============  =============  ====
 
 The whole 40-cycle transistor run (`make lock-whole`) was run at tt, ss and
 ff on commit 54c77a9 (schematic, 2 ps step cap, three corners side by side on
@@ -577,57 +609,72 @@ units the row read 20.23 ps at tt.
 
 Integrated jitter is an estimate from simulated sensitivities and device
 noise, with BSIM-CMG's default noise parameters. The blocks bench at tt
-finds the N = 16 lock point (4 GHz) and trim code as the logic sets them,
-reads the ring's impulse sensitivity from 16 differential charge kicks of
-0.4 fC, 3 periods apart (and four of twice the charge, each beside the kick
-of its phase, which agree within 4.4% of the peak) in one transient of the
-ring with its buffers and loads, and takes each block's device noise from
-.noise at its bias points: the ring stage at 16 points of its cycle, the
-V-to-I, the bias with the ring's own filters, the pump with UP and DN off
-and during the reset pulse, the filter resistors, the PFD and divider
-inputs and the reference source at their switching points. The loop's
-transfers come from the model with the fitted Kvco, Icp at the trim code
-and the filter. The budget by source, integrated from 100 kHz to 100 MHz, is
-given in the following table, from the blocks bench of the CI run of commit
-9257a00 (schematic and model, estimate).
+finds the N = 16 lock point (4 GHz) and trim code as the logic sets them.
+The ring's impulse sensitivity comes from 16 differential charge kicks of
+0.4 fC, 3 periods apart, in one transient of the ring with its buffers and
+loads, and four kicks of twice the charge agree with it within 3.3% of the
+peak. Each block's device noise comes from .noise at its bias points: the
+ring stage at 16 points of its cycle, the V-to-I, the bias with the ring's
+own filters, the pump with UP and DN off and during the reset pulse, the
+filter resistors, and the PFD and divider inputs and the reference source
+at their switching points. The flicker of each stage device is averaged
+over the cycle with the sign of its transfer before it is squared. The
+tune, bias and filter parts use the fitted Kvco of the lock point, and the
+gain rebuilt from the impulse sensitivity and the bias nodes must agree
+with it within 2%, or the budget stops. The loop's transfers come from the
+model with the fitted Kvco, Icp at the trim code and the filter.
 
-==========================  ===========
-Source                      Jitter (ps)
-==========================  ===========
-Tune V-to-I                 2.118
-Ring stages                 1.846
-Bias                        0.932
-Filter resistors            0.797
-Pump                        0.260
-PFD, feedback input         0.044
-PFD, reference input        0.044
-Divider                     0.035
-Reference                   0.006
-Total (rss)                 3.078
-==========================  ===========
+The budget by source, integrated from 100 kHz to 100 MHz, is given in the
+following table (blocks bench on commit db05167 at tt with the bench shunt
+of 1 GΩ, schematic and model, estimate), beside that of the CI run of
+9257a00 on the 200 kΩ tail filter, which used two gains and unsigned
+flicker.
 
-The total meets the 4 ps row but not the 3 ps stretch row, which it met at
-2.865 ps before the V-to-I of design notes, section 5.25: that V-to-I has
-more gain (a local Kvco of 2.73 GHz/V at the lock point against 2.11), so
-its own noise and the filter resistors' reach the ring more strongly. The
-shorter kick train of section 9.4 there moved the estimate by +2.3% at the
-old lock point. The phase noise is -101.8, -100.0, -98.9 and -119.2 dBc/Hz at
-100 kHz, 1, 10 and 100 MHz from 4 GHz (same run), and
-doc/plots/phase_noise.png plots it by source (from the CI run of 3033640,
-not redrawn). The impulse sensitivity's rms is 1.54 ps/fC and its cycle
-mean 0.003 ps/fC, and the tune slope rebuilt from it and the bias nodes is
-2.71 GHz/V against the fitted 2.73 GHz/V. The ring alone with a seeded white noise current across
-every stage at the stages' own .noise level gave a phase diffusion 1.195
-times the impulse sensitivity's estimate with the shorter train (1.18 on
-3033640; `make noise-check` equivalent outside signoff on 47e68b1, tt,
-schematic, within the ±30% that the check accepts). It was not rerun with
-the new V-to-I.
+==========================  ===========  ===========
+Source                      db05167      9257a00
+==========================  ===========  ===========
+Tune V-to-I                 2.162        2.118
+Ring stages                 1.846        1.846
+Filter resistors            0.804        0.797
+Bias                        0.506        0.932
+Pump                        0.262        0.260
+PFD, feedback input         0.045        0.044
+PFD, reference input        0.044        0.044
+Divider                     0.035        0.035
+Reference                   0.006        0.006
+Total (rss, ps)             3.010        3.078
+==========================  ===========  ===========
+
+The total meets the 4 ps row and misses the 3 ps stretch row by 0.01 ps.
+The fitted Kvco is 2.768 GHz/V and the rebuilt gain 2.728 GHz/V (ratio
+0.986). Of the bias part, the 800 kΩ tail filter resistor gives 0.456 ps and
+the 200 kΩ load filter resistor 0.209 ps, against 0.89 ps from the 200 kΩ
+tail resistor before (design notes, section 5.34). The phase noise is
+-105.6, -103.1, -98.9 and -119.0 dBc/Hz at 100 kHz, 1, 10 and 100 MHz from
+4 GHz, and doc/plots/phase_noise.png plots it by source from the same run.
+Below 1 MHz the bias part dominates. The impulse sensitivity's rms is
+1.55 ps/fC and its cycle mean 0.005 ps/fC.
+
+`make noise-check` injects seeded white currents across every stage's
+output pair, at 0.54 of the stages' own white level, and low-passed
+currents (400 MHz pole) into both V-to-I outputs at the same lock point,
+and compares the timing wander over 1 to 8 periods, edge by edge against
+the same deck without sources, with the budget's own point-weighted
+formulas. It accepts a mean ratio within ±30% of 1 with a standard error
+under 0.1. Over seeds 1 to 8 the ratios were 0.941, 0.861, 0.426, 0.375,
+1.154, 0.769, 0.767 and 0.675, a mean of 0.746 with a standard error of
+0.091, so the check passed, 2.8 standard errors below 1 (on commit
+bdceaac, tt, schematic, 45 CPU-minutes). The same eight seeds run with the
+tune sources alone gave 0.607 ± 0.057 of the tune path's prediction, and
+the stage sources about 0.90 of theirs (scratch runs on the code of
+db05167), so the tune part of the table is the less certain one and may
+be overstated. The cause was not found.
 
 The planted circuit fault for this row writes the tail filter's resistor as
-200 Ω in place of 200 kΩ, which puts the filter's roll-off near 3 MHz. The
-blocks bench at tt then gave 5.49 ps, of which the bias 4.77 ps, with every
-loop row still met (a copy of commit d69b494 with the patch applied), and
-the CI run of 9257a00 catches it.
+800 Ω in place of 800 kΩ, which puts the filter's roll-off near 4 MHz. The
+blocks bench at tt then gave 5.55 ps, of which the bias 4.71 ps, with every
+loop row still met (copies of commit db05167 with the patch applied,
+without the divider counts, which do not enter the row).
 
 5.11 Doubled wire loads
 -----------------------
@@ -645,6 +692,65 @@ at tt, ss and ff. The jitter stretch row misses at both scales (3.08 and
 3.13 ps). The blocks runs at ss and ff are listed as failed in the records
 only because the jitter rows are judged at tt alone.
 
+5.12 Start-up
+-------------
+
+The start-up bench (`python3 -m rxpll.startup`) ramps every supply from 0
+to vdd in 50 ns, each from its own source through 1 Ω, into the bias, the
+tune V-to-I with its control at mid-scale through the filter's 9 kΩ, the
+ring, the four phase buffers, the eight lane loads and the eight divider
+loads. Reset is released at the end of the ramp, bias_start falls 512
+reference cycles later (2.098 µs) through 1 kΩ with a 20 ps edge, and the
+first band count can open no earlier than 256 cycles after that
+(3.122 µs). Short ring runs at bands 0 and 31 then start from the run's
+bias, V-to-I and filter voltages at the first count and from the settled
+operating point. A symmetric ring in simulation rests at its balance point,
+so each run gets a 0.1 fC charge kick every 2 ns, and its frequency is
+timed over three periods from 2 ns. The time until the ring runs is found
+by bisection on the run's states at band 16, the band that reset leaves,
+with 3 ns kicked trials. The row startup_frequency holds the ring within
+0.5% of its settled frequency at the first count. The figures are given in
+the following table (start-up bench on commit f07dad2, schematic, outside
+signoff).
+
+==============================================  ========  ========  ========
+Figure                                          tt        ss        ff
+==============================================  ========  ========  ========
+Error at the first count, band 0 (%)            +0.084    +0.136    +0.037
+Error at the first count, band 31 (%)           +0.083    +0.132    +0.026
+Both filter gates within 0.5% of settled (µs)   0.833     1.253     0.558
+Ring runs from, band 16 (µs)                    0.678     0.958     0.478
+Tail gate at the first count, settled (V)       0.28275,  0.25511,  0.29495,
+                                                0.28271   0.25504   0.29494
+Load gate at the first count, settled (V)       0.39350,  0.40630,  0.40302,
+                                                0.39362   0.40659   0.40305
+Bench CPU (minutes)                             1.89      1.61      1.99
+==============================================  ========  ========  ========
+
+The filters settle in a quarter to three fifths of the time that bias_start
+is held. What is left at the first count comes from the resistors' gate
+leakage drops, which build up again with the filters' own time constants
+once the switches open. The same bench gives the core model's bias
+settling, which the logic bench's power-up cases use, in the following
+table (`python3 -m rxpll.startup --settling` on f07dad2, schematic). g is
+the share of the settled bias, the lesser of the tail gate's and the load
+gate's. The ring runs above the run level, and its frequency is 1 - k (1 - g)
+of settled.
+
+==============================================  ========  ========  ========
+Figure                                          tt        ss        ff
+==============================================  ========  ========  ========
+Run level                                       0.947     0.933     0.958
+Slew while shorted (share a µs)                 1.057     0.783     1.466
+Time constant while shorted (ns)                67.2      120.7     37.8
+Time constant of the filter (µs)                8.14      10.61     5.90
+Sensitivity k                                   0.359     0.231     0.408
+==============================================  ========  ========  ========
+
+Without the switches the tail filter settles with 8.1 µs at tt, and the
+logic bench's power_up_without_short case shows the ring still at rest at
+the first count (section 5.7).
+
 6. Caveats
 ==========
 
@@ -658,6 +764,21 @@ come from BSIM-CMG's defaults (NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7,
 EF 1, EM 4.1e7, TNOIMOD 0). The phase buffers' own noise, the PFD
 flip-flops and the divider's dynamic cells are not in the budget, and the
 impulse sensitivity is taken for differential kicks only.
+
+The kit has no capacitor device, so every capacitor is ideal, scaled by
+the corner's cap_scale. The ring's two 10 pF filter capacitors must be
+metal finger capacitors. A MOS capacitor of 10 pF leaks about 1.3 nA at
+25 °C and 3 nA at 125 °C, 1 to 2.4 mV across the 800 kΩ tail filter and a
+shift of a few percent over temperature, against the 14 to 87 µV that the
+devices' own gate leakage drops there. From the unit wire capacitances of
+the stock OpenROAD flow's asap7 platform (0.15 to 0.19 fF/µm) with half of
+each wire's capacitance taken between fingers at the minimum pitches of M2
+to M5 (36 and 48 nm), a finger capacitor holds about 9 fF/µm², so each
+10 pF takes about 1100 µm² (an estimate, not drawn or extracted). The
+benches shunt every node to ground through 10 GΩ so that the operating
+point converges with the floating band plates, which leaves about 45 µV
+(0.07% of frequency) across the tail filter that the circuit does not have
+(design notes, section 5.35).
 
 The mismatch bench draws no offset in the bias, the tune V-to-I or the
 ring's replica and tune diodes, which feed all four stages alike. A draw

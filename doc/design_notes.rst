@@ -1058,6 +1058,43 @@ drain thus stays above the balance point's vdssat while the ring runs, by
 16 mV at its lowest, and only the ring at rest sits at the edge (scratch
 runs on f5843fe, spacing deck with its loads, schematic).
 
+5.34 Bias filter's own noise
+----------------------------
+
+The ring's tail and load gates took their bias through 200 kΩ into 10 pF,
+and the 200 kΩ tail resistor gave 0.89 of the noise budget's 0.94 ps bias
+part. A filter removes the noise of what drives it, but its own 4kTR reaches
+the gate as 4kT/(R ω² C²) above the pole, so it falls only as 1/(R C²), and
+the tail gate moves the ring by about 57 GHz/V. Rfilter_main is now 800 kΩ
+with the same 10 pF, which halves that part. The capacitor must be a metal
+finger capacitor, because a 10 pF MOS capacitor leaks about 1.3 nA at 25 °C
+and 3 nA at 125 °C, 1 to 2.4 mV across 800 kΩ and a shift of a few percent
+over temperature. The gate leakage of the tails and replicas drops 14 to
+87 µV across Rfilter_main and -50 to -271 µV across Rfilter_load (operating
+points at tt, ss and ff, each at -40 and 125 °C, on f07dad2). The blocks
+bench at tt on db05167 read a bias part of 0.506 ps, of which 0.456 ps is
+Rfilter_main and 0.209 ps Rfilter_load, and a total of 3.010 ps against
+3.078 ps before (estimate from simulated sensitivities and BSIM-CMG default
+noise parameters, schematic and model). Rfilter_load stays at 200 kΩ, since
+at 800 kΩ it would save only 0.03 ps of the total at four times its
+leakage drop (-1.08 mV at ss and 125 °C). The larger resistor made the
+filter slow to settle at power-up, which section 11.1 takes up.
+
+5.35 Bench shunt across the tail filter
+---------------------------------------
+
+The benches set rshunt, a resistor from every node to ground, so that the
+operating point converges with the floating band plates (section 5.5). At
+1 GΩ it drew 0.28 nA from the tail gate and as much from the start-up
+switch's inner node, 0.45 mV across the 800 kΩ filter, and the ring bench at
+tt read band 0 at mid-tune 0.75% slow (6.069 against 6.115 GHz) and the
+band_hold margin at ss 311 against 351 MHz. The real circuit's gate
+leakage drops only 14 to 87 µV there (section 5.34). At 100 GΩ the held-band
+operating point at ss, -40 °C and -0.2 V of tune failed. Every ring deck now
+sets 10 GΩ, which leaves about 45 µV (0.07%), and the start-up decks, which
+start from carried states, set 1 TΩ (ring and ring_hold benches on 755b1ea,
+schematic).
+
 6. Divider
 ==========
 
@@ -1486,6 +1523,27 @@ circuits of 1986b42 the lock figures at tt and ff stayed the same to their
 printed digits, except a static phase at ff of 0.1162 against 0.1163 ps
 (lock bench on 5407261 against 1986b42, schematic).
 
+7.26 Ten-cycle run judged one cycle
+-----------------------------------
+
+The ten-cycle run was released 2.5 ps from the PFD and pump static offset,
+against the 2 ps distance from which a cycle is judged for sign, so one
+cycle was judged at tt and ff and two at ss, all in one direction, and its
+first error was never compared with its aim. The lock bench now makes two
+ten-cycle runs from the same free run, released with the divider edge late
+and early of the offset, checks each first error against its aim within
+0.5 ps, and prints the cycles judged in the run that judges fewer, which
+row lock_sign_cycles holds at four or more. At 10 ps the late run at tt
+judged only three cycles, because the loop there answers like the model at
+about 14 MHz, so the step is 20 ps, which judged 5 to 8 cycles a run at tt,
+ss and ff with the undershoot of each step judged as well (lock bench on
+b9370a1 and e660c8c, schematic). A single run at 20 ps would read a
+peak-to-peak of 21 to 23 ps, nearly all of it the step, so the wander row
+now takes the mean of the two error trains, in which the two opposite
+responses cancel. At tt that mean read 0.717 ps with 10 ps steps and
+0.813 ps with 20 ps steps. The second run costs 5.2 to 6.5 CPU-minutes a
+corner.
+
 8. Logic
 ========
 
@@ -1631,3 +1689,67 @@ at the start and end of its run beside a copy of values.csv, and the
 generator takes that commit as the reference and refuses any record of
 another commit, any run with local changes and any run whose commit moved
 while it ran, so the table names exactly one commit.
+
+11. Start-up
+============
+
+11.1 Ring at rest after power-up
+--------------------------------
+
+Every bench started the ring from its operating point or from a settled
+state, and a supply ramp outside the benches found the ring still at rest
+160 to 220 ns after power-up at every corner tried. The tail gate charged
+from 0 V and the load gate from vdd through 200 kΩ into 10 pF, so the loads
+were still nearly off 2 µs after power-up and the frequency would settle
+over 10 to 19 µs, while the first band count started 1 µs after enable.
+With the filter at 800 kΩ (section 5.34) the time constant is 8 µs. The
+ring now has two start-up switches, an NMOS across Rfilter_main and a PMOS
+across Rfilter_load, driven by bias_start, which the logic holds high from
+reset until 512 reference cycles after its release. While they are on, the
+bias diodes charge the capacitors directly. A start written before
+bias_start falls is held, and the first band count opens at least 256
+cycles after the fall. The tail gate slews at about 1 V/µs on the 10 µA
+ring mix and the load gate follows once the replica sink turns on, so both
+gates are within 0.5% of their settled share 0.56, 0.83 and 1.25 µs after
+power-up at ff, tt and ss, well before bias_start falls at 2.098 µs. A
+start-up current was not needed. At the first count the ring runs 0.03 to
+0.14% fast of its settled frequency, from the leakage drops that build up
+again after the resistors open (start-up bench on f07dad2, schematic).
+
+11.2 Supplies of the start-up bench
+-----------------------------------
+
+The first start-up run at tt read band 0 0.375% slow at the first count.
+The ramp deck fed every supply through 1 Ω from one source, and with the
+ring at rest the buffers draw 6.6 mA, so the supplies sat 6.6 mV low and
+the load gate carried into the running ring was 2.2 mV off its Vsg. Every
+supply now has its own source, as in the ring bench, and the error fell to
+0.08%.
+
+11.3 Start from a small kick
+----------------------------
+
+At ss and band 31 the frequency runs stopped with periods 3.2% apart. From
+a 0.1 fC kick the slow ring reaches a steady period only after about
+1.6 ns, and the window began at 1 ns. Every run is now timed from 2 ns.
+
+11.4 Timestep on the supply ramp
+--------------------------------
+
+At ff the ramp stopped with "Timestep too small" at 25 ns. Near 0.37 V of
+supply the cross-coupled pairs of the phase buffers resolve and the lane
+load inputs slew at about 40 V/ns, where trapezoidal integration failed at
+15, 20 and 25 ps steps. The ramp deck integrates with gear at 20 ps, which
+passes at tt, ss and ff and fails at 50 ps at ff.
+
+11.5 Sensitivity read above the run level
+-----------------------------------------
+
+The core model's bias settling takes the ring's frequency as 1 - k (1 - g)
+of settled, where g is the bias's share of its settled value. The first
+reading of k at tt came out negative, because just above the level where
+the ring starts (g = 0.947) it runs 2.3% fast at a reduced swing, and from
+g = 0.97 upwards 0.3 to 1% slow. k is now read halfway from the run level
+to 1. The model cannot show the fast start, which matters only to a count
+that opens within about 0.1 µs of the ring starting, and the sequence opens
+none there.

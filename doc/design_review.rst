@@ -487,3 +487,77 @@ work closes are listed in the following table.
      - The convention and the sigma that area scaling would give in the
        datasheet's caveats. No change to the rule.
      - Datasheet section 6, from the mismatch bench's --area runs.
+
+7. Review of the start-up and noise landing
+===========================================
+
+The same review started the ring from a supply ramp outside the project's
+benches, rebuilt the noise budget from its own formulas and read the
+ten-cycle run's judging. The findings that this landing closes are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-39
+     - moderate
+     - The noise budget scaled the tune and bias sources with a gain
+       rebuilt from the impulse sensitivity (2.73 GHz/V) and the loop with
+       the fitted 2.63 GHz/V. make noise-check ran one seed at another
+       operating point with another formula and only the ring's sources,
+       and flicker was summed without its sign.
+     - The tune, bias and filter parts use the fitted gain, and the budget
+       stops if the rebuilt gain differs from it by more than 2% (0.986 at
+       tt). Flicker is averaged over the cycle with the sign of its
+       transfer before it is squared. make noise-check runs at the budget's
+       lock point over seeds 1 to 8 with a seeded source on the tune path
+       beside the stages, removes drift edge by edge against the same run
+       without sources and predicts with the budget's own formula (mean
+       ratio 0.746, standard error 0.091).
+     - Rows jitter and jitter_stretch (blocks bench), unit tests of the
+       signed flicker and the gain stop, the make noise-check record in
+       datasheet section 5.10.
+   * - DR-40
+     - moderate
+     - The tail filter's 200 kΩ gave 0.89 of the 0.94 ps bias part, and
+       the comment and the datasheet said that the filter removed the bias
+       noise.
+     - Rfilter_main 800 kΩ with 10 pF, a metal finger capacitor, and the
+       text corrected. The bias part is 0.506 ps (0.456 ps of it the tail
+       resistor) and the budget 3.010 ps. The gate leakage drops 14 to
+       87 µV across the resistor from -40 to 125 °C at tt, ss and ff
+       (design notes, sections 5.34 and 5.35).
+     - Row jitter (blocks bench) and its planted fault, datasheet sections
+       5.10 and 6.
+   * - DR-41
+     - moderate
+     - The ten-cycle run was released 2.5 ps from the static offset against
+       the 2 ps judging distance, so one or two cycles were judged for sign,
+       all in one direction, and its first error was not checked.
+     - Two ten-cycle runs from one free run, released 20 ps late and 20 ps
+       early of the offset, each first error within 0.5 ps of its aim, and
+       the cycles judged printed (5 to 8 a run, design notes, section
+       7.26).
+     - Rows lock_sign, lock_sign_cycles and lock_ten_cycle_wander (lock
+       bench), unit tests of the aim check and the pairing.
+   * - DR-44
+     - serious
+     - The ring was still at rest 160 to 220 ns after power-up at every
+       corner tried, and its bias would settle over 10 to 19 µs while the
+       first band count started 1 µs after enable. No bench or logic case
+       started from power.
+     - Switches across both filter resistors, driven by bias_start, which
+       the logic holds from reset until 512 reference cycles after its
+       release, and a start held until it falls. Both filters settle 0.56
+       to 1.25 µs after power-up and the ring runs within 0.14% of its
+       settled frequency at the first count (design notes, section 11.1).
+       The core model carries the bias settling measured by the start-up
+       bench.
+     - Row startup_frequency (start-up bench), logic bench cases
+       power_up_calibration and power_up_without_short.

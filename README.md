@@ -75,16 +75,16 @@ The quick test is `make test`, the unit tests alone, in about a minute. Further 
 
 | Command | What it does |
 |---|---|
-| `make ring CORNER=ss` | One signoff bench at one corner through `signoff sim` (likewise ring_hold, tune, pump, blocks, lock, mismatch, logic) |
+| `make ring CORNER=ss` | One signoff bench at one corner through `signoff sim` (likewise ring_hold, tune, pump, blocks, lock, mismatch, startup, logic) |
 | `make lint` | Verilator's lint and a Yosys synthesis of the logic |
 | `make -j4 crossings` | Every block's shortest bench (ring, ring_hold, tune, pump with its PFD, phase buffer, divider, bias) and the lock bench once at each of the four crossings of the corner ranges, figures and failures recorded in `build/records/` (about 3.7 CPU-hours) |
 | `make -j3 lock-whole` | The whole 40-cycle transistor lock run at tt, ss and ff, recorded in `build/records/` (about 40 CPU-minutes a corner) |
 | `make loop` | The ring bench and the whole lock run at tt, and the plots in `doc/plots/` |
 | `make -j3 wire-scale` | Every signoff bench at every corner with the wire loads doubled (wire_scale = 2), each run's figures, commit and CPU recorded in `build/records/wire_scale_2/`, failures too (235 CPU-minutes and 30 minutes on 8 cores with -j6 on 9257a00) |
 | `make margins` | The margins table `doc/margins.rst` from the values that `make signoff` (and so CI) records in `build/records/wire_scale_1/` with its commit, and the wire_scale = 2 records, refused unless every run is of one commit with no local changes |
-| `make noise-check` | The ring alone with seeded white noise currents at the stages' own .noise level against the impulse-sensitivity estimate, recorded in `build/records/noise_check.txt` (about 9 CPU-minutes) |
+| `make noise-check` | Seeded noise currents across the ring stages and on the tune path at the noise budget's lock point, seeds 1 to 8, against the budget's own formulas, recorded in `build/records/noise_check.txt` (about 45 CPU-minutes) |
 | `make noise-plot` | The blocks bench at tt without the divider, and the phase noise plot by source from its budget |
-| `make record` | Refits the logic bench's core model record, every band's tuning curve at tt on transistors (about 21 CPU-minutes with four workers) |
+| `make record` | Refits the logic bench's core model record at tt on transistors, every band's tuning curve and the bias settling from the start-up bench (about 25 CPU-minutes with four workers) |
 
 CI (`.ci/run`) installs what it uses and calls `make check`.
 
