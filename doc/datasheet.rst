@@ -483,43 +483,50 @@ Bench CPU (minutes)             36.5     35.6     41.2
 ---------
 
 The logic bench runs the logic in Icarus around the core model with the
-record tests/cases/plant_tt.json (`python3 -m rxpll.logic` in the CI run of
-this release, model). The record is fitted at tt on the transistor benches, with the
-whole tuning curve of every band, the preset tunes through the real taps,
-the pump current of every code and the static offset (`make record`, which
-runs `python3 -m rxpll.fit --corner tt --all-bands`, refitted on the adopted
-ring and buffer of commit ed8e713 and committed in 2bba78b). Every case
-derives its targets from the record. Its cases are given in the following
-table. Every case passed, failures = 0, monitor_error_pct = 0.0548,
+record tests/cases/plant_tt.json (`python3 -m rxpll.logic`, model). The
+record is fitted at tt on the transistor benches, with the whole tuning
+curve of every band, the preset tunes through the real taps, the pump
+current of every code, the static offset and the bias settling from the
+start-up bench (`make record`, which runs `python3 -m rxpll.fit --corner tt
+--all-bands`, refitted on commit 5b1e7e6 with the 10 GΩ bench shunt).
+Every case derives its targets from the record. Its cases are given in the
+following table, from the logic bench on that record (commit 5b1e7e6).
+Every case passed, failures = 0, monitor_error_pct = 0.0652,
 range_flag_misses = 0 and reset_unknown_bits = 0.
 
 =======================  ======  =====================================================================
 Case                     Result  Detail
 =======================  ======  =====================================================================
-reset                    pass    every output bit known in and after reset
+reset                    pass    every output bit known in and after reset, bias_start high
 lock_n13 to lock_n19     pass    bands 18, 15, 13, 11, 9, 7, 6, trim 5 (6 at N = 19), count 1024, locked
 just_above_mid_band11    pass    band 11 kept after five search windows, locked
 just_below_mid_band11    pass    band 11 kept after six search windows, locked
 just_above_mid_band12    pass    band 12 kept after six search windows, locked
 just_below_mid_band12    pass    band 12 kept after five search windows, locked
-beyond_fast_end          pass    ring scaled by 0.644, band 0, count 830, cal_fail and band_out_of_range
-beyond_slow_end          pass    ring scaled by 1.629, band 31, count 1260, cal_fail and band_out_of_range
+beyond_fast_end          pass    ring scaled by 0.645, band 0, count 829, cal_fail and band_out_of_range
+beyond_slow_end          pass    ring scaled by 1.630, band 31, count 1260, cal_fail and band_out_of_range
 inside_fast_end          pass    band 0, trim 6, locked, no flag
 inside_slow_end          pass    band 31, trim 5, locked, no flag
-dead_tune                pass    KVCO -1, trim 31, cal_fail and trim_limit
+dead_tune                pass    KVCO 0, trim 31, cal_fail and trim_limit
 kvco_three_times_high    pass    KVCO 1538, trim 0, cal_fail and trim_limit
-kvco_three_times_low     pass    KVCO 170, trim 31, cal_fail and trim_limit
+kvco_three_times_low     pass    KVCO 172, trim 31, cal_fail and trim_limit
 refused_n                pass    20, 12, 0, 0x0110 and 0xffff refused with 17 kept, then 19 taken
 frequency_step           pass    band 11 scaled by 0.860, lost_lock set, kept through relock, cleared by writing 1
 cold_start               pass    from -0.3 V through mid-scale to lock
+power_up_calibration     pass    enable and start at power-up, held until bias_start falls 513.5 cycles
+                                 after rst_n, first count 518 cycles later with the ring settled, band 11,
+                                 trim 5, locked
+power_up_without_short   pass    the filter's own 8.1 µs in place of the shorted settling, ring at rest
+                                 at the first count (count 0 of 877), as the case requires
 lock_timeout             pass    cal_fail 64.2 windows after loop closure
 overrides                pass    band 10 and trim 5 kept, locked
 open_loop                pass    band 11 held at mid-scale, cal_done
 =======================  ======  =====================================================================
 
 The planted logic fault (the sixth window counting the band on the wrong
-side of the target) fails three cases, lock_n13, just_below_mid_band11 and
-just_above_mid_band12.
+side of the target) fails three cases, lock_n19, just_below_mid_band11 and
+just_above_mid_band12 (a copy of 5b1e7e6 with the patch and the same
+record).
 
 5.8 Phase spacing over mismatch
 -------------------------------
