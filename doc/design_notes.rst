@@ -1095,6 +1095,20 @@ sets 10 GΩ, which leaves about 45 µV (0.07%), and the start-up decks, which
 start from carried states, set 1 TΩ (ring and ring_hold benches on 755b1ea,
 schematic).
 
+5.36 Seed runs at a 2 ps cap
+----------------------------
+
+The two ten-cycle runs and the start-up bench raise the CI run's CPU, so the
+mismatch bench's seed runs were tried at a 2 ps cap in place of 1.5 ps. At
+ss the bench read phase_spacing 2.092 ps (2.094 ps in the CI run of
+9257a00), sigma 0.570 ps, no seed ran twice, and it took 25.5 CPU-minutes.
+At ff 14 seed runs over the three points drifted over the 0.1 ps rule
+after 3.5 ns, 9 of them still after 5 ns (up to 0.25 ps over four cycles),
+and the bench failed. At ff the error of a 2 ps grid moves an interval by
+up to 0.18 ps against a 1 ps grid (seed 12 at 3.25 GHz, an earlier 2 ns
+read), and at 1.5 ps by 0.03 ps. The seed runs keep 1.5 ps (scratch runs of the mismatch bench with --step 2e-12 on
+5b1e7e6, schematic).
+
 6. Divider
 ==========
 
