@@ -540,7 +540,7 @@ def test_restart_deck_replaces_the_lock_point_start_with_the_state():
     assert "\n+        v(xcore.p4)" not in text
     assert ".ic v(xcore.ctrl_p)=3.620000000e-01\n" in text
     assert text.index(".ic v(xcore.ctrl_p)") < text.index(".tran {tmax} {tstop} 0 {tmax}")
-    assert ".options rshunt=1e9" in text and "save all" not in text
+    assert ".options rshunt=1e10" in text and "save all" not in text
 
 
 def test_free_run_deck_keeps_every_node_and_stops_at_its_length():
