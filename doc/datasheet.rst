@@ -419,33 +419,32 @@ single run was released 2.5 ps from the offset, which judged one cycle for
 sign at every corner (design notes, section 7.26).
 
 The lock figures at each corner are given in the following table, from the
-lock bench on commit b9370a1 at tt and ss and on e660c8c at ff (comments
-changed only), schematic, outside signoff, with the bench shunt of 1 GΩ
-(design notes, section 5.35). Its CPU includes the 30 pump-mismatch seeds of
-section 5.9.
+lock bench of the CI run of commit 7fa09c8 (schematic). Its CPU includes the
+30 pump-mismatch seeds of section 5.9.
 
 ==================================  =============  =============  =============  ====
 Figure                              tt             ss             ff             Run
 ==================================  =============  =============  =============  ====
 Band                                11             6              19             S
-Wander, last 16 cycles (ps)         0.60           0.42           0.62           S
-Static phase (ps)                   0.60           0.45           1.41           S
-Reference spur (dBc)                -74.4          -76.0          -75.5          S
-Model agreement (%)                 2.2            1.6            3.9            S
-Common-mode drift (mV)              0.034          0.030          0.045          S
-Local Kvco (GHz/V)                  2.751          2.698          2.928          T
-PFD and pump offset at lock (ps)    1.07           1.00           1.52           T
-First error, late and early (ps)    21.04, -18.95  20.89, -19.09  21.45, -18.28  T
-Miss of the aim, late, early (ps)   -0.04, -0.02   -0.11, -0.09   -0.07, +0.20   T
-Last error, late and early (ps)     -2.06, 2.52    -1.88, 2.47    -1.73, 3.77    T
-Own peak-to-peak, late, early (ps)  23.09, 21.47   22.78, 21.67   23.18, 22.05   T
-Wander of the mean (ps)             0.81           1.01           0.58           T
+First error (ps)                    19.64          19.55          19.67          S
+Wander, last 16 cycles (ps)         0.51           0.47           0.63           S
+Static phase (ps)                   0.20           0.19           0.34           S
+Reference spur (dBc)                -74.3          -75.8          -73.7          S
+Model agreement (%)                 2.0            1.1            3.3            S
+Common-mode drift (mV)              0.032          0.031          0.048          S
+Local Kvco (GHz/V)                  2.737          2.688          2.923          T
+PFD and pump offset at lock (ps)    0.29           0.40           0.72           T
+First error, late and early (ps)    20.14, -19.79  20.28, -19.69  20.55, -19.21  T
+Miss of the aim, late, early (ps)   -0.15, -0.08   -0.13, -0.10   -0.17, +0.07   T
+Last error, late and early (ps)     -2.83, 1.71    -2.66, 1.69    -2.52, 2.90    T
+Own peak-to-peak, late, early (ps)  22.97, 21.50   22.94, 21.48   23.07, 22.11   T
+Wander of the mean (ps)             0.73           0.97           0.53           T
 Count errors                        0              0              0              T
 Sign errors                         0              0              0              T
-Cycles judged, late and early       7, 5           8, 5           8, 7           T
-Power (mW)                          5.04           4.39           6.42           T
-One ten-cycle run (CPU-minutes)     5.2            5.8            6.5            T
-Bench CPU (minutes)                 25.5           26.9           30.5
+Cycles judged, late and early       8, 5           8, 5           8, 7           T
+Power (mW)                          5.05           4.40           6.44           T
+Ten-cycle runs (CPU-s, late, early) 359, 370       361, 369       422, 411       T
+Bench CPU of ngspice (s)            1762           1721           1935
 ==================================  =============  =============  =============  ====
 
 The whole 40-cycle transistor run (`make lock-whole`) was run at tt, ss and
@@ -632,35 +631,37 @@ with it within 2%, or the budget stops. The loop's transfers come from the
 model with the fitted Kvco, Icp at the trim code and the filter.
 
 The budget by source, integrated from 100 kHz to 100 MHz, is given in the
-following table (blocks bench on commit db05167 at tt with the bench shunt
-of 1 GΩ, schematic and model, estimate), beside that of the CI run of
-9257a00 on the 200 kΩ tail filter, which used two gains and unsigned
-flicker.
+following table (blocks bench of the CI run of commit 7fa09c8 at tt,
+schematic and model, estimate), beside that of the CI run of 9257a00 on the
+200 kΩ tail filter, which used two gains and unsigned flicker.
 
 ==========================  ===========  ===========
-Source                      db05167      9257a00
+Source                      7fa09c8      9257a00
 ==========================  ===========  ===========
-Tune V-to-I                 2.162        2.118
-Ring stages                 1.846        1.846
-Filter resistors            0.804        0.797
-Bias                        0.506        0.932
-Pump                        0.262        0.260
+Tune V-to-I                 2.097        2.118
+Ring stages                 1.822        1.846
+Filter resistors            0.782        0.797
+Bias                        0.484        0.932
+Pump                        0.259        0.260
 PFD, feedback input         0.045        0.044
-PFD, reference input        0.044        0.044
-Divider                     0.035        0.035
+PFD, reference input        0.045        0.044
+Divider                     0.036        0.035
 Reference                   0.006        0.006
-Total (rss, ps)             3.010        3.078
+Total (rss, ps)             2.938        3.078
 ==========================  ===========  ===========
 
-The total meets the 4 ps row and misses the 3 ps stretch row by 0.01 ps.
-The fitted Kvco is 2.768 GHz/V and the rebuilt gain 2.728 GHz/V (ratio
-0.986). Of the bias part, the 800 kΩ tail filter resistor gives 0.456 ps and
-the 200 kΩ load filter resistor 0.209 ps, against 0.89 ps from the 200 kΩ
-tail resistor before (design notes, section 5.34). The phase noise is
--105.6, -103.1, -98.9 and -119.0 dBc/Hz at 100 kHz, 1, 10 and 100 MHz from
-4 GHz, and doc/plots/phase_noise.png plots it by source from the same run.
+The total meets the 4 ps row and the 3 ps stretch row. The fitted Kvco is
+2.732 GHz/V and the gain rebuilt from the impulse sensitivity 2.724 GHz/V
+(ratio 0.997). On commit db05167, whose benches shunted every node through
+1 GΩ (design notes, section 5.35), the same bench read 3.010 ps at a fitted
+Kvco of 2.768 GHz/V, the tune part 2.162 ps. There the 800 kΩ tail filter
+resistor gave 0.456 ps of the bias part and the 200 kΩ load filter resistor
+0.209 ps, against 0.89 ps from the 200 kΩ tail resistor before (design
+notes, section 5.34). The phase noise is -106.0, -103.4, -99.2 and
+-119.1 dBc/Hz at 100 kHz, 1, 10 and 100 MHz from 4 GHz, and
+doc/plots/phase_noise.png plots it by source from the CI run of 7fa09c8.
 Below 1 MHz the bias part dominates. The impulse sensitivity's rms is
-1.55 ps/fC and its cycle mean 0.005 ps/fC.
+1.54 ps/fC and its cycle mean 0.010 ps/fC.
 
 `make noise-check` injects seeded white currents across every stage's
 output pair, at 0.54 of the stages' own white level, and low-passed
@@ -717,8 +718,9 @@ timed over three periods from 2 ns. The time until the ring runs is found
 by bisection on the run's states at band 16, the band that reset leaves,
 with 3 ns kicked trials. The row startup_frequency holds the ring within
 0.5% of its settled frequency at the first count. The figures are given in
-the following table (start-up bench on commit f07dad2, schematic, outside
-signoff).
+the following table, from the start-up bench of the CI run of commit
+7fa09c8 (schematic), which printed the same figures as the bench on
+f07dad2, where it was built.
 
 ==============================================  ========  ========  ========
 Figure                                          tt        ss        ff
@@ -731,7 +733,7 @@ Tail gate at the first count, settled (V)       0.28275,  0.25511,  0.29495,
                                                 0.28271   0.25504   0.29494
 Load gate at the first count, settled (V)       0.39350,  0.40630,  0.40302,
                                                 0.39362   0.40659   0.40305
-Bench CPU (minutes)                             1.89      1.61      1.99
+Bench CPU (minutes)                             2.18      1.99      2.34
 ==============================================  ========  ========  ========
 
 The filters settle in a quarter to three fifths of the time that bias_start

@@ -1558,6 +1558,22 @@ responses cancel. At tt that mean read 0.717 ps with 10 ps steps and
 0.813 ps with 20 ps steps. The second run costs 5.2 to 6.5 CPU-minutes a
 corner.
 
+7.27 Run time with two ten-cycle runs
+-------------------------------------
+
+The second ten-cycle run costs 5.2 to 6.5 CPU-minutes a corner alone and
+about 6 in CI, where every bench runs beside the others. The CI run of
+7fa09c8 took 43.2 minutes and 316 CPU-minutes against 38.7 and 282 on
+9257a00: the lock bench 90.3 CPU-minutes over three corners against 71.9,
+the new start-up bench 6.5, and the mismatch bench 111.0 against 103.3. At
+316 CPU-minutes the 8 cores are busy for 39.5 minutes whatever the order of
+the runs, so the CI limits of 40 minutes and 300 CPU-minutes are missed.
+Within the lock bench, probing the lock tune after the first ring run, a
+later restart and a shorter tail would save under one CPU-minute a corner,
+and a shorter free run would weaken the drift fit that the 0.5 ps aim check
+relies on. Seed runs of the mismatch bench at a 2 ps cap failed at ff
+(section 5.36). The item stands on the pending list.
+
 8. Logic
 ========
 

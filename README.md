@@ -15,50 +15,52 @@ This is the receive clock PLL of a four-lane serial-link macro on ASAP7 low-thre
 
 ## 1. Results
 
-The figures below come from the CI run of commit 9257a00 (`.ci/run` in a fresh clone, `signoff run signoff/pll.toml`, schematic runs: transistor netlists with estimated wire loads, nothing extracted), unless the run column says model. Its verdict was SIGNOFF OPEN. Every row that is built is met at every corner, and the stretch row of jitter (3.078 ps against 3) gates nothing. phase_spacing is met with 1.90 to 2.09 ps over three points, though one interval's sigma (0.56 to 0.74 ps) stays above the plan's 0.55 ps budget, which stands on the pending list. The three rows of the logic's layout flow are not built and stand on the pending list with their reasons. The margins table at doubled wire loads (`doc/margins.rst`) comes from the same CI run and the `make wire-scale` records of the same commit. The jitter figures are estimates from simulated sensitivities and device noise with BSIM-CMG's default noise parameters. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
+The figures below come from the CI run of commit 7fa09c8 (`.ci/run` in a fresh clone, `signoff run signoff/pll.toml`, schematic runs: transistor netlists with estimated wire loads, nothing extracted), unless the run column says model. Its verdict was SIGNOFF OPEN with the three planted faults caught. Every row that is built is met at every corner, the stretch row of jitter included (2.938 ps against 3). phase_spacing is met with 1.96 to 2.10 ps over three points, though one interval's sigma stays above the plan's 0.55 ps budget, which stands on the pending list. The three rows of the logic's layout flow are not built and stand on the pending list with their reasons. The margins table at doubled wire loads (`doc/margins.rst`) is still that of commit 9257a00, before the 800 kΩ tail filter, the start-up switches and the 10 GΩ bench shunt. The jitter figures are estimates from simulated sensitivities and device noise with BSIM-CMG's default noise parameters. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low (GHz) | ≤ 3.25 | 2.178 | 1.774 | 2.734 | ring bench, schematic |
-| range_high (GHz) | ≥ 4.75 | 6.897 | 5.992 | 8.010 | ring bench, schematic |
+| range_low (GHz) | ≤ 3.25 | 2.176 | 1.772 | 2.733 | ring bench, schematic |
+| range_high (GHz) | ≥ 4.75 | 6.894 | 5.988 | 8.008 | ring bench, schematic |
 | band_overlap (%) | ≥ 50 | 83.6 | 81.8 | 87.5 | ring bench, schematic |
-| end_band_fast (GHz), own row | ≥ 4.7025 | 6.114 | 5.306 | 6.993 | ring bench, schematic |
-| end_band_slow (GHz), own row | ≤ 3.2825 | 2.479 | 2.012 | 3.135 | ring bench, schematic |
-| band_hold (MHz), own row | ≥ 40 | 466.5 | 352.3 | 442.0 | ring_hold bench, schematic |
-| preset_range_low (GHz), own row | ≤ 3.25 | 2.329 | 1.886 | 2.937 | ring_hold bench, schematic |
-| preset_range_high (GHz), own row | ≥ 4.75 | 6.504 | 5.636 | 7.471 | ring_hold bench, schematic |
-| cm_rejection, own row | ≥ 10 | 23759 | 2405 | 3191 | tune bench, schematic |
+| end_band_fast (GHz), own row | ≥ 4.7025 | 6.110 | 5.302 | 6.990 | ring bench, schematic |
+| end_band_slow (GHz), own row | ≤ 3.2825 | 2.477 | 2.011 | 3.134 | ring bench, schematic |
+| band_hold (MHz), own row | ≥ 40 | 468.7 | 350.5 | 443.3 | ring_hold bench, schematic |
+| preset_range_low (GHz), own row | ≤ 3.25 | 2.328 | 1.885 | 2.936 | ring_hold bench, schematic |
+| preset_range_high (GHz), own row | ≥ 4.75 | 6.500 | 5.632 | 7.468 | ring_hold bench, schematic |
+| cm_rejection, own row | ≥ 10 | 20391 | 2342 | 22246 | tune bench, schematic |
 | pump_compliance (V), own row | ≥ 0.1 | 0.222 | 0.205 | 0.240 | pump bench, schematic |
 | pump_cmfb_error (mV), own row | ≤ 25 | 6.67 | 8.75 | 10.50 | pump bench, schematic |
-| phase_spacing (ps) | ≤ 2.5 | 1.964 | 2.094 | 1.961 | mismatch bench, seeds 1 to 30 at three points, schematic |
-| jitter (ps) | ≤ 4 at tt | 3.078 |  |  | blocks bench, estimate from simulated sensitivities and BSIM-CMG default noise, schematic and model |
-| jitter_stretch (ps), stretch | ≤ 3 at tt | 3.078 |  |  | as above, gates nothing |
-| bandwidth_low (MHz) | ≥ 8 | 9.69 | 9.64 | 10.05 | blocks bench, model on fitted transistor benches, logic's codes |
-| bandwidth_high (MHz) | ≤ 12 | 10.25 | 10.17 | 10.14 | as above |
+| phase_spacing (ps) | ≤ 2.5 | 1.973 | 2.097 | 1.962 | mismatch bench, seeds 1 to 30 at three points, schematic |
+| jitter (ps) | ≤ 4 at tt | 2.938 |  |  | blocks bench, estimate from simulated sensitivities and BSIM-CMG default noise, schematic and model |
+| jitter_stretch (ps), stretch | ≤ 3 at tt | 2.938 |  |  | as above |
+| bandwidth_low (MHz) | ≥ 8 | 9.70 | 9.63 | 10.06 | blocks bench, model on fitted transistor benches, logic's codes |
+| bandwidth_high (MHz) | ≤ 12 | 10.28 | 10.18 | 10.13 | as above |
 | phase_margin (deg) | ≥ 55 | 60.1 | 59.5 | 58.9 | as above |
 | trim_margin (codes), own row | ≥ 3 | 5 | 5 | 4 | as above |
-| held_bandwidth_low (MHz), own row | ≥ 8 | 9.63 | 9.03 | 11.21 | as above, code frozen, other temperature end |
-| held_bandwidth_high (MHz), own row | ≤ 12 | 11.11 | 9.59 | 11.35 | as above |
+| held_bandwidth_low (MHz), own row | ≥ 8 | 9.63 | 9.04 | 11.21 | as above, code frozen, other temperature end |
+| held_bandwidth_high (MHz), own row | ≤ 12 | 11.13 | 9.59 | 11.35 | as above |
 | held_phase_margin (deg), own row | ≥ 55 | 59.5 | 60.2 | 58.7 | as above |
 | divider_counts (miscounts) | ≤ 0 | 0 | 0 | 0 | blocks bench, divider behind a phase buffer at the ring's drive, schematic |
-| lock_typical, lock_corners: wander (ps) | ≤ 5 | 0.52 | 0.47 | 0.61 | lock bench, settling run (behavioural ring and divider, the rest schematic) |
-| static_phase (ps) | ≤ 20 | 0.26 | 0.30 | 0.31 | as above |
-| reference_spur (dBc) | ≤ -33 | -74.2 | -75.9 | -73.8 | as above |
-| model_agreement (%) | ≤ 20 | 2.0 | 1.1 | 3.4 | as above, model against the settling run |
-| lock_cm_drift (mV), own row | ≤ 0.25 | 0.032 | 0.030 | 0.046 | as above |
-| static_phase_mismatch (ps), own row | ≤ 20 | 9.32 | 9.53 | 10.17 | lock bench, settling run's static phase plus the largest PFD and pump offset shift over seeds 1 to 30, schematic |
-| lock_count (errors), own row | ≤ 0 | 0 | 0 | 0 | lock bench, ten cycles on transistors, schematic |
+| lock_typical, lock_corners: wander (ps) | ≤ 5 | 0.51 | 0.47 | 0.63 | lock bench, settling run (behavioural ring and divider, the rest schematic) |
+| static_phase (ps) | ≤ 20 | 0.20 | 0.19 | 0.34 | as above |
+| reference_spur (dBc) | ≤ -33 | -74.3 | -75.8 | -73.7 | as above |
+| model_agreement (%) | ≤ 20 | 2.0 | 1.1 | 3.3 | as above, model against the settling run |
+| lock_cm_drift (mV), own row | ≤ 0.25 | 0.032 | 0.031 | 0.048 | as above |
+| static_phase_mismatch (ps), own row | ≤ 20 | 9.29 | 9.46 | 10.22 | lock bench, settling run's static phase plus the largest PFD and pump offset shift over seeds 1 to 30, schematic |
+| lock_count (errors), own row | ≤ 0 | 0 | 0 | 0 | lock bench, two ten-cycle runs on transistors, released 20 ps late and early, schematic |
 | lock_sign (errors), own row | ≤ 0 | 0 | 0 | 0 | as above |
-| lock_ten_cycle_wander (ps), own row | ≤ 5 | 3.31 | 3.53 | 2.97 | as above |
+| lock_sign_cycles (cycles), own row | ≥ 4 | 5 | 5 | 7 | as above, the run that judges fewer |
+| lock_ten_cycle_wander (ps), own row | ≤ 5 | 0.73 | 0.97 | 0.53 | as above, mean of the two error trains |
 | power (mW) | ≤ 20 at tt | 5.05 |  |  | as above |
+| startup_frequency (%), own row | ≤ 0.5 | 0.084 | 0.136 | 0.037 | start-up bench, supply ramp and kicked ring runs at bands 0 and 31, schematic |
 | logic_bench (failures) | ≤ 0 | 0 |  |  | logic bench in Icarus around the model |
 | logic_reset (unknown bits) | ≤ 0 | 0 |  |  | as above |
-| monitor_accuracy (%) | ≤ 0.2 | 0.0548 |  |  | as above |
+| monitor_accuracy (%) | ≤ 0.2 | 0.0652 |  |  | as above |
 | range_flag (misses) | ≤ 0 | 0 |  |  | as above |
 
 The logic rows come from the logic bench around the core model fitted at tt on the transistor benches (tests/cases/plant_tt.json, made by `make record`). The blocks bench closes the same logic around the model fitted at each corner, and its loop rows take the band and trim code that the logic returns there.
 
-The lock rows come from the specification's two split runs, because the whole 40-cycle transistor run takes over 30 CPU-minutes a corner. The settling run has behavioural ring and divider fitted at the corner and every other block on transistors. Ten reference cycles on the whole transistor core, started in lock from the core's own settled free run, show the divider's count, the sign of each correction against the PFD and pump's static offset, the phase excursion and the power. The whole run is `make lock-whole`. At tt, ss and ff on commit 54c77a9 it gave a wander of 1.35, 1.18 and 0.28 ps, a static phase of 2.22, 4.23 and 0.52 ps, -69.8, -67.2 and -73.1 dBc, a model agreement of 3.3, 13.3 and 4.5%, and 3.87 mW at tt (schematic, datasheet section 5.6).
+The lock rows come from the specification's two split runs, because the whole 40-cycle transistor run takes over 30 CPU-minutes a corner. The settling run has behavioural ring and divider fitted at the corner and every other block on transistors. Two runs of ten reference cycles on the whole transistor core, started in lock from the core's own settled free run and released with the divider edge 20 ps late and 20 ps early of the PFD and pump's static offset, show the divider's count, the sign of each correction against that offset (5 to 8 cycles judged a run), the excursion of the mean of the two error trains and the power. The whole run is `make lock-whole`. At tt, ss and ff on commit 54c77a9 it gave a wander of 1.35, 1.18 and 0.28 ps, a static phase of 2.22, 4.23 and 0.52 ps, -69.8, -67.2 and -73.1 dBc, a model agreement of 3.3, 13.3 and 4.5%, and 3.87 mW at tt (schematic, datasheet section 5.6). It was not run again on the 800 kΩ tail filter and the start-up switches.
 
 ## 2. Use
 
@@ -69,7 +71,7 @@ On a fresh machine, the two commands below set up and run everything that CI run
 | Command | What it does |
 |---|---|
 | `make setup` | Installs the Python packages that the project imports (numpy, matplotlib, pytest, cocotb) |
-| `make check` | Runs the unit tests and the lint of the logic beside `signoff run signoff/pll.toml` (39 minutes on 8 cores) |
+| `make check` | Runs the unit tests and the lint of the logic beside `signoff run signoff/pll.toml` (43 minutes on 8 cores) |
 
 The quick test is `make test`, the unit tests alone, in about a minute. Further commands are given in the following table.
 
@@ -90,20 +92,20 @@ CI (`.ci/run`) installs what it uses and calls `make check`.
 
 ## 3. Run time
 
-The whole CI run of commit 9257a00 (`.ci/run` in a fresh clone with an empty HOME and nothing beside it, on this machine's 8 cores) passed with SIGNOFF OPEN and took 38.7 minutes of wall time and 282 CPU-minutes (user and system time of every process, from `/usr/bin/time`), with the three planted faults caught in 269 s. This is within the 40 minutes and 300 CPU-minutes that CI is held to, and above the 30 minutes aimed at. The CI run of f5843fe, before the mismatch bench's shorter first read (design notes, section 5.32), took 40.7 minutes and 290 CPU-minutes. The mismatch bench is still the largest, with 34.5, 38.0 and 30.8 CPU-minutes at tt, ss and ff. The per-bench minutes of the CI run of 9257a00 (wall from each run's start to its end, beside the other runs) are given in the following table.
+The whole CI run of commit 7fa09c8 (`.ci/run` in a fresh clone with an empty HOME and nothing beside it, on this machine's 8 cores) passed with SIGNOFF OPEN and took 43.2 minutes of wall time and 316 CPU-minutes (user and system time of every process, from `/usr/bin/time`), with the three planted faults caught in 270 s. This is over the 40 minutes and 300 CPU-minutes that CI is held to, and the item stands on the pending list (ci-time). The CI run of 9257a00, before the start-up bench and the second ten-cycle run, took 38.7 minutes and 282 CPU-minutes. The CPU alone keeps 8 cores busy for 39.5 minutes, so the wall time cannot fall under 40 minutes without less CPU. The per-bench minutes of the CI run of 7fa09c8 (wall from each run's start to its end, beside the other runs; the lock bench's CPU is that of its ngspice runs) are given in the following table.
 
 | Bench | Wall tt | Wall ss | Wall ff | CPU tt | CPU ss | CPU ff |
 |---|---|---|---|---|---|---|
-| ring | 1.8 | 1.9 | 2.0 | 3.3 | 3.5 | 3.7 |
-| ring_hold | 4.2 | 3.9 | 4.1 | 3.6 | 3.5 | 3.8 |
-| tune | 2.5 | 2.0 | 3.4 | 1.3 | 1.1 | 1.6 |
-| pump | 4.5 | 4.6 | 4.3 | 2.2 | 2.3 | 2.2 |
-| blocks | 20.3 | 19.4 | 22.3 | 19.5 | 14.7 | 17.2 |
-| lock | 18.7 | 18.2 | 19.2 | 23.3 | 22.5 | 26.1 |
-| mismatch | 28.2 | 29.3 | 16.0 | 34.5 | 38.0 | 30.8 |
-| logic | 0.5 | | | | | |
+| ring | 1.8 | 1.7 | 1.8 | 3.2 | 3.3 | 3.4 |
+| ring_hold | 4.7 | 5.1 | 5.1 | 3.9 | 4.2 | 4.1 |
+| tune | 2.5 | 2.3 | 3.1 | 1.3 | 1.2 | 1.5 |
+| pump | 4.6 | 4.8 | 4.1 | 2.2 | 2.3 | 2.2 |
+| blocks | 23.2 | 21.4 | 24.9 | 19.7 | 14.5 | 17.3 |
+| lock | 20.9 | 19.9 | 21.1 | 29.4 | 28.7 | 32.3 |
+| mismatch | 32.6 | 33.6 | 18.7 | 36.6 | 39.7 | 34.8 |
+| startup | 5.1 | 4.4 | 4.0 | 2.2 | 2.0 | 2.3 |
 
-Each bench's signoff limit (`minutes` in signoff/pll.toml) is at least twice its wall time in the CI run of 9257a00. The whole transistor lock run (`make -j3 lock-whole`) took 36 to 41 CPU-minutes a corner on commit 54c77a9, and the crossings (`make -j4 crossings`) about 3.7 CPU-hours, both outside CI.
+Each bench's signoff limit (`minutes` in signoff/pll.toml) is at least twice its wall time in the CI run of 7fa09c8. The whole transistor lock run (`make -j3 lock-whole`) took 36 to 41 CPU-minutes a corner on commit 54c77a9, and the crossings (`make -j4 crossings`) about 3.7 CPU-hours, both outside CI.
 
 ## 4. Layout of the project
 
