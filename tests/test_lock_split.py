@@ -848,6 +848,15 @@ def in_turn():
     return submit, lambda future: future.result(), names
 
 
+def pair_with_runs(monkeypatch, tmp_path, run):
+    """(a call of the ten-cycle pair from a free run at a 3 ps cap, the job names) with spice.run replaced by run."""
+    monkeypatch.setattr(lock.spice, "run", run)
+    monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
+    start = lock.ten_cycle_free(Corner(), 10, 0.0, 2e9, 0.35, 3e-12)
+    submit, result, names = in_turn()
+    return lambda: lock.ten_cycle_pair(submit, result, Corner(), 10, 0.0, 2e9, 0.35, start, 1e-12), names
+
+
 def test_ten_cycle_pair_stopped_at_its_cap_repeats_the_free_run_and_both_runs(monkeypatch, tmp_path):
     fake, caps = fake_lock_runs(60e-12, []), []
 
@@ -857,11 +866,8 @@ def test_ten_cycle_pair_stopped_at_its_cap_repeats_the_free_run_and_both_runs(mo
             raise lock.spice.SimulationError(f"{folder}: ngspice failed: Timestep too small; time = 3.6e-08")
         return fake(corner, body, folder, params, stop, timeout)
 
-    monkeypatch.setattr(lock.spice, "run", run)
-    monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
-    start = lock.ten_cycle_free(Corner(), 10, 0.0, 2e9, 0.35, 3e-12)
-    submit, result, names = in_turn()
-    runs = lock.ten_cycle_pair(submit, result, Corner(), 10, 0.0, 2e9, 0.35, start, 1e-12)
+    pair, names = pair_with_runs(monkeypatch, tmp_path, run)
+    runs = pair()
     assert [begun["cap"] for _, _, begun in runs.values()] == [lock.STEP_CAP, lock.STEP_CAP]
     assert caps == [(3e-12, False, "core_free"), (3e-12, True, "ten_cycle_late"), (3e-12, True, "ten_cycle_early"),
                     (lock.STEP_CAP, False, "core_free"), (lock.STEP_CAP, True, "ten_cycle_late"),
@@ -877,9 +883,6 @@ def test_ten_cycle_pair_raises_any_other_failure(monkeypatch, tmp_path):
             raise lock.spice.SimulationError(f"{folder}: the transient stopped before 4.1e-08 s")
         return fake(corner, body, folder, params, stop, timeout)
 
-    monkeypatch.setattr(lock.spice, "run", run)
-    monkeypatch.setattr(lock, "run_folder", lambda name: tmp_path / name)
-    start = lock.ten_cycle_free(Corner(), 10, 0.0, 2e9, 0.35, 3e-12)
-    submit, result, _ = in_turn()
+    pair, _ = pair_with_runs(monkeypatch, tmp_path, run)
     with pytest.raises(lock.spice.SimulationError, match="stopped before"):
-        lock.ten_cycle_pair(submit, result, Corner(), 10, 0.0, 2e9, 0.35, start, 1e-12)
+        pair()
