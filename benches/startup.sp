@@ -87,9 +87,10 @@ xdiv7    vdd_div   0  ph7  div_load
 * integrates with gear, which still fails at 50 ps.
 *
 * rshunt gives the floating band plates a path. It is 1 TOhm here, because
-* the 1 GOhm of the other ring decks draws 0.28 nA from the tail gate and as
+* this run starts from zero on every node and carries its state into the
+* ring runs. At 1 GOhm the shunts draw 0.28 nA from the tail gate and as
 * much from the start-up switch's inner node, 0.45 mV across Rfilter_main,
-* which the shorted filter does not see.
+* which the shorted filter does not see. The other ring decks use 10 GOhm.
 .include state.inc
 .options method=gear rshunt=1e12
 .tran 10p {tstop} 0 {tmax}

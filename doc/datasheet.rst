@@ -186,7 +186,7 @@ estimated wire loads, nothing extracted) unless it says model.
 
 The oscillator, tune and pump figures at each corner are given in the
 following table, from the ring, ring_hold, tune and pump benches of the CI
-run of commit 9257a00 (schematic). The ring bench reads the overlap on the
+run of commit 7fa09c8 (schematic). The ring bench reads the overlap on the
 bands 0 to 4, 7, 8, 15, 16, 23, 24, 30 and 31, which hold the largest steps
 and the carries of the band code. A run over all 32 bands at tt (commit
 45348f4) gave the same worst pair, bands 1 and 2.
@@ -194,20 +194,20 @@ and the carries of the band code. A run over all 32 bands at tt (commit
 ==========================================  =======  =======  =======  =========
 Figure                                      tt       ss       ff       Bench
 ==========================================  =======  =======  =======  =========
-Lowest frequency, band 31 at -0.2 V (GHz)   2.178    1.774    2.734    ring
-Highest frequency, band 0 at +0.2 V (GHz)   6.897    5.992    8.010    ring
-Band 0 at mid-tune (GHz)                    6.114    5.306    6.993    ring
-Band 31 at mid-tune (GHz)                   2.479    2.012    3.135    ring
+Lowest frequency, band 31 at -0.2 V (GHz)   2.176    1.772    2.733    ring
+Highest frequency, band 0 at +0.2 V (GHz)   6.894    5.988    8.008    ring
+Band 0 at mid-tune (GHz)                    6.110    5.302    6.990    ring
+Band 31 at mid-tune (GHz)                   2.477    2.011    3.134    ring
 Worst adjacent overlap (%)                  83.6     81.8     87.5     ring
 Band step over fine range                   0.164    0.182    0.125    ring
-Kvco, band 0 (GHz/V)                        3.80     3.25     4.71     ring
+Kvco, band 0 (GHz/V)                        3.80     3.25     4.72     ring
 Kvco, band 16 (GHz/V)                       2.20     1.79     2.91     ring
 Kvco, band 31 (GHz/V)                       1.56     1.24     2.13     ring
-band_hold margin (MHz)                      466.5    352.3    442.0    ring_hold
-Slowest band at tune-low preset (GHz)       2.329    1.886    2.937    ring_hold
-Fastest band at tune-high preset (GHz)      6.504    5.636    7.471    ring_hold
-Differential over common-mode slope         23759    2405     3191     tune
-Differential slope (GHz/V)                  2.683    2.654    2.888    tune
+band_hold margin (MHz)                      468.7    350.5    443.3    ring_hold
+Slowest band at tune-low preset (GHz)       2.328    1.885    2.936    ring_hold
+Fastest band at tune-high preset (GHz)      6.500    5.632    7.468    ring_hold
+Differential over common-mode slope         20391    2342     22246    tune
+Differential slope (GHz/V)                  2.684    2.655    2.845    tune
 Least V-to-I output device margin (mV)      124      81       150      tune
 Least V-to-I pair sink margin (mV)          -51      -55      -40      tune
 Least pump source or sink voltage (V)       0.222    0.205    0.240    pump
@@ -454,8 +454,9 @@ subcircuits with the same devices, the bias's CTAT start-up has gained a
 bleeder, the ring stage's and the pump's wide devices have been split into
 units of the same total fins (ring bench within 0.01%, pump bench the same
 to its printed digits), and the ring's tail and load gates have gained the
-200 kΩ and 10 pF bias filter, which moved the ring by 0.03 to 0.05%. The whole run was not
-repeated on the release. Each run finds the
+200 kΩ and 10 pF bias filter, which moved the ring by 0.03 to 0.05%, and
+since then the tail filter has become 800 kΩ with the start-up switches. The
+whole run was not repeated on the release. Each run finds the
 lock tune from the core's own free runs at the run's cap and is released
 20 ps off lock. Its figures are given in the following table. The phase error
 at tt is plotted in doc/plots/lock_transient.png with the model's curve from
@@ -779,7 +780,8 @@ the corner's cap_scale. The ring's two 10 pF filter capacitors must be
 metal finger capacitors. A MOS capacitor of 10 pF leaks about 1.3 nA at
 25 °C and 3 nA at 125 °C, 1 to 2.4 mV across the 800 kΩ tail filter and a
 shift of a few percent over temperature, against the 14 to 87 µV that the
-devices' own gate leakage drops there. From the unit wire capacitances of
+devices' own gate leakage drops there (operating points at -40 and 125 °C
+at tt, ss and ff on f07dad2, schematic). From the unit wire capacitances of
 the stock OpenROAD flow's asap7 platform (0.15 to 0.19 fF/µm) with half of
 each wire's capacitance taken between fingers at the minimum pitches of M2
 to M5 (36 and 48 nm), a finger capacitor holds about 9 fF/µm², so each

@@ -1626,6 +1626,21 @@ before start, and a window on band 16 that ended before the search was
 taken as a search window. Windows that end less than one settling and one
 counting period after the CTRL write are now skipped.
 
+8.6 First count after the bias start-up
+---------------------------------------
+
+With calibration enabled at power-up, the start is held until bias_start
+falls 513.5 cycles after rst_n rises. The power-up case first expected the
+band count to open one settling period (256 cycles) after the fall, and it
+opened 518 cycles after it, because the frequency monitor's window that
+runs in idle must end before the sequence takes the counter. The case now
+requires only that the count opens at least one settling period after the
+fall, with the ring within 0.5% of settled, and the start-up bench takes
+the earliest count, 256 cycles after the fall, as its worst case. Without
+the shorts, with the core model's settling set to the filter's own time
+constant, the same case reads the ring still at rest at the first count
+(logic bench on the record of e2f8a55, model).
+
 9. Noise budget
 ===============
 
