@@ -1151,10 +1151,10 @@ def cross_check(condition, band, tune, kvco, folder, seeds=CHECK_SEEDS, workers=
 
 def lock_point(condition, folder, pool, n=N_LOCK):
     """(band, tune, fitted Kvco) of the N = 16 lock point as the blocks bench finds it."""
-    from rxpll import blocks, fit, logic
+    from rxpll import calibration, fit, logic
     record = fit.plant_record(condition, Path(folder) / "fit", pool, offset=False)
-    results = blocks.calibrate_measured(condition, record, folder, logic.calibrate)
-    row = blocks.calibrated_rows(record, results).get(n)
+    results = calibration.calibrate_measured(condition, record, folder, logic.calibrate)
+    row = calibration.calibrated_rows(record, results).get(n)
     if row is None or row["failed"]:
         raise MeasurementError(f"N = {n} did not calibrate, so there is no lock point")
     return row["band"], row["tune_v"], row["kvco_hz_per_v"]

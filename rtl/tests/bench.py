@@ -13,7 +13,7 @@ from cocotb.handle import Immediate
 from cocotb.utils import get_sim_time
 
 from rxpll import plant as model
-from rxpll.blocks import lock_tune
+from rxpll.calibration import lock_tune
 from rxpll.ring import MeasurementError
 
 PERIOD_PS = 4000
