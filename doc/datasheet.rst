@@ -108,7 +108,8 @@ table. It runs on the reference clock.
 Port              Direction  Description
 ================  =========  ====================================================
 ref_clk           input      250 MHz reference
-rst_n             input      Asynchronous reset, released on each clock
+rst_n             input      Asynchronous reset, released on each clock. It must
+                             come from a power-on reset (section 4)
 div_out           input      Divided clock from pll_core
 reg_addr[2:0]     input      Register address
 reg_wdata[15:0]   input      Write data
@@ -172,6 +173,14 @@ fast_hot_low        ff       0.665    125               0.85       0.85
 slow_fast_passives  ss       0.665    125               0.85       0.85
 fast_slow_passives  ff       0.735    -40               1.15       1.15
 ==================  =======  =======  ================  =========  =========
+
+rst_n must come from a power-on reset that is also asserted on any supply
+dip that can upset the bias. bias_start, which shorts the ring's bias
+filter resistors, is set only by reset. Without it the 800 kΩ tail filter
+recovers with its own time constant of 8 to 11 µs at tt and ss (section
+5.12), while the logic allows about 1 µs (256 reference cycles) of settling
+before each count of a calibration, so a re-calibration after such a dip
+would count a ring that has not settled.
 
 5. Results
 ==========
@@ -651,7 +660,9 @@ Reference                   0.006        0.006
 Total (rss, ps)             2.938        3.078
 ==========================  ===========  ===========
 
-The total meets the 4 ps row and the 3 ps stretch row. The fitted Kvco is
+The total of 2.938 ps meets the 4 ps row and the 3 ps stretch row (CI run
+of 7fa09c8, an estimate from simulated sensitivities and BSIM-CMG's default
+device noise, schematic and model). The fitted Kvco is
 2.732 GHz/V and the gain rebuilt from the impulse sensitivity 2.724 GHz/V
 (ratio 0.997). On commit db05167, whose benches shunted every node through
 1 GΩ (design notes, section 5.35), the same bench read 3.010 ps at a fitted
@@ -677,7 +688,10 @@ bdceaac, tt, schematic, 45 CPU-minutes). The same eight seeds run with the
 tune sources alone gave 0.607 ± 0.057 of the tune path's prediction, and
 the stage sources about 0.90 of theirs (scratch runs on the code of
 db05167), so the tune part of the table is the less certain one and may
-be overstated. The cause was not found.
+be overstated. The cause was not found. Because the tune path gives 2.097
+of the 2.938 ps, the stretch row's margin of 2% is unconfirmed until `make
+noise-check` holds the stages and the tune path each within ±20% of their
+predictions over seeds 1 to 8.
 
 The planted circuit fault for this row writes the tail filter's resistor as
 800 Ω in place of 800 kΩ, which puts the filter's roll-off near 4 MHz. The
@@ -694,12 +708,16 @@ extraction. doc/margins.rst gives, for every row at every corner, the figure
 at wire_scale = 1 and 2 and the margin to the limit as a share of the limit;
 it is made by `make margins` (`python3 -m rxpll.margins`) from the values of
 the CI run of commit 9257a00 and the make wire-scale records of the same
-commit, and says so. No binding row fails at wire_scale = 2. The held
-crossover at ff reads 11.35 MHz at wire_scale = 1 and 11.71 MHz at 2 against
-its 12 MHz row (2.4% margin), and phase_spacing reads 2.03, 2.18 and 1.99 ps
-at tt, ss and ff. The jitter stretch row misses at both scales (3.08 and
-3.13 ps). The blocks runs at ss and ff are listed as failed in the records
-only because the jitter rows are judged at tt alone.
+commit, and says so. Commit 9257a00 is an older circuit, before the 800 kΩ
+tail filter, the start-up switches and the 10 GΩ bench shunt, and its
+figures stand until the release's wire-scale records replace them (the
+wire-scale-release item on the pending list). On it no binding row fails at
+wire_scale = 2. The held crossover at ff reads 11.35 MHz at wire_scale = 1
+and 11.71 MHz at 2 against its 12 MHz row (2.4% margin), and phase_spacing
+reads 2.03, 2.18 and 1.99 ps at tt, ss and ff. Its jitter budget at tt
+reads 3.08 ps at wire_scale = 1 (the 9257a00 column of section 5.10) and
+3.13 ps at 2. The blocks runs at ss and ff are listed as failed in the
+records only because the jitter rows are judged at tt alone.
 
 5.12 Start-up
 -------------

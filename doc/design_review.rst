@@ -561,3 +561,102 @@ in the following table.
        bench.
      - Row startup_frequency (start-up bench), logic bench cases
        power_up_calibration and power_up_without_short.
+
+8. Review of the start-up landings
+==================================
+
+The start-up, the 800 kΩ tail filter, the repaired noise budget, the two
+ten-cycle runs and the keyed mismatch draws were reviewed after three more
+landings. CI was rerun on a clean clone of b99a694 with an empty HOME
+(34.8 minutes, 250 CPU-minutes, SIGNOFF OPEN, faults 3 of 3), and every
+figure was the same as in the CI run of 7fa09c8. The changed circuits,
+benches and logic were read, small decks were run outside the project's
+benches (a band step at tt and ss, the bias from a 100 µs supply ramp at
+three corners), and the bias filter's noise was worked by hand. The mismatch
+bench was run on seeds outside the project's list, the blocks and start-up
+benches at the four crossings, and the ring with every transistor drawn.
+The reading found no serious fault in the changed circuits. The one serious
+circuit fault (DR-52) lies in devices that no bench draws. The findings are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-46
+     - serious
+     - CI took 250 and 316 CPU-minutes (34.8 and 43.2 minutes on 8 cores),
+       over the specification's 30-minute aim, and would need 125 to 160
+       minutes on 2 cores. The mismatch bench takes 29 to 32 CPU-minutes a
+       corner and the lock bench 21 to 25.
+     - CI within 30 minutes and 200 CPU-minutes with the flow and four
+       faults, no seed, point, corner or cycle removed. The mismatch and
+       lock benches within 15 CPU-minutes a corner each, workers within
+       nproc, and time limits that hold on 2 cores.
+     - Pending, rows ci-time and mismatch-cpu. The CI time and CPU of a
+       landing's own CI run.
+   * - DR-47
+     - moderate
+     - make noise-check passed at 0.746 ± 0.091 of its prediction under a
+       ±30% acceptance, and the tune path alone gives 0.607 ± 0.057, cause
+       not found. The tune path carries 2.10 of the 2.94 ps, so the stretch
+       row's 2% margin rests on a term that the check does not confirm.
+     - Find and correct the cause (the tune nodes' pole against the check's
+       1 to 8 period window, the mirror into the stage tune tails, or the
+       budget's transfer). The check holds the stages and the tune path
+       each within ±20% over seeds 1 to 8.
+     - Open. Datasheet section 5.10 calls the stretch row's margin
+       unconfirmed until make noise-check holds both within ±20% over seeds
+       1 to 8.
+   * - DR-48
+     - minor
+     - bias_start is set only by rst_n, so a supply dip that upsets the bias
+       without a reset leaves the 800 kΩ tail filter to recover over 8 to
+       11 µs, against the 1 µs settle before each count of a
+       re-calibration.
+     - rst_n must come from a power-on reset that is asserted on any supply
+       dip that can upset the bias.
+     - Datasheet, section 4 (operating conditions), referred to at rst_n in
+       section 2 (pins).
+   * - DR-49
+     - minor
+     - The datasheet gave the stretch row as met in section 5.10 (2.938 ps,
+       CI run of 7fa09c8) and as missed in section 5.11 (3.08 and 3.13 ps,
+       make wire-scale of 9257a00, an older circuit).
+     - The row's status is given once, in section 5.10, from the CI run of
+       7fa09c8. Section 5.11 gives the figures of 9257a00 as an older
+       circuit's, until the release's wire-scale records replace them.
+     - Datasheet sections 5.10 and 5.11.
+   * - DR-50
+     - minor
+     - rxpll.noise imported the calibration from rxpll.blocks, which imported
+       rxpll.noise, so neither module could be read or changed apart.
+     - The shared calibration is in its own module, rxpll.calibration, which
+       both import.
+     - Code structure.
+   * - DR-51
+     - moderate
+     - At the four crossings on b99a694 the blocks bench's ring fit stopped
+       on a timestep too small at slow_cold and fast_slow_passives, and the
+       start-up bench's supply ramp at fast_slow_passives with its 20 ps
+       cap. make crossings runs neither bench.
+     - make crossings adds the blocks and start-up benches, and every bench
+       runs at every crossing. A check that cannot run fails.
+     - Pending, row crossings-v2i. The crossings records on the release.
+   * - DR-52
+     - serious
+     - With 12 mV on every transistor, shared blocks included (seeds 1 to
+       30, band 0), the ring does not run on 4 seeds at tt and 3 at ss, and
+       the rest spread with a sigma of 31% and 21%. The ring's single
+       replica, tail reference and tune diodes alone stop it.
+     - Every device that sets the ring's current, swing or tune balance in
+       16 units or more, or a topology that divides its error. The ring's
+       start-up margin shown with the load gate and tune tails 3 sigma off,
+       and a logic case in which div_out stops.
+     - Pending, row mismatch-shared-draws. A bench that draws every device
+       over 30 seeds at each corner, with own rows.
