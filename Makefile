@@ -7,12 +7,12 @@ CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 export TMPDIR ?= /tmp
 
-BENCHES   := ring ring_hold tune pump blocks lock mismatch logic startup
+BENCHES   := ring ring_hold tune pump blocks lock mismatch logic startup flow
 CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 TOP       := rxpll_logic
 RECORDS   := build/records
 
-.PHONY: setup check test lint signoff loop crossings wire-scale margins lock-whole record noise-plot noise-check clean $(BENCHES)
+.PHONY: setup check test lint signoff loop crossings wire-scale margins lock-whole record noise-plot noise-check layout layout-plot clean $(BENCHES)
 
 # packages the project imports
 setup:
@@ -55,6 +55,20 @@ signoff:
 	echo "# commit at the end: $(commit_state)" >> $(VALUES_RECORD); \
 	if [ -f $(VALUES_RUN)/spec/values.csv ]; then cp $(VALUES_RUN)/spec/values.csv $(VALUES_RECORDS)/values.csv; fi; \
 	exit $$status
+
+# the logic through the stock OpenROAD flow on asap7, and its picture
+LAYOUT_DIR   ?= $(CURDIR)/build/layout
+LAYOUT_CORES ?= 4
+LAYOUT_GDS    = $(LAYOUT_DIR)/results/asap7/$(TOP)/base/6_final.gds
+
+layout:
+	@test -n "$(FLOW_HOME)" -a -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME does not hold the flow" >&2; exit 1; }
+	mkdir -p $(LAYOUT_DIR)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(LAYOUT_DIR) \
+	    NUM_CORES=$(LAYOUT_CORES)
+
+layout-plot:
+	$(PYTHON_EXE) flow/layout_plot.py $(LAYOUT_GDS) doc/plots/logic_layout.png
 
 # typical closed loop and its plots
 loop:

@@ -64,7 +64,7 @@ The lock rows come from the specification's two split runs, because the whole 40
 
 ## 2. Use
 
-The project needs the sign-off command `signoff`, installed on this machine, together with ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Verilator and Yosys with read_slang. `signoff run signoff/pll.toml` judges every row of the specification at the corners tt, ss and ff. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list `signoff/pending`, which the check prints first.
+The project needs the sign-off command `signoff`, installed on this machine, together with ngspice 45, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME`, and KLayout's Python module under `$PYTHON_EXE` for the layout picture. `signoff run signoff/pll.toml` judges every row of the specification at the corners tt, ss and ff. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list `signoff/pending`, which the check prints first.
 
 On a fresh machine, the two commands below set up and run everything that CI runs.
 
@@ -77,7 +77,9 @@ The quick test is `make test`, the unit tests alone, in about a minute. Further 
 
 | Command | What it does |
 |---|---|
-| `make ring CORNER=ss` | One signoff bench at one corner through `signoff sim` (likewise ring_hold, tune, pump, blocks, lock, mismatch, startup, logic) |
+| `make ring CORNER=ss` | One signoff bench at one corner through `signoff sim` (likewise ring_hold, tune, pump, blocks, lock, mismatch, startup, logic, flow) |
+| `make layout` | The logic through the stock OpenROAD flow on asap7 with `flow/config.mk`, into `build/layout` (LAYOUT_CORES threads, 4 by default) |
+| `make layout-plot` | The picture of the routed logic, `doc/plots/logic_layout.png`, drawn from the GDS of `make layout` with the flow's own Python and KLayout |
 | `make lint` | Verilator's lint and a Yosys synthesis of the logic |
 | `make -j4 crossings` | Every block's shortest bench (ring, ring_hold, tune, pump with its PFD, phase buffer, divider, bias) and the lock bench once at each of the four crossings of the corner ranges, figures and failures recorded in `build/records/` (about 3.7 CPU-hours) |
 | `make -j3 lock-whole` | The whole 40-cycle transistor lock run at tt, ss and ff, recorded in `build/records/` (about 40 CPU-minutes a corner) |
@@ -114,6 +116,7 @@ Each bench's signoff limit (`minutes` in signoff/pll.toml) is at least twice its
 | `circuits/` | One subcircuit a file, with the reason for each device size beside it |
 | `benches/` | Plain ngspice decks, run through `rxpll/spice.py` with the corner's header and netlist |
 | `rtl/` | The logic, one module a file, and its cocotb testbenches in `rtl/tests/` |
+| `flow/` | The logic's configuration of the stock OpenROAD flow, its constraints, the corner slack hook and the layout picture script |
 | `rxpll/` | Bench commands, measurements, the loop model and the core model for the logic (Python) |
 | `signoff/` | The signoff configuration, the locked limits and the pending list |
 | `doc/` | Datasheet, design review, design notes and plots |
