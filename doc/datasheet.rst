@@ -431,30 +431,30 @@ The lock figures at each corner are given in the following table, from the
 lock bench of the CI run of commit 7fa09c8 (schematic). Its CPU includes the
 30 pump-mismatch seeds of section 5.9.
 
-==================================  =============  =============  =============  ====
-Figure                              tt             ss             ff             Run
-==================================  =============  =============  =============  ====
-Band                                11             6              19             S
-First error (ps)                    19.64          19.55          19.67          S
-Wander, last 16 cycles (ps)         0.51           0.47           0.63           S
-Static phase (ps)                   0.20           0.19           0.34           S
-Reference spur (dBc)                -74.3          -75.8          -73.7          S
-Model agreement (%)                 2.0            1.1            3.3            S
-Common-mode drift (mV)              0.032          0.031          0.048          S
-Local Kvco (GHz/V)                  2.737          2.688          2.923          T
-PFD and pump offset at lock (ps)    0.29           0.40           0.72           T
-First error, late and early (ps)    20.14, -19.79  20.28, -19.69  20.55, -19.21  T
-Miss of the aim, late, early (ps)   -0.15, -0.08   -0.13, -0.10   -0.17, +0.07   T
-Last error, late and early (ps)     -2.83, 1.71    -2.66, 1.69    -2.52, 2.90    T
-Own peak-to-peak, late, early (ps)  22.97, 21.50   22.94, 21.48   23.07, 22.11   T
-Wander of the mean (ps)             0.73           0.97           0.53           T
-Count errors                        0              0              0              T
-Sign errors                         0              0              0              T
-Cycles judged, late and early       8, 5           8, 5           8, 7           T
-Power (mW)                          5.05           4.40           6.44           T
-Ten-cycle runs (CPU-s, late, early) 359, 370       361, 369       422, 411       T
-Bench CPU of ngspice (s)            1762           1721           1935
-==================================  =============  =============  =============  ====
+====================================  =============  =============  =============  ====
+Figure                                tt             ss             ff             Run
+====================================  =============  =============  =============  ====
+Band                                  11             6              19             S
+First error (ps)                      19.64          19.55          19.67          S
+Wander, last 16 cycles (ps)           0.51           0.47           0.63           S
+Static phase (ps)                     0.20           0.19           0.34           S
+Reference spur (dBc)                  -74.3          -75.8          -73.7          S
+Model agreement (%)                   2.0            1.1            3.3            S
+Common-mode drift (mV)                0.032          0.031          0.048          S
+Local Kvco (GHz/V)                    2.737          2.688          2.923          T
+PFD and pump offset at lock (ps)      0.29           0.40           0.72           T
+First error, late and early (ps)      20.14, -19.79  20.28, -19.69  20.55, -19.21  T
+Miss of the aim, late, early (ps)     -0.15, -0.08   -0.13, -0.10   -0.17, +0.07   T
+Last error, late and early (ps)       -2.83, 1.71    -2.66, 1.69    -2.52, 2.90    T
+Own peak-to-peak, late, early (ps)    22.97, 21.50   22.94, 21.48   23.07, 22.11   T
+Wander of the mean (ps)               0.73           0.97           0.53           T
+Count errors                          0              0              0              T
+Sign errors                           0              0              0              T
+Cycles judged, late and early         8, 5           8, 5           8, 7           T
+Power (mW)                            5.05           4.40           6.44           T
+Ten-cycle runs (CPU-s, late, early)   359, 370       361, 369       422, 411       T
+Bench CPU of ngspice (s)              1762           1721           1935
+====================================  =============  =============  =============  ====
 
 The whole 40-cycle transistor run (`make lock-whole`) was run at tt, ss and
 ff on commit 54c77a9 (schematic, 2 ps step cap, three corners side by side on
@@ -779,6 +779,61 @@ Without the switches the tail filter settles with 8.1 µs at tt, and the
 logic bench's power_up_without_short case shows the ring still at rest at
 the first count (section 5.7).
 
+5.13 Logic layout
+-----------------
+
+The logic is taken through the kit's stock OpenROAD flow on asap7 by
+`make layout` with flow/config.mk. Yosys reads the SystemVerilog with its
+slang front end and maps it at the slow corner. The flow then places the
+cells at 40% core utilisation, builds both clock trees, routes and writes
+the final report with parasitics extracted by OpenRCX. Timing is repaired
+and reported at two corners, the platform's SS RVT libraries (0.63 V,
+100 °C) as slow and its FF RVT libraries (0.77 V, 0 °C) as fast, with a 5%
+derate (early 0.95, late 1.05) in the SDC and a hold repair margin of
+40 ps.
+
+The SDC sets ref_clk at 250 MHz and div_out at 1.6 ns (625 MHz). That is
+faster than the fastest band at ff divided by 13 (8.008 GHz / 13,
+616 MHz), which the band search counts. The two clocks are asynchronous,
+because every path between them passes the two-flop synchronisers of the
+counter, the lock detector and the reset. The register port and the code
+outputs to pll_core carry 20% of the reference period as input and output
+delay. rst_n is excluded from timing, because it reaches the flops only
+through the reset synchronisers.
+
+The stock report gives the worst slack over both corners. A hook after the
+final report (flow/corner_slack.tcl) writes each corner's worst setup and
+hold slack as well, and the flow bench (`python3 -m rxpll.flow`) reads it
+together with the detailed router's violation count and DRC report. The
+bench fails if a report, a corner or a line is missing or unparsed, or if
+the corner slacks disagree with the stock report. The figures are given in
+the following table, from the flow bench run by `signoff sim
+signoff/pll.toml flow` on the sources of commit ae5bee7 (routed layout).
+
+====================================  =========  =========
+Figure                                slow       fast
+====================================  =========  =========
+Worst setup slack (ns)                0.7133     1.1904
+Worst hold slack (ns)                 0.1038     0.0360
+====================================  =========  =========
+
+The same run left no violation after detailed routing (route_violations = 0)
+and placed 3572 standard cells, 266 of them tap cells, with 390.4 µm² of
+cell area in a core of 826.8 µm² and a die of 957.7 µm². The hold repair
+added about 350 buffers against the 3225 cells of a run with a 20 ps
+margin, which left 15.7 ps of hold slack at the fast corner. The flow took
+18.2 CPU-minutes with two threads, 11.8 of them in the detailed router.
+The routed layout is shown below (metals M1 to M6, drawn by `make
+layout-plot` from the same run's GDS).
+
+.. image:: plots/logic_layout.png
+   :width: 60%
+
+The planted layout fault writes the div_out period in ns (1.6) in the
+SDC, whose times are in ps. The flow then closes with a setup slack of
+-0.689 ns at the slow corner and -0.322 ns at the fast corner, and the
+setup_slack row fails (flow run outside signoff on the same sources).
+
 6. Caveats
 ==========
 
@@ -855,3 +910,10 @@ The error raises the high range and end-band figures and lowers the low
 ones, so end_band_fast at ss keeps about 7.2% of margin instead of 8.5%, and
 range_high about 18.5% instead of 19.9%. The hold and overlap figures read
 pick and hold, or both ends, in the same window.
+
+The flow warns 28 times (STA-1111) that the slow Liberty lacks timing
+groups of the HAxp5, XOR2 and XNOR2 cells that the fast one has. The
+platform's fast SIMPLE library is a later release, which adds a non-unate
+arc from each input beside the positive and negative unate arcs. Both
+libraries carry the unate arcs (read in both for the RVT cells), so every
+transition of these cells is timed at both corners.

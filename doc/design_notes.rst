@@ -1798,3 +1798,30 @@ g = 0.97 upwards 0.3 to 1% slow. k is now read halfway from the run level
 to 1. The model cannot show the fast start, which matters only to a count
 that opens within about 0.1 µs of the ring starting, and the sequence opens
 none there.
+
+12. Logic layout
+================
+
+12.1 Slack of each corner
+-------------------------
+
+The stock final report gives one worst setup and one worst hold slack over
+both corners, so the slack at each corner had no report to come from. A
+hook after the final report (flow/corner_slack.tcl) now writes each
+corner's worst slack from OpenSTA on the routed database with its
+extracted parasitics, and the flow bench requires the worse of the two to
+equal the stock figure within 0.02 ps. The hook's first version called
+sta::find_corner, which this OpenROAD lacks because its timer calls a
+corner a scene. It uses sta::find_scene and sta::worst_slack_scene, whose
+result is in seconds.
+
+12.2 Hold margin after routing
+------------------------------
+
+With a hold repair margin of 20 ps the routed logic kept 15.7 ps of hold
+slack at the fast corner (3225 cells, first run of the flow outside
+signoff, before commit ae5bee7). Routing and the extracted parasitics take
+part of the margin that the repair leaves before routing, so a margin of
+20 ps leaves little. HOLD_SLACK_MARGIN is now 40 ps, which leaves 36.0 ps
+at the fast corner for about 350 more buffers (datasheet, section 5.13).
+

@@ -15,7 +15,7 @@ This is the receive clock PLL of a four-lane serial-link macro on ASAP7 low-thre
 
 ## 1. Results
 
-The figures below come from the CI run of commit 7fa09c8 (`.ci/run` in a fresh clone, `signoff run signoff/pll.toml`, schematic runs: transistor netlists with estimated wire loads, nothing extracted), unless the run column says model. Its verdict was SIGNOFF OPEN with the three planted faults caught. Every row that is built is met at every corner, the stretch row of jitter included (2.938 ps against 3). phase_spacing is met with 1.96 to 2.10 ps over three points, though one interval's sigma stays above the plan's 0.55 ps budget, which stands on the pending list. The three rows of the logic's layout flow are not built and stand on the pending list with their reasons. The margins table at doubled wire loads (`doc/margins.rst`) is still that of commit 9257a00, before the 800 kΩ tail filter, the start-up switches and the 10 GΩ bench shunt. The jitter figures are estimates from simulated sensitivities and device noise with BSIM-CMG's default noise parameters. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
+The figures below come from the CI run of commit 7fa09c8 (`.ci/run` in a fresh clone, `signoff run signoff/pll.toml`, schematic runs: transistor netlists with estimated wire loads, nothing extracted), unless the run column says model. Its verdict was SIGNOFF OPEN with the three planted faults caught. Every row that is built is met at every corner, the stretch row of jitter included (2.938 ps against 3). phase_spacing is met with 1.96 to 2.10 ps over three points, though one interval's sigma stays above the plan's 0.55 ps budget, which stands on the pending list. The three rows of the logic's layout (setup_slack, hold_slack, route_clean) come from the flow bench, which takes the logic through the stock OpenROAD flow on asap7 (datasheet section 5.13). Their figures below are from the flow bench run by `signoff sim signoff/pll.toml flow` on the sources of commit ae5bee7 (routed layout), since the CI run of 7fa09c8 had no flow bench. The margins table at doubled wire loads (`doc/margins.rst`) is still that of commit 9257a00, before the 800 kΩ tail filter, the start-up switches and the 10 GΩ bench shunt. The jitter figures are estimates from simulated sensitivities and device noise with BSIM-CMG's default noise parameters. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -57,6 +57,9 @@ The figures below come from the CI run of commit 7fa09c8 (`.ci/run` in a fresh c
 | logic_reset (unknown bits) | ≤ 0 | 0 |  |  | as above |
 | monitor_accuracy (%) | ≤ 0.2 | 0.0652 |  |  | as above |
 | range_flag (misses) | ≤ 0 | 0 |  |  | as above |
+| setup_slack (ns) | ≥ 0 | 0.7133 |  |  | flow bench, worst of the slow and fast Liberty corners with a 5% derate, routed layout with extracted parasitics (slow 0.7133, fast 1.1904) |
+| hold_slack (ns) | ≥ 0 | 0.0360 |  |  | as above (slow 0.1038, fast 0.0360) |
+| route_clean (violations) | ≤ 0 | 0 |  |  | as above, detailed router |
 
 The logic rows come from the logic bench around the core model fitted at tt on the transistor benches (tests/cases/plant_tt.json, made by `make record`). The blocks bench closes the same logic around the model fitted at each corner, and its loop rows take the band and trim code that the logic returns there.
 
@@ -94,7 +97,7 @@ CI (`.ci/run`) installs what it uses and calls `make check`.
 
 ## 3. Run time
 
-The whole CI run of commit 7fa09c8 (`.ci/run` in a fresh clone with an empty HOME and nothing beside it, on this machine's 8 cores) passed with SIGNOFF OPEN and took 43.2 minutes of wall time and 316 CPU-minutes (user and system time of every process, from `/usr/bin/time`), with the three planted faults caught in 270 s. This is over the 40 minutes and 300 CPU-minutes that CI is held to, and the item stands on the pending list (ci-time). The CI run of 9257a00, before the start-up bench and the second ten-cycle run, took 38.7 minutes and 282 CPU-minutes. The CPU alone keeps 8 cores busy for 39.5 minutes, so the wall time cannot fall under 40 minutes without less CPU. The per-bench minutes of the CI run of 7fa09c8 (wall from each run's start to its end, beside the other runs; the lock bench's CPU is that of its ngspice runs) are given in the following table.
+The whole CI run of commit 7fa09c8 (`.ci/run` in a fresh clone with an empty HOME and nothing beside it, on this machine's 8 cores) passed with SIGNOFF OPEN and took 43.2 minutes of wall time and 316 CPU-minutes (user and system time of every process, from `/usr/bin/time`), with the three planted faults caught in 270 s. This is over the specification's aim of 30 minutes and over 200 CPU-minutes, which a machine of this kind with only 2 cores needs about 100 of CI's 120 minutes to run, and the item stands on the pending list (ci-time). The CI run of 9257a00, before the start-up bench and the second ten-cycle run, took 38.7 minutes and 282 CPU-minutes. The CPU alone keeps 8 cores busy for 39.5 minutes, so the wall time cannot fall to 30 minutes without less CPU. The per-bench minutes of the CI run of 7fa09c8 (wall from each run's start to its end, beside the other runs; the lock bench's CPU is that of its ngspice runs) are given in the following table.
 
 | Bench | Wall tt | Wall ss | Wall ff | CPU tt | CPU ss | CPU ff |
 |---|---|---|---|---|---|---|
@@ -106,6 +109,8 @@ The whole CI run of commit 7fa09c8 (`.ci/run` in a fresh clone with an empty HOM
 | lock | 20.9 | 19.9 | 21.1 | 29.4 | 28.7 | 32.3 |
 | mismatch | 32.6 | 33.6 | 18.7 | 36.6 | 39.7 | 34.8 |
 | startup | 5.1 | 4.4 | 4.0 | 2.2 | 2.0 | 2.3 |
+
+The flow bench, which the CI run of 7fa09c8 did not have, took 11.0 minutes of wall time and 18.2 CPU-minutes with two threads under `signoff sim` on the sources of ae5bee7, 11.8 CPU-minutes of it in the detailed router. Its planted fault reruns it in full, so CI gains about 36 CPU-minutes with it.
 
 Each bench's signoff limit (`minutes` in signoff/pll.toml) is at least twice its wall time in the CI run of 7fa09c8. The whole transistor lock run (`make -j3 lock-whole`) took 36 to 41 CPU-minutes a corner on commit 54c77a9, and the crossings (`make -j4 crossings`) about 3.7 CPU-hours, both outside CI.
 
