@@ -21,7 +21,7 @@ CORNERS = ("slow", "fast")
 CORNER_LINE = re.compile(r"^corner (\S+) setup_ps (\S+) hold_ps (\S+)$")
 VIOLATION = re.compile(r"^\s*violation type:", re.M)
 
-# The final report's worst slack is printed to 0.01 ps, the corner file to 0.01 ps.
+# The corner report is written to 0.01 ps.
 AGREEMENT_PS = 0.02
 
 
