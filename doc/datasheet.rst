@@ -831,8 +831,10 @@ layout-plot` from the same run's GDS).
 
 The planted layout fault writes the div_out period in ns (1.6) in the
 SDC, whose times are in ps. The flow then closes with a setup slack of
--0.689 ns at the slow corner and -0.322 ns at the fast corner, and the
-setup_slack row fails (flow run outside signoff on the same sources).
+-0.689 ns at the slow corner and -0.321 ns at the fast corner, and the
+setup_slack row fails (the fault's own rerun of the flow bench under
+`signoff run --only faults` on commit ae5bee7, with the flow bench and
+this fault alone in the configuration).
 
 6. Caveats
 ==========
