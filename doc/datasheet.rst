@@ -809,6 +809,7 @@ bench fails if a report, a corner or a line is missing or unparsed, or if
 the corner slacks disagree with the stock report. The figures are given in
 the following table, from the flow bench run by `signoff sim
 signoff/pll.toml flow` on the sources of commit ae5bee7 (routed layout).
+The flow bench of the CI run of commit bad266e printed the same figures.
 
 ====================================  =========  =========
 Figure                                slow       fast
