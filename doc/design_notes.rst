@@ -1825,3 +1825,13 @@ part of the margin that the repair leaves before routing, so a margin of
 20 ps leaves little. HOLD_SLACK_MARGIN is now 40 ps, which leaves 36.0 ps
 at the fast corner for about 350 more buffers (datasheet, section 5.13).
 
+
+12.3 Stages kept from an earlier run
+------------------------------------
+
+The stock flow skips every stage whose results are newer than its inputs,
+so the flow bench run twice in one folder outside signoff would have read
+the first run's reports. Under signoff each run gets an empty folder, so
+no figure of this landing came from such a reuse. The bench now empties
+its folder before the flow starts, and a unit test plants stale reports
+and requires the bench to fail when the flow leaves none.

@@ -6,6 +6,7 @@ import argparse
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -165,7 +166,10 @@ def main(argv=None):
     parser.add_argument("--cores", type=int, default=2)
     args = parser.parse_args(argv)
     work = Path(args.folder) / "layout"
-    work.mkdir(parents=True, exist_ok=True)
+
+    # The stock flow skips every stage whose results exist, so a run always starts empty.
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
     start = spice.cpu_seconds()
 
     try:

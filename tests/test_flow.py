@@ -185,3 +185,13 @@ def test_bench_fails_without_reports(tmp_path, monkeypatch):
 
     monkeypatch.setattr(flow.subprocess, "run", lambda *args, **kwargs: Finished())
     assert flow.main(["--folder", str(tmp_path)]) == 2
+
+
+def test_bench_reads_no_reports_of_an_earlier_run(tmp_path, monkeypatch):
+    class Finished:
+        returncode = 0
+
+    write_reports(tmp_path / "layout", corner_text((775.26, 63.88), (1218.10, 15.66)),
+                  {"detailedroute__route__drc_errors": 0}, "", final_metrics())
+    monkeypatch.setattr(flow.subprocess, "run", lambda *args, **kwargs: Finished())
+    assert flow.main(["--folder", str(tmp_path)]) == 2
