@@ -821,8 +821,9 @@ Worst hold slack (ns)                 0.1038     0.0360
 The same run left no violation after detailed routing (route_violations = 0)
 and placed 3572 standard cells, 266 of them tap cells, with 390.4 µm² of
 cell area in a core of 826.8 µm² and a die of 957.7 µm². The hold repair
-added about 350 buffers against the 3225 cells of a run with a 20 ps
-margin, which left 15.7 ps of hold slack at the fast corner. The flow took
+added about 350 buffers against the 3225 cells of the first flow run
+(outside signoff, before commit ae5bee7) with a 20 ps margin, which left
+15.7 ps of hold slack at the fast corner. The flow took
 18.2 CPU-minutes with two threads, 11.8 of them in the detailed router.
 The routed layout is shown below (metals M1 to M6, drawn by `make
 layout-plot` from the same run's GDS).
