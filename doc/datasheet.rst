@@ -500,8 +500,9 @@ start-up bench (`make record`, which runs `python3 -m rxpll.fit --corner tt
 --all-bands`, refitted on commit 5b1e7e6 with the 10 GΩ bench shunt).
 Every case derives its targets from the record. Its cases are given in the
 following table, from the logic bench on that record (commit 5b1e7e6).
-Every case passed, failures = 0, monitor_error_pct = 0.0652,
-range_flag_misses = 0 and reset_unknown_bits = 0.
+Every case passed, failures = 0, monitor_error_pct = 0.0652 (worst of the
+logic bench's cases; a reading is exact to one count of the window, 1/count
+of the frequency), range_flag_misses = 0 and reset_unknown_bits = 0.
 
 =======================  ======  =====================================================================
 Case                     Result  Detail
@@ -555,7 +556,10 @@ cycles. A seed whose intervals drift by more than 0.1 ps over those cycles
 runs again from the same start with 5 ns of settling, and fails if it
 drifts then too.
 The figures are given in the following table, from the mismatch bench of
-the CI run of commit 9257a00 (schematic). The row is met at every corner.
+the CI run of commit 9257a00 (schematic). The row is met at every corner
+with these draws. With every transistor drawn the ring does not run on some
+seeds, on some at neither end band, so the row is not met under the
+specification's mismatch.
 
 ========================================  ========  ========  ========
 Figure                                    tt        ss        ff      
@@ -869,11 +873,16 @@ point converges with the floating band plates, which leaves about 45 µV
 (design notes, section 5.35).
 
 The mismatch bench draws no offset in the bias, the tune V-to-I or the
-ring's replica and tune diodes, which feed all four stages alike. A draw
-there moves the frequency by up to 29%, and each seed would need its own
+ring's replica and tune diodes, which feed all four stages alike. With
+those drawn as well, the ring does not run on 4 of seeds 1 to 30 at tt and
+3 at ss, and the others spread with a sigma of 31% and 21% (band 0 at
+mid-tune, a deck outside the project's benches on b99a694, schematic).
+Some of the samples that run do not reach 3.25 or 4.75 GHz at the end bands
+(seeds 1 to 20 at tt on 7739479, schematic). Each seed would need its own
 band and tune search, which is not built, so the item stands on the pending
 list. One interval's sigma at 3.25 GHz is 0.57 to 0.74 ps against the plan's
-0.55 ps, and phase_spacing is met (section 5.8).
+0.55 ps, and phase_spacing is met only with the stages, buffers and loads
+drawn (section 5.8).
 
 The mismatch bench follows the specification's 12 mV per device, and an
 instance of m units draws 12 mV/√m whatever its fins and length, so a change

@@ -15,7 +15,7 @@ This is the receive clock PLL of a four-lane serial-link macro on ASAP7 low-thre
 
 ## 1. Results
 
-The figures below come from the CI run of commit bad266e (`.ci/run` in a fresh clone with an empty HOME and nothing beside it, `signoff run signoff/pll.toml`, schematic runs: transistor netlists with estimated wire loads, nothing extracted), unless the run column says model or layout. Every row built before gave the same figure as in the CI run of 7fa09c8. Its verdict was SIGNOFF PASS: all 41 rows met at every corner they are judged at, and the four planted faults caught. The items of the pending list are the project's own (plan budgets, records of older commits and the CI time), which signoff does not judge, and they stand as listed. The lock check had nothing to compare in that clone, because nothing lay beside it. The stretch row of jitter is met (2.938 ps against 3), though its margin is unconfirmed by the noise check (datasheet section 5.10). phase_spacing is met with 1.96 to 2.10 ps over three points, though one interval's sigma stays above the plan's 0.55 ps budget, which stands on the pending list. The three rows of the logic's layout (setup_slack, hold_slack, route_clean) come from the flow bench, which takes the logic through the stock OpenROAD flow on asap7 (datasheet section 5.13). The margins table at doubled wire loads (`doc/margins.rst`) is still that of commit 9257a00, before the 800 kΩ tail filter, the start-up switches and the 10 GΩ bench shunt. The jitter figures are estimates from simulated sensitivities and device noise with BSIM-CMG's default noise parameters. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
+The figures below come from the CI run of commit bad266e (`.ci/run` in a fresh clone with an empty HOME and nothing beside it, `signoff run signoff/pll.toml`, schematic runs: transistor netlists with estimated wire loads, nothing extracted), unless the run column says model or layout. Every row built before gave the same figure as in the CI run of 7fa09c8. Its verdict was SIGNOFF PASS: all 41 rows met at every corner they are judged at, and the four planted faults caught. The items of the pending list are the project's own (plan budgets, records of older commits and the CI time), which signoff does not judge, and they stand as listed. The lock check had nothing to compare in that clone, because nothing lay beside it. The stretch row of jitter is met (2.938 ps against 3), though its margin is unconfirmed by the noise check (datasheet section 5.10). One interval's sigma in phase_spacing stays above the plan's 0.55 ps budget, which stands on the pending list. The three rows of the logic's layout (setup_slack, hold_slack, route_clean) come from the flow bench, which takes the logic through the stock OpenROAD flow on asap7 (datasheet section 5.13). The margins table at doubled wire loads (`doc/margins.rst`) is still that of commit 9257a00, before the 800 kΩ tail filter, the start-up switches and the 10 GΩ bench shunt. The jitter figures are estimates from simulated sensitivities and device noise with BSIM-CMG's default noise parameters. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -30,7 +30,7 @@ The figures below come from the CI run of commit bad266e (`.ci/run` in a fresh c
 | cm_rejection, own row | ≥ 10 | 20391 | 2342 | 22246 | tune bench, schematic |
 | pump_compliance (V), own row | ≥ 0.1 | 0.222 | 0.205 | 0.240 | pump bench, schematic |
 | pump_cmfb_error (mV), own row | ≤ 25 | 6.67 | 8.75 | 10.50 | pump bench, schematic |
-| phase_spacing (ps) | ≤ 2.5 | 1.973 | 2.097 | 1.962 | mismatch bench, seeds 1 to 30 at three points, schematic |
+| phase_spacing (ps) | ≤ 2.5 | 1.973 | 2.097 | 1.962 | mismatch bench, seeds 1 to 30 at three points, schematic; stages, buffers and loads drawn; not met with every transistor drawn (pending mismatch-shared-draws) |
 | jitter (ps) | ≤ 4 at tt | 2.938 |  |  | blocks bench, estimate from simulated sensitivities and BSIM-CMG default noise, schematic and model |
 | jitter_stretch (ps), stretch | ≤ 3 at tt | 2.938 |  |  | as above |
 | bandwidth_low (MHz) | ≥ 8 | 9.70 | 9.63 | 10.06 | blocks bench, model on fitted transistor benches, logic's codes |
@@ -55,7 +55,7 @@ The figures below come from the CI run of commit bad266e (`.ci/run` in a fresh c
 | startup_frequency (%), own row | ≤ 0.5 | 0.084 | 0.136 | 0.037 | start-up bench, supply ramp and kicked ring runs at bands 0 and 31, schematic |
 | logic_bench (failures) | ≤ 0 | 0 |  |  | logic bench in Icarus around the model |
 | logic_reset (unknown bits) | ≤ 0 | 0 |  |  | as above |
-| monitor_accuracy (%) | ≤ 0.2 | 0.0652 |  |  | as above |
+| monitor_accuracy (%) | ≤ 0.2 | 0.0652 |  |  | as above, worst of the logic bench's cases; a reading is exact to one count of the window, 1/count of the frequency |
 | range_flag (misses) | ≤ 0 | 0 |  |  | as above |
 | setup_slack (ns) | ≥ 0 | 0.7133 |  |  | flow bench, worst of the slow and fast Liberty corners with a 5% derate, the logic's routed layout with extracted parasitics (slow 0.7133, fast 1.1904) |
 | hold_slack (ns) | ≥ 0 | 0.0360 |  |  | as above (slow 0.1038, fast 0.0360) |
