@@ -15,7 +15,7 @@ This is the receive clock PLL of a four-lane serial-link macro on ASAP7 low-thre
 
 ## 1. Results
 
-The figures below come from the CI run of commit bad266e (`.ci/run` in a fresh clone with an empty HOME and nothing beside it, `signoff run signoff/pll.toml`, schematic runs: transistor netlists with estimated wire loads, nothing extracted), unless the run column says model or layout. Every row built before gave the same figure as in the CI run of 7fa09c8. Its verdict was SIGNOFF PASS: all 41 rows met at every corner they are judged at, and the four planted faults caught. The items of the pending list are the project's own (plan budgets, records of older commits and the CI time), which signoff does not judge, and they stand as listed. The lock check had nothing to compare in that clone, because nothing lay beside it. The stretch row of jitter is met (2.938 ps against 3), though its margin is unconfirmed by the noise check (datasheet section 5.10). One interval's sigma in phase_spacing stays above the plan's 0.55 ps budget, which stands on the pending list. The three rows of the logic's layout (setup_slack, hold_slack, route_clean) come from the flow bench, which takes the logic through the stock OpenROAD flow on asap7 (datasheet section 5.13). The margins table at doubled wire loads (`doc/margins.rst`) is still that of commit 9257a00, before the 800 kΩ tail filter, the start-up switches and the 10 GΩ bench shunt. The jitter figures are estimates from simulated sensitivities and device noise with BSIM-CMG's default noise parameters. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
+The figures below come from the CI run of commit bad266e (`.ci/run` in a fresh clone with an empty HOME and nothing beside it, `signoff run signoff/pll.toml`, schematic runs: transistor netlists with estimated wire loads, nothing extracted), unless the run column says model or layout. Every row built before gave the same figure as in the CI run of 7fa09c8, and every row the same figure again in the CI run of 58f3fdb. Its verdict was SIGNOFF PASS: all 41 rows met at every corner they are judged at, and the four planted faults caught. The items of the pending list are the project's own (plan budgets, records of older commits and the CI time), which signoff does not judge, and they stand as listed. The lock check had nothing to compare in that clone, because nothing lay beside it. The stretch row of jitter is met (2.938 ps against 3), though its margin is unconfirmed by the noise check (datasheet section 5.10). One interval's sigma in phase_spacing stays above the plan's 0.55 ps budget, which stands on the pending list. The three rows of the logic's layout (setup_slack, hold_slack, route_clean) come from the flow bench, which takes the logic through the stock OpenROAD flow on asap7 (datasheet section 5.13). The margins table at doubled wire loads (`doc/margins.rst`) is still that of commit 9257a00, before the 800 kΩ tail filter, the start-up switches and the 10 GΩ bench shunt. The jitter figures are estimates from simulated sensitivities and device noise with BSIM-CMG's default noise parameters. The datasheet is `doc/datasheet.rst`, the design review `doc/design_review.rst` and the design failures met so far `doc/design_notes.rst`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -74,7 +74,7 @@ On a fresh machine, the two commands below set up and run everything that CI run
 | Command | What it does |
 |---|---|
 | `make setup` | Installs the Python packages that the project imports (numpy, matplotlib, pytest, cocotb) |
-| `make check` | Runs the unit tests and the lint of the logic beside `signoff run signoff/pll.toml` (86 minutes on 8 cores in the CI run of bad266e) |
+| `make check` | Runs the unit tests and the lint of the logic beside `signoff run signoff/pll.toml` (38 minutes on 8 cores in the CI run of 58f3fdb) |
 
 The quick test is `make test`, the unit tests alone, in about a minute. Further commands are given in the following table.
 
@@ -97,22 +97,22 @@ CI (`.ci/run`) installs what it uses and calls `make check`.
 
 ## 3. Run time
 
-The whole CI run of commit bad266e (`.ci/run` in a fresh clone with an empty HOME and nothing beside it, on this machine's 8 cores, nothing else running) passed with SIGNOFF PASS and took 85.5 minutes of wall time and 617 CPU-minutes (user and system time of every process, from `/usr/bin/time`). The spec check took 72.0 minutes and the four planted faults 13.3 minutes after it, the flow fault the longest. This is far over the specification's aim of 30 minutes and over 200 CPU-minutes, which a machine of this kind with only 2 cores needs about 100 of CI's 120 minutes to run, and the item stands on the pending list (ci-time). Every bench built before took 1.5 to 2.0 times the CPU that it took in the CI run of 7fa09c8 (43.2 minutes and 316 CPU-minutes on another machine of this kind) and printed the same figures. The circuits and those benches did not change between the two commits. Run alone on this machine after CI, the ring bench at tt took 4.15 CPU-minutes (4.69 in the CI run of bad266e, 3.2 in that of 7fa09c8), so most of the difference is this machine's speed and the rest the load of the CI run. The flow bench and its fault add 43.8 CPU-minutes. The per-bench minutes of the CI run of bad266e (wall from each run's start to its end, beside the other runs; the lock bench's CPU is that of its ngspice runs) are given in the following table.
+The whole CI run of commit 58f3fdb (`.ci/run` in a fresh clone with an empty HOME and nothing beside it, on this machine's 8 cores, nothing else running) passed with SIGNOFF PASS and took 37.9 minutes of wall time and 270 CPU-minutes (user and system time of every process, from `/usr/bin/time`). The spec check took 31.0 minutes and the four planted faults 6.7 minutes after it, the flow fault the longest. This is over the specification's aim of 30 minutes and over 200 CPU-minutes, and a machine of this kind with only 2 cores would need about 135 minutes for it, over CI's 120, so the item stands on the pending list (ci-time). The same benches took 85.5 minutes and 617 CPU-minutes in the CI run of bad266e on another machine of this kind and printed the same figures. Each bench took 2.0 to 2.4 times its CPU there (3.0 for the short logic bench), so the difference is the machines' speed. The per-bench minutes of the CI run of 58f3fdb (wall from each run's start to its end, beside the other runs; the lock bench's CPU is that of its ngspice runs) are given in the following table.
 
 | Bench | Wall tt | Wall ss | Wall ff | CPU tt | CPU ss | CPU ff |
 |---|---|---|---|---|---|---|
-| ring | 2.6 | 2.8 | 2.8 | 4.7 | 5.0 | 5.5 |
-| ring_hold | 9.2 | 10.4 | 10.2 | 7.2 | 7.7 | 7.5 |
-| tune | 4.1 | 4.9 | 7.0 | 2.3 | 2.3 | 3.0 |
-| pump | 8.3 | 8.5 | 7.3 | 4.0 | 4.3 | 3.9 |
-| blocks | 40.7 | 38.5 | 43.9 | 34.4 | 26.4 | 30.7 |
-| lock | 36.8 | 35.2 | 38.9 | 52.0 | 50.1 | 57.8 |
-| mismatch | 60.6 | 62.9 | 36.8 | 66.1 | 72.1 | 64.2 |
-| startup | 9.2 | 7.2 | 6.9 | 4.1 | 3.8 | 4.2 |
-| flow | 28.5 |  |  | 22.6 |  |  |
-| logic | 1.4 |  |  | 1.3 |  |  |
+| ring | 1.3 | 1.3 | 1.4 | 2.4 | 2.4 | 2.6 |
+| ring_hold | 4.3 | 4.7 | 4.3 | 3.2 | 3.5 | 3.3 |
+| tune | 1.8 | 2.1 | 3.0 | 1.0 | 1.0 | 1.3 |
+| pump | 3.5 | 3.3 | 3.3 | 1.7 | 1.7 | 1.7 |
+| blocks | 17.3 | 16.3 | 18.7 | 14.8 | 11.0 | 13.0 |
+| lock | 15.5 | 14.7 | 15.7 | 21.6 | 20.7 | 24.5 |
+| mismatch | 26.0 | 26.9 | 16.3 | 28.9 | 31.6 | 28.2 |
+| startup | 4.2 | 3.2 | 3.2 | 1.7 | 1.6 | 1.9 |
+| flow | 12.6 |  |  | 9.6 |  |  |
+| logic | 0.5 |  |  | 0.4 |  |  |
 
-The flow bench runs the stock flow with two threads, and 11.8 of its 18.2 CPU-minutes went to the detailed router when it ran alone (`signoff sim` on the sources of ae5bee7, 11.0 minutes of wall time). Its planted fault reruns it in full (13.3 minutes of wall time and 21.2 CPU-minutes in the CI run of bad266e).
+The flow bench runs the stock flow with two threads, and 11.8 of its 18.2 CPU-minutes went to the detailed router when it ran alone (`signoff sim` on the sources of ae5bee7, 11.0 minutes of wall time). Its planted fault reruns it in full (6.7 minutes of wall time and 10.9 CPU-minutes in the CI run of 58f3fdb).
 
 Each bench's signoff limit (`minutes` in signoff/pll.toml) is at least twice its wall time in the CI run of bad266e. The limits of the blocks, mismatch, start-up and flow benches were raised after that run (to 90, 130, 25 and 60 minutes), because their walls there had come within 10 to 37% of them. The whole transistor lock run (`make -j3 lock-whole`) took 36 to 41 CPU-minutes a corner on commit 54c77a9, and the crossings (`make -j4 crossings`) about 3.7 CPU-hours, both outside CI.
 
